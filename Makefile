@@ -1,0 +1,56 @@
+# stray-pulse: `make lib` builds ss_125C_1v60 for the cells built so far; `make test` is CI's command.
+SHELL := /bin/bash
+VENV ?= .venv
+PY := $(VENV)/bin/python
+SP := $(VENV)/bin/stray-pulse
+CORNER ?= ss_125C_1v60
+VALIDATE ?= tt_025C_1v80
+export PYTHONDONTWRITEBYTECODE := 1
+export OMP_NUM_THREADS := 1
+
+.PHONY: venv lib validate check signoff pytest test pending tools clean
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --upgrade pip
+	$(VENV)/bin/pip install -q -e .
+	touch $@
+
+venv: $(VENV)/.installed
+
+tools:
+	@for t in ngspice sta yosys signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
+
+lib: venv tools
+	$(SP) build $(CORNER)
+
+validate: venv tools
+	$(SP) build --validate $(VALIDATE)
+
+check: venv
+	$(SP) check $(CORNER)
+	$(SP) check --validate $(VALIDATE)
+
+signoff: tools
+	signoff run signoff/stray-pulse.toml
+
+pending:
+	@echo "== signoff/pending (unmet parts of the specification) =="
+	@cat signoff/pending
+
+pytest: venv
+	$(PY) -m pytest -q
+
+# CI: unit and simulation tests, a cold build of both corners, the own checks, sign-off whole,
+# then the pending list. The build's exit status and signoff's both gate.
+test: venv tools
+	$(PY) -m pytest -q
+	$(SP) build $(CORNER)
+	$(SP) build --validate $(VALIDATE)
+	$(SP) check $(CORNER)
+	$(SP) check --validate $(VALIDATE)
+	signoff run signoff/stray-pulse.toml
+	$(MAKE) --no-print-directory pending
+
+clean:
+	rm -rf build

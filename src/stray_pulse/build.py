@@ -1,0 +1,179 @@
+"""Building one corner: every cell's margins, capacitances and NLDM tables, then the Liberty.
+
+A cell any of whose runs failed, or whose tables still miss the bound (5% or 2 ps) at the last
+centre check, is left out of the written library; the build names it with its reason or measured
+error and exits non-zero. Nothing is written for a failed entry.
+"""
+from __future__ import annotations
+
+import datetime
+import json
+import subprocess
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import asdict
+from pathlib import Path
+
+from . import capacitance, margins, nldm
+from .bench import Context
+from .corner import Corner
+from .deck import EntryFailed, Runner
+from .kit import Kit
+from .liberty import CellModel, write
+
+# The cells built so far; the specification's other four stand on signoff/pending.
+CELLS = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"]
+SPEC_CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__nand3_2",
+              "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_8"]
+
+
+class BuildRefused(RuntimeError):
+    pass
+
+
+def library_name(corner: Corner) -> str:
+    return f"stray_pulse__{corner.name}"
+
+
+def out_dir(project: Path, corner: Corner, validate: bool) -> Path:
+    return project / "build" / ("validate" if validate else "lib") / corner.name
+
+
+def prepare(kit: Kit, name: str, validate: bool) -> Corner:
+    """Checks the request before anything is written."""
+    corner = Corner.parse(name)
+    shipped = kit.shipped()
+    if corner.name in shipped and not validate:
+        raise BuildRefused(f"{corner.name} is shipped by the kit; build it only as a validation "
+                           "run: stray-pulse build --validate " + corner.name)
+    if validate and corner.name not in shipped:
+        raise BuildRefused(f"{corner.name} is not shipped by the kit, so there is nothing to "
+                           "validate against; build it without --validate")
+    return corner
+
+
+def git_commit(project: Path) -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project,
+                           capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=project, capture_output=True, text=True).stdout.strip()
+        return (r.stdout.strip() or "no commit") + ("+changes" if dirty else "")
+    except OSError:
+        return "unknown"
+
+
+def build(project: Path, kit: Kit, name: str, validate: bool = False,
+          cells: list[str] | None = None, workers: int | None = None, log=print) -> int:
+    corner = prepare(kit, name, validate)
+    cells = cells or CELLS
+    for c in cells:
+        if c not in SPEC_CELLS:
+            raise BuildRefused(f"{c} is not one of the specification's cells")
+    shipped = kit.nearest(corner)
+    header = kit.header(shipped)
+    flags = corner.extrapolation(kit.shipped_vdd_range())
+    t0 = time.time()
+    runner = Runner(project / "build", kit.model_hash(), workers=workers, log=log)
+    ctx = Context(kit, corner, shipped, header, runner, validate)
+    infos = {c: kit.cell(shipped, c) for c in cells}
+    log(f"building {corner.name}{' (validation run)' if validate else ''} from the header and "
+        f"grids of {shipped}; {runner.workers} workers")
+
+    # Tasks: each cell's margins and capacitance, and each pin's NLDM; longest first.
+    tasks = []
+    for c, info in infos.items():
+        tasks.append((c, "margins", None, lambda info=info: margins.measure(ctx, info)))
+        tasks.append((c, "caps", None, lambda info=info: capacitance.measure(ctx, info)))
+        for arc in info.arcs:
+            tasks.append((c, "nldm", arc.related_pin,
+                          lambda info=info, arc=arc: nldm.build_pin(ctx, info, arc)))
+
+    def run(task):
+        c, kind, pin, fn = task
+        try:
+            return task, fn(), None
+        except EntryFailed as exc:
+            return task, None, str(exc)
+
+    with ThreadPoolExecutor(max_workers=max(len(tasks), 1)) as ex:
+        done = list(ex.map(run, tasks))
+
+    results = {c: {"margins": None, "caps": None, "groups": [], "errors": []} for c in cells}
+    for (c, kind, pin, _), value, err in done:
+        r = results[c]
+        if err:
+            r["errors"].append(f"{kind}{' ' + pin if pin else ''}: {err}")
+        elif kind == "nldm":
+            r["groups"].extend(value)
+        else:
+            r[kind] = value
+
+    models, left_out = [], {}
+    for c in cells:
+        r = results[c]
+        misses = [g for g in r["groups"] if g.worst_centre_ratio > 1.0]
+        for g in misses:
+            w = g.centre_checks[-1]
+            r["errors"].append(
+                f"{g.pin} {w['table']} misses the bound at slew {w['slew']:g}, load {w['load']:g}: "
+                f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)")
+        if r["errors"]:
+            left_out[c] = r["errors"]
+            continue
+        groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
+        models.append(CellModel(infos[c], r["caps"], groups))
+
+    counts = runner.counts
+    counts.wall_s = time.time() - t0
+    od = out_dir(project, corner, validate)
+    commit = git_commit(project)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cmd = f"stray-pulse build {'--validate ' if validate else ''}{corner.name}"
+    comments = [
+        f"Generated by stray-pulse ({cmd}), commit {commit}, {date}. Do not edit.",
+        f"Corner {corner.name}: process section {corner.process} of libs.tech/combined/"
+        f"sky130.lib.spice, {corner.temp:g} C, vdd {corner.vdd:g} V.",
+        f"Units, thresholds and starting index grids read from the kit's {shipped} Liberty;"
+        " every table value comes from this project's ngspice runs.",
+    ]
+    if validate:
+        comments.append("VALIDATION RUN of a corner the kit ships: for comparison with the kit's "
+                        "tables, not for use in its place.")
+    comments.append("Extrapolation: " + ("; ".join(flags) if flags else "none"))
+    comments.append("NLDM: driver waveform a straight ramp over the header's slew thresholds; "
+                    "each entry is the slowest sensitising side state's.")
+    if left_out:
+        comments.append("Left out (model missing or missing its bound): " + ", ".join(left_out))
+    lib_path = od / f"{library_name(corner)}.lib"
+    write(lib_path, corner, header, shipped, models, comments, library_name(corner))
+
+    summary = {
+        "corner": corner.name, "validate": validate, "shipped_reference": shipped,
+        "command": cmd, "commit": commit, "date": date, "extrapolation": flags,
+        "liberty": str(lib_path.relative_to(project)),
+        "cells": {}, "left_out": left_out, "counts": asdict(counts),
+    }
+    for c in cells:
+        r = results[c]
+        summary["cells"][c] = {
+            "margins": [dict(asdict(m), nml=m.nml, nmh=m.nmh) for m in (r["margins"] or [])],
+            "per_input": {p: {k: list(v) for k, v in d.items()}
+                          for p, d in margins.per_input(r["margins"] or []).items()},
+            "caps": {p: asdict(v) for p, v in (r["caps"] or {}).items()},
+            "groups": [{"pin": g.pin, "sense": g.timing_sense,
+                        "states": [nldm.state_name(s) for s in g.states],
+                        "index_1": g.tables["cell_rise"].axes[0],
+                        "index_2": g.tables["cell_rise"].axes[1],
+                        "passes": g.passes, "centre_checks": g.centre_checks}
+                       for g in r["groups"]],
+            "errors": r["errors"],
+        }
+    (od / "results.json").write_text(json.dumps(summary, indent=1))
+    log(f"wrote {lib_path.relative_to(project)}; decks {counts.decks} (cached {counts.cached_decks}), "
+        f"model loads {counts.model_loads}, transients {counts.transients}, dc sweeps "
+        f"{counts.dc_sweeps}, ngspice CPU {counts.ngspice_cpu_s:.0f} s, wall {counts.wall_s:.0f} s, "
+        f"{counts.cores} cores")
+    for c, errs in left_out.items():
+        log(f"LEFT OUT {c}:\n  " + "\n  ".join(errs))
+    return 1 if left_out else 0

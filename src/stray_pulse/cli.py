@@ -1,0 +1,87 @@
+"""stray-pulse corners | build | check | report"""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from .corner import CornerError, Corner
+from .kit import Kit, KitError
+
+
+def _project() -> Path:
+    return Path.cwd()
+
+
+def cmd_corners(args) -> int:
+    requested = [Corner.parse(n) for n in args.names]  # every name is checked before output
+    kit = Kit(kit=args.kit)
+    shipped = kit.shipped()
+    for n in shipped:
+        kit.confirm_corner(n)
+    print(f"shipped Liberty corners of {kit.name} sky130_fd_sc_hd ({len(shipped)}):")
+    for n in shipped:
+        print(f"  {n}")
+    for c in requested:
+        state = "shipped (build only with --validate)" if c.name in shipped else "missing"
+        flags = c.extrapolation(kit.shipped_vdd_range())
+        print(f"{c.name}: {state}" + (f"; {'; '.join(flags)}" if flags else ""))
+    return 0
+
+
+def cmd_build(args) -> int:
+    from .build import BuildRefused, build
+    kit = Kit(kit=args.kit)
+    try:
+        return build(_project(), kit, args.corner, validate=args.validate, cells=args.cells,
+                     workers=args.workers)
+    except BuildRefused as exc:
+        print(f"stray-pulse: {exc}", file=sys.stderr)
+        return 2
+
+
+def cmd_check(args) -> int:
+    from . import verify
+    kit = Kit(kit=args.kit)
+    return verify.main(_project(), kit, args.corner, args.validate, args.checks)
+
+
+def cmd_report(args) -> int:
+    from . import report
+    return report.main(_project(), args.corner, args.validate, args.signoff)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="stray-pulse",
+                                 description="noise re-characterisation of sky130_fd_sc_hd cells")
+    ap.add_argument("--kit", default=None, help="kit folder under $PDK_ROOT (default $PDK or sky130A)")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("corners", help="list the kit's shipped corners; say whether named ones are missing")
+    p.add_argument("names", nargs="*")
+    p.set_defaults(fn=cmd_corners)
+    p = sub.add_parser("build", help="build a missing corner (or validate a shipped one)")
+    p.add_argument("corner")
+    p.add_argument("--validate", action="store_true", help="build a shipped corner as a validation run")
+    p.add_argument("--cells", nargs="+", default=None)
+    p.add_argument("--workers", type=int, default=None)
+    p.set_defaults(fn=cmd_build)
+    p = sub.add_parser("check", help="the project's own checks on a written library")
+    p.add_argument("corner")
+    p.add_argument("--validate", action="store_true")
+    p.add_argument("--checks", nargs="+", default=None)
+    p.set_defaults(fn=cmd_check)
+    p = sub.add_parser("report", help="write reports/CORNER.md from the build and signoff's report")
+    p.add_argument("corner")
+    p.add_argument("--validate", action="store_true")
+    p.add_argument("--signoff", default="build/signoff/stray-pulse/report.json")
+    p.set_defaults(fn=cmd_report)
+    args = ap.parse_args(argv)
+    try:
+        return args.fn(args)
+    except (CornerError, KitError) as exc:
+        print(f"stray-pulse: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,174 @@
+"""Writing Liberty with the kit's names (architecture, Writing Liberty), and reading it back.
+
+Only what was measured is written: area (from the LEF, checked against the shipped area), pg
+pins, pin directions and functions, pin capacitances, and per timing group related_pin,
+timing_sense, timing_type and the four NLDM tables. Header units and thresholds are those read
+from the nearest shipped Liberty; operating conditions and voltage_map are the corner's.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from liberty.parser import parse_liberty
+
+from .capacitance import PinCap
+from .corner import Corner
+from .kit import CellInfo, Header
+from .nldm import TABLES, ArcTables
+from .table import Table
+
+PG_PINS = {
+    "VGND": ("primary_ground", "VNB", None),
+    "VNB": ("pwell", None, "device_layer"),
+    "VPB": ("nwell", None, "device_layer"),
+    "VPWR": ("primary_power", "VPB", None),
+}
+
+
+class LibertyError(ValueError):
+    pass
+
+
+@dataclass
+class CellModel:
+    cell: CellInfo
+    caps: dict[str, PinCap]
+    groups: list[ArcTables]
+    notes: list[str] = field(default_factory=list)
+
+
+def num(x: float) -> str:
+    """Ten significant digits, as the kit writes."""
+    return f"{x:.10g}"
+
+
+def _row(vals) -> str:
+    return ", ".join(num(v) for v in vals)
+
+
+def _table(name: str, template: str, t: Table, ind: str) -> list[str]:
+    lines = [f'{ind}{name} ("{template}") {{',
+             f'{ind}    index_1("{_row(t.axes[0])}");',
+             f'{ind}    index_2("{_row(t.axes[1])}");']
+    rows = [f'"{_row(r)}"' for r in t.values]
+    lines.append(f"{ind}    values(" + ", \\\n{0}           ".format(ind).join(rows) + ");")
+    lines.append(f"{ind}}}")
+    return lines
+
+
+def template_name(t: Table) -> str:
+    return f"delay_template_{len(t.axes[0])}x{len(t.axes[1])}"
+
+
+def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[CellModel],
+          comments: list[str], library_name: str) -> None:
+    v = corner.vdd
+    out = ["/*"]
+    out += [f"  {c}" for c in comments]
+    out += ["*/", f'library ("{library_name}") {{']
+    i1 = "    "
+    out += [f'{i1}technology("cmos");', f'{i1}delay_model : "table_lookup";',
+            f'{i1}time_unit : "{header.time_unit}";', f'{i1}voltage_unit : "{header.voltage_unit}";']
+    for k in ("current_unit", "pulling_resistance_unit"):
+        if k in header.raw:
+            out.append(f'{i1}{k} : "{header.raw[k]}";')
+    n, u = header.capacitive_load_unit
+    out.append(f'{i1}capacitive_load_unit({num(n)}, "{u}");')
+    for k, val in header.thresholds.items():
+        out.append(f"{i1}{k} : {num(val)};")
+    out.append(f"{i1}slew_derate_from_library : {num(header.slew_derate)};")
+    out += [f"{i1}nom_process : 1.0;", f"{i1}nom_temperature : {num(corner.temp)};",
+            f"{i1}nom_voltage : {num(v)};",
+            f'{i1}operating_conditions ("{corner.name}") {{',
+            f"{i1}    process : 1.0;", f"{i1}    temperature : {num(corner.temp)};",
+            f"{i1}    voltage : {num(v)};", f'{i1}    tree_type : "balanced_tree";', f"{i1}}}",
+            f'{i1}default_operating_conditions : "{corner.name}";']
+    for name, val in (("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)):
+        out.append(f'{i1}voltage_map ("{name}", {num(val)});')
+    templates = {}
+    for cm in cells:
+        for g in cm.groups:
+            for t in g.tables.values():
+                templates[template_name(t)] = t
+    for name in sorted(templates):
+        t = templates[name]
+        out += [f'{i1}lu_table_template ("{name}") {{',
+                f'{i1}    variable_1 : "input_net_transition";',
+                f'{i1}    variable_2 : "total_output_net_capacitance";',
+                f'{i1}    index_1("{", ".join(str(k + 1) for k in range(len(t.axes[0])))}");',
+                f'{i1}    index_2("{", ".join(str(k + 1) for k in range(len(t.axes[1])))}");',
+                f"{i1}}}"]
+    for cm in cells:
+        out += _cell(cm)
+    out.append("}")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_suffix(".lib.tmp")
+    tmp.write_text("\n".join(out) + "\n")
+    tmp.replace(path)
+
+
+def _cell(cm: CellModel) -> list[str]:
+    c = cm.cell
+    i2, i3, i4 = " " * 8, " " * 12, " " * 16
+    out = [f'    cell ("{c.name}") {{']
+    out += [f"{i2}/* {n} */" for n in cm.notes]
+    out.append(f"{i2}area : {num(c.area)};")
+    for pg in sorted(p for p in c.ports if p in PG_PINS):
+        kind, bias, phys = PG_PINS[pg]
+        out.append(f'{i2}pg_pin ("{pg}") {{')
+        out.append(f'{i3}pg_type : "{kind}";')
+        if phys:
+            out.append(f'{i3}physical_connection : "{phys}";')
+        if bias and bias in c.ports:
+            out.append(f'{i3}related_bias_pin : "{bias}";')
+        out.append(f'{i3}voltage_name : "{pg}";')
+        out.append(f"{i2}}}")
+    max_tr = max(g.tables["cell_rise"].axes[0][-1] for g in cm.groups)
+    for p in c.inputs:
+        cap = cm.caps[p]
+        out += [f'{i2}pin ("{p}") {{', f"{i3}capacitance : {num(cap.mean)};",
+                f'{i3}direction : "input";', f"{i3}fall_capacitance : {num(cap.fall)};",
+                f"{i3}max_transition : {num(max_tr)};",
+                f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";',
+                f"{i3}rise_capacitance : {num(cap.rise)};", f"{i2}}}"]
+    for o in c.outputs:
+        groups = [g for g in cm.groups if g.output == o]
+        max_c = min(g.tables["cell_rise"].axes[1][-1] for g in groups)
+        out += [f'{i2}pin ("{o}") {{', f'{i3}direction : "output";',
+                f'{i3}function : "{c.function[o]}";', f"{i3}max_capacitance : {num(max_c)};",
+                f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";']
+        for g in groups:
+            out.append(f"{i3}timing () {{")
+            for t in TABLES:
+                out += _table(t, template_name(g.tables[t]), g.tables[t], i4)
+            out += [f'{i4}related_pin : "{g.pin}";', f'{i4}timing_sense : "{g.timing_sense}";',
+                    f'{i4}timing_type : "combinational";', f"{i3}}}"]
+        out.append(f"{i2}}}")
+    out.append("    }")
+    return out
+
+
+def read(path: Path):
+    """Parses a written Liberty; a missing or garbled file is a LibertyError."""
+    p = Path(path)
+    if not p.is_file():
+        raise LibertyError(f"{p}: no such Liberty file")
+    try:
+        return parse_liberty(p.read_text())
+    except Exception as exc:  # the parser's own error types; name the file
+        raise LibertyError(f"{p}: does not parse as Liberty: {exc}") from exc
+
+
+def table_of(timing_group, name: str) -> Table:
+    gs = timing_group.get_groups(name)
+    if len(gs) != 1:
+        raise LibertyError(f"timing group has {len(gs)} {name} tables, not one")
+    g = gs[0]
+    try:
+        ax1 = [float(x) for x in g.get_array("index_1").ravel()]
+        ax2 = [float(x) for x in g.get_array("index_2").ravel()]
+        vals = g.get_array("values")
+    except Exception as exc:
+        raise LibertyError(f"{name}: index or values garbled: {exc}") from exc
+    return Table([ax1, ax2], vals)

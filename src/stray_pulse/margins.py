@@ -1,0 +1,138 @@
+"""DC noise margins (requirement 3; architecture, DC noise margins; Shepard and Narayanan, §2.1).
+
+For each (input, side state) a .dc sweep of the input at 1 mV steps gives Vout(Vin); the gain
+dVout/dVin is taken by central difference. The unity-gain points are where |gain| = 1: VIL the
+first from the low side, VIH the last. For an inverting state VOH = Vout(VIL), VOL = Vout(VIH);
+for a non-inverting one VOL = Vout(VIL), VOH = Vout(VIH). NML = VIL - VOL, NMH = VOH - VIH.
+A curve with other than two unity-gain points fails, naming the curve. The sense is measured
+from the curve's ends.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import bench
+from .bench import Context
+from .deck import DeckSpec, Entry, EntryFailed, Retry
+from .kit import CellInfo
+from .logic import sensitising_states, state_name
+
+STEP_V = 1e-3
+
+
+class CurveError(ValueError):
+    """A transfer curve from which margins cannot be read."""
+
+
+@dataclass
+class Margins:
+    pin: str
+    state: str
+    sweep: str             # "rising" or "falling"
+    inverting: bool
+    unity_gain: list[float]
+    vil: float
+    vih: float
+    vol: float
+    voh: float
+
+    @property
+    def nml(self) -> float:
+        return self.vil - self.vol
+
+    @property
+    def nmh(self) -> float:
+        return self.voh - self.vih
+
+
+def from_curve(vin, vout, pin="?", state="", sweep="rising") -> Margins:
+    """Margins of one transfer curve; the samples may come in either order."""
+    vin = np.asarray(vin, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if vin.ndim != 1 or vin.shape != vout.shape or len(vin) < 5:
+        raise CurveError(f"{pin} {state} {sweep}: curve is missing or too short")
+    if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
+        raise CurveError(f"{pin} {state} {sweep}: curve holds a value that is not a number")
+    order = np.argsort(vin)
+    x, y = vin[order], vout[order]
+    if np.any(np.diff(x) <= 0):
+        raise CurveError(f"{pin} {state} {sweep}: input values repeat")
+    g = np.empty_like(y)
+    g[1:-1] = (y[2:] - y[:-2]) / (x[2:] - x[:-2])     # central difference
+    g[0] = (y[1] - y[0]) / (x[1] - x[0])
+    g[-1] = (y[-1] - y[-2]) / (x[-1] - x[-2])
+    a = np.abs(g) - 1.0
+    pts = []
+    for k in range(len(x) - 1):
+        if a[k] == 0.0:
+            pts.append(x[k])
+        elif a[k] * a[k + 1] < 0:
+            pts.append(x[k] + (x[k + 1] - x[k]) * a[k] / (a[k] - a[k + 1]))
+    if len(pts) != 2:
+        raise CurveError(f"{pin} {state} {sweep}: {len(pts)} unity-gain points, not two "
+                         f"({', '.join(f'{p:.4f} V' for p in pts) or 'none'})")
+    inverting = y[0] > y[-1]
+    vil, vih = pts[0], pts[-1]
+    vo_il, vo_ih = float(np.interp(vil, x, y)), float(np.interp(vih, x, y))
+    if inverting:
+        voh, vol = vo_il, vo_ih
+    else:
+        vol, voh = vo_il, vo_ih
+    return Margins(pin, state, sweep, bool(inverting), pts, vil, vih, vol, voh)
+
+
+def entries(ctx: Context, cell: CellInfo):
+    out = cell.outputs[0]
+    fn = cell.function[out]
+    ents, index = [], {}
+    for pin in cell.inputs:
+        for k, st in enumerate(sensitising_states(fn, cell.inputs, pin)):
+            alters = "\n".join(bench.level_alters(cell, st, ctx.vdd, skip=pin))
+            for sweep, a, b, step in (("rising", 0.0, ctx.vdd, STEP_V),
+                                      ("falling", ctx.vdd, 0.0, -STEP_V)):
+                key = f"{pin}_{k}_{sweep}"
+                index[key] = (pin, st, sweep)
+                ents.append(Entry(key, {"ALTERS": alters or "* no side inputs",
+                                        "SRC": f"v_{pin.lower()}", "FROM": f"{a:g}",
+                                        "TO": f"{b:g}", "SIGNED_STEP": f"{step:g}"},
+                                  ["points"], "dc", None, [f"{key}.dat"]))
+    return ents, index
+
+
+def measure(ctx: Context, cell: CellInfo) -> list[Margins]:
+    ents, index = entries(ctx, cell)
+    g = ctx.globals(cell, f"{cell.name} DC transfer curves at {ctx.corner.name}", cell.outputs[0])
+    g["STEP"] = f"{STEP_V:g}"
+    spec = DeckSpec(f"{ctx.corner.name}/{cell.short}/dc", "dc_vtc.sp", g, ents, ctx.includes(cell),
+                    retries=[Retry("DC iteration limit itl1=500", {"OPTIONS": bench.OPTIONS + " itl1=500"})])
+    res = ctx.runner.run(spec)
+    out, failures = [], []
+    for key, r in res.items():
+        pin, st, sweep = index[key]
+        if not r.ok:
+            failures.append(f"{pin} {state_name(st)} {sweep}: {r.reason}")
+            continue
+        rows = np.array(r.data[f"{key}.dat"])
+        try:
+            out.append(from_curve(rows[:, 0], rows[:, 1], pin, state_name(st), sweep))
+        except CurveError as exc:
+            failures.append(str(exc))
+    if failures:
+        raise EntryFailed(f"{cell.name} DC margins at {ctx.corner.name}:\n  " + "\n  ".join(failures))
+    return out
+
+
+def per_input(margins: list[Margins], sweep: str = "rising") -> dict[str, dict]:
+    """Per input: NML and NMH as the minimum over its states, naming the state."""
+    out = {}
+    for m in margins:
+        if m.sweep != sweep:
+            continue
+        d = out.setdefault(m.pin, {"nml": None, "nmh": None})
+        if d["nml"] is None or (m.nml, m.state) < (d["nml"][0], d["nml"][1]):
+            d["nml"] = (m.nml, m.state)
+        if d["nmh"] is None or (m.nmh, m.state) < (d["nmh"][0], d["nmh"][1]):
+            d["nmh"] = (m.nmh, m.state)
+    return out

@@ -1,0 +1,81 @@
+"""Table: multilinear interpolation checked against hand calculations, and its input checks."""
+import math
+
+import numpy as np
+import pytest
+
+from stray_pulse.table import Table, TableError
+
+# index_1 = [0, 1, 3], index_2 = [0, 2, 5]; the values are not a plane (no two corners alike).
+AX1, AX2 = [0.0, 1.0, 3.0], [0.0, 2.0, 5.0]
+V = [[1.0, 4.0, 2.0],
+     [3.0, 0.0, 7.0],
+     [5.0, 9.0, 6.0]]
+
+
+def test_off_grid_first_interval():
+    """(0.25, 1.5) lies inside the first cell of both axes; bilinear by hand gives 2.625."""
+    # t = (0.25 - 0) / (1 - 0) = 0.25, u = (1.5 - 0) / (2 - 0) = 0.75
+    # corners v[0][0]=1, v[0][1]=4, v[1][0]=3, v[1][1]=0
+    # 0.75*0.25*1 + 0.75*0.75*4 + 0.25*0.25*3 + 0.25*0.75*0 = 0.1875 + 2.25 + 0.1875 + 0 = 2.625
+    assert Table([AX1, AX2], V)(0.25, 1.5) == pytest.approx(2.625, abs=1e-12)
+
+
+def test_off_grid_last_interval():
+    """(2.5, 4.4) lies in the last interval of both axes; by hand 6.35."""
+    # t = (2.5 - 1) / (3 - 1) = 0.75, u = (4.4 - 2) / (5 - 2) = 0.8
+    # corners v[1][1]=0, v[1][2]=7, v[2][1]=9, v[2][2]=6
+    # 0.25*0.2*0 + 0.25*0.8*7 + 0.75*0.2*9 + 0.75*0.8*6 = 0 + 1.4 + 1.35 + 3.6 = 6.35
+    assert Table([AX1, AX2], V)(2.5, 4.4) == pytest.approx(6.35, abs=1e-12)
+
+
+def test_grid_points_exact():
+    """On grid points, including the last one, the table returns its own values."""
+    t = Table([AX1, AX2], V)
+    for i, x in enumerate(AX1):
+        for j, y in enumerate(AX2):
+            assert t(x, y) == pytest.approx(V[i][j], abs=1e-12)
+
+
+def test_past_last_point_extends_last_interval():
+    """Beyond the last point both axes extend their last interval linearly."""
+    t = Table([AX1, AX2], V)
+    # Along row index_1 = 3: 9 at 2, 6 at 5, slope -1 per unit -> at 6.5: 6 - 1.5 = 4.5
+    assert t(3.0, 6.5) == pytest.approx(4.5, abs=1e-12)
+    # (4, 6.5): t = (4-1)/2 = 1.5, u = (6.5-2)/3 = 1.5; weights (1-t)=-0.5, (1-u)=-0.5
+    # 0.25*0 + (-0.5*1.5)*7 + (1.5*-0.5)*9 + 2.25*6 = -5.25 - 6.75 + 13.5 = 1.5
+    assert t(4.0, 6.5) == pytest.approx(1.5, abs=1e-12)
+    # Before the first point: column index_2 = 0: 1 at 0, 3 at 1 -> at -1: 1 - 2 = -1
+    assert t(-1.0, 0.0) == pytest.approx(-1.0, abs=1e-12)
+
+
+def test_trilinear_by_hand():
+    """A 3-axis point: trilinear weights by hand give 5.65625."""
+    v = np.array([[[1.0, 2.0], [3.0, 5.0]],
+                  [[7.0, 11.0], [13.0, 17.0]]])
+    t = Table([[0.0, 1.0], [0.0, 2.0], [0.0, 4.0]], v)
+    # (0.5, 0.5, 1): t = 0.5, u = 0.25, w = 0.25
+    # 000 .5*.75*.75=.28125*1   001 .5*.75*.25=.09375*2   010 .09375*3   011 .03125*5
+    # 100 .28125*7              101 .09375*11             110 .09375*13  111 .03125*17
+    # .28125+.1875+.28125+.15625+1.96875+1.03125+1.21875+.53125 = 5.65625
+    assert t(0.5, 0.5, 1.0) == pytest.approx(5.65625, abs=1e-12)
+
+
+@pytest.mark.parametrize("axes, values", [
+    ([AX1, AX2], [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]),           # shape (2, 3) for (3, 3)
+    ([[0.0, 1.0, 1.0], AX2], V),                                 # repeated index value
+    ([[0.0, 3.0, 1.0], AX2], V),                                 # decreasing index value
+    ([[0.0], [0.0, 1.0]], [[1.0, 2.0]]),                         # one-point axis
+    ([AX1, AX2], [[1.0, 4.0, 2.0], [3.0, math.nan, 7.0], [5.0, 9.0, 6.0]]),   # NaN value
+    ([AX1, AX2], [[1.0, 4.0, 2.0], [3.0, math.inf, 7.0], [5.0, 9.0, 6.0]]),   # inf value
+])
+def test_bad_tables_raise(axes, values):
+    """Bad shapes, non-increasing axes and non-finite values raise TableError."""
+    with pytest.raises(TableError):
+        Table(axes, values)
+
+
+def test_wrong_coordinate_count_raises():
+    """A 2-axis table asked with one coordinate raises TableError."""
+    with pytest.raises(TableError):
+        Table([AX1, AX2], V)(1.0)
