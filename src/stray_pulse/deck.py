@@ -68,6 +68,9 @@ class DeckSpec:
     entries: list[Entry]
     include_files: dict[str, str]  # file name in the run folder -> text (e.g. the cell netlist)
     retries: list[Retry] = field(default_factory=list)
+    # A measurement's own test of an entry's measures (e.g. the output settled on its rail):
+    # returns a reason to fail the entry, or None. A failure here is retried like any other.
+    check: Callable[[Entry, dict[str, float]], str | None] | None = None
 
 
 @dataclass
@@ -304,6 +307,17 @@ class Runner:
             self.counts.failed_entries += sum(1 for r in results.values() if not r.ok)
         return results
 
+    @staticmethod
+    def _checked(spec: DeckSpec, entries: list[Entry], results: dict[str, EntryResult]):
+        if spec.check:
+            for e in entries:
+                r = results[e.key]
+                if r.ok:
+                    why = spec.check(e, r.measures)
+                    if why:
+                        r.ok, r.reason = False, why
+        return results
+
     def _run_once(self, spec: DeckSpec, entries: list[Entry], globals_: dict[str, str],
                   note: str) -> dict[str, EntryResult]:
         g = dict(globals_)
@@ -314,9 +328,11 @@ class Runner:
         if self.cache and cfile.exists():
             try:
                 stored = json.loads(cfile.read_text())
-                with self._lock:
-                    self.counts.cached_decks += 1
-                return {key: EntryResult(**v) for key, v in stored.items()}
+                results = {key: EntryResult(**v) for key, v in stored.items()}
+                if set(results) == {e.key for e in entries}:
+                    with self._lock:
+                        self.counts.cached_decks += 1
+                    return self._checked(spec, entries, results)
             except (ValueError, TypeError):
                 pass  # a garbled cache file is run again
         folder = self._folders.get()
@@ -351,6 +367,7 @@ class Runner:
                 self.counts.transients += sum(1 for e in entries if e.analysis == "tran")
                 self.counts.dc_sweeps += sum(1 for e in entries if e.analysis == "dc")
                 self.counts.ngspice_cpu_s += cpu
+            results = self._checked(spec, entries, results)
             self.log(f"deck {spec.name}{' (' + note + ')' if note else ''}: "
                      f"{sum(r.ok for r in results.values())}/{len(results)} entries ok")
         finally:

@@ -5,8 +5,8 @@ state's (signoff `models`: a delay is that of the slowest side state its `when` 
 transition comes from that same state's run. States of opposite measured sense get separate
 timing groups (F9). The grid starts as the cell's shipped index grid; at every interval centre the
 bilinear interpolant is compared with a direct run, and where it misses half the bound (2.5% or
-1 ps) the axis with the larger estimated curvature gains the interval's midpoint, for a counted
-number of passes.
+1 ps) the midpoints of the interval's edges are run to find which axis misses, and that axis
+gains the interval's midpoint, for a counted number of passes.
 """
 from __future__ import annotations
 
@@ -51,7 +51,8 @@ def _points_key(i: int) -> str:
 
 
 def _entry(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int], sense: str,
-           slew: float, load: float, load_last: float, key: str, settle_mult: float = 1.0) -> Entry:
+           slew: float, load: float, load_last: float, key: str, settle_mult: float = 1.0,
+           out_edge: float | None = None) -> Entry:
     vdd, h = ctx.vdd, ctx.header
     t_r = ctx.full_ramp(slew, "rise")
     t_f = ctx.full_ramp(slew, "fall")
@@ -59,7 +60,9 @@ def _entry(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, in
     t_a = bench.PRE_EDGE_S
     t_b = t_a + t_r + st
     tstop = t_b + t_f + st
-    tmax = bench.tmax_for(t_r, t_f)
+    # tmax from the fastest edge of the run: both input ramps and, once known, the output's
+    # expected full-swing edge (design review F12).
+    tmax = bench.tmax_for(t_r, t_f, *([out_edge] if out_edge else []))
     out_a, out_b = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
 
     def slew_levels(edge):
@@ -95,8 +98,8 @@ def _figures(ctx: Context, m: dict[str, float], sense: str) -> dict[str, float]:
     expect = (vdd, 0.0, vdd) if hi_first else (0.0, vdd, 0.0)
     for name, want in zip(("v_start", "v_mid", "v_end"), expect):
         if abs(m[name] - want) > SETTLE_TOL * vdd:
-            raise _NotSettled(f"output {name} = {m[name]:.4g} V, expected {want:g} V "
-                              f"(not settled, or the sense differs from {sense})")
+            raise NotSettled(f"output {name} = {m[name]:.4g} V, expected {want:g} V "
+                             f"(not settled, or the sense differs from {sense})")
     d = ctx.header.slew_derate
     if hi_first:
         f = {"cell_fall": m["d_a"], "fall_transition": m["s_a"] * d,
@@ -106,38 +109,58 @@ def _figures(ctx: Context, m: dict[str, float], sense: str) -> dict[str, float]:
              "cell_fall": m["d_b"], "fall_transition": m["s_b"] * d}
     for k in ("rise_transition", "fall_transition"):
         if f[k] <= 0:
-            raise _NotSettled(f"{k} = {f[k]} s is not positive")
+            raise NotSettled(f"{k} = {f[k]} s is not positive")
     return {k: ctx.t_lib(v) for k, v in f.items()}
 
 
-class _NotSettled(ValueError):
+class NotSettled(ValueError):
     pass
+
+
+def output_edge(ctx: Context, fig: dict[str, dict[str, float]]) -> float:
+    """The fastest full-swing output edge (seconds) over a point's states, from its measured
+    transitions: slew / derate / (share of the swing between the slew thresholds)."""
+    h = ctx.header
+    return min(ctx.t_si(f[f"{e}_transition"]) / h.slew_derate / h.ramp_factor(e)
+               for f in fig.values() for e in ("rise", "fall"))
 
 
 def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[dict[str, int]],
                senses: dict[str, str], points: list[tuple[float, float]], load_last: float,
-               label: str) -> dict[tuple[float, float], dict[str, dict[str, float]]]:
+               label: str, out_edges: dict | None = None):
     """Runs every (slew, load) point at every state in one deck; returns figures by point and
-    state name. A failed entry (after its retries) raises EntryFailed naming all failures."""
+    state name. `out_edges` gives each point's expected output edge for tmax; without it the
+    deck is a pilot whose tmax follows the input ramps only. A failed entry (after its retries)
+    raises EntryFailed naming all failures."""
     entries, index = [], {}
     for p, (s, l) in enumerate(points):
         for k, st in enumerate(states):
             key = f"p{p}s{k}"
             index[key] = ((s, l), st)
+            oe = out_edges.get((s, l)) if out_edges else None
             entries.append(_entry(ctx, cell, pin, out, st, senses[state_name(st)], s, l,
-                                  load_last, key))
+                                  load_last, key, out_edge=oe))
 
-    def doubled(e: Entry) -> Entry:
+    def longer(e: Entry) -> Entry:
         (s, l), st = index[e.key]
+        oe = out_edges.get((s, l)) if out_edges else None
         return _entry(ctx, cell, pin, out, st, senses[state_name(st)], s, l, load_last, e.key,
-                      settle_mult=4.0)
+                      settle_mult=4.0, out_edge=oe)
+
+    def check(e: Entry, m: dict[str, float]) -> str | None:
+        try:
+            _figures(ctx, m, senses[state_name(index[e.key][1])])
+        except NotSettled as exc:
+            return str(exc)
+        return None
 
     spec = DeckSpec(
         name=f"{ctx.corner.name}/{cell.short}/{pin}/{label}", template="tran_arc.sp",
         globals=ctx.globals(cell, f"{cell.name} {pin}->{out} {label} at {ctx.corner.name}", out),
         entries=entries, include_files=ctx.includes(cell),
-        retries=[Retry("settling windows four times as long", entry_update=doubled),
-                 Retry("integration method gear", {"OPTIONS": bench.OPTIONS + " method=gear"})])
+        retries=[Retry("settling windows four times as long", entry_update=longer),
+                 Retry("integration method gear", {"OPTIONS": bench.OPTIONS + " method=gear"})],
+        check=check)
     res = ctx.runner.run(spec)
     out_fig: dict = {}
     failures = []
@@ -146,12 +169,7 @@ def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[di
         if not r.ok:
             failures.append(f"{pin} {state_name(st) or '-'} slew={pt[0]:g} load={pt[1]:g}: {r.reason}")
             continue
-        try:
-            fig = _figures(ctx, r.measures, senses[state_name(st)])
-        except _NotSettled as exc:
-            failures.append(f"{pin} {state_name(st) or '-'} slew={pt[0]:g} load={pt[1]:g}: {exc}")
-            continue
-        out_fig.setdefault(pt, {})[state_name(st)] = fig
+        out_fig.setdefault(pt, {})[state_name(st)] = _figures(ctx, r.measures, senses[state_name(st)])
     if failures:
         raise EntryFailed(f"{cell.name} at {ctx.corner.name}: {len(failures)} entries failed:\n  "
                           + "\n  ".join(failures))
@@ -185,21 +203,6 @@ def _bound(v_lib: float, ctx: Context, pct: float, abs_s: float) -> float:
     return max(pct / 100.0 * abs(v_lib), ctx.t_lib(abs_s))
 
 
-def _curvature_error(ax, vals_along, i):
-    """Estimated error of linear interpolation at the centre of interval i, from the quadratic
-    through three neighbouring grid points."""
-    if len(ax) < 3:
-        return 0.0
-    k = i - 1 if i > 0 else 0
-    k = min(k, len(ax) - 3)
-    x = np.array(ax[k:k + 3])
-    y = np.array(vals_along[k:k + 3])
-    c = np.polyfit(x, y, 2)
-    xm = 0.5 * (ax[i] + ax[i + 1])
-    lin = 0.5 * (vals_along[i] + vals_along[i + 1])
-    return abs(np.polyval(c, xm) - lin)
-
-
 def build_pin(ctx: Context, cell: CellInfo, arc: Arc) -> list[ArcTables]:
     """All timing groups of one related pin: its states, grouped by measured sense."""
     pin, out = arc.related_pin, arc.output
@@ -218,18 +221,46 @@ def build_pin(ctx: Context, cell: CellInfo, arc: Arc) -> list[ArcTables]:
     return out_groups
 
 
+def _bracket(ax, x):
+    i = int(np.searchsorted(ax, x, side="right") - 1)
+    i = min(max(i, 0), len(ax) - 1)
+    return {ax[i], ax[min(i + 1, len(ax) - 1)]}
+
+
 def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTables:
     ax1, ax2 = list(arc.index_1), list(arc.index_2)
-    known: dict = {}   # every point run so far (grid and centres), so none is run twice
+    known: dict = {}   # every point run so far (grid, centres, edge midpoints): none runs twice
+    edges: dict = {}   # measured fastest output edge of each known point
 
-    def run(points, label):
-        new = [p for p in points if p not in known]
+    def run(points, label, pilot=False, grid=None):
+        new = [p for p in dict.fromkeys(points) if p not in known]
         if new:
-            known.update(run_points(ctx, cell, pin, out, states, senses, new, load_last, label))
+            if pilot:
+                # A pilot with tmax from the input ramps alone gives each point's output edge;
+                # the measured run then ties tmax to the fastest edge (F12). Pilot values are
+                # never written.
+                pil = run_points(ctx, cell, pin, out, states, senses, new, load_last,
+                                 label + "-pilot")
+                oe = {p: output_edge(ctx, pil[p]) for p in new}
+            else:
+                # Expected output edge of a new point: the fastest of the already-run grid
+                # points around it.
+                g1, g2 = grid or (ax1, ax2)
+                oe = {p: min(edges[(a, b)] for a in _bracket(g1, p[0]) for b in _bracket(g2, p[1]))
+                      for p in new}
+            known.update(run_points(ctx, cell, pin, out, states, senses, new, load_last, label, oe))
+            for p in new:
+                edges[p] = output_edge(ctx, known[p])
         return {p: known[p] for p in points}
 
-    data = run([(s, l) for s in ax1 for l in ax2], "grid")
+    data = run([(s, l) for s in ax1 for l in ax2], "grid", pilot=True)
     passes, checks = 0, []
+
+    def err_at(tables, per, s, l, t, pct, abs_s):
+        delay = DELAY_OF.get(t, t)
+        direct = per[slowest_state(per, delay)][t]
+        return abs(tables[t](s, l) - direct), direct, _bound(direct, ctx, pct, abs_s)
+
     while True:
         tabs, which = _combine(data, ax1, ax2, states)
         tables = {t: Table([ax1, ax2], v, ["input_net_transition", "total_output_net_capacitance"])
@@ -238,34 +269,42 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
                    for i in range(len(ax1) - 1) for j in range(len(ax2) - 1)]
         cdata = run([(c[0], c[1]) for c in centres], f"centres{passes}")
         worst = {"ratio": 0.0}
-        misses = []
+        misses = set()
         for (s, l, i, j) in centres:
-            per = cdata[(s, l)]
             for t in TABLES:
-                delay = DELAY_OF.get(t, t)
-                direct = per[slowest_state(per, delay)][t]
-                interp = tables[t](s, l)
-                err = abs(interp - direct)
-                full = _bound(direct, ctx, BOUND_PCT, BOUND_S)
-                ratio = err / full
-                if ratio > worst["ratio"]:
-                    worst = {"ratio": ratio, "table": t, "slew": s, "load": l, "direct": direct,
-                             "table_value": interp, "error_pct": 100 * err / abs(direct)}
+                err, direct, full = err_at(tables, cdata[(s, l)], s, l, t, BOUND_PCT, BOUND_S)
+                if err / full > worst["ratio"]:
+                    worst = {"ratio": err / full, "table": t, "slew": s, "load": l,
+                             "direct": direct, "table_value": tables[t](s, l),
+                             "error_pct": 100 * err / max(abs(direct), 1e-30)}
                 if err > _bound(direct, ctx, HALF_BOUND_PCT, HALF_BOUND_S):
-                    misses.append((i, j, t))
+                    misses.add((i, j))
         checks.append(worst)
         if not misses or passes >= MAX_PASSES:
             break
+        # Which axis to split: run the midpoints of the interval's edges, one along each axis,
+        # and split the axis whose one-dimensional interpolation misses; both where both miss
+        # or where neither does (the miss is in the cross term).
+        probes = {}
+        for i, j in misses:
+            sm, lm = (ax1[i] + ax1[i + 1]) / 2, (ax2[j] + ax2[j + 1]) / 2
+            probes[(i, j)] = ([(sm, ax2[j]), (sm, ax2[j + 1])], [(ax1[i], lm), (ax1[i + 1], lm)])
+        pts = [p for a, b in probes.values() for p in a + b]
+        pdata = run(pts, f"probes{passes}")
         add1, add2 = set(), set()
-        for i, j, t in misses:
-            e1 = max(_curvature_error(ax1, tabs[t][:, jj], i) for jj in (j, j + 1))
-            e2 = max(_curvature_error(ax2, tabs[t][ii, :], j) for ii in (i, i + 1))
-            if e1 >= e2:
+        for (i, j), (along1, along2) in probes.items():
+            def worst_ratio(ps):
+                return max(e / hb for p in ps for t in TABLES
+                           for e, _, hb in [err_at(tables, pdata[p], p[0], p[1], t,
+                                                   HALF_BOUND_PCT, HALF_BOUND_S)])
+            r1, r2 = worst_ratio(along1), worst_ratio(along2)
+            if r1 > 1 or r1 <= 1 >= r2:
                 add1.add((ax1[i] + ax1[i + 1]) / 2)
-            else:
+            if r2 > 1 or r1 <= 1 >= r2:
                 add2.add((ax2[j] + ax2[j + 1]) / 2)
+        old = (ax1, ax2)
         ax1 = sorted(set(ax1) | add1)
         ax2 = sorted(set(ax2) | add2)
         passes += 1
-        data = run([(s, l) for s in ax1 for l in ax2], f"pass{passes}")
+        data = run([(s, l) for s in ax1 for l in ax2], f"pass{passes}", grid=old)
     return ArcTables(pin, out, sense, states, tables, which, passes, checks, checks[-1]["ratio"])

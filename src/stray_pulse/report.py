@@ -1,0 +1,133 @@
+"""reports/CORNER.md: a short report of one named build, its own checks and signoff's figures.
+
+Reads build/{lib,validate}/CORNER/results.json and checks.json (written by `stray-pulse build`
+and `stray-pulse check`) and signoff's build/signoff/stray-pulse/report.json. A missing input is
+an error, never an empty section.
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+from .build import out_dir
+from .corner import Corner
+
+
+class ReportError(RuntimeError):
+    pass
+
+
+def _load(path: Path, what: str):
+    if not path.is_file():
+        raise ReportError(f"{path}: no {what}; run it first")
+    try:
+        return json.loads(path.read_text())
+    except ValueError as exc:
+        raise ReportError(f"{path}: garbled {what}: {exc}") from exc
+
+
+def signoff_figures(rep: dict, corner: str) -> dict:
+    """The kit median and the worst arc errors at this corner, from signoff's report.json."""
+    out = {"verdict": rep.get("verdict"), "median": None, "arcs": [], "checks": {}}
+    figs = rep.get("figures") or {}
+    for k, v in figs.items():
+        if "median" in k and corner in k:
+            out["median"] = (k, v)
+    for chk in rep.get("checks") or []:
+        name = chk.get("name") or chk.get("check")
+        items = chk.get("items") or []
+        bad = [i for i in items if str(i.get("status", "")).lower() not in ("pass", "ok", "n/a", "na")]
+        out["checks"][name] = (chk.get("status"), len(items), len(bad))
+        if name == "arcs":
+            for it in items:
+                if corner not in json.dumps(it):
+                    continue
+                t, n = it.get("table_ps"), it.get("ngspice_ps")
+                if isinstance(t, (int, float)) and isinstance(n, (int, float)) and n:
+                    out["arcs"].append((abs(t - n) / abs(n) * 100.0, abs(t - n), it.get("name") or it.get("item"), t, n))
+    out["arcs"].sort(key=lambda x: -x[0])
+    return out
+
+
+def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
+    c = res["corner"]
+    L = [f"# stray-pulse {c}{' (validation run)' if res['validate'] else ''}", "",
+         f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}; own checks by "
+         f"`stray-pulse check {'--validate ' if res['validate'] else ''}{c}`; sign-off by "
+         f"`{signoff_cmd}`. Header, thresholds and starting grids from the kit's "
+         f"{res['shipped_reference']} Liberty.", "",
+         "Extrapolation: " + ("; ".join(res["extrapolation"]) if res["extrapolation"] else "none "
+                              "(temperature within -40..125 C, vdd within the kit's shipped range)"), ""]
+    if res["left_out"]:
+        L += ["## Left out of the library", ""]
+        for cell, errs in res["left_out"].items():
+            L += [f"- {cell}: " + "; ".join(e.splitlines()[0] for e in errs)]
+        L.append("")
+    L += ["## DC noise margins (requirement 3)", "",
+          "Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV step).", "",
+          "| cell | input | NML (V) | state | NMH (V) | state | VIL..VIH (V) of that state |",
+          "|---|---|---|---|---|---|---|"]
+    for cell, d in res["cells"].items():
+        ms = {(m["pin"], m["state"]): m for m in d["margins"] if m["sweep"] == "rising"}
+        for pin, pi in d["per_input"].items():
+            (nml, s1), (nmh, s2) = pi["nml"], pi["nmh"]
+            m = ms[(pin, s1)]
+            L.append(f"| {cell.split('__')[1]} | {pin} | {nml:.3f} | {s1 or '-'} | {nmh:.3f} | "
+                     f"{s2 or '-'} | {m['vil']:.3f}..{m['vih']:.3f} |")
+    L += ["", "## NLDM grids and centre checks", "",
+          "| cell | pin | sense | states | grid | passes | worst centre error (last check) |",
+          "|---|---|---|---|---|---|---|"]
+    for cell, d in res["cells"].items():
+        for g in d["groups"]:
+            w = g["centre_checks"][-1]
+            where = (f"{w['table']} at slew {w['slew']:.4g}, load {w['load']:.4g}: "
+                     f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)") if "table" in w else "none"
+            L.append(f"| {cell.split('__')[1]} | {g['pin']} | {g['sense']} | {len(g['states'])} | "
+                     f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
+    L += ["", "## Own checks", ""]
+    by = {}
+    for f in checks:
+        by.setdefault(f["check"], []).append(f)
+    for k, fs in by.items():
+        w = max(fs, key=lambda f: f["error"] / f["limit"])
+        L.append(f"- {k}: {len(fs)} figures, {'all within' if all(f['ok'] for f in fs) else 'MISSES'} "
+                 f"the limit; worst {w['where']}: {w['error']:.3g} {w['unit']} (limit {w['limit']:g})")
+    L += ["", "## Sign-off", ""]
+    if so is None:
+        L.append("signoff's report was not read for this corner.")
+    else:
+        L.append(f"Verdict of the whole run: {so['verdict']}.")
+        if so["median"]:
+            L.append(f"Kit median error ({so['median'][0]}): {so['median'][1]} (limit 25%).")
+        else:
+            L.append("Kit median error: none reported for this corner (the kit does not ship it).")
+        if so["arcs"]:
+            L.append("Worst arc errors against signoff's own ngspice runs:")
+            for pct, d, name, t, n in so["arcs"][:3]:
+                L.append(f"- {name}: table {t:.4g} ps, ngspice {n:.4g} ps ({pct:.2f}%, {d:.3g} ps)")
+    k = res["counts"]
+    L += ["", "## Build counts", "",
+          f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "
+          f"transients {k['transients']}, dc sweeps {k['dc_sweeps']}, retried entries "
+          f"{k['retried_entries']}, ngspice CPU {k['ngspice_cpu_s']:.0f} s, wall {k['wall_s']:.0f} s, "
+          f"{k['cores']} cores.", ""]
+    return "\n".join(L)
+
+
+def main(project: Path, corner_name: str, validate: bool, signoff_report: str) -> int:
+    corner = Corner.parse(corner_name)
+    od = out_dir(project, corner, validate)
+    try:
+        res = _load(od / "results.json", "build results")
+        checks = _load(od / "checks.json", "own-check results")
+        so = signoff_figures(_load(project / signoff_report, "signoff report"), corner.name)
+    except ReportError as exc:
+        print(f"stray-pulse report: {exc}", file=sys.stderr)
+        return 2
+    name = f"{corner.name}{'-validation' if validate else ''}.md"
+    out = project / "reports" / name
+    out.parent.mkdir(exist_ok=True)
+    out.write_text(render(res, checks, so, "signoff run signoff/stray-pulse.toml"))
+    print(f"wrote reports/{name}")
+    return 0

@@ -1,0 +1,70 @@
+"""Design review F12: edge-tied tmax against 1 ps fixed-step runs at the grid corners of one arc."""
+from stray_pulse import bench, nldm
+from stray_pulse.bench import Context
+from stray_pulse.corner import Corner
+from stray_pulse.deck import Runner
+from stray_pulse.kit import Kit
+from stray_pulse.logic import expected_sense, sensitising_states, state_name
+
+CELL = "sky130_fd_sc_hd__inv_8"
+ABS_NS = 0.0002          # 0.2 ps in the library's time unit (ns)
+REL = 0.005
+
+
+def test_edge_tied_tmax_matches_1ps_at_grid_corners(tmp_path, monkeypatch):
+    """inv_8 A->Y at ss_125C_1v60: delays and transitions at the four grid corners agree with 1 ps
+    runs within 0.5% or 0.2 ps, whichever is larger."""
+    kit = Kit()
+    corner = Corner.parse("ss_125C_1v60")
+    shipped = kit.nearest(corner)
+    assert shipped == "ss_100C_1v60"
+    header = kit.header(shipped)
+    assert header.time_scale == 1e-9
+    cell = kit.cell(shipped, CELL)
+    arc = next(a for a in cell.arcs if a.related_pin == "A" and a.output == "Y")
+    ax1, ax2 = arc.index_1, arc.index_2
+    points = [(s, l) for s in (ax1[0], ax1[-1]) for l in (ax2[0], ax2[-1])]
+    states = sensitising_states(cell.function["Y"], cell.inputs, "A")
+    senses = {state_name(s): expected_sense(cell.function["Y"], s, "A") for s in states}
+    load_last = ax2[-1]
+
+    # Edge-tied: a pilot gives each point's output edge, then the measured run ties tmax to it,
+    # as nldm._refine does for the grid.
+    tied_runner = Runner(tmp_path / "tied" / "build", kit.model_hash())
+    ctx = Context(kit, corner, shipped, header, tied_runner)
+    pilot = nldm.run_points(ctx, cell, "A", "Y", states, senses, points, load_last, "grid-pilot")
+    out_edges = {p: nldm.output_edge(ctx, pilot[p]) for p in points}
+    tied = nldm.run_points(ctx, cell, "A", "Y", states, senses, points, load_last, "grid",
+                           out_edges)
+
+    # Reference: tmax fixed at the 1 ps floor, in its own cache folder.
+    ref_runner = Runner(tmp_path / "ref" / "build", kit.model_hash(), cache=False)
+    ref_ctx = Context(kit, corner, shipped, header, ref_runner)
+    with monkeypatch.context() as m:
+        m.setattr(bench, "TMAX_EDGE_FRACTION", 0.0)
+        assert bench.tmax_for(1e-9) == bench.TMAX_FLOOR_S
+        ref = nldm.run_points(ref_ctx, cell, "A", "Y", states, senses, points, load_last, "ref")
+    assert ref_runner.counts.decks >= 1 and ref_runner.counts.cached_decks == 0
+    assert tied_runner.counts.decks >= 2
+
+    worst, misses = None, []
+    for p in points:
+        for st in states:
+            name = state_name(st)
+            a, b = tied[p][name], ref[p][name]
+            for t in nldm.TABLES:
+                diff = abs(a[t] - b[t])
+                bound = max(REL * abs(b[t]), ABS_NS)
+                rec = (diff / bound, diff, t, p, a[t], b[t])
+                if worst is None or rec > worst:
+                    worst = rec
+                if diff > bound:
+                    misses.append(rec)
+    ratio, diff, t, p, a, b = worst
+    print(f"largest F12 difference: {t} at slew {p[0]:g} ns, load {p[1]:g} pF: edge-tied {a:.6g} ns "
+          f"against 1 ps {b:.6g} ns, |diff| {diff * 1e3:.4f} ps ({100 * diff / abs(b):.4f}%), "
+          f"{ratio:.3f} of the bound")
+    for p in points:
+        print(f"  slew {p[0]:g} load {p[1]:g}: output edge {out_edges[p] * 1e12:.1f} ps, "
+              f"tmax {bench.tmax_for(ctx.full_ramp(p[0], 'rise'), ctx.full_ramp(p[0], 'fall'), out_edges[p]) * 1e12:.2f} ps")
+    assert not misses, misses

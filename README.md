@@ -1,0 +1,37 @@
+# stray-pulse
+
+A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 in batch mode,
+re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances and
+(as they are built) noise tables by Shepard and Narayanan's noise-stability analysis ("Noise in
+Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
+yet is listed, row by row, in signoff/pending.
+
+## Two commands
+
+    make lib     # the main job: builds ss_125C_1v60 for the cells built so far, into a venv it creates
+    make test    # what CI runs: pytest, a cold build of both CI corners, own checks, signoff, pending
+
+`make lib` writes `build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib`. Other corners:
+`make lib CORNER=ff_n40C_1v65`, or `.venv/bin/stray-pulse build CORNER`. A corner the kit ships is
+built only as a validation run, `stray-pulse build --validate tt_025C_1v80`, into
+`build/validate/CORNER/`. `stray-pulse corners [NAMES]` lists the kit's shipped corners and says
+whether each named one is missing.
+
+## What it needs
+
+- ngspice 45, OpenSTA (`sta`), Yosys, python3 and make on PATH; `PDK_ROOT` pointing at the folder
+  that holds `sky130A`.
+- `signoff`, the installed sign-off command: `make test` runs `signoff run signoff/stray-pulse.toml`
+  whole on what it has just built and fails when that fails. Only a last line of **SIGNOFF PASS**
+  is signed off; SIGNOFF OPEN means every failing item stands on signoff/pending, and nothing
+  with open rows is released.
+
+## Layout
+
+    src/stray_pulse/        the tool (kit, corner, deck, nldm, capacitance, margins, liberty, ...)
+    src/stray_pulse/decks/  ngspice deck templates with @NAME@ placeholders
+    signoff/                sign-off configuration, the locked limits copy, the pending list
+    tests/                  pytest; tests/cases/ (own inputs), tests/fixtures/ (from elsewhere)
+    reports/                short reports of named runs, and the kit-histogram script
+    libs/                   small Liberty samples, each naming the command that generated it
+    docs/method.md          the method against the paper, and the design-review table

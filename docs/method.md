@@ -1,0 +1,198 @@
+# stray-pulse: the method as built
+
+What the tool does today, section by section, against Shepard and Narayanan, "Noise in Deep
+Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM timing, pin
+capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, and the
+Liberty writer. Where the paper has no counterpart, this file says so. The plan for the whole tool
+is the architecture; the faults found in it are the design review's F1..F15 (table at the end).
+
+## 1. Corners and what is read from the kit
+
+The paper has no section on corners. A corner here is (process, temperature, vdd), named as the
+kit names its Liberty files (`ss_125C_1v60`); the process is a `.lib` section of
+`libs.tech/combined/sky130.lib.spice` (tt, ss, ff, sf, fs).
+
+- Shipped corners are the `sky130_fd_sc_hd__<corner>.lib` file names; `stray-pulse corners`
+  confirms each against its `operating_conditions` group. `stray-pulse build` refuses a shipped
+  corner unless `--validate`, which writes to `build/validate/CORNER/` and labels the Liberty as a
+  validation run; `--validate` on a corner the kit does not ship is refused too.
+- Extrapolation flags: a temperature outside -40..125 C (the specification, requirement 1) and, as
+  the project's own flag, a vdd outside the range of the kit's shipped corners. Both go into the
+  Liberty header comment and the build's `results.json`.
+- Nearest shipped Liberty: same process first (else tt), then nearest vdd, then nearest
+  temperature. From its header only: `time_unit`, `voltage_unit`, `current_unit`,
+  `pulling_resistance_unit`, `capacitive_load_unit`, `input_threshold_pct_rise/fall`,
+  `output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`,
+  `slew_derate_from_library` and the `voltage_map` names. A missing or garbled one fails the build.
+- Index grids: each cell's `index_1` (input_net_transition) and `index_2`
+  (total_output_net_capacitance) from that cell's own timing tables in the same file. Index values
+  only; no table value is read. The header and the wanted `cell` groups are cut out by brace
+  matching before parsing.
+- From the kit besides: the cell's `.subckt` from `libs.ref/sky130_fd_sc_hd/spice`, written into
+  the run folder; area from the LEF `SIZE`, which must match the shipped `area` within 0.1%;
+  `function`, pin directions and `three_state` from the shipped cell group.
+
+## 2. Decks and runs
+
+Shepard and Narayanan, §3: a static analysis built on simulations of small numbers of transistors,
+basically individual gates. Every deck here simulates one cell.
+
+- Templates in `src/stray_pulse/decks/` (`tran_arc.sp`, `cap.sp`, `dc_vtc.sp`) are plain ngspice
+  decks with `@NAME@` placeholders; a placeholder left unfilled is an error.
+- One deck per table set: all entries of one related pin's timing group (every grid point at
+  every side state; the four NLDM tables come from the same runs), one deck per refinement pass
+  and per centre check, one per cell for capacitance, one per cell for transfer curves. Each deck
+  loads `.lib ".../sky130.lib.spice" <process>` once, sets `.temp`, `.option reltol=1e-4`,
+  `set num_threads=1` and `set rndseed=1`; all its entries run nested in its `.control` block
+  (`alter` of the sources and the load, `destroy all`, then the analysis and its `meas`).
+- Per-entry status: each entry echoes `ENTRY key`, then `STATUS key <plot name>`, `TEND key <last
+  time point>` and one `MEAS key name value` per measure. An entry fails alone when its ENTRY line
+  never appears, an ngspice error line (error, fatal, timestep too small, singular matrix, no
+  convergence, interrupted, aborted) falls inside it, its plot is not a fresh `tran` or `dc` plot,
+  its last time point falls short of `tstop`, a measure is missing or not a number, or its curve
+  file is missing or empty. A non-zero ngspice exit fails every entry of the deck.
+- Counted retries: failed entries, and only they, run again in a new deck that changes one stated
+  option, written into the deck's comment line and kept with the entry's result. NLDM: first the
+  settling windows four times as long, then `method=gear`. Capacitance: `method=gear`. Transfer
+  curves: `itl1=500`. An entry still failing has no value; its reason is kept. Nothing is ever
+  written in its place.
+- Cache key: SHA-256 of the filled deck text (which holds no path of the project: the netlist is
+  included by name from the run folder), the included netlist text, a content hash of every file
+  under `libs.tech/combined`, the ngspice version and the measure parser's version. Stored values
+  are the parsed measures and curves; a deck is stored only when all its entries are ok.
+- Worker pool: the cores in `os.sched_getaffinity(0)`, capped by the quota of the cgroup's
+  `cpu.max`; one run folder per worker and at most one ngspice per worker, each run as
+  `ngspice -b` with `OMP_NUM_THREADS=1` and `num_threads=1`.
+- The build log and `results.json` count decks, cached decks, model loads, transients, DC sweeps,
+  retried and failed entries, ngspice CPU seconds (from `wait4`) and wall time.
+
+## 3. Time step
+
+- `tmax` is 1/50 of the fastest input edge of the entry (the full-swing duration of its ramp),
+  never below 1 ps; the `tran` step is the same value. `reltol=1e-4` in every deck.
+- The rule comes from a probe on inv_8 at ss_125C_1v60 that compared `tmax` of 1 ps, 20 ps and
+  100 ps, with `reltol` 1e-3 and 1e-4. At 20 ps with `reltol` 1e-3 the output slew at 0.5 fF came
+  out 5.5 ps, against 4.4 ps at 1 ps. That is why the floor is 1 ps; `reltol` 1e-4 was chosen
+  from the same probe.
+- `tstop`: the first edge starts at 50 ps; each edge is followed by a settling window of 1 ns plus
+  12 ns times the load over the cell's largest shipped load.
+
+## 4. NLDM timing
+
+Shepard and Narayanan, §3, set noise analysis beside static timing analysis, whose waveforms are
+saturated ramps, and drive the gate simulations with worst-case assumptions. The NLDM tables are
+that timing side, and the slowest side state is their worst case.
+
+- Driver waveform: an ideal straight ramp at the related pin whose full swing lasts
+  slew / slew_derate_from_library / ((upper - lower) / 100) for the header's slew thresholds.
+- One transient per entry measures both output edges: the pin ramps up, the output settles, the
+  pin ramps down, the output settles. Delay from the input at `input_threshold_pct_rise/fall` to
+  the output at `output_threshold_pct_rise/fall`; slew between the slew thresholds, times
+  `slew_derate_from_library`. The load is a capacitor on the output, set per entry.
+- Side states: every assignment of the other inputs under which the output follows the pin,
+  enumerated from the shipped `function`; each state's sense comes from the function. States of
+  one sense form one timing group.
+- Each entry of `cell_rise` and `cell_fall` is the slowest state's value at that point (ties: the
+  larger state name); `rise_transition` and `fall_transition` come from the run of the state that
+  set the matching delay.
+- Settle check: the output at the start, between the edges and at the end must lie within 1% of
+  vdd of the rails its sense expects. The check reads the parsed measures after the deck and its
+  retries; an entry that misses it fails.
+- Grid: the cell's shipped grid first. Then at the centre of every grid interval (both axes'
+  midpoints) every state is run, and the bilinear interpolant of each table is compared with the
+  direct value. Where it misses half the bound (2.5% or 1 ps, whichever is larger), the axis whose
+  quadratic through three neighbouring grid points predicts the larger interpolation error gains
+  the interval's midpoint. At most 3 passes; a (slew, load) point already run is never run again.
+- After the last check a group whose worst centre error exceeds the full bound (5% or 2 ps) leaves
+  its cell out of the Liberty whole, named with table, slew, load and error; a failed entry in any
+  of the cell's decks does the same. The build then exits non-zero.
+
+## 5. Pin capacitance
+
+Shepard and Narayanan, §4, model receiver inputs as capacitances in the interconnect analysis;
+this is the capacitance a receiver input presents.
+
+- Charge over swing: one transient per (input, side state) ramps the pin up and down at the
+  measurement point; the charge delivered by the pin's source from the start of each ramp until
+  the next edge (the settling window included), divided by vdd, is that edge's capacitance. It
+  includes the Miller charge of the switching stage. The output must settle within 1% of vdd.
+- Per pin, `rise_capacitance` and `fall_capacitance` are each the largest over the states (each
+  naming its state in `results.json`); `capacitance` is their mean.
+- Measurement point: the middle slew of the cell's shipped `index_1` and the lightest load of its
+  `index_2`.
+
+## 6. DC noise margins
+
+Shepard and Narayanan, §2.3, define NML and NMH from the unity-gain points of the DC voltage
+transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a quiet high).
+
+- For each (input, side state) a `.dc` sweep of the input from 0 to vdd at 1 mV, and a second
+  from vdd to 0, with the side inputs at the state's levels, writes Vout(Vin).
+- dVout/dVin by central difference (one-sided at the two ends). Unity-gain points where
+  |dVout/dVin| = 1, interpolated between samples. Exactly two, or the curve fails, named with the
+  points found, and the cell is left out.
+- VIL is the first unity-gain point from the low side, VIH the last. The state is inverting when
+  Vout at the low end exceeds Vout at the high end (measured from the curve). Inverting:
+  VOH = Vout(VIL), VOL = Vout(VIH). Non-inverting: VOL = Vout(VIL), VOH = Vout(VIH).
+  NML = VIL - VOL, NMH = VOH - VIH.
+- Per input, NML and NMH are each the minimum over its states from the rising sweeps, naming the
+  state. The falling sweeps' margins are kept beside them in `results.json`.
+- Margins are for the corner's report only (in `results.json` now; the report writer is not
+  built yet), not for the Liberty, for now.
+
+## 7. Writing Liberty
+
+- One file per corner, `build/lib/CORNER/stray_pulse__CORNER.lib` (validation runs under
+  `build/validate/`), library `stray_pulse__CORNER`. A header comment names the command, commit,
+  date, corner, the shipped file that gave units and grids, extrapolation and the cells left out.
+- Header: `technology`, `delay_model : table_lookup`, the units and thresholds read in section 1,
+  `nom_process`, `nom_temperature`, `nom_voltage`, `operating_conditions` and
+  `default_operating_conditions` at the corner, `voltage_map` (VGND, VNB, VPB, VPWR), and one
+  `lu_table_template` per grid size (`variable_1 : input_net_transition; variable_2 :
+  total_output_net_capacitance`).
+- Cell: `area`; `pg_pin` with `pg_type`, `physical_connection`, `related_bias_pin`,
+  `voltage_name`; input `pin` with `direction`, `capacitance`, `rise_capacitance`,
+  `fall_capacitance`, `max_transition` (the largest slew index of the cell's groups),
+  `related_power_pin`, `related_ground_pin`; output `pin` with `direction`, `function`,
+  `max_capacitance` (the smallest of its groups' largest load index), `related_power_pin`,
+  `related_ground_pin`, and one `timing` group per related pin and sense: `related_pin`,
+  `timing_sense`, `timing_type : combinational`, `cell_rise`, `cell_fall`, `rise_transition`,
+  `fall_transition`, each with `index_1`, `index_2` and `values`, ten significant digits.
+- Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
+  `input_voltage` or `output_voltage` groups yet, no noise groups.
+
+## 8. Not built yet
+
+- Noise immunity (`noise_immunity_high/low`; Shepard and Narayanan, §2.3, noise tolerance):
+  signoff/pending `req4-noise-tolerance`.
+- Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2): signoff/pending
+  `req5-propagated-noise`.
+- Noise equivalence classes, preconditioning and the |s| < 1 stability check (Shepard and
+  Narayanan, §3.2.2): signoff/pending `req6-classes-stability`.
+- The OpenSTA path check (Shepard and Narayanan, §3 and §2.2.2): signoff/pending
+  `req7-opensta-path`.
+- a22oi_2, nand3_2, mux2i_1 and ebufn_2: signoff/pending, their `.../present` rows.
+- The own checks of the architecture, §9 (including the manifest check, signoff/pending
+  `manifest-release-and-ci`) and the corner report writer.
+
+## 9. The project's own review table
+
+Every fault of the design review, and what shows its fix in this repository.
+
+| # | fault | shown by |
+|---|---|---|
+| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | not built yet (requirement 4, noise immunity per pin) |
+| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | not built yet (requirement 5) |
+| F3 | The width check tested its own source; unseen points sat on refinement centres. | not built yet (requirement 4, width and unseen-point checks) |
+| F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
+| F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | not built yet (requirement 2, ebufn_2 with its bus fixture) |
+| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check not built yet |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: inv_8 and a21oi_1 at both CI corners; `.ci/run` prints the time of `make test`, and CI time is in the closing note of the session |
+| F8 | Widths in the wrong unit drove the checks to runs of hours. | not built yet (requirement 4, width-check decks; fault 2) |
+| F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
+| F10 | The immunity width axis waited for a height that never comes. | not built yet (requirement 4) |
+| F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
+| F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
+| F13 | One deck per immunity entry made model loads dominate. | one deck per table with models loaded once, counted as decks and model loads in the build's counts; immunity decks not built yet |
+| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
+| F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
