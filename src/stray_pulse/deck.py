@@ -357,10 +357,13 @@ class Runner:
             cpu = ru.ru_utime + ru.ru_stime
             log = logf.read_text() if logf.exists() else ""
             results = parse_output(log + "\n" + stdout, entries, folder)
+            # ngspice 45 in batch mode exits 1 when the deck's last analysis aborted; entries that
+            # finished before it carry their own complete status and stand, those that did not
+            # have already failed in parse_output.
             if proc.returncode != 0:
                 for r in results.values():
-                    if r.ok:
-                        r.ok, r.reason, r.measures = False, f"ngspice exit {proc.returncode}", {}
+                    if not r.ok:
+                        r.reason += f" (ngspice exit {proc.returncode})"
             with self._lock:
                 self.counts.decks += 1
                 self.counts.model_loads += 1
