@@ -17,6 +17,7 @@ import queue
 import re
 import shutil
 import subprocess
+import tempfile
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -253,7 +254,9 @@ class Runner:
                  cache: bool = True, log: Callable[[str], None] | None = None):
         self.build = Path(build)
         self.cache_dir = self.build / "cache"
-        self.run_dir = self.build / "run"
+        # Run folders are this process's own: two builds in one project never share a folder.
+        (self.build / "run").mkdir(parents=True, exist_ok=True)
+        self.run_dir = Path(tempfile.mkdtemp(prefix=f"p{os.getpid()}-", dir=self.build / "run"))
         self.model_hash = model_hash
         self.workers = workers or usable_cores()
         self.cache = cache

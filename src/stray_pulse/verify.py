@@ -50,7 +50,7 @@ class Finding:
 
     def line(self) -> str:
         return (f"{'ok  ' if self.ok else 'MISS'} {self.check} {self.where}: {self.value:.5g} against "
-                f"{self.reference:.5g} {self.unit}, error {self.error:.3g} (limit {self.limit:g})")
+                f"{self.reference:.5g}, error {self.error:.3g} {self.unit} (limit {self.limit:g} {self.unit})")
 
 
 def worst(findings: list[Finding]) -> Finding:
@@ -92,8 +92,7 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
     findings = []
     for cg in cells:
         name = _unq(cg.args[0])
-        _, ports = kit.subckt(name)
-        netlist, _ = kit.subckt(name)
+        netlist, ports = kit.subckt(name)
         pins = {_unq(p.args[0]): p for p in cg.get_groups("pin")}
         inputs = [p for p, g in pins.items() if _unq(_attr(g, "direction")) == "input"]
         outs = [p for p, g in pins.items() if _unq(_attr(g, "direction")) == "output"]
