@@ -8,7 +8,7 @@ VALIDATE ?= tt_025C_1v80
 export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib validate check signoff pytest test pending tools clean
+.PHONY: venv lib validate check signoff pytest test pending tools clean samples reports
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -51,6 +51,15 @@ test: venv tools
 	$(SP) check --validate $(VALIDATE)
 	signoff run signoff/stray-pulse.toml
 	$(MAKE) --no-print-directory pending
+
+# Committed samples and reports come from a finished build, check and signoff run.
+samples:
+	cp build/lib/$(CORNER)/stray_pulse__$(CORNER).lib libs/stray_pulse__$(CORNER).lib
+	cp build/validate/$(VALIDATE)/stray_pulse__$(VALIDATE).lib libs/stray_pulse__$(VALIDATE)-validation.lib
+
+reports:
+	$(SP) report $(CORNER)
+	$(SP) report --validate $(VALIDATE)
 
 clean:
 	rm -rf build

@@ -127,14 +127,16 @@ def output_edge(ctx: Context, fig: dict[str, dict[str, float]]) -> float:
 
 def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[dict[str, int]],
                senses: dict[str, str], points: list[tuple[float, float]], load_last: float,
-               label: str, out_edges: dict | None = None):
-    """Runs every (slew, load) point at every state in one deck; returns figures by point and
-    state name. `out_edges` gives each point's expected output edge for tmax; without it the
-    deck is a pilot whose tmax follows the input ramps only. A failed entry (after its retries)
-    raises EntryFailed naming all failures."""
+               label: str, out_edges: dict | None = None, states_for: dict | None = None):
+    """Runs every (slew, load) point at every state (or at the states `states_for` names for
+    it) in one deck; returns figures by point and state name. `out_edges` gives each point's
+    expected output edge for tmax; without it the deck is a pilot whose tmax follows the input
+    ramps only. A failed entry (after its retries) raises EntryFailed naming all failures."""
     entries, index = [], {}
     for p, (s, l) in enumerate(points):
         for k, st in enumerate(states):
+            if states_for is not None and state_name(st) not in states_for[(s, l)]:
+                continue
             key = f"p{p}s{k}"
             index[key] = ((s, l), st)
             oe = out_edges.get((s, l)) if out_edges else None
@@ -232,15 +234,31 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
     known: dict = {}   # every point run so far (grid, centres, edge midpoints): none runs twice
     edges: dict = {}   # measured fastest output edge of each known point
 
-    def run(points, label, pilot=False, grid=None):
-        new = [p for p in dict.fromkeys(points) if p not in known]
-        if new:
+    all_names = [state_name(st) for st in states]
+
+    def run(points, label, pilot=False, grid=None, which=None):
+        """Runs what is not known yet. Grid points need every state; a centre or probe (given
+        `which`, the slowest states of the grid) needs only the states that set some table at
+        the grid points around it, since the slowest state there is one of them."""
+        need = {}
+        for p in dict.fromkeys(points):
+            if which is None:
+                want = all_names
+            else:
+                i = min(max(int(np.searchsorted(ax1, p[0], side="right") - 1), 0), len(ax1) - 2)
+                j = min(max(int(np.searchsorted(ax2, p[1], side="right") - 1), 0), len(ax2) - 2)
+                want = sorted({which[t][a][b] for t in TABLES for a in (i, i + 1) for b in (j, j + 1)})
+            missing = [n for n in want if n not in known.get(p, {})]
+            if missing:
+                need[p] = missing
+        if need:
+            new = list(need)
             if pilot:
                 # A pilot with tmax from the input ramps alone gives each point's output edge;
                 # the measured run then ties tmax to the fastest edge (F12). Pilot values are
                 # never written.
                 pil = run_points(ctx, cell, pin, out, states, senses, new, load_last,
-                                 label + "-pilot")
+                                 label + "-pilot", states_for=need)
                 oe = {p: output_edge(ctx, pil[p]) for p in new}
             else:
                 # Expected output edge of a new point: the fastest of the already-run grid
@@ -248,8 +266,10 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
                 g1, g2 = grid or (ax1, ax2)
                 oe = {p: min(edges[(a, b)] for a in _bracket(g1, p[0]) for b in _bracket(g2, p[1]))
                       for p in new}
-            known.update(run_points(ctx, cell, pin, out, states, senses, new, load_last, label, oe))
+            got = run_points(ctx, cell, pin, out, states, senses, new, load_last, label, oe,
+                             states_for=need)
             for p in new:
+                known.setdefault(p, {}).update(got[p])
                 edges[p] = output_edge(ctx, known[p])
         return {p: known[p] for p in points}
 
@@ -267,7 +287,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
                   for t, v in tabs.items()}
         centres = [((ax1[i] + ax1[i + 1]) / 2, (ax2[j] + ax2[j + 1]) / 2, i, j)
                    for i in range(len(ax1) - 1) for j in range(len(ax2) - 1)]
-        cdata = run([(c[0], c[1]) for c in centres], f"centres{passes}")
+        cdata = run([(c[0], c[1]) for c in centres], f"centres{passes}", which=which)
         worst = {"ratio": 0.0}
         misses = set()
         for (s, l, i, j) in centres:
@@ -290,7 +310,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
             sm, lm = (ax1[i] + ax1[i + 1]) / 2, (ax2[j] + ax2[j + 1]) / 2
             probes[(i, j)] = ([(sm, ax2[j]), (sm, ax2[j + 1])], [(ax1[i], lm), (ax1[i + 1], lm)])
         pts = [p for a, b in probes.values() for p in a + b]
-        pdata = run(pts, f"probes{passes}")
+        pdata = run(pts, f"probes{passes}", which=which)
         add1, add2 = set(), set()
         for (i, j), (along1, along2) in probes.items():
             def worst_ratio(ps):

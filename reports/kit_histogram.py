@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Regenerates the kit-error histogram of a validation corner from signoff's own comparison.
+
+Reads build/signoff/stray-pulse/models/reference.CORNER.csv, which `signoff run
+signoff/stray-pulse.toml` writes when it compares the validation library's delays and slews with
+the kit's tables, and prints a text histogram of the signed relative errors (ours against the
+kit's), with their median. With matplotlib installed (pip install '.[plot]') and --png FILE it also
+draws the histogram. It reads no table itself; every figure is signoff's.
+
+usage: python3 reports/kit_histogram.py [CORNER] [--png FILE]
+"""
+import csv
+import statistics
+import sys
+from pathlib import Path
+
+
+def errors(path: Path) -> list[float]:
+    if not path.is_file():
+        sys.exit(f"kit_histogram: {path} is missing; run signoff first")
+    with path.open() as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        sys.exit(f"kit_histogram: {path} has no rows")
+    cols = rows[0].keys()
+    col = next((c for c in cols if "err" in c.lower() and "pct" in c.lower()), None) or \
+        next((c for c in cols if "err" in c.lower()), None)
+    if col is None:
+        sys.exit(f"kit_histogram: no error column in {path} (columns: {', '.join(cols)})")
+    out = []
+    for r in rows:
+        try:
+            out.append(float(r[col]))
+        except (TypeError, ValueError):
+            sys.exit(f"kit_histogram: unreadable {col} value {r[col]!r} in {path}")
+    return out
+
+
+def main(argv):
+    corner = next((a for a in argv if not a.startswith("--") and not a.endswith(".png")), "tt_025C_1v80")
+    path = Path("build/signoff/stray-pulse/models") / f"reference.{corner}.csv"
+    e = errors(path)
+    lo, hi, n = -60.0, 60.0, 24
+    w = (hi - lo) / n
+    counts = [0] * n
+    for x in e:
+        counts[min(n - 1, max(0, int((x - lo) // w)))] += 1
+    print(f"kit error histogram, {corner}: {len(e)} delays and slews, median |error| "
+          f"{statistics.median(abs(x) for x in e):.1f}% (signoff reference, limit 25%)")
+    for k, c in enumerate(counts):
+        print(f"{lo + k * w:6.0f}..{lo + (k + 1) * w:4.0f}% {c:5d} " + "#" * (60 * c // max(counts)))
+    if "--png" in argv:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        out = argv[argv.index("--png") + 1]
+        plt.figure(figsize=(5, 3))
+        plt.hist(e, bins=40)
+        plt.xlabel("error against the kit's tables (%)")
+        plt.ylabel("table entries")
+        plt.title(f"stray-pulse {corner} against the kit")
+        plt.tight_layout()
+        plt.savefig(out, dpi=80)
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -50,7 +50,10 @@ basically individual gates. Every deck here simulates one cell.
   never appears, an ngspice error line (error, fatal, timestep too small, singular matrix, no
   convergence, interrupted, aborted) falls inside it, its plot is not a fresh `tran` or `dc` plot,
   its last time point falls short of `tstop`, a measure is missing or not a number, or its curve
-  file is missing or empty. A non-zero ngspice exit fails every entry of the deck.
+  file is missing or empty, or the measurement's own test of its measures fails (NLDM: the
+  output settled on its rails). ngspice 45 exits 1 when the deck's last analysis aborted; the
+  entries that finished before it keep their own complete status (tests/test_f6_nonconverging.py
+  runs the aborting entry first and last).
 - Counted retries: failed entries, and only they, run again in a new deck that changes one stated
   option, written into the deck's comment line and kept with the entry's result. NLDM: first the
   settling windows four times as long, then `method=gear`. Capacitance: `method=gear`. Transfer
@@ -61,15 +64,24 @@ basically individual gates. Every deck here simulates one cell.
   under `libs.tech/combined`, the ngspice version and the measure parser's version. Stored values
   are the parsed measures and curves; a deck is stored only when all its entries are ok.
 - Worker pool: the cores in `os.sched_getaffinity(0)`, capped by the quota of the cgroup's
-  `cpu.max`; one run folder per worker and at most one ngspice per worker, each run as
+  `cpu.max`; one run folder per worker, made fresh for each process so that two builds in one
+  project never share a folder, and at most one ngspice per worker, each run as
   `ngspice -b` with `OMP_NUM_THREADS=1` and `num_threads=1`.
 - The build log and `results.json` count decks, cached decks, model loads, transients, DC sweeps,
   retried and failed entries, ngspice CPU seconds (from `wait4`) and wall time.
 
 ## 3. Time step
 
-- `tmax` is 1/50 of the fastest input edge of the entry (the full-swing duration of its ramp),
-  never below 1 ps; the `tran` step is the same value. `reltol=1e-4` in every deck.
+- `tmax` is 1/50 of the fastest edge of the entry, never below 1 ps: the full-swing input ramps
+  and the output's expected full-swing edge (its 20-80% slew over 0.6). The output edge of a grid
+  point comes from a pilot run of the same deck whose `tmax` follows the input ramps alone (pilot
+  values are never written); a later point (centre, probe, added grid point) takes the fastest
+  measured edge of the grid points around it. The `tran` step is the same value. `reltol=1e-4`
+  in every deck.
+- Why the output edge counts: on a21oi_1 B1 at ss_125C_1v60, 5 ns slew and 0.9 fF, `tmax` from
+  the input ramp alone (167 ps) put `cell_fall` 25 ps away from a 4 ps step; the slow input with
+  a light load gives a fast output edge. tests/test_f12_tmax.py compares the edge-tied step with
+  1 ps runs at the four grid corners of inv_8 A at ss_125C_1v60 (0.5% or 0.2 ps).
 - The rule comes from a probe on inv_8 at ss_125C_1v60 that compared `tmax` of 1 ps, 20 ps and
   100 ps, with `reltol` 1e-3 and 1e-4. At 20 ps with `reltol` 1e-3 the output slew at 0.5 fF came
   out 5.5 ps, against 4.4 ps at 1 ps. That is why the floor is 1 ps; `reltol` 1e-4 was chosen
@@ -96,13 +108,18 @@ that timing side, and the slowest side state is their worst case.
   larger state name); `rise_transition` and `fall_transition` come from the run of the state that
   set the matching delay.
 - Settle check: the output at the start, between the edges and at the end must lie within 1% of
-  vdd of the rails its sense expects. The check reads the parsed measures after the deck and its
-  retries; an entry that misses it fails.
+  vdd of the rails its sense expects. It runs on each entry's measures inside the deck runner, so
+  a miss is retried with settling windows four times as long before the entry fails.
 - Grid: the cell's shipped grid first. Then at the centre of every grid interval (both axes'
   midpoints) every state is run, and the bilinear interpolant of each table is compared with the
-  direct value. Where it misses half the bound (2.5% or 1 ps, whichever is larger), the axis whose
-  quadratic through three neighbouring grid points predicts the larger interpolation error gains
-  the interval's midpoint. At most 3 passes; a (slew, load) point already run is never run again.
+  direct value. Where it misses half the bound (2.5% or 1 ps, whichever is larger), the
+  midpoints of the interval's edges are run (one pair along each axis): the axis whose
+  one-dimensional interpolation misses gains the interval's midpoint; both axes gain it where both
+  miss or where neither does (the miss is in the cross term). At most 3 passes; a (slew, load)
+  point already run is never run again. A first version chose the axis from a quadratic through
+  neighbouring grid points; near 0.5-1 fF at slow slews the delay grows like the square root of
+  the load, the estimate picked the slew axis each time, and a21oi_1 B1 still missed after 3
+  passes.
 - After the last check a group whose worst centre error exceeds the full bound (5% or 2 ps) leaves
   its cell out of the Liberty whole, named with table, slew, load and error; a failed entry in any
   of the cell's decks does the same. The build then exits non-zero.
