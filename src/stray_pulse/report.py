@@ -29,24 +29,32 @@ def _load(path: Path, what: str):
 
 def signoff_figures(rep: dict, corner: str) -> dict:
     """The kit median and the worst arc errors at this corner, from signoff's report.json."""
-    out = {"verdict": rep.get("verdict"), "median": None, "arcs": [], "checks": {}}
-    figs = rep.get("figures") or {}
+    try:
+        checks = rep["checks"]
+        figs = rep.get("figures") or {}
+        out = {"verdict": rep["verdict"], "median": None, "arcs": [], "checks": {}}
+    except (KeyError, TypeError) as exc:
+        raise ReportError(f"signoff report lacks {exc}") from exc
     for k, v in figs.items():
-        if "median" in k and corner in k:
+        if k.startswith("kit_median_error_") and f"_{corner}_" in k:
             out["median"] = (k, v)
-    for chk in rep.get("checks") or []:
-        name = chk.get("name") or chk.get("check")
+    for name, chk in checks.items():
         items = chk.get("items") or []
-        bad = [i for i in items if str(i.get("status", "")).lower() not in ("pass", "ok", "n/a", "na")]
-        out["checks"][name] = (chk.get("status"), len(items), len(bad))
-        if name == "arcs":
-            for it in items:
-                if corner not in json.dumps(it):
-                    continue
-                t, n = it.get("table_ps"), it.get("ngspice_ps")
-                if isinstance(t, (int, float)) and isinstance(n, (int, float)) and n:
-                    out["arcs"].append((abs(t - n) / abs(n) * 100.0, abs(t - n), it.get("name") or it.get("item"), t, n))
-    out["arcs"].sort(key=lambda x: -x[0])
+        out["checks"][name] = (chk.get("status"), len(items),
+                               sum(1 for i in items if i.get("status") != "pass"))
+        if name != "arcs":
+            continue
+        for it in items:
+            if f"/{corner}/" not in it.get("name", "") or "table_ps" not in it:
+                continue
+            t = float(it["table_ps"])
+            # signoff gives the range over the side states its `when` allows; the table entry
+            # is the slowest state's, so it is compared with the largest.
+            ns = it["ngspice_ps"]
+            n = float(max(ns) if isinstance(ns, list) else ns)
+            out["arcs"].append((100.0 * abs(t - n) / abs(n), abs(t - n), it["name"], t, n))
+    # worst first, as a share of the bound: 5% or 2 ps, whichever is larger
+    out["arcs"].sort(key=lambda x: -x[1] / max(0.05 * abs(x[4]), 2.0))
     return out
 
 
@@ -103,7 +111,9 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
         else:
             L.append("Kit median error: none reported for this corner (the kit does not ship it).")
         if so["arcs"]:
-            L.append("Worst arc errors against signoff's own ngspice runs:")
+            n_arcs = len(so["arcs"])
+            L.append(f"Worst of signoff's {n_arcs} delay and slew comparisons at this corner (its own "
+                     "ngspice runs, on and between grid points):")
             for pct, d, name, t, n in so["arcs"][:3]:
                 L.append(f"- {name}: table {t:.4g} ps, ngspice {n:.4g} ps ({pct:.2f}%, {d:.3g} ps)")
     k = res["counts"]

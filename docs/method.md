@@ -110,8 +110,9 @@ that timing side, and the slowest side state is their worst case.
 - Settle check: the output at the start, between the edges and at the end must lie within 1% of
   vdd of the rails its sense expects. It runs on each entry's measures inside the deck runner, so
   a miss is retried with settling windows four times as long before the entry fails.
-- Grid: the cell's shipped grid first. Then at the centre of every grid interval (both axes'
-  midpoints) every state is run, and the bilinear interpolant of each table is compared with the
+- Grid: the cell's shipped grid first, every state at every grid point. Then at the centre of
+  every grid interval (both axes' midpoints) the states are run that set some table at the four
+  grid points around it (the slowest state at the centre is taken to be one of them), and the bilinear interpolant of each table is compared with the
   direct value. Where it misses half the bound (2.5% or 1 ps, whichever is larger), the
   midpoints of the interval's edges are run (one pair along each axis): the axis whose
   one-dimensional interpolation misses gains the interval's midpoint; both axes gain it where both

@@ -1,0 +1,43 @@
+# stray-pulse tt_025C_1v80 (validation run)
+
+Made by `stray-pulse build --validate tt_025C_1v80` at commit 8bb4156, 2026-12-20 11:27 UTC; own checks by `stray-pulse check --validate tt_025C_1v80`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+
+Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
+
+## DC noise margins (requirement 3)
+
+Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV step).
+
+| cell | input | NML (V) | state | NMH (V) | state | VIL..VIH (V) of that state |
+|---|---|---|---|---|---|---|
+| inv_8 | A | 0.651 | - | 0.881 | - | 0.696..0.876 |
+| a21oi_1 | A1 | 0.650 | A2=1,B1=0 | 0.894 | A2=1,B1=0 | 0.694..0.858 |
+| a21oi_1 | A2 | 0.667 | A1=1,B1=0 | 0.899 | A1=1,B1=0 | 0.712..0.854 |
+| a21oi_1 | B1 | 0.638 | A1=1,A2=0 | 0.887 | A1=0,A2=0 | 0.684..0.862 |
+
+## NLDM grids and centre checks
+
+| cell | pin | sense | states | grid | passes | worst centre error (last check) |
+|---|---|---|---|---|---|---|
+| inv_8 | A | negative_unate | 1 | 18x18 | 3 | cell_fall at slew 0.5586, load 0.008421: 2.67% (0.31 of 5% or 2 ps) |
+| a21oi_1 | A1 | negative_unate | 1 | 11x13 | 1 | cell_fall at slew 0.8631, load 0.0006626: 2.06% (0.41 of 5% or 2 ps) |
+| a21oi_1 | A2 | negative_unate | 1 | 12x11 | 2 | rise_transition at slew 0.0878, load 0.0008252: 1.96% (0.39 of 5% or 2 ps) |
+| a21oi_1 | B1 | negative_unate | 3 | 13x16 | 2 | cell_fall at slew 0.3744, load 0.00807: 1.94% (0.39 of 5% or 2 ps) |
+
+## Own checks
+
+- capacitance: 8 figures, all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.516 % (limit 5)
+- margins: 12 figures, all within the limit; worst inv_8 A - nml: 1.51e-05 V (limit 0.005)
+
+## Sign-off
+
+Verdict of the whole run: OPEN.
+Kit median error (kit_median_error_tt_025C_1v80_plain_pct): 7.095584651866236 (limit 25%).
+Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
+- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/slew/A1-Y/rise/between: table 63.84 ps, ngspice 61.9 ps (3.14%, 1.94 ps)
+- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/rise/between: table 133.4 ps, ngspice 137.7 ps (3.11%, 4.29 ps)
+- sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/rise/between: table 22.9 ps, ngspice 22.58 ps (1.38%, 0.312 ps)
+
+## Build counts
+
+decks 11 (cached 29), model loads 11, transients 1009, dc sweeps 0, retried entries 0, ngspice CPU 384 s, wall 219 s, 6 cores.
