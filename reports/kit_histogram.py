@@ -3,8 +3,8 @@
 
 Reads build/signoff/stray-pulse/models/reference.CORNER.csv, which `signoff run
 signoff/stray-pulse.toml` writes when it compares the validation library's delays and slews with
-the kit's tables, and prints a text histogram of the signed relative errors (ours against the
-kit's), with their median. With matplotlib installed (pip install '.[plot]') and --png FILE it also
+the kit's tables (columns own_ps and kit_ps), and prints a text histogram of the signed relative
+errors (ours against the kit's), with the median of their magnitudes. With matplotlib installed (pip install '.[plot]') and --png FILE it also
 draws the histogram. It reads no table itself; every figure is signoff's.
 
 usage: python3 reports/kit_histogram.py [CORNER] [--png FILE]
@@ -22,17 +22,18 @@ def errors(path: Path) -> list[float]:
         rows = list(csv.DictReader(f))
     if not rows:
         sys.exit(f"kit_histogram: {path} has no rows")
-    cols = rows[0].keys()
-    col = next((c for c in cols if "err" in c.lower() and "pct" in c.lower()), None) or \
-        next((c for c in cols if "err" in c.lower()), None)
-    if col is None:
-        sys.exit(f"kit_histogram: no error column in {path} (columns: {', '.join(cols)})")
+    need = {"own_ps", "kit_ps"}
+    if not need <= set(rows[0]):
+        sys.exit(f"kit_histogram: {path} lacks the columns {', '.join(sorted(need))}")
     out = []
     for r in rows:
         try:
-            out.append(float(r[col]))
+            own, kit = float(r["own_ps"]), float(r["kit_ps"])
         except (TypeError, ValueError):
-            sys.exit(f"kit_histogram: unreadable {col} value {r[col]!r} in {path}")
+            sys.exit(f"kit_histogram: unreadable row {r} in {path}")
+        if kit == 0:
+            sys.exit(f"kit_histogram: a kit value of 0 ps in {r}")
+        out.append(100.0 * (own - kit) / abs(kit))
     return out
 
 
@@ -46,7 +47,8 @@ def main(argv):
     for x in e:
         counts[min(n - 1, max(0, int((x - lo) // w)))] += 1
     print(f"kit error histogram, {corner}: {len(e)} delays and slews, median |error| "
-          f"{statistics.median(abs(x) for x in e):.1f}% (signoff reference, limit 25%)")
+          f"{statistics.median(abs(x) for x in e):.1f}% (signoff reference, limit 25%); the outer bins "
+          f"hold all beyond them")
     for k, c in enumerate(counts):
         print(f"{lo + k * w:6.0f}..{lo + (k + 1) * w:4.0f}% {c:5d} " + "#" * (60 * c // max(counts)))
     if "--png" in argv:

@@ -122,7 +122,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             left_out[c] = r["errors"]
             continue
         groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
-        models.append(CellModel(infos[c], r["caps"], groups))
+        models.append(CellModel(infos[c], r["caps"], groups, r["margins"]))
 
     counts = runner.counts
     counts.wall_s = time.time() - t0

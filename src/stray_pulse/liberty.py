@@ -1,8 +1,9 @@
 """Writing Liberty with the kit's names (architecture, Writing Liberty), and reading it back.
 
 Only what was measured is written: area (from the LEF, checked against the shipped area), pg
-pins, pin directions and functions, pin capacitances, and per timing group related_pin,
-timing_sense, timing_type and the four NLDM tables. Header units and thresholds are those read
+pins, pin directions and functions, pin capacitances, the DC levels of the transfer curves as
+input_voltage / output_voltage groups, and per timing group related_pin, timing_sense,
+timing_type and the four NLDM tables. Header units and thresholds are those read
 from the nearest shipped Liberty; operating conditions and voltage_map are the corner's.
 """
 from __future__ import annotations
@@ -35,7 +36,28 @@ class CellModel:
     cell: CellInfo
     caps: dict[str, PinCap]
     groups: list[ArcTables]
+    margins: list = field(default_factory=list)   # margins.Margins of the rising sweeps
     notes: list[str] = field(default_factory=list)
+
+
+def voltage_groups(cm: CellModel, vdd: float) -> tuple[dict, dict]:
+    """The cell's input_voltage (per input) and output_voltage (per output) levels from its DC
+    transfer curves: an input's vil is the lowest VIL over its states and vih the highest VIH; the
+    output's vol is the highest VOL and voh the lowest VOH over every input and state, so each
+    level is the worst the cell showed."""
+    ins, outv = {}, {}
+    for m in cm.margins:
+        if m.sweep != "rising":
+            continue
+        d = ins.setdefault(m.pin, {"vil": m.vil, "vih": m.vih})
+        d["vil"], d["vih"] = min(d["vil"], m.vil), max(d["vih"], m.vih)
+        o = outv.setdefault("all", {"vol": m.vol, "voh": m.voh})
+        o["vol"], o["voh"] = max(o["vol"], m.vol), min(o["voh"], m.voh)
+    return ins, outv.get("all", {})
+
+
+def _vname(cell: CellInfo, pin: str | None) -> str:
+    return f"{cell.short}_{pin}" if pin else f"{cell.short}_out"
 
 
 def num(x: float) -> str:
@@ -86,6 +108,18 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
             f'{i1}default_operating_conditions : "{corner.name}";']
     for name, val in (("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)):
         out.append(f'{i1}voltage_map ("{name}", {num(val)});')
+    # DC noise margins (requirement 3) as input_voltage / output_voltage groups: OpenSTA 3.1.0 and
+    # Yosys read them with no warning (the liberty check of signoff runs both on every build).
+    for cm in cells:
+        ins, o = voltage_groups(cm, v)
+        for pin, d in ins.items():
+            out += [f'{i1}input_voltage ("{_vname(cm.cell, pin)}") {{',
+                    f"{i1}    vil : {num(d['vil'])};", f"{i1}    vih : {num(d['vih'])};",
+                    f"{i1}    vimin : 0;", f"{i1}    vimax : {num(v)};", f"{i1}}}"]
+        if o:
+            out += [f'{i1}output_voltage ("{_vname(cm.cell, None)}") {{',
+                    f"{i1}    vol : {num(o['vol'])};", f"{i1}    voh : {num(o['voh'])};",
+                    f"{i1}    vomin : 0;", f"{i1}    vomax : {num(v)};", f"{i1}}}"]
     templates = {}
     for cm in cells:
         for g in cm.groups:
@@ -128,16 +162,20 @@ def _cell(cm: CellModel) -> list[str]:
     for p in c.inputs:
         cap = cm.caps[p]
         out += [f'{i2}pin ("{p}") {{', f"{i3}capacitance : {num(cap.mean)};",
-                f'{i3}direction : "input";', f"{i3}fall_capacitance : {num(cap.fall)};",
-                f"{i3}max_transition : {num(max_tr)};",
+                f'{i3}direction : "input";', f"{i3}fall_capacitance : {num(cap.fall)};"]
+        if any(m.pin == p for m in cm.margins):
+            out.append(f'{i3}input_voltage : "{_vname(c, p)}";')
+        out += [f"{i3}max_transition : {num(max_tr)};",
                 f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";',
                 f"{i3}rise_capacitance : {num(cap.rise)};", f"{i2}}}"]
     for o in c.outputs:
         groups = [g for g in cm.groups if g.output == o]
         max_c = min(g.tables["cell_rise"].axes[1][-1] for g in groups)
         out += [f'{i2}pin ("{o}") {{', f'{i3}direction : "output";',
-                f'{i3}function : "{c.function[o]}";', f"{i3}max_capacitance : {num(max_c)};",
-                f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";']
+                f'{i3}function : "{c.function[o]}";', f"{i3}max_capacitance : {num(max_c)};"]
+        if cm.margins:
+            out.append(f'{i3}output_voltage : "{_vname(c, None)}";')
+        out += [f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";']
         for g in groups:
             out.append(f"{i3}timing () {{")
             for t in TABLES:

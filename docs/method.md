@@ -155,8 +155,12 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
   NML = VIL - VOL, NMH = VOH - VIH.
 - Per input, NML and NMH are each the minimum over its states from the rising sweeps, naming the
   state. The falling sweeps' margins are kept beside them in `results.json`.
-- Margins are for the corner's report only (in `results.json` now; the report writer is not
-  built yet), not for the Liberty, for now.
+- The report (reports/CORNER.md) gives NML and NMH per input with the state; the Liberty carries
+  the worst levels as `input_voltage` groups (per input: the lowest VIL and the highest VIH over
+  its states) and one `output_voltage` group per cell (the highest VOL and the lowest VOH over
+  every input and state), with `vimin`/`vomin` 0 and `vimax`/`vomax` vdd, the swept range.
+  OpenSTA 3.1.0 and Yosys read them with no warning (signoff's liberty check reads every build).
+  A Liberty level pair cannot name a state, so per-state margins stay in the report.
 
 ## 7. Writing Liberty
 
@@ -176,8 +180,10 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
   `related_ground_pin`, and one `timing` group per related pin and sense: `related_pin`,
   `timing_sense`, `timing_type : combinational`, `cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`, each with `index_1`, `index_2` and `values`, ten significant digits.
+- DC levels: the `input_voltage` and `output_voltage` groups of section 6, referenced from each
+  pin.
 - Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
-  `input_voltage` or `output_voltage` groups yet, no noise groups.
+  noise groups yet.
 
 ## 8. Not built yet
 
