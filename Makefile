@@ -50,6 +50,8 @@ test: venv tools
 	$(SP) check $(CORNER)
 	$(SP) check --validate $(VALIDATE)
 	signoff run signoff/stray-pulse.toml
+	@$(PY) -c "import json; f = json.load(open('build/signoff/stray-pulse/report.json'))['figures']; \
+	  print('signoff figures:', '; '.join(f'{k} = {v:.2f}' for k, v in sorted(f.items())) or 'none')"
 	$(MAKE) --no-print-directory pending
 
 # Committed samples and reports come from a finished build, check and signoff run.
