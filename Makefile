@@ -56,6 +56,7 @@ test: venv tools
 
 # Committed samples and reports come from a finished build, check and signoff run.
 samples:
+	mkdir -p libs
 	cp build/lib/$(CORNER)/stray_pulse__$(CORNER).lib libs/stray_pulse__$(CORNER).lib
 	cp build/validate/$(VALIDATE)/stray_pulse__$(VALIDATE).lib libs/stray_pulse__$(VALIDATE)-validation.lib
 

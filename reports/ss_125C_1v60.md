@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit 8bb4156, 2026-12-20 11:28 UTC; own checks by `stray-pulse check ss_125C_1v60`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit af354ae, 2026-12-20 11:53 UTC; own checks by `stray-pulse check ss_125C_1v60`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -34,10 +34,10 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 Verdict of the whole run: OPEN.
 Kit median error: none reported for this corner (the kit does not ship it).
 Worst of signoff's 38 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
-- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/B1-Y/rise: table 2401 ps, ngspice 1773 ps (35.42%, 628 ps)
-- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/slew/B1-Y/rise: table 3105 ps, ngspice 2298 ps (35.10%, 807 ps)
-- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/B1-Y/rise/between: table 1153 ps, ngspice 1004 ps (14.82%, 149 ps)
+- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/A1-Y/rise: table 404 ps, ngspice 410.6 ps (1.60%, 6.57 ps)
+- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/A2-Y/rise/between: table 1092 ps, ngspice 1105 ps (1.09%, 12.1 ps)
+- sky130_fd_sc_hd__inv_8/ss_125C_1v60/delay/A-Y/fall: table 138.8 ps, ngspice 137.5 ps (0.95%, 1.31 ps)
 
 ## Build counts
 
-decks 14 (cached 32), model loads 14, transients 2113, dc sweeps 0, retried entries 0, ngspice CPU 543 s, wall 295 s, 6 cores.
+decks 46 (cached 0), model loads 46, transients 3896, dc sweeps 12, retried entries 0, ngspice CPU 1054 s, wall 587 s, 2 cores.

@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate tt_025C_1v80` at commit 8bb4156, 2026-12-20 11:27 UTC; own checks by `stray-pulse check --validate tt_025C_1v80`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate tt_025C_1v80` at commit af354ae, 2026-12-20 12:02 UTC; own checks by `stray-pulse check --validate tt_025C_1v80`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -36,8 +36,8 @@ Kit median error (kit_median_error_tt_025C_1v80_plain_pct): 7.095584651866236 (l
 Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
 - sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/slew/A1-Y/rise/between: table 63.84 ps, ngspice 61.9 ps (3.14%, 1.94 ps)
 - sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/rise/between: table 133.4 ps, ngspice 137.7 ps (3.11%, 4.29 ps)
-- sky130_fd_sc_hd__inv_8/tt_025C_1v80/slew/A-Y/rise/between: table 22.9 ps, ngspice 22.58 ps (1.38%, 0.312 ps)
+- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/fall/between: table 139.3 ps, ngspice 140.9 ps (1.11%, 1.56 ps)
 
 ## Build counts
 
-decks 11 (cached 29), model loads 11, transients 1009, dc sweeps 0, retried entries 0, ngspice CPU 384 s, wall 219 s, 6 cores.
+decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 868 s, wall 500 s, 2 cores.
