@@ -211,12 +211,12 @@ Every fault of the design review, and what shows its fix in this repository.
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | not built yet (requirement 2, ebufn_2 with its bus fixture) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check not built yet |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: inv_8 and a21oi_1 at both CI corners; `.ci/run` prints the time of `make test`, and CI time is in the closing note of the session |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: inv_8 and a21oi_1 at both CI corners; `.ci/run` prints the time of `make test`: 21 minutes for the whole of `.ci/run` under `taskset -c 0,1` on a clean clone of commit af354ae (empty HOME), of which the ss_125C_1v60 build took 587 s and the tt_025C_1v80 validation build 500 s |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | not built yet (requirement 4, width-check decks; fault 2) |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | not built yet (requirement 4) |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
-| F13 | One deck per immunity entry made model loads dominate. | one deck per table with models loaded once, counted as decks and model loads in the build's counts; immunity decks not built yet |
+| F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity decks not built yet |
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
