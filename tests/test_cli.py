@@ -1,5 +1,4 @@
 """Bad input to the command line: a clear error, exit status 2, and nothing written."""
-import os
 
 import pytest
 

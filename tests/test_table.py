@@ -14,7 +14,7 @@ V = [[1.0, 4.0, 2.0],
 
 
 def test_off_grid_first_interval():
-    """(0.25, 1.5) lies inside the first cell of both axes; bilinear by hand gives 2.625."""
+    """(0.25, 1.5) lies inside the first cell of both axes; the bilinear calculation written below gives 2.625."""
     # t = (0.25 - 0) / (1 - 0) = 0.25, u = (1.5 - 0) / (2 - 0) = 0.75
     # corners v[0][0]=1, v[0][1]=4, v[1][0]=3, v[1][1]=0
     # 0.75*0.25*1 + 0.75*0.75*4 + 0.25*0.25*3 + 0.25*0.75*0 = 0.1875 + 2.25 + 0.1875 + 0 = 2.625
@@ -22,7 +22,7 @@ def test_off_grid_first_interval():
 
 
 def test_off_grid_last_interval():
-    """(2.5, 4.4) lies in the last interval of both axes; by hand 6.35."""
+    """(2.5, 4.4) lies in the last interval of both axes; the calculation written below gives 6.35."""
     # t = (2.5 - 1) / (3 - 1) = 0.75, u = (4.4 - 2) / (5 - 2) = 0.8
     # corners v[1][1]=0, v[1][2]=7, v[2][1]=9, v[2][2]=6
     # 0.25*0.2*0 + 0.25*0.8*7 + 0.75*0.2*9 + 0.75*0.8*6 = 0 + 1.4 + 1.35 + 3.6 = 6.35
@@ -49,8 +49,8 @@ def test_past_last_point_extends_last_interval():
     assert t(-1.0, 0.0) == pytest.approx(-1.0, abs=1e-12)
 
 
-def test_trilinear_by_hand():
-    """A 3-axis point: trilinear weights by hand give 5.65625."""
+def test_trilinear_written_out():
+    """A 3-axis point: the trilinear weights written below give 5.65625."""
     v = np.array([[[1.0, 2.0], [3.0, 5.0]],
                   [[7.0, 11.0], [13.0, 17.0]]])
     t = Table([[0.0, 1.0], [0.0, 2.0], [0.0, 4.0]], v)

@@ -19,8 +19,6 @@ import shutil
 import subprocess
 import tempfile
 import threading
-import time
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
@@ -278,13 +276,6 @@ class Runner:
             h.update(part.encode())
             h.update(b"\0")
         return h.hexdigest()
-
-    def run_many(self, specs: list[DeckSpec]) -> list[dict[str, EntryResult]]:
-        t0 = time.time()
-        with ThreadPoolExecutor(max_workers=self.workers) as ex:
-            results = list(ex.map(self.run, specs))
-        self.counts.wall_s += time.time() - t0
-        return results
 
     def run(self, spec: DeckSpec) -> dict[str, EntryResult]:
         """Runs one deck, then its counted retries for the entries that failed."""

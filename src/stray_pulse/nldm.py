@@ -53,7 +53,7 @@ def _points_key(i: int) -> str:
 def _entry(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int], sense: str,
            slew: float, load: float, load_last: float, key: str, settle_mult: float = 1.0,
            out_edge: float | None = None) -> Entry:
-    vdd, h = ctx.vdd, ctx.header
+    vdd = ctx.vdd
     t_r = ctx.full_ramp(slew, "rise")
     t_f = ctx.full_ramp(slew, "fall")
     st = bench.settle(load, load_last) * settle_mult
