@@ -48,7 +48,7 @@ class Entry:
     measures: list[str]           # names the entry must echo as MEAS lines
     analysis: str = "tran"        # plot prefix the status line must show
     tstop: float | None = None    # the analysis' last time point (tran); None for dc
-    data: list[str] = field(default_factory=list)  # files the entry writes with wrdata
+    data: list[str] = field(default_factory=list)  # files the entry writes (raw, or wrdata text)
 
 
 @dataclass
@@ -201,8 +201,9 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
     for f in ent.data:
         p = (folder / f) if folder else Path(f)
         try:
-            rows = [[float(x) for x in l.split()] for l in p.read_text().splitlines() if l.strip()]
-        except (OSError, ValueError) as exc:
+            rows = read_raw(p) if f.endswith(".raw") else \
+                [[float(x) for x in l.split()] for l in p.read_text().splitlines() if l.strip()]
+        except Exception as exc:  # spicelib raises its own types for a garbled file
             r.reason = f"data file {f} missing or garbled: {exc}"
             return r
         if not rows:
@@ -211,6 +212,17 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         r.data[f] = rows
     r.ok = True
     return r
+
+
+def read_raw(path: Path) -> list[list[float]]:
+    """Rows of an ngspice raw file read by spicelib: the scale (time or the swept source) first,
+    then each saved vector, as ngspice wrote them."""
+    from spicelib import RawRead
+    if not Path(path).is_file():
+        raise FileNotFoundError(f"{path} does not exist")
+    raw = RawRead(str(path), dialect="ngspice", verbose=False)
+    cols = [raw.get_trace(n).get_wave() for n in raw.get_trace_names()]
+    return [[float(v) for v in row] for row in zip(*cols)]
 
 
 # -- running ------------------------------------------------------------------------------------

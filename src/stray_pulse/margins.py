@@ -97,7 +97,7 @@ def entries(ctx: Context, cell: CellInfo):
                 ents.append(Entry(key, {"ALTERS": alters or "* no side inputs",
                                         "SRC": f"v_{pin.lower()}", "FROM": f"{a:g}",
                                         "TO": f"{b:g}", "SIGNED_STEP": f"{step:g}"},
-                                  ["points"], "dc", None, [f"{key}.dat"]))
+                                  ["points"], "dc", None, [f"{key}.raw"]))
     return ents, index
 
 
@@ -114,7 +114,7 @@ def measure(ctx: Context, cell: CellInfo) -> list[Margins]:
         if not r.ok:
             failures.append(f"{pin} {state_name(st)} {sweep}: {r.reason}")
             continue
-        rows = np.array(r.data[f"{key}.dat"])
+        rows = np.array(r.data[f"{key}.raw"])
         try:
             out.append(from_curve(rows[:, 0], rows[:, 1], pin, state_name(st), sweep))
         except CurveError as exc:

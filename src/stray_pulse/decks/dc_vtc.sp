@@ -13,7 +13,6 @@ xdut @PORTS@ @CELL@
 .control
 set num_threads=1
 set rndseed=@SEED@
-set wr_singlescale
 * @ENTRY_BEGIN@
 echo "ENTRY @KEY@"
 @ALTERS@
@@ -22,7 +21,7 @@ dc @SRC@ @FROM@ @TO@ @SIGNED_STEP@
 echo "STATUS @KEY@ $curplot"
 let sp_n = length(v(@OUT@))
 echo "MEAS @KEY@ points $&sp_n"
-wrdata @KEY@.dat v(@OUT@)
+write @KEY@.raw v(@OUT@)
 * @ENTRY_END@
 .endc
 .end

@@ -50,7 +50,8 @@ basically individual gates. Every deck here simulates one cell.
   never appears, an ngspice error line (error, fatal, timestep too small, singular matrix, no
   convergence, interrupted, aborted) falls inside it, its plot is not a fresh `tran` or `dc` plot,
   its last time point falls short of `tstop`, a measure is missing or not a number, or its curve
-  file is missing or empty, or the measurement's own test of its measures fails (NLDM: the
+  (an ngspice raw file written with `write`, read with spicelib's RawRead) is missing, garbled or
+  empty, or the measurement's own test of its measures fails (NLDM: the
   output settled on its rails). ngspice 45 exits 1 when the deck's last analysis aborted; the
   entries that finished before it keep their own complete status (tests/test_f6_nonconverging.py
   runs the aborting entry first and last).
@@ -66,7 +67,8 @@ basically individual gates. Every deck here simulates one cell.
 - Worker pool: the cores in `os.sched_getaffinity(0)`, capped by the quota of the cgroup's
   `cpu.max`; one run folder per worker, made fresh for each process so that two builds in one
   project never share a folder, and at most one ngspice per worker, each run as
-  `ngspice -b` with `OMP_NUM_THREADS=1` and `num_threads=1`.
+  `ngspice -b -o ngspice.log deck.sp` (a thin subprocess call; the log keeps ngspice's messages in
+  order) with `OMP_NUM_THREADS=1` and `num_threads=1`.
 - The build log and `results.json` count decks, cached decks, model loads, transients, DC sweeps,
   retried and failed entries, ngspice CPU seconds (from `wait4`) and wall time.
 
