@@ -79,3 +79,17 @@ def test_wrong_coordinate_count_raises():
     """A 2-axis table asked with one coordinate raises TableError."""
     with pytest.raises(TableError):
         Table([AX1, AX2], V)(1.0)
+
+
+def test_interval_index():
+    """interval() names the interval holding x, the first or last one outside the axis."""
+    from stray_pulse.table import interval
+    assert [interval(AX1, x) for x in (-1.0, 0.0, 0.5, 1.0, 2.9, 3.0, 9.0)] == [0, 0, 0, 1, 1, 1, 1]
+
+
+def test_bracket_keeps_a_point_on_the_last_grid_value_alone():
+    """The expected output edge of a point on the last grid value comes from that point alone."""
+    from stray_pulse.nldm import _bracket
+    assert _bracket(AX1, 3.0) == {3.0}
+    assert _bracket(AX1, 2.0) == {1.0, 3.0}
+    assert _bracket(AX1, 0.5) == {0.0, 1.0}

@@ -17,7 +17,7 @@ def test_worst_levels_in_both_orders():
     c = _m("A1", "A2=1,B1=0", 0.72, 0.85, 0.05, 1.75)
     falling = _m("B1", "A1=1,A2=0", 0.10, 1.70, 0.50, 1.00, sweep="falling")  # not used
     for order in itertools.permutations([a, b, c, falling]):
-        ins, out = voltage_groups(CellModel(None, {}, [], list(order)), 1.8)
+        ins, out = voltage_groups(CellModel(None, {}, [], list(order)))
         assert ins["B1"] == {"vil": 0.68, "vih": 0.88}
         assert ins["A1"] == {"vil": 0.72, "vih": 0.85}
         assert out == {"vol": 0.06, "voh": 1.74}
@@ -25,4 +25,4 @@ def test_worst_levels_in_both_orders():
 
 def test_no_margins_no_groups():
     """A cell without margins gets no voltage groups."""
-    assert voltage_groups(CellModel(None, {}, [], []), 1.8) == ({}, {})
+    assert voltage_groups(CellModel(None, {}, [], [])) == ({}, {})

@@ -36,12 +36,12 @@ class CellModel:
     cell: CellInfo
     caps: dict[str, PinCap]
     groups: list[ArcTables]
-    margins: list = field(default_factory=list)   # margins.Margins of the rising sweeps
+    margins: list = field(default_factory=list)   # margins.Margins, rising and falling sweeps
     notes: list[str] = field(default_factory=list)
 
 
-def voltage_groups(cm: CellModel, vdd: float) -> tuple[dict, dict]:
-    """The cell's input_voltage (per input) and output_voltage (per output) levels from its DC
+def voltage_groups(cm: CellModel) -> tuple[dict, dict]:
+    """The cell's input_voltage (per input) and output_voltage levels from its rising DC
     transfer curves: an input's vil is the lowest VIL over its states and vih the highest VIH; the
     output's vol is the highest VOL and voh the lowest VOH over every input and state, so each
     level is the worst the cell showed."""
@@ -51,9 +51,8 @@ def voltage_groups(cm: CellModel, vdd: float) -> tuple[dict, dict]:
             continue
         d = ins.setdefault(m.pin, {"vil": m.vil, "vih": m.vih})
         d["vil"], d["vih"] = min(d["vil"], m.vil), max(d["vih"], m.vih)
-        o = outv.setdefault("all", {"vol": m.vol, "voh": m.voh})
-        o["vol"], o["voh"] = max(o["vol"], m.vol), min(o["voh"], m.voh)
-    return ins, outv.get("all", {})
+        outv = {"vol": max(outv.get("vol", m.vol), m.vol), "voh": min(outv.get("voh", m.voh), m.voh)}
+    return ins, outv
 
 
 def _vname(cell: CellInfo, pin: str | None) -> str:
@@ -111,7 +110,7 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
     # DC noise margins (requirement 3) as input_voltage / output_voltage groups: OpenSTA 3.1.0 and
     # Yosys read them with no warning (the liberty check of signoff runs both on every build).
     for cm in cells:
-        ins, o = voltage_groups(cm, v)
+        ins, o = voltage_groups(cm)
         for pin, d in ins.items():
             out += [f'{i1}input_voltage ("{_vname(cm.cell, pin)}") {{',
                     f"{i1}    vil : {num(d['vil'])};", f"{i1}    vih : {num(d['vih'])};",

@@ -19,7 +19,7 @@ from .bench import Context, fmt, node
 from .deck import DeckSpec, Entry, EntryFailed, Retry
 from .kit import Arc, CellInfo
 from .logic import expected_sense, sensitising_states, state_name
-from .table import Table
+from .table import Table, interval
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 DELAY_OF = {"rise_transition": "cell_rise", "fall_transition": "cell_fall"}
@@ -44,10 +44,6 @@ class ArcTables:
     passes: int = 0
     centre_checks: list[dict] = field(default_factory=list)  # per check: worst error record
     worst_centre_ratio: float = 0.0              # last check's worst error / full bound
-
-
-def _points_key(i: int) -> str:
-    return f"p{i}"
 
 
 def _entry(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int], sense: str,
@@ -224,8 +220,8 @@ def build_pin(ctx: Context, cell: CellInfo, arc: Arc) -> list[ArcTables]:
 
 
 def _bracket(ax, x):
-    i = int(np.searchsorted(ax, x, side="right") - 1)
-    i = min(max(i, 0), len(ax) - 1)
+    """The grid values around x: x itself where it lies on the last grid value."""
+    i = min(max(int(np.searchsorted(ax, x, side="right") - 1), 0), len(ax) - 1)
     return {ax[i], ax[min(i + 1, len(ax) - 1)]}
 
 
@@ -245,8 +241,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
             if which is None:
                 want = all_names
             else:
-                i = min(max(int(np.searchsorted(ax1, p[0], side="right") - 1), 0), len(ax1) - 2)
-                j = min(max(int(np.searchsorted(ax2, p[1], side="right") - 1), 0), len(ax2) - 2)
+                i, j = interval(ax1, p[0]), interval(ax2, p[1])
                 want = sorted({which[t][a][b] for t in TABLES for a in (i, i + 1) for b in (j, j + 1)})
             missing = [n for n in want if n not in known.get(p, {})]
             if missing:

@@ -14,6 +14,13 @@ class TableError(ValueError):
     pass
 
 
+def interval(ax, x) -> int:
+    """Index i of the interval [ax[i], ax[i+1]] that holds x; the first or last interval outside
+    the axis range."""
+    i = int(np.searchsorted(ax, x, side="right") - 1)
+    return min(max(i, 0), len(ax) - 2)
+
+
 @dataclass
 class Table:
     axes: list[list[float]]             # index_1, index_2 (, index_3)
@@ -40,8 +47,7 @@ class Table:
         # Multilinear: weights of the two bracketing points on each axis.
         idx, wts = [], []
         for x, ax in zip(point, self.axes):
-            i = int(np.searchsorted(ax, x, side="right") - 1)
-            i = min(max(i, 0), len(ax) - 2)
+            i = interval(ax, x)
             t = (x - ax[i]) / (ax[i + 1] - ax[i])
             idx.append(i)
             wts.append(t)
