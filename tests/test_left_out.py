@@ -1,9 +1,9 @@
-"""A cell with one failed or missed arc is left out whole, never written without that arc
-(second review, case 2). The measurements are replaced by stand-ins; no ngspice runs."""
+"""A cell with one failed or missed arc or noise table is left out whole, never written without
+it (second review, case 2). The measurements are replaced by stand-ins; no ngspice runs."""
 import numpy as np
 import pytest
 
-from stray_pulse import build, capacitance, margins, nldm
+from stray_pulse import build, capacitance, immunity, margins, nldm
 from stray_pulse.capacitance import PinCap
 from stray_pulse.deck import EntryFailed
 from stray_pulse.kit import Kit
@@ -23,14 +23,30 @@ def _group(pin, ratio):
 @pytest.fixture
 def stand_ins(monkeypatch):
     def fake_margins(ctx, info):
-        return [Margins(p, "", s, True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55)
-                for p in info.inputs for s in ("rising", "falling")]
+        from stray_pulse.logic import sensitising_states, state_name
+        fn = info.function[info.outputs[0]]
+        return [Margins(p, state_name(st), s, True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55,
+                        0.75 if s == "rising" else 0.8)
+                for p in info.inputs for st in sensitising_states(fn, info.inputs, p)
+                for s in ("rising", "falling")]
 
     def fake_caps(ctx, info):
         return {p: PinCap(p, 0.002, 0.002, "", "") for p in info.inputs}
 
     monkeypatch.setattr(margins, "measure", fake_margins)
     monkeypatch.setattr(capacitance, "measure", fake_caps)
+    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads:
+                        _noise(case, 0.5))
+
+
+def _noise(case, ratio):
+    """A stand-in immunity table whose last width sits on the stand-in .dc limit (0.75 V rising,
+    so 0.75 V for VL and 1.6 - 0.8 V for VH)."""
+    last = 0.75 if case.noise == "VL" else 0.8
+    tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.2], [last, last]]))
+    check = {"pass": 1, "width": 0.015, "load": 0.005, "table": 1.0, "direct": 1.0,
+             "ratio_of_half_bound": 2 * ratio}
+    return immunity.ImmunityTable(case, tab, [], {}, 1, [check], ratio)
 
 
 def _run(tmp_path, fake_pin):
@@ -62,3 +78,47 @@ def test_missed_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
     assert cells == ["sky130_fd_sc_hd__inv_8"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "A2 cell_fall misses the bound" in res
+
+
+def test_failed_noise_table_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """a21oi_1 whose B1 noise_immunity_high search failed is absent; inv_8 keeps its tables."""
+    monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
+
+    def fake_table(ctx, info, case, slews, loads):
+        if info.short == "a21oi_1" and case.pin == "B1" and case.noise == "VH":
+            raise EntryFailed("B1 VH searches failed (stand-in)")
+        return _noise(case, 0.5)
+    monkeypatch.setattr(immunity, "build_table", fake_table)
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1
+    assert cells == ["sky130_fd_sc_hd__inv_8"]
+    text = (tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib").read_text()
+    assert text.count('noise_immunity_low ("') == 1 and text.count('noise_immunity_high ("') == 1
+
+
+def test_noise_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """A noise table whose last centre check is just past the full bound (1.01) leaves its cell
+    out; 0.99 stays."""
+    monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
+    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads: _noise(
+        case, 1.01 if (info.short == "a21oi_1" and case.pin == "A1") else 0.99))
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
+    assert "A1 noise_immunity_low misses the bound" in res
+
+
+def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """F10 in the build: a table whose last width lies 10 mV off the .dc limit is not written."""
+    monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
+
+    def fake_table(ctx, info, case, slews, loads):
+        it = _noise(case, 0.5)
+        if info.short == "a21oi_1" and case.pin == "A2" and case.noise == "VL":
+            it.table.values[-1] += 0.010
+        return it
+    monkeypatch.setattr(immunity, "build_table", fake_table)
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
+    assert "past 1 x vdd/1024, F10" in res

@@ -14,12 +14,13 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import capacitance, margins, nldm
+from . import capacitance, immunity, margins, nldm, topology
 from .bench import Context
 from .corner import Corner
 from .deck import EntryFailed, Runner
 from .kit import Kit
 from .liberty import CellModel, write
+from .topology import TopologyError
 
 # The cells built so far; the specification's other four stand on signoff/pending.
 CELLS = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"]
@@ -52,6 +53,29 @@ def prepare(kit: Kit, name: str, validate: bool) -> Corner:
     return corner
 
 
+def _topology(info, margins_list) -> dict:
+    """For the report: the derived classes and preconditioning (topology.py), and every
+    sensitising state with its sense from the function beside the sense its rising .dc curve
+    showed (architecture, Topology)."""
+    out = info.outputs[0]
+    try:
+        topo = topology.derive(info.netlist, info.function[out], info.inputs, out)
+    except TopologyError as exc:
+        return {"error": str(exc), "lines": [], "states": []}
+    measured = {(m.pin, m.state): ("negative_unate" if m.inverting else "positive_unate")
+                for m in margins_list if m.sweep == "rising"}
+    states = [{"pin": p, "state": st, "expected": topo.expected_sense[(p, st)],
+               "measured": measured.get((p, st), "not measured")}
+              for p, sts in topo.states.items() for st in sts]
+    return {"lines": topology.report_lines(info.short, topo), "states": states}
+
+
+def _raise(msg: str):
+    def fn():
+        raise TopologyError(msg)
+    return fn
+
+
 def git_commit(project: Path) -> str:
     try:
         r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project,
@@ -64,7 +88,8 @@ def git_commit(project: Path) -> str:
 
 
 def build(project: Path, kit: Kit, name: str, validate: bool = False,
-          cells: list[str] | None = None, workers: int | None = None, log=print) -> int:
+          cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
+          log=print) -> int:
     corner = prepare(kit, name, validate)
     cells = cells or CELLS
     for c in cells:
@@ -88,24 +113,39 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         for arc in info.arcs:
             tasks.append((c, "nldm", arc.related_pin,
                           lambda info=info, arc=arc: nldm.build_pin(ctx, info, arc)))
+        if noise:
+            slews = [x for a in info.arcs for x in a.index_1]
+            for arc in info.arcs:
+                try:
+                    cases = immunity.cases(info, arc.related_pin, corner.vdd)
+                except TopologyError as exc:
+                    tasks.append((c, "noise", arc.related_pin, _raise(str(exc))))
+                    continue
+                for case in cases:
+                    tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
+                                  lambda info=info, case=case, arc=arc:
+                                  [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
 
     def run(task):
         c, kind, pin, fn = task
         try:
             return task, fn(), None
-        except EntryFailed as exc:
+        except (EntryFailed, TopologyError) as exc:
             return task, None, str(exc)
 
     with ThreadPoolExecutor(max_workers=max(len(tasks), 1)) as ex:
         done = list(ex.map(run, tasks))
 
-    results = {c: {"margins": None, "caps": None, "groups": [], "errors": []} for c in cells}
+    results = {c: {"margins": None, "caps": None, "groups": [], "noise": [], "errors": []}
+               for c in cells}
     for (c, kind, pin, _), value, err in done:
         r = results[c]
         if err:
             r["errors"].append(f"{kind}{' ' + pin if pin else ''}: {err}")
         elif kind == "nldm":
             r["groups"].extend(value)
+        elif kind == "noise":
+            r["noise"].extend(value)
         else:
             r[kind] = value
 
@@ -118,11 +158,23 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             r["errors"].append(
                 f"{g.pin} {w['table']} misses the bound at slew {w['slew']:g}, load {w['load']:g}: "
                 f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)")
+        for n in r["noise"]:
+            if n.worst_centre_ratio > 1.0:
+                w = n.centre_checks[-1]
+                r["errors"].append(
+                    f"{n.case.pin} {n.case.group} misses the bound at width {w['width']:g}, load "
+                    f"{w['load']:g}: table {w['table']:.4g} V, direct {w['direct']:.4g} V "
+                    f"({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
+        if r["noise"] and r["margins"]:
+            r["tails"] = [immunity.tail_against_dc(ctx, n, r["margins"]) for n in r["noise"]]
+            for t in r["tails"]:
+                if not t["ok"]:
+                    r["errors"].append(t["line"])
         if r["errors"]:
             left_out[c] = r["errors"]
             continue
         groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
-        models.append(CellModel(infos[c], r["caps"], groups, r["margins"]))
+        models.append(CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"]))
 
     counts = runner.counts
     counts.wall_s = time.time() - t0
@@ -143,6 +195,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
     comments.append("Extrapolation: " + ("; ".join(flags) if flags else "none"))
     comments.append("NLDM: driver waveform a straight ramp over the header's slew thresholds; "
                     "each entry is the slowest sensitising side state's.")
+    if not noise:
+        comments.append("No noise tables in this build (stray-pulse build --no-noise).")
     if left_out:
         comments.append("Left out (model missing or missing its bound): " + ", ".join(left_out))
     lib_path = od / f"{library_name(corner)}.lib"
@@ -167,6 +221,9 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                         "index_2": g.tables["cell_rise"].axes[1],
                         "passes": g.passes, "centre_checks": g.centre_checks}
                        for g in r["groups"]],
+            "topology": _topology(infos[c], r["margins"] or []),
+            "noise": [immunity.summary(n) for n in r["noise"]],
+            "tails": r.get("tails", []),
             "errors": r["errors"],
         }
     (od / "results.json").write_text(json.dumps(summary, indent=1))

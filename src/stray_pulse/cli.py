@@ -34,7 +34,7 @@ def cmd_build(args) -> int:
     kit = Kit(kit=args.kit)
     try:
         return build(_project(), kit, args.corner, validate=args.validate, cells=args.cells,
-                     workers=args.workers)
+                     workers=args.workers, noise=not args.no_noise)
     except BuildRefused as exc:
         print(f"stray-pulse: {exc}", file=sys.stderr)
         return 2
@@ -64,6 +64,8 @@ def main(argv=None) -> int:
     p.add_argument("--validate", action="store_true", help="build a shipped corner as a validation run")
     p.add_argument("--cells", nargs="+", default=None)
     p.add_argument("--workers", type=int, default=None)
+    p.add_argument("--no-noise", action="store_true",
+                   help="NLDM, capacitance and margins only: no noise_immunity tables")
     p.set_defaults(fn=cmd_build)
     p = sub.add_parser("check", help="the project's own checks on a written library")
     p.add_argument("corner")

@@ -2,8 +2,9 @@
 
 A deck is one table (or one cell's capacitance or transfer curves): the models load once and
 all entries run inside its .control block. Each entry echoes its key, the plot its analysis
-made and the plot's last point; a missing or stale plot, a short end time, a failed measure or an
-ngspice error inside the entry fails that entry alone (design review F6). Failed entries are run
+made and the plot's last point, and a search of several runs one ROW record per run; a missing
+or stale plot, a short end time, a failed measure or an ngspice error inside the entry fails
+that entry alone (design review F6). Failed entries are run
 again in a new deck that changes one stated option, a counted number of times. No default value is
 ever written for a failed entry: its measures are absent and its reason is kept.
 """
@@ -24,7 +25,7 @@ from pathlib import Path
 from typing import Callable
 
 # Bump when the way ngspice output is read changes: it is part of the cache key (F15).
-PARSER_VERSION = "1"
+PARSER_VERSION = "2"
 ENTRY_BEGIN = "@ENTRY_BEGIN@"
 ENTRY_END = "@ENTRY_END@"
 _PLACEHOLDER = re.compile(r"@[A-Z][A-Z0-9_]*@")
@@ -81,6 +82,8 @@ class EntryResult:
     reason: str = ""
     attempts: int = 1
     note: str = ""
+    # ROW lines: records an entry echoes for each of its runs (a search's steps), by name
+    rows: dict[str, list[list[float]]] = field(default_factory=dict)
 
 
 @dataclass
@@ -172,8 +175,15 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         r.reason = "entry never started (ngspice stopped before it)"
         return r
     errs = [l.strip() for l in lines if _ERROR.search(l)]
-    plot, tend, meas = None, None, {}
+    plot, tend, meas, recs = None, None, {}, {}
     for l in lines:
+        m = re.match(r"^\s*ROW\s+(\S+)\s+(\S+)((?:\s+\S+)+)\s*$", l)
+        if m and m.group(1) == ent.key:
+            try:
+                recs.setdefault(m.group(2), []).append([float(x) for x in m.group(3).split()])
+            except ValueError:
+                r.reason = f"garbled ROW line: {l.strip()}"
+                return r
         m = re.match(r"^\s*STATUS\s+(\S+)\s+(\S+)\s*$", l)
         if m and m.group(1) == ent.key:
             plot = m.group(2)
@@ -198,6 +208,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         r.reason = "measure failed: " + ", ".join(missing)
         return r
     r.measures = {n: meas[n] for n in ent.measures}
+    r.rows = recs
     for f in ent.data:
         p = (folder / f) if folder else Path(f)
         try:

@@ -38,6 +38,7 @@ class CellModel:
     groups: list[ArcTables]
     margins: list = field(default_factory=list)   # margins.Margins, rising and falling sweeps
     notes: list[str] = field(default_factory=list)
+    noise: list = field(default_factory=list)     # immunity.ImmunityTable, per pin and noise type
 
 
 def voltage_groups(cm: CellModel) -> tuple[dict, dict]:
@@ -80,6 +81,22 @@ def _table(name: str, template: str, t: Table, ind: str) -> list[str]:
 
 def template_name(t: Table) -> str:
     return f"delay_template_{len(t.axes[0])}x{len(t.axes[1])}"
+
+
+def noise_template_name(t: Table) -> str:
+    return f"noise_template_{len(t.axes[0])}x{len(t.axes[1])}"
+
+
+# Written beside the noise templates: what a noise_immunity entry means (architecture, Noise
+# immunity). Kept in one place so that the Liberty comment and docs/method.md say the same.
+NOISE_COMMENT = [
+    "noise_immunity_high / noise_immunity_low (per timing group, its related pin pulsed alone, the",
+    "other inputs quiet at their preconditioned levels): the height in volts of a symmetric",
+    "triangle from the related pin's quiet rail (high: quiet at vdd, pulse falling; low: quiet at",
+    "0, pulse rising) at which the output first departs past the output threshold; index_1 the",
+    "triangle's width at half height (its base lasts twice that), index_2 the output load. Found",
+    "by bisection to vdd/1024; an entry equal to vdd means no failure within the rails.",
+]
 
 
 def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[CellModel],
@@ -125,13 +142,12 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
             for t in g.tables.values():
                 templates[template_name(t)] = t
     for name in sorted(templates):
-        t = templates[name]
-        out += [f'{i1}lu_table_template ("{name}") {{',
-                f'{i1}    variable_1 : "input_net_transition";',
-                f'{i1}    variable_2 : "total_output_net_capacitance";',
-                f'{i1}    index_1("{", ".join(str(k + 1) for k in range(len(t.axes[0])))}");',
-                f'{i1}    index_2("{", ".join(str(k + 1) for k in range(len(t.axes[1])))}");',
-                f"{i1}}}"]
+        out += _template("lu_table_template", name, "input_net_transition", templates[name], i1)
+    noise = {noise_template_name(n.table): n.table for cm in cells for n in cm.noise}
+    if noise:
+        out += [f"{i1}/*"] + [f"{i1}  {c}" for c in NOISE_COMMENT] + [f"{i1}*/"]
+    for name in sorted(noise):
+        out += _template("noise_lut_template", name, "input_noise_width", noise[name], i1)
     for cm in cells:
         out += _cell(cm)
     out.append("}")
@@ -139,6 +155,15 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
     tmp = path.with_suffix(".lib.tmp")
     tmp.write_text("\n".join(out) + "\n")
     tmp.replace(path)
+
+
+def _template(kind: str, name: str, var1: str, t: Table, ind: str) -> list[str]:
+    return [f'{ind}{kind} ("{name}") {{',
+            f'{ind}    variable_1 : "{var1}";',
+            f'{ind}    variable_2 : "total_output_net_capacitance";',
+            f'{ind}    index_1("{", ".join(str(k + 1) for k in range(len(t.axes[0])))}");',
+            f'{ind}    index_2("{", ".join(str(k + 1) for k in range(len(t.axes[1])))}");',
+            f"{ind}}}"]
 
 
 def _cell(cm: CellModel) -> list[str]:
@@ -179,6 +204,8 @@ def _cell(cm: CellModel) -> list[str]:
             out.append(f"{i3}timing () {{")
             for t in TABLES:
                 out += _table(t, template_name(g.tables[t]), g.tables[t], i4)
+            for n in sorted((n for n in cm.noise if n.case.pin == g.pin), key=lambda n: n.case.group):
+                out += _table(n.case.group, noise_template_name(n.table), n.table, i4)
             out += [f'{i4}related_pin : "{g.pin}";', f'{i4}timing_sense : "{g.timing_sense}";',
                     f'{i4}timing_type : "combinational";', f"{i3}}}"]
         out.append(f"{i2}}}")

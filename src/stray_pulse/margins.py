@@ -37,6 +37,9 @@ class Margins:
     vih: float
     vol: float
     voh: float
+    # input level at which the output crosses the header's output threshold in this sweep's
+    # direction: the DC limit of the noise-immunity width axis (architecture, Noise immunity, F10)
+    v_switch: float | None = None
 
     @property
     def nml(self) -> float:
@@ -47,8 +50,10 @@ class Margins:
         return self.voh - self.vih
 
 
-def from_curve(vin, vout, pin="?", state="", sweep="rising") -> Margins:
-    """Margins of one transfer curve; the samples may come in either order."""
+def from_curve(vin, vout, pin="?", state="", sweep="rising", out_levels=None) -> Margins:
+    """Margins of one transfer curve; the samples may come in either order. With `out_levels`
+    (the output's rising and falling thresholds, volts) the curve's switching level is kept too:
+    the input level at which the output crosses the threshold of the edge this sweep makes."""
     vin = np.asarray(vin, dtype=float)
     vout = np.asarray(vout, dtype=float)
     if vin.ndim != 1 or vin.shape != vout.shape or len(vin) < 5:
@@ -80,7 +85,24 @@ def from_curve(vin, vout, pin="?", state="", sweep="rising") -> Margins:
         voh, vol = vo_il, vo_ih
     else:
         vol, voh = vo_il, vo_ih
-    return Margins(pin, state, sweep, bool(inverting), pts, vil, vih, vol, voh)
+    v_sw = None
+    if out_levels is not None:
+        falls = inverting == (sweep == "rising")
+        v_sw = switch_level(x, y, out_levels[1] if falls else out_levels[0])
+    return Margins(pin, state, sweep, bool(inverting), pts, vil, vih, vol, voh, v_sw)
+
+
+def switch_level(x, y, level: float) -> float:
+    """The input level (x ascending) at which the curve crosses `level`, interpolated between the
+    samples; a curve that crosses it other than once fails."""
+    d = np.asarray(y, dtype=float) - level
+    idx = [k for k in range(len(d) - 1) if d[k] == 0.0 or d[k] * d[k + 1] < 0]
+    if len(idx) != 1:
+        raise CurveError(f"output crosses {level:.4g} V {len(idx)} times, not once")
+    k = idx[0]
+    if d[k] == 0.0:
+        return float(x[k])
+    return float(x[k] + (x[k + 1] - x[k]) * d[k] / (d[k] - d[k + 1]))
 
 
 def entries(ctx: Context, cell: CellInfo):
@@ -116,7 +138,9 @@ def measure(ctx: Context, cell: CellInfo) -> list[Margins]:
             continue
         rows = np.array(r.data[f"{key}.raw"])
         try:
-            out.append(from_curve(rows[:, 0], rows[:, 1], pin, state_name(st), sweep))
+            out.append(from_curve(rows[:, 0], rows[:, 1], pin, state_name(st), sweep,
+                                  (ctx.level("output_threshold_pct_rise"),
+                                   ctx.level("output_threshold_pct_fall"))))
         except CurveError as exc:
             failures.append(str(exc))
     if failures:

@@ -93,6 +93,7 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
                      f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)") if "table" in w else "none"
             L.append(f"| {cell.split('__')[1]} | {g['pin']} | {g['sense']} | {len(g['states'])} | "
                      f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
+    L += noise_section(res, checks)
     L += ["", "## Own checks", ""]
     by = {}
     for f in checks:
@@ -123,6 +124,76 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
           f"{k['retried_entries']}, ngspice CPU {k['ngspice_cpu_s']:.0f} s, wall {k['wall_s']:.0f} s, "
           f"{k['cores']} cores.", ""]
     return "\n".join(L)
+
+
+def noise_section(res: dict, checks: list) -> list[str]:
+    """Topology (states, classes, preconditioning) and the noise-immunity tables: grids, clipped
+    entries, the width axis end against the .dc limit, counts, and the own checks' worst error
+    per table (requirement 4; architecture, Topology and Noise immunity)."""
+    L = ["", "## Sensitising states and their senses", "",
+         "Every sensitising side state (from the function); its sense from the function beside the "
+         "sense its rising .dc transfer curve showed.", "",
+         "| cell | input | state | sense (function) | sense (.dc curve) |", "|---|---|---|---|---|"]
+    for cell, d in res["cells"].items():
+        t = d.get("topology") or {}
+        for st in t.get("states", []):
+            L.append(f"| {cell.split('__')[1]} | {st['pin']} | {st['state'] or '-'} | "
+                     f"{st['expected']} | {st['measured']} |")
+        if t.get("error"):
+            L.append(f"| {cell.split('__')[1]} | - | topology not derived: {t['error']} | - | - |")
+    L += ["", "## Noise equivalence classes and preconditioning", "",
+          "Shepard and Narayanan, §3.2.2: for each input and noise type (VL: quiet low, rising "
+          "pulse; VH: quiet high, falling pulse) the paths through the input's device are held on; "
+          "each parallel path is held on except its device nearest the output, held off and "
+          "noise-equivalent to the input. The state is the other inputs' preconditioned levels, "
+          "used by the noise-immunity decks.", ""]
+    for cell, d in res["cells"].items():
+        L += (d.get("topology") or {}).get("lines", [])
+    tables = [(cell, n) for cell, d in res["cells"].items() for n in d.get("noise", [])]
+    L += ["", "## Noise immunity (requirement 4)", ""]
+    if not tables:
+        L.append("No noise_immunity tables in this build.")
+        return L
+    L += ["Per pin: a symmetric triangle from the related pin's quiet rail, height = departure "
+          "from the rail, width = width at half height (base twice that); the other inputs at the "
+          "state above. The value is the lowest height (V) at which the output departs past the "
+          "header's output threshold, by bisection to vdd/1024; vdd means no failure within the "
+          "rails (clipped). The width axis doubles from the cell's smallest NLDM slew until "
+          "successive failing heights of every load differ by less than vdd/1024; its last "
+          "height is compared with the .dc limit (the input level at which the .dc curve of the "
+          "same state puts the output on the threshold).", "",
+          "| cell | table | pin | state | grid | widths (ns) | clipped | last width - .dc limit "
+          "(mV) | centre checks | worst centre (of 5% or 20 mV) | searches | transients per "
+          "search | decks (model loads) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    tails = {(cell, t["where"]): t for cell, d in res["cells"].items() for t in d.get("tails", [])}
+    for cell, n in tables:
+        where = f"{n['pin']} {n['group']} (state {n['state'] or '-'})"
+        t = tails.get((cell, where))
+        tail = f"{t['worst_diff_v'] * 1e3:+.2f}" if t and "worst_diff_v" in t else "not compared"
+        L.append(f"| {cell.split('__')[1]} | {n['group']} | {n['pin']} | {n['state'] or '-'} | "
+                 f"{len(n['index_1'])}x{len(n['index_2'])} | {n['index_1'][0]:g}..{n['index_1'][-1]:g}"
+                 f" | {len(n['clipped'])} | {tail} | {n['passes']} | {n['worst_centre_ratio']:.2f} | "
+                 f"{n['entries']} | {n['runs'] / max(n['entries'], 1):.1f} | {n['decks']} |")
+    runs = sum(n["runs"] for _, n in tables)
+    ents = sum(n["entries"] for _, n in tables)
+    decks = sum(n["decks"] for _, n in tables)
+    L += ["", f"All tables: {ents} searches, {runs} transients ({runs / max(ents, 1):.2f} per "
+          f"search, goal 6 or fewer; the h = 0 runs included), {decks} decks, each one model load "
+          f"({decks / len(tables):.1f} per table, goal 1: the base table is one deck, each pass of "
+          "centre checks and its new grid points one more).", ""]
+    per = {}
+    for f in checks:
+        if f["check"].startswith("immunity"):
+            key = (f["check"], " ".join(f["where"].split()[:3]))
+            if key not in per or f["error"] / f["limit"] > per[key]["error"] / per[key]["limit"]:
+                per[key] = f
+    if per:
+        L += ["Own checks per table (worst finding and where):", ""]
+        for (chk, tab), f in sorted(per.items()):
+            L.append(f"- {chk}, {tab}: {f['where']}: error {f['error']:.3g} {f['unit']} (limit "
+                     f"{f['limit']:g}){'' if f['ok'] else ' MISS'}")
+    return L
 
 
 def main(project: Path, corner_name: str, validate: bool, signoff_report: str) -> int:
