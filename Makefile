@@ -2,13 +2,16 @@
 SHELL := /bin/bash
 VENV ?= .venv
 PY := $(VENV)/bin/python
-SP := $(VENV)/bin/stray-pulse
+# The sources of this folder, not the editable install's: signoff's fault runs work on a copy of
+# the project whose venv still points at the original.
+SP := PYTHONPATH=src $(PY) -m stray_pulse.cli
 CORNER ?= ss_125C_1v60
 VALIDATE ?= tt_025C_1v80
 export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib validate check signoff pytest test pending tools clean samples reports
+.PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports \
+	fault-build fault-check
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -24,12 +27,26 @@ tools:
 lib: venv tools
 	$(SP) build $(CORNER)
 
+# The validation corner is built without noise tables: the manifest's CI subset asks for noise
+# tables at the missing corner only (CI budget).
 validate: venv tools
-	$(SP) build --validate $(VALIDATE)
+	$(SP) build --validate --no-noise $(VALIDATE)
 
 check: venv
 	$(SP) check $(CORNER)
-	$(SP) check --validate $(VALIDATE)
+	$(SP) check --validate $(VALIDATE) --checks capacitance margins
+
+# The manifest's CI subset: a gate.
+manifest: venv
+	$(SP) manifest
+
+# Planted faults (signoff/stray-pulse.toml [[fault]]): rebuild the Liberty from the cache (the
+# patches touch only the writer, so no simulation runs again), then the own noise checks.
+fault-build:
+	$(SP) build $(CORNER)
+
+fault-check:
+	$(SP) check $(CORNER) --checks immunity-unseen immunity-width
 
 signoff: tools
 	signoff run signoff/stray-pulse.toml
@@ -37,18 +54,22 @@ signoff: tools
 pending:
 	@echo "== signoff/pending (unmet parts of the specification) =="
 	@cat signoff/pending
+	@echo "== the manifest's full list against the written Liberty (printed, not a gate, until a release run checks it) =="
+	@$(SP) manifest --full
 
 pytest: venv
 	$(PY) -m pytest -q
 
-# CI: unit and simulation tests, a cold build of both corners, the own checks, sign-off whole,
-# then the pending list. The build's exit status and signoff's both gate.
+# CI: unit and simulation tests, a cold build of both corners (noise tables at the missing one),
+# the own checks, the manifest's CI subset, sign-off whole, then the pending list. The builds',
+# the checks', the manifest's and signoff's exit statuses all gate.
 test: venv tools
 	$(PY) -m pytest -q
 	$(SP) build $(CORNER)
-	$(SP) build --validate $(VALIDATE)
+	$(SP) build --validate --no-noise $(VALIDATE)
 	$(SP) check $(CORNER)
-	$(SP) check --validate $(VALIDATE)
+	$(SP) check --validate $(VALIDATE) --checks capacitance margins
+	$(SP) manifest
 	signoff run signoff/stray-pulse.toml
 	@$(PY) -c "import json; f = json.load(open('build/signoff/stray-pulse/report.json'))['figures']; \
 	  print('signoff figures:', '; '.join(f'{k} = {v:.2f}' for k, v in sorted(f.items())) or 'none')"
@@ -62,6 +83,7 @@ samples:
 
 reports:
 	$(SP) report $(CORNER)
+	$(PY) reports/immunity_curves.py build/lib/$(CORNER)/results.json reports/immunity_a21oi_1_$(CORNER).png
 	$(SP) report --validate $(VALIDATE)
 
 clean:

@@ -1,4 +1,4 @@
-"""stray-pulse corners | build | check | report"""
+"""stray-pulse corners | build | check | manifest | report"""
 from __future__ import annotations
 
 import argparse
@@ -46,6 +46,13 @@ def cmd_check(args) -> int:
     return verify.main(_project(), kit, args.corner, args.validate, args.checks)
 
 
+def cmd_manifest(args) -> int:
+    from . import manifest
+    if args.full:
+        return manifest.main(_project(), None, gate=False)
+    return manifest.main(_project(), manifest.CI_SUBSET, gate=True)
+
+
 def cmd_report(args) -> int:
     from . import report
     return report.main(_project(), args.corner, args.validate, args.signoff)
@@ -72,6 +79,10 @@ def main(argv=None) -> int:
     p.add_argument("--validate", action="store_true")
     p.add_argument("--checks", nargs="+", default=None)
     p.set_defaults(fn=cmd_check)
+    p = sub.add_parser("manifest", help="the manifest check: the CI subset (a gate), or with --full "
+                       "every table the specification asks for, printed beside signoff/pending")
+    p.add_argument("--full", action="store_true")
+    p.set_defaults(fn=cmd_manifest)
     p = sub.add_parser("report", help="write reports/CORNER.md from the build and signoff's report")
     p.add_argument("corner")
     p.add_argument("--validate", action="store_true")
