@@ -2,8 +2,9 @@
 
 What the tool does today, section by section, against Shepard and Narayanan, "Noise in Deep
 Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM timing, pin
-capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, and the
-Liberty writer. Where the paper has no counterpart, this file says so. The plan for the whole tool
+capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, the
+topology of the cells (classes and preconditioning), their noise-immunity tables with the own
+checks of those tables, the manifest of expected tables, and the Liberty writer. Where the paper has no counterpart, this file says so. The plan for the whole tool
 is the architecture; the faults found in it are the design review's F1..F15 (table at the end).
 
 ## 1. Corners and what is read from the kit
@@ -164,7 +165,117 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
   OpenSTA 3.1.0 and Yosys read them with no warning (signoff's liberty check reads every build).
   A Liberty level pair cannot name a state, so per-state margins stay in the report.
 
-## 7. Writing Liberty
+## 7. Topology: states, classes, preconditioning
+
+Shepard and Narayanan, §3.2.2 (restoring segments): "for a given input and given noise type, VH or
+VL, other conduction paths in parallel with the one in question are preconditioned on except for
+the transistor closest to the evaluate node, which will be noise equivalent to the input under
+test." topology.py reads the cell's transistor netlist and applies that rule.
+
+- Channel-connected components join devices through source and drain nets, never through VPWR,
+  VGND or the bulk nets; the stage driving the output is the component holding the output net.
+- For an input that gates the output stage and a noise type (VL: quiet low, rising pulse, the
+  NMOS pull-down in question; VH: quiet high, falling pulse, the PMOS pull-up; the paper's §2.1),
+  the simple paths of that network from the output to its rail are listed, fingers with one gate
+  between the same two nodes counting as one device. The paths through the input's device are held
+  on; every other path is held on except its device nearest the output, which is held off and is
+  noise-equivalent to the input. The input and those devices' inputs form the noise equivalence
+  class; the levels so set are the preconditioned state. An input nothing sets takes its level
+  from the first sensitising state that fits. Levels that conflict, a state that does not
+  sensitise the input, or an input that reaches the output through another stage raise an error
+  naming the case: nothing is guessed. For a21oi_1 this gives the paper's Figure 7 classes:
+  {A1, B1} for VL (A2 on, B1 off) and {A1, A2} for VH (B1 on, A2 off); B1 VL holds the A1-A2 stack
+  on but A1, nearest Y, off.
+- Derived for inv_8, a21oi_1, a22oi_2 and nand3_2. mux2i_1's data inputs give a conflict (the
+  parallel path asks for the other level of S), and mux2i_1 S and ebufn_2's inputs reach the
+  output through an inverter: these are reported as not derived.
+- `tests/cases/noise_classes.toml`, labelled by reading each netlist, states the expected state,
+  class, paths and parallel paths of every cell, input and noise type of the six cells;
+  `tests/test_topology.py` compares the derived cases with it. The own checks of section 9 take
+  their side-input levels from that file, never from topology.py.
+- The report lists every sensitising state with its sense from the function beside the sense
+  its rising `.dc` curve showed, and the classes and preconditioning of every case.
+
+## 8. Noise immunity
+
+Shepard and Narayanan, §2.3 (noise tolerance) and §3: the height of a noise pulse a gate tolerates
+depends on its width; a static noise analysis compares each pulse with such a curve.
+
+- Per pin (design review F1): the triangle is on the timing group's related pin alone; the other
+  inputs sit at the preconditioned state of section 7. `noise_immunity_low` is the VL case (the
+  pin quiet at 0, the pulse rising), `noise_immunity_high` the VH case (quiet at vdd, falling).
+- Pulse: a symmetric PWL triangle from the quiet rail (never `pulse`); height h is its departure
+  from the rail in volts, width w its width at half height, so its base lasts 2w. A run fails when
+  the output departs past the header's output threshold (50% of vdd) at any time. The table's
+  value is the lowest height seen to fail. The same words stand in the Liberty comment above the
+  noise templates.
+- Search: heights on the grid k * vdd/1024. One deck per table (glitch_bisect.sp) holds every
+  entry; the bisection runs inside the deck's `.control` loop and each run echoes a ROW record
+  (k, the output's extreme, its end value, the last time point), which immunity.py replays under
+  the deck's rule: a run off the rule, a run that ended short, or a passing run whose output had
+  not come back below half its peak departure by the end fails the entry. Entries start from the
+  bracket their neighbours give: a height that failed at the narrower width fails here (a wider
+  triangle of the same height holds a time-shifted copy of the narrower one), and one that passed
+  on the lighter load passes here. A run that breaks that bracket is counted and the search goes
+  on. Runs per entry: at most 10 on a bracket within the rails; 11 where no neighbour bounds the
+  entry from above, since 1024 heights and "no failure within the rails" are 1025 outcomes.
+- h = 0 first (F5): the first entry of every load column runs h = 0 alone, and the output must stay
+  within 1% of vdd of its rail; otherwise every entry of that column fails and the table is not
+  written. The h = 0 run does not depend on the width, so one per column serves all.
+- Clipped entries (R4): an entry that does not fail at full swing is written as vdd and listed
+  as "no failure within the rails"; every check treats it one-sidedly.
+- Width axis (F10): widths double from the cell's smallest NLDM slew (0.01 ns for these cells),
+  at most 28 times; a load column ends where two successive failing heights within the rails are
+  equal on the grid (they differ by less than vdd/1024), and the table's axis ends at the largest
+  such width over its loads. A column that never settles fails the table. The failing height
+  closes on its limit slowly (roughly as 1/w), so the axes end at 42 to 84 us at ss_125C_1v60 on
+  the heaviest loads (build of section 12). At the last width the bisection's bracket (written
+  height less one step, written height] must lie within one step of the DC limit: the input level
+  at which the `.dc` transfer curve of the same pin and state (rising sweep for VL, falling for
+  VH, 1 mV step) puts the output on the same threshold; otherwise the cell is left out.
+- Loads: the cell's shipped NLDM load axis (index_2).
+- Centre checks: at the centre of every grid interval a search is run and compared with the
+  bilinear interpolant; where it misses half the bound (2.5% of the direct height or 10 mV,
+  whichever is larger; one-sided where the centre or a corner of its cell is clipped) the
+  interval gains its midpoint on both axes and the new grid points run in one more deck; at most
+  3 passes. A table whose last check exceeds the full bound (5% or 20 mV) leaves its cell out.
+- Time step: `tmax` is 1/50 of the pulse's edge (its width w), never below 1 ps; the window after
+  the base is 0.5 ns plus 3 ns times the load over the cell's largest load (a quarter of the NLDM
+  allowance), and a counted retry makes it four times as long, then `method=gear`.
+- Liberty: `noise_lut_template` (`variable_1 : input_noise_width; variable_2 :
+  total_output_net_capacitance`) per grid size, and `noise_immunity_high` / `noise_immunity_low`
+  in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
+  (signoff's liberty check).
+- Built at the missing corner in CI (inv_8 and a21oi_1 at ss_125C_1v60); the validation build runs
+  `--no-noise` (CI budget), so the tt_025C_1v80 tables stand on signoff/pending.
+- `reports/immunity_curves.py` draws one table's curves (height against width, one curve per load)
+  from a build's results.json.
+
+## 9. Own checks of the noise-immunity tables
+
+verify.py reads the written Liberty (its own units), the kit's netlists and
+tests/cases/noise_classes.toml, and runs its own deck (check_glitch.sp); it never reads the tool's
+tables, decks or topology.py.
+
+- Unseen points (F3): per table, points at 1/3 and 2/3 of intervals, never at the centres the
+  refinement ran: a walk that visits every width and load interval once with alternating
+  fractions, plus the last interval of both axes at all four fraction pairs. At each, the check's
+  own bisection (h = 0 first, then 10 steps from 0 to vdd); error = |table - direct|, at most 5% of
+  the direct height or 20 mV, whichever is larger. A gate: it fails CI when missed.
+- Clipped entries (R4): a point whose interpolation cell holds a clipped corner gets one direct
+  run at the interpolated height, capped at vdd, which must not fail; such points are counted and
+  named one-sided. A direct search that finds no failure below vdd is judged one-sidedly too.
+- Width axis (F3, F10): at a checkerboard of grid points, bisection on width (geometric, w/2 to
+  2w, 8 steps) for the width that fails at the tabulated height; within 5% of the axis value.
+  Points where a 5% width change moves the table's height by less than 2 x vdd/1024 (flat tail)
+  and clipped points or points beside them (clipped head) are named as not checkable.
+- Before any width search (F8), the Liberty's last width is compared with the width where the
+  check's own immunity settles: its own doubling sequence from 10 ps at the table's heaviest load,
+  ending at the first equal pair of failing heights within the rails; within 5%.
+- Check decks take `tmax` = max(1 ps, w/50) and `tstop` = start + 2w + 2w (a counted retry: 16w),
+  so a wrong unit cannot make a run last hours.
+
+## 10. Writing Liberty
 
 - One file per corner, `build/lib/CORNER/stray_pulse__CORNER.lib` (validation runs under
   `build/validate/`), library `stray_pulse__CORNER`. A header comment names the command, commit,
@@ -184,13 +295,24 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
   `fall_transition`, each with `index_1`, `index_2` and `values`, ten significant digits.
 - DC levels: the `input_voltage` and `output_voltage` groups of section 6, referenced from each
   pin.
+- Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8.
 - Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
-  noise groups yet.
+  propagated-noise groups yet.
 
-## 8. Not built yet
+## 11. The manifest
 
-- Noise immunity (`noise_immunity_high/low`; Shepard and Narayanan, §2.3, noise tolerance):
-  signoff/pending `req4-noise-tolerance`.
+`tests/cases/manifest.toml` lists every corner x cell x arc x table the specification asks for
+(requirements 2 to 6; design review F6, S4, R7), and a named CI subset: NLDM, capacitance and
+margins of every built cell at both CI corners, and the noise-immunity tables of inv_8 and
+a21oi_1 at ss_125C_1v60. `stray-pulse manifest` checks the subset against the written Liberty
+files (a gate in CI): a gap passes only where its cell is left out of that corner and
+signoff/pending lists it as `.../present`. `stray-pulse manifest --full` prints the gaps of the
+whole list with the pending row that covers each, until a release run checks them.
+
+## 12. Not built yet
+
+- Noise immunity at tt_025C_1v80 in CI, and for the other four cells: signoff/pending
+  `req4-noise-tolerance`.
 - Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2): signoff/pending
   `req5-propagated-noise`.
 - Noise equivalence classes, preconditioning and the |s| < 1 stability check (Shepard and
@@ -198,27 +320,26 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
 - The OpenSTA path check (Shepard and Narayanan, §3 and §2.2.2): signoff/pending
   `req7-opensta-path`.
 - a22oi_2, nand3_2, mux2i_1 and ebufn_2: signoff/pending, their `.../present` rows.
-- The own checks of the architecture, §9 (including the manifest check, signoff/pending
-  `manifest-release-and-ci`) and the corner report writer.
+- The release run's check of the manifest's full list: signoff/pending `manifest-release`.
 
-## 9. The project's own review table
+## 13. The project's own review table
 
 Every fault of the design review, and what shows its fix in this repository.
 
 | # | fault | shown by |
 |---|---|---|
-| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | not built yet (requirement 4, noise immunity per pin) |
+| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 deck pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
 | F2 | One propagated-noise height axis ran past the failure front at narrow widths. | not built yet (requirement 5) |
-| F3 | The width check tested its own source; unseen points sat on refinement centres. | not built yet (requirement 4, width and unseen-point checks) |
+| F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_positions_are_off_centre`; fault 2 caught on value by `signoff run` |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
-| F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | not built yet (requirement 2, ebufn_2 with its bus fixture) |
-| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check not built yet |
+| F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
+| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 11): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
 | F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: inv_8 and a21oi_1 at both CI corners; `.ci/run` prints the time of `make test`: 21 minutes for the whole of `.ci/run` under `taskset -c 0,1` on a clean clone of commit af354ae (empty HOME), of which the ss_125C_1v60 build took 587 s and the tt_025C_1v80 validation build 500 s |
-| F8 | Widths in the wrong unit drove the checks to runs of hours. | not built yet (requirement 4, width-check decks; fault 2) |
+| F8 | Widths in the wrong unit drove the checks to runs of hours. | check decks with `tmax` and `tstop` from the width, and the last-width pre-check (section 9); `tests/test_verify_noise.py::test_last_width_against_settling`, `test_settle_width_first_equal_pair_and_clipped_head`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
-| F10 | The immunity width axis waited for a height that never comes. | not built yet (requirement 4) |
+| F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last bracket lies within one step of the `.dc` limit (section 8); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
-| F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity decks not built yet |
+| F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity: one deck per table for the base grid, one more per pass of centre checks and per pass's new grid points, counted in the report |
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
