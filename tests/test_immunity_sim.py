@@ -33,6 +33,8 @@ def test_f10_width_axis_ends_on_the_dc_limit(inv8):
     loads = [0.0005]
     counter = immunity._Counter()
     base = immunity.run_base(ctx, cell, vl, widths, loads, counter)
+    # the runner counts a search's transients from its ROW records, h = 0 runs included
+    assert ctx.runner.counts.transients == counter.runs > len(widths)
     col = [base[(0, i)] for i in range(len(widths))]
     end = immunity.settle_index(col)
     assert end is not None and 4 <= end < len(widths) - 1

@@ -193,6 +193,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         m = re.match(r"^\s*MEAS\s+(\S+)\s+(\S+)\s+(%s)\s*$" % _NUMBER, l)
         if m and m.group(1) == ent.key:
             meas[m.group(2)] = float(m.group(3))
+    r.rows = recs
     if errs:
         r.reason = "ngspice: " + errs[0]
         return r
@@ -208,7 +209,6 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         r.reason = "measure failed: " + ", ".join(missing)
         return r
     r.measures = {n: meas[n] for n in ent.measures}
-    r.rows = recs
     for f in ent.data:
         p = (folder / f) if folder else Path(f)
         try:
@@ -384,7 +384,9 @@ class Runner:
             with self._lock:
                 self.counts.decks += 1
                 self.counts.model_loads += 1
-                self.counts.transients += sum(1 for e in entries if e.analysis == "tran")
+                # a search echoes one ROW "run" record per transient; other entries run one
+                self.counts.transients += sum(len(results[e.key].rows.get("run", [])) or 1
+                                              for e in entries if e.analysis == "tran")
                 self.counts.dc_sweeps += sum(1 for e in entries if e.analysis == "dc")
                 self.counts.ngspice_cpu_s += cpu
             results = self._checked(spec, entries, results)

@@ -99,8 +99,9 @@ class ImmunityTable:
     passes: int = 0
     centre_checks: list[dict] = field(default_factory=list)
     worst_centre_ratio: float = 0.0
-    entries: int = 0                 # searches whose result was kept (grid points and centres)
-    runs: int = 0                    # transients of those searches and the h = 0 runs
+    entries: int = 0                 # points kept: grid points and centres
+    searches: int = 0                # searches run, widths past the axis end included
+    runs: int = 0                    # transients of all searches and of the h = 0 runs
     decks: int = 0
     contradicted: int = 0
 
@@ -256,6 +257,7 @@ class _Counter:
     def __init__(self):
         self.decks = 0
         self.runs = 0
+        self.searches = 0
         self.contradicted = 0
 
 
@@ -301,6 +303,7 @@ def run_base(ctx: Context, cell: CellInfo, case: Case, widths, loads, counter: _
                 continue
             results[(j, i)] = s
             counter.runs += s.runs
+            counter.searches += 1
             counter.contradicted += s.contradicted
     if retry:
         points = [(widths[i], loads[j]) for j, i in retry]
@@ -366,6 +369,7 @@ def run_points(ctx: Context, cell: CellInfo, case: Case, points, load_last: floa
                            case.quiet_out)
                 out[p] = s
                 counter.runs += s.runs
+                counter.searches += 1
                 counter.contradicted += s.contradicted
             except ReplayError as exc:
                 reasons[p] = f"{note}: {exc}"
@@ -469,6 +473,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
     it.table = _table(ctx, known, widths, loads)
     it.clipped = [(w, l) for w in widths for l in loads if known[(w, l)].clipped]
     it.entries = len(known)
+    it.searches = counter.searches
     it.runs = counter.runs
     it.decks = counter.decks
     it.contradicted = counter.contradicted
@@ -510,5 +515,6 @@ def summary(it: ImmunityTable) -> dict:
             "values": it.table.values.tolist(), "clipped": [list(p) for p in it.clipped],
             "settle_widths": {f"{k:g}": v for k, v in it.settle_widths.items()},
             "passes": it.passes, "centre_checks": it.centre_checks,
-            "worst_centre_ratio": it.worst_centre_ratio, "entries": it.entries, "runs": it.runs,
+            "worst_centre_ratio": it.worst_centre_ratio, "entries": it.entries,
+            "searches": it.searches, "runs": it.runs,
             "decks": it.decks, "contradicted": it.contradicted}

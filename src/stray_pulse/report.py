@@ -163,9 +163,9 @@ def noise_section(res: dict, checks: list) -> list[str]:
           "height is compared with the .dc limit (the input level at which the .dc curve of the "
           "same state puts the output on the threshold).", "",
           "| cell | table | pin | state | grid | widths (ns) | clipped | last width - .dc limit "
-          "(mV) | centre checks | worst centre (of 5% or 20 mV) | searches | transients per "
-          "search | decks (model loads) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "(mV) | centre checks | worst centre (of 5% or 20 mV) | points kept | searches | "
+          "transients per search | decks (model loads) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     tails = {(cell, t["where"]): t for cell, d in res["cells"].items() for t in d.get("tails", [])}
     for cell, n in tables:
         where = f"{n['pin']} {n['group']} (state {n['state'] or '-'})"
@@ -174,9 +174,10 @@ def noise_section(res: dict, checks: list) -> list[str]:
         L.append(f"| {cell.split('__')[1]} | {n['group']} | {n['pin']} | {n['state'] or '-'} | "
                  f"{len(n['index_1'])}x{len(n['index_2'])} | {n['index_1'][0]:g}..{n['index_1'][-1]:g}"
                  f" | {len(n['clipped'])} | {tail} | {n['passes']} | {n['worst_centre_ratio']:.2f} | "
-                 f"{n['entries']} | {n['runs'] / max(n['entries'], 1):.1f} | {n['decks']} |")
+                 f"{n['entries']} | {n['searches']} | {n['runs'] / max(n['searches'], 1):.1f} | "
+                 f"{n['decks']} |")
     runs = sum(n["runs"] for _, n in tables)
-    ents = sum(n["entries"] for _, n in tables)
+    ents = sum(n["searches"] for _, n in tables)
     decks = sum(n["decks"] for _, n in tables)
     L += ["", f"All tables: {ents} searches, {runs} transients ({runs / max(ents, 1):.2f} per "
           f"search, goal 6 or fewer; the h = 0 runs included), {decks} decks, each one model load "
