@@ -256,3 +256,31 @@ def test_width_axis_ends_at_the_last_column_to_settle(tmp_path):
     # column 0 settles at i = 6 (500, 500), column 1 at i = 11 (520, 520)
     assert ws[-1] == pytest.approx(0.01 * 2 ** 11)
     assert it.settle_widths[0.0005] == pytest.approx(0.01 * 2 ** 6)
+
+
+def test_tail_against_dc_limit_edges(tmp_path):
+    """F10 in the build: the DC limit may lie up to one step (vdd/1024 = 1.5625 mV) outside the
+    last width's bracket (written height - one step, written height]; 0.01 mV past that fails,
+    on either side, and the heaviest or lightest column decides whichever comes first."""
+    from stray_pulse.margins import Margins
+    from stray_pulse.table import Table
+    ctx = _ctx(tmp_path)
+    step = VDD / 1024
+    vl = immunity.Case("A", "Y", "VL", {}, 0.0, VDD, "+")
+    m = [Margins("A", "", "rising", True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55, 0.742)]
+
+    def judge(last_row):
+        tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.1], last_row]))
+        return immunity.tail_against_dc(ctx, immunity.ImmunityTable(vl, tab, [], {}), m)
+    below = 0.742 + 2 * step                         # bracket (0.742 + step, 0.742 + 2 step]
+    assert judge([below - 0.00001, 0.742])["ok"]
+    assert not judge([below + 0.00001, 0.742])["ok"]
+    assert not judge([0.742, below + 0.00001])["ok"]
+    above = 0.742 - step                             # the limit one step above the bracket
+    assert judge([0.742, above + 0.00001])["ok"]
+    assert not judge([above - 0.00001, 0.742])["ok"]
+    assert judge([0.742, 0.742])["ok"]
+    vh = immunity.Case("A", "Y", "VH", {}, VDD, 0.0, "-")
+    t = immunity.tail_against_dc(ctx, immunity.ImmunityTable(vh, Table(
+        [[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.1], [0.858, 0.858]])), [], {}), m)
+    assert not t["ok"] and "no falling .dc curve" in t["line"]
