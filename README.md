@@ -1,21 +1,25 @@
 # stray-pulse
 
 A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 in batch mode,
-re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances and
-(as they are built) noise tables by Shepard and Narayanan's noise-stability analysis ("Noise in
-Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
+re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
+DC noise levels and noise tables (so far `noise_immunity_high/low`) by Shepard and Narayanan's
+noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
 yet is listed, row by row, in signoff/pending.
 
 ## Two commands
 
     make lib     # the main job: builds ss_125C_1v60 for the cells built so far, into a venv it creates
-    make test    # what CI runs: pytest, a cold build of both CI corners, own checks, signoff, pending
+    make test    # what CI runs: pytest, a cold build of both CI corners, own checks, the
+                 # manifest's CI subset, signoff (with the planted faults), pending
 
 `make lib` writes `build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib`. Other corners:
 `make lib CORNER=ff_n40C_1v65`, or `.venv/bin/stray-pulse build CORNER`. A corner the kit ships is
 built only as a validation run, `stray-pulse build --validate tt_025C_1v80`, into
 `build/validate/CORNER/`. `stray-pulse corners [NAMES]` lists the kit's shipped corners and says
-whether each named one is missing.
+whether each named one is missing. `--no-noise` builds NLDM, capacitances and margins only (the
+CI's validation build). `stray-pulse check CORNER` runs the own checks on a written Liberty;
+`stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
+tables (tests/cases/manifest.toml).
 
 ## What it needs
 
@@ -28,10 +32,13 @@ whether each named one is missing.
 
 ## Layout
 
-    src/stray_pulse/        the tool (kit, corner, deck, nldm, capacitance, margins, liberty, ...)
+    src/stray_pulse/        the tool (kit, corner, deck, topology, nldm, capacitance, margins,
+                            immunity, liberty, verify, manifest, ...)
     src/stray_pulse/decks/  ngspice deck templates with @NAME@ placeholders
     signoff/                sign-off configuration, the locked limits copy, the pending list
-    tests/                  pytest; tests/cases/ (own inputs), tests/fixtures/ (from elsewhere)
-    reports/                short reports of named runs, and the kit-histogram script
+    tests/                  pytest; tests/cases/ (own inputs), tests/fixtures/ (from elsewhere),
+                            tests/faults/ (planted faults, applied by signoff to a copy)
+    reports/                short reports of named runs, the kit-histogram and immunity-curve
+                            scripts
     libs/                   small Liberty samples, each naming the command that generated it
     docs/method.md          the method against the paper, and the design-review table
