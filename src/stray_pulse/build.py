@@ -205,7 +205,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
     summary = {
         "corner": corner.name, "validate": validate, "shipped_reference": shipped,
         "command": cmd, "commit": commit, "date": date, "extrapolation": flags,
-        "liberty": str(lib_path.relative_to(project)),
+        "liberty": str(lib_path.relative_to(project)), "noise_tables": noise,
         "cells": {}, "left_out": left_out, "counts": asdict(counts),
     }
     for c in cells:

@@ -99,9 +99,15 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
     for f in checks:
         by.setdefault(f["check"], []).append(f)
     for k, fs in by.items():
-        w = max(fs, key=lambda f: f["error"] / f["limit"])
-        L.append(f"- {k}: {len(fs)} figures, {'all within' if all(f['ok'] for f in fs) else 'MISSES'} "
-                 f"the limit; worst {w['where']}: {w['error']:.3g} {w['unit']} (limit {w['limit']:g})")
+        judged = [f for f in fs if f.get("kind") != "not checkable"]
+        w = max(judged or fs, key=lambda f: f["error"] / f["limit"])
+        kinds = {}
+        for f in fs:
+            kinds[f.get("kind", "two-sided")] = kinds.get(f.get("kind", "two-sided"), 0) + 1
+        counted = ", ".join(f"{n} {kd}" for kd, n in kinds.items())
+        L.append(f"- {k}: {len(fs)} figures ({counted}), "
+                 f"{'all within' if all(f['ok'] for f in fs) else 'MISSES'} the limit; worst "
+                 f"{w['where']}: {w['error']:.3g} {w['unit']} (limit {w['limit']:g})")
     L += ["", "## Sign-off", ""]
     if so is None:
         L.append("signoff's report was not read for this corner.")
@@ -147,12 +153,20 @@ def noise_section(res: dict, checks: list) -> list[str]:
           "each parallel path is held on except its device nearest the output, held off and "
           "noise-equivalent to the input. The state is the other inputs' preconditioned levels, "
           "used by the noise-immunity decks.", ""]
+    first = True
     for cell, d in res["cells"].items():
-        L += (d.get("topology") or {}).get("lines", [])
+        lines = (d.get("topology") or {}).get("lines", [])
+        L += lines if first else lines[2:]       # one table header for all cells
+        first = first and not lines
     tables = [(cell, n) for cell, d in res["cells"].items() for n in d.get("noise", [])]
     L += ["", "## Noise immunity (requirement 4)", ""]
     if not tables:
-        L.append("No noise_immunity tables in this build.")
+        if res.get("noise_tables") is False:
+            L.append("Not built at this corner: the build ran with --no-noise (CI builds the noise "
+                     "tables of its sample at the missing corner only, for its time budget; "
+                     "signoff/pending, req4-noise-tolerance).")
+        else:
+            L.append("No noise_immunity tables in this build.")
         return L
     L += ["Per pin: a symmetric triangle from the related pin's quiet rail, height = departure "
           "from the rail, width = width at half height (base twice that); the other inputs at the "
@@ -183,17 +197,30 @@ def noise_section(res: dict, checks: list) -> list[str]:
           f"search, goal 6 or fewer; the h = 0 runs included), {decks} decks, each one model load "
           f"({decks / len(tables):.1f} per table, goal 1: the base table is one deck, each pass of "
           "centre checks and its new grid points one more).", ""]
-    per = {}
+    per: dict[tuple[str, str], list] = {}
     for f in checks:
         if f["check"].startswith("immunity"):
-            key = (f["check"], " ".join(f["where"].split()[:3]))
-            if key not in per or f["error"] / f["limit"] > per[key]["error"] / per[key]["limit"]:
-                per[key] = f
+            per.setdefault((f["check"], " ".join(f["where"].split()[:3])), []).append(f)
     if per:
-        L += ["Own checks per table (worst finding and where):", ""]
-        for (chk, tab), f in sorted(per.items()):
-            L.append(f"- {chk}, {tab}: {f['where']}: error {f['error']:.3g} {f['unit']} (limit "
-                     f"{f['limit']:g}){'' if f['ok'] else ' MISS'}")
+        L += ["Own checks per table: the worst two-sided error and where; points beside a clipped "
+              "entry (one-sided: one run at the table's height must not fail) with the largest "
+              "output departure they showed against the threshold; points named not checkable.", ""]
+        for (chk, tab), fs in sorted(per.items()):
+            two = [f for f in fs if f.get("kind", "two-sided") == "two-sided"]
+            one = [f for f in fs if f.get("kind") == "one-sided"]
+            nc = [f for f in fs if f.get("kind") == "not checkable"]
+            parts = []
+            if two:
+                w = max(two, key=lambda f: f["error"] / f["limit"])
+                parts.append(f"{len(two)} two-sided, worst {w['where']}: {w['error']:.3g} "
+                             f"{w['unit']} (limit {w['limit']:.3g}){'' if w['ok'] else ' MISS'}")
+            if one:
+                w = max(one, key=lambda f: f["error"] / f["limit"])
+                parts.append(f"{len(one)} one-sided, largest departure {w['error']:.3g} V of "
+                             f"{w['limit']:.3g} V{'' if w['ok'] else ' MISS'}")
+            if nc:
+                parts.append(f"{len(nc)} not checkable")
+            L.append(f"- {chk}, {tab}: " + "; ".join(parts))
     return L
 
 
@@ -210,6 +237,12 @@ def main(project: Path, corner_name: str, validate: bool, signoff_report: str) -
     name = f"{corner.name}{'-validation' if validate else ''}.md"
     out = project / "reports" / name
     out.parent.mkdir(exist_ok=True)
-    out.write_text(render(res, checks, so, "signoff run signoff/stray-pulse.toml"))
+    try:
+        text = render(res, checks, so, "signoff run signoff/stray-pulse.toml")
+    except (KeyError, TypeError, ValueError) as exc:
+        print(f"stray-pulse report: {od / 'results.json'} or checks.json lacks {exc}: written "
+              "by another version of the tool? Build and check again.", file=sys.stderr)
+        return 2
+    out.write_text(text)
     print(f"wrote reports/{name}")
     return 0
