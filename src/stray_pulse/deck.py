@@ -4,9 +4,9 @@ A deck is one table (or one cell's capacitance or transfer curves): the models l
 all entries run inside its .control block. Each entry echoes its key, the plot its analysis
 made and the plot's last point, and a search of several runs one ROW record per run; a missing
 or stale plot, a short end time, a failed measure or an ngspice error inside the entry fails
-that entry alone (design review F6). Failed entries are run
-again in a new deck that changes one stated option, a counted number of times. No default value is
-ever written for a failed entry: its measures are absent and its reason is kept.
+that entry alone (design review F6). Failed entries are run again in a new deck that changes one
+stated option, a counted number of times. No default value is ever written for a failed entry:
+its measures are absent and its reason is kept.
 """
 from __future__ import annotations
 
