@@ -88,7 +88,7 @@ def noise_template_name(t: Table) -> str:
 
 
 # Written beside the noise templates: what a noise_immunity entry means (architecture, Noise
-# immunity); docs/method.md, Noise immunity, states the same definition.
+# immunity); "stray-pulse: the method as built", Noise immunity, states the same definition.
 NOISE_COMMENT = [
     "noise_immunity_high / noise_immunity_low (per timing group, its related pin pulsed alone, the",
     "other inputs quiet at their preconditioned levels): the height in volts of a symmetric",
