@@ -62,7 +62,8 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
     c = res["corner"]
     L = [f"# stray-pulse {c}{' (validation run)' if res['validate'] else ''}", "",
          f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}; own checks by "
-         f"`stray-pulse check {'--validate ' if res['validate'] else ''}{c}`; sign-off by "
+         f"`stray-pulse check {'--validate ' if res['validate'] else ''}{c}` (checks run: "
+         f"{', '.join(dict.fromkeys(f['check'] for f in checks)) or 'none'}); sign-off by "
          f"`{signoff_cmd}`. Header, thresholds and starting grids from the kit's "
          f"{res['shipped_reference']} Liberty.", "",
          "Extrapolation: " + ("; ".join(res["extrapolation"]) if res["extrapolation"] else "none "
