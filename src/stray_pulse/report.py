@@ -191,6 +191,8 @@ def noise_section(res: dict, checks: list) -> list[str]:
                  f" | {len(n['clipped'])} | {tail} | {n['passes']} | {n['worst_centre_ratio']:.2f} | "
                  f"{n['entries']} | {n['searches']} | {n['runs'] / max(n['searches'], 1):.1f} | "
                  f"{n['decks']} |")
+    L += ["", f"`make reports` draws one table's curves (height against width, one curve per load) "
+          f"with reports/immunity_curves.py: reports/immunity_a21oi_1_{res['corner']}.png."]
     runs = sum(n["runs"] for _, n in tables)
     ents = sum(n["searches"] for _, n in tables)
     decks = sum(n["decks"] for _, n in tables)

@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate tt_025C_1v80` at commit af354ae, 2026-12-20 12:02 UTC; own checks by `stray-pulse check --validate tt_025C_1v80`; sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate tt_025C_1v80` at commit b243e94, 2026-12-20 18:13 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -24,10 +24,42 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 | a21oi_1 | A2 | negative_unate | 1 | 12x11 | 2 | rise_transition at slew 0.0878, load 0.0008252: 1.96% (0.39 of 5% or 2 ps) |
 | a21oi_1 | B1 | negative_unate | 3 | 13x16 | 2 | cell_fall at slew 0.3744, load 0.00807: 1.94% (0.39 of 5% or 2 ps) |
 
+## Sensitising states and their senses
+
+Every sensitising side state (from the function); its sense from the function beside the sense its rising .dc transfer curve showed.
+
+| cell | input | state | sense (function) | sense (.dc curve) |
+|---|---|---|---|---|
+| inv_8 | A | - | negative_unate | negative_unate |
+| a21oi_1 | A1 | A2=1,B1=0 | negative_unate | negative_unate |
+| a21oi_1 | A2 | A1=1,B1=0 | negative_unate | negative_unate |
+| a21oi_1 | B1 | A1=0,A2=0 | negative_unate | negative_unate |
+| a21oi_1 | B1 | A1=0,A2=1 | negative_unate | negative_unate |
+| a21oi_1 | B1 | A1=1,A2=0 | negative_unate | negative_unate |
+
+## Noise equivalence classes and preconditioning
+
+Shepard and Narayanan, §3.2.2: for each input and noise type (VL: quiet low, rising pulse; VH: quiet high, falling pulse) the paths through the input's device are held on; each parallel path is held on except its device nearest the output, held off and noise-equivalent to the input. The state is the other inputs' preconditioned levels, used by the noise-immunity decks.
+
+| cell | input | type | state | class | path | parallel paths |
+|---|---|---|---|---|---|---|
+| inv_8 | A | VL | - | {A} | A | - |
+| inv_8 | A | VH | - | {A} | A | - |
+| a21oi_1 | A1 | VL | A2=1,B1=0 | {A1, B1} | A1-A2 | B1 |
+| a21oi_1 | A1 | VH | A2=1,B1=0 | {A1, A2} | B1-A1 | B1-A2 |
+| a21oi_1 | A2 | VL | A1=1,B1=0 | {A2, B1} | A1-A2 | B1 |
+| a21oi_1 | A2 | VH | A1=1,B1=0 | {A1, A2} | B1-A2 | B1-A1 |
+| a21oi_1 | B1 | VL | A1=0,A2=1 | {A1, B1} | B1 | A1-A2 |
+| a21oi_1 | B1 | VH | A1=0,A2=0 | {B1} | B1-A1; B1-A2 | - |
+
+## Noise immunity (requirement 4)
+
+Not built at this corner: the build ran with --no-noise (CI builds the noise tables of its sample at the missing corner only, for its time budget; signoff/pending, req4-noise-tolerance).
+
 ## Own checks
 
-- capacitance: 8 figures, all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.516 % (limit 5)
-- margins: 12 figures, all within the limit; worst inv_8 A - nml: 1.51e-05 V (limit 0.005)
+- capacitance: 8 figures (8 two-sided), all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.516 % (limit 5)
+- margins: 12 figures (12 two-sided), all within the limit; worst inv_8 A - nml: 1.51e-05 V (limit 0.005)
 
 ## Sign-off
 
@@ -40,4 +72,4 @@ Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 868 s, wall 500 s, 2 cores.
+decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 909 s, wall 515 s, 2 cores.
