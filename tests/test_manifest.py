@@ -357,14 +357,13 @@ def test_arcs_and_pins_agree_with_the_kit(committed):
             assert has_cap is (o in info.three_state)
 
 
-def test_committed_samples_gaps_are_noise_tables_only(committed):
-    """The committed Liberty samples in libs/ (written by liberty.py) hold every NLDM,
-    capacitance and margins entry of the CI subset; any gap is a noise_immunity table."""
+def test_committed_samples_hold_the_ci_subset(committed):
+    """The committed Liberty samples in libs/ (written by liberty.py in a CI run) hold every entry
+    of the CI subset: NLDM, capacitance and margins at both corners, noise_immunity at ss."""
     libs = {TT: ROOT / "libs" / f"stray_pulse__{TT}-validation.lib",
             SS: ROOT / "libs" / f"stray_pulse__{SS}.lib"}
     res = mf.check(committed, libs, [], "ci")
-    assert {g.entry.kind for g in res.gaps} <= {"immunity"}
-    assert all(g.entry.corner == SS for g in res.gaps)
+    assert res.gaps == []
 
 
 # -- main ------------------------------------------------------------------------------------------
