@@ -122,3 +122,20 @@ def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, 
     assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "past 1 x vdd/1024, F10" in res
+
+
+def test_underived_noise_case_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """A pin whose noise cases topology.py cannot derive leaves its cell out, with the reason."""
+    from stray_pulse.topology import TopologyError
+    monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
+    real = immunity.cases
+
+    def fake_cases(info, pin, vdd):
+        if info.short == "a21oi_1" and pin == "B1":
+            raise TopologyError("a21oi_1 B1 VL: not derived (stand-in)")
+        return real(info, pin, vdd)
+    monkeypatch.setattr(immunity, "cases", fake_cases)
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
+    assert "noise B1: a21oi_1 B1 VL: not derived (stand-in)" in res

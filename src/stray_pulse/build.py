@@ -70,12 +70,6 @@ def _topology(info, margins_list) -> dict:
     return {"lines": topology.report_lines(info.short, topo), "states": states}
 
 
-def _raise(msg: str):
-    def fn():
-        raise TopologyError(msg)
-    return fn
-
-
 def git_commit(project: Path) -> str:
     try:
         r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project,
@@ -105,8 +99,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
     log(f"building {corner.name}{' (validation run)' if validate else ''} from the header and "
         f"grids of {shipped}; {runner.workers} workers")
 
-    # Tasks: each cell's margins and capacitance, and each pin's NLDM; longest first.
-    tasks = []
+    # Tasks: each cell's margins and capacitance, and each pin's NLDM and noise tables.
+    tasks, not_derived = [], []
     for c, info in infos.items():
         tasks.append((c, "margins", None, lambda info=info: margins.measure(ctx, info)))
         tasks.append((c, "caps", None, lambda info=info: capacitance.measure(ctx, info)))
@@ -119,7 +113,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                 try:
                     cases = immunity.cases(info, arc.related_pin, corner.vdd)
                 except TopologyError as exc:
-                    tasks.append((c, "noise", arc.related_pin, _raise(str(exc))))
+                    not_derived.append((c, f"noise {arc.related_pin}: {exc}"))
                     continue
                 for case in cases:
                     tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
@@ -130,7 +124,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         c, kind, pin, fn = task
         try:
             return task, fn(), None
-        except (EntryFailed, TopologyError) as exc:
+        except EntryFailed as exc:
             return task, None, str(exc)
 
     with ThreadPoolExecutor(max_workers=max(len(tasks), 1)) as ex:
@@ -138,6 +132,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
 
     results = {c: {"margins": None, "caps": None, "groups": [], "noise": [], "errors": []}
                for c in cells}
+    for c, err in not_derived:      # a pin whose noise cases topology.py could not derive
+        results[c]["errors"].append(err)
     for (c, kind, pin, _), value, err in done:
         r = results[c]
         if err:

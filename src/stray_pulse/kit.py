@@ -57,7 +57,7 @@ class Header:
     @property
     def time_scale(self) -> float:
         """Seconds per Liberty time unit."""
-        return _unit_scale(self.time_unit, "s")
+        return unit_scale(self.time_unit, "s")
 
     @property
     def cap_scale(self) -> float:
@@ -67,7 +67,7 @@ class Header:
 
     @property
     def voltage_scale(self) -> float:
-        return _unit_scale(self.voltage_unit, "v")
+        return unit_scale(self.voltage_unit, "v")
 
     def ramp_factor(self, edge: str) -> float:
         """Share of the full swing between the slew thresholds (0.6 for 20-80%)."""
@@ -76,7 +76,8 @@ class Header:
         return (hi - lo) / 100.0
 
 
-def _unit_scale(text: str, base: str) -> float:
+def unit_scale(text: str, base: str) -> float:
+    """Base units per unit of a Liberty unit string such as "1ns" or "1V"; KitError if garbled."""
     m = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", text)
     if not m:
         raise KitError(f"unit '{text}' is not a number and a unit")

@@ -28,7 +28,7 @@ from .bench import node, sources, level_alters, fmt
 from .build import library_name, out_dir
 from .corner import Corner
 from .deck import DeckSpec, Entry, Retry, Runner
-from .kit import Kit
+from .kit import Kit, KitError, unit_scale
 from .liberty import LibertyError, read, table_of
 from .logic import parse_function, sensitising_states, state_name
 from .table import Table, TableError
@@ -293,12 +293,12 @@ def is_clipped(h_v: float, vdd: float) -> bool:
 
 
 def _scale(text: str, base: str) -> float:
-    m = re.fullmatch(r"\s*([0-9.]+)\s*([a-zA-Z]+)\s*", text)
-    prefixes = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    if not m or not m.group(2).lower().endswith(base) or \
-            m.group(2).lower()[: -len(base)] not in prefixes:
-        raise CheckError(f"unit '{text}' is not a number and a unit of {base}")
-    return float(m.group(1)) * prefixes[m.group(2).lower()[: -len(base)]]
+    """kit.unit_scale, the project's one reader of Liberty unit strings; a garbled unit fails
+    the check."""
+    try:
+        return unit_scale(text, base)
+    except KitError as exc:
+        raise CheckError(str(exc)) from exc
 
 
 def lib_units(lib, corner: Corner) -> LibUnits:
