@@ -41,3 +41,57 @@ def test_corners_lists_sixteen_and_missing(project, capsys):
     assert "(16)" in out
     assert "ss_125C_1v60: missing" in out
     assert "tt_025C_1v80: shipped" in out
+
+
+@pytest.mark.parametrize("argv, cmd", [
+    (["check", "ss_125C_1v60"], "stray-pulse build ss_125C_1v60"),
+    (["check", "--validate", "tt_025C_1v80"], "stray-pulse build --validate tt_025C_1v80"),
+])
+def test_check_before_any_build(project, capsys, argv, cmd):
+    """`check` of a corner never built: one line naming the build command, exit 2, nothing
+    written; another corner's build is left as it was."""
+    other = project / "build" / "lib" / "ss_n40C_1v60"
+    other.mkdir(parents=True)
+    (other / "results.json").write_text("{}")
+    before = sorted(p.relative_to(project) for p in project.rglob("*"))
+    assert main(argv) == 2
+    err = capsys.readouterr().err
+    assert err.count("\n") == 1 and cmd in err
+    assert sorted(p.relative_to(project) for p in project.rglob("*")) == before
+    assert (other / "results.json").read_text() == "{}"
+
+
+def test_check_garbled_corner(project, capsys):
+    """A garbled corner name to `check` is refused as a corner name, exit 2, nothing written."""
+    assert main(["check", "ss_125c_1v60"]) == 2
+    assert "not a corner name" in capsys.readouterr().err
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("name", ["inv8", "sky130_fd_sc_hd__inv_9", "nokit__inv_8", "INV_8"])
+def test_cells_garbled_name_refused(project, capsys, name):
+    """A name that is neither a short nor a full name of the specification's cells is refused
+    with the valid names listed, exit 2, nothing written."""
+    assert main(["build", "ss_125C_1v60", "--cells", "inv_8", name]) == 2
+    err = capsys.readouterr().err
+    assert f"'{name}'" in err and "a21oi_1" in err and "ebufn_2" in err
+    assert not (project / "build").exists()
+
+
+def test_cells_short_and_full_names(project, monkeypatch):
+    """--cells takes the short and the full name alike; the build reads the
+    kit for the full names. Kit.cell is stopped there, so no simulation runs."""
+    from stray_pulse.kit import Kit, KitError
+    seen = []
+
+    def stop(self, shipped, cell):
+        seen.append(cell)
+        raise KitError("stopped by the test after the names were accepted")
+    monkeypatch.setattr(Kit, "cell", stop)
+    assert main(["build", "ss_125C_1v60", "--cells", "inv_8", "sky130_fd_sc_hd__a21oi_1",
+                 "sky130_fd_sc_hd__inv_8"]) == 2
+    assert seen == ["sky130_fd_sc_hd__inv_8"]
+
+    from stray_pulse.build import full_cell_name
+    assert full_cell_name("a21oi_1") == "sky130_fd_sc_hd__a21oi_1"
+    assert full_cell_name("sky130_fd_sc_hd__a21oi_1") == "sky130_fd_sc_hd__a21oi_1"

@@ -56,3 +56,24 @@ def test_ps_time_unit():
     """time_unit "1ps" gives a time scale of 1e-12 s."""
     text = (CASES / "header_20_80.lib").read_text().replace('"1ns"', '"1ps"')
     assert parse_header(text).time_scale == pytest.approx(1e-12, rel=1e-12)
+
+
+def test_default_max_transition_read():
+    """The header's default_max_transition is read in library time units (1.5 ns here)."""
+    assert header("header_20_80.lib").default_max_transition == 1.5
+
+
+@pytest.mark.parametrize("line, words", [
+    (None, "default_max_transition"),
+    ("    default_max_transition : fast;", "not a number"),
+    ("    default_max_transition : 0;", "positive"),
+])
+def test_header_without_default_max_transition_fails(line, words):
+    """A header without default_max_transition, or with a garbled or zero one, fails: the
+    design rules of a build come from it (architecture, Writing Liberty)."""
+    text = (CASES / "header_20_80.lib").read_text()
+    old = "    default_max_transition : 1.5000000000;"
+    assert old in text
+    text = text.replace(old + "\n", "" if line is None else line + "\n")
+    with pytest.raises(KitError, match=words):
+        parse_header(text)

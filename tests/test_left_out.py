@@ -15,6 +15,10 @@ from stray_pulse.table import Table
 def _group(pin, ratio):
     ax = [[0.01, 0.1], [0.001, 0.01]]
     tabs = {t: Table(ax, np.array([[1.0, 2.0], [3.0, 4.5]])) for t in nldm.TABLES}
+    # Transitions flat in slew and below max_transition (1.5 ns) at every load, so the design
+    # rules (max_capacitance) of a stand-in cell are met: the last load index.
+    for t in ("rise_transition", "fall_transition"):
+        tabs[t] = Table(ax, np.array([[0.1, 0.2], [0.1, 0.2]]))
     check = {"ratio": ratio, "table": "cell_fall", "slew": 0.05, "load": 0.005, "direct": 1.0,
              "table_value": 1.0, "error_pct": ratio * 5}
     return nldm.ArcTables(pin, "Y", "negative_unate", [{}], tabs, {}, 0, [check], ratio)
@@ -139,3 +143,22 @@ def test_underived_noise_case_leaves_the_cell_out(tmp_path, monkeypatch, stand_i
     assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "noise B1: a21oi_1 B1 VL: not derived (stand-in)" in res
+
+
+def test_no_load_meeting_the_design_rule_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """A cell whose A2 rise_transition passes max_transition (1.5 ns) at every positive load
+    (design rules, max_capacitance) is left out with that reason; inv_8 is written with the last
+    load index as its max_capacitance."""
+    def fake_pin(ctx, info, arc):
+        g = _group(arc.related_pin, 0.5)
+        if info.short == "a21oi_1" and arc.related_pin == "A2":
+            ax = g.tables["rise_transition"].axes
+            g.tables["rise_transition"] = Table(ax, np.array([[1.6, 2.0], [1.6, 2.0]]))
+        return [g]
+    monkeypatch.setattr(nldm, "build_pin", fake_pin)
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
+    assert "sky130_fd_sc_hd__a21oi_1 Y: no max_capacitance" in res
+    text = (tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib").read_text()
+    assert "max_capacitance : 0.01;" in text and "default_max_transition : 1.5;" in text

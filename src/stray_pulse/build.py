@@ -19,7 +19,7 @@ from .bench import Context
 from .corner import Corner
 from .deck import EntryFailed, Runner
 from .kit import Kit
-from .liberty import CellModel, write
+from .liberty import CellModel, LibertyError, design_rules, write
 from .topology import TopologyError
 
 # The cells built so far; the specification's other four stand on signoff/pending.
@@ -30,6 +30,17 @@ SPEC_CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2", "sky130_fd
 
 class BuildRefused(RuntimeError):
     pass
+
+
+def full_cell_name(name: str) -> str:
+    """A cell of the specification by its short (inv_8) or full (sky130_fd_sc_hd__inv_8) name;
+    BuildRefused, listing the valid names, for any other."""
+    for c in SPEC_CELLS:
+        if name in (c, c.split("__", 1)[1]):
+            return c
+    shorts = ", ".join(c.split("__", 1)[1] for c in SPEC_CELLS)
+    raise BuildRefused(f"'{name}' is not one of the specification's cells: {shorts} (short "
+                       f"names, or with the prefix sky130_fd_sc_hd__)")
 
 
 def library_name(corner: Corner) -> str:
@@ -85,10 +96,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
           cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
           log=print) -> int:
     corner = prepare(kit, name, validate)
-    cells = cells or CELLS
-    for c in cells:
-        if c not in SPEC_CELLS:
-            raise BuildRefused(f"{c} is not one of the specification's cells")
+    cells = list(dict.fromkeys(full_cell_name(c) for c in cells)) if cells else CELLS
     shipped = kit.nearest(corner)
     header = kit.header(shipped)
     flags = corner.extrapolation(kit.shipped_vdd_range())
@@ -170,7 +178,16 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             left_out[c] = r["errors"]
             continue
         groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
-        models.append(CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"]))
+        cm = CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"])
+        # Design rules (architecture, Writing Liberty): max_capacitance from the cell's own
+        # transition tables at the header's default_max_transition.
+        try:
+            r["rules"] = design_rules(cm, header.default_max_transition)
+        except LibertyError as exc:
+            r["errors"].append(str(exc))
+            left_out[c] = r["errors"]
+            continue
+        models.append(cm)
 
     counts = runner.counts
     counts.wall_s = time.time() - t0
@@ -202,6 +219,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         "corner": corner.name, "validate": validate, "shipped_reference": shipped,
         "command": cmd, "commit": commit, "date": date, "extrapolation": flags,
         "liberty": str(lib_path.relative_to(project)), "noise_tables": noise,
+        "max_transition": header.default_max_transition, "time_unit": header.time_unit,
+        "capacitive_load_unit": "%g%s" % header.capacitive_load_unit,
         "cells": {}, "left_out": left_out, "counts": asdict(counts),
     }
     for c in cells:
@@ -220,6 +239,9 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             "topology": _topology(infos[c], r["margins"] or []),
             "noise": [immunity.summary(n) for n in r["noise"]],
             "tails": r.get("tails", []),
+            "design_rules": {o: dict(asdict(v), kit=infos[c].kit_max_capacitance.get(o),
+                                     kit_corner=shipped)
+                             for o, v in r.get("rules", {}).items()},
             "errors": r["errors"],
         }
     (od / "results.json").write_text(json.dumps(summary, indent=1))

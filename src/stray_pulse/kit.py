@@ -1,7 +1,9 @@
 """Reading the kit: shipped corners, the nearest shipped Liberty's header, each cell's index grids,
 netlists, area, function and pins.
 
-Only names, units, thresholds and index values are read from a shipped Liberty; no table value is.
+Only names, units, thresholds, the design rule default_max_transition and index values are read
+from a shipped Liberty for a build; no table value is. Each output's shipped max_capacitance is
+read for the report's comparison only.
 The shipped files are 12 MB, so the header and the wanted cell groups are cut out by brace
 matching and only those pieces are parsed.
 """
@@ -29,7 +31,7 @@ HEADER_KEYS = (
     "output_threshold_pct_rise", "output_threshold_pct_fall",
     "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
-    "slew_derate_from_library",
+    "slew_derate_from_library", "default_max_transition",
 )
 _REQUIRED_HEADER = HEADER_KEYS[:2] + HEADER_KEYS[5:]
 
@@ -53,6 +55,7 @@ class Header:
     slew_derate: float
     voltage_names: list[str]
     raw: dict[str, str] = field(default_factory=dict)
+    default_max_transition: float = 0.0   # library time units; the design rule (architecture 8)
 
     @property
     def time_scale(self) -> float:
@@ -129,9 +132,16 @@ def parse_header(text: str, source: str = "<text>") -> Header:
     derate = float(raw["slew_derate_from_library"])
     if derate <= 0:
         raise KitError(f"{source}: slew_derate_from_library must be positive")
+    try:
+        max_tr = float(raw["default_max_transition"])
+    except ValueError as exc:
+        raise KitError(f"{source}: default_max_transition is not a number: "
+                       f"{raw['default_max_transition']}") from exc
+    if not max_tr > 0:
+        raise KitError(f"{source}: default_max_transition must be positive")
     vnames = re.findall(r'voltage_map\s*\(\s*"?([A-Za-z0-9_]+)"?\s*,', head)
     h = Header(source, raw["time_unit"], raw["voltage_unit"], cap_unit, thresholds, derate,
-               vnames, raw)
+               vnames, raw, max_tr)
     # Units must be readable; a garbled unit fails here, not in a deck.
     h.time_scale, h.cap_scale, h.voltage_scale  # noqa: B018
     return h
@@ -177,6 +187,9 @@ class CellInfo:
     arcs: list[Arc]
     netlist: str                      # the .subckt text from the kit
     ports: list[str]                  # subckt port order
+    # The shipped corner's max_capacitance per output: read for the report's comparison only,
+    # never written or used in a build (architecture, Writing Liberty: design rules).
+    kit_max_capacitance: dict[str, float] = field(default_factory=dict)
 
     @property
     def short(self) -> str:
@@ -257,6 +270,7 @@ class Kit:
         lib = parse_liberty(head + "\n" + group + "\n}\n")
         g = lib.get_groups("cell")[0]
         inputs, outputs, function, three_state, arcs = [], [], {}, {}, []
+        kit_max_c = {}
         for pin in g.get_groups("pin"):
             pname = _unq(pin.args[0])
             direction = _unq(pin["direction"])
@@ -265,6 +279,8 @@ class Kit:
             elif direction == "output":
                 outputs.append(pname)
                 function[pname] = _unq(pin["function"])
+                if "max_capacitance" in pin:
+                    kit_max_c[pname] = float(pin["max_capacitance"])
                 if "three_state" in pin:
                     three_state[pname] = _unq(pin["three_state"])
                 for tg in pin.get_groups("timing"):
@@ -283,7 +299,8 @@ class Kit:
         shipped_area = float(g["area"])
         if abs(area - shipped_area) > 1e-3 * shipped_area:
             raise KitError(f"{cell}: LEF area {area} differs from the shipped area {shipped_area}")
-        return CellInfo(cell, area, inputs, outputs, function, three_state, arcs, netlist, ports)
+        return CellInfo(cell, area, inputs, outputs, function, three_state, arcs, netlist, ports,
+                        kit_max_c)
 
     def subckt(self, cell: str) -> tuple[str, list[str]]:
         text = _read_text(str(self.spice))

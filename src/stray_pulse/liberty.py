@@ -17,6 +17,7 @@ from .capacitance import PinCap
 from .corner import Corner
 from .kit import CellInfo, Header
 from .nldm import TABLES, ArcTables
+from .rules import RuleError, max_capacitance
 from .table import Table
 
 PG_PINS = {
@@ -116,6 +117,8 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
     for k, val in header.thresholds.items():
         out.append(f"{i1}{k} : {num(val)};")
     out.append(f"{i1}slew_derate_from_library : {num(header.slew_derate)};")
+    # Design rules (architecture, Writing Liberty): max_transition from the shipped header.
+    out.append(f"{i1}default_max_transition : {num(header.default_max_transition)};")
     out += [f"{i1}nom_process : 1.0;", f"{i1}nom_temperature : {num(corner.temp)};",
             f"{i1}nom_voltage : {num(v)};",
             f'{i1}operating_conditions ("{corner.name}") {{',
@@ -149,7 +152,7 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
     for name in sorted(noise):
         out += _template("noise_lut_template", name, "input_noise_width", noise[name], i1)
     for cm in cells:
-        out += _cell(cm)
+        out += _cell(cm, header.default_max_transition)
     out.append("}")
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_suffix(".lib.tmp")
@@ -166,7 +169,18 @@ def _template(kind: str, name: str, var1: str, t: Table, ind: str) -> list[str]:
             f"{ind}}}"]
 
 
-def _cell(cm: CellModel) -> list[str]:
+def design_rules(cm: CellModel, max_tr: float) -> dict:
+    """Each output's max_capacitance (rules.CapLimit) from the cell's own transition tables."""
+    out = {}
+    for o in cm.cell.outputs:
+        try:
+            out[o] = max_capacitance([g for g in cm.groups if g.output == o], max_tr)
+        except RuleError as exc:
+            raise LibertyError(f"{cm.cell.name} {o}: no max_capacitance: {exc}") from exc
+    return out
+
+
+def _cell(cm: CellModel, max_tr: float) -> list[str]:
     c = cm.cell
     i2, i3, i4 = " " * 8, " " * 12, " " * 16
     out = [f'    cell ("{c.name}") {{']
@@ -182,7 +196,7 @@ def _cell(cm: CellModel) -> list[str]:
             out.append(f'{i3}related_bias_pin : "{bias}";')
         out.append(f'{i3}voltage_name : "{pg}";')
         out.append(f"{i2}}}")
-    max_tr = max(g.tables["cell_rise"].axes[0][-1] for g in cm.groups)
+    rules = design_rules(cm, max_tr)
     for p in c.inputs:
         cap = cm.caps[p]
         out += [f'{i2}pin ("{p}") {{', f"{i3}capacitance : {num(cap.mean)};",
@@ -194,7 +208,7 @@ def _cell(cm: CellModel) -> list[str]:
                 f"{i3}rise_capacitance : {num(cap.rise)};", f"{i2}}}"]
     for o in c.outputs:
         groups = [g for g in cm.groups if g.output == o]
-        max_c = min(g.tables["cell_rise"].axes[1][-1] for g in groups)
+        max_c = rules[o].value
         out += [f'{i2}pin ("{o}") {{', f'{i3}direction : "output";',
                 f'{i3}function : "{c.function[o]}";', f"{i3}max_capacitance : {num(max_c)};"]
         if cm.margins:

@@ -58,6 +58,30 @@ def signoff_figures(rep: dict, corner: str) -> dict:
     return out
 
 
+def design_rules_section(res: dict) -> list[str]:
+    """Each output's written max_capacitance beside the shipped one of the nearest kit corner
+    (the validation corner itself in a validation run): a figure, not a gate."""
+    L = ["", "## Design rules", "",
+         f"max_transition {res['max_transition']:g} x {res['time_unit']} (the header's "
+         "default_max_transition, on every "
+         "input); max_capacitance: the largest load at which both output transitions of every "
+         "timing group, at every input slew up to max_transition, stay within max_transition, "
+         "read in the cell's own written tables and capped at the last load index. The kit's "
+         "value is shown for comparison only; it is not a limit of this project.", "",
+         f"| cell | output | max_capacitance (x {res['capacitive_load_unit']}) | set by | kit | "
+         "kit corner | difference |",
+         "|---|---|---|---|---|---|---|"]
+    for cell, d in res["cells"].items():
+        for o, r in d["design_rules"].items():
+            by = ("last load index" if r["capped"] else
+                  f"{r['pin']} {r['table']} at slew {r['slew']:g}")
+            kit = r.get("kit")
+            diff = f"{100 * (r['value'] - kit) / kit:+.1f}%" if kit else "-"
+            L.append(f"| {cell.split('__')[1]} | {o} | {r['value']:.4g} | {by} | "
+                     f"{kit if kit is not None else 'not shipped'} | {r['kit_corner']} | {diff} |")
+    return L
+
+
 def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
     c = res["corner"]
     L = [f"# stray-pulse {c}{' (validation run)' if res['validate'] else ''}", "",
@@ -94,6 +118,7 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
                      f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)") if "table" in w else "none"
             L.append(f"| {cell.split('__')[1]} | {g['pin']} | {g['sense']} | {len(g['states'])} | "
                      f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
+    L += design_rules_section(res)
     L += noise_section(res, checks)
     L += ["", "## Own checks", ""]
     by = {}

@@ -892,6 +892,11 @@ def main(project: Path, kit: Kit, corner_name: str, validate: bool, checks=None)
         print(f"stray-pulse check: unknown check {', '.join(bad)}; known: {', '.join(CHECKS)}",
               file=sys.stderr)
         return 2
+    if not lib_path.is_file():
+        cmd = f"stray-pulse build {'--validate ' if validate else ''}{corner.name}"
+        print(f"stray-pulse check: {corner.name} has not been built (no "
+              f"{lib_path.relative_to(project)}); build it first: {cmd}", file=sys.stderr)
+        return 2
     runner = Runner(project / "build", kit.model_hash())
     classes = project / NOISE_CLASSES
     all_f, failed = [], False

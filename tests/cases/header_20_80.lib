@@ -15,6 +15,7 @@ library ("test_hd__tt_025C_1v80") {
     slew_upper_threshold_pct_rise : 80.000000000;
     slew_upper_threshold_pct_fall : 80.000000000;
     slew_derate_from_library : 1.0000000000;
+    default_max_transition : 1.5000000000;
     voltage_map ("VPWR", 1.8000000000);
     voltage_map ("VGND", 0.0000000000);
     voltage_map ("VPB", 1.8000000000);

@@ -5,7 +5,9 @@ Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM t
 capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, the
 topology of the cells (classes and preconditioning), their noise-immunity tables with the own
 checks of those tables, the manifest of expected tables, and the Liberty writer. Where the paper has no counterpart, this file says so. The plan for the whole tool
-is the architecture; the faults found in it are the design review's F1..F15 (table at the end).
+is the architecture; the faults found in it are the design review's F1..F15 and, in the built
+slice, R1 (table at the end); the cases of the plan's second review are in "Design review: cases
+from the second review of the plan".
 
 ## 1. Corners and what is read from the kit
 
@@ -24,7 +26,9 @@ kit names its Liberty files (`ss_125C_1v60`); the process is a `.lib` section of
   temperature. From its header only: `time_unit`, `voltage_unit`, `current_unit`,
   `pulling_resistance_unit`, `capacitive_load_unit`, `input_threshold_pct_rise/fall`,
   `output_threshold_pct_rise/fall`, `slew_lower/upper_threshold_pct_rise/fall`,
-  `slew_derate_from_library` and the `voltage_map` names. A missing or garbled one fails the build.
+  `slew_derate_from_library`, the design rule `default_max_transition` and the `voltage_map`
+  names. A missing or garbled one fails the build (a header without `default_max_transition`
+  too: `tests/test_kit_header.py::test_header_without_default_max_transition_fails`).
 - Index grids: each cell's `index_1` (input_net_transition) and `index_2`
   (total_output_net_capacitance) from that cell's own timing tables in the same file. Index values
   only; no table value is read. The header and the wanted `cell` groups are cut out by brace
@@ -287,14 +291,33 @@ tables, decks or topology.py.
   total_output_net_capacitance`).
 - Cell: `area`; `pg_pin` with `pg_type`, `physical_connection`, `related_bias_pin`,
   `voltage_name`; input `pin` with `direction`, `capacitance`, `rise_capacitance`,
-  `fall_capacitance`, `max_transition` (the largest slew index of the cell's groups),
-  `related_power_pin`, `related_ground_pin`; output `pin` with `direction`, `function`,
-  `max_capacitance` (the smallest of its groups' largest load index), `related_power_pin`,
+  `fall_capacitance`, `max_transition` (design rules, below), `related_power_pin`,
+  `related_ground_pin`; output `pin` with `direction`, `function`, `max_capacitance` (design
+  rules, below), `related_power_pin`,
   `related_ground_pin`, and one `timing` group per related pin and sense: `related_pin`,
   `timing_sense`, `timing_type : combinational`, `cell_rise`, `cell_fall`, `rise_transition`,
   `fall_transition`, each with `index_1`, `index_2` and `values`, ten significant digits.
 - DC levels: the `input_voltage` and `output_voltage` groups of section 6, referenced from each
   pin.
+- Design rules (rules.py). `max_transition` is the nearest shipped header's
+  `default_max_transition` (section 1), written as the library's `default_max_transition` and as
+  each input's `max_transition`. Each output's `max_capacitance` is the largest load at which
+  both output transitions (`rise_transition`, `fall_transition`) of every timing group of that
+  output, at every input slew up to `max_transition`, stay within `max_transition`, read in the
+  cell's own written tables with the interpolation OpenSTA uses and capped at the tables' last
+  load index. The tables are bilinear inside each grid cell, so at a fixed load the largest
+  transition over the slews from the first slew index up to `max_transition` lies at a slew index below `max_transition` or at
+  `max_transition` itself; at each of those the limit is the first load where the transition
+  passes `max_transition`, by linear interpolation in that load interval. A transition already
+  past it at the first load is read in the first interval, as OpenSTA extends a table; a cell
+  for which no positive load meets the rule is left out with that reason. The report gives each
+  value beside the shipped one of the nearest kit corner (a figure, not a gate). Tests:
+  `tests/test_rules.py` (hand calculations off the grid in both axes and in the last interval,
+  unequal rise and fall limits and two timing groups in both orders, a limit just past and just
+  inside the last load, missing tables); `tests/test_rules_sim.py` (a21oi_1 at tt_025C_1v80
+  from the committed validation sample: a direct ngspice run at the written `max_capacitance`,
+  input slew `max_transition`, 1 ps step, gives the worse output transition on the limiting
+  edge within 5% of `max_transition`).
 - Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8.
 - Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
   propagated-noise groups yet.
@@ -343,3 +366,4 @@ Every fault of the design review, and what shows its fix in this repository.
 | F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity: one deck per table for the base grid, one more per pass of centre checks and per pass's new grid points, counted in the report |
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
+| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 10); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
