@@ -9,9 +9,9 @@ interpolation OpenSTA uses (table.Table), capped at the tables' last load index.
 The tables are bilinear inside each grid cell, so at a fixed load a transition is linear in slew
 between two slew indexes; its largest value over the slews from the first slew index up to
 max_transition is therefore at one of the slew indexes below max_transition or at max_transition
-itself. At each of those slews
-the transition is piecewise linear in load, and the limit is the first load where one of them
-passes max_transition, found exactly by linear interpolation in that load interval.
+itself. At each of those slews the transition is piecewise linear in load, and the limit is the
+first load where one of them passes max_transition, found exactly by linear interpolation in
+that load interval.
 """
 from __future__ import annotations
 

@@ -317,7 +317,11 @@ tables, decks or topology.py.
   inside the last load, missing tables); `tests/test_rules_sim.py` (a21oi_1 at tt_025C_1v80
   from the committed validation sample: a direct ngspice run at the written `max_capacitance`,
   input slew `max_transition`, 1 ps step, gives the worse output transition on the limiting
-  edge within 5% of `max_transition`).
+  edge within 5% of `max_transition`); `tests/test_rules_sta.py` (OpenSTA on the committed
+  samples, a21oi_1 at tt_025C_1v80 and inv_8 at ss_125C_1v60: a load 1% above the written
+  `max_capacitance` is a violation, 1% below with an input slew 1% below `max_transition` no
+  pin passes either limit, and an input slew 1% above `max_transition` is a max_slew
+  violation).
 - Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8.
 - Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
   propagated-noise groups yet.
@@ -366,4 +370,4 @@ Every fault of the design review, and what shows its fix in this repository.
 | F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity: one deck per table for the base grid, one more per pass of centre checks and per pass's new grid points, counted in the report |
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
-| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 10); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
+| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 10); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
