@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit b243e94, 2026-12-20 18:04 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit 650aaef, 2026-12-20 20:29 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -23,6 +23,15 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 | a21oi_1 | A1 | negative_unate | 1 | 16x14 | 2 | rise_transition at slew 0.1154, load 0.0009008: 1.92% (0.38 of 5% or 2 ps) |
 | a21oi_1 | A2 | negative_unate | 1 | 14x13 | 2 | cell_fall at slew 4.597, load 0.1077: 2.17% (0.43 of 5% or 2 ps) |
 | a21oi_1 | B1 | negative_unate | 3 | 17x21 | 3 | cell_fall at slew 2.178, load 0.0006002: 2.15% (0.43 of 5% or 2 ps) |
+
+## Design rules
+
+max_transition 1.5 x 1ns (the header's default_max_transition, on every input); max_capacitance: the largest load at which both output transitions of every timing group, at every input slew up to max_transition, stay within max_transition, read in the cell's own written tables and capped at the last load index. The kit's value is shown for comparison only; it is not a limit of this project.
+
+| cell | output | max_capacitance (x 1pf) | set by | kit | kit corner | difference |
+|---|---|---|---|---|---|---|
+| inv_8 | Y | 0.8568 | A rise_transition at slew 1.5 | 0.661021 | ss_100C_1v60 | +29.6% |
+| a21oi_1 | Y | 0.05024 | B1 rise_transition at slew 1.5 | 0.044871 | ss_100C_1v60 | +12.0% |
 
 ## Sensitising states and their senses
 
@@ -102,10 +111,10 @@ Own checks per table: the worst two-sided error and where; points beside a clipp
 Verdict of the whole run: OPEN.
 Kit median error: none reported for this corner (the kit does not ship it).
 Worst of signoff's 38 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
+- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/A1-Y/rise/between: table 363.7 ps, ngspice 377.3 ps (3.60%, 13.6 ps)
+- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/slew/A1-Y/rise/between: table 219.5 ps, ngspice 212.6 ps (3.22%, 6.84 ps)
 - sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/A1-Y/rise: table 404 ps, ngspice 410.6 ps (1.60%, 6.57 ps)
-- sky130_fd_sc_hd__a21oi_1/ss_125C_1v60/delay/A2-Y/rise/between: table 1092 ps, ngspice 1105 ps (1.09%, 12.1 ps)
-- sky130_fd_sc_hd__inv_8/ss_125C_1v60/delay/A-Y/fall: table 138.8 ps, ngspice 137.5 ps (0.95%, 1.31 ps)
 
 ## Build counts
 
-decks 68 (cached 0), model loads 68, transients 14895, dc sweeps 12, retried entries 0, ngspice CPU 1494 s, wall 827 s, 2 cores.
+decks 68 (cached 0), model loads 68, transients 14895, dc sweeps 12, retried entries 0, ngspice CPU 1330 s, wall 728 s, 2 cores.

@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate tt_025C_1v80` at commit b243e94, 2026-12-20 18:13 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate tt_025C_1v80` at commit 650aaef, 2026-12-20 20:38 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -23,6 +23,15 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 | a21oi_1 | A1 | negative_unate | 1 | 11x13 | 1 | cell_fall at slew 0.8631, load 0.0006626: 2.06% (0.41 of 5% or 2 ps) |
 | a21oi_1 | A2 | negative_unate | 1 | 12x11 | 2 | rise_transition at slew 0.0878, load 0.0008252: 1.96% (0.39 of 5% or 2 ps) |
 | a21oi_1 | B1 | negative_unate | 3 | 13x16 | 2 | cell_fall at slew 0.3744, load 0.00807: 1.94% (0.39 of 5% or 2 ps) |
+
+## Design rules
+
+max_transition 1.5 x 1ns (the header's default_max_transition, on every input); max_capacitance: the largest load at which both output transitions of every timing group, at every input slew up to max_transition, stay within max_transition, read in the cell's own written tables and capped at the last load index. The kit's value is shown for comparison only; it is not a limit of this project.
+
+| cell | output | max_capacitance (x 1pf) | set by | kit | kit corner | difference |
+|---|---|---|---|---|---|---|
+| inv_8 | Y | 1.035 | last load index | 1.035471 | tt_025C_1v80 | -0.0% |
+| a21oi_1 | Y | 0.06951 | B1 rise_transition at slew 1.5 | 0.074168 | tt_025C_1v80 | -6.3% |
 
 ## Sensitising states and their senses
 
@@ -72,4 +81,4 @@ Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 909 s, wall 515 s, 2 cores.
+decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 867 s, wall 501 s, 2 cores.
