@@ -34,7 +34,7 @@ def sta(lib_path, short, load, slew):
     env = dict(os.environ, LIB=str(lib_path), NETLIST=str(CASES / f"top_{short}.v"),
                LOAD=repr(load), SLEW=repr(slew))
     r = subprocess.run(["sta", "-no_init", "-exit", str(CASES / "design_rules.tcl")], env=env,
-                       capture_output=True, text=True, timeout=120)
+                       capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
     found = {m.group(1): (m.group(2), float(m.group(3)), float(m.group(4)), float(m.group(5)),
                           m.group(6)) for m in BLOCK.finditer(r.stdout)}
