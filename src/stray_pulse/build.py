@@ -182,7 +182,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         # Design rules (architecture, Writing Liberty): max_capacitance from the cell's own
         # transition tables at the header's default_max_transition.
         try:
-            r["rules"] = design_rules(cm, header.default_max_transition)
+            cm.rules = r["rules"] = design_rules(cm, header.default_max_transition)
         except LibertyError as exc:
             r["errors"].append(str(exc))
             left_out[c] = r["errors"]

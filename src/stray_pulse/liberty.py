@@ -40,6 +40,7 @@ class CellModel:
     margins: list = field(default_factory=list)   # margins.Margins, rising and falling sweeps
     notes: list[str] = field(default_factory=list)
     noise: list = field(default_factory=list)     # immunity.ImmunityTable, per pin and noise type
+    rules: dict = field(default_factory=dict)     # output -> rules.CapLimit (design_rules)
 
 
 def voltage_groups(cm: CellModel) -> tuple[dict, dict]:
@@ -196,7 +197,9 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
             out.append(f'{i3}related_bias_pin : "{bias}";')
         out.append(f'{i3}voltage_name : "{pg}";')
         out.append(f"{i2}}}")
-    rules = design_rules(cm, max_tr)
+    missing = [o for o in c.outputs if o not in cm.rules]
+    if missing:
+        raise LibertyError(f"{c.name}: no design rules for {', '.join(missing)}")
     for p in c.inputs:
         cap = cm.caps[p]
         out += [f'{i2}pin ("{p}") {{', f"{i3}capacitance : {num(cap.mean)};",
@@ -208,7 +211,7 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
                 f"{i3}rise_capacitance : {num(cap.rise)};", f"{i2}}}"]
     for o in c.outputs:
         groups = [g for g in cm.groups if g.output == o]
-        max_c = rules[o].value
+        max_c = cm.rules[o].value
         out += [f'{i2}pin ("{o}") {{', f'{i3}direction : "output";',
                 f'{i3}function : "{c.function[o]}";', f"{i3}max_capacitance : {num(max_c)};"]
         if cm.margins:
