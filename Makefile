@@ -84,6 +84,7 @@ samples:
 reports:
 	$(SP) report $(CORNER)
 	$(PY) reports/immunity_curves.py build/lib/$(CORNER)/results.json reports/immunity_a21oi_1_$(CORNER).png
+	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
 	$(SP) report --validate $(VALIDATE)
 
 clean:

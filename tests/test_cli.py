@@ -18,6 +18,12 @@ def project(tmp_path, monkeypatch):
     (["build", "tt_025C_1v80"], "--validate"),
     (["build", "--validate", "ss_125C_1v60"], "not shipped"),
     (["--kit", "nokit", "build", "ss_125C_1v60"], "nokit"),
+    (["build", "ss_125C_1v60", "--propagation", "A1:VX"], "PIN:VL"),
+    (["build", "ss_125C_1v60", "--propagation", "A1"], "PIN:VL"),
+    (["build", "ss_125C_1v60", "--propagation", "Q:VL"], "has an input Q"),
+    (["build", "ss_125C_1v60", "--cells", "inv_8", "--propagation", "a21oi_1:A1:VL"],
+     "has an input A1"),
+    (["build", "ss_125C_1v60", "--no-noise", "--propagation"], "drop --no-noise"),
 ])
 def test_bad_input_writes_nothing(project, capsys, argv, words):
     """Each bad request exits 2 with its reason and leaves no build folder."""

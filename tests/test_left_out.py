@@ -1,5 +1,7 @@
 """A cell with one failed or missed arc or noise table is left out whole, never written without
 it (second review, case 2). The measurements are replaced by stand-ins; no ngspice runs."""
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -162,3 +164,50 @@ def test_no_load_meeting_the_design_rule_leaves_the_cell_out(tmp_path, monkeypat
     assert "sky130_fd_sc_hd__a21oi_1 Y: no max_capacitance" in res
     text = (tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib").read_text()
     assert "max_capacitance : 0.01;" in text and "default_max_transition : 1.5;" in text
+
+
+def _prop(case, ratio):
+    """A stand-in pair of propagated tables (2 widths x 3 heights x 2 loads, every value but the
+    h = 0 plane different), its last centre check at `ratio` of the full bound."""
+    from stray_pulse import propagation
+    ax = [[0.01, 0.02], [0.0, 0.75, 1.6], [0.001, 0.01]]
+    h = np.array([[[0.0, 0.0], [0.11, 0.07], [0.8, 0.52]], [[0.0, 0.0], [0.23, 0.13], [0.8, 0.71]]])
+    w = np.array([[[0.0, 0.0], [0.012, 0.019], [0.031, 0.043]],
+                  [[0.0, 0.0], [0.024, 0.035], [0.052, 0.064]]])
+    check = {"pass": 1, "width": 0.014, "height": 0.75, "load": 0.003, "table_peak": 0.1,
+             "direct_peak": 0.1, "table_width": 0.02, "direct_width": 0.02,
+             "ratio_of_half_bound": 2 * ratio}
+    return propagation.PropTable(case, Table(ax, h), Table(ax, w), 0.8, 1, 0, [check], ratio)
+
+
+def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """--propagation: a propagated table whose last centre check is just past the full bound
+    (1.01) leaves its cell out, named; at 0.99 inv_8 is written with its four propagated groups,
+    which the own check's reader reads back on the same axes and values (index_2 fastest), and
+    which OpenSTA reads with no warning."""
+    import subprocess
+    from stray_pulse import propagation, verify
+    from stray_pulse.corner import Corner
+    monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
+    monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads: _prop(
+        case, 1.01 if (info.short == "a21oi_1" and case.pin == "B1") else 0.99))
+    rc = build.build(tmp_path, Kit(), "ss_125C_1v60", propagated=[], log=lambda s: None)
+    lib_path = tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib"
+    cells = [str(c.args[0]).strip('"') for c in read(lib_path).get_groups("cell")]
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
+    assert "B1 propagated_noise_height_low misses the bound" in res
+    _, tables = verify.read_prop_tables(lib_path, Corner.parse("ss_125C_1v60"),
+                                        Path(__file__).parent / "cases" / "noise_classes.toml")
+    assert {(t.arc.pin, t.arc.noise) for t in tables} == {("A", "VL"), ("A", "VH")}
+    want = _prop(None, 0.99)
+    for t in tables:
+        assert t.height.axes == want.height.axes
+        assert np.array_equal(t.height.values, want.height.values)
+        assert np.array_equal(t.width.values, want.width.values)
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_liberty {lib_path}\nexit\n")
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                         text=True)
+    assert out.returncode == 0, out.stdout + out.stderr
+    assert "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr

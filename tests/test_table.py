@@ -93,3 +93,36 @@ def test_bracket_keeps_a_point_on_the_last_grid_value_alone():
     assert _bracket(AX1, 3.0) == {3.0}
     assert _bracket(AX1, 2.0) == {1.0, 3.0}
     assert _bracket(AX1, 0.5) == {0.0, 1.0}
+
+
+def _table_3x3x3():
+    """index_1 [0, 1, 3], index_2 [0, 2, 5], index_3 [0, 1, 4]; every value differs. The corners
+    used below are set by hand; the rest are 20, 21, ... in order."""
+    v = np.full((3, 3, 3), np.nan)
+    corners = {(1, 1, 1): 2, (1, 1, 2): 9, (1, 2, 1): 4, (1, 2, 2): 1, (2, 1, 1): 8,
+               (2, 1, 2): 3, (2, 2, 1): 7, (2, 2, 2): 12, (0, 0, 0): 5, (0, 0, 1): 0,
+               (0, 1, 0): 6, (0, 1, 1): 10, (1, 0, 0): 11, (1, 0, 1): 13, (1, 1, 0): 14}
+    for k, x in corners.items():
+        v[k] = x
+    rest = iter(range(20, 47))
+    for idx in np.ndindex(v.shape):
+        if np.isnan(v[idx]):
+            v[idx] = next(rest)
+    return Table([[0.0, 1.0, 3.0], [0.0, 2.0, 5.0], [0.0, 1.0, 4.0]], v)
+
+
+def test_trilinear_off_grid_in_the_last_interval_of_all_three_axes():
+    """(2.5, 4.4, 2.5): t = 0.75, u = 0.8, s = 0.5 in the last interval of each axis; the
+    calculation written below gives 7.3."""
+    # i=1: 0.2 * (0.5*2 + 0.5*9) + 0.8 * (0.5*4 + 0.5*1) = 1.1 + 2.0 = 3.1
+    # i=2: 0.2 * (0.5*8 + 0.5*3) + 0.8 * (0.5*7 + 0.5*12) = 1.1 + 7.6 = 8.7
+    # 0.25 * 3.1 + 0.75 * 8.7 = 0.775 + 6.525 = 7.3
+    assert _table_3x3x3()(2.5, 4.4, 2.5) == pytest.approx(7.3, abs=1e-12)
+
+
+def test_trilinear_off_grid_in_the_first_interval_of_all_three_axes():
+    """(0.5, 1, 0.25): t = 0.5, u = 0.5, s = 0.25; the calculation written below gives 8.3125."""
+    # (0,0): .75*5 + .25*0 = 3.75   (0,1): .75*6 + .25*10 = 7
+    # (1,0): .75*11 + .25*13 = 11.5  (1,1): .75*14 + .25*2 = 11
+    # 0.25 * (3.75 + 7 + 11.5 + 11) = 8.3125
+    assert _table_3x3x3()(0.5, 1.0, 0.25) == pytest.approx(8.3125, abs=1e-12)

@@ -6,6 +6,7 @@ error and exits non-zero. Nothing is written for a failed entry.
 """
 from __future__ import annotations
 
+import dataclasses
 import datetime
 import json
 import subprocess
@@ -14,7 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict
 from pathlib import Path
 
-from . import capacitance, immunity, margins, nldm, topology
+from . import capacitance, immunity, margins, nldm, propagation, topology
 from .bench import Context
 from .corner import Corner
 from .deck import EntryFailed, Runner
@@ -92,18 +93,44 @@ def git_commit(project: Path) -> str:
         return "unknown"
 
 
+def propagation_wanted(specs: list[str] | None, cells: list[str], infos) -> set[tuple[str, str, str]]:
+    """(cell, pin, noise) of the propagated tables asked for: none without --propagation, every
+    pin of every built cell with it alone, else the named ones, "[CELL:]PIN:VL|VH". A spec that
+    names no built cell's input, or a noise type other than VL and VH, is refused."""
+    if specs is None:
+        return set()
+    if not specs:
+        return {(c, p, n) for c in cells for p in infos[c].inputs for n in ("VL", "VH")}
+    out = set()
+    for spec in specs:
+        parts = spec.split(":")
+        if len(parts) not in (2, 3) or parts[-1] not in ("VL", "VH"):
+            raise BuildRefused(f"--propagation {spec}: give [CELL:]PIN:VL or [CELL:]PIN:VH")
+        targets = [full_cell_name(parts[0])] if len(parts) == 3 else cells
+        got = {(c, parts[-2], parts[-1]) for c in targets
+               if c in infos and parts[-2] in infos[c].inputs}
+        if not got:
+            raise BuildRefused(f"--propagation {spec}: no cell of this build ({', '.join(cells)}) "
+                               f"has an input {parts[-2]}")
+        out |= got
+    return out
+
+
 def build(project: Path, kit: Kit, name: str, validate: bool = False,
           cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
-          log=print) -> int:
+          propagated: list[str] | None = None, log=print) -> int:
     corner = prepare(kit, name, validate)
     cells = list(dict.fromkeys(full_cell_name(c) for c in cells)) if cells else CELLS
+    if propagated is not None and not noise:
+        raise BuildRefused("--propagation needs the noise tables: drop --no-noise")
     shipped = kit.nearest(corner)
     header = kit.header(shipped)
     flags = corner.extrapolation(kit.shipped_vdd_range())
+    infos = {c: kit.cell(shipped, c) for c in cells}
+    wanted = propagation_wanted(propagated, cells, infos)   # refused before anything is written
     t0 = time.time()
     runner = Runner(project / "build", kit.model_hash(), workers=workers, log=log)
     ctx = Context(kit, corner, shipped, header, runner, validate)
-    infos = {c: kit.cell(shipped, c) for c in cells}
     log(f"building {corner.name}{' (validation run)' if validate else ''} from the header and "
         f"grids of {shipped}; {runner.workers} workers")
 
@@ -127,6 +154,12 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                     tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
                                   lambda info=info, case=case, arc=arc:
                                   [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
+                    if (c, arc.related_pin, case.noise) in wanted:
+                        tasks.append((c, "prop", f"{arc.related_pin} "
+                                      f"{propagation.GROUPS[case.noise][0]}",
+                                      lambda info=info, case=case, arc=arc:
+                                      [propagation.build_table(ctx, info, case, slews,
+                                                               arc.index_2)]))
 
     def run(task):
         c, kind, pin, fn = task
@@ -135,11 +168,27 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         except EntryFailed as exc:
             return task, None, str(exc)
 
+    # The pilot (design review F14): the first propagated-noise table is built first and alone,
+    # so that its transients, decks and ngspice CPU are its own; the report takes the
+    # full-library target from it.
+    pilot, done = None, []
+    firsts = [t for t in tasks if t[1] == "prop"]
+    if firsts:
+        before = dataclasses.replace(runner.counts)
+        tp = time.time()
+        done.append(run(firsts[0]))
+        after = runner.counts
+        pilot = {"table": f"{firsts[0][0].split('__')[1]} {firsts[0][2]}",
+                 "transients": after.transients - before.transients,
+                 "decks": after.decks - before.decks,
+                 "ngspice_cpu_s": after.ngspice_cpu_s - before.ngspice_cpu_s,
+                 "wall_s": time.time() - tp, "ok": done[0][2] is None}
+        tasks = [t for t in tasks if t is not firsts[0]]
     with ThreadPoolExecutor(max_workers=max(len(tasks), 1)) as ex:
-        done = list(ex.map(run, tasks))
+        done += list(ex.map(run, tasks))
 
-    results = {c: {"margins": None, "caps": None, "groups": [], "noise": [], "errors": []}
-               for c in cells}
+    results = {c: {"margins": None, "caps": None, "groups": [], "noise": [], "prop": [],
+                   "errors": []} for c in cells}
     for c, err in not_derived:      # a pin whose noise cases topology.py could not derive
         results[c]["errors"].append(err)
     for (c, kind, pin, _), value, err in done:
@@ -150,6 +199,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             r["groups"].extend(value)
         elif kind == "noise":
             r["noise"].extend(value)
+        elif kind == "prop":
+            r["prop"].extend(value)
         else:
             r[kind] = value
 
@@ -169,6 +220,17 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                     f"{n.case.pin} {n.case.group} misses the bound at width {w['width']:g}, load "
                     f"{w['load']:g}: table {w['table']:.4g} V, direct {w['direct']:.4g} V "
                     f"({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
+        for p in r["prop"]:
+            if p.worst_centre_ratio > 1.0:
+                w = p.centre_checks[-1]
+                r["errors"].append(
+                    f"{p.case.pin} {p.groups[0]} misses the bound at width {w['width']:g}, height "
+                    f"{w['height']:g}, load {w['load']:g}: peak table {w['table_peak']:.4g} V, "
+                    f"direct {w['direct_peak']:.4g} V; width table {w['table_width']:.4g}, direct "
+                    f"{w['direct_width']:.4g} ({p.worst_centre_ratio:.2f} of the bound)")
+            if p.axis_ratio > 2.0:
+                r["errors"].append(f"{p.case.pin} {p.groups[0]}: the height axis misses the bound "
+                                   f"({p.axis_ratio / 2:.2f} of it) after {p.fills} fill passes")
         if r["noise"] and r["margins"]:
             r["tails"] = [immunity.tail_against_dc(ctx, n, r["margins"]) for n in r["noise"]]
             for t in r["tails"]:
@@ -178,7 +240,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             left_out[c] = r["errors"]
             continue
         groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
-        cm = CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"])
+        cm = CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"],
+                       propagation=r["prop"])
         # Design rules (architecture, Writing Liberty): max_capacitance from the cell's own
         # transition tables at the header's default_max_transition.
         try:
@@ -194,7 +257,10 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
     od = out_dir(project, corner, validate)
     commit = git_commit(project)
     date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cmd = f"stray-pulse build {'--validate ' if validate else ''}{corner.name}"
+    cmd = (f"stray-pulse build {'--validate ' if validate else ''}{'--no-noise ' if not noise else ''}"
+           f"{corner.name}"
+           + (f" --cells {' '.join(c.split('__')[1] for c in cells)}" if cells != CELLS else "")
+           + (f" --propagation {' '.join(propagated)}".rstrip() if propagated is not None else ""))
     comments = [
         f"Generated by stray-pulse ({cmd}), commit {commit}, {date}. Do not edit.",
         f"Corner {corner.name}: process section {corner.process} of libs.tech/combined/"
@@ -210,6 +276,9 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                     "each entry is the slowest sensitising side state's.")
     if not noise:
         comments.append("No noise tables in this build (stray-pulse build --no-noise).")
+    elif not wanted:
+        comments.append("No propagated-noise tables in this build (stray-pulse build "
+                        "--propagation builds them).")
     if left_out:
         comments.append("Left out (model missing or missing its bound): " + ", ".join(left_out))
     lib_path = od / f"{library_name(corner)}.lib"
@@ -219,9 +288,10 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         "corner": corner.name, "validate": validate, "shipped_reference": shipped,
         "command": cmd, "commit": commit, "date": date, "extrapolation": flags,
         "liberty": str(lib_path.relative_to(project)), "noise_tables": noise,
+        "propagated_tables": sorted(f"{c.split('__')[1]}:{p}:{n}" for c, p, n in wanted),
         "max_transition": header.default_max_transition, "time_unit": header.time_unit,
         "capacitive_load_unit": "%g%s" % header.capacitive_load_unit,
-        "cells": {}, "left_out": left_out, "counts": asdict(counts),
+        "cells": {}, "left_out": left_out, "counts": asdict(counts), "pilot": pilot,
     }
     for c in cells:
         r = results[c]
@@ -238,6 +308,7 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                        for g in r["groups"]],
             "topology": _topology(infos[c], r["margins"] or []),
             "noise": [immunity.summary(n) for n in r["noise"]],
+            "propagation": [propagation.summary(p) for p in r["prop"]],
             "tails": r.get("tails", []),
             "design_rules": {o: dict(asdict(v), kit=infos[c].kit_max_capacitance.get(o),
                                      kit_corner=shipped)

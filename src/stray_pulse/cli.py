@@ -34,7 +34,7 @@ def cmd_build(args) -> int:
     kit = Kit(kit=args.kit)
     try:
         return build(_project(), kit, args.corner, validate=args.validate, cells=args.cells,
-                     workers=args.workers, noise=not args.no_noise)
+                     workers=args.workers, noise=not args.no_noise, propagated=args.propagation)
     except BuildRefused as exc:
         print(f"stray-pulse: {exc}", file=sys.stderr)
         return 2
@@ -55,7 +55,7 @@ def cmd_manifest(args) -> int:
 
 def cmd_report(args) -> int:
     from . import report
-    return report.main(_project(), args.corner, args.validate, args.signoff)
+    return report.main(_project(), args.corner, args.validate, args.signoff, pilot=args.pilot)
 
 
 def main(argv=None) -> int:
@@ -73,6 +73,10 @@ def main(argv=None) -> int:
     p.add_argument("--workers", type=int, default=None)
     p.add_argument("--no-noise", action="store_true",
                    help="NLDM, capacitance and margins only: no noise_immunity tables")
+    p.add_argument("--propagation", nargs="*", default=None, metavar="[CELL:]PIN:VL|VH",
+                   help="also build propagated-noise tables: of every pin with no argument, else "
+                        "of the named pins and noise types (e.g. a21oi_1:A1:VL); the first is "
+                        "the pilot, built first and alone")
     p.set_defaults(fn=cmd_build)
     p = sub.add_parser("check", help="the project's own checks on a written library")
     p.add_argument("corner")
@@ -87,6 +91,8 @@ def main(argv=None) -> int:
     p.add_argument("corner")
     p.add_argument("--validate", action="store_true")
     p.add_argument("--signoff", default="build/signoff/stray-pulse/report.json")
+    p.add_argument("--pilot", action="store_true",
+                   help="write reports/propagation_pilot_CORNER.md from a --propagation build")
     p.set_defaults(fn=cmd_report)
     args = ap.parse_args(argv)
     try:

@@ -11,6 +11,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from .capacitance import PinCap
@@ -40,6 +41,7 @@ class CellModel:
     margins: list = field(default_factory=list)   # margins.Margins, rising and falling sweeps
     notes: list[str] = field(default_factory=list)
     noise: list = field(default_factory=list)     # immunity.ImmunityTable, per pin and noise type
+    propagation: list = field(default_factory=list)  # propagation.PropTable, per pin and noise type
     rules: dict = field(default_factory=dict)     # output -> rules.CapLimit (design_rules)
 
 
@@ -72,10 +74,12 @@ def _row(vals) -> str:
 
 
 def _table(name: str, template: str, t: Table, ind: str) -> list[str]:
-    lines = [f'{ind}{name} ("{template}") {{',
-             f'{ind}    index_1("{_row(t.axes[0])}");',
-             f'{ind}    index_2("{_row(t.axes[1])}");']
-    rows = [f'"{_row(r)}"' for r in t.values]
+    """A 2-D or 3-D table; a 3-D table's values hold one string per (index_1, index_2) pair,
+    index_2 fastest, each string over index_3 (the Liberty order)."""
+    lines = [f'{ind}{name} ("{template}") {{']
+    lines += [f'{ind}    index_{k + 1}("{_row(ax)}");' for k, ax in enumerate(t.axes)]
+    vals = t.values.reshape(-1, len(t.axes[-1]))
+    rows = [f'"{_row(r)}"' for r in vals]
     lines.append(f"{ind}    values(" + ", \\\n{0}           ".format(ind).join(rows) + ");")
     lines.append(f"{ind}}}")
     return lines
@@ -89,6 +93,10 @@ def noise_template_name(t: Table) -> str:
     return f"noise_template_{len(t.axes[0])}x{len(t.axes[1])}"
 
 
+def propagation_template_name(t: Table) -> str:
+    return "propagation_template_" + "x".join(str(len(a)) for a in t.axes)
+
+
 # Written beside the noise templates: what a noise_immunity entry means (architecture, Noise
 # immunity); "stray-pulse: the method as built", Noise immunity, states the same definition.
 NOISE_COMMENT = [
@@ -98,6 +106,21 @@ NOISE_COMMENT = [
     "0, pulse rising) at which the output first departs past the output threshold; index_1 the",
     "triangle's width at half height (its base lasts twice that), index_2 the output load. Found",
     "by bisection to vdd/1024; an entry equal to vdd means no failure within the rails.",
+]
+
+# What a propagated-noise entry means (architecture, Propagated noise; design review S1);
+# "stray-pulse: the method as built", Propagated noise, states the same definition.
+PROPAGATION_COMMENT = [
+    "propagated_noise_height_high / _low and propagated_noise_width_high / _low (per timing",
+    "group, the related pin pulsed alone with the triangle of noise_immunity, _high and _low as",
+    "there): index_1 the triangle's width at half height, index_2 its height (departure from the",
+    "quiet rail, 0 up to vdd, at least the arc's largest noise_immunity), index_3 the output load.",
+    "Height: the output's peak departure from its quiet rail, clipped at the departure of the",
+    "output threshold (the failure level, which is also the peak exactly at the failure front), so",
+    "the table is continuous across the front; an entry at that level means \"fails: see",
+    "noise_immunity\". Width: the time between the output's first crossing away from its rail",
+    "and its last crossing back at half the clipped peak. At height 0 no glitch propagates (0 and",
+    "0); a departure under 1e-4 x vdd is written with width 0.",
 ]
 
 
@@ -152,6 +175,11 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
         out += [f"{i1}/*"] + [f"{i1}  {c}" for c in NOISE_COMMENT] + [f"{i1}*/"]
     for name in sorted(noise):
         out += _template("noise_lut_template", name, "input_noise_width", noise[name], i1)
+    prop = {propagation_template_name(p.height): p.height for cm in cells for p in cm.propagation}
+    if prop:
+        out += [f"{i1}/*"] + [f"{i1}  {c}" for c in PROPAGATION_COMMENT] + [f"{i1}*/"]
+    for name in sorted(prop):
+        out += _template3(name, prop[name], i1)
     for cm in cells:
         out += _cell(cm, header.default_max_transition)
     out.append("}")
@@ -168,6 +196,15 @@ def _template(kind: str, name: str, var1: str, t: Table, ind: str) -> list[str]:
             f'{ind}    index_1("{", ".join(str(k + 1) for k in range(len(t.axes[0])))}");',
             f'{ind}    index_2("{", ".join(str(k + 1) for k in range(len(t.axes[1])))}");',
             f"{ind}}}"]
+
+
+def _template3(name: str, t: Table, ind: str) -> list[str]:
+    from .propagation import VARIABLES
+    out = [f'{ind}propagation_lut_template ("{name}") {{']
+    out += [f'{ind}    variable_{k + 1} : "{v}";' for k, v in enumerate(VARIABLES)]
+    out += [f'{ind}    index_{k + 1}("{", ".join(str(n + 1) for n in range(len(a)))}");'
+            for k, a in enumerate(t.axes)]
+    return out + [f"{ind}}}"]
 
 
 def design_rules(cm: CellModel, max_tr: float) -> dict:
@@ -223,6 +260,11 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
                 out += _table(t, template_name(g.tables[t]), g.tables[t], i4)
             for n in sorted((n for n in cm.noise if n.case.pin == g.pin), key=lambda n: n.case.group):
                 out += _table(n.case.group, noise_template_name(n.table), n.table, i4)
+            for p in sorted((p for p in cm.propagation if p.case.pin == g.pin),
+                            key=lambda p: p.groups[0]):
+                name = propagation_template_name(p.height)
+                out += _table(p.groups[0], name, p.height, i4)
+                out += _table(p.groups[1], name, p.width, i4)
             out += [f'{i4}related_pin : "{g.pin}";', f'{i4}timing_sense : "{g.timing_sense}";',
                     f'{i4}timing_type : "combinational";', f"{i3}}}"]
         out.append(f"{i2}}}")
@@ -247,9 +289,10 @@ def table_of(timing_group, name: str) -> Table:
         raise LibertyError(f"timing group has {len(gs)} {name} tables, not one")
     g = gs[0]
     try:
-        ax1 = [float(x) for x in g.get_array("index_1").ravel()]
-        ax2 = [float(x) for x in g.get_array("index_2").ravel()]
-        vals = g.get_array("values")
+        axes = [[float(x) for x in g.get_array(f"index_{k}").ravel()]
+                for k in (1, 2, 3) if f"index_{k}" in g or k < 3]
+        vals = np.asarray(g.get_array("values"), dtype=float)
+        vals = vals.reshape([len(a) for a in axes])
     except Exception as exc:
         raise LibertyError(f"{name}: index or values garbled: {exc}") from exc
-    return Table([ax1, ax2], vals)
+    return Table(axes, vals)

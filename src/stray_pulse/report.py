@@ -120,6 +120,7 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
                      f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
     L += design_rules_section(res)
     L += noise_section(res, checks)
+    L += propagation_section(res, checks)
     L += ["", "## Own checks", ""]
     by = {}
     for f in checks:
@@ -252,13 +253,159 @@ def noise_section(res: dict, checks: list) -> list[str]:
     return L
 
 
-def main(project: Path, corner_name: str, validate: bool, signoff_report: str) -> int:
+def library_tables(project: Path, corner: str) -> int:
+    """Propagated-noise tables (an arc and a noise type each) that the manifest asks for at a
+    corner."""
+    from .manifest import MANIFEST, ManifestError, load
+    try:
+        m = load(project / MANIFEST)
+    except (ManifestError, OSError) as exc:
+        raise ReportError(f"the manifest cannot be read for the pilot's target: {exc}") from exc
+    return sum(1 for e in m.entries if e.corner == corner
+               and e.name.startswith("propagated_noise_height_"))
+
+
+def propagation_section(res: dict, checks: list) -> list[str]:
+    """The propagated-noise tables (requirement 5; architecture, Propagated noise; design review
+    F2, F14, S1): the definition, grids, passes, counts, the pilot table and the full-library
+    target from it, and the own check's worst error per table."""
+    tables = [(cell, p) for cell, d in res["cells"].items() for p in d.get("propagation", [])]
+    L = ["", "## Propagated noise (requirement 5)", ""]
+    if not tables:
+        L.append("Not built at this corner: the build ran with --no-noise (CI builds the noise "
+                 "tables of its sample at the missing corner only, for its time budget)."
+                 if res.get("noise_tables") is False else "No propagated-noise tables in this build.")
+        return L
+    L += ["Per pin, the triangle of the noise-immunity tables on the related pin alone. Height: "
+          "the output's peak departure from its quiet rail, clipped at the departure of the "
+          "header's output threshold (the failure level, and the peak exactly at the failure "
+          "front), so the table is continuous across the front; an entry at that level means "
+          "\"fails: see noise_immunity\". Width: from the output's first crossing away from its "
+          "rail to its last crossing back, at half the clipped peak. Height 0: no glitch (0 and "
+          "0); a departure under 1e-4 x vdd is written with width 0. Axes: widths double from the "
+          "smallest NLDM slew to the first at or past the largest; heights from 0 to vdd (at "
+          "least the arc's largest noise_immunity), placed from the measured curves so that "
+          "every measured point of every grid column is within half the bound (2.5% or 10 mV on "
+          "the peak, 2.5% or 1 ps on the width where the peak is at least 20 mV); loads from "
+          "every other shipped load; widths and loads refined by centre checks at the axis "
+          "heights.", "",
+          "| cell | pin | groups | state | grid (w x h x load) | fronts in grid | fill passes | "
+          "centre passes | missed centres (last pass) | worst centre (of the bound) | height axis "
+          "(of half the bound) | transients | decks | wall (s) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, p in tables:
+        last = p["centre_checks"][-1] if p["centre_checks"] else {}
+        L.append(f"| {cell.split('__')[1]} | {p['pin']} | {', '.join(p['groups'])} | "
+                 f"{p['state'] or '-'} | {len(p['index_1'])}x{len(p['index_2'])}x"
+                 f"{len(p['index_3'])} | {p['fronts']} | {p['fills']} | {p['passes']} | "
+                 f"{last.get('missed', '-')} of {last.get('centres', '-')} | "
+                 f"{p['worst_centre_ratio']:.2f} | {p['axis_ratio']:.2f} | {p['runs']} | "
+                 f"{p['decks']} | {p['seconds']:.0f} |")
+    pilot = res.get("pilot")
+    if pilot:
+        n_lib = res["library_propagated_tables"]
+        L += ["", f"Pilot (design review F14): {pilot['table']} was built first and alone: "
+              f"{pilot['transients']} transients, {pilot['decks']} decks (each one model load), "
+              f"{pilot['ngspice_cpu_s']:.0f} s of ngspice CPU, {pilot['wall_s']:.0f} s wall on "
+              f"{res['counts']['cores']} cores. The manifest (tests/cases/manifest.toml) asks for "
+              f"{n_lib} such tables a corner (each arc, each noise type); at the pilot's cost "
+              f"that is about {n_lib * pilot['ngspice_cpu_s'] / 3600:.1f} CPU-hours and "
+              f"{n_lib * pilot['transients']} transients a corner: the full library's target, "
+              "an estimate from the pilot, not a measurement."]
+    L += ["", "`reports/propagation_curves.py` draws one table's peak against input height, one "
+          f"curve per width: reports/propagation_a21oi_1_{res['corner']}.png."]
+    per: dict[str, list] = {}
+    for f in checks:
+        if f["check"] == "propagated-unseen":
+            per.setdefault(" ".join(f["where"].split()[:3]), []).append(f)
+    if per:
+        L += ["", "Own check per table (points at 1/3 and 2/3 of intervals in all three axes, the "
+              "check's own direct runs, clipped by the same definition): the worst error and "
+              "where.", ""]
+        for tab, fs in sorted(per.items()):
+            judged = [f for f in fs if f.get("kind") != "not checkable"]
+            nc = len(fs) - len(judged)
+            if not judged:
+                L.append(f"- {tab}: no judged point ({nc} not checkable)")
+                continue
+            w = max(judged, key=lambda f: f["error"] / f["limit"])
+            L.append(f"- {tab}: {len(judged)} judged, {nc} not checkable; worst {w['where']}: "
+                     f"{w['error']:.3g} {w['unit']} (limit {w['limit']:.3g})"
+                     f"{'' if all(f['ok'] for f in fs) else ' MISS'}")
+    else:
+        L += ["", "The own check of these tables has not run on this build."]
+    return L
+
+
+def render_pilot(res: dict) -> str:
+    """reports/propagation_pilot_CORNER.md: a build made to measure the propagated-noise pilot
+    (design review F14), from its results.json alone: the run, the cells left out and why, and
+    the propagated-noise section with each centre-check pass."""
+    c = res["corner"]
+    L = [f"# stray-pulse {c}: propagated-noise pilot", "",
+         f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}, from the build's "
+         "results.json (`stray-pulse report --pilot`). No own check ran on these tables: a "
+         "table whose last centre check misses the bound leaves its cell out, so no propagated "
+         "table was written.", ""]
+    if res["left_out"]:
+        L += ["## Left out of the library", ""]
+        for cell, errs in res["left_out"].items():
+            L += [f"- {cell}: " + "; ".join(e.splitlines()[0] for e in errs)]
+    L += propagation_section(res, [])
+    L += ["", "## Centre-check passes", "",
+          "Per pass: the grid (widths x heights x loads) it checked, the cells whose centre "
+          "missed half the bound at any axis height, and the centre points that missed, by what "
+          "missed (the peak, at or below the failure front, or the width).", "",
+          "| table | pass | grid | cells missed | points | peak above the front | peak below "
+          "the front | width | worst (of half the bound) |", "|---|---|---|---|---|---|---|---|---|"]
+    for cell, d in res["cells"].items():
+        for p in d.get("propagation", []):
+            for k in p["centre_checks"]:
+                m = k.get("missed_points", {})
+                L.append(f"| {cell.split('__')[1]} {p['pin']} {p['groups'][0]} | {k['pass']} | "
+                         f"{k['widths']}x{k['heights']}x{k['loads']} | {k['missed']} of "
+                         f"{k['centres']} | {m.get('points', '-')} | "
+                         f"{m.get('peak above the front', '-')} | "
+                         f"{m.get('peak below the front', '-')} | {m.get('width', '-')} | "
+                         f"{k.get('ratio_of_half_bound', 0.0):.2f} |")
+    k = res["counts"]
+    L += ["", "## Build counts", "",
+          f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "
+          f"transients {k['transients']}, ngspice CPU {k['ngspice_cpu_s']:.0f} s, wall "
+          f"{k['wall_s']:.0f} s, {k['cores']} cores (the whole build: the cell's NLDM, "
+          "capacitance, margins and immunity decks came from the cache).", ""]
+    return "\n".join(L)
+
+
+def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
+         pilot: bool = False) -> int:
     corner = Corner.parse(corner_name)
     od = out_dir(project, corner, validate)
+    if pilot:
+        try:
+            res = _load(od / "results.json", "build results")
+            res["library_propagated_tables"] = library_tables(project, corner.name)
+            text = render_pilot(res)
+        except ReportError as exc:
+            print(f"stray-pulse report: {exc}", file=sys.stderr)
+            return 2
+        except (KeyError, TypeError, ValueError) as exc:
+            print(f"stray-pulse report: {od / 'results.json'} lacks {exc}", file=sys.stderr)
+            return 2
+        if not any(d.get("propagation") for d in res["cells"].values()):
+            print(f"stray-pulse report: {od / 'results.json'} holds no propagated-noise table: "
+                  "build with --propagation first", file=sys.stderr)
+            return 2
+        out = project / "reports" / f"propagation_pilot_{corner.name}.md"
+        out.parent.mkdir(exist_ok=True)
+        out.write_text(text)
+        print(f"wrote reports/{out.name}")
+        return 0
     try:
         res = _load(od / "results.json", "build results")
         checks = _load(od / "checks.json", "own-check results")
         so = signoff_figures(_load(project / signoff_report, "signoff report"), corner.name)
+        res["library_propagated_tables"] = library_tables(project, corner.name)
     except ReportError as exc:
         print(f"stray-pulse report: {exc}", file=sys.stderr)
         return 2
