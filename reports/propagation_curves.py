@@ -47,9 +47,11 @@ def main(argv=None) -> int:
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     hs = t["index_2"]
+    unit = res.get("time_unit", "ns")
+    unit = unit[1:] if unit.startswith("1") and unit[1:].isalpha() else unit   # "1ns" -> "ns"
     for i, w in enumerate(t["index_1"]):
         ax.plot(hs, [t["height_values"][i][k][a.load_index] for k in range(len(hs))],
-                marker=".", ms=3, lw=1, label=f"{w:g} {res.get('time_unit', 'ns')}")
+                marker=".", ms=3, lw=1, label=f"{w:.3g} {unit}")
     ax.axhline(t["threshold_departure"], ls="--", color="k", lw=0.8)
     ax.set_xlabel("input triangle height (V)")
     ax.set_ylabel("output peak departure, clipped (V)")

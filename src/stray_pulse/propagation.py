@@ -16,8 +16,8 @@ DEP_FLOOR x vdd (the decks' relative tolerance on a node voltage) has no crossin
 and is written with width 0.
 
 Axes (design review F2, F14): index_1 the widths, a doubling sequence from the cell's smallest
-NLDM slew up to the first at or past its largest; index_3 the loads, every other point of the
-shipped load axis and its last; index_2 the heights, from 0 to vdd, at least the largest
+NLDM slew up to the first at or past its largest; index_3 the loads, the shipped load axis to
+start with; index_2 the heights, from 0 to vdd, at least the largest
 noise_immunity of the arc over any width and load. One deck per (table, load) sweeps the heights
 k * vdd / UNIFORM at every width and then bisects that width's failure front, FRONT_STEPS steps.
 The height axis is placed from those curves: starting from {0, vdd}, the candidate height

@@ -274,7 +274,11 @@ def propagation_section(res: dict, checks: list) -> list[str]:
     if not tables:
         L.append("Not built at this corner: the build ran with --no-noise (CI builds the noise "
                  "tables of its sample at the missing corner only, for its time budget)."
-                 if res.get("noise_tables") is False else "No propagated-noise tables in this build.")
+                 if res.get("noise_tables") is False else
+                 "None in this build: propagated-noise tables are built with `stray-pulse build "
+                 "--propagation`, and no table meets its bound yet (the pilot's report, "
+                 f"reports/propagation_pilot_{res['corner']}.md; signoff/pending, "
+                 "req5-propagated-noise).")
         return L
     L += ["Per pin, the triangle of the noise-immunity tables on the related pin alone. Height: "
           "the output's peak departure from its quiet rail, clipped at the departure of the "
@@ -287,7 +291,7 @@ def propagation_section(res: dict, checks: list) -> list[str]:
           "least the arc's largest noise_immunity), placed from the measured curves so that "
           "every measured point of every grid column is within half the bound (2.5% or 10 mV on "
           "the peak, 2.5% or 1 ps on the width where the peak is at least 20 mV); loads from "
-          "every other shipped load; widths and loads refined by centre checks at the axis "
+          "the shipped load axis; widths and loads refined by centre checks at the axis "
           "heights.", "",
           "| cell | pin | groups | state | grid (w x h x load) | fronts in grid | fill passes | "
           "centre passes | missed centres (last pass) | worst centre (of the bound) | height axis "
@@ -343,8 +347,9 @@ def render_pilot(res: dict) -> str:
     the propagated-noise section with each centre-check pass."""
     c = res["corner"]
     L = [f"# stray-pulse {c}: propagated-noise pilot", "",
-         f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}, from the build's "
-         "results.json (`stray-pulse report --pilot`). No own check ran on these tables: a "
+         f"Made by `{res['command']}` "
+         f"{'at commit ' + res['commit'] if res['commit'] not in ('no commit', 'unknown') else '(not run from a git commit)'}"
+         f", {res['date']}, from the build's results.json (`stray-pulse report --pilot`). No own check ran on these tables: a "
          "table whose last centre check misses the bound leaves its cell out, so no propagated "
          "table was written.", ""]
     if res["left_out"]:

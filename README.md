@@ -2,7 +2,7 @@
 
 A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 in batch mode,
 re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
-design rules (max_transition, max_capacitance), DC noise levels and noise tables (so far `noise_immunity_high/low`) by Shepard and Narayanan's
+design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low`; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
 noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
 yet is listed, row by row, in signoff/pending.
 
@@ -18,8 +18,11 @@ built only as a validation run, `stray-pulse build --validate tt_025C_1v80`, int
 `build/validate/CORNER/`. `stray-pulse corners [NAMES]` lists the kit's shipped corners and says
 whether each named one is missing. `--no-noise` builds NLDM, capacitances and margins only (the
 CI's validation build). `--cells` takes the short names (`inv_8 a21oi_1`) or the full ones
-(`sky130_fd_sc_hd__inv_8`). `stray-pulse check CORNER` runs the own checks on a written Liberty
-(on a corner not built yet it names the build command and exits 2);
+(`sky130_fd_sc_hd__inv_8`). `--propagation [[CELL:]PIN:VL|VH ...]` also builds propagated-noise
+tables (all inputs with no argument); the first is the pilot, and `stray-pulse report --pilot
+CORNER` writes its report. `stray-pulse check CORNER` runs the own checks on a written Liberty
+(on a corner not built yet it names the build command and exits 2; the propagated-noise check
+runs where the build wrote such tables, and says when it does not);
 `stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
 tables (tests/cases/manifest.toml).
 

@@ -9,10 +9,14 @@ table.
 Held for the plan. The plan's domain ends the height axis at the arc's smallest immunity (the
 wide-pulse, DC-like limit), so a narrow glitch taller than that but still passing
 `noise_immunity` has no propagated entry, and the next stage gets no input figure for it.
-Rule for requirement 5 when it is built: the height axis reaches at least the largest immunity
-of the table, the measured peaks there are written (also past the failure front where they are
-defined), and the unseen-point check samples that region too. Status: not built yet; the rule
-stands in the `req5-propagated-noise` row of signoff/pending.
+Rule for requirement 5, as the plan was revised (architecture, Propagated noise): the height axis
+reaches at least the largest immunity of the table; the table holds the output's peak clipped at
+the output threshold's departure, so it is continuous across each failure front; heights are
+refined toward the fronts; the unseen-point check clips its direct runs alike and samples the
+whole table. Status: built (`stray-pulse build --propagation`, the method document's sections 10
+and 11), not met: the pilot table still misses half the bound at centre points after its counted
+passes (reports/propagation_pilot_ss_125C_1v60.md), so no propagated table is written and CI
+builds none; the `req5-propagated-noise` row of signoff/pending.
 
 ## Case 2: leaving out one timing arc hides paths from sign-off
 Held for the plan, which allowed an arc alone to be left out. A cell without its B1 arc still

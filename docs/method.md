@@ -4,10 +4,12 @@ What the tool does today, section by section, against Shepard and Narayanan, "No
 Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM timing, pin
 capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, the
 topology of the cells (classes and preconditioning), their noise-immunity tables with the own
-checks of those tables, the manifest of expected tables, and the Liberty writer. Where the paper has no counterpart, this file says so. The plan for the whole tool
-is the architecture; the faults found in it are the design review's F1..F15 and, in the built
-slice, R1 (table at the end); the cases of the plan's second review are in "Design review: cases
-from the second review of the plan".
+checks of those tables, the propagated-noise tables and their own check (built on request; no
+table meets its bound yet, section 10), the manifest of expected tables, and the Liberty writer.
+Where the paper has no counterpart, this file says so. The plan for the whole tool is the
+architecture; the faults found in it are the design review's F1..F15 and, in the built slice,
+R1 (table at the end); the cases of the plan's second review are in "Design review: cases from
+the second review of the plan".
 
 ## 1. Corners and what is read from the kit
 
@@ -279,7 +281,115 @@ tables, decks or topology.py.
 - Check decks take `tmax` = max(1 ps, w/50) and `tstop` = start + 2w + 2w (a counted retry: 16w),
   so a wrong unit cannot make a run last hours.
 
-## 10. Writing Liberty
+## 10. Propagated noise
+
+Shepard and Narayanan, §3.2.1: a noise pulse at a gate's input propagates to its output reduced
+or amplified, and a static noise analysis carries it from stage to stage; a table of the output
+pulse against the input pulse is what that carrying needs.
+
+- Built on request: `stray-pulse build CORNER --propagation` builds the tables of every input of
+  the built cells, `--propagation a21oi_1:A1:VL` (or `A1:VL`) only those named; without the flag
+  no propagated table is built (CI builds none, see the pilot below).
+- Per pin, as the noise-immunity tables (section 8): the same triangle on the timing group's
+  related pin alone, the other inputs at the preconditioned state of section 7.
+  `propagated_noise_height_low` / `propagated_noise_width_low` are the VL case (the pin quiet at
+  0, the pulse rising), `_high` the VH case, as `noise_immunity_low/high` (architecture,
+  Propagated noise: `_high` and `_low` name the quiet level of the related pin).
+- Quantity (design review S1): the output's peak departure from its quiet rail, clipped at the
+  departure of the header's output threshold (0.8 V at 50% of 1.6 V). That level defines
+  failure, and it is also the peak exactly at the failure front, so the table is continuous
+  across each (width, load)'s front; an entry at that level means "fails: see noise_immunity".
+  Writing the switched peaks instead would put a jump of about half the swing inside every grid
+  cell that straddles a front (design review R3). The width is the time between the output's
+  first crossing away from its rail and its last crossing back, at half the clipped peak. At
+  height 0 no glitch propagates: 0 and 0. A departure under 1e-4 x vdd (the decks' relative
+  tolerance on a node voltage) has no crossings that the run resolves and is written with width
+  0. The same words stand in the Liberty comment above the propagation templates and in the
+  report.
+- Axes: index_1 the width at half height, doubling from the cell's smallest NLDM slew to the
+  first at or past its largest (0.01 to 5.12 ns for both cells at ss_125C_1v60); index_2 the
+  height, from 0 to vdd, so it reaches the arc's largest `noise_immunity` over the table's
+  widths and loads (design review F2 as revised by S1: a narrow, tall glitch that passes
+  immunity has an entry); index_3 the load, the cell's shipped NLDM load axis to start with.
+- Sweep (design review F14): one deck per (table, load), prop_sweep.sp, runs every width as an
+  entry; each entry sweeps the heights k * vdd / 32 and then bisects the failure front between
+  the last height that passed and the first that failed, 6 steps, inside the deck. Every run
+  echoes a ROW record (height, the output's extreme, the two crossings, the value at the end,
+  the last time point, the deck's verdict, the window multiple, tstop), which propagation.py
+  replays under the deck's rule; a run off the rule, one that ended short, an h = 0 run off its
+  rail by more than 1% of vdd (F5), or a run whose output is not back inside half its clipped
+  departure by its end fails the entry. The window after the triangle's base is 0.2 ns plus
+  3 ns times the load over the largest load; a run whose output is not back runs again inside
+  the deck with the window 4, 16 and 64 times as long (counted, each run counted as a
+  transient); an entry that still fails runs again with `method=gear`.
+- Height axis: placed from the measured curves. Starting from {0, vdd}, the candidate height
+  (k * vdd / 512) nearest the worst point is added while any measured point of any grid column
+  is off the interpolant through the column's values at the axis heights by more than half the
+  bound: 2.5% of the peak or 10 mV, and 2.5% of the width or 1 ps where the peak is at least
+  20 mV. The front bisection's points are among the measured points, so heights gather toward
+  the fronts, where the rise to the threshold is steep (about 16 V/V on inv_8 at wide pulses and
+  light loads), and where the curves bend. Heights of the axis not yet run are then run at every
+  grid column (a fill pass, one deck per worker) and the placement repeats, at most 3 times; the
+  axis holds at most 96 heights. Table values are read only from runs at the axis heights.
+- Width and load: centre checks. At the geometric centre of every (width, load) grid cell a
+  column runs at the axis heights and is compared with the table's interpolant; a cell that
+  misses half the bound at any height gains its geometric midpoints in both axes, whose columns
+  are swept (axis heights and front bisection) and filled; at most 3 passes. Widths
+  and loads span decades and the peak falls roughly as 1/load where the output is slower than
+  the pulse, so a geometric split halves the interpolation error where a linear one does not.
+- Counts: every table records its transients, decks (each one model load), columns, passes
+  and wall time; the first propagated table of a build is its pilot, built first and alone
+  (design review F14), and the report takes the full library's target from it.
+- Liberty: `propagation_lut_template` (`variable_1 : input_noise_width; variable_2 :
+  input_noise_height; variable_3 : total_output_net_capacitance`) per grid size, and the four
+  groups in each timing group after its `noise_immunity` tables; values one string per (index_1,
+  index_2) pair, index_2 fastest, each over index_3. OpenSTA 3.1.0 and Yosys read them with no
+  warning (signoff's liberty check).
+- `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve
+  per width, at one load) from a build's results.json:
+  reports/propagation_a21oi_1_ss_125C_1v60.png, from the pilot below.
+- The pilot (design review F14), reports/propagation_pilot_ss_125C_1v60.md: `stray-pulse build
+  ss_125C_1v60 --cells a21oi_1 --propagation a21oi_1:A1:VL`, run on 6 cores from a copy of the
+  working tree whose measurement files equal commit 29c92c5 (its build.py differed only in the
+  order of two statements), with the cell's other decks from the cache. The table took 169241
+  transients, 55 decks, 5098 s of ngspice CPU and 1113 s wall. Its three centre-check passes
+  checked grids of 10x39x7, 19x70x13 and 33x93x25 (widths x heights x loads); the cells whose
+  centre missed half the bound went from 46 of 54 to 136 of 216 to 415 of 768, the centre points
+  that missed from 864 of 2106 to 1644 of 15120 to 1047 of 71424, and the worst point from 8.0 to
+  5.1 to 2.8 times half the bound (1.42 times the bound: table 0.743 V, direct 0.8 V at 0.073 ns,
+  1.52 V, 0.56 fF, just below a narrow pulse's front). The misses lie at every width and load:
+  about half at or just below a failure front (the clipped peak's kink, which no shared height
+  axis places at every (width, load)), the rest where the peak still bends in load and width. So
+  the table is not written, and a21oi_1 is left out of that build. Each pass multiplied the grid's
+  width-load plane by about three to four, and a fourth would again. At the pilot's cost (an
+  estimate, not a measurement; inv_8's transients cost more) the manifest's 34 tables a corner
+  would take about 48 CPU-hours, and the CI sample's 8 about 11, against CI's 60 minutes on 2
+  cores: CI builds no propagated table, and requirement 5
+  stands on signoff/pending as not met. The plan's answer to F14 (dense height sweeps, height
+  axis from curvature, centre checks) holds the height direction (the axis meets half the bound
+  at every measured point, 0.98 of it) but not width and load across the fronts.
+
+## 11. Own check of the propagated-noise tables
+
+verify.py's `propagated-unseen` check reads the written Liberty (its own units and output
+thresholds) and tests/cases/noise_classes.toml, and runs its own deck (check_prop.sp); it never
+reads propagation.py, its sweep deck or the build's results.
+
+- Points: 1/3 and 2/3 of intervals in all three axes, never the centres that the refinement ran
+  (F3): a walk over every interval of every axis with alternating fractions, plus the last
+  interval of all three axes at all 8 fraction triples.
+- At each point one direct run in the check's own deck, after a quiet run (h = 0, the output
+  within 1% of vdd of its rail); `tmax` = max(1 ps, w/50), `tstop` = start + 2w + 2w + 0.5 ns,
+  with counted longer allowances (0.5 ns x 4, 16, 64) for an output not back inside its half
+  level (F8).
+- The direct peak is clipped by the same definition. Peak: |table - direct| at most 5% of the
+  direct value or 20 mV, whichever is larger (the specification's limit). Width: at most 5% or
+  2 ps (the specification's bound for times, its arcs row), judged where the direct clipped peak
+  is at least 20 mV; below that the width is named not checkable (a glitch within the peak
+  bound of the rail has no width worth judging). Each finding says whether the point lies above
+  or below its front. A gate: it fails CI when missed.
+
+## 12. Writing Liberty
 
 - One file per corner, `build/lib/CORNER/stray_pulse__CORNER.lib` (validation runs under
   `build/validate/`), library `stray_pulse__CORNER`. A header comment names the command, commit,
@@ -322,11 +432,12 @@ tables, decks or topology.py.
   `max_capacitance` is a violation, 1% below with an input slew 1% below `max_transition` no
   pin passes either limit, and an input slew 1% above `max_transition` is a max_slew
   violation).
-- Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8.
-- Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's), no
-  propagated-noise groups yet.
+- Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8;
+  the `propagation_lut_template` groups and the `propagated_noise_height/width_high/low` tables
+  of section 10.
+- Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's).
 
-## 11. The manifest
+## 13. The manifest
 
 `tests/cases/manifest.toml` lists every corner x cell x arc x table the specification asks for
 (requirements 2 to 6; design review F6, S4, R7), and a named CI subset: NLDM, capacitance and
@@ -336,12 +447,13 @@ files (a gate in CI): a gap passes only where its cell is left out of that corne
 signoff/pending lists it as `.../present`. `stray-pulse manifest --full` prints the gaps of the
 whole list with the pending row that covers each, until a release run checks them.
 
-## 12. Not built yet
+## 14. Not built yet
 
 - Noise immunity at tt_025C_1v80 in CI, and for the other four cells: signoff/pending
   `req4-noise-tolerance`.
-- Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2): signoff/pending
-  `req5-propagated-noise`.
+- Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2) is built (section 10) but not met:
+  the pilot table does not reach the bound within its counted passes, so no propagated table is
+  written and CI builds none; signoff/pending `req5-propagated-noise`.
 - Noise equivalence classes, preconditioning and the |s| < 1 stability check (Shepard and
   Narayanan, §3.2.2): signoff/pending `req6-classes-stability`.
 - The OpenSTA path check (Shepard and Narayanan, §3 and §2.2.2): signoff/pending
@@ -349,18 +461,18 @@ whole list with the pending row that covers each, until a release run checks the
 - a22oi_2, nand3_2, mux2i_1 and ebufn_2: signoff/pending, their `.../present` rows.
 - The release run's check of the manifest's full list: signoff/pending `manifest-release`.
 
-## 13. The project's own review table
+## 15. The project's own review table
 
 Every fault of the design review, and what shows its fix in this repository.
 
 | # | fault | shown by |
 |---|---|---|
 | F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 deck pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
-| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | not built yet (requirement 5) |
+| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1): the height axis runs from 0 to vdd and the table holds the peak clipped at the output threshold's departure, continuous across the front (section 10); `tests/test_propagation.py::test_s1_entries_above_the_front_are_the_threshold_below_the_measured_peak`, `tests/test_propagation_sim.py::test_above_the_front_the_entry_is_the_threshold` (inv_8 in ngspice), `tests/test_verify_prop.py::test_direct_peak_clipped_at_threshold`, `test_unclipped_table_fails_above_the_front`; the unseen-point check on every propagated table is built (section 11) but runs on no table in CI: no table meets its bound yet (the pilot, section 10) |
 | F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_positions_are_off_centre`; fault 2 caught on value by `signoff run` |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
-| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 11): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
+| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
 | F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8 and a21oi_1 at both CI corners, their noise-immunity tables at ss_125C_1v60 (the manifest's CI subset); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build) |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check decks with `tmax` and `tstop` from the width, and the last-width pre-check (section 9); `tests/test_verify_noise.py::test_last_width_against_settling`, `test_settle_width_first_equal_pair_and_clipped_head`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
@@ -368,6 +480,6 @@ Every fault of the design review, and what shows its fix in this repository.
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
 | F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity: one deck per table for the base grid, one more per pass of centre checks and per pass's new grid points, counted in the report |
-| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | not built yet (requirement 5) |
+| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one deck per (table, load) sweeps heights with the front bisected in the deck, the height axis placed from the measured curves, width and load refined by centre checks, counted passes (section 10); `tests/test_propagation.py::test_axis_gathers_at_the_front_and_holds_half_the_bound`, the replay tests there; the pilot's run count and the misses of each pass: reports/propagation_pilot_ss_125C_1v60.md. The pilot shows the fix is not enough: see section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
-| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 10); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
+| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
