@@ -585,6 +585,22 @@ def replay(s: Search, units: LibUnits, allow: float, measures: dict[str, float])
     return Outcome(s, runs, lo, hi)
 
 
+def _cell_netlist(kit: Kit, cell: str, pins: list[str]) -> tuple[str, list[str]]:
+    """The kit's netlist of a cell and its port order; a pin it lacks fails the check."""
+    netlist, ports = kit.subckt(cell)
+    missing = [p for p in pins if p not in ports]
+    if missing:
+        raise CheckError(f"{cell}: the kit's netlist has no port {', '.join(missing)}")
+    return netlist, ports
+
+
+def _by_key(items, name: str, what: str) -> dict:
+    by_key = {x.key: x for x in items}
+    if len(by_key) != len(items):
+        raise CheckError(f"{name}: two {what} share a key")
+    return by_key
+
+
 def run_searches(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, cell: str,
                  name: str, searches: list[Search]) -> dict[str, Outcome]:
     """One deck of check_glitch.sp for one cell (models load once); a counted retry with a
@@ -594,13 +610,8 @@ def run_searches(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, cell
     a0 = searches[0].arc
     if any(s.arc.cell != cell or s.arc.output != a0.output for s in searches):
         raise CheckError(f"{name}: one deck holds one cell and one output")
-    netlist, ports = kit.subckt(cell)
-    missing = [p for p in a0.inputs + [a0.output] if p not in ports]
-    if missing:
-        raise CheckError(f"{cell}: the kit's netlist has no port {', '.join(missing)}")
-    by_key = {s.key: s for s in searches}
-    if len(by_key) != len(searches):
-        raise CheckError(f"{name}: two searches share a key")
+    netlist, ports = _cell_netlist(kit, cell, a0.inputs + [a0.output])
+    by_key = _by_key(searches, name, "searches")
 
     def checked(ent: Entry, meas: dict[str, float]) -> str | None:
         try:
@@ -1241,13 +1252,8 @@ def run_prop_points(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, n
     a = points[0].arc
     if any(p.arc != a for p in points):
         raise CheckError(f"{name}: one deck holds one arc and noise type")
-    netlist, ports = kit.subckt(a.cell)
-    missing = [x for x in a.inputs + [a.output] if x not in ports]
-    if missing:
-        raise CheckError(f"{a.cell}: the kit's netlist has no port {', '.join(missing)}")
-    by_key = {p.key: p for p in points}
-    if len(by_key) != len(points):
-        raise CheckError(f"{name}: two points share a key")
+    netlist, ports = _cell_netlist(kit, a.cell, a.inputs + [a.output])
+    by_key = _by_key(points, name, "points")
 
     def checked(ent: Entry, meas: dict[str, float]) -> str | None:
         try:
