@@ -97,7 +97,7 @@ def test_bracket_keeps_a_point_on_the_last_grid_value_alone():
 
 def _table_3x3x3():
     """index_1 [0, 1, 3], index_2 [0, 2, 5], index_3 [0, 1, 4]; every value differs. The corners
-    used below are set by hand; the rest are 20, 21, ... in order."""
+    the tests use are listed below; the rest are 20, 21, ... in order."""
     v = np.full((3, 3, 3), np.nan)
     corners = {(1, 1, 1): 2, (1, 1, 2): 9, (1, 2, 1): 4, (1, 2, 2): 1, (2, 1, 1): 8,
                (2, 1, 2): 3, (2, 2, 1): 7, (2, 2, 2): 12, (0, 0, 0): 5, (0, 0, 1): 0,

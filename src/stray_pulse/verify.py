@@ -601,6 +601,22 @@ def _by_key(items, name: str, what: str) -> dict:
     return by_key
 
 
+def _collect(res, by_key: dict, name: str, replay_one) -> dict:
+    """Each entry of a check deck replayed; a deck short of its entries, or an entry that failed
+    after its retries, fails the check, naming every such entry."""
+    if set(res) != set(by_key):
+        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points")
+    out, bad = {}, []
+    for key, r in res.items():
+        if not r.ok:
+            bad.append(f"{key}: {r.reason}")
+            continue
+        out[key] = replay_one(key, r)
+    if bad:
+        raise CheckError(f"{name}: {len(bad)} of {len(res)} points failed to run: " + "; ".join(bad))
+    return out
+
+
 def run_searches(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, cell: str,
                  name: str, searches: list[Search]) -> dict[str, Outcome]:
     """One deck of check_glitch.sp for one cell (models load once); a counted retry with a
@@ -634,19 +650,8 @@ def run_searches(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, cell
                     retries=[Retry(f"allowance after the pulse {ALLOW_WIDTHS_RETRY} pulse widths",
                                    entry_update=longer)],
                     check=checked)
-    res = runner.run(spec)
-    if set(res) != set(by_key):
-        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points")
-    out, bad = {}, []
-    for key, r in res.items():
-        if not r.ok:
-            bad.append(f"{key}: {r.reason}")
-            continue
-        allow = ALLOW_WIDTHS if r.attempts == 1 else ALLOW_WIDTHS_RETRY
-        out[key] = replay(by_key[key], units, allow, r.measures)
-    if bad:
-        raise CheckError(f"{name}: {len(bad)} of {len(res)} points failed to run: " + "; ".join(bad))
-    return out
+    return _collect(runner.run(spec), by_key, name, lambda key, r: replay(
+        by_key[key], units, ALLOW_WIDTHS if r.attempts == 1 else ALLOW_WIDTHS_RETRY, r.measures))
 
 
 def _parallel(runner: Runner, jobs: list):
@@ -1283,19 +1288,8 @@ def run_prop_points(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, n
     spec = DeckSpec(f"check/{corner.name}/{a.cell}/{name}", "check_prop.sp", g,
                     [_prop_entry(p, units, 0) for p in points], {f"{a.cell}.spice": netlist},
                     retries=retries, check=checked)
-    res = runner.run(spec)
-    if set(res) != set(by_key):
-        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points")
-    out, bad = {}, []
-    for key, r in res.items():
-        if not r.ok:
-            bad.append(f"{key}: {r.reason}")
-            continue
-        out[key] = replay_prop(by_key[key], units, r.attempts - 1, r.measures)
-    if bad:
-        raise CheckError(f"{name}: {len(bad)} of {len(res)} points failed to run: "
-                         + "; ".join(bad))
-    return out
+    return _collect(runner.run(spec), by_key, name,
+                    lambda key, r: replay_prop(by_key[key], units, r.attempts - 1, r.measures))
 
 
 def prop_plan(pt: PropTable, tag: str) -> list[tuple[PropPoint, tuple[float, float, float], str]]:
