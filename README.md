@@ -43,8 +43,8 @@ tables (tests/cases/manifest.toml).
     signoff/                sign-off configuration, the locked limits copy, the pending list
     tests/                  pytest; tests/cases/ (own inputs), tests/fixtures/ (from elsewhere),
                             tests/faults/ (planted faults, applied by signoff to a copy)
-    reports/                short reports of named runs, the kit-histogram and immunity-curve
-                            scripts
+    reports/                short reports of named runs, the kit-histogram, immunity-curve and
+                            propagation-curve scripts
     libs/                   small Liberty samples, each naming the command that generated it
     docs/method.md          the method against the paper, and the design-review table
     docs/design-review.md   the cases of the plan's second review and what the project does

@@ -357,10 +357,17 @@ pulse against the input pulse is what that carrying needs.
   centre missed half the bound went from 46 of 54 to 136 of 216 to 415 of 768, the centre points
   that missed from 864 of 2106 to 1644 of 15120 to 1047 of 71424, and the worst point from 8.0 to
   5.1 to 2.8 times half the bound (1.42 times the bound: table 0.743 V, direct 0.8 V at 0.073 ns,
-  1.52 V, 0.56 fF, just below a narrow pulse's front). The misses lie at every width and load:
-  about half at or just below a failure front (the clipped peak's kink, which no shared height
-  axis places at every (width, load)), the rest where the peak still bends in load and width. So
-  the table is not written, and a21oi_1 is left out of that build. Each pass multiplied the grid's
+  1.52 V, 0.56 fF, just above a narrow pulse's front). The misses lie at every width and load.
+  Read again from that run's cache by a probe outside the project: in the second pass about half
+  lay at or just below a failure front (the clipped peak's kink, which no shared height axis
+  places at every (width, load)) and the rest where the peak still bends in load and width; in
+  the third, all lay at a front (514 of the 1047 just above one, 411 just below with a
+  departure over 0.4 V) or were widths (122); and 68 of the pass-3 centre points lie past the bound
+  itself (39 just above a front, 24 just below one, 5 widths). So the table is not written, and
+  a21oi_1 is left out of that build. The same probe ran the own check's walk (section 11) on the
+  unwritten table: 165 judged points, none past the limit, worst 0.78 of it. The walk, about a
+  hundred points on a 33x93x25 table, does not see misses this sparse; the build's centre
+  checks do, and they decide whether a table is written. Each pass multiplied the grid's
   width-load plane by about three to four, and a fourth would again. At the pilot's cost (an
   estimate, not a measurement; inv_8's transients cost more) the manifest's 34 tables a corner
   would take about 48 CPU-hours, and the CI sample's 8 about 11, against CI's 60 minutes on 2
@@ -388,6 +395,12 @@ reads propagation.py, its sweep deck or the build's results.
   is at least 20 mV; below that the width is named not checkable (a glitch within the peak
   bound of the rail has no width worth judging). Each finding says whether the point lies above
   or below its front. A gate: it fails CI when missed.
+- Its reach: the walk takes the longest axis' interval count plus 8 points, about a hundred on a
+  table of the pilot's size. On the pilot table, which its build's centre checks found past the
+  bound at 68 of 71424 points, the walk found no miss (section 10); the build's centre checks,
+  not this walk, keep such a table out of the library.
+- Where a build wrote no propagated table, `stray-pulse check CORNER` prints that this check did
+  not run and why; asked for by name (`--checks propagated-unseen`) it fails.
 
 ## 12. Writing Liberty
 
