@@ -224,3 +224,13 @@ def test_which_tables_a_build_asks_for():
     assert len(propagation_wanted([], [inv, a21], infos)) == 8
     assert propagation_wanted(["A1:VH"], [inv, a21], infos) == {(a21, "A1", "VH")}
     assert propagation_wanted(["inv_8:A:VL"], [inv, a21], infos) == {(inv, "A", "VL")}
+
+
+def test_height_axis_reaches_vdd_so_every_immunity():
+    """S1: the axis starts at {0, vdd} and placement only adds heights, so it runs from 0 to vdd
+    and reaches the arc's largest noise_immunity (an immunity is at most vdd: an entry that does
+    not fail within the rails is written as vdd)."""
+    hs = sorted({hkey(k * VDD / propagation.AXIS_GRID) for k in range(propagation.AXIS_GRID + 1)})
+    axis = place_axis([_column(0.01, 0.001, dep_of, hs)], [0.0, VDD], VDD)
+    assert axis[0] == 0.0 and axis[-1] == VDD and len(axis) > 2
+    assert all(b > a for a, b in zip(axis, axis[1:]))
