@@ -26,9 +26,12 @@ column is off the axis' interpolant by more than half the bound (2.5% or 10 mV o
 or 1 ps on the width where the peak is at least 20 mV), so heights gather where the curves bend
 and toward the fronts; heights of the axis not yet run are then run at every column (a fill
 pass) and the test repeats, a counted number of times. Width and load are refined by centre
-checks: at every (width, load) interval centre a column runs at the axis heights, and an interval
-whose trilinear interpolant misses half the bound there at any height gains its midpoints in both
-axes, whose columns are then swept in full; a counted number of passes.
+checks: at the geometric centre of every (width, load) cell a column runs at the axis heights,
+and a cell whose interpolant misses half the bound there at any height gains its geometric
+midpoints in both axes, whose columns run at the axis heights with the front bisection; a
+counted number of passes. A table whose last centre check misses the full bound leaves its cell
+out (build.py). The first table of a build is its pilot, built first and alone (design review
+F14); the pilot of the method document's section 10 did not reach the bound in its passes.
 """
 from __future__ import annotations
 
@@ -371,7 +374,7 @@ def place_axis(cols, axis: list[float], vdd: float) -> list[float]:
         for c, (hs, p, wd, _) in zip(cols, curves):
             pa = np.interp(axis, hs, p)
             wa = np.interp(axis, hs, wd)
-            for k, h in enumerate(hs):
+            for h in hs:
                 r = point_ratio(c.runs[hkey(h)], float(np.interp(h, axis, pa)),
                                 float(np.interp(h, axis, wa)))
                 if r > worst:
@@ -411,8 +414,8 @@ class PropTable:
 
 def mid(a: float, b: float) -> float:
     """The geometric midpoint of an interval of a positive axis: widths and loads span decades,
-    and the peak falls roughly as 1/load where the output is slower than the pulse, so a
-    geometric split halves the interpolation error where a linear one does not."""
+    and the peak falls roughly as 1/load where the output is slower than the pulse, bending most
+    at the interval's low end, which a geometric split narrows more than a linear one."""
     return float(np.sqrt(a * b))
 
 

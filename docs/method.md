@@ -336,7 +336,8 @@ pulse against the input pulse is what that carrying needs.
   misses half the bound at any height gains its geometric midpoints in both axes, whose columns
   are swept (axis heights and front bisection) and filled; at most 3 passes. Widths
   and loads span decades and the peak falls roughly as 1/load where the output is slower than
-  the pulse, so a geometric split halves the interpolation error where a linear one does not.
+  the pulse, bending most at an interval's low end, which a geometric split narrows more than a
+  linear one.
 - Counts: every table records its transients, decks (each one model load), columns, passes
   and wall time; the first propagated table of a build is its pilot, built first and alone
   (design review F14), and the report takes the full library's target from it.
