@@ -10,7 +10,7 @@ VALIDATE ?= tt_025C_1v80
 export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
-.PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports \
+.PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports pilot \
 	fault-build fault-check
 
 $(VENV)/.installed: pyproject.toml
@@ -84,8 +84,16 @@ samples:
 reports:
 	$(SP) report $(CORNER)
 	$(PY) reports/immunity_curves.py build/lib/$(CORNER)/results.json reports/immunity_a21oi_1_$(CORNER).png
-	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
 	$(SP) report --validate $(VALIDATE)
+
+# The propagated-noise pilot (design review F14): a build of one table alone, its report and
+# curves; about 1.4 CPU-hours (the method document, Propagated noise), not part of CI. The build
+# exits non-zero while the table misses its bound (its cell left out); the report is written
+# either way.
+pilot: venv tools
+	-$(SP) build $(CORNER) --cells a21oi_1 --propagation a21oi_1:A1:VL
+	$(SP) report --pilot $(CORNER)
+	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
 
 clean:
 	rm -rf build

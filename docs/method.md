@@ -349,8 +349,9 @@ pulse against the input pulse is what that carrying needs.
 - `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve
   per width, at one load) from a build's results.json:
   reports/propagation_a21oi_1_ss_125C_1v60.png, from the pilot below.
-- The pilot (design review F14), reports/propagation_pilot_ss_125C_1v60.md: `stray-pulse build
-  ss_125C_1v60 --cells a21oi_1 --propagation a21oi_1:A1:VL`, run on 6 cores from a copy of the
+- The pilot (design review F14), reports/propagation_pilot_ss_125C_1v60.md (`make pilot` runs it
+  again with its report and curves): `stray-pulse build ss_125C_1v60 --cells a21oi_1
+  --propagation a21oi_1:A1:VL`, run on 6 cores from a copy of the
   working tree whose measurement files equal commit 29c92c5 (its build.py differed only in the
   order of two statements), with the cell's other decks from the cache. The table took 169241
   transients, 55 decks, 5098 s of ngspice CPU and 1113 s wall. Its three centre-check passes
