@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit 650aaef, 2026-12-20 20:29 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit b235b0e, 2026-12-21 00:19 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -99,6 +99,10 @@ Own checks per table: the worst two-sided error and where; points beside a clipp
 - immunity-width, inv_8 A->Y noise_immunity_high: 15 two-sided, worst inv_8 A->Y noise_immunity_high w=10.24 ns load=0.13545 pf (grid 10,4): 1.88 % (limit 5); 70 not checkable
 - immunity-width, inv_8 A->Y noise_immunity_low: 18 two-sided, worst inv_8 A->Y noise_immunity_low w=0.16 ns load=0.0005 pf (grid 4,0): 1.34 % (limit 5); 67 not checkable
 
+## Propagated noise (requirement 5)
+
+None in this build: propagated-noise tables are built with `stray-pulse build --propagation`, and no table meets its bound yet (the pilot's report, reports/propagation_pilot_ss_125C_1v60.md; signoff/pending, req5-propagated-noise).
+
 ## Own checks
 
 - capacitance: 8 figures (8 two-sided), all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.673 % (limit 5)
@@ -117,4 +121,4 @@ Worst of signoff's 38 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 68 (cached 0), model loads 68, transients 14895, dc sweeps 12, retried entries 0, ngspice CPU 1330 s, wall 728 s, 2 cores.
+decks 68 (cached 0), model loads 68, transients 14895, dc sweeps 12, retried entries 0, ngspice CPU 1396 s, wall 746 s, 2 cores.

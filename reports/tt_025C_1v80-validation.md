@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate tt_025C_1v80` at commit 650aaef, 2026-12-20 20:38 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit b235b0e, 2026-12-21 00:28 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -65,6 +65,10 @@ Shepard and Narayanan, §3.2.2: for each input and noise type (VL: quiet low, ri
 
 Not built at this corner: the build ran with --no-noise (CI builds the noise tables of its sample at the missing corner only, for its time budget; signoff/pending, req4-noise-tolerance).
 
+## Propagated noise (requirement 5)
+
+Not built at this corner: the build ran with --no-noise (CI builds the noise tables of its sample at the missing corner only, for its time budget).
+
 ## Own checks
 
 - capacitance: 8 figures (8 two-sided), all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.516 % (limit 5)
@@ -81,4 +85,4 @@ Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 867 s, wall 501 s, 2 cores.
+decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 912 s, wall 532 s, 2 cores.
