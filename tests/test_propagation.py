@@ -234,3 +234,48 @@ def test_height_axis_reaches_vdd_so_every_immunity():
     axis = place_axis([_column(0.01, 0.001, dep_of, hs)], [0.0, VDD], VDD)
     assert axis[0] == 0.0 and axis[-1] == VDD and len(axis) > 2
     assert all(b > a for a, b in zip(axis, axis[1:]))
+
+
+def _stand_in_columns(ctx, cell, case, jobs, load_last, counter, label, per_load=False):
+    """run_columns without ngspice: a made-up cell whose front moves with width and load (near
+    0.9 V); each job's heights are run, with its front bisection where asked."""
+    out = {}
+    for w, l, hs, fs in jobs:
+        c = Column(w, l)
+
+        def run(h):
+            d = dep_of(h) * (1 + 10 * w) / (1 + 10 * l)
+            c.runs[hkey(h)] = Run(h, d, min(d, VTHDEP), 50e-12 if d >= 1e-3 else 0.0)
+            return d >= VTHDEP
+        fails = [h for h in hs if run(h)]
+        passes = [h for h in hs if h < min(fails, default=VDD + 1)]
+        if fails and passes and fs:
+            hp, hf = max(passes), min(fails)
+            for _ in range(fs):
+                m = (hp + hf) / 2
+                hp, hf = (hp, m) if run(m) else (m, hf)
+            c.front = (hp, hf)
+        out[(w, l)] = c
+        counter.runs += len(c.runs)
+    return out
+
+
+def test_every_axis_height_is_run_whatever_the_fill_count(monkeypatch):
+    """Placement adds heights only while a fill pass remains to run them. With no fill pass
+    allowed the axis stays {0, vdd}, the table is built from runs at every axis height of every
+    grid column (no missing run), and the axis' miss is reported (above half the bound) for the
+    build to judge; with one allowed, the placed heights are run before the table is built."""
+    from types import SimpleNamespace
+    monkeypatch.setattr(propagation, "run_columns", _stand_in_columns)
+    monkeypatch.setattr(propagation, "threshold_departure", lambda ctx, case: VTHDEP)
+    monkeypatch.setattr(propagation, "MAX_PASSES", 1)
+    ctx = SimpleNamespace(vdd=VDD, t_si=lambda t: t * 1e-9, t_lib=lambda t: t / 1e-9,
+                          runner=SimpleNamespace(log=lambda s: None))
+    case = SimpleNamespace(pin="A", noise="VL", quiet_out=QOUT, state={})
+    cell = SimpleNamespace(short="x")
+    monkeypatch.setattr(propagation, "MAX_FILLS", 0)
+    pt = propagation.build_table(ctx, cell, case, [0.01, 0.04], [0.001, 0.01])
+    assert pt.fills == 0 and pt.height.axes[1] == [0.0, VDD] and pt.axis_ratio > 2.0
+    monkeypatch.setattr(propagation, "MAX_FILLS", 1)
+    pt = propagation.build_table(ctx, cell, case, [0.01, 0.04], [0.001, 0.01])
+    assert pt.fills == 1 and len(pt.height.axes[1]) > 5 and pt.axis_ratio <= 1.0

@@ -64,8 +64,6 @@ HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 HALF_WIDTH_PCT = 2.5
 HALF_WIDTH_S = 1e-12
-BOUND_PCT = 5.0
-BOUND_V = 0.020
 JUDGE_WIDTH_V = 0.020        # widths are judged where the peak is at least the peak bound's floor
 DEP_FLOOR = 1e-4             # of vdd: a departure below has no resolvable crossings
 ECHO_V = 2e-5                # a deck's echo of a node voltage: six significant digits
@@ -76,7 +74,7 @@ QUIET_TOL = 0.01             # h = 0: the output within 1% of vdd of its rail (F
 # method=gear.
 SETTLE_BASE_S = 0.2e-9
 SETTLE_SPAN_S = 3e-9
-MAX_MULT = 64                # allowance multiples 1, 4, 16, 64
+MAX_MULT = MULTS[-1]         # allowance multiples 1, 4, 16, 64
 
 
 class PropagationError(ValueError):
@@ -460,15 +458,18 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
             known.update(run_columns(ctx, cell, case, jobs, load_last, counter, label, per_load))
 
     def fill(label):
-        # every axis height at every grid column (fill pass), then the placement again
+        # the placement, then every axis height at every grid column (a fill pass); placement
+        # adds heights only while a fill pass remains to run them, so every axis height is run
+        # at every grid column when this returns
         nonlocal axis
         fills = 0
         while True:
             grid_cols = [known[(w, l)] for w in widths for l in loads]
-            axis = place_axis(grid_cols, axis, vdd)
+            if fills < MAX_FILLS:
+                axis = place_axis(grid_cols, axis, vdd)
             jobs = [(c.w, c.load, [h for h in axis if hkey(h) not in c.runs], 0) for c in grid_cols]
             jobs = [j for j in jobs if j[2]]
-            if not jobs or fills == MAX_FILLS:
+            if not jobs:
                 return fills
             got = run_columns(ctx, cell, case, jobs, load_last, counter, f"{label} fill {fills + 1}")
             for q, c in got.items():
