@@ -18,6 +18,7 @@ from .capacitance import PinCap
 from .corner import Corner
 from .kit import CellInfo, Header
 from .nldm import TABLES, ArcTables
+from .propagation import VARIABLES as PROPAGATION_VARIABLES
 from .rules import RuleError, max_capacitance
 from .table import Table
 
@@ -199,9 +200,8 @@ def _template(kind: str, name: str, var1: str, t: Table, ind: str) -> list[str]:
 
 
 def _template3(name: str, t: Table, ind: str) -> list[str]:
-    from .propagation import VARIABLES
     out = [f'{ind}propagation_lut_template ("{name}") {{']
-    out += [f'{ind}    variable_{k + 1} : "{v}";' for k, v in enumerate(VARIABLES)]
+    out += [f'{ind}    variable_{k + 1} : "{v}";' for k, v in enumerate(PROPAGATION_VARIABLES)]
     out += [f'{ind}    index_{k + 1}("{", ".join(str(n + 1) for n in range(len(a)))}");'
             for k, a in enumerate(t.axes)]
     return out + [f"{ind}}}"]
