@@ -93,6 +93,7 @@ class Counts:
     transients: int = 0
     dc_sweeps: int = 0
     cached_decks: int = 0
+    cached_transients: int = 0    # pipe sessions' transients served by the cache
     retried_entries: int = 0
     failed_entries: int = 0
     ngspice_cpu_s: float = 0.0
@@ -101,7 +102,7 @@ class Counts:
 
     def add(self, other: "Counts") -> None:
         for k in ("decks", "model_loads", "transients", "dc_sweeps", "cached_decks",
-                  "retried_entries", "failed_entries"):
+                  "cached_transients", "retried_entries", "failed_entries"):
             setattr(self, k, getattr(self, k) + getattr(other, k))
         self.ngspice_cpu_s += other.ngspice_cpu_s
 
