@@ -1,286 +1,573 @@
-"""immunity.py: the replay of a deck's search, the neighbours' bracket, the width axis end, the
-centre-check rule, the per-pin deck (F1) and the h = 0 rule (F5). No ngspice runs here; the
-simulation tests are in tests/test_immunity_sim.py."""
+"""The noise-immunity tables (stray_pulse.immunity) without ngspice: the unity-gain search of
+design review R8 on synthetic pulse transfer curves, the neighbours' bracket (R13), no crossing
+within the rails (R9), the band rule (R11), the width axis end against the `.dc` unity-gain input
+(F10, R12), the centre-check rule, the per-pin circuit (F1), the window rule and the h = 0 rule
+(F5). The simulation tests are in the noise-immunity simulation tests beside this file.
+
+A synthetic curve is P(h), the integral from 0 to h of a slope function s(h) written out in the
+test (scipy's quad, to 1e-14 V): the search sees only P, through the central difference over
+DELTA_V = 4 mV of two heights, as it sees the runs of ngspice. Each answer is checked against the
+analytic one (where s reaches 1, or where s is largest) within one grid step vdd/1024."""
+import math
 import re
 
 import numpy as np
 import pytest
+from scipy.integrate import quad
+from scipy.optimize import brentq, minimize_scalar
 
-from stray_pulse import bench, immunity
+from stray_pulse import immunity
 from stray_pulse.bench import Context
 from stray_pulse.corner import Corner
-from stray_pulse.deck import EntryFailed, EntryResult, fill, template_text
-from stray_pulse.immunity import ABOVE, ReplayError, Search, replay
+from stray_pulse.deck import EntryFailed, Runner
+from stray_pulse.immunity import ABOVE, STEPS, Search, SearchError
 from stray_pulse.kit import Kit
+from stray_pulse.margins import Margins
+from stray_pulse.pipe import TranFailed
+from stray_pulse.table import Table
 
 VDD = 1.6
-VTH = 0.8
-FAILS_LOW = lambda e: e < VTH     # output quiet high (VL on an inverting stage)
+STEP = VDD / STEPS                       # 1.5625 mV
 
 
-def rows_for(true_k, lo, hi, tend=1e-9, quiet_out=VDD):
-    """ROW records of a search that follows the deck's rule, for a cell failing from true_k on;
-    the extreme sits 10 mV past the threshold on either side, and the output ends at its rail."""
-    rows, n = [], 0
-    while (hi - lo > 1 or n == 0) and n < 11:
-        k = (lo + hi) // 2 if hi - lo > 1 else (hi if hi <= 1024 else lo)
-        fail = k >= true_k
-        rows.append([k, VTH - 0.01 if fail else VTH + 0.01, quiet_out, tend])
-        if fail:
-            hi = k
-            if k <= lo:
-                lo = 0
-        else:
-            lo = k
-            if k >= hi:
-                hi = ABOVE
-        n += 1
-    return rows
+def test_criterion_constants():
+    """The slope's delta is 4 mV and the grid vdd/1024 (design review R8): the analytic answers
+    below are worked out for these."""
+    assert immunity.DELTA_V == 0.004 and STEPS == 1024
 
 
-def test_replay_full_range_needs_eleven_runs_at_most():
-    """From [0, 1025] (no neighbour) the search ends on one step; 600 takes 11 runs at most and
-    the lowest failing k is kept."""
-    s = replay(rows_for(600, 0, ABOVE), 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
-    assert (s.k_lo, s.k_hi) == (599, 600)
-    assert s.runs <= 11 and not s.clipped
+def synthetic(s, kinks=()):
+    """A Curve whose P(h) is the integral of s from 0 to h; each height one 'run'."""
+    def peak(h):
+        pts = [p for p in kinks if min(0.0, h) < p < max(0.0, h)]
+        v, _ = quad(s, 0.0, h, points=pts or None, epsabs=1e-14, epsrel=1e-13, limit=400)
+        return v, 1
+    return immunity.Curve(peak, VDD)
 
 
-def test_replay_clipped_entry():
-    """A cell that never fails ends at [1024, 1025]: clipped, written as vdd."""
-    s = replay(rows_for(5000, 0, ABOVE), 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
-    assert s.k_lo == 1024 and s.clipped
+def gauss(h, centre, sigma):
+    return math.exp(-((h - centre) / sigma) ** 2)
 
 
-def test_replay_neighbour_bracket_is_short():
-    """A bracket [590, 610] from the neighbours takes 5 runs, not 10."""
-    s = replay(rows_for(600, 590, 610), 590, 610, FAILS_LOW, VDD, 1e-9, VDD)
-    assert (s.k_lo, s.k_hi, s.runs) == (599, 600, 5)
+def assert_crossing(res, h_star):
+    """The written height is the first grid point at or above the analytic crossing h_star: the
+    bracket (k_lo, k_hi] holds it and is one grid step wide."""
+    assert not res.clipped and res.k_w is None
+    assert res.k_hi - res.k_lo == 1
+    assert res.k_lo * STEP < h_star <= res.k_hi * STEP, (res, h_star / STEP)
 
 
-def test_replay_bracket_that_does_not_hold_is_counted():
-    """The neighbours said 600 fails, but here it passes: the search goes on above and counts
-    the contradiction."""
-    s = replay(rows_for(700, 599, 600), 599, 600, FAILS_LOW, VDD, 1e-9, VDD)
-    assert s.k_hi == 700 and s.contradicted == 1
+def linear(k_at_one, per_step):
+    """A slope that rises linearly by per_step each grid step and is 1 at grid k_at_one."""
+    return lambda h: 1.0 + per_step * (h / STEP - k_at_one)
 
 
-def test_replay_rejects_a_step_off_the_rule():
-    rows = rows_for(600, 0, ABOVE)
-    rows[2][0] += 1
-    with pytest.raises(ReplayError, match="the rule gives"):
-        replay(rows, 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
+# -- the neighbours' bracket (design review R13) ---------------------------------------------
+def test_bracket_used_where_its_ends_hold_just_inside():
+    """Bracket [500, 521] with slope 0.999 at 500 and 1.001 at 521 (a linear slope, crossing at
+    510.5): the bracket is used as given (not swept, contradicted 0), the entry is 511, and it
+    takes at most two probes for the ends plus three for every halving of the bracket."""
+    check = synthetic(linear(510.5, 0.002 / 21))
+    assert check.slope(500) == pytest.approx(0.999, abs=1e-9)
+    assert check.slope(521) == pytest.approx(1.001, abs=1e-9)
+    c = synthetic(linear(510.5, 0.002 / 21))
+    res = immunity.find(c, 500, 521)
+    assert (res.k_lo, res.k_hi) == (510, 511)
+    assert not res.swept and res.contradicted == 0
+    assert res.bisections <= 2 + 3 * math.ceil(math.log2(21))
+    assert c.runs == 2 * res.bisections        # each probe two transients, none measured twice
 
 
-def test_replay_rejects_a_short_run():
-    """A run that ended before tstop fails the entry, even if its extreme looks right."""
-    rows = rows_for(600, 0, ABOVE)
-    rows[3][3] = 0.5e-9
-    with pytest.raises(ReplayError, match="ended at"):
-        replay(rows, 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
+def test_bracket_lower_end_just_past_the_limit_is_swept_from_zero():
+    """The same bracket with slope 1.001 at its lower end (crossing at 489.5, below the bracket):
+    the bracket does not hold, the entry is swept from 0 (contradicted 1) and is 490."""
+    c = synthetic(linear(489.5, 0.002 / 21))
+    assert c.slope(500) == pytest.approx(1.001, abs=1e-9)
+    res = immunity.find(c, 500, 521)
+    assert res.swept and res.contradicted == 1
+    assert_crossing(res, 489.5 * STEP)
+    assert res.k_hi == 490
 
 
-def test_replay_rejects_an_unrecovered_pass():
-    """A passing run whose output was still more than half its peak departure away from its rail
-    at the end (the window too short to see the peak) fails the entry."""
-    rows = rows_for(600, 0, ABOVE)
-    k_pass = next(r for r in rows if r[1] > VTH)
-    k_pass[2] = VDD - 0.6 * (VDD - k_pass[1])
-    with pytest.raises(ReplayError, match="half its peak"):
-        replay(rows, 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
-    k_pass[2] = VDD - 0.4 * (VDD - k_pass[1])
-    replay(rows, 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
+@pytest.mark.parametrize("k_star, per_step, s_hi", [(531.5, 0.002 / 21, 0.999),
+                                                     (700.5, 0.001, 0.8205)],
+                         ids=["just-past", "far-past"])
+def test_bracket_upper_end_past_the_limit_is_swept_from_zero(k_star, per_step, s_hi):
+    """The bracket [500, 521] with slope 0.999 at its upper end (crossing at 531.5, just above
+    it), or 0.82 (crossing at 700.5): the written height's slope must reach 1 (the criterion of
+    R8), so the bracket does not hold and the entry is swept from 0 (contradicted 1) and written
+    at the crossing."""
+    check = synthetic(linear(k_star, per_step))
+    assert check.slope(521) == pytest.approx(s_hi, abs=1e-9)
+    c = synthetic(linear(k_star, per_step))
+    res = immunity.find(c, 500, 521)
+    assert c.slope(res.k) >= 1.0, res
+    assert res.swept and res.contradicted == 1
+    assert_crossing(res, k_star * STEP)
 
 
-def test_replay_rejects_garbled_or_unfinished_searches():
-    with pytest.raises(ReplayError, match="no runs"):
-        replay([], 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
-    with pytest.raises(ReplayError, match="not 4"):
-        replay([[512, 0.9, 1.6]], 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
-    with pytest.raises(ReplayError, match="short of the resolution"):
-        replay(rows_for(600, 0, ABOVE)[:5], 0, ABOVE, FAILS_LOW, VDD, 1e-9, VDD)
+def test_bracket_whose_lower_end_is_well_past_one_is_swept():
+    """A bracket [500, 521] on a curve whose slope is already 1 at 300.5 (and 1.4 at 500): swept
+    from 0, contradicted 1, written 301, not anywhere in the bracket."""
+    c = synthetic(linear(300.5, 0.002))
+    res = immunity.find(c, 500, 521)
+    assert res.swept and res.contradicted == 1
+    assert res.k_hi == 301
 
 
-def test_quiet_run_rule():
-    """h = 0: one finished run at k = 0, output within 1% of vdd (16 mV) of its rail (F5)."""
-    assert immunity.quiet([[0, VDD - 0.0159, VDD, 1e-9]], VDD, 1e-9, VDD) == 1
-    with pytest.raises(ReplayError, match="not within 1%"):
-        immunity.quiet([[0, VDD - 0.0161, VDD, 1e-9]], VDD, 1e-9, VDD)
-    with pytest.raises(ReplayError, match="not within 1%"):
-        immunity.quiet([[0, VDD, VDD - 0.0161, 1e-9]], VDD, 1e-9, VDD)
-    with pytest.raises(ReplayError):
-        immunity.quiet([], VDD, 1e-9, VDD)
-    with pytest.raises(ReplayError, match="k=3"):
-        immunity.quiet([[3, VDD, VDD, 1e-9]], VDD, 1e-9, VDD)
-
-
-def test_bracket_takes_the_tightest_neighbours_in_both_orders():
-    """Passes at wider-and-lighter points bound from below, fails at narrower-and-heavier from
-    above; the largest pass and the smallest fail win whatever their order."""
+def test_bracket_from_known_points_takes_the_tightest_in_both_orders():
+    """A crossing-free height at a wider pulse on a lighter load bounds the entry from below, a
+    crossing at a narrower pulse on a heavier load from above; the largest lower and the smallest
+    upper bound win whatever the order of the known points; a point that is neither wider and
+    lighter nor narrower and heavier gives nothing."""
     a = {(2.0, 0.1): Search(500, 501, 5), (4.0, 0.05): Search(520, 521, 5),    # wider, lighter
          (0.5, 0.3): Search(700, 701, 5), (1.0, 0.2): Search(650, 651, 5),     # narrower, heavier
-         (0.5, 0.05): Search(10, 900, 5)}                                      # neither
+         (0.5, 0.05): Search(10, 11, 5), (4.0, 0.3): Search(900, 901, 5)}      # neither
     for known in (a, dict(reversed(list(a.items())))):
         assert immunity.bracket(known, 1.0, 0.1) == (520, 651)
+    assert immunity.bracket({}, 1.0, 0.1) == (0, ABOVE)
 
 
+def test_bracket_from_contradicting_points_keeps_no_lower_end():
+    """Known points that contradict monotony (the lower bound at or above the upper one) leave
+    the lower end at 0, in both orders."""
+    a = {(2.0, 0.05): Search(700, 701, 5), (0.5, 0.2): Search(599, 600, 5)}
+    for known in (a, dict(reversed(list(a.items())))):
+        assert immunity.bracket(known, 1.0, 0.1) == (0, 600)
+
+
+# -- no crossing within the rails (R9) --------------------------------------------------------
+def test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd():
+    """s = 0.999 (h/vdd)^2 rises to the end without reaching 1: written vdd, clipped. With
+    1.001 (h/vdd)^2 it reaches 1 at vdd / sqrt(1.001) = grid 1023.49: written 1024, not
+    clipped."""
+    res = immunity.find(synthetic(lambda h: 0.999 * (h / VDD) ** 2))
+    assert res.clipped and res.k == STEPS and (res.k_lo, res.k_hi) == (STEPS, ABOVE)
+    res = immunity.find(synthetic(lambda h: 1.001 * (h / VDD) ** 2))
+    assert_crossing(res, VDD / math.sqrt(1.001))
+    assert res.k_hi == STEPS
+
+
+def test_known_clipped_neighbour_at_vdd_just_inside_and_just_past():
+    """A wider pulse on a lighter load with no unity-gain point, written as vdd: where the slope
+    here is 0.999 at vdd the entry is clipped at vdd from the slope at vdd alone (two
+    transients), without a sweep; where it is 1.001 the neighbour does not hold (contradicted 1)
+    and the crossing at grid 1023.49 is written 1024."""
+    c = synthetic(lambda h: 0.999 * (h / VDD) ** 2)
+    res = immunity.find(c, end_known=True)
+    assert res.clipped and res.k == STEPS and not res.swept and c.runs == 2
+    res = immunity.find(synthetic(lambda h: 1.001 * (h / VDD) ** 2), end_known=True)
+    assert res.contradicted == 1
+    assert_crossing(res, VDD / math.sqrt(1.001))
+
+
+def test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing():
+    """s = m exp(-((h - 0.9 V) / 0.2 V)^2). With m = 0.99 the slope never reaches 1: written at
+    its largest (0.9 V) within one grid step, clipped. With m = 1.01 the first crossing is at
+    0.9 - 0.2 sqrt(ln 1.01) = 0.88005 V, below the maximum."""
+    res = immunity.find(synthetic(lambda h: 0.99 * gauss(h, 0.9, 0.2)))
+    assert res.clipped and res.k_w is not None
+    assert abs(res.k * STEP - 0.9) <= STEP
+    res = immunity.find(synthetic(lambda h: 1.01 * gauss(h, 0.9, 0.2)))
+    assert_crossing(res, 0.9 - 0.2 * math.sqrt(math.log(1.01)))
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.97), (0.97, 0.95)])
+def test_largest_of_two_maxima_is_written_in_either_order(first, second):
+    """Two maxima below 1, at 0.5 V and 1.1 V: the entry is the height of the larger, whichever
+    comes first, within one grid step of the analytic maximum."""
+    def s(h):
+        return first * gauss(h, 0.5, 0.12) + second * gauss(h, 1.1, 0.12)
+    centre = 0.5 if first > second else 1.1
+    h_max = minimize_scalar(lambda h: -s(h), bounds=(centre - 0.1, centre + 0.1),
+                            method="bounded", options={"xatol": 1e-9}).x
+    res = immunity.find(synthetic(s))
+    assert res.clipped
+    assert abs(res.k * STEP - h_max) <= STEP
+
+
+# -- the first crossing (R8, R11) -------------------------------------------------------------
+def test_second_crossing_above_the_first_is_not_returned():
+    """Slope bands reaching 1.2 at 0.5 V and 1.5 at 1.2 V (each 0.1 V wide): the entry is the
+    first crossing, 0.5 - 0.1 sqrt(ln 1.2) = 0.4573 V."""
+    def s(h):
+        return 1.2 * gauss(h, 0.5, 0.1) + 1.5 * gauss(h, 1.2, 0.1)
+    h1 = brentq(lambda h: s(h) - 1, 0.3, 0.5)
+    assert h1 == pytest.approx(0.5 - 0.1 * math.sqrt(math.log(1.2)), abs=1e-6)
+    assert_crossing(immunity.find(synthetic(s)), h1)
+
+
+def test_narrow_band_below_a_slope_of_0_8_is_found():
+    """A slope rising to 0.8 (logistic about 0.75 V, 0.1 V wide) with a band adding 0.9 at
+    0.75 V, about 25 mV wide where it reaches 1, narrower than one sweep step (vdd/16 = 100 mV):
+    no secant of the sweep from 0 reaches 1 (checked here), the band's secant is a local maximum
+    of at least BAND_FLOOR (the case the band rule of R11 states it covers), the slope at every
+    grid height from 0.8 V to vdd is below 1, and still the band's first crossing is found."""
+    def s(h):
+        return 0.8 / (1 + math.exp(-(h - 0.75) / 0.1)) + 0.9 * gauss(h, 0.75, 0.02)
+    sweep = list(range(0, STEPS + 1, immunity.SWEEP_STEP))
+    check = synthetic(s, kinks=(0.75,))
+    sec = [check.secant(a, b) for a, b in zip(sweep, sweep[1:])]
+    assert max(sec) < 1.0
+    j = sweep.index(448)                      # the interval 0.7-0.8 V
+    assert sec[j] >= immunity.BAND_FLOOR and sec[j] > sec[j - 1] and sec[j] > sec[j + 1]
+    assert max(s(k * STEP) for k in range(round(0.8 / STEP), STEPS + 1)) < 1.0
+    assert s(VDD) == pytest.approx(0.8, abs=1e-3)
+    h1 = brentq(lambda h: s(h) - 1, 0.7, 0.75)
+    assert 0.011 < 0.75 - h1 < 0.014
+    assert_crossing(immunity.find(synthetic(s, kinks=(0.75,))), h1)
+
+
+@pytest.mark.parametrize("name, s, k_star", [
+    # steep at the top: false position from [1, 1024] would creep up from the bottom
+    ("steep at the top", lambda h: 100.0 * (h / VDD) ** 50, STEPS * 0.01 ** (1 / 50)),
+    # concave: the crossing near the bottom, the slope 1.8 at the top
+    ("concave", lambda h: (max(h, 0.0) / (50.3 * STEP)) ** 0.2, 50.3),
+])
+def test_probe_count_is_bounded(monkeypatch, name, s, k_star):
+    """From a bracket of 1023 grid steps the probes close it within 3 * ceil(log2 1023) = 30
+    (MAX_PROBES: two probes that do not halve the bracket are followed by a halving), on curves
+    that defeat false position; the count is enforced: with one probe fewer allowed than the
+    search takes, it fails."""
+    res = immunity.find(synthetic(s), 1, STEPS)
+    assert_crossing(res, k_star * STEP)
+    assert not res.swept and res.contradicted == 0
+    assert immunity.MAX_PROBES <= 3 * math.ceil(math.log2(STEPS - 1))
+    need = None
+    for p in range(1, immunity.MAX_PROBES + 1):
+        monkeypatch.setattr(immunity, "MAX_PROBES", p)
+        try:
+            immunity.find(synthetic(s), 1, STEPS)
+        except SearchError as exc:
+            assert "probes" in str(exc)
+            continue
+        need = p
+        break
+    assert need is not None and need <= 3 * math.ceil(math.log2(STEPS - 1))
+    assert res.bisections <= need + 2
+
+
+def test_search_from_zero_runs_are_bounded():
+    """A search from 0 on a smooth curve (slope 1 at 700.5) takes the sweep (every vdd/16: at most
+    17 heights) plus two transients for each probe, and no more than 17 + 2 (MAX_PROBES + 2)."""
+    c = synthetic(linear(700.5, 0.003))
+    res = immunity.find(c)
+    assert res.swept and res.contradicted == 0 and res.k_hi == 701
+    assert c.runs <= STEPS // immunity.SWEEP_STEP + 1 + 2 * (immunity.MAX_PROBES + 2)
+
+
+# -- settle rule (F10) and the centre-check rule ----------------------------------------------
 def test_settle_index():
-    """The first pair of equal failing heights within the rails ends the axis; clipped pairs
-    never do, and a column that never settles gives None."""
+    """The first pair of equal written heights with a crossing ends the axis; clipped pairs never
+    do (even at equal k), and a column that never settles gives None."""
     S = lambda k: Search(k - 1, k, 5)
-    assert immunity.settle_index([S(ABOVE), S(ABOVE), S(900), S(800), S(800), S(800)]) == 4
+    clip = Search(STEPS, ABOVE, 5, clipped=True, k_w=STEPS)
+    assert immunity.settle_index([clip, clip, S(900), S(800), S(800), S(800)]) == 4
     assert immunity.settle_index([S(900), S(801), S(800), S(799)]) is None
+    assert immunity.settle_index([clip, clip]) is None
 
 
-def test_centre_error_half_bound_and_one_sided(tmp_path):
-    """2.5% of the direct height or 10 mV, whichever is larger, is 1.0; with a clipped corner or
-    a clipped centre only an optimistic table counts (R4)."""
-    ctx = _ctx(tmp_path)
+def test_centre_error_half_bound_and_one_sided():
+    """2.5% of the direct height or 10 mV, whichever is larger, is 1.0 (just past: above 1, just
+    inside: below 1, on either side); with a clipped corner or a clipped centre only an
+    optimistic table (above the direct height) counts (R4)."""
+    ctx = _ctx()
     d = Search(767, 768, 5)                      # 1.2 V: 2.5% = 30 mV binds
-    h = 768 * VDD / 1024
+    h = 768 * STEP
     assert immunity.centre_error(ctx, h + 0.0301, d, False) > 1.0
+    assert immunity.centre_error(ctx, h - 0.0301, d, False) > 1.0
+    assert immunity.centre_error(ctx, h + 0.0299, d, False) < 1.0
     assert immunity.centre_error(ctx, h - 0.0299, d, False) < 1.0
     small = Search(63, 64, 5)                    # 0.1 V: 10 mV binds
-    hs = 64 * VDD / 1024
+    hs = 64 * STEP
     assert immunity.centre_error(ctx, hs + 0.0101, small, False) > 1.0
     assert immunity.centre_error(ctx, hs - 0.0099, small, False) < 1.0
     assert immunity.centre_error(ctx, h - 0.2, d, True) == 0.0
     assert immunity.centre_error(ctx, h + 0.0301, d, True) > 1.0
-    assert immunity.centre_error(ctx, 1.5, Search(1024, ABOVE, 1), False) == 0.0
+    clipped = Search(STEPS, ABOVE, 1, clipped=True, k_w=700)     # written 700 * vdd / 1024
+    assert immunity.height(ctx, clipped) == pytest.approx(700 * STEP)
+    assert immunity.centre_error(ctx, 700 * STEP - 0.5, clipped, False) == 0.0
+    assert immunity.centre_error(ctx, 700 * STEP + 0.0274, clipped, False) > 1.0
 
 
-def _ctx(tmp_path, runner=None):
+# -- F10: the last width against the .dc unity-gain input -------------------------------------
+def _ctx(runner=None):
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)
     return Context(kit, corner, shipped, kit.header(shipped), runner)
 
 
-def test_f1_a21oi_a1_deck_pulses_a1_alone(tmp_path):
-    """F1: the a21oi_1 A1 noise_immunity_low deck pulses A1 alone; A2 sits at vdd and B1 at 0
-    (the preconditioned levels of Shepard and Narayanan, §3.2.2), and the triangle's half-height
-    width is the table's width in the header's time unit (0.04 ns -> 40 ps, base 80 ps)."""
-    ctx = _ctx(tmp_path)
+VL_CASE = immunity.Case("A", "Y", "VL", {}, 0.0, VDD, "+")
+VH_CASE = immunity.Case("A", "Y", "VH", {}, VDD, 0.0, "-")
+# unity-gain inputs at the slope's delta: rising (VIL 0.700, VIH 0.860), falling (0.730, 0.880).
+# VL is judged against the rising VIL, 0.700 V; VH against vdd - the falling VIH, 0.720 V. The
+# wrong choices lie 10 mV or more away: rising vdd - VIH 0.740, falling VIL 0.730 (and vdd - VIH
+# 0.720 for VL, VIL 0.700 for VH).
+RISING = Margins("A", "", "rising", True, [0.66, 0.81], 0.66, 0.81, 0.05, 1.55, None,
+                 (0.700, 0.860))
+FALLING = Margins("A", "", "falling", True, [0.66, 0.81], 0.66, 0.81, 0.05, 1.55, None,
+                  (0.730, 0.880))
+
+
+def _tail(case, last_row, margins_list=(RISING, FALLING), clipped=()):
+    tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.3, 1.4], last_row]))
+    it = immunity.ImmunityTable(case, tab, list(clipped), {})
+    return immunity.tail_against_dc(_ctx(), it, list(margins_list))
+
+
+def test_tail_tolerance_is_the_sum_of_the_resolutions():
+    """Two grid steps (end rule, bisection) and the .dc sweep's 1 mV: 4.125 mV at 1.6 V."""
+    assert immunity.tail_tolerance(VDD) == pytest.approx(2 * VDD / 1024 + 0.001)
+    assert immunity.tail_tolerance(VDD) == pytest.approx(0.004125)
+
+
+@pytest.mark.parametrize("case, limit", [(VL_CASE, 0.700), (VH_CASE, 0.720)],
+                         ids=["VL-against-VIL", "VH-against-vdd-VIH"])
+def test_tail_just_inside_passes_just_past_fails_on_either_side(case, limit):
+    """A last-width height 0.01 mV inside the tolerance from the limit passes, 0.01 mV past it
+    fails, above and below, and the column past the tolerance decides whichever its place; the
+    first width's heights are not judged."""
+    tol = immunity.tail_tolerance(VDD)
+    for sign in (1, -1):
+        inside, past = limit + sign * (tol - 1e-5), limit + sign * (tol + 1e-5)
+        for row in ([inside, limit], [limit, inside]):
+            t = _tail(case, row)
+            assert t["ok"], t["line"]
+            assert t["dc_limit_v"] == pytest.approx(limit, abs=1e-12)
+        for row in ([past, limit], [limit, past]):
+            t = _tail(case, row)
+            assert not t["ok"], t["line"]
+            assert t["worst_diff_v"] == pytest.approx(sign * (tol + 1e-5), abs=1e-9)
+
+
+def test_tail_vil_and_vih_exchanged_fails():
+    """A VH table whose last heights sit on VIL (of either sweep), or on the rising curve's
+    vdd - VIH, fails; so does a VL table on vdd - VIH or on the falling curve's VIL."""
+    for row in ([0.730, 0.730], [0.700, 0.700], [0.740, 0.740]):
+        assert not _tail(VH_CASE, row)["ok"]
+    for row in ([0.720, 0.720], [0.740, 0.740], [0.730, 0.730]):
+        assert not _tail(VL_CASE, row)["ok"]
+
+
+def test_tail_without_its_dc_curve_fails():
+    """A VH table with no falling .dc curve, a VL table with no rising one, a curve of another
+    pin or state, and a curve without unity-gain points at the slope's delta each fail with the
+    reason."""
+    t = _tail(VH_CASE, [0.72, 0.72], [RISING])
+    assert not t["ok"] and "no falling .dc curve" in t["line"]
+    t = _tail(VL_CASE, [0.70, 0.70], [FALLING])
+    assert not t["ok"] and "no rising .dc curve" in t["line"]
+    other = Margins("B", "", "rising", True, [0.66, 0.81], 0.66, 0.81, 0.05, 1.55, None,
+                    (0.700, 0.860))
+    assert not _tail(VL_CASE, [0.70, 0.70], [other, FALLING])["ok"]
+    state = Margins("A", "B=1", "rising", True, [0.66, 0.81], 0.66, 0.81, 0.05, 1.55, None,
+                    (0.700, 0.860))
+    assert not _tail(VL_CASE, [0.70, 0.70], [state, FALLING])["ok"]
+    none = Margins("A", "", "rising", True, [0.66, 0.81], 0.66, 0.81, 0.05, 1.55, None, None)
+    assert not _tail(VL_CASE, [0.70, 0.70], [none, FALLING])["ok"]
+
+
+def test_tail_clipped_entries_are_not_judged():
+    """A last-width entry with no unity-gain point within the rails is left out of the
+    comparison; a last width with nothing else fails."""
+    t = _tail(VL_CASE, [0.70, VDD], clipped=[(0.02, 0.01)])
+    assert t["ok"], t["line"]
+    t = _tail(VL_CASE, [VDD, VDD], clipped=[(0.02, 0.001), (0.02, 0.01)])
+    assert not t["ok"] and "no unity-gain point" in t["line"]
+
+
+# -- the per-pin circuit (F1), the window rule and h = 0 (F5) ---------------------------------
+def test_f1_a21oi_a1_deck_pulses_a1_alone():
+    """F1: the a21oi_1 A1 noise_immunity_low circuit pulses A1 alone; A2 sits at vdd and B1 at 0
+    (the preconditioned levels of Shepard and Narayanan, §3.2.2). A run's triangle rises from 0
+    by h, its half-height width is the table's width in the header's time unit (0.04 ns -> 40 ps,
+    base 80 ps), and the load is the table's in the header's capacitance unit."""
+    ctx = _ctx()
     cell = ctx.kit.cell(ctx.shipped, "sky130_fd_sc_hd__a21oi_1")
-    (vl, vh) = immunity.cases(cell, "A1", VDD)
+    vl, vh = immunity.cases(cell, "A1", VDD)
     assert (vl.noise, vl.state, vl.quiet_in, vl.quiet_out) == ("VL", {"A2": 1, "B1": 0}, 0.0, VDD)
     assert (vh.noise, vh.state, vh.quiet_in, vh.quiet_out) == ("VH", {"A2": 1, "B1": 0}, VDD, 0.0)
-    ents, declare = immunity.base_entries(ctx, vl, [0.01, 0.02, 0.04], [0.0005, 0.0013])
-    spec = immunity._spec(ctx, cell, vl, "f1", ents, declare)
-    text = fill(template_text(spec.template), {**spec.globals, "RETRY_NOTE": "first run"},
-                spec.entries)
-    alters = re.findall(r"alter @v_(\w+)\[pwl\] = \[([^\]]*)\]", text)
-    static = {p: v.split() for p, v in alters if p != "a1"}
-    assert static == {"a2": ["0", "1.6", "1", "1.6"], "b1": ["0", "0", "1", "0"]}
-    pulsed = [v.split() for p, v in alters if p == "a1"]
-    assert pulsed and all(v[:2] == ["0", "0"] and v[5] == "$&vp" for v in pulsed)
-    assert "let vp = 0 + k * 1.6 / 1024" in text
-    e = next(e for e in ents if e.key == "L1W2")
-    t0, tp, t2 = (float(e.values[k]) for k in ("T0", "TP", "T2"))
-    assert tp - t0 == pytest.approx(40e-12) and t2 - t0 == pytest.approx(80e-12)
-    assert float(e.values["TMAX"]) == pytest.approx(1e-12)     # 40 ps / 50 is under the floor
-    assert "meas tran ext min v(y)" in text and "if ext < 0.8" in text
+    g, _ = immunity.circuit(ctx, cell, vl)
+    src = dict(re.findall(r"^v_(\w+) \w+ 0 pwl\(([^)]*)\)", g["SOURCES"], re.M))
+    assert src == {"a1": "0 0 1 0", "a2": "0 1.6 1 1.6", "b1": "0 0 1 0"}
+    t = immunity.tran(ctx, vl, 0.5, 0.04, 0.0005, 0.002, 1)
+    assert t.alters[0] == "alter cload = 5.000000000e-16"
+    pts = [float(x) for x in re.fullmatch(r"alter @v_a1\[pwl\] = \[([^\]]*)\]",
+                                          t.alters[1]).group(1).split()]
+    assert len(pts) == 8 and pts[1] == pts[3] == pts[7] == 0.0
+    assert pts[5] == pytest.approx(0.5)
+    assert pts[4] - pts[2] == pytest.approx(40e-12) and pts[6] - pts[2] == pytest.approx(80e-12)
+    assert t.tmax == pytest.approx(1e-12)           # 40 ps / 50 is under the 1 ps floor
+    assert dict(t.values)["ext"] == "vecmin(v(y))"
 
 
-def test_vh_case_falls_from_vdd(tmp_path):
-    """noise_immunity_high is the VH case: the pulse falls from vdd, and an inverting output is
-    quiet low, so a run fails when its maximum passes the rising threshold."""
-    ctx = _ctx(tmp_path)
+def test_vh_case_falls_from_vdd():
+    """noise_immunity_high is the VH case: the pulse falls from vdd by h, and an inverting output
+    is quiet low, so its peak departure is read from its maximum."""
+    ctx = _ctx()
     cell = ctx.kit.cell(ctx.shipped, "sky130_fd_sc_hd__inv_8")
     vl, vh = immunity.cases(cell, "A", VDD)
     assert (vl.group, vh.group) == ("noise_immunity_low", "noise_immunity_high")
-    spec = immunity._spec(ctx, cell, vh, "vh", [], "")
-    assert spec.globals["SIGN"] == "-" and spec.globals["QUIET"] == "1.6"
-    assert immunity.threshold(ctx, vh) == ("max", ">", pytest.approx(0.8))
-    assert immunity.threshold(ctx, vl) == ("min", "<", pytest.approx(0.8))
+    t = immunity.tran(ctx, vh, 0.3, 0.2, 0.05, 0.05, 1)
+    pts = [float(x) for x in re.search(r"= \[([^\]]*)\]", t.alters[1]).group(1).split()]
+    assert pts[1] == pts[3] == pts[7] == pytest.approx(VDD)
+    assert pts[5] == pytest.approx(VDD - 0.3)
+    assert dict(t.values)["ext"] == "vecmax(v(y))"
+    assert immunity.departure(vh, 0.25) == pytest.approx(0.25)
+    assert immunity.departure(vl, 1.35) == pytest.approx(0.25)
 
 
-class _Runner:
-    """Stands in for deck.Runner: answers each search as the deck would, from the bracket its
-    neighbours (base deck) or its literal BRACKET give, for a cell failing from true_k(key) on."""
-    def __init__(self, true_k, quiet_ext=VDD):
-        self.true_k, self.quiet_ext = true_k, quiet_ext
+class Answers:
+    """Stands in for a pipe session: answers each transient with the next programmed values (or
+    raises the programmed failure) and keeps the transients it was given."""
 
-    def run(self, spec):
-        out, kp, kf = {}, {}, {}
-        for e in spec.entries:
-            if e.key.endswith("q"):
-                out[e.key] = EntryResult(e.key, True, rows={"run": [[0, self.quiet_ext, VDD, e.tstop]]})
-                continue
-            m = re.fullmatch(r"L(\d+)W(\d+)", e.key)
-            if m:
-                j, i = int(m.group(1)), int(m.group(2))
-                lo, hi = kp.get((j - 1, i), 0), kf.get((j, i - 1), ABOVE)
-            else:
-                lo, hi = (int(x) for x in re.findall(r"= (-?\d+)", e.values["BRACKET"]))
-            rows = rows_for(self.true_k(e), lo, hi, e.tstop)
-            s = replay(rows, lo, hi, FAILS_LOW, VDD, e.tstop, VDD)
-            if m:
-                kp[(j, i)], kf[(j, i)] = s.k_lo, s.k_hi
-            out[e.key] = EntryResult(e.key, True, rows={"run": rows})
-        return out
+    def __init__(self, *answers):
+        self.answers = list(answers)
+        self.trans = []
+
+    def run(self, tran):
+        self.trans.append(tran)
+        a = self.answers.pop(0)
+        if isinstance(a, Exception):
+            raise a
+        return {**a, "tend": tran.tstop}
 
 
-def _inv8_vl(tmp_path, runner):
-    ctx = _ctx(tmp_path, runner)
+def _inv8():
+    ctx = _ctx()
     cell = ctx.kit.cell(ctx.shipped, "sky130_fd_sc_hd__inv_8")
-    return ctx, cell, immunity.cases(cell, "A", VDD)[0]
+    return ctx, cell, immunity.cases(cell, "A", VDD)
 
 
-def test_f5_failing_h0_fails_the_table(tmp_path):
-    """F5: a column whose h = 0 run leaves the output 0.1 V off its rail fails the table, so it
-    is never written; every other entry answers normally."""
-    ctx, cell, vl = _inv8_vl(tmp_path, _Runner(lambda e: 600, quiet_ext=VDD - 0.1))
-    with pytest.raises(EntryFailed, match="h = 0 fails"):
-        immunity.build_table(ctx, cell, vl, [0.01], [0.0005, 0.002])
+def test_quiet_run_rule():
+    """h = 0 (F5): the output within 1% of vdd (16 mV) of its rail at its extreme and at the end,
+    for VL (quiet high) and VH (quiet low); 16.1 mV fails, and so does a failed transient."""
+    ctx, cell, (vl, vh) = _inv8()
+    ok = immunity.quiet_check(ctx, Answers({"ext": VDD - 0.0159, "vend": VDD}), vl, 0.2, 0.05,
+                              0.05)
+    assert ok == pytest.approx(0.0159)
+    for a in ({"ext": VDD - 0.0161, "vend": VDD}, {"ext": VDD, "vend": VDD - 0.0161}):
+        with pytest.raises(SearchError, match="not within 1%"):
+            immunity.quiet_check(ctx, Answers(a), vl, 0.2, 0.05, 0.05)
+    immunity.quiet_check(ctx, Answers({"ext": 0.0159, "vend": 0.0}), vh, 0.2, 0.05, 0.05)
+    with pytest.raises(SearchError, match="not within 1%"):
+        immunity.quiet_check(ctx, Answers({"ext": 0.0161, "vend": 0.0}), vh, 0.2, 0.05, 0.05)
+    with pytest.raises(SearchError, match="h = 0"):
+        immunity.quiet_check(ctx, Answers(TranFailed("no convergence")), vl, 0.2, 0.05, 0.05)
 
 
-def test_width_axis_that_never_settles_fails(tmp_path):
-    """F10: a column whose failing height still moves at the last doubling fails the table."""
-    ctx, cell, vl = _inv8_vl(tmp_path, _Runner(lambda e: 900 - 10 * int(e.key.split("W")[1])))
+def test_window_grows_until_the_output_has_come_back():
+    """A run counts where the output at the end has come back from its extreme by a quarter of the
+    peak departure (0.4 V: 0.1 V), or sits within 16 mV of its rail. Just short of either, the run
+    is repeated with a window four times as long after the base (counted); after the fourth
+    window it fails; a failed transient fails the height."""
+    ctx, cell, (vl, vh) = _inv8()
+    s = Answers({"ext": 1.2, "vend": 1.3001})
+    assert immunity.measure_peak(ctx, s, vl, 0.9, 0.2, 0.05, 0.05) == (pytest.approx(0.4), 1)
+    s = Answers({"ext": 1.2, "vend": 1.2999}, {"ext": 1.2, "vend": 1.3001})
+    assert immunity.measure_peak(ctx, s, vl, 0.9, 0.2, 0.05, 0.05) == (pytest.approx(0.4), 2)
+    t2 = 50e-12 + 2 * 0.2e-9
+    assert s.trans[1].tstop - t2 == pytest.approx(4 * (s.trans[0].tstop - t2))
+    # within 1% of vdd of the rail although still moving away from the extreme
+    s = Answers({"ext": 1.585, "vend": 1.5845})
+    assert immunity.measure_peak(ctx, s, vl, 0.3, 0.2, 0.05, 0.05)[1] == 1
+    s = Answers({"ext": 1.585, "vend": 1.5838}, {"ext": 1.585, "vend": 1.5845})
+    assert immunity.measure_peak(ctx, s, vl, 0.3, 0.2, 0.05, 0.05)[1] == 2
+    s = Answers(*[{"ext": 1.2, "vend": 1.25}] * 4)
+    with pytest.raises(SearchError, match="not come back"):
+        immunity.measure_peak(ctx, s, vl, 0.9, 0.2, 0.05, 0.05)
+    assert len(s.trans) == len(immunity.WINDOW_MULTS) == 4
+    with pytest.raises(SearchError):
+        immunity.measure_peak(ctx, Answers(TranFailed("timestep too small")), vl, 0.9, 0.2,
+                              0.05, 0.05)
+
+
+# -- the table's width axis (F10) and h = 0 (F5), on a synthetic cell -------------------------
+class SyntheticSession:
+    """Stands in for pipe.Session in build_table: reads the height, width and load of each
+    transient from its alters and answers from a synthetic pulse transfer curve whose slope is
+    2 / (1 + exp(-(h - hc) / 20 mV)): 1 exactly at hc (the slope minus 1 is odd about hc, so the
+    central difference is 1 there too), so the written height is the first grid point at or
+    above hc. hc(w, load) comes from the test's table of grid k per width index and load."""
+    hc = None              # (w_lib, load_lib) -> volts, set by each test
+    p0 = 0.0               # the output's departure at h = 0
+    quiet_out = VDD
+
+    def __init__(self, runner, label, template, globals_, includes):
+        self.cached, self.starts = 0, 1
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        pass
+
+    def run(self, tran):
+        load = float(re.fullmatch(r"alter cload = (\S+)", tran.alters[0]).group(1)) / 1e-12
+        pts = [float(x) for x in re.search(r"= \[([^\]]*)\]", tran.alters[1]).group(1).split()]
+        w = (pts[4] - pts[2]) / 1e-9
+        h = abs(pts[5] - pts[1])
+        hc, a = type(self).hc(w, load), 0.02
+        p = 2 * a * (np.logaddexp(0, (h - hc) / a) - np.logaddexp(0, -hc / a)) + type(self).p0
+        return {"ext": self.quiet_out - p, "vend": self.quiet_out, "tend": tran.tstop}
+
+
+LOADS = [0.0005, 0.002]
+
+
+def _hc_from_columns(cols, w0=0.01):
+    """hc between the grid points: the k of each column at w0 * 2**i, linear in log2 width (held
+    past the last) and in load; half a grid step below the k, so that k is written."""
+    def hc(w, load):
+        x = min(max(math.log2(w / w0), 0.0), len(cols[0]) - 1)
+        i = min(int(x), len(cols[0]) - 2)
+        f = x - i
+        ks = [c[i] + f * (c[i + 1] - c[i]) for c in cols]
+        g = (load - LOADS[0]) / (LOADS[1] - LOADS[0])
+        return ((1 - g) * ks[0] + g * ks[1] - 0.5) * STEP
+    return hc
+
+
+def _build(monkeypatch, tmp_path, cols, p0=0.0):
+    monkeypatch.setattr(immunity, "Session", SyntheticSession)
+    monkeypatch.setattr(SyntheticSession, "hc", staticmethod(_hc_from_columns(cols)))
+    monkeypatch.setattr(SyntheticSession, "p0", p0)
+    ctx, cell, (vl, _) = _inv8()
+    ctx.runner = Runner(tmp_path / "build", "synthetic", workers=1)
+    return immunity.build_table(ctx, cell, vl, [0.01], LOADS)
+
+
+def test_width_axis_ends_at_the_last_column_to_settle(monkeypatch, tmp_path):
+    """F10: the light column's written heights settle at width index 5 (450, 450), the heavy
+    column's at index 8 (495, 495): the axis ends at 0.01 * 2**8, each column's settle width is
+    kept, and the grid entries are the columns' k (the first grid point at or above hc)."""
+    light = [640, 560, 500, 470, 450, 450, 450, 450, 450, 450]
+    heavy = [700, 650, 600, 560, 530, 510, 500, 495, 495, 495]
+    it = _build(monkeypatch, tmp_path, [light, heavy])
+    assert it.table.axes[0][-1] == pytest.approx(0.01 * 2 ** 8)
+    assert it.settle_widths[0.0005] == pytest.approx(0.01 * 2 ** 5)
+    assert it.settle_widths[0.002] == pytest.approx(0.01 * 2 ** 8)
+    assert it.clipped == []
+    for j, col in enumerate((light, heavy)):
+        for i in range(9):
+            w = 0.01 * 2 ** i
+            assert it.table(w, LOADS[j]) == pytest.approx(col[i] * STEP), (i, j)
+
+
+def test_width_axis_that_never_settles_fails(monkeypatch, tmp_path):
+    """F10: a column whose written height still falls by two grid steps at every doubling fails
+    the table."""
+    col = [900 - 2 * i for i in range(immunity.WIDTH_DOUBLINGS)]
     with pytest.raises(EntryFailed, match="did not settle"):
-        immunity.build_table(ctx, cell, vl, [0.01], [0.0005, 0.002])
+        _build(monkeypatch, tmp_path, [col, [k + 10 for k in col]])
 
 
-def test_width_axis_ends_at_the_last_column_to_settle(tmp_path):
-    """The axis ends at the largest settle width over the loads; the lighter column's later
-    entries are kept, the widths past the end are not written."""
-    def true_k(e):
-        if "W" in e.key:
-            j, i = (int(x) for x in re.findall(r"\d+", e.key))
-            return max(500, 700 - 40 * i) if j == 0 else max(520, 900 - 40 * i)
-        return 600
-    ctx, cell, vl = _inv8_vl(tmp_path, _Runner(true_k))
-    it = immunity.build_table(ctx, cell, vl, [0.01], [0.0005, 0.002])
-    ws = it.table.axes[0]
-    # column 0 settles at i = 6 (500, 500), column 1 at i = 11 (520, 520)
-    assert ws[-1] == pytest.approx(0.01 * 2 ** 11)
-    assert it.settle_widths[0.0005] == pytest.approx(0.01 * 2 ** 6)
-
-
-def test_tail_against_dc_limit_edges(tmp_path):
-    """F10 in the build: the DC limit may lie up to one step (vdd/1024 = 1.5625 mV) outside the
-    last width's bracket (written height - one step, written height]; 0.01 mV past that fails,
-    on either side, and the heaviest or lightest column decides whichever comes first."""
-    from stray_pulse.margins import Margins
-    from stray_pulse.table import Table
-    ctx = _ctx(tmp_path)
-    step = VDD / 1024
-    vl = immunity.Case("A", "Y", "VL", {}, 0.0, VDD, "+")
-    m = [Margins("A", "", "rising", True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55, 0.742)]
-
-    def judge(last_row):
-        tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.1], last_row]))
-        return immunity.tail_against_dc(ctx, immunity.ImmunityTable(vl, tab, [], {}), m)
-    below = 0.742 + 2 * step                         # bracket (0.742 + step, 0.742 + 2 step]
-    assert judge([below - 0.00001, 0.742])["ok"]
-    assert not judge([below + 0.00001, 0.742])["ok"]
-    assert not judge([0.742, below + 0.00001])["ok"]
-    above = 0.742 - step                             # the limit one step above the bracket
-    assert judge([0.742, above + 0.00001])["ok"]
-    assert not judge([above - 0.00001, 0.742])["ok"]
-    assert judge([0.742, 0.742])["ok"]
-    vh = immunity.Case("A", "Y", "VH", {}, VDD, 0.0, "-")
-    t = immunity.tail_against_dc(ctx, immunity.ImmunityTable(vh, Table(
-        [[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.1], [0.858, 0.858]])), [], {}), m)
-    assert not t["ok"] and "no falling .dc curve" in t["line"]
+def test_f5_failing_h0_fails_the_table(monkeypatch, tmp_path):
+    """F5: an output 16.1 mV off its rail at h = 0 fails the table, 15.9 mV does not."""
+    light = [640, 560, 500, 470, 450, 450]
+    heavy = [700, 650, 600, 560, 560, 560]
+    with pytest.raises(EntryFailed, match="h = 0"):
+        _build(monkeypatch, tmp_path, [light, heavy], p0=0.0161)
+    it = _build(monkeypatch, tmp_path, [light, heavy], p0=0.0159)
+    assert it.table.axes[0][-1] == pytest.approx(0.01 * 2 ** 5)

@@ -1,15 +1,36 @@
-"""immunity.py against ngspice: the width axis end against the .dc limit (F10), and one height
-against a second simulation with a fixed 1 ps step, with the VH height beside it so that a
-swapped high/low or a height off by a factor of 2 fails. inv_8 at ss_125C_1v60."""
+"""The noise-immunity tables (stray_pulse.immunity) against ngspice, inv_8 A at ss_125C_1v60
+(architecture, Noise immunity; design review R8, F10, R12).
+
+One failing height against a second simulation: the tool's search (immunity.find on a Curve of
+immunity.measure_peak over one pipe.Session, the h = 0 run first, as the build runs an entry)
+against dP/dh from transients of a batch deck written out in this test, with its own time step
+(0.5 ps, reltol 1e-5), its own spacing of the two heights (6 mV) and its own reading of the
+peak (the minimum of the written waveform). The width axis end (F10) against the `.dc` curves:
+at two successive wide widths the written heights are equal on the grid and lie within the sum
+of the resolutions of the unity-gain inputs at the slope's delta (VIL, vdd - VIH).
+
+Cost: 46 tool transients (two model loads) and 6 of the test's own in the first test; 116
+transients (two model loads) and two .dc sweeps in the second. Each search's transients are
+asserted equal to the runner's count."""
+import os
+import subprocess
+
+import numpy as np
 import pytest
 
-from stray_pulse import bench, immunity, margins
+from stray_pulse import immunity, margins
 from stray_pulse.bench import Context
 from stray_pulse.corner import Corner
 from stray_pulse.deck import Runner
+from stray_pulse.immunity import STEPS
 from stray_pulse.kit import Kit
+from stray_pulse.pipe import Session
+from stray_pulse.table import Table
 
 CELL = "sky130_fd_sc_hd__inv_8"
+W, LOAD = 0.2, 0.05                   # ns, pF: the header's units at this corner
+OWN_HALF = 0.003                      # the test's own runs at h -/+ 3 mV
+TOL = 0.05                            # the own slope at the failing height: 1 -/+ 0.05
 
 
 @pytest.fixture(scope="module")
@@ -17,53 +38,125 @@ def inv8(tmp_path_factory):
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)
-    runner = Runner(tmp_path_factory.mktemp("imm") / "build", kit.model_hash())
+    runner = Runner(tmp_path_factory.mktemp("imm") / "build", kit.model_hash(), workers=1)
     ctx = Context(kit, corner, shipped, kit.header(shipped), runner)
+    assert ctx.header.time_scale == 1e-9 and ctx.header.cap_scale == 1e-12
     cell = kit.cell(shipped, CELL)
     vl, vh = immunity.cases(cell, "A", corner.vdd)
     return ctx, cell, vl, vh
 
 
-def test_f10_width_axis_ends_on_the_dc_limit(inv8):
-    """F10: on the lightest load the failing height settles (two successive doublings equal on
-    the vdd/1024 grid) within the count, and the settled bracket lies within one resolution step
-    of the input level at which the .dc curve puts the output on the same 50% threshold."""
-    ctx, cell, vl, _ = inv8
-    widths = [0.01 * 2 ** i for i in range(16)]
-    loads = [0.0005]
-    counter = immunity._Counter()
-    base = immunity.run_base(ctx, cell, vl, widths, loads, counter)
-    # the runner counts a search's transients from its ROW records, h = 0 runs included
-    assert ctx.runner.counts.transients == counter.runs > len(widths)
-    col = [base[(0, i)] for i in range(len(widths))]
-    end = immunity.settle_index(col)
-    assert end is not None and 4 <= end < len(widths) - 1
-    assert all(col[i].k_hi >= col[i + 1].k_hi for i in range(len(col) - 1))   # falls with width
-    curves = margins.measure(ctx, cell)
-    it = immunity.ImmunityTable(vl, immunity._table(ctx, {(w, loads[0]): col[i]
-                                for i, w in enumerate(widths[:end + 1])} | {
-                                (w, 2 * loads[0]): col[i] for i, w in enumerate(widths[:end + 1])},
-                                widths[:end + 1], [loads[0], 2 * loads[0]]), [], {})
-    tail = immunity.tail_against_dc(ctx, it, curves)
-    res = ctx.vdd / immunity.STEPS
-    assert tail["ok"], tail["line"]
-    assert tail["worst_distance_v"] <= res
-    assert 0.6 < tail["dc_limit_v"] < 0.9     # inv_8 switches near the middle of 1.6 V
+def session(ctx, cell, case):
+    """The table's one ngspice session (its models loaded once), as build_table opens it."""
+    g, inc = immunity.circuit(ctx, cell, case)
+    return Session(ctx.runner, f"test {case.pin} {case.group}", "glitch_circuit.sp", g, inc)
 
 
-def test_height_against_a_1ps_run_and_the_other_noise_type(inv8, monkeypatch):
-    """At width 0.16 ns, 33.4 fF: the tool's failing height (tmax from the pulse edge) against
-    the same search with tmax fixed at 1 ps agrees within 2 steps of vdd/1024; the VH height at the
-    same point differs from the VL height by more than 20 steps (the DC limits are 0.74 V and
-    0.86 V), so a swap of the two tables would not pass."""
+def tool_search(ctx, s, case, w, load, load_last, known=None):
+    """One entry as the build runs it: the h = 0 run first (F5), then find() on a Curve of
+    measure_peak from the bracket the known entries give. Returns the search and its
+    transients."""
+    p0 = immunity.quiet_check(ctx, s, case, w, load, load_last)
+    curve = immunity.Curve(lambda h: immunity.measure_peak(ctx, s, case, h, w, load, load_last),
+                           ctx.vdd)
+    curve.memo[0.0] = p0
+    lo, hi = immunity.bracket(known or {}, w, load)
+    return immunity.find(curve, lo, hi), curve.runs + 1
+
+
+def own_peaks(ctx, cell, folder, heights):
+    """P(h) of the VL case (input quiet at 0, output quiet at vdd) at width W and load LOAD from
+    the test's own batch deck: one transient per height, 0.5 ps steps to 3 ns, the output written
+    out and its minimum read here. Each run must end with the output back within 1% of vdd of its
+    rail, so that its peak lies inside the window."""
+    vdd = ctx.vdd
+    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    (folder / "inv_8.spice").write_text(cell.netlist)
+    t0, w = 50e-12, W * 1e-9
+    lines = ["* inv_8 A: triangle heights for a second simulation of the failing height",
+             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
+             ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
+             "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
+             f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
+             ".control", "set num_threads=1"]
+    for i, h in enumerate(heights):
+        lines += [f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
+                  f"{t0 + 2 * w:.6e} 0 ]",
+                  "tran 0.5p 3n 0 0.5p", f"wrdata run{i}.txt v(y)"]
+    lines += [".endc", ".end"]
+    (folder / "own.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
+                         text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    peaks = {}
+    for i, h in enumerate(heights):
+        d = np.loadtxt(folder / f"run{i}.txt")
+        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(3e-9)
+        assert abs(d[-1, 1] - vdd) <= 0.01 * vdd
+        peaks[h] = vdd - d[:, 1].min()
+    return peaks
+
+
+def test_failing_height_against_own_deck_and_the_other_noise_type(inv8, tmp_path):
+    """VL at width 0.2 ns, load 0.05 pF: at the tool's failing height h_f the test's own slope
+    (P(h_f + 3 mV) - P(h_f - 3 mV)) / 6 mV lies within 1 -/+ 0.05, and one grid step lower it is
+    below 1. A slope off by a factor 2 (its difference divided by half or twice the spacing of
+    its two runs) would put h_f where the true slope is 0.5 or 2; the VH failing height at the
+    same point (the pulse falling from vdd) is no unity-gain point of the VL curve: the own slope
+    there lies outside 1 -/+ 0.05, so high and low exchanged would fail too."""
     ctx, cell, vl, vh = inv8
-    p = (0.16, 0.0333865)
-    counter = immunity._Counter()
-    tool = immunity.run_points(ctx, cell, vl, [p], 2.22932, {}, counter, "tool")[p]
-    other = immunity.run_points(ctx, cell, vh, [p], 2.22932, {}, counter, "other type")[p]
-    monkeypatch.setattr(bench, "tmax_for", lambda *edges: 1e-12)
-    fixed = immunity.run_points(ctx, cell, vl, [p], 2.22932, {}, counter, "fixed 1 ps")[p]
-    assert not tool.clipped and not fixed.clipped
-    assert abs(tool.k_hi - fixed.k_hi) <= 2
-    assert abs(tool.k_hi - other.k_hi) > 20
-    assert 0.6 < immunity.height(ctx, tool) < 1.6
+    before = ctx.runner.counts.transients
+    with session(ctx, cell, vl) as s:
+        res_l, runs_l = tool_search(ctx, s, vl, W, LOAD, LOAD)
+    with session(ctx, cell, vh) as s:
+        res_h, runs_h = tool_search(ctx, s, vh, W, LOAD, LOAD)
+    assert ctx.runner.counts.transients - before == runs_l + runs_h
+    assert not res_l.clipped and not res_h.clipped
+    step = ctx.vdd / STEPS
+    h_f, h_vh = immunity.height(ctx, res_l), immunity.height(ctx, res_h)
+    assert 0.1 * ctx.vdd < h_f < ctx.vdd
+
+    hs = [h_f - OWN_HALF, h_f + OWN_HALF, h_f - step - OWN_HALF, h_f - step + OWN_HALF,
+          h_vh - OWN_HALF, h_vh + OWN_HALF]
+    p = own_peaks(ctx, cell, tmp_path, hs)
+
+    def own_slope(h):
+        return (p[h + OWN_HALF] - p[h - OWN_HALF]) / (2 * OWN_HALF)
+    s_f, s_below, s_vh = own_slope(h_f), own_slope(h_f - step), own_slope(h_vh)
+    assert abs(s_f - 1.0) <= TOL, (h_f, s_f)
+    assert s_below < 1.0, (h_f - step, s_below)
+    assert abs(s_vh - 1.0) > TOL, (h_vh, s_vh)
+
+
+def test_f10_width_axis_ends_on_the_dc_limit(inv8):
+    """F10 at load 0.5 fF: the written heights at two successive wide widths (VL 20.48 and
+    40.96 ns, VH 10.24 and 20.48 ns) are equal on the vdd/1024 grid (the width axis ends there),
+    and the last width's heights at 0.5 fF and 5 fF lie within tail_tolerance (two grid steps and
+    the .dc step, 4.125 mV) of the unity-gain input at the slope's delta: VIL of the rising .dc
+    curve for VL, vdd - VIH of the falling one for VH. The VL table compared as a VH table (VIL
+    and VIH exchanged) fails."""
+    ctx, cell, vl, vh = inv8
+    curves = margins.measure(ctx, cell)
+    loads = [0.0005, 0.005]
+    tails = {}
+    for case, (w1, w2) in ((vl, (20.48, 40.96)), (vh, (10.24, 20.48))):
+        before = ctx.runner.counts.transients
+        known, runs = {}, 0
+        with session(ctx, cell, case) as s:
+            for w, load in ((w1, loads[0]), (w2, loads[0]), (w2, loads[1])):
+                known[(w, load)], n = tool_search(ctx, s, case, w, load, loads[-1], known)
+                runs += n
+        assert ctx.runner.counts.transients - before == runs
+        assert immunity.settle_index([known[(w1, loads[0])], known[(w2, loads[0])]]) == 1
+        vals = np.array([[immunity.height(ctx, known[(w1, loads[0])])] * 2,
+                         [immunity.height(ctx, known[(w2, l)]) for l in loads]])
+        it = immunity.ImmunityTable(case, Table([[w1, w2], loads], vals), [], {})
+        t = immunity.tail_against_dc(ctx, it, curves)
+        assert t["ok"], t["line"]
+        assert abs(t["worst_diff_v"]) <= immunity.tail_tolerance(ctx.vdd)
+        tails[case.noise] = (t, it)
+    assert tails["VL"][0]["dc_limit"] == "VIL" and tails["VH"][0]["dc_limit"] == "vdd - VIH"
+    assert abs(tails["VL"][0]["dc_limit_v"] - tails["VH"][0]["dc_limit_v"]) > 0.05
+    swapped = immunity.ImmunityTable(vh, tails["VL"][1].table, [], {})
+    assert not immunity.tail_against_dc(ctx, swapped, curves)["ok"]

@@ -31,8 +31,10 @@ def stand_ins(monkeypatch):
     def fake_margins(ctx, info):
         from stray_pulse.logic import sensitising_states, state_name
         fn = info.function[info.outputs[0]]
+        # unity-gain inputs at the slope's delta (design review R12): VIL 0.75 V on the rising
+        # curve, VIH 0.8 V on the falling one (vdd - VIH = 0.8 V for VH)
         return [Margins(p, state_name(st), s, True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55,
-                        0.75 if s == "rising" else 0.8)
+                        0.75 if s == "rising" else 0.8, (0.75, 0.8))
                 for p in info.inputs for st in sensitising_states(fn, info.inputs, p)
                 for s in ("rising", "falling")]
 
@@ -46,8 +48,8 @@ def stand_ins(monkeypatch):
 
 
 def _noise(case, ratio):
-    """A stand-in immunity table whose last width sits on the stand-in .dc limit (0.75 V rising,
-    so 0.75 V for VL and 1.6 - 0.8 V for VH)."""
+    """A stand-in immunity table whose last width sits on the stand-in .dc unity-gain inputs
+    (VIL 0.75 V for VL, vdd - VIH = 1.6 - 0.8 V for VH)."""
     last = 0.75 if case.noise == "VL" else 0.8
     tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.2], [last, last]]))
     check = {"pass": 1, "width": 0.015, "load": 0.005, "table": 1.0, "direct": 1.0,
@@ -115,7 +117,8 @@ def test_noise_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, s
 
 
 def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
-    """F10 in the build: a table whose last width lies 10 mV off the .dc limit is not written."""
+    """F10 in the build: a table whose last width lies 10 mV off the .dc unity-gain input (past
+    the sum of the resolutions, 4.125 mV at 1.6 V) is not written."""
     monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
 
     def fake_table(ctx, info, case, slews, loads):
@@ -127,7 +130,7 @@ def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, 
     rc, cells = _run(tmp_path, None)
     assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
-    assert "past 1 x vdd/1024, F10" in res
+    assert "past 4.125 mV, F10" in res
 
 
 def test_underived_noise_case_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):

@@ -16,6 +16,10 @@ from .kit import CellInfo, Header, Kit
 # tmax. reltol=1e-4 was chosen from a probe against 1 ps runs (docs/method.md, Time step).
 OPTIONS = "reltol=1e-4"
 SEED = 1
+# The slope dP/dh of noise immunity (design review R8) and the unity-gain points of the `.dc`
+# curves that F10 compares with it: a central difference over this many volts (two transients at
+# h -/+ SLOPE_DELTA_V / 2; four 1 mV steps of the .dc sweep).
+SLOPE_DELTA_V = 0.004
 TMAX_FLOOR_S = 1e-12
 TMAX_EDGE_FRACTION = 1.0 / 50.0
 # Settling allowance after an edge, before the next edge or tstop: a base plus a share that grows

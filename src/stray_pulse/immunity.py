@@ -1,65 +1,108 @@
-"""Noise immunity tables (requirement 4; architecture, Noise immunity; Shepard and Narayanan, §2.3).
+"""Noise immunity tables (requirement 4; architecture, Noise immunity; design review R8, R9, R11,
+R13; Shepard and Narayanan, §2.3 and §3.2.2).
 
 Per pin (design review F1): the triangle is on the related pin alone, the other inputs quiet at
 the preconditioned levels of topology.py (Shepard and Narayanan, §3.2.2). The pulse is a
 symmetric PWL triangle from the quiet rail: height h is its departure from the rail, width w its
-width at half height, so its base lasts 2w. `noise_immunity_low` is the VL case (input quiet low,
-pulse rising), `noise_immunity_high` the VH case (quiet high, pulse falling). A run fails when the
-output departs past the header's output threshold at any time; an entry's value is the lowest
-height seen to fail, found by bisection on the grid k * vdd / 1024.
+width at half height, so its base lasts 2w. `noise_immunity_low` is the VL case (input quiet
+low, pulse rising), `noise_immunity_high` the VH case (quiet high, pulse falling).
 
-One deck per table (glitch_bisect.sp): load columns in rising order, widths rising inside each,
-and every entry starts from the bracket its neighbours give. The failing height falls with width
-(a wider triangle of the same height holds a time-shifted copy of the narrower one) and rises
-with load, so a height that failed at the narrower width fails here and one that passed at the
-lighter load passes here. Each column first runs h = 0 alone, which must keep the output within
-1% of vdd of its rail, else every entry of the column fails (F5). An entry that does not fail at
-full swing is written as vdd and listed as clipped: "no failure within the rails" (R4).
+Criterion (R8): P(h) is the output's peak departure from its quiet rail (towards the other rail)
+for the triangle of height h at (w, load), the pulse transfer characteristic of the paper's
+Figure 7. The failing height is its first unity-gain point: the smallest h at which dP/dh
+reaches 1, dP/dh taken as the central difference (P(h + DELTA/2) - P(h - DELTA/2)) / DELTA of
+two transients, DELTA = DELTA_V. The paper's noise tolerance is the DC noise margins
+(unity-gain points of the transfer curve) generalised to pulses; above it the stage amplifies
+the noise. The written entry is the lowest height on the grid k * vdd / 1024 at which the slope
+was seen to reach 1, the height just below it having a slope below 1.
 
-Width axis (F10): a doubling sequence from the cell's smallest NLDM slew, ended where successive
-failing heights of every load column differ by less than the resolution; the report compares
-that height with the input level at which a `.dc` sweep puts the output on the same threshold.
-Between grid points the axes gain points where the bilinear interpolant misses half the bound
-(2.5% or 10 mV) at interval centres, a counted number of passes.
+"Fails at h" means that a crossing exists at or below h; it is never read from the slope at one
+height (R11). An entry's search:
+- Neighbours' bracket (R13): the known entries give, by monotony (the failing height falls with
+  width and rises with load), a height with no crossing beneath it (lo) and one at or above a
+  crossing (hi); they also give a guess of the crossing (guess()). Probes of the slope close the
+  bracket to one grid step, the first at the guess; the ends the result leans on are measured:
+  the slope below 1 at the lower and at least 1 at the upper (checked, not assumed). An end on
+  the wrong side sends the entry to the sweep.
+- Otherwise a sweep from 0: P at every SWEEP_STEP of the grid (vdd/16), rising, until a secant
+  reaches 1 (between two heights whose secant is at least 1 the slope reaches 1, by the mean
+  value theorem). A secant that is a local maximum of at least BAND_FLOOR below that interval
+  may hide a band of slope >= 1 narrower than two sweep steps: the intervals around it are swept
+  again every FINE_STEP (vdd/128). The first interval whose secant reaches 1 then gives the
+  bracket: its upper end, or the point of largest slope inside it, where the slope reaches 1;
+  its lower end, stepped down while the slope there is at least 1.
+- Probes (design review R8's bisection to vdd/1024): each placed by false position between the
+  bracket's measured ends, a plain halving wherever two probes have not halved the bracket, at
+  most MAX_PROBES; each probe is two transients.
+- No crossing within the rails (R9): where no secant and no probed slope reaches 1, the entry is
+  the height of the largest slope: vdd where the slope rises to the end, else the maximum found
+  by a golden-section search over the three intervals around the largest secant. Such entries
+  are listed as "no unity-gain point within the rails" and are one-sided in every check (R4):
+  as the largest slope passes through 1 with width or load, the first crossing and that height
+  meet, so the table has no jump at such a fold.
+
+Each load column first runs h = 0 alone, which must keep the output within 1% of vdd of its rail,
+else the column's entries fail (F5). A run counts only where the output has come back from its
+extreme by a quarter of its peak departure (or sits within 1% of vdd of its rail) at the end of
+its window; otherwise it runs again with windows four, sixteen and sixty-four times as long
+(counted).
+
+The runs of a table go through one ngspice session (pipe.py), the models loaded once.
+
+Width axis (F10, R12): a doubling sequence from the cell's smallest NLDM slew, ended where
+successive failing heights of every load column are equal on the grid; the last width's heights
+are compared with the unity-gain input of the same pin and state on the `.dc` curve of margins.py,
+taken with the same DELTA_V, within the sum of the stated resolutions. Between grid points the axes
+gain points where the bilinear interpolant misses half the bound (2.5% or 10 mV) at interval
+centres, a counted number of passes.
 """
 from __future__ import annotations
 
 import math
 from dataclasses import dataclass, field
+from typing import Callable
 
 import numpy as np
 
 from . import bench, topology
-from .bench import Context, fmt, node
-from .deck import DeckSpec, Entry, EntryFailed
+from .bench import Context, node
+from .deck import EntryFailed
 from .kit import CellInfo
 from .logic import parse_function, state_name
+from .pipe import Session, Tran, TranFailed
 from .table import Table
 
 GROUPS = {"VL": "noise_immunity_low", "VH": "noise_immunity_high"}
-STEPS = 1024                 # height resolution vdd / 1024
-ABOVE = STEPS + 1            # bracket end that stands for "above the rails"
-MAX_RUNS = 10                # bisection runs of an entry after its column's h = 0 run
+STEPS = 1024                 # height grid k * vdd / 1024
+ABOVE = STEPS + 1            # "no crossing at or below vdd" as the upper end of a bracket
+DELTA_V = bench.SLOPE_DELTA_V  # the slope's central difference (stated in the Liberty comment)
+SWEEP_STEP = 64              # the sweep from 0: every vdd/16
+FINE_STEP = 8                # the band sweep: every vdd/128
+BAND_FLOOR = 0.5             # a secant local maximum at or above this is swept again finer
+MAX_PROBES = 30              # a bracket of 1024 grid steps at least halves every three probes
+MAX_PEAK_PROBES = 14         # golden-section probes for the largest slope
+MAX_STEP_DOWN = 8            # FINE_STEP steps down from a lower end whose slope is >= 1
 WIDTH_DOUBLINGS = 28         # widths w0 * 2**i, i < 28 (0.01 ns to 1.34 ms for these cells)
 QUIET_TOL = 0.01             # h = 0: the output within 1% of vdd of its rail
-END_SHARE = 0.5              # a passing run must end below half its peak departure (peak seen)
+END_BACK = 0.25              # a run must end with the output back from its extreme by a quarter
+WINDOW_MULTS = (1, 4, 16, 64)
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 BOUND_PCT = 5.0
 BOUND_V = 0.020
 MAX_PASSES = 3
-TAIL_STEPS = 1               # F10: last width's bracket against the .dc limit, in steps
 PRE_S = 50e-12
-# Window after the triangle's base: a base plus a share growing with the load (a quarter of the
-# NLDM decks' allowance: the glitch departs less than a full edge). A passing run whose output
-# has not come back below half its peak departure by then fails and is retried with windows
-# four times as long (a counted retry).
-SETTLE_BASE_S = 0.5e-9
-SETTLE_SPAN_S = 3e-9
+# Window after the triangle's base: a base plus a share growing with the load. The peak has been
+# passed once the output turns back (a single pulse drives the output one way, then the quiet
+# input pulls it back), so the window only has to see it turn; a run whose output has not come
+# back by END_BACK of its peak departure runs again with a window four times as long (counted).
+SETTLE_BASE_S = 0.1e-9
+SETTLE_SPAN_S = 0.5e-9
 
 
-class ReplayError(ValueError):
-    """A search whose ROW records do not follow the deck's rule or do not reach the resolution."""
+class SearchError(ValueError):
+    """A search that cannot give an entry: a failed run, an output that never came back, a
+    bracket that cannot be found within its counted steps."""
 
 
 @dataclass
@@ -80,30 +123,23 @@ class Case:
 
 @dataclass
 class Search:
+    """One entry's result on the k grid. A crossing: no crossing at or below k_lo, the slope
+    at k_hi at least 1, k_hi - k_lo = 1, written k_hi. No crossing within the rails (clipped):
+    k_lo = STEPS, k_hi = ABOVE, written k_w, the largest slope's height."""
     k_lo: int
-    k_hi: int                        # lowest failing k; ABOVE when clipped
-    runs: int
-    contradicted: int = 0            # runs whose result broke the neighbours' bracket
+    k_hi: int
+    runs: int                        # transients, window retries included
+    clipped: bool = False
+    k_w: int | None = None           # written k; k_hi where None
+    swept: bool = False              # a sweep from 0 ran (the neighbours gave no bracket)
+    bisections: int = 0              # bisection steps (two transients each)
+    contradicted: int = 0            # 1 where the neighbours' bracket did not hold here
+    notes: list[str] = field(default_factory=list)
+    dsdk: float | None = None        # slope change per grid step across the final bracket
 
     @property
-    def clipped(self) -> bool:
-        return self.k_hi >= ABOVE
-
-
-@dataclass
-class ImmunityTable:
-    case: Case
-    table: Table                     # widths (time unit) x loads (cap unit) -> volts
-    clipped: list[tuple[float, float]]
-    settle_widths: dict[float, float]          # load -> width where the column settled
-    passes: int = 0
-    centre_checks: list[dict] = field(default_factory=list)
-    worst_centre_ratio: float = 0.0
-    entries: int = 0                 # points kept: grid points and centres
-    searches: int = 0                # searches run, widths past the axis end included
-    runs: int = 0                    # transients of all searches and of the h = 0 runs
-    decks: int = 0
-    contradicted: int = 0
+    def k(self) -> int:
+        return self.k_hi if self.k_w is None else self.k_w
 
 
 def cases(cell: CellInfo, pin: str, vdd: float) -> list[Case]:
@@ -122,205 +158,395 @@ def cases(cell: CellInfo, pin: str, vdd: float) -> list[Case]:
 
 
 def threshold(ctx: Context, case: Case) -> tuple[str, str, float]:
-    """(extreme measure, failing comparison, threshold volts) for the output's quiet level."""
+    """(extreme measure, failing comparison, threshold volts) for the output's quiet level: the
+    header's output threshold (used by the propagated-noise tables of design review S1)."""
     if case.quiet_out > 0.5 * ctx.vdd:
         return "min", "<", ctx.level("output_threshold_pct_fall")
     return "max", ">", ctx.level("output_threshold_pct_rise")
 
 
-def timing(ctx: Context, w_lib: float, load_lib: float, load_last: float, settle_mult: float):
-    """Pulse times and the run's window: tmax from the pulse edge (F12), never below 1 ps, and a
-    settling allowance after the base that grows with the load."""
+# -- the search, on any P(h) -------------------------------------------------------------------
+class Curve:
+    """P(h) of one (width, load), each height one measured run, kept once measured."""
+
+    def __init__(self, peak: Callable[[float], tuple[float, int]], vdd: float,
+                 delta: float = DELTA_V):
+        self.peak = peak             # h -> (P, transients it took)
+        self.vdd = vdd
+        self.delta = delta
+        self.memo: dict[float, float] = {}
+        self.runs = 0
+
+    def P(self, h: float) -> float:
+        key = round(h, 12)
+        if key not in self.memo:
+            p, n = self.peak(h)
+            self.runs += n
+            self.memo[key] = p
+        return self.memo[key]
+
+    def at(self, k: float) -> float:
+        return self.P(k * self.vdd / STEPS)
+
+    def slope(self, k: int) -> float:
+        """dP/dh at k * vdd / 1024 by the central difference of two runs DELTA apart."""
+        h = k * self.vdd / STEPS
+        return (self.P(h + self.delta / 2) - self.P(h - self.delta / 2)) / self.delta
+
+    def secant(self, a: int, b: int) -> float:
+        return (self.at(b) - self.at(a)) / ((b - a) * self.vdd / STEPS)
+
+
+class _BracketBroken(ValueError):
+    """The neighbours' bracket does not hold at this entry (an end's slope is on the wrong side)."""
+
+
+def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
+         dsdk: float | None = None, end_known: bool = False) -> Search:
+    """The entry's search from the neighbours' bracket [lo, hi] and a guess of the crossing (and
+    of the slope's change per grid step there) from the known entries around it (module
+    docstring). end_known: a known entry at a wider pulse on a lighter load has no unity-gain
+    point within the rails and its slope rises to the end, so by monotony none is here either."""
+    notes, contradicted = [], 0
+    if end_known:
+        s_end = curve.slope(STEPS)
+        if s_end < 1.0:
+            return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, notes=[
+                "no unity-gain point within the rails: a wider pulse on a lighter load has none "
+                f"and is written as vdd; slope {s_end:.4f} at vdd"])
+        contradicted = 1
+        notes.append(f"a wider pulse on a lighter load has no unity-gain point, but here the slope "
+                     f"is {s_end:.4g} at vdd: swept from 0")
+    elif hi <= STEPS and 0 <= lo < hi:
+        try:
+            return _guided(curve, lo, hi, guess, {}, notes + ["bracket from the neighbours"],
+                           dsdk=dsdk)
+        except _BracketBroken as exc:
+            contradicted = 1
+            notes.append(f"the neighbours' bracket [{lo}, {hi}] did not hold here ({exc}): "
+                         f"swept from 0")
+    s = _sweep(curve, notes)
+    s.contradicted = contradicted
+    return s
+
+
+def _guided(curve: Curve, lo: int, hi: int, guess: int | None, meas: dict[int, float],
+            notes: list[str], swept: bool = False, dsdk: float | None = None) -> Search:
+    """The bracket [lo, hi] closed to one grid step by probes of the slope (R8: bisection to
+    vdd/1024, each probe two transients). The first probe is the guess; each later one is placed
+    by linear interpolation of the slope between the bracket's measured ends (false position),
+    or through the last two probes where an end is not measured yet; where two probes have not
+    halved the bracket, the next one halves it, so it closes within MAX_PROBES probes. The ends
+    the result leans on are measured at the close: the slope below 1 at lo (lo = 0 has no
+    height beneath it) and at least 1 at hi; an end on the wrong side raises _BracketBroken."""
+    probes, widths, last = 0, [hi - lo], []
+    m = guess if guess is not None else (lo + hi) // 2
+    while hi - lo > 1:
+        if probes >= MAX_PROBES:
+            raise SearchError(f"the search left [{lo}, {hi}] after {probes} probes")
+        m = min(max(m, lo + 1), hi if hi not in meas else hi - 1)
+        if m not in meas:
+            meas[m] = curve.slope(m)
+            probes += 1
+        s = meas[m]
+        if m == hi and s < 1.0:
+            # a probe on the neighbours' upper end found the slope below 1 there
+            raise _BracketBroken(f"slope {s:.4g} at the upper end {hi}")
+        if s >= 1.0:
+            hi = m
+        else:
+            lo = m
+        last.append(m)
+        widths.append(hi - lo)
+        if hi - lo <= 1:
+            break
+        if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
+            m = (lo + hi) // 2
+        elif lo in meas and hi in meas and meas[hi] > meas[lo]:
+            m = lo + round((1.0 - meas[lo]) / (meas[hi] - meas[lo]) * (hi - lo))
+        elif len(last) >= 2 and meas[last[-1]] != meas[last[-2]]:
+            k1, k2 = last[-2], last[-1]
+            m = round(k2 + (1.0 - meas[k2]) * (k2 - k1) / (meas[k2] - meas[k1]))
+        elif dsdk and dsdk > 0:
+            # one probe: step by the neighbours' slope change per grid step
+            m = round(last[-1] + (1.0 - s) / dsdk)
+            if m == last[-1]:
+                m = hi - 1 if s >= 1.0 else lo + 1
+        else:
+            m = hi - 1 if s >= 1.0 else lo + 1
+    if hi not in meas:
+        meas[hi] = curve.slope(hi)
+        probes += 1
+    if meas[hi] < 1.0 or lo >= hi:
+        raise _BracketBroken(f"slope {meas[hi]:.4g} at the upper end {hi}")
+    if lo > 0 and lo not in meas:
+        meas[lo] = curve.slope(lo)
+        probes += 1
+        if meas[lo] >= 1.0:
+            raise _BracketBroken(f"slope {meas[lo]:.4g} at the lower end {lo}")
+    d = meas[hi] - meas[lo] if lo in meas else None
+    return Search(lo, hi, curve.runs, swept=swept, bisections=probes, notes=notes, dsdk=d)
+
+
+def _secants(curve: Curve, pts: list[int]) -> list[float]:
+    return [curve.secant(a, b) for a, b in zip(pts, pts[1:])]
+
+
+def _band_maxima(sec: list[float], upto: int, pts: list[int]) -> list[int]:
+    """Intervals below `upto` whose secant is a local maximum of at least BAND_FLOOR and which
+    are wider than FINE_STEP: a band of slope >= 1 may hide inside (R11)."""
+    out = []
+    for j in range(min(upto, len(sec))):
+        left = sec[j - 1] if j > 0 else -math.inf
+        right = sec[j + 1] if j + 1 < len(sec) else -math.inf
+        if sec[j] >= BAND_FLOOR and sec[j] > left and sec[j] >= right \
+                and pts[j + 1] - pts[j] > FINE_STEP:
+            out.append(j)
+    return out
+
+
+def _first_at_least_one(sec: list[float]) -> int | None:
+    return next((j for j, s in enumerate(sec) if s >= 1.0), None)
+
+
+def _sweep(curve: Curve, notes: list[str]) -> Search:
+    pts = [0]
+    J = None
+    for k in range(SWEEP_STEP, STEPS + 1, SWEEP_STEP):
+        pts.append(k)
+        if curve.secant(pts[-2], k) >= 1.0:
+            J = len(pts) - 2
+            break
+    sec = _secants(curve, pts)
+    upto = J if J is not None else len(sec)
+    # a secant local maximum below the first crossing interval is swept again finer; where the
+    # sweep reached vdd without a crossing, a secant rising to the last interval is no band
+    bands = _band_maxima(sec, upto, pts)
+    if J is None and len(sec) > 1 and sec[-1] > sec[-2]:
+        bands = [j for j in bands if j != len(sec) - 1]
+    if bands:
+        fine = set(pts)
+        for j in bands:
+            a, b = pts[max(j - 1, 0)], pts[min(j + 2, len(pts) - 1)]
+            fine.update(range(a, b + 1, FINE_STEP))
+        notes.append("band swept again finer at " + ", ".join(
+            f"{pts[j] * curve.vdd / STEPS:.3f}-{pts[j + 1] * curve.vdd / STEPS:.3f} V" for j in bands))
+        pts = sorted(fine)
+        sec = _secants(curve, pts)
+        J = _first_at_least_one(sec)
+    if J is not None:
+        return _crossing(curve, pts[J], pts[J + 1], notes)
+    return _no_crossing(curve, pts, sec, notes)
+
+
+def _crossing(curve: Curve, a: int, b: int, notes: list[str]) -> Search:
+    """The first interval [a, b] whose secant reaches 1: the bracket for the bisection."""
+    if curve.slope(b) >= 1.0:
+        hi = b
+    else:
+        k, s = _largest_slope(curve, a, b, stop_at_one=True)
+        if s < 1.0:
+            raise SearchError(f"the secant over [{a}, {b}] reaches 1 but no slope found inside "
+                              f"does (largest {s:.4g} at {k})")
+        hi = k
+        notes.append(f"slope reaches 1 inside [{a}, {b}] only")
+    lo, n = a, 0
+    while lo > 0 and curve.slope(lo) >= 1.0:
+        if n >= MAX_STEP_DOWN:
+            raise SearchError(f"slope at least 1 at every step down to {lo}")
+        hi, lo, n = lo, max(lo - FINE_STEP, 0), n + 1
+    if n:
+        notes.append(f"lower end stepped down {n} x vdd/128: slope >= 1 at the swept point")
+    # the slopes at both ends are already measured (the curve keeps its runs)
+    meas = {hi: curve.slope(hi)}
+    if lo > 0:
+        meas[lo] = curve.slope(lo)
+    return _guided(curve, lo, hi, None, meas, notes, swept=True)
+
+
+def _largest_slope(curve: Curve, a: int, b: int, stop_at_one: bool) -> tuple[int, float]:
+    """Golden-section search for the largest slope over the integers of [a, b]; with
+    stop_at_one it stops at the first probe whose slope reaches 1."""
+    gr = (math.sqrt(5) - 1) / 2
+    seen: dict[int, float] = {}
+
+    def s(k: int) -> float:
+        if k not in seen:
+            seen[k] = curve.slope(k)
+        return seen[k]
+
+    lo, hi = a, b
+    c = round(hi - gr * (hi - lo))
+    d = round(lo + gr * (hi - lo))
+    for _ in range(MAX_PEAK_PROBES):
+        if hi - lo <= 3:
+            break
+        if c >= d:
+            d = c + 1
+        if stop_at_one and max(s(c), s(d)) >= 1.0:
+            break
+        if s(c) >= s(d):
+            hi = d
+            d = c
+            c = round(hi - gr * (hi - lo))
+        else:
+            lo = c
+            c = d
+            d = round(lo + gr * (hi - lo))
+    else:
+        if hi - lo > 3:
+            raise SearchError(f"largest slope not found within {MAX_PEAK_PROBES} probes "
+                              f"([{lo}, {hi}] left)")
+    if not (stop_at_one and seen and max(seen.values()) >= 1.0):
+        for k in range(max(lo, 1), hi + 1):
+            s(k)
+    if stop_at_one:
+        ones = [k for k, v in seen.items() if v >= 1.0]
+        if ones:
+            k = min(ones)
+            return k, seen[k]
+    k = max(seen, key=lambda x: (seen[x], -x))
+    return k, seen[k]
+
+
+def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str]) -> Search:
+    """No secant reaches 1 (R9): the height of the largest slope among the slope's interior
+    maxima and vdd; vdd where the slope rises to the end. The lower end h = 0 is never the
+    entry: a slope that is largest at h = 0 and falls from there (the pulse never moves the stage
+    towards gain) is written as vdd like one that rises to the end, since a height near 0 would
+    say that every glitch fails."""
+    n = len(sec)
+    cands = [j for j in range(1, n - 1) if sec[j] > sec[j - 1] and sec[j] >= sec[j + 1]]
+    if n >= 2 and sec[-1] > sec[-2]:
+        cands.append(n - 1)
+    if not cands:
+        notes.append("no unity-gain point within the rails: the slope falls from h = 0 "
+                     f"(largest secant {max(sec):.4f} in the first interval): vdd")
+        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
+    m = max(cands, key=lambda j: (sec[j], -j))
+    if m == n - 1:
+        s_end = curve.slope(STEPS)
+        if s_end >= 1.0:
+            return _crossing(curve, pts[-2], STEPS, notes + ["slope reaches 1 at vdd"])
+        notes.append("no unity-gain point within the rails: the slope rises to the end (vdd)")
+        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
+    a, b = pts[max(m - 1, 0)], pts[min(m + 2, len(pts) - 1)]
+    k, s = _largest_slope(curve, max(a, 1), b, stop_at_one=True)
+    if s >= 1.0:
+        return _crossing(curve, a, k, notes + [f"the largest slope reaches 1 near {k}"])
+    notes.append(f"no unity-gain point within the rails: largest slope {s:.4f} at "
+                 f"{k * curve.vdd / STEPS:.4f} V")
+    return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes)
+
+
+# -- runs --------------------------------------------------------------------------------------
+def window(ctx: Context, w_lib: float, load_lib: float, load_last: float, mult: float):
+    """(t0, tp, t2, tstop, tmax) of one run: tmax from the pulse edge (F12), never below 1 ps, and
+    a settling allowance after the base that grows with the load."""
     w = ctx.t_si(w_lib)
     t0 = PRE_S
     t2 = t0 + 2 * w
-    tstop = t2 + (SETTLE_BASE_S + SETTLE_SPAN_S * load_lib / load_last) * settle_mult
-    tmax = bench.tmax_for(w)
-    return {"T0": fmt(t0), "TP": fmt(t0 + w), "T2": fmt(t2), "TSTOP": fmt(tstop),
-            "TSTEP": fmt(tmax), "TMAX": fmt(tmax), "T_END": fmt(tstop - tmax)}, tstop
+    tstop = t2 + (SETTLE_BASE_S + SETTLE_SPAN_S * load_lib / load_last) * mult
+    return t0, t0 + w, t2, tstop, bench.tmax_for(w)
 
 
-def _key(j: int, i: int | None) -> str:
-    return f"L{j}q" if i is None else f"L{j}W{i}"
+def departure(case: Case, ext: float) -> float:
+    """The output's peak departure from its quiet rail, towards the other rail."""
+    return case.quiet_out - ext if case.quiet_out > 0 else ext - case.quiet_out
 
 
-def base_entries(ctx: Context, case: Case, widths, loads, settle_mult: float = 1.0):
-    """The base deck's entries: per load column its h = 0 run, then every width, each with the
-    in-deck bracket of its neighbours (the lighter column at this width, the narrower width)."""
-    ents, declare = [], []
-    for j, load in enumerate(loads):
-        vals, tstop = timing(ctx, widths[0], load, loads[-1], settle_mult)
-        ents.append(Entry(_key(j, None), {**vals, "LOAD": fmt(ctx.c_si(load)),
-                                          "BRACKET": "let lo = -1\nlet hi = 0", "MAXRUNS": "1",
-                                          "STORE": "* h = 0 alone"},
-                          ["k_lo", "k_hi", "runs"], "tran", tstop))
-        for i, w in enumerate(widths):
-            declare.append(f"let kp_{j}_{i} = -1\nlet kf_{j}_{i} = {ABOVE}")
-            b = ["let lo = 0", f"let hi = {ABOVE}"]
-            if j > 0:
-                b += [f"if kp_{j - 1}_{i} > lo", f"  let lo = kp_{j - 1}_{i}", "end"]
-            if i > 0:
-                b += [f"if kf_{j}_{i - 1} < hi", f"  let hi = kf_{j}_{i - 1}", "end"]
-            vals, tstop = timing(ctx, w, load, loads[-1], settle_mult)
-            ents.append(Entry(_key(j, i), {**vals, "LOAD": fmt(ctx.c_si(load)),
-                                           "BRACKET": "\n".join(b), "MAXRUNS": str(MAX_RUNS + 1),
-                                           "STORE": f"let kp_{j}_{i} = lo\nlet kf_{j}_{i} = hi"},
-                              ["k_lo", "k_hi", "runs"], "tran", tstop))
-    return ents, "\n".join(declare)
+def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load_last: float,
+         mult: float) -> Tran:
+    t0, tp, t2, tstop, tmax = window(ctx, w_lib, load_lib, load_last, mult)
+    vp = case.quiet_in + (h if case.sign == "+" else -h)
+    out = node(case.output)
+    ext = "vecmin" if case.quiet_out > 0 else "vecmax"
+    return Tran((f"alter cload = {ctx.c_si(load_lib):.9e}",
+                 f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
+                 f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]"),
+                tstop, tmax, (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]")))
 
 
-def literal_entry(ctx: Context, key: str, w: float, load: float, load_last: float, lo: int,
-                  hi: int, settle_mult: float = 1.0) -> Entry:
-    vals, tstop = timing(ctx, w, load, load_last, settle_mult)
-    return Entry(key, {**vals, "LOAD": fmt(ctx.c_si(load)),
-                       "BRACKET": f"let lo = {lo}\nlet hi = {hi}", "MAXRUNS": str(MAX_RUNS + 1),
-                       "STORE": "* bracket given by the build"},
-                 ["k_lo", "k_hi", "runs"], "tran", tstop)
-
-
-def replay(rows: list[list[float]], lo: int, hi: int, fails, vdd: float, tstop: float,
-           quiet_out: float) -> Search:
-    """Replays an entry's ROW records (k, extreme, end value, last time) under the deck's rule
-    from its starting bracket; any step that differs, an unfinished run, a passing run whose
-    output had not come back below half its peak departure at the end, or a search short of the
-    resolution raises ReplayError."""
-    lo0, hi0, contradicted = lo, hi, 0
-    for n, row in enumerate(rows):
-        if len(row) != 4:
-            raise ReplayError(f"ROW record {row} has {len(row)} values, not 4")
-        k, ext, vend, tend = row
-        if tend < tstop * (1 - 2e-5):
-            raise ReplayError(f"run at k={k:g} ended at {tend:g} s before {tstop:g} s")
-        want = (lo + hi) // 2 if hi - lo > 1 else (hi if hi <= STEPS else lo)
-        if n > 0 and hi - lo <= 1:
-            raise ReplayError(f"run {n} after the bracket [{lo}, {hi}] had closed")
-        if int(k) != want or k != int(k):
-            raise ReplayError(f"run {n} at k={k:g}, the rule gives {want} from [{lo}, {hi}]")
-        k = int(k)
-        if fails(ext):
-            hi = k
-            if k <= lo:
-                lo, contradicted = 0, contradicted + 1
-        else:
-            peak = abs(ext - quiet_out)
-            if abs(vend - quiet_out) > max(END_SHARE * peak, QUIET_TOL * vdd):
-                raise ReplayError(f"passing run at k={k}: output {vend:.4g} V at the end is not "
-                                  f"back below half its peak departure ({peak:.4g} V)")
-            lo = k
-            if k >= hi:
-                hi, contradicted = ABOVE, contradicted + 1
-    if not rows:
-        raise ReplayError("no runs")
-    if hi - lo > 1:
-        raise ReplayError(f"search ended at [{lo}, {hi}] after {len(rows)} runs, short of "
-                          f"the resolution (started from [{lo0}, {hi0}])")
-    if len(rows) > MAX_RUNS + 1:
-        raise ReplayError(f"{len(rows)} runs, more than the deck's count of {MAX_RUNS + 1}")
-    return Search(lo, hi, len(rows), contradicted)
-
-
-def quiet(rows: list[list[float]], vdd: float, tstop: float, quiet_out: float) -> int:
-    """The h = 0 run of a load column (F5): one finished run at k = 0 whose output stays within
-    1% of vdd of its rail. Returns the run count (1) or raises ReplayError."""
-    if len(rows) != 1 or len(rows[0]) != 4:
-        raise ReplayError(f"h = 0: {len(rows)} ROW records, not one of four values")
-    k, ext, vend, tend = rows[0]
-    if k != 0:
-        raise ReplayError(f"h = 0 run at k={k:g}")
-    if tend < tstop * (1 - 2e-5):
-        raise ReplayError(f"h = 0 run ended at {tend:g} s before {tstop:g} s")
-    for name, v in (("extreme", ext), ("end value", vend)):
-        if abs(v - quiet_out) > QUIET_TOL * vdd:
-            raise ReplayError(f"h = 0: output {name} {v:.4g} V, not within 1% of vdd of "
-                              f"{quiet_out:g} V")
-    return 1
-
-
-def _spec(ctx: Context, cell: CellInfo, case: Case, name: str, entries, declare: str) -> DeckSpec:
-    g = ctx.globals(cell, f"{cell.name} {case.group} of {case.pin} at {ctx.corner.name}", case.output)
-    ext, cmp, vth = threshold(ctx, case)
-    g.update({
-        "STATIC": "\n".join(bench.level_alters(cell, case.state, ctx.vdd, skip=case.pin))
-        or "* no side inputs",
-        "DECLARE": declare or "* none", "QUIET": f"{case.quiet_in:g}", "SIGN": case.sign,
-        "PINL": case.pin.lower(), "EXTREME": ext, "FAILS": cmp, "VTH": f"{vth:.6g}",
-        "OUT": node(case.output)})
-    return DeckSpec(name, "glitch_bisect.sp", g, entries, ctx.includes(cell))
-
-
-def _fails(ctx: Context, case: Case):
-    _, cmp, vth = threshold(ctx, case)
-    return (lambda e: e < vth) if cmp == "<" else (lambda e: e > vth)
-
-
-class _Counter:
-    def __init__(self):
-        self.decks = 0
-        self.runs = 0
-        self.searches = 0
-        self.contradicted = 0
-
-
-def run_base(ctx: Context, cell: CellInfo, case: Case, widths, loads, counter: _Counter):
-    """The base table in one deck. An entry whose search failed, or whose neighbour's did, runs
-    again with literal brackets and the counted retries of run_points."""
-    fails = _fails(ctx, case)
-    results: dict[tuple[int, int], Search] = {}
-    ents, declare = base_entries(ctx, case, widths, loads)
-    spec = _spec(ctx, cell, case, f"{ctx.corner.name}/{cell.short}/{case.pin}/{case.group}",
-                 ents, declare)
-    res = ctx.runner.run(spec)
-    counter.decks += 1
-    by_key = {e.key: e for e in ents}
-    for j in range(len(loads)):
-        q = res[_key(j, None)]
+def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: float,
+                 load_lib: float, load_last: float) -> tuple[float, int]:
+    """P(h) at (w, load) and the transients it took: the window grows (counted) until the output
+    has come back from its extreme by END_BACK of its peak departure, or sits within 1% of vdd
+    of its rail, at the end."""
+    n = 0
+    for mult in WINDOW_MULTS:
         try:
-            if not q.ok:
-                raise ReplayError(q.reason)
-            counter.runs += quiet(q.rows.get("run", []), ctx.vdd, by_key[_key(j, None)].tstop,
-                                  case.quiet_out)
-        except ReplayError as exc:
-            # F5: h = 0 must pass first, else the column's entries fail
-            raise EntryFailed(f"{cell.name} {case.group} {case.pin} at {ctx.corner.name}, load "
-                              f"{loads[j]:g}: h = 0 fails: {exc}") from exc
-    retry = []
-    for j in range(len(loads)):
-        for i in range(len(widths)):
-            r = res[_key(j, i)]
-            # the deck started from its stored neighbours; replay only where both stood
-            if (j > 0 and (j - 1, i) not in results) or (i > 0 and (j, i - 1) not in results):
-                retry.append((j, i))
-                continue
-            lo = results[(j - 1, i)].k_lo if j > 0 else 0
-            hi = results[(j, i - 1)].k_hi if i > 0 else ABOVE
-            try:
-                if not r.ok:
-                    raise ReplayError(r.reason)
-                s = replay(r.rows.get("run", []), lo, hi, fails, ctx.vdd,
-                           by_key[_key(j, i)].tstop, case.quiet_out)
-            except ReplayError:
-                retry.append((j, i))
-                continue
-            results[(j, i)] = s
-            counter.runs += s.runs
-            counter.searches += 1
-            counter.contradicted += s.contradicted
-    if retry:
-        points = [(widths[i], loads[j]) for j, i in retry]
-        got = run_points(ctx, cell, case, points, loads[-1], _known(results, widths, loads),
-                         counter, "retry of the base table")
-        for (j, i), p in zip(retry, points):
-            results[(j, i)] = got[p]
-    return results
+            v = session.run(tran(ctx, case, h, w_lib, load_lib, load_last, mult))
+        except TranFailed as exc:
+            raise SearchError(str(exc)) from exc
+        n += 1
+        p = departure(case, v["ext"])
+        back = abs(v["vend"] - v["ext"])
+        if back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd:
+            return p, n
+    raise SearchError(f"height {h:.5g} V: output {v['vend']:.4g} V at the end of a window "
+                      f"{WINDOW_MULTS[-1]} times the first has not come back from its extreme "
+                      f"by a quarter of its peak departure ({p:.4g} V)")
 
 
-def _known(results, widths, loads) -> dict[tuple[float, float], Search]:
-    return {(widths[i], loads[j]): s for (j, i), s in results.items()}
+def quiet_check(ctx: Context, session: Session, case: Case, w_lib: float, load_lib: float,
+                load_last: float) -> float:
+    """The h = 0 run of a load column (F5): the output within 1% of vdd of its rail, at its
+    extreme and at the end. Returns P(0)."""
+    try:
+        v = session.run(tran(ctx, case, 0.0, w_lib, load_lib, load_last, 1))
+    except TranFailed as exc:
+        raise SearchError(f"h = 0: {exc}") from exc
+    for name in ("ext", "vend"):
+        if abs(v[name] - case.quiet_out) > QUIET_TOL * ctx.vdd:
+            raise SearchError(f"h = 0: output {name} {v[name]:.4g} V, not within 1% of vdd of "
+                              f"{case.quiet_out:g} V")
+    return departure(case, v["ext"])
+
+
+def circuit(ctx: Context, cell: CellInfo, case: Case) -> tuple[dict[str, str], dict[str, str]]:
+    """The session's circuit: the side inputs at their preconditioned levels as the sources'
+    own values, the related pin's source set by each run."""
+    g = ctx.globals(cell, f"{cell.name} {case.group} of {case.pin} at {ctx.corner.name} "
+                    f"(state {state_name(case.state) or '-'})", case.output)
+    src = []
+    for p in cell.inputs:
+        v = case.quiet_in if p == case.pin else (ctx.vdd if case.state.get(p, 0) else 0.0)
+        src.append(f"v_{p.lower()} {node(p)} 0 pwl(0 {v:g} 1 {v:g})")
+    g["SOURCES"] = "\n".join(src)
+    return g, ctx.includes(cell)
+
+
+# -- one table ---------------------------------------------------------------------------------
+@dataclass
+class ImmunityTable:
+    case: Case
+    table: Table                     # widths (time unit) x loads (cap unit) -> volts
+    clipped: list[tuple[float, float]]
+    settle_widths: dict[float, float]          # load -> width where the column settled
+    passes: int = 0
+    centre_checks: list[dict] = field(default_factory=list)
+    worst_centre_ratio: float = 0.0
+    entries: int = 0                 # points kept: grid points and centres
+    searches: int = 0                # searches run
+    runs: int = 0                    # transients of all searches and of the h = 0 runs
+    decks: int = 0                   # ngspice sessions (model loads) of this table
+    contradicted: int = 0            # searches whose neighbours' bracket did not hold
+    swept: int = 0                   # searches swept from 0
+    bisections: int = 0              # bisection steps of all searches
+    notes: dict[str, list[str]] = field(default_factory=dict)   # "w load" -> notes, sweeps only
+    cached_runs: int = 0
+
+
+def height(ctx: Context, s: Search) -> float:
+    """The written value: the lowest grid height whose slope reached 1; for no crossing within
+    the rails, the height of the largest slope (vdd where it rises to the end)."""
+    return s.k * ctx.vdd / STEPS
 
 
 def bracket(known: dict[tuple[float, float], Search], w: float, load: float) -> tuple[int, int]:
-    """The bracket the known points give by monotonicity: a height that passed at a wider pulse
-    on a lighter load passes here; one that failed at a narrower pulse on a heavier load fails."""
+    """The bracket the known points give by monotony: a height with no crossing beneath it at a
+    wider pulse on a lighter load has none here; a crossing at a narrower pulse on a heavier
+    load lies at or above one here."""
     lo, hi = 0, ABOVE
     for (w2, l2), s in known.items():
         if w2 >= w and l2 <= load:
@@ -332,68 +558,99 @@ def bracket(known: dict[tuple[float, float], Search], w: float, load: float) -> 
     return lo, hi
 
 
-def run_points(ctx: Context, cell: CellInfo, case: Case, points, load_last: float,
-               known: dict, counter: _Counter, label: str) -> dict[tuple[float, float], Search]:
-    """Searches at the given (width, load) points in one deck, brackets from `known`; failed
-    entries get the counted retries (settling windows four times as long, then method=gear).
-    Raises EntryFailed naming every point that still fails."""
-    fails = _fails(ctx, case)
-    out: dict[tuple[float, float], Search] = {}
-    todo = list(points)
-    reasons: dict[tuple[float, float], str] = {}
-    attempts = [(1.0, bench.OPTIONS, "first run"),
-                (4.0, bench.OPTIONS, "retry 1 of 2: settling windows four times as long"),
-                (4.0, bench.OPTIONS + " method=gear", "retry 2 of 2: method=gear")]
-    for mult, options, note in attempts:
-        if not todo:
-            break
-        ents, brackets = [], {}
-        for n, (w, l) in enumerate(todo):
-            lo, hi = bracket({**known, **out}, w, l)
-            brackets[f"p{n}"] = (lo, hi, (w, l))
-            ents.append(literal_entry(ctx, f"p{n}", w, l, load_last, lo, hi, mult))
-        spec = _spec(ctx, cell, case, f"{ctx.corner.name}/{cell.short}/{case.pin}/{case.group}/"
-                     f"{label}", ents, "")
-        spec.globals["OPTIONS"] = options
-        spec.globals["RETRY_NOTE"] = note
-        res = ctx.runner.run(spec)
-        counter.decks += 1
-        by_key = {e.key: e for e in ents}
-        left = []
-        for key, (lo, hi, p) in brackets.items():
-            r = res[key]
-            try:
-                if not r.ok:
-                    raise ReplayError(r.reason)
-                s = replay(r.rows.get("run", []), lo, hi, fails, ctx.vdd, by_key[key].tstop,
-                           case.quiet_out)
-                out[p] = s
-                counter.runs += s.runs
-                counter.searches += 1
-                counter.contradicted += s.contradicted
-            except ReplayError as exc:
-                reasons[p] = f"{note}: {exc}"
-                left.append(p)
-        todo = left
-    if todo:
-        raise EntryFailed(f"{cell.name} {case.group} {case.pin} at {ctx.corner.name} ({label}):\n  "
-                          + "\n  ".join(f"width {w:g} load {l:g}: {reasons[(w, l)]}" for w, l in todo))
-    return out
+def guess(known: dict[tuple[float, float], Search], w: float, load: float) -> int | None:
+    """Where the crossing is expected, from the known entries with a crossing: bilinear inside a
+    known cell; else from the narrower width at this load, the lighter load at this width and
+    their corner (kA + kB - kC); else linear in log width from the two narrower widths at this
+    load; else the lighter load's. Only places the first probe: the search measures the rest."""
+    pts = {p: s.k_hi for p, s in known.items() if not s.clipped}
+    if not pts:
+        return None
+    ws = sorted({p[0] for p in pts})
+    ls = sorted({p[1] for p in pts})
+    w1 = max((x for x in ws if x <= w), default=None)
+    w2 = min((x for x in ws if x >= w), default=None)
+    l1 = max((x for x in ls if x <= load), default=None)
+    l2 = min((x for x in ls if x >= load), default=None)
+    if None not in (w1, w2, l1, l2):
+        c = [(w1, l1), (w2, l1), (w1, l2), (w2, l2)]
+        if all(p in pts for p in c):
+            fw = 0.0 if w2 == w1 else (w - w1) / (w2 - w1)
+            fl = 0.0 if l2 == l1 else (load - l1) / (l2 - l1)
+            k = ((1 - fw) * (1 - fl) * pts[c[0]] + fw * (1 - fl) * pts[c[1]]
+                 + (1 - fw) * fl * pts[c[2]] + fw * fl * pts[c[3]])
+            return round(k)
+    wa = max((x for x in ws if x < w and (x, load) in pts), default=None)
+    lb = max((x for x in ls if x < load and (w, x) in pts), default=None)
+    if wa is not None and lb is not None and (wa, lb) in pts:
+        return pts[(wa, load)] + pts[(w, lb)] - pts[(wa, lb)]
+    if wa is not None:
+        wb = max((x for x in ws if x < wa and (x, load) in pts), default=None)
+        if wb is not None:
+            t = math.log(w / wa) / math.log(wa / wb)
+            return round(pts[(wa, load)] + t * (pts[(wa, load)] - pts[(wb, load)]))
+        return pts[(wa, load)]
+    if lb is not None:
+        return pts[(w, lb)]
+    return None
+
+
+def slope_step(known: dict[tuple[float, float], Search], w: float, load: float) -> float | None:
+    """The slope's change per grid step at the crossing, from the nearest known entry at this
+    load or this width (only places a probe)."""
+    near = [(abs(math.log(w / w2)) + abs(math.log((load + 1e-30) / (l2 + 1e-30))), s.dsdk)
+            for (w2, l2), s in known.items() if (w2 == w or l2 == load) and s.dsdk]
+    return min(near)[1] if near else None
+
+
+class _Table:
+    """The runs of one table: one session, its column h = 0 checks, its searches."""
+
+    def __init__(self, ctx: Context, cell: CellInfo, case: Case, load_last: float,
+                 session: Session):
+        self.ctx, self.cell, self.case, self.load_last = ctx, cell, case, load_last
+        self.session = session
+        self.p0: dict[float, float] = {}
+        self.runs = 0
+        self.searches: list[Search] = []
+        self.notes: dict[str, list[str]] = {}
+
+    def where(self, w: float, load: float) -> str:
+        return (f"{self.cell.name} {self.case.group} {self.case.pin} at "
+                f"{self.ctx.corner.name}, width {w:g}, load {load:g}")
+
+    def search(self, w: float, load: float, known: dict) -> Search:
+        ctx, case = self.ctx, self.case
+        try:
+            if load not in self.p0:
+                # F5: h = 0 must pass first, else the column's entries fail
+                self.p0[load] = quiet_check(ctx, self.session, case, w, load, self.load_last)
+                self.runs += 1
+            curve = Curve(lambda h: measure_peak(ctx, self.session, case, h, w, load,
+                                                 self.load_last), ctx.vdd)
+            curve.memo[0.0] = self.p0[load]
+            lo, hi = bracket(known, w, load)
+            # a wider pulse on a lighter load with no unity-gain point, written as vdd
+            end = any(s.clipped and s.k_w == STEPS for (w2, l2), s in known.items()
+                      if w2 >= w and l2 <= load)
+            s = find(curve, lo, hi, guess(known, w, load), slope_step(known, w, load), end)
+        except SearchError as exc:
+            raise EntryFailed(f"{self.where(w, load)}: {exc}") from exc
+        self.runs += s.runs
+        self.searches.append(s)
+        if s.swept or s.notes[1:]:
+            self.notes[f"{w:g} {load:g}"] = s.notes
+        return s
 
 
 def settle_index(col: list[Search]) -> int | None:
     """First width index whose failing height equals the previous one on the k grid (they differ
-    by less than the resolution), both within the rails (F10)."""
+    by less than the resolution), both with a crossing (F10)."""
     for i in range(1, len(col)):
         a, b = col[i - 1], col[i]
         if not a.clipped and not b.clipped and a.k_hi == b.k_hi:
             return i
     return None
-
-
-def height(ctx: Context, s: Search) -> float:
-    """The written value: the lowest height seen to fail, or vdd for a clipped entry."""
-    return ctx.vdd if s.clipped else s.k_hi * ctx.vdd / STEPS
 
 
 def _table(ctx, known, widths, loads) -> Table:
@@ -404,7 +661,8 @@ def _table(ctx, known, widths, loads) -> Table:
 
 def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: bool) -> float:
     """Error of the interpolant at a centre as a share of half the bound (2.5% or 10 mV). Where
-    the centre or a corner of its cell is clipped only an optimistic table counts (R4)."""
+    the centre or a corner of its cell has no crossing within the rails, only an optimistic
+    table counts (R4)."""
     d = height(ctx, direct)
     half = max(HALF_BOUND_PCT / 100 * d, HALF_BOUND_V)
     if direct.clipped or corners_clipped:
@@ -412,100 +670,172 @@ def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: b
     return abs(interp - d) / half
 
 
+def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict, list[float],
+                                                                            dict[float, float]]:
+    """The base table: every load column (rising) over the doubling widths (rising) until its
+    failing height settles (F10), then every column out to the last settled width."""
+    known: dict[tuple[float, float], Search] = {}
+    ends = {}
+    for load in loads:
+        col = []
+        for i, w in enumerate(widths):
+            col.append(tb.search(w, load, known))
+            known[(w, load)] = col[-1]
+            if settle_index(col) is not None:
+                ends[load] = i
+                break
+        else:
+            raise EntryFailed(f"{tb.cell.name} {tb.case.group} {tb.case.pin} at "
+                              f"{tb.ctx.corner.name}: the failing height at load {load:g} did not "
+                              f"settle within {WIDTH_DOUBLINGS} doublings of the width (F10)")
+    end = max(ends.values())
+    widths = widths[:end + 1]
+    for load in loads:
+        for w in widths:
+            if (w, load) not in known:
+                known[(w, load)] = tb.search(w, load, known)
+    settle = {load: widths[ends[load]] for load in loads}
+    return known, widths, settle
+
+
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
                 loads: list[float]) -> ImmunityTable:
-    counter = _Counter()
     w0 = min(nldm_slews)
     widths = [w0 * 2 ** i for i in range(WIDTH_DOUBLINGS)]
     loads = list(loads)
-    base = run_base(ctx, cell, case, widths, loads, counter)
-    settle = {}
-    for j, l in enumerate(loads):
-        s = settle_index([base[(j, i)] for i in range(len(widths))])
-        if s is None:
-            raise EntryFailed(f"{cell.name} {case.group} {case.pin} at {ctx.corner.name}: the "
-                              f"failing height at load {l:g} did not settle within "
-                              f"{WIDTH_DOUBLINGS} doublings of the width (F10)")
-        settle[l] = widths[s]
-    end = max(widths.index(w) for w in settle.values())
-    known = {p: s for p, s in _known(base, widths, loads).items() if p[0] <= widths[end]}
-    widths = widths[:end + 1]
-    it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)
-    # centre checks, a counted number of passes
-    for p in range(1, MAX_PASSES + 1):
-        centres = {}
-        for a in range(len(widths) - 1):
-            for b in range(len(loads) - 1):
-                c = ((widths[a] + widths[a + 1]) / 2, (loads[b] + loads[b + 1]) / 2)
-                if c not in known:
-                    centres[c] = (a, b)
-        if not centres:
-            break
-        got = run_points(ctx, cell, case, list(centres), loads[-1], known, counter,
-                         f"centre check {p}")
-        known.update(got)
-        tab = _table(ctx, known, widths, loads)
-        worst, add_w, add_l = None, set(), set()
-        for c, (a, b) in centres.items():
-            corners = [known[(widths[a + x], loads[b + y])] for x in (0, 1) for y in (0, 1)]
-            r = centre_error(ctx, tab(*c), got[c], any(s.clipped for s in corners))
-            rec = {"width": c[0], "load": c[1], "table": tab(*c), "direct": height(ctx, got[c]),
-                   "ratio_of_half_bound": r}
-            if worst is None or r > worst["ratio_of_half_bound"]:
-                worst = rec
-            if r > 1.0:
-                add_w.add(c[0])
-                add_l.add(c[1])
-        it.centre_checks.append({"pass": p, "centres": len(centres), **(worst or {})})
-        it.passes = p
-        it.worst_centre_ratio = worst["ratio_of_half_bound"] / 2 if worst else 0.0
-        if not add_w and not add_l:
-            break
-        if p == MAX_PASSES:
-            break
-        # an interval that missed gains its midpoint in both axes; the new grid points run next
-        widths = sorted(set(widths) | add_w)
-        loads = sorted(set(loads) | add_l)
-        new = [(w, l) for w in widths for l in loads if (w, l) not in known]
-        if new:
-            known.update(run_points(ctx, cell, case, new, loads[-1], known, counter,
-                                    f"grid points of pass {p}"))
+    g, inc = circuit(ctx, cell, case)
+    with Session(ctx.runner, f"{cell.short} {case.pin} {case.group}", "glitch_circuit.sp", g,
+                 inc) as session:
+        tb = _Table(ctx, cell, case, loads[-1], session)
+        known, widths, settle = base_grid(tb, widths, loads)
+        it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)
+        # centre checks, a counted number of passes
+        for p in range(1, MAX_PASSES + 1):
+            centres = {}
+            for a in range(len(widths) - 1):
+                for b in range(len(loads) - 1):
+                    c = ((widths[a] + widths[a + 1]) / 2, (loads[b] + loads[b + 1]) / 2)
+                    if c not in known:
+                        centres[c] = (a, b)
+            if not centres:
+                break
+            got = {}
+            for c in centres:
+                got[c] = tb.search(c[0], c[1], {**known, **got})
+            known.update(got)
+            tab = _table(ctx, known, widths, loads)
+            worst, add_w, add_l, misses = None, set(), set(), []
+            for c, (a, b) in centres.items():
+                corners = [known[(widths[a + x], loads[b + y])] for x in (0, 1) for y in (0, 1)]
+                r = centre_error(ctx, tab(*c), got[c], any(s.clipped for s in corners))
+                rec = {"width": c[0], "load": c[1], "table": tab(*c),
+                       "direct": height(ctx, got[c]), "ratio_of_half_bound": r}
+                if worst is None or r > worst["ratio_of_half_bound"]:
+                    worst = rec
+                if r > 1.0:
+                    misses.append((c, a, b))
+            it.centre_checks.append({"pass": p, "centres": len(centres), **(worst or {})})
+            it.passes = p
+            it.worst_centre_ratio = worst["ratio_of_half_bound"] / 2 if worst else 0.0
+            if not misses or p == MAX_PASSES:
+                break
+            # Which axis a missed cell splits (as the NLDM refinement does): the midpoints of its
+            # edges are run, two along each axis, and the axis whose one-dimensional
+            # interpolation misses half the bound there gains its midpoint; both where both miss
+            # or neither does (the miss is in the cross term). The edge midpoints lie on the new
+            # lines, so a split axis runs none of them twice.
+            for c, a, b in misses:
+                along_w = [(c[0], loads[b]), (c[0], loads[b + 1])]
+                along_l = [(widths[a], c[1]), (widths[a + 1], c[1])]
+                for q in along_w + along_l:
+                    if q not in known:
+                        known[q] = tb.search(q[0], q[1], known)
+
+                def edge_ratio(qs, lin):
+                    return max(centre_error(ctx, lin(q), known[q], known[q].clipped or any(
+                        s.clipped for s in ends)) for q, ends in qs)
+                w_ends = [[known[(widths[a], l)], known[(widths[a + 1], l)]]
+                          for l in (loads[b], loads[b + 1])]
+                l_ends = [[known[(w, loads[b])], known[(w, loads[b + 1])]]
+                          for w in (widths[a], widths[a + 1])]
+                r_w = edge_ratio(zip(along_w, w_ends), lambda q: (
+                    height(ctx, known[(widths[a], q[1])]) + height(ctx, known[(widths[a + 1], q[1])])) / 2)
+                r_l = edge_ratio(zip(along_l, l_ends), lambda q: (
+                    height(ctx, known[(q[0], loads[b])]) + height(ctx, known[(q[0], loads[b + 1])])) / 2)
+                if r_w > 1.0 or (r_w <= 1.0 and r_l <= 1.0):
+                    add_w.add(c[0])
+                if r_l > 1.0 or (r_w <= 1.0 and r_l <= 1.0):
+                    add_l.add(c[1])
+            widths = sorted(set(widths) | add_w)
+            loads = sorted(set(loads) | add_l)
+            for w in widths:
+                for l in loads:
+                    if (w, l) not in known:
+                        known[(w, l)] = tb.search(w, l, known)
+        cached = session.cached
     it.table = _table(ctx, known, widths, loads)
     it.clipped = [(w, l) for w in widths for l in loads if known[(w, l)].clipped]
     it.entries = len(known)
-    it.searches = counter.searches
-    it.runs = counter.runs
-    it.decks = counter.decks
-    it.contradicted = counter.contradicted
+    it.searches = len(tb.searches)
+    it.runs = tb.runs
+    it.decks = session.starts
+    it.contradicted = sum(s.contradicted for s in tb.searches)
+    it.swept = sum(s.swept for s in tb.searches)
+    it.bisections = sum(s.bisections for s in tb.searches)
+    it.notes = tb.notes
+    it.cached_runs = cached
+    ctx.runner.log(f"noise {cell.short} {case.pin} {case.group}: {len(widths)}x{len(loads)}, "
+                   f"{it.searches} searches ({it.swept} swept from 0), {it.runs} transients "
+                   f"({cached} from the cache), {it.passes} centre passes, worst centre "
+                   f"{it.worst_centre_ratio:.2f} of the bound")
     return it
 
 
+def tail_tolerance(vdd: float) -> float:
+    """F10's tolerance (R12): the sum of the stated resolutions, the end rule's residual (one
+    grid step: successive heights equal on the grid), the bisection step (one grid step: the
+    crossing lies within the step below the written height) and the `.dc` sweep's step
+    (margins.STEP_V). The method document derives it."""
+    from .margins import STEP_V
+    return 2 * vdd / STEPS + STEP_V
+
+
 def tail_against_dc(ctx: Context, it: ImmunityTable, margins_list) -> dict:
-    """F10: at the last width of every load column the bisection's bracket, (written height -
-    vdd/1024, written height], against the DC limit: the input level at which the `.dc` transfer
-    curve of the same pin and state puts the output on the same threshold (rising sweep for VL,
-    falling for VH). The DC limit must lie within TAIL_STEPS of the resolution of the bracket."""
+    """F10 against requirement 3: the written heights at the last width of every load column
+    against the unity-gain input of the `.dc` curve of the same pin and state, taken with the
+    same central difference DELTA_V: VIL (rising sweep) for noise_immunity_low, vdd - VIH
+    (falling sweep) for noise_immunity_high. Each must lie within tail_tolerance."""
     c = it.case
     sweep = "rising" if c.noise == "VL" else "falling"
     st = state_name(c.state)
     ms = [m for m in margins_list if m.pin == c.pin and m.state == st and m.sweep == sweep]
     where = f"{c.pin} {c.group} (state {st or '-'})"
-    if len(ms) != 1 or ms[0].v_switch is None:
+    limit_name = "VIL" if c.noise == "VL" else "vdd - VIH"
+    if len(ms) != 1 or ms[0].unity_delta is None:
         return {"where": where, "ok": False, "line": f"{where}: no {sweep} .dc curve of that state "
-                f"with a switching level to compare the width axis end with (F10)"}
-    h_dc = abs(ms[0].v_switch - c.quiet_in)
-    res = ctx.vdd / STEPS
-    dists = [float(max(0.0, v - res - h_dc, h_dc - v)) for v in it.table.values[-1]]
-    diffs = [float(v - h_dc) for v in it.table.values[-1]]
-    worst = max(dists)
-    ok = bool(worst <= TAIL_STEPS * res)
-    return {"where": where, "dc_limit_v": h_dc, "last_width": it.table.axes[0][-1],
-            "worst_diff_v": max(diffs, key=abs), "worst_distance_v": worst, "resolution_v": res,
+                f"with unity-gain points at the slope's delta to compare the width axis end with "
+                f"(F10)"}
+    vil, vih = ms[0].unity_delta
+    h_dc = abs((vil if c.noise == "VL" else vih) - c.quiet_in)
+    tol = tail_tolerance(ctx.vdd)
+    last = [v for (w, l), v in zip(((it.table.axes[0][-1], l) for l in it.table.axes[1]),
+                                   it.table.values[-1])]
+    clipped = set(it.clipped)
+    judged = [float(v) for l, v in zip(it.table.axes[1], last)
+              if (it.table.axes[0][-1], l) not in clipped]
+    if not judged:
+        return {"where": where, "ok": False, "line": f"{where}: every entry at the last width has "
+                f"no unity-gain point within the rails (F10)"}
+    diffs = [v - h_dc for v in judged]
+    worst = max(diffs, key=abs)
+    ok = bool(abs(worst) <= tol)
+    return {"where": where, "dc_limit_v": h_dc, "dc_limit": limit_name,
+            "last_width": it.table.axes[0][-1], "worst_diff_v": worst, "tolerance_v": tol,
             "ok": ok,
             "line": f"{where}: at the last width {it.table.axes[0][-1]:g} the written heights lie "
-                    f"{min(diffs) * 1e3:.2f} to {max(diffs) * 1e3:.2f} mV above the .dc limit "
-                    f"{h_dc:.5g} V; the bracket is {worst * 1e3:.2f} mV from it "
-                    f"({'within' if ok else 'past'} {TAIL_STEPS} x vdd/1024, F10)"}
+                    f"{min(diffs) * 1e3:.2f} to {max(diffs) * 1e3:.2f} mV from {limit_name} "
+                    f"{h_dc:.5g} V of the .dc curve at the same delta "
+                    f"({'within' if ok else 'past'} {tol * 1e3:.3f} mV, F10)"}
 
 
 def summary(it: ImmunityTable) -> dict:
@@ -516,5 +846,6 @@ def summary(it: ImmunityTable) -> dict:
             "settle_widths": {f"{k:g}": v for k, v in it.settle_widths.items()},
             "passes": it.passes, "centre_checks": it.centre_checks,
             "worst_centre_ratio": it.worst_centre_ratio, "entries": it.entries,
-            "searches": it.searches, "runs": it.runs,
-            "decks": it.decks, "contradicted": it.contradicted}
+            "searches": it.searches, "runs": it.runs, "decks": it.decks,
+            "contradicted": it.contradicted, "swept": it.swept, "bisections": it.bisections,
+            "cached_runs": it.cached_runs, "search_notes": it.notes}

@@ -104,9 +104,13 @@ NOISE_COMMENT = [
     "noise_immunity_high / noise_immunity_low (per timing group, its related pin pulsed alone, the",
     "other inputs quiet at their preconditioned levels): the height in volts of a symmetric",
     "triangle from the related pin's quiet rail (high: quiet at vdd, pulse falling; low: quiet at",
-    "0, pulse rising) at which the output first departs past the output threshold; index_1 the",
-    "triangle's width at half height (its base lasts twice that), index_2 the output load. Found",
-    "by bisection to vdd/1024; an entry equal to vdd means no failure within the rails.",
+    "0, pulse rising) at the first unity-gain point of the pulse transfer characteristic: the",
+    "smallest height at which the slope of the output's peak departure against the height reaches",
+    "1, the slope a central difference of two runs 4 mV apart (Shepard and Narayanan, 3.2.2).",
+    "index_1 the triangle's width at half height (its base lasts twice that), index_2 the output",
+    "load. Resolved to vdd/1024. Where the slope never reaches 1 within the rails the entry is",
+    "the height of the largest slope (vdd where it rises to the end): no failure by this",
+    "criterion, a lower bound only.",
 ]
 
 # What a propagated-noise entry means (architecture, Propagated noise; design review S1);

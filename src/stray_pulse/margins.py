@@ -40,6 +40,9 @@ class Margins:
     # input level at which the output crosses the header's output threshold in this sweep's
     # direction: the DC limit of the noise-immunity width axis (architecture, Noise immunity, F10)
     v_switch: float | None = None
+    # (first, last) unity-gain input with the slope's central difference over bench.SLOPE_DELTA_V,
+    # the noise-immunity criterion's own delta: F10 compares the width axis end with it (R12)
+    unity_delta: tuple[float, float] | None = None
 
     @property
     def nml(self) -> float:
@@ -86,10 +89,41 @@ def from_curve(vin, vout, pin="?", state="", sweep="rising", out_levels=None) ->
     else:
         vol, voh = vo_il, vo_ih
     v_sw = None
+    ud = unity_at_delta(x, y, bench.SLOPE_DELTA_V)
     if out_levels is not None:
         falls = inverting == (sweep == "rising")
         v_sw = switch_level(x, y, out_levels[1] if falls else out_levels[0])
-    return Margins(pin, state, sweep, bool(inverting), pts, vil, vih, vol, voh, v_sw)
+    return Margins(pin, state, sweep, bool(inverting), pts, vil, vih, vol, voh, v_sw, ud)
+
+
+def unity_at_delta(x, y, delta: float) -> tuple[float, float] | None:
+    """The first and last input (x ascending, evenly stepped) at which |dy/dx| reaches 1, the
+    slope taken by the central difference over `delta` (delta / 2 on each side, a whole number of
+    steps), interpolated between samples; None where |dy/dx| never reaches 1."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or len(x) < 3:
+        raise CurveError("curve is missing or too short for the slope's delta")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise CurveError("curve holds a value that is not a number")
+    step = (x[-1] - x[0]) / (len(x) - 1)
+    if step <= 0 or np.max(np.abs(np.diff(x) - step)) > 1e-6 * step:
+        raise CurveError("curve is not evenly stepped in rising input order")
+    n = int(round(delta / 2 / step))
+    if n < 1 or abs(n * step - delta / 2) > 1e-6 * delta or len(x) < 2 * n + 2:
+        raise CurveError(f"the slope's delta {delta:g} V is not an even number of the curve's "
+                         f"{step:g} V steps")
+    g = np.abs((y[2 * n:] - y[:-2 * n]) / (x[2 * n:] - x[:-2 * n])) - 1.0
+    xc = x[n:-n]
+    pts = []
+    for k in range(len(g) - 1):
+        if g[k] == 0.0:
+            pts.append(float(xc[k]))
+        elif g[k] * g[k + 1] < 0:
+            pts.append(float(xc[k] + (xc[k + 1] - xc[k]) * g[k] / (g[k] - g[k + 1])))
+    if not pts:
+        return None
+    return pts[0], pts[-1]
 
 
 def switch_level(x, y, level: float) -> float:
