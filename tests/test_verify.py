@@ -1,15 +1,16 @@
-"""The own checks of verify.py: limits, the worst finding, results and Liberty that cannot be read."""
+"""The own checks kept in verify.py (capacitance, margins) and what every check shares (checkrun.py):
+limits, the worst finding, the CI log, results and Liberty that cannot be read."""
 import json
 from pathlib import Path
 
 import pytest
 
-from stray_pulse import verify
+from stray_pulse import checkrun, verify
 from stray_pulse.corner import Corner
 from stray_pulse.deck import Runner
 from stray_pulse.kit import Kit
 from stray_pulse.liberty import LibertyError
-from stray_pulse.verify import CheckError, Finding
+from stray_pulse.checkrun import NOT_CHECKABLE, ONE_SIDED, CheckError, Finding
 
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__inv_8"
@@ -40,10 +41,10 @@ def test_worst_is_largest_ratio_both_orders():
     """worst picks the larger error/limit ratio, not the larger error, whichever comes first."""
     big_error = Finding("capacitance", "a", 1.04, 1.0, 4.0, 5.0, "%")      # 0.8 of its limit
     big_ratio = Finding("margins", "b", 0.6045, 0.6, 0.0045, 0.005, "V")   # 0.9 of its limit
-    assert verify.worst([big_error, big_ratio]) is big_ratio
-    assert verify.worst([big_ratio, big_error]) is big_ratio
+    assert checkrun.worst([big_error, big_ratio]) is big_ratio
+    assert checkrun.worst([big_ratio, big_error]) is big_ratio
     with pytest.raises(CheckError):
-        verify.worst([])
+        checkrun.worst([])
 
 
 def margins_row(pin, state, sweep, nml, nmh):
@@ -124,3 +125,47 @@ def test_capacitance_slow_ramp_against_liberty(tmp_path):
     # the same slow-ramp deck: the second method's figures do not depend on the Liberty's value
     assert [f.reference for f in doubled] == [f.reference for f in good]
     assert runner.counts.decks == 1
+
+
+def test_ci_log_shows_every_miss_and_five_of_each_passing_kind():
+    """The CI log of one check: every line past its limit (two-sided or one-sided), then the
+    count and the first five of the passing one-sided and not-checkable lines each."""
+    one = [Finding("immunity-unseen", f"one {n}", 1.0, 1.0, 0.0, 0.02, "V", ONE_SIDED)
+           for n in range(7)]
+    nc = [Finding("immunity-width", f"nc {n}", 1.0, 1.0, 0.0, 5.0, "%", NOT_CHECKABLE, "flat tail")
+          for n in range(6)]
+    miss = [Finding("immunity-unseen", "miss two", 1.0, 0.9, 0.1, 0.045, "V"),
+            Finding("immunity-unseen", "miss one", 1.0, 0.9, 0.1, 0.045, "V", ONE_SIDED)]
+    lines = verify.log_lines("immunity-unseen", one[:3] + miss[:1] + nc + one[3:] + miss[1:])
+    assert [x for x in lines if x.startswith("MISS")] == [miss[0].line(), miss[1].line()]
+    assert "immunity-unseen: 7 one-sided passing, the first 5 (all in checks.txt):" in lines
+    assert "immunity-unseen: 6 not checkable passing, the first 5 (all in checks.txt):" in lines
+    assert [x.strip() for x in lines if "one " in x] == [f.line() for f in one[:5]]
+    assert [x.strip() for x in lines if "nc " in x] == [f.line() for f in nc[:5]]
+    assert len(lines) == 2 + 2 + 10
+    assert verify.log_lines("margins", []) == []
+
+
+def test_main_writes_checks_txt_and_counts(tmp_path, capsys):
+    """verify.main on the margins check: the summary line carries the runner's counts (no
+    transient for margins), checks.json and checks.txt hold every finding, checks.txt as lines;
+    a check that cannot run prints FAIL and is written too."""
+    from stray_pulse import build
+    corner = Corner.parse("tt_025C_1v80")
+    od = build.out_dir(tmp_path, corner, False)
+    od.mkdir(parents=True)
+    (od / f"{build.library_name(corner)}.lib").write_text((CASES / "inv_8_cap_check.lib").read_text())
+    write_results(od / "results.json", [margins_row("A", "", "rising", 0.6, 0.7),
+                                        margins_row("A", "", "falling", 0.6051, 0.7)])
+    assert verify.main(tmp_path, Kit(), "tt_025C_1v80", False, ["margins"]) == 1
+    out = capsys.readouterr().out
+    assert "MISS margins inv_8 A - nml" in out
+    assert "FAIL margins at tt_025C_1v80: 2 figures, worst inv_8 A - nml" in out
+    assert "0 transients run, 0 from the cache, 0 ngspice sessions or decks" in out
+    txt = (od / "checks.txt").read_text().splitlines()
+    assert len(json.loads((od / "checks.json").read_text())) == 2
+    assert sum(x.startswith(("ok", "MISS")) for x in txt) == 2 and txt[-1].startswith("FAIL margins")
+    (od / "results.json").write_text("{")
+    assert verify.main(tmp_path, Kit(), "tt_025C_1v80", False, ["margins"]) == 1
+    assert "FAIL margins: cannot run" in capsys.readouterr().out
+    assert (od / "checks.txt").read_text().startswith("FAIL margins: cannot run")

@@ -1,6 +1,8 @@
-"""The own checks of the noise-immunity tables (architecture, Own checks; design review F3, F8,
-F10, R4): unseen points, the width axis and its F8 pre-check, clipped entries, and the check's own
-bisection against a second, independent calculation (a .dc sweep)."""
+"""The own checks of the noise-immunity tables on the unity-gain criterion (architecture, Own
+checks; design review F3, F5, F8, R4, R8, R9, R11): the check's own search on synthetic P(h)
+curves, the findings' limits and sides, the width bisection, the reading of the written tables,
+each transient's window rule, both checks end to end on a stand-in session that answers from a
+model cell, and one point of inv_8 against the test's own fixed-step transients in ngspice."""
 import json
 import math
 import re
@@ -10,33 +12,29 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from stray_pulse import verify
+from stray_pulse import check_immunity as ci, checkrun, verify
 from stray_pulse.bench import node, sources
+from stray_pulse.check_immunity import Curve, NoiseTable, Unity
+from stray_pulse.checkrun import (NOT_CHECKABLE, ONE_SIDED, TWO_SIDED, CheckError, Finding,
+                                  LibUnits, NoiseArc)
 from stray_pulse.corner import Corner
-from stray_pulse.deck import DeckSpec, Entry, EntryResult, Runner, fill, template_text
+from stray_pulse.deck import DeckSpec, Entry, Runner
 from stray_pulse.kit import Kit
+from stray_pulse.pipe import Session, TranFailed
 from stray_pulse.table import Table
-from stray_pulse.verify import (CheckError, Finding, LibUnits, NoiseArc, NoiseTable, Search,
-                                NOT_CHECKABLE, ONE_SIDED, TWO_SIDED)
 
 CASES = Path(__file__).parent / "cases"
 CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels (architecture, Topology)
 CHECK_LIB = CASES / "inv_8_noise_check.lib"
 CELL = "sky130_fd_sc_hd__inv_8"
 CORNER = "ss_125C_1v60"
-UNITS = LibUnits(1e-9, 1e-12, 1.0, 1.6, 50.0, 50.0)
-LSB = 1.6 / 1024
-
-
-@pytest.fixture(scope="module")
-def sim(tmp_path_factory):
-    """The kit, the corner and one runner (two workers, its own cache) shared by the ngspice tests."""
-    kit = Kit()
-    runner = Runner(tmp_path_factory.mktemp("build"), kit.model_hash(), workers=2)
-    return SimpleNamespace(kit=kit, corner=Corner.parse(CORNER), runner=runner)
+VDD = 1.6
+UNITS = LibUnits(1e-9, 1e-12, 1.0, VDD, 50.0, 50.0)
+STEP = VDD / 1000                        # the check's grid step at this vdd
 
 
 def arc(noise="VL"):
+    """inv_8 A->Y: VL (A quiet low) has Y quiet high, VH has Y quiet low."""
     return NoiseArc(CELL, "A", "Y", noise, {}, ["A"], 1 if noise == "VL" else 0)
 
 
@@ -44,13 +42,213 @@ def table(widths, loads, values, noise="VL"):
     return NoiseTable(arc(noise), Table([widths, loads], np.array(values, dtype=float)), UNITS)
 
 
-# -- unseen points (F3) ------------------------------------------------------------------------
+# -- synthetic P(h): closed forms, and the grid point the definition picks -----------------------
+class Model:
+    """P(h) whose slope is a + b h plus Gaussian bumps A exp(-((h - m)/s)^2), in closed form."""
+
+    def __init__(self, a, b, bumps=()):
+        self.a, self.b, self.bumps = a, b, list(bumps)
+        self.calls = []
+
+    def exact(self, h):
+        p = self.a * h + self.b * h * h / 2
+        for amp, m, s in self.bumps:
+            p += amp * s * math.sqrt(math.pi) / 2 * (math.erf((h - m) / s) - math.erf(-m / s))
+        return p
+
+    def __call__(self, h):
+        self.calls.append(h)
+        return self.exact(h)
+
+    def central(self, h, d=ci.CHECK_DELTA_V):
+        return (self.exact(h + d / 2) - self.exact(h - d / 2)) / d
+
+    def first_k(self):
+        """The definition on the check's grid by brute force over every grid point: the lowest k
+        whose central slope reaches 1, or None."""
+        return next((k for k in range(1001) if self.central(k * STEP) >= 1.0), None)
+
+
+def test_rising_slope():
+    """Slope 0.1 + 1.2 h reaches 1 at 0.75 V: the lowest grid point at or above it, 469 x 1.6 mV;
+    the quiet run h = 0 runs first."""
+    m = Model(0.1, 1.2)
+    u = ci.unity_point(Curve(m, VDD))
+    assert m.first_k() == 469
+    assert u.found and u.height == pytest.approx(469 * STEP)
+    assert u.below < 1.0 <= u.slope
+    assert m.calls[0] == 0.0
+    assert len(m.calls) < 60
+
+
+def test_bisection_ends_at_0999_and_1001():
+    """A slope of 0.999 at grid point 600 and 1.001 at 601: the bracket closes on [600, 601] and
+    the written height is its upper end, 601 steps, never the lower one or a middle."""
+    hc = 600.5 * STEP
+    m = Model(1.0 - 1.25 * hc, 1.25)
+    assert m.central(600 * STEP) == pytest.approx(0.999) and m.central(601 * STEP) == pytest.approx(1.001)
+    u = ci.unity_point(Curve(m, VDD))
+    assert u.height == pytest.approx(601 * STEP)
+    assert u.slope == pytest.approx(1.001) and u.below == pytest.approx(0.999)
+
+
+def narrow_band():
+    """A band of slope >= 1 about 10 mV wide at 0.5 V under a slope that rises to 0.8 at 1.3 V."""
+    return Model(0.0, 0.8 / 1.3, [(1.0, 0.5, 0.008)])
+
+
+def test_narrow_band_below_a_slope_of_08(monkeypatch):
+    """Fails at 1.3 V, where the slope is 0.8: the band rule finds the band at 0.5 V (a slope under
+    1 at h never decides); the search writes the band's first grid point. With the band rule off
+    (its floor above every secant) the same sweep misses the band."""
+    m = narrow_band()
+    assert m.central(1.3) == pytest.approx(0.8, abs=1e-3)
+    ok, why = ci.fails_at(Curve(m, VDD), 1.3)
+    assert ok and "secant" in why
+    u = ci.unity_point(Curve(m, VDD))
+    assert u.found and u.height == pytest.approx(m.first_k() * STEP) and abs(u.height - 0.5) < 0.006
+    monkeypatch.setattr(ci, "BAND_FLOOR", 10.0)
+    assert not ci.fails_at(Curve(narrow_band(), VDD), 1.3)[0]
+
+
+@pytest.mark.parametrize("peak", [0.99, 1.01])
+def test_interior_maximum(peak):
+    """A slope of 0.2 plus a bump to `peak` at 0.8 V: at 0.99 no unity-gain point within the
+    rails, the largest slope named at its height; at 1.01 the crossing just below the maximum,
+    the definition's first grid point."""
+    m = Model(0.2, 0.0, [(peak - 0.2, 0.8, 0.1)])
+    u = ci.unity_point(Curve(m, VDD))
+    if peak < 1:
+        assert m.first_k() is None
+        assert not u.found and abs(u.height - 0.8) <= 3 * STEP
+        assert u.slope == pytest.approx(max(m.central(k * STEP) for k in range(1001)), abs=2e-4)
+        assert f"largest slope {u.slope:.4f} at {u.height:.4f} V" in u.why_none()
+    else:
+        assert u.found and u.height == pytest.approx(m.first_k() * STEP)
+        assert 0.0 < 0.8 - u.height < 0.02
+    assert len(m.calls) < 150
+
+
+def test_slope_never_reaches_one():
+    """Slope 0.5 h / vdd: no unity-gain point within the rails, the largest slope at vdd."""
+    u = ci.unity_point(Curve(Model(0.0, 0.5 / VDD), VDD))
+    assert not u.found and u.height == pytest.approx(VDD) and u.slope == pytest.approx(0.5)
+    assert "rises to the end" in " ".join(u.notes)
+
+
+def test_fails_at_above_a_saturated_output():
+    """A logistic P(h) whose slope passes 1 near 0.93 V and falls back under 1 once the output
+    saturates: at 1.55 V (slope 0.3) it fails, found by the sweep; at 0.9 V (below the crossing)
+    it does not."""
+    def p(h):
+        return VDD / (1 + math.exp(-(h - 1.1) / 0.05)) - VDD / (1 + math.exp(1.1 / 0.05))
+    c = Curve(p, VDD)
+    assert c.slope(1.55) < 0.5
+    assert ci.fails_at(c, 1.55)[0]
+    assert not ci.fails_at(Curve(p, VDD), 0.9)[0]
+
+
+def test_counted_limits_fail_the_search(monkeypatch):
+    """A bracket that needs more halvings than counted is a CheckError, never a result."""
+    monkeypatch.setattr(ci, "MAX_BISECT", 2)
+    with pytest.raises(CheckError, match="halvings"):
+        ci.unity_point(Curve(Model(0.1, 1.2), VDD))
+
+
+# -- findings: limits and sides --------------------------------------------------------------------
+def found(h):
+    return Unity(True, h, 1.01, 0.99)
+
+
+@pytest.mark.parametrize("direct, table_v, ok", [
+    (1.0, 1.0501, False), (1.0, 1.0499, True),      # 5% binds: 50 mV
+    (1.0, 0.9499, False), (1.0, 0.9501, True),
+    (0.2, 0.2201, False), (0.2, 0.2199, True),      # 20 mV binds (5% is 10 mV)
+    (0.2, 0.1799, False), (0.2, 0.1801, True),
+])
+def test_height_limit_edges(direct, table_v, ok):
+    f = ci.height_finding("immunity-unseen", "p", table_v, found(direct), False, VDD)
+    assert f.kind == TWO_SIDED and f.limit == pytest.approx(max(0.05 * direct, 0.020))
+    assert f.ok is ok, f.line()
+
+
+@pytest.mark.parametrize("table_v, ok", [(1.0499, True), (1.0501, False), (0.5, True)])
+def test_clipped_corner_is_one_sided(table_v, ok):
+    """A corner written as vdd: only an optimistic table counts; 0.5 V under the direct height
+    passes, 50.1 mV over it fails."""
+    f = ci.height_finding("immunity-unseen", "p", table_v, found(1.0), True, VDD)
+    assert f.kind == ONE_SIDED and "written as vdd" in f.note and f.ok is ok, f.line()
+
+
+def test_no_unity_gain_point_is_one_sided_and_named():
+    """No unity-gain point within the rails: any height in the rails passes, one-sided, the note
+    saying so with the check's largest slope and its height."""
+    u = Unity(False, 0.8123, 0.9901)
+    for t in (0.3, 1.2, VDD):
+        f = ci.height_finding("immunity-unseen", "p", t, u, False, VDD)
+        assert f.kind == ONE_SIDED and f.ok
+        assert "no unity-gain point within the rails" in f.note
+        assert "largest slope 0.9901 at 0.8123 V" in f.note and "optimistic" in f.note
+
+
+@pytest.mark.parametrize("w_direct, ok", [(1.0501, False), (1.0499, True), (0.9499, False),
+                                          (0.9501, True)])
+def test_width_limit_edges(w_direct, ok):
+    f = ci.width_finding("p", 1.0, w_direct)
+    assert f.limit == 5.0 and f.kind == TWO_SIDED and f.ok is ok, f.line()
+
+
+def test_tail_finding_edges_and_no_crossing():
+    """Twice the last width within max(5%, 20 mV) of the last width's height (20 mV binds at
+    0.3 V, 5% at 0.75 V); a tail without a crossing fails."""
+    assert ci.tail_finding("t", found(0.3), found(0.3199)).ok
+    assert not ci.tail_finding("t", found(0.3), found(0.2799)).ok
+    assert ci.tail_finding("t", found(0.75), found(0.7874)).ok
+    assert not ci.tail_finding("t", found(0.75), found(0.7876)).ok
+    f = ci.tail_finding("t", found(0.75), Unity(False, VDD, 0.6))
+    assert not f.ok and "settled tail" in f.note
+
+
+def test_worst_both_orders_and_not_checkable_never_picked():
+    a = ci.height_finding("immunity-unseen", "a", 1.03, found(1.0), False, VDD)     # 0.6
+    b = ci.height_finding("immunity-unseen", "b", 1.035, found(1.0), True, VDD)     # 0.7
+    n = Finding("immunity-width", "n", 1.0, 1.0, 99.0, 5.0, "%", NOT_CHECKABLE, "flat tail")
+    assert a.error / a.limit == pytest.approx(0.6) and b.error / b.limit == pytest.approx(0.7)
+    assert checkrun.worst([a, b, n]) is b
+    assert checkrun.worst([n, b, a]) is b
+    assert checkrun.worst([n, a]) is a
+    with pytest.raises(CheckError):
+        checkrun.worst([n])
+
+
+# -- the width bisection ----------------------------------------------------------------------------
+@pytest.mark.parametrize("w_true, calls, note", [
+    (1.03, 5, ""),                                  # inside [0.95, 1.05]: two ends, three halvings
+    (1.3, 9, "widened to 2w"),                      # past 1.05 w: widened, six halvings
+    (0.7, 9, "widened to w/2"),
+])
+def test_narrowest_failing_width(w_true, calls, note):
+    seen = []
+
+    def fails(x):
+        seen.append(x)
+        return x >= w_true
+    w2, got = ci.narrowest_failing(fails, 1.0)
+    assert w2 == pytest.approx(w_true, rel=0.0065) and note in got
+    assert len(seen) == calls
+
+
+def test_narrowest_failing_past_the_bracket():
+    w2, note = ci.narrowest_failing(lambda x: x >= 0.4, 1.0)
+    assert w2 == 0.5 and "lies below" in note
+    w2, note = ci.narrowest_failing(lambda x: x >= 3.0, 1.0)
+    assert math.isnan(w2) and "up to 2w" in note
+
+
+# -- plans: unseen points, clipped corners, flat tails ---------------------------------------------
 @pytest.mark.parametrize("n_w, n_l", [(12, 7), (7, 12), (3, 3), (2, 2), (19, 3)])
 def test_unseen_points_avoid_centres_and_take_last_intervals(n_w, n_l):
-    """Every point sits at 1/3 or 2/3 of its interval in both axes (never the centre the tool's
-    refinement simulated), every interval of both axes is visited, and the last interval of both
-    axes is taken at all four fraction pairs."""
-    pts = verify.unseen_points(n_w, n_l)
+    pts = ci.unseen_points(n_w, n_l)
     assert all(a in (1, 2) and b in (1, 2) for _, a, _, b in pts)
     assert {i for i, _, _, _ in pts} == set(range(n_w - 1))
     assert {j for _, _, j, _ in pts} == set(range(n_l - 1))
@@ -61,151 +259,138 @@ def test_unseen_points_avoid_centres_and_take_last_intervals(n_w, n_l):
         assert len(pts) == 15
 
 
-def test_unseen_plan_positions_are_off_centre():
-    """On the written case table the planned widths and loads are off every interval centre and
-    inside their interval, in the Liberty's own units."""
-    _, tables = verify.read_noise_tables(CHECK_LIB, Corner.parse(CORNER), CLASSES)
-    for nt in tables:
-        ax_w, ax_l = nt.table.axes
-        for s, where, _ in verify.unseen_plan(nt, "t"):
-            w, c = s.w_s / UNITS.time_s, s.load_f / UNITS.cap_f
-            i = max(k for k in range(len(ax_w) - 1) if ax_w[k] <= w)
-            j = max(k for k in range(len(ax_l) - 1) if ax_l[k] <= c)
-            for x, ax, k in ((w, ax_w, i), (c, ax_l, j)):
-                frac = (x - ax[k]) / (ax[k + 1] - ax[k])
-                assert min(abs(frac - 1 / 3), abs(frac - 2 / 3)) < 1e-9, where
-                assert abs(frac - 0.5) > 0.1
-
-
-# -- the error limit: max(5% of direct, 20 mV) -------------------------------------------------
-@pytest.mark.parametrize("direct, table_v, ok", [
-    (1.0, 1.0501, False), (1.0, 1.0499, True),      # 5% binds: 50 mV
-    (1.0, 0.9499, False), (1.0, 0.9501, True),
-    (0.2, 0.2201, False), (0.2, 0.2199, True),      # 20 mV binds (5% is 10 mV)
-    (0.2, 0.1799, False), (0.2, 0.1801, True),
-])
-def test_unseen_limit_edges(direct, table_v, ok):
-    f = verify.unseen_finding("p", table_v, direct)
-    assert f.limit == pytest.approx(max(0.05 * direct, 0.020))
-    assert f.ok is ok, f.line()
-    assert f.kind == TWO_SIDED
-
-
-def test_clipped_direct_is_one_sided():
-    """A direct search with no failure below vdd judges the table only for optimism: 1.2 V and a
-    table at vdd both pass (the cell holds at least (1023/1024) vdd)."""
-    for t in (1.2, 1.6):
-        f = verify.clipped_direct_finding("p", t, UNITS)
-        assert f.kind == ONE_SIDED and f.ok and "no failure within the rails" in f.note
-    assert verify.clipped_direct_finding("p", 1.6, UNITS).error == pytest.approx(LSB)
-
-
-def test_one_sided_finding_fails_past_threshold():
-    """At the table's height the output departing 0.801 V past a 0.8 V threshold departure fails;
-    0.799 V passes."""
-    assert not verify.one_sided_finding("p", 1.3, 1.3, 0.801, 0.8).ok
-    assert verify.one_sided_finding("p", 1.3, 1.3, 0.799, 0.8).ok
-
-
-def test_clipped_corner_gets_one_sided_run():
-    """Points whose interpolation cell holds a clipped corner get one run at the table's height
-    (capped at vdd); the others a height search from 0 to vdd."""
+def test_unseen_plan_off_centre_and_clipped_corners():
+    """Every planned point at 1/3 or 2/3 of its intervals; a point whose cell has a corner
+    written as vdd is marked, the others not; the table side is OpenSTA's bilinear value."""
     nt = table([0.04, 0.08, 0.16], [0.005, 0.05, 0.5],
                [[1.2, 1.6, 1.6], [1.0, 1.5, 1.55], [0.9, 1.1, 1.4]])
-    for s, where, h_t in verify.unseen_plan(nt, "t"):
-        i = [k for k in range(2) if nt.table.axes[0][k] * 1e-9 <= s.w_s][-1]
-        j = [k for k in range(2) if nt.table.axes[1][k] * 1e-12 <= s.load_f][-1]
-        corners = [nt.clipped(i + a, j + b) for a in (0, 1) for b in (0, 1)]
-        if any(corners):
-            assert s.mode == "at" and s.h_v == pytest.approx(min(h_t, 1.6)), where
-        else:
-            assert s.mode == "height", where
-    modes = [s.mode for s, _, _ in verify.unseen_plan(nt, "t")]
-    assert "at" in modes and "height" in modes
-
-
-def test_clipped_grid_point_never_given_to_width_check():
-    """A clipped grid point, and a point whose slope would use a clipped neighbour, are named
-    'clipped head, not checkable' and get no width search."""
-    nt = table([0.01, 0.02, 0.04, 0.08], [0.005, 0.05],
-               [[1.6, 1.6], [1.4, 1.6], [1.2, 1.5], [1.0, 1.3]])
-    plan, named = verify.width_plan(nt, "t")
-    searched = {(round(s.w_s * 1e9, 6), round(s.load_f * 1e12, 6)) for s, _, _ in plan}
-    for i, j in verify.width_points(4, 2):
-        touches = any(nt.clipped(x, j) for x in {max(i - 1, 0), i, min(i + 1, 3)})
-        key = (nt.table.axes[0][i], nt.table.axes[1][j])
-        if touches:
-            assert key not in searched
-            assert any(f"(grid {i},{j})" in f.where and f.note == "clipped head, not checkable"
-                       for f in named)
-    assert all(f.kind == NOT_CHECKABLE and f.ok for f in named)
-    assert searched == {(0.04, 0.005), (0.08, 0.05)}
-
-
-# -- width axis: the 5% bound and the flat-tail rule --------------------------------------------
-@pytest.mark.parametrize("w_direct, ok", [(1.0501, False), (1.0499, True), (0.9499, False),
-                                          (0.9501, True)])
-def test_width_limit_edges(w_direct, ok):
-    f = verify.width_finding("p", 1.0, w_direct)
-    assert f.limit == 5.0 and f.ok is ok, f.line()
+    ax_w, ax_l = nt.table.axes
+    marks = []
+    for p in ci.unseen_plan(nt):
+        i = max(k for k in range(2) if ax_w[k] <= p.w_lib)
+        j = max(k for k in range(2) if ax_l[k] <= p.c_lib)
+        for x, ax, k in ((p.w_lib, ax_w, i), (p.c_lib, ax_l, j)):
+            frac = (x - ax[k]) / (ax[k + 1] - ax[k])
+            assert min(abs(frac - 1 / 3), abs(frac - 2 / 3)) < 1e-9
+        assert p.corner_clipped == any(nt.clipped(i + a, j + b) for a in (0, 1) for b in (0, 1))
+        assert p.table_v == pytest.approx(nt.table(p.w_lib, p.c_lib))
+        marks.append(p.corner_clipped)
+    assert any(marks) and not all(marks)
 
 
 def test_flat_tail_rule_edges():
-    """Checkable when a 5% change of width moves the height (slope from the neighbours) by at
-    least 2 * vdd/1024: at w = 2 ns that needs 62.5 mV over the neighbours 1 and 3 ns; 0.1 mV
-    more is checkable, 0.1 mV less is a flat tail, named as not checkable."""
-    need = 2 * LSB / (0.05 * 2e-9) * 2e-9          # height change over 1..3 ns
-    assert need == pytest.approx(0.0625)
+    """Checkable when a 5% width change moves the height (slope from the neighbours) by at least
+    2 of the check's grid steps: at w = 2 ns over neighbours 1 and 3 ns that is 64 mV; 0.1 mV more
+    is checkable, 0.1 mV less a flat tail, named as not checkable."""
+    need = 2 * STEP / (0.05 * 2e-9) * 2e-9
+    assert need == pytest.approx(0.064)
     for extra, kind in ((1e-4, "checkable"), (-1e-4, "flat tail")):
         nt = table([1.0, 2.0, 3.0], [0.005, 0.05],
                    [[1.0, 1.0], [0.97, 0.97], [1.0 - need - extra, 1.0 - need - extra]])
-        assert verify.width_class(nt, 1, 0)[0] == kind
-        plan, named = verify.width_plan(nt, "t")
+        assert ci.width_class(nt, 1, 0)[0] == kind
+        todo, named = ci.width_plan(nt)
         at_1_1 = [f for f in named if "(grid 1,1)" in f.where]
         if kind == "flat tail":
             assert at_1_1 and at_1_1[0].note.startswith("flat tail, not checkable")
         else:
-            assert not at_1_1 and any(s.w_s == pytest.approx(2e-9) for s, _, _ in plan)
+            assert not at_1_1 and (1, 1) in [(i, j) for i, j, _ in todo]
 
 
-# -- F8 pre-check --------------------------------------------------------------------------------
-def test_settle_width_first_equal_pair_and_clipped_head():
-    """The first width whose height equals the previous one on the vdd/1024 grid; two clipped
-    heights in a row are not a settled pair."""
-    ws = [10e-12 * 2 ** m for m in range(6)]
-    hs = [1.6, 1.6, 1.2, 0.9, 0.9, 0.9]
-    assert verify.settle_width(ws, hs, [h == 1.6 for h in hs], LSB) == ws[4]
-    with pytest.raises(CheckError):
-        verify.settle_width(ws, [1.6, 1.6, 1.2, 1.1, 1.0, 0.95], [True, True] + [False] * 4, LSB)
-    # one grid step apart is not settled, whatever the rounding of k * vdd/1024
-    ks = [700, 600, 477, 476, 475, 475]
-    assert verify.settle_width(ws, [k * 1.6 / 1024 for k in ks], [False] * 6, LSB) == ws[5]
+def test_clipped_head_never_searched():
+    nt = table([0.01, 0.02, 0.04, 0.08], [0.005, 0.05],
+               [[1.6, 1.6], [1.4, 1.6], [1.2, 1.5], [1.0, 1.3]])
+    todo, named = ci.width_plan(nt)
+    for i, j in ci.width_points(4, 2):
+        if any(nt.clipped(x, j) for x in {max(i - 1, 0), i, min(i + 1, 3)}):
+            assert (i, j) not in [(a, b) for a, b, _ in todo]
+            assert any(f"(grid {i},{j})" in f.where and f.note == "clipped head, not checkable"
+                       for f in named)
+    assert all(f.kind == NOT_CHECKABLE and f.ok for f in named)
+    assert [(i, j) for i, j, _ in todo] == [(2, 0), (3, 1)]
 
 
-@pytest.mark.parametrize("w_last, ok", [(1310.72, True), (1310.72 * 1000, False),
-                                        (1310.72 * 1.0499, True), (1310.72 * 1.0501, False),
-                                        (1310.72 * 0.9499, False)])
-def test_last_width_against_settling(w_last, ok):
-    """The Liberty's last width (1 ns units) within 5% of the check's own settling width: a last
-    width 1000 times too large (ps written where ns is meant) fails on value."""
-    f = verify.last_width_finding("inv_8", w_last * 1e-9, 1310.72e-9, UNITS)
-    assert f.ok is ok, f.line()
+# -- each transient: window, direction, read-back, the rules of a run ------------------------------
+@pytest.mark.parametrize("noise", ["VL", "VH"])
+def test_transient_window_and_direction(noise):
+    """tmax = max(1 ps, w/50), the pulse after 10 steps of it, tstop = start + 2w + allow x w; VL
+    rises from 0, VH falls from vdd; the output's extreme is taken towards the other rail."""
+    t = ci.tran_of(arc(noise), VDD, 2e-10, 5e-14, 0.9, 16)
+    assert t.tmax == pytest.approx(4e-12) and t.tstop == pytest.approx(40e-12 + 0.4e-9 + 3.2e-9)
+    vals = dict(t.values)
+    if noise == "VL":
+        assert "[ 0 0.0 4.000000000e-11 0.0 2.400000000e-10 9.000000000e-01" in t.alters[1]
+        assert vals["ext"] == "vecmin(v(y))" and vals["vin"] == "vecmax(v(a))"
+    else:
+        assert "[ 0 1.6 4.000000000e-11 1.6 2.400000000e-10 7.000000000e-01" in t.alters[1]
+        assert vals["ext"] == "vecmax(v(y))" and vals["vin"] == "vecmin(v(a))"
+    assert t.alters[0] == "alter cload = 5.000000000e-14"
+    # F8: points per run are counted whatever the width read: at most 10 + 50 (2 + 1024)
+    for w in (1e-11, 2e-8, 2e-5):
+        for allow in ci.ALLOWS:
+            t = ci.tran_of(arc(noise), VDD, w, 5e-14, 0.9, allow)
+            assert t.tstop / t.tmax <= 10 + 50 * (2 + 1024) + 1e-6
 
 
-# -- worst, in both orders; kinds ---------------------------------------------------------------
-def test_worst_both_orders_and_not_checkable_never_picked():
-    a = Finding("immunity-unseen", "a", 1.0, 1.03, 0.03, 0.05, "V")                  # 0.6
-    b = Finding("immunity-unseen", "b", 1.3, 1.3, 0.56, 0.8, "V", ONE_SIDED)         # 0.7
-    n = Finding("immunity-width", "n", 1.0, 1.0, 99.0, 5.0, "%", NOT_CHECKABLE, "flat tail")
-    assert verify.worst([a, b, n]) is b
-    assert verify.worst([n, b, a]) is b
-    assert verify.worst([n, a]) is a
-    with pytest.raises(CheckError):
-        verify.worst([n])
-    assert n.ok and n.line().startswith("n/c")
+def run_values(p, end, h, noise="VL"):
+    """What a transient prints for the VL arc (Y quiet high): departure p, end departure end."""
+    q_in = 0.0 if noise == "VL" else VDD
+    vin = q_in + max(h, 0.0) if noise == "VL" else q_in - max(h, 0.0)
+    return {"ext": VDD - p, "vend": VDD - end, "vin": vin, "tend": 1e-9}
 
 
-# -- missing or garbled inputs: each fails -----------------------------------------------------
+def test_read_run_rules():
+    a = arc("VL")
+    assert ci.read_run(a, VDD, 0.0, run_values(0.015, 0.0, 0.0))[1]
+    with pytest.raises(CheckError, match="quiet run"):
+        ci.read_run(a, VDD, 0.0, run_values(0.0161, 0.0, 0.0))        # 1% of vdd is 16 mV
+    p, ok, _ = ci.read_run(a, VDD, 0.9, run_values(0.5, 0.25, 0.9))   # back by exactly half
+    assert ok and p == pytest.approx(0.5)
+    p, ok, why = ci.read_run(a, VDD, 0.9, run_values(0.5, 0.2501 + 0.0, 0.9))
+    assert not ok and "back from the peak" in why
+    assert ci.read_run(a, VDD, 0.9, run_values(0.5, 0.0159, 0.9))[1]  # within 1% of its rail
+    with pytest.raises(CheckError, match="input's extreme"):
+        ci.read_run(a, VDD, 0.9, run_values(0.5, 0.0, 0.9, noise="VH"))  # pulsed the wrong way
+    v = run_values(0.5, 0.0, 0.9)
+    del v["vin"]
+    with pytest.raises(CheckError, match="printed no"):
+        ci.read_run(a, VDD, 0.9, v)
+
+
+class ScriptedSession:
+    """Answers transients from a list of (departure, end departure) for the VL arc, recording
+    each window's allowance; an entry "fail" raises TranFailed."""
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.allows = []
+
+    def run(self, tran):
+        _, q, t0, _, tp, vp, t2, _ = (float(x) for x in
+                                      re.search(r"\[ (.*) \]", tran.alters[1]).group(1).split())
+        self.allows.append(round((tran.tstop - t2) / (tp - t0)))
+        a = self.answers.pop(0)
+        if a == "fail":
+            raise TranFailed("t: ngspice: timestep too small")
+        return run_values(a[0], a[1], vp - q)
+
+
+def test_window_retries_are_counted():
+    """A run whose output has not passed its extreme runs again with 16, 128, 1024 widths;
+    passed on the second window it counts; never passed after 1024 widths it fails; a transient
+    that failed in ngspice fails the check."""
+    s = ScriptedSession([(0.5, 0.5), (0.5, 0.1)])
+    runs = ci.TableRuns(s, arc("VL"), VDD, "t")
+    assert runs.peak(2e-10, 5e-14, 0.9) == pytest.approx(0.5)
+    assert s.allows == [2, 16]
+    s = ScriptedSession([(0.5, 0.5)] * 4)
+    with pytest.raises(CheckError, match="after 1024 widths"):
+        ci.TableRuns(s, arc("VL"), VDD, "t").peak(2e-10, 5e-14, 0.9)
+    assert s.allows == [2, 16, 128, 1024]
+    with pytest.raises(CheckError, match="timestep too small"):
+        ci.TableRuns(ScriptedSession(["fail"]), arc("VL"), VDD, "t").peak(2e-10, 5e-14, 0.9)
+
+
+# -- reading the written tables: each missing or garbled input fails --------------------------------
 def _variant(tmp_path, old, new, count=1):
     text = CHECK_LIB.read_text()
     assert text.count(old) >= 1
@@ -215,7 +400,15 @@ def _variant(tmp_path, old, new, count=1):
 
 
 def _read(path, classes=CLASSES):
-    return verify.read_noise_tables(path, Corner.parse(CORNER), classes)
+    return ci.read_noise_tables(path, Corner.parse(CORNER), classes)
+
+
+def test_read_case_tables():
+    """Both groups, mapped to their noise types: _low is VL (Y quiet high), _high VH."""
+    units, tables = _read(CHECK_LIB)
+    assert units.time_s == 1e-9 and units.cap_f == 1e-12 and units.vdd == 1.6
+    assert [(t.arc.noise, t.arc.group, t.arc.out_quiet) for t in tables] == [
+        ("VL", "noise_immunity_low", 1), ("VH", "noise_immunity_high", 0)]
 
 
 def test_missing_noise_immunity_high(tmp_path):
@@ -237,6 +430,14 @@ def test_garbled_values_row(tmp_path):
         _read(p)
 
 
+def test_unclosed_group_fails(tmp_path):
+    text = CHECK_LIB.read_text()
+    p = tmp_path / "cut.lib"
+    p.write_text(text[:text.index("related_pin")])
+    with pytest.raises(CheckError):
+        _read(p)
+
+
 def test_value_above_vdd_and_wrong_template(tmp_path):
     with pytest.raises(CheckError, match="not a height"):
         _read(_variant(tmp_path, '"0.9734375, 1.06875, 1.5765625"', '"0.9734375, 1.06875, 1.7"'))
@@ -245,14 +446,18 @@ def test_value_above_vdd_and_wrong_template(tmp_path):
                        'variable_1 : "input_net_transition";', count=2))
 
 
-def test_header_not_the_corner(tmp_path):
+def test_header_not_the_corner_or_garbled(tmp_path):
     with pytest.raises(CheckError, match="nom_voltage"):
         _read(_variant(tmp_path, "nom_voltage : 1.6;", "nom_voltage : 1.8;"))
     with pytest.raises(CheckError, match="time_unit"):
         _read(_variant(tmp_path, 'time_unit : "1ns";', ""))
+    with pytest.raises(CheckError, match="1xs"):
+        _read(_variant(tmp_path, 'time_unit : "1ns";', 'time_unit : "1xs";'))
+    with pytest.raises(CheckError, match="percentage"):
+        _read(_variant(tmp_path, "output_threshold_pct_rise : 50;", "output_threshold_pct_rise : 150;"))
 
 
-def test_missing_noise_classes_entry(tmp_path):
+def test_missing_or_garbled_noise_classes(tmp_path):
     p = tmp_path / "classes.toml"
     p.write_text('["sky130_fd_sc_hd__inv_8".A.VL]\nstate = ""\n')
     with pytest.raises(CheckError, match=r'inv_8"\.A\.VH'):
@@ -267,247 +472,241 @@ def test_missing_noise_classes_entry(tmp_path):
 def test_side_state_must_set_every_other_input():
     classes = {"c": {"A1": {"VL": {"state": "A2=1"}}}}
     with pytest.raises(CheckError, match="exactly"):
-        verify.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"])
+        checkrun.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"])
     classes["c"]["A1"]["VL"]["state"] = "A2=1,B1=2"
     with pytest.raises(CheckError, match="garbled"):
-        verify.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"])
+        checkrun.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"])
     classes["c"]["A1"]["VL"]["state"] = "B1=0,A2=1"
-    assert verify.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"]) == {"A2": 1, "B1": 0}
+    assert checkrun.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"]) == {"A2": 1, "B1": 0}
 
 
-# -- each run's own record: a failed step fails its point ---------------------------------------
-def fake_records(s: Search, h_true: float, allow=verify.ALLOW_WIDTHS, w_true=None):
-    """The records a correct deck would echo for an inverter whose output (quiet at vdd) fails at
-    heights from h_true up (height mode) or widths from w_true up (width mode)."""
-    lo, hi, steps = s.bounds()
-    meas = {}
-    for n in range(steps + 1):
-        k = 0 if n == 0 else (lo + hi) // 2
-        h = 0.0 if n == 0 else s.h_of(k, 1.6)
-        w = s.w_s if n == 0 else s.w_of(k)
-        fails = n > 0 and (h >= h_true if w_true is None else w >= w_true)
-        ext = 0.3 if fails else (1.3 if n else 1.6)
-        meas.update({f"k_{n}": k, f"h_{n}": h, f"w_{n}": w, f"tstop_{n}": verify.tstop_of(w, allow),
-                     f"tend_{n}": verify.tstop_of(w, allow), f"ext_{n}": ext, f"vend_{n}": 1.6,
-                     f"fail_{n}": 1.0 if fails else 0.0})
-        if n > 0:
-            lo, hi = (lo, k) if fails else (k, hi)
-    return meas
+# -- both checks end to end on a model cell (no ngspice) ----------------------------------------------
+S_MODEL = 0.05                           # the model's logistic P(h): steepness in volts
+SIG = (1 - math.sqrt(1 - 4 * S_MODEL / VDD)) / 2
+OFFSET = -S_MODEL * math.log(SIG / (1 - SIG))   # its unity-gain point lies this far below h0
+WIDTHS = [0.02 * 2 ** i for i in range(10)]     # ns
+LOADS = [0.0005, 0.01, 0.05]                    # pF
 
 
-def test_replay_height_search():
-    s = Search("p", arc(), 5e-15, "height", 1e-9)
-    o = verify.replay(s, UNITS, 2, fake_records(s, 0.9001))
-    h, clipped = verify.direct_height(o, UNITS)
-    assert h == pytest.approx(math.ceil(0.9001 / LSB) * LSB) and not clipped
-    assert [r["k"] for r in o.runs] == [0, 512, 768, 640, 576, 608, 592, 584, 580, 578, 577]
-    o = verify.replay(s, UNITS, 2, fake_records(s, 2.0))
-    assert verify.direct_height(o, UNITS) == (pytest.approx(1.6), True)
+def model_height(noise, w_ns, c_pf):
+    """The model cell's first unity-gain point: a settled height plus a head that decays with
+    width, slower on a heavier load (above vdd: no unity-gain point within the rails)."""
+    settled, head = (0.75, 0.75) if noise == "VL" else (0.86, 0.95)
+    return settled + head * math.exp(-w_ns / (0.05 + 3.0 * c_pf))
 
 
-def test_replay_width_search():
-    s = Search("p", arc(), 5e-15, "width", 1e-9, 0.9)
-    o = verify.replay(s, UNITS, 2, fake_records(s, 0.0, w_true=1.03e-9))
-    w, note = verify.direct_width(o)
-    assert w == pytest.approx(1.03e-9, rel=0.003) and note == ""
-    o = verify.replay(s, UNITS, 2, fake_records(s, 0.0, w_true=5e-9))
-    assert verify.direct_width(o)[1].startswith("no failure up to 2w")
-    assert not verify.width_finding("p", 1.0, verify.direct_width(o)[0] * 1e9).ok
+def model_p(noise, h, w_ns, c_pf):
+    h0 = model_height(noise, w_ns, c_pf) + OFFSET
+    return VDD * (1 / (1 + math.exp(-(h - h0) / S_MODEL)) - 1 / (1 + math.exp(h0 / S_MODEL)))
 
 
-@pytest.mark.parametrize("field, value, match", [
-    ("ext_3", None, "left no"),                        # a run that echoed no extreme
-    ("tend_4", 1e-10, "ended at"),                     # a run that stopped short of tstop
-    ("fail_5", None, "does not follow"),               # a verdict against its own extreme
-    ("k_2", 7, "search asks"),                         # a run off the search path
-    ("ext_0", 1.5, "quiet run"),                       # h = 0 departing 0.1 V
-    ("vend_1", "peak", "not passed its extreme"),      # output still departing at tstop
-    ("tstop_1", 1e-11, "window"),                      # a window other than the stated one
-])
-def test_replay_rejects_a_bad_record(field, value, match):
-    s = Search("p", arc(), 5e-15, "height", 1e-9)
-    meas = fake_records(s, 0.9001)
-    if value is None and field.startswith("ext"):
-        del meas[field]
-    elif value is None:
-        meas[field] = 1.0 - meas[field]
-    elif value == "peak":
-        meas[field] = meas[f"ext_{field.split('_')[1]}"]
-    else:
-        meas[field] = value
-    with pytest.raises(CheckError, match=match):
-        verify.replay(s, UNITS, 2, meas)
+def model_lib(widths=WIDTHS) -> str:
+    """A Liberty of the model cell: heights at the grid points (vdd where above the rails)."""
+    text = CHECK_LIB.read_text()
+    head = text[:text.index("    noise_lut_template")]
+    groups = ""
+    for noise, group in (("VH", "noise_immunity_high"), ("VL", "noise_immunity_low")):
+        rows = ", \\\n".join('"' + ", ".join(f"{min(model_height(noise, w, c), VDD):.6f}"
+                                             for c in LOADS) + '"' for w in WIDTHS)
+        groups += (f"                {group} (\"noise_template_10x3\") {{\n"
+                   f"                    index_1(\"{', '.join(f'{w:g}' for w in widths)}\");\n"
+                   f"                    index_2(\"{', '.join(f'{c:g}' for c in LOADS)}\");\n"
+                   f"                    values({rows});\n                }}\n")
+    return (head + '    noise_lut_template ("noise_template_10x3") {\n'
+            '        variable_1 : "input_noise_width";\n'
+            '        variable_2 : "total_output_net_capacitance";\n    }\n'
+            '    cell ("sky130_fd_sc_hd__inv_8") {\n        pin ("A") {\n'
+            '            direction : "input";\n        }\n        pin ("Y") {\n'
+            '            direction : "output";\n            function : "(!A)";\n'
+            '            timing () {\n' + groups +
+            '                related_pin : "A";\n                timing_type : "combinational";\n'
+            '            }\n        }\n    }\n}\n')
 
 
-def test_failed_entry_fails_the_check(sim):
-    """An entry that failed to run (after its retry) is a CheckError, never a default value."""
-    class Failing:
-        workers = 1
+class ModelSession:
+    """Stands in for pipe.Session: answers each transient from the model cell, reading the
+    height, width and load back from the transient's own alters, and testing its window."""
+    labels: list[str] = []
 
-        def run(self, spec):
-            return {e.key: EntryResult(e.key, False, reason="ngspice: timestep too small")
-                    for e in spec.entries}
-    s = Search("p", arc(), 5e-15, "height", 1e-9)
-    with pytest.raises(CheckError, match="timestep too small"):
-        verify.run_searches(sim.kit, sim.corner, Failing(), UNITS, CELL, "t", [s])
+    def __init__(self, runner, label, template, globals_, includes):
+        assert template == "check_glitch_circuit.sp" and "v_a a 0 pwl" in globals_["SOURCES"]
+        self.runner = runner
+        self.noise = "VL" if "noise_immunity_low" in label else "VH"
+        ModelSession.labels.append(label)
+        runner.counts.decks += 1
 
+    def __enter__(self):
+        return self
 
-def test_deck_declares_its_retry_and_record_test(sim):
-    """The deck spec carries one counted retry that lengthens the allowance after the pulse from
-    2 to 16 pulse widths, and the record test the runner applies to every entry: a good record
-    passes, an output still departing at tstop is a reason to fail the entry."""
-    seen = {}
+    def __exit__(self, *exc):
+        pass
 
-    class Capture:
-        workers = 1
-
-        def run(self, spec):
-            seen["spec"] = spec
-            return {e.key: EntryResult(e.key, True, fake_records(s, 0.9001)) for e in spec.entries}
-    s = Search("p", arc(), 5e-15, "height", 1e-9)
-    out = verify.run_searches(sim.kit, sim.corner, Capture(), UNITS, CELL, "t", [s])
-    assert verify.direct_height(out["p"], UNITS)[0] == pytest.approx(577 * LSB)
-    spec = seen["spec"]
-    assert len(spec.retries) == 1
-    e = spec.entries[0]
-    assert e.values["ALLOW"] == "2" and spec.retries[0].entry_update(e).values["ALLOW"] == "16"
-    good = fake_records(s, 0.9001)
-    assert spec.check(e, good) is None
-    good["vend_1"] = good["ext_1"]
-    assert "not passed its extreme" in spec.check(e, good)
+    def run(self, tran):
+        c = float(re.fullmatch(r"alter cload = (\S+)", tran.alters[0]).group(1))
+        _, q, t0, _, tp, vp, t2, _ = (float(x) for x in
+                                      re.search(r"\[ (.*) \]", tran.alters[1]).group(1).split())
+        w = tp - t0
+        assert tran.tmax == pytest.approx(max(1e-12, w / 50)) and t0 == pytest.approx(10 * tran.tmax)
+        assert any(tran.tstop == pytest.approx(t2 + a * w) for a in ci.ALLOWS)
+        h = vp - q if self.noise == "VL" else q - vp
+        p = model_p(self.noise, h, w / 1e-9, c / 1e-12)
+        self.runner.counts.transients += 1
+        rail = VDD if self.noise == "VL" else 0.0          # Y quiet high under VL
+        return {"ext": rail - p if self.noise == "VL" else p, "vend": rail,
+                "vin": max(vp, q) if self.noise == "VL" else min(vp, q), "tend": tran.tstop}
 
 
-def test_deck_fills_a_pwl_triangle():
-    """The filled deck pulses with PWL (never `pulse`), one alter per run, every placeholder
-    filled, tmax and tstop from the width."""
-    s = Search("p", arc("VH"), 5e-15, "height", 2e-8)
-    e = verify._entry(s, UNITS, 2)
-    g = {k: "x" for k in re.findall(r"@([A-Z][A-Z0-9_]*)@", template_text("check_glitch.sp"))
-         if k not in e.values and k not in ("KEY", "ENTRY_BEGIN", "ENTRY_END")}
-    g.update(TMAX_DIV="50", TMAX_FLOOR="1e-12", T0_STEPS="10")
-    text = fill(template_text("check_glitch.sp"), g, [e])
-    assert "alter @v_a[pwl] = [ 0 $&vq $&t0 $&vq $&tp $&vp $&t2 $&vq ]" in text
-    assert "let vp = 1.6 + (-1) * h" in text and "pulse(" not in text.lower()
-    assert "let tstop = t2 + 2 * w" in text and "if ext > 0.8" in text   # Y quiet low, rises
-    assert e.tstop == pytest.approx(10 * 2e-8 / 50 + 4 * 2e-8)
+@pytest.fixture
+def model(tmp_path, monkeypatch):
+    monkeypatch.setattr(ci, "Session", ModelSession)
+    ModelSession.labels = []
+    lib = tmp_path / "model.lib"
+    lib.write_text(model_lib())
+    runner = Runner(tmp_path / "build", "test", workers=2)
+    return SimpleNamespace(lib=lib, runner=runner, kit=Kit(), corner=Corner.parse(CORNER))
 
 
-# -- ngspice: the check's own bisection against an independent calculation ----------------------
-def dc_half_level(sim) -> float:
-    """The input level at which inv_8's output crosses vdd/2, by a .dc sweep at 1 mV steps."""
-    netlist, ports = sim.kit.subckt(CELL)
-    g = {"MODELS": str(sim.kit.models), "PROCESS": "ss", "TEMP": "125", "NETLIST": f"{CELL}.spice",
-         "VDD": "1.6", "SOURCES": sources(SimpleNamespace(inputs=["A"])),
-         "PORTS": " ".join(node(p) for p in ports), "CELL": CELL}
-    e = Entry("dc_a", {"ALTERS": "", "SRC": "v_a", "OUT": "y", "HALF": "0.8"}, ["vin_half"], "dc")
-    r = sim.runner.run(DeckSpec("dc_half", str(CASES / "dc_half_vdd.sp"), g, [e],
-                                {f"{CELL}.spice": netlist}))["dc_a"]
-    assert r.ok, r.reason
-    return r.measures["vin_half"]
-
-
-def test_bisection_against_dc_sweep(sim):
-    """inv_8 at ss_125C_1v60, 5 fF: a 2 us triangle (quasi-static) fails at the level where the
-    .dc sweep puts the output at vdd/2 (VL), and at vdd minus that level (VH), each within
-    2 * vdd/1024; a 40 ps triangle needs a larger height than the 2 us one. A factor of 2 or a
-    swapped high/low would miss by far more (the two levels differ by 0.12 V)."""
-    v_half = dc_half_level(sim)
-    ss = [Search("vl_wide", arc("VL"), 5e-15, "height", 2e-6),
-          Search("vh_wide", arc("VH"), 5e-15, "height", 2e-6),
-          Search("vl_narrow", arc("VL"), 5e-15, "height", 40e-12)]
-    res = verify.run_searches(sim.kit, sim.corner, sim.runner, UNITS, CELL, "dc_compare", ss)
-    h = {k: verify.direct_height(o, UNITS) for k, o in res.items()}
-    print(f"dc level {v_half:.6f} V; bisection {h}")
-    assert not any(c for _, c in h.values())
-    assert abs(h["vl_wide"][0] - v_half) <= 2 * LSB
-    assert abs(h["vh_wide"][0] - (1.6 - v_half)) <= 2 * LSB
-    assert h["vl_narrow"][0] > h["vl_wide"][0] + 0.1
-    # each search kept its own runs: the quiet run first, then ten steps
-    assert all(len(o.runs) == 11 and not o.runs[0]["fail"] for o in res.values())
-
-
-# -- ngspice: clipped corners, one-sided ---------------------------------------------------------
-def test_clipped_corner_optimistic_fails_pessimistic_passes(sim):
-    """2x2 tables whose (0.04 ns, 0.05 pF) corner is clipped: every unseen point is one-sided and
-    named so. The table 0.15 V below the check's own grid results passes; the _low table 0.2 V
-    above them fails (the cell fails at the table's height)."""
-    good = verify.check_immunity_unseen(CASES / "inv_8_noise_clipped_pessimistic.lib", sim.kit,
-                                        sim.corner, sim.runner, CLASSES)
-    bad = verify.check_immunity_unseen(CASES / "inv_8_noise_clipped_optimistic.lib", sim.kit,
-                                       sim.corner, sim.runner, CLASSES)
-    for f in good + bad:
+def test_both_checks_pass_on_the_model_table(model):
+    """Heights written at the model's unity-gain points: every unseen point within its limit
+    (VH's clipped corner one-sided), the F8 pre-check on value passes, every checkable width
+    within 5%; one session per table and phase."""
+    unseen = ci.check_immunity_unseen(model.lib, model.kit, model.corner, model.runner, CLASSES)
+    for f in unseen:
         print(f.line())
-    assert len(good) == len(bad) == 8
-    assert all(f.kind == ONE_SIDED and "clipped corner" in f.note for f in good + bad)
-    assert all(f.ok for f in good)
-    low_bad = [f for f in bad if "noise_immunity_low" in f.where]
-    assert any(not f.ok for f in low_bad)
-    assert not verify.worst(bad).ok
-
-
-# -- ngspice: both checks on an honest table, and the F8 pre-check on a wrong unit ---------------
-def test_checks_on_the_case_table(sim, tmp_path):
-    """The case tables hold the check's own grid results, so: every two-sided unseen point is
-    within its limit; one-sided points are named; the width check's pre-check finds the
-    Liberty's last widths; every checkable grid point passes; clipped-head and flat-tail points
-    are named and never searched."""
-    unseen = verify.check_immunity_unseen(CHECK_LIB, sim.kit, sim.corner, sim.runner, CLASSES)
-    width = verify.check_immunity_width(CHECK_LIB, sim.kit, sim.corner, sim.runner, CLASSES)
-    for f in unseen + width:
+    assert len(unseen) == 2 * len(ci.unseen_points(10, 3)) and all(f.ok for f in unseen)
+    assert sum(f.kind == ONE_SIDED for f in unseen) >= 1
+    assert all("written as vdd" in f.note for f in unseen if f.kind == ONE_SIDED)
+    assert model.runner.counts.decks == 2
+    width = ci.check_immunity_width(model.lib, model.kit, model.corner, model.runner, CLASSES)
+    for f in width:
         print(f.line())
-    # 18x3 (_low) and 19x3 (_high): 21 points each (the _high walk ends on a last-cell point)
-    assert len(verify.unseen_points(18, 3)) == len(verify.unseen_points(19, 3)) == 21
-    assert len(unseen) == 42
-    assert all(f.ok for f in unseen)
-    assert sum(f.kind == ONE_SIDED for f in unseen) == 5
     pre = [f for f in width if "F8 pre-check" in f.where]
-    assert len(pre) == 2 and all(f.ok for f in pre)
     measured = [f for f in width if f.kind == TWO_SIDED and f not in pre]
     named = [f for f in width if f.kind == NOT_CHECKABLE]
-    assert len(measured) == 14 and all(f.ok for f in measured)
-    assert sum(f.note == "clipped head, not checkable" for f in named) == 8
-    assert sum(f.note.startswith("flat tail") for f in named) == 34
-    assert not {f.where for f in measured} & {f.where for f in named}
+    assert len(pre) == 8 and all(f.ok for f in pre)
+    assert len(measured) >= 6 and all(f.ok for f in measured)
+    assert any(f.note == "clipped head, not checkable" for f in named)
+    assert any(f.note.startswith("flat tail") for f in named)
+    assert len(measured) + len(named) == 2 * len(ci.width_points(10, 3))
+    assert model.runner.counts.decks == 2 + 4
 
-    # ps written where ns is meant: every width 1000 times too large; fails on value at the
-    # pre-check, whose decks come from the cache, and no width search runs
-    text = CHECK_LIB.read_text()
-    def times_1000(m):
-        return 'index_1("' + ", ".join(f"{float(x) * 1000:.10g}" for x in m.group(1).split(",")) + '")'
-    wrong, n = re.subn(r'index_1\("([0-9., ]+)"\)(?=;\n\s+index_2\("0.0005)', times_1000, text)
-    assert n == 2 and wrong.count("2621440") == 1
+
+def test_width_axis_in_ps_fails_the_pre_check(model, tmp_path):
+    """The width axis written 1000 times too large (ps where ns is meant): the F8 pre-check fails
+    on value at the first width, where the table's narrow-pulse height is optimistic; the last
+    width, on the settled tail either way, passes; no width bisection runs."""
     p = tmp_path / "ps_for_ns.lib"
-    p.write_text(wrong)
-    decks = sim.runner.counts.decks
-    f = verify.check_immunity_width(p, sim.kit, sim.corner, sim.runner, CLASSES)
+    p.write_text(model_lib([w * 1000 for w in WIDTHS]))
+    f = ci.check_immunity_width(p, model.kit, model.corner, model.runner, CLASSES)
     for x in f:
         print(x.line())
-    assert len(f) == 2 and not any(x.ok for x in f)
-    assert all(x.error > 99000 for x in f)
-    assert sim.runner.counts.decks == decks
+    assert len(f) == 8
+    first = [x for x in f if "first width" in x.where]
+    assert len(first) == 2 and not any(x.ok for x in first)
+    assert all(x.ok for x in f if "last width" in x.where)
+    assert model.runner.counts.decks == 2 and all("F8" in s for s in ModelSession.labels)
 
 
-def test_main_reports_counts_and_fails_on_missing_table(sim, tmp_path, capsys, monkeypatch):
-    """verify.main: a Liberty lacking a noise table cannot be checked (FAIL, exit 1); on the
-    clipped case the summary names the one-sided count and checks.json carries each kind."""
+def test_optimistic_table_fails_unseen(model, tmp_path):
+    """The model table with _low's 0.64 ns row written 0.1 V high: its unseen points beside it
+    fail (all two-sided there), the _high table's still pass."""
+    text = model_lib()
+    row = '"' + ", ".join(f"{model_height('VL', 0.64, c):.6f}" for c in LOADS) + '"'
+    high = '"' + ", ".join(f"{model_height('VL', 0.64, c) + 0.1:.6f}" for c in LOADS) + '"'
+    assert text.count(row) == 1
+    p = tmp_path / "optimistic.lib"
+    p.write_text(text.replace(row, high))
+    f = ci.check_immunity_unseen(p, model.kit, model.corner, model.runner, CLASSES)
+    bad = [x for x in f if not x.ok]
+    assert bad and all("noise_immunity_low" in x.where and x.kind == TWO_SIDED for x in bad)
+    assert not checkrun.worst(f).ok
+
+
+def test_main_log_and_files(model, tmp_path, capsys, monkeypatch):
+    """verify.main on the model cell: the summary names its counts (one-sided, not checkable,
+    transients and sessions); the log shows at most five lines of each passing kind; checks.txt
+    holds every finding's line; a Liberty lacking a group cannot be checked and fails."""
     from stray_pulse import build
     corner = Corner.parse(CORNER)
     od = build.out_dir(tmp_path, corner, False)
     od.mkdir(parents=True)
     (tmp_path / "tests" / "cases").mkdir(parents=True)
-    (tmp_path / verify.NOISE_CLASSES).write_text(CLASSES.read_text())
+    (tmp_path / checkrun.NOISE_CLASSES).write_text(CLASSES.read_text())
     lib = od / f"{build.library_name(corner)}.lib"
-    text = (CASES / "inv_8_noise_clipped_pessimistic.lib").read_text()
+    lib.write_text(model.lib.read_text())
+    monkeypatch.setattr(verify, "Runner", lambda b, h: model.runner)
+    assert verify.main(tmp_path, model.kit, CORNER, False, ["immunity-width"]) == 0
+    out = capsys.readouterr().out
+    m = re.search(r"PASS immunity-width at ss_125C_1v60: (\d+) figures, (\d+) one-sided, (\d+) not "
+                  r"checkable, worst .*; (\d+) transients run, 0 from the cache, 4 ngspice sessions",
+                  out)
+    assert m, out
+    rows = json.loads((od / "checks.json").read_text())
+    assert int(m.group(3)) > 5 and len(rows) == int(m.group(1)) + int(m.group(3))
+    assert int(m.group(4)) == model.runner.counts.transients > 0
+    assert len([x for x in out.splitlines() if x.startswith("  n/c")]) == 5
+    txt = (od / "checks.txt").read_text().splitlines()
+    assert len(txt) == len(rows) + 1 and txt[-1].startswith("PASS immunity-width")
+    text = lib.read_text()
     a = text.index("                noise_immunity_high (")
     b = text.index("                noise_immunity_low (")
     lib.write_text(text[:a] + text[b:])
-    assert verify.main(tmp_path, sim.kit, CORNER, False, ["immunity-unseen"]) == 1
+    assert verify.main(tmp_path, model.kit, CORNER, False, ["immunity-unseen"]) == 1
     assert "FAIL immunity-unseen: cannot run" in capsys.readouterr().out
 
-    lib.write_text(text)
-    monkeypatch.setattr(verify, "Runner", lambda build, h: sim.runner)
-    assert verify.main(tmp_path, sim.kit, CORNER, False, ["immunity-unseen"]) == 0
-    out = capsys.readouterr().out
-    assert "PASS immunity-unseen at ss_125C_1v60: 8 figures, 8 one-sided, 0 not checkable" in out
-    rows = json.loads((od / "checks.json").read_text())
-    assert len(rows) == 8 and all(r["kind"] == ONE_SIDED and r["ok"] for r in rows)
+
+# -- ngspice: one point of inv_8 against the test's own transients ------------------------------------
+def fixed_step_peaks(kit, runner, noise, w, load, heights):
+    """P at each height by the test's own transients: tests/cases/prop_fixed_step.sp, a fixed
+    step of w/500 (at most 0.2 ps), reltol 1e-5, the pulse at 50 ps, 3 ns after it; the peak
+    departure taken here from the written samples."""
+    netlist, ports = kit.subckt(CELL)
+    t0, step = 50e-12, min(0.2e-12, w / 500)
+    q_in, sign = (0.0, 1.0) if noise == "VL" else (VDD, -1.0)
+    g = {"MODELS": str(kit.models), "PROCESS": "ss", "TEMP": "125", "NETLIST": f"{CELL}.spice",
+         "VDD": "1.6", "SOURCES": sources(SimpleNamespace(inputs=["A"])),
+         "PORTS": " ".join(node(x) for x in ports), "CELL": CELL, "OUT": "y",
+         "LOAD": f"{load:.9e}", "TSTEP": f"{step:.9e}"}
+    tstop = t0 + 2 * w + 3e-9
+    ents = [Entry(f"h{n}", {"ALTERS": "", "SRC": "v_a", "QIN": f"{q_in:g}",
+                            "VP": f"{q_in + sign * h:.9e}", "T0": f"{t0:.9e}",
+                            "TP": f"{t0 + w:.9e}", "T2": f"{t0 + 2 * w:.9e}",
+                            "TSTOP": f"{tstop:.9e}"}, [], "tran", tstop, [f"h{n}.txt"])
+            for n, h in enumerate(heights)]
+    res = runner.run(DeckSpec("own_peaks", str(CASES / "prop_fixed_step.sp"), g, ents,
+                              {f"{CELL}.spice": netlist}))
+    out = []
+    for e in ents:
+        assert res[e.key].ok, res[e.key].reason
+        v = np.array(res[e.key].data[f"{e.key}.txt"])[:, 1]
+        out.append(VDD - v.min() if noise == "VL" else v.max())
+    return out
+
+
+def test_failing_height_against_own_transients(tmp_path):
+    """inv_8 A, VL, ss_125C_1v60, w = 0.2 ns, 50 fF: the check's failing height h_f (0.9008 V when
+    written) against four fixed-step transients of the test's own, a 2 mV central difference: the
+    slope at h_f within 0.02 of 1, and under 1 one grid step (1.6 mV) lower. Measured when
+    written: 1.0128 and 0.99993; the check's own 1.0107 and 0.9982. The slope here grows by
+    about 8 per volt, 0.013 per grid step, so a slope scaled by 2 (a delta off by a factor of
+    2: h_f near 1.0 V or 0.85 V) or the VH height for VL (1.117 V, slope 2.4 there) misses by
+    far more than 0.02."""
+    kit = Kit()
+    runner = Runner(tmp_path / "build", kit.model_hash(), workers=1)
+    corner = Corner.parse(CORNER)
+    w, c = 0.2e-9, 0.05e-12
+    a = arc("VL")
+    g, inc = ci.circuit(kit, corner, a, VDD, c)
+    with Session(runner, "inv_8 VL point", "check_glitch_circuit.sp", g, inc) as s:
+        u = ci.unity_point(ci.TableRuns(s, a, VDD, "inv_8 VL point").curve(w, c))
+    print(u, runner.counts.transients)
+    assert u.found and 0.85 < u.height < 0.95
+    assert u.below < 1.0 <= u.slope
+    assert runner.counts.transients < 60
+    d = 0.002
+    p = fixed_step_peaks(kit, runner, "VL", w, c, [u.height - d / 2, u.height + d / 2,
+                                                     u.height - STEP - d / 2, u.height - STEP + d / 2])
+    s_at, s_below = (p[1] - p[0]) / d, (p[3] - p[2]) / d
+    print(f"h_f {u.height:.4f} V: own slope {s_at:.5f}, one step lower {s_below:.5f}")
+    assert abs(s_at - 1.0) <= 0.02
+    assert s_below < 1.0

@@ -11,14 +11,15 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from stray_pulse import verify
+from stray_pulse import check_propagated as cp, checkrun, verify
 from stray_pulse.bench import node, sources, level_alters
 from stray_pulse.corner import Corner
-from stray_pulse.deck import DeckSpec, Entry, EntryResult, Runner, fill, parse_output, template_text
+from stray_pulse.deck import (Counts, DeckSpec, Entry, EntryResult, Runner, fill, parse_output,
+                              template_text)
 from stray_pulse.kit import Kit
 from stray_pulse.table import Table
-from stray_pulse.verify import (CheckError, LibUnits, NoiseArc, PropDirect, PropPoint, PropTable,
-                                NOT_CHECKABLE, TWO_SIDED)
+from stray_pulse.check_propagated import PropDirect, PropPoint, PropTable
+from stray_pulse.checkrun import CheckError, LibUnits, NoiseArc, NOT_CHECKABLE, TWO_SIDED
 
 CASES = Path(__file__).parent / "cases"
 CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels (architecture, Topology)
@@ -50,7 +51,7 @@ def const_table(peak, width, noise="VL"):
 
 
 def findings(pt, direct):
-    return verify.prop_findings(pt, 0.5, 0.8, 0.01, "test point", direct)
+    return cp.prop_findings(pt, 0.5, 0.8, 0.01, "test point", direct)
 
 
 # -- the unseen-point walk (F3) ----------------------------------------------------------------
@@ -60,7 +61,7 @@ def test_unseen_walk(shape):
     interval of each axis visited, the last interval of all three axes at all 8 fraction triples,
     no point twice. A 10x40x3 table: the walk of 39 points, none in the last cell, plus 8."""
     n1, n2, n3 = shape
-    pts = verify.prop_unseen_points(*shape)
+    pts = cp.prop_unseen_points(*shape)
     assert all(f in (1, 2) for p in pts for f in p[1::2])
     for axis, n in enumerate(shape):
         assert {p[2 * axis] for p in pts} == set(range(n - 1))
@@ -75,10 +76,10 @@ def test_unseen_walk(shape):
 def test_planned_points_are_off_centre():
     """On the case tables the planned widths, heights and loads (library units, and the SI
     values the deck gets) sit at 1/3 or 2/3 of their intervals."""
-    _, tables = verify.read_prop_tables(PROP_LIB, Corner.parse(CORNER), CLASSES)
+    _, tables = cp.read_prop_tables(PROP_LIB, Corner.parse(CORNER), CLASSES)
     for pt in tables:
-        plan = verify.prop_plan(pt, "t")
-        assert len(plan) == len(verify.prop_unseen_points(3, 4, 2)) == 11
+        plan = cp.prop_plan(pt, "t")
+        assert len(plan) == len(cp.prop_unseen_points(3, 4, 2)) == 11
         for p, lib_pt, pos in plan:
             assert (p.w_s, p.h_v, p.load_f) == pytest.approx((lib_pt[0] * 1e-9, lib_pt[1],
                                                               lib_pt[2] * 1e-12))
@@ -122,9 +123,9 @@ def test_worst_picks_the_larger_error_in_both_orders():
     p1, w1 = findings(const_table(0.215, 0.0215), PropDirect(0.2, 0.8, 20e-12))
     p2, _ = findings(const_table(0.218, 0.0215), PropDirect(0.2, 0.8, 20e-12))
     assert w1.error / w1.limit == pytest.approx(0.75) and p2.error / p2.limit == pytest.approx(0.9)
-    assert verify.worst([w1, p2]) is p2 and verify.worst([p2, w1]) is p2
+    assert checkrun.worst([w1, p2]) is p2 and checkrun.worst([p2, w1]) is p2
     w3 = findings(const_table(0.2, 0.0219), PropDirect(0.2, 0.8, 20e-12))[1]   # 0.95
-    assert verify.worst([p2, w3]) is w3 and verify.worst([w3, p2]) is w3
+    assert checkrun.worst([p2, w3]) is w3 and checkrun.worst([w3, p2]) is w3
 
 
 def test_width_under_20_mV_peak_not_checkable():
@@ -135,7 +136,7 @@ def test_width_under_20_mV_peak_not_checkable():
     peak, width = findings(pt, PropDirect(0.0199, 0.8, None))
     assert width.kind == NOT_CHECKABLE and width.ok
     assert "19.9 mV under 20 mV" in width.note and width.line().startswith("n/c")
-    assert verify.worst([width, peak]) is peak
+    assert checkrun.worst([width, peak]) is peak
     _, width = findings(pt, PropDirect(0.0200, 0.8, 50e-12))
     assert width.kind == TWO_SIDED and not width.ok
     with pytest.raises(CheckError, match="no direct width"):
@@ -146,8 +147,8 @@ def test_width_under_20_mV_peak_not_checkable():
 def test_direct_peak_clipped_at_threshold():
     """The check clips a direct departure above the threshold departure (0.8 V at 50% of 1.6 V)
     to it; a departure that reached it is 'above the front', one below it 'below the front'."""
-    assert verify.threshold_departure(arc("VL"), UNITS) == pytest.approx(0.8)
-    assert verify.threshold_departure(arc("VL"), LibUnits(1e-9, 1e-12, 1.0, 1.6, 30.0, 70.0)) \
+    assert cp.threshold_departure(arc("VL"), UNITS) == pytest.approx(0.8)
+    assert cp.threshold_departure(arc("VL"), LibUnits(1e-9, 1e-12, 1.0, 1.6, 30.0, 70.0)) \
         == pytest.approx(1.6 - 1.12)
     d = PropDirect(1.55, 0.8, 0.9e-9)
     assert d.peak_v == 0.8 and d.above
@@ -170,15 +171,15 @@ def test_unclipped_table_fails_above_the_front():
     good = PropTable(arc(), Table(axes, np.minimum(unclipped, 0.8)), width, UNITS)
     w, h, c = 2 / 3, 1.2 + 0.4 / 3, 0.0005 + 0.0495 / 3      # an unseen point of the last cell
     direct = PropDirect(1.58, 0.8, 1.0e-9)
-    f_bad = verify.prop_findings(bad, w, h, c, "last cell", direct)[0]
-    f_good = verify.prop_findings(good, w, h, c, "last cell", direct)[0]
+    f_bad = cp.prop_findings(bad, w, h, c, "last cell", direct)[0]
+    f_good = cp.prop_findings(good, w, h, c, "last cell", direct)[0]
     assert not f_bad.ok and f_bad.error > 0.5 and "above the front" in f_bad.where, f_bad.line()
     assert f_good.ok and f_good.error < 1e-12, f_good.line()
 
 
 # -- reading the written groups: each garbled or missing input fails ---------------------------
 def _read(path):
-    return verify.read_prop_tables(path, Corner.parse(CORNER), CLASSES)
+    return cp.read_prop_tables(path, Corner.parse(CORNER), CLASSES)
 
 
 def _variant(tmp_path, old, new, count=1):
@@ -193,7 +194,7 @@ def test_read_case_tables():
     """Two pairs (VL, VH), values reshaped with index_2 fastest: the string for (index_1 = 2,
     index_2 = 3) of height_low is its 12th, "0.8, 0.485"; height_high (1, 2) is "0.0716, 0.0458"."""
     units, tables = _read(PROP_LIB)
-    assert [pt.groups for pt in tables] == [verify.PROP_GROUPS["VL"], verify.PROP_GROUPS["VH"]]
+    assert [pt.groups for pt in tables] == [cp.PROP_GROUPS["VL"], cp.PROP_GROUPS["VH"]]
     low, high = tables
     assert low.arc.out_quiet == 1 and high.arc.out_quiet == 0
     assert low.height.values.shape == (3, 4, 2)
@@ -262,8 +263,8 @@ def fake_records(p, m=0, dep=0.25, width=60e-12, end_dep=0.001):
     toward the other rail and back to `end_dep` by tstop."""
     q = 1.6 if p.arc.out_quiet else 0.0
     sgn = -1.0 if p.arc.out_quiet else 1.0
-    tstop = verify.prop_tstop(p.w_s, m)
-    t0 = verify.T0_STEPS * max(1e-12, p.w_s / 50)
+    tstop = cp.prop_tstop(p.w_s, m)
+    t0 = cp.T0_STEPS * max(1e-12, p.w_s / 50)
     meas = {}
     for n, d in ((0, 0.0), (1, dep)):
         xed = 1.0 if n and min(d, 0.8) >= 0.02 else 0.0
@@ -280,12 +281,12 @@ def test_replay_good_records_and_clipping():
     from the records; a switched output (departure 1.6 V) is clipped to 0.8 V."""
     for noise in ("VL", "VH"):
         p = point(noise)
-        d = verify.replay_prop(p, UNITS, 0, fake_records(p))
+        d = cp.replay_prop(p, UNITS, 0, fake_records(p))
         assert d.departure_v == pytest.approx(0.25) and d.width_s == pytest.approx(60e-12)
         assert not d.above and len(d.runs) == 2
-        d = verify.replay_prop(p, UNITS, 2, fake_records(p, m=2, dep=1.6, width=0.9e-9))
+        d = cp.replay_prop(p, UNITS, 2, fake_records(p, m=2, dep=1.6, width=0.9e-9))
         assert d.peak_v == pytest.approx(0.8) and d.above
-    d = verify.replay_prop(point(), UNITS, 0, fake_records(point(), dep=0.01))
+    d = cp.replay_prop(point(), UNITS, 0, fake_records(point(), dep=0.01))
     assert d.width_s is None and d.peak_v == pytest.approx(0.01)
 
 
@@ -308,7 +309,7 @@ def test_replay_rejects_a_bad_record(field, value, match):
     else:
         meas[field] = value
     with pytest.raises(CheckError, match=match):
-        verify.replay_prop(p, UNITS, 0, meas)
+        cp.replay_prop(p, UNITS, 0, meas)
 
 
 def test_quiet_offset_and_slow_return():
@@ -319,19 +320,19 @@ def test_quiet_offset_and_slow_return():
     meas = fake_records(p, dep=0.025)
     meas["ext_0"] = meas["vend_0"] = 1.6 - 0.015
     with pytest.raises(CheckError, match="no width can be measured"):
-        verify.replay_prop(p, UNITS, 0, meas)
+        cp.replay_prop(p, UNITS, 0, meas)
     meas = fake_records(p, dep=0.018, end_dep=0.0155)
     meas["ext_0"] = meas["vend_0"] = 1.6 - 0.015
-    assert verify.replay_prop(p, UNITS, 0, meas).width_s is None
+    assert cp.replay_prop(p, UNITS, 0, meas).width_s is None
     meas["vend_1"] = 1.6 - 0.0175
     with pytest.raises(CheckError, match="not come back"):
-        verify.replay_prop(p, UNITS, 0, meas)
+        cp.replay_prop(p, UNITS, 0, meas)
 
 
 def test_unparsed_line_fails_the_entry():
     """A record line ngspice printed garbled is no record: the entry fails in parsing."""
     p = point()
-    e = verify._prop_entry(p, UNITS, 0)
+    e = cp._prop_entry(p, UNITS, 0)
     good = fake_records(p)
     lines = ["ENTRY p", "STATUS p tran2", f"TEND p {good['tend_1']!r}"]
     lines += [f"MEAS p {k} {v!r}" for k, v in good.items()]
@@ -355,7 +356,7 @@ def test_deck_spec_retries_and_failed_entry():
                     for e in spec.entries}
     p = point()
     kit = Kit()
-    out = verify.run_prop_points(kit, Corner.parse(CORNER), Capture(), UNITS, "t", [p])
+    out = cp.run_prop_points(kit, Corner.parse(CORNER), Capture(), UNITS, "t", [p])
     assert out["p"].departure_v == pytest.approx(0.25)
     spec = seen["spec"]
     e = spec.entries[0]
@@ -374,7 +375,7 @@ def test_deck_spec_retries_and_failed_entry():
             return {e.key: EntryResult(e.key, False, reason="not come back", attempts=4)
                     for e in spec.entries}
     with pytest.raises(CheckError, match="1 of 1 points failed to run"):
-        verify.run_prop_points(kit, Corner.parse(CORNER), Failing(), UNITS, "t", [p])
+        cp.run_prop_points(kit, Corner.parse(CORNER), Failing(), UNITS, "t", [p])
 
 
 def test_points_per_run_are_counted():
@@ -383,11 +384,11 @@ def test_points_per_run_are_counted():
     too large (20 us for 20 ns) runs 210 points, not microseconds at a picosecond step."""
     for w in (1e-11, 2e-8, 2e-5):
         tmax = max(1e-12, w / 50)
-        for m in range(verify.PROP_RETRIES + 1):
-            assert verify.prop_tstop(w, m) / tmax <= 10 + 200 + 32e-9 / tmax + 1e-6
-    assert verify.prop_tstop(2e-5, 3) / (2e-5 / 50) == pytest.approx(210.08)
+        for m in range(cp.PROP_RETRIES + 1):
+            assert cp.prop_tstop(w, m) / tmax <= 10 + 200 + 32e-9 / tmax + 1e-6
+    assert cp.prop_tstop(2e-5, 3) / (2e-5 / 50) == pytest.approx(210.08)
     with pytest.raises(CheckError, match="outside the counted"):
-        verify.prop_allow(1e-9, verify.PROP_RETRIES + 1)
+        cp.prop_allow(1e-9, cp.PROP_RETRIES + 1)
 
 
 def test_deck_fills_its_own_template():
@@ -395,7 +396,7 @@ def test_deck_fills_its_own_template():
     clipped at the threshold departure, crossings at half of it; VL's Y falls away and rises
     back."""
     p = point("VL")
-    e = verify._prop_entry(p, UNITS, 0)
+    e = cp._prop_entry(p, UNITS, 0)
     g = {k: "x" for k in re.findall(r"@([A-Z][A-Z0-9_]*)@", template_text("check_prop.sp"))
          if k not in e.values and k not in ("KEY", "ENTRY_BEGIN", "ENTRY_END")}
     g.update(TMAX_DIV="50", TMAX_FLOOR="1e-12", T0_STEPS="10", SRC="v_a", QIN="0", SIGN="1",
@@ -418,6 +419,7 @@ class TableRunner:
 
     def __init__(self, tables):
         self.tables = {pt.arc.noise: pt for pt in tables}
+        self.counts = Counts()           # what verify.main reads for each check's summary
 
     def run(self, spec):
         noise = "VL" if spec.globals["SIGN"] == "1" else "VH"
@@ -439,7 +441,7 @@ def test_check_on_case_tables_and_main(tmp_path, capsys, monkeypatch):
     it after immunity-width and prints its summary with the not-checkable count."""
     _, tables = _read(PROP_LIB)
     runner = TableRunner(tables)
-    f = verify.check_propagated_unseen(PROP_LIB, Kit(), Corner.parse(CORNER), runner, CLASSES)
+    f = cp.check_propagated_unseen(PROP_LIB, Kit(), Corner.parse(CORNER), runner, CLASSES)
     assert len(f) == 44 and all(x.ok for x in f)
     n_nc = sum(x.kind == NOT_CHECKABLE for x in f)
     assert 0 < n_nc < 22
@@ -451,7 +453,7 @@ def test_check_on_case_tables_and_main(tmp_path, capsys, monkeypatch):
     od = build.out_dir(tmp_path, corner, False)
     od.mkdir(parents=True)
     (tmp_path / "tests" / "cases").mkdir(parents=True)
-    (tmp_path / verify.NOISE_CLASSES).write_text(CLASSES.read_text())
+    (tmp_path / checkrun.NOISE_CLASSES).write_text(CLASSES.read_text())
     lib = od / f"{build.library_name(corner)}.lib"
     lib.write_text(PROP_LIB.read_text())
     monkeypatch.setattr(verify, "Runner", lambda build_dir, h: runner)
@@ -511,12 +513,12 @@ def test_direct_run_against_second_simulation(sim):
     pass. At w = 1 ns, h = 1.2 V, 0.5 fF (above inv_8's immunity front) the output switches and
     the check clips its peak to the 0.8 V threshold departure."""
     w, h, c = 0.1e-9, 0.9, 5e-15
-    jobs = [(verify.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vl",
+    jobs = [(cp.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vl",
                                       [PropPoint("vl", arc("VL"), w, h, c),
                                        PropPoint("vl_tall", arc("VL"), 1e-9, 1.2, 0.5e-15)])),
-            (verify.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vh",
+            (cp.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vh",
                                       [PropPoint("vh", arc("VH"), w, h, c)]))]
-    vl, vh = verify._parallel(sim.runner, jobs)
+    vl, vh = checkrun.parallel(sim.runner, jobs)
     dep2, width2 = second_run(sim, "VL", w, h, c)
     d, t = vl["vl"], vl["vl_tall"]
     print(f"check VL {d.departure_v:.5f} V {d.width_s * 1e12:.3f} ps; second {dep2:.5f} V "
@@ -543,7 +545,7 @@ def test_default_checks_follow_what_the_build_wrote(tmp_path):
     assert "--propagation" in note and "req5-propagated-noise" in note
     for text in ("{}", '{"propagated_tables": "all"}', "not json"):
         p.write_text(text)
-        with pytest.raises(verify.CheckError):
+        with pytest.raises(CheckError):
             verify.default_checks(p)
-    with pytest.raises(verify.CheckError):
+    with pytest.raises(CheckError):
         verify.default_checks(tmp_path / "none.json")
