@@ -479,6 +479,9 @@ def liberty_path(project: Path, corner: str, validate: bool) -> Path:
     return out_dir(project, c, validate) / f"{library_name(c)}.lib"
 
 
+FIRST_LINES = 5     # excused or own-row gap lines printed in the log; the rest go to a file
+
+
 def main(project: Path, subset: str | None, gate: bool) -> int:
     """Prints one line per gap and a summary. gate=True: 1 on a gap not excused. gate=False (the
     full list beside signoff/pending until a release run checks it): 0, with each gap's covering
@@ -495,18 +498,31 @@ def main(project: Path, subset: str | None, gate: bool) -> int:
         print(f"manifest: FAIL (cannot run): {exc}")
         return 2
     name = f"subset {subset}" if subset else "full list"
+    # Every gap's line goes to the build's file; the log gets every gap not excused and the
+    # first FIRST_LINES of the rest, with the counts below (the full list is long).
+    lines, shown, printed = [], 0, 0
     for g in res.gaps:
         head = f"gap {g.entry.label()}: {g.reason}"
         if g.excused_by:
-            print(f"{head}; excused: cell left out, on pending as {g.excused_by}")
+            line, quiet = f"{head}; excused: cell left out, on pending as {g.excused_by}", True
         elif not gate and g.own_row:
-            print(f"{head}; pending as own row {g.own_row} (an own row covers a gap in this "
-                  "print only, never at a gate)")
+            line, quiet = (f"{head}; pending as own row {g.own_row} (an own row covers a gap in "
+                           "this print only, never at a gate)"), True
         elif gate and g.own_row:
-            print(f"{head}; NOT EXCUSED (own row {g.own_row} is on pending, but an own row "
-                  "excuses nothing at a gate)")
+            line, quiet = (f"{head}; NOT EXCUSED (own row {g.own_row} is on pending, but an own "
+                           "row excuses nothing at a gate)"), False
         else:
-            print(f"{head}; {'NOT EXCUSED' if gate else 'on no pending row'}")
+            line, quiet = f"{head}; {'NOT EXCUSED' if gate else 'on no pending row'}", False
+        lines.append(line)
+        if not quiet or shown < FIRST_LINES:
+            print(line)
+            shown += quiet
+            printed += 1
+    out = project / "build" / f"manifest-{('subset-' + subset) if subset else 'full'}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    if len(lines) > printed:
+        print(f"manifest {name}: every gap's line is in {out.relative_to(project)}")
     excused = sum(1 for g in res.gaps if g.excused_by)
     own = sum(1 for g in res.gaps if not g.excused_by and g.own_row)
     bare = len(res.gaps) - excused - own
