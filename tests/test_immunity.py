@@ -269,8 +269,9 @@ def test_settle_index():
 
 def test_centre_error_half_bound_and_one_sided():
     """2.5% of the direct height or 10 mV, whichever is larger, is 1.0 (just past: above 1, just
-    inside: below 1, on either side); with a clipped corner or a clipped centre only an
-    optimistic table (above the direct height) counts (R4)."""
+    inside: below 1, on either side); with a clipped corner only an optimistic table (above the
+    direct height) counts (R4); a centre with no unity-gain point fails at no height, so no table
+    value is optimistic there: 0 above and below its written height."""
     ctx = _ctx()
     d = Search(767, 768, 5)                      # 1.2 V: 2.5% = 30 mV binds
     h = 768 * STEP
@@ -287,7 +288,8 @@ def test_centre_error_half_bound_and_one_sided():
     clipped = Search(STEPS, ABOVE, 1, clipped=True, k_w=700)     # written 700 * vdd / 1024
     assert immunity.height(ctx, clipped) == pytest.approx(700 * STEP)
     assert immunity.centre_error(ctx, 700 * STEP - 0.5, clipped, False) == 0.0
-    assert immunity.centre_error(ctx, 700 * STEP + 0.0274, clipped, False) > 1.0
+    assert immunity.centre_error(ctx, 700 * STEP + 0.0274, clipped, False) == 0.0
+    assert immunity.centre_error(ctx, 700 * STEP + 0.0274, clipped, True) == 0.0
 
 
 # -- F10: the last width against the .dc unity-gain input -------------------------------------

@@ -212,8 +212,8 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
         s_end = curve.slope(STEPS)
         if s_end < 1.0:
             return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, notes=[
-                "no unity-gain point within the rails: a wider pulse on a lighter load has none "
-                f"and is written as vdd; slope {s_end:.4f} at vdd"])
+                "no unity-gain point within the rails: a wider pulse on a lighter load has none; "
+                f"written as vdd, slope {s_end:.4f} at vdd"])
         contradicted = 1
         notes.append(f"a wider pulse on a lighter load has no unity-gain point, but here the slope "
                      f"is {s_end:.4g} at vdd: swept from 0")
@@ -430,6 +430,12 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
             return _crossing(curve, pts[-2], STEPS, notes + ["slope reaches 1 at vdd"])
         notes.append("no unity-gain point within the rails: the slope rises to the end (vdd)")
         return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
+    if sec[m] < BAND_FLOOR:
+        # far from a fold: the largest slope's height to the sweep's resolution
+        k = (pts[m] + pts[m + 1]) // 2
+        notes.append(f"no unity-gain point within the rails: largest secant {sec[m]:.4f}, "
+                     f"its interval's middle {k * curve.vdd / STEPS:.4f} V")
+        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes)
     a, b = pts[max(m - 1, 0)], pts[min(m + 2, len(pts) - 1)]
     k, s = _largest_slope(curve, max(a, 1), b, stop_at_one=True)
     if s >= 1.0:
@@ -630,9 +636,8 @@ class _Table:
                                                  self.load_last), ctx.vdd)
             curve.memo[0.0] = self.p0[load]
             lo, hi = bracket(known, w, load)
-            # a wider pulse on a lighter load with no unity-gain point, written as vdd
-            end = any(s.clipped and s.k_w == STEPS for (w2, l2), s in known.items()
-                      if w2 >= w and l2 <= load)
+            # a wider pulse on a lighter load with no unity-gain point within the rails
+            end = any(s.clipped for (w2, l2), s in known.items() if w2 >= w and l2 <= load)
             s = find(curve, lo, hi, guess(known, w, load), slope_step(known, w, load), end)
         except SearchError as exc:
             raise EntryFailed(f"{self.where(w, load)}: {exc}") from exc
@@ -661,11 +666,14 @@ def _table(ctx, known, widths, loads) -> Table:
 
 def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: bool) -> float:
     """Error of the interpolant at a centre as a share of half the bound (2.5% or 10 mV). Where
-    the centre or a corner of its cell has no crossing within the rails, only an optimistic
-    table counts (R4)."""
+    a corner of its cell has no crossing within the rails, only an optimistic table counts (R4);
+    where the centre itself has none, the cell fails at no height there, so no table value is
+    optimistic and the error is 0 (as the own check judges such a point)."""
+    if direct.clipped:
+        return 0.0
     d = height(ctx, direct)
     half = max(HALF_BOUND_PCT / 100 * d, HALF_BOUND_V)
-    if direct.clipped or corners_clipped:
+    if corners_clipped:
         return max(0.0, interp - d) / half
     return abs(interp - d) / half
 
