@@ -1,7 +1,8 @@
-"""Draws the noise-immunity curves of one table of a build: failing height against pulse width,
+"""Draws the noise-immunity curves of one table of a build: the failing height (the first
+unity-gain point of the pulse transfer characteristic, design review R8) against pulse width,
 one curve per load (reports/CORNER.md links the picture). Reads build/.../results.json, the
-tool's written results; clipped entries (no failure within the rails) are drawn as open marks
-at vdd.
+tool's written results; entries with no unity-gain point within the rails (the height of the
+largest slope, vdd where it rises to the end) are drawn as open marks.
 
     python reports/immunity_curves.py build/lib/ss_125C_1v60/results.json OUT.png \
         [--cell sky130_fd_sc_hd__a21oi_1] [--pin A1] [--group noise_immunity_low]
@@ -47,9 +48,9 @@ def main(argv=None) -> int:
         ax.plot(cw, [max(hs)] * len(cw), ls="", marker="o", mfc="none", color=line.get_color())
     ax.set_xscale("log")
     ax.set_xlabel("pulse width at half height (ns)")
-    ax.set_ylabel("failing height (V)")
+    ax.set_ylabel("first unity-gain height (V)")
     ax.set_title(f"{a.cell.split('__')[1]} {a.pin} {a.group}, {res['corner']} "
-                 f"(state {t['state'] or '-'}); open: clipped", fontsize=9)
+                 f"(state {t['state'] or '-'}); open: no unity-gain point within the rails", fontsize=9)
     ax.legend(fontsize=7, title="load", title_fontsize=7)
     ax.grid(True, which="both", lw=0.3)
     fig.tight_layout()

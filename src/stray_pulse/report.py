@@ -197,43 +197,56 @@ def noise_section(res: dict, checks: list) -> list[str]:
         return L
     L += ["Per pin: a symmetric triangle from the related pin's quiet rail, height = departure "
           "from the rail, width = width at half height (base twice that); the other inputs at the "
-          "state above. The value is the lowest height (V) at which the output departs past the "
-          "header's output threshold, by bisection to vdd/1024; vdd means no failure within the "
-          "rails (clipped). The width axis doubles from the cell's smallest NLDM slew until "
-          "successive failing heights of every load differ by less than vdd/1024; its last "
-          "height is compared with the .dc limit (the input level at which the .dc curve of the "
-          "same state puts the output on the threshold).", "",
-          "| cell | table | pin | state | grid | widths (ns) | clipped | last width - .dc limit "
-          "(mV) | centre checks | worst centre (of 5% or 20 mV) | points kept | searches | "
-          "transients per search | decks (model loads) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "state above. Criterion (design review R8): P(h) is the output's peak departure from its "
+          "quiet rail; the value is the first unity-gain point of P, the lowest height on the grid "
+          f"vdd/1024 at which dP/dh, a central difference of two transients {res['slope_delta_mv']:g} mV "
+          "apart, reaches 1, the height one step lower having a slope below 1. Neighbouring entries "
+          "bracket a search where the slope at the bracket's ends says the bracket holds; otherwise "
+          "the entry is swept from 0 every vdd/16 (with a finer sweep where a secant peak may hide a "
+          "band of slope >= 1, design review R11). Where the slope never reaches 1 within the rails "
+          "the entry is the height of the largest slope (vdd where it rises to the end): \"no "
+          "unity-gain point\", one-sided in every check (R4, R9). The width axis doubles from the "
+          "cell's smallest NLDM slew until successive failing heights of every load are equal on "
+          "the grid; its last heights are compared with the unity-gain input of the .dc curve of "
+          "the same state at the same delta (VIL for noise_immunity_low, vdd - VIH for "
+          "noise_immunity_high), within the sum of the resolutions (F10, R12).", "",
+          "| cell | table | pin | state | grid | widths (ns) | no unity-gain point | last width - .dc "
+          "unity point (mV, tolerance) | centre passes | worst centre (of 5% or 20 mV) | points "
+          "kept | searches | swept from 0 | transients per search | slope probes per search | "
+          "sessions (model loads) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     tails = {(cell, t["where"]): t for cell, d in res["cells"].items() for t in d.get("tails", [])}
     for cell, n in tables:
         where = f"{n['pin']} {n['group']} (state {n['state'] or '-'})"
         t = tails.get((cell, where))
-        tail = f"{t['worst_diff_v'] * 1e3:+.2f}" if t and "worst_diff_v" in t else "not compared"
+        tail = (f"{t['worst_diff_v'] * 1e3:+.2f} ({t['tolerance_v'] * 1e3:.3f})"
+                if t and "worst_diff_v" in t else "not compared")
+        n_s = max(n["searches"], 1)
         L.append(f"| {cell.split('__')[1]} | {n['group']} | {n['pin']} | {n['state'] or '-'} | "
                  f"{len(n['index_1'])}x{len(n['index_2'])} | {n['index_1'][0]:g}..{n['index_1'][-1]:g}"
                  f" | {len(n['clipped'])} | {tail} | {n['passes']} | {n['worst_centre_ratio']:.2f} | "
-                 f"{n['entries']} | {n['searches']} | {n['runs'] / max(n['searches'], 1):.1f} | "
-                 f"{n['decks']} |")
+                 f"{n['entries']} | {n['searches']} | {n.get('swept', 0)} | {n['runs'] / n_s:.1f} | "
+                 f"{n.get('bisections', 0) / n_s:.1f} | {n['decks']} |")
     L += ["", f"`make reports` draws one table's curves (height against width, one curve per load) "
           f"with reports/immunity_curves.py: reports/immunity_a21oi_1_{res['corner']}.png."]
     runs = sum(n["runs"] for _, n in tables)
     ents = sum(n["searches"] for _, n in tables)
+    probes = sum(n.get("bisections", 0) for _, n in tables)
     decks = sum(n["decks"] for _, n in tables)
     L += ["", f"All tables: {ents} searches, {runs} transients ({runs / max(ents, 1):.2f} per "
-          f"search, goal 6 or fewer; the h = 0 runs included), {decks} decks, each one model load "
-          f"({decks / len(tables):.1f} per table, goal 1: the base table is one deck, each pass of "
-          "centre checks and its new grid points one more).", ""]
+          f"search, the h = 0 runs and window retries included), {probes} slope probes of two "
+          f"transients each ({probes / max(ents, 1):.2f} per search), {decks} ngspice sessions, "
+          f"each one model load ({decks / len(tables):.1f} per table; a table's runs share one "
+          "session).", ""]
     per: dict[tuple[str, str], list] = {}
     for f in checks:
         if f["check"].startswith("immunity"):
             per.setdefault((f["check"], " ".join(f["where"].split()[:3])), []).append(f)
     if per:
-        L += ["Own checks per table: the worst two-sided error and where; points beside a clipped "
-              "entry (one-sided: one run at the table's height must not fail) with the largest "
-              "output departure they showed against the threshold; points named not checkable.", ""]
+        L += ["Own checks per table: the worst two-sided error and where; one-sided points (a "
+              "corner of the interpolation cell written as vdd, or no unity-gain point in the "
+              "check's own search), where only an optimistic table counts, with the largest "
+              "optimism; points named not checkable.", ""]
         for (chk, tab), fs in sorted(per.items()):
             two = [f for f in fs if f.get("kind", "two-sided") == "two-sided"]
             one = [f for f in fs if f.get("kind") == "one-sided"]
@@ -245,8 +258,8 @@ def noise_section(res: dict, checks: list) -> list[str]:
                              f"{w['unit']} (limit {w['limit']:.3g}){'' if w['ok'] else ' MISS'}")
             if one:
                 w = max(one, key=lambda f: f["error"] / f["limit"])
-                parts.append(f"{len(one)} one-sided, largest departure {w['error']:.3g} V of "
-                             f"{w['limit']:.3g} V{'' if w['ok'] else ' MISS'}")
+                parts.append(f"{len(one)} one-sided, largest optimism {w['error']:.3g} "
+                             f"{w['unit']} (limit {w['limit']:.3g}){'' if w['ok'] else ' MISS'}")
             if nc:
                 parts.append(f"{len(nc)} not checkable")
             L.append(f"- {chk}, {tab}: " + "; ".join(parts))

@@ -1,8 +1,9 @@
 # stray-pulse
 
-A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 in batch mode,
+A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 (batch decks, and one
+session in pipe mode per noise table, whose searches pick each run from the last),
 re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
-design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low`; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
+design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low` at the first unity-gain point of the pulse transfer characteristic; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
 noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
 yet is listed, row by row, in signoff/pending.
 

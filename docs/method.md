@@ -3,12 +3,13 @@
 What the tool does today, section by section, against Shepard and Narayanan, "Noise in Deep
 Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM timing, pin
 capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, the
-topology of the cells (classes and preconditioning), their noise-immunity tables with the own
-checks of those tables, the propagated-noise tables and their own check (built on request; no
+topology of the cells (classes and preconditioning), their noise-immunity tables at the first
+unity-gain point of the pulse transfer characteristic (design review R8) with the own checks of
+those tables, the propagated-noise tables and their own check (built on request; no
 table meets its bound yet, section 10), the manifest of expected tables, and the Liberty writer.
 Where the paper has no counterpart, this file says so. The plan for the whole tool is the
 architecture; the faults found in it are the design review's F1..F15 and, in the built slice,
-R1 (table at the end); the cases of the plan's second review are in "Design review: cases from
+R1 and R8, R9, R11, R12, R13 (table at the end); the cases of the plan's second review are in "Design review: cases from
 the second review of the plan".
 
 ## 1. Corners and what is read from the kit
@@ -76,8 +77,22 @@ basically individual gates. Every deck here simulates one cell.
   project never share a folder, and at most one ngspice per worker, each run as
   `ngspice -b -o ngspice.log deck.sp` (a thin subprocess call; the log keeps ngspice's messages in
   order) with `OMP_NUM_THREADS=1` and `num_threads=1`.
-- The build log and `results.json` count decks, cached decks, model loads, transients, DC sweeps,
-  retried and failed entries, ngspice CPU seconds (from `wait4`) and wall time.
+- Pipe sessions (pipe.py), for searches whose next run depends on the last (the noise-immunity
+  searches of the build and of the own checks): `ngspice -p circuit.sp` in a run folder loads a
+  circuit deck with no `.control` block once, then takes each transient as a block of commands on
+  its standard input (`destroy all`, the `alter` lines, `tran`, `print` of the plot's last time
+  point and the asked vectors with `numdgt` 15; `echo` and `meas` keep six or seven digits, too few
+  for a slope from two runs 4 mV apart), closed by an echoed sentinel. A block fails alone on an
+  ngspice error line, a plot that is not a fresh `tran` plot, a last time point short of `tstop` or
+  a value that is missing or not a number (F6); counted retries with `tmax` a quarter as long, then
+  `method=gear`. A session whose ngspice stopped is started again, counted as a model load. Each
+  block's values (or its failure) are cached under the session's key (the circuit text, included
+  files, model tree hash, ngspice and parser versions) and the block's text, one JSON-lines file
+  per session key; a session whose blocks are all cached starts no ngspice. A session holds one
+  run folder (one worker) while its ngspice runs.
+- The build log and `results.json` count decks (and pipe sessions), cached decks and
+  transients, model loads, transients, DC sweeps, retried and failed entries, ngspice CPU seconds
+  (from `wait4`) and wall time.
 
 ## 3. Time step
 
@@ -204,50 +219,93 @@ test." topology.py reads the cell's transistor netlist and applies that rule.
 
 ## 8. Noise immunity
 
-Shepard and Narayanan, §2.3 (noise tolerance) and §3: the height of a noise pulse a gate tolerates
-depends on its width; a static noise analysis compares each pulse with such a curve.
+Shepard and Narayanan, §2.3 (noise tolerance) and §3.2.2: the height of a noise pulse a gate
+tolerates depends on its width; the paper's noise tolerance is the DC noise margins (unity-gain
+points of the transfer curve) generalised to pulses, and a static noise analysis compares each
+pulse with such a curve.
 
 - Per pin (design review F1): the triangle is on the timing group's related pin alone; the other
   inputs sit at the preconditioned state of section 7. `noise_immunity_low` is the VL case (the
   pin quiet at 0, the pulse rising), `noise_immunity_high` the VH case (quiet at vdd, falling).
 - Pulse: a symmetric PWL triangle from the quiet rail (never `pulse`); height h is its departure
-  from the rail in volts, width w its width at half height, so its base lasts 2w. A run fails when
-  the output departs past the header's output threshold (50% of vdd) at any time. The table's
-  value is the lowest height seen to fail. The same words stand in the Liberty comment above the
-  noise templates.
-- Search: heights on the grid k * vdd/1024. One deck per table (glitch_bisect.sp) holds every
-  entry; the bisection runs inside the deck's `.control` loop and each run echoes a ROW record
-  (k, the output's extreme, its end value, the last time point), which immunity.py replays under
-  the deck's rule: a run off the rule, a run that ended short, or a passing run whose output had
-  not come back below half its peak departure by the end fails the entry. Entries start from the
-  bracket their neighbours give: a height that failed at the narrower width fails here (a wider
-  triangle of the same height holds a time-shifted copy of the narrower one), and one that passed
-  on the lighter load passes here. A run that breaks that bracket is counted and the search goes
-  on. Runs per entry: at most 10 on a bracket within the rails; 11 where no neighbour bounds the
-  entry from above, since 1024 heights and "no failure within the rails" are 1025 outcomes.
+  from the rail in volts, width w its width at half height, so its base lasts 2w.
+- Criterion (design review R8): P(h) is the output's peak departure from its quiet rail, towards
+  the other rail, for the triangle of height h at (w, load): the pulse transfer characteristic
+  (the paper's Figure 7). The failing height is its first unity-gain point, the smallest h at
+  which dP/dh reaches 1; above it the stage amplifies the noise. dP/dh is the central difference
+  (P(h + 2 mV) - P(h - 2 mV)) / 4 mV of two transients (delta 4 mV, `bench.SLOPE_DELTA_V`). The
+  written value is the lowest height on the grid k * vdd/1024 whose slope was seen to reach 1,
+  the height one step lower having a slope below 1. The first version's criterion (the output
+  past the header's 50% threshold) is withdrawn: between the two points the peak rises with the
+  DC gain, and no propagated table can be interpolated across that front. The same words stand
+  in the Liberty comment above the noise templates.
+- "Fails at h" means that a crossing exists at or below h, and is never read from the slope at
+  one height (R11): a slope of 0.8 at h says nothing of a band of slope above 1 lower down.
+- Search of an entry (immunity.py, `find`):
+  - Neighbours' bracket (R13): the known entries give, by monotony (the failing height falls with
+    width and rises with load), a height with no crossing beneath it (the largest lower end of
+    the entries at a wider pulse on a lighter load) and one at or above a crossing (the lowest
+    upper end at a narrower pulse on a heavier load), and a guess of the crossing (bilinear
+    inside a known cell, else kA + kB - kC from the narrower width, the lighter load and their
+    corner). Probes of the slope close the bracket to one grid step, the first at the guess; the
+    second steps by the neighbours' change of slope per grid step, later ones by false position
+    between the bracket's measured ends, and a plain halving wherever two probes have not halved
+    the bracket, so it closes within 30 probes. The ends the result leans on are measured: below
+    1 at the lower, at least 1 at the upper (checked, not assumed). An end on the wrong side
+    sends the entry to the sweep and is counted ("contradicted").
+  - Sweep from 0 where no bracket holds: P every vdd/16 rising until a secant reaches 1 (between
+    two heights whose secant is at least 1 the slope reaches 1, by the mean value theorem). A
+    secant below that interval that is a local maximum of at least 0.5 may hide a band of slope
+    >= 1 narrower than two sweep steps: the intervals around it are swept again every vdd/128
+    (R11). The first interval whose secant reaches 1 gives the bracket: its upper end where the
+    slope there reaches 1, else the point of largest slope inside it (golden sections) where that
+    reaches 1; its lower end, stepped down by vdd/128 while the slope there is at least 1.
+  - No unity-gain point within the rails (R9): where no secant and no probed slope reaches 1,
+    the entry is the height of the largest slope among the slope's interior maxima and vdd: vdd
+    where the slope rises to the end, else the maximum found by golden sections over the three
+    intervals around the largest secant. Such entries are listed and one-sided in every check
+    (R4); as the largest slope passes through 1 with width or load, the first crossing and that
+    height meet, so the table has no jump at such a fold. Deviation from R9: a slope largest at
+    h = 0 and falling from there is written as vdd, not as a height near 0, which would say that
+    every glitch fails (a21oi_1 A1 VH at ss_125C_1v60, 10 ps, 3.4 fF: P peaks at 27 mV near
+    1.2 V, its slope 0.036 at 0 and falling; run of the build during this issue). And where an
+    entry at a wider pulse on a lighter load has no unity-gain point and is written as vdd, none
+    is here either (monotony): the entry is vdd once its slope at vdd is below 1 (measured), with
+    no sweep for the largest slope's height.
+- Each search's notes (bracket broken, band swept again, no unity-gain point) go to results.json.
 - h = 0 first (F5): the first entry of every load column runs h = 0 alone, and the output must stay
-  within 1% of vdd of its rail; otherwise every entry of that column fails and the table is not
-  written. The h = 0 run does not depend on the width, so one per column serves all.
-- Clipped entries (R4): an entry that does not fail at full swing is written as vdd and listed
-  as "no failure within the rails"; every check treats it one-sidedly.
-- Width axis (F10): widths double from the cell's smallest NLDM slew (0.01 ns for these cells),
-  at most 28 times; a load column ends where two successive failing heights within the rails are
-  equal on the grid (they differ by less than vdd/1024), and the table's axis ends at the largest
-  such width over its loads. A column that never settles fails the table. The failing height
-  closes on its limit slowly (roughly as 1/w), so the axes end at 42 to 84 us at ss_125C_1v60 on
-  the heaviest loads (the CI runs of commits 650aaef and b235b0e on a clean clone; reports/ss_125C_1v60.md is the second's). At the last width the bisection's bracket (written
-  height less one step, written height] must lie within one step of the DC limit: the input level
-  at which the `.dc` transfer curve of the same pin and state (rising sweep for VL, falling for
-  VH, 1 mV step) puts the output on the same threshold; otherwise the cell is left out.
+  within 1% of vdd of its rail at its extreme and at the end; otherwise the table fails.
+- Window of a run: `tmax` 1/50 of the pulse width, never below 1 ps; the window after the base is
+  0.1 ns plus 0.5 ns times the load over the cell's largest load. A run counts only where the
+  output has come back from its extreme by a quarter of its peak departure (or sits within 1% of
+  vdd of its rail) at the end, so the peak was seen; otherwise it runs again with windows 4, 16
+  and 64 times as long (counted); past the last the table fails. A single pulse drives the output
+  one way and then the quiet input pulls it back, so once the output turns the peak is over.
+- Width axis (F10, R12): widths double from the cell's smallest NLDM slew (0.01 ns for these
+  cells), at most 28 times; a load column ends where two successive failing heights with a
+  crossing are equal on the grid, the table's axis at the largest such width over its loads. At
+  the last width every written height with a crossing is compared with the unity-gain input of
+  the `.dc` transfer curve of the same pin and state, taken with the same 4 mV central difference
+  (margins.py, `unity_at_delta`): VIL of the rising sweep for VL, vdd - VIH of the falling sweep
+  for VH. Tolerance, the sum of the stated resolutions: the end rule's residual (successive
+  heights equal on the grid: up to one grid step; the failing height closes on its limit roughly
+  as 1/w, so the remaining distance is about the last difference), the bisection step (the
+  crossing lies within one grid step below the written height) and the `.dc` sweep's step (1 mV):
+  2 vdd/1024 + 1 mV, 4.125 mV at 1.6 V. A miss leaves the cell out; the report gives the
+  difference in mV per table.
 - Loads: the cell's shipped NLDM load axis (index_2).
 - Centre checks: at the centre of every grid interval a search is run and compared with the
   bilinear interpolant; where it misses half the bound (2.5% of the direct height or 10 mV,
-  whichever is larger; one-sided where the centre or a corner of its cell is clipped) the
-  interval gains its midpoint on both axes and the new grid points run in one more deck; at most
-  3 passes. A table whose last check exceeds the full bound (5% or 20 mV) leaves its cell out.
-- Time step: `tmax` is 1/50 of the pulse's edge (its width w), never below 1 ps; the window after
-  the base is 0.5 ns plus 3 ns times the load over the cell's largest load (a quarter of the NLDM
-  allowance), and a counted retry makes it four times as long, then `method=gear`.
+  whichever is larger; one-sided where the centre or a corner of its cell has no unity-gain
+  point), the midpoints of that cell's four edges are run and the axis whose one-dimensional
+  interpolation misses there gains its midpoint (both where both miss or neither does), as the
+  NLDM refinement does; at most 3 passes. A table whose last check exceeds the full bound (5% or
+  20 mV) leaves its cell out.
+- Runs: every run of a table goes through one ngspice session in pipe mode (pipe.py,
+  `glitch_circuit.sp`): the models load once per table, each run is a block of commands (alter
+  the load and the pulse, `destroy all`, `tran`, print the output's extreme and end value at full
+  precision), and each block's values are cached (section 2). The run folder's `commands.sp`
+  repeats a session by hand: `ngspice -p circuit.sp < commands.sp`.
 - Liberty: `noise_lut_template` (`variable_1 : input_noise_width; variable_2 :
   total_output_net_capacitance`) per grid size, and `noise_immunity_high` / `noise_immunity_low`
   in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
@@ -259,27 +317,42 @@ depends on its width; a static noise analysis compares each pulse with such a cu
 
 ## 9. Own checks of the noise-immunity tables
 
-verify.py reads the written Liberty (its own units), the kit's netlists and
-tests/cases/noise_classes.toml, and runs its own deck (check_glitch.sp); it never reads the tool's
-tables, decks or topology.py.
+check_immunity.py reads the written Liberty (its own units), the kit's netlists and
+tests/cases/noise_classes.toml, and runs its own circuit (`check_glitch_circuit.sp`) in its own
+pipe sessions; it never reads the tool's tables, searches, decks or topology.py. It has its own
+definitions of the same criterion: the slope over 6 mV (transients at h -/+ 3 mV), heights on the
+grid k * vdd/1000, a sweep from 0 every vdd/25 with its own band rule (a secant local maximum of
+at least 0.4 swept again every vdd/200), bisection on the slope to one grid step, the largest
+slope found by golden sections where no secant reaches 1. Its window: `tmax` = max(1 ps, w/50),
+the pulse after 10 steps of `tmax`, `tstop` = start + 2w + ALLOW w with ALLOW 2, then 16, 128 and
+1024 (counted) until the output is back from its extreme by half its peak departure or within 1%
+of vdd of its rail; the input's own extreme is read back and must be the pulse asked for. So a
+wrong unit cannot make a run last hours (F8).
 
 - Unseen points (F3): per table, points at 1/3 and 2/3 of intervals, never at the centres the
   refinement ran: a walk that visits every width and load interval once with alternating
   fractions, plus the last interval of both axes at all four fraction pairs. At each, the check's
-  own bisection (h = 0 first, then 10 steps from 0 to vdd); error = |table - direct|, at most 5% of
-  the direct height or 20 mV, whichever is larger. A gate: it fails CI when missed.
-- Clipped entries (R4): a point whose interpolation cell holds a clipped corner gets one direct
-  run at the interpolated height, capped at vdd, which must not fail; such points are counted and
-  named one-sided. A direct search that finds no failure below vdd is judged one-sidedly too.
-- Width axis (F3, F10): at a checkerboard of grid points, bisection on width (geometric, w/2 to
-  2w, 8 steps) for the width that fails at the tabulated height; within 5% of the axis value.
-  Points where a 5% width change moves the table's height by less than 2 x vdd/1024 (flat tail)
-  and clipped points or points beside them (clipped head) are named as not checkable.
-- Before any width search (F8), the Liberty's last width is compared with the width where the
-  check's own immunity settles: its own doubling sequence from 10 ps at the table's heaviest load,
-  ending at the first equal pair of failing heights within the rails; within 5%.
-- Check decks take `tmax` = max(1 ps, w/50) and `tstop` = start + 2w + 2w (a counted retry: 16w),
-  so a wrong unit cannot make a run last hours.
+  own search; two-sided error |table - direct| at most 5% of the direct height or 20 mV,
+  whichever is larger. One-sided (only an optimistic table counts) where a corner of the point's
+  interpolation cell is written as vdd (R4); where the check's own search finds no unity-gain
+  point within the rails the cell holds every height, no table value is optimistic, and the
+  point is named one-sided with the check's largest slope and its height. A gate: it fails CI
+  when missed.
+- Width axis (F3, F10): at a checkerboard of grid points, the narrowest width that fails at the
+  tabulated height, by geometric bisection on width from [0.95 w, 1.05 w] (three halvings where
+  its ends behave, else widened to [w/2, 2w]); within 5% of the axis value. "Fails at h": a slope
+  >= 1 at h proves it; otherwise the check's sweep from 0 up to h decides (R11). Points where a 5%
+  width change moves the table's height by less than 2 of the check's grid steps (flat tail),
+  points at or beside an entry written as vdd (clipped head) and points where the check finds no
+  unity-gain point are named as not checkable.
+- Before any width search (F8), on value: the check's own failing height at the Liberty's first
+  width (lightest load) and last width (lightest and heaviest loads) against the table's entries
+  there, and at twice the last width against the last (the axis ends on the settled tail), each
+  within 5% or 20 mV. With the check's own delta and grid its settling width no longer matches the
+  build's to 5% (the settle point moves by a doubling), so the pre-check compares heights, not
+  settling widths; a width axis 1000 times off fails at the first width in seconds.
+- The log prints every failure, and per check the counts and the first five one-sided and
+  not-checkable lines; every finding's line is in the build's checks.txt.
 
 ## 10. Propagated noise
 
@@ -482,19 +555,24 @@ Every fault of the design review, and what shows its fix in this repository.
 
 | # | fault | shown by |
 |---|---|---|
-| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 deck pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
+| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
 | F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1): the height axis runs from 0 to vdd and the table holds the peak clipped at the output threshold's departure, continuous across the front (section 10); `tests/test_propagation.py::test_s1_entries_above_the_front_are_the_threshold_below_the_measured_peak`, `tests/test_propagation_sim.py::test_above_the_front_the_entry_is_the_threshold` (inv_8 in ngspice), `tests/test_verify_prop.py::test_direct_peak_clipped_at_threshold`, `test_unclipped_table_fails_above_the_front`; the unseen-point check on every propagated table is built (section 11) but runs on no table in CI: no table meets its bound yet (the pilot, section 10) |
-| F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_positions_are_off_centre`; fault 2 caught on value by `signoff run` |
+| F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run` |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
 | F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8 and a21oi_1 at both CI corners, their noise-immunity tables at ss_125C_1v60 (the manifest's CI subset); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s |
-| F8 | Widths in the wrong unit drove the checks to runs of hours. | check decks with `tmax` and `tstop` from the width, and the last-width pre-check (section 9); `tests/test_verify_noise.py::test_last_width_against_settling`, `test_settle_width_first_equal_pair_and_clipped_head`; fault 2 caught on value by `signoff run` |
+| F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
-| F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last bracket lies within one step of the `.dc` limit (section 8); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
+| F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
-| F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients; reports/ss_125C_1v60.md); immunity: one deck per table for the base grid, one more per pass of centre checks and per pass's new grid points, counted in the report |
+| F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients); immunity: one pipe session per table, its models loaded once (section 8), counted in the report |
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one deck per (table, load) sweeps heights with the front bisected in the deck, the height axis placed from the measured curves, width and load refined by centre checks, counted passes (section 10); `tests/test_propagation.py::test_axis_gathers_at_the_front_and_holds_half_the_bound`, the replay tests there; the pilot's run count and the misses of each pass: reports/propagation_pilot_ss_125C_1v60.md. The pilot shows the fix is not enough: see section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
 | R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
+| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain not built yet (requirement 5) |
+| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd` |
+| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |
+| R12 | F10 at one step rejected correct tables. | the tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 8); `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
+| R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; CI minutes in the closing note of the issue |
