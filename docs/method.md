@@ -263,15 +263,18 @@ pulse with such a curve.
   - No unity-gain point within the rails (R9): where no secant and no probed slope reaches 1,
     the entry is the height of the largest slope among the slope's interior maxima and vdd: vdd
     where the slope rises to the end, else the maximum found by golden sections over the three
-    intervals around the largest secant. Such entries are listed and one-sided in every check
+    intervals around the largest secant where that secant is at least 0.5 (near a fold), and the
+    middle of the largest secant's interval (the sweep's resolution, vdd/16) where it is below
+    0.5: far from a fold the height only has to say that nothing fails. Such entries are listed and one-sided in every check
     (R4); as the largest slope passes through 1 with width or load, the first crossing and that
     height meet, so the table has no jump at such a fold. Deviation from R9: a slope largest at
     h = 0 and falling from there is written as vdd, not as a height near 0, which would say that
     every glitch fails (a21oi_1 A1 VH at ss_125C_1v60, 10 ps, 3.4 fF: P peaks at 27 mV near
-    1.2 V, its slope 0.036 at 0 and falling; run of the build during this issue). And where an
-    entry at a wider pulse on a lighter load has no unity-gain point and is written as vdd, none
-    is here either (monotony): the entry is vdd once its slope at vdd is below 1 (measured), with
-    no sweep for the largest slope's height.
+    1.2 V, its slope 0.036 at 0 and falling; a build run while this was written). And where an
+    entry at a wider pulse on a lighter load has no unity-gain point, none is here either
+    (monotony): the entry is vdd once its own slope at vdd is below 1 (measured), with no sweep
+    for the largest slope's height. So the largest slope's height is searched only at the edge of
+    the region with no unity-gain point, where R9 needs it.
 - Each search's notes (bracket broken, band swept again, no unity-gain point) go to results.json.
 - h = 0 first (F5): the first entry of every load column runs h = 0 alone, and the output must stay
   within 1% of vdd of its rail at its extreme and at the end; otherwise the table fails.
@@ -296,8 +299,8 @@ pulse with such a curve.
 - Loads: the cell's shipped NLDM load axis (index_2).
 - Centre checks: at the centre of every grid interval a search is run and compared with the
   bilinear interpolant; where it misses half the bound (2.5% of the direct height or 10 mV,
-  whichever is larger; one-sided where the centre or a corner of its cell has no unity-gain
-  point), the midpoints of that cell's four edges are run and the axis whose one-dimensional
+  whichever is larger; one-sided where a corner of its cell has no unity-gain point; no error
+  where the centre itself has none, since the cell fails at no height there), the midpoints of that cell's four edges are run and the axis whose one-dimensional
   interpolation misses there gains its midpoint (both where both miss or neither does), as the
   NLDM refinement does; at most 3 passes. A table whose last check exceeds the full bound (5% or
   20 mV) leaves its cell out.
