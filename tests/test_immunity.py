@@ -573,3 +573,20 @@ def test_f5_failing_h0_fails_the_table(monkeypatch, tmp_path):
         _build(monkeypatch, tmp_path, [light, heavy], p0=0.0161)
     it = _build(monkeypatch, tmp_path, [light, heavy], p0=0.0159)
     assert it.table.axes[0][-1] == pytest.approx(0.01 * 2 ** 5)
+
+
+def test_peak_vertex_against_a_parabola_written_out():
+    """The extreme between samples: y = 1.5 - 4e18 (t - 0.31 ns)^2 sampled at 0.25, 0.30 and
+    0.35 ns has its vertex at 0.31 ns, 1.5 V (the sampled extreme is 1.4996 V); an end sample
+    and three samples on a line give None, and peak_value then keeps the sampled extreme."""
+    f = lambda t: 1.5 - 4e18 * (t - 0.31e-9) ** 2
+    ts = (0.25e-9, 0.30e-9, 0.35e-9)
+    got = immunity.vertex(ts, tuple(f(t) for t in ts))
+    assert got == pytest.approx(1.5, abs=1e-12)
+    assert immunity.vertex(ts, (0.1, 0.2, 0.3)) is None
+    v = {"ext": f(0.35e-9), "ix": 2, "ia": 1, "ib": 2, "ta": 0.25e-9, "tx": 0.35e-9,
+         "tb": 0.35e-9, "ya": f(0.25e-9), "yb": f(0.35e-9)}
+    assert immunity.peak_value(v) == v["ext"]
+    v.update(ix=1, ia=0, ib=2, ta=ts[0], tx=ts[1], tb=ts[2], ya=f(ts[0]), ext=f(ts[1]),
+             yb=f(ts[2]))
+    assert immunity.peak_value(v) == pytest.approx(1.5, abs=1e-12)

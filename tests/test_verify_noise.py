@@ -710,3 +710,15 @@ def test_failing_height_against_own_transients(tmp_path):
     print(f"h_f {u.height:.4f} V: own slope {s_at:.5f}, one step lower {s_below:.5f}")
     assert abs(s_at - 1.0) <= 0.02
     assert s_below < 1.0
+
+
+def test_extreme_between_samples_written_out():
+    """The check's quadratic through the sampled extreme and its neighbours: y = 0.2 + 3e18
+    (t - 1.04 ns)^2 sampled at 1.00, 1.05 and 1.12 ns has its minimum 0.2 V at 1.04 ns; an end
+    sample keeps the sampled extreme."""
+    from stray_pulse.check_immunity import extreme
+    f = lambda t: 0.2 + 3e18 * (t - 1.04e-9) ** 2
+    v = {"kl": 4, "kx": 5, "kr": 6, "tl": 1.00e-9, "tx": 1.05e-9, "tr": 1.12e-9,
+         "yl": f(1.00e-9), "ext": f(1.05e-9), "yr": f(1.12e-9)}
+    assert extreme(v) == pytest.approx(0.2, abs=1e-12)
+    assert extreme({**v, "kx": 6, "kr": 6}) == v["ext"]

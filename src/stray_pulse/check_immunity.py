@@ -458,7 +458,37 @@ def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: 
                 tstop, tmx,
                 (("ext", f"{'vecmin' if arc.out_quiet else 'vecmax'}(v({out}))"),
                  ("vend", f"v({out})[length(time)-1]"),
-                 ("vin", f"{'vecmax' if arc.noise == 'VL' else 'vecmin'}(v({pin}))")))
+                 ("vin", f"{'vecmax' if arc.noise == 'VL' else 'vecmin'}(v({pin}))"),
+                 # the sampled extreme's index and its two neighbours (clamped to the ends)
+                 ("kx", f"vecmax((v({out}) eq ext) * vector(length(time)))"),
+                 ("kl", "kx - 1 + (kx eq 0)"), ("kr", "kx + 1 - (kx eq (length(time) - 1))"),
+                 ("yl", f"v({out})[kl]"), ("yr", f"v({out})[kr]"),
+                 ("tl", "time[kl]"), ("tx", "time[kx]"), ("tr", "time[kr]")))
+
+
+def extreme(v: dict[str, float]) -> float:
+    """The output's extreme from the quadratic through the sampled extreme and its two
+    neighbours (Lagrange form, the check's own); the sampled extreme where it is an end sample or
+    the quadratic's turning point falls outside the three samples. The time step samples the
+    peak; a slope over 6 mV needs the peak itself."""
+    if not (v["kl"] < v["kx"] < v["kr"]):
+        return v["ext"]
+    # times taken from the sampled extreme's, so the quadratic's coefficients stay well scaled
+    xs = (v["tl"] - v["tx"], 0.0, v["tr"] - v["tx"])
+    ys = (v["yl"], v["ext"], v["yr"])
+    (x0, x1, x2), (y0, y1, y2) = xs, ys
+    den = (x0 - x1) * (x0 - x2) * (x1 - x2)
+    if den == 0.0:
+        return v["ext"]
+    a = (x2 * (y1 - y0) + x1 * (y0 - y2) + x0 * (y2 - y1)) / den
+    b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
+    if a == 0.0:
+        return v["ext"]
+    xv = -b / (2 * a)
+    if not (x0 <= xv <= x2):
+        return v["ext"]
+    c = y1 - a * x1 * x1 - b * x1
+    return a * xv * xv + b * xv + c
 
 
 def read_run(arc: NoiseArc, vdd: float, h: float, v: dict[str, float]) -> tuple[float, bool, str]:
@@ -478,6 +508,8 @@ def read_run(arc: NoiseArc, vdd: float, h: float, v: dict[str, float]) -> tuple[
     p = sign * (ext - rail)
     d_end = sign * (vend - rail)
     back = p - d_end
+    if "kx" in v:
+        p = sign * (extreme(v) - rail)
     if h == 0.0 and (abs(p) > QUIET_FRACTION * vdd or abs(d_end) > QUIET_FRACTION * vdd):
         raise CheckError(f"the quiet run (h = 0) departs {p:.4g} V from the rail, {d_end:.4g} V "
                          f"at the end: more than 1% of vdd (F5)")
@@ -534,6 +566,7 @@ def circuit(kit: Kit, corner: Corner, arc: NoiseArc, vdd: float,
          "PROCESS": corner.process, "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
          "NETLIST": f"{arc.cell}.spice", "VDD": f"{vdd!r}", "SOURCES": "\n".join(src),
          "PORTS": " ".join(node(p) for p in ports), "CELL": arc.cell, "OUT": node(arc.output),
+         "SAVE": f"v({node(arc.output)}) v({node(arc.pin)})",
          "LOAD0": f"{load0_f:.9e}"}
     return g, {f"{arc.cell}.spice": netlist}
 

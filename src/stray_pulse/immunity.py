@@ -461,16 +461,55 @@ def departure(case: Case, ext: float) -> float:
     return case.quiet_out - ext if case.quiet_out > 0 else ext - case.quiet_out
 
 
+def vertex(ts: tuple[float, float, float], ys: tuple[float, float, float]) -> float | None:
+    """The extreme of the parabola through three samples (t ascending) around a sampled extreme:
+    the time step samples the output's peak, and a slope from two runs 4 mV apart needs the peak
+    itself, not the nearest sample (a sampled peak moved failing heights by a few mV between
+    neighbouring widths). None where the samples do not bracket an extreme (the sample at the
+    end of the window, or three points on a line)."""
+    (t0, t1, t2), (y0, y1, y2) = ts, ys
+    if not (t0 < t1 < t2):
+        return None
+    d1 = (y1 - y0) / (t1 - t0)
+    d2 = (y2 - y1) / (t2 - t1)
+    a = (d2 - d1) / (t2 - t0)
+    if a == 0.0 or d1 * d2 > 0:
+        return None
+    # y = y1 + b (t - t1) + a (t - t1)^2 with b the slope at t1 of the parabola
+    b = d1 + a * (t1 - t0)
+    tv = t1 - b / (2 * a)
+    if not (t0 <= tv <= t2):
+        return None
+    return y1 + b * (tv - t1) + a * (tv - t1) ** 2
+
+
 def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load_last: float,
          mult: float) -> Tran:
     t0, tp, t2, tstop, tmax = window(ctx, w_lib, load_lib, load_last, mult)
     vp = case.quiet_in + (h if case.sign == "+" else -h)
     out = node(case.output)
     ext = "vecmin" if case.quiet_out > 0 else "vecmax"
+    # the samples on either side of the extreme, for its parabola (vertex())
+    ix = f"vecmax((v({out}) eq ext) * vector(length(time)))"
     return Tran((f"alter cload = {ctx.c_si(load_lib):.9e}",
                  f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
                  f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]"),
-                tstop, tmax, (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]")))
+                tstop, tmax, (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]"),
+                              ("ix", ix), ("ia", "ix - 1 + (ix eq 0)"),
+                              ("ib", "ix + 1 - (ix eq (length(time) - 1))"),
+                              ("ya", f"v({out})[ia]"), ("yb", f"v({out})[ib]"),
+                              ("ta", "time[ia]"), ("tx", "time[ix]"), ("tb", "time[ib]")))
+
+
+def peak_value(v: dict[str, float]) -> float:
+    """The output's extreme: the parabola's through the samples around the sampled extreme where
+    they bracket one, else the sampled extreme (also for values without those samples, as a
+    stand-in session of the tests gives)."""
+    if "ix" in v and v["ia"] < v["ix"] < v["ib"]:
+        got = vertex((v["ta"], v["tx"], v["tb"]), (v["ya"], v["ext"], v["yb"]))
+        if got is not None:
+            return got
+    return v["ext"]
 
 
 def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: float,
@@ -485,7 +524,7 @@ def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: fl
         except TranFailed as exc:
             raise SearchError(str(exc)) from exc
         n += 1
-        p = departure(case, v["ext"])
+        p = departure(case, peak_value(v))
         back = abs(v["vend"] - v["ext"])
         if back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd:
             return p, n

@@ -17,4 +17,6 @@ vgnd vgnd 0 0
 @SOURCES@
 xdut @PORTS@ @CELL@
 cload @OUT@ 0 @LOAD0@
+* the output and the pulsed input are the only nodes read
+.save @SAVE@
 .end

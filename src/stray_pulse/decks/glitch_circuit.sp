@@ -16,4 +16,6 @@ vgnd vgnd 0 0
 @SOURCES@
 xdut @PORTS@ @CELL@
 cload @OUT@ 0 1f
+* only the output is read: the other node voltages are not kept
+.save v(@OUT@)
 .end
