@@ -722,3 +722,23 @@ def test_extreme_between_samples_written_out():
          "yl": f(1.00e-9), "ext": f(1.05e-9), "yr": f(1.12e-9)}
     assert extreme(v) == pytest.approx(0.2, abs=1e-12)
     assert extreme({**v, "kx": 6, "kr": 6}) == v["ext"]
+
+
+@pytest.mark.parametrize("found, kind, ok", [(False, ONE_SIDED, True), (True, TWO_SIDED, False)])
+def test_width_point_with_no_unity_gain_point_is_one_sided(monkeypatch, found, kind, ok):
+    """A grid point that does not fail at its height until 1.3 w: where the check's own search at
+    w finds no unity-gain point (an entry at the largest slope's height, design review R9) the
+    entry claims no failure there and passes one-sidedly; where it finds one, the 30% is a
+    miss."""
+    from stray_pulse.checkrun import LibUnits, NoiseArc
+    from stray_pulse.table import Table
+    arc = NoiseArc("sky130_fd_sc_hd__inv_8", "A", "Y", "VL", {}, ["A"], 1)
+    units = LibUnits(1e-9, 1e-12, 1.0, VDD, 50.0, 50.0)
+    nt = ci.NoiseTable(arc, Table([[0.1, 0.2], [0.01, 0.02]], np.array([[1.3, 1.2], [1.1, 1.0]])),
+                       units)
+    monkeypatch.setattr(ci, "narrowest_failing", lambda fails, w: (1.3 * w, ""))
+    monkeypatch.setattr(ci, "unity_point", lambda curve: ci.Unity(found, 1.35, 0.9 if not found
+                                                                  else 1.01))
+    runs = SimpleNamespace(curve=lambda w, c: None)
+    (f,) = ci._width_work(nt, [(0, 0, "grid 0,0")])(runs)
+    assert f.kind == kind and f.ok == ok

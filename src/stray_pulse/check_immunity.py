@@ -792,13 +792,18 @@ def _width_work(nt: NoiseTable, todo: list[tuple[int, int, str]]):
         for i, j, where in todo:
             w, c, h = nt.widths_s[i], nt.loads_f[j], nt.height_v(i, j)
             w2, note = narrowest_failing(lambda x: fails_at(runs.curve(x, c), h)[0], w)
-            if math.isnan(w2):
+            if math.isnan(w2) or w2 > w * (1 + NEAR):
+                # the cell does not fail at the entry's height at 1.05 w: where the check's own
+                # search finds no unity-gain point at w itself, the entry (a largest slope's
+                # height, R9) claims no failure there, so it cannot be optimistic: one-sided
                 un = unity_point(runs.curve(w, c))
                 if not un.found:
                     out.append(Finding(WIDTH, where, w / u.time_s, w / u.time_s, 0.0,
-                                       WIDTH_LIMIT_PCT, "%", NOT_CHECKABLE,
-                                       un.why_none() + ", not checkable"))
+                                       WIDTH_LIMIT_PCT, "%", ONE_SIDED,
+                                       un.why_none() + " at this grid point: the cell fails at no "
+                                       "height here, so the entry cannot be optimistic"))
                     continue
+            if math.isnan(w2):
                 w2, note = w * WIDE, (f"{note}: the narrowest failing width lies beyond (the "
                                       f"check's own height at w is {un.height:.4f} V)")
             out.append(width_finding(where, w / u.time_s, w2 / u.time_s, note))
@@ -823,9 +828,10 @@ def check_immunity_width(lib_path: Path, kit: Kit, corner: Corner, runner: Runne
 
     Then, at the checkable points of width_points, a geometric bisection on width at the
     tabulated height for the narrowest width that fails there (narrowest_failing, fails_at);
-    |w' - w| within 5% of w. Clipped-head and flat-tail points are named as not checkable, and
-    so is a point where nothing fails up to 2w and the check's own search at w finds no
-    unity-gain point within the rails. One ngspice session per table and phase, tables in
+    |w' - w| within 5% of w. Clipped-head and flat-tail points are named as not checkable; a
+    point that does not fail at its height at 1.05 w and where the check's own search at w finds
+    no unity-gain point within the rails is one-sided and passes (the entry claims no failure
+    there, R4, R9). One ngspice session per table and phase, tables in
     parallel on the runner's workers."""
     units, tables = read_noise_tables(lib_path, corner, classes_path)
     pre = parallel(runner, [(_session_job, (kit, corner, runner, nt, "F8 pre-check",
