@@ -222,19 +222,21 @@ def test_worst_both_orders_and_not_checkable_never_picked():
 
 
 # -- the width bisection ----------------------------------------------------------------------------
-@pytest.mark.parametrize("w_true, calls, note", [
-    (1.03, 5, ""),                                  # inside [0.95, 1.05]: two ends, three halvings
-    (1.3, 9, "widened to 2w"),                      # past 1.05 w: widened, six halvings
-    (0.7, 9, "widened to w/2"),
+@pytest.mark.parametrize("w_true, calls, note, rel", [
+    (1.03, 3, "", 0.026),                           # inside [0.95, 1.05]: two ends, one halving
+    (1.3, 7, "widened to 2w", 0.026),               # past 1.05 w: widened, four halvings
+    (0.7, 7, "widened to w/2", 0.026),
 ])
-def test_narrowest_failing_width(w_true, calls, note):
+def test_narrowest_failing_width(w_true, calls, note, rel):
+    """The bisection's figure within half its last bracket ratio (1.0513) of the crossing, with
+    the counted decisions."""
     seen = []
 
     def fails(x):
         seen.append(x)
         return x >= w_true
     w2, got = ci.narrowest_failing(fails, 1.0)
-    assert w2 == pytest.approx(w_true, rel=0.0065) and note in got
+    assert w2 == pytest.approx(w_true, rel=rel) and note in got
     assert len(seen) == calls
 
 

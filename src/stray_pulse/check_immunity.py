@@ -83,7 +83,7 @@ LIMIT_V = 0.020
 WIDTH_LIMIT_PCT = 5.0          # widths: |w' - w| at most 5% of w
 FLAT_STEPS = 2                 # checkable: a 5% width change moves the table by 2 grid steps
 NEAR = 0.05                    # the width bracket [0.95 w, 1.05 w] ...
-NEAR_HALVINGS = 3              # ... halved geometrically three times: ratio 1.0126
+NEAR_HALVINGS = 1              # ... halved once: ratio 1.0513; the 5% verdict is the bracket's
 WIDE = 2.0                     # widened to [w/2, 2w] where its ends do not behave
 MAX_WIDE_HALVINGS = 8          # to the same ratio from [w/2, 0.95 w] or [1.05 w, 2 w]: 6
 NOISE_VARIABLES = ("input_noise_width", "total_output_net_capacitance")
@@ -732,7 +732,8 @@ def _precheck_work(nt: NoiseTable) -> Callable[[TableRuns], list[Finding]]:
 
 def narrowest_failing(fails: Callable[[float], bool], w: float) -> tuple[float, str]:
     """The narrowest width that fails at the point's height, by geometric bisection: from
-    [0.95 w, 1.05 w] where its narrow end passes and its wide end fails (three halvings), else
+    [0.95 w, 1.05 w] where its narrow end passes and its wide end fails (one halving: the width is then
+    within 5% by the bracket's two runs, and the reported figure within 2.5% of the crossing), else
     from [w/2, 0.95 w] or [1.05 w, 2 w] to the same ratio. Returns (the geometric middle of the
     last bracket, a note); past w/2 or 2w the bracket's end and a note saying where the width
     lies, and (math.nan, note) where nothing fails up to 2w."""

@@ -342,8 +342,10 @@ wrong unit cannot make a run last hours (F8).
   point is named one-sided with the check's largest slope and its height. A gate: it fails CI
   when missed.
 - Width axis (F3, F10): at a checkerboard of grid points, the narrowest width that fails at the
-  tabulated height, by geometric bisection on width from [0.95 w, 1.05 w] (three halvings where
-  its ends behave, else widened to [w/2, 2w]); within 5% of the axis value. "Fails at h": a slope
+  tabulated height, by geometric bisection on width from [0.95 w, 1.05 w] (where its ends behave
+  the width is within 5% by those two decisions, and one halving places the reported figure
+  within 2.5%; else widened to [w/2, 2w] and halved to the same ratio); within 5% of the axis
+  value. "Fails at h": a slope
   >= 1 at h proves it; otherwise the check's sweep from 0 up to h decides (R11). Points where a 5%
   width change moves the table's height by less than 2 of the check's grid steps (flat tail),
   points at or beside an entry written as vdd (clipped head) and points where the check finds no
