@@ -11,7 +11,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports pilot \
-	fault-build fault-check
+	fault-build fault-check fault-check-unseen fault-check-width
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -47,6 +47,14 @@ fault-build:
 
 fault-check:
 	$(SP) check $(CORNER) --checks immunity-unseen immunity-width
+
+# Each planted fault's own check (signoff/stray-pulse.toml [[fault]] command): fault 1 must fail
+# the unseen points, fault 2 the width axis; each runs only its own, for the CI budget.
+fault-check-unseen:
+	$(SP) check $(CORNER) --checks immunity-unseen
+
+fault-check-width:
+	$(SP) check $(CORNER) --checks immunity-width
 
 signoff: tools
 	signoff run signoff/stray-pulse.toml

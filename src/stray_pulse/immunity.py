@@ -96,8 +96,12 @@ PRE_S = 50e-12
 # passed once the output turns back (a single pulse drives the output one way, then the quiet
 # input pulls it back), so the window only has to see it turn; a run whose output has not come
 # back by END_BACK of its peak departure runs again with a window four times as long (counted).
-SETTLE_BASE_S = 0.1e-9
-SETTLE_SPAN_S = 0.5e-9
+# A transient costs about 0.1 ms of ngspice a time point, and at narrow widths (tmax at its 1 ps
+# floor) the window made most of them: 0.02 ns + 0.2 ns x load gave the same entries as
+# 0.1 ns + 0.5 ns x load on 18 points of inv_8 A VL and of a21oi_1 A1 VH at ss_125C_1v60, in half
+# the ngspice time on inv_8 (a probe run while this was written).
+SETTLE_BASE_S = 0.02e-9
+SETTLE_SPAN_S = 0.2e-9
 
 
 class SearchError(ValueError):

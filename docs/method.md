@@ -279,7 +279,9 @@ pulse with such a curve.
 - h = 0 first (F5): the first entry of every load column runs h = 0 alone, and the output must stay
   within 1% of vdd of its rail at its extreme and at the end; otherwise the table fails.
 - Window of a run: `tmax` 1/50 of the pulse width, never below 1 ps; the window after the base is
-  0.1 ns plus 0.5 ns times the load over the cell's largest load. A run counts only where the
+  0.02 ns plus 0.2 ns times the load over the cell's largest load (a probe on 18 points of inv_8
+  A VL and a21oi_1 A1 VH gave the same entries as with 0.1 ns plus 0.5 ns, in half the ngspice
+  time on inv_8: a transient costs about 0.1 ms of ngspice a time point). A run counts only where the
   output has come back from its extreme by a quarter of its peak departure (or sits within 1% of
   vdd of its rail) at the end, so the peak was seen; otherwise it runs again with windows 4, 16
   and 64 times as long (counted); past the last the table fails. A single pulse drives the output
