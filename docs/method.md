@@ -568,7 +568,7 @@ Every fault of the design review, and what shows its fix in this repository.
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8 and a21oi_1 at both CI corners, their noise-immunity tables at ss_125C_1v60 (the manifest's CI subset); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8 and a21oi_1 at both CI corners, their noise-immunity tables at ss_125C_1v60 (the manifest's CI subset); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes, on signoff/pending as ci-time-60-minutes |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |

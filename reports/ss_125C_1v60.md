@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit b235b0e, 2026-12-21 00:19 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit bb5bad7, 2026-12-21 06:26 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -63,41 +63,41 @@ Shepard and Narayanan, §3.2.2: for each input and noise type (VL: quiet low, ri
 
 ## Noise immunity (requirement 4)
 
-Per pin: a symmetric triangle from the related pin's quiet rail, height = departure from the rail, width = width at half height (base twice that); the other inputs at the state above. The value is the lowest height (V) at which the output departs past the header's output threshold, by bisection to vdd/1024; vdd means no failure within the rails (clipped). The width axis doubles from the cell's smallest NLDM slew until successive failing heights of every load differ by less than vdd/1024; its last height is compared with the .dc limit (the input level at which the .dc curve of the same state puts the output on the threshold).
+Per pin: a symmetric triangle from the related pin's quiet rail, height = departure from the rail, width = width at half height (base twice that); the other inputs at the state above. Criterion (design review R8): P(h) is the output's peak departure from its quiet rail; the value is the first unity-gain point of P, the lowest height on the grid vdd/1024 at which dP/dh, a central difference of two transients 4 mV apart, reaches 1, the height one step lower having a slope below 1. Neighbouring entries bracket a search where the slope at the bracket's ends says the bracket holds; otherwise the entry is swept from 0 every vdd/16 (with a finer sweep where a secant peak may hide a band of slope >= 1, design review R11). Where the slope never reaches 1 within the rails the entry is the height of the largest slope (vdd where it rises to the end): "no unity-gain point", one-sided in every check (R4, R9). The width axis doubles from the cell's smallest NLDM slew until successive failing heights of every load are equal on the grid; its last heights are compared with the unity-gain input of the .dc curve of the same state at the same delta (VIL for noise_immunity_low, vdd - VIH for noise_immunity_high), within the sum of the resolutions (F10, R12).
 
-| cell | table | pin | state | grid | widths (ns) | clipped | last width - .dc limit (mV) | centre checks | worst centre (of 5% or 20 mV) | points kept | searches | transients per search | decks (model loads) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| inv_8 | noise_immunity_low | A | - | 24x7 | 0.01..83886.1 | 25 | +1.72 | 1 | 0.39 | 306 | 334 | 4.0 | 2 |
-| inv_8 | noise_immunity_high | A | - | 24x7 | 0.01..83886.1 | 32 | +1.41 | 1 | 0.36 | 306 | 334 | 3.9 | 2 |
-| a21oi_1 | noise_immunity_low | A1 | A2=1,B1=0 | 25x8 | 0.01..83886.1 | 44 | +1.09 | 2 | 0.42 | 395 | 423 | 3.6 | 4 |
-| a21oi_1 | noise_immunity_high | A1 | A2=1,B1=0 | 24x7 | 0.01..83886.1 | 44 | +2.03 | 1 | 0.42 | 306 | 334 | 3.8 | 2 |
-| a21oi_1 | noise_immunity_low | A2 | A1=1,B1=0 | 25x8 | 0.01..83886.1 | 43 | +2.60 | 2 | 0.38 | 395 | 423 | 3.6 | 4 |
-| a21oi_1 | noise_immunity_high | A2 | A1=1,B1=0 | 25x8 | 0.01..83886.1 | 54 | +2.08 | 2 | 0.36 | 395 | 423 | 3.4 | 4 |
-| a21oi_1 | noise_immunity_low | B1 | A1=0,A2=1 | 23x7 | 0.01..41943 | 29 | +2.17 | 1 | 0.38 | 293 | 328 | 4.1 | 2 |
-| a21oi_1 | noise_immunity_high | B1 | A1=0,A2=0 | 24x7 | 0.01..83886.1 | 41 | +0.92 | 1 | 0.40 | 306 | 334 | 3.8 | 2 |
+| cell | table | pin | state | grid | widths (ns) | no unity-gain point | last width - .dc unity point (mV, tolerance) | centre passes | worst centre (of 5% or 20 mV) | points kept | searches | swept from 0 | transients per search | slope probes per search | sessions (model loads) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| inv_8 | noise_immunity_low | A | - | 32x15 | 0.01..5242.88 | 123 | +1.93 (4.125) | 3 | 0.84 | 1097 | 1097 | 80 | 7.2 | 2.5 | 1 |
+| inv_8 | noise_immunity_high | A | - | 26x7 | 0.01..5242.88 | 41 | +2.07 (4.125) | 2 | 0.28 | 380 | 380 | 40 | 7.6 | 2.6 | 1 |
+| a21oi_1 | noise_immunity_low | A1 | A2=1,B1=0 | 36x15 | 0.01..10485.8 | 146 | +0.89 (4.125) | 3 | 0.86 | 1231 | 1231 | 87 | 7.0 | 2.3 | 1 |
+| a21oi_1 | noise_immunity_high | A1 | A2=1,B1=0 | 28x12 | 0.01..2621.44 | 101 | +2.96 (4.125) | 3 | 0.65 | 767 | 767 | 74 | 7.7 | 2.2 | 1 |
+| a21oi_1 | noise_immunity_low | A2 | A1=1,B1=0 | 32x15 | 0.01..5242.88 | 162 | +1.78 (4.125) | 3 | 0.92 | 1085 | 1085 | 83 | 8.2 | 2.1 | 1 |
+| a21oi_1 | noise_immunity_high | A2 | A1=1,B1=0 | 31x11 | 0.01..10485.8 | 109 | +0.78 (4.125) | 3 | 0.71 | 769 | 769 | 71 | 7.6 | 2.1 | 1 |
+| a21oi_1 | noise_immunity_low | B1 | A1=0,A2=1 | 30x13 | 0.01..5242.88 | 94 | +1.68 (4.125) | 3 | 0.81 | 890 | 890 | 68 | 8.1 | 2.5 | 1 |
+| a21oi_1 | noise_immunity_high | B1 | A1=0,A2=0 | 31x10 | 0.01..5242.88 | 89 | +1.47 (4.125) | 3 | 0.67 | 691 | 691 | 73 | 7.3 | 2.4 | 1 |
 
 `make reports` draws one table's curves (height against width, one curve per load) with reports/immunity_curves.py: reports/immunity_a21oi_1_ss_125C_1v60.png.
 
-All tables: 2933 searches, 10999 transients (3.75 per search, goal 6 or fewer; the h = 0 runs included), 22 decks, each one model load (2.8 per table, goal 1: the base table is one deck, each pass of centre checks and its new grid points one more).
+All tables: 6910 searches, 52225 transients (7.56 per search, the h = 0 runs and window retries included), 16054 slope probes of two transients each (2.32 per search), 8 ngspice sessions, each one model load (1.0 per table; a table's runs share one session).
 
-Own checks per table: the worst two-sided error and where; points beside a clipped entry (one-sided: one run at the table's height must not fail) with the largest output departure they showed against the threshold; points named not checkable.
+Own checks per table: the worst two-sided error and where; one-sided points (a corner of the interpolation cell written as vdd, or no unity-gain point in the check's own search), where only an optimistic table counts, with the largest optimism; points named not checkable.
 
-- immunity-unseen, a21oi_1 A1->Y noise_immunity_high: 21 two-sided, worst a21oi_1 A1->Y noise_immunity_high w=0.85333 ns load=0.0010344 pf (1/3 of width interval 6, 2/3 of load interval 0): 0.0115 V (limit 0.0522); 6 one-sided, largest departure 0.133 V of 0.8 V
-- immunity-unseen, a21oi_1 A1->Y noise_immunity_low: 21 two-sided, worst a21oi_1 A1->Y noise_immunity_low w=1.0667 ns load=0.00063361 pf (2/3 of width interval 7, 1/3 of load interval 0): 0.00781 V (limit 0.0447); 7 one-sided, largest departure 0.543 V of 0.8 V
-- immunity-unseen, a21oi_1 A2->Y noise_immunity_high: 21 two-sided, worst a21oi_1 A2->Y noise_immunity_high w=1.7067 ns load=0.0011681 pf (1/3 of width interval 8, 2/3 of load interval 1): 0.0099 V (limit 0.0505); 7 one-sided, largest departure 0.276 V of 0.8 V
-- immunity-unseen, a21oi_1 A2->Y noise_immunity_low: 21 two-sided, worst a21oi_1 A2->Y noise_immunity_low w=1.0667 ns load=0.00063361 pf (2/3 of width interval 7, 1/3 of load interval 0): 0.00729 V (limit 0.045); 7 one-sided, largest departure 0.574 V of 0.8 V
-- immunity-unseen, a21oi_1 B1->Y noise_immunity_high: 21 two-sided, worst a21oi_1 B1->Y noise_immunity_high w=0.85333 ns load=0.0010344 pf (1/3 of width interval 6, 2/3 of load interval 0): 0.00781 V (limit 0.0505); 6 one-sided, largest departure 0.205 V of 0.8 V
-- immunity-unseen, a21oi_1 B1->Y noise_immunity_low: 20 two-sided, worst a21oi_1 B1->Y noise_immunity_low w=13.653 ns load=0.047514 pf (1/3 of width interval 10, 2/3 of load interval 4): 0.00451 V (limit 0.0439); 6 one-sided, largest departure 0.634 V of 0.8 V
-- immunity-unseen, inv_8 A->Y noise_immunity_high: 21 two-sided, worst inv_8 A->Y noise_immunity_high w=0.85333 ns load=0.001519 pf (1/3 of width interval 6, 2/3 of load interval 0): 0.00434 V (limit 0.0466); 6 one-sided, largest departure 0.754 V of 0.8 V
-- immunity-unseen, inv_8 A->Y noise_immunity_low: 23 two-sided, worst inv_8 A->Y noise_immunity_low w=0.013333 ns load=0.001519 pf (1/3 of width interval 0, 2/3 of load interval 0): 0.0286 V (limit 0.0718); 4 one-sided, largest departure 0.698 V of 0.8 V
-- immunity-width, a21oi_1 A1->Y noise_immunity_high: 13 two-sided, worst a21oi_1 A1->Y noise_immunity_high w=5.12 ns load=0.0088218 pf (grid 9,3): 1.34 % (limit 5); 72 not checkable
-- immunity-width, a21oi_1 A1->Y noise_immunity_low: 20 two-sided, worst a21oi_1 A1->Y noise_immunity_low w=1.28 ns load=0.0005 pf (grid 8,0): 1.88 % (limit 5); 81 not checkable
-- immunity-width, a21oi_1 A2->Y noise_immunity_high: 17 two-sided, worst a21oi_1 A2->Y noise_immunity_high w=2.56 ns load=0.00090084 pf (grid 9,1): 1.88 % (limit 5); 84 not checkable
-- immunity-width, a21oi_1 A2->Y noise_immunity_low: 20 two-sided, worst a21oi_1 A2->Y noise_immunity_low w=20.48 ns load=0.059789 pf (grid 12,6): 1.88 % (limit 5); 81 not checkable
-- immunity-width, a21oi_1 B1->Y noise_immunity_high: 14 two-sided, worst a21oi_1 B1->Y noise_immunity_high w=10.24 ns load=0.022966 pf (grid 10,4): 1.34 % (limit 5); 71 not checkable
-- immunity-width, a21oi_1 B1->Y noise_immunity_low: 16 two-sided, worst a21oi_1 B1->Y noise_immunity_low w=20.48 ns load=0.059789 pf (grid 11,5): 1.88 % (limit 5); 66 not checkable
-- immunity-width, inv_8 A->Y noise_immunity_high: 15 two-sided, worst inv_8 A->Y noise_immunity_high w=10.24 ns load=0.13545 pf (grid 10,4): 1.88 % (limit 5); 70 not checkable
-- immunity-width, inv_8 A->Y noise_immunity_low: 18 two-sided, worst inv_8 A->Y noise_immunity_low w=0.16 ns load=0.0005 pf (grid 4,0): 1.34 % (limit 5); 67 not checkable
+- immunity-unseen, a21oi_1 A1->Y noise_immunity_high: 20 two-sided, worst a21oi_1 A1->Y noise_immunity_high w=3.4133 ns load=0.0083691 pf (1/3 of width interval 16, 2/3 of load interval 5): 0.00495 V (limit 0.0424); 11 one-sided, largest optimism 2.22e-16 V (limit 0.08)
+- immunity-unseen, a21oi_1 A1->Y noise_immunity_low: 25 two-sided, worst a21oi_1 A1->Y noise_immunity_low w=6.8267 ns load=0.03524 pf (1/3 of width interval 24, 2/3 of load interval 10): 0.00553 V (limit 0.0367); 14 one-sided, largest optimism 2.22e-16 V (limit 0.08)
+- immunity-unseen, a21oi_1 A2->Y noise_immunity_high: 23 two-sided, worst a21oi_1 A2->Y noise_immunity_high w=4.2667 ns load=0.020609 pf (2/3 of width interval 17, 1/3 of load interval 7): 0.00746 V (limit 0.0441); 10 one-sided, largest optimism 2.22e-16 V (limit 0.08)
+- immunity-unseen, a21oi_1 A2->Y noise_immunity_low: 21 two-sided, worst a21oi_1 A2->Y noise_immunity_low w=3.4133 ns load=0.020609 pf (1/3 of width interval 20, 2/3 of load interval 6): 0.00621 V (limit 0.0382); 14 one-sided, largest optimism 2.22e-16 V (limit 0.08)
+- immunity-unseen, a21oi_1 B1->Y noise_immunity_high: 24 two-sided, worst a21oi_1 B1->Y noise_immunity_high w=2.1333 ns load=0.053652 pf (1/3 of width interval 16, 2/3 of load interval 7): 0.0103 V (limit 0.0558); 10 one-sided, largest optimism 0.0209 V (limit 0.057)
+- immunity-unseen, a21oi_1 B1->Y noise_immunity_low: 21 two-sided, worst a21oi_1 B1->Y noise_immunity_low w=3.4133 ns load=0.021788 pf (1/3 of width interval 18, 2/3 of load interval 6): 0.00477 V (limit 0.0365); 12 one-sided, largest optimism 2.22e-16 V (limit 0.08)
+- immunity-unseen, inv_8 A->Y noise_immunity_high: 21 two-sided, worst inv_8 A->Y noise_immunity_high w=0.26667 ns load=0.0040955 pf (2/3 of width interval 7, 1/3 of load interval 1): 0.00476 V (limit 0.0428); 8 one-sided, largest optimism 0.0115 V (limit 0.0733)
+- immunity-unseen, inv_8 A->Y noise_immunity_low: 23 two-sided, worst inv_8 A->Y noise_immunity_low w=0.013333 ns load=0.001519 pf (1/3 of width interval 0, 2/3 of load interval 0): 0.0291 V (limit 0.0602); 12 one-sided, largest optimism 0.0317 V (limit 0.0673)
+- immunity-width, a21oi_1 A1->Y noise_immunity_high: 50 two-sided, worst a21oi_1 A1->Y noise_immunity_high w=0.2 ns load=0.0005 pf (grid 6,0): 2.59 % (limit 5); 1 one-sided, largest optimism 0 V (limit 0.08); 121 not checkable
+- immunity-width, a21oi_1 A1->Y noise_immunity_low: 79 two-sided, worst a21oi_1 A1->Y noise_immunity_low w=0.1 ns load=0.0033887 pf (grid 5,3): 2.59 % (limit 5); 1 one-sided, largest optimism 0 V (limit 0.08); 194 not checkable
+- immunity-width, a21oi_1 A2->Y noise_immunity_high: 46 two-sided, worst a21oi_1 A2->Y noise_immunity_high w=0.1 ns load=0.0005 pf (grid 4,0): 2.59 % (limit 5); 3 one-sided, largest optimism 0 V (limit 0.08); 126 not checkable
+- immunity-width, a21oi_1 A2->Y noise_immunity_low: 69 two-sided, worst a21oi_1 A2->Y noise_immunity_low w=0.4 ns load=0.0005 pf (grid 12,0): 2.59 % (limit 5); 4 one-sided, largest optimism 0 V (limit 0.08); 171 not checkable
+- immunity-width, a21oi_1 B1->Y noise_immunity_high: 35 two-sided, worst a21oi_1 B1->Y noise_immunity_high w=0.1 ns load=0.0005 pf (grid 6,0): 2.59 % (limit 5); 1 one-sided, largest optimism 0 V (limit 0.08); 123 not checkable
+- immunity-width, a21oi_1 B1->Y noise_immunity_low: 61 two-sided, worst a21oi_1 B1->Y noise_immunity_low w=0.2 ns load=0.0005 pf (grid 8,0): 2.59 % (limit 5); 1 one-sided, largest optimism 0 V (limit 0.08); 137 not checkable
+- immunity-width, inv_8 A->Y noise_immunity_high: 20 two-sided, worst inv_8 A->Y noise_immunity_high w=0.03 ns load=0.0020285 pf (grid 3,1): 2.59 % (limit 5); 75 not checkable
+- immunity-width, inv_8 A->Y noise_immunity_low: 66 two-sided, worst inv_8 A->Y noise_immunity_low w=0.1 ns load=0.0005 pf (grid 6,0): 2.59 % (limit 5); 178 not checkable
 
 ## Propagated noise (requirement 5)
 
@@ -107,8 +107,8 @@ None in this build: propagated-noise tables are built with `stray-pulse build --
 
 - capacitance: 8 figures (8 two-sided), all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.673 % (limit 5)
 - margins: 12 figures (12 two-sided), all within the limit; worst a21oi_1 A2 A1=1,B1=0 nml: 4.51e-07 V (limit 0.005)
-- immunity-unseen: 218 figures (169 two-sided, 49 one-sided), all within the limit; worst inv_8 A->Y noise_immunity_high w=0.033333 ns load=0.0040955 pf (2/3 of width interval 1, 1/3 of load interval 1): 0.754 V output departure (limit 0.8)
-- immunity-width: 725 figures (133 two-sided, 592 not checkable), all within the limit; worst inv_8 A->Y noise_immunity_high w=10.24 ns load=0.13545 pf (grid 10,4): 1.88 % (limit 5)
+- immunity-unseen: 269 figures (178 two-sided, 91 one-sided), all within the limit; worst inv_8 A->Y noise_immunity_low w=0.013333 ns load=0.001519 pf (1/3 of width interval 0, 2/3 of load interval 0): 0.0291 V (limit 0.06024)
+- immunity-width: 1562 figures (426 two-sided, 11 one-sided, 1125 not checkable), all within the limit; worst inv_8 A->Y noise_immunity_low w=0.1 ns load=0.0005 pf (grid 6,0): 2.59 % (limit 5)
 
 ## Sign-off
 
@@ -121,4 +121,4 @@ Worst of signoff's 38 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 68 (cached 0), model loads 68, transients 14895, dc sweeps 12, retried entries 0, ngspice CPU 1396 s, wall 746 s, 2 cores.
+decks 54 (cached 0), model loads 54, transients 56121, dc sweeps 12, retried entries 0, ngspice CPU 4372 s, wall 2344 s, 2 cores.

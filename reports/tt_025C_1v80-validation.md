@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit b235b0e, 2026-12-21 00:28 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit bb5bad7, 2026-12-21 06:35 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -85,4 +85,4 @@ Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 912 s, wall 532 s, 2 cores.
+decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 936 s, wall 539 s, 2 cores.
