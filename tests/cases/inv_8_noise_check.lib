@@ -1,11 +1,14 @@
 /* Test case for tests/test_verify_noise.py: inv_8 at ss_125C_1v60 (process ss, 125 C, vdd 1.6 V)
    with noise_immunity_high and noise_immunity_low tables for the own checks (architecture, Own
    checks). Units and output thresholds as the kit's ss_100C_1v60 header states them. The values
-   are the check's own bisection results (check_glitch.sp, 10 steps, vdd/1024) at the grid points,
-   run while writing this case; no value is taken from the tool or the kit. The width axis is the
-   doubling sequence from 0.01 ns that ends where the failing height at the heaviest load (0.05 pF)
-   stops changing by a bisection step: 1310.72 ns for _low, 2621.44 ns for _high. Entries of 1.6
-   (vdd) are clipped: no failure within the rails. */
+   are the bisection results of the check's first version on the withdrawn 50% criterion (design
+   review R8; check_glitch.sp, 10 steps, vdd/1024) at the grid points, run while writing this case;
+   no value is taken from the tool or the kit. The tests now read this file as a Liberty input (its
+   groups, templates and header; the model-cell tests take its header), not for its values, which
+   the unity-gain criterion does not reproduce. The width axis is the doubling sequence from
+   0.01 ns that ended where the 50% failing height at the heaviest load (0.05 pF) stopped changing
+   by a bisection step: 1310.72 ns for _low, 2621.44 ns for _high. Entries of 1.6 (vdd) were
+   clipped: no failure within the rails. */
 library ("inv_8_noise_check") {
     technology("cmos");
     delay_model : "table_lookup";
