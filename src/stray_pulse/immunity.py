@@ -210,7 +210,8 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
     """The entry's search from the neighbours' bracket [lo, hi] and a guess of the crossing (and
     of the slope's change per grid step there) from the known entries around it (module
     docstring). end_known: a known entry at a wider pulse on a lighter load has no unity-gain
-    point within the rails and its slope rises to the end, so by monotony none is here either."""
+    point within the rails, so by monotony none is here either; the entry is vdd once its own
+    slope at vdd is below 1."""
     notes, contradicted = [], 0
     if end_known:
         s_end = curve.slope(STEPS)
