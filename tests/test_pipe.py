@@ -176,3 +176,18 @@ def test_session_garbled_cache_line_is_run_again(rc):
     with session(r3) as s3:
         assert s3.run(TRAN) == first
     assert (s3.starts, r3.counts.transients, r3.counts.cached_transients) == (0, 0, 1)
+
+
+def test_session_ngspice_stopping_while_the_circuit_loads_fails_the_transient(rc, monkeypatch):
+    """An ngspice that stops while the circuit loads is a TranFailed naming it (the measurement
+    turns it into its entry's failure), not an uncaught error, and the run folder is given back."""
+    build, session = rc
+    runner = Runner(build, "model tree A", workers=1)
+
+    def stopped(self, lines):
+        raise EOFError("ngspice stopped before the block ended")
+    monkeypatch.setattr(Session, "_send", stopped)
+    with session(runner) as s:
+        with pytest.raises(TranFailed, match="stopped while the circuit loaded"):
+            s.run(TRAN)
+    assert runner._folders.qsize() == 1

@@ -170,7 +170,12 @@ class Session:
         with self.runner._lock:
             self.runner.counts.decks += 1
             self.runner.counts.model_loads += 1
-        lines = self._send(["set num_threads=1", "set numdgt=15", f"set rndseed={SEED}"])
+        try:
+            lines = self._send(["set num_threads=1", "set numdgt=15", f"set rndseed={SEED}"])
+        except EOFError as exc:
+            self._stop()
+            raise TranFailed(f"{self.label}: ngspice stopped while the circuit loaded: {exc}") \
+                from None
         bad = [l.strip() for l in lines if not _PROMPT.match(l) and _ERROR.search(l)]
         if bad:
             self._stop()
