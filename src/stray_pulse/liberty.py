@@ -108,9 +108,10 @@ NOISE_COMMENT = [
     "smallest height at which the slope of the output's peak departure against the height reaches",
     "1, the slope a central difference of two runs 4 mV apart (Shepard and Narayanan, 3.2.2).",
     "index_1 the triangle's width at half height (its base lasts twice that), index_2 the output",
-    "load. Resolved to vdd/1024. Where the slope never reaches 1 within the rails the entry is",
-    "the height of the largest slope (vdd where it rises to the end): no failure by this",
-    "criterion, a lower bound only.",
+    "load. Resolved to vdd/1024. Where the slope never reaches 1 within the rails nothing fails",
+    "by this criterion and the entry is a lower bound only: the height of the slope's largest",
+    "interior maximum, or vdd (where the slope rises to the end or falls from 0, or a wider pulse",
+    "on a lighter load has no unity-gain point either).",
 ]
 
 # What a propagated-noise entry means (architecture, Propagated noise; design review S1);
