@@ -1,4 +1,7 @@
-"""Design review F12: edge-tied tmax against 1 ps fixed-step runs at the grid corners of one arc."""
+"""Design review F12: edge-tied tmax against 1 ps fixed-step runs at the grid corners of one arc
+(inv_8 A), and at one point of a22oi_2 in each of its three side states."""
+import pytest
+
 from stray_pulse import bench, nldm
 from stray_pulse.bench import Context
 from stray_pulse.corner import Corner
@@ -65,6 +68,76 @@ def test_edge_tied_tmax_matches_1ps_at_grid_corners(tmp_path, monkeypatch):
           f"against 1 ps {b:.6g} ns, |diff| {diff * 1e3:.4f} ps ({100 * diff / abs(b):.4f}%), "
           f"{ratio:.3f} of the bound")
     for p in points:
-        print(f"  slew {p[0]:g} load {p[1]:g}: output edge {out_edges[p] * 1e12:.1f} ps, "
-              f"tmax {bench.tmax_for(ctx.full_ramp(p[0], 'rise'), ctx.full_ramp(p[0], 'fall'), out_edges[p]) * 1e12:.2f} ps")
+        print(f"  slew {p[0]:g} load {p[1]:g}: output edges "
+              + ", ".join(f"{k} {v * 1e12:.1f} ps" for k, v in out_edges[p].items())
+              + ", tmax " + ", ".join(
+                  f"input {e} {nldm.run_tmax(ctx, p[0], e, 'negative_unate', out_edges[p]) * 1e12:.2f} ps"
+                  for e in ("rise", "fall")))
     assert not misses, misses
+
+
+A22 = "sky130_fd_sc_hd__a22oi_2"
+A22_PIN = "B1"
+# Listed miss (measured while this test was written, not a CI failure): in the state A1=1, A2=0,
+# B2=1 the edge-tied cell_fall, -12.06 ps, lies 0.216 ps from the 1 ps run's -12.28 ps (bound
+# 0.2 ps); the entry-wide tmax rule of the batch runner gave the same figure.
+A22_MISSES = {"A1=1,A2=0,B2=1": "edge-tied cell_fall 0.216 ps from the 1 ps run (bound 0.5% or 0.2 ps)"}
+
+
+@pytest.fixture(scope="module")
+def a22_runs(tmp_path_factory):
+    """a22oi_2 B1 at ss_125C_1v60, the largest slew and the smallest load (a slow input ramp with
+    a fast output edge, where tmax from the ramp alone was wrong on a21oi_1), in each of its
+    three side states: edge-tied (pilot, then the run) and at the 1 ps floor."""
+    tmp = tmp_path_factory.mktemp("f12a22")
+    kit = Kit()
+    corner = Corner.parse("ss_125C_1v60")
+    shipped = kit.nearest(corner)
+    header = kit.header(shipped)
+    cell = kit.cell(shipped, A22)
+    arc = next(a for a in cell.arcs if a.related_pin == A22_PIN)
+    p = (arc.index_1[-1], arc.index_2[0])
+    states = sensitising_states(cell.function["Y"], cell.inputs, A22_PIN)
+    senses = {state_name(s): expected_sense(cell.function["Y"], s, A22_PIN) for s in states}
+    ctx = Context(kit, corner, shipped, header, Runner(tmp / "tied" / "build", kit.model_hash()))
+    pilot = nldm.run_points(ctx, cell, A22_PIN, "Y", states, senses, [p], arc.index_2[-1], "pilot")
+    oe = {p: nldm.output_edge(ctx, pilot[p])}
+    tied = nldm.run_points(ctx, cell, A22_PIN, "Y", states, senses, [p], arc.index_2[-1], "grid", oe)
+    ctx.close_pools()
+    ref_ctx = Context(kit, corner, shipped, header,
+                      Runner(tmp / "ref" / "build", kit.model_hash(), cache=False))
+    mp = pytest.MonkeyPatch()
+    try:
+        mp.setattr(bench, "TMAX_EDGE_FRACTION", 0.0)
+        ref = nldm.run_points(ref_ctx, cell, A22_PIN, "Y", states, senses, [p], arc.index_2[-1],
+                              "ref")
+    finally:
+        mp.undo()
+        ref_ctx.close_pools()
+    return tied[p], ref[p], [state_name(s) for s in states]
+
+
+A22_STATES = ["A1=0,A2=0,B2=1", "A1=0,A2=1,B2=1", "A1=1,A2=0,B2=1"]
+
+
+@pytest.mark.parametrize("state", [
+    pytest.param(s, marks=pytest.mark.xfail(strict=True, reason="listed miss: " + A22_MISSES[s]))
+    if s in A22_MISSES else s for s in A22_STATES])
+def test_a22oi_2_point_against_1ps(a22_runs, state):
+    """One state's delays and transitions at the a22oi_2 point, edge-tied against 1 ps, within
+    0.5% or 0.2 ps."""
+    tied, ref, names = a22_runs
+    assert names == A22_STATES
+    for t in nldm.TABLES:
+        a, b = tied[state][t], ref[state][t]
+        print(f"{state} {t}: edge-tied {a:.6g} ns, 1 ps {b:.6g} ns")
+        assert abs(a - b) <= max(REL * abs(b), ABS_NS), (state, t, a, b)
+
+
+def test_a22oi_2_point_slowest_state(a22_runs):
+    """The three states' delays at the point differ, and the entry is the slowest state's."""
+    tied, _, names = a22_runs
+    for t in ("cell_rise", "cell_fall"):
+        vals = sorted(tied[n][t] for n in names)
+        assert vals[0] < vals[-1]
+        assert tied[nldm.slowest_state(tied, t)][t] == vals[-1]

@@ -1,4 +1,7 @@
-"""Design review F6: a transient that aborts fails its entry and its table; no number is written."""
+"""Design review F6: a transient that aborts fails its entry and its table; no number is written.
+The batch deck runner (capacitance and margins) and the pipe pools of the NLDM runs, each with a
+test case circuit of its own: an aborting transient in both orders, a killed ngspice, a transient
+that never started."""
 import math
 from pathlib import Path
 
@@ -7,8 +10,9 @@ import pytest
 from stray_pulse import nldm
 from stray_pulse.bench import Context
 from stray_pulse.corner import Corner
-from stray_pulse.deck import DeckSpec, Entry, EntryFailed, EntryResult, Retry, Runner
+from stray_pulse.deck import DeckSpec, Entry, EntryFailed, Retry, Runner
 from stray_pulse.kit import Kit
+from stray_pulse.pipe import Pool, Tran, TranFailed
 
 CASES = Path(__file__).parent / "cases"
 TEMPLATE = CASES / "nonconverging.sp"
@@ -42,8 +46,80 @@ def test_aborted_transient_fails_its_entry_only(tmp_path, order):
     assert runner.counts.failed_entries == 1
 
 
+def _pipe_tran(gain, stop="", tstop=TSTOP):
+    vals = (("v_end", "v(n)[length(time)-1]"),)
+    if stop:
+        return Tran((f"alter vctl dc = {gain}",), tstop, 1e-11, vals, stop=stop,
+                    saves=("v(n)", "v(k)"))
+    return Tran((f"alter vctl dc = {gain}",), tstop, 1e-11, vals)
+
+
+@pytest.mark.parametrize("order", [("bad", "good"), ("good", "bad")])
+@pytest.mark.parametrize("stop", ["", "v(k) gt 2"], ids=["no-stop", "stop-never-met"])
+def test_pipe_aborted_transient_fails_alone(tmp_path, order, stop):
+    """In a pool's session (the NLDM runs): the aborting transient fails after its two counted
+    retries with every attempt's reason and no value, also where a stop condition is set (here
+    one that never holds: the kick stays at 1 V); the converging one, before or after it in the
+    same session, gives its value (1 V, settled on the kick)."""
+    runner = Runner(tmp_path / "build", model_hash="test", workers=1)
+    trans = {"bad": _pipe_tran(1, stop), "good": _pipe_tran(0, stop)}
+    with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
+        got = dict(zip(order, pool.map([trans[k] for k in order])))
+    bad, good = got["bad"], got["good"]
+    assert isinstance(bad, TranFailed)
+    msg = str(bad).lower()
+    assert msg.count("timestep too small") == 3, msg
+    assert "tmax a quarter" in msg and "method=gear" in msg
+    assert isinstance(good, dict), good
+    assert good["v_end"] == pytest.approx(1.0, abs=1e-3) and good["tend"] == pytest.approx(TSTOP)
+    assert runner.counts.failed_entries == 1 and runner.counts.retried_entries == 2
+
+
+def test_pipe_stop_condition_ends_the_run_early(tmp_path):
+    """A run with a stop condition ends at the first time point where it holds: v(n) just past
+    0.99 V, long before tstop: the kick ramps over the first 1 ns into 1 kOhm and 1 pF (tau =
+    1 ns), leaving v = e^-1 at 1 ns, then v = 1 - (1 - e^-1) e^-((t - 1 ns)/tau) reaches 0.99 V
+    at t = 1 ns + ln(63.2) ns = 5.146 ns, the next 10 ps step ending the run; the next run of the
+    same session, without the condition, runs to its tstop (the breakpoint does not outlive its
+    run)."""
+    runner = Runner(tmp_path / "build", model_hash="test", workers=1)
+    with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
+        early, full = pool.map([_pipe_tran(0, "v(n) gt 0.99"), _pipe_tran(0, tstop=1.5e-8)])
+    assert 0.99 < early["v_end"] < 0.9905
+    assert early["tend"] == pytest.approx(5.146e-9, abs=0.015e-9)
+    assert full["tend"] == pytest.approx(1.5e-8) and full["v_end"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pipe_killed_ngspice_fails_its_own_transient(tmp_path):
+    """A transient during which ngspice is killed (the test's own block sends it SIGKILL through
+    `shell`) fails with the reason on every attempt and leaves no value; the session starts a new
+    ngspice (a counted model load) for the transients after it, which give their values."""
+    runner = Runner(tmp_path / "build", model_hash="test", workers=1)
+    killed = Tran(("alter vctl dc = 0", f"shell {CASES / 'kill_ngspice.sh'}"), TSTOP, 1e-11,
+                  (("v_end", "v(n)[length(time)-1]"),))
+    with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
+        got = pool.map([_pipe_tran(0), killed, _pipe_tran(0, tstop=1.5e-8)])
+    assert isinstance(got[1], TranFailed)
+    assert str(got[1]).count("ngspice stopped") == 3, str(got[1])
+    assert got[0]["v_end"] == pytest.approx(1.0, abs=1e-3)
+    assert got[2]["v_end"] == pytest.approx(1.0, abs=1e-3)
+    assert runner.counts.model_loads == 4       # the first start and one after each kill
+
+
+def test_pipe_transient_never_started_fails(tmp_path):
+    """A transient handed to a pool that is already closed never runs: it fails with the reason,
+    and no ngspice starts."""
+    runner = Runner(tmp_path / "build", model_hash="test", workers=1)
+    pool = Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {})
+    pool.close()
+    got = pool.map([_pipe_tran(0), _pipe_tran(0)])
+    assert all(isinstance(g, TranFailed) and "closed" in str(g) for g in got)
+    assert runner.counts.model_loads == 0 and runner.counts.transients == 0
+
+
 def test_failed_entry_fails_the_table(tmp_path, monkeypatch):
-    """nldm.run_points raises EntryFailed naming the failed point when one entry is not ok."""
+    """nldm.run_points raises EntryFailed naming the failed point when one run of one entry
+    failed (here the input's falling edge of the second point), and keeps no figure for it."""
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)
@@ -52,24 +128,29 @@ def test_failed_entry_fails_the_table(tmp_path, monkeypatch):
     arc = cell.arcs[0]
     points = [(arc.index_1[0], arc.index_2[0]), (arc.index_1[-1], arc.index_2[-1])]
     vdd = ctx.vdd
-    seen = {}
+    seen = []
 
-    def fake_run(spec):
-        seen["keys"] = [e.key for e in spec.entries]
-        # p0s0: an inverting entry that settled on its rails; p1s0: aborted.
-        good = EntryResult("p0s0", True, {"v_start": vdd, "v_mid": 0.0, "v_end": vdd,
-                                          "d_a": 2e-11, "s_a": 3e-11, "d_b": 2.5e-11, "s_b": 4e-11})
-        bad = EntryResult("p1s0", False, reason="ngspice: doAnalyses: TRAN:  Timestep too small",
-                          attempts=3)
-        return {"p0s0": good, "p1s0": bad}
+    def fake_map(self, trans, retries=(), check=None):
+        seen.extend(trans)
+        out = []
+        for t in trans:
+            rising = f"{vdd:g} ]" in t.alters[-1]      # the pin's ramp ends high
+            v = ({"v_start": vdd, "v_end": 0.0, "d": 2e-11, "s": 3e-11, "tend": 1e-9} if rising
+                 else {"v_start": 0.0, "v_end": vdd, "d": 2.5e-11, "s": 4e-11, "tend": 1e-9})
+            assert check(v) is None
+            out.append(v)
+        if len(trans) == 2 and not rising:
+            out[1] = TranFailed("ngspice: doAnalyses: TRAN:  Timestep too small")
+        return out
 
-    monkeypatch.setattr(ctx.runner, "run", fake_run)
+    monkeypatch.setattr(Pool, "map", fake_map)
     with pytest.raises(EntryFailed) as exc:
         nldm.run_points(ctx, cell, "A", "Y", [{}], {"": "negative_unate"}, points,
                         arc.index_2[-1], "grid")
-    assert seen["keys"] == ["p0s0", "p1s0"]
+    ctx.close_pools()
+    assert len(seen) == 4
     msg = str(exc.value)
     assert "1 entries failed" in msg
-    assert f"slew={points[1][0]:g} load={points[1][1]:g}" in msg
+    assert f"slew={points[1][0]:g} load={points[1][1]:g}: input fall" in msg
     assert "Timestep too small" in msg
     assert f"slew={points[0][0]:g} load={points[0][1]:g}" not in msg

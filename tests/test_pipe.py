@@ -162,9 +162,9 @@ def test_session_garbled_cache_line_is_run_again(rc):
     r1 = Runner(build, "model tree A", workers=1)
     with session(r1) as s:
         first = s.run(TRAN)
-    lines = s.cfile.read_text().splitlines()
+    lines = s.store.cfile.read_text().splitlines()
     assert len(lines) == 1 and json.loads(lines[0])["v"] == first
-    s.cfile.write_text(lines[0][:-7] + "\nnot json at all\n")
+    s.store.cfile.write_text(lines[0][:-7] + "\nnot json at all\n")
 
     r2 = Runner(build, "model tree A", workers=1)
     with session(r2) as s2:
@@ -180,7 +180,8 @@ def test_session_garbled_cache_line_is_run_again(rc):
 
 def test_session_ngspice_stopping_while_the_circuit_loads_fails_the_transient(rc, monkeypatch):
     """An ngspice that stops while the circuit loads is a TranFailed naming it (the measurement
-    turns it into its entry's failure), not an uncaught error, and the run folder is given back."""
+    turns it into its entry's failure), not an uncaught error, and the CPU slot it held while
+    loading is given back."""
     build, session = rc
     runner = Runner(build, "model tree A", workers=1)
 
@@ -190,4 +191,60 @@ def test_session_ngspice_stopping_while_the_circuit_loads_fails_the_transient(rc
     with session(runner) as s:
         with pytest.raises(TranFailed, match="stopped while the circuit loaded"):
             s.run(TRAN)
-    assert runner._folders.qsize() == 1
+    assert runner.slots.acquire(blocking=False)
+    runner.slots.release()
+
+
+STOP_TRAN = Tran(("alter cload = 1e-12", RAMP), 5e-9, 1e-11, VALUES, stop="v(out) gt 0.9",
+                 saves=("v(out)",))
+STOPPED = [" Reference value :  3.05000e-09 : condition met: stop  when v(out) > 0.9",
+           "doAnalyses: pause requested", "tran simulation interrupted"]
+
+
+def stop_lines(tend="3.050000000000000e-09", sp_stop="1.000000000000000e+00"):
+    g = good_lines(tend=tend)
+    return g[:5] + STOPPED + g[5:11] + [f"sp_stop = {sp_stop}"] + g[11:]
+
+
+def test_parse_block_stop_condition_ends_a_run_early():
+    """With a stop condition, ngspice's pause lines are the run's expected end and the end time
+    may fall short of tstop where the condition holds at the last point; without the condition
+    held there, or for a run that set no condition, the same lines fail the transient."""
+    assert parse_block(stop_lines(), STOP_TRAN)["tend"] == pytest.approx(3.05e-9)
+    with pytest.raises(ValueError, match="stop condition .* does not hold"):
+        parse_block(stop_lines(sp_stop="0.000000000000000e+00"), STOP_TRAN)
+    with pytest.raises(ValueError, match="stop condition .* does not hold"):
+        parse_block([l for l in stop_lines() if not l.startswith("sp_stop")], STOP_TRAN)
+    with pytest.raises(ValueError, match="ngspice: tran simulation interrupted"):
+        parse_block(stop_lines(), TRAN)
+
+
+def test_stop_block_sets_and_clears_its_breakpoint():
+    """The block clears breakpoints and saves, sets its saves and condition before the `tran`,
+    and clears them after it; a condition not of the form 'v(node) lt|gt value' fails."""
+    b = STOP_TRAN.block()
+    i = b.index(next(l for l in b if l.startswith("tran ")))
+    assert b[:3] == ["destroy all", "delete all", "save v(out)"]
+    assert b[i - 1] == "stop when v(out) gt 0.9" and b[i + 1] == "delete all"
+    for bad in ("v(out) > 0.9", "time gt 1e-9", "v(out) gt"):
+        with pytest.raises(DeckError):
+            Tran(TRAN.alters, 5e-9, 1e-11, VALUES, stop=bad, saves=("v(out)",)).block()
+
+
+def test_session_starts_ngspice_again_after_its_count(rc, monkeypatch):
+    """With a restart count of 2, five transients take three ngspice starts (each a counted
+    model load), and the fifth, run as the first of its ngspice, gives what it gives in a fresh
+    session."""
+    import stray_pulse.pipe as pipe
+    build, session = rc
+    monkeypatch.setattr(pipe, "RESTART_EVERY", 2)
+    runner = Runner(build, "model tree A", workers=1, cache=False)
+    trans = [Tran(("alter cload = 1e-12", RAMP), t, 1e-11, VALUES) for t in
+             (3e-9, 4e-9, 5e-9, 6e-9, 7e-9)]
+    with session(runner) as s:
+        got = [s.run(t) for t in trans]
+    assert (s.starts, runner.counts.model_loads, runner.counts.transients) == (3, 3, 5)
+    fresh = Runner(build, "model tree A", workers=1, cache=False)
+    with session(fresh) as s2:
+        assert s2.run(trans[4]) == got[4]
+    assert got[2]["vend"] == pytest.approx(V_5NS, abs=1e-5)

@@ -1,5 +1,8 @@
-"""The settle check of an NLDM entry: the output must sit within 1% of vdd of the rail its
-sense expects before, between and after the edges; just past the limit fails."""
+"""The settle check of an NLDM run: the output must sit within 1% of vdd of the rail its sense
+expects where the pin's edge starts, and be past the stop level (half way from the last slew
+threshold to the final rail: 0.16 V falling, 1.44 V rising for 20-80% at 1.6 V) at the run's
+end; just past each limit fails, and a non-positive slew fails. The two runs' measures map onto
+the four tables by the sense."""
 from types import SimpleNamespace
 
 import pytest
@@ -8,33 +11,47 @@ from stray_pulse import nldm
 from stray_pulse.kit import Header
 
 HDR = Header("test", "1ns", "1V", (1.0, "pf"), {}, 1.0, [])
-CTX = SimpleNamespace(vdd=1.6, header=HDR, t_lib=lambda s: s / 1e-9)
+PCT = {"slew_lower_threshold_pct_fall": 20.0, "slew_upper_threshold_pct_rise": 80.0}
+CTX = SimpleNamespace(vdd=1.6, header=HDR, t_lib=lambda s: s / 1e-9,
+                      level=lambda k: 1.6 * PCT[k] / 100)
 
 
-def _m(start, mid, end):
-    return {"v_start": start, "v_mid": mid, "v_end": end,
-            "d_a": 10e-12, "s_a": 20e-12, "d_b": 30e-12, "s_b": 40e-12}
+def _v(start, end, d=10e-12, s=20e-12):
+    return {"v_start": start, "v_end": end, "d": d, "s": s}
 
 
 def test_within_limit_passes_and_maps_edges():
-    """0.99% off the rail passes; an inverting entry's first edge is the output fall."""
-    f = nldm._figures(CTX, _m(1.6 - 0.0158, 0.0158, 1.6), "negative_unate")
-    assert f["cell_fall"] == pytest.approx(0.010)
-    assert f["fall_transition"] == pytest.approx(0.020)
-    assert f["cell_rise"] == pytest.approx(0.030)
-    assert f["rise_transition"] == pytest.approx(0.040)
+    """0.99% off the rail passes; an inverting entry's rising input gives the output fall, and a
+    non-inverting entry's the output rise."""
+    rise = nldm._settled(CTX, "negative_unate", "rise")
+    fall = nldm._settled(CTX, "negative_unate", "fall")
+    assert nldm.stop_level(CTX, "fall") == pytest.approx(0.16)
+    assert nldm.stop_level(CTX, "rise") == pytest.approx(1.44)
+    assert rise(_v(1.6 - 0.0158, 0.1599)) is None
+    assert fall(_v(0.0158, 1.4401)) is None
+    f = nldm._figures(CTX, _v(1.6, 0.0, 10e-12, 20e-12), _v(0.0, 1.6, 30e-12, 40e-12),
+                      "negative_unate")
+    assert f == pytest.approx({"cell_fall": 0.010, "fall_transition": 0.020,
+                               "cell_rise": 0.030, "rise_transition": 0.040})
+    g = nldm._figures(CTX, _v(0.0, 1.6, 10e-12, 20e-12), _v(1.6, 0.0, 30e-12, 40e-12),
+                      "positive_unate")
+    assert g == pytest.approx({"cell_rise": 0.010, "rise_transition": 0.020,
+                               "cell_fall": 0.030, "fall_transition": 0.040})
 
 
-@pytest.mark.parametrize("where", ["v_start", "v_mid", "v_end"])
-def test_just_past_limit_fails(where):
-    """1.01% off the rail at any of the three instants fails the entry."""
-    m = _m(1.6, 0.0, 1.6)
-    m[where] += -0.01616 if where != "v_mid" else 0.01616
-    with pytest.raises(nldm.NotSettled):
-        nldm._figures(CTX, m, "negative_unate")
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_just_past_limit_fails(edge):
+    """1.01% off the rail at the edge's start, or the run's end short of the stop level by
+    0.1 mV, fails the run."""
+    check = nldm._settled(CTX, "negative_unate", edge)
+    v = _v(1.6 - 0.01616, 0.0) if edge == "rise" else _v(0.01616, 1.6)
+    assert "v_start" in check(v) and edge in check(v)
+    v = _v(1.6, 0.1601) if edge == "rise" else _v(0.0, 1.4399)
+    assert "v_end" in check(v) and "has not passed" in check(v)
 
 
-def test_wrong_sense_fails():
-    """Levels of a non-inverting entry read as inverting fail (the sense is confirmed)."""
-    with pytest.raises(nldm.NotSettled):
-        nldm._figures(CTX, _m(0.0, 1.6, 0.0), "negative_unate")
+def test_wrong_sense_and_bad_slew_fail():
+    """Levels of a non-inverting run read as inverting fail (the sense is confirmed); a slew
+    that is not positive fails."""
+    assert "sense differs" in nldm._settled(CTX, "negative_unate", "rise")(_v(0.0, 1.6))
+    assert "not positive" in nldm._settled(CTX, "negative_unate", "rise")(_v(1.6, 0.0, s=0.0))

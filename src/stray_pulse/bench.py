@@ -5,7 +5,8 @@ come from the nearest shipped Liberty's header.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass
+import threading
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .corner import Corner
@@ -48,6 +49,15 @@ class Context:
     header: Header
     runner: Runner
     validate: bool = False
+    # pipe.Pool by cell name: each cell's NLDM sessions, closed by close_pools()
+    pools: dict = field(default_factory=dict)
+    lock: threading.Lock = field(default_factory=threading.Lock)
+
+    def close_pools(self) -> None:
+        with self.lock:
+            pools, self.pools = list(self.pools.values()), {}
+        for p in pools:
+            p.close()
 
     @property
     def vdd(self) -> float:

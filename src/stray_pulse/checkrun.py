@@ -102,7 +102,9 @@ class Spent:
 
 
 def snapshot(counts: Counts) -> Counts:
-    return Counts(**{k: getattr(counts, k) for k in counts.__dataclass_fields__})
+    c = Counts(**{k: getattr(counts, k) for k in counts.__dataclass_fields__})
+    c.by_template = {k: dict(v) for k, v in counts.by_template.items()}
+    return c
 
 
 # -- the written Liberty ------------------------------------------------------------------------

@@ -97,14 +97,34 @@ class Counts:
     retried_entries: int = 0
     failed_entries: int = 0
     ngspice_cpu_s: float = 0.0
+    # CPU of the model loads that were measured: a pipe session's ngspice once its circuit has
+    # loaded (a batch deck's load is not measured apart from its runs)
+    model_load_cpu_s: float = 0.0
+    measured_loads: int = 0
     wall_s: float = 0.0
     cores: int = 0
+    # by deck or circuit template (tran_circuit: NLDM, glitch_circuit: noise immunity, cap: pin
+    # capacitance, dc_vtc: margins, ...): ngspice CPU, transients, model loads, measured load CPU
+    by_template: dict = field(default_factory=dict)
+
+    def charge(self, template: str, cpu: float = 0.0, transients: int = 0, loads: int = 0,
+               load_cpu: float = 0.0) -> None:
+        k = Path(template).stem
+        d = self.by_template.setdefault(k, {"cpu_s": 0.0, "transients": 0, "model_loads": 0,
+                                            "load_cpu_s": 0.0})
+        d["cpu_s"] += cpu
+        d["transients"] += transients
+        d["model_loads"] += loads
+        d["load_cpu_s"] += load_cpu
 
     def add(self, other: "Counts") -> None:
+        for k, d in other.by_template.items():
+            self.charge(k, d["cpu_s"], d["transients"], d["model_loads"], d["load_cpu_s"])
         for k in ("decks", "model_loads", "transients", "dc_sweeps", "cached_decks",
-                  "cached_transients", "retried_entries", "failed_entries"):
+                  "cached_transients", "retried_entries", "failed_entries", "measured_loads"):
             setattr(self, k, getattr(self, k) + getattr(other, k))
         self.ngspice_cpu_s += other.ngspice_cpu_s
+        self.model_load_cpu_s += other.model_load_cpu_s
 
 
 # -- filling ------------------------------------------------------------------------------------
@@ -270,7 +290,9 @@ def usable_cores() -> int:
 
 
 class Runner:
-    """Runs decks in a pool: one run folder per worker, one ngspice (one thread) per worker."""
+    """Runs decks in a pool: one run folder per worker, one ngspice (one thread) per worker.
+    Pipe sessions (pipe.py) get run folders of their own; every ngspice, deck or session, works
+    only while it holds one of the runner's CPU slots, one per worker."""
 
     def __init__(self, build: Path, model_hash: str, workers: int | None = None,
                  cache: bool = True, log: Callable[[str], None] | None = None):
@@ -284,12 +306,22 @@ class Runner:
         self.cache = cache
         self.counts = Counts(cores=self.workers)
         self._lock = threading.Lock()
+        self.slots = threading.BoundedSemaphore(self.workers)
+        self._sessions = 0
         self._folders: queue.Queue[Path] = queue.Queue()
         for i in range(self.workers):
             d = self.run_dir / f"w{i}"
             d.mkdir(parents=True, exist_ok=True)
             self._folders.put(d)
         self.log = log or (lambda s: None)
+
+    def session_folder(self) -> Path:
+        """A new run folder for one pipe session."""
+        with self._lock:
+            self._sessions += 1
+            d = self.run_dir / f"s{self._sessions}"
+        d.mkdir(parents=True, exist_ok=True)
+        return d
 
     # cache key (F15): filled deck text (no project path in it), included files, model tree
     # hash, ngspice version, parser version.
@@ -364,13 +396,14 @@ class Runner:
             deck.write_text(text)
             logf = folder / "ngspice.log"
             env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-            proc = subprocess.Popen(["ngspice", "-b", "-o", logf.name, deck.name], cwd=folder,
-                                    env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                    text=True)
-            stdout = proc.stdout.read()
-            proc.stdout.close()
-            # wait4 gives this child's own CPU time, exact also with parallel workers
-            _, status, ru = os.wait4(proc.pid, 0)
+            with self.slots:
+                proc = subprocess.Popen(["ngspice", "-b", "-o", logf.name, deck.name],
+                                        cwd=folder, env=env, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+                stdout = proc.stdout.read()
+                proc.stdout.close()
+                # wait4 gives this child's own CPU time, exact also with parallel workers
+                _, status, ru = os.wait4(proc.pid, 0)
             proc.returncode = os.waitstatus_to_exitcode(status)
             cpu = ru.ru_utime + ru.ru_stime
             log = logf.read_text() if logf.exists() else ""
@@ -386,10 +419,12 @@ class Runner:
                 self.counts.decks += 1
                 self.counts.model_loads += 1
                 # a search echoes one ROW "run" record per transient; other entries run one
-                self.counts.transients += sum(len(results[e.key].rows.get("run", [])) or 1
-                                              for e in entries if e.analysis == "tran")
+                n_tran = sum(len(results[e.key].rows.get("run", [])) or 1
+                             for e in entries if e.analysis == "tran")
+                self.counts.transients += n_tran
                 self.counts.dc_sweeps += sum(1 for e in entries if e.analysis == "dc")
                 self.counts.ngspice_cpu_s += cpu
+                self.counts.charge(spec.template, cpu=cpu, transients=n_tran, loads=1)
             results = self._checked(spec, entries, results)
             self.log(f"deck {spec.name}{' (' + note + ')' if note else ''}: "
                      f"{sum(r.ok for r in results.values())}/{len(results)} entries ok")

@@ -10,15 +10,16 @@ gains the interval's midpoint, for a counted number of passes.
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
 from . import bench
 from .bench import Context, fmt, node
-from .deck import DeckSpec, Entry, EntryFailed, Retry
+from .deck import EntryFailed
 from .kit import Arc, CellInfo
 from .logic import expected_sense, sensitising_states, state_name
+from .pipe import Pool, Tran, TranFailed
 from .table import Table, interval
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -29,7 +30,6 @@ HALF_BOUND_S = 1e-12
 BOUND_PCT = 5.0
 BOUND_S = 2e-12
 SETTLE_TOL = 0.01  # share of vdd within which a node counts as settled on its rail
-MEASURES = ["v_start", "v_mid", "v_end", "d_a", "s_a", "d_b", "s_b"]
 
 
 @dataclass
@@ -46,128 +46,179 @@ class ArcTables:
     worst_centre_ratio: float = 0.0              # last check's worst error / full bound
 
 
-def _entry(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int], sense: str,
-           slew: float, load: float, load_last: float, key: str, settle_mult: float = 1.0,
-           out_edge: float | None = None) -> Entry:
+def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int],
+               sense: str, edge: str, slew: float, load: float, load_last: float, tmax: float,
+               settle_mult: float = 1.0) -> Tran:
+    """One output edge of one entry: from the DC operating point with the pin on its starting
+    rail, the pin ramps at PRE_EDGE_S and the run ends once the output is past its last slew
+    threshold by half the way from it to the final rail (`stop_level`), or at the settling
+    window's end."""
     vdd = ctx.vdd
-    t_r = ctx.full_ramp(slew, "rise")
-    t_f = ctx.full_ramp(slew, "fall")
-    st = bench.settle(load, load_last) * settle_mult
+    t_ramp = ctx.full_ramp(slew, edge)
     t_a = bench.PRE_EDGE_S
-    t_b = t_a + t_r + st
-    tstop = t_b + t_f + st
-    # tmax from the fastest edge of the run: both input ramps and, once known, the output's
-    # expected full-swing edge (design review F12).
-    tmax = bench.tmax_for(t_r, t_f, *([out_edge] if out_edge else []))
-    out_a, out_b = ("fall", "rise") if sense == "negative_unate" else ("rise", "fall")
-
-    def slew_levels(edge):
-        lo = ctx.level(f"slew_lower_threshold_pct_{edge}")
-        hi = ctx.level(f"slew_upper_threshold_pct_{edge}")
-        return (hi, lo) if edge == "fall" else (lo, hi)
-
-    vs1a, vs2a = slew_levels(out_a)
-    vs1b, vs2b = slew_levels(out_b)
-    pwl = f"0 0 {fmt(t_a)} 0 {fmt(t_a + t_r)} {vdd:g} {fmt(t_b)} {vdd:g} {fmt(t_b + t_f)} 0"
-    alters = bench.level_alters(cell, state, vdd, skip=pin)
-    alters.append(f"alter @v_{pin.lower()}[pwl] = [ {pwl} ]")
-    values = {
-        "LOAD": fmt(ctx.c_si(load)), "ALTERS": "\n".join(alters),
-        "TSTEP": fmt(tmax), "TSTOP": fmt(tstop), "TMAX": fmt(tmax), "T_END": fmt(tstop - tmax),
-        "T_A": fmt(t_a), "T_B": fmt(t_b), "PIN": node(pin),
-        "VIN_A": f"{ctx.level('input_threshold_pct_rise'):.6g}",
-        "VIN_B": f"{ctx.level('input_threshold_pct_fall'):.6g}",
-        "VOUT_A": f"{ctx.level(f'output_threshold_pct_{out_a}'):.6g}",
-        "VOUT_B": f"{ctx.level(f'output_threshold_pct_{out_b}'):.6g}",
-        "OUT_A": out_a, "OUT_B": out_b,
-        "VS1_A": f"{vs1a:.6g}", "VS2_A": f"{vs2a:.6g}",
-        "VS1_B": f"{vs1b:.6g}", "VS2_B": f"{vs2b:.6g}",
-    }
-    return Entry(key, values, list(MEASURES), "tran", tstop)
+    tstop = t_a + t_ramp + bench.settle(load, load_last) * settle_mult
+    v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
+    inverting = sense == "negative_unate"
+    out_edge = ("fall" if edge == "rise" else "rise") if inverting else edge
+    lo = ctx.level(f"slew_lower_threshold_pct_{out_edge}")
+    hi = ctx.level(f"slew_upper_threshold_pct_{out_edge}")
+    vs1, vs2 = (hi, lo) if out_edge == "fall" else (lo, hi)
+    o, i = node(out), node(pin)
+    level = stop_level(ctx, out_edge)
+    stop = f"v({o}) lt {level:.6g}" if out_edge == "fall" else f"v({o}) gt {level:.6g}"
+    alters = [f"alter cload = {fmt(ctx.c_si(load))}",
+              *bench.level_alters(cell, state, vdd, skip=pin),
+              f"alter @v_{pin.lower()}[pwl] = [ 0 {v0:g} {fmt(t_a)} {v0:g} {fmt(t_a + t_ramp)} "
+              f"{v1:g} ]"]
+    vin = ctx.level(f"input_threshold_pct_{edge}")
+    vout = ctx.level(f"output_threshold_pct_{out_edge}")
+    measures = (f"meas tran v_start find v({o}) at={fmt(t_a)}",
+                f"meas tran d trig v({i}) val={vin:.6g} {edge}=1 targ v({o}) val={vout:.6g} "
+                f"{out_edge}=1",
+                f"meas tran s trig v({o}) val={vs1:.6g} {out_edge}=1 targ v({o}) val={vs2:.6g} "
+                f"{out_edge}=1")
+    return Tran(tuple(alters), tstop, tmax,
+                (("v_start", "v_start"), ("d", "d"), ("s", "s"),
+                 ("v_end", f"v({o})[length(time)-1]")),
+                measures=measures, stop=stop, saves=(f"v({o})", f"v({i})"))
 
 
-def _figures(ctx: Context, m: dict[str, float], sense: str) -> dict[str, float]:
-    """Measures of one entry -> the four NLDM figures in library time units, after checking that
-    the output sat on the expected rails before, between and after the edges."""
+def stop_level(ctx: Context, out_edge: str) -> float:
+    """Where an edge's run ends: past the output's last slew threshold (the lower one of a fall,
+    the upper one of a rise) by half the way from it to the final rail. Every measure of the
+    edge lies before it; the output's rail after the edge is the DC start of the entry's other
+    run, checked there."""
+    if out_edge == "fall":
+        return ctx.level("slew_lower_threshold_pct_fall") / 2
+    return (ctx.level("slew_upper_threshold_pct_rise") + ctx.vdd) / 2
+
+
+def _settled(ctx: Context, sense: str, edge: str):
+    """The settle check of one edge's run: the output within SETTLE_TOL of vdd of its expected
+    rail where the pin's edge starts (the DC operating point: the rail before one edge is the
+    rail after the other), and past the stop level at the run's end (the edge completed within
+    the window; the measured sense agrees with the function's)."""
     vdd = ctx.vdd
-    hi_first = sense == "negative_unate"
-    expect = (vdd, 0.0, vdd) if hi_first else (0.0, vdd, 0.0)
-    for name, want in zip(("v_start", "v_mid", "v_end"), expect):
-        if abs(m[name] - want) > SETTLE_TOL * vdd:
-            raise NotSettled(f"output {name} = {m[name]:.4g} V, expected {want:g} V "
-                             f"(not settled, or the sense differs from {sense})")
+    inverting = sense == "negative_unate"
+    start_hi = (edge == "rise") == inverting
+    start = vdd if start_hi else 0.0
+    level = stop_level(ctx, "fall" if start_hi else "rise")
+
+    def check(v: dict[str, float]) -> str | None:
+        if abs(v["v_start"] - start) > SETTLE_TOL * vdd:
+            return (f"output v_start = {v['v_start']:.4g} V on the input's {edge} edge, "
+                    f"expected {start:g} V (not settled, or the sense differs from {sense})")
+        if (v["v_end"] > level) if start_hi else (v["v_end"] < level):
+            return (f"output v_end = {v['v_end']:.4g} V on the input's {edge} edge has not "
+                    f"passed {level:.4g} V by the window's end (a slow edge, or the sense "
+                    f"differs from {sense})")
+        if v["s"] <= 0:
+            return f"the output's slew {v['s']} s on the input's {edge} edge is not positive"
+        return None
+    return check
+
+
+def _figures(ctx: Context, rise: dict[str, float], fall: dict[str, float],
+             sense: str) -> dict[str, float]:
+    """The two edges' measures (the input rising, the input falling) -> the four NLDM figures
+    in library time units."""
     d = ctx.header.slew_derate
-    if hi_first:
-        f = {"cell_fall": m["d_a"], "fall_transition": m["s_a"] * d,
-             "cell_rise": m["d_b"], "rise_transition": m["s_b"] * d}
+    if sense == "negative_unate":
+        f = {"cell_fall": rise["d"], "fall_transition": rise["s"] * d,
+             "cell_rise": fall["d"], "rise_transition": fall["s"] * d}
     else:
-        f = {"cell_rise": m["d_a"], "rise_transition": m["s_a"] * d,
-             "cell_fall": m["d_b"], "fall_transition": m["s_b"] * d}
-    for k in ("rise_transition", "fall_transition"):
-        if f[k] <= 0:
-            raise NotSettled(f"{k} = {f[k]} s is not positive")
+        f = {"cell_rise": rise["d"], "rise_transition": rise["s"] * d,
+             "cell_fall": fall["d"], "fall_transition": fall["s"] * d}
     return {k: ctx.t_lib(v) for k, v in f.items()}
 
 
-class NotSettled(ValueError):
-    pass
-
-
-def output_edge(ctx: Context, fig: dict[str, dict[str, float]]) -> float:
-    """The fastest full-swing output edge (seconds) over a point's states, from its measured
-    transitions: slew / derate / (share of the swing between the slew thresholds)."""
+def output_edge(ctx: Context, fig: dict[str, dict[str, float]]) -> dict[str, float]:
+    """The fastest full-swing output edge (seconds) of each kind, rise and fall, over a point's
+    states, from its measured transitions: slew / derate / (share of the swing between the slew
+    thresholds)."""
     h = ctx.header
-    return min(ctx.t_si(f[f"{e}_transition"]) / h.slew_derate / h.ramp_factor(e)
-               for f in fig.values() for e in ("rise", "fall"))
+    return {e: min(ctx.t_si(f[f"{e}_transition"]) / h.slew_derate / h.ramp_factor(e)
+                   for f in fig.values()) for e in ("rise", "fall")}
+
+
+def out_kind(sense: str, edge: str) -> str:
+    """The output edge an input edge makes in a state of this sense."""
+    if sense == "negative_unate":
+        return "fall" if edge == "rise" else "rise"
+    return edge
+
+
+def run_tmax(ctx: Context, slew: float, edge: str, sense: str,
+             out_edges: dict[str, float] | None) -> float:
+    """tmax of one run (design review F12): 1/50 of the fastest edge in it, its input ramp and,
+    once known, the output's expected full-swing edge of the kind this run makes."""
+    extra = [out_edges[out_kind(sense, edge)]] if out_edges else []
+    return bench.tmax_for(ctx.full_ramp(slew, edge), *extra)
+
+
+def cell_pool(ctx: Context, cell: CellInfo) -> Pool:
+    """The cell's NLDM sessions at this corner (one circuit, up to one ngspice per worker),
+    kept until the build closes them."""
+    with ctx.lock:
+        pool = ctx.pools.get(cell.name)
+        if pool is None:
+            out = cell.outputs[0]
+            g = ctx.globals(cell, f"{cell.name} NLDM at {ctx.corner.name}", out)
+            pool = ctx.pools[cell.name] = Pool(ctx.runner, f"{cell.short} NLDM",
+                                               "tran_circuit.sp", g, ctx.includes(cell))
+        return pool
 
 
 def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[dict[str, int]],
                senses: dict[str, str], points: list[tuple[float, float]], load_last: float,
                label: str, out_edges: dict | None = None, states_for: dict | None = None):
     """Runs every (slew, load) point at every state (or at the states `states_for` names for
-    it) in one deck; returns figures by point and state name. `out_edges` gives each point's
-    expected output edge for tmax; without it the deck is a pilot whose tmax follows the input
-    ramps only. A failed entry (after its retries) raises EntryFailed naming all failures."""
-    entries, index = [], {}
+    it) in the cell's pool, two runs an entry (the input rising, the input falling); returns
+    figures by point and state name. `out_edges` gives each point's expected output edge for
+    tmax; without it the runs are a pilot whose tmax follows the input ramps only. A failed run
+    (after its retries: the settling window four times as long, then method=gear) fails its
+    entry; EntryFailed names all failed entries."""
+    jobs = []
     for p, (s, l) in enumerate(points):
-        for k, st in enumerate(states):
+        oe = out_edges.get((s, l)) if out_edges else None
+        for st in states:
             if states_for is not None and state_name(st) not in states_for[(s, l)]:
                 continue
-            key = f"p{p}s{k}"
-            index[key] = ((s, l), st)
-            oe = out_edges.get((s, l)) if out_edges else None
-            entries.append(_entry(ctx, cell, pin, out, st, senses[state_name(st)], s, l,
-                                  load_last, key, out_edge=oe))
-
-    def longer(e: Entry) -> Entry:
-        (s, l), st = index[e.key]
-        oe = out_edges.get((s, l)) if out_edges else None
-        return _entry(ctx, cell, pin, out, st, senses[state_name(st)], s, l, load_last, e.key,
-                      settle_mult=4.0, out_edge=oe)
-
-    def check(e: Entry, m: dict[str, float]) -> str | None:
-        try:
-            _figures(ctx, m, senses[state_name(index[e.key][1])])
-        except NotSettled as exc:
-            return str(exc)
-        return None
-
-    spec = DeckSpec(
-        name=f"{ctx.corner.name}/{cell.short}/{pin}/{label}", template="tran_arc.sp",
-        globals=ctx.globals(cell, f"{cell.name} {pin}->{out} {label} at {ctx.corner.name}", out),
-        entries=entries, include_files=ctx.includes(cell),
-        retries=[Retry("settling windows four times as long", entry_update=longer),
-                 Retry("integration method gear", {"OPTIONS": bench.OPTIONS + " method=gear"})],
-        check=check)
-    res = ctx.runner.run(spec)
+            sense = senses[state_name(st)]
+            for edge in ("rise", "fall"):
+                jobs.append(((s, l), st, sense, edge,
+                             _edge_tran(ctx, cell, pin, out, st, sense, edge, s, l, load_last,
+                                        run_tmax(ctx, s, edge, sense, oe))))
+    pool = cell_pool(ctx, cell)
+    by_check: dict = {}
+    for j in jobs:
+        by_check.setdefault((j[2], j[3]), []).append(j)
+    res = {}
+    for (sense, edge), js in by_check.items():
+        longer = ("retry 1 of 2: settling window four times as long",
+                  lambda t: replace(t, tstop=bench.PRE_EDGE_S + 4 * (t.tstop - bench.PRE_EDGE_S)))
+        gear = ("retry 2 of 2: integration method gear", lambda t: replace(t, options="method=gear"))
+        got = pool.map([j[4] for j in js], retries=(longer, gear),
+                       check=_settled(ctx, sense, edge))
+        for j, g in zip(js, got):
+            res[(j[0], state_name(j[1]), j[3])] = g
     out_fig: dict = {}
     failures = []
-    for key, r in res.items():
-        (pt, st) = index[key]
-        if not r.ok:
-            failures.append(f"{pin} {state_name(st) or '-'} slew={pt[0]:g} load={pt[1]:g}: {r.reason}")
+    ctx.runner.log(f"nldm {cell.short} {pin} {label}: {len(points)} points, {len(jobs)} runs")
+    seen = set()
+    for (pt, st, sense, edge, _) in jobs:
+        name = state_name(st)
+        if (pt, name) in seen:
             continue
-        out_fig.setdefault(pt, {})[state_name(st)] = _figures(ctx, r.measures, senses[state_name(st)])
+        seen.add((pt, name))
+        r, f = res[(pt, name, "rise")], res[(pt, name, "fall")]
+        bad = [f"input {e}: {x}" for e, x in (("rise", r), ("fall", f))
+               if isinstance(x, TranFailed)]
+        if bad:
+            failures.append(f"{pin} {name or '-'} slew={pt[0]:g} load={pt[1]:g}: "
+                            + "; ".join(bad))
+            continue
+        out_fig.setdefault(pt, {})[name] = _figures(ctx, r, f, sense)
     if failures:
         raise EntryFailed(f"{cell.name} at {ctx.corner.name}: {len(failures)} entries failed:\n  "
                           + "\n  ".join(failures))
@@ -250,19 +301,31 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
             new = list(need)
             if pilot:
                 # A pilot with tmax from the input ramps alone gives each point's output edge;
-                # the measured run then ties tmax to the fastest edge (F12). Pilot values are
-                # never written.
+                # the measured run then ties tmax to the fastest edge (F12). Where that tmax is
+                # the pilot's own (the output edge is no faster than the input ramps, or both
+                # give the 1 ps floor), the measured run would repeat the pilot's runs exactly,
+                # so the pilot's figures stand; elsewhere pilot values are never written.
                 pil = run_points(ctx, cell, pin, out, states, senses, new, load_last,
                                  label + "-pilot", states_for=need)
                 oe = {p: output_edge(ctx, pil[p]) for p in new}
+                sense = senses[all_names[0]]
+                same = [p for p in new
+                        if all(run_tmax(ctx, p[0], e, sense, oe[p]) == run_tmax(ctx, p[0], e, sense, None)
+                               for e in ("rise", "fall"))]
+                got = {p: pil[p] for p in same}
+                rest = [p for p in new if p not in got]
+                if rest:
+                    got.update(run_points(ctx, cell, pin, out, states, senses, rest, load_last,
+                                          label, oe, states_for=need))
             else:
                 # Expected output edge of a new point: the fastest of the already-run grid
                 # points around it.
                 g1, g2 = grid or (ax1, ax2)
-                oe = {p: min(edges[(a, b)] for a in _bracket(g1, p[0]) for b in _bracket(g2, p[1]))
+                oe = {p: {k: min(edges[(a, b)][k] for a in _bracket(g1, p[0])
+                                 for b in _bracket(g2, p[1])) for k in ("rise", "fall")}
                       for p in new}
-            got = run_points(ctx, cell, pin, out, states, senses, new, load_last, label, oe,
-                             states_for=need)
+                got = run_points(ctx, cell, pin, out, states, senses, new, load_last, label, oe,
+                                 states_for=need)
             for p in new:
                 known.setdefault(p, {}).update(got[p])
                 edges[p] = output_edge(ctx, known[p])

@@ -10,12 +10,26 @@ seven digits, too few for a slope from two runs 4 mV apart), and ends with an ec
 sentinel. An ngspice error, a stale plot, a short end time or a value that is not a number
 fails that transient alone (design review F6); counted retries each change one stated option
 (tmax a quarter as long, then method=gear). A session whose ngspice has stopped is started
-again, and that start is counted as a model load.
+again, and that start is counted as a model load; so is the fresh start after every
+RESTART_EVERY transients.
 
 Cache (design review F15): each transient's values are stored under the session's key (the
 circuit text with no project path in it, the included files, the model tree's hash, the ngspice
 version, the parser version) and the block's own text, in one JSON-lines file per session key.
 A session whose transients are all cached starts no ngspice.
+
+A transient may end early at a stop condition (`stop when`, the NLDM runs: the output within
+1% of vdd of its final rail): ngspice then pauses the analysis and says so, which is the
+expected end of that run, not an error; the block clears the breakpoint and sets its saved
+vectors again before its `tran` and clears them after it, so that no condition outlives its run
+(a later run without one saves every vector). Its end time may fall
+short of tstop only where the condition holds at the last time point.
+
+A pool (Pool) keeps up to one session of one circuit per worker, so that a cell's circuit and
+models load once per worker across refinement passes and tables; its sessions share one cache
+file. Sessions have run folders of their own, and every ngspice start and transient holds one
+of the runner's CPU slots (one per worker) while ngspice works, so batch decks, sessions and
+pools together never run more ngspice at once than there are workers.
 
 The commands each session sent are written to `commands.sp` beside `circuit.sp` in its run
 folder, so `ngspice -p circuit.sp < commands.sp` repeats the session by hand.
@@ -26,21 +40,37 @@ import hashlib
 import json
 import math
 import os
+import queue
 import re
 import subprocess
-from dataclasses import dataclass
+import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
 from pathlib import Path
+from typing import Callable
 
 from .bench import SEED
 from .deck import PARSER_VERSION, DeckError, Runner, _sub, ngspice_version, template_text
 
 # Part of every session key: bump when the block's text or its reading changes.
 PIPE_VERSION = "1"
+# A session's ngspice is started again after this many transients (a counted model load): each
+# transient of a long session costs more than the one before (ngspice 45 in pipe mode, about
+# 9 ms more a transient per 1000 transients on a noise-immunity circuit, measured when this was
+# written), and a model load costs 4-10 s of CPU, so a fresh ngspice every 1000 transients
+# costs least. A transient's values do not depend on what the session ran before it (the same
+# run after 300 others gave the same 15 digits, measured when this was written).
+RESTART_EVERY = 1000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"
                     r"no convergence|simulation interrupted|aborted|failed!", re.I)
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
+# What ngspice prints when a `stop when` condition ends a transient: the expected end of a run
+# with a stop condition, an error in any other.
+_STOPPED = re.compile(r"condition met: stop|^doAnalyses: pause requested$|"
+                      r"^tran simulation interrupted$")
+_COND = re.compile(r"(v\([a-z0-9_]+\)) (lt|gt) ([-+0-9.e]+)")
 
 
 class TranFailed(RuntimeError):
@@ -56,19 +86,42 @@ class Tran:
     tmax: float
     values: tuple[tuple[str, str], ...]
     options: str = ""            # an `option` line for this transient alone (a retry's change)
+    # `meas` commands run after the analysis; a value whose expression is its own name prints
+    # the measured vector as it is
+    measures: tuple[str, ...] = ()
+    # a condition "v(node) lt|gt VALUE" that ends the run where it first holds, and the vectors
+    # saved for such a run (the block sets them again after clearing the breakpoint)
+    stop: str = ""
+    saves: tuple[str, ...] = ()
 
     def block(self) -> list[str]:
-        for name, _ in self.values:
+        for name, expr in self.values:
             if not _NAME.fullmatch(name) or name.startswith("sp_"):
                 raise DeckError(f"value name '{name}' is not a plain lower-case vector name")
-        lines = ["destroy all", *self.alters]
+        if self.stop and (not _COND.fullmatch(self.stop) or not self.saves):
+            raise DeckError(f"stop condition '{self.stop}' is not 'v(node) lt|gt value' with "
+                            "saved vectors")
+        lines = ["destroy all"]
+        if self.stop:
+            lines += ["delete all", "save " + " ".join(self.saves)]
+        lines += list(self.alters)
         if self.options:
             lines.append(f"option {self.options}")
-        lines += [f"tran {self.tmax:.9e} {self.tstop:.9e} 0 {self.tmax:.9e}",
-                  "echo STATUS $curplot",
+        if self.stop:
+            lines.append(f"stop when {self.stop}")
+        lines.append(f"tran {self.tmax:.9e} {self.tstop:.9e} 0 {self.tmax:.9e}")
+        if self.stop:
+            lines.append("delete all")      # the breakpoint ends with its run
+        lines += ["echo STATUS $curplot",
                   "let sp_tend = time[length(time)-1]", "print sp_tend"]
+        if self.stop:
+            node, op, val = _COND.fullmatch(self.stop).groups()
+            lines += [f"let sp_stop = {node}[length(time)-1] {op} {val}", "print sp_stop"]
+        lines += list(self.measures)
         for name, expr in self.values:
-            lines += [f"let {name} = {expr}", f"print {name}"]
+            if expr != name:
+                lines.append(f"let {name} = {expr}")
+            lines.append(f"print {name}")
         if self.options:
             lines.append("option method=trap")     # the session's options back to the circuit's
         return lines
@@ -76,10 +129,8 @@ class Tran:
 
 # The counted retries of a failed transient: each changes one stated option (F6).
 RETRIES = (
-    ("retry 1 of 2: tmax a quarter as long", lambda t: Tran(t.alters, t.tstop, t.tmax / 4,
-                                                           t.values, t.options)),
-    ("retry 2 of 2: method=gear", lambda t: Tran(t.alters, t.tstop, t.tmax, t.values,
-                                                "method=gear")),
+    ("retry 1 of 2: tmax a quarter as long", lambda t: replace(t, tmax=t.tmax / 4)),
+    ("retry 2 of 2: method=gear", lambda t: replace(t, options="method=gear")),
 )
 
 
@@ -90,6 +141,8 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
         if _PROMPT.match(raw):
             continue
         line = raw.strip()
+        if tran.stop and _STOPPED.search(line):
+            continue
         if _ERROR.search(line):
             raise ValueError(f"ngspice: {line}")
         if line.startswith("STATUS "):
@@ -104,8 +157,14 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
     if plot is None or not plot.startswith("tran"):
         raise ValueError(f"no fresh tran plot (status plot {plot})")
     tend = got.get("sp_tend")
-    if tend is None or tend < tran.tstop * (1 - 1e-9):
+    if tend is None:
         raise ValueError(f"analysis ended at {tend} s before tstop {tran.tstop:g} s")
+    if tend < tran.tstop * (1 - 1e-9):
+        if not tran.stop:
+            raise ValueError(f"analysis ended at {tend} s before tstop {tran.tstop:g} s")
+        if got.get("sp_stop") != 1.0:
+            raise ValueError(f"analysis ended at {tend} s before tstop {tran.tstop:g} s, and "
+                             f"its stop condition ({tran.stop}) does not hold there")
     out = {}
     for name, _ in tran.values:
         v = got.get(name)
@@ -116,37 +175,72 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
     return out
 
 
-class Session:
-    """One circuit in one ngspice -p, started on the first transient the cache does not hold.
-    Use as a context manager; it holds one of the runner's run folders (one worker) while its
-    ngspice runs."""
+class Store:
+    """The cache of one session key (F15): block key -> values, or the reason a run failed (a
+    failure is replayed, not rerun), in one JSON-lines file shared by the sessions of a pool."""
 
-    def __init__(self, runner: Runner, label: str, template: str, globals_: dict[str, str],
-                 includes: dict[str, str]):
+    def __init__(self, runner: Runner, key: str):
         self.runner = runner
-        self.label = label
-        self.text = _sub(template_text(template), {"RETRY_NOTE": "pipe session", **globals_},
-                         partial=False)
-        self.includes = includes
-        h = hashlib.sha256()
-        for part in (self.text, json.dumps(includes, sort_keys=True), runner.model_hash,
-                     ngspice_version(), PARSER_VERSION, PIPE_VERSION):
-            h.update(part.encode())
-            h.update(b"\0")
-        self.key = h.hexdigest()
-        self.cfile = runner.cache_dir / "pipe" / self.key[:2] / f"{self.key}.jsonl"
-        # block key -> values, or the reason a run failed (a failure is replayed, not rerun)
-        self.cache: dict[str, dict[str, float] | str] = {}
+        self.cfile = runner.cache_dir / "pipe" / key[:2] / f"{key}.jsonl"
+        self.data: dict[str, dict[str, float] | str] = {}
+        self.lock = threading.Lock()
         if runner.cache and self.cfile.exists():
             for line in self.cfile.read_text().splitlines():
                 try:
                     rec = json.loads(line)
-                    self.cache[rec["k"]] = rec["v"] if "v" in rec else str(rec["fail"])
+                    self.data[rec["k"]] = rec["v"] if "v" in rec else str(rec["fail"])
                 except (ValueError, KeyError, TypeError):
                     continue        # a garbled line is run again
+
+    def get(self, k: str):
+        with self.lock:
+            return self.data.get(k)
+
+    def put(self, k: str, rec: dict, value) -> None:
+        if not self.runner.cache:
+            return
+        with self.lock:
+            self.data[k] = value
+            self.cfile.parent.mkdir(parents=True, exist_ok=True)
+            with open(self.cfile, "a") as f:
+                f.write(json.dumps(rec) + "\n")
+
+
+def session_key(runner: Runner, text: str, includes: dict[str, str]) -> str:
+    h = hashlib.sha256()
+    for part in (text, json.dumps(includes, sort_keys=True), runner.model_hash,
+                 ngspice_version(), PARSER_VERSION, PIPE_VERSION):
+        h.update(part.encode())
+        h.update(b"\0")
+    return h.hexdigest()
+
+
+def _cpu_of(pid: int) -> float:
+    """A running process's own CPU seconds (user + system) from /proc."""
+    fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+class Session:
+    """One circuit in one ngspice -p, started on the first transient the cache does not hold,
+    in a run folder of its own. Use as a context manager."""
+
+    def __init__(self, runner: Runner, label: str, template: str, globals_: dict[str, str],
+                 includes: dict[str, str], store: Store | None = None):
+        self.runner = runner
+        self.label = label
+        self.template = template
+        self.text = _sub(template_text(template), {"RETRY_NOTE": "pipe session", **globals_},
+                         partial=False)
+        self.includes = includes
+        self.key = session_key(runner, self.text, includes)
+        self.store = store if store is not None else Store(runner, self.key)
+        if self.store.cfile.name != f"{self.key}.jsonl":
+            raise DeckError(f"{label}: a store of another circuit")
         self.proc: subprocess.Popen | None = None
         self.folder: Path | None = None
         self.sent = 0
+        self.since_start = 0
         self.transients = 0
         self.cached = 0
         self.starts = 0
@@ -155,27 +249,33 @@ class Session:
     # -- process ---------------------------------------------------------------------------
     def _start(self) -> None:
         if self.folder is None:
-            self.folder = self.runner._folders.get()
-            for f in self.folder.iterdir():
-                if f.is_file():
-                    f.unlink()
+            self.folder = self.runner.session_folder()
             for name, body in self.includes.items():
                 (self.folder / name).write_text(body)
             (self.folder / "circuit.sp").write_text(self.text)
         env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder))
-        self.proc = subprocess.Popen(["ngspice", "-p", "circuit.sp"], cwd=self.folder, env=env,
-                                     stdin=subprocess.PIPE, stdout=subprocess.PIPE,
-                                     stderr=subprocess.STDOUT, text=True, bufsize=1)
-        self.starts += 1
-        with self.runner._lock:
-            self.runner.counts.decks += 1
-            self.runner.counts.model_loads += 1
-        try:
-            lines = self._send(["set num_threads=1", "set numdgt=15", f"set rndseed={SEED}"])
-        except EOFError as exc:
-            self._stop()
-            raise TranFailed(f"{self.label}: ngspice stopped while the circuit loaded: {exc}") \
-                from None
+        with self.runner.slots:
+            self.proc = subprocess.Popen(["ngspice", "-p", "circuit.sp"], cwd=self.folder,
+                                         env=env, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
+            self.starts += 1
+            with self.runner._lock:
+                self.runner.counts.decks += 1
+                self.runner.counts.model_loads += 1
+            try:
+                lines = self._send(["set num_threads=1", "set numdgt=15", f"set rndseed={SEED}"])
+            except EOFError as exc:
+                self._stop()
+                raise TranFailed(f"{self.label}: ngspice stopped while the circuit loaded: "
+                                 f"{exc}") from None
+            try:
+                load_cpu = _cpu_of(self.proc.pid)
+            except (OSError, IndexError, ValueError):
+                load_cpu = 0.0      # the process has gone: its failure follows below
+            with self.runner._lock:
+                self.runner.counts.model_load_cpu_s += load_cpu
+                self.runner.counts.measured_loads += 1
+                self.runner.counts.charge(self.template, loads=1, load_cpu=load_cpu)
         bad = [l.strip() for l in lines if not _PROMPT.match(l) and _ERROR.search(l)]
         if bad:
             self._stop()
@@ -213,14 +313,13 @@ class Session:
         _, _, ru = os.wait4(self.proc.pid, 0)
         with self.runner._lock:
             self.runner.counts.ngspice_cpu_s += ru.ru_utime + ru.ru_stime
+            self.runner.counts.charge(self.template, cpu=ru.ru_utime + ru.ru_stime)
         self.proc = None
 
     def close(self) -> None:
         self.closed = True
         self._stop()
-        if self.folder is not None:
-            self.runner._folders.put(self.folder)
-            self.folder = None
+        self.folder = None
 
     def __enter__(self) -> "Session":
         return self
@@ -235,20 +334,25 @@ class Session:
     def _once(self, tran: Tran) -> dict[str, float]:
         block = tran.block()
         k = self._cache_key(block)
-        if k in self.cache:
+        hit = self.store.get(k)
+        if hit is not None:
             self.cached += 1
             with self.runner._lock:
                 self.runner.counts.cached_transients += 1
-            hit = self.cache[k]
             if isinstance(hit, str):
                 raise ValueError(hit)
             return dict(hit)
         if self.closed:
             raise TranFailed(f"{self.label}: the session is closed")
+        if self.proc is not None and self.since_start >= RESTART_EVERY:
+            self._stop()
         if self.proc is None:
             self._start()
+            self.since_start = 0
+        self.since_start += 1
         try:
-            lines = self._send(block)
+            with self.runner.slots:
+                lines = self._send(block)
         except EOFError as exc:
             self._stop()
             raise ValueError(str(exc)) from None
@@ -256,34 +360,113 @@ class Session:
             self.transients += 1
             with self.runner._lock:
                 self.runner.counts.transients += 1
+                self.runner.counts.charge(self.template, transients=1)
         try:
             vals = parse_block(lines, tran)
         except ValueError as exc:
-            self._store(k, {"k": k, "fail": str(exc)}, str(exc))
+            self.store.put(k, {"k": k, "fail": str(exc)}, str(exc))
             raise
-        self._store(k, {"k": k, "v": vals}, vals)
+        self.store.put(k, {"k": k, "v": vals}, vals)
         return vals
 
-    def _store(self, k: str, rec: dict, value) -> None:
-        if self.runner.cache:
-            self.cache[k] = value
-            self.cfile.parent.mkdir(parents=True, exist_ok=True)
-            with open(self.cfile, "a") as f:
-                f.write(json.dumps(rec) + "\n")
-
-    def run(self, tran: Tran) -> dict[str, float]:
-        """The transient's values (and `tend`); its counted retries where it fails; TranFailed
-        with every attempt's reason where all fail."""
+    def run(self, tran: Tran, retries=RETRIES,
+            check: Callable[[dict[str, float]], str | None] | None = None) -> dict[str, float]:
+        """The transient's values (and `tend`); its counted retries where it fails, each
+        changing one stated option; TranFailed with every attempt's reason where all fail.
+        `check` is a measurement's own test of the values (a reason, or None), failing the run
+        like an ngspice error."""
         reasons = []
-        for n, (note, change) in enumerate((("first run", None), *RETRIES)):
+        for n, (note, change) in enumerate((("first run", None), *retries)):
             t = change(tran) if change else tran
             if n:
                 with self.runner._lock:
                     self.runner.counts.retried_entries += 1
             try:
-                return self._once(t)
+                vals = self._once(t)
+                why = check(vals) if check else None
+                if why is None:
+                    return vals
+                reasons.append(f"{note}: {why}")
             except ValueError as exc:
                 reasons.append(f"{note}: {exc}")
         with self.runner._lock:
             self.runner.counts.failed_entries += 1
         raise TranFailed(f"{self.label}: " + "; ".join(reasons))
+
+
+class Pool:
+    """Up to one session of one circuit per worker, started as transients need them and kept
+    across calls until closed (model loads: at most one per worker), sharing one cache store.
+    `map` runs a list of transients in parallel and gives each its values or its TranFailed."""
+
+    def __init__(self, runner: Runner, label: str, template: str, globals_: dict[str, str],
+                 includes: dict[str, str], size: int | None = None):
+        self.runner = runner
+        self.label = label
+        self.args = (template, globals_, includes)
+        self.size = size or runner.workers
+        first = Session(runner, label, template, globals_, includes)
+        self.store = first.store
+        self.made = [first]
+        self.idle: queue.LifoQueue[Session] = queue.LifoQueue()
+        self.idle.put(first)
+        self.lock = threading.Lock()
+        self.closed = False
+
+    def _take(self) -> Session:
+        try:
+            return self.idle.get_nowait()
+        except queue.Empty:
+            pass
+        with self.lock:
+            if self.closed:
+                raise TranFailed(f"{self.label}: the pool is closed")
+            if len(self.made) < self.size:
+                s = Session(self.runner, f"{self.label} #{len(self.made)}", *self.args,
+                            store=self.store)
+                self.made.append(s)
+                return s
+        return self.idle.get()
+
+    def run(self, tran: Tran, retries=RETRIES, check=None) -> dict[str, float]:
+        s = self._take()
+        try:
+            return s.run(tran, retries, check)
+        finally:
+            self.idle.put(s)
+
+    def map(self, trans: list[Tran], retries=RETRIES, check=None) -> list:
+        """Each transient's values, or the TranFailed it ended with, in the order given."""
+        def one(t):
+            try:
+                return self.run(t, retries, check)
+            except TranFailed as exc:
+                return exc
+        if len(trans) <= 1:
+            return [one(t) for t in trans]
+        with ThreadPoolExecutor(max_workers=min(self.size, len(trans))) as ex:
+            return list(ex.map(one, trans))
+
+    @property
+    def starts(self) -> int:
+        return sum(s.starts for s in self.made)
+
+    @property
+    def transients(self) -> int:
+        return sum(s.transients for s in self.made)
+
+    @property
+    def cached(self) -> int:
+        return sum(s.cached for s in self.made)
+
+    def close(self) -> None:
+        with self.lock:
+            self.closed = True
+        for s in self.made:
+            s.close()
+
+    def __enter__(self) -> "Pool":
+        return self
+
+    def __exit__(self, *exc) -> None:
+        self.close()

@@ -45,14 +45,19 @@ kit names its Liberty files (`ss_125C_1v60`); the process is a `.lib` section of
 Shepard and Narayanan, §3: a static analysis built on simulations of small numbers of transistors,
 basically individual gates. Every deck here simulates one cell.
 
-- Templates in `src/stray_pulse/decks/` (`tran_arc.sp`, `cap.sp`, `dc_vtc.sp`) are plain ngspice
-  decks with `@NAME@` placeholders; a placeholder left unfilled is an error.
-- One deck per table set: all entries of one related pin's timing group (every grid point at
-  every side state; the four NLDM tables come from the same runs), one deck per refinement pass
-  and per centre check, one per cell for capacitance, one per cell for transfer curves. Each deck
-  loads `.lib ".../sky130.lib.spice" <process>` once, sets `.temp`, `.option reltol=1e-4`,
-  `set num_threads=1` and `set rndseed=1`; all its entries run nested in its `.control` block
-  (`alter` of the sources and the load, `destroy all`, then the analysis and its `meas`).
+- Templates in `src/stray_pulse/decks/` (`cap.sp`, `dc_vtc.sp`, and the pipe circuits
+  `tran_circuit.sp`, `glitch_circuit.sp`) are plain ngspice decks with `@NAME@` placeholders; a
+  placeholder left unfilled is an error.
+- Batch decks (capacitance and transfer curves): one per cell for capacitance, one per cell for
+  transfer curves. Each deck loads `.lib ".../sky130.lib.spice" <process>` once, sets `.temp`,
+  `.option reltol=1e-4`, `set num_threads=1` and `set rndseed=1`; all its entries run nested in
+  its `.control` block (`alter` of the sources and the load, `destroy all`, then the analysis and
+  its `meas`).
+- NLDM runs go through pipe sessions (below): each cell at a corner has one pool of sessions of
+  `tran_circuit.sp`, at most one per worker, started as runs need them and kept across its pins,
+  side states, grid points, centre checks and refinement passes until the build ends, so the
+  models load once per worker and cell rather than once per pass (the batch runner before this
+  loaded them once per pin and pass: 46 loads on the ss_125C_1v60 build of inv_8 and a21oi_1).
 - Per-entry status: each entry echoes `ENTRY key`, then `STATUS key <plot name>`, `TEND key <last
   time point>` and one `MEAS key name value` per measure. An entry fails alone when its ENTRY line
   never appears, an ngspice error line (error, fatal, timestep too small, singular matrix, no
@@ -77,8 +82,9 @@ basically individual gates. Every deck here simulates one cell.
   project never share a folder, and at most one ngspice per worker, each run as
   `ngspice -b -o ngspice.log deck.sp` (a thin subprocess call; the log keeps ngspice's messages in
   order) with `OMP_NUM_THREADS=1` and `num_threads=1`.
-- Pipe sessions (pipe.py), for searches whose next run depends on the last (the noise-immunity
-  searches of the build and of the own checks): `ngspice -p circuit.sp` in a run folder loads a
+- Pipe sessions (pipe.py), for the NLDM runs and for searches whose next run depends on the last
+  (the noise-immunity searches of the build and of the own checks): `ngspice -p circuit.sp` in a
+  run folder of its own loads a
   circuit deck with no `.control` block once, then takes each transient as a block of commands on
   its standard input (`destroy all`, the `alter` lines, `tran`, `print` of the plot's last time
   point and the asked vectors with `numdgt` 15; `echo` and `meas` keep six or seven digits, too few
@@ -88,30 +94,57 @@ basically individual gates. Every deck here simulates one cell.
   `method=gear`. A session whose ngspice stopped is started again, counted as a model load. Each
   block's values (or its failure) are cached under the session's key (the circuit text, included
   files, model tree hash, ngspice and parser versions) and the block's text, one JSON-lines file
-  per session key; a session whose blocks are all cached starts no ngspice. A session holds one
-  run folder (one worker) while its ngspice runs.
+  per session key (shared by the sessions of a pool); a session whose blocks are all cached starts
+  no ngspice. Every ngspice start and every transient holds one of the runner's CPU slots (one per
+  worker) while ngspice works, so batch decks and sessions together never run more ngspice at once
+  than there are workers.
+- A session's ngspice is started again after 1000 transients (a counted model load): in pipe mode
+  each transient of a long session cost more than the one before, about 9 ms more a transient per
+  1000 transients on a noise-immunity circuit of a21oi_1 at ss_125C_1v60 (19 ms a transient after
+  500 transients, 42 ms after 3000; the growth went with the block's `let` expressions that index
+  vectors by computed indices, and not with the `tran` itself), and a model load costs 4-10 s of
+  CPU. A transient's values do not depend on what its session ran before (the same run before
+  and after 300 others gave the same 15 digits). Both were measured with probes while this was
+  written; the probes are not part of the repository.
+- A run may end early at a stop condition (`stop when v(node) lt|gt value`, the NLDM runs):
+  ngspice then prints that the condition was met and the analysis was interrupted, which is that
+  run's expected end; any other error line still fails it, and its end time may fall short of
+  `tstop` only where the condition holds at its last time point (the block prints it). The block
+  clears breakpoints and saves (`delete all`), sets its saved vectors and its condition before the
+  `tran` and clears them after it, so no condition outlives its run.
 - The build log and `results.json` count decks (and pipe sessions), cached decks and
   transients, model loads, transients, DC sweeps, retried and failed entries, ngspice CPU seconds
   (from `wait4`) and wall time.
 
 ## 3. Time step
 
-- `tmax` is 1/50 of the fastest edge of the entry, never below 1 ps: the full-swing input ramps
-  and the output's expected full-swing edge (its 20-80% slew over 0.6). The output edge of a grid
-  point comes from a pilot run of the same deck whose `tmax` follows the input ramps alone (pilot
-  values are never written); a later point (centre, probe, added grid point) takes the fastest
-  measured edge of the grid points around it. The `tran` step is the same value. `reltol=1e-4`
-  in every deck.
+- `tmax` is 1/50 of the fastest edge of the run, never below 1 ps: the run's full-swing input
+  ramp and the output's expected full-swing edge of the kind the run makes (its 20-80% slew over
+  0.6; the fastest over the timing group's states). The output edges of a grid point come from a
+  pilot run whose `tmax` follows the input ramp alone; where the edge-tied `tmax` of both runs
+  of an entry equals the pilot's (the output edge is no faster than the ramp, or both give the
+  1 ps floor), the measured runs would repeat the pilot's exactly, so its figures stand;
+  elsewhere the entry runs again and pilot values are never written. A later point (centre,
+  probe, added grid point) takes the fastest measured edges of the grid points around it. The
+  `tran` step is the same value. `reltol=1e-4` in every deck. Until the NLDM runs moved to pipe
+  sessions (one run per output edge), `tmax` was the entry's: both ramps and the faster output
+  edge of both kinds; on a21oi_1 B1 at ss_125C_1v60 the two rules' written values differ by at
+  most 0.055% (0.54 of the 0.1%-or-0.1-ps goal of the cost issue), reports/bench.md.
 - Why the output edge counts: on a21oi_1 B1 at ss_125C_1v60, 5 ns slew and 0.9 fF, `tmax` from
   the input ramp alone (167 ps) put `cell_fall` 25 ps away from a 4 ps step; the slow input with
   a light load gives a fast output edge. tests/test_f12_tmax.py compares the edge-tied step with
-  1 ps runs at the four grid corners of inv_8 A at ss_125C_1v60 (0.5% or 0.2 ps).
+  1 ps runs at the four grid corners of inv_8 A at ss_125C_1v60 (0.5% or 0.2 ps), and at one
+  point of a22oi_2 (B1 at the largest slew and the smallest load) in each of its three states.
+  Listed miss: in the state A1=1, A2=0, B2=1 the edge-tied `cell_fall` there, -12.06 ps, lies
+  0.216 ps from the 1 ps run's -12.28 ps (bound 0.2 ps; the entry-wide `tmax` gave the same
+  figure); the test marks it as an expected failure, and it stays until the rule is revised.
 - The rule comes from a probe on inv_8 at ss_125C_1v60 that compared `tmax` of 1 ps, 20 ps and
   100 ps, with `reltol` 1e-3 and 1e-4. At 20 ps with `reltol` 1e-3 the output slew at 0.5 fF came
   out 5.5 ps, against 4.4 ps at 1 ps. That is why the floor is 1 ps; `reltol` 1e-4 was chosen
   from the same probe.
-- `tstop`: the first edge starts at 50 ps; each edge is followed by a settling window of 1 ns plus
-  12 ns times the load over the cell's largest shipped load.
+- `tstop`: the input's edge starts at 50 ps and is followed by a settling window of 1 ns plus
+  12 ns times the load over the cell's largest shipped load; the run ends earlier at its stop
+  level (section 4), and `tmax` holds only up to there.
 
 ## 4. NLDM timing
 
@@ -121,19 +154,27 @@ that timing side, and the slowest side state is their worst case.
 
 - Driver waveform: an ideal straight ramp at the related pin whose full swing lasts
   slew / slew_derate_from_library / ((upper - lower) / 100) for the header's slew thresholds.
-- One transient per entry measures both output edges: the pin ramps up, the output settles, the
-  pin ramps down, the output settles. Delay from the input at `input_threshold_pct_rise/fall` to
-  the output at `output_threshold_pct_rise/fall`; slew between the slew thresholds, times
-  `slew_derate_from_library`. The load is a capacitor on the output, set per entry.
+- Two transients per entry, one per output edge, each from the DC operating point with the pin
+  on its starting rail (the rail before one edge is the settled state after the other): the pin
+  ramps up in one run and down in the other. Delay from the input at
+  `input_threshold_pct_rise/fall` to the output at `output_threshold_pct_rise/fall`; slew between
+  the slew thresholds, times `slew_derate_from_library`. The load is a capacitor on the output,
+  set per entry. A run ends at its stop level, past the output's last slew threshold by half the
+  way from it to the final rail (0.1 vdd on a fall, 0.9 vdd on a rise for 20-80% thresholds):
+  every measure lies before it. Until the cost issue one transient measured both edges (ramp up,
+  settle, ramp down, settle) and ran its settling windows to their end; on a21oi_1 B1 at
+  ss_125C_1v60 the two ways' values differ by at most 0.026% or 0.03 ps (reports/bench.md).
 - Side states: every assignment of the other inputs under which the output follows the pin,
   enumerated from the shipped `function`; each state's sense comes from the function. States of
   one sense form one timing group.
 - Each entry of `cell_rise` and `cell_fall` is the slowest state's value at that point (ties: the
   larger state name); `rise_transition` and `fall_transition` come from the run of the state that
   set the matching delay.
-- Settle check: the output at the start, between the edges and at the end must lie within 1% of
-  vdd of the rails its sense expects. It runs on each entry's measures inside the deck runner, so
-  a miss is retried with settling windows four times as long before the entry fails.
+- Settle check: where each run's input edge starts, the output must lie within 1% of vdd of the
+  rail its sense expects (so the rails before, between and after the two edges are all checked,
+  from DC), and at the run's end it must be past its stop level (the edge completed within the
+  window). It runs on each run's values inside the session, so a miss is retried with the
+  settling window four times as long, then with `method=gear`, before the entry fails.
 - Grid: the cell's shipped grid first, every state at every grid point. Then at the centre of
   every grid interval (both axes' midpoints) the states are run that set some table at the four
   grid points around it (the slowest state at the centre is taken to be one of them), and the bilinear interpolant of each table is compared with the
