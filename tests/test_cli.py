@@ -24,6 +24,10 @@ def project(tmp_path, monkeypatch):
     (["build", "ss_125C_1v60", "--cells", "inv_8", "--propagation", "a21oi_1:A1:VL"],
      "has an input A1"),
     (["build", "ss_125C_1v60", "--no-noise", "--propagation"], "drop --no-noise"),
+    (["build", "ss_125C_1v60", "--no-noise", "--noise-cells", "a22oi_2"], "drop --no-noise"),
+    (["build", "ss_125C_1v60", "--cells", "inv_8", "--noise-cells", "a22oi_2"],
+     "not among the cells"),
+    (["build", "ss_125C_1v60", "--noise-cells", "nokit_cell"], "not one of the specification"),
 ])
 def test_bad_input_writes_nothing(project, capsys, argv, words):
     """Each bad request exits 2 with its reason and leaves no build folder."""

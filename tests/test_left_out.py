@@ -64,7 +64,8 @@ def _run(tmp_path, fake_pin):
 
 
 def test_failed_arc_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
-    """a21oi_1 whose B1 runs failed is absent, inv_8 is written, and the build exits non-zero."""
+    """a21oi_1 whose B1 runs failed is absent, inv_8 and a22oi_2 are written, and the build exits
+    non-zero."""
     def fake_pin(ctx, info, arc):
         if info.short == "a21oi_1" and arc.related_pin == "B1":
             raise EntryFailed("B1 entries failed (stand-in)")
@@ -72,7 +73,7 @@ def test_failed_arc_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
     monkeypatch.setattr(nldm, "build_pin", fake_pin)
     rc, cells = _run(tmp_path, fake_pin)
     assert rc == 1
-    assert cells == ["sky130_fd_sc_hd__inv_8"]
+    assert cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
 
 
 def test_missed_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
@@ -83,7 +84,7 @@ def test_missed_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
     monkeypatch.setattr(nldm, "build_pin", fake_pin)
     rc, cells = _run(tmp_path, fake_pin)
     assert rc == 1
-    assert cells == ["sky130_fd_sc_hd__inv_8"]
+    assert cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "A2 cell_fall misses the bound" in res
 
@@ -99,7 +100,7 @@ def test_failed_noise_table_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins
     monkeypatch.setattr(immunity, "build_table", fake_table)
     rc, cells = _run(tmp_path, None)
     assert rc == 1
-    assert cells == ["sky130_fd_sc_hd__inv_8"]
+    assert cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     text = (tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib").read_text()
     assert text.count('noise_immunity_low ("') == 1 and text.count('noise_immunity_high ("') == 1
 
@@ -111,7 +112,7 @@ def test_noise_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, s
     monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads: _noise(
         case, 1.01 if (info.short == "a21oi_1" and case.pin == "A1") else 0.99))
     rc, cells = _run(tmp_path, None)
-    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "A1 noise_immunity_low misses the bound" in res
 
@@ -128,7 +129,7 @@ def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, 
         return it
     monkeypatch.setattr(immunity, "build_table", fake_table)
     rc, cells = _run(tmp_path, None)
-    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "past 4.125 mV, F10" in res
 
@@ -145,7 +146,7 @@ def test_underived_noise_case_leaves_the_cell_out(tmp_path, monkeypatch, stand_i
         return real(info, pin, vdd)
     monkeypatch.setattr(immunity, "cases", fake_cases)
     rc, cells = _run(tmp_path, None)
-    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "noise B1: a21oi_1 B1 VL: not derived (stand-in)" in res
 
@@ -162,7 +163,7 @@ def test_no_load_meeting_the_design_rule_leaves_the_cell_out(tmp_path, monkeypat
         return [g]
     monkeypatch.setattr(nldm, "build_pin", fake_pin)
     rc, cells = _run(tmp_path, None)
-    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
     res = (tmp_path / "build/lib/ss_125C_1v60/results.json").read_text()
     assert "sky130_fd_sc_hd__a21oi_1 Y: no max_capacitance" in res
     text = (tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib").read_text()
@@ -194,7 +195,8 @@ def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypat
     monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
     monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads: _prop(
         case, 1.01 if (info.short == "a21oi_1" and case.pin == "B1") else 0.99))
-    rc = build.build(tmp_path, Kit(), "ss_125C_1v60", propagated=[], log=lambda s: None)
+    rc = build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8", "a21oi_1"],
+                     propagated=[], log=lambda s: None)
     lib_path = tmp_path / "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib"
     cells = [str(c.args[0]).strip('"') for c in read(lib_path).get_groups("cell")]
     assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8"]

@@ -18,6 +18,7 @@ CASES = Path(__file__).parent / "cases"
 MANIFEST = CASES / "manifest.toml"
 TT, SS = "tt_025C_1v80", "ss_125C_1v60"
 INV, A21 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"
+A22 = "sky130_fd_sc_hd__a22oi_2"
 
 
 @pytest.fixture(scope="module")
@@ -59,7 +60,7 @@ def drop_cell(text, cell):
 def test_complete_case_files_pass_ci_subset(tmp_path, committed):
     """The two case files hold every entry of the CI subset: no gap, PASS."""
     res = mf.check(committed, libs_from(tmp_path), [], "ci")
-    assert res.checked == 76 and res.gaps == [] and res.ok and res.verdict == "PASS"
+    assert res.checked == 142 and res.gaps == [] and res.ok and res.verdict == "PASS"
 
 
 @pytest.mark.parametrize("cell, pin, table", [(A21, "B1", "cell_fall"),
@@ -298,18 +299,21 @@ def test_classes_file(tmp_path, committed):
 # -- the committed manifest ------------------------------------------------------------------------
 
 def test_ci_subset_holds_exactly_the_selection(committed):
-    """NLDM, capacitance and margins of inv_8 and a21oi_1 at both corners, noise_immunity of the
-    same two at ss only. Per corner: inv_8 4 NLDM + 3 capacitances + 2 voltage references = 9,
-    a21oi_1 3 arcs x 4 = 12 NLDM + 3 inputs x 3 = 9 capacitances + 4 references = 25; noise at ss:
-    (1 + 3 arcs) x 2 = 8. Total 2 x (9 + 25) + 8 = 76."""
+    """NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both corners, noise_immunity
+    of inv_8 and a21oi_1 (the fixed noise sample) at ss only. Per corner: inv_8 4 NLDM + 3
+    capacitances + 2 voltage references = 9, a21oi_1 3 arcs x 4 = 12 NLDM + 3 inputs x 3 = 9
+    capacitances + 4 references = 25, a22oi_2 4 arcs x 4 = 16 NLDM + 4 x 3 = 12 capacitances + 5
+    references = 33; noise at ss: (1 + 3 arcs) x 2 = 8. Total 2 x (9 + 25 + 33) + 8 = 142."""
     sel = committed.select("ci")
-    assert len(sel) == 76 and len(set(sel)) == 76
+    assert len(sel) == 142 and len(set(sel)) == 142
     got = Counter((e.corner, e.cell, e.kind) for e in sel)
     want = Counter()
     for corner in (TT, SS):
         want.update({(corner, INV, "nldm"): 4, (corner, INV, "capacitance"): 3,
                      (corner, INV, "margins"): 2, (corner, A21, "nldm"): 12,
-                     (corner, A21, "capacitance"): 9, (corner, A21, "margins"): 4})
+                     (corner, A21, "capacitance"): 9, (corner, A21, "margins"): 4,
+                     (corner, A22, "nldm"): 16, (corner, A22, "capacitance"): 12,
+                     (corner, A22, "margins"): 5})
     want.update({(SS, INV, "immunity"): 2, (SS, A21, "immunity"): 6})
     assert got == want
     assert {e.name for e in sel if e.kind == "immunity"} == {"noise_immunity_high",
@@ -397,7 +401,7 @@ def test_main_gate_and_print(tmp_path, capsys):
     """Gate: 0 with nothing missing, 1 on a gap under an own row only; print mode: 0, the gap
     printed with its own row and the words that own rows count only there."""
     assert mf.main(project(tmp_path / "a"), "ci", True) == 0
-    assert "76 entries, 76 present, 0 gaps" in capsys.readouterr().out
+    assert "142 entries, 142 present, 0 gaps" in capsys.readouterr().out
     ss = drop_table(case_text(SS), INV, "A", "noise_immunity_low")
     root = project(tmp_path / "b", "req4-noise-tolerance  not built yet\n", ss)
     assert mf.main(root, "ci", True) == 1

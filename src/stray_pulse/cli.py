@@ -34,7 +34,8 @@ def cmd_build(args) -> int:
     kit = Kit(kit=args.kit)
     try:
         return build(_project(), kit, args.corner, validate=args.validate, cells=args.cells,
-                     workers=args.workers, noise=not args.no_noise, propagated=args.propagation)
+                     workers=args.workers, noise=not args.no_noise, propagated=args.propagation,
+                     noise_cells=args.noise_cells)
     except BuildRefused as exc:
         print(f"stray-pulse: {exc}", file=sys.stderr)
         return 2
@@ -73,6 +74,9 @@ def main(argv=None) -> int:
     p.add_argument("--workers", type=int, default=None)
     p.add_argument("--no-noise", action="store_true",
                    help="NLDM, capacitance and margins only: no noise_immunity tables")
+    p.add_argument("--noise-cells", nargs="+", default=None, metavar="CELL",
+                   help="the cells whose noise tables this build makes (default: the fixed noise "
+                        "sample, inv_8 and a21oi_1)")
     p.add_argument("--propagation", nargs="*", default=None, metavar="[CELL:]PIN:VL|VH",
                    help="also build propagated-noise tables: of every pin with no argument, else "
                         "of the named pins and noise types (e.g. a21oi_1:A1:VL); the first is "
@@ -87,6 +91,11 @@ def main(argv=None) -> int:
                        "every table the specification asks for, printed beside signoff/pending")
     p.add_argument("--full", action="store_true")
     p.set_defaults(fn=cmd_manifest)
+    p = sub.add_parser("bench", help="the cost benchmark (make bench): one fixed table and the CI "
+                       "corner, cold; or --report BEFORE AFTER writes reports/bench.md",
+                       add_help=False)
+    p.add_argument("rest", nargs=argparse.REMAINDER)
+    p.set_defaults(fn=lambda a: __import__("stray_pulse.benchmark", fromlist=["main"]).main(a.rest))
     p = sub.add_parser("report", help="write reports/CORNER.md from the build and signoff's report")
     p.add_argument("corner")
     p.add_argument("--validate", action="store_true")

@@ -117,7 +117,7 @@ arcs = [
 # First: every built cell at both corners; a cell built later is one more word in its cells.
 # Second: the fixed noise sample at ss_125C_1v60 only (no noise table is built at tt).
 [[subset.ci.select]]
-cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"]
+cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2"]
 corners = ["tt_025C_1v80", "ss_125C_1v60"]
 kinds = ["nldm", "capacitance", "margins"]
 

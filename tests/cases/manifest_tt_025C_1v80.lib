@@ -1,5 +1,5 @@
 /*
-  Test input of tests/test_manifest.py: inv_8 and a21oi_1 at tt_025C_1v80 with every entry of the
+  Test input of tests/test_manifest.py: inv_8, a21oi_1 and a22oi_2 at tt_025C_1v80 with every entry of the
   manifest's CI subset at this corner (NLDM, capacitance and margins; no noise table).
   The values are placeholders: the manifest check reads presence, never values.
 */
@@ -41,6 +41,36 @@ library ("stray_pulse__tt_025C_1v80") {
         vimax : 1.8;
     }
     output_voltage ("a21oi_1_out") {
+        vol : 0.05;
+        voh : 1.75;
+        vomin : 0;
+        vomax : 1.8;
+    }
+    input_voltage ("a22oi_2_A1") {
+        vil : 0.6;
+        vih : 0.9;
+        vimin : 0;
+        vimax : 1.8;
+    }
+    input_voltage ("a22oi_2_A2") {
+        vil : 0.6;
+        vih : 0.9;
+        vimin : 0;
+        vimax : 1.8;
+    }
+    input_voltage ("a22oi_2_B1") {
+        vil : 0.6;
+        vih : 0.9;
+        vimin : 0;
+        vimax : 1.8;
+    }
+    input_voltage ("a22oi_2_B2") {
+        vil : 0.6;
+        vih : 0.9;
+        vimin : 0;
+        vimax : 1.8;
+    }
+    output_voltage ("a22oi_2_out") {
         vol : 0.05;
         voh : 1.75;
         vomin : 0;
@@ -221,6 +251,165 @@ library ("stray_pulse__tt_025C_1v80") {
                            "0.3, 0.4");
                 }
                 related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+        }
+    }
+    cell ("sky130_fd_sc_hd__a22oi_2") {
+        pg_pin ("VGND") {
+            pg_type : "primary_ground";
+            voltage_name : "VGND";
+        }
+        pg_pin ("VPWR") {
+            pg_type : "primary_power";
+            voltage_name : "VPWR";
+        }
+        pin ("A1") {
+            capacitance : 0.002;
+            direction : "input";
+            fall_capacitance : 0.0019;
+            input_voltage : "a22oi_2_A1";
+            rise_capacitance : 0.0021;
+        }
+        pin ("A2") {
+            capacitance : 0.002;
+            direction : "input";
+            fall_capacitance : 0.0019;
+            input_voltage : "a22oi_2_A2";
+            rise_capacitance : 0.0021;
+        }
+        pin ("B1") {
+            capacitance : 0.002;
+            direction : "input";
+            fall_capacitance : 0.0019;
+            input_voltage : "a22oi_2_B1";
+            rise_capacitance : 0.0021;
+        }
+        pin ("B2") {
+            capacitance : 0.002;
+            direction : "input";
+            fall_capacitance : 0.0019;
+            input_voltage : "a22oi_2_B2";
+            rise_capacitance : 0.0021;
+        }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)";
+            output_voltage : "a22oi_2_out";
+            timing () {
+                cell_rise ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_rise ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                related_pin : "A2";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_rise ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                related_pin : "B1";
+                timing_sense : "negative_unate";
+                timing_type : "combinational";
+            }
+            timing () {
+                cell_rise ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                cell_fall ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                rise_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                fall_transition ("delay_template_2x2") {
+                    index_1("0.01, 0.5");
+                    index_2("0.001, 0.05");
+                    values("0.1, 0.2", \
+                           "0.3, 0.4");
+                }
+                related_pin : "B2";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
             }
