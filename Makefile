@@ -11,7 +11,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports pilot \
-	fault-build fault-check fault-check-unseen fault-check-width
+	fault-build fault-check fault-check-unseen fault-check-width bench
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -102,6 +102,12 @@ pilot: venv tools
 	-$(SP) build $(CORNER) --cells a21oi_1 --propagation a21oi_1:A1:VL
 	$(SP) report --pilot $(CORNER)
 	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
+
+# The cost benchmark (a run, not a test): one fixed table (a21oi_1 B1 NLDM at ss_125C_1v60) and the
+# CI corner as CI builds it, both cold in build/bench/; prints transients, model loads and their
+# CPU share, ngspice CPU, wall, cores and the cost per written state-entry (reports/bench.md).
+bench: venv tools
+	$(SP) bench
 
 clean:
 	rm -rf build

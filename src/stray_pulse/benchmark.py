@@ -1,0 +1,263 @@
+"""The cost benchmark (architecture, CI and budgets; `make bench`): a run and a report, never a
+timed test.
+
+`stray-pulse bench` builds, cold (its own build folder, no cache), one fixed table, the NLDM
+timing groups of a21oi_1 B1 at ss_125C_1v60 (three side states), and then the CI corner as CI
+builds it (`build ss_125C_1v60`: the CI cells' NLDM, capacitance, margins and the fixed noise
+sample; `--no-noise` leaves the noise sample out). For each it prints transients, model loads,
+the CPU spent loading models and its share of ngspice CPU, ngspice CPU seconds, wall seconds,
+cores, written state-entries (each timing group's written grid points times its side states)
+and transients and ngspice CPU per written state-entry, and writes them to
+build/bench/bench.json.
+
+The load CPU is measured where the runner measures it (a pipe session's ngspice once its circuit
+has loaded); a batch deck's load is not measured apart from its runs, so the benchmark measures
+one load itself (a deck that loads the models and quits) and counts each unmeasured load at that
+figure, saying so.
+
+`stray-pulse bench --report BEFORE.json AFTER.json` writes reports/bench.md from two such runs
+of one machine: before and after as ratios, and the projection of a CI of the six cells at both
+corners from the after run's cost per written state-entry.
+"""
+from __future__ import annotations
+
+import json
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+TABLE = ("sky130_fd_sc_hd__a21oi_1", "B1", "ss_125C_1v60")
+CI_CORNER = "ss_125C_1v60"
+VALIDATE = "tt_025C_1v80"
+# The six cells' side-state arcs (related pin x sensitising side state) by the cells' functions
+# (logic.sensitising_states): inv_8 1; a21oi_1 5 (A1 1, A2 1, B1 3); a22oi_2 12 (3 on each of
+# four inputs); nand3_2 3; mux2i_1 6 (A0 2, A1 2, S 2 of opposite senses); ebufn_2 A 1 and TE_B's
+# enable and disable arcs 2 (three-state arcs, two output edges each).
+STATE_ARCS = {"inv_8": 1, "a21oi_1": 5, "a22oi_2": 12, "nand3_2": 3, "mux2i_1": 6, "ebufn_2": 3}
+BUDGET_MIN = 45.0
+CI_CORES = 2
+
+
+def _git(project: Path) -> str:
+    try:
+        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project,
+                           capture_output=True, text=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               cwd=project, capture_output=True, text=True).stdout.strip()
+        return (r.stdout.strip() or "unknown") + ("+changes" if dirty else "")
+    except OSError:
+        return "unknown"
+
+
+def measure_load(kit, corner) -> float:
+    """CPU seconds of one model load: ngspice in batch mode on a deck that loads the corner's
+    models and quits."""
+    d = Path(tempfile.mkdtemp(prefix="load-"))
+    try:
+        (d / "load.sp").write_text(
+            f"* stray-pulse bench: one model load\n.lib \"{kit.models}\" {corner.process}\n"
+            f".temp {corner.temp:g}\nvdd vdd 0 {corner.vdd:g}\n.control\nquit\n.endc\n.end\n")
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        subprocess.run(["ngspice", "-b", "load.sp"], cwd=d, capture_output=True, check=True,
+                       env=dict(os.environ, OMP_NUM_THREADS="1", HOME=str(d)))
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    finally:
+        shutil.rmtree(d, ignore_errors=True)
+
+
+def state_entries(groups) -> int:
+    """Written state-entries of timing groups: grid points times side states, summed."""
+    n = 0
+    for g in groups:
+        ax = g["index_1"], g["index_2"]
+        n += len(ax[0]) * len(ax[1]) * len(g["states"])
+    return n
+
+
+def figures(counts: dict, wall: float, entries: int, load_cpu_each: float) -> dict:
+    measured = counts.get("measured_loads", 0)
+    unmeasured = counts["model_loads"] - measured
+    load_cpu = counts.get("model_load_cpu_s", 0.0) + unmeasured * load_cpu_each
+    cpu = counts["ngspice_cpu_s"]
+    return {
+        "transients": counts["transients"], "model_loads": counts["model_loads"],
+        "loads_measured": measured, "loads_at_bench_figure": unmeasured,
+        "load_cpu_s": load_cpu, "load_share": load_cpu / cpu if cpu else None,
+        "ngspice_cpu_s": cpu, "wall_s": wall, "cores": counts["cores"],
+        "state_entries": entries,
+        "transients_per_state_entry": counts["transients"] / entries if entries else None,
+        "cpu_per_state_entry_s": cpu / entries if entries else None,
+        "by_template": counts.get("by_template", {}),
+    }
+
+
+def bench_table(root: Path, workers: int | None) -> dict:
+    from . import nldm
+    from .bench import Context
+    from .corner import Corner
+    from .deck import Runner
+    from .kit import Kit
+    cell_name, pin, corner_name = TABLE
+    kit = Kit()
+    corner = Corner.parse(corner_name)
+    shipped = kit.nearest(corner)
+    runner = Runner(root / "table" / "build", kit.model_hash(), workers=workers, cache=False)
+    ctx = Context(kit, corner, shipped, kit.header(shipped), runner)
+    cell = kit.cell(shipped, cell_name)
+    arc = next(a for a in cell.arcs if a.related_pin == pin)
+    t0 = time.time()
+    try:
+        groups = nldm.build_pin(ctx, cell, arc)
+    finally:
+        if hasattr(ctx, "close_pools"):
+            ctx.close_pools()
+    wall = time.time() - t0
+    gs = [{"index_1": g.tables["cell_rise"].axes[0], "index_2": g.tables["cell_rise"].axes[1],
+           "states": g.states, "passes": g.passes} for g in groups]
+    tables = {g.timing_sense: {t: {"index_1": list(g.tables[t].axes[0]),
+                                   "index_2": list(g.tables[t].axes[1]),
+                                   "values": [list(map(float, r)) for r in g.tables[t].values]}
+                               for t in nldm.TABLES} for g in groups}
+    counts = asdict(runner.counts)
+    return {"what": f"{cell_name.split('__')[1]} {pin} NLDM at {corner_name}", "groups": gs,
+            "counts": counts, "wall_s": wall, "tables": tables,
+            "entries": state_entries(gs)}
+
+
+def bench_corner(root: Path, workers: int | None, noise: bool, cells: list[str] | None) -> dict:
+    from .build import build
+    from .kit import Kit
+    proj = root / "corner"
+    if proj.exists():
+        shutil.rmtree(proj)
+    proj.mkdir(parents=True)
+    kit = Kit()
+    t0 = time.time()
+    rc = build(proj, kit, CI_CORNER, workers=workers, noise=noise, cells=cells,
+               log=lambda s: None)
+    wall = time.time() - t0
+    res = json.loads((proj / "build" / "lib" / CI_CORNER / "results.json").read_text())
+    groups = [g for c in res["cells"].values() for g in c["groups"]]
+    noise_tables = [n for c in res["cells"].values() for n in c["noise"]]
+    what = (f"build {CI_CORNER}{'' if noise else ' --no-noise'}"
+            + (f" --cells {' '.join(cells)}" if cells else ""))
+    return {"what": what, "exit": rc,
+            "counts": res["counts"], "wall_s": wall, "entries": state_entries(groups),
+            "groups": [{"cell": c.split("__")[1], "pin": g["pin"], "sense": g["sense"],
+                        "states": len(g["states"]), "grid": [len(g["index_1"]), len(g["index_2"])],
+                        "passes": g["passes"]}
+                       for c, cell in res["cells"].items() for g in cell["groups"]],
+            "noise_tables": len(noise_tables)}
+
+
+def run(project: Path, workers: int | None, noise: bool, parts: list[str],
+        cells: list[str] | None = None) -> int:
+    from .corner import Corner
+    from .deck import usable_cores
+    from .kit import Kit
+    root = project / "build" / "bench"
+    root.mkdir(parents=True, exist_ok=True)
+    kit = Kit()
+    load_each = measure_load(kit, Corner.parse(CI_CORNER))
+    out = {"commit": _git(project), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+           "cores": workers or usable_cores(), "load_cpu_each_s": load_each, "runs": {}}
+    print(f"bench: commit {out['commit']}, {out['cores']} cores; one model load {load_each:.2f} "
+          f"s of CPU (a deck that loads the models and quits)")
+    for part in parts:
+        r = (bench_table(root, workers) if part == "table"
+             else bench_corner(root, workers, noise, cells))
+        f = figures(r["counts"], r["wall_s"], r["entries"], load_each)
+        out["runs"][part] = {**r, "figures": f}
+        print(f"{r['what']}: transients {f['transients']}, model loads {f['model_loads']} "
+              f"({f['loads_at_bench_figure']} at the bench's load figure), load CPU "
+              f"{f['load_cpu_s']:.1f} s = {100 * (f['load_share'] or 0):.1f}% of ngspice CPU "
+              f"{f['ngspice_cpu_s']:.1f} s, wall {f['wall_s']:.1f} s, {f['cores']} cores; "
+              f"{f['state_entries']} written state-entries, "
+              f"{f['transients_per_state_entry']:.2f} transients and "
+              f"{f['cpu_per_state_entry_s']:.3f} s of ngspice CPU each")
+        for k, d in sorted(f["by_template"].items()):
+            print(f"  {k}: {d['transients']} transients, {d['model_loads']} loads, "
+                  f"{d['cpu_s']:.1f} s ngspice CPU")
+    path = root / f"bench-{out['commit']}.json"
+    path.write_text(json.dumps(out, indent=1))
+    print(f"wrote {path.relative_to(project)}")
+    return 0
+
+
+def compare_tables(before: dict, after: dict) -> dict:
+    """The largest difference between two runs' written tables at the points both wrote, as a
+    share of the goal (0.1% or 0.1 ps, the larger)."""
+    worst, n = None, 0
+    for sense, tabs in after.items():
+        if sense not in before:
+            continue
+        for t, a in tabs.items():
+            b = before[sense][t]
+            bi = {(x, y): v for x, row in zip(b["index_1"], b["values"])
+                  for y, v in zip(b["index_2"], row)}
+            for x, row in zip(a["index_1"], a["values"]):
+                for y, v in zip(a["index_2"], row):
+                    if (x, y) not in bi:
+                        continue
+                    n += 1
+                    w = bi[(x, y)]
+                    d = abs(v - w)
+                    ratio = d / max(1e-3 * abs(w), 1e-4)      # ns: 0.1% or 0.1 ps
+                    if worst is None or ratio > worst["ratio"]:
+                        worst = {"ratio": ratio, "table": t, "sense": sense, "slew": x,
+                                 "load": y, "before": w, "after": v}
+    return {"points": n, "worst": worst}
+
+
+def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
+    """Minutes of CI on 2 cores for the six cells at both corners plus the noise sample, from
+    the after run's CI corner: its NLDM cost per written state-entry (tran_circuit CPU and its
+    loads over the CI cells' state-entries) scaled to the six cells' state-arcs, the same again
+    at the validation corner, the capacitance and margins decks per cell, and the noise sample's
+    CPU as measured; over 2 cores at the run's measured parallel efficiency."""
+    c = after["runs"]["corner"]
+    f = c["figures"]
+    bt = f["by_template"]
+    nldm_cpu = bt.get("tran_circuit", {}).get("cpu_s", 0.0)
+    ci_state_arcs = STATE_ARCS["inv_8"] + STATE_ARCS["a21oi_1"]
+    six = sum(STATE_ARCS.values())
+    per_arc = nldm_cpu / ci_state_arcs
+    other = sum(d["cpu_s"] for k, d in bt.items() if k in ("cap", "dc_vtc"))
+    noise = sum(d["cpu_s"] for k, d in bt.items() if k == "glitch_circuit")
+    cpu = 2 * (per_arc * six + other * 6 / 2) + noise
+    eff = f["ngspice_cpu_s"] / (f["wall_s"] * f["cores"]) if f["wall_s"] else 1.0
+    return {"per_state_arc_cpu_s": per_arc, "six_state_arcs": six, "ci_state_arcs": ci_state_arcs,
+            "nldm_cpu_s": nldm_cpu, "caps_margins_cpu_s": other, "noise_cpu_s": noise,
+            "projected_cpu_s": cpu, "efficiency": eff,
+            "projected_build_min": cpu / CI_CORES / min(eff, 1.0) / 60}
+
+
+def write_report(project: Path, before: Path, after: Path) -> int:
+    raise NotImplementedError("written with the runs")
+
+
+def main(argv=None) -> int:
+    import argparse
+    ap = argparse.ArgumentParser(prog="stray-pulse bench")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--no-noise", action="store_true")
+    ap.add_argument("--parts", nargs="+", default=["table", "corner"], choices=["table", "corner"])
+    ap.add_argument("--cells", nargs="+", default=None,
+                    help="the corner build's cells (default: the build's own list)")
+    ap.add_argument("--report", nargs=2, metavar=("BEFORE", "AFTER"))
+    args = ap.parse_args(argv)
+    project = Path.cwd()
+    if args.report:
+        return write_report(project, Path(args.report[0]), Path(args.report[1]))
+    return run(project, args.workers, not args.no_noise, args.parts, args.cells)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
