@@ -54,13 +54,16 @@ from .deck import PARSER_VERSION, DeckError, Runner, _sub, ngspice_version, temp
 
 # Part of every session key: bump when the block's text or its reading changes.
 PIPE_VERSION = "1"
-# A session's ngspice is started again after this many transients (a counted model load): each
-# transient of a long session costs more than the one before (ngspice 45 in pipe mode, about
-# 9 ms more a transient per 1000 transients on a noise-immunity circuit, measured when this was
-# written), and a model load costs 4-10 s of CPU, so a fresh ngspice every 1000 transients
-# costs least. A transient's values do not depend on what the session ran before it (the same
-# run after 300 others gave the same 15 digits, measured when this was written).
-RESTART_EVERY = 1000
+# A session's ngspice is started again after this many transients (a counted model load). In
+# pipe mode each transient of a long session cost more than the one before where its block
+# indexed a vector by a computed index (`v(y)[ia]`: 19 ms a noise-immunity transient after 500,
+# 42 ms after 3000, measured while this was written); the noise blocks now pick those samples by
+# masking and stayed flat over 3000 transients. NLDM blocks (`meas`, `stop when`) were measured
+# on a loaded machine only, with a rise that dropping either part removed; the restart bounds
+# what any such growth can cost, at one model load (4-10 s of CPU) per this many transients. A
+# transient's values do not depend on what the session ran before it (the same run after 300
+# others gave the same 15 digits).
+RESTART_EVERY = 2000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"

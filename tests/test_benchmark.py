@@ -1,0 +1,78 @@
+"""The cost benchmark's figures (stray_pulse.benchmark): written state-entries, the model-load
+share with unmeasured loads, the tables' largest difference (picked in both orders), the CI
+projection against a hand calculation, and a missing or garbled run file, which fails."""
+import json
+
+import pytest
+
+from stray_pulse import benchmark as bm
+
+
+def _groups():
+    return [{"index_1": [1, 2, 3], "index_2": [1, 2], "states": [{}, {}, {}]},
+            {"index_1": [1, 2], "index_2": [1, 2, 3, 4], "states": [{}]}]
+
+
+def test_state_entries_and_figures_by_hand():
+    """3 x 2 points x 3 states + 2 x 4 x 1 = 26 state-entries. Loads: 4, of which 1 measured at
+    2 s; the other 3 at the bench's 5 s figure: 17 s of 100 s of CPU, 17%."""
+    assert bm.state_entries(_groups()) == 26
+    counts = {"transients": 52, "model_loads": 4, "measured_loads": 1, "model_load_cpu_s": 2.0,
+              "ngspice_cpu_s": 100.0, "cores": 2}
+    f = bm.figures(counts, 60.0, 26, 5.0)
+    assert f["load_cpu_s"] == pytest.approx(17.0) and f["load_share"] == pytest.approx(0.17)
+    assert f["transients_per_state_entry"] == pytest.approx(2.0)
+    assert f["cpu_per_state_entry_s"] == pytest.approx(100 / 26)
+    assert f["loads_at_bench_figure"] == 3
+
+
+def _tab(vals):
+    return {"negative_unate": {"cell_rise": {"index_1": [0.01, 0.1], "index_2": [0.001, 0.01],
+                                             "values": vals}}}
+
+
+def test_compare_tables_worst_in_both_orders():
+    """The larger of two differences is picked whichever run comes first; 0.1% of 1 ns is 1 ps,
+    above 0.1 ps, so a 0.5 ps difference at 1 ns is 0.5 of the goal, and 0.05 ps at 0.02 ns
+    (goal 0.1 ps) is 0.5 too, 0.06 ps is 0.6; a point written by one run only is skipped."""
+    a = _tab([[1.0, 0.02], [3.0, 4.0]])
+    b = _tab([[1.0005, 0.02006], [3.0, 4.0]])
+    for x, y in ((a, b), (b, a)):
+        c = bm.compare_tables(x, y)
+        assert c["points"] == 4
+        assert c["worst"]["ratio"] == pytest.approx(0.6, rel=1e-6)
+        assert c["worst"]["load"] == 0.01
+    extra = _tab([[1.0, 0.02], [3.0, 4.0]])
+    extra["negative_unate"]["cell_rise"]["index_1"] = [0.01, 0.05]
+    assert bm.compare_tables(a, extra)["points"] == 2
+
+
+def test_project_ci_by_hand():
+    """NLDM 600 s for 6 state-arcs: 100 s a state-arc; 30 state-arcs at two corners 6000 s;
+    capacitance and margins 40 s for two cells, 6 cells at two corners 240 s; noise 1000 s:
+    7240 s over 2 cores at 80% efficiency (CPU 800 s over 500 s x 2 cores) = 7240 / 2 / 0.8 / 60
+    = 75.4 minutes."""
+    after = {"runs": {"corner": {"figures": {
+        "ngspice_cpu_s": 800.0, "wall_s": 500.0, "cores": 2,
+        "by_template": {"tran_circuit": {"cpu_s": 600.0}, "cap": {"cpu_s": 15.0},
+                        "dc_vtc": {"cpu_s": 25.0}, "glitch_circuit": {"cpu_s": 1000.0}}}}}}
+    pr = bm.project_ci(after)
+    assert pr["per_state_arc_cpu_s"] == pytest.approx(100.0)
+    assert pr["projected_cpu_s"] == pytest.approx(7240.0)
+    assert pr["projected_build_min"] == pytest.approx(7240 / 2 / 0.8 / 60)
+
+
+def test_report_from_missing_or_garbled_runs_fails(tmp_path, monkeypatch, capsys):
+    """A run file that is missing, not JSON, or JSON without the runs exits 2 naming it, and
+    writes no report."""
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "reports").mkdir()
+    good = tmp_path / "good.json"
+    good.write_text(json.dumps({"commit": "x", "date": "d", "cores": 2, "load_cpu_each_s": 4.0,
+                                "runs": {}}))
+    (tmp_path / "garbled.json").write_text("{ not json")
+    (tmp_path / "short.json").write_text(json.dumps({"commit": "x"}))
+    for bad in ("missing.json", "garbled.json", "short.json"):
+        assert bm.main(["--report", bad, "good.json"]) == 2
+        assert bad in capsys.readouterr().err
+    assert not (tmp_path / "reports" / "bench.md").exists()

@@ -1,7 +1,8 @@
 # stray-pulse
 
-A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 (batch decks, and one
-session in pipe mode per noise table, whose searches pick each run from the last),
+A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 (batch decks for
+capacitance and transfer curves; sessions in pipe mode for the NLDM runs, a pool per cell with the
+models loaded once per worker, and one per noise table, whose searches pick each run from the last),
 re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
 design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low` at the first unity-gain point of the pulse transfer characteristic; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
 noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
@@ -25,7 +26,13 @@ CORNER` writes its report. `stray-pulse check CORNER` runs the own checks on a w
 (on a corner not built yet it names the build command and exits 2; the propagated-noise check
 runs where the build wrote such tables, and says when it does not);
 `stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
-tables (tests/cases/manifest.toml).
+tables (tests/cases/manifest.toml). The cells built so far are inv_8, a21oi_1 and a22oi_2; noise
+tables are built for the fixed noise sample (inv_8, a21oi_1) unless `--noise-cells CELL ...` names
+others (a22oi_2's were built and checked once, outside CI: reports/ss_125C_1v60.md).
+`make bench` runs the cost benchmark (one fixed NLDM table and the CI corner, cold, in
+build/bench/: transients, model loads and their CPU share, ngspice CPU, wall, cores, cost per
+written state-entry); `stray-pulse bench --report BEFORE AFTER` writes reports/bench.md from two
+of its runs.
 
 ## What it needs
 

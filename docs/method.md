@@ -98,14 +98,19 @@ basically individual gates. Every deck here simulates one cell.
   no ngspice. Every ngspice start and every transient holds one of the runner's CPU slots (one per
   worker) while ngspice works, so batch decks and sessions together never run more ngspice at once
   than there are workers.
-- A session's ngspice is started again after 1000 transients (a counted model load): in pipe mode
-  each transient of a long session cost more than the one before, about 9 ms more a transient per
-  1000 transients on a noise-immunity circuit of a21oi_1 at ss_125C_1v60 (19 ms a transient after
-  500 transients, 42 ms after 3000; the growth went with the block's `let` expressions that index
-  vectors by computed indices, and not with the `tran` itself), and a model load costs 4-10 s of
-  CPU. A transient's values do not depend on what its session ran before (the same run before
-  and after 300 others gave the same 15 digits). Both were measured with probes while this was
-  written; the probes are not part of the repository.
+- A session's ngspice is started again after 2000 transients (a counted model load). In pipe
+  mode each transient of a long session cost more than the one before where the block indexed a
+  vector by a computed index (`v(y)[ia]`, the samples around the output's extreme): about 9 ms
+  more a transient per 1000 transients on a noise-immunity circuit of a21oi_1 at ss_125C_1v60
+  (19 ms a transient after 500 transients, 42 ms after 3000). The blocks now pick those samples
+  by masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time)) ne ia) * 1e9)`,
+  the sample to the last digit: the same values as indexing on eight runs) and stayed flat over
+  3000 transients. NLDM blocks were measured on a loaded machine only, with a rise that dropping
+  either their `meas` lines or their stop condition removed; the restart bounds what such growth
+  can cost, at one model load (4-10 s of CPU) per 2000 transients. A transient's values do not
+  depend on what its session ran before (the same run before and after 300 others gave the same
+  15 digits). All were measured with probes while this was written; the probes are not part of
+  the repository.
 - A run may end early at a stop condition (`stop when v(node) lt|gt value`, the NLDM runs):
   ngspice then prints that the condition was met and the analysis was interrupted, which is that
   run's expected end; any other error line still fails it, and its end time may fall short of
