@@ -67,9 +67,11 @@ def worst(findings: list[Finding]) -> Finding:
 
 
 def parallel(runner, jobs: list):
-    """Runs (function, args) jobs on at most the runner's workers; the first CheckError is
-    raised after all have finished, so no ngspice is left running."""
-    with ThreadPoolExecutor(max_workers=max(1, min(runner.workers, len(jobs)))) as ex:
+    """Runs (function, args) jobs all at once, each in a thread of its own: the runner's CPU
+    slots (one per worker) bound how many ngspice work at a time, so a long job runs beside the
+    others from the start instead of waiting for a free worker. The first CheckError is raised
+    after all have finished, so no ngspice is left running."""
+    with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as ex:
         futs = [ex.submit(f, *a) for f, a in jobs]
         results, err = [], None
         for fu in futs:

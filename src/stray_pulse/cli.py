@@ -56,7 +56,8 @@ def cmd_manifest(args) -> int:
 
 def cmd_report(args) -> int:
     from . import report
-    return report.main(_project(), args.corner, args.validate, args.signoff, pilot=args.pilot)
+    return report.main(_project(), args.corner, args.validate, args.signoff, pilot=args.pilot,
+                       noise_runs=args.noise_run)
 
 
 def main(argv=None) -> int:
@@ -100,6 +101,9 @@ def main(argv=None) -> int:
     p.add_argument("corner")
     p.add_argument("--validate", action="store_true")
     p.add_argument("--signoff", default="build/signoff/stray-pulse/report.json")
+    p.add_argument("--noise-run", action="append", default=None, metavar="DIR",
+                   help="add the noise tables of a run outside CI, built and checked in the "
+                        "project folder DIR (its build/lib/CORNER results and checks)")
     p.add_argument("--pilot", action="store_true",
                    help="write reports/propagation_pilot_CORNER.md from a --propagation build")
     p.set_defaults(fn=cmd_report)

@@ -82,7 +82,27 @@ def design_rules_section(res: dict) -> list[str]:
     return L
 
 
-def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
+def noise_run_section(res: dict, checks: list) -> list[str]:
+    """A noise run outside CI (a cell outside the fixed noise sample, built and checked once):
+    the run that made it, its noise-immunity tables and own checks, its counts."""
+    body = noise_section(res, checks)
+    i = body.index("## Noise immunity (requirement 4)")
+    k = res["counts"]
+    cells = ", ".join(c.split("__")[1] for c in res.get("noise_cells") or res["cells"])
+    L = ["", f"## Noise tables built outside CI: {cells}", "",
+         f"Made once by `{res['command']}` at commit {res['commit']}, {res['date']}, and checked by "
+         f"`stray-pulse check {res['corner']} --checks "
+         f"{' '.join(dict.fromkeys(f['check'] for f in checks)) or '(none)'}` in that run's own "
+         "folder; CI builds the fixed noise sample only (inv_8, a21oi_1). Its Liberty is not the "
+         "committed sample. Left out of that run's library: "
+         + (", ".join(res["left_out"]) if res["left_out"] else "none") + ". Counts: "
+         f"model loads {k['model_loads']}, transients {k['transients']}, ngspice CPU "
+         f"{k['ngspice_cpu_s']:.0f} s, wall {k['wall_s']:.0f} s, {k['cores']} cores."]
+    return L + body[i + 1:]
+
+
+def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
+           noise_runs: list | None = None) -> str:
     c = res["corner"]
     L = [f"# stray-pulse {c}{' (validation run)' if res['validate'] else ''}", "",
          f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}; own checks by "
@@ -120,6 +140,8 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str) -> str:
                      f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
     L += design_rules_section(res)
     L += noise_section(res, checks)
+    for r2, c2 in noise_runs or []:
+        L += noise_run_section(r2, c2)
     L += propagation_section(res, checks)
     L += ["", "## Own checks", ""]
     by = {}
@@ -396,7 +418,7 @@ def render_pilot(res: dict) -> str:
 
 
 def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
-         pilot: bool = False) -> int:
+         pilot: bool = False, noise_runs: list[str] | None = None) -> int:
     corner = Corner.parse(corner_name)
     od = out_dir(project, corner, validate)
     if pilot:
@@ -424,6 +446,11 @@ def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
         checks = _load(od / "checks.json", "own-check results")
         so = signoff_figures(_load(project / signoff_report, "signoff report"), corner.name)
         res["library_propagated_tables"] = library_tables(project, corner.name)
+        runs = []
+        for d in noise_runs or []:
+            rd = out_dir(Path(d), corner, validate)
+            runs.append((_load(rd / "results.json", f"noise run {d} build results"),
+                         _load(rd / "checks.json", f"noise run {d} own-check results")))
     except ReportError as exc:
         print(f"stray-pulse report: {exc}", file=sys.stderr)
         return 2
@@ -431,7 +458,7 @@ def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
     out = project / "reports" / name
     out.parent.mkdir(exist_ok=True)
     try:
-        text = render(res, checks, so, "signoff run signoff/stray-pulse.toml")
+        text = render(res, checks, so, "signoff run signoff/stray-pulse.toml", runs)
     except (KeyError, TypeError, ValueError) as exc:
         print(f"stray-pulse report: {od / 'results.json'} or checks.json lacks {exc}: written "
               "by another version of the tool? Build and check again.", file=sys.stderr)
