@@ -76,3 +76,36 @@ def test_report_from_missing_or_garbled_runs_fails(tmp_path, monkeypatch, capsys
         assert bm.main(["--report", bad, "good.json"]) == 2
         assert bad in capsys.readouterr().err
     assert not (tmp_path / "reports" / "bench.md").exists()
+
+
+CASE_LIB = __import__("pathlib").Path(__file__).parent / "cases" / "manifest_ss_125C_1v60.lib"
+
+
+def test_compare_libs_finds_the_changed_entry_both_ways(tmp_path):
+    """A copy of a case Liberty with one NLDM entry 0.3 ps off (0.1 ns -> 0.1003 ns: 3 of the
+    0.1 ps goal) and one noise entry 2 mV off: the comparison names them, in either order; a
+    table in one file only is listed; a missing file fails."""
+    text = CASE_LIB.read_text()
+    ref = bm.lib_tables(CASE_LIB)
+    nldm_key = next(k for k in ref if k[3] == "cell_rise")
+    noise_key = next(k for k in ref if k[3] == "noise_immunity_low")
+    assert ref[nldm_key]["values"][0][0] == pytest.approx(0.1)
+    # the first cell_rise group's first value, and the first noise_immunity_low group's
+    i = text.index("cell_rise (")
+    j = text.index('values("0.1', i)
+    text2 = text[:j] + 'values("0.1003' + text[j + len('values("0.1'):]
+    k = text2.index("noise_immunity_low (")
+    m = text2.index('values("', k) + len('values("')
+    first = text2[m:text2.index(",", m)]
+    text2 = text2[:m] + repr(float(first) + 0.002) + text2[m + len(first):]
+    other = tmp_path / "other.lib"
+    other.write_text(text2)
+    for a, b in ((CASE_LIB, other), (other, CASE_LIB)):
+        c = bm.compare_libs(a, b)
+        # 0.1% of the earlier run's value sets the goal where it exceeds 0.1 ps: 0.1003 ns gives 2.991
+        assert c["nldm"]["worst"]["ratio"] == pytest.approx(3.0, rel=0.005)
+        assert c["nldm"]["worst"]["cell"] == nldm_key[0].split("__")[-1]
+        assert c["noise"]["worst"]["diff"] == pytest.approx(0.002, abs=1e-9)
+        assert c["only_before"] == c["only_after"] == []
+    with pytest.raises(Exception, match="no such Liberty"):
+        bm.compare_libs(tmp_path / "missing.lib", CASE_LIB)

@@ -216,6 +216,58 @@ def compare_tables(before: dict, after: dict) -> dict:
     return {"points": n, "worst": worst}
 
 
+LIB_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+              "noise_immunity_high", "noise_immunity_low")
+
+
+def lib_tables(path: Path) -> dict:
+    """Every NLDM and noise_immunity table of a written Liberty, keyed by (cell, related pin,
+    timing sense, table), as {"index_1", "index_2", "values"}; LibertyError for a missing or
+    garbled file."""
+    from .liberty import read, table_of
+    lib = read(path)
+    out = {}
+    for cell in lib.get_groups("cell"):
+        cname = str(cell.args[0]).strip('"')
+        for pin in cell.get_groups("pin"):
+            for tg in pin.get_groups("timing"):
+                rp = str(tg["related_pin"]).strip('"')
+                sense = str(tg["timing_sense"]).strip('"')
+                for name in LIB_TABLES:
+                    if tg.get_groups(name):
+                        t = table_of(tg, name)
+                        out[(cname, rp, sense, name)] = {
+                            "index_1": list(t.axes[0]), "index_2": list(t.axes[1]),
+                            "values": [list(map(float, r)) for r in t.values]}
+    return out
+
+
+def compare_libs(before: Path, after: Path) -> dict:
+    """Per table kind, the points both Liberty files wrote and the largest difference: NLDM as a
+    share of 0.1% or 0.1 ps (the library's time unit is ns), noise_immunity in volts; tables one
+    file has and the other lacks are named."""
+    a, b = lib_tables(after), lib_tables(before)
+    out = {"only_before": sorted(" ".join(k) for k in b if k not in a),
+           "only_after": sorted(" ".join(k) for k in a if k not in b), "nldm": None, "noise": None}
+    for kind, names in (("nldm", LIB_TABLES[:4]), ("noise", LIB_TABLES[4:])):
+        pts, worst = 0, None
+        for k in a:
+            if k[3] not in names or k not in b:
+                continue
+            c = compare_tables({k[2]: {k[3]: b[k]}}, {k[2]: {k[3]: a[k]}})
+            pts += c["points"]
+            w = c["worst"]
+            if w is None:
+                continue
+            w = {**w, "cell": k[0].split("__")[-1], "pin": k[1],
+                 "diff": abs(w["after"] - w["before"])}
+            key = "ratio" if kind == "nldm" else "diff"
+            if worst is None or w[key] > worst[key]:
+                worst = w
+        out[kind] = {"points": pts, "worst": worst}
+    return out
+
+
 def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
     """Minutes of CI on 2 cores for the six cells at both corners plus the noise sample, from
     the after run's CI corner: its NLDM cost per written state-entry (tran_circuit CPU and its
@@ -258,7 +310,8 @@ def _table(b: dict, a: dict) -> list[str]:
     return out
 
 
-def write_report(project: Path, before: Path, after: Path, ci: dict | None = None) -> int:
+def write_report(project: Path, before: Path, after: Path, ci: dict | None = None,
+                 libs: tuple[Path, Path] | None = None) -> int:
     """reports/bench.md from two bench JSON files of one machine. `ci` holds the minutes of the
     parts of a CI run that the bench does not build (pytest; checks, manifest and sign-off), with
     the run that measured them."""
@@ -293,6 +346,21 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
                 "No point written by both runs.")
             lines.append("")
         else:
+            if libs:
+                cl = compare_libs(*libs)
+                n, z = cl["nldm"], cl["noise"]
+                txt = (f"The two corner builds' Liberty files ({libs[0]} and {libs[1]}, read back): "
+                       f"NLDM tables at the {n['points']} points both wrote")
+                txt += (f" differ by at most {n['worst']['ratio']:.2f} of the goal (0.1% or 0.1 ps), "
+                        f"{n['worst']['cell']} {n['worst']['pin']} {n['worst']['table']} at slew "
+                        f"{n['worst']['slew']:g} ns, load {n['worst']['load']:g} pF: before "
+                        f"{n['worst']['before']:.6g} ns, after {n['worst']['after']:.6g} ns"
+                        if n["worst"] else " (none)")
+                txt += (f"; noise_immunity tables at the {z['points']} points both wrote differ by at "
+                        f"most {z['worst']['diff']:.3g} V" if z["worst"] else "; no noise table in both")
+                txt += (". Tables in one file only: " + "; ".join(cl["only_before"] + cl["only_after"])
+                        if cl["only_before"] or cl["only_after"] else ". Both files hold the same tables.")
+                lines += [txt, ""]
             bt = ra["figures"]["by_template"]
             if bt:
                 lines += ["After, by circuit or deck template:", "",
@@ -341,6 +409,9 @@ def main(argv=None) -> int:
                     help="with --report: minutes of pytest and of the own checks, manifest and "
                          "sign-off in a measured CI run")
     ap.add_argument("--ci-run", default=None, help="with --ci-minutes: the run that measured them")
+    ap.add_argument("--libs", nargs=2, metavar=("LIB_BEFORE", "LIB_AFTER"),
+                    help="with --report: the two corner builds' Liberty files, compared table by "
+                         "table at the points both wrote")
     args = ap.parse_args(argv)
     project = Path.cwd()
     if args.report:
@@ -349,7 +420,8 @@ def main(argv=None) -> int:
             ci = {"pytest_min": args.ci_minutes[0], "checks_min": args.ci_minutes[1],
                   "run": args.ci_run or "an unnamed run"}
         try:
-            return write_report(project, Path(args.report[0]), Path(args.report[1]), ci)
+            return write_report(project, Path(args.report[0]), Path(args.report[1]), ci,
+                                tuple(Path(x) for x in args.libs) if args.libs else None)
         except (OSError, ValueError, KeyError, TypeError) as exc:
             print(f"stray-pulse bench: cannot write the report from {args.report[0]} and "
                   f"{args.report[1]}: {type(exc).__name__}: {exc}", file=sys.stderr)

@@ -462,7 +462,7 @@ def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: 
                  # the sampled extreme's index and its two neighbours (clamped to the ends)
                  ("kx", f"vecmax((v({out}) eq ext) * vector(length(time)))"),
                  ("kl", "kx - 1 + (kx eq 0)"), ("kr", "kx + 1 - (kx eq (length(time) - 1))"),
-                 # each by a mask, exactly (indexing by a computed index slowed long sessions)
+                 # each by a mask, exactly as indexing by the computed index would give it
                  ("yl", pick(f"v({out})", "kl")), ("yr", pick(f"v({out})", "kr")),
                  ("tl", pick("time", "kl")), ("tx", pick("time", "kx")),
                  ("tr", pick("time", "kr"))))

@@ -496,8 +496,8 @@ def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load
     ext = "vecmin" if case.quiet_out > 0 else "vecmax"
     # the samples on either side of the extreme, for its parabola (vertex()). A sample is picked
     # by masking (the index's sample times 1, every other one pushed 1e9 below), which gives it
-    # exactly: indexing a vector by a computed index, v(y)[ia], made each later transient of a
-    # pipe session slower than the one before (pipe.RESTART_EVERY).
+    # exactly, as indexing v(y)[ia] does (a form adopted while probing the per-transient growth
+    # of long sessions, pipe.RESTART_EVERY, which it does not remove).
     n = "vector(length(time))"
     ix = f"vecmax((v({out}) eq ext) * {n})"
 

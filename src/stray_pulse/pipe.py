@@ -55,14 +55,13 @@ from .deck import PARSER_VERSION, DeckError, Runner, _sub, ngspice_version, temp
 # Part of every session key: bump when the block's text or its reading changes.
 PIPE_VERSION = "1"
 # A session's ngspice is started again after this many transients (a counted model load). In
-# pipe mode each transient of a long session cost more than the one before where its block
-# indexed a vector by a computed index (`v(y)[ia]`: 19 ms a noise-immunity transient after 500,
-# 42 ms after 3000, measured while this was written); the noise blocks now pick those samples by
-# masking and stayed flat over 3000 transients. NLDM blocks (`meas`, `stop when`) were measured
-# on a loaded machine only, with a rise that dropping either part removed; the restart bounds
-# what any such growth can cost, at one model load (4-10 s of CPU) per this many transients. A
-# transient's values do not depend on what the session ran before it (the same run after 300
-# others gave the same 15 digits).
+# pipe mode each transient of a long session costs more than the one before: by the ngspice
+# process's own CPU, an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000 transients, a
+# noise-immunity run 29 and 36 ms after 1000 and 2000 (a21oi_1 at ss_125C_1v60, measured while
+# this was written). Every block form tried grew; the cause inside ngspice is not known. At
+# about 7 ms more per 1000 transients and 4-10 s of CPU a model load, a restart every 1600-2000
+# transients costs least. A transient's values do not depend on what the session ran before it
+# (the same run after 300 others gave the same 15 digits).
 RESTART_EVERY = 2000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

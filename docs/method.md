@@ -56,8 +56,9 @@ basically individual gates. Every deck here simulates one cell.
 - NLDM runs go through pipe sessions (below): each cell at a corner has one pool of sessions of
   `tran_circuit.sp`, at most one per worker, started as runs need them and kept across its pins,
   side states, grid points, centre checks and refinement passes until the build ends, so the
-  models load once per worker and cell rather than once per pass (the batch runner before this
-  loaded them once per pin and pass: 46 loads on the ss_125C_1v60 build of inv_8 and a21oi_1).
+  models load once per worker and cell (and after every 2000 transients, below) rather than once
+  per pin and pass (the batch runner before this: 46 loads on the ss_125C_1v60 build of inv_8
+  and a21oi_1).
 - Per-entry status: each entry echoes `ENTRY key`, then `STATUS key <plot name>`, `TEND key <last
   time point>` and one `MEAS key name value` per measure. An entry fails alone when its ENTRY line
   never appears, an ngspice error line (error, fatal, timestep too small, singular matrix, no
@@ -98,19 +99,20 @@ basically individual gates. Every deck here simulates one cell.
   no ngspice. Every ngspice start and every transient holds one of the runner's CPU slots (one per
   worker) while ngspice works, so batch decks and sessions together never run more ngspice at once
   than there are workers.
-- A session's ngspice is started again after 2000 transients (a counted model load). In pipe
-  mode each transient of a long session cost more than the one before where the block indexed a
-  vector by a computed index (`v(y)[ia]`, the samples around the output's extreme): about 9 ms
-  more a transient per 1000 transients on a noise-immunity circuit of a21oi_1 at ss_125C_1v60
-  (19 ms a transient after 500 transients, 42 ms after 3000). The blocks now pick those samples
-  by masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time)) ne ia) * 1e9)`,
-  the sample to the last digit: the same values as indexing on eight runs) and stayed flat over
-  3000 transients. NLDM blocks were measured on a loaded machine only, with a rise that dropping
-  either their `meas` lines or their stop condition removed; the restart bounds what such growth
-  can cost, at one model load (4-10 s of CPU) per 2000 transients. A transient's values do not
-  depend on what its session ran before (the same run before and after 300 others gave the same
-  15 digits). All were measured with probes while this was written; the probes are not part of
-  the repository.
+- A session's ngspice is started again after 2000 transients (a counted model load): in pipe
+  mode each transient of a long session costs more than the one before. Measured by the ngspice
+  process's own CPU time per 1000 transients of a21oi_1 at ss_125C_1v60 while this was written
+  (probes, not part of the repository): an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000
+  transients; a noise-immunity run 29 and 36 ms after 1000 and 2000. Every block form tried grew
+  (the side inputs as DC sources altered by value instead of PWL sources, fewer `let` lines, no
+  `meas` lines, no stop condition); the cause inside ngspice is not known. With about 7 ms more
+  a transient per 1000 transients and a model load of 4-10 s of CPU, a restart every 1600-2000
+  transients costs least. The noise blocks pick the samples around the output's extreme by
+  masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time)) ne ia) * 1e9)`,
+  the sample to the last digit, the same values as indexing `v(y)[ia]` on eight runs), a form
+  adopted while probing the growth, which it does not remove. A transient's values do not depend
+  on what its session ran before (the same run before and after 300 others gave the same 15
+  digits), so restarts change no value.
 - A run may end early at a stop condition (`stop when v(node) lt|gt value`, the NLDM runs):
   ngspice then prints that the condition was met and the analysis was interrupted, which is that
   run's expected end; any other error line still fails it, and its end time may fall short of
@@ -166,9 +168,19 @@ that timing side, and the slowest side state is their worst case.
   the slew thresholds, times `slew_derate_from_library`. The load is a capacitor on the output,
   set per entry. A run ends at its stop level, past the output's last slew threshold by half the
   way from it to the final rail (0.1 vdd on a fall, 0.9 vdd on a rise for 20-80% thresholds):
-  every measure lies before it. Until the cost issue one transient measured both edges (ramp up,
-  settle, ramp down, settle) and ran its settling windows to their end; on a21oi_1 B1 at
-  ss_125C_1v60 the two ways' values differ by at most 0.026% or 0.03 ps (reports/bench.md).
+  every measure lies before it.
+- Stated deviation from the batch runner before the cost issue, which measured both edges in one
+  transient (ramp up, settle, ramp down, settle): there the second edge started from the state a
+  fixed settling window (1 ns plus 12 ns times the load share) left, in which the output was
+  within 1% of its rail but an internal node of a series stack need not be. On a21oi_1 A1 and A2
+  (the output's rise through the A pFET and the B1 pFET in series) the node between them had not
+  settled: at slew 0.63 ns and 0.5 fF the batch runner's `cell_rise` was 0.2255 ns with its 1 ns
+  window, 0.2280, 0.2303 and 0.2324 ns with windows of 4, 16 and 64 ns (all at a 1 ps step),
+  moving towards the 0.2370 ns of the run from the DC operating point; `rise_transition` 0.1129,
+  0.1109, 0.1091 and 0.1076 ns towards 0.1044 ns. The DC start is the settled state before the
+  edge and does not depend on a window length; on the CI corner's build of inv_8 and a21oi_1 the
+  two runners' tables differ beyond 0.1% or 0.1 ps only in `cell_rise` and `rise_transition` of
+  a21oi_1 A1 and A2 (up to 5.3% and 7.5%), and within it everywhere else (reports/bench.md).
 - Side states: every assignment of the other inputs under which the output follows the pin,
   enumerated from the shipped `function`; each state's sense comes from the function. States of
   one sense form one timing group.
