@@ -3,6 +3,7 @@ The batch deck runner (capacitance and margins) and the pipe pools of the NLDM r
 test case circuit of its own: an aborting transient in both orders, a killed ngspice, a transient
 that never started."""
 import math
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -88,6 +89,21 @@ def test_pipe_stop_condition_ends_the_run_early(tmp_path):
     assert 0.99 < early["v_end"] < 0.9905
     assert early["tend"] == pytest.approx(5.146e-9, abs=0.015e-9)
     assert full["tend"] == pytest.approx(1.5e-8) and full["v_end"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pipe_stop_condition_waits_for_its_time(tmp_path):
+    """A stop condition with a time after which it may hold (the NLDM runs: the input's ramp end)
+    ends the run at the first time point past that time, though the voltage condition held long
+    before: v(n) passes 0.5 V at 1.234 ns (1 - (1 - e^-1) e^-((t - 1 ns) / 1 ns) = 0.5); with
+    'after 3 ns' the run ends just past 3 ns (10 ps steps); without it, at the first point past
+    0.5 V."""
+    runner = Runner(tmp_path / "build", model_hash="test", workers=1)
+    late = Tran(("alter vctl dc = 0",), TSTOP, 1e-11, (("v_end", "v(n)[length(time)-1]"),),
+                stop="v(n) gt 0.5", saves=("v(n)",), stop_after=3e-9)
+    with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
+        got, early = pool.map([late, replace(late, stop_after=0.0)])
+    assert 3e-9 < got["tend"] <= 3.011e-9 and got["v_end"] > 0.5
+    assert 1.234e-9 < early["tend"] <= 1.245e-9 and 0.5 < early["v_end"] < 0.51
 
 
 def test_pipe_killed_ngspice_fails_its_own_transient(tmp_path):

@@ -226,6 +226,11 @@ def test_stop_block_sets_and_clears_its_breakpoint():
     i = b.index(next(l for l in b if l.startswith("tran ")))
     assert b[:3] == ["destroy all", "delete all", "save v(out)"]
     assert b[i - 1] == "stop when v(out) gt 0.9" and b[i + 1] == "delete all"
+    late = Tran(TRAN.alters, 5e-9, 1e-11, VALUES, stop="v(out) gt 0.9", saves=("v(out)",),
+                stop_after=2e-9).block()
+    assert "stop when v(out) gt 0.9 when time gt 2.000000000e-09" in late
+    assert ("let sp_stop = (v(out)[length(time)-1] gt 0.9) * (time[length(time)-1] gt "
+            "2.000000000e-09)") in late
     for bad in ("v(out) > 0.9", "time gt 1e-9", "v(out) gt"):
         with pytest.raises(DeckError):
             Tran(TRAN.alters, 5e-9, 1e-11, VALUES, stop=bad, saves=("v(out)",)).block()

@@ -405,6 +405,45 @@ def _read(path, classes=CLASSES):
     return ci.read_noise_tables(path, Corner.parse(CORNER), classes)
 
 
+def _drop_groups(text, name):
+    """The text without every group `name (...) { ... }` (brace-matched)."""
+    while name + " (" in text:
+        a = text.index(name + " (")
+        b, depth = text.index("{", a), 0
+        for k in range(b, len(text)):
+            depth += {"{": 1, "}": -1}.get(text[k], 0)
+            if depth == 0:
+                break
+        text = text[:a] + text[k + 1:]
+    return text
+
+
+def test_cell_with_no_noise_tables_is_named_and_one_with_some_is_read_whole(tmp_path):
+    """A library with a second cell that holds no noise group (outside the build's noise cells):
+    with a list for such cells it is named there and inv_8's two tables are read, and the checks
+    name it as not checkable; without the list it fails. A cell that holds one noise group of
+    the two its arc needs fails either way."""
+    text = CHECK_LIB.read_text()
+    a = text.index('    cell ("sky130_fd_sc_hd__inv_8")')
+    end = text.rindex("}")
+    second = _drop_groups(text[a:end], "noise_immunity_high")
+    second = _drop_groups(second, "noise_immunity_low").replace("inv_8", "nand3_2", 1)
+    lib = tmp_path / "two_cells.lib"
+    lib.write_text(text[:end] + second + text[end:])
+    bare = []
+    _, tables = ci.read_noise_tables(lib, Corner.parse(CORNER), CLASSES, bare)
+    assert bare == ["sky130_fd_sc_hd__nand3_2"] and len(tables) == 2
+    f = ci.bare_findings(ci.UNSEEN, bare)
+    assert len(f) == 1 and f[0].ok and f[0].kind == checkrun.NOT_CHECKABLE
+    assert "nand3_2" in f[0].where and "noise cells" in f[0].note
+    with pytest.raises(checkrun.CheckError, match="nand3_2"):
+        ci.read_noise_tables(lib, Corner.parse(CORNER), CLASSES)
+    partial = tmp_path / "partial.lib"
+    partial.write_text(_drop_groups(text, "noise_immunity_high"))
+    with pytest.raises(checkrun.CheckError, match="0 noise_immunity_high groups"):
+        ci.read_noise_tables(partial, Corner.parse(CORNER), CLASSES, [])
+
+
 def test_read_case_tables():
     """Both groups, mapped to their noise types: _low is VL (Y quiet high), _high VH."""
     units, tables = _read(CHECK_LIB)

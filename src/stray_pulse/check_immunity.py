@@ -392,12 +392,16 @@ def _noise_template(lib, name: str):
     raise CheckError(f"no noise_lut_template named {name}")
 
 
-def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path):
+def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path,
+                      bare: list | None = None):
     """Every noise_immunity_high/low table of the written Liberty, with its arc and units. Every
-    timing group must hold both groups, each once, readable, on a noise_lut_template with
-    variables (input_noise_width, total_output_net_capacitance) and heights in 0 < h <= vdd; a
-    three_state_disable group may hold none (tests/cases/manifest.toml puts TE_B's tables in its
-    three_state_enable group). Anything else is a CheckError naming cell, pin and group."""
+    timing group of a cell that holds any must hold both groups, each once, readable, on a
+    noise_lut_template with variables (input_noise_width, total_output_net_capacitance) and
+    heights in 0 < h <= vdd; a three_state_disable group may hold none (tests/cases/manifest.toml
+    puts TE_B's tables in its three_state_enable group). A cell that holds none (outside the
+    build's noise cells; the manifest's CI subset says which cells must have them) is appended to
+    `bare`, or with no such list is a CheckError. Anything else is a CheckError naming cell, pin
+    and group."""
     try:
         lib = read(lib_path)
     except LibertyError as exc:
@@ -405,7 +409,7 @@ def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path):
     units = lib_units(lib, corner)
     classes = load_noise_classes(classes_path)
     tables = []
-    for tg, arcs in noise_arcs(lib, lib_path, classes, tuple(GROUP_OF.values())):
+    for tg, arcs in noise_arcs(lib, lib_path, classes, tuple(GROUP_OF.values()), bare):
         for noise, group in GROUP_OF.items():
             a = arcs[noise]
             gs = tg.get_groups(group)
@@ -662,9 +666,17 @@ def check_immunity_unseen(lib_path: Path, kit: Kit, corner: Corner, runner: Runn
     the first unity-gain point at that width and load; the table's height is its bilinear
     interpolant as OpenSTA reads it. Limits and sides as height_finding. A gate. One ngspice
     session per table, tables in parallel on the runner's workers."""
-    units, tables = read_noise_tables(lib_path, corner, classes_path)
+    bare: list[str] = []
+    units, tables = read_noise_tables(lib_path, corner, classes_path, bare)
     jobs = [(_session_job, (kit, corner, runner, nt, "unseen", _unseen_work(nt))) for nt in tables]
-    return [f for part in parallel(runner, jobs) for f in part]
+    return bare_findings(UNSEEN, bare) + [f for part in parallel(runner, jobs) for f in part]
+
+
+def bare_findings(check: str, bare: list[str]) -> list[Finding]:
+    """A cell with no noise_immunity tables, named as not checkable with its reason."""
+    return [Finding(check, f"{c.split('__')[-1]}", 0.0, 0.0, 0.0, 1.0, "", NOT_CHECKABLE,
+                    "no noise_immunity tables in this library: not among the build's noise "
+                    "cells (stray-pulse build --noise-cells)") for c in bare]
 
 
 # -- immunity-width (F3, F8, R4) -------------------------------------------------------------------
@@ -843,10 +855,11 @@ def check_immunity_width(lib_path: Path, kit: Kit, corner: Corner, runner: Runne
     no unity-gain point within the rails is one-sided and passes (the entry claims no failure
     there, R4, R9). One ngspice session per table and phase, tables in
     parallel on the runner's workers."""
-    units, tables = read_noise_tables(lib_path, corner, classes_path)
+    bare: list[str] = []
+    units, tables = read_noise_tables(lib_path, corner, classes_path, bare)
     pre = parallel(runner, [(_session_job, (kit, corner, runner, nt, "F8 pre-check",
                                             _precheck_work(nt))) for nt in tables])
-    pre = [f for part in pre for f in part]
+    pre = bare_findings(WIDTH, bare) + [f for part in pre for f in part]
     if not all(f.ok for f in pre):
         return pre
     jobs, named = [], []

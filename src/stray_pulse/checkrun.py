@@ -236,17 +236,24 @@ def side_state(classes: dict, cell: str, pin: str, noise: str, inputs: list[str]
     return state
 
 
-def noise_arcs(lib, lib_path: Path, classes: dict, groups: tuple[str, ...]):
+def noise_arcs(lib, lib_path: Path, classes: dict, groups: tuple[str, ...],
+               bare: list | None = None):
     """The timing groups that must hold the noise groups `groups`, with each noise type's arc:
     every timing group, except that a three_state_disable group may hold none (tests/cases/
     manifest.toml puts TE_B's noise tables in its three_state_enable group). The side inputs come
     from the noise classes file, the output's quiet level from the cell's function at that state.
-    Yields (timing group, {noise: NoiseArc})."""
+    With a list `bare`, a cell none of whose timing groups holds any of `groups` (a cell outside
+    the build's noise cells) is left out and its name appended there; a cell that holds some is
+    checked whole. Yields (timing group, {noise: NoiseArc})."""
     cells = lib.get_groups("cell")
     if not cells:
         raise CheckError(f"{lib_path}: no cell groups")
     for cg in cells:
         name = unq(cg.args[0])
+        if bare is not None and not any(tg.get_groups(g) for pg in cg.get_groups("pin")
+                                        for tg in pg.get_groups("timing") for g in groups):
+            bare.append(name)
+            continue
         pins = {unq(p.args[0]): p for p in cg.get_groups("pin")}
         inputs = [p for p, g in pins.items() if unq(attr(g, "direction")) == "input"]
         for out, pg in pins.items():

@@ -18,8 +18,9 @@ circuit text with no project path in it, the included files, the model tree's ha
 version, the parser version) and the block's own text, in one JSON-lines file per session key.
 A session whose transients are all cached starts no ngspice.
 
-A transient may end early at a stop condition (`stop when`, the NLDM runs: the output within
-1% of vdd of its final rail): ngspice then pauses the analysis and says so, which is the
+A transient may end early at a stop condition (`stop when`, the NLDM runs: the output past its
+last slew threshold once the input's ramp has ended): ngspice then pauses the analysis and says
+so, which is the
 expected end of that run, not an error; the block clears the breakpoint and sets its saved
 vectors again before its `tran` and clears them after it, so that no condition outlives its run
 (a later run without one saves every vector). Its end time may fall
@@ -95,6 +96,9 @@ class Tran:
     # saved for such a run (the block sets them again after clearing the breakpoint)
     stop: str = ""
     saves: tuple[str, ...] = ()
+    # with a stop condition: it holds only after this time (seconds; 0: from the start), e.g.
+    # after the input's ramp, whose threshold crossing a measure needs
+    stop_after: float = 0.0
 
     def block(self) -> list[str]:
         for name, expr in self.values:
@@ -110,7 +114,8 @@ class Tran:
         if self.options:
             lines.append(f"option {self.options}")
         if self.stop:
-            lines.append(f"stop when {self.stop}")
+            lines.append(f"stop when {self.stop}"
+                         + (f" when time gt {self.stop_after:.9e}" if self.stop_after else ""))
         lines.append(f"tran {self.tmax:.9e} {self.tstop:.9e} 0 {self.tmax:.9e}")
         if self.stop:
             lines.append("delete all")      # the breakpoint ends with its run
@@ -118,7 +123,10 @@ class Tran:
                   "let sp_tend = time[length(time)-1]", "print sp_tend"]
         if self.stop:
             node, op, val = _COND.fullmatch(self.stop).groups()
-            lines += [f"let sp_stop = {node}[length(time)-1] {op} {val}", "print sp_stop"]
+            cond = f"({node}[length(time)-1] {op} {val})"
+            if self.stop_after:
+                cond += f" * (time[length(time)-1] gt {self.stop_after:.9e})"
+            lines += [f"let sp_stop = {cond}", "print sp_stop"]
         lines += list(self.measures)
         for name, expr in self.values:
             if expr != name:
