@@ -12,6 +12,7 @@ from pathlib import Path
 
 from .build import out_dir
 from .corner import Corner
+from .pipe import RESTART_EVERY
 
 
 class ReportError(RuntimeError):
@@ -90,14 +91,16 @@ def noise_run_section(res: dict, checks: list) -> list[str]:
     k = res["counts"]
     cells = ", ".join(c.split("__")[1] for c in res.get("noise_cells") or res["cells"])
     L = ["", f"## Noise tables built outside CI: {cells}", "",
-         f"Made once by `{res['command']}` at commit {res['commit']}, {res['date']}, and checked by "
-         f"`stray-pulse check {res['corner']} --checks "
-         f"{' '.join(dict.fromkeys(f['check'] for f in checks)) or '(none)'}` in that run's own "
-         "folder; CI builds the fixed noise sample only (inv_8, a21oi_1). Its Liberty is not the "
-         "committed sample. Left out of that run's library: "
-         + (", ".join(res["left_out"]) if res["left_out"] else "none") + ". Counts: "
-         f"model loads {k['model_loads']}, transients {k['transients']}, ngspice CPU "
-         f"{k['ngspice_cpu_s']:.0f} s, wall {k['wall_s']:.0f} s, {k['cores']} cores."]
+         f"Made once by `{res['command']}` at commit {res['commit']}, {res['date']}, then "
+         f"`stray-pulse check {res['corner']}` in that run's own folder, which gave findings of "
+         f"{', '.join(dict.fromkeys(f['check'] for f in checks)) or 'no check'}; CI builds the "
+         "fixed noise sample only (inv_8, a21oi_1). That run's Liberty is not the committed "
+         f"sample. Counts: model loads {k['model_loads']}, transients {k['transients']}, ngspice "
+         f"CPU {k['ngspice_cpu_s']:.0f} s, wall {k['wall_s']:.0f} s, {k['cores']} cores."]
+    for cell, errs in res["left_out"].items():
+        L += ["", f"Left out of that run's library: {cell.split('__')[-1]}, so the own checks of its "
+              "noise tables, which read a written library, could not run on them:"]
+        L += [f"- {e.splitlines()[0]}" for e in errs]
     return L + body[i + 1:]
 
 
@@ -257,9 +260,9 @@ def noise_section(res: dict, checks: list) -> list[str]:
     decks = sum(n["decks"] for _, n in tables)
     L += ["", f"All tables: {ents} searches, {runs} transients ({runs / max(ents, 1):.2f} per "
           f"search, the h = 0 runs and window retries included), {probes} slope probes of two "
-          f"transients each ({probes / max(ents, 1):.2f} per search), {decks} ngspice sessions, "
+          f"transients each ({probes / max(ents, 1):.2f} per search), {decks} ngspice starts, "
           f"each one model load ({decks / len(tables):.1f} per table; a table's runs share one "
-          "session).", ""]
+          f"session, started again every {RESTART_EVERY} transients).", ""]
     per: dict[tuple[str, str], list] = {}
     for f in checks:
         if f["check"].startswith("immunity"):
