@@ -374,9 +374,11 @@ pulse with such a curve.
   in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
   (signoff's liberty check).
 - Built at the missing corner in CI for the fixed noise sample (inv_8 and a21oi_1 at
-  ss_125C_1v60; `stray-pulse build --noise-cells` builds others, and a22oi_2's were built and
-  checked once outside CI, reports/ss_125C_1v60.md); the validation build runs `--no-noise` (CI
-  budget), so the tt_025C_1v80 tables stand on signoff/pending.
+  ss_125C_1v60; `stray-pulse build --noise-cells` builds others: a22oi_2's were built once
+  outside CI, and five of its eight miss the bound after their three centre passes, worst 1.40,
+  so that run left the cell out and no own check could read them; reports/ss_125C_1v60.md and
+  signoff/pending); the validation build runs `--no-noise` (CI budget), so the tt_025C_1v80
+  tables stand on signoff/pending.
 - `reports/immunity_curves.py` draws one table's curves (height against width, one curve per load)
   from a build's results.json.
 
