@@ -59,10 +59,12 @@ PIPE_VERSION = "1"
 # pipe mode each transient of a long session costs more than the one before: by the ngspice
 # process's own CPU, an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000 transients, a
 # noise-immunity run 29 and 36 ms after 1000 and 2000 (a21oi_1 at ss_125C_1v60, measured while
-# this was written). Every block form tried grew; the cause inside ngspice is not known. At
-# about 7 ms more per 1000 transients and 4-10 s of CPU a model load, a restart every 1600-2000
-# transients costs least. A transient's values do not depend on what the session ran before it
-# (the same run after 300 others gave the same 15 digits).
+# this was written). The growth goes with the vector expressions a block evaluates after its
+# `tran`: per 1000 transients about 2 ms more with three printed expressions, 7 ms with ten, 12
+# ms with nine `let` lines each printed; its cause inside ngspice is not known (the process's
+# memory grew by under 1 MB). At such growth and 4-10 s of CPU a model load, a restart every
+# 1600-2000 transients costs least. A transient's values do not depend on what the session ran
+# before it (the same run after 300 others gave the same 15 digits).
 RESTART_EVERY = 2000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

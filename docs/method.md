@@ -103,11 +103,13 @@ basically individual gates. Every deck here simulates one cell.
   mode each transient of a long session costs more than the one before. Measured by the ngspice
   process's own CPU time per 1000 transients of a21oi_1 at ss_125C_1v60 while this was written
   (probes, not part of the repository): an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000
-  transients; a noise-immunity run 29 and 36 ms after 1000 and 2000. Every block form tried grew
-  (the side inputs as DC sources altered by value instead of PWL sources, fewer `let` lines, no
-  `meas` lines, no stop condition); the cause inside ngspice is not known. With about 7 ms more
-  a transient per 1000 transients and a model load of 4-10 s of CPU, a restart every 1600-2000
-  transients costs least. The noise blocks pick the samples around the output's extreme by
+  transients; a noise-immunity run 29 and 36 ms after 1000 and 2000. The growth goes with the
+  vector expressions a block evaluates after its `tran`: per 1000 transients about 2 ms more with
+  three printed expressions, 7 ms with ten, 12 ms with nine `let` lines each printed (the
+  process's memory grew by under 1 MB); every NLDM block form tried grew too (the side inputs as
+  DC sources altered by value instead of PWL sources, no `meas` lines, no stop condition). Its
+  cause inside ngspice is not known. At about 7 ms more a transient per 1000 transients and a
+  model load of 4-10 s of CPU, a restart every 1600-2000 transients costs least. The noise blocks pick the samples around the output's extreme by
   masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time)) ne ia) * 1e9)`,
   the sample to the last digit, the same values as indexing `v(y)[ia]` on eight runs), a form
   adopted while probing the growth, which it does not remove. A transient's values do not depend
