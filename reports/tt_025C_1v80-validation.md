@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit bb5bad7, 2026-12-21 06:35 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit 5916a80, 2026-12-21 11:16 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -14,6 +14,10 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 | a21oi_1 | A1 | 0.650 | A2=1,B1=0 | 0.894 | A2=1,B1=0 | 0.694..0.858 |
 | a21oi_1 | A2 | 0.667 | A1=1,B1=0 | 0.899 | A1=1,B1=0 | 0.712..0.854 |
 | a21oi_1 | B1 | 0.638 | A1=1,A2=0 | 0.887 | A1=0,A2=0 | 0.684..0.862 |
+| a22oi_2 | A1 | 0.650 | A2=1,B1=1,B2=0 | 0.894 | A2=1,B1=0,B2=0 | 0.694..0.858 |
+| a22oi_2 | A2 | 0.667 | A1=1,B1=1,B2=0 | 0.899 | A1=1,B1=1,B2=0 | 0.712..0.854 |
+| a22oi_2 | B1 | 0.641 | A1=1,A2=0,B2=1 | 0.879 | A1=0,A2=0,B2=1 | 0.690..0.869 |
+| a22oi_2 | B2 | 0.657 | A1=1,A2=0,B1=1 | 0.885 | A1=0,A2=0,B1=1 | 0.708..0.864 |
 
 ## NLDM grids and centre checks
 
@@ -21,8 +25,12 @@ Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV 
 |---|---|---|---|---|---|---|
 | inv_8 | A | negative_unate | 1 | 18x18 | 3 | cell_fall at slew 0.5586, load 0.008421: 2.67% (0.31 of 5% or 2 ps) |
 | a21oi_1 | A1 | negative_unate | 1 | 11x13 | 1 | cell_fall at slew 0.8631, load 0.0006626: 2.06% (0.41 of 5% or 2 ps) |
-| a21oi_1 | A2 | negative_unate | 1 | 12x11 | 2 | rise_transition at slew 0.0878, load 0.0008252: 1.96% (0.39 of 5% or 2 ps) |
+| a21oi_1 | A2 | negative_unate | 1 | 12x11 | 2 | fall_transition at slew 0.0878, load 0.003507: 1.89% (0.38 of 5% or 2 ps) |
 | a21oi_1 | B1 | negative_unate | 3 | 13x16 | 2 | cell_fall at slew 0.3744, load 0.00807: 1.94% (0.39 of 5% or 2 ps) |
+| a22oi_2 | A1 | negative_unate | 3 | 11x10 | 1 | cell_fall at slew 0.8631, load 0.00636: 2.20% (0.44 of 5% or 2 ps) |
+| a22oi_2 | A2 | negative_unate | 3 | 10x10 | 2 | cell_fall at slew 0.2024, load 0.0009107: 2.47% (0.49 of 5% or 2 ps) |
+| a22oi_2 | B1 | negative_unate | 3 | 13x15 | 2 | cell_fall at slew 0.3744, load 0.0344: 1.99% (0.40 of 5% or 2 ps) |
+| a22oi_2 | B2 | negative_unate | 3 | 11x13 | 2 | cell_fall at slew 1.288, load 0.001864: 2.80% (0.50 of 5% or 2 ps) |
 
 ## Design rules
 
@@ -31,7 +39,8 @@ max_transition 1.5 x 1ns (the header's default_max_transition, on every input); 
 | cell | output | max_capacitance (x 1pf) | set by | kit | kit corner | difference |
 |---|---|---|---|---|---|---|
 | inv_8 | Y | 1.035 | last load index | 1.035471 | tt_025C_1v80 | -0.0% |
-| a21oi_1 | Y | 0.06951 | B1 rise_transition at slew 1.5 | 0.074168 | tt_025C_1v80 | -6.3% |
+| a21oi_1 | Y | 0.0695 | B1 rise_transition at slew 1.5 | 0.074168 | tt_025C_1v80 | -6.3% |
+| a22oi_2 | Y | 0.1369 | B2 rise_transition at slew 1.5 | 0.170298 | tt_025C_1v80 | -19.6% |
 
 ## Sensitising states and their senses
 
@@ -45,6 +54,18 @@ Every sensitising side state (from the function); its sense from the function be
 | a21oi_1 | B1 | A1=0,A2=0 | negative_unate | negative_unate |
 | a21oi_1 | B1 | A1=0,A2=1 | negative_unate | negative_unate |
 | a21oi_1 | B1 | A1=1,A2=0 | negative_unate | negative_unate |
+| a22oi_2 | A1 | A2=1,B1=0,B2=0 | negative_unate | negative_unate |
+| a22oi_2 | A1 | A2=1,B1=0,B2=1 | negative_unate | negative_unate |
+| a22oi_2 | A1 | A2=1,B1=1,B2=0 | negative_unate | negative_unate |
+| a22oi_2 | A2 | A1=1,B1=0,B2=0 | negative_unate | negative_unate |
+| a22oi_2 | A2 | A1=1,B1=0,B2=1 | negative_unate | negative_unate |
+| a22oi_2 | A2 | A1=1,B1=1,B2=0 | negative_unate | negative_unate |
+| a22oi_2 | B1 | A1=0,A2=0,B2=1 | negative_unate | negative_unate |
+| a22oi_2 | B1 | A1=0,A2=1,B2=1 | negative_unate | negative_unate |
+| a22oi_2 | B1 | A1=1,A2=0,B2=1 | negative_unate | negative_unate |
+| a22oi_2 | B2 | A1=0,A2=0,B1=1 | negative_unate | negative_unate |
+| a22oi_2 | B2 | A1=0,A2=1,B1=1 | negative_unate | negative_unate |
+| a22oi_2 | B2 | A1=1,A2=0,B1=1 | negative_unate | negative_unate |
 
 ## Noise equivalence classes and preconditioning
 
@@ -60,6 +81,14 @@ Shepard and Narayanan, §3.2.2: for each input and noise type (VL: quiet low, ri
 | a21oi_1 | A2 | VH | A1=1,B1=0 | {A1, A2} | B1-A2 | B1-A1 |
 | a21oi_1 | B1 | VL | A1=0,A2=1 | {A1, B1} | B1 | A1-A2 |
 | a21oi_1 | B1 | VH | A1=0,A2=0 | {B1} | B1-A1; B1-A2 | - |
+| a22oi_2 | A1 | VL | A2=1,B1=0,B2=1 | {A1, B1} | A1-A2 | B1-B2 |
+| a22oi_2 | A1 | VH | A2=1,B1=0,B2=0 | {A1, A2} | B1-A1; B2-A1 | B1-A2; B2-A2 |
+| a22oi_2 | A2 | VL | A1=1,B1=0,B2=1 | {A2, B1} | A1-A2 | B1-B2 |
+| a22oi_2 | A2 | VH | A1=1,B1=0,B2=0 | {A1, A2} | B1-A2; B2-A2 | B1-A1; B2-A1 |
+| a22oi_2 | B1 | VL | A1=0,A2=1,B2=1 | {A1, B1} | B1-B2 | A1-A2 |
+| a22oi_2 | B1 | VH | A1=0,A2=0,B2=1 | {B1, B2} | B1-A1; B1-A2 | B2-A1; B2-A2 |
+| a22oi_2 | B2 | VL | A1=0,A2=1,B1=1 | {A1, B2} | B1-B2 | A1-A2 |
+| a22oi_2 | B2 | VH | A1=0,A2=0,B1=1 | {B1, B2} | B2-A1; B2-A2 | B1-A1; B1-A2 |
 
 ## Noise immunity (requirement 4)
 
@@ -71,18 +100,18 @@ Not built at this corner: the build ran with --no-noise (CI builds the noise tab
 
 ## Own checks
 
-- capacitance: 8 figures (8 two-sided), all within the limit; worst sky130_fd_sc_hd__a21oi_1 A2 fall_capacitance: 0.516 % (limit 5)
-- margins: 12 figures (12 two-sided), all within the limit; worst inv_8 A - nml: 1.51e-05 V (limit 0.005)
+- capacitance: 16 figures (16 two-sided), all within the limit; worst sky130_fd_sc_hd__a22oi_2 A2 fall_capacitance: 0.642 % (limit 5)
+- margins: 36 figures (36 two-sided), all within the limit; worst a22oi_2 B2 A1=1,A2=0,B1=1 nml: 0.000255 V (limit 0.005)
 
 ## Sign-off
 
 Verdict of the whole run: OPEN.
-Kit median error (kit_median_error_tt_025C_1v80_plain_pct): 7.095584651866236 (limit 25%).
-Worst of signoff's 32 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
-- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/slew/A1-Y/rise/between: table 63.84 ps, ngspice 61.9 ps (3.14%, 1.94 ps)
-- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/rise/between: table 133.4 ps, ngspice 137.7 ps (3.11%, 4.29 ps)
-- sky130_fd_sc_hd__a21oi_1/tt_025C_1v80/delay/A1-Y/fall/between: table 139.3 ps, ngspice 140.9 ps (1.11%, 1.56 ps)
+Kit median error (kit_median_error_tt_025C_1v80_plain_pct): 8.42554841477118 (limit 25%).
+Worst of signoff's 64 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
+- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A2-Y/fall: table 165.7 ps, ngspice 180.6 ps (8.30%, 15 ps)
+- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A1-Y/rise/between: table 128.9 ps, ngspice 136.9 ps (5.90%, 8.07 ps)
+- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A1-Y/fall/between: table 67.4 ps, ngspice 70.8 ps (4.81%, 3.41 ps)
 
 ## Build counts
 
-decks 40 (cached 0), model loads 40, transients 2435, dc sweeps 12, retried entries 0, ngspice CPU 936 s, wall 539 s, 2 cores.
+decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 828 s, wall 442 s, 2 cores.
