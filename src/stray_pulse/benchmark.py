@@ -44,17 +44,6 @@ BUDGET_MIN = 45.0
 CI_CORES = 2
 
 
-def _git(project: Path) -> str:
-    try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=project,
-                           capture_output=True, text=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               cwd=project, capture_output=True, text=True).stdout.strip()
-        return (r.stdout.strip() or "unknown") + ("+changes" if dirty else "")
-    except OSError:
-        return "unknown"
-
-
 def measure_load(kit, corner) -> float:
     """CPU seconds of one model load: ngspice in batch mode on a deck that loads the corner's
     models and quits."""
@@ -166,7 +155,8 @@ def run(project: Path, workers: int | None, noise: bool, parts: list[str],
     root.mkdir(parents=True, exist_ok=True)
     kit = Kit()
     load_each = measure_load(kit, Corner.parse(CI_CORNER))
-    out = {"commit": _git(project), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
+    from .build import git_commit
+    out = {"commit": git_commit(project), "date": time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime()),
            "cores": workers or usable_cores(), "load_cpu_each_s": load_each, "runs": {}}
     print(f"bench: commit {out['commit']}, {out['cores']} cores; one model load {load_each:.2f} "
           f"s of CPU (a deck that loads the models and quits)")
