@@ -17,7 +17,7 @@ def dc_spec(ctx, cell, netlist=None):
     g["STEP"] = f"{margins.STEP_V:g}"
     inc = ctx.includes(cell)
     if netlist is not None:
-        inc = {bench.netlist_name(cell): netlist}
+        inc = {**inc, bench.netlist_name(cell): netlist}
     return DeckSpec(f"{ctx.corner.name}/{cell.short}/dc", "dc_vtc.sp", g, ents, inc,
                     retries=[Retry("DC iteration limit itl1=500",
                                    {"OPTIONS": bench.OPTIONS + " itl1=500"})])

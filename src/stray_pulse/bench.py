@@ -66,8 +66,7 @@ class Context:
     def globals(self, cell: CellInfo, title: str, out: str) -> dict[str, str]:
         return {
             "TITLE": title,
-            "MODELS": str(self.kit.models),
-            "PROCESS": self.corner.process,
+            **self.kit.model_section(self.corner.process).globals(),
             "TEMP": f"{self.corner.temp:g}",
             "OPTIONS": OPTIONS,
             "NETLIST": netlist_name(cell),
@@ -80,7 +79,8 @@ class Context:
         }
 
     def includes(self, cell: CellInfo) -> dict[str, str]:
-        return {netlist_name(cell): cell.netlist}
+        return {netlist_name(cell): cell.netlist,
+                **self.kit.model_section(self.corner.process).include()}
 
     # Library units <-> SI
     def t_si(self, t_lib: float) -> float:

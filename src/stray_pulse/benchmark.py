@@ -46,11 +46,13 @@ CI_CORES = 2
 
 def measure_load(kit, corner) -> float:
     """CPU seconds of one model load: ngspice in batch mode on a deck that loads the corner's
-    models and quits."""
+    models as the build's decks do (the kit's section, kit.model_section) and quits."""
     d = Path(tempfile.mkdtemp(prefix="load-"))
+    models = kit.model_section(corner.process)
     try:
+        (d / models.name).write_text(models.text)
         (d / "load.sp").write_text(
-            f"* stray-pulse bench: one model load\n.lib \"{kit.models}\" {corner.process}\n"
+            f"* stray-pulse bench: one model load\n.lib \"{models.name}\" {corner.process}\n"
             f".temp {corner.temp:g}\nvdd vdd 0 {corner.vdd:g}\n.control\nquit\n.endc\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         subprocess.run(["ngspice", "-b", "load.sp"], cwd=d, capture_output=True, check=True,

@@ -575,13 +575,13 @@ def circuit(kit: Kit, corner: Corner, arc: NoiseArc, vdd: float,
         else:
             lvl = vdd if arc.state[p] else 0.0
         src.append(f"v_{p.lower()} {node(p)} 0 pwl(0 {lvl!r} 1 {lvl!r})")
-    g = {"TITLE": f"{arc.name} at {corner.name}", "MODELS": str(kit.models),
-         "PROCESS": corner.process, "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
+    models = kit.model_section(corner.process)
+    g = {"TITLE": f"{arc.name} at {corner.name}", **models.globals(), "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
          "NETLIST": f"{arc.cell}.spice", "VDD": f"{vdd!r}", "SOURCES": "\n".join(src),
          "PORTS": " ".join(node(p) for p in ports), "CELL": arc.cell, "OUT": node(arc.output),
          "SAVE": f"v({node(arc.output)}) v({node(arc.pin)})",
          "LOAD0": f"{load0_f:.9e}"}
-    return g, {f"{arc.cell}.spice": netlist}
+    return g, {f"{arc.cell}.spice": netlist, **models.include()}
 
 
 def _session_job(kit: Kit, corner: Corner, runner: Runner, nt: NoiseTable, kind: str,

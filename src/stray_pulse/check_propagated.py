@@ -388,7 +388,8 @@ def run_prop_points(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, n
         return lambda ent: _prop_entry(by_key[ent.key], units, m)
 
     rising_out = a.out_quiet == 0
-    g = {"TITLE": f"{name}, {corner.name}", "MODELS": str(kit.models), "PROCESS": corner.process,
+    models = kit.model_section(corner.process)
+    g = {"TITLE": f"{name}, {corner.name}", **models.globals(),
          "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS, "NETLIST": f"{a.cell}.spice",
          "VDD": f"{units.vdd!r}", "SOURCES": sources(SimpleNamespace(inputs=a.inputs)),
          "PORTS": " ".join(node(x) for x in ports), "CELL": a.cell, "OUT": node(a.output),
@@ -403,7 +404,8 @@ def run_prop_points(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, n
                      f"{PROP_ALLOW_S * PROP_ALLOW_GROWTH ** m * 1e9:g} ns", entry_update=longer(m))
                for m in range(1, PROP_RETRIES + 1)]
     spec = DeckSpec(f"check/{corner.name}/{a.cell}/{name}", "check_prop.sp", g,
-                    [_prop_entry(p, units, 0) for p in points], {f"{a.cell}.spice": netlist},
+                    [_prop_entry(p, units, 0) for p in points],
+                    {f"{a.cell}.spice": netlist, **models.include()},
                     retries=retries, check=checked)
     return _collect(runner.run(spec), by_key, name,
                     lambda key, r: replay_prop(by_key[key], units, r.attempts - 1, r.measures))

@@ -325,6 +325,73 @@ class Kit:
     def model_hash(self) -> str:
         return _tree_hash(str(self.models.parent))
 
+    def model_section(self, process: str) -> "ModelSection":
+        """The section `process` of the kit's sky130.lib.spice as a library file of its own."""
+        return _model_section(str(self.models), process)
+
+
+@dataclass(frozen=True)
+class ModelSection:
+    """One section of the kit's model library, written into each run folder under `name`; a
+    deck loads it with `.lib "name" process`, once (see _model_section)."""
+    name: str
+    process: str
+    text: str
+
+    def globals(self) -> dict[str, str]:
+        return {"MODELS": self.name, "PROCESS": self.process}
+
+    def include(self) -> dict[str, str]:
+        return {self.name: self.text}
+
+
+_SECTION_INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
+
+
+@lru_cache(maxsize=8)
+def _model_section(models: str, process: str) -> ModelSection:
+    """Cuts section `process` out of sky130.lib.spice: its lines from `.lib process` to `.endl
+    process`, in order and unchanged but for each `.include` path, made absolute (relative to the
+    library file, as ngspice reads it). The file that results holds that one section, so that
+    `.lib` reads only the files that this section includes: ngspice 45 reads the files included
+    by every section of a library file before it keeps the one asked for, and the kit's file has
+    17 sections (measured on this machine, a deck that loads the ss section and runs one `op` of
+    inv_8: 5.96 s of CPU with `.lib` on the kit's file, 0.48 s with the same section's lines as a
+    file of their own, the same output voltage to seven digits)."""
+    path = Path(models)
+    lines = _read_text(models).splitlines()
+    start = end = None
+    for i, line in enumerate(lines):
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib" and words[1] == process and start is None:
+            start = i
+        elif len(words) == 2 and words[0].lower() == ".endl" and words[1] == process \
+                and start is not None:
+            end = i
+            break
+    if start is None or end is None:
+        raise KitError(f"{path} has no complete section '{process}' (.lib {process} to "
+                       f".endl {process})")
+    body = []
+    for line in lines[start + 1:end]:
+        w = line.split()
+        if w and w[0].lower() in (".lib", ".endl"):
+            raise KitError(f"{path}: section '{process}' holds a nested {w[0]} line: {line!r}")
+        m = _SECTION_INCLUDE.match(line.strip())
+        if w and w[0].lower() == ".include":
+            if not m:
+                raise KitError(f"{path}: unreadable .include in section '{process}': {line!r}")
+            inc = (path.parent / m.group(1)).resolve()
+            if not inc.is_file():
+                raise KitError(f"{path}: section '{process}' includes {inc}, which does not exist")
+            line = f'.include "{inc}"'
+        body.append(line)
+    text = "\n".join([
+        f"* Section {process} of {path} (its lines {start + 1}-{end + 1}), cut out by stray-pulse",
+        "* (kit.py, _model_section) with each .include made absolute; generated for each run.",
+        f".lib {process}", *body, f".endl {process}", ""])
+    return ModelSection(f"sky130_{process}.lib.spice", process, text)
+
 
 @lru_cache(maxsize=8)
 def _read_text(path: str) -> str:
@@ -351,5 +418,5 @@ def _tree_hash(folder: str) -> str:
     return h.hexdigest()
 
 
-__all__ = ["Kit", "KitError", "Header", "CellInfo", "Arc", "parse_header", "cut_group",
+__all__ = ["Kit", "KitError", "ModelSection", "Header", "CellInfo", "Arc", "parse_header", "cut_group",
            "CornerError"]

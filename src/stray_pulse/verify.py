@@ -92,13 +92,14 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
                                         "TMAX": fmt(20e-12), "TSTOP": fmt(tstop),
                                         "T_A0": fmt(t_a), "T_B0": fmt(t_b)},
                                   ["q_rise", "q_fall"], "tran", tstop))
-        g = {"TITLE": f"{name} capacitance, slow ramp, {corner.name}", "MODELS": str(kit.models),
-             "PROCESS": corner.process, "TEMP": f"{corner.temp:g}", "NETLIST": f"{name}.spice",
+        models = kit.model_section(corner.process)
+        g = {"TITLE": f"{name} capacitance, slow ramp, {corner.name}", **models.globals(),
+             "TEMP": f"{corner.temp:g}", "NETLIST": f"{name}.spice",
              "VDD": f"{vdd:g}", "SOURCES": sources(info),
              "PORTS": " ".join(node(p) for p in ports), "CELL": name, "OUT": node(outs[0]),
              "LOAD": fmt(load_lib * cap_scale)}
         res = runner.run(DeckSpec(f"check/{corner.name}/{name}/cap", "check_cap.sp", g, ents,
-                                  {f"{name}.spice": netlist}))
+                                  {f"{name}.spice": netlist, **models.include()}))
         per = {}
         for key, r in res.items():
             pin, st = index[key]

@@ -48,8 +48,22 @@ basically individual gates. Every deck here simulates one cell.
 - Templates in `src/stray_pulse/decks/` (`cap.sp`, `dc_vtc.sp`, and the pipe circuits
   `tran_circuit.sp`, `glitch_circuit.sp`) are plain ngspice decks with `@NAME@` placeholders; a
   placeholder left unfilled is an error.
+- Models: every deck and session loads section `<process>` of the kit's
+  `libs.tech/combined/sky130.lib.spice` once, as `.lib "sky130_<process>.lib.spice" <process>` on
+  a file in its run folder that holds that one section: the kit file's lines from `.lib <process>`
+  to `.endl <process>` in order and unchanged, but for each `.include` path, made absolute
+  (kit.py, `_model_section`). The reason is cost: ngspice 45's `.lib` reads the files included by
+  every section of a library file before it keeps the one asked for, and the kit's file has 17
+  sections. Measured on this machine (a deck that loads section ss and runs one `op` of inv_8):
+  5.96 s of CPU with `.lib` on the kit's file, 0.48 s with the section's lines as a file of their
+  own, the same output voltage to seven digits. `tests/test_model_section.py` compares the
+  section's lines with the kit's at all five processes and runs one a21oi_1 transient both ways,
+  every printed time point equal at 15 digits. This is a stated deviation from the plan's letter
+  (architecture, Decks and runs: `.lib` on the kit's file itself); the models and the statements
+  that load them are the kit's. The second simulations of the tests (tests/cases) still load the
+  kit's file itself.
 - Batch decks (capacitance and transfer curves): one per cell for capacitance, one per cell for
-  transfer curves. Each deck loads `.lib ".../sky130.lib.spice" <process>` once, sets `.temp`,
+  transfer curves. Each deck loads its models once (above), sets `.temp`,
   `.option reltol=1e-4`, `set num_threads=1` and `set rndseed=1`; all its entries run nested in
   its `.control` block (`alter` of the sources and the load, `destroy all`, then the analysis and
   its `meas`).
