@@ -354,8 +354,9 @@ def _model_section(models: str, process: str) -> ModelSection:
     process`, in order and unchanged but for each `.include` path, made absolute (relative to the
     library file, as ngspice reads it). The file that results holds that one section, so that
     `.lib` reads only the files that this section includes: ngspice 45 reads the files included
-    by every section of a library file before it keeps the one asked for, and the kit's file has
-    17 sections (measured on this machine, a deck that loads the ss section and runs one `op` of
+    by every section of a library file before it keeps the one asked for (a library whose second
+    section includes a missing file fails to load when its first is asked for), and the kit's file
+    has 17 sections (measured on this machine, a deck that loads the ss section and runs one `op` of
     inv_8: 5.96 s of CPU with `.lib` on the kit's file, 0.48 s with the same section's lines as a
     file of their own, the same output voltage to seven digits)."""
     path = Path(models)

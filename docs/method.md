@@ -53,8 +53,9 @@ basically individual gates. Every deck here simulates one cell.
   a file in its run folder that holds that one section: the kit file's lines from `.lib <process>`
   to `.endl <process>` in order and unchanged, but for each `.include` path, made absolute
   (kit.py, `_model_section`). The reason is cost: ngspice 45's `.lib` reads the files included by
-  every section of a library file before it keeps the one asked for, and the kit's file has 17
-  sections. Measured on this machine (a deck that loads section ss and runs one `op` of inv_8):
+  every section of a library file before it keeps the one asked for (a library whose second
+  section includes a missing file fails to load when its first is asked for), and the kit's file
+  has 17 sections. Measured on this machine (a deck that loads section ss and runs one `op` of inv_8):
   5.96 s of CPU with `.lib` on the kit's file, 0.48 s with the section's lines as a file of their
   own, the same output voltage to seven digits. `tests/test_model_section.py` compares the
   section's lines with the kit's at all five processes and runs one a21oi_1 transient both ways,
