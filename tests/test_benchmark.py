@@ -109,3 +109,13 @@ def test_compare_libs_finds_the_changed_entry_both_ways(tmp_path):
         assert c["only_before"] == c["only_after"] == []
     with pytest.raises(Exception, match="no such Liberty"):
         bm.compare_libs(tmp_path / "missing.lib", CASE_LIB)
+
+
+def test_cli_passes_the_bench_its_options(monkeypatch):
+    """`stray-pulse bench --workers 4 ...` reaches the bench's own parser whole (argparse's
+    REMAINDER refused a leading option)."""
+    from stray_pulse import benchmark, cli
+    got = []
+    monkeypatch.setattr(benchmark, "main", lambda argv: got.append(argv) or 0)
+    assert cli.main(["bench", "--workers", "4", "--cells", "inv_8"]) == 0
+    assert got == [["--workers", "4", "--cells", "inv_8"]]

@@ -107,6 +107,10 @@ def main(argv=None) -> int:
     p.add_argument("--pilot", action="store_true",
                    help="write reports/propagation_pilot_CORNER.md from a --propagation build")
     p.set_defaults(fn=cmd_report)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["bench"]:
+        # the bench's own options (argparse's REMAINDER does not take a leading option)
+        return __import__("stray_pulse.benchmark", fromlist=["main"]).main(argv[1:])
     args = ap.parse_args(argv)
     try:
         return args.fn(args)
