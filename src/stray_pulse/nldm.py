@@ -50,9 +50,10 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
                sense: str, edge: str, slew: float, load: float, load_last: float, tmax: float,
                settle_mult: float = 1.0) -> Tran:
     """One output edge of one entry: from the DC operating point with the pin on its starting
-    rail, the pin ramps at PRE_EDGE_S and the run ends at the first time point after the ramp's
-    end where the output is past its last slew threshold by half the way from it to the final
-    rail (`stop_level`), or at the settling window's end."""
+    rail, the pin ramps at PRE_EDGE_S and the run ends at the first time point after the input
+    has crossed its delay threshold (`input_crossed`) where the output is past its last slew
+    threshold by half the way from it to the final rail (`stop_level`), or at the settling
+    window's end."""
     vdd = ctx.vdd
     t_ramp = ctx.full_ramp(slew, edge)
     t_a = bench.PRE_EDGE_S
@@ -77,13 +78,21 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
                 f"{out_edge}=1",
                 f"meas tran s trig v({o}) val={vs1:.6g} {out_edge}=1 targ v({o}) val={vs2:.6g} "
                 f"{out_edge}=1")
-    # the stop holds only once the ramp has ended: with a slow ramp and a fast output the output
-    # can pass its stop level before the input crosses its threshold (a negative delay)
+    # the stop holds only once the input has crossed its threshold: with a slow ramp and a fast
+    # output the output can pass its stop level before that (a negative delay), and the delay's
+    # measure needs the input's crossing
     return Tran(tuple(alters), tstop, tmax,
                 (("v_start", "v_start"), ("d", "d"), ("s", "s"),
                  ("v_end", f"v({o})[length(time)-1]")),
                 measures=measures, stop=stop, saves=(f"v({o})", f"v({i})"),
-                stop_after=t_a + t_ramp)
+                stop_after=input_crossed(t_a, t_ramp, v0, v1, vin))
+
+
+def input_crossed(t_a: float, t_ramp: float, v0: float, v1: float, vin: float) -> float:
+    """When a straight ramp from v0 at t_a to v1 at t_a + t_ramp crosses vin."""
+    if not min(v0, v1) < vin < max(v0, v1):
+        raise ValueError(f"input threshold {vin} V is not between the ramp's ends {v0} and {v1} V")
+    return t_a + t_ramp * (vin - v0) / (v1 - v0)
 
 
 def stop_level(ctx: Context, out_edge: str) -> float:

@@ -19,7 +19,7 @@ version, the parser version) and the block's own text, in one JSON-lines file pe
 A session whose transients are all cached starts no ngspice.
 
 A transient may end early at a stop condition (`stop when`, the NLDM runs: the output past its
-last slew threshold once the input's ramp has ended): ngspice then pauses the analysis and says
+last slew threshold once the input has crossed its delay threshold): ngspice then pauses the analysis and says
 so, which is the
 expected end of that run, not an error; the block clears the breakpoint and sets its saved
 vectors again before its `tran` and clears them after it, so that no condition outlives its run
@@ -99,7 +99,7 @@ class Tran:
     stop: str = ""
     saves: tuple[str, ...] = ()
     # with a stop condition: it holds only after this time (seconds; 0: from the start), e.g.
-    # after the input's ramp, whose threshold crossing a measure needs
+    # after the input has crossed the threshold that a measure needs
     stop_after: float = 0.0
 
     def block(self) -> list[str]:

@@ -184,8 +184,13 @@ that timing side, and the slowest side state is their worst case.
   `input_threshold_pct_rise/fall` to the output at `output_threshold_pct_rise/fall`; slew between
   the slew thresholds, times `slew_derate_from_library`. The load is a capacitor on the output,
   set per entry. A run ends at its stop level, past the output's last slew threshold by half the
-  way from it to the final rail (0.1 vdd on a fall, 0.9 vdd on a rise for 20-80% thresholds):
-  every measure lies before it.
+  way from it to the final rail (0.1 vdd on a fall, 0.9 vdd on a rise for 20-80% thresholds),
+  at the first time point after the input has crossed its delay threshold where the output is
+  past that level: every measure lies before it. With a slow ramp and a fast output the output
+  can pass the level before the input's threshold (a negative delay), which the delay's measure
+  needs, so the stop waits for the input's crossing (a known time: the ramp is straight). Before
+  this it waited for the ramp's end; the values are the same (the same time points up to the
+  stop), the runs of slow ramps shorter.
 - Stated deviation from the batch runner before the cost issue, which measured both edges in one
   transient (ramp up, settle, ramp down, settle): there the second edge started from the state a
   fixed settling window (1 ns plus 12 ns times the load share) left, in which the output was
