@@ -119,3 +119,21 @@ def test_cli_passes_the_bench_its_options(monkeypatch):
     monkeypatch.setattr(benchmark, "main", lambda argv: got.append(argv) or 0)
     assert cli.main(["bench", "--workers", "4", "--cells", "inv_8"]) == 0
     assert got == [["--workers", "4", "--cells", "inv_8"]]
+
+
+def test_state_arcs_follow_the_functions():
+    """benchmark.STATE_ARCS (the projection's count) against logic.sensitising_states over each
+    combinational cell's function in the kit; ebufn_2's three-state arcs are stated by hand."""
+    from stray_pulse.benchmark import STATE_ARCS
+    from stray_pulse.kit import Kit
+    from stray_pulse.logic import sensitising_states
+    kit = Kit()
+    shipped = kit.nearest(__import__("stray_pulse.corner", fromlist=["Corner"]).Corner.parse(
+        "ss_125C_1v60"))
+    for short, n in STATE_ARCS.items():
+        if short == "ebufn_2":
+            continue
+        cell = kit.cell(shipped, f"sky130_fd_sc_hd__{short}")
+        out = cell.outputs[0]
+        got = sum(len(sensitising_states(cell.function[out], cell.inputs, p)) for p in cell.inputs)
+        assert got == n, (short, got, n)

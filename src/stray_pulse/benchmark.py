@@ -38,7 +38,8 @@ VALIDATE = "tt_025C_1v80"
 # The six cells' side-state arcs (related pin x sensitising side state) by the cells' functions
 # (logic.sensitising_states): inv_8 1; a21oi_1 5 (A1 1, A2 1, B1 3); a22oi_2 12 (3 on each of
 # four inputs); nand3_2 3; mux2i_1 6 (A0 2, A1 2, S 2 of opposite senses); ebufn_2 A 1 and TE_B's
-# enable and disable arcs 2 (three-state arcs, two output edges each).
+# enable and disable arcs 2 (three-state arcs, two output edges each). tests/test_benchmark.py
+# counts the five combinational cells' from their functions in the kit; ebufn_2's stand as stated.
 STATE_ARCS = {"inv_8": 1, "a21oi_1": 5, "a22oi_2": 12, "nand3_2": 3, "mux2i_1": 6, "ebufn_2": 3}
 BUDGET_MIN = 45.0
 CI_CORES = 2

@@ -19,7 +19,7 @@ from .bench import Context, fmt, node
 from .deck import EntryFailed
 from .kit import Arc, CellInfo
 from .logic import expected_sense, sensitising_states, state_name
-from .pipe import Pool, Tran, TranFailed
+from .pipe import RETRIES, Pool, Tran, TranFailed
 from .table import Table, interval
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -47,8 +47,8 @@ class ArcTables:
 
 
 def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int],
-               sense: str, edge: str, slew: float, load: float, load_last: float, tmax: float,
-               settle_mult: float = 1.0) -> Tran:
+               sense: str, edge: str, slew: float, load: float, load_last: float,
+               tmax: float) -> Tran:
     """One output edge of one entry: from the DC operating point with the pin on its starting
     rail, the pin ramps at PRE_EDGE_S and the run ends at the first time point after the input
     has crossed its delay threshold (`input_crossed`) where the output is past its last slew
@@ -57,10 +57,9 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
     vdd = ctx.vdd
     t_ramp = ctx.full_ramp(slew, edge)
     t_a = bench.PRE_EDGE_S
-    tstop = t_a + t_ramp + bench.settle(load, load_last) * settle_mult
+    tstop = t_a + t_ramp + bench.settle(load, load_last)
     v0, v1 = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    inverting = sense == "negative_unate"
-    out_edge = ("fall" if edge == "rise" else "rise") if inverting else edge
+    out_edge = out_kind(sense, edge)
     lo = ctx.level(f"slew_lower_threshold_pct_{out_edge}")
     hi = ctx.level(f"slew_upper_threshold_pct_{out_edge}")
     vs1, vs2 = (hi, lo) if out_edge == "fall" else (lo, hi)
@@ -209,8 +208,7 @@ def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[di
     for (sense, edge), js in by_check.items():
         longer = ("retry 1 of 2: settling window four times as long",
                   lambda t: replace(t, tstop=bench.PRE_EDGE_S + 4 * (t.tstop - bench.PRE_EDGE_S)))
-        gear = ("retry 2 of 2: integration method gear", lambda t: replace(t, options="method=gear"))
-        got = pool.map([j[4] for j in js], retries=(longer, gear),
+        got = pool.map([j[4] for j in js], retries=(longer, RETRIES[1]),
                        check=_settled(ctx, sense, edge))
         for j, g in zip(js, got):
             res[(j[0], state_name(j[1]), j[3])] = g
