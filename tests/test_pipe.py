@@ -253,3 +253,17 @@ def test_session_starts_ngspice_again_after_its_count(rc, monkeypatch):
     with session(fresh) as s2:
         assert s2.run(trans[4]) == got[4]
     assert got[2]["vend"] == pytest.approx(V_5NS, abs=1e-5)
+
+
+def test_joined_lines():
+    """Commands joined by ' ; ' in order; a command naming a variable on a line of its own (its
+    line's variables are expanded when ngspice reads the line); a ';' in a command refused."""
+    from stray_pulse.pipe import joined
+    got = joined(["destroy all", "alter c1 = 1e-15", "tran 1e-12 1e-9", "echo STATUS $curplot",
+                  "let a = 1", "print a"])
+    assert got == ["destroy all ; alter c1 = 1e-15 ; tran 1e-12 1e-9", "echo STATUS $curplot",
+                   "let a = 1 ; print a"]
+    assert joined(["echo $x", "echo $y"]) == ["echo $x", "echo $y"]
+    assert joined([]) == []
+    with pytest.raises(DeckError, match="holds ';'"):
+        joined(["let a = 1 ; print a"])

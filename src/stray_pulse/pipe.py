@@ -139,6 +139,31 @@ class Tran:
         return lines
 
 
+def joined(lines: list[str]) -> list[str]:
+    """A block's commands as few input lines as ngspice can take them: consecutive commands
+    joined by ' ; ', a command that names a variable ($) on a line of its own. ngspice in pipe
+    mode spends about 0.2 ms of CPU on each input line it reads, whatever the line holds (by
+    strace: ten one-byte reads, a read of /proc/meminfo and of /proc/self/statm), against about
+    0.02 ms on a command inside a line; it expands a line's variables when it reads the line, so
+    `$curplot` after a `tran` on the same line would name the plot before it. Measured while
+    this was written on 2000 transients of an a21oi_1 noise session at ss_125C_1v60 (27 commands
+    each): 37.1 s of CPU one command a line, 24.1 s joined, every printed value the same."""
+    out, cur = [], []
+    for line in lines:
+        if ";" in line:
+            raise DeckError(f"a pipe command holds ';': {line!r}")
+        if "$" in line:
+            if cur:
+                out.append(" ; ".join(cur))
+                cur = []
+            out.append(line)
+        else:
+            cur.append(line)
+    if cur:
+        out.append(" ; ".join(cur))
+    return out
+
+
 # The counted retries of a failed transient: each changes one stated option (F6).
 RETRIES = (
     ("retry 1 of 2: tmax a quarter as long", lambda t: replace(t, tmax=t.tmax / 4)),
@@ -296,10 +321,11 @@ class Session:
     def _send(self, lines: list[str]) -> list[str]:
         self.sent += 1
         mark = f"SP_DONE_{self.sent}"
+        text = "\n".join(joined(lines)) + "\n"
         with open(self.folder / "commands.sp", "a") as f:
-            f.write("\n".join(lines) + "\n")
+            f.write(text)
         try:
-            self.proc.stdin.write("\n".join(lines) + f"\necho {mark}\n")
+            self.proc.stdin.write(text + f"echo {mark}\n")
             self.proc.stdin.flush()
         except (BrokenPipeError, OSError) as exc:
             raise EOFError(f"ngspice stopped: {exc}") from exc
