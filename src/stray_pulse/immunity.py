@@ -497,7 +497,7 @@ def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load
     # the samples on either side of the extreme, for its parabola (vertex()). A sample is picked
     # by masking (the index's sample times 1, every other one pushed 1e9 below), which gives it
     # exactly, as indexing v(y)[ia] does (a form adopted while probing the per-transient growth
-    # of long sessions, pipe.RESTART_EVERY, which it does not remove).
+    # of long sessions, pipe.RESTART_EVERY, which it did not remove; joined lines did).
     n = "vector(length(time))"
     ix = f"vecmax((v({out}) eq ext) * {n})"
 

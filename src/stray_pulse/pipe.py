@@ -55,16 +55,17 @@ from .deck import PARSER_VERSION, DeckError, Runner, _sub, ngspice_version, temp
 
 # Part of every session key: bump when the block's text or its reading changes.
 PIPE_VERSION = "1"
-# A session's ngspice is started again after this many transients (a counted model load). In
-# pipe mode each transient of a long session costs more than the one before: by the ngspice
-# process's own CPU, an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000 transients, a
-# noise-immunity run 29 and 36 ms after 1000 and 2000 (a21oi_1 at ss_125C_1v60, measured while
-# this was written). The growth goes with the vector expressions a block evaluates after its
-# `tran`: per 1000 transients about 2 ms more with three printed expressions, 7 ms with ten, 12
-# ms with nine `let` lines each printed; its cause inside ngspice is not known (the process's
-# memory grew by under 1 MB). At such growth and 4-10 s of CPU a model load, a restart every
-# 1600-2000 transients costs least. A transient's values do not depend on what the session ran
-# before it (the same run after 300 others gave the same 15 digits).
+# A session's ngspice is started again after this many transients (a counted model load). With
+# one command a line, each transient of a long session cost more than the one before (by the
+# process's own CPU, an a21oi_1 noise run 29 and 36 ms after 1000 and 2000 transients), in
+# proportion to the lines a block sent. 2000 transients of an a21oi_1 noise session replayed
+# (wall seconds of the second, third and fourth 500, one process a core): 9.9, 11.0, 12.3 one
+# command a line; 7.7, 8.1, 7.2 with a block's commands joined into a few lines (joined()). With
+# joined lines the growth is no longer seen in the build either: the bench's CI corner
+# of commit c4d36a7 (4 cores each, side by side) took 1016 s of ngspice CPU for its noise runs
+# with a restart every 2000 transients and 1053 s with one every 500. A transient's values do not
+# depend on what the session ran before it (the same run after 300 others gave the same 15
+# digits).
 RESTART_EVERY = 2000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")

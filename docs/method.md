@@ -114,22 +114,26 @@ basically individual gates. Every deck here simulates one cell.
   no ngspice. Every ngspice start and every transient holds one of the runner's CPU slots (one per
   worker) while ngspice works, so batch decks and sessions together never run more ngspice at once
   than there are workers.
-- A session's ngspice is started again after 2000 transients (a counted model load): in pipe
-  mode each transient of a long session costs more than the one before. Measured by the ngspice
-  process's own CPU time per 1000 transients of a21oi_1 at ss_125C_1v60 while this was written
-  (probes, not part of the repository): an NLDM run 24, 30 and 41 ms after 1000, 2000 and 3000
-  transients; a noise-immunity run 29 and 36 ms after 1000 and 2000. The growth goes with the
-  vector expressions a block evaluates after its `tran`: per 1000 transients about 2 ms more with
-  three printed expressions, 7 ms with ten, 12 ms with nine `let` lines each printed (the
-  process's memory grew by under 1 MB); every NLDM block form tried grew too (the side inputs as
-  DC sources altered by value instead of PWL sources, no `meas` lines, no stop condition). Its
-  cause inside ngspice is not known. At about 7 ms more a transient per 1000 transients and a
-  model load of 4-10 s of CPU, a restart every 1600-2000 transients costs least. The noise blocks pick the samples around the output's extreme by
-  masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time)) ne ia) * 1e9)`,
-  the sample to the last digit, the same values as indexing `v(y)[ia]` on eight runs), a form
-  adopted while probing the growth, which it does not remove. A transient's values do not depend
-  on what its session ran before (the same run before and after 300 others gave the same 15
-  digits), so restarts change no value.
+- A block's commands reach ngspice as few input lines as it can take them: consecutive commands
+  joined by ` ; `, a command that names a variable (`echo STATUS $curplot`) on a line of its own,
+  since ngspice expands a line's variables when it reads the line. In pipe mode ngspice spends
+  about 0.2 ms of CPU on each input line it reads whatever the line holds (by `strace`: ten
+  one-byte reads, a read of /proc/meminfo and one of /proc/self/statm), against about 0.02 ms on a
+  command inside a line. Measured while this was written on 2000 transients of an a21oi_1 noise
+  session at ss_125C_1v60 (27 commands each): 37.1 s of CPU one command a line, 24.1 s joined,
+  every printed value the same. `commands.sp` holds the lines as sent.
+- A session's ngspice is started again after 2000 transients (a counted model load). With one
+  command a line, each transient of a long session cost more than the one before (a noise run 29
+  and 36 ms after 1000 and 2000 transients), in proportion to the lines a block sent. The same
+  2000 noise transients replayed (wall seconds of the second, third and fourth 500, one process a
+  core): 9.9, 11.0 and 12.3 one command a line; 7.7, 8.1 and 7.2 joined. With joined lines the
+  growth is no longer seen in the build either: the bench's CI corner of commit c4d36a7
+  (4 cores each, side by side) took 1016 s of ngspice CPU for its noise runs with a restart every
+  2000 transients and 1053 s with one every 500. The noise blocks pick the samples around the
+  output's extreme by masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time))
+  ne ia) * 1e9)`, the sample to the last digit, the same values as indexing `v(y)[ia]` on eight
+  runs). A transient's values do not depend on what its session ran before (the same run before
+  and after 300 others gave the same 15 digits), so restarts change no value.
 - A run may end early at a stop condition (`stop when v(node) lt|gt value`, the NLDM runs):
   ngspice then prints that the condition was met and the analysis was interrupted, which is that
   run's expected end; any other error line still fails it, and its end time may fall short of
