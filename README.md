@@ -2,7 +2,8 @@
 
 A noise re-characterisation kit for sky130_fd_sc_hd. It drives ngspice 45 (batch decks for
 capacitance and transfer curves; sessions in pipe mode for the NLDM runs, a pool per cell with the
-models loaded once per worker, and one per noise table, whose searches pick each run from the last),
+models loaded once per worker, and one per noise table, whose searches pick each run from the last;
+every deck and session loads the kit's one model section it needs, docs/method.md section 2),
 re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
 design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low` at the first unity-gain point of the pulse transfer characteristic; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
 noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
