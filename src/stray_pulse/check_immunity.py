@@ -466,17 +466,9 @@ def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: 
                  # the sampled extreme's index and its two neighbours (clamped to the ends)
                  ("kx", f"vecmax((v({out}) eq ext) * vector(length(time)))"),
                  ("kl", "kx - 1 + (kx eq 0)"), ("kr", "kx + 1 - (kx eq (length(time) - 1))"),
-                 # each by a mask, exactly as indexing by the computed index would give it
-                 ("yl", pick(f"v({out})", "kl")), ("yr", pick(f"v({out})", "kr")),
-                 ("tl", pick("time", "kl")), ("tx", pick("time", "kx")),
-                 ("tr", pick("time", "kr"))))
-
-
-def pick(vec: str, k: str) -> str:
-    """The sample of `vec` at index vector `k`: the sample itself where the index mask is 1, 1e9
-    below every other sample's place, so vecmax returns it to the last digit."""
-    return (f"vecmax((vector(length(time)) eq {k}) * {vec} "
-            f"- (vector(length(time)) ne {k}) * 1e9)")
+                 # each by its index
+                 ("yl", f"v({out})[kl]"), ("yr", f"v({out})[kr]"),
+                 ("tl", "time[kl]"), ("tx", "time[kx]"), ("tr", "time[kr]")))
 
 
 def extreme(v: dict[str, float]) -> float:

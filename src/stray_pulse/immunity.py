@@ -494,24 +494,16 @@ def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load
     vp = case.quiet_in + (h if case.sign == "+" else -h)
     out = node(case.output)
     ext = "vecmin" if case.quiet_out > 0 else "vecmax"
-    # the samples on either side of the extreme, for its parabola (vertex()). A sample is picked
-    # by masking (the index's sample times 1, every other one pushed 1e9 below), which gives it
-    # exactly, as indexing v(y)[ia] does (a form adopted while probing the per-transient growth
-    # of long sessions, pipe.RESTART_EVERY, which it did not remove; joined lines did).
-    n = "vector(length(time))"
-    ix = f"vecmax((v({out}) eq ext) * {n})"
-
-    def at(vec: str, k: str) -> str:
-        return f"vecmax(({n} eq {k}) * {vec} - ({n} ne {k}) * 1e9)"
+    # the samples on either side of the extreme, for its parabola (vertex()), by their index
+    ix = f"vecmax((v({out}) eq ext) * vector(length(time)))"
     return Tran((f"alter cload = {ctx.c_si(load_lib):.9e}",
                  f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
                  f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]"),
                 tstop, tmax, (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]"),
                               ("ix", ix), ("ia", "ix - 1 + (ix eq 0)"),
                               ("ib", "ix + 1 - (ix eq (length(time) - 1))"),
-                              ("ya", at(f"v({out})", "ia")), ("yb", at(f"v({out})", "ib")),
-                              ("ta", at("time", "ia")), ("tx", at("time", "ix")),
-                              ("tb", at("time", "ib"))))
+                              ("ya", f"v({out})[ia]"), ("yb", f"v({out})[ib]"),
+                              ("ta", "time[ia]"), ("tx", "time[ix]"), ("tb", "time[ib]")))
 
 
 def peak_value(v: dict[str, float]) -> float:

@@ -122,19 +122,23 @@ class Tran:
         lines.append(f"tran {self.tmax:.9e} {self.tstop:.9e} 0 {self.tmax:.9e}")
         if self.stop:
             lines.append("delete all")      # the breakpoint ends with its run
-        lines += ["echo STATUS $curplot",
-                  "let sp_tend = time[length(time)-1]", "print sp_tend"]
+        lines += ["echo STATUS $curplot", "let sp_tend = time[length(time)-1]"]
+        shown = ["sp_tend"]
         if self.stop:
             node, op, val = _COND.fullmatch(self.stop).groups()
             cond = f"({node}[length(time)-1] {op} {val})"
             if self.stop_after:
                 cond += f" * (time[length(time)-1] gt {self.stop_after:.9e})"
-            lines += [f"let sp_stop = {cond}", "print sp_stop"]
+            lines.append(f"let sp_stop = {cond}")
+            shown.append("sp_stop")
         lines += list(self.measures)
         for name, expr in self.values:
             if expr != name:
                 lines.append(f"let {name} = {expr}")
-            lines.append(f"print {name}")
+            shown.append(name)
+        # one print of every value (scalars: a `name = value` line each): each command and each
+        # character costs ngspice time in pipe mode (joined())
+        lines.append("print " + " ".join(shown))
         if self.options:
             lines.append("option method=trap")     # the session's options back to the circuit's
         return lines
@@ -143,9 +147,9 @@ class Tran:
 def joined(lines: list[str]) -> list[str]:
     """A block's commands as few input lines as ngspice can take them: consecutive commands
     joined by ' ; ', a command that names a variable ($) on a line of its own. ngspice in pipe
-    mode spends about 0.2 ms of CPU on each input line it reads, whatever the line holds (by
-    strace: ten one-byte reads, a read of /proc/meminfo and of /proc/self/statm), against about
-    0.02 ms on a command inside a line; it expands a line's variables when it reads the line, so
+    mode spends about 0.2 ms of CPU on each input line it reads (by strace: a read of
+    /proc/meminfo and of /proc/self/statm a line, and a pselect and a one-byte read for each
+    character), against about 0.02 ms on a command inside a line; it expands a line's variables when it reads the line, so
     `$curplot` after a `tran` on the same line would name the plot before it. Measured while
     this was written on 2000 transients of an a21oi_1 noise session at ss_125C_1v60 (27 commands
     each): 37.1 s of CPU one command a line, 24.1 s joined, every printed value the same."""

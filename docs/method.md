@@ -117,11 +117,16 @@ basically individual gates. Every deck here simulates one cell.
 - A block's commands reach ngspice as few input lines as it can take them: consecutive commands
   joined by ` ; `, a command that names a variable (`echo STATUS $curplot`) on a line of its own,
   since ngspice expands a line's variables when it reads the line. In pipe mode ngspice spends
-  about 0.2 ms of CPU on each input line it reads whatever the line holds (by `strace`: ten
-  one-byte reads, a read of /proc/meminfo and one of /proc/self/statm), against about 0.02 ms on a
-  command inside a line. Measured while this was written on 2000 transients of an a21oi_1 noise
-  session at ss_125C_1v60 (27 commands each): 37.1 s of CPU one command a line, 24.1 s joined,
-  every printed value the same. `commands.sp` holds the lines as sent.
+  about 0.2 ms of CPU on each input line it reads (by `strace`: a read of /proc/meminfo and one of
+  /proc/self/statm a line), against about 0.02 ms on a command inside a line, and it reads its
+  input one byte at a time (a `pselect` and a `read` for each character). Measured while this was
+  written on 2000 transients of an a21oi_1 noise session at ss_125C_1v60 (27 commands each): 37.1 s
+  of CPU one command a line, 24.1 s joined, every printed value the same. So a block is also kept
+  short: one `print` of all its values, and the samples around the noise output's extreme taken
+  by index (`v(y)[ia]`); on the same 2000 transients (joined) 36.4 s of CPU with eleven prints and
+  the samples picked by masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time))
+  ne ia) * 1e9)`, the form before), 27.4 s by index, 25.6 s with one print, all 22000 printed values
+  the same. `commands.sp` holds the lines as sent.
 - A session's ngspice is started again after 2000 transients (a counted model load). With one
   command a line, each transient of a long session cost more than the one before (a noise run 29
   and 36 ms after 1000 and 2000 transients), in proportion to the lines a block sent. The same
@@ -129,10 +134,7 @@ basically individual gates. Every deck here simulates one cell.
   core): 9.9, 11.0 and 12.3 one command a line; 7.7, 8.1 and 7.2 joined. With joined lines the
   growth is no longer seen in the build either: the bench's CI corner of commit c4d36a7
   (4 cores each, side by side) took 1016 s of ngspice CPU for its noise runs with a restart every
-  2000 transients and 1053 s with one every 500. The noise blocks pick the samples around the
-  output's extreme by masking (`vecmax((vector(length(time)) eq ia) * v(y) - (vector(length(time))
-  ne ia) * 1e9)`, the sample to the last digit, the same values as indexing `v(y)[ia]` on eight
-  runs). A transient's values do not depend on what its session ran before (the same run before
+  2000 transients and 1053 s with one every 500. A transient's values do not depend on what its session ran before (the same run before
   and after 300 others gave the same 15 digits), so restarts change no value.
 - A run may end early at a stop condition (`stop when v(node) lt|gt value`, the NLDM runs):
   ngspice then prints that the condition was met and the analysis was interrupted, which is that
@@ -656,7 +658,7 @@ Every fault of the design review, and what shows its fix in this repository.
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes, on signoff/pending as ci-time-60-minutes |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
