@@ -668,7 +668,7 @@ Every fault of the design review, and what shows its fix in this repository.
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one deck per (table, load) sweeps heights with the front bisected in the deck, the height axis placed from the measured curves, width and load refined by centre checks, counted passes (section 10); `tests/test_propagation.py::test_axis_gathers_at_the_front_and_holds_half_the_bound`, the replay tests there; the pilot's run count and the misses of each pass: reports/propagation_pilot_ss_125C_1v60.md. The pilot shows the fix is not enough: see section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
 | R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
-| R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); `make bench` and reports/bench.md, before and after on one machine: the fixed table's ngspice CPU per written state-entry 0.45 of before and its wall 0.16, the CI corner's ngspice CPU and wall 0.55; the projection for the six cells at both corners with the noise sample, 71.5 minutes of builds and 96.8 of CI on 2 cores, is over the 45-minute budget (signoff/pending `ci-time-60-minutes`); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
+| R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); each deck and session loading the kit's one model section (section 2: 0.3-0.5 s of CPU a load against 8-9 s); a block's commands joined into a few input lines, one `print`, samples taken by index (section 2); the NLDM stop once the input has crossed its threshold (section 4); `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38; the projection for the six cells at both corners with the noise sample, 44.4 minutes of builds and 57.1 of CI on 2 cores, is over the 45-minute budget (signoff/pending `cost-per-entry-goals`); the CI of the three cells took 41 min 2 s (commit c4d36a7, F7); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
 | R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain not built yet (requirement 5) |
 | R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd` |
 | R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |
