@@ -1,5 +1,6 @@
 """The kit's model library section as a file of its own (kit.model_section): the same statements
 as the kit's section, the same simulated values, and a missing or garbled library fails."""
+import os
 import subprocess
 from pathlib import Path
 
@@ -73,8 +74,8 @@ def test_same_values_as_the_kits_library(tmp_path):
         (tmp_path / "deck.sp").write_text(template.replace("@MODELS@", models)
                                           .replace("@PROCESS@", "ss"))
         p = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                           text=True, env={"PATH": "/usr/bin:/bin:/usr/local/bin",
-                                           "HOME": str(tmp_path), "OMP_NUM_THREADS": "1"})
+                           text=True, env=dict(os.environ, HOME=str(tmp_path),
+                                               OMP_NUM_THREADS="1"))
         assert p.returncode == 0, p.stdout[-2000:] + p.stderr[-2000:]
         rows = [l.split() for l in p.stdout.splitlines()
                 if l.strip()[:1].isdigit() and len(l.split()) == 4]
