@@ -137,3 +137,48 @@ def test_state_arcs_follow_the_functions():
         out = cell.outputs[0]
         got = sum(len(sensitising_states(cell.function[out], cell.inputs, p)) for p in cell.inputs)
         assert got == n, (short, got, n)
+
+
+def _build(corner, cells, nldm, cap, dc, noise, cpu, wall, cores=2):
+    bt = {"tran_circuit": {"cpu_s": nldm}, "cap": {"cpu_s": cap}, "dc_vtc": {"cpu_s": dc}}
+    if noise:
+        bt["glitch_circuit"] = {"cpu_s": noise}
+    return {"corner": corner, "cells": {f"sky130_fd_sc_hd__{c}": {} for c in cells},
+            "counts": {"by_template": bt, "ngspice_cpu_s": cpu, "wall_s": wall, "cores": cores}}
+
+
+def test_project_from_ci_by_hand():
+    """inv_8 and a21oi_1 (6 state-arcs). Missing corner: NLDM 600 s, 100 s a state-arc, x 30 =
+    3000 s; capacitance and curves 40 s for 2 cells, x 6 cells = 120 s; noise 1000 s. Validation
+    corner: NLDM 300 s, 50 s a state-arc, x 30 = 1500 s; capacitance and curves 20 s, x 3 = 60 s.
+    5680 s; efficiency (1700 + 330) / ((1000 + 200) x 2) = 0.8458; 5680 / 2 / 0.8458 / 60 =
+    55.96 minutes. The corners' costs stay apart: swapped, the total is the same, each corner's
+    own per-state-arc figure goes with it."""
+    ss = _build("ss_125C_1v60", ["inv_8", "a21oi_1"], 600.0, 15.0, 25.0, 1000.0, 1700.0, 1000.0)
+    tt = _build("tt_025C_1v80", ["inv_8", "a21oi_1"], 300.0, 5.0, 15.0, 0.0, 330.0, 200.0)
+    pr = bm.project_from_ci([ss, tt])
+    assert pr["projected_cpu_s"] == pytest.approx(5680.0)
+    assert pr["efficiency"] == pytest.approx(2030 / 2400)
+    assert pr["projected_build_min"] == pytest.approx(5680 / 2 / (2030 / 2400) / 60)
+    assert [b["per_state_arc_cpu_s"] for b in pr["builds"]] == [100.0, 50.0]
+    back = bm.project_from_ci([tt, ss])
+    assert back["projected_cpu_s"] == pytest.approx(5680.0)
+    assert [b["per_state_arc_cpu_s"] for b in back["builds"]] == [50.0, 100.0]
+    # a22oi_2 too (18 state-arcs): 600 / 18 a state-arc
+    three = _build("ss_125C_1v60", ["inv_8", "a21oi_1", "a22oi_2"], 600.0, 15.0, 25.0, 0.0,
+                   640.0, 400.0)
+    assert bm.project_from_ci([three, tt])["builds"][0]["per_state_arc_cpu_s"] == \
+        pytest.approx(600 / 18)
+
+
+def test_project_from_ci_refuses_bad_input():
+    ss = _build("ss_125C_1v60", ["inv_8"], 60.0, 1.0, 1.0, 0.0, 62.0, 40.0)
+    with pytest.raises(ValueError, match="two builds"):
+        bm.project_from_ci([ss])
+    with pytest.raises(ValueError, match="not among"):
+        bm.project_from_ci([ss, _build("tt", ["nokit_1"], 60.0, 1.0, 1.0, 0.0, 62.0, 40.0)])
+    with pytest.raises(ValueError, match="no wall time"):
+        bm.project_from_ci([ss, _build("tt", ["inv_8"], 60.0, 1.0, 1.0, 0.0, 62.0, 0.0)])
+    with pytest.raises(KeyError):
+        bm.project_from_ci([ss, {"corner": "tt", "cells": {"sky130_fd_sc_hd__inv_8": {}},
+                                 "counts": {}}])

@@ -17,7 +17,8 @@ figure, saying so.
 
 `stray-pulse bench --report BEFORE.json AFTER.json` writes reports/bench.md from two such runs
 of one machine: before and after as ratios, and the projection of a CI of the six cells at both
-corners from the after run's cost per written state-entry.
+corners from the after run's cost per written state-entry; with `--ci-builds`, a second
+projection from the costs a CI run's own two builds measured on CI's cores.
 """
 from __future__ import annotations
 
@@ -284,6 +285,43 @@ def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
             "projected_build_min": cpu / CI_CORES / min(eff, 1.0) / 60}
 
 
+def project_from_ci(builds: list[dict]) -> dict:
+    """Minutes of builds on 2 cores for the six cells at both corners plus the noise sample, from
+    the results.json files of one CI run's builds (the missing corner and the validation corner,
+    as `make test` runs them): each build's NLDM CPU (tran_circuit) over its cells' state-arcs,
+    scaled to the six cells' state-arcs at that corner; its capacitance and transfer-curve decks
+    per cell, scaled to six cells; its noise runs (glitch_circuit) as measured; over the CI's
+    cores at the two builds' own parallel efficiency (their ngspice CPU over wall times cores)."""
+    if len(builds) != 2:
+        raise ValueError(f"two builds are needed (the missing and the validation corner), "
+                         f"not {len(builds)}")
+    six = sum(STATE_ARCS.values())
+    cpu = cpu_all = wall_core = 0.0
+    per = []
+    for d in builds:
+        cells = [c.split("__")[-1] for c in d["cells"]]
+        unknown = [c for c in cells if c not in STATE_ARCS]
+        if unknown or not cells:
+            raise ValueError(f"cells {unknown or cells} are not among benchmark.STATE_ARCS")
+        arcs = sum(STATE_ARCS[c] for c in cells)
+        c = d["counts"]
+        bt = c["by_template"]
+        nldm = bt["tran_circuit"]["cpu_s"]
+        other = sum(bt[k]["cpu_s"] for k in ("cap", "dc_vtc") if k in bt)
+        noise = bt.get("glitch_circuit", {}).get("cpu_s", 0.0)
+        if not (c["wall_s"] > 0 and c["cores"] > 0 and nldm > 0):
+            raise ValueError(f"a build of {d.get('corner')} has no wall time, cores or NLDM CPU")
+        cpu += nldm / arcs * six + other / len(cells) * 6 + noise
+        cpu_all += c["ngspice_cpu_s"]
+        wall_core += c["wall_s"] * c["cores"]
+        per.append({"corner": d.get("corner"), "cells": cells, "state_arcs": arcs,
+                    "nldm_cpu_s": nldm, "per_state_arc_cpu_s": nldm / arcs,
+                    "caps_margins_cpu_s": other, "noise_cpu_s": noise})
+    eff = cpu_all / wall_core
+    return {"builds": per, "six_state_arcs": six, "projected_cpu_s": cpu, "efficiency": eff,
+            "projected_build_min": cpu / CI_CORES / min(eff, 1.0) / 60}
+
+
 ROWS = [("transients", "transients", "{:.0f}"), ("model loads", "model_loads", "{:.0f}"),
         ("model-load CPU, s", "load_cpu_s", "{:.1f}"), ("model-load share of ngspice CPU",
                                                         "load_share", "{:.1%}"),
@@ -304,7 +342,7 @@ def _table(b: dict, a: dict) -> list[str]:
 
 
 def write_report(project: Path, before: Path, after: Path, ci: dict | None = None,
-                 libs: tuple[Path, Path] | None = None) -> int:
+                 libs: tuple[Path, Path] | None = None, ci_builds: list[Path] | None = None) -> int:
     """reports/bench.md from two bench JSON files of one machine. `ci` holds the minutes of the
     parts of a CI run that the bench does not build (pytest; checks, manifest and sign-off), with
     the run that measured them."""
@@ -383,6 +421,31 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
                       f"sign-off {ci['checks_min']:.1f} minutes: **{total:.1f} minutes** against "
                       f"the budget of {BUDGET_MIN:.0f} ({'within' if total <= BUDGET_MIN else 'over'} "
                       "it).", ""]
+    if ci_builds:
+        pc = project_from_ci([json.loads(Path(x).read_text()) for x in ci_builds])
+        run = ci["run"] if ci else "an unnamed CI run"
+        parts = "; ".join(
+            f"{b['corner']}: NLDM {b['nldm_cpu_s']:.0f} s for the {b['state_arcs']} state-arcs of "
+            f"{', '.join(b['cells'])}, {b['per_state_arc_cpu_s']:.1f} s a state-arc, capacitance "
+            f"and transfer curves {b['caps_margins_cpu_s']:.0f} s, noise runs "
+            f"{b['noise_cpu_s']:.0f} s" for b in pc["builds"])
+        lines += ["## Projection of CI on 2 cores from a CI run's builds", "",
+                  f"From the two builds of {run} (their results.json counts): {parts}. Each "
+                  f"corner's cost a state-arc applied to the six cells' {pc['six_state_arcs']} "
+                  f"(benchmark.STATE_ARCS), capacitance and transfer curves per cell to six cells, "
+                  f"the noise sample as measured: {pc['projected_cpu_s']:.0f} s of ngspice CPU "
+                  f"over 2 cores at the builds' parallel efficiency ({pc['efficiency']:.0%}): "
+                  f"**{pc['projected_build_min']:.1f} minutes of builds**."]
+        if ci:
+            total = pc["projected_build_min"] + ci["pytest_min"] + ci["checks_min"]
+            lines += [f"With pytest ({ci['pytest_min']:.1f} minutes) and the own checks, the "
+                      f"manifest and sign-off ({ci['checks_min']:.1f} minutes) as that run "
+                      f"measured them (the noise checks read the fixed noise sample, so they do "
+                      f"not grow with cells; the capacitance, margins and sign-off checks do, and "
+                      f"are counted here at their three-cell time): **{total:.1f} minutes** against "
+                      f"the budget of {BUDGET_MIN:.0f} ({'within' if total <= BUDGET_MIN else 'over'} "
+                      "it)."]
+        lines.append("")
     out = project / "reports" / "bench.md"
     out.write_text("\n".join(lines).rstrip() + "\n")
     print(f"wrote {out.relative_to(project)}")
@@ -402,6 +465,9 @@ def main(argv=None) -> int:
                     help="with --report: minutes of pytest and of the own checks, manifest and "
                          "sign-off in a measured CI run")
     ap.add_argument("--ci-run", default=None, help="with --ci-minutes: the run that measured them")
+    ap.add_argument("--ci-builds", nargs=2, metavar=("RESULTS_MISSING", "RESULTS_VALIDATION"),
+                    help="with --report: the results.json files of one CI run's two builds, for "
+                         "a second projection from that run's own costs")
     ap.add_argument("--libs", nargs=2, metavar=("LIB_BEFORE", "LIB_AFTER"),
                     help="with --report: the two corner builds' Liberty files, compared table by "
                          "table at the points both wrote")
@@ -414,7 +480,8 @@ def main(argv=None) -> int:
                   "run": args.ci_run or "an unnamed run"}
         try:
             return write_report(project, Path(args.report[0]), Path(args.report[1]), ci,
-                                tuple(Path(x) for x in args.libs) if args.libs else None)
+                                tuple(Path(x) for x in args.libs) if args.libs else None,
+                                [Path(x) for x in args.ci_builds] if args.ci_builds else None)
         except (OSError, ValueError, KeyError, TypeError) as exc:
             print(f"stray-pulse bench: cannot write the report from {args.report[0]} and "
                   f"{args.report[1]}: {type(exc).__name__}: {exc}", file=sys.stderr)

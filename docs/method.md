@@ -658,7 +658,7 @@ Every fault of the design review, and what shows its fix in this repository.
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min; on commit c02e410 (one print a block, samples by index) 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 1064 s wall and 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s), the tt_025C_1v80 validation build 229 s (431 s of CPU), the own checks 7.3 min, the manifest and sign-off 2.5 min |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
@@ -668,7 +668,7 @@ Every fault of the design review, and what shows its fix in this repository.
 | F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one deck per (table, load) sweeps heights with the front bisected in the deck, the height axis placed from the measured curves, width and load refined by centre checks, counted passes (section 10); `tests/test_propagation.py::test_axis_gathers_at_the_front_and_holds_half_the_bound`, the replay tests there; the pilot's run count and the misses of each pass: reports/propagation_pilot_ss_125C_1v60.md. The pilot shows the fix is not enough: see section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
 | R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
-| R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); each deck and session loading the kit's one model section (section 2: 0.3-0.5 s of CPU a load against 8-9 s); a block's commands joined into a few input lines, one `print`, samples taken by index (section 2); the NLDM stop once the input has crossed its threshold (section 4); `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38; the projection for the six cells at both corners with the noise sample, 44.4 minutes of builds and 57.1 of CI on 2 cores, is over the 45-minute budget (signoff/pending `cost-per-entry-goals`); the CI of the three cells took 41 min 2 s (commit c4d36a7, F7); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
+| R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); each deck and session loading the kit's one model section (section 2: 0.3-0.5 s of CPU a load against 8-9 s); a block's commands joined into a few input lines, one `print`, samples taken by index (section 2); the NLDM stop once the input has crossed its threshold (section 4); `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38; the projection for the six cells at both corners with the noise sample: 41.0 minutes of CI on 2 cores from the clean-clone CI of c02e410's own two builds (within the 45-minute budget), 55.7 from the bench's 4-core CI corner (over it; signoff/pending `cost-per-entry-goals` says why the two differ); the CI of the three cells took 32 min 54 s (commit c02e410, F7); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
 | R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain not built yet (requirement 5) |
 | R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd` |
 | R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |

@@ -49,4 +49,9 @@ After, by circuit or deck template:
 
 From the after run's CI corner: NLDM (tran_circuit) 306 s of ngspice CPU for the 6 side-state arcs of inv_8 and a21oi_1, 50.9 s a state-arc; the six cells have 30 (benchmark.STATE_ARCS), at both corners (the validation corner counted at the same cost); capacitance and transfer-curve decks 3 s for two cells, counted for six at both corners; the noise sample (glitch_circuit) 1043 s as measured. 4120 s of ngspice CPU over 2 cores at the run's measured parallel efficiency (77%): **44.4 minutes of builds**.
 
-With the parts of CI the bench does not build, as measured by the clean-clone CI of c4d36a7 under taskset -c 0,1 with an empty HOME (make test 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 22.8 min, the tt_025C_1v80 validation build 5.4 min, the own checks 8.2 min, the manifest and sign-off 2.7 min): pytest 1.8 minutes, the own checks, the manifest and sign-off 10.9 minutes: **57.1 minutes** against the budget of 45 (over it).
+With the parts of CI the bench does not build, as measured by the clean-clone CI of c02e410 under taskset -c 0,1 with an empty HOME (make test 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 17.8 min, the tt_025C_1v80 validation build 3.9 min, the own checks 7.3 min, the manifest and sign-off 2.5 min): pytest 1.5 minutes, the own checks, the manifest and sign-off 9.8 minutes: **55.7 minutes** against the budget of 45 (over it).
+
+## Projection of CI on 2 cores from a CI run's builds
+
+From the two builds of the clean-clone CI of c02e410 under taskset -c 0,1 with an empty HOME (make test 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 17.8 min, the tt_025C_1v80 validation build 3.9 min, the own checks 7.3 min, the manifest and sign-off 2.5 min) (their results.json counts): ss_125C_1v60: NLDM 888 s for the 18 state-arcs of inv_8, a21oi_1, a22oi_2, 49.3 s a state-arc, capacitance and transfer curves 8 s, noise runs 1032 s; tt_025C_1v80: NLDM 422 s for the 18 state-arcs of inv_8, a21oi_1, a22oi_2, 23.4 s a state-arc, capacitance and transfer curves 9 s, noise runs 0 s. Each corner's cost a state-arc applied to the six cells' 30 (benchmark.STATE_ARCS), capacitance and transfer curves per cell to six cells, the noise sample as measured: 3249 s of ngspice CPU over 2 cores at the builds' parallel efficiency (91%): **29.7 minutes of builds**.
+With pytest (1.5 minutes) and the own checks, the manifest and sign-off (9.8 minutes) as that run measured them (the noise checks read the fixed noise sample, so they do not grow with cells; the capacitance, margins and sign-off checks do, and are counted here at their three-cell time): **41.0 minutes** against the budget of 45 (within it).
