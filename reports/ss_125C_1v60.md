@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit 5916a80, 2026-12-21 11:09 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit c02e410, 2026-12-21 15:40 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -181,4 +181,4 @@ Worst of signoff's 70 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 3889 s, wall 2141 s, 2 cores.
+decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 1928 s, wall 1064 s, 2 cores.
