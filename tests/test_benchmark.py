@@ -123,7 +123,8 @@ def test_cli_passes_the_bench_its_options(monkeypatch):
 
 def test_state_arcs_follow_the_functions():
     """benchmark.STATE_ARCS (the projection's count) against logic.sensitising_states over each
-    combinational cell's function in the kit; ebufn_2's three-state arcs are stated by hand."""
+    combinational cell's function in the kit; ebufn_2's three-state arcs stand as the dict gives
+    them (its enable and disable arcs do not follow from a function)."""
     from stray_pulse.benchmark import STATE_ARCS
     from stray_pulse.kit import Kit
     from stray_pulse.logic import sensitising_states
