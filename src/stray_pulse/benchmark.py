@@ -282,7 +282,17 @@ def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
     return {"per_state_arc_cpu_s": per_arc, "six_state_arcs": six, "ci_state_arcs": ci_state_arcs,
             "nldm_cpu_s": nldm_cpu, "caps_margins_cpu_s": other, "noise_cpu_s": noise,
             "projected_cpu_s": cpu, "efficiency": eff,
-            "projected_build_min": cpu / CI_CORES / min(eff, 1.0) / 60}
+            "projected_build_min": _build_minutes(cpu, eff)}
+
+
+def _build_minutes(cpu_s: float, eff: float) -> float:
+    """Wall minutes of `cpu_s` of ngspice CPU over CI's cores at parallel efficiency `eff`."""
+    return cpu_s / CI_CORES / min(eff, 1.0) / 60
+
+
+def _against_budget(total_min: float) -> str:
+    return (f"**{total_min:.1f} minutes** against the budget of {BUDGET_MIN:.0f} "
+            f"({'within' if total_min <= BUDGET_MIN else 'over'} it).")
 
 
 def project_from_ci(builds: list[dict]) -> dict:
@@ -319,7 +329,7 @@ def project_from_ci(builds: list[dict]) -> dict:
                     "caps_margins_cpu_s": other, "noise_cpu_s": noise})
     eff = cpu_all / wall_core
     return {"builds": per, "six_state_arcs": six, "projected_cpu_s": cpu, "efficiency": eff,
-            "projected_build_min": cpu / CI_CORES / min(eff, 1.0) / 60}
+            "projected_build_min": _build_minutes(cpu, eff)}
 
 
 ROWS = [("transients", "transients", "{:.0f}"), ("model loads", "model_loads", "{:.0f}"),
@@ -418,9 +428,7 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
             total = pr["projected_build_min"] + ci["pytest_min"] + ci["checks_min"]
             lines += [f"With the parts of CI the bench does not build, as measured by {ci['run']}: "
                       f"pytest {ci['pytest_min']:.1f} minutes, the own checks, the manifest and "
-                      f"sign-off {ci['checks_min']:.1f} minutes: **{total:.1f} minutes** against "
-                      f"the budget of {BUDGET_MIN:.0f} ({'within' if total <= BUDGET_MIN else 'over'} "
-                      "it).", ""]
+                      f"sign-off {ci['checks_min']:.1f} minutes: {_against_budget(total)}", ""]
     if ci_builds:
         pc = project_from_ci([json.loads(Path(x).read_text()) for x in ci_builds])
         run = ci["run"] if ci else "an unnamed CI run"
@@ -442,9 +450,7 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
                       f"manifest and sign-off ({ci['checks_min']:.1f} minutes) as that run "
                       f"measured them (the noise checks read the fixed noise sample, so they do "
                       f"not grow with cells; the capacitance, margins and sign-off checks do, and "
-                      f"are counted here at their three-cell time): **{total:.1f} minutes** against "
-                      f"the budget of {BUDGET_MIN:.0f} ({'within' if total <= BUDGET_MIN else 'over'} "
-                      "it)."]
+                      f"are counted here at their three-cell time): {_against_budget(total)}"]
         lines.append("")
     out = project / "reports" / "bench.md"
     out.write_text("\n".join(lines).rstrip() + "\n")

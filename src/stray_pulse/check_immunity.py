@@ -568,7 +568,8 @@ def circuit(kit: Kit, corner: Corner, arc: NoiseArc, vdd: float,
             lvl = vdd if arc.state[p] else 0.0
         src.append(f"v_{p.lower()} {node(p)} 0 pwl(0 {lvl!r} 1 {lvl!r})")
     models = kit.model_section(corner.process)
-    g = {"TITLE": f"{arc.name} at {corner.name}", **models.globals(), "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
+    g = {"TITLE": f"{arc.name} at {corner.name}", **models.globals(),
+         "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
          "NETLIST": f"{arc.cell}.spice", "VDD": f"{vdd!r}", "SOURCES": "\n".join(src),
          "PORTS": " ".join(node(p) for p in ports), "CELL": arc.cell, "OUT": node(arc.output),
          "SAVE": f"v({node(arc.output)}) v({node(arc.pin)})",

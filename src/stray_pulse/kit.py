@@ -419,5 +419,5 @@ def _tree_hash(folder: str) -> str:
     return h.hexdigest()
 
 
-__all__ = ["Kit", "KitError", "ModelSection", "Header", "CellInfo", "Arc", "parse_header", "cut_group",
-           "CornerError"]
+__all__ = ["Kit", "KitError", "ModelSection", "Header", "CellInfo", "Arc", "parse_header",
+           "cut_group", "CornerError"]

@@ -19,9 +19,8 @@ version, the parser version) and the block's own text, in one JSON-lines file pe
 A session whose transients are all cached starts no ngspice.
 
 A transient may end early at a stop condition (`stop when`, the NLDM runs: the output past its
-last slew threshold once the input has crossed its delay threshold): ngspice then pauses the analysis and says
-so, which is the
-expected end of that run, not an error; the block clears the breakpoint and sets its saved
+last slew threshold once the input has crossed its delay threshold): ngspice then pauses the
+analysis and says so, which is the expected end of that run, not an error; the block clears the breakpoint and sets its saved
 vectors again before its `tran` and clears them after it, so that no condition outlives its run
 (a later run without one saves every vector). Its end time may fall
 short of tstop only where the condition holds at the last time point.
@@ -149,8 +148,9 @@ def joined(lines: list[str]) -> list[str]:
     joined by ' ; ', a command that names a variable ($) on a line of its own. ngspice in pipe
     mode spends about 0.2 ms of CPU on each input line it reads (by strace: a read of
     /proc/meminfo and of /proc/self/statm a line, and a pselect and a one-byte read for each
-    character), against about 0.02 ms on a command inside a line; it expands a line's variables when it reads the line, so
-    `$curplot` after a `tran` on the same line would name the plot before it. Measured while
+    character), against about 0.02 ms on a command inside a line; it expands a line's variables
+    when it reads the line, so `$curplot` after a `tran` on the same line would name the plot
+    before it. Measured while
     this was written on 2000 transients of an a21oi_1 noise session at ss_125C_1v60 (27 commands
     each): 37.1 s of CPU one command a line, 24.1 s joined, every printed value the same."""
     out, cur = [], []
