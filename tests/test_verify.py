@@ -1,5 +1,7 @@
-"""The own checks kept in verify.py (capacitance, margins) and what every check shares (checkrun.py):
-limits, the worst finding, the CI log, results and Liberty that cannot be read."""
+"""The own check kept in verify.py (capacitance) and what every check shares (checkrun.py, the
+dispatch in verify.main): limits, the worst finding, the CI log, Liberty that cannot be read, and
+the planted faults' `says` lines, which a check that cannot run never prints (design review R20).
+The margins check has its own tests (tests/test_check_margins.py)."""
 import json
 from pathlib import Path
 
@@ -47,50 +49,6 @@ def test_worst_is_largest_ratio_both_orders():
         checkrun.worst([])
 
 
-def margins_row(pin, state, sweep, nml, nmh):
-    return {"pin": pin, "state": state, "sweep": sweep, "inverting": True, "unity_gain": [0.7, 1.0],
-            "vil": 0.7, "vih": 1.0, "vol": 0.7 - nml, "voh": 1.0 + nmh, "nml": nml, "nmh": nmh}
-
-
-def write_results(path, rows):
-    path.write_text(json.dumps({"corner": "tt_025C_1v80", "cells": {CELL: {"margins": rows}}}))
-    return path
-
-
-@pytest.mark.parametrize("delta, ok", [(0.0051, False), (0.0049, True)])
-def test_margins_falling_against_rising(tmp_path, delta, ok):
-    """Falling NML 5.1 mV from the rising one fails; 4.9 mV passes; NMH equal passes."""
-    p = write_results(tmp_path / "results.json",
-                      [margins_row("A", "", "rising", 0.6, 0.7),
-                       margins_row("A", "", "falling", 0.6 + delta, 0.7)])
-    f = {x.where: x for x in verify.check_margins(p)}
-    assert set(f) == {"inv_8 A - nml", "inv_8 A - nmh"}
-    assert f["inv_8 A - nml"].error == pytest.approx(delta, abs=1e-9)
-    assert f["inv_8 A - nml"].ok is ok
-    assert f["inv_8 A - nmh"].ok
-
-
-def test_margins_missing_results(tmp_path):
-    """No results file: CheckError."""
-    with pytest.raises(CheckError):
-        verify.check_margins(tmp_path / "results.json")
-
-
-def test_margins_garbled_results(tmp_path):
-    """A results file that is not JSON: CheckError."""
-    p = tmp_path / "results.json"
-    p.write_text('{"cells": {"sky130_fd_sc_hd__inv_8": {"margins": [')
-    with pytest.raises(CheckError):
-        verify.check_margins(p)
-
-
-def test_margins_only_rising(tmp_path):
-    """A cell with only a rising sweep: CheckError naming it."""
-    p = write_results(tmp_path / "results.json", [margins_row("A", "", "rising", 0.6, 0.7)])
-    with pytest.raises(CheckError, match="falling"):
-        verify.check_margins(p)
-
-
 def test_capacitance_missing_liberty(tmp_path):
     """A Liberty path that does not exist cannot be checked."""
     with pytest.raises((LibertyError, CheckError)):
@@ -99,8 +57,8 @@ def test_capacitance_missing_liberty(tmp_path):
 
 
 def test_capacitance_garbled_liberty(tmp_path):
-    """A Liberty whose cell group never closes cannot be checked."""
-    with pytest.raises((LibertyError, CheckError)):
+    """A Liberty whose cell group never closes fails as unreadable Liberty (LibertyError)."""
+    with pytest.raises(LibertyError, match="does not parse as Liberty"):
         verify.check_capacitance(CASES / "garbled.lib", Kit(), Corner.parse("tt_025C_1v80"),
                                  Runner(tmp_path / "build", "test"))
 
@@ -146,26 +104,115 @@ def test_ci_log_shows_every_miss_and_five_of_each_passing_kind():
     assert verify.log_lines("margins", []) == []
 
 
-def test_main_writes_checks_txt_and_counts(tmp_path, capsys):
-    """verify.main on the margins check: the summary line carries the runner's counts (no
-    transient for margins), checks.json and checks.txt hold every finding, checks.txt as lines;
-    a check that cannot run prints FAIL and is written too."""
+def test_cap_findings_swapped_edge_fails():
+    """Second method 0.0150 pF rising, 0.0180 pF falling (hand values): the written pair passes;
+    the same pair with rise and fall exchanged misses on both edges (20% and 16.7%)."""
+    per = [("", 0.0150, 0.0180)]
+    good = verify.cap_findings(CELL, "A", {"rise": 0.0151, "fall": 0.0179}, per)
+    assert [f.where for f in good] == [f"{CELL} A rise_capacitance", f"{CELL} A fall_capacitance"]
+    assert [f.reference for f in good] == [0.0150, 0.0180] and all(f.ok for f in good)
+    swapped = verify.cap_findings(CELL, "A", {"rise": 0.0180, "fall": 0.0150}, per)
+    assert [round(f.error, 2) for f in swapped] == [20.0, 16.67]
+    assert not any(f.ok for f in swapped)
+    with pytest.raises(CheckError):
+        verify.cap_findings(CELL, "A", {"rise": 0.0151, "fall": 0.0179}, [])
+
+
+def test_cap_findings_largest_over_two_states_both_orders():
+    """Two side states: rise largest at A2=1 (0.0104), fall at A2=0 (0.0110), whichever comes first;
+    a written rise of 0.0100 (the other state's) misses by 3.85%, under 5%, and 0.0098 by 5.77%."""
+    a, b = ("A2=0", 0.0095, 0.0110), ("A2=1", 0.0104, 0.0102)
+    for per in ([a, b], [b, a]):
+        f = verify.cap_findings("sky130_fd_sc_hd__a21oi_1", "A1", {"rise": 0.0104, "fall": 0.0110},
+                                per)
+        assert [x.reference for x in f] == [0.0104, 0.0110]
+        assert [x.note for x in f] == ["largest at A2=1", "largest at A2=0"]
+        low = verify.cap_findings("sky130_fd_sc_hd__a21oi_1", "A1", {"rise": 0.0098, "fall": 0.0110},
+                                  per)
+        assert low[0].error == pytest.approx(100 * 0.0006 / 0.0104) and not low[0].ok
+
+
+def cap_variant(tmp_path, old, new):
+    text = (CASES / "inv_8_cap_check.lib").read_text()
+    assert old in text
+    p = tmp_path / "variant.lib"
+    p.write_text(text.replace(old, new))
+    return p
+
+
+@pytest.mark.parametrize("old, new, why", [
+    ('capacitive_load_unit(1, "pf");', 'capacitive_load_unit(1, "nf");', "no unit the check reads"),
+    ('capacitive_load_unit(1, "pf");', "", "no capacitive_load_unit"),
+    ("cell_rise (", "cell_fall (", "no cell_rise table"),
+    ("rise_capacitance : 0.0164;", 'rise_capacitance : "small";', "rise_capacitance is not a number"),
+    ("fall_capacitance : 0.0164;", "", "lacks fall_capacitance"),
+    ("nom_voltage : 1.8;", "nom_voltage : 1.6;", "not the corner's vdd"),
+])
+def test_capacitance_bad_input_fails_with_reason(tmp_path, old, new, why):
+    """Each bad input is a CheckError naming it, before any simulation (no deck run)."""
+    runner = Runner(tmp_path / "build", "test")
+    with pytest.raises(CheckError, match=why):
+        verify.check_capacitance(cap_variant(tmp_path, old, new), Kit(),
+                                 Corner.parse("tt_025C_1v80"), runner)
+    assert runner.counts.decks == 0
+
+
+def fake_margins(findings):
+    def run(lib_path, results_path, kit, corner, runner):
+        return findings
+    return run
+
+
+def test_main_writes_checks_txt_and_counts(tmp_path, capsys, monkeypatch):
+    """verify.main on the margins check (its findings given here): the summary line carries the
+    runner's counts, checks.json and checks.txt hold every finding, checks.txt as lines; a check
+    that cannot run prints FAIL ... cannot run and is written too."""
     from stray_pulse import build
     corner = Corner.parse("tt_025C_1v80")
     od = build.out_dir(tmp_path, corner, False)
     od.mkdir(parents=True)
     (od / f"{build.library_name(corner)}.lib").write_text((CASES / "inv_8_cap_check.lib").read_text())
-    write_results(od / "results.json", [margins_row("A", "", "rising", 0.6, 0.7),
-                                        margins_row("A", "", "falling", 0.6051, 0.7)])
+    f = [Finding("margins", "inv_8 A vil", 0.6651, 0.66, 0.0051, 0.005, "V"),
+         Finding("margins", "inv_8 A vih", 0.81, 0.81, 0.0, 0.005, "V")]
+    monkeypatch.setattr(verify, "check_margins", fake_margins(f))
     assert verify.main(tmp_path, Kit(), "tt_025C_1v80", False, ["margins"]) == 1
     out = capsys.readouterr().out
-    assert "MISS margins inv_8 A - nml" in out
-    assert "FAIL margins at tt_025C_1v80: 2 figures, worst inv_8 A - nml" in out
+    assert "MISS margins inv_8 A vil" in out
+    assert "FAIL margins at tt_025C_1v80: 2 figures, worst inv_8 A vil" in out
     assert "0 transients run, 0 from the cache, 0 ngspice sessions or decks" in out
     txt = (od / "checks.txt").read_text().splitlines()
     assert len(json.loads((od / "checks.json").read_text())) == 2
     assert sum(x.startswith(("ok", "MISS")) for x in txt) == 2 and txt[-1].startswith("FAIL margins")
-    (od / "results.json").write_text("{")
+    monkeypatch.undo()
     assert verify.main(tmp_path, Kit(), "tt_025C_1v80", False, ["margins"]) == 1
     assert "FAIL margins: cannot run" in capsys.readouterr().out
     assert (od / "checks.txt").read_text().startswith("FAIL margins: cannot run")
+
+
+def fault_says() -> list[str]:
+    """Each planted fault's `says` in the project's sign-off configuration."""
+    import tomllib
+    conf = tomllib.loads((Path(__file__).parents[1] / "signoff" / "stray-pulse.toml").read_text())
+    says = [f["says"] for f in conf.get("fault", [])]
+    assert len(says) == len(conf["fault"]) >= 2
+    return says
+
+
+@pytest.mark.parametrize("damage", ["garbled", "no noise tables"])
+def test_check_that_cannot_run_prints_no_fault_says(tmp_path, capsys, damage):
+    """Every check run on a Liberty it cannot judge (one that does not parse; one of another supply
+    with no noise tables, no voltage groups and no results) fails with 'cannot run', and no line it prints holds
+    any planted fault's `says` (design review R20: only a judged miss counts as caught)."""
+    from stray_pulse import build
+    corner = Corner.parse("ss_125C_1v60")
+    od = build.out_dir(tmp_path, corner, False)
+    od.mkdir(parents=True)
+    src = CASES / ("garbled.lib" if damage == "garbled" else "inv_8_cap_check.lib")
+    (od / f"{build.library_name(corner)}.lib").write_text(src.read_text())
+    says = fault_says()
+    for c in verify.CHECKS:
+        assert verify.main(tmp_path, Kit(), corner.name, False, [c]) == 1
+        out = capsys.readouterr().out
+        assert f"FAIL {c}: cannot run" in out, out
+        assert not [s for s in says if s in out], out
+        assert not any(line.startswith("MISS") for line in out.splitlines())

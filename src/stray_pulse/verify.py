@@ -5,7 +5,9 @@ ngspice with its own decks; none reads the tool's tables or decks. A check's roo
 checks:
 - capacitance (here): the Liberty's rise and fall capacitance of each input against a second
   method, a slow ramp, within 5%;
-- margins (here): NML and NMH from the falling sweep against the rising one, within 5 mV;
+- margins (check_margins.py): the written input_voltage and output_voltage levels, and the
+  report's NML and NMH, against the check's own transfer curves and unity-gain finder, within
+  5 mV (design review R20);
 - immunity-unseen and immunity-width (check_immunity.py): noise_immunity heights at points the
   tool never simulated against the check's own search of the first unity-gain point, within 5%
   or 20 mV; the width axis by the check's own bisection on width at the tabulated height,
@@ -25,6 +27,7 @@ from types import SimpleNamespace
 from .bench import node, sources, level_alters, fmt
 from .build import library_name, out_dir
 from .check_immunity import check_immunity_unseen, check_immunity_width
+from .check_margins import check_margins
 # read_prop_tables stays importable from here: the build's left-out test reads the written
 # propagated groups back through it
 from .check_propagated import check_propagated_unseen, read_prop_tables  # noqa: F401
@@ -32,12 +35,11 @@ from .checkrun import (NOISE_CLASSES, NOT_CHECKABLE, ONE_SIDED, CheckError, Find
                        attr, snapshot, unq, worst)
 from .corner import Corner
 from .deck import DeckSpec, Entry, Runner
-from .kit import Kit
+from .kit import Kit, KitError, unit_scale
 from .liberty import LibertyError, read
-from .logic import sensitising_states, state_name
+from .logic import FunctionError, sensitising_states, state_name
 
 CAP_LIMIT_PCT = 5.0
-MARGIN_LIMIT_V = 5e-3
 SLOW_RAMP_S = 20e-9        # the second method's full ramp
 SLOW_SETTLE_S = 5e-9
 CHECKS = ("capacitance", "margins", "immunity-unseen", "immunity-width", "propagated-unseen")
@@ -50,15 +52,83 @@ def cap_error_pct(liberty: float, second: float) -> float:
     return 100.0 * abs(liberty - second) / second
 
 
+CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
+
+
+def cap_unit_f(lib, lib_path: Path) -> float:
+    """Farads per the Liberty's capacitive_load_unit; a missing or unknown unit fails the check."""
+    if "capacitive_load_unit" not in lib:
+        raise CheckError(f"{lib_path}: no capacitive_load_unit")
+    cu = lib["capacitive_load_unit"]
+    try:
+        scale, unit = float(cu[0]), unq(cu[1]).lower()
+    except (TypeError, ValueError, IndexError) as exc:
+        raise CheckError(f"{lib_path}: capacitive_load_unit {cu!r} is garbled") from exc
+    if unit not in CAP_UNITS or not scale > 0:
+        raise CheckError(f"{lib_path}: capacitive_load_unit ({cu[0]}, {unit}) is no unit the "
+                         f"check reads (ff or pf)")
+    return scale * CAP_UNITS[unit]
+
+
+def lib_vdd_v(lib, lib_path: Path, corner: Corner) -> float:
+    """The Liberty's nom_voltage in volts, which must be the corner's vdd: the second method runs
+    at the corner, so a Liberty of another supply cannot be judged by it."""
+    try:
+        v = float(attr(lib, "nom_voltage")) * unit_scale(unq(attr(lib, "voltage_unit")), "v")
+    except (TypeError, ValueError, KitError) as exc:
+        raise CheckError(f"{lib_path}: nom_voltage or voltage_unit garbled: {exc}") from exc
+    if abs(v - corner.vdd) > 1e-6 * corner.vdd:
+        raise CheckError(f"{lib_path}: nom_voltage {v:g} V is not the corner's vdd "
+                         f"{corner.vdd:g} V")
+    return v
+
+
+def written_cap(pin_group, edge: str, label: str) -> float:
+    """A pin's written rise_ or fall_capacitance, in the Liberty's units; missing or not a
+    positive number fails the check."""
+    name = f"{edge}_capacitance"
+    try:
+        v = float(attr(pin_group, name))
+    except (TypeError, ValueError) as exc:
+        raise CheckError(f"{label}: {name} is not a number: {pin_group[name]!r}") from exc
+    if not v > 0:
+        raise CheckError(f"{label}: {name} = {v:g} is not a positive capacitance")
+    return v
+
+
+def lightest_load(timing_group, label: str) -> float:
+    """The lightest load of the Liberty's own cell_rise grid (the second method's load)."""
+    tabs = timing_group.get_groups("cell_rise")
+    if not tabs:
+        raise CheckError(f"{label}: the timing group has no cell_rise table")
+    try:
+        return float(tabs[0].get_array("index_2").ravel()[0])
+    except Exception as exc:  # the parser's own error types for a missing or garbled index
+        raise CheckError(f"{label}: cell_rise index_2 missing or garbled: {exc}") from exc
+
+
+def cap_findings(cell: str, pin: str, written: dict[str, float],
+                 per_state: list[tuple[str, float, float]]) -> list[Finding]:
+    """A pin's written rise and fall capacitance against the second method's largest over its
+    states (as the build takes them), each edge against its own edge."""
+    if not per_state:
+        raise CheckError(f"{cell} {pin}: no second-method run")
+    findings = []
+    for k, edge in ((1, "rise"), (2, "fall")):
+        st = max(per_state, key=lambda x: x[k])
+        findings.append(Finding("capacitance", f"{cell} {pin} {edge}_capacitance", written[edge],
+                                st[k], cap_error_pct(written[edge], st[k]), CAP_LIMIT_PCT, "%",
+                                note=f"largest at {st[0] or '-'}"))
+    return findings
+
+
 def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) -> list[Finding]:
     lib = read(lib_path)
     cells = lib.get_groups("cell")
     if not cells:
         raise CheckError(f"{lib_path}: no cell groups")
-    cu = lib["capacitive_load_unit"] if "capacitive_load_unit" in lib else None
-    if cu is None:
-        raise CheckError(f"{lib_path}: no capacitive_load_unit")
-    cap_scale = float(cu[0]) * {"ff": 1e-15, "pf": 1e-12}[unq(cu[1]).lower()]
+    cap_scale = cap_unit_f(lib, lib_path)
+    lib_vdd_v(lib, lib_path, corner)
     findings = []
     for cg in cells:
         name = unq(cg.args[0])
@@ -72,14 +142,19 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
         timings = pins[outs[0]].get_groups("timing")
         if not timings:
             raise CheckError(f"{name}: output {outs[0]} has no timing group")
-        # the lightest load of the Liberty's own grid
-        load_lib = float(timings[0].get_groups("cell_rise")[0].get_array("index_2").ravel()[0])
+        load_lib = lightest_load(timings[0], f"{name} {outs[0]}")
+        written = {p: {e: written_cap(pins[p], e, f"{name} pin {p}") for e in ("rise", "fall")}
+                   for p in inputs}
         # entries: every input at every sensitising state, a slow ramp up and down
         ents, index = [], {}
         vdd = corner.vdd
         info = SimpleNamespace(inputs=inputs)  # what bench's source helpers read
         for pin in inputs:
-            for k, st in enumerate(sensitising_states(fn, inputs, pin)):
+            try:
+                states = sensitising_states(fn, inputs, pin)
+            except FunctionError as exc:
+                raise CheckError(f"{name}: {exc}") from exc
+            for k, st in enumerate(states):
                 t_a, tr = 50e-12, SLOW_RAMP_S
                 t_b = t_a + tr + SLOW_SETTLE_S
                 tstop = t_b + tr + SLOW_SETTLE_S
@@ -105,43 +180,13 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
             pin, st = index[key]
             if not r.ok:
                 raise CheckError(f"{name} {pin} {state_name(st)}: {r.reason}")
-            per.setdefault(pin, []).append((-r.measures["q_rise"] / vdd, r.measures["q_fall"] / vdd))
+            # i(v) is the current into the source's + node: charging the pin draws it negative
+            per.setdefault(pin, []).append((state_name(st),
+                                            -r.measures["q_rise"] / vdd / cap_scale,
+                                            r.measures["q_fall"] / vdd / cap_scale))
         for pin in inputs:
-            second_rise = max(x[0] for x in per[pin]) / cap_scale
-            second_fall = max(x[1] for x in per[pin]) / cap_scale
-            for edge, second in (("rise", second_rise), ("fall", second_fall)):
-                val = float(attr(pins[pin], f"{edge}_capacitance"))
-                findings.append(Finding("capacitance", f"{name} {pin} {edge}_capacitance", val,
-                                        second, cap_error_pct(val, second), CAP_LIMIT_PCT, "%"))
+            findings += cap_findings(name, pin, written[pin], per.get(pin, []))
     return findings
-
-
-def check_margins(results_path: Path) -> list[Finding]:
-    """NML and NMH of the falling sweep against the rising one, per (input, state)."""
-    if not results_path.is_file():
-        raise CheckError(f"{results_path}: no written results")
-    try:
-        res = json.loads(results_path.read_text())
-        cells = res["cells"]
-    except (ValueError, KeyError) as exc:
-        raise CheckError(f"{results_path}: garbled results: {exc}") from exc
-    findings = []
-    for cell, d in cells.items():
-        ms = d.get("margins") or []
-        if not ms:
-            raise CheckError(f"{cell}: no margins in the written results")
-        by = {}
-        for m in ms:
-            by.setdefault((m["pin"], m["state"]), {})[m["sweep"]] = m
-        for (pin, st), sw in sorted(by.items()):
-            if set(sw) != {"rising", "falling"}:
-                raise CheckError(f"{cell} {pin} {st}: needs a rising and a falling sweep, has {sorted(sw)}")
-            for fig in ("nml", "nmh"):
-                a, b = sw["rising"][fig], sw["falling"][fig]
-                findings.append(Finding("margins", f"{cell.split('__')[-1]} {pin} {st or '-'} {fig}",
-                                        b, a, abs(a - b), MARGIN_LIMIT_V, "V"))
-    return findings
-
 
 
 def default_checks(results_path: Path) -> tuple[list[str], str]:
@@ -193,7 +238,7 @@ def run_check(c: str, lib_path: Path, od: Path, kit: Kit, corner: Corner, runner
     if c == "capacitance":
         return check_capacitance(lib_path, kit, corner, runner)
     if c == "margins":
-        return check_margins(od / "results.json")
+        return check_margins(lib_path, od / "results.json", kit, corner, runner)
     if c == "immunity-unseen":
         return check_immunity_unseen(lib_path, kit, corner, runner, classes)
     if c == "immunity-width":
