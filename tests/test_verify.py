@@ -216,3 +216,20 @@ def test_check_that_cannot_run_prints_no_fault_says(tmp_path, capsys, damage):
         assert f"FAIL {c}: cannot run" in out, out
         assert not [s for s in says if s in out], out
         assert not any(line.startswith("MISS") for line in out.splitlines())
+
+
+def test_fault_patches_apply_exactly(tmp_path):
+    """Each planted fault's patch applies to the sources as they are, with no offset or fuzz, so
+    the fault is the one its first lines describe (patch --dry-run in a copy of src/)."""
+    import shutil
+    import subprocess
+    root = Path(__file__).parents[1]
+    shutil.copytree(root / "src", tmp_path / "src", ignore=shutil.ignore_patterns("__pycache__"))
+    patches = sorted((root / "tests" / "faults").glob("*.patch"))
+    assert len(patches) >= 2
+    for f in patches:
+        assert "deliberate test bug" in f.read_text().splitlines()[0].lower()
+        out = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(f)], cwd=tmp_path,
+                             capture_output=True, text=True)
+        assert out.returncode == 0, out.stdout + out.stderr
+        assert "offset" not in out.stdout and "fuzz" not in out.stdout, (f.name, out.stdout)
