@@ -248,6 +248,13 @@ this is the capacitance a receiver input presents.
   naming its state in `results.json`); `capacitance` is their mean.
 - Measurement point: the middle slew of the cell's shipped `index_1` and the lightest load of its
   `index_2`.
+- Own check (`stray-pulse check`, capacitance): a second method, a 20 ns ramp up and down (far
+  slower than the build's), charge over swing on the lightest load of the written `cell_rise`
+  grid, each edge the largest over the states of the written function; the written
+  `rise_capacitance` and `fall_capacitance` each within 5% of its own edge. A Liberty whose
+  `capacitive_load_unit` is not ff or pf, whose `nom_voltage` is not the corner's, whose output
+  has no `cell_rise` table, or whose pin lacks a capacitance or holds one that is not a positive
+  number fails the check with its reason, before any run.
 
 ## 6. DC noise margins
 
@@ -271,6 +278,21 @@ transfer characteristic; §2.1 names the noise types (VL on a quiet low, VH on a
   every input and state), with `vimin`/`vomin` 0 and `vimax`/`vomax` vdd, the swept range.
   OpenSTA 3.1.0 and Yosys read them with no warning (signoff's liberty check reads every build).
   A Liberty level pair cannot name a state, so per-state margins stay in the report.
+- Own check (`stray-pulse check`, margins; design review R20): the written levels judged on value
+  against the check's own deck, `check_dc.sp` (each input swept from 0 to vdd every 0.5 mV in
+  each sensitising state of the written function, DC sources, reltol 1e-6), and its own
+  unity-gain finder (the slope at each sample by a least-squares line over the samples within
+  1 mV on either side, the points where |slope| = 1 interpolated between samples, exactly two).
+  The check takes the same worst over states as the written levels mean and compares `vil`,
+  `vih` of each input and `vol`, `voh` of each output with them, and the report's NML and NMH of
+  each input (the least over its states) with its own, each within 5 mV. Run as `stray-pulse check
+  CORNER --checks margins capacitance` with the check of commit 05e4ee2 on builds of commit
+  914f666 (inv_8, a21oi_1, a22oi_2; the build's code is the same at both), the worst of the 38
+  figures was 0.018 mV at ss_125C_1v60 and 0.25 mV at tt_025C_1v80 (the report's NML of
+  a22oi_2 B2 both times). The first
+  version compared the build's falling sweep with its rising one, both from `results.json`
+  through margins.py's finder: a static cell has no hysteresis, so they agreed to 1 uV and
+  nothing written was judged (a Liberty with VIL and VIH exchanged passed).
 
 ## 7. Topology: states, classes, preconditioning
 
@@ -674,3 +696,4 @@ Every fault of the design review, and what shows its fix in this repository.
 | R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |
 | R12 | F10 at one step rejected correct tables. | the tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 8); `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
 | R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; CI minutes in the closing note of the issue |
+| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders` |
