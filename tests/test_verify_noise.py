@@ -60,7 +60,7 @@ class Model:
         self.calls.append(h)
         return self.exact(h)
 
-    def central(self, h, d=ci.CHECK_DELTA_V):
+    def central(self, h, d=0.006):          # the check's 6 mV central difference
         return (self.exact(h + d / 2) - self.exact(h - d / 2)) / d
 
     def first_k(self):
@@ -262,22 +262,26 @@ def test_unseen_points_avoid_centres_and_take_last_intervals(n_w, n_l):
 
 
 def test_unseen_plan_off_centre_and_clipped_corners():
-    """Every planned point at 1/3 or 2/3 of its intervals; a point whose cell has a corner
-    written as vdd is marked, the others not; the table side is OpenSTA's bilinear value."""
+    """A 3x3 table: unseen_points(3, 3) walks (0, 1/3, 0, 2/3) and (1, 2/3, 1, 1/3), then the
+    last cell at all four pairs (one already walked): five points, each at 1/3 or 2/3 of its
+    intervals. Only the first point's cell (rows 0-1, loads 0-1) has a corner written as vdd
+    (1.6 at (0, 1)). The table side is OpenSTA's bilinear value, worked out by hand: at
+    fractions (fw, fc) the corners weigh (1-fw)(1-fc), (1-fw)fc, fw(1-fc), fw fc, in ninths."""
     nt = table([0.04, 0.08, 0.16], [0.005, 0.05, 0.5],
                [[1.2, 1.6, 1.6], [1.0, 1.5, 1.55], [0.9, 1.1, 1.4]])
-    ax_w, ax_l = nt.table.axes
-    marks = []
-    for p in ci.unseen_plan(nt):
-        i = max(k for k in range(2) if ax_w[k] <= p.w_lib)
-        j = max(k for k in range(2) if ax_l[k] <= p.c_lib)
-        for x, ax, k in ((p.w_lib, ax_w, i), (p.c_lib, ax_l, j)):
-            frac = (x - ax[k]) / (ax[k + 1] - ax[k])
-            assert min(abs(frac - 1 / 3), abs(frac - 2 / 3)) < 1e-9
-        assert p.corner_clipped == any(nt.clipped(i + a, j + b) for a in (0, 1) for b in (0, 1))
-        assert p.table_v == pytest.approx(nt.table(p.w_lib, p.c_lib))
-        marks.append(p.corner_clipped)
-    assert any(marks) and not all(marks)
+    want = [  # (width ns, load pF, table V, corner written as vdd)
+        (0.04 + 0.04 / 3, 0.005 + 2 * 0.045 / 3, (2 * 1.2 + 4 * 1.6 + 1 * 1.0 + 2 * 1.5) / 9, True),
+        (0.08 + 2 * 0.08 / 3, 0.05 + 0.45 / 3, (2 * 1.5 + 1 * 1.55 + 4 * 1.1 + 2 * 1.4) / 9, False),
+        (0.08 + 0.08 / 3, 0.05 + 0.45 / 3, (4 * 1.5 + 2 * 1.55 + 2 * 1.1 + 1 * 1.4) / 9, False),
+        (0.08 + 0.08 / 3, 0.05 + 2 * 0.45 / 3, (2 * 1.5 + 4 * 1.55 + 1 * 1.1 + 2 * 1.4) / 9, False),
+        (0.08 + 2 * 0.08 / 3, 0.05 + 2 * 0.45 / 3, (1 * 1.5 + 2 * 1.55 + 2 * 1.1 + 4 * 1.4) / 9,
+         False),
+    ]
+    assert [w[2] * 9 for w in want] == pytest.approx([12.8, 11.75, 12.7, 13.1, 12.4])
+    got = [(p.w_lib, p.c_lib, p.table_v, p.corner_clipped) for p in ci.unseen_plan(nt)]
+    assert len(got) == len(want)
+    for g, w in zip(got, want):
+        assert g[:3] == pytest.approx(w[:3], rel=1e-12) and g[3] is w[3], (g, w)
 
 
 def test_flat_tail_rule_edges():
@@ -299,14 +303,16 @@ def test_flat_tail_rule_edges():
 
 
 def test_clipped_head_never_searched():
+    """The checkerboard of a 4x2 table is (0,0), (1,1), (2,0), (3,1). (0,0) has itself at vdd,
+    (1,1) its neighbour (0,1) and itself: clipped heads, named, never searched. (2,0) over
+    1.4 and 1.0 V (0.02 and 0.08 ns) moves 0.4 / 0.06 x 0.05 x 0.04 = 13.3 mV for 5% of its
+    width, (3,1) over 1.5 and 1.3 V moves 0.2 / 0.04 x 0.05 x 0.08 = 20 mV: both at least
+    2 x 1.6 mV, checkable."""
     nt = table([0.01, 0.02, 0.04, 0.08], [0.005, 0.05],
                [[1.6, 1.6], [1.4, 1.6], [1.2, 1.5], [1.0, 1.3]])
     todo, named = ci.width_plan(nt)
-    for i, j in ci.width_points(4, 2):
-        if any(nt.clipped(x, j) for x in {max(i - 1, 0), i, min(i + 1, 3)}):
-            assert (i, j) not in [(a, b) for a, b, _ in todo]
-            assert any(f"(grid {i},{j})" in f.where and f.note == "clipped head, not checkable"
-                       for f in named)
+    assert [(f.where.split("(grid ")[1], f.note) for f in named] == [
+        ("0,0)", "clipped head, not checkable"), ("1,1)", "clipped head, not checkable")]
     assert all(f.kind == NOT_CHECKABLE and f.ok for f in named)
     assert [(i, j) for i, j, _ in todo] == [(2, 0), (3, 1)]
 
@@ -328,16 +334,23 @@ def test_transient_window_and_direction(noise):
     assert t.alters[0] == "alter cload = 5.000000000e-14"
     # F8: points per run are counted whatever the width read: at most 10 + 50 (2 + 1024)
     for w in (1e-11, 2e-8, 2e-5):
-        for allow in ci.ALLOWS:
+        for allow in (2, 16, 128, 1024):
             t = ci.tran_of(arc(noise), VDD, w, 5e-14, 0.9, allow)
             assert t.tstop / t.tmax <= 10 + 50 * (2 + 1024) + 1e-6
+
+
+def end_sample(ext):
+    """The extreme's sample values of a stand-in run, every one the transient asks for: the
+    extreme at the first sample (kx = kl = 0), so the check keeps the sampled extreme."""
+    return {"kx": 0.0, "kl": 0.0, "kr": 1.0, "yl": ext, "yr": ext, "tl": 0.0, "tx": 0.0,
+            "tr": 1e-12}
 
 
 def run_values(p, end, h, noise="VL"):
     """What a transient prints for the VL arc (Y quiet high): departure p, end departure end."""
     q_in = 0.0 if noise == "VL" else VDD
     vin = q_in + max(h, 0.0) if noise == "VL" else q_in - max(h, 0.0)
-    return {"ext": VDD - p, "vend": VDD - end, "vin": vin, "tend": 1e-9}
+    return {"ext": VDD - p, "vend": VDD - end, "vin": vin, "tend": 1e-9, **end_sample(VDD - p)}
 
 
 def test_read_run_rules():
@@ -349,7 +362,9 @@ def test_read_run_rules():
     assert ok and p == pytest.approx(0.5)
     p, ok, why = ci.read_run(a, VDD, 0.9, run_values(0.5, 0.2501 + 0.0, 0.9))
     assert not ok and "back from the peak" in why
-    assert ci.read_run(a, VDD, 0.9, run_values(0.5, 0.0159, 0.9))[1]  # within 1% of its rail
+    # within 1% of its rail, back by less than half (the 1% rule alone: 16.1 mV is in the
+    # noise check runs tests)
+    assert ci.read_run(a, VDD, 0.9, run_values(0.03, 0.0159, 0.9))[1]
     with pytest.raises(CheckError, match="input's extreme"):
         ci.read_run(a, VDD, 0.9, run_values(0.5, 0.0, 0.9, noise="VH"))  # pulsed the wrong way
     v = run_values(0.5, 0.0, 0.9)
@@ -588,13 +603,14 @@ class ModelSession:
                                       re.search(r"\[ (.*) \]", tran.alters[1]).group(1).split())
         w = tp - t0
         assert tran.tmax == pytest.approx(max(1e-12, w / 50)) and t0 == pytest.approx(10 * tran.tmax)
-        assert any(tran.tstop == pytest.approx(t2 + a * w) for a in ci.ALLOWS)
+        assert any(tran.tstop == pytest.approx(t2 + a * w) for a in (2, 16, 128, 1024))
         h = vp - q if self.noise == "VL" else q - vp
         p = model_p(self.noise, h, w / 1e-9, c / 1e-12)
         self.runner.counts.transients += 1
         rail = VDD if self.noise == "VL" else 0.0          # Y quiet high under VL
-        return {"ext": rail - p if self.noise == "VL" else p, "vend": rail,
-                "vin": max(vp, q) if self.noise == "VL" else min(vp, q), "tend": tran.tstop}
+        ext = rail - p if self.noise == "VL" else p
+        return {"ext": ext, "vend": rail, "vin": max(vp, q) if self.noise == "VL" else min(vp, q),
+                "tend": tran.tstop, **end_sample(ext)}
 
 
 @pytest.fixture
@@ -614,7 +630,9 @@ def test_both_checks_pass_on_the_model_table(model):
     unseen = ci.check_immunity_unseen(model.lib, model.kit, model.corner, model.runner, CLASSES)
     for f in unseen:
         print(f.line())
-    assert len(unseen) == 2 * len(ci.unseen_points(10, 3)) and all(f.ok for f in unseen)
+    # a 10x3 table: a walk of 9 points (intervals 0..8 of width) and the last cell's four
+    # pairs, none a repeat (the walk's last point is on load interval 0): 13 per table
+    assert len(unseen) == 2 * 13 and all(f.ok for f in unseen)
     assert sum(f.kind == ONE_SIDED for f in unseen) >= 1
     assert all("written as vdd" in f.note for f in unseen if f.kind == ONE_SIDED)
     assert model.runner.counts.decks == 2
@@ -628,7 +646,8 @@ def test_both_checks_pass_on_the_model_table(model):
     assert len(measured) >= 6 and all(f.ok for f in measured)
     assert any(f.note == "clipped head, not checkable" for f in named)
     assert any(f.note.startswith("flat tail") for f in named)
-    assert len(measured) + len(named) == 2 * len(ci.width_points(10, 3))
+    # the checkerboard of 10x3: even widths at loads 0 and 2, odd widths at load 1: 15 a table
+    assert len(measured) + len(named) == 2 * 15
     assert model.runner.counts.decks == 2 + 4
 
 
@@ -661,6 +680,46 @@ def test_optimistic_table_fails_unseen(model, tmp_path):
     bad = [x for x in f if not x.ok]
     assert bad and all("noise_immunity_low" in x.where and x.kind == TWO_SIDED for x in bad)
     assert not checkrun.worst(f).ok
+
+
+def test_high_and_low_exchanged_fails_unseen_two_sided(model, tmp_path):
+    """Fault 1 on value: the model table with noise_immunity_high and noise_immunity_low
+    exchanged. _low (VL) then holds the VH heights, settled 0.86 V against the check's 0.75 V
+    (0.11 V high, the limit max(5% of 0.75, 20 mV) = 37.5 mV), and _high the VL heights, 0.11 V
+    low: every unseen point of the last cell (width interval 8, load interval 1, on the settled
+    tail, no corner at vdd) of both tables misses two-sided, its line a MISS of immunity-unseen;
+    every other miss is a MISS line too (a point beside a corner at vdd one-sided)."""
+    text = model_lib()
+    assert text.count("noise_immunity_high (") == text.count("noise_immunity_low (") == 1
+    p = tmp_path / "exchanged.lib"
+    p.write_text(text.replace("noise_immunity_high (", "@").replace(
+        "noise_immunity_low (", "noise_immunity_high (").replace("@", "noise_immunity_low ("))
+    f = ci.check_immunity_unseen(p, model.kit, model.corner, model.runner, CLASSES)
+    bad = [x for x in f if not x.ok]
+    for x in bad:
+        print(x.line())
+    assert all(x.line().startswith("MISS immunity-unseen") for x in bad)
+    for group in ("noise_immunity_low", "noise_immunity_high"):
+        last = [x for x in f if group in x.where and "width interval 8" in x.where
+                and "load interval 1" in x.where]
+        assert len(last) == 4, [x.line() for x in last]
+        assert all(x.kind == TWO_SIDED and not x.ok and 0.10 < x.error < 0.12 for x in last)
+    assert not checkrun.worst(f).ok
+
+
+def test_width_check_on_a_table_all_on_the_flat_tail_cannot_run(model, tmp_path, monkeypatch):
+    """A model cell whose height does not change with width (VL 0.75 V, VH 0.86 V everywhere):
+    the F8 pre-check on value passes, but no grid point of either table is checkable (a 5% width
+    change moves no height): the width check cannot run and raises a CheckError saying so,
+    never a pass on the 15 points named as not checkable."""
+    import sys
+    flat = {"VL": 0.75, "VH": 0.86}
+    monkeypatch.setattr(sys.modules[__name__], "model_height", lambda noise, w, c: flat[noise])
+    p = tmp_path / "flat.lib"
+    p.write_text(model_lib())
+    with pytest.raises(CheckError, match="no checkable point among 15 grid points"):
+        ci.check_immunity_width(p, model.kit, model.corner, model.runner, CLASSES)
+    assert all("F8" in s for s in ModelSession.labels)
 
 
 def test_main_log_and_files(model, tmp_path, capsys, monkeypatch):

@@ -36,7 +36,8 @@ Window of each transient (F8, F12): tmax = max(1 ps, w/50), the pulse starts aft
 tmax, tstop = start + 2w + ALLOW * w. The output must have passed its extreme by tstop: back from
 it by at least half its peak departure, or within 1% of vdd of its rail; else the transient runs
 again with the next allowance of 2, 16, 128, 1024 widths (counted), and past the last the check
-fails. The input's own extreme is read back and must be the pulse asked for.
+fails. The input's own extreme is read back and must be the pulse asked for; a run that prints
+fewer values than it asks for fails.
 
 Limits: heights within max(5% of the direct height, 20 mV); widths within 5%. Nothing wider.
 """
@@ -417,7 +418,10 @@ def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path,
                 raise CheckError(f"{a.cell} {a.pin}->{a.output}: {len(gs)} {group} groups, not one")
             if not gs[0].args:
                 raise CheckError(f"{a.cell} {a.pin}->{a.output} {group}: no template named")
-            _noise_template(lib, unq(gs[0].args[0]))
+            try:
+                _noise_template(lib, unq(gs[0].args[0]))
+            except CheckError as exc:
+                raise CheckError(f"{a.cell} {a.pin}->{a.output} {group}: {exc}") from exc
             try:
                 t = table_of(tg, group)
             except (LibertyError, TableError, ValueError, TypeError, KeyError) as exc:
@@ -514,7 +518,10 @@ def read_run(arc: NoiseArc, vdd: float, h: float, v: dict[str, float]) -> tuple[
     d_end = sign * (vend - rail)
     back = p - d_end
     if "kx" in v:
-        p = sign * (extreme(v) - rail)
+        try:
+            p = sign * (extreme(v) - rail)
+        except KeyError as exc:
+            raise CheckError(f"h = {h:.6g} V: the run printed no {exc}") from exc
     if h == 0.0 and (abs(p) > QUIET_FRACTION * vdd or abs(d_end) > QUIET_FRACTION * vdd):
         raise CheckError(f"the quiet run (h = 0) departs {p:.4g} V from the rail, {d_end:.4g} V "
                          f"at the end: more than 1% of vdd (F5)")
@@ -537,11 +544,18 @@ class TableRuns:
         """P(h) at (w, load), with the counted longer windows of ALLOWS."""
         why = ""
         for allow in ALLOWS:
+            tran = tran_of(self.arc, self.vdd, w_s, c_f, h, allow)
             try:
-                v = self.session.run(tran_of(self.arc, self.vdd, w_s, c_f, h, allow))
+                v = self.session.run(tran)
             except TranFailed as exc:
                 raise CheckError(f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V: "
                                  f"{exc}") from exc
+            # every value asked for, or the extreme between samples would be read from fewer
+            missing = [n for n, _ in tran.values if n not in v]
+            if missing:
+                raise CheckError(f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V: the "
+                                 f"run printed {len(tran.values) - len(missing)} of the "
+                                 f"{len(tran.values)} values asked, no {', '.join(missing)}")
             try:
                 p, passed, why = read_run(self.arc, self.vdd, h, v)
             except CheckError as exc:

@@ -16,7 +16,7 @@ from pathlib import Path
 from .corner import Corner
 from .deck import Counts
 from .kit import Kit, KitError, unit_scale
-from .logic import parse_function, state_name
+from .logic import FunctionError, parse_function, state_name
 
 
 class CheckError(RuntimeError):
@@ -152,7 +152,8 @@ def _scale(text: str, base: str) -> float:
 
 
 def lib_units(lib, corner: Corner) -> LibUnits:
-    """The written Liberty's own units, vdd and output thresholds; vdd must be the corner's."""
+    """The written Liberty's own units, vdd and output thresholds; vdd and nom_temperature must
+    be the corner's (the build writes both), a header lacking either fails."""
     def need(name):
         if name not in lib:
             raise CheckError(f"the Liberty header lacks {name}")
@@ -166,6 +167,7 @@ def lib_units(lib, corner: Corner) -> LibUnits:
         volt_v = _scale(vu, "v")
         vdd = float(need("nom_voltage")) * volt_v
         thr = {e: float(need(f"output_threshold_pct_{e}")) for e in ("rise", "fall")}
+        temp = float(need("nom_temperature"))
     except (TypeError, ValueError, IndexError, KeyError) as exc:
         raise CheckError(f"the Liberty header is garbled: {exc}") from exc
     for e, v in thr.items():
@@ -173,9 +175,8 @@ def lib_units(lib, corner: Corner) -> LibUnits:
             raise CheckError(f"output_threshold_pct_{e} = {v} is not a percentage inside 0..100")
     if abs(vdd - corner.vdd) > 1e-6 * corner.vdd:
         raise CheckError(f"nom_voltage {vdd:g} V is not the corner's vdd {corner.vdd:g} V")
-    if "nom_temperature" in lib and abs(float(lib["nom_temperature"]) - corner.temp) > 1e-6:
-        raise CheckError(f"nom_temperature {lib['nom_temperature']} is not the corner's "
-                         f"{corner.temp:g} C")
+    if abs(temp - corner.temp) > 1e-6:
+        raise CheckError(f"nom_temperature {temp:g} is not the corner's {corner.temp:g} C")
     return LibUnits(_scale(tu, "s"), cap_f, volt_v, vdd, thr["rise"], thr["fall"],
                     tu.lstrip("0123456789. "), cap_unit)
 
@@ -259,7 +260,11 @@ def noise_arcs(lib, lib_path: Path, classes: dict, groups: tuple[str, ...],
         for out, pg in pins.items():
             if unq(attr(pg, "direction")) != "output":
                 continue
-            fn = parse_function(unq(attr(pg, "function")))
+            try:
+                fn = parse_function(unq(attr(pg, "function")))
+                fn({p: 0 for p in inputs})     # a name that is no input pin fails here
+            except FunctionError as exc:
+                raise CheckError(f"{name} {out}: {exc}") from exc
             for tg in pg.get_groups("timing"):
                 pin = unq(attr(tg, "related_pin"))
                 if pin not in inputs:

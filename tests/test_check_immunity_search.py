@@ -1,0 +1,94 @@
+"""The own check's search of the failing height, check_immunity.unity_point (architecture, Own
+checks; design review R8, R9, R11), on P(h) written out in closed form: the greater of two
+slope maxima in either order, the first of two crossings in either order, and the band rule's
+floor just inside and just past. The build's search has the same tests in the noise-immunity
+table tests; these are the check's own.
+
+Each P(h) is the integral of a slope made of Gaussian bumps A exp(-((h - m)/s)^2), in closed
+form with erf. The check sees P only, through its central difference over 6 mV: on a bump that
+lowers the peak slope by A d^2 / (12 s^2) (the second-order term of the mean over [h - d/2,
+h + d/2]), 2.1e-4 for s = 0.12 V."""
+import math
+
+import pytest
+
+from stray_pulse import check_immunity as ci
+from stray_pulse.check_immunity import Curve
+
+VDD = 1.6
+STEP = VDD / 1000                        # the check's grid step at this vdd, 1.6 mV
+D = 0.006                                # the check's slope delta, CHECK_DELTA_V
+
+
+def bumps(*bs):
+    """P(h) = integral from 0 to h of the sum of A exp(-((x - m)/s)^2), bs = (A, m, s), ..."""
+    def p(h):
+        return sum(a * s * math.sqrt(math.pi) / 2 * (math.erf((h - m) / s) - math.erf(-m / s))
+                   for a, m, s in bs)
+    return p
+
+
+@pytest.mark.parametrize("first, second", [(0.95, 0.97), (0.97, 0.95)])
+def test_greater_of_two_slope_maxima_in_either_order(first, second):
+    """Two slope maxima under 1, at 0.5 V and 1.1 V (s = 0.12 V, 0.6 V apart: each bump's tail
+    at the other is exp(-25)): no unity-gain point within the rails, and the largest slope named
+    is the greater maximum's, 0.97 (1 - 0.006^2 / (12 x 0.12^2)) = 0.96980 less at most
+    0.97 (0.8 mV / 0.12 V)^2 = 4.3e-5 for the grid (1.1 V is 687.5 steps), at its height within
+    one grid step, whichever comes first."""
+    u = ci.unity_point(Curve(bumps((first, 0.5, 0.12), (second, 1.1, 0.12)), VDD))
+    centre = 0.5 if first > second else 1.1
+    assert not u.found
+    assert abs(u.height - centre) <= STEP, u
+    assert u.slope == pytest.approx(0.96980, abs=1e-4), u
+    assert f"largest slope {u.slope:.4f} at {u.height:.4f} V" in u.why_none()
+
+
+@pytest.mark.parametrize("first, second, k_first", [
+    # slope 1 at 0.5 - 0.1 sqrt(ln 1.2) = 0.457300 V = 285.81 steps: grid point 286
+    (1.2, 1.5, 286),
+    # slope 1 at 0.5 - 0.1 sqrt(ln 1.5) = 0.436324 V = 272.70 steps: grid point 273
+    (1.5, 1.2, 273),
+])
+def test_first_of_two_crossings_in_either_order(first, second, k_first):
+    """Slope bands reaching `first` at 0.5 V and `second` at 1.2 V (s = 0.1 V): the height is
+    the first band's crossing, the lowest grid point at or above it, whether the higher band
+    comes first or second; the second band's crossing (1.2 - 0.1 sqrt(ln 1.5) = 1.136 V, or
+    1.2 - 0.1 sqrt(ln 1.2) = 1.157 V) is never returned. The slope rises through 1 at 8.5 per
+    volt (2 x 0.0427 / 0.1^2) or 12.7 (2 x 0.0637 / 0.1^2): the grid point 0.30 or 0.48 mV
+    above the crossing has about 1.0026 or 1.006, the one below it 0.989 or 0.986, far from 1
+    against the 2e-4 that the central difference moves a slope."""
+    assert 0.5 - 0.1 * math.sqrt(math.log(first)) == pytest.approx(
+        {286: 0.457300, 273: 0.436324}[k_first], abs=1e-6)
+    u = ci.unity_point(Curve(bumps((first, 0.5, 0.1), (second, 1.2, 0.1)), VDD))
+    assert u.found and u.height == pytest.approx(k_first * STEP), u
+    assert u.below < 1.0 <= u.slope
+
+
+def piecewise(slope_at):
+    """P(h) with slope 0.2 except over the sweep interval [0.320, 0.384] V (the sixth of the
+    vdd/25 = 64 mV sweep), where it is `slope_at`: the sweep's secants are 0.2 except that one."""
+    a, b = 0.320, 0.384
+
+    def p(h):
+        return 0.2 * h + (slope_at - 0.2) * (min(max(h, a), b) - a)
+    return p
+
+
+@pytest.mark.parametrize("slope_at, refined", [(0.401, True), (0.399, False)])
+def test_band_floor_just_inside_and_just_past(slope_at, refined):
+    """BAND_FLOOR 0.4: a secant local maximum of 0.401 over [0.320, 0.384] V is swept again every
+    vdd/200 = 8 mV over it and its neighbours [0.256, 0.448] V (24 intervals of 8 mV, the
+    other 22 sweep intervals kept: 46 in all); one of 0.399 is not (the 25 sweep intervals
+    alone). No secant reaches 1 either way."""
+    sw = ci.sweep(Curve(piecewise(slope_at), VDD), VDD)
+    assert sw.first is None
+    inside = [s for a, b, s in zip(sw.pts, sw.pts[1:], sw.sec) if 0.320 <= a and b <= 0.384]
+    assert inside and all(s == pytest.approx(slope_at, abs=1e-9) for s in inside)
+    if refined:
+        assert sw.refined == {5}
+        assert len(sw.sec) == 22 + 24
+        assert [round(h, 6) for h in sw.pts if 0.256 <= h <= 0.448] == [
+            round(0.256 + 0.008 * k, 6) for k in range(25)]
+    else:
+        assert sw.refined == set()
+        assert len(sw.sec) == 25 and len(inside) == 1
