@@ -411,41 +411,105 @@ def test_deck_fills_its_own_template():
 
 
 # -- the whole check on the case Liberty, with records from a stand-in runner -------------------
-class TableRunner:
-    """Answers each entry with the records of an output that follows the case table exactly
-    (the tables' own interpolant): every judged point then agrees, which shows the plan, the
-    deck spec, the replay and the findings fit together without ngspice."""
+# The case Liberty's four tables as written there (index_1 ns, index_2 V, index_3 pF; one pair
+# per (index_1, index_2), index_2 fastest, over index_3), typed here so that the stand-in
+# runner's answers do not come from the check's reader or its interpolant.
+CASE_AXES = ([0.01, 0.1, 1.0], [0.0, 0.6, 1.0, 1.4], [0.0005, 0.05])
+CASE_TABLES = {
+    "VL": ([(0, 0), (0.0105, 0.0087), (0.0865, 0.0543), (0.361, 0.219),
+            (0, 0), (0.0188, 0.0141), (0.154, 0.0952), (0.642, 0.388),
+            (0, 0), (0.024, 0.0176), (0.193, 0.119), (0.8, 0.485)],              # height_low, V
+           [(0, 0), (0.0157, 0.03), (0.0194, 0.037), (0.0231, 0.0439),
+            (0, 0), (0.1106, 0.2104), (0.1362, 0.2589), (0.1618, 0.3075),
+            (0, 0), (0.9231, 1.7541), (1.1362, 2.1589), (1.3493, 2.5637)]),      # width_low, ns
+    "VH": ([(0, 0), (0.0064, 0.0062), (0.0401, 0.0265), (0.2485, 0.1515),
+            (0, 0), (0.0116, 0.0098), (0.0716, 0.0458), (0.442, 0.268),
+            (0, 0), (0.015, 0.0122), (0.09, 0.0572), (0.553, 0.335)],            # height_high, V
+           [(0, 0), (0.0126, 0.0241), (0.0156, 0.0297), (0.0185, 0.0353),
+            (0, 0), (0.0885, 0.1684), (0.109, 0.2072), (0.1295, 0.2461),
+            (0, 0), (0.7385, 1.4034), (0.909, 1.7272), (1.0795, 2.0511)]),       # width_high, ns
+}
+
+
+def by_hand(rows, w, h, c):
+    """Trilinear interpolation written out: on each axis the interval [x0, x1] that holds the
+    coordinate and its fraction t = (x - x0) / (x1 - x0); the value is the sum over the cell's 8
+    corners of the corner's entry times t (upper corner) or 1 - t (lower corner) per axis."""
+    cell = []
+    for x, ax in zip((w, h, c), CASE_AXES):
+        n = next(n for n in range(len(ax) - 1) if ax[n] <= x <= ax[n + 1])
+        cell.append((n, (x - ax[n]) / (ax[n + 1] - ax[n])))
+    (i, ti), (j, tj), (k, tk) = cell
+    total = 0.0
+    for di in (0, 1):
+        for dj in (0, 1):
+            for dk in (0, 1):
+                weight = ((ti if di else 1 - ti) * (tj if dj else 1 - tj) *
+                          (tk if dk else 1 - tk))
+                total += weight * rows[(i + di) * len(CASE_AXES[1]) + j + dj][k + dk]
+    return total
+
+
+def test_interpolant_in_the_last_cell_against_a_hand_calculation():
+    """The last cell of height_low and width_low (index_1 0.1..1 ns, index_2 1..1.4 V, index_3
+    0.0005..0.05 pF; all 8 corners differ) at w = 0.7 ns, h = 1 + 0.4/3 V, load 0.0335 pF, off
+    the grid on all three axes at fractions 2/3, 1/3, 2/3. Height by hand: along the load,
+    0.154/3 + 0.0952*2/3 = 0.1148, 0.642/3 + 0.388*2/3 = 0.472667, 0.193/3 + 0.119*2/3 =
+    0.143667, 0.8/3 + 0.485*2/3 = 0.59; along the height, 0.1148*2/3 + 0.472667/3 = 0.234089 and
+    0.143667*2/3 + 0.59/3 = 0.292444; along the width, 0.234089/3 + 0.292444*2/3 = 0.272993 V
+    (18427/67500). Width likewise: 0.218, 0.258933, 1.818, 2.1589; 0.231644, 1.931633;
+    1.364970 ns (184271/135000). The check's interpolant and by_hand both give them."""
+    _, (low, _) = _read(PROP_LIB)
+    w, h, c = 0.1 + 0.9 * 2 / 3, 1.0 + 0.4 / 3, 0.0005 + 0.0495 * 2 / 3
+    assert low.at(w, h, c) == pytest.approx((18427 / 67500, 184271 / 135000 * 1e-9), rel=1e-12)
+    rows_h, rows_w = CASE_TABLES["VL"]
+    assert by_hand(rows_h, w, h, c) == pytest.approx(18427 / 67500, rel=1e-12)
+    assert by_hand(rows_w, w, h, c) == pytest.approx(184271 / 135000, rel=1e-12)
+
+
+class HandRunner:
+    """Answers each entry with the records of an output whose peak and width are by_hand's
+    interpolation of the case tables typed above at the entry's own W, H and load: every judged
+    finding then holds the check's interpolant against a hand calculation, at every planned
+    point, without ngspice."""
     workers = 2
 
-    def __init__(self, tables):
-        self.tables = {pt.arc.noise: pt for pt in tables}
+    def __init__(self):
         self.counts = Counts()           # what verify.main reads for each check's summary
 
     def run(self, spec):
         noise = "VL" if spec.globals["SIGN"] == "1" else "VH"
-        pt = self.tables[noise]
+        rows_h, rows_w = CASE_TABLES[noise]
         out = {}
         for e in spec.entries:
             w = float(e.values["W"])
             h = float(e.values["H"])
             c = float(re.search(r"alter cload = (\S+)", e.values["ALTERS"]).group(1))
-            peak, width = pt.at(w / 1e-9, h, c / 1e-12)
-            p = PropPoint(e.key, pt.arc, w, h, c)
+            peak = by_hand(rows_h, w / 1e-9, h, c / 1e-12)
+            width = by_hand(rows_w, w / 1e-9, h, c / 1e-12) * 1e-9
+            p = PropPoint(e.key, arc(noise), w, h, c)
             out[e.key] = EntryResult(e.key, True, fake_records(p, dep=peak, width=width))
         return out
 
 
 def test_check_on_case_tables_and_main(tmp_path, capsys, monkeypatch):
-    """check_propagated_unseen: 11 points per pair, a peak and a width finding at each, every
-    judged one within its limit, widths under a 20 mV peak named not checkable. verify.main runs
-    it after immunity-width and prints its summary with the not-checkable count."""
-    _, tables = _read(PROP_LIB)
-    runner = TableRunner(tables)
+    """check_propagated_unseen against the hand-interpolated runner: 11 points per pair, a peak
+    and a width finding at each; every judged finding's table side equals the hand calculation
+    (error under 1e-9 V or ns); the widths under a 20 mV peak named not checkable: those of the
+    first walk point of each pair (w = 0.04 ns, h = 0.4 V, 0.017 pF), whose peaks are by hand
+    (2/3 of the way up the first height interval, from 0) 2/3 * (2/3 * (0.0105*2/3 + 0.0087/3) +
+    (0.0188*2/3 + 0.0141/3)/3) = 8.23 mV for VL and likewise 5.26 mV for VH. verify.main runs it
+    after immunity-width and prints its summary with the not-checkable count; one entry written
+    0.1 V high fails on value."""
+    runner, n_nc = HandRunner(), 2
     f = cp.check_propagated_unseen(PROP_LIB, Kit(), Corner.parse(CORNER), runner, CLASSES)
     assert len(f) == 44 and all(x.ok for x in f)
-    n_nc = sum(x.kind == NOT_CHECKABLE for x in f)
-    assert 0 < n_nc < 22
-    assert all(x.kind == NOT_CHECKABLE for x in f if x.reference == 0.0 and "width" in x.where)
+    judged = [x for x in f if x.kind != NOT_CHECKABLE]
+    assert max(x.error for x in judged) < 1e-9
+    nc = [x for x in f if x.kind == NOT_CHECKABLE]
+    assert len(nc) == n_nc == 2 and all("w=0.04 ns h=0.4 V load=0.017 pf" in x.where for x in nc)
+    assert [x.reference for x in f if "h=0.4 V" in x.where and "_height_" in x.where] == \
+        pytest.approx([0.0082296, 0.0052593], abs=1e-7)
     assert verify.CHECKS.index("propagated-unseen") == verify.CHECKS.index("immunity-width") + 1
 
     from stray_pulse import build

@@ -24,7 +24,7 @@ from .checkrun import (NOT_CHECKABLE, TWO_SIDED, CheckError, Finding, LibUnits, 
 from .corner import Corner
 from .deck import DeckSpec, Entry, Retry, Runner
 from .kit import Kit
-from .liberty import read
+from .liberty import LibertyError, read
 from .table import Table, TableError
 
 # The deck's window (design review F8, F12): tmax = max(1 ps, w/50), the pulse after 10 steps of
@@ -209,6 +209,9 @@ def _prop_table(lib, tg, group: str, label: str) -> Table:
     if not g.args:
         raise CheckError(f"{label} {group}: no template named")
     _prop_template(lib, unq(g.args[0]))
+    lacking = [x for x in ("index_1", "index_2", "index_3", "values") if x not in g]
+    if lacking:
+        raise CheckError(f"{label} {group}: no {', '.join(lacking)}")
     try:
         axes = [[float(x) for x in np.asarray(g.get_array(f"index_{n}"), dtype=float).ravel()]
                 for n in (1, 2, 3)]
@@ -238,6 +241,15 @@ def _prop_sane(pt: PropTable, label: str) -> None:
     for idx, v in np.ndenumerate(pt.height.values):
         if not 0.0 <= v * pt.units.volt_v <= vdd * (1 + 1e-6):
             raise CheckError(f"{label} {g_h}: value {v:g} at {idx} is not a height in [0, vdd]")
+    # S1 clips every height at the threshold departure: one past it was clipped elsewhere
+    thr = threshold_departure(pt.arc, pt.units)
+    edge, pct = (("fall", pt.units.thr_fall_pct) if pt.arc.out_quiet else
+                 ("rise", pt.units.thr_rise_pct))
+    top = float(pt.height.values.max()) * pt.units.volt_v
+    if top > thr + 1e-6 * vdd:
+        raise CheckError(f"{label} {g_h}: a height of {top:g} V is past the threshold departure "
+                         f"{thr:g} V of output_threshold_pct_{edge} = {pct:g}: the table is not "
+                         f"clipped at this Liberty's threshold")
     for idx, v in np.ndenumerate(pt.width.values):
         if v < 0:
             raise CheckError(f"{label} {g_w}: value {v:g} at {idx} is a negative width")
@@ -249,9 +261,13 @@ def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
     propagated_noise_height_low, _width_low, _height_high and _width_high, each once, on a
     propagation_lut_template with variables (input_noise_width, input_noise_height,
     total_output_net_capacitance); axes strictly increasing, index_2 from 0; values finite,
-    heights in [0, vdd], widths not negative; a noise type's height and width on the same axes.
-    Anything else is a CheckError naming cell, pin and group."""
-    lib = read(lib_path)
+    heights in [0, vdd] and none past the threshold departure of the header's output threshold
+    (the clip of S1), widths not negative; a noise type's height and width on the same axes.
+    Anything else, and a file that does not parse, is a CheckError naming cell, pin and group."""
+    try:
+        lib = read(lib_path)
+    except LibertyError as exc:
+        raise CheckError(str(exc)) from exc
     units = lib_units(lib, corner)
     classes = load_noise_classes(classes_path)
     out = []
@@ -327,7 +343,7 @@ def replay_prop(p: PropPoint, units: LibUnits, m: int, measures: dict[str, float
             why = "a record is not a finite number"
         elif not close(r["h"], h_exp, abs_=1e-9):
             why = f"ran height {r['h']:g} V, not {h_exp:g} V"
-        elif not close(r["w"], p.w_s):
+        elif not close(r["w"], p.w_s, abs_=0.0):   # relative: a 1 ps slack is 10% of 10 ps
             why = f"ran width {r['w']:g} s, not {p.w_s:g} s"
         elif not close(r["tstop"], prop_tstop(p.w_s, m)):
             why = f"window {r['tstop']:g} s, not {prop_tstop(p.w_s, m):g} s"
@@ -459,7 +475,10 @@ def _collect(res, by_key: dict, name: str, replay_one) -> dict:
     """Each entry of a check deck replayed; a deck short of its entries, or an entry that failed
     after its retries, fails the check, naming every such entry."""
     if set(res) != set(by_key):
-        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points")
+        lost, other = sorted(set(by_key) - set(res)), sorted(set(res) - set(by_key))
+        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points"
+                         + (f"; none for {', '.join(lost)}" if lost else "")
+                         + (f"; {', '.join(other)} not asked for" if other else ""))
     out, bad = {}, []
     for key, r in res.items():
         if not r.ok:
