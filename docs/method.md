@@ -696,4 +696,4 @@ Every fault of the design review, and what shows its fix in this repository.
 | R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |
 | R12 | F10 at one step rejected correct tables. | the tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 8); `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
 | R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; CI minutes in the closing note of the issue |
-| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders` |
+| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review: fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_check_on_case_tables_and_main`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`, `tests/test_check_prop_edges.py::test_replay_tolerances_just_inside_and_just_past`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_tables_clipped_at_another_threshold_than_the_header`, `test_garbled_or_missing_group`, `test_deck_returning_fewer_or_other_points`, `test_record_missing_a_field`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666) |
