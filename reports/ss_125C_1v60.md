@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit c02e410, 2026-12-21 15:40 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit 4683fdb, 2026-12-21 18:42 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -166,7 +166,7 @@ None in this build: propagated-noise tables are built with `stray-pulse build --
 ## Own checks
 
 - capacitance: 16 figures (16 two-sided), all within the limit; worst sky130_fd_sc_hd__a22oi_2 A2 fall_capacitance: 0.794 % (limit 5)
-- margins: 36 figures (36 two-sided), all within the limit; worst a22oi_2 B2 A1=0,A2=0,B1=1 nml: 5.62e-07 V (limit 0.005)
+- margins: 38 figures (38 two-sided), all within the limit; worst a22oi_2 B2 nml (report; least at A1=1,A2=0,B1=1): 1.81e-05 V (limit 0.005)
 - immunity-unseen: 270 figures (1 not checkable, 178 two-sided, 91 one-sided), all within the limit; worst inv_8 A->Y noise_immunity_low w=0.013333 ns load=0.001519 pf (1/3 of width interval 0, 2/3 of load interval 0): 0.0291 V (limit 0.06024)
 - immunity-width: 1563 figures (1126 not checkable, 426 two-sided, 11 one-sided), all within the limit; worst inv_8 A->Y noise_immunity_low w=0.1 ns load=0.0005 pf (grid 6,0): 2.59 % (limit 5)
 
@@ -181,4 +181,4 @@ Worst of signoff's 70 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 1928 s, wall 1064 s, 2 cores.
+decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 1674 s, wall 942 s, 2 cores.

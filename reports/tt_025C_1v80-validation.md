@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit c02e410, 2026-12-21 15:44 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit 4683fdb, 2026-12-21 18:45 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -101,7 +101,7 @@ Not built at this corner: the build ran with --no-noise (CI builds the noise tab
 ## Own checks
 
 - capacitance: 16 figures (16 two-sided), all within the limit; worst sky130_fd_sc_hd__a22oi_2 A2 fall_capacitance: 0.642 % (limit 5)
-- margins: 36 figures (36 two-sided), all within the limit; worst a22oi_2 B2 A1=1,A2=0,B1=1 nml: 0.000255 V (limit 0.005)
+- margins: 38 figures (38 two-sided), all within the limit; worst a22oi_2 B2 nml (report; least at A1=1,A2=0,B1=1): 0.000254 V (limit 0.005)
 
 ## Sign-off
 
@@ -114,4 +114,4 @@ Worst of signoff's 64 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 431 s, wall 229 s, 2 cores.
+decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 351 s, wall 188 s, 2 cores.
