@@ -141,12 +141,13 @@ def cap_variant(tmp_path, old, new):
 
 
 @pytest.mark.parametrize("old, new, why", [
-    ('capacitive_load_unit(1, "pf");', 'capacitive_load_unit(1, "nf");', "no unit the check reads"),
-    ('capacitive_load_unit(1, "pf");', "", "no capacitive_load_unit"),
+    ('capacitive_load_unit(1, "pf");', 'capacitive_load_unit(1, "uf");', "header is garbled"),
+    ('capacitive_load_unit(1, "pf");', "", "lacks capacitive_load_unit"),
     ("cell_rise (", "cell_fall (", "no cell_rise table"),
     ("rise_capacitance : 0.0164;", 'rise_capacitance : "small";', "rise_capacitance is not a number"),
     ("fall_capacitance : 0.0164;", "", "lacks fall_capacitance"),
     ("nom_voltage : 1.8;", "nom_voltage : 1.6;", "not the corner's vdd"),
+    ("nom_temperature : 25;", "nom_temperature : 125;", "not the corner's 25 C"),
 ])
 def test_capacitance_bad_input_fails_with_reason(tmp_path, old, new, why):
     """Each bad input is a CheckError naming it, before any simulation (no deck run)."""

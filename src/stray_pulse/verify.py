@@ -32,10 +32,10 @@ from .check_margins import check_margins
 # propagated groups back through it
 from .check_propagated import check_propagated_unseen, read_prop_tables  # noqa: F401
 from .checkrun import (NOISE_CLASSES, NOT_CHECKABLE, ONE_SIDED, CheckError, Finding, Spent,
-                       attr, snapshot, unq, worst)
+                       attr, lib_units, snapshot, unq, worst)
 from .corner import Corner
 from .deck import DeckSpec, Entry, Runner
-from .kit import Kit, KitError, unit_scale
+from .kit import Kit
 from .liberty import LibertyError, read
 from .logic import FunctionError, sensitising_states, state_name
 
@@ -50,37 +50,6 @@ def cap_error_pct(liberty: float, second: float) -> float:
     if second <= 0:
         raise CheckError(f"second-method capacitance {second} is not positive")
     return 100.0 * abs(liberty - second) / second
-
-
-CAP_UNITS = {"ff": 1e-15, "pf": 1e-12}
-
-
-def cap_unit_f(lib, lib_path: Path) -> float:
-    """Farads per the Liberty's capacitive_load_unit; a missing or unknown unit fails the check."""
-    if "capacitive_load_unit" not in lib:
-        raise CheckError(f"{lib_path}: no capacitive_load_unit")
-    cu = lib["capacitive_load_unit"]
-    try:
-        scale, unit = float(cu[0]), unq(cu[1]).lower()
-    except (TypeError, ValueError, IndexError) as exc:
-        raise CheckError(f"{lib_path}: capacitive_load_unit {cu!r} is garbled") from exc
-    if unit not in CAP_UNITS or not scale > 0:
-        raise CheckError(f"{lib_path}: capacitive_load_unit ({cu[0]}, {unit}) is no unit the "
-                         f"check reads (ff or pf)")
-    return scale * CAP_UNITS[unit]
-
-
-def lib_vdd_v(lib, lib_path: Path, corner: Corner) -> float:
-    """The Liberty's nom_voltage in volts, which must be the corner's vdd: the second method runs
-    at the corner, so a Liberty of another supply cannot be judged by it."""
-    try:
-        v = float(attr(lib, "nom_voltage")) * unit_scale(unq(attr(lib, "voltage_unit")), "v")
-    except (TypeError, ValueError, KitError) as exc:
-        raise CheckError(f"{lib_path}: nom_voltage or voltage_unit garbled: {exc}") from exc
-    if abs(v - corner.vdd) > 1e-6 * corner.vdd:
-        raise CheckError(f"{lib_path}: nom_voltage {v:g} V is not the corner's vdd "
-                         f"{corner.vdd:g} V")
-    return v
 
 
 def written_cap(pin_group, edge: str, label: str) -> float:
@@ -127,8 +96,9 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
     cells = lib.get_groups("cell")
     if not cells:
         raise CheckError(f"{lib_path}: no cell groups")
-    cap_scale = cap_unit_f(lib, lib_path)
-    lib_vdd_v(lib, lib_path, corner)
+    # the header's units; its nom_voltage and nom_temperature must be the corner's, at which
+    # the second method runs
+    cap_scale = lib_units(lib, corner).cap_f
     findings = []
     for cg in cells:
         name = unq(cg.args[0])

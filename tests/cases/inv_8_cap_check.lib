@@ -8,6 +8,8 @@ library ("inv_8_cap_check") {
     voltage_unit : "1V";
     capacitive_load_unit(1, "pf");
     nom_temperature : 25;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
     nom_voltage : 1.8;
     lu_table_template ("delay_template_2x2") {
         variable_1 : "input_net_transition";

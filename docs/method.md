@@ -252,7 +252,8 @@ this is the capacitance a receiver input presents.
   slower than the build's), charge over swing on the lightest load of the written `cell_rise`
   grid, each edge the largest over the states of the written function; the written
   `rise_capacitance` and `fall_capacitance` each within 5% of its own edge. A Liberty whose
-  `capacitive_load_unit` is not ff or pf, whose `nom_voltage` is not the corner's, whose output
+  `capacitive_load_unit` the checks' header reader does not know, whose `nom_voltage` or
+  `nom_temperature` is not the corner's, whose output
   has no `cell_rise` table, or whose pin lacks a capacitance or holds one that is not a positive
   number fails the check with its reason, before any run.
 
