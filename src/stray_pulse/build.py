@@ -119,6 +119,14 @@ def propagation_wanted(specs: list[str] | None, cells: list[str], infos) -> set[
     return out
 
 
+def noise_and_propagation(ctx: Context, info, case, slews, loads):
+    """An arc's propagated tables and its immunity table from the same runs (design review R8):
+    the immunity table takes the propagated columns' searches wherever its grid meets them."""
+    pt = propagation.build_table(ctx, info, case, slews, loads)
+    it = immunity.build_table(ctx, info, case, slews, loads, seeds=pt.immunity_seeds)
+    return it, pt
+
+
 def build(project: Path, kit: Kit, name: str, validate: bool = False,
           cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
           propagated: list[str] | None = None, log=print,
@@ -162,15 +170,17 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                     not_derived.append((c, f"noise {arc.related_pin}: {exc}"))
                     continue
                 for case in cases:
-                    tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
-                                  lambda info=info, case=case, arc=arc:
-                                  [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
                     if (c, arc.related_pin, case.noise) in wanted:
+                        # one sweep, both tables (design review R8): the propagated table's
+                        # columns are the immunity table's searches where their points meet
                         tasks.append((c, "prop", f"{arc.related_pin} "
                                       f"{propagation.GROUPS[case.noise][0]}",
                                       lambda info=info, case=case, arc=arc:
-                                      [propagation.build_table(ctx, info, case, slews,
-                                                               arc.index_2)]))
+                                      noise_and_propagation(ctx, info, case, slews, arc.index_2)))
+                        continue
+                    tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
+                                  lambda info=info, case=case, arc=arc:
+                                  [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
 
     def run(task):
         c, kind, pin, fn = task
@@ -214,7 +224,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         elif kind == "noise":
             r["noise"].extend(value)
         elif kind == "prop":
-            r["prop"].extend(value)
+            r["noise"].append(value[0])
+            r["prop"].append(value[1])
         else:
             r[kind] = value
 
@@ -242,6 +253,8 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                     f"{w['height']:g}, load {w['load']:g}: peak table {w['table_peak']:.4g} V, "
                     f"direct {w['direct_peak']:.4g} V; width table {w['table_width']:.4g}, direct "
                     f"{w['direct_width']:.4g} ({p.worst_centre_ratio:.2f} of the bound)")
+            for f in p.failures:
+                r["errors"].append(f"{p.case.pin} {p.groups[0]}: {f}")
             if p.axis_ratio > 2.0:
                 r["errors"].append(f"{p.case.pin} {p.groups[0]}: the height axis misses the bound "
                                    f"({p.axis_ratio / 2:.2f} of it) after {p.fills} fill passes")

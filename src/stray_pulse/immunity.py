@@ -140,6 +140,8 @@ class Search:
     contradicted: int = 0            # 1 where the neighbours' bracket did not hold here
     notes: list[str] = field(default_factory=list)
     dsdk: float | None = None        # slope change per grid step across the final bracket
+    s_lo: float | None = None        # the slope measured at k_lo (None at k_lo = 0)
+    s_hi: float | None = None        # the slope measured at k_hi (a crossing), or at k_w
 
     @property
     def k(self) -> int:
@@ -173,20 +175,23 @@ def threshold(ctx: Context, case: Case) -> tuple[str, str, float]:
 class Curve:
     """P(h) of one (width, load), each height one measured run, kept once measured."""
 
-    def __init__(self, peak: Callable[[float], tuple[float, int]], vdd: float,
+    def __init__(self, peak: Callable[[float], tuple], vdd: float,
                  delta: float = DELTA_V):
-        self.peak = peak             # h -> (P, transients it took)
+        self.peak = peak             # h -> (P, transients it took[, the run's width])
         self.vdd = vdd
         self.delta = delta
         self.memo: dict[float, float] = {}
+        self.width: dict[float, float] = {}    # h -> the output's width at half P (propagation)
         self.runs = 0
 
     def P(self, h: float) -> float:
         key = round(h, 12)
         if key not in self.memo:
-            p, n = self.peak(h)
-            self.runs += n
-            self.memo[key] = p
+            got = self.peak(h)
+            self.runs += got[1]
+            self.memo[key] = got[0]
+            if len(got) > 2:
+                self.width[key] = got[2]
         return self.memo[key]
 
     def at(self, k: float) -> float:
@@ -206,7 +211,8 @@ class _BracketBroken(ValueError):
 
 
 def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
-         dsdk: float | None = None, end_known: bool = False) -> Search:
+         dsdk: float | None = None, end_known: bool = False, step: int = SWEEP_STEP,
+         exact_max: bool = False) -> Search:
     """The entry's search from the neighbours' bracket [lo, hi] and a guess of the crossing (and
     of the slope's change per grid step there) from the known entries around it (module
     docstring). end_known: a known entry at a wider pulse on a lighter load has no unity-gain
@@ -230,7 +236,7 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
             contradicted = 1
             notes.append(f"the neighbours' bracket [{lo}, {hi}] did not hold here ({exc}): "
                          f"swept from 0")
-    s = _sweep(curve, notes)
+    s = _sweep(curve, notes, step, exact_max)
     s.contradicted = contradicted
     return s
 
@@ -290,7 +296,8 @@ def _guided(curve: Curve, lo: int, hi: int, guess: int | None, meas: dict[int, f
         if meas[lo] >= 1.0:
             raise _BracketBroken(f"slope {meas[lo]:.4g} at the lower end {lo}")
     d = meas[hi] - meas[lo] if lo in meas else None
-    return Search(lo, hi, curve.runs, swept=swept, bisections=probes, notes=notes, dsdk=d)
+    return Search(lo, hi, curve.runs, swept=swept, bisections=probes, notes=notes, dsdk=d,
+                  s_lo=meas.get(lo) if lo > 0 else None, s_hi=meas[hi])
 
 
 def _secants(curve: Curve, pts: list[int]) -> list[float]:
@@ -314,10 +321,15 @@ def _first_at_least_one(sec: list[float]) -> int | None:
     return next((j for j, s in enumerate(sec) if s >= 1.0), None)
 
 
-def _sweep(curve: Curve, notes: list[str]) -> Search:
+def _sweep(curve: Curve, notes: list[str], step: int = SWEEP_STEP,
+           exact_max: bool = False) -> Search:
+    """The sweep from 0 every `step` grid steps (vdd/16; the propagated tables' columns sweep
+    every vdd/32, architecture, Propagated noise). exact_max: where no crossing exists, the
+    largest slope's height is always searched (golden sections), never an interval's middle:
+    the propagated continuation starts there (design review R9)."""
     pts = [0]
     J = None
-    for k in range(SWEEP_STEP, STEPS + 1, SWEEP_STEP):
+    for k in range(step, STEPS + 1, step):
         pts.append(k)
         if curve.secant(pts[-2], k) >= 1.0:
             J = len(pts) - 2
@@ -341,7 +353,7 @@ def _sweep(curve: Curve, notes: list[str]) -> Search:
         J = _first_at_least_one(sec)
     if J is not None:
         return _crossing(curve, pts[J], pts[J + 1], notes)
-    return _no_crossing(curve, pts, sec, notes)
+    return _no_crossing(curve, pts, sec, notes, exact_max)
 
 
 def _crossing(curve: Curve, a: int, b: int, notes: list[str]) -> Search:
@@ -414,7 +426,8 @@ def _largest_slope(curve: Curve, a: int, b: int, stop_at_one: bool) -> tuple[int
     return k, seen[k]
 
 
-def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str]) -> Search:
+def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str],
+                 exact_max: bool = False) -> Search:
     """No secant reaches 1 (R9): the height of the largest slope among the slope's interior
     maxima and vdd; vdd where the slope rises to the end. The lower end h = 0 is never the
     entry: a slope that is largest at h = 0 and falls from there (the pulse never moves the stage
@@ -435,7 +448,7 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
             return _crossing(curve, pts[-2], STEPS, notes + ["slope reaches 1 at vdd"])
         notes.append("no unity-gain point within the rails: the slope rises to the end (vdd)")
         return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
-    if sec[m] < BAND_FLOOR:
+    if sec[m] < BAND_FLOOR and not exact_max:
         # far from a fold: the largest slope's height to the sweep's resolution
         k = (pts[m] + pts[m + 1]) // 2
         notes.append(f"no unity-gain point within the rails: largest secant {sec[m]:.4f}, "
@@ -447,7 +460,7 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
         return _crossing(curve, a, k, notes + [f"the largest slope reaches 1 near {k}"])
     notes.append(f"no unity-gain point within the rails: largest slope {s:.4f} at "
                  f"{k * curve.vdd / STEPS:.4f} V")
-    return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes)
+    return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes, s_hi=s)
 
 
 # -- runs --------------------------------------------------------------------------------------
@@ -488,22 +501,63 @@ def vertex(ts: tuple[float, float, float], ys: tuple[float, float, float]) -> fl
     return y1 + b * (tv - t1) + a * (tv - t1) ** 2
 
 
+DEP_FLOOR = 1e-4             # of vdd: a departure below has no half level the run resolves: W = 0
+
+
 def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load_last: float,
-         mult: float) -> Tran:
+         mult: float, width: bool = False) -> Tran:
+    """One run of the triangle. With `width` (the propagated tables' runs) it also reads the
+    output's width at half its peak: the half level is the quiet rail moved by half the sampled
+    extreme's departure; ta is the first crossing of it away from the rail and tb the last one
+    back, each linearly interpolated between the samples around it (indices clamped inside the
+    run; width_of() rejects a clamped one)."""
     t0, tp, t2, tstop, tmax = window(ctx, w_lib, load_lib, load_last, mult)
     vp = case.quiet_in + (h if case.sign == "+" else -h)
     out = node(case.output)
     ext = "vecmin" if case.quiet_out > 0 else "vecmax"
     # the samples on either side of the extreme, for its parabola (vertex()), by their index
     ix = f"vecmax((v({out}) eq ext) * vector(length(time)))"
-    return Tran((f"alter cload = {ctx.c_si(load_lib):.9e}",
-                 f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
-                 f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]"),
-                tstop, tmax, (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]"),
-                              ("ix", ix), ("ia", "ix - 1 + (ix eq 0)"),
-                              ("ib", "ix + 1 - (ix eq (length(time) - 1))"),
-                              ("ya", f"v({out})[ia]"), ("yb", f"v({out})[ib]"),
-                              ("ta", "time[ia]"), ("tx", "time[ix]"), ("tb", "time[ib]")))
+    alters = (f"alter cload = {ctx.c_si(load_lib):.9e}",
+              f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
+              f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]")
+    values = (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]"),
+              ("ix", ix), ("ia", "ix - 1 + (ix eq 0)"),
+              ("ib", "ix + 1 - (ix eq (length(time) - 1))"),
+              ("ya", f"v({out})[ia]"), ("yb", f"v({out})[ib]"),
+              ("ta", "time[ia]"), ("tx", "time[ix]"), ("tb", "time[ib]"))
+    if not width:
+        return Tran(alters, tstop, tmax, values)
+    # vectors are made by `let` before the printed values (a printed vector would spoil the
+    # print of the scalars); dd is the departure past the half level, positive inside the glitch
+    sgn = "-1" if case.quiet_out > 0 else "1"
+    lets = (f"let ext = {ext}(v({out}))", f"let hv = ({case.quiet_out:.9g} + ext) / 2",
+            f"let dd = {sgn} * (v({out}) - hv)", "let pos = dd gt 0",
+            "let ii = vector(length(time))")
+    cross = (("n", "length(time)"), ("j1", "vecmin(ii + (1 - pos) * n)"),
+             ("j2", "vecmax(ii * pos)"),
+             ("i1", "j1 - (j1 gt n - 1) * (j1 - n + 1) + (j1 lt 1) * (1 - j1)"),
+             ("i2", "j2 - (j2 gt n - 2) * (j2 - n + 2)"),
+             ("tw1", "time[i1-1] - dd[i1-1] * (time[i1] - time[i1-1]) / "
+                     "(dd[i1] - dd[i1-1] + (dd[i1] eq dd[i1-1]))"),
+             ("tw2", "time[i2] - dd[i2] * (time[i2+1] - time[i2]) / "
+                     "(dd[i2+1] - dd[i2] + (dd[i2+1] eq dd[i2]))"),
+             ("dend", "dd[length(time)-1]"))
+    return Tran(alters, tstop, tmax, (("ext", "ext"),) + values[1:] + cross, measures=lets)
+
+
+def width_of(ctx: Context, case: Case, p: float, v: dict[str, float]) -> float | None:
+    """The output's width at half its peak (seconds) from a width run's values; 0 where the
+    departure is under DEP_FLOOR of vdd; None where the output has not come back inside the half
+    level by the end of the window (a longer window is needed). A crossing clamped at an end of
+    the run, or crossings out of order, is a SearchError."""
+    if p < DEP_FLOOR * ctx.vdd:
+        return 0.0
+    if v["dend"] >= 0.0:
+        return None
+    if not (v["j1"] >= 1 and v["i2"] == v["j2"] and v["i1"] == v["j1"] and v["tw2"] > v["tw1"]):
+        raise SearchError(f"half-level crossings not inside the run (first index {v['j1']:g}, "
+                          f"last {v['j2']:g} of {v['n']:g}; {v['tw1']:.6g} s, {v['tw2']:.6g} s)")
+    return v["tw2"] - v["tw1"]
 
 
 def peak_value(v: dict[str, float]) -> float:
@@ -518,19 +572,28 @@ def peak_value(v: dict[str, float]) -> float:
 
 
 def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: float,
-                 load_lib: float, load_last: float) -> tuple[float, int]:
+                 load_lib: float, load_last: float, width: bool = False) -> tuple:
     """P(h) at (w, load) and the transients it took: the window grows (counted) until the output
     has come back from its extreme by END_BACK of its peak departure, or sits within 1% of vdd
-    of its rail, at the end."""
+    of its rail, at the end. With `width` (the propagated tables): (P, transients, W), P at
+    least 0 (a departure towards the other rail), the window also grown until the output is back
+    inside its half level."""
     n = 0
     for mult in WINDOW_MULTS:
         try:
-            v = session.run(tran(ctx, case, h, w_lib, load_lib, load_last, mult))
+            v = session.run(tran(ctx, case, h, w_lib, load_lib, load_last, mult, width))
         except TranFailed as exc:
             raise SearchError(str(exc)) from exc
         n += 1
         p = departure(case, peak_value(v))
         back = abs(v["vend"] - v["ext"])
+        ended = back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd
+        if width:
+            p = max(p, 0.0)
+            wd = width_of(ctx, case, p, v)
+            if wd is not None and (wd > 0.0 or ended):
+                return p, n, wd
+            continue
         if back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd:
             return p, n
     raise SearchError(f"height {h:.5g} V: output {v['vend']:.4g} V at the end of a window "
@@ -585,6 +648,7 @@ class ImmunityTable:
     bisections: int = 0              # bisection steps of all searches
     notes: dict[str, list[str]] = field(default_factory=dict)   # "w load" -> notes, sweeps only
     cached_runs: int = 0
+    seeded: int = 0                  # entries taken from the propagated table's columns
 
 
 def height(ctx: Context, s: Search) -> float:
@@ -657,9 +721,11 @@ class _Table:
     """The runs of one table: one session, its column h = 0 checks, its searches."""
 
     def __init__(self, ctx: Context, cell: CellInfo, case: Case, load_last: float,
-                 session: Session):
+                 session: Session, seeds: dict | None = None):
         self.ctx, self.cell, self.case, self.load_last = ctx, cell, case, load_last
         self.session = session
+        self.seeds = seeds or {}
+        self.seeded = 0
         self.p0: dict[float, float] = {}
         self.runs = 0
         self.searches: list[Search] = []
@@ -671,6 +737,11 @@ class _Table:
 
     def search(self, w: float, load: float, known: dict) -> Search:
         ctx, case = self.ctx, self.case
+        if (w, load) in self.seeds:
+            # the propagated table's column at this point swept and searched it (design review
+            # R8: one sweep, both tables); its runs are counted there
+            self.seeded += 1
+            return self.seeds[(w, load)]
         try:
             if load not in self.p0:
                 # F5: h = 0 must pass first, else the column's entries fail
@@ -751,14 +822,16 @@ def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict
 
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
-                loads: list[float]) -> ImmunityTable:
+                loads: list[float], seeds: dict | None = None) -> ImmunityTable:
+    """The table; `seeds` are the searches the propagated table's columns made, (w, load) ->
+    Search, taken as they are wherever the table needs that point (design review R8)."""
     w0 = min(nldm_slews)
     widths = [w0 * 2 ** i for i in range(WIDTH_DOUBLINGS)]
     loads = list(loads)
     g, inc = circuit(ctx, cell, case)
     with Session(ctx.runner, f"{cell.short} {case.pin} {case.group}", "glitch_circuit.sp", g,
                  inc) as session:
-        tb = _Table(ctx, cell, case, loads[-1], session)
+        tb = _Table(ctx, cell, case, loads[-1], session, seeds)
         known, widths, settle = base_grid(tb, widths, loads)
         it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)
         # centre checks, a counted number of passes
@@ -836,6 +909,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
     it.bisections = sum(s.bisections for s in tb.searches)
     it.notes = tb.notes
     it.cached_runs = cached
+    it.seeded = tb.seeded
     ctx.runner.log(f"noise {cell.short} {case.pin} {case.group}: {len(widths)}x{len(loads)}, "
                    f"{it.searches} searches ({it.swept} swept from 0), {it.runs} transients "
                    f"({cached} from the cache), {it.passes} centre passes, worst centre "
@@ -900,4 +974,4 @@ def summary(it: ImmunityTable) -> dict:
             "worst_centre_ratio": it.worst_centre_ratio, "entries": it.entries,
             "searches": it.searches, "runs": it.runs, "decks": it.decks,
             "contradicted": it.contradicted, "swept": it.swept, "bisections": it.bisections,
-            "cached_runs": it.cached_runs, "search_notes": it.notes}
+            "cached_runs": it.cached_runs, "seeded": it.seeded, "search_notes": it.notes}

@@ -1,40 +1,50 @@
-"""Propagated noise tables (requirement 5; architecture, Propagated noise; design review F2, F14,
-S1; Shepard and Narayanan, §2.3).
+"""Propagated noise tables continued at unity gain (requirement 5; architecture, Propagated noise;
+design review F2, F14, R8, R9, R10, R13; Shepard and Narayanan, §3.2.1 and §3.2.2).
 
-Per pin, as the immunity tables (design review F1): the triangle is on the related pin alone, the
+Per pin, as the immunity tables (design review F1): the triangle on the related pin alone, the
 other inputs quiet at their preconditioned levels; the same triangle and width convention (height
 h from the quiet rail, width w at half height, base 2w). `_low` is the VL case (input quiet low,
 pulse rising), `_high` the VH case, as noise_immunity_low/high.
 
-The quantity (design review S1): the output's peak departure from its quiet rail, clipped at the
-departure of the header's output threshold, the level that defines failure and also the peak
-exactly at the failure front, so the table is continuous across each (width, load)'s front; an
-entry at the threshold means "fails: see noise_immunity". The propagated width is the time
-between the output's first crossing away from its rail and its last crossing back at half the
-clipped peak. At height 0 no glitch propagates: peak 0 and width 0. A departure under
-DEP_FLOOR x vdd (the decks' relative tolerance on a node voltage) has no crossings to resolve
-and is written with width 0.
+The quantity (R8). At one (w, load), P(h) is the output's peak departure from its quiet rail
+towards the other rail (at least 0) and W(h) its width at half that peak (immunity.width_of). The
+anchor h_a is the failing height of the immunity tables, the first unity-gain point of P, found by
+the same search and resolved further: inside its one-step bracket the crossing by false position
+on the two measured slopes, rounded to vdd/8192. At and below h_a every entry is direct. Above it
+the entries are a continuation where the cell fails (as noise_immunity says), not the switched
+output's peak:
+- peak: P(h_a) + (h - h_a), since dP/dh is 1 at h_a; the continued peak then has a continuous
+  first derivative across the front, and to first order it does not move when h_a moves;
+- width: anchored at W(h_a), its slope from an ordinary least-squares fit over the fit heights
+  h_a - j vdd/64, j = 1..4 (runs of their own, so that every column and the own check fit the
+  same stretch of the curve; never two runs delta apart, R10), either W linear or ln W linear in
+  h (WIDTH_CONTINUATION; the pilot measured both).
+Where P has no unity-gain point within the rails (R9), the anchor is the height of the largest
+slope and the peak is continued with that slope; where the slope rises to the end, or falls from
+h = 0, every entry is direct. A continuation that leaves the physical range (a peak past vdd, a
+linear width at or below 0 by vdd) is a measured failure, reported, never floored.
 
-Axes (design review F2, F14): index_1 the widths, a doubling sequence from the cell's smallest
-NLDM slew up to the first at or past its largest; index_3 the loads, the shipped load axis to
-start with; index_2 the heights, from 0 to vdd, at least the largest
-noise_immunity of the arc over any width and load. One deck per (table, load) sweeps the heights
-k * vdd / UNIFORM at every width and then bisects that width's failure front, FRONT_STEPS steps.
-The height axis is placed from those curves: starting from {0, vdd}, the candidate height
-(k * vdd / AXIS_GRID) nearest the worst point is added while any measured point of any grid
-column is off the axis' interpolant by more than half the bound (2.5% or 10 mV on the peak; 2.5%
-or 1 ps on the width where the peak is at least 20 mV), so heights gather where the curves bend
-and toward the fronts; heights of the axis not yet run are then run at every column (a fill
-pass) and the test repeats, a counted number of times. Width and load are refined by centre
-checks: at the geometric centre of every (width, load) cell a column runs at the axis heights,
-and a cell whose interpolant misses half the bound there at any height gains its geometric
-midpoints in both axes, whose columns run at the axis heights with the front bisection; a
-counted number of passes. A table whose last centre check misses the full bound leaves its cell
-out (build.py). The first table of a build is its pilot, built first and alone (design review
-F14); the pilot of the method document's section 10 did not reach the bound in its passes.
+One sweep, both tables (R8, R13): one session per (arc, noise type, load) runs each width's
+column: h = 0 (F5), the sweep every vdd/32 from 0 to the first interval whose secant reaches 1
+(immunity.find, its band rule and bisection to vdd/1024, every run also reading W), the anchor,
+its fit heights, and the anchor one vdd/8192 step higher with its fit heights (the gate of R10:
+the width continuation's change for one step of h_a must stay under half the width bound). The
+columns' searches are the immunity table's entries at those points (immunity.build_table's
+seeds): no run is made twice.
+
+Axes (F14): widths a doubling sequence from the cell's smallest NLDM slew until the failing
+heights of every load settle (as the immunity tables); loads the shipped load axis; heights from
+0 to vdd, placed from the measured curves (every run below the anchors and the continuations above
+them) so that every measured point is within half the bound of the axis' interpolant; axis heights
+below a column's anchor that it has not run are run (fill passes). Width and load are refined by
+centre checks: at the centre of every (width, load) cell a column runs, and a cell whose
+interpolant misses half the bound at any axis height has its edges' midpoints run; the axis whose
+one-dimensional interpolation misses there gains its midpoint (both where both or neither do), a
+counted number of passes.
 """
 from __future__ import annotations
 
+import math
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -42,285 +52,268 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from . import bench, immunity
-from .bench import Context, fmt
-from .deck import DeckSpec, Entry, EntryFailed, Retry
-from .immunity import Case
+from . import immunity
+from .bench import Context
+from .deck import EntryFailed
+from .immunity import Case, SearchError
 from .kit import CellInfo
 from .logic import state_name
+from .pipe import Session
 from .table import Table
 
 GROUPS = {"VL": ("propagated_noise_height_low", "propagated_noise_width_low"),
           "VH": ("propagated_noise_height_high", "propagated_noise_width_high")}
-MULTS = (1, 4, 16, 64)
 VARIABLES = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
-UNIFORM = 32                 # sweep heights k * vdd / 32
-FRONT_STEPS = 6              # front bisection after the sweep: (vdd / 32) / 64
+SWEEP_STEP = 32              # the column's sweep every vdd/32 (on the immunity grid of vdd/1024)
+ANCHOR_GRID = 8192           # the anchor rounded to vdd/8192 (R10)
+FIT_DIV = 64                 # fit heights h_a - j * vdd/64 ...
+FIT_POINTS = 4               # ... j = 1..4
+MIN_FIT = 2
+WIDTH_CONTINUATION = "log"   # "log": ln W linear in h; "linear": W linear in h
+CONTINUATIONS = ("log", "linear")
 AXIS_GRID = 512              # candidate axis heights k * vdd / 512
 MAX_AXIS = 96                # counted: the height axis never grows past this
-MAX_FILLS = 3                # counted fill passes after each sweep
+MAX_FILLS = 3                # counted placements and fill passes after each grid change
 MAX_PASSES = 3               # counted centre-check passes in width and load
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 HALF_WIDTH_PCT = 2.5
 HALF_WIDTH_S = 1e-12
 JUDGE_WIDTH_V = 0.020        # widths are judged where the peak is at least the peak bound's floor
-DEP_FLOOR = 1e-4             # of vdd: a departure below has no resolvable crossings
-ECHO_V = 2e-5                # a deck's echo of a node voltage: six significant digits
-QUIET_TOL = 0.01             # h = 0: the output within 1% of vdd of its rail (F5)
-# Window after the triangle's base: a base plus a share growing with the load; a run whose output
-# is not back inside half its clipped departure by then runs again in the deck with the allowance
-# four times as long, up to MAX_MULT times (counted); an entry that still fails runs again with
-# method=gear.
-SETTLE_BASE_S = 0.2e-9
-SETTLE_SPAN_S = 3e-9
-MAX_MULT = MULTS[-1]         # allowance multiples 1, 4, 16, 64
 
 
-class PropagationError(ValueError):
-    """A sweep whose ROW records do not follow the deck's rule, or a run that did not finish."""
-
-
-@dataclass
-class Run:
-    h: float                  # volts, departure of the input triangle
-    dep: float                # output peak departure from its quiet rail, volts (unclipped)
-    clipped: float            # dep clipped at the threshold departure
-    width: float              # seconds, at half the clipped departure (0: no glitch)
-
-
-@dataclass
-class Column:
-    w: float                  # library time units
-    load: float               # library capacitance units
-    runs: dict[float, Run] = field(default_factory=dict)     # by height key
-    front: tuple[float, float] | None = None                  # (passed, failed) heights
-
-    def curve(self):
-        hs = sorted(self.runs)
-        return (np.array(hs), np.array([self.runs[h].clipped for h in hs]),
-                np.array([self.runs[h].width for h in hs]), np.array([self.runs[h].dep for h in hs]))
+class ContinuationError(ValueError):
+    """A continuation that cannot be made or leaves the physical range: a measured failure."""
 
 
 def hkey(h: float) -> float:
-    """Heights asked for are keys on a 1 uV grid (every height the build asks for is a multiple
-    of vdd / AXIS_GRID or a bisection midpoint of two keys)."""
-    return round(h, 6)
+    return round(h, 12)
 
 
-def _heights_text(hs) -> str:
-    return " ".join(f"{h:.6f}" for h in hs)
+# -- the continuation (pure) ---------------------------------------------------------------------
+def anchor_height(k_lo: int, k_hi: int, s_lo: float | None, s_hi: float, vdd: float) -> float:
+    """The crossing inside the final bracket [k_lo, k_hi] of the vdd/1024 grid (slope s_lo < 1
+    at k_lo, s_hi >= 1 at k_hi) by false position, rounded to the nearest vdd/8192; the upper end
+    where the lower end is h = 0 (no slope measured there) or the slopes do not bracket 1."""
+    step = vdd / immunity.STEPS
+    if k_lo <= 0 or s_lo is None or not s_lo < 1.0 <= s_hi or k_hi - k_lo != 1:
+        h = k_hi * step
+    else:
+        h = (k_lo + (1.0 - s_lo) / (s_hi - s_lo)) * step
+    return round(h * ANCHOR_GRID / vdd) * vdd / ANCHOR_GRID
 
 
-def threshold_departure(ctx: Context, case: Case) -> float:
-    _, _, vth = immunity.threshold(ctx, case)
-    return abs(vth - case.quiet_out)
+def fit_heights(h_a: float, vdd: float) -> list[float]:
+    """The width continuation's fit heights below the anchor, those above 0."""
+    return [h_a - j * vdd / FIT_DIV for j in range(1, FIT_POINTS + 1) if h_a - j * vdd / FIT_DIV > 0]
 
 
-def window(ctx: Context, w_lib: float, load_lib: float, load_last: float):
-    """Pulse times, the settling allowance after the triangle's base (a base plus a share that
-    grows with the load) and tmax from the pulse edge (F12), never below 1 ps. The deck runs a
-    height again with the allowance four times as long while the output is not back (counted,
-    up to MAX_MULT)."""
-    w = ctx.t_si(w_lib)
-    t0 = immunity.PRE_S
-    t2 = t0 + 2 * w
-    settle = SETTLE_BASE_S + SETTLE_SPAN_S * load_lib / load_last
-    tmax = bench.tmax_for(w)
-    return {"T0": fmt(t0), "TP": fmt(t0 + w), "T2": fmt(t2), "SETTLE": fmt(settle),
-            "TSTEP": fmt(tmax), "TMAX": fmt(tmax), "MAX_MULT": str(MAX_MULT)}, t2, settle
-
-
-def replay(rows: list[list[float]], heights: list[float], front_steps: int, vdd: float,
-           t2: float, settle: float, quiet_out: float, vthdep: float
-           ) -> tuple[dict[float, Run], tuple | None, int]:
-    """An entry's ROW records (h, extreme, crossing away, crossing back, end value, last time,
-    verdict, allowance multiple, tstop) checked against the deck's rule: the heights given, in
-    order, then the front bisection between the last height that passed and the first that failed,
-    front_steps steps. Every run must reach its tstop, t2 + settle x m with m a power of 4 up to
-    MAX_MULT; the h = 0 run must keep the output within 1% of vdd of its rail; every run's output
-    must be back inside half its clipped departure at the end. Returns the runs by height, the
-    front bracket (None when no height failed or none passed) and the transients run (a height
-    run again with a longer allowance counts each time)."""
-    runs: dict[float, Run] = {}
-    hp = hf = None
-    transients = 0
-    n_sweep = len(heights)
-    want_total = n_sweep
-    for n, row in enumerate(rows):
-        if len(row) != 9:
-            raise PropagationError(f"ROW record {row} has {len(row)} values, not 9")
-        h, ext, ta, tb, vend, tend, fl, mult, tstop = row
-        m = int(round(mult))
-        if m != mult or m not in MULTS:
-            raise PropagationError(f"run at h = {h:g} V: allowance multiple {mult:g} is not one of "
-                                   f"{MULTS}")
-        if abs(tstop - (t2 + settle * m)) > 2e-5 * tstop:
-            raise PropagationError(f"run at h = {h:g} V: tstop {tstop:g} s, the rule gives "
-                                   f"{t2 + settle * m:g} s")
-        transients += MULTS.index(m) + 1
-        if n < n_sweep:
-            want = heights[n]
-        else:
-            if hp is None or hf is None:
-                raise PropagationError(f"run {n} after a sweep with no front")
-            want = (hp + hf) / 2
-        # the echo prints six significant digits; the run is keyed by the height asked for
-        if abs(h - want) > 5e-6 * max(1.0, abs(want)):
-            raise PropagationError(f"run {n} at h = {h:g} V, the rule gives {want:g} V")
-        h = want
-        if tend < tstop * (1 - 2e-5):
-            raise PropagationError(f"run at h = {h:g} V ended at {tend:g} s before {tstop:g} s")
-        dep = abs(ext - quiet_out)
-        clipped = min(dep, vthdep)
-        if n == 0 and h == 0.0:
-            if dep > QUIET_TOL * vdd or abs(vend - quiet_out) > QUIET_TOL * vdd:
-                raise PropagationError(f"h = 0: output departs {dep:.4g} V from its rail (F5)")
-        # the deck measures crossings where its unrounded departure reaches the floor, and
-        # echoes 0 0 where it does not; the echo carries six significant digits (1e-5 V at vdd)
-        measured = not (ta == 0.0 and tb == 0.0)
-        if measured != (dep >= DEP_FLOOR * vdd) and abs(dep - DEP_FLOOR * vdd) > ECHO_V:
-            raise PropagationError(f"run at h = {h:g} V: crossings {'' if measured else 'not '}"
-                                   f"measured at a departure of {dep:.4g} V (floor "
-                                   f"{DEP_FLOOR * vdd:.4g} V)")
-        if measured:
-            if not ta > 0 or not tb > ta:
-                raise PropagationError(f"run at h = {h:g} V: crossings {ta:g} s, {tb:g} s out of order")
-            if abs(vend - quiet_out) >= clipped / 2:
-                raise PropagationError(f"run at h = {h:g} V: output {vend:.4g} V at the end is not "
-                                       f"back inside half its clipped departure ({clipped:.4g} V)")
-            width = tb - ta
-        else:
-            width = 0.0
-        if fl not in (0.0, 1.0):
-            raise PropagationError(f"run at h = {h:g} V: verdict {fl:g} is not 0 or 1")
-        fails = bool(fl)
-        # the deck judged the unrounded extreme; its echo carries six significant digits
-        if fails != (dep >= vthdep) and abs(dep - vthdep) > ECHO_V:
-            raise PropagationError(f"run at h = {h:g} V: verdict {fl:g} does not follow from the "
-                                   f"departure {dep:.6g} V against {vthdep:.6g} V")
-        if n < n_sweep:
-            if hf is None:
-                if fails:
-                    hf = h
-                else:
-                    hp = h
-        else:
-            if fails:
-                hf = h
-            else:
-                hp = h
-        runs[hkey(h)] = Run(h, dep, clipped, width)
-        if n == n_sweep - 1 and hp is not None and hf is not None:
-            want_total = n_sweep + front_steps
-    if len(rows) != want_total:
-        raise PropagationError(f"{len(rows)} runs, the rule gives {want_total}")
-    return runs, ((hp, hf) if hp is not None and hf is not None else None), transients
-
-
-def _spec(ctx: Context, cell: CellInfo, case: Case, name: str, entries) -> DeckSpec:
-    g = ctx.globals(cell, f"{cell.name} {GROUPS[case.noise][0]} of {case.pin} at "
-                          f"{ctx.corner.name}", case.output)
-    ext, _, _ = immunity.threshold(ctx, case)
-    high_out = case.quiet_out > 0.5 * ctx.vdd
-    g.update({
-        "STATIC": "\n".join(bench.level_alters(cell, case.state, ctx.vdd, skip=case.pin))
-        or "* no side inputs",
-        "QUIET": f"{case.quiet_in:g}", "SIGN": case.sign, "PINL": case.pin.lower(),
-        "EXTREME": ext, "QOUT": f"{case.quiet_out:g}",
-        "VTHDEP": f"{threshold_departure(ctx, case):.6g}",
-        "DEP_FLOOR": f"{DEP_FLOOR * ctx.vdd:.6g}",
-        "AWAY_SIGN": "-" if high_out else "+", "AWAY": "fall" if high_out else "rise",
-        "BACK": "rise" if high_out else "fall"})
-    return DeckSpec(name, "prop_sweep.sp", g, entries, ctx.includes(cell))
+def lsq_slope(xs, ys) -> float:
+    x = np.asarray(xs, dtype=float)
+    y = np.asarray(ys, dtype=float)
+    if len(x) < 2 or np.ptp(x) == 0:
+        raise ContinuationError(f"a least-squares slope needs two heights, not {len(x)}")
+    xm = x - x.mean()
+    return float((xm * (y - y.mean())).sum() / (xm * xm).sum())
 
 
 @dataclass
-class _Counter:
-    decks: int = 0
-    runs: int = 0
-    columns: int = 0
-    lock: threading.Lock = field(default_factory=threading.Lock)
+class Anchor:
+    """Where a column's continuation starts: height, the run there (P, W), the peak's slope and
+    the width's fitted slopes (both forms)."""
+    h: float
+    p: float
+    w: float
+    s: float                         # the continued peak's slope: 1 at a crossing (R8)
+    fit: list[tuple[float, float]]   # (height, W) of the fit heights used
+    b: dict[str, float]              # "linear": dW/dh (s/V); "log": d ln W/dh (1/V)
+    crossing: bool
+
+    def peak(self, h: float) -> float:
+        return self.p + self.s * (h - self.h)
+
+    def width(self, h: float, mode: str = WIDTH_CONTINUATION) -> float:
+        if mode == "linear":
+            return self.w + self.b["linear"] * (h - self.h)
+        if mode == "log":
+            return self.w * math.exp(self.b["log"] * (h - self.h))
+        raise ValueError(f"no width continuation {mode!r}: {CONTINUATIONS}")
+
+    def out_of_range(self, vdd: float, mode: str = WIDTH_CONTINUATION) -> str | None:
+        """Why the continuation leaves the physical range by vdd, or None (both forms are
+        monotone in h, so the end decides)."""
+        if self.peak(vdd) > vdd * (1 + 1e-9):
+            return (f"the continued peak reaches {self.peak(vdd):.4g} V at vdd, past vdd "
+                    f"(anchor {self.h:.5f} V, P {self.p:.4g} V, slope {self.s:.4g})")
+        if self.width(vdd, mode) <= 0.0:
+            zero = self.h - self.w / self.b["linear"]
+            return (f"the {mode} width continuation reaches 0 at {zero:.4f} V, below vdd "
+                    f"(anchor {self.h:.5f} V, W {self.w * 1e12:.4g} ps, slope "
+                    f"{self.b['linear'] * 1e12 * 1e-3:.4g} ps/mV)")
+        return None
 
 
-def run_columns(ctx: Context, cell: CellInfo, case: Case, jobs, load_last: float,
-                counter: _Counter, label: str, per_load: bool = False
-                ) -> dict[tuple[float, float], Column]:
-    """Runs columns (w, load, heights, front_steps), each column one entry. With per_load (the
-    sweep, design review F14) one deck per load; otherwise the columns are dealt round the
-    runner's workers, one deck each, so that a pass costs few model loads. The decks run side by
-    side; failed entries run again with method=gear (counted). Raises EntryFailed naming every
-    column that still fails."""
-    if per_load:
-        groups: dict = {}
-        for j in jobs:
-            groups.setdefault(j[1], []).append(j)
-        parts_in = [g for _, g in sorted(groups.items())]
-    else:
-        n = max(1, min(ctx.runner.workers, len(jobs)))
-        parts_in = [jobs[k::n] for k in range(n)]
-    parts_in = [g for g in parts_in if g]
-    with ThreadPoolExecutor(max_workers=max(1, len(parts_in))) as ex:
-        parts = list(ex.map(lambda g: _run_group(ctx, cell, case, g[1], load_last, counter,
-                                                 f"{label}/{g[0]}"),
-                            [(f"load {g[0][1]:g}" if per_load else f"part {k + 1} of "
-                              f"{len(parts_in)}", g) for k, g in enumerate(parts_in)]))
-    out, failed = {}, []
-    for got, left in parts:
-        out.update(got)
-        failed += left
-    if failed:
-        raise EntryFailed(f"{cell.name} {GROUPS[case.noise][0]} {case.pin} at "
-                          f"{ctx.corner.name} ({label}):\n  " + "\n  ".join(failed))
-    return out
+def make_anchor(h_a: float, s_a: float, crossing: bool, runs: dict[float, tuple[float, float]],
+                vdd: float) -> Anchor:
+    """The anchor from the runs at h_a and at its fit heights (height key -> (P, W)); the fit
+    leaves out heights whose P is under the width floor (no half level to resolve). Fewer than
+    MIN_FIT heights left is a ContinuationError."""
+    try:
+        p, w = runs[hkey(h_a)]
+    except KeyError:
+        raise ContinuationError(f"no run at the anchor {h_a:.6f} V") from None
+    fit = []
+    for h in fit_heights(h_a, vdd):
+        if hkey(h) not in runs:
+            raise ContinuationError(f"no run at the fit height {h:.6f} V")
+        ph, wh = runs[hkey(h)]
+        if ph >= immunity.DEP_FLOOR * vdd and wh > 0:
+            fit.append((h, wh))
+    if len(fit) < MIN_FIT or w <= 0:
+        raise ContinuationError(f"the width continuation at {h_a:.5f} V has {len(fit)} fit "
+                                f"heights with a width (at least {MIN_FIT}) and W {w:.4g} s at "
+                                f"the anchor")
+    hs = [h for h, _ in fit]
+    b = {"linear": lsq_slope(hs, [x for _, x in fit]),
+         "log": lsq_slope(hs, [math.log(x) for _, x in fit])}
+    return Anchor(h_a, p, w, s_a, fit, b, crossing)
 
 
-def _run_group(ctx: Context, cell: CellInfo, case: Case, cols, load_last: float,
-               counter: _Counter, label: str):
-    vthdep = threshold_departure(ctx, case)
-    out: dict[tuple[float, float], Column] = {}
-    reasons = {}
-    todo = list(cols)
-    for options, note in ((bench.OPTIONS, "first run"),
-                          (bench.OPTIONS + " method=gear", "retry 1 of 1: method=gear")):
-        if not todo:
-            break
-        ents, meta = [], {}
-        for n, (w, l, hs, fs) in enumerate(todo):
-            vals, t2, settle = window(ctx, w, l, load_last)
-            key = f"c{n}"
-            meta[key] = (w, l, hs, fs, t2, settle)
-            ents.append(Entry(key, {**vals, "LOAD": fmt(ctx.c_si(l)),
-                                    "HEIGHTS": _heights_text(hs), "FRONT_STEPS": str(fs)},
-                              ["runs"], "tran", t2 + settle))
-        spec = _spec(ctx, cell, case, f"{ctx.corner.name}/{cell.short}/{case.pin}/"
-                     f"{GROUPS[case.noise][0]}/{label}", ents)
-        spec.globals["OPTIONS"] = options
-        spec.globals["RETRY_NOTE"] = note
-        res = ctx.runner.run(spec)
-        left = []
-        for key, (w, l, hs, fs, t2, settle) in meta.items():
-            r = res[key]
-            try:
-                if not r.ok:
-                    raise PropagationError(r.reason)
-                runs, front, n_tr = replay(r.rows.get("run", []), hs, fs, ctx.vdd, t2, settle,
-                                           case.quiet_out, vthdep)
-            except PropagationError as exc:
-                reasons[(w, l)] = f"{note}: {exc}"
-                ctx.runner.log(f"  {label} width {w:g} load {l:g}: {note}: {exc}")
-                left.append((w, l, hs, fs))
-                continue
-            out[(w, l)] = Column(w, l, runs, front)
-            with counter.lock:
-                counter.runs += n_tr
-                counter.columns += 1
-        with counter.lock:
-            counter.decks += 1
-        todo = left
-    return out, [f"width {w:g} load {l:g}: {reasons[(w, l)]}" for w, l, _, _ in todo]
+def step_change(a: Anchor, a2: Anchor, vdd: float, mode: str = WIDTH_CONTINUATION) -> float:
+    """The width continuation's change for one vdd/8192 step of the anchor (R10), as a share of
+    half the width bound, the larger at the higher anchor and at vdd (each form is monotone in h,
+    so the difference of two is largest at an end)."""
+    worst = 0.0
+    for h in (a2.h, vdd):
+        w1, w2 = a.width(h, mode), a2.width(h, mode)
+        worst = max(worst, abs(w2 - w1) / max(HALF_WIDTH_PCT / 100 * abs(w1), HALF_WIDTH_S))
+    return worst
 
 
+# -- a column: one (width, load) ---------------------------------------------------------------
+@dataclass
+class Column:
+    w: float                         # library time units
+    load: float                      # library capacitance units
+    search: immunity.Search
+    runs: dict[float, tuple[float, float]]      # height key -> (P volts, W seconds)
+    anchor: Anchor | None
+    anchor2: Anchor | None           # one vdd/8192 step higher (R10's gate)
+    transients: int = 0
+    failure: str | None = None       # a continuation out of range, or past R10's gate
+
+    def value(self, h: float, mode: str = WIDTH_CONTINUATION) -> tuple[float, float]:
+        """(P, W) at h: the run at h at or below the anchor, the continuation above it."""
+        if self.anchor is not None and h > self.anchor.h + 1e-12:
+            return self.anchor.peak(h), self.anchor.width(h, mode)
+        try:
+            return self.runs[hkey(h)]
+        except KeyError:
+            raise KeyError(f"column w={self.w:g} load={self.load:g} has no run at {h:.6f} V") from None
+
+    def direct_limit(self) -> float:
+        return self.anchor.h if self.anchor is not None else math.inf
+
+    def missing(self, heights) -> list[float]:
+        top = self.direct_limit()
+        return [h for h in heights if h <= top + 1e-12 and hkey(h) not in self.runs]
+
+    def truth(self, vdd: float, mode: str = WIDTH_CONTINUATION) -> list[tuple[float, float, float]]:
+        """Every measured (h, P, W) at or below the anchor, and the continuation at the sweep
+        heights above it: what the height axis must follow."""
+        top = self.direct_limit()
+        pts = [(h, p, w) for h, (p, w) in self.runs.items() if h <= top + 1e-12]
+        if self.anchor is not None:
+            for k in range(SWEEP_STEP, immunity.STEPS + 1, SWEEP_STEP):
+                h = k * vdd / immunity.STEPS
+                if h > top:
+                    pts.append((h, *self.value(h, mode)))
+        return sorted(pts)
+
+
+def _runs_of(curve: immunity.Curve) -> dict[float, tuple[float, float]]:
+    return {k: (max(p, 0.0), curve.width.get(k, 0.0)) for k, p in curve.memo.items()
+            if k == 0.0 or k in curve.width}
+
+
+class LoadRuns:
+    """The runs of one load of one table: one ngspice session (the immunity tables' circuit, so
+    it shares their cache), its h = 0 run first (F5)."""
+
+    def __init__(self, ctx: Context, cell: CellInfo, case: Case, load: float, load_last: float,
+                 session: Session):
+        self.ctx, self.cell, self.case = ctx, cell, case
+        self.load, self.load_last, self.session = load, load_last, session
+        self.p0: float | None = None
+        self.transients = 0
+
+    def curve(self, w: float) -> immunity.Curve:
+        ctx, case = self.ctx, self.case
+        if self.p0 is None:
+            self.p0 = immunity.quiet_check(ctx, self.session, case, w, self.load, self.load_last)
+            self.transients += 1
+        c = immunity.Curve(lambda h: immunity.measure_peak(ctx, self.session, case, h, w,
+                                                           self.load, self.load_last, width=True),
+                           ctx.vdd)
+        c.memo[0.0] = self.p0
+        c.width[0.0] = 0.0
+        return c
+
+    def column(self, w: float) -> Column:
+        """A column: the sweep, the search of the failing height, the anchors and fit heights."""
+        vdd = self.ctx.vdd
+        curve = self.curve(w)
+        s = immunity.find(curve, step=SWEEP_STEP, exact_max=True)
+        anchors, failure = [], None
+        if not s.clipped:
+            h_a = anchor_height(s.k_lo, s.k_hi, s.s_lo, s.s_hi, vdd)
+            s_a, crossing = 1.0, True
+        elif s.k_w is not None and 0 < s.k_w < immunity.STEPS and s.s_hi is not None:
+            h_a, s_a, crossing = s.k_w * vdd / immunity.STEPS, s.s_hi, False
+        else:
+            h_a = None
+        if h_a is not None:
+            for h in (h_a, h_a + vdd / ANCHOR_GRID):
+                if h > vdd:
+                    break
+                for x in [h] + fit_heights(h, vdd):
+                    curve.P(x)
+                try:
+                    anchors.append(make_anchor(h, s_a, crossing, _runs_of(curve), vdd))
+                except ContinuationError as exc:
+                    failure = failure or str(exc)
+        col = Column(w, self.load, s, _runs_of(curve), anchors[0] if anchors else None,
+                     anchors[1] if len(anchors) > 1 else None, curve.runs)
+        if h_a is not None and col.anchor is None:
+            col.failure = failure
+        elif col.anchor is not None:
+            col.failure = col.anchor.out_of_range(vdd)
+            if col.failure is None and col.anchor2 is not None:
+                r = step_change(col.anchor, col.anchor2, vdd)
+                if r > 1.0:
+                    col.failure = (f"the width continuation moves {r:.2f} times half the width "
+                                   f"bound for one vdd/{ANCHOR_GRID} step of the anchor "
+                                   f"{col.anchor.h:.5f} V (design review R10)")
+        self.transients += curve.runs
+        return col
+
+    def fill(self, col: Column, heights: list[float]) -> int:
+        """Runs the heights at or below the column's anchor that it lacks."""
+        need = col.missing(heights)
+        if not need:
+            return 0
+        n = 0
+        for h in need:
+            p, k, w = immunity.measure_peak(self.ctx, self.session, self.case, h, col.w,
+                                            self.load, self.load_last, width=True)
+            col.runs[hkey(h)] = (max(p, 0.0), w)
+            n += k
+        self.transients += n
+        col.transients += n
+        return n
+
+
+# -- the table --------------------------------------------------------------------------------
 def peak_half_bound(x: float) -> float:
     return max(HALF_BOUND_PCT / 100 * x, HALF_BOUND_V)
 
@@ -329,54 +322,34 @@ def width_half_bound(x_s: float) -> float:
     return max(HALF_WIDTH_PCT / 100 * x_s, HALF_WIDTH_S)
 
 
-def point_ratio(direct: Run, table_peak: float, table_width: float) -> float:
+def point_ratio(p: float, w: float, table_p: float, table_w: float) -> float:
     """The larger of the peak and width errors as a share of half their bounds; the width counts
     where the direct peak is at least JUDGE_WIDTH_V."""
-    r = abs(table_peak - direct.clipped) / peak_half_bound(direct.clipped)
-    if direct.clipped >= JUDGE_WIDTH_V:
-        r = max(r, abs(table_width - direct.width) / width_half_bound(direct.width))
+    r = abs(table_p - p) / peak_half_bound(p)
+    if p >= JUDGE_WIDTH_V:
+        r = max(r, abs(table_w - w) / width_half_bound(w))
     return r
 
 
-def axis_error(cols, axis: list[float]) -> tuple[float, tuple | None]:
-    """Worst share of half the bound between a column's measured points and the interpolant of
-    its values at the axis heights, over every grid column; the columns must hold every axis
-    height. Returns (ratio, (w, load, h))."""
-    worst, where = 0.0, None
-    for c in cols:
-        hs, p, wd, _ = c.curve()
-        missing = [h for h in axis if hkey(h) not in c.runs]
-        if missing:
-            raise PropagationError(f"column w={c.w:g} load={c.load:g} lacks axis heights {missing[:3]}")
-        pa = [c.runs[hkey(h)].clipped for h in axis]
-        wa = [c.runs[hkey(h)].width for h in axis]
-        for h in hs:
-            r = point_ratio(c.runs[hkey(h)], float(np.interp(h, axis, pa)),
-                            float(np.interp(h, axis, wa)))
-            if r > worst:
-                worst, where = r, (c.w, c.load, float(h))
-    return worst, where
-
-
-def place_axis(cols, axis: list[float], vdd: float) -> list[float]:
-    """Adds candidate heights (k * vdd / AXIS_GRID) to the axis until every measured point of
-    every column is within half the bound of the interpolant through the column's piecewise
-    linear curve at the axis heights, or the axis holds MAX_AXIS heights. Values at axis heights
-    not yet run are read from the curve for this placement only; they are run before any table
-    value is taken (fill passes)."""
+def place_axis(cols: list[Column], axis: list[float], vdd: float) -> list[float]:
+    """Adds candidate heights (k * vdd / AXIS_GRID) to the axis, each the one nearest the worst
+    point, until every point of every column's truth is within half the bound of the
+    interpolant through the column's values at the axis heights, or the axis holds MAX_AXIS
+    heights. Axis values not yet run are read from the truth's piecewise-linear curve for this
+    placement only; they are run before any table value is taken (fill passes)."""
     grid = np.arange(AXIS_GRID + 1) * vdd / AXIS_GRID
     axis = sorted({hkey(h) for h in axis})
-    curves = [c.curve() for c in cols]
+    truths = [np.array(c.truth(vdd)) for c in cols]
     while len(axis) < MAX_AXIS:
         worst, where = 0.0, None
-        for c, (hs, p, wd, _) in zip(cols, curves):
-            pa = np.interp(axis, hs, p)
-            wa = np.interp(axis, hs, wd)
-            for h in hs:
-                r = point_ratio(c.runs[hkey(h)], float(np.interp(h, axis, pa)),
-                                float(np.interp(h, axis, wa)))
+        for t in truths:
+            hs, p, w = t[:, 0], t[:, 1], t[:, 2]
+            pa, wa = np.interp(axis, hs, p), np.interp(axis, hs, w)
+            tp, tw = np.interp(hs, axis, pa), np.interp(hs, axis, wa)
+            for n in range(len(hs)):
+                r = point_ratio(p[n], w[n], tp[n], tw[n])
                 if r > worst:
-                    worst, where = r, h
+                    worst, where = r, hs[n]
         if worst <= 1.0:
             break
         for g in grid[np.argsort(np.abs(grid - where), kind="stable")]:
@@ -391,9 +364,9 @@ def place_axis(cols, axis: list[float], vdd: float) -> list[float]:
 @dataclass
 class PropTable:
     case: Case
-    height: Table             # widths x heights x loads -> volts (clipped peak)
-    width: Table              # widths x heights x loads -> library time units
-    vthdep: float
+    height: Table | None             # widths x heights x loads -> volts
+    width: Table | None              # widths x heights x loads -> library time units
+    mode: str = WIDTH_CONTINUATION
     passes: int = 0
     fills: int = 0
     centre_checks: list[dict] = field(default_factory=list)
@@ -402,151 +375,289 @@ class PropTable:
     runs: int = 0
     decks: int = 0
     columns: int = 0
-    seconds: float = 0.0                 # wall time of the table's build
-    fronts: int = 0                      # grid columns with a failure front inside the axis
+    seconds: float = 0.0
+    fronts: int = 0                      # grid columns with a unity-gain point within the rails
+    failures: list[str] = field(default_factory=list)   # continuations out of range or gate
+    step_worst: float = 0.0              # R10's gate: the worst one-step change, of half the bound
+    per_entry: float = 0.0               # transients per written entry
+    immunity_seeds: dict = field(default_factory=dict)  # (w, load) -> Search, for build_table
 
     @property
     def groups(self) -> tuple[str, str]:
         return GROUPS[self.case.noise]
 
 
-def mid(a: float, b: float) -> float:
-    """The geometric midpoint of an interval of a positive axis: widths and loads span decades,
-    and the peak falls roughly as 1/load where the output is slower than the pulse, bending most
-    at the interval's low end, which a geometric split narrows more than a linear one."""
-    return float(np.sqrt(a * b))
-
-
-def base_axes(nldm_slews: list[float], loads: list[float]) -> tuple[list[float], list[float]]:
-    """Widths w0 * 2**i from the smallest NLDM slew to the first at or past the largest; loads
-    the shipped load axis."""
-    w0, w_end = min(nldm_slews), max(nldm_slews)
-    widths = [w0]
-    while widths[-1] < w_end * (1 - 1e-9):
-        widths.append(widths[-1] * 2)
-    return widths, sorted(set(loads))
-
-
-def _tables(ctx: Context, case: Case, known, widths, axis, loads):
+def _tables(ctx: Context, known, widths, axis, loads, mode=WIDTH_CONTINUATION):
     pv = np.zeros((len(widths), len(axis), len(loads)))
     wv = np.zeros_like(pv)
     for i, w in enumerate(widths):
         for j, l in enumerate(loads):
             c = known[(w, l)]
             for k, h in enumerate(axis):
-                r = c.runs[hkey(h)]
-                pv[i, k, j] = r.clipped
-                wv[i, k, j] = ctx.t_lib(r.width)
+                p, wd = c.value(h, mode)
+                pv[i, k, j] = p
+                wv[i, k, j] = ctx.t_lib(wd)
     axes = [list(widths), list(axis), list(loads)]
     return Table(axes, pv, list(VARIABLES), "V"), Table(axes, wv, list(VARIABLES), "time")
+
+
+class _Build:
+    """The sessions of one table, one per load, kept open across passes."""
+
+    def __init__(self, ctx: Context, cell: CellInfo, case: Case, load_last: float):
+        self.ctx, self.cell, self.case, self.load_last = ctx, cell, case, load_last
+        self.loads: dict[float, LoadRuns] = {}
+        self.sessions: list[Session] = []
+        self.lock = threading.Lock()
+        g, inc = immunity.circuit(ctx, cell, case)
+        self.g, self.inc = g, inc
+
+    def load_runs(self, load: float) -> LoadRuns:
+        with self.lock:
+            if load not in self.loads:
+                s = Session(self.ctx.runner, f"{self.cell.short} {self.case.pin} "
+                            f"{GROUPS[self.case.noise][0]} load {load:g}", "glitch_circuit.sp",
+                            self.g, self.inc)
+                self.sessions.append(s)
+                self.loads[load] = LoadRuns(self.ctx, self.cell, self.case, load, self.load_last,
+                                            s)
+            return self.loads[load]
+
+    def where(self, w, load) -> str:
+        return (f"{self.cell.name} {GROUPS[self.case.noise][0]} {self.case.pin} at "
+                f"{self.ctx.corner.name}, width {w:g}, load {load:g}")
+
+    def by_load(self, jobs: dict[float, list], fn):
+        """fn(LoadRuns, item) for each load's items in order, the loads side by side."""
+        def one(load):
+            lr = self.load_runs(load)
+            out = []
+            for item in jobs[load]:
+                try:
+                    out.append(fn(lr, item))
+                except (SearchError, ContinuationError) as exc:
+                    w = item.w if isinstance(item, Column) else item
+                    raise EntryFailed(f"{self.where(w, load)}: {exc}") from exc
+            return out
+        loads = sorted(jobs)
+        with ThreadPoolExecutor(max_workers=max(1, len(loads))) as ex:
+            return dict(zip(loads, ex.map(one, loads)))
+
+    def close(self):
+        for s in self.sessions:
+            s.close()
+
+    @property
+    def transients(self) -> int:
+        return sum(lr.transients for lr in self.loads.values())
+
+    @property
+    def decks(self) -> int:
+        return sum(s.starts for s in self.sessions)
 
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
                 shipped_loads: list[float]) -> PropTable:
     t_start = time.time()
-    counter = _Counter()
     vdd = ctx.vdd
-    widths, loads = base_axes(nldm_slews, shipped_loads)
-    load_last = loads[-1]
-    sweep = [hkey(k * vdd / UNIFORM) for k in range(UNIFORM + 1)]
-    axis = [0.0, hkey(vdd)]
+    loads = sorted(set(shipped_loads))
+    w0 = min(nldm_slews)
+    doublings = [w0 * 2 ** i for i in range(immunity.WIDTH_DOUBLINGS)]
+    b = _Build(ctx, cell, case, loads[-1])
     known: dict[tuple[float, float], Column] = {}
+    pt = PropTable(case, None, None)
+    try:
+        # base grid: each load's widths until its failing height settles (F10), side by side
+        def settle_column(lr: LoadRuns, _):
+            col, ss = [], []
+            for i, w in enumerate(doublings):
+                c = lr.column(w)
+                col.append(c)
+                ss.append(c.search)
+                if immunity.settle_index(ss) is not None:
+                    return col
+            raise EntryFailed(f"{b.where(w, lr.load)}: the failing height did not settle within "
+                              f"{immunity.WIDTH_DOUBLINGS} doublings of the width (F10)")
+        got = b.by_load({l: [None] for l in loads}, settle_column)
+        for l, (cols,) in got.items():
+            for c in cols:
+                known[(c.w, l)] = c
+        end = max(len(cols) for (cols,) in got.values())
+        widths = doublings[:end]
+        add = {l: [w for w in widths if (w, l) not in known] for l in loads}
+        for l, cols in b.by_load({l: v for l, v in add.items() if v},
+                                 lambda lr, w: lr.column(w)).items():
+            for c in cols:
+                known[(c.w, l)] = c
 
-    def run_new(points, hs, label, per_load=False):
-        jobs = [(w, l, hs, FRONT_STEPS) for w, l in points if (w, l) not in known]
-        if jobs:
-            known.update(run_columns(ctx, cell, case, jobs, load_last, counter, label, per_load))
+        axis = [0.0, hkey(vdd)]
 
-    def fill(label):
-        # the placement, then every axis height at every grid column (a fill pass); placement
-        # adds heights only while a fill pass remains to run them, so every axis height is run
-        # at every grid column when this returns
-        nonlocal axis
-        fills = 0
-        while True:
-            grid_cols = [known[(w, l)] for w in widths for l in loads]
-            if fills < MAX_FILLS:
-                axis = place_axis(grid_cols, axis, vdd)
-            jobs = [(c.w, c.load, [h for h in axis if hkey(h) not in c.runs], 0) for c in grid_cols]
-            jobs = [j for j in jobs if j[2]]
-            if not jobs:
-                return fills
-            got = run_columns(ctx, cell, case, jobs, load_last, counter, f"{label} fill {fills + 1}")
-            for q, c in got.items():
-                known[q].runs.update(c.runs)
-            fills += 1
+        def fill(label):
+            nonlocal axis
+            for n in range(MAX_FILLS + 1):
+                grid_cols = [known[(w, l)] for w in widths for l in loads]
+                if n < MAX_FILLS:
+                    axis = place_axis(grid_cols, axis, vdd)
+                jobs: dict[float, list] = {}
+                for c in grid_cols:
+                    if c.missing(axis):
+                        jobs.setdefault(c.load, []).append(c)
+                if not jobs:
+                    return
+                b.by_load(jobs, lambda lr, c: lr.fill(c, axis))
+                pt.fills += 1
+            raise EntryFailed(f"{b.where(widths[0], loads[0])}: axis heights still unrun after "
+                              f"{MAX_FILLS} fill passes ({label})")
 
-    def misses(cols, tab_p, tab_w, record, kinds):
-        # columns (w, l) -> whether any axis height misses half the bound; the worst point kept
-        # in record, the points that miss counted in kinds by what missed
-        out = {}
-        for (w, l), c in cols.items():
-            bad = False
-            for h in axis:
-                r = c.runs[hkey(h)]
-                tp, tw = tab_p(w, h, l), ctx.t_si(tab_w(w, h, l))
-                ratio = point_ratio(r, tp, tw)
-                if ratio > record.get("ratio_of_half_bound", -1.0):
-                    record.update({"width": w, "height": h, "load": l, "table_peak": tp,
-                                   "direct_peak": r.clipped, "table_width": ctx.t_lib(tw),
-                                   "direct_width": ctx.t_lib(r.width), "ratio_of_half_bound": ratio})
-                kinds["points"] += 1
-                if ratio > 1.0:
-                    if abs(tp - r.clipped) / peak_half_bound(r.clipped) > 1.0:
-                        front = r.dep >= pt.vthdep
-                        kinds["peak above the front" if front else "peak below the front"] += 1
-                    else:
-                        kinds["width"] += 1
-                bad |= ratio > 1.0
-            out[(w, l)] = bad
-        return out
+        fill("base grid")
+        for p in range(1, MAX_PASSES + 1):
+            hp, hw = _tables(ctx, known, widths, axis, loads)
+            other = [m for m in CONTINUATIONS if m != WIDTH_CONTINUATION][0]
+            hw_other = _tables(ctx, known, widths, axis, loads, other)[1]
+            centres = {((widths[a] + widths[a + 1]) / 2, (loads[c] + loads[c + 1]) / 2): (a, c)
+                       for a in range(len(widths) - 1) for c in range(len(loads) - 1)}
+            todo: dict[float, list] = {}
+            for (w, l) in centres:
+                if (w, l) not in known:
+                    todo.setdefault(l, []).append(w)
 
-    # the uniform sweep of every base column with its front bisection, then the height axis
-    run_new([(w, l) for w in widths for l in loads], sweep, "sweep", per_load=True)
-    pt = PropTable(case, None, None, threshold_departure(ctx, case))  # type: ignore[arg-type]
-    pt.fills += fill("sweep")
-    for p in range(1, MAX_PASSES + 1):
-        height, wtab = _tables(ctx, case, known, widths, axis, loads)
-        centres = {(mid(widths[a], widths[a + 1]), mid(loads[b], loads[b + 1])): (a, b)
-                   for a in range(len(widths) - 1) for b in range(len(loads) - 1)}
-        got = run_columns(ctx, cell, case, [(w, l, list(axis), 0) for w, l in centres],
-                          load_last, counter, f"centre check {p}")
-        worst: dict = {}
-        kinds = {"points": 0, "peak above the front": 0, "peak below the front": 0, "width": 0}
-        missed = [centres[q] for q, bad in misses(got, height, wtab, worst, kinds).items() if bad]
-        pt.centre_checks.append({"pass": p, "centres": len(centres), "missed": len(missed),
-                                 "heights": len(axis), "widths": len(widths),
-                                 "loads": len(loads), "missed_points": kinds, **worst})
-        pt.passes = p
-        pt.worst_centre_ratio = worst.get("ratio_of_half_bound", 0.0) / 2
-        ctx.runner.log(f"{cell.short} {case.pin} {GROUPS[case.noise][0]}: centre check {p}: "
-                       f"{len(missed)} of {len(centres)} cells miss half the bound on "
-                       f"{len(widths)}x{len(axis)}x{len(loads)}; points {kinds}; worst {worst}")
-        if not missed or p == MAX_PASSES:
-            break
-        # a cell that missed gains its midpoints in both axes (as the immunity tables)
-        add_w = {mid(widths[a], widths[a + 1]) for a, _ in missed}
-        add_l = {mid(loads[b], loads[b + 1]) for _, b in missed}
-        widths = sorted(set(widths) | add_w)
-        loads = sorted(set(loads) | add_l)
-        run_new([(w, l) for w in widths for l in loads], sorted(axis), f"grid of pass {p}")
-        pt.fills += fill(f"pass {p}")
-    grid_cols = [known[(w, l)] for w in widths for l in loads]
-    pt.axis_ratio, _ = axis_error(grid_cols, axis)
-    pt.height, pt.width = _tables(ctx, case, known, widths, axis, loads)
-    pt.fronts = sum(1 for c in grid_cols if c.front is not None)
-    pt.runs, pt.decks, pt.columns = counter.runs, counter.decks, counter.columns
+            def centre_column(lr: LoadRuns, w):
+                c = lr.column(w)
+                lr.fill(c, axis)
+                return c
+            for l, cols in b.by_load(todo, centre_column).items():
+                for c in cols:
+                    known[(c.w, l)] = c
+            worst, missed, kinds = {}, [], {"points": 0, "peak above the front": 0,
+                                             "peak below the front": 0, "width": 0}
+            for q, (a, c) in centres.items():
+                col = known[q]
+                bad = False
+                for h in axis:
+                    dp, dw = col.value(h)
+                    tp, tw = hp(q[0], h, q[1]), ctx.t_si(hw(q[0], h, q[1]))
+                    r = point_ratio(dp, dw, tp, tw)
+                    kinds["points"] += 1
+                    if r > worst.get("ratio_of_half_bound", -1.0):
+                        worst.update({"width": q[0], "height": h, "load": q[1], "table_peak": tp,
+                                      "direct_peak": dp, "table_width": ctx.t_lib(tw),
+                                      "direct_width": ctx.t_lib(dw), "ratio_of_half_bound": r,
+                                      "above_front": h > col.direct_limit()})
+                    if r > 1.0:
+                        bad = True
+                        if abs(tp - dp) / peak_half_bound(dp) > 1.0:
+                            kinds["peak above the front" if h > col.direct_limit()
+                                  else "peak below the front"] += 1
+                        else:
+                            kinds["width"] += 1
+                if bad:
+                    missed.append((q, a, c))
+            pt.centre_checks.append({"pass": p, "centres": len(centres), "missed": len(missed),
+                                     "heights": len(axis), "widths": len(widths),
+                                     "loads": len(loads), "missed_points": kinds, **worst})
+            pt.passes = p
+            pt.worst_centre_ratio = worst.get("ratio_of_half_bound", 0.0) / 2
+            ctx.runner.log(f"{cell.short} {case.pin} {GROUPS[case.noise][0]}: centre check {p}: "
+                           f"{len(missed)} of {len(centres)} cells miss half the bound on "
+                           f"{len(widths)}x{len(axis)}x{len(loads)}; points {kinds}; worst "
+                           f"{pt.worst_centre_ratio:.2f} of the bound")
+            # the width error at the centres of each continuation form (R10: the pilot keeps the
+            # better); a form whose continuation fails anywhere is named so
+            by_mode = {}
+            for m, tab in ((WIDTH_CONTINUATION, hw), (other, hw_other)):
+                r = 0.0
+                for q in centres:
+                    col = known[q]
+                    for h in axis:
+                        dp, dw = col.value(h, m)
+                        if dp >= JUDGE_WIDTH_V and h > col.direct_limit():
+                            r = max(r, abs(ctx.t_si(tab(q[0], h, q[1])) - dw) / width_half_bound(dw))
+                fails = sum(1 for c in known.values() if c.anchor is not None
+                            and c.anchor.out_of_range(vdd, m))
+                by_mode[m] = {"worst_width_above_front": r / 2, "out_of_range_columns": fails}
+            pt.centre_checks[-1]["continuations"] = by_mode
+            if not missed or p == MAX_PASSES:
+                break
+            # which axis a missed cell splits: its edges' midpoints are run; the axis whose
+            # one-dimensional interpolation misses half the bound there gains its midpoint, both
+            # where both or neither do (the miss is in the cross term)
+            edges: dict[float, set] = {}
+            for q, a, c in missed:
+                for e in ((q[0], loads[c]), (q[0], loads[c + 1]), (widths[a], q[1]),
+                          (widths[a + 1], q[1])):
+                    if e not in known:
+                        edges.setdefault(e[1], set()).add(e[0])
+            for l, cols in b.by_load({l: sorted(v) for l, v in edges.items()},
+                                     centre_column).items():
+                for c in cols:
+                    known[(c.w, l)] = c
+            add_w, add_l = set(), set()
+            for q, a, c in missed:
+                def edge_ratio(e, ends):
+                    x, y = known[ends[0]], known[ends[1]]
+                    r = 0.0
+                    for h in axis:
+                        dp, dw = known[e].value(h)
+                        (p1, w1), (p2, w2) = x.value(h), y.value(h)
+                        r = max(r, point_ratio(dp, dw, (p1 + p2) / 2, (w1 + w2) / 2))
+                    return r
+                r_w = max(edge_ratio((q[0], l), ((widths[a], l), (widths[a + 1], l)))
+                          for l in (loads[c], loads[c + 1]))
+                r_l = max(edge_ratio((w, q[1]), ((w, loads[c]), (w, loads[c + 1])))
+                          for w in (widths[a], widths[a + 1]))
+                if r_w > 1.0 or r_l <= 1.0:
+                    add_w.add(q[0])
+                if r_l > 1.0 or r_w <= 1.0:
+                    add_l.add(q[1])
+            widths = sorted(set(widths) | add_w)
+            loads = sorted(set(loads) | add_l)
+            todo = {}
+            for w in widths:
+                for l in loads:
+                    if (w, l) not in known:
+                        todo.setdefault(l, []).append(w)
+            for l, cols in b.by_load(todo, lambda lr, w: lr.column(w)).items():
+                for c in cols:
+                    known[(c.w, l)] = c
+            fill(f"pass {p}")
+        grid_cols = [known[(w, l)] for w in widths for l in loads]
+        pt.height, pt.width = _tables(ctx, known, widths, axis, loads)
+        pt.axis_ratio = _axis_ratio(grid_cols, axis, vdd)
+        pt.fronts = sum(1 for c in grid_cols if c.anchor is not None and c.anchor.crossing)
+        pt.failures = [f"width {c.w:g} load {c.load:g}: {c.failure}" for c in known.values()
+                       if c.failure]
+        pt.step_worst = max((step_change(c.anchor, c.anchor2, vdd) for c in known.values()
+                             if c.anchor is not None and c.anchor2 is not None), default=0.0)
+        pt.immunity_seeds = {q: c.search for q, c in known.items()}
+        pt.runs, pt.decks, pt.columns = b.transients, b.decks, len(known)
+        pt.per_entry = pt.runs / max(1, pt.height.values.size)
+    finally:
+        b.close()
     pt.seconds = time.time() - t_start
     return pt
+
+
+def _axis_ratio(cols: list[Column], axis: list[float], vdd: float) -> float:
+    """The worst point of any grid column's truth against the interpolant of its values at the
+    axis heights, as a share of half the bound."""
+    worst = 0.0
+    for c in cols:
+        vals = [c.value(h) for h in axis]
+        pa, wa = [v[0] for v in vals], [v[1] for v in vals]
+        for h, p, w in c.truth(vdd):
+            worst = max(worst, point_ratio(p, w, float(np.interp(h, axis, pa)),
+                                           float(np.interp(h, axis, wa))))
+    return worst
 
 
 def summary(pt: PropTable) -> dict:
     c = pt.case
     return {"pin": c.pin, "noise": c.noise, "groups": list(pt.groups), "state": state_name(c.state),
             "index_1": list(pt.height.axes[0]), "index_2": list(pt.height.axes[1]),
-            "index_3": list(pt.height.axes[2]), "threshold_departure": pt.vthdep,
+            "index_3": list(pt.height.axes[2]), "width_continuation": pt.mode,
             "height_values": pt.height.values.tolist(), "width_values": pt.width.values.tolist(),
             "passes": pt.passes, "fills": pt.fills, "centre_checks": pt.centre_checks,
             "worst_centre_ratio": pt.worst_centre_ratio, "axis_ratio": pt.axis_ratio,
             "runs": pt.runs, "decks": pt.decks, "columns": pt.columns, "seconds": pt.seconds,
-            "fronts": pt.fronts}
+            "fronts": pt.fronts, "failures": pt.failures, "step_worst": pt.step_worst,
+            "transients_per_entry": pt.per_entry}
