@@ -43,7 +43,7 @@ def stand_ins(monkeypatch):
 
     monkeypatch.setattr(margins, "measure", fake_margins)
     monkeypatch.setattr(capacitance, "measure", fake_caps)
-    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads:
+    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads, **kw:
                         _noise(case, 0.5))
 
 
@@ -109,7 +109,7 @@ def test_noise_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, s
     """A noise table whose last centre check is just past the full bound (1.01) leaves its cell
     out; 0.99 stays."""
     monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
-    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads: _noise(
+    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads, **kw: _noise(
         case, 1.01 if (info.short == "a21oi_1" and case.pin == "A1") else 0.99))
     rc, cells = _run(tmp_path, None)
     assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
@@ -181,7 +181,8 @@ def _prop(case, ratio):
     check = {"pass": 1, "width": 0.014, "height": 0.75, "load": 0.003, "table_peak": 0.1,
              "direct_peak": 0.1, "table_width": 0.02, "direct_width": 0.02,
              "ratio_of_half_bound": 2 * ratio}
-    return propagation.PropTable(case, Table(ax, h), Table(ax, w), 0.8, 1, 0, [check], ratio)
+    return propagation.PropTable(case, Table(ax, h), Table(ax, w), "log", passes=1,
+                                 centre_checks=[check], worst_centre_ratio=ratio)
 
 
 def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
@@ -193,7 +194,7 @@ def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypat
     from stray_pulse import propagation, verify
     from stray_pulse.corner import Corner
     monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
-    monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads: _prop(
+    monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads, **kw: _prop(
         case, 1.01 if (info.short == "a21oi_1" and case.pin == "B1") else 0.99))
     rc = build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8", "a21oi_1"],
                      propagated=[], log=lambda s: None)

@@ -1,207 +1,474 @@
-"""propagation.py: the replay of a sweep's ROW records, the clipped quantity (design review S1),
-the height-axis placement, the error rule of the centre checks, the axes, and the written 3-D
-tables. No ngspice runs here; the simulation tests are in tests/test_propagation_sim.py."""
+"""propagation.py on synthetic columns (no ngspice): the quantity continued at unity gain
+(architecture, Propagated noise; design review R8, R9, R10, R11). Columns are built from
+analytic curves P(h), W(h): LoadRuns.column runs the real search (immunity.find) on a
+monkeypatched immunity.measure_peak that returns (P(h), 1, W(h)), or an Anchor / Column is built
+directly. Every expected number is worked out by hand in the test from the analytic curve; the
+simulation test is tests/test_propagation_sim.py."""
+import math
+from types import SimpleNamespace
+
 import numpy as np
 import pytest
 
-from stray_pulse import propagation
+from stray_pulse import immunity, propagation
+from stray_pulse.immunity import Case, SearchError
 from stray_pulse.liberty import _table, propagation_template_name
-from stray_pulse.propagation import (Column, PropagationError, Run, base_axes, hkey, place_axis,
-                                     point_ratio, replay)
+from stray_pulse.propagation import (Anchor, Column, ContinuationError, LoadRuns, anchor_height,
+                                     hkey, make_anchor, place_axis, point_ratio, step_change)
 from stray_pulse.table import Table
 
 VDD = 1.6
-QOUT = VDD            # output quiet high: a VL glitch on an inverting stage
-VTHDEP = 0.8          # threshold at 50% of vdd
-T2 = 0.25e-9
-SETTLE = 0.75e-9
-TSTOP = T2 + SETTLE
+STEP8192 = VDD / 8192            # 1.953125e-4 V, the anchor's grid
+PS = 1e-12
 
 
-def dep_of(h):
-    """A made-up cell: the output's departure rises steeply and passes the threshold at 0.9 V."""
-    return 0.8 * (h / 0.9) ** 4
+def runs_of(P, W):
+    """A stand-in for immunity.measure_peak(..., width=True): one transient per height."""
+    def measure_peak(ctx, session, case, h, w, load, load_last, width=False):
+        assert width, "the propagated columns read the width with every run"
+        return max(P(h), 0.0), 1, W(h)
+    return measure_peak
 
 
-def row(h, dep=None, width=20e-12, vend=QOUT, tend=None, mult=1, measured=None):
-    """A ROW record as the deck echoes it; crossings 0 0 where the departure is under the floor."""
-    d = dep_of(h) if dep is None else dep
-    fl = 1.0 if d >= VTHDEP else 0.0
-    tstop = T2 + SETTLE * mult
-    if measured is None:
-        measured = d >= propagation.DEP_FLOOR * VDD
-    ta, tb = (100e-12, 100e-12 + width) if measured else (0.0, 0.0)
-    return [h, QOUT - d, ta, tb, vend, tstop if tend is None else tend, fl, mult, tstop]
+def column(monkeypatch, P, W, w=0.32):
+    """LoadRuns.column on the analytic curve: the h = 0 run (P = 0) first, then the sweep, the
+    search and the anchors, as the build runs a column."""
+    monkeypatch.setattr(immunity, "measure_peak", runs_of(P, W))
+    monkeypatch.setattr(immunity, "quiet_check", lambda *a: 0.0)
+    lr = LoadRuns(SimpleNamespace(vdd=VDD), None, None, 0.05, 0.05, None)
+    return lr, lr.column(w)
 
 
-def sweep_rows(heights, front_steps):
-    rows = [row(h) for h in heights]
-    hp = max(h for h in heights if dep_of(h) < VTHDEP)
-    hf = min(h for h in heights if dep_of(h) >= VTHDEP)
-    for _ in range(front_steps):
-        m = (hp + hf) / 2
-        rows.append(row(m))
-        if dep_of(m) >= VTHDEP:
-            hf = m
-        else:
-            hp = m
-    return rows
+def build_form(monkeypatch, mode):
+    """The build's width continuation set to `mode` (the methods read WIDTH_CONTINUATION when
+    called)."""
+    monkeypatch.setattr(propagation, "WIDTH_CONTINUATION", mode)
 
 
-HS = [k * VDD / 8 for k in range(9)]
+# The quadratic column: P = h^2 / (2 c), dP/dh = h / c is 1 at c = 0.77 V, exactly linear in h,
+# so the central difference is exact and false position lands on c; c / (vdd/8192) = 3942.4
+# rounds to 3942: h_a = 3942 * 1.6 / 8192 = 0.769921875 V.
+C = 0.77
+H_A = 0.769921875
 
 
-def test_replay_follows_the_rule_and_finds_the_front():
-    runs, front, _ = replay(sweep_rows(HS, 4), HS, 4, VDD, T2, SETTLE, QOUT, VTHDEP)
-    assert len(runs) == 9 + 4
-    hp, hf = front
-    assert hp < 0.9 <= hf and hf - hp == pytest.approx(0.2 / 16)
+def p_quad(h):
+    return h * h / (2 * C)
 
 
-def test_s1_entries_above_the_front_are_the_threshold_below_the_measured_peak():
-    """S1: just above its front an entry is the threshold's departure, just below the measured
-    peak (a made-up cell whose front is at 0.9 V; 0.8 V departure is the threshold)."""
-    hs = [0.0, 0.899, 0.901]
-    runs, _, _ = replay([row(h) for h in hs], hs, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
-    below, above = runs[hkey(0.899)], runs[hkey(0.901)]
-    assert below.clipped == pytest.approx(dep_of(0.899), abs=1e-9) and below.clipped < VTHDEP
-    assert above.dep > VTHDEP and above.clipped == VTHDEP
+def w_lin(h):
+    return 50 * PS * (1 + h)
 
 
-def test_replay_refuses_a_wrong_height():
-    rows = sweep_rows(HS, 0)
-    rows[3][0] += 0.01
-    with pytest.raises(PropagationError, match="the rule gives"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+# -- the anchor ----------------------------------------------------------------------------------
+def test_anchor_height_false_position_rounded_to_vdd_over_8192():
+    """Bracket [500, 501] of the vdd/1024 grid (h_lo = 0.78125 V): slopes 0.9 and 1.2 put the
+    crossing 1/3 of a step up, 500.333 steps = 4002.67 / 8192 of vdd, rounded to 4003: 0.7818359375
+    V; slopes 0.9 and 1.0 + 1/90 put it 0.9 up, 4007.2 -> 4007: 0.78261718750 V. The rounding is
+    to vdd/8192 (not to the bracket's ends): 0.78125 and 0.7828125 V are both wrong."""
+    assert anchor_height(500, 501, 0.9, 1.2, VDD) == pytest.approx(0.7818359375, abs=1e-12)
+    assert anchor_height(500, 501, 0.9, 1.0 + 1 / 90, VDD) == pytest.approx(0.7826171875,
+                                                                             abs=1e-12)
 
 
-def test_replay_refuses_a_missing_or_extra_front_step():
-    with pytest.raises(PropagationError, match="runs, the rule gives"):
-        replay(sweep_rows(HS, 3), HS, 4, VDD, T2, SETTLE, QOUT, VTHDEP)
-    with pytest.raises(PropagationError):
-        replay(sweep_rows(HS, 4), HS, 3, VDD, T2, SETTLE, QOUT, VTHDEP)
+def test_anchor_height_at_the_upper_end_without_a_lower_slope():
+    """k_lo = 0 (no slope measured at h = 0): the upper end, 1 step = 0.0015625 V; also where
+    the lower slope is missing or does not lie below 1, or the bracket is not one step."""
+    assert anchor_height(0, 1, None, 1.5, VDD) == pytest.approx(0.0015625, abs=1e-15)
+    assert anchor_height(0, 1, 0.5, 1.5, VDD) == pytest.approx(0.0015625, abs=1e-15)
+    assert anchor_height(500, 501, None, 1.2, VDD) == pytest.approx(0.7828125, abs=1e-12)
+    assert anchor_height(500, 501, 1.0, 1.2, VDD) == pytest.approx(0.7828125, abs=1e-12)
+    assert anchor_height(500, 502, 0.9, 1.2, VDD) == pytest.approx(0.784375, abs=1e-12)
 
 
-def test_replay_refuses_a_short_run_and_a_garbled_record():
-    rows = sweep_rows(HS, 0)
-    rows[2][5] = TSTOP * 0.9
-    with pytest.raises(PropagationError, match="before"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
-    rows = sweep_rows(HS, 0)
-    rows[2] = rows[2][:8]
-    with pytest.raises(PropagationError, match="not 9"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+def test_column_anchor_and_continued_peak(monkeypatch):
+    """The quadratic column: the search brackets the crossing between grid steps 492 and 493
+    (0.76875 and 0.7703125 V), the anchor is 0.769921875 V with P(h_a) = h_a^2 / 1.54, and the
+    peak above it is P(h_a) + (h - h_a): at 1.2 V 0.38492188 + 0.43007813 = 0.81500000 V (a
+    slope of 2 would give 1.245 V, the direct run 0.935 V). Below the anchor an entry is the
+    direct run: at 0.5 V (a sweep height) P = 0.25 / 1.54 = 0.16233766 V, W = 75 ps."""
+    _, col = column(monkeypatch, p_quad, w_lin)
+    s = col.search
+    assert (s.k_lo, s.k_hi, s.clipped) == (492, 493, False)
+    a = col.anchor
+    assert a.crossing and a.s == 1.0 and col.failure is None
+    assert a.h == pytest.approx(H_A, abs=1e-12)
+    assert a.p == pytest.approx(0.769921875 ** 2 / 1.54, abs=1e-12)
+    p, w = col.value(1.2)
+    assert p == pytest.approx(0.38492188 + 0.43007813, abs=1e-7)
+    assert p == pytest.approx(0.815, abs=1e-7)
+    assert col.value(0.5) == (pytest.approx(0.16233766, abs=1e-8), pytest.approx(75 * PS))
+    # the second anchor one vdd/8192 step higher (R10's gate)
+    assert col.anchor2.h == pytest.approx(H_A + STEP8192, abs=1e-12)
 
 
-def test_replay_counts_longer_allowances_and_refuses_a_wrong_one():
-    """A height run again with the allowance 4 and 16 times as long counts 2 and 3 transients;
-    a multiple that is no power of 4, or a tstop off the rule, fails."""
-    rows = sweep_rows(HS, 0)
-    rows[3] = row(HS[3], mult=4)
-    rows[4] = row(HS[4], mult=16)
-    _, _, n = replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
-    assert n == len(HS) + 1 + 2
-    bad = [list(r) for r in rows]
-    bad[3][7] = 2
-    with pytest.raises(PropagationError, match="allowance multiple"):
-        replay(bad, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
-    bad = [list(r) for r in rows]
-    bad[3][8] = T2 + SETTLE
-    with pytest.raises(PropagationError, match="tstop"):
-        replay(bad, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+def test_continuity_in_height_of_value_and_first_derivative(monkeypatch):
+    """At the anchor the entry's value and first derivative are continuous in h. Runs below it
+    at h_a - d (d = 1 mV and 0.5 mV, run by LoadRuns.fill as the build runs axis heights) give the
+    left difference (P(h_a) - P(h_a - d)) / d = (2 h_a - d) / 1.54: 0.999249 and 0.999574; the
+    right one (value(h_a + d) - value(h_a)) / d is 1. By hand |left - right| = d / (2c) +
+    (c - h_a) / c = d / 1.54 + 0.000101, which goes to the anchor's rounding as d -> 0: bounds
+    0.00076 and 0.00043 (a continuation slope of 2 would leave 1.0)."""
+    lr, col = column(monkeypatch, p_quad, w_lin)
+    h_a = col.anchor.h
+    assert lr.fill(col, [h_a - 1e-3, h_a - 0.5e-3]) == 2
+    p0 = col.value(h_a)[0]
+    for d, want, bound in ((1e-3, 0.999249, 0.00076), (0.5e-3, 0.999574, 0.00043)):
+        left = (p0 - col.value(h_a - d)[0]) / d
+        right = (col.value(h_a + d)[0] - p0) / d
+        assert left == pytest.approx(want, abs=1e-6)
+        assert right == pytest.approx(1.0, abs=1e-9)
+        assert abs(left - right) < bound
+    # the value itself: 0.1 uV above the anchor, within 0.1 uV of P(h_a), and the width at W(h_a)
+    pu, wu = col.value(h_a + 1e-7)
+    assert abs(pu - p0) <= 1.0000001e-7 and pu > p0
+    assert abs(wu - col.value(h_a)[1]) < 1e-6 * wu
 
 
-def test_replay_refuses_a_quiet_run_off_its_rail():
-    """F5: h = 0 must keep the output within 1% of vdd of its rail."""
-    rows = sweep_rows(HS, 0)
-    rows[0] = row(0.0, dep=0.02)
-    with pytest.raises(PropagationError, match="h = 0"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+def test_continued_peak_moves_to_second_order_with_the_anchor(monkeypatch):
+    """Continuity along the width axis: P_t(h) = h^2 / (2c) + t (h - c) has its unity-gain point
+    at c (1 - t), so t = 0.01 moves the anchor 7.7 mV down. The continued value at 1.2 V is
+    P_t(h_t) + 1.2 - h_t = 1.2 - c/2 - c t^2 / 2 (by hand, h_t the exact crossing): it moves by
+    c t^2 / 2 = 3.85e-5 V, second order in the anchor's shift (Delta^2 / (2c)); the rounding of
+    each anchor to vdd/8192 adds at most (vdd/16384)^2 / (2c) = 6.2e-9 V. Bound 4e-5 V; a
+    continuation slope s != 1 would move it by |s - 1| x 7.7 mV (2: 7.7 mV)."""
+    vals, anchors = {}, {}
+    for t in (0.0, 0.01):
+        _, col = column(monkeypatch, lambda h, t=t: p_quad(h) + t * (h - C), w_lin)
+        vals[t], anchors[t] = col.value(1.2)[0], col.anchor.h
+    assert anchors[0.0] - anchors[0.01] == pytest.approx(0.0077, abs=2 * STEP8192)
+    assert vals[0.0] == pytest.approx(1.2 - 0.385, abs=1e-8)
+    assert vals[0.01] == pytest.approx(1.2 - 0.385 - 0.77 * 0.01 ** 2 / 2, abs=1e-8)
+    assert abs(vals[0.01] - vals[0.0]) < 4e-5
 
 
-def test_replay_refuses_an_output_not_back_at_the_end():
-    """A run whose output has not come back inside half its clipped departure by tstop has no
-    last crossing back: its width would be wrong."""
-    rows = sweep_rows(HS, 0)
-    rows[6][4] = QOUT - 0.5 * dep_of(HS[6]) - 0.01
-    with pytest.raises(PropagationError, match="not back"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+# -- the fold (R9) -------------------------------------------------------------------------------
+def p_fold(m):
+    """dP/dh = m (1 - ((h - 0.8) / 0.8)^2): 0 at both rails, largest (m) at 0.8 V;
+    P(h) = m [h - ((h - 0.8)^3 + 0.512) / 1.92], P(0) = 0."""
+    return lambda h: m * (h - ((h - 0.8) ** 3 + 0.512) / 1.92)
 
 
-def test_replay_refuses_a_verdict_against_the_departure():
-    rows = sweep_rows(HS, 0)
-    rows[7][6] = 1.0 - rows[7][6]
-    with pytest.raises(PropagationError, match="verdict"):
-        replay(rows, HS, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
+def test_fold_continuous_across_a_largest_slope_of_one(monkeypatch):
+    """R9: m = 0.99 has no crossing; the anchor is the largest slope's height 0.8 V with slope
+    0.99 (the central difference over 4 mV reads m (1 - 0.004^2 / 7.68), 2e-6 low), and at vdd
+    the entry is P(0.8) + 0.99 x 0.8 = 0.99 x 0.533333 + 0.792 = 1.32 V. m = 1.01 crosses at
+    0.8 - 0.8 sqrt(1 - 1/1.01) = 0.720397 V, rounded to 3688 / 8192 of vdd = 0.7203125 V; at vdd
+    1.01 (0.7203125 - (0.512 - 0.0796875^3) / 1.92) + 0.8796875 = 0.4584485 + 0.8796875 =
+    1.338136 V. Both tend to 4/3 V as m -> 1: the two differ by 0.0181 V, while a column written
+    direct up to vdd at m = 0.99 would read P(vdd) = 0.99 x 1.066667 = 1.056 V, 0.28 V away."""
+    _, under = column(monkeypatch, p_fold(0.99), w_lin)
+    _, over = column(monkeypatch, p_fold(1.01), w_lin)
+    a, b = under.anchor, over.anchor
+    assert not a.crossing and a.h == pytest.approx(0.8, abs=1e-12)
+    assert a.s == pytest.approx(0.99, abs=1e-5)
+    assert b.crossing and b.s == 1.0 and b.h == pytest.approx(0.7203125, abs=1e-12)
+    assert under.value(VDD)[0] == pytest.approx(1.32, abs=1e-5)
+    assert over.value(VDD)[0] == pytest.approx(0.4584485 + 0.8796875, abs=2e-6)
+    assert abs(over.value(VDD)[0] - under.value(VDD)[0]) == pytest.approx(0.0181, abs=5e-4)
+    assert under.failure is None and over.failure is None
 
 
-def test_a_departure_under_the_floor_has_width_zero():
-    """Under the floor the deck echoes no crossings and the width is 0; crossings echoed there,
-    or none echoed well above the floor, fail."""
-    hs = [0.0, 0.1]
-    floor = propagation.DEP_FLOOR * VDD
-    rows = [row(0.0, dep=0.0), row(0.1, dep=0.5 * floor)]
-    runs, _, _ = replay(rows, hs, 0, VDD, T2, SETTLE, QOUT, VTHDEP)
-    assert runs[hkey(0.1)].width == 0.0 and runs[hkey(0.0)].width == 0.0
-    with pytest.raises(PropagationError, match="crossings measured"):
-        replay([row(0.0, dep=0.0), row(0.1, dep=0.5 * floor, measured=True)], hs, 0, VDD, T2,
-               SETTLE, QOUT, VTHDEP)
-    with pytest.raises(PropagationError, match="crossings not measured"):
-        replay([row(0.0, dep=0.0), row(0.1, dep=10 * floor, measured=False)], hs, 0, VDD, T2,
-               SETTLE, QOUT, VTHDEP)
+def test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero(monkeypatch):
+    """R9: dP/dh = 0.5 + 0.3 h / 1.6 rises to vdd without reaching 1, and 0.8 - 0.3 h / 1.6
+    falls from h = 0: no anchor, every entry direct; at vdd P = 0.8 + 0.24 = 1.04 V and
+    1.28 - 0.24 = 1.04 V, the run at vdd."""
+    _, rise = column(monkeypatch, lambda h: 0.5 * h + 0.15 * h * h / 1.6, w_lin)
+    _, fall = column(monkeypatch, lambda h: 0.8 * h - 0.15 * h * h / 1.6, w_lin)
+    for col in (rise, fall):
+        assert col.anchor is None and col.failure is None and col.search.clipped
+        assert col.value(VDD)[0] == pytest.approx(1.04, abs=1e-12)
+        assert col.direct_limit() == math.inf
 
 
-def test_point_ratio_judges_widths_only_at_peaks_of_20_mV():
-    """Peak: half the bound is 2.5% or 10 mV; width: 2.5% or 1 ps, judged only where the direct
-    peak is at least 20 mV. Just inside and just past each."""
-    big = Run(1.0, 0.5, 0.5, 100e-12)
-    assert point_ratio(big, 0.5 + 0.0124, 100e-12) < 1.0 < point_ratio(big, 0.5 + 0.0126, 100e-12)
-    assert point_ratio(big, 0.5, 102.4e-12) < 1.0 < point_ratio(big, 0.5, 102.6e-12)
-    small = Run(0.2, 0.03, 0.03, 10e-12)
-    assert point_ratio(small, 0.03 + 0.0099, 10e-12) < 1.0 < point_ratio(small, 0.0401, 10e-12)
-    assert point_ratio(small, 0.03, 10.9e-12) < 1.0 < point_ratio(small, 0.03, 11.1e-12)
-    tiny = Run(0.1, 0.019, 0.019, 10e-12)
-    assert point_ratio(tiny, 0.019, 50e-12) == 0.0
+# -- the width continuation ----------------------------------------------------------------------
+def fit_runs(h_a, w_a, ws, ps=(0.3, 0.3, 0.3, 0.3)):
+    """Runs at the anchor and at its four fit heights h_a - j vdd/64 (j = 1..4), widths in ps."""
+    r = {hkey(h_a): (0.4, w_a * PS)}
+    for j, (w, p) in enumerate(zip(ws, ps), start=1):
+        r[hkey(h_a - j * VDD / 64)] = (p, w * PS)
+    return r
 
 
-def _column(w, l, f, hs):
-    c = Column(w, l)
-    for h in hs:
-        d = f(h)
-        c.runs[hkey(h)] = Run(h, d, min(d, VTHDEP), 50e-12 if d >= 1e-3 else 0.0)
-    return c
+def test_width_linear_form_by_hand_least_squares():
+    """Fit heights 0.775, 0.75, 0.725, 0.7 V with W 60, 56, 53, 49 ps: about the means (0.7375
+    V, 54.5 ps) sum dx dy = 2 (0.0375 x 5.5 + 0.0125 x 1.5) = 0.45 ps V and sum dx^2 = 0.003125
+    V^2: b = 144 ps/V (not the end secant 146.7, nor the nearest pair's 160). W(h_a) = 63 ps,
+    so W(1.0 V) = 63 + 144 x 0.2 = 91.8 ps."""
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 63, (60, 56, 53, 49)), VDD)
+    assert [h for h, _ in a.fit] == pytest.approx([0.775, 0.75, 0.725, 0.7], abs=1e-12)
+    assert a.b["linear"] == pytest.approx(144 * PS, rel=1e-9)
+    assert a.width(1.0, "linear") == pytest.approx(91.8 * PS, rel=1e-9)
 
 
-def test_axis_gathers_at_the_front_and_holds_half_the_bound():
-    """A hinge at 0.9 V (steep below, clipped above) in one column, a gentle curve in another:
-    the placed axis puts more heights within 50 mV of the hinge than in any other 100 mV, and
-    every measured point is within half the bound of the interpolant afterwards."""
-    hs = sorted({hkey(k * VDD / propagation.AXIS_GRID) for k in range(propagation.AXIS_GRID + 1)})
-    cols = [_column(0.01, 0.001, dep_of, hs), _column(0.02, 0.001, lambda h: 0.05 * h, hs)]
-    axis = place_axis(cols, [0.0, VDD], VDD)
-    near = sum(1 for h in axis if 0.85 <= h <= 0.95)
-    low = sum(1 for h in axis if 0.2 <= h <= 0.3)
-    assert near > low and len(axis) < propagation.MAX_AXIS
-    ratio, _ = propagation.axis_error(cols, axis)
-    assert ratio <= 1.0
+def test_width_log_form_by_hand_least_squares():
+    """ln W at 0.7, 0.725, 0.75, 0.775 V = ln 50 ps + 0, 0.1, 0.18, 0.3: about the mean 0.145,
+    sum dx dy = 0.0375 (0.145 + 0.155) + 0.0125 (0.045 + 0.035) = 0.01225, sum dx^2 = 0.003125:
+    b = 3.92 / V. W(h_a) = 70 ps, so W(1.0 V) = 70 exp(3.92 x 0.2) = 70 x 2.190218 = 153.315 ps."""
+    ws = [50 * math.exp(x) for x in (0.3, 0.18, 0.1, 0.0)]        # j = 1..4, 0.775 V down
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 70, ws), VDD)
+    assert a.b["log"] == pytest.approx(3.92, rel=1e-9)
+    assert a.width(1.0, "log") == pytest.approx(153.315 * PS, rel=1e-5)
+    assert a.width(1.0) == a.width(1.0, propagation.WIDTH_CONTINUATION)
 
 
-def test_axis_error_refuses_a_column_without_an_axis_height():
-    c = _column(0.01, 0.001, dep_of, [0.0, 0.5, VDD])
-    with pytest.raises(PropagationError, match="lacks axis heights"):
-        propagation.axis_error([c], [0.0, 0.7, VDD])
+def test_width_fit_leaves_out_heights_under_the_floor_and_needs_two():
+    """A fit height whose P is under 1e-4 vdd = 0.16 mV has no half level to resolve: left out
+    at 0.159 mV, kept at 0.161 mV. With 0.7 V left out the fit is over 0.775, 0.75, 0.725 V
+    (60, 56, 53 ps): about (0.75, 56.333) sum dx dy = 0.025 x 7 = 0.175, sum dx^2 = 0.00125: 140
+    ps/V. Two heights left is a fit; one left (three under the floor, or an anchor at 0.04 V whose
+    only fit height above 0 is 0.015 V) leaves the anchor unfitted: the held width stands, the
+    fitted forms raise a ContinuationError with the reason; a missing run is a ContinuationError."""
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 63, (60, 56, 53, 49),
+                                             (0.3, 0.3, 0.3, 1.59e-4)), VDD)
+    assert len(a.fit) == 3 and a.b["linear"] == pytest.approx(140 * PS, rel=1e-9)
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 63, (60, 56, 53, 49),
+                                             (0.3, 0.3, 0.3, 1.61e-4)), VDD)
+    assert len(a.fit) == 4 and a.b["linear"] == pytest.approx(144 * PS, rel=1e-9)
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 63, (60, 56, 53, 49),
+                                             (0.3, 0.3, 1e-5, 1e-5)), VDD)
+    assert len(a.fit) == 2 and a.b["linear"] == pytest.approx(4 / 0.025 * PS, rel=1e-9)
+    a = make_anchor(0.8, 1.0, True, fit_runs(0.8, 63, (60, 56, 53, 49),
+                                             (0.3, 1e-5, 1e-5, 1e-5)), VDD)
+    assert a.b == {} and "1 fit heights" in a.unfitted
+    assert a.width(1.2, "held") == pytest.approx(63 * PS)
+    for m in ("log", "linear"):
+        with pytest.raises(ContinuationError, match="1 fit heights"):
+            a.width(1.2, m)
+        assert "1 fit heights" in a.out_of_range(VDD, m)
+    low = {hkey(0.04): (0.01, 20 * PS), hkey(0.015): (0.005, 18 * PS)}
+    a = make_anchor(0.04, 1.0, True, low, VDD)
+    assert a.b == {} and "1 fit heights" in a.unfitted
+    two = {hkey(0.06): (0.01, 20 * PS), hkey(0.035): (0.005, 18 * PS), hkey(0.01): (0.004, 17 * PS)}
+    assert len(make_anchor(0.06, 1.0, True, two, VDD).fit) == 2
+    r = fit_runs(0.8, 63, (60, 56, 53, 49))
+    del r[hkey(0.75)]
+    with pytest.raises(ContinuationError, match="no run at the fit height 0.750000"):
+        make_anchor(0.8, 1.0, True, r, VDD)
+    r = fit_runs(0.8, 63, (60, 56, 53, 49))
+    del r[hkey(0.8)]
+    with pytest.raises(ContinuationError, match="no run at the anchor"):
+        make_anchor(0.8, 1.0, True, r, VDD)
 
 
-def test_base_axes():
-    """Widths double from the smallest slew to the first at or past the largest; loads the
-    shipped load axis."""
-    w, l = base_axes([0.01, 0.5, 5.0], [0.002, 0.0005, 0.008, 0.03, 0.1, 0.5, 2.2])
-    assert w[0] == 0.01 and w[-1] == pytest.approx(5.12) and len(w) == 10
-    assert l == [0.0005, 0.002, 0.008, 0.03, 0.1, 0.5, 2.2]
-    w2, _ = base_axes([0.01, 0.04], [1, 2])
-    assert w2 == [0.01, 0.02, 0.04]
+def test_column_with_too_few_fit_heights_carries_the_failure(monkeypatch):
+    """P = h^2 / 0.06 crosses unity gain at 0.03 V (anchor 154 / 8192 of vdd = 0.030078125 V):
+    its only fit height above 0 is 0.005078 V, so the column has no fitted width continuation.
+    Written in a fitted form (log) it carries the reason as its failure (the build lists it and
+    leaves the cell out), never a continuation from one run; written held (the build's form) it
+    has no failure and its width above the anchor is W(h_a)."""
+    build_form(monkeypatch, "log")
+    _, col = column(monkeypatch, lambda h: h * h / 0.06, w_lin)
+    assert not col.search.clipped
+    assert col.anchor.h == pytest.approx(0.030078125)
+    assert "1 fit heights with a width below 0.03008 V" in col.failure
+    build_form(monkeypatch, "held")
+    _, col = column(monkeypatch, lambda h: h * h / 0.06, w_lin)
+    assert col.failure is None
+    assert col.value(0.5)[1] == col.anchor.w == col.runs[hkey(col.anchor.h)][1]
 
 
+def anchor(h=0.8, p=0.4, w=20.0, s=1.0, b_lin=0.0, b_log=0.0):
+    return Anchor(h, p, w * PS, s, [], {"linear": b_lin * PS, "log": b_log}, True)
+
+
+def test_linear_width_reaching_zero_below_vdd_is_a_failure():
+    """W(h_a) = 20 ps at 0.8 V with dW/dh = -25 ps/V reaches 0 at vdd exactly (20 - 25 x 0.8):
+    a failure ("at or below 0"); -24.9 ps/V leaves 0.08 ps at vdd: inside. -200 ps/V reaches 0
+    at 0.9 V, named in the reason; the log form of the same anchor stays in range (never 0)."""
+    assert anchor(b_lin=-25.0).out_of_range(VDD, "linear") is not None
+    assert anchor(b_lin=-24.9).out_of_range(VDD, "linear") is None
+    why = anchor(b_lin=-200.0).out_of_range(VDD, "linear")
+    assert "linear width continuation reaches 0 at 0.9000 V, below vdd" in why
+    assert anchor(b_lin=-200.0, b_log=-5.0).out_of_range(VDD, "log") is None
+    # reported, never floored: the continued width itself is negative at vdd
+    assert anchor(b_lin=-200.0).width(VDD, "linear") == pytest.approx(-140 * PS)
+
+
+def test_peak_continued_past_vdd_is_a_failure():
+    """P(h_a) = 0.8 V at 0.8 V with slope 1 reaches vdd exactly at vdd: inside; 0.800001 V
+    reaches 1.600001 V: past vdd, named. A slope of 0.99 from 0.81 V reaches 1.602 V: past."""
+    assert anchor(p=0.8).out_of_range(VDD, "log") is None
+    assert "past vdd" in anchor(p=0.800001).out_of_range(VDD, "log")
+    assert "past vdd" in anchor(p=0.81, s=0.99).out_of_range(VDD, "linear")
+    assert anchor(p=0.8, s=0.99).out_of_range(VDD, "linear") is None
+
+
+def test_column_with_a_linear_width_reaching_zero_carries_the_failure(monkeypatch):
+    """The quadratic column with W = 100 ps (1 - h / 1 V): the fit slope is -100 ps/V exactly,
+    W(h_a) = 23.0078 ps, so the linear form reaches 0 at h_a + 0.230078 = 1.0 V, below vdd: in
+    the linear form the column carries that failure (its anchor kept, the value not floored);
+    in the log form the same column is in range."""
+    w = lambda h: 100 * PS * (1 - h)
+    build_form(monkeypatch, "linear")
+    _, col = column(monkeypatch, p_quad, w)
+    assert col.anchor is not None and col.anchor.b["linear"] == pytest.approx(-100 * PS, rel=1e-9)
+    assert "reaches 0 at 1.0000 V" in col.failure
+    assert col.value(1.2)[1] == pytest.approx(-20 * PS, rel=1e-6)
+    build_form(monkeypatch, "log")
+    _, col = column(monkeypatch, p_quad, w)
+    assert col.failure is None
+
+
+# -- R10's gate ----------------------------------------------------------------------------------
+def test_step_change_by_hand():
+    """Linear form. a: 50 ps at 0.8 V, 100 ps/V; a2 one step up (0.8001953125 V). Same slope,
+    W(a2) 1.26 ps above a's line there (a's 50.01953 ps, half its bound 1.25049 ps): 1.0076, the
+    end at a2 the larger (at vdd 1.26 / 3.25); 1.24 ps: 0.9916. On a's line at a2 with slope
+    104.07 ps/V: at vdd 4.07 x 0.7998047 = 3.25521 ps of 3.25 (a's 130 ps): 1.0016, the end at
+    vdd the larger; 104.06: 3.24722 / 3.25 = 0.99914."""
+    a = anchor(w=50.0, b_lin=100.0)
+    h2 = 0.8 + STEP8192
+    on_line = 50.01953125
+    for dw, want in ((1.26, 1.26 / 1.2504882812), (1.24, 1.24 / 1.2504882812)):
+        a2 = anchor(h=h2, w=on_line + dw, b_lin=100.0)
+        assert step_change(a, a2, VDD, "linear") == pytest.approx(want, rel=1e-6)
+    assert step_change(a, anchor(h=h2, w=on_line + 1.26, b_lin=100.0), VDD, "linear") > 1.0
+    assert step_change(a, anchor(h=h2, w=on_line + 1.24, b_lin=100.0), VDD, "linear") < 1.0
+    for db, want in ((4.07, 4.07 * 0.7998046875 / 3.25), (4.06, 4.06 * 0.7998046875 / 3.25)):
+        a2 = anchor(h=h2, w=on_line, b_lin=100.0 + db)
+        assert step_change(a, a2, VDD, "linear") == pytest.approx(want, rel=1e-6)
+    assert step_change(a, anchor(h=h2, w=on_line, b_lin=104.07), VDD, "linear") > 1.0
+    assert step_change(a, anchor(h=h2, w=on_line, b_lin=104.06), VDD, "linear") < 1.0
+
+
+def test_step_change_log_form_by_hand():
+    """Log form, 1 / V: a2's width 2.51% (2.49%) above a's continuation at a2, both with the
+    same slope, so 2.51% (2.49%) everywhere: 1.004 (0.996) of half the bound (2.5%)."""
+    a = anchor(w=50.0, b_log=1.0)
+    h2 = 0.8 + STEP8192
+    for x in (0.0251, 0.0249):
+        a2 = anchor(h=h2, w=50 * math.exp(0.0001953125) * (1 + x), b_log=1.0)
+        assert step_change(a, a2, VDD, "log") == pytest.approx(x / 0.025, rel=1e-6)
+
+
+def test_r10_gate_fails_a_column_whose_width_jumps_in_one_step(monkeypatch):
+    """Widths 10% wider on every odd multiple of vdd/8192 (a garbled width record): the anchor
+    at 3942 steps and its fit heights (128 steps apart) read 50 ps, the second anchor at 3943
+    and its fit heights 55 ps; both fits are flat, so the continuation moves 5 ps, 4.00 times
+    half the bound (1.25 ps), at both ends: the column fails R10's gate. The same column with
+    a smooth width passes."""
+    def w_jump(h):
+        return 50 * PS * (1.1 if round(h / STEP8192) % 2 else 1.0)
+    _, col = column(monkeypatch, p_quad, w_jump)
+    assert col.anchor.h == pytest.approx(H_A, abs=1e-12)
+    assert col.anchor.w == pytest.approx(50 * PS) and col.anchor2.w == pytest.approx(55 * PS)
+    assert "moves 4.00 times half the width bound" in col.failure and "R10" in col.failure
+    _, col = column(monkeypatch, p_quad, w_lin)
+    assert col.failure is None
+    assert step_change(col.anchor, col.anchor2, VDD) < 0.01
+
+
+# -- garbled or missing records ------------------------------------------------------------------
+def test_value_below_the_anchor_without_a_run_fails(monkeypatch):
+    """An entry at or below the anchor is a run: a height never run is a KeyError naming the
+    column and the height, never an interpolation; above the anchor the continuation needs none."""
+    _, col = column(monkeypatch, p_quad, w_lin)
+    with pytest.raises(KeyError, match="has no run at 0.512345 V"):
+        col.value(0.512345)
+    assert col.missing([0.512345, 1.2]) == [0.512345]
+    col.value(1.2)
+
+
+CASE_VL = Case("A", "Y", "VL", {}, 0.0, VDD, "+")
+CTX = SimpleNamespace(vdd=VDD, t_si=lambda t: t * 1e-9, c_si=lambda c: c * 1e-12)
+
+
+class FakeSession:
+    """Answers each run with the values a width run prints (immunity.tran), made up here:
+    extreme 1.0 V (P = 0.6 V), half-level crossing indices j1, j2 of n samples, i1, i2 clamped as
+    the deck's expressions clamp them, and dd at the end (positive: still past the half level)."""
+
+    def __init__(self, j1, j2, dend, n=100):
+        self.j1, self.j2, self.dend, self.n = j1, j2, dend, n
+        self.trans = []
+
+    def run(self, tran):
+        self.trans.append(tran)
+        n, j1, j2 = self.n, self.j1, self.j2
+        i1 = j1 - (j1 > n - 1) * (j1 - n + 1) + (j1 < 1) * (1 - j1)
+        i2 = j2 - (j2 > n - 2) * (j2 - n + 2)
+        return {"ext": 1.0, "vend": VDD - 0.001, "n": n, "j1": j1, "j2": j2, "i1": i1, "i2": i2,
+                "tw1": 100e-12, "tw2": 180e-12, "dend": self.dend}
+
+
+def test_measure_peak_reads_a_width_and_refuses_clamped_crossings():
+    """A good record gives (0.6 V, 1 run, 80 ps). Crossings clamped at the run's ends (the first
+    at sample 0, or the last at the final sample) are a SearchError, not a width."""
+    got = immunity.measure_peak(CTX, FakeSession(10, 50, -0.1), CASE_VL, 0.9, 0.32, 0.05, 0.05,
+                                width=True)
+    assert got == (pytest.approx(0.6), 1, pytest.approx(80e-12))
+    for j1, j2 in ((0, 50), (10, 99)):
+        with pytest.raises(SearchError, match="half-level crossings not inside the run"):
+            immunity.measure_peak(CTX, FakeSession(j1, j2, -0.1), CASE_VL, 0.9, 0.32, 0.05, 0.05,
+                                  width=True)
+
+
+def test_width_run_never_back_inside_the_half_level_fails():
+    """An output still past its half level at the end of every window (1, 4, 16, 64 times) is a
+    SearchError after the fourth run, each window longer than the one before."""
+    s = FakeSession(10, 99, 0.05)
+    with pytest.raises(SearchError, match="not back inside its half level"):
+        immunity.measure_peak(CTX, s, CASE_VL, 0.9, 0.32, 0.05, 0.05, width=True)
+    assert len(s.trans) == len(immunity.WINDOW_MULTS) == 4
+    stops = [t.tstop for t in s.trans]
+    assert all(b > a for a, b in zip(stops, stops[1:]))
+
+
+# -- the height axis and the error rule ----------------------------------------------------------
+def test_place_axis_holds_every_truth_point_and_gathers_at_a_bend(monkeypatch):
+    """Two columns: the quadratic one (runs and its continuation above 0.769921875 V) and a bend,
+    P = 0.9 max(0, h - 0.61) on runs every vdd/512, W = 40 ps where P is past the floor. The
+    placed axis (the same with the columns in either order) has a height within vdd/512 of the
+    bend, and every truth point of each column lies within half the bound (point_ratio <= 1) of
+    the interpolant through the axis heights: read from the truth's piecewise-linear curve as
+    placed, and, for the quadratic column, again from its own runs once LoadRuns.fill has run
+    the axis heights it lacked (the bend column's axis heights are among its runs already)."""
+    lr, quad = column(monkeypatch, p_quad, w_lin)
+    hs = [hkey(k * VDD / 512) for k in range(513)]
+    bend = Column(0.64, 0.05, None, {h: (0.9 * max(0.0, h - 0.61),
+                                         40 * PS if 0.9 * (h - 0.61) >= 1.6e-4 else 0.0)
+                                     for h in hs}, None, None)
+    axis = place_axis([quad, bend], [0.0, VDD], VDD)
+    assert place_axis([bend, quad], [0.0, VDD], VDD) == axis
+    assert axis[0] == 0.0 and axis[-1] == VDD and all(b > a for a, b in zip(axis, axis[1:]))
+    assert min(abs(h - 0.61) for h in axis) <= VDD / 512
+    assert len(axis) < propagation.MAX_AXIS
+
+    def worst(col, read):
+        t = np.array(col.truth(VDD))
+        pa = [read(col, h, t)[0] for h in axis]
+        wa = [read(col, h, t)[1] for h in axis]
+        return max(point_ratio(p, w, np.interp(h, axis, pa), np.interp(h, axis, wa))
+                   for h, p, w in t)
+
+    def placed(col, h, t):
+        return np.interp(h, t[:, 0], t[:, 1]), np.interp(h, t[:, 0], t[:, 2])
+    assert worst(quad, placed) <= 1.0 and worst(bend, placed) <= 1.0
+    lr.fill(quad, axis)
+    assert quad.missing(axis) == []
+    assert worst(quad, lambda col, h, t: col.value(h)) <= 1.0
+
+
+def test_point_ratio_just_inside_and_past_half_the_bound():
+    """Half the bound: peaks 2.5% or 10 mV, widths 2.5% or 1 ps, widths judged only where the
+    direct peak is at least 20 mV; table values above and below the direct one."""
+    for sgn in (1, -1):
+        assert point_ratio(1.0, 100 * PS, 1.0 + sgn * 0.0249, 100 * PS) < 1.0
+        assert point_ratio(1.0, 100 * PS, 1.0 + sgn * 0.0251, 100 * PS) > 1.0
+        assert point_ratio(0.1, 100 * PS, 0.1 + sgn * 0.0099, 100 * PS) < 1.0
+        assert point_ratio(0.1, 100 * PS, 0.1 + sgn * 0.0101, 100 * PS) > 1.0
+        assert point_ratio(1.0, 100 * PS, 1.0, (100 + sgn * 2.49) * PS) < 1.0
+        assert point_ratio(1.0, 100 * PS, 1.0, (100 + sgn * 2.51) * PS) > 1.0
+        assert point_ratio(0.1, 20 * PS, 0.1, (20 + sgn * 0.99) * PS) < 1.0
+        assert point_ratio(0.1, 20 * PS, 0.1, (20 + sgn * 1.01) * PS) > 1.0
+    # the width judged from a direct peak of 20 mV, not below
+    assert point_ratio(0.0199, 20 * PS, 0.0199, 60 * PS) == 0.0
+    assert point_ratio(0.0201, 20 * PS, 0.0201, 60 * PS) == pytest.approx(40.0)
+    assert point_ratio(0.0199, 20 * PS, 0.0299, 20 * PS) == pytest.approx(1.0)
+
+
+# -- the written tables --------------------------------------------------------------------------
 def test_written_3d_table_in_liberty_order():
     """Values: one string per (index_1, index_2) pair, index_2 fastest, each over index_3."""
     v = np.arange(2 * 3 * 2, dtype=float).reshape(2, 3, 2)
@@ -213,10 +480,21 @@ def test_written_3d_table_in_liberty_order():
     assert strings.index('"0, 1"') < strings.index('"2, 3"') < strings.index('"6, 7"')
 
 
+def test_3d_table_trilinear_interpolation():
+    """A 2x3x2 table read between its points: at (0.015, 0.25, 0.0505) the weights are 1/2 in
+    each axis over the first cell, so the value is the mean of its eight corners (v = 6 i + 2 j +
+    k): (0 + 1 + 2 + 3 + 6 + 7 + 8 + 9) / 8 = 4.5; at (0.0175, 1.05, 0.001) 3/4 of the width
+    step, half the second height step, load 0: 6 x 0.75 + 2 x 1.5 + 0 = 7.5."""
+    v = np.array([[[6 * i + 2 * j + k for k in range(2)] for j in range(3)] for i in range(2)],
+                 dtype=float)
+    t = Table([[0.01, 0.02], [0.0, 0.5, 1.6], [0.001, 0.1]], v)
+    assert t(0.015, 0.25, 0.0505) == pytest.approx(4.5)
+    assert t(0.0175, 1.05, 0.001) == pytest.approx(7.5)
+
+
 def test_which_tables_a_build_asks_for():
     """None without --propagation; every input and both noise types with it alone; a named
     table only where the cell has that input."""
-    from types import SimpleNamespace
     from stray_pulse.build import propagation_wanted
     inv, a21 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"
     infos = {inv: SimpleNamespace(inputs=["A"]), a21: SimpleNamespace(inputs=["A1", "A2", "B1"])}
@@ -224,58 +502,3 @@ def test_which_tables_a_build_asks_for():
     assert len(propagation_wanted([], [inv, a21], infos)) == 8
     assert propagation_wanted(["A1:VH"], [inv, a21], infos) == {(a21, "A1", "VH")}
     assert propagation_wanted(["inv_8:A:VL"], [inv, a21], infos) == {(inv, "A", "VL")}
-
-
-def test_height_axis_reaches_vdd_so_every_immunity():
-    """S1: the axis starts at {0, vdd} and placement only adds heights, so it runs from 0 to vdd
-    and reaches the arc's largest noise_immunity (an immunity is at most vdd: an entry that does
-    not fail within the rails is written as vdd)."""
-    hs = sorted({hkey(k * VDD / propagation.AXIS_GRID) for k in range(propagation.AXIS_GRID + 1)})
-    axis = place_axis([_column(0.01, 0.001, dep_of, hs)], [0.0, VDD], VDD)
-    assert axis[0] == 0.0 and axis[-1] == VDD and len(axis) > 2
-    assert all(b > a for a, b in zip(axis, axis[1:]))
-
-
-def _stand_in_columns(ctx, cell, case, jobs, load_last, counter, label, per_load=False):
-    """run_columns without ngspice: a made-up cell whose front moves with width and load (near
-    0.9 V); each job's heights are run, with its front bisection where asked."""
-    out = {}
-    for w, l, hs, fs in jobs:
-        c = Column(w, l)
-
-        def run(h):
-            d = dep_of(h) * (1 + 10 * w) / (1 + 10 * l)
-            c.runs[hkey(h)] = Run(h, d, min(d, VTHDEP), 50e-12 if d >= 1e-3 else 0.0)
-            return d >= VTHDEP
-        fails = [h for h in hs if run(h)]
-        passes = [h for h in hs if h < min(fails, default=VDD + 1)]
-        if fails and passes and fs:
-            hp, hf = max(passes), min(fails)
-            for _ in range(fs):
-                m = (hp + hf) / 2
-                hp, hf = (hp, m) if run(m) else (m, hf)
-            c.front = (hp, hf)
-        out[(w, l)] = c
-        counter.runs += len(c.runs)
-    return out
-
-
-def test_every_axis_height_is_run_whatever_the_fill_count(monkeypatch):
-    """Placement adds heights only while a fill pass remains to run them. With no fill pass
-    allowed the axis stays {0, vdd}, the table is built from runs at every axis height of every
-    grid column (no missing run), and the axis' miss is reported (above half the bound) for the
-    build to judge; with one allowed, the placed heights are run before the table is built."""
-    from types import SimpleNamespace
-    monkeypatch.setattr(propagation, "run_columns", _stand_in_columns)
-    monkeypatch.setattr(propagation, "threshold_departure", lambda ctx, case: VTHDEP)
-    monkeypatch.setattr(propagation, "MAX_PASSES", 1)
-    ctx = SimpleNamespace(vdd=VDD, t_si=lambda t: t * 1e-9, t_lib=lambda t: t / 1e-9,
-                          runner=SimpleNamespace(log=lambda s: None))
-    case = SimpleNamespace(pin="A", noise="VL", quiet_out=QOUT, state={})
-    cell = SimpleNamespace(short="x")
-    monkeypatch.setattr(propagation, "MAX_FILLS", 0)
-    pt = propagation.build_table(ctx, cell, case, [0.01, 0.04], [0.001, 0.01])
-    assert pt.fills == 0 and pt.height.axes[1] == [0.0, VDD] and pt.axis_ratio > 2.0
-    monkeypatch.setattr(propagation, "MAX_FILLS", 1)
-    pt = propagation.build_table(ctx, cell, case, [0.01, 0.04], [0.001, 0.01])
-    assert pt.fills == 1 and len(pt.height.axes[1]) > 5 and pt.axis_ratio <= 1.0

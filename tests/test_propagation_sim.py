@@ -1,68 +1,136 @@
-"""propagation.py against ngspice: one column of inv_8 at ss_125C_1v60 (the sweep's deck, its
-replay and the clipped quantity) against a second simulation of the same point with a finer
-time step and a window four times as long, and beside the other noise type, so that a peak off
-by a factor of 2 or a swapped high/low fails; and a height above the failure front written as
-the threshold's departure (design review S1)."""
+"""propagation.py against ngspice: one column of inv_8 A at ss_125C_1v60, width 0.32 ns, load
+0.05 pF (the header's units), where the VL curve has a unity-gain point (architecture,
+Propagated noise; design review R8).
+
+The tool: LoadRuns.column over one pipe.Session on the glitch circuit (the h = 0 run, the sweep
+every vdd/32, the search, the anchor and its fit heights, the second anchor), then
+LoadRuns.fill at a height 0.1 V below the anchor, as the build runs an axis height. The second
+simulation: a batch deck written out in this test with its own time step (0.5 ps, reltol 1e-5)
+and window (4 ns), at the anchor, 0.1 V below it and 0.2 V above it, its peak read as the
+minimum of the written waveform and its width at half that peak by linear interpolation here.
+The VH column of the same pin runs beside it, so that VL and VH exchanged fail.
+
+Cost: two columns of the tool (43 transients for VL with its fill run, 42 for VH with its, when
+written; two model loads; at most 120 asserted) and 3 transients of the test's own deck."""
+import os
+import subprocess
+
+import numpy as np
 import pytest
 
-from stray_pulse import bench, immunity, propagation
+from stray_pulse import immunity, propagation
 from stray_pulse.bench import Context
 from stray_pulse.corner import Corner
 from stray_pulse.deck import Runner
 from stray_pulse.kit import Kit
+from stray_pulse.pipe import Session
+from stray_pulse.propagation import LoadRuns, hkey
 
 CELL = "sky130_fd_sc_hd__inv_8"
-W, LOAD = 0.1, 0.005                 # ns, pF
-HEIGHTS = [0.0, 0.9, 1.2]            # V; at 0.1 ns and 5 fF the VL front lies between 0.9 and 1.2
+W, LOAD = 0.32, 0.05                  # ns, pF: the header's units at this corner
+ABOVE, BELOW = 0.2, 0.1               # V from the anchor
+TOL_P = 0.002                         # V
+TOL_W = 0.02                          # of the own width
+T_END = 4e-9
 
 
 @pytest.fixture(scope="module")
-def inv8(tmp_path_factory):
+def columns(tmp_path_factory):
+    """The VL and VH columns at (W, LOAD), each from its own session, with the tool's count of
+    transients and the runner's."""
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)
-    runner = Runner(tmp_path_factory.mktemp("prop") / "build", kit.model_hash(), workers=2)
+    runner = Runner(tmp_path_factory.mktemp("prop") / "build", kit.model_hash(), workers=1)
     ctx = Context(kit, corner, shipped, kit.header(shipped), runner)
+    assert ctx.header.time_scale == 1e-9 and ctx.header.cap_scale == 1e-12
     cell = kit.cell(shipped, CELL)
     vl, vh = immunity.cases(cell, "A", corner.vdd)
-    return ctx, cell, vl, vh
+    cols = {}
+    for case in (vl, vh):
+        g, inc = immunity.circuit(ctx, cell, case)
+        before = runner.counts.transients
+        with Session(runner, f"test {case.pin} {case.noise}", "glitch_circuit.sp", g,
+                     inc) as s:
+            lr = LoadRuns(ctx, cell, case, LOAD, LOAD, s)
+            col = lr.column(W)
+            # the heights the test reads: 0.1 V below VL's anchor, and VL's h_a + 0.2 V in the
+            # VH column (run where it lies at or below VH's own anchor)
+            h_a = cols["VL"][0].anchor.h if cols else col.anchor.h
+            lr.fill(col, [hkey(h_a - BELOW)] if case.noise == "VL" else [hkey(h_a + ABOVE)])
+            cols[case.noise] = (col, lr.transients, runner.counts.transients - before)
+    return ctx, cell, cols
 
 
-def column(ctx, cell, case, label):
-    counter = propagation._Counter()
-    got = propagation.run_columns(ctx, cell, case, [(W, LOAD, HEIGHTS, 0)], 2.22932, counter,
-                                  label)
-    return got[(W, LOAD)]
+def own_runs(ctx, cell, folder, heights):
+    """The VL case (input quiet at 0, output quiet at vdd) at W and LOAD from the test's own
+    batch deck: one transient per height, 0.5 ps steps to 4 ns, the output written out. Returns
+    h -> (P, W): P = vdd - min v(y); W from the first crossing of vdd - P/2 downwards to the last
+    one back, each linearly interpolated. Each run must end within 1% of vdd of the rail."""
+    vdd = ctx.vdd
+    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    (folder / "inv_8.spice").write_text(cell.netlist)
+    t0, w = 50e-12, W * 1e-9
+    lines = ["* inv_8 A: triangles for a second simulation of the propagated peak and width",
+             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
+             ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
+             "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
+             f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
+             ".control", "set num_threads=1"]
+    for i, h in enumerate(heights):
+        lines += [f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
+                  f"{t0 + 2 * w:.6e} 0 ]",
+                  f"tran 0.5p {T_END:g} 0 0.5p", f"wrdata run{i}.txt v(y)"]
+    lines += [".endc", ".end"]
+    (folder / "own.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
+                         text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    got = {}
+    for i, h in enumerate(heights):
+        d = np.loadtxt(folder / f"run{i}.txt")
+        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(T_END)
+        t, y = d[:, 0], d[:, 1]
+        assert abs(y[-1] - vdd) <= 0.01 * vdd
+        p = vdd - y.min()
+        half = vdd - p / 2
+        inside = np.nonzero(y < half)[0]
+        a, b = inside[0], inside[-1]
+        assert 0 < a and b < len(y) - 1
+        ta = t[a - 1] + (y[a - 1] - half) / (y[a - 1] - y[a]) * (t[a] - t[a - 1])
+        tb = t[b] + (y[b] - half) / (y[b] - y[b + 1]) * (t[b + 1] - t[b])
+        got[h] = (p, tb - ta)
+    return got
 
 
-def test_peak_and_width_against_a_second_simulation_and_the_other_type(inv8, monkeypatch):
-    """At h = 0.9 V (below the front): the tool's peak and width against the same run with tmax
-    a quarter as long and a window four times as long agree within 1%; the VH peak at the same
-    point differs from the VL peak by more than 20%, so a swap or a factor of 2 fails."""
-    ctx, cell, vl, vh = inv8
-    tool = column(ctx, cell, vl, "tool")
-    other = column(ctx, cell, vh, "other type")
-    monkeypatch.setattr(bench, "tmax_for", lambda *edges: max(0.25e-12, min(edges) / 200))
-    monkeypatch.setattr(propagation, "SETTLE_BASE_S", 4 * propagation.SETTLE_BASE_S)
-    monkeypatch.setattr(propagation, "SETTLE_SPAN_S", 4 * propagation.SETTLE_SPAN_S)
-    fine = column(ctx, cell, vl, "second simulation")
-    t, f, o = (c.runs[propagation.hkey(0.9)] for c in (tool, fine, other))
-    assert 0.05 < t.clipped < t.dep + 1e-12 and t.dep < propagation.threshold_departure(ctx, vl)
-    assert t.clipped == pytest.approx(f.clipped, rel=0.01)
-    assert t.width == pytest.approx(f.width, rel=0.01) and t.width > 0
-    assert abs(o.clipped - t.clipped) > 0.2 * t.clipped
+def test_column_against_a_second_simulation_and_the_other_noise_type(columns, tmp_path):
+    """VL has a unity-gain point here (an anchor with a crossing). Above it, the table's entry
+    at h_a + 0.2 V is the test's own P(h_a) + 0.2 V within 2 mV (a continuation slope of 2 would
+    be 0.2 V off, the switched output's own peak there is not it); below it, the entry at
+    h_a - 0.1 V is the test's own run there within 2 mV and its width within 2%. The VH column
+    of the same pin has its anchor elsewhere and its entry at h_a + 0.2 V is more than 4 mV from
+    VL's, so VL and VH exchanged fail. Each column's transients equal the runner's count."""
+    ctx, cell, cols = columns
+    col, n_tool, n_runner = cols["VL"]
+    vh_col, n_vh, n_vh_runner = cols["VH"]
+    assert n_tool == n_runner and n_vh == n_vh_runner
+    assert n_tool + n_vh <= 120, (n_tool, n_vh)
+    a = col.anchor
+    assert a is not None and a.crossing and a.s == 1.0 and col.failure is None
+    assert 0.1 * ctx.vdd < a.h < ctx.vdd - ABOVE
+    h_up, h_dn = hkey(a.h + ABOVE), hkey(a.h - BELOW)
 
+    own = own_runs(ctx, cell, tmp_path, [a.h, h_dn, h_up])
+    p_up, _ = col.value(h_up)
+    assert abs(p_up - (own[a.h][0] + ABOVE)) <= TOL_P, (p_up, own[a.h][0])
+    assert abs(own[h_up][0] - p_up) > 10 * TOL_P, (own[h_up][0], p_up)
+    p_dn, w_dn = col.value(h_dn)
+    assert abs(p_dn - own[h_dn][0]) <= TOL_P, (p_dn, own[h_dn][0])
+    assert abs(w_dn - own[h_dn][1]) <= TOL_W * own[h_dn][1], (w_dn, own[h_dn][1])
+    assert own[h_dn][0] >= propagation.JUDGE_WIDTH_V
 
-def test_above_the_front_the_entry_is_the_threshold(inv8):
-    """S1: at h = 1.2 V the output switches (its departure passes the threshold's) and the entry
-    is the threshold's departure, 0.8 V at 50% of 1.6 V; the front bracket lies between the
-    two heights; the h = 0 entry is 0 and 0."""
-    ctx, cell, vl, _ = inv8
-    c = column(ctx, cell, vl, "tool")
-    r = c.runs[propagation.hkey(1.2)]
-    vthdep = propagation.threshold_departure(ctx, vl)
-    assert vthdep == pytest.approx(0.8, abs=1e-6)
-    assert r.dep > vthdep and r.clipped == vthdep
-    assert c.front == (0.9, 1.2)
-    z = c.runs[propagation.hkey(0.0)]
-    assert z.clipped < 0.016 and z.width == 0.0
+    assert vh_col.anchor is not None
+    assert abs(vh_col.anchor.h - a.h) > 2 * ctx.vdd / propagation.ANCHOR_GRID
+    p_vh = vh_col.value(h_up)[0]
+    assert abs(p_vh - p_up) > 2 * TOL_P, (p_vh, p_up)

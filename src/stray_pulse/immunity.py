@@ -596,6 +596,10 @@ def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: fl
             continue
         if back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd:
             return p, n
+    if width:
+        raise SearchError(f"height {h:.5g} V: output {v['vend']:.4g} V at the end of a window "
+                          f"{WINDOW_MULTS[-1]} times the first is not back inside its half level "
+                          f"(peak departure {p:.4g} V)")
     raise SearchError(f"height {h:.5g} V: output {v['vend']:.4g} V at the end of a window "
                       f"{WINDOW_MULTS[-1]} times the first has not come back from its extreme "
                       f"by a quarter of its peak departure ({p:.4g} V)")

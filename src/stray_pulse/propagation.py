@@ -69,8 +69,12 @@ ANCHOR_GRID = 8192           # the anchor rounded to vdd/8192 (R10)
 FIT_DIV = 64                 # fit heights h_a - j * vdd/64 ...
 FIT_POINTS = 4               # ... j = 1..4
 MIN_FIT = 2
-WIDTH_CONTINUATION = "log"   # "log": ln W linear in h; "linear": W linear in h
-CONTINUATIONS = ("log", "linear")
+# The width above the anchor: "held" at W(h_a), the output width at the unity-gain point (the
+# paper's recovery mechanism propagates the output at the unity-gain point, §3.2.2); "log": ln W
+# linear in h and "linear": W linear in h, each with the fitted slope (design review R10). The
+# build writes WIDTH_CONTINUATION and measures the other two at every centre check.
+WIDTH_CONTINUATION = "held"
+CONTINUATIONS = ("held", "log", "linear")
 AXIS_GRID = 512              # candidate axis heights k * vdd / 512
 MAX_AXIS = 96                # counted: the height axis never grows past this
 MAX_FILLS = 3                # counted placements and fill passes after each grid change
@@ -126,25 +130,35 @@ class Anchor:
     w: float
     s: float                         # the continued peak's slope: 1 at a crossing (R8)
     fit: list[tuple[float, float]]   # (height, W) of the fit heights used
-    b: dict[str, float]              # "linear": dW/dh (s/V); "log": d ln W/dh (1/V)
+    b: dict[str, float]              # "linear": dW/dh (s/V); "log": d ln W/dh (1/V); {} unfitted
     crossing: bool
+    unfitted: str = ""               # why no slope was fitted (too few fit heights)
 
     def peak(self, h: float) -> float:
         return self.p + self.s * (h - self.h)
 
-    def width(self, h: float, mode: str = WIDTH_CONTINUATION) -> float:
+    def width(self, h: float, mode: str | None = None) -> float:
+        mode = mode or WIDTH_CONTINUATION
+        if mode == "held":
+            return self.w
+        if mode in CONTINUATIONS and mode not in self.b:
+            raise ContinuationError(f"the {mode} width continuation at {self.h:.5f} V has no "
+                                    f"fitted slope: {self.unfitted}")
         if mode == "linear":
             return self.w + self.b["linear"] * (h - self.h)
         if mode == "log":
             return self.w * math.exp(self.b["log"] * (h - self.h))
         raise ValueError(f"no width continuation {mode!r}: {CONTINUATIONS}")
 
-    def out_of_range(self, vdd: float, mode: str = WIDTH_CONTINUATION) -> str | None:
+    def out_of_range(self, vdd: float, mode: str | None = None) -> str | None:
         """Why the continuation leaves the physical range by vdd, or None (both forms are
         monotone in h, so the end decides)."""
+        mode = mode or WIDTH_CONTINUATION
         if self.peak(vdd) > vdd * (1 + 1e-9):
             return (f"the continued peak reaches {self.peak(vdd):.4g} V at vdd, past vdd "
                     f"(anchor {self.h:.5f} V, P {self.p:.4g} V, slope {self.s:.4g})")
+        if mode != "held" and mode not in self.b:
+            return self.unfitted
         if self.width(vdd, mode) <= 0.0:
             zero = self.h - self.w / self.b["linear"]
             return (f"the {mode} width continuation reaches 0 at {zero:.4f} V, below vdd "
@@ -154,7 +168,7 @@ class Anchor:
 
 
 def make_anchor(h_a: float, s_a: float, crossing: bool, runs: dict[float, tuple[float, float]],
-                vdd: float) -> Anchor:
+                vdd: float, fitted: bool = True) -> Anchor:
     """The anchor from the runs at h_a and at its fit heights (height key -> (P, W)); the fit
     leaves out heights whose P is under the width floor (no half level to resolve). Fewer than
     MIN_FIT heights left is a ContinuationError."""
@@ -163,23 +177,28 @@ def make_anchor(h_a: float, s_a: float, crossing: bool, runs: dict[float, tuple[
     except KeyError:
         raise ContinuationError(f"no run at the anchor {h_a:.6f} V") from None
     fit = []
-    for h in fit_heights(h_a, vdd):
+    for h in fit_heights(h_a, vdd) if fitted else []:
         if hkey(h) not in runs:
             raise ContinuationError(f"no run at the fit height {h:.6f} V")
         ph, wh = runs[hkey(h)]
         if ph >= immunity.DEP_FLOOR * vdd and wh > 0:
             fit.append((h, wh))
-    if len(fit) < MIN_FIT or w <= 0:
-        raise ContinuationError(f"the width continuation at {h_a:.5f} V has {len(fit)} fit "
-                                f"heights with a width (at least {MIN_FIT}) and W {w:.4g} s at "
-                                f"the anchor")
+    if w <= 0:
+        raise ContinuationError(f"the width at the anchor {h_a:.5f} V is {w:.4g} s: no glitch "
+                                f"width to continue")
+    if not fitted:
+        return Anchor(h_a, p, w, s_a, [], {}, crossing, "no fit heights run (the held form)")
+    if len(fit) < MIN_FIT:
+        return Anchor(h_a, p, w, s_a, fit, {}, crossing,
+                      f"{len(fit)} fit heights with a width below {h_a:.5f} V (at least "
+                      f"{MIN_FIT})")
     hs = [h for h, _ in fit]
     b = {"linear": lsq_slope(hs, [x for _, x in fit]),
          "log": lsq_slope(hs, [math.log(x) for _, x in fit])}
     return Anchor(h_a, p, w, s_a, fit, b, crossing)
 
 
-def step_change(a: Anchor, a2: Anchor, vdd: float, mode: str = WIDTH_CONTINUATION) -> float:
+def step_change(a: Anchor, a2: Anchor, vdd: float, mode: str | None = None) -> float:
     """The width continuation's change for one vdd/8192 step of the anchor (R10), as a share of
     half the width bound, the larger at the higher anchor and at vdd (each form is monotone in h,
     so the difference of two is largest at an end)."""
@@ -202,7 +221,7 @@ class Column:
     transients: int = 0
     failure: str | None = None       # a continuation out of range, or past R10's gate
 
-    def value(self, h: float, mode: str = WIDTH_CONTINUATION) -> tuple[float, float]:
+    def value(self, h: float, mode: str | None = None) -> tuple[float, float]:
         """(P, W) at h: the run at h at or below the anchor, the continuation above it."""
         if self.anchor is not None and h > self.anchor.h + 1e-12:
             return self.anchor.peak(h), self.anchor.width(h, mode)
@@ -218,7 +237,7 @@ class Column:
         top = self.direct_limit()
         return [h for h in heights if h <= top + 1e-12 and hkey(h) not in self.runs]
 
-    def truth(self, vdd: float, mode: str = WIDTH_CONTINUATION) -> list[tuple[float, float, float]]:
+    def truth(self, vdd: float, mode: str | None = None) -> list[tuple[float, float, float]]:
         """Every measured (h, P, W) at or below the anchor, and the continuation at the sweep
         heights above it: what the height axis must follow."""
         top = self.direct_limit()
@@ -273,13 +292,17 @@ class LoadRuns:
         else:
             h_a = None
         if h_a is not None:
-            for h in (h_a, h_a + vdd / ANCHOR_GRID):
+            for n, h in enumerate((h_a, h_a + vdd / ANCHOR_GRID)):
                 if h > vdd:
                     break
-                for x in [h] + fit_heights(h, vdd):
+                # the anchor's fit heights serve the comparison of the forms; the higher anchor
+                # (R10's gate on the written form) needs its own only for a fitted form
+                fits = fit_heights(h, vdd) if n == 0 or WIDTH_CONTINUATION != "held" else []
+                for x in [h] + fits:
                     curve.P(x)
                 try:
-                    anchors.append(make_anchor(h, s_a, crossing, _runs_of(curve), vdd))
+                    anchors.append(make_anchor(h, s_a, crossing, _runs_of(curve), vdd,
+                                               fitted=bool(fits)))
                 except ContinuationError as exc:
                     failure = failure or str(exc)
         col = Column(w, self.load, s, _runs_of(curve), anchors[0] if anchors else None,
@@ -366,7 +389,7 @@ class PropTable:
     case: Case
     height: Table | None             # widths x heights x loads -> volts
     width: Table | None              # widths x heights x loads -> library time units
-    mode: str = WIDTH_CONTINUATION
+    mode: str = ""                   # the width continuation written
     passes: int = 0
     fills: int = 0
     centre_checks: list[dict] = field(default_factory=list)
@@ -387,7 +410,7 @@ class PropTable:
         return GROUPS[self.case.noise]
 
 
-def _tables(ctx: Context, known, widths, axis, loads, mode=WIDTH_CONTINUATION):
+def _tables(ctx: Context, known, widths, axis, loads, mode: str | None = None):
     pv = np.zeros((len(widths), len(axis), len(loads)))
     wv = np.zeros_like(pv)
     for i, w in enumerate(widths):
@@ -465,7 +488,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
     doublings = [w0 * 2 ** i for i in range(immunity.WIDTH_DOUBLINGS)]
     b = _Build(ctx, cell, case, loads[-1])
     known: dict[tuple[float, float], Column] = {}
-    pt = PropTable(case, None, None)
+    pt = PropTable(case, None, None, WIDTH_CONTINUATION)
     try:
         # base grid: each load's widths until its failing height settles (F10), side by side
         def settle_column(lr: LoadRuns, _):
@@ -512,8 +535,6 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         fill("base grid")
         for p in range(1, MAX_PASSES + 1):
             hp, hw = _tables(ctx, known, widths, axis, loads)
-            other = [m for m in CONTINUATIONS if m != WIDTH_CONTINUATION][0]
-            hw_other = _tables(ctx, known, widths, axis, loads, other)[1]
             centres = {((widths[a] + widths[a + 1]) / 2, (loads[c] + loads[c + 1]) / 2): (a, c)
                        for a in range(len(widths) - 1) for c in range(len(loads) - 1)}
             todo: dict[float, list] = {}
@@ -563,19 +584,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                            f"{pt.worst_centre_ratio:.2f} of the bound")
             # the width error at the centres of each continuation form (R10: the pilot keeps the
             # better); a form whose continuation fails anywhere is named so
-            by_mode = {}
-            for m, tab in ((WIDTH_CONTINUATION, hw), (other, hw_other)):
-                r = 0.0
-                for q in centres:
-                    col = known[q]
-                    for h in axis:
-                        dp, dw = col.value(h, m)
-                        if dp >= JUDGE_WIDTH_V and h > col.direct_limit():
-                            r = max(r, abs(ctx.t_si(tab(q[0], h, q[1])) - dw) / width_half_bound(dw))
-                fails = sum(1 for c in known.values() if c.anchor is not None
-                            and c.anchor.out_of_range(vdd, m))
-                by_mode[m] = {"worst_width_above_front": r / 2, "out_of_range_columns": fails}
-            pt.centre_checks[-1]["continuations"] = by_mode
+            pt.centre_checks[-1]["continuations"] = compare_continuations(
+                ctx, known, widths, axis, loads, centres)
             if not missed or p == MAX_PASSES:
                 break
             # which axis a missed cell splits: its edges' midpoints are run; the axis whose
@@ -635,6 +645,32 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         b.close()
     pt.seconds = time.time() - t_start
     return pt
+
+
+def compare_continuations(ctx: Context, known, widths, axis, loads, centres) -> dict:
+    """Each width continuation's worst error at the centres above their fronts, as a share of the
+    full bound, and the columns where it leaves the physical range or cannot be made (the
+    pilot's comparison, design review R10); a form that cannot be made at some grid column has
+    no table and is named so."""
+    vdd = ctx.vdd
+    out = {}
+    for m in CONTINUATIONS:
+        bad = [c for c in known.values() if c.anchor is not None and c.anchor.out_of_range(vdd, m)]
+        if any(known[(w, l)] in bad for w in widths for l in loads):
+            out[m] = {"worst_width_above_front": None, "out_of_range_columns": len(bad)}
+            continue
+        tab = _tables(ctx, known, widths, axis, loads, m)[1]
+        r = 0.0
+        for q in centres:
+            col = known[q]
+            if col in bad:
+                continue
+            for h in axis:
+                dp, dw = col.value(h, m)
+                if dp >= JUDGE_WIDTH_V and h > col.direct_limit():
+                    r = max(r, abs(ctx.t_si(tab(q[0], h, q[1])) - dw) / width_half_bound(dw))
+        out[m] = {"worst_width_above_front": r / 2, "out_of_range_columns": len(bad)}
+    return out
 
 
 def _axis_ratio(cols: list[Column], axis: list[float], vdd: float) -> float:
