@@ -1,28 +1,28 @@
 """The own check of the propagated-noise tables (architecture, Own checks; Propagated noise;
-design review F2, F8, S1) at its edges: each tolerance of the replayed record (quiet run, height,
-width, window, end of run, crossings) just inside and just past, the threshold the check clips
-at against the Liberty's and the tables', and missing or garbled groups, points and records,
-each a CheckError naming its reason."""
+design review R8, R10) at its edges: the width read from one run's samples (the half level of
+the peak read between samples, the end of the run, the crossings' order) just inside and just
+past each rule; the transient's text; the counted windows of a run and its failures; a column
+whose search fails, named; and missing or garbled groups, each a CheckError naming its reason.
+No ngspice: the values of each run are written here."""
+import re
+from contextlib import contextmanager
 from pathlib import Path
 
-import numpy as np
 import pytest
 
-from stray_pulse import check_propagated as cp
-from stray_pulse.check_propagated import PropDirect, PropPoint, PropTable
-from stray_pulse.checkrun import CheckError, LibUnits, NoiseArc
+from stray_pulse import check_immunity as ci, check_propagated as cp
+from stray_pulse.checkrun import CheckError, NoiseArc
 from stray_pulse.corner import Corner
-from stray_pulse.deck import EntryResult
-from stray_pulse.kit import Kit
-from stray_pulse.table import Table
+from stray_pulse.deck import Runner
+from stray_pulse.pipe import TranFailed
 
 CASES = Path(__file__).parent / "cases"
 CLASSES = CASES / "noise_classes.toml"
 PROP_LIB = CASES / "prop_inv_8_check.lib"
 CELL = "sky130_fd_sc_hd__inv_8"
 CORNER = Corner.parse("ss_125C_1v60")
-UNITS = LibUnits(1e-9, 1e-12, 1.0, 1.6, 50.0, 50.0)
-TSTOP = 10 * 2e-12 + 2 * 0.1e-9 + 2 * 0.1e-9 + 0.5e-9     # w = 0.1 ns, first allowance: 0.92 ns
+VDD = 1.6
+PS = 1e-12
 
 
 def arc(noise="VL"):
@@ -30,163 +30,219 @@ def arc(noise="VL"):
     return NoiseArc(CELL, "A", "Y", noise, {}, ["A"], 1 if noise == "VL" else 0)
 
 
-def point(noise="VL", key="p"):
-    return PropPoint(key, arc(noise), 0.1e-9, 0.9, 5e-15)
+# -- the width of one run: width_of ---------------------------------------------------------------
+def crossing(peak=0.2, j1=30, j2=70, n=200, da=(0.4, 0.6, 0.8), db=(0.7, 0.55, 0.35)):
+    """The crossing values of a run whose peak departure is `peak`: samples 1 ps apart, the
+    first crossing's three samples at 29, 30, 31 ps with departures da (in units of the peak),
+    the last one's at 69, 70, 71 ps with db. At the half level 0.5: 29 + 0.1/0.2 = 29.5 ps and
+    70 + 0.05/0.2 = 70.25 ps, a width of 40.75 ps."""
+    v = {"nn": n, "j1": j1, "j2": j2, "ia": min(max(j1, 1), n - 2), "ib": min(max(j2, 1), n - 2)}
+    for k in range(3):
+        v |= {f"ta{k}": (29 + k) * PS, f"da{k}": da[k] * peak,
+              f"tb{k}": (69 + k) * PS, f"db{k}": db[k] * peak}
+    return v
 
 
-def records(p, dep=0.25, width=60e-12, end_dep=0.001):
-    """A correct deck's echo at the first allowance: the quiet run on the rail, run 1 departing
-    `dep` toward the other rail, crossing at half of it 0.8 w after the pulse start (20 ps), back
-    to `end_dep` by tstop."""
-    q, sgn = (1.6, -1.0) if p.arc.out_quiet else (0.0, 1.0)
-    meas = {}
-    for n, d in ((0, 0.0), (1, dep)):
-        xed = 1.0 if n and min(d, 0.8) >= 0.02 else 0.0
-        ta = 20e-12 + 0.8 * p.w_s if xed else 0.0
-        meas.update({f"h_{n}": p.h_v if n else 0.0, f"w_{n}": p.w_s, f"tstop_{n}": TSTOP,
-                     f"tend_{n}": TSTOP, f"ext_{n}": q + sgn * d,
-                     f"vend_{n}": q + sgn * (end_dep if n else 0.0), f"ta_{n}": ta,
-                     f"tb_{n}": ta + width if xed else 0.0, f"xed_{n}": xed})
-    return meas
+def test_width_between_samples():
+    """The crossings of half the peak interpolated between the samples either side: 40.75 ps."""
+    w, why = cp.width_of(crossing(), 0.2, 0.001, 20 * PS)
+    assert w == pytest.approx(40.75 * PS, rel=1e-12) and why == ""
 
 
-# -- each tolerance of replay_prop, just inside and just past -----------------------------------
-CROSSED = {"xed_1": 1.0, "ta_1": 100e-12, "tb_1": 160e-12}
-EDGES = [
-    # the quiet run within 1% of vdd (16 mV) of its rail (F5), at its extreme and at its end
-    ("VL", {}, {"ext_0": 1.6 - 0.0159}, None),
-    ("VL", {}, {"ext_0": 1.6 - 0.0161}, "the quiet run"),
-    ("VH", {}, {"ext_0": 0.0159}, None),
-    ("VH", {}, {"ext_0": 0.0161}, "the quiet run"),
-    ("VL", {}, {"vend_0": 1.6 + 0.0159}, None),                 # ends past the rail outward
-    ("VL", {}, {"vend_0": 1.6 + 0.0161}, "the quiet run"),
-    # the height run: 2e-5 of 0.9 V plus 1 nV = 18.001 uV; the quiet run's h = 0 within 1 nV
-    ("VL", {}, {"h_1": 0.9 + 17.9e-6}, None),
-    ("VL", {}, {"h_1": 0.9 - 18.1e-6}, "ran height 0.899982 V"),
-    ("VL", {}, {"h_0": 0.99e-9}, None),
-    ("VL", {}, {"h_0": -1.01e-9}, "ran height"),
-    # the width run: 2e-5 of 0.1 ns = 2 fs (no absolute slack: 1 ps is 10% of a 10 ps width)
-    ("VL", {}, {"w_1": 0.1e-9 * (1 + 1.9e-5)}, None),
-    ("VL", {}, {"w_1": 0.1e-9 * (1 + 2.1e-5)}, "ran width"),
-    ("VL", {}, {"w_0": 0.1e-9 * (1 - 2.1e-5)}, "ran width"),
-    ("VL", {}, {"w_1": 0.1e-9 + 0.5e-12}, "ran width"),          # passed under a 1 ps slack
-    # the window: 2e-5 of 0.92 ns plus 1 ps = 1.0184 ps, with the run reaching it
-    ("VL", {}, {"tstop_1": TSTOP + 1.01e-12, "tend_1": TSTOP + 1.01e-12}, None),
-    ("VL", {}, {"tstop_1": TSTOP + 1.03e-12, "tend_1": TSTOP + 1.03e-12}, "window"),
-    ("VL", {}, {"tstop_0": TSTOP - 1.01e-12, "tend_0": TSTOP - 1.01e-12}, None),
-    ("VL", {}, {"tstop_0": TSTOP - 1.03e-12, "tend_0": TSTOP - 1.03e-12}, "window"),
-    # the run reached its tstop: to within 2e-5 of it
-    ("VL", {}, {"tend_1": TSTOP * (1 - 1.9e-5)}, None),
-    ("VL", {}, {"tend_1": TSTOP * (1 - 2.1e-5)}, "ended at"),
-    # the crossing flag follows the clipped departure against 20 mV, outside a band of 2e-5 vdd
-    ("VL", {"dep": 0.02 - 31e-6}, CROSSED, None),
-    ("VL", {"dep": 0.02 - 33e-6}, CROSSED, "does not follow"),
-    ("VL", {"dep": 0.02 + 31e-6}, {"xed_1": 0.0, "ta_1": 0.0, "tb_1": 0.0}, None),
-    ("VL", {"dep": 0.02 + 33e-6}, {"xed_1": 0.0, "ta_1": 0.0, "tb_1": 0.0}, "does not follow"),
-    # the quiet level (15 mV off) inside the half level of the clipped departure
-    ("VL", {"dep": 0.0301}, {"ext_0": 1.6 - 0.015}, None),
-    ("VL", {"dep": 0.0299}, {"ext_0": 1.6 - 0.015}, "no width can be measured"),
-    # come back inside the half level (0.125 V of a 0.25 V departure) by tstop
-    ("VL", {}, {"vend_1": 1.6 - 0.1249}, None),
-    ("VL", {}, {"vend_1": 1.6 - 0.1251}, "not come back"),
-    # crossings after the pulse start (10 tmax = 20 ps, to 1e-6) and before the end of the run
-    ("VL", {}, {"ta_1": 20e-12 * (1 - 0.9e-6)}, None),
-    ("VL", {}, {"ta_1": 20e-12 * (1 - 1.1e-6)}, "not in order"),
-    ("VL", {}, {"tb_1": TSTOP}, None),
-    ("VL", {}, {"tb_1": TSTOP * (1 + 1e-9)}, "not in order"),
-]
+def test_half_level_one_sample_past_the_sampled_one():
+    """The peak read between samples is higher than the sampled one, so its half level may lie
+    past sample j1 (0.49 of the peak there) or before j2 (0.49 there): the crossing is then in
+    the next pair, 30 + (0.5 - 0.49)/(0.8 - 0.49) = 30.032258 ps, and in the pair before,
+    69 + (0.7 - 0.5)/(0.7 - 0.49) = 69.952381 ps. Two samples past (0.49 and 0.495) is a
+    CheckError, never a guess."""
+    w, _ = cp.width_of(crossing(da=(0.4, 0.49, 0.8)), 0.2, 0.001, 20 * PS)
+    assert w == pytest.approx((70.25 - 30.032258) * PS, rel=1e-6)
+    w, _ = cp.width_of(crossing(db=(0.7, 0.49, 0.35)), 0.2, 0.001, 20 * PS)
+    assert w == pytest.approx((69.952381 - 29.5) * PS, rel=1e-6)
+    with pytest.raises(CheckError, match="more than one sample past .* first crossing"):
+        cp.width_of(crossing(da=(0.4, 0.49, 0.495)), 0.2, 0.001, 20 * PS)
+    with pytest.raises(CheckError, match="more than one sample past .* last crossing"):
+        cp.width_of(crossing(db=(0.495, 0.49, 0.35)), 0.2, 0.001, 20 * PS)
 
 
-@pytest.mark.parametrize("noise, shape, changes, match", EDGES)
-def test_replay_tolerances_just_inside_and_just_past(noise, shape, changes, match):
-    """A record changed just inside a tolerance of replay_prop replays; one just past it is a
-    CheckError naming the entry, the run and the reason."""
-    p = point(noise)
-    meas = records(p, **shape) | changes
-    if match is None:
-        assert cp.replay_prop(p, UNITS, 0, meas).threshold_v == pytest.approx(0.8)
+@pytest.mark.parametrize("d_end, j2, ok", [
+    (0.0999, 70, True), (0.1, 70, False),      # back past the half level (0.1 V) by the end
+    (0.001, 198, True), (0.001, 199, False),   # the last sample past it is not the run's last
+])
+def test_back_past_the_half_level_by_the_end(d_end, j2, ok):
+    """A run whose output has not come back past its half level by its end gives no width and
+    says why (the caller runs a longer window)."""
+    v = crossing(j2=j2)
+    if j2 == 199:
+        v["ib"] = 198
+    w, why = cp.width_of(v, 0.2, d_end, 20 * PS)
+    if ok:
+        assert w is not None
     else:
-        with pytest.raises(CheckError, match=rf"^p run [01]: .*{match}"):
-            cp.replay_prop(p, UNITS, 0, meas)
+        assert w is None and "not back past the half level 0.1 V" in why
 
 
-# -- the threshold: the direct runs', the deck's, the Liberty header's and the tables' ----------
-def test_direct_threshold_against_the_liberty():
-    """prop_findings takes a direct run only at the Liberty's threshold departure (0.8 V):
-    within 2e-5 of it plus 1 nV (16.001 uV) it is judged, past it on either side a CheckError."""
-    axes = [[0.01, 1.0], [0.0, 1.6], [0.0005, 0.05]]
-    pt = PropTable(arc(), Table(axes, np.full((2, 2, 2), 0.3)),
-                   Table(axes, np.full((2, 2, 2), 0.1)), UNITS)
-    for thr in (0.8 + 15.9e-6, 0.8 - 15.9e-6):
-        peak, _ = cp.prop_findings(pt, 0.5, 0.8, 0.01, "t", PropDirect(0.3, thr, 0.1e-9))
-        assert peak.ok
-    for thr in (0.8 + 16.1e-6, 0.8 - 16.1e-6, 0.48):
-        with pytest.raises(CheckError, match=r"direct threshold departure .* is not the "
-                                             r"Liberty's 0.8 V"):
-            cp.prop_findings(pt, 0.5, 0.8, 0.01, "t", PropDirect(0.3, thr, 0.1e-9))
+@pytest.mark.parametrize("changes, t_start, match", [
+    ({"j1": 1, "ia": 1}, 20 * PS, None),
+    ({"j1": 0, "ia": 1}, 20 * PS, "starts past its half level"),
+    ({}, 29.5 * PS, None),                                    # the crossing at the pulse start
+    ({}, 29.5 * PS * (1 + 2e-9), "not in order after the pulse start"),
+    ({"j1": 71}, 20 * PS, "garbled"),                         # j1 after j2
+    ({"ia": 31}, 20 * PS, "garbled"),                         # samples not the ones j1 names
+])
+def test_crossing_rules(changes, t_start, match):
+    v = crossing() | changes
+    if match is None:
+        assert cp.width_of(v, 0.2, 0.001, t_start)[0] > 0
+    else:
+        with pytest.raises(CheckError, match=match):
+            cp.width_of(v, 0.2, 0.001, t_start)
 
 
-def test_deck_clips_at_the_liberty_threshold_of_its_output_edge(monkeypatch):
-    """The deck's THR_DEP is the header's threshold for the output's edge: output_threshold_
-    pct_fall 70 for Y quiet high (VL: 1.6 - 1.12 = 0.48 V), _rise 40 for Y quiet low (VH:
-    0.64 V), and the replayed direct run carries the same."""
-    units = LibUnits(1e-9, 1e-12, 1.0, 1.6, 40.0, 70.0)
-    seen = {}
-
-    class Capture:
-        workers = 1
-
-        def run(self, spec):
-            seen[spec.globals["SIGN"]] = spec.globals["THR_DEP"]
-            return {e.key: EntryResult(e.key, True, records(p)) for e in spec.entries}
-    for noise, sign, thr in (("VL", "1", 0.48), ("VH", "-1", 0.64)):
-        p = point(noise)
-        out = cp.run_prop_points(Kit(), CORNER, Capture(), units, "t", [p])
-        assert float(seen[sign]) == pytest.approx(thr) and out["p"].threshold_v == \
-            pytest.approx(thr)
+def test_width_of_a_missing_value_or_no_peak():
+    v = crossing()
+    del v["db2"]
+    with pytest.raises(CheckError, match="printed no 'db2'"):
+        cp.width_of(v, 0.2, 0.001, 20 * PS)
+    with pytest.raises(CheckError, match="no width of a peak of 0 V"):
+        cp.width_of(crossing(), 0.0, 0.0, 20 * PS)
 
 
-def _variant(tmp_path, old, new):
-    text = PROP_LIB.read_text()
-    assert text.count(old) == 1
-    path = tmp_path / "variant.lib"
-    path.write_text(text.replace(old, new))
-    return path
+# -- the transient and its counted windows --------------------------------------------------------
+@pytest.mark.parametrize("noise, pe", [("VL", "let pe = -1 * (v(y) - 1.6)"),
+                                       ("VH", "let pe = 1 * (v(y) - 0.0)")])
+def test_width_tran_text(noise, pe):
+    """The check's transient: check_immunity's alters and window, the departure and crossing
+    vectors made by `let` before the values, and one print of scalars only (a vector in the print
+    breaks it): every value a plain name, none of them pe, pos or ii."""
+    t = cp.width_tran(arc(noise), VDD, 0.1e-9, 5e-15, 0.9, 16)
+    base = ci.tran_of(arc(noise), VDD, 0.1e-9, 5e-15, 0.9, 16)
+    assert (t.alters, t.tstop, t.tmax) == (base.alters, base.tstop, base.tmax)
+    block = t.block()
+    ext = "let ext = " + dict(base.values)["ext"]
+    assert block.index(pe) < block.index("let pos = pe gt hs") < block.index(ext)
+    shown = block[[n for n, x in enumerate(block) if x.startswith("print ")][-1]].split()[1:]
+    names = [n for n, _ in t.values]
+    assert shown == ["sp_tend"] + names and not {"pe", "pos", "ii", "hs"} & set(names)
+    assert {"nn", "j1", "j2", "ia", "ib", "ta0", "ta2", "db1"} <= set(names)
+    assert "let ta0 = time[ia-1]" in block and "let db2 = pe[ib+1]" in block
 
 
+def run_values(tran, peak, d_end):
+    """The values a VL run (Y quiet high) prints: extreme 1.6 - peak with symmetric neighbours
+    (read between samples: the peak itself), the input's extreme the pulse's height, the end
+    departure d_end, and crossing()'s samples."""
+    _, q, _, _, _, vp, _, _ = (float(x) for x in re.search(r"\[ (.*) \]", tran.alters[1]).group(1)
+                               .split())
+    h = vp - q
+    tx = 50 * PS
+    v = {"ext": VDD - peak, "vend": VDD - d_end, "vin": h, "kx": 50, "kl": 49, "kr": 51,
+         "yl": VDD - peak + 0.01, "yr": VDD - peak + 0.01, "tl": tx - PS, "tx": tx,
+         "tr": tx + PS, "tend": tran.tstop} | crossing(peak)
+    assert set(v) >= {n for n, _ in tran.values}
+    return v
+
+
+class ScriptedSession:
+    """Answers the transients of the VL arc from a list of (peak, end departure), or "fail"
+    (TranFailed), or "short" (a run missing a value); records each window's allowance."""
+
+    def __init__(self, answers):
+        self.answers = list(answers)
+        self.allows = []
+
+    def run(self, tran):
+        t0, _, t2, _, tmx = ci.window(0.1e-9, 2)
+        self.allows.append(round((tran.tstop - t2) / 0.1e-9))
+        a = self.answers.pop(0)
+        if a == "fail":
+            raise TranFailed("t: ngspice: timestep too small")
+        if a == "short":
+            v = run_values(tran, 0.2, 0.001)
+            del v["tb1"]
+            return v
+        return run_values(tran, *a)
+
+
+def runs(answers):
+    s = ScriptedSession(answers)
+    return s, cp.PropRuns(s, arc("VL"), VDD, "t")
+
+
+def test_windows_are_counted():
+    """A run whose output is not back past its half level (0.1 V of a 0.2 V peak) runs again in
+    the next window of 2, 16, 128, 1024 widths; back in the second it gives the width; never
+    back after 1024 widths it fails. Under the floor no width is asked: back by half the peak
+    (check_immunity's rule) is enough."""
+    s, r = runs([(0.2, 0.15), (0.2, 0.05)])
+    got = r.run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
+    assert got.peak_v == pytest.approx(0.2) and got.width_s == pytest.approx(40.75 * PS)
+    assert s.allows == [2, 16]
+    s, r = runs([(0.2, 0.15)] * 4)
+    with pytest.raises(CheckError, match=r"t w=1e-10 s .* h=0.9 V: the output has not come back "
+                                         r"after 1024 widths \(departure 0.15 V at the end"):
+        r.run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
+    assert s.allows == [2, 16, 128, 1024]
+    s, r = runs([(0.0199, 0.0099)])
+    got = r.run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
+    assert got.width_s is None and got.peak_v == pytest.approx(0.0199) and s.allows == [2]
+    s, r = runs([(0.0199, 0.0099)])
+    assert r.run(0.1e-9, 5e-15, 0.9, 0.16e-3).width_s is not None      # a fit run's floor
+
+
+def test_failed_or_short_run_fails():
+    """A transient that failed in ngspice after its retries, or one that printed fewer values
+    than it asked, fails the check naming the point."""
+    with pytest.raises(CheckError, match="h=0.9 V: t: ngspice: timestep too small"):
+        runs(["fail"])[1].run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
+    with pytest.raises(CheckError, match=r"printed \d+ of the \d+ values asked, no tb1"):
+        runs(["short"])[1].run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
+
+
+# -- a column that cannot be searched is named -----------------------------------------------------
+def test_column_whose_search_fails_is_named(tmp_path, monkeypatch):
+    """A model whose quiet run (h = 0) departs 20 mV from the rail: the check's search refuses it
+    (F5) and the check fails naming the table, the column and the reason."""
+    class Quiet:
+        def peak(self, w, c, h):
+            if h == 0.0:
+                raise CheckError("the quiet run (h = 0) departs 0.02 V from the rail")
+            return 0.5 * h
+
+        def run(self, w, c, h, floor):
+            raise AssertionError("no run before the search")
+
+    @contextmanager
+    def fake_open(kit, corner, runner, pt, label):
+        yield Quiet()
+    monkeypatch.setattr(cp, "open_runs", fake_open)
+    runner = Runner(tmp_path / "build", "test", workers=1)
+    with pytest.raises(CheckError, match=r"inv_8 A->Y propagated_noise_height_\w+ column w=\S+ "
+                                         r"ns load=\S+ pf: the quiet run"):
+        cp.check_propagated_unseen(PROP_LIB, None, CORNER, runner, CLASSES)
+
+
+# -- missing or garbled groups --------------------------------------------------------------------
 def _read(path):
     return cp.read_prop_tables(path, CORNER, CLASSES)
 
 
-@pytest.mark.parametrize("attr, pct, match", [
-    # height_low (Y quiet high) reaches 0.8 V: clipped at 50%; 49.99% clips at 0.80016 V
-    ("output_threshold_pct_fall", "49.99", None),
-    ("output_threshold_pct_fall", "50.01", r"height_low: a height of 0.8 V is past the threshold "
-                                           r"departure 0.79984 V of output_threshold_pct_fall = "
-                                           r"50.01"),
-    ("output_threshold_pct_fall", "70", r"height_low: .* departure 0.48 V"),
-    # height_high (Y quiet low) reaches 0.553 V, 34.5625% of 1.6 V
-    ("output_threshold_pct_rise", "34.57", None),
-    ("output_threshold_pct_rise", "34.56", r"height_high: a height of 0.553 V is past the "
-                                           r"threshold departure 0.55296 V of "
-                                           r"output_threshold_pct_rise = 34.56"),
-])
-def test_tables_clipped_at_another_threshold_than_the_header(tmp_path, attr, pct, match):
-    """A header threshold whose departure lies under the tables' largest height is a CheckError
-    at reading (the tables were clipped at another threshold, design review S1); one just above
-    it reads."""
-    path = _variant(tmp_path, f"{attr} : 50;", f"{attr} : {pct};")
-    if match is None:
-        assert len(_read(path)[1]) == 2
-    else:
-        with pytest.raises(CheckError, match=match):
-            _read(path)
-
-
-# -- missing or garbled groups, points and records ---------------------------------------------
 def _cut(text, start, end):
     """The text without the part from the line that opens `start` to the one that opens `end`."""
     return text[:text.index(start)] + text[text.index(end):]
+
+
+@pytest.mark.parametrize("attr, pct", [("output_threshold_pct_fall", "70"),
+                                       ("output_threshold_pct_rise", "34.56")])
+def test_header_threshold_no_longer_clips(tmp_path, attr, pct):
+    """The withdrawn quantity (design review S1) clipped heights at the header's output threshold;
+    the quantity now is not clipped, so a header threshold whose departure lies under the tables'
+    largest heights (0.48 V against 0.8 V, 0.55296 V against 0.553 V) reads."""
+    text = PROP_LIB.read_text()
+    assert text.count(f"{attr} : 50;") == 1
+    path = tmp_path / "threshold.lib"
+    path.write_text(text.replace(f"{attr} : 50;", f"{attr} : {pct};"))
+    assert len(_read(path)[1]) == 2
 
 
 HIGH_W = "                propagated_noise_width_high ("
@@ -220,45 +276,3 @@ def test_garbled_or_missing_group(tmp_path, what, edit, match):
     path.write_text(edit(PROP_LIB.read_text()))
     with pytest.raises(CheckError, match=match):
         _read(path)
-
-
-class Answering:
-    """A stand-in runner that answers the entries `answer(keys)` names, each with a record
-    edited by `edit`."""
-    workers = 1
-
-    def __init__(self, answer, edit=lambda m: m):
-        self.answer, self.edit = answer, edit
-
-    def run(self, spec):
-        by_key = {e.key: e for e in spec.entries}
-        return {k: EntryResult(k, True, self.edit(records(point(key=k))))
-                for k in self.answer(list(by_key))}
-
-
-def _two_points(runner):
-    return cp.run_prop_points(Kit(), CORNER, runner, UNITS, "t",
-                              [point(key="a"), point(key="b")])
-
-
-def test_deck_returning_fewer_or_other_points():
-    """A deck that returns both points is replayed; one that returns one of two, or a third it
-    was not given, fails the check naming the count."""
-    assert set(_two_points(Answering(lambda keys: keys))) == {"a", "b"}
-    with pytest.raises(CheckError, match="the deck returned 1 of 2 points; none for b$"):
-        _two_points(Answering(lambda keys: keys[:1]))
-    with pytest.raises(CheckError, match="the deck returned 3 of 2 points; c not asked for$"):
-        _two_points(Answering(lambda keys: keys + ["c"]))
-    with pytest.raises(CheckError, match="2 of 2 points; none for b; c not asked for$"):
-        _two_points(Answering(lambda keys: keys[:1] + ["c"]))
-
-
-@pytest.mark.parametrize("name", [f"{r}_{n}" for n in (0, 1) for r in cp.PROP_RECORD])
-def test_record_missing_a_field(name):
-    """A deck whose entry came back without one field of PROP_RECORD, in either run, fails the
-    check naming the entry, the run and the field."""
-    def drop(meas):
-        del meas[name]
-        return meas
-    with pytest.raises(CheckError, match=rf"a: run {name[-1]} left no '{name}' record"):
-        _two_points(Answering(lambda keys: keys, drop))

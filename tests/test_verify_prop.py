@@ -1,37 +1,42 @@
 """The own check of the propagated-noise tables (architecture, Own checks; Propagated noise;
-design review F2, F3, F8, S1): the unseen-point walk, the peak and width limits, the clipping of
-direct peaks at the threshold departure, the reading of the written groups, each run's own
-record, and the check's direct run against a second simulation of the same point."""
+design review R8, R9, R10): the unseen-point walk and its columns, the peak and width limits, the
+check's anchor (false position, rounding, no unity-gain point), the continuation of peak and
+width (log and linear) against hand calculations, its failures, the reading of the written
+groups, the whole check and verify.main on a stand-in for the runs that answers from a model
+cell, and in ngspice the check's own run against a second simulation and one real column."""
 import json
 import math
 import re
+from contextlib import contextmanager
 from pathlib import Path
 from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from stray_pulse import check_propagated as cp, checkrun, verify
-from stray_pulse.bench import node, sources, level_alters
+from stray_pulse import check_immunity as ci, check_propagated as cp, checkrun, verify
+from stray_pulse.bench import level_alters, node, sources
+from stray_pulse.check_immunity import Unity
+from stray_pulse.check_propagated import Anchor, PropRef, PropRun, PropTable
+from stray_pulse.checkrun import NOT_CHECKABLE, TWO_SIDED, CheckError, LibUnits, NoiseArc
 from stray_pulse.corner import Corner
-from stray_pulse.deck import (Counts, DeckSpec, Entry, EntryResult, Runner, fill, parse_output,
-                              template_text)
+from stray_pulse.deck import DeckSpec, Entry, Runner
 from stray_pulse.kit import Kit
+from stray_pulse.pipe import Session
 from stray_pulse.table import Table
-from stray_pulse.check_propagated import PropDirect, PropPoint, PropTable
-from stray_pulse.checkrun import CheckError, LibUnits, NoiseArc, NOT_CHECKABLE, TWO_SIDED
 
 CASES = Path(__file__).parent / "cases"
 CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels (architecture, Topology)
 PROP_LIB = CASES / "prop_inv_8_check.lib"
 CELL = "sky130_fd_sc_hd__inv_8"
 CORNER = "ss_125C_1v60"
-UNITS = LibUnits(1e-9, 1e-12, 1.0, 1.6, 50.0, 50.0)
+VDD = 1.6
+UNITS = LibUnits(1e-9, 1e-12, 1.0, VDD, 50.0, 50.0)
 
 
 @pytest.fixture(scope="module")
 def sim(tmp_path_factory):
-    """The kit, the corner and one runner (two workers, its own cache) for the ngspice test."""
+    """The kit, the corner and one runner (two workers, its own cache) for the ngspice tests."""
     kit = Kit()
     runner = Runner(tmp_path_factory.mktemp("build"), kit.model_hash(), workers=2)
     return SimpleNamespace(kit=kit, corner=Corner.parse(CORNER), runner=runner)
@@ -50,11 +55,11 @@ def const_table(peak, width, noise="VL"):
                      Table(axes, np.full((2, 2, 2), width)), UNITS)
 
 
-def findings(pt, direct):
-    return cp.prop_findings(pt, 0.5, 0.8, 0.01, "test point", direct)
+def findings(pt, peak_v, width_s, how="direct run"):
+    return cp.prop_findings(pt, 0.5, 0.8, 0.01, "test point", PropRef(peak_v, width_s, how))
 
 
-# -- the unseen-point walk (F3) ----------------------------------------------------------------
+# -- the unseen-point walk (F3) and its columns ----------------------------------------------------
 @pytest.mark.parametrize("shape", [(10, 40, 3), (3, 4, 2), (2, 2, 2), (12, 7, 5), (40, 10, 3)])
 def test_unseen_walk(shape):
     """Every point at 1/3 or 2/3 of its interval on all three axes (never a centre), every
@@ -71,110 +76,477 @@ def test_unseen_walk(shape):
     if shape == (10, 40, 3):
         assert len(pts) == 47
         assert pts[:2] == [(0, 1, 0, 2, 0, 1), (1, 2, 1, 1, 1, 2)]
+    with pytest.raises(CheckError, match="has no interval"):
+        cp.prop_unseen_points(n1, 1, n3)
 
 
-def test_planned_points_are_off_centre():
-    """On the case tables the planned widths, heights and loads (library units, and the SI
-    values the deck gets) sit at 1/3 or 2/3 of their intervals."""
+def test_planned_points_are_off_centre_and_grouped_by_column():
+    """On the case tables (3x4x2) the 11 planned widths, heights and loads (library units, and
+    the SI values the runs get) sit at 1/3 or 2/3 of their intervals. They fall in 5 columns
+    (width, load): the walk's first and third points share (0.04 ns, 0.017 pF); its second,
+    (0.7 ns, 0.0335 pF), is also a column of the last cell, whose four width-load pairs hold
+    two heights each: columns of 2, 2, 2, 2 and 3 points, each searched once for all of them."""
     _, tables = cp.read_prop_tables(PROP_LIB, Corner.parse(CORNER), CLASSES)
     for pt in tables:
-        plan = cp.prop_plan(pt, "t")
-        assert len(plan) == len(cp.prop_unseen_points(3, 4, 2)) == 11
-        for p, lib_pt, pos in plan:
-            assert (p.w_s, p.h_v, p.load_f) == pytest.approx((lib_pt[0] * 1e-9, lib_pt[1],
-                                                              lib_pt[2] * 1e-12))
-            for x, ax in zip(lib_pt, pt.height.axes):
+        plan = cp.prop_plan(pt)
+        assert len(plan) == 11
+        for p in plan:
+            assert (p.w_s, p.h_v, p.c_f) == pytest.approx((p.w_lib * 1e-9, p.h_lib,
+                                                           p.c_lib * 1e-12))
+            for x, ax in zip((p.w_lib, p.h_lib, p.c_lib), pt.height.axes):
                 i = max(k for k in range(len(ax) - 1) if ax[k] <= x)
                 frac = (x - ax[i]) / (ax[i + 1] - ax[i])
-                assert min(abs(frac - 1 / 3), abs(frac - 2 / 3)) < 1e-9, pos
+                assert min(abs(frac - 1 / 3), abs(frac - 2 / 3)) < 1e-9, p.position
+        cols = cp.columns(plan)
+        assert sorted(len(v) for v in cols.values()) == [2, 2, 2, 2, 3]
+        assert (plan[0].w_lib, plan[0].c_lib) == pytest.approx((0.04, 0.017))
+        assert cols[(plan[0].w_s, plan[0].c_f)] == [0, 2]
+        assert (plan[1].w_lib, plan[1].c_lib) == pytest.approx((0.7, 0.0335))
+        assert len(cols[(plan[1].w_s, plan[1].c_f)]) == 3
 
 
 # -- limits: peak max(5%, 20 mV), width max(5%, 2 ps) -------------------------------------------
-@pytest.mark.parametrize("direct, table_v, ok", [
+@pytest.mark.parametrize("ref, table_v, ok", [
     (0.6, 0.6301, False), (0.6, 0.6299, True),      # 5% binds: 30 mV
     (0.6, 0.5699, False), (0.6, 0.5701, True),
     (0.2, 0.2201, False), (0.2, 0.2199, True),      # 20 mV binds (5% is 10 mV)
     (0.2, 0.1799, False), (0.2, 0.1801, True),
 ])
-def test_peak_limit_edges(direct, table_v, ok):
-    peak, _ = findings(const_table(table_v, 0.1), PropDirect(direct, 0.8, 0.1e-9))
-    assert peak.limit == pytest.approx(max(0.05 * direct, 0.020))
+def test_peak_limit_edges(ref, table_v, ok):
+    peak, _ = findings(const_table(table_v, 0.1), ref, 0.1e-9)
+    assert peak.limit == pytest.approx(max(0.05 * ref, 0.020))
     assert peak.kind == TWO_SIDED and peak.ok is ok, peak.line()
     assert peak.where.startswith("propagated_noise_height_low inv_8 A->Y")
+    assert peak.where.endswith("(test point), direct run")
 
 
-@pytest.mark.parametrize("direct_ps, table_ps, ok", [
+@pytest.mark.parametrize("ref_ps, table_ps, ok", [
     (100.0, 105.01, False), (100.0, 104.99, True),  # 5% binds: 5 ps
     (100.0, 94.99, False), (100.0, 95.01, True),
     (20.0, 22.01, False), (20.0, 21.99, True),      # 2 ps binds (5% is 1 ps)
     (20.0, 17.99, False), (20.0, 18.01, True),
 ])
-def test_width_limit_edges(direct_ps, table_ps, ok):
+def test_width_limit_edges(ref_ps, table_ps, ok):
     """Widths in the Liberty's time unit (ns here): the finding's value, reference and limit."""
-    _, width = findings(const_table(0.3, table_ps * 1e-3), PropDirect(0.3, 0.8, direct_ps * 1e-12))
-    assert width.limit == pytest.approx(max(0.05 * direct_ps, 2.0) * 1e-3)
+    _, width = findings(const_table(0.3, table_ps * 1e-3), 0.3, ref_ps * 1e-12)
+    assert width.limit == pytest.approx(max(0.05 * ref_ps, 2.0) * 1e-3)
     assert width.unit == "ns" and width.kind == TWO_SIDED and width.ok is ok, width.line()
     assert width.where.startswith("propagated_noise_width_low inv_8 A->Y")
 
 
 def test_worst_picks_the_larger_error_in_both_orders():
-    """A width 1.5 ps off a 20 ps direct width (0.75 of its limit) against a peak 15 mV off
-    (also within, 0.75) and 18 mV off (0.9): the larger ratio wins whichever comes first."""
-    p1, w1 = findings(const_table(0.215, 0.0215), PropDirect(0.2, 0.8, 20e-12))
-    p2, _ = findings(const_table(0.218, 0.0215), PropDirect(0.2, 0.8, 20e-12))
+    """A width 1.5 ps off a 20 ps width (0.75 of its limit) against a peak 15 mV off (also
+    within, 0.75) and 18 mV off (0.9): the larger ratio wins whichever comes first; a width
+    1.9 ps off (0.95) beats the 18 mV peak in both orders."""
+    p1, w1 = findings(const_table(0.215, 0.0215), 0.2, 20e-12)
+    p2, _ = findings(const_table(0.218, 0.0215), 0.2, 20e-12)
     assert w1.error / w1.limit == pytest.approx(0.75) and p2.error / p2.limit == pytest.approx(0.9)
     assert checkrun.worst([w1, p2]) is p2 and checkrun.worst([p2, w1]) is p2
-    w3 = findings(const_table(0.2, 0.0219), PropDirect(0.2, 0.8, 20e-12))[1]   # 0.95
+    w3 = findings(const_table(0.2, 0.0219), 0.2, 20e-12)[1]
+    assert w3.error / w3.limit == pytest.approx(0.95)
     assert checkrun.worst([p2, w3]) is w3 and checkrun.worst([w3, p2]) is w3
 
 
 def test_width_under_20_mV_peak_not_checkable():
-    """A direct clipped peak of 19.9 mV: the width finding is named not checkable and never
-    judged (worst takes the peak); at 20.0 mV the width is judged, and a 10x wrong width fails.
-    A judged peak with no direct width fails the check."""
+    """A check's peak of 19.9 mV: the width finding is named not checkable and never judged
+    (worst takes the peak); at 20.0 mV the width is judged, and a 10x wrong width fails. A judged
+    peak with no width, or a peak that is no departure, fails the check."""
     pt = const_table(0.02, 0.5)
-    peak, width = findings(pt, PropDirect(0.0199, 0.8, None))
+    peak, width = findings(pt, 0.0199, None)
     assert width.kind == NOT_CHECKABLE and width.ok
     assert "19.9 mV under 20 mV" in width.note and width.line().startswith("n/c")
     assert checkrun.worst([width, peak]) is peak
-    _, width = findings(pt, PropDirect(0.0200, 0.8, 50e-12))
+    _, width = findings(pt, 0.0200, 50e-12)
     assert width.kind == TWO_SIDED and not width.ok
-    with pytest.raises(CheckError, match="no direct width"):
-        findings(pt, PropDirect(0.0200, 0.8, None))
+    with pytest.raises(CheckError, match="no width"):
+        findings(pt, 0.0200, None)
+    with pytest.raises(CheckError, match="not a departure"):
+        findings(pt, math.nan, 50e-12)
 
 
-# -- clipping at the threshold departure (S1) ----------------------------------------------------
-def test_direct_peak_clipped_at_threshold():
-    """The check clips a direct departure above the threshold departure (0.8 V at 50% of 1.6 V)
-    to it; a departure that reached it is 'above the front', one below it 'below the front'."""
-    assert cp.threshold_departure(arc("VL"), UNITS) == pytest.approx(0.8)
-    assert cp.threshold_departure(arc("VL"), LibUnits(1e-9, 1e-12, 1.0, 1.6, 30.0, 70.0)) \
-        == pytest.approx(1.6 - 1.12)
-    d = PropDirect(1.55, 0.8, 0.9e-9)
-    assert d.peak_v == 0.8 and d.above
-    peak, width = findings(const_table(0.8, 0.9), d)
-    assert peak.ok and peak.reference == 0.8 and "above the front" in peak.where
-    assert "above the front" in width.where
-    below = findings(const_table(0.5, 0.9), PropDirect(0.5, 0.8, 0.9e-9))[0]
-    assert "below the front" in below.where
+# -- the anchor ------------------------------------------------------------------------------------
+def test_anchor_by_false_position_and_rounding():
+    """The final bracket [0.8, 0.8016] V (one vdd/1000 step) with slopes 0.9 and 1.1: false
+    position 0.8 + (1 - 0.9)/(1.1 - 0.9) * 1.6 mV = 0.8008 V, on the vdd/8000 = 0.2 mV grid; with
+    1.3 at the top, 0.8 + 0.25 * 1.6 mV = 0.8004 V; with 1.22258 (fraction 0.31, 0.800496 V) it
+    rounds down to 0.8004, with 1.21746 (fraction 0.315, 0.800504 V) up to 0.8006. s_a is 1. A
+    bracket that starts at 0 gives its top; slopes that do not bracket 1 fail."""
+    assert cp.anchor_of(Unity(True, 0.8016, 1.1, 0.9), VDD).h == pytest.approx(0.8008, abs=1e-12)
+    a = cp.anchor_of(Unity(True, 0.8016, 1.3, 0.9), VDD)
+    assert a.h == pytest.approx(0.8004, abs=1e-12) and a.slope == 1.0
+    assert "unity gain from h_a = 0.8004 V" in a.how
+    assert cp.anchor_of(Unity(True, 0.8016, 0.9 + 0.1 / 0.31, 0.9), VDD).h == \
+        pytest.approx(0.8004, abs=1e-12)
+    assert cp.anchor_of(Unity(True, 0.8016, 0.9 + 0.1 / 0.315, 0.9), VDD).h == \
+        pytest.approx(0.8006, abs=1e-12)
+    assert cp.anchor_of(Unity(True, 0.0016, 1.2, 0.5), VDD).h == pytest.approx(0.0016)
+    for s_hi, s_lo in ((1.1, 1.0), (0.99, 0.9), (1.1, None)):
+        with pytest.raises(CheckError, match="not one under 1 and one at least 1"):
+            cp.anchor_of(Unity(True, 0.8016, s_hi, s_lo), VDD)
 
 
-def test_unclipped_table_fails_above_the_front():
-    """A table written unclipped above the front (entries of 1.3 V and 1.55 V, past the 0.8 V
-    threshold departure) fails on value at an unseen point above the front, where the direct run
-    switched (departure 1.58 V, clipped 0.8 V); the same table clipped passes there."""
-    axes = [[0.5, 1.0], [0.0, 1.2, 1.6], [0.0005, 0.05]]
-    unclipped = np.array([[[0.0, 0.0], [1.3, 1.2], [1.55, 1.5]],
-                          [[0.0, 0.0], [1.4, 1.3], [1.58, 1.56]]])
-    width = Table(axes, np.full((2, 3, 2), 1.0))
-    bad = PropTable(arc(), Table(axes, unclipped), width, UNITS)
-    good = PropTable(arc(), Table(axes, np.minimum(unclipped, 0.8)), width, UNITS)
-    w, h, c = 2 / 3, 1.2 + 0.4 / 3, 0.0005 + 0.0495 / 3      # an unseen point of the last cell
-    direct = PropDirect(1.58, 0.8, 1.0e-9)
-    f_bad = cp.prop_findings(bad, w, h, c, "last cell", direct)[0]
-    f_good = cp.prop_findings(good, w, h, c, "last cell", direct)[0]
-    assert not f_bad.ok and f_bad.error > 0.5 and "above the front" in f_bad.where, f_bad.line()
-    assert f_good.ok and f_good.error < 1e-12, f_good.line()
+def test_anchor_without_a_unity_gain_point():
+    """No unity-gain point (R9): an interior largest slope 0.897 at 0.8 V is the anchor with that
+    slope; a largest slope at vdd (rising to the end) or at 0 (falling from it) gives no
+    continuation: direct up to vdd."""
+    a = cp.anchor_of(Unity(False, 0.8, 0.897), VDD)
+    assert (a.h, a.slope) == (0.8, 0.897) and "largest slope 0.8970" in a.how
+    for h in (VDD, 0.0):
+        a = cp.anchor_of(Unity(False, h, 0.96), VDD)
+        assert a.h is None and a.how.startswith("direct run (no unity-gain point")
+
+
+# -- the continuation against hand calculations -------------------------------------------------
+FIT_H = [0.775, 0.75, 0.725, 0.7]         # h_a = 0.8 less j * vdd/64 = 25 mV
+
+
+def cont(form, widths_ps, p_a=0.1, w_a_ps=100.0, peaks=(0.05,) * 4, slope=1.0, h_a=0.8):
+    base = PropRun(h_a, p_a, w_a_ps * 1e-12)
+    fit = [PropRun(h, p, w * 1e-12) for h, p, w in zip(FIT_H, peaks, widths_ps)]
+    return cp.continuation_of(Anchor(h_a, slope, "t"), base, fit, VDD, form)
+
+
+def test_fit_heights():
+    """h_a - j * vdd/64 (25 mV at 1.6 V), j = 1..4, those above 0."""
+    assert cp.fit_heights(0.8, VDD) == pytest.approx(FIT_H)
+    assert cp.fit_heights(0.06, VDD) == pytest.approx([0.035, 0.01])
+    assert cp.fit_heights(0.05, VDD) == pytest.approx([0.025])
+
+
+def test_linear_and_log_continuations_by_hand():
+    """Anchor 0.8 V with P = 0.1 V and W = 100 ps; fit widths 90, 88, 85, 84 ps at 0.775, 0.75,
+    0.725, 0.7 V. By hand: the heights' mean 0.7375, deviations +-0.0375, +-0.0125, sum of
+    squares 0.003125. Linear: deviations of W from 86.75 ps are 3.25, 1.25, -1.75, -2.75, the
+    sum of products 0.2625 ps V, b = 84 ps/V, W(1.0) = 100 + 84 * 0.2 = 116.8 ps. Log: ln W
+    4.499810, 4.477337, 4.442651, 4.430817 (mean 4.462654), the sum of products 0.0030208,
+    b = 0.96666 /V, W(1.0) = 100 exp(0.193332) = 121.328 ps. The peak at 1.0 V: 0.1 + 0.2 =
+    0.3 V (slope 1 at a unity-gain point); from a largest slope of 0.5 (R9), 0.2 V."""
+    lin = cont("linear", [90, 88, 85, 84])
+    assert lin.b == pytest.approx(84e-12, rel=1e-9)
+    assert lin.width(1.0) == pytest.approx(116.8e-12, rel=1e-9)
+    assert lin.peak(1.0) == pytest.approx(0.3, rel=1e-12)
+    log = cont("log", [90, 88, 85, 84])
+    assert log.b == pytest.approx(0.96666, rel=1e-4)
+    assert log.width(1.0) == pytest.approx(121.328e-12, rel=1e-5)
+    assert log.peak(1.0) == pytest.approx(0.3, rel=1e-12)
+    assert cont("log", [90, 88, 85, 84], slope=0.5).peak(1.0) == pytest.approx(0.2)
+    # W = 100 ps * 2^((h - 0.8)/0.1) is log-linear: 84.090, 70.711, 59.460, 50 ps below, so the
+    # log form continues it exactly, 400 ps at 1.0 V; the linear form does not
+    exact = [100 * 2 ** ((h - 0.8) / 0.1) for h in FIT_H]
+    assert cont("log", exact).width(1.0) == pytest.approx(400e-12, rel=1e-9)
+    assert cont("linear", exact).width(1.0) != pytest.approx(400e-12, rel=0.05)
+    with pytest.raises(CheckError, match="none of held, log, linear"):
+        cont("cubic", exact)
+    # held (the written form): W(h_a) = 100 ps at every height above the anchor, whatever the fit
+    # runs say; its peak as the others'
+    held = cont("held", [90, 88, 85, 84])
+    assert held.width(1.0) == held.width(1.6) == pytest.approx(100e-12, rel=1e-12)
+    assert held.peak(1.0) == pytest.approx(0.3, rel=1e-12)
+
+
+@pytest.mark.parametrize("b_ps, ok", [(-124, True), (-126, False)])
+def test_linear_width_reaching_zero_below_vdd_fails(b_ps, ok):
+    """A linear width from 100 ps at 0.8 V falling b ps/V: at -124 it is 0.8 ps at vdd (passes);
+    at -126 it reaches 0 at 0.8 + 100/126 = 1.5937 V, below vdd: the check fails naming it,
+    never a width floored at 0. The log form of the same runs stays positive and passes."""
+    widths = [100 + b_ps * (h - 0.8) for h in FIT_H]
+    if ok:
+        assert cont("linear", widths).width(VDD) == pytest.approx(0.8e-12, rel=1e-6)
+    else:
+        with pytest.raises(CheckError, match=r"linear width .* reaches 0 at h = 1.5937 V, "
+                                             r"below vdd"):
+            cont("linear", widths)
+    assert cont("log", widths).width(VDD) > 0
+
+
+@pytest.mark.parametrize("p_a, ok", [(0.7999, True), (0.8001, False)])
+def test_peak_continued_past_vdd_fails(p_a, ok):
+    """P(h_a = 0.8 V) = 0.7999 V continued at slope 1 is 1.5999 V at vdd (passes); 0.8001 V
+    reaches vdd at 1.5999 V, below it: the check fails."""
+    if ok:
+        assert cont("log", [90, 88, 85, 84], p_a=p_a).peak(VDD) == pytest.approx(1.5999)
+    else:
+        with pytest.raises(CheckError, match="reaches vdd at h = 1.5999 V"):
+            cont("log", [90, 88, 85, 84], p_a=p_a)
+
+
+def test_fewer_than_two_fit_heights_fails():
+    """Fit heights whose peak is under 1e-4 vdd (0.16 mV) are left out: with two at 0.161 mV
+    and two at 0.159 mV the fit has two heights and runs; with three at 0.159 mV, one is left:
+    no width continuation, the check fails. An anchor with no width fails likewise."""
+    c = cont("linear", [90, 88, 85, 84], peaks=(0.161e-3, 0.161e-3, 0.159e-3, 0.159e-3))
+    assert c.fit == pytest.approx([0.775, 0.75])
+    assert c.b == pytest.approx((90 - 88) / 0.025 * 1e-12)
+    with pytest.raises(CheckError, match=r"1 fit height\(s\) of 4 .* not 2"):
+        cont("linear", [90, 88, 85, 84], peaks=(0.161e-3, 0.159e-3, 0.159e-3, 0.159e-3))
+    base = PropRun(0.8, 0.1, None)
+    with pytest.raises(CheckError, match="no width at the anchor"):
+        cp.continuation_of(Anchor(0.8, 1.0, "t"), base, [], VDD, "log")
+
+
+# -- a column on synthetic P(h): the check's own search, anchor and continuation ------------------
+class SynthColumn:
+    """A column whose P(h) and W(h) are closed forms; counts its runs."""
+
+    def __init__(self, peak, width):
+        self.peak, self.width = peak, width
+        self.runs = []
+
+    def run(self, h, floor):
+        self.runs.append(h)
+        p = max(0.0, self.peak(h))
+        return PropRun(h, p, self.width(h) if p >= floor else None)
+
+    def column(self, form="linear"):
+        return cp.PropColumn(self.peak, self.run, VDD, form)
+
+
+H_Q = 0.80047     # P = h^2 / (2 H_Q): slope h / H_Q, exact under a central difference
+
+
+def test_column_above_and_below_the_anchor():
+    """P(h) = h^2 / (2 * 0.80047), whose slope h / 0.80047 reaches 1 at 0.80047 V: the check's
+    search ends in the bracket [0.8, 0.8016] V (slopes 0.99941, 1.00141), false position at
+    0.80047 V, rounded to 0.8004 V. A point at 0.6 V is the direct value 0.36 / 1.60094 =
+    0.224868 V; one at 1.2 V is P(h_a) + (1.2 - h_a) = 0.8004^2 / 1.60094 + 0.3996 = 0.799765 V
+    (the closed form there would be 0.89947 V). W = 100 ps * 2^h: the log form continues it
+    exactly, 100 * 2^1.2 = 229.740 ps at 1.2 V; direct at 0.6 V, 151.572 ps."""
+    s = SynthColumn(lambda h: h * h / (2 * H_Q), lambda h: 100e-12 * 2 ** h)
+    col = s.column("log")
+    assert col.anchor().h == pytest.approx(0.8004, abs=1e-12)
+    below = col.reference(0.6)
+    assert below.peak_v == pytest.approx(0.224868, rel=1e-5)
+    assert below.width_s == pytest.approx(151.572e-12, rel=1e-5)
+    assert below.how == "direct run, at or below h_a = 0.8004 V"
+    above = col.reference(1.2)
+    assert above.peak_v == pytest.approx(0.8004 ** 2 / 1.60094 + 0.3996, rel=1e-9)
+    assert above.peak_v == pytest.approx(0.799765, rel=1e-5)
+    assert above.width_s == pytest.approx(229.740e-12, rel=1e-5)
+    assert above.how.startswith("continued at unity gain from h_a = 0.8004 V")
+    # the anchor and its four fit heights ran once each, beside the point below
+    assert sorted(s.runs) == pytest.approx(sorted([0.6, 0.8004, 0.7754, 0.7504, 0.7254,
+                                                   0.7004]))
+    col.reference(1.5)
+    assert len(s.runs) == 6
+
+
+def tent(h):
+    """P(h) whose slope is max(0.1, 0.9 - 2 |h - 0.8|): largest, 0.9, at 0.8 V, never 1.
+    P(0.8) = 0.1 * 0.4 + (0.1 + 0.9) / 2 * 0.4 = 0.24 V."""
+    if h <= 0.4:
+        return 0.1 * h
+    if h <= 0.8:
+        return h * h - 0.7 * h + 0.16
+    if h <= 1.2:
+        return 2.5 * h - h * h - 1.12
+    return 0.44 + 0.1 * (h - 1.2)
+
+
+def test_column_with_an_interior_largest_slope_is_continued_with_it():
+    """No unity-gain point, the largest slope inside the rails (R9): the check's 6 mV central
+    difference at 0.8 V averages the tent's top, 0.9 - 2 * 0.0015 = 0.897; h_a = 0.8 V with
+    P = 0.24 V, and at 1.0 V the peak is 0.24 + 0.897 * 0.2 = 0.4194 V (the closed form 0.38 V).
+    A slope of 2 there, or of 1, would give 0.64 or 0.44 V."""
+    s = SynthColumn(tent, lambda h: 100e-12 * (1 + h))
+    col = s.column("linear")
+    a = col.anchor()
+    assert a.h == pytest.approx(0.8, abs=1e-12) and a.slope == pytest.approx(0.897, rel=1e-9)
+    ref = col.reference(1.0)
+    assert ref.peak_v == pytest.approx(0.4194, rel=1e-9)
+    assert ref.width_s == pytest.approx(200e-12, rel=1e-9)
+    assert "largest slope 0.8970" in ref.how
+    assert col.reference(0.6).peak_v == pytest.approx(0.36 - 0.42 + 0.16)
+
+
+def test_column_whose_slope_rises_to_the_end_is_direct_everywhere():
+    """P = 0.3 h^2: slope 0.6 h, largest (0.96) at vdd, never 1: no continuation, so a point at
+    1.5 V is its direct value 0.675 V."""
+    s = SynthColumn(lambda h: 0.3 * h * h, lambda h: 100e-12)
+    col = s.column()
+    assert col.anchor().h is None
+    ref = col.reference(1.5)
+    assert ref.peak_v == pytest.approx(0.675) and ref.width_s == 100e-12
+    assert ref.how.startswith("direct run (no unity-gain point within the rails")
+
+
+# -- the whole check and verify.main on a model cell ----------------------------------------------
+# A model cell, independent of width and load in P: below its kink K the slope s1, above it s2;
+# the check's 6 mV central differences on the grid points either side of K (0.8 and 0.8016 V for
+# VL) are 0.8667 and 1.1333 (VL; 0.8133 and 1.1867 at 1.0 and 1.0016 V for VH), so false
+# position gives K itself. Widths W = w (1 + g h) (linear) or w 2^h (log).
+MODEL = {"VL": (0.5, 1.5, 0.8008, 0.5), "VH": (0.3, 1.7, 1.0008, 0.25)}
+HEIGHTS = {"VL": [0.0, 0.4, 0.8008, 1.2, 1.6], "VH": [0.0, 0.5, 1.0008, 1.3, 1.6]}
+WIDTHS_NS, LOADS_PF = [0.1, 1.0], [0.001, 0.01]
+
+
+def model_peak(noise, h):
+    """The model cell's own P: the closed form on both sides of K."""
+    s1, s2, k, _ = MODEL[noise]
+    return s1 * h if h <= k else s1 * k + s2 * (h - k)
+
+
+def defined_peak(noise, h, slope_above=1.0):
+    """The quantity at h: direct below K, continued from K at slope 1 above it."""
+    s1, _, k, _ = MODEL[noise]
+    return s1 * h if h <= k else s1 * k + slope_above * (h - k)
+
+
+def model_width(noise, w, h, form):
+    """The model cell's width: linear in h for the linear form, w 2^h (log-linear) otherwise."""
+    return w * (1 + MODEL[noise][3] * h) if form == "linear" else w * 2 ** h
+
+
+def written_width(noise, w, h, form):
+    """The table's width: the held form keeps the model's width at K above K."""
+    if form == "held":
+        return model_width(noise, w, min(h, MODEL[noise][2]), form)
+    return model_width(noise, w, h, form)
+
+
+class ModelRuns:
+    """Stands in for the check's runs of one table pair: P and W of the model cell; counts the
+    searches (the quiet run h = 0 opens each) per column."""
+
+    def __init__(self, noise, form):
+        self.noise, self.form = noise, form
+        self.searches: dict = {}
+
+    def peak(self, w, c, h):
+        if h == 0.0:
+            self.searches[(w, c)] = self.searches.get((w, c), 0) + 1
+        return model_peak(self.noise, h)
+
+    def run(self, w, c, h, floor):
+        p = max(0.0, model_peak(self.noise, h))
+        return PropRun(h, p, model_width(self.noise, w, h, self.form) if p >= floor else None)
+
+
+def model_lib(form="linear", peak=defined_peak, swap=False):
+    """A Liberty of the model cell (the case Liberty's header): each group on its own axes,
+    values one string per (width, height) over the loads."""
+    text = PROP_LIB.read_text()
+    head = text[:text.index("    propagation_lut_template")]
+    groups = ""
+    for noise in ("VH", "VL"):
+        g_h, g_w = cp.PROP_GROUPS[noise if not swap else {"VL": "VH", "VH": "VL"}[noise]]
+        hs = HEIGHTS[noise]
+        for group, f in ((g_h, lambda w, h: peak(noise, h)),
+                         (g_w, lambda w, h: written_width(noise, w, h, form))):
+            rows = ", \\\n".join('"' + ", ".join(f"{f(w, h):.9g}" for _ in LOADS_PF) + '"'
+                                 for w in WIDTHS_NS for h in hs)
+            groups += (f'                {group} ("prop_2x5x2") {{\n'
+                       f'                    index_1("{", ".join(map(str, WIDTHS_NS))}");\n'
+                       f'                    index_2("{", ".join(map(str, hs))}");\n'
+                       f'                    index_3("{", ".join(map(str, LOADS_PF))}");\n'
+                       f"                    values({rows});\n                }}\n")
+    return (head + '    propagation_lut_template ("prop_2x5x2") {\n'
+            '        variable_1 : "input_noise_width";\n'
+            '        variable_2 : "input_noise_height";\n'
+            '        variable_3 : "total_output_net_capacitance";\n    }\n'
+            '    cell ("sky130_fd_sc_hd__inv_8") {\n        pin ("A") {\n'
+            '            direction : "input";\n        }\n        pin ("Y") {\n'
+            '            direction : "output";\n            function : "(!A)";\n'
+            '            timing () {\n' + groups +
+            '                related_pin : "A";\n                timing_type : "combinational";\n'
+            '            }\n        }\n    }\n}\n')
+
+
+@pytest.fixture
+def model(tmp_path, monkeypatch):
+    """check_propagated's runs replaced by ModelRuns (one per table pair, kept in `opened`)."""
+    opened = []
+
+    @contextmanager
+    def fake_open(kit, corner, runner, pt, label):
+        r = ModelRuns(pt.arc.noise, cp.WIDTH_CONTINUATION)
+        opened.append(r)
+        yield r
+    monkeypatch.setattr(cp, "open_runs", fake_open)
+    runner = Runner(tmp_path / "build", "test", workers=2)
+    return SimpleNamespace(opened=opened, runner=runner, kit=None, corner=Corner.parse(CORNER))
+
+
+def run_model(model, tmp_path, **kw):
+    p = tmp_path / "model.lib"
+    p.write_text(model_lib(cp.WIDTH_CONTINUATION, **kw))
+    return cp.check_propagated_unseen(p, model.kit, model.corner, model.runner, CLASSES)
+
+
+@pytest.mark.parametrize("form", ["linear", "log", "held"])
+def test_check_passes_on_the_model_table(model, tmp_path, monkeypatch, form):
+    """Tables written with the quantity at their grid points (K a grid height): 11 points per
+    pair (the walk of 4 and the last cell's 8, one shared) in 4 columns, each column searched
+    once; 44 findings, all two-sided and within their limits. With linear widths the
+    interpolant is exact (P piecewise linear with a node at K, W bilinear in w and h): every
+    error under 1e-9. With W = w 2^h interpolated linearly over 0.4 V, widths within 2%; held
+    at its value at K above K, likewise (the interval across K bends). At
+    1/3 of VL's last height interval (1.3333 V) the check's peak is the continuation 0.5 * 0.8008
+    + (1.3333 - 0.8008) = 0.93293 V, not the model's own 1.19920 V."""
+    monkeypatch.setattr(cp, "WIDTH_CONTINUATION", form)
+    f = run_model(model, tmp_path)
+    assert len(f) == 44 and all(x.ok and x.kind == TWO_SIDED for x in f)
+    assert [sorted(r.searches.values()) for r in model.opened] == [[1, 1, 1, 1]] * 2
+    peaks = [x for x in f if "_height_" in x.where]
+    assert max(x.error for x in peaks) < 1e-9
+    widths = [x for x in f if "_width_" in x.where]
+    if form == "linear":
+        assert max(x.error for x in widths) < 1e-9
+    else:
+        assert max(x.error / x.reference for x in widths) < 0.02
+    at = [x for x in peaks if "propagated_noise_height_low" in x.where and "h=1.3333 V" in x.where]
+    assert len(at) == 4 and all(x.reference == pytest.approx(0.93293, abs=1e-5) for x in at)
+    assert all("continued at unity gain from h_a = 0.8008 V" in x.where for x in at)
+
+
+@pytest.mark.parametrize("what, kw", [
+    ("slope 2 above K, capped at vdd", {"peak": lambda n, h: min(VDD, defined_peak(n, h, 2.0))}),
+    ("the switched output's own peak above K", {"peak": model_peak}),
+    ("VL and VH exchanged", {"swap": True}),
+])
+def test_wrong_tables_fail(model, tmp_path, monkeypatch, what, kw):
+    """Tables whose peaks above the front are continued at slope 2 (capped at vdd: past it the
+    reader refuses them), or hold the model's own
+    closed form (the output's peak past unity gain), or whose _low and _high pairs are
+    exchanged: each misses two-sided at some unseen point, and the worst finding fails."""
+    monkeypatch.setattr(cp, "WIDTH_CONTINUATION", "linear")
+    f = run_model(model, tmp_path, **kw)
+    bad = [x for x in f if not x.ok]
+    assert bad and all(x.kind == TWO_SIDED for x in bad), what
+    assert not checkrun.worst(f).ok
+    if what == "VL and VH exchanged":
+        assert {x.where.split()[0] for x in bad} >= {"propagated_noise_height_low",
+                                                     "propagated_noise_height_high"}
+
+
+def test_main_prints_the_summary_and_a_miss(model, tmp_path, capsys, monkeypatch):
+    """verify.main runs propagated-unseen after immunity-width and prints its summary with its
+    counts; a table continued at slope 2 (capped at vdd) fails with a MISS line naming the
+    point, its intervals and the continuation."""
+    from stray_pulse import build
+    monkeypatch.setattr(cp, "WIDTH_CONTINUATION", "linear")
+    assert verify.CHECKS.index("propagated-unseen") == verify.CHECKS.index("immunity-width") + 1
+    corner = Corner.parse(CORNER)
+    od = build.out_dir(tmp_path, corner, False)
+    od.mkdir(parents=True)
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / checkrun.NOISE_CLASSES).write_text(CLASSES.read_text())
+    lib = od / f"{build.library_name(corner)}.lib"
+    lib.write_text(model_lib("linear"))
+    monkeypatch.setattr(verify, "Runner", lambda build_dir, h: model.runner)
+    assert verify.main(tmp_path, Kit(), CORNER, False, ["propagated-unseen"]) == 0
+    out = capsys.readouterr().out
+    assert f"PASS propagated-unseen at {CORNER}: 44 figures, 0 one-sided, 0 not checkable" in out
+    lib.write_text(model_lib("linear", peak=lambda n, h: min(VDD, defined_peak(n, h, 2.0))))
+    assert verify.main(tmp_path, Kit(), CORNER, False, ["propagated-unseen"]) == 1
+    out = capsys.readouterr().out
+    assert "FAIL propagated-unseen" in out
+    # 2/3 of VL's last width, height and load intervals, 1.4667 V: the check's peak 0.4004 +
+    # 0.6659 = 1.0663 V; the table's between 0.4004 + 2 * 0.3992 = 1.1988 V at 1.2 V and vdd at
+    # 1.6 V, 1.1988 + 0.4012 * 2/3 = 1.4663 V
+    assert re.search(r"MISS propagated-unseen propagated_noise_height_low inv_8 A->Y w=0.7 ns "
+                     r"h=1.4667 V load=0.007 pf \(2/3 of width interval 0, 2/3 of height interval "
+                     r"3, 2/3 of load interval 0\), continued at unity gain from h_a = 0.8008 V, "
+                     r"linear width: 1.4663 against 1.0663, error 0.4 V", out), out
 
 
 # -- reading the written groups: each garbled or missing input fails ---------------------------
@@ -202,6 +574,19 @@ def test_read_case_tables():
     assert list(high.height.values[1, 2]) == [0.0716, 0.0458]
     assert list(high.width.values[2, 1]) == [0.7385, 1.4034]
     assert low.at(1.0, 1.4, 0.05) == pytest.approx((0.485, 2.5637e-9))
+
+
+def test_interpolant_in_the_last_cell_against_a_hand_calculation():
+    """The last cell of height_low and width_low (index_1 0.1..1 ns, index_2 1..1.4 V, index_3
+    0.0005..0.05 pF; all 8 corners differ) at w = 0.7 ns, h = 1 + 0.4/3 V, load 0.0335 pF, off
+    the grid on all three axes at fractions 2/3, 1/3, 2/3. Height by hand: along the load,
+    0.154/3 + 0.0952*2/3 = 0.1148, 0.642/3 + 0.388*2/3 = 0.472667, 0.193/3 + 0.119*2/3 =
+    0.143667, 0.8/3 + 0.485*2/3 = 0.59; along the height, 0.1148*2/3 + 0.472667/3 = 0.234089 and
+    0.143667*2/3 + 0.59/3 = 0.292444; along the width, 0.234089/3 + 0.292444*2/3 = 0.272993 V
+    (18427/67500). Width likewise: 1.364970 ns (184271/135000)."""
+    _, (low, _) = _read(PROP_LIB)
+    w, h, c = 0.1 + 0.9 * 2 / 3, 1.0 + 0.4 / 3, 0.0005 + 0.0495 * 2 / 3
+    assert low.at(w, h, c) == pytest.approx((18427 / 67500, 184271 / 135000 * 1e-9), rel=1e-12)
 
 
 def test_missing_group(tmp_path):
@@ -242,301 +627,35 @@ def test_height_and_width_axes_differ(tmp_path):
         _read(p)
 
 
-def test_negative_width_and_bad_heights(tmp_path):
+def test_negative_width_and_heights_past_vdd(tmp_path):
+    """A negative width, a height of 1.61 V (past vdd 1.6 V; 1.6 V itself reads), a height axis
+    that does not start at 0 and an axis not strictly increasing each fail at reading."""
     with pytest.raises(CheckError, match="negative width"):
         _read(_variant(tmp_path, '"0.1106, 0.2104"', '"0.1106, -0.0001"'))
-    with pytest.raises(CheckError, match=r"not a height in \[0, vdd\]"):
+    with pytest.raises(CheckError, match=r"value 1.61 at \(2, 3, 0\) is not a height in \[0, "
+                                         r"vdd\]"):
         _read(_variant(tmp_path, '"0.553, 0.335"', '"1.61, 0.335"'))
+    assert len(_read(_variant(tmp_path, '"0.553, 0.335"', '"1.6, 0.335"'))[1]) == 2
     with pytest.raises(CheckError, match="starts at 0.1, not 0"):
         _read(_variant(tmp_path, 'index_2("0, 0.6, 1, 1.4")', 'index_2("0.1, 0.6, 1, 1.4")', 4))
     with pytest.raises(CheckError, match="not strictly increasing"):
         _read(_variant(tmp_path, 'index_1("0.01, 0.1, 1")', 'index_1("0.01, 0.1, 0.1")', 4))
 
 
-# -- each run's own record ------------------------------------------------------------------------
-def point(noise="VL", w=0.1e-9, h=0.9, load=5e-15):
-    return PropPoint("p", arc(noise), w, h, load)
+def test_missing_group_fails_the_whole_check(model, tmp_path):
+    """The check on a Liberty lacking propagated_noise_width_low fails with a CheckError, before
+    any run."""
+    text = model_lib()
+    a = text.index("                propagated_noise_width_low (")
+    b = text.index("                related_pin")
+    p = tmp_path / "lacking.lib"
+    p.write_text(text[:a] + text[b:])
+    with pytest.raises(CheckError, match="0 propagated_noise_width_low groups, not one"):
+        cp.check_propagated_unseen(p, model.kit, model.corner, model.runner, CLASSES)
+    assert model.opened == []
 
 
-def fake_records(p, m=0, dep=0.25, width=60e-12, end_dep=0.001):
-    """The records a correct deck echoes: the quiet run at the rail, run 1 departing `dep`
-    toward the other rail and back to `end_dep` by tstop."""
-    q = 1.6 if p.arc.out_quiet else 0.0
-    sgn = -1.0 if p.arc.out_quiet else 1.0
-    tstop = cp.prop_tstop(p.w_s, m)
-    t0 = cp.T0_STEPS * max(1e-12, p.w_s / 50)
-    meas = {}
-    for n, d in ((0, 0.0), (1, dep)):
-        xed = 1.0 if n and min(d, 0.8) >= 0.02 else 0.0
-        ta = t0 + 0.8 * p.w_s if xed else 0.0
-        meas.update({f"h_{n}": p.h_v if n else 0.0, f"w_{n}": p.w_s, f"tstop_{n}": tstop,
-                     f"tend_{n}": tstop, f"ext_{n}": q + sgn * d,
-                     f"vend_{n}": q + sgn * (end_dep if n else 0.0), f"ta_{n}": ta,
-                     f"tb_{n}": ta + width if xed else 0.0, f"xed_{n}": xed})
-    return meas
-
-
-def test_replay_good_records_and_clipping():
-    """VL (Y quiet high, falling) and VH (Y quiet low, rising): the departure and width come back
-    from the records; a switched output (departure 1.6 V) is clipped to 0.8 V."""
-    for noise in ("VL", "VH"):
-        p = point(noise)
-        d = cp.replay_prop(p, UNITS, 0, fake_records(p))
-        assert d.departure_v == pytest.approx(0.25) and d.width_s == pytest.approx(60e-12)
-        assert not d.above and len(d.runs) == 2
-        d = cp.replay_prop(p, UNITS, 2, fake_records(p, m=2, dep=1.6, width=0.9e-9))
-        assert d.peak_v == pytest.approx(0.8) and d.above
-    d = cp.replay_prop(point(), UNITS, 0, fake_records(point(), dep=0.01))
-    assert d.width_s is None and d.peak_v == pytest.approx(0.01)
-
-
-@pytest.mark.parametrize("field, value, match", [
-    ("tb_1", None, "left no"),                          # a run that echoed no crossing back
-    ("tend_1", 1e-10, "ended at"),                      # a run that stopped short of tstop
-    ("tstop_1", 1e-9, "window"),                        # a window other than the stated one
-    ("h_1", 0.8, "ran height"),                         # a run at another height
-    ("ext_0", 1.5, "quiet run"),                        # h = 0 departing 0.1 V
-    ("xed_1", 0.0, "does not follow"),                  # no crossings at a 0.25 V departure
-    ("vend_1", 1.45, "not come back"),                  # still past the half level at tstop
-    ("ta_1", 1e-9, "not in order"),                     # crossing away after crossing back
-    ("ext_1", math.nan, "not a finite"),
-])
-def test_replay_rejects_a_bad_record(field, value, match):
-    p = point()
-    meas = fake_records(p)
-    if value is None:
-        del meas[field]
-    else:
-        meas[field] = value
-    with pytest.raises(CheckError, match=match):
-        cp.replay_prop(p, UNITS, 0, meas)
-
-
-def test_quiet_offset_and_slow_return():
-    """A quiet run 15 mV off the rail (inside the 1% of F5) under a 25 mV glitch: its half level
-    lies inside the quiet offset, so no width can be measured, and the point fails; a glitch
-    under the width floor that ends at the quiet run's level counts as come back."""
-    p = point()
-    meas = fake_records(p, dep=0.025)
-    meas["ext_0"] = meas["vend_0"] = 1.6 - 0.015
-    with pytest.raises(CheckError, match="no width can be measured"):
-        cp.replay_prop(p, UNITS, 0, meas)
-    meas = fake_records(p, dep=0.018, end_dep=0.0155)
-    meas["ext_0"] = meas["vend_0"] = 1.6 - 0.015
-    assert cp.replay_prop(p, UNITS, 0, meas).width_s is None
-    meas["vend_1"] = 1.6 - 0.0175
-    with pytest.raises(CheckError, match="not come back"):
-        cp.replay_prop(p, UNITS, 0, meas)
-
-
-def test_unparsed_line_fails_the_entry():
-    """A record line ngspice printed garbled is no record: the entry fails in parsing."""
-    p = point()
-    e = cp._prop_entry(p, UNITS, 0)
-    good = fake_records(p)
-    lines = ["ENTRY p", "STATUS p tran2", f"TEND p {good['tend_1']!r}"]
-    lines += [f"MEAS p {k} {v!r}" for k, v in good.items()]
-    assert parse_output("\n".join(lines), [e])["p"].ok
-    bad = [l if not l.startswith("MEAS p ext_1") else "MEAS p ext_1 1.35e-0x" for l in lines]
-    r = parse_output("\n".join(bad), [e])["p"]
-    assert not r.ok and "ext_1" in r.reason
-
-
-def test_deck_spec_retries_and_failed_entry():
-    """The spec carries three counted retries, allowances 2w + 0.5, 2, 8, 32 ns, and the record
-    test the runner applies; an entry that failed after them is a CheckError, never a default."""
-    seen = {}
-
-    class Capture:
-        workers = 1
-
-        def run(self, spec):
-            seen["spec"] = spec
-            return {e.key: EntryResult(e.key, True, fake_records(p, m=3), attempts=4)
-                    for e in spec.entries}
-    p = point()
-    kit = Kit()
-    out = cp.run_prop_points(kit, Corner.parse(CORNER), Capture(), UNITS, "t", [p])
-    assert out["p"].departure_v == pytest.approx(0.25)
-    spec = seen["spec"]
-    e = spec.entries[0]
-    allows = [e.values["ALLOW"]] + [r.entry_update(e).values["ALLOW"] for r in spec.retries]
-    assert [float(a) for a in allows] == pytest.approx([0.2e-9 + x * 1e-9 for x in (0.5, 2, 8, 32)])
-    assert spec.check(e, fake_records(p)) is None
-    assert "not come back" in spec.check(e, fake_records(p, end_dep=0.2))
-    last = spec.retries[-1].entry_update(e)
-    assert spec.check(last, fake_records(p, m=3)) is None
-    assert "window" in spec.check(last, fake_records(p, m=2))
-
-    class Failing:
-        workers = 1
-
-        def run(self, spec):
-            return {e.key: EntryResult(e.key, False, reason="not come back", attempts=4)
-                    for e in spec.entries}
-    with pytest.raises(CheckError, match="1 of 1 points failed to run"):
-        cp.run_prop_points(kit, Corner.parse(CORNER), Failing(), UNITS, "t", [p])
-
-
-def test_points_per_run_are_counted():
-    """F8: the points of one run, tstop / tmax, stay counted whatever the width: at most
-    10 + 200 + 32 ns / tmax on the last allowance, 32,210 at a 1 ps step; a width read 1000 times
-    too large (20 us for 20 ns) runs 210 points, not microseconds at a picosecond step."""
-    for w in (1e-11, 2e-8, 2e-5):
-        tmax = max(1e-12, w / 50)
-        for m in range(cp.PROP_RETRIES + 1):
-            assert cp.prop_tstop(w, m) / tmax <= 10 + 200 + 32e-9 / tmax + 1e-6
-    assert cp.prop_tstop(2e-5, 3) / (2e-5 / 50) == pytest.approx(210.08)
-    with pytest.raises(CheckError, match="outside the counted"):
-        cp.prop_allow(1e-9, cp.PROP_RETRIES + 1)
-
-
-def test_deck_fills_its_own_template():
-    """check_prop.sp filled: a PWL triangle per run, every placeholder filled, the departure
-    clipped at the threshold departure, crossings at half of it; VL's Y falls away and rises
-    back."""
-    p = point("VL")
-    e = cp._prop_entry(p, UNITS, 0)
-    g = {k: "x" for k in re.findall(r"@([A-Z][A-Z0-9_]*)@", template_text("check_prop.sp"))
-         if k not in e.values and k not in ("KEY", "ENTRY_BEGIN", "ENTRY_END")}
-    g.update(TMAX_DIV="50", TMAX_FLOOR="1e-12", T0_STEPS="10", SRC="v_a", QIN="0", SIGN="1",
-             EXT="min", QOUT="1.6", DIR="-1", THR_DEP="0.8", DEP_FLOOR="0.02", AWAY="FALL",
-             BACK="RISE", OUT="y")
-    text = fill(template_text("check_prop.sp"), g, [e])
-    assert "alter @v_a[pwl] = [ 0 $&vq $&t0 $&vq $&tp $&vp $&t2 $&vq ]" in text
-    assert "pulse(" not in text.lower() and "alter cload = 5.000000000e-15" in text
-    assert "if dep > 0.8" in text and "let lvl = 1.6 + (-1) * dep / 2" in text
-    assert "when v(y)=$&lvl FALL=1" in text and "when v(y)=$&lvl RISE=LAST" in text
-    assert e.tstop == pytest.approx(10 * 2e-12 + 2 * 0.1e-9 + 0.2e-9 + 0.5e-9)
-
-
-# -- the whole check on the case Liberty, with records from a stand-in runner -------------------
-# The case Liberty's four tables as written there (index_1 ns, index_2 V, index_3 pF; one pair
-# per (index_1, index_2), index_2 fastest, over index_3), typed here so that the stand-in
-# runner's answers do not come from the check's reader or its interpolant.
-CASE_AXES = ([0.01, 0.1, 1.0], [0.0, 0.6, 1.0, 1.4], [0.0005, 0.05])
-CASE_TABLES = {
-    "VL": ([(0, 0), (0.0105, 0.0087), (0.0865, 0.0543), (0.361, 0.219),
-            (0, 0), (0.0188, 0.0141), (0.154, 0.0952), (0.642, 0.388),
-            (0, 0), (0.024, 0.0176), (0.193, 0.119), (0.8, 0.485)],              # height_low, V
-           [(0, 0), (0.0157, 0.03), (0.0194, 0.037), (0.0231, 0.0439),
-            (0, 0), (0.1106, 0.2104), (0.1362, 0.2589), (0.1618, 0.3075),
-            (0, 0), (0.9231, 1.7541), (1.1362, 2.1589), (1.3493, 2.5637)]),      # width_low, ns
-    "VH": ([(0, 0), (0.0064, 0.0062), (0.0401, 0.0265), (0.2485, 0.1515),
-            (0, 0), (0.0116, 0.0098), (0.0716, 0.0458), (0.442, 0.268),
-            (0, 0), (0.015, 0.0122), (0.09, 0.0572), (0.553, 0.335)],            # height_high, V
-           [(0, 0), (0.0126, 0.0241), (0.0156, 0.0297), (0.0185, 0.0353),
-            (0, 0), (0.0885, 0.1684), (0.109, 0.2072), (0.1295, 0.2461),
-            (0, 0), (0.7385, 1.4034), (0.909, 1.7272), (1.0795, 2.0511)]),       # width_high, ns
-}
-
-
-def by_hand(rows, w, h, c):
-    """Trilinear interpolation written out: on each axis the interval [x0, x1] that holds the
-    coordinate and its fraction t = (x - x0) / (x1 - x0); the value is the sum over the cell's 8
-    corners of the corner's entry times t (upper corner) or 1 - t (lower corner) per axis."""
-    cell = []
-    for x, ax in zip((w, h, c), CASE_AXES):
-        n = next(n for n in range(len(ax) - 1) if ax[n] <= x <= ax[n + 1])
-        cell.append((n, (x - ax[n]) / (ax[n + 1] - ax[n])))
-    (i, ti), (j, tj), (k, tk) = cell
-    total = 0.0
-    for di in (0, 1):
-        for dj in (0, 1):
-            for dk in (0, 1):
-                weight = ((ti if di else 1 - ti) * (tj if dj else 1 - tj) *
-                          (tk if dk else 1 - tk))
-                total += weight * rows[(i + di) * len(CASE_AXES[1]) + j + dj][k + dk]
-    return total
-
-
-def test_interpolant_in_the_last_cell_against_a_hand_calculation():
-    """The last cell of height_low and width_low (index_1 0.1..1 ns, index_2 1..1.4 V, index_3
-    0.0005..0.05 pF; all 8 corners differ) at w = 0.7 ns, h = 1 + 0.4/3 V, load 0.0335 pF, off
-    the grid on all three axes at fractions 2/3, 1/3, 2/3. Height by hand: along the load,
-    0.154/3 + 0.0952*2/3 = 0.1148, 0.642/3 + 0.388*2/3 = 0.472667, 0.193/3 + 0.119*2/3 =
-    0.143667, 0.8/3 + 0.485*2/3 = 0.59; along the height, 0.1148*2/3 + 0.472667/3 = 0.234089 and
-    0.143667*2/3 + 0.59/3 = 0.292444; along the width, 0.234089/3 + 0.292444*2/3 = 0.272993 V
-    (18427/67500). Width likewise: 0.218, 0.258933, 1.818, 2.1589; 0.231644, 1.931633;
-    1.364970 ns (184271/135000). The check's interpolant and by_hand both give them."""
-    _, (low, _) = _read(PROP_LIB)
-    w, h, c = 0.1 + 0.9 * 2 / 3, 1.0 + 0.4 / 3, 0.0005 + 0.0495 * 2 / 3
-    assert low.at(w, h, c) == pytest.approx((18427 / 67500, 184271 / 135000 * 1e-9), rel=1e-12)
-    rows_h, rows_w = CASE_TABLES["VL"]
-    assert by_hand(rows_h, w, h, c) == pytest.approx(18427 / 67500, rel=1e-12)
-    assert by_hand(rows_w, w, h, c) == pytest.approx(184271 / 135000, rel=1e-12)
-
-
-class HandRunner:
-    """Answers each entry with the records of an output whose peak and width are by_hand's
-    interpolation of the case tables typed above at the entry's own W, H and load: every judged
-    finding then holds the check's interpolant against a hand calculation, at every planned
-    point, without ngspice."""
-    workers = 2
-
-    def __init__(self):
-        self.counts = Counts()           # what verify.main reads for each check's summary
-
-    def run(self, spec):
-        noise = "VL" if spec.globals["SIGN"] == "1" else "VH"
-        rows_h, rows_w = CASE_TABLES[noise]
-        out = {}
-        for e in spec.entries:
-            w = float(e.values["W"])
-            h = float(e.values["H"])
-            c = float(re.search(r"alter cload = (\S+)", e.values["ALTERS"]).group(1))
-            peak = by_hand(rows_h, w / 1e-9, h, c / 1e-12)
-            width = by_hand(rows_w, w / 1e-9, h, c / 1e-12) * 1e-9
-            p = PropPoint(e.key, arc(noise), w, h, c)
-            out[e.key] = EntryResult(e.key, True, fake_records(p, dep=peak, width=width))
-        return out
-
-
-def test_check_on_case_tables_and_main(tmp_path, capsys, monkeypatch):
-    """check_propagated_unseen against the hand-interpolated runner: 11 points per pair, a peak
-    and a width finding at each; every judged finding's table side equals the hand calculation
-    (error under 1e-9 V or ns); the widths under a 20 mV peak named not checkable: those of the
-    first walk point of each pair (w = 0.04 ns, h = 0.4 V, 0.017 pF), whose peaks are by hand
-    (2/3 of the way up the first height interval, from 0) 2/3 * (2/3 * (0.0105*2/3 + 0.0087/3) +
-    (0.0188*2/3 + 0.0141/3)/3) = 8.23 mV for VL and likewise 5.26 mV for VH. verify.main runs it
-    after immunity-width and prints its summary with the not-checkable count; one entry written
-    0.1 V high fails on value."""
-    runner, n_nc = HandRunner(), 2
-    f = cp.check_propagated_unseen(PROP_LIB, Kit(), Corner.parse(CORNER), runner, CLASSES)
-    assert len(f) == 44 and all(x.ok for x in f)
-    judged = [x for x in f if x.kind != NOT_CHECKABLE]
-    assert max(x.error for x in judged) < 1e-9
-    nc = [x for x in f if x.kind == NOT_CHECKABLE]
-    assert len(nc) == n_nc == 2 and all("w=0.04 ns h=0.4 V load=0.017 pf" in x.where for x in nc)
-    assert [x.reference for x in f if "h=0.4 V" in x.where and "_height_" in x.where] == \
-        pytest.approx([0.0082296, 0.0052593], abs=1e-7)
-    assert verify.CHECKS.index("propagated-unseen") == verify.CHECKS.index("immunity-width") + 1
-
-    from stray_pulse import build
-    corner = Corner.parse(CORNER)
-    od = build.out_dir(tmp_path, corner, False)
-    od.mkdir(parents=True)
-    (tmp_path / "tests" / "cases").mkdir(parents=True)
-    (tmp_path / checkrun.NOISE_CLASSES).write_text(CLASSES.read_text())
-    lib = od / f"{build.library_name(corner)}.lib"
-    lib.write_text(PROP_LIB.read_text())
-    monkeypatch.setattr(verify, "Runner", lambda build_dir, h: runner)
-    assert verify.main(tmp_path, Kit(), CORNER, False, ["propagated-unseen"]) == 0
-    out = capsys.readouterr().out
-    assert (f"PASS propagated-unseen at {CORNER}: {44 - n_nc} figures, 0 one-sided, "
-            f"{n_nc} not checkable") in out
-    # one entry of height_low written 0.1 V high: the unseen point with weight (2/3)^3 on it is
-    # off by 29.6 mV against its 22.5 mV limit (a 64 mV change, 19 mV there, would pass)
-    lib.write_text(PROP_LIB.read_text().replace('"0.642, 0.388"', '"0.742, 0.388"'))
-    assert verify.main(tmp_path, Kit(), CORNER, False, ["propagated-unseen"]) == 1
-    out = capsys.readouterr().out
-    assert "FAIL propagated-unseen" in out
-    assert re.search(r"MISS propagated-unseen propagated_noise_height_low .*\(1/3 of width "
-                     r"interval 1, 2/3 of height interval 2, 1/3 of load interval 0\), below the "
-                     r"front: 0\.48035 against 0\.45072, error 0\.0296 V", out), out
-
-
-# -- ngspice: the check's direct run against a second simulation ------------------------------
+# -- ngspice: the check's own run against a second simulation, and one real column --------------
 def second_run(sim, noise, w, h, load):
     """The same point in tests/cases/prop_fixed_step.sp: a fixed step of w/500 (at most 0.2 ps),
     reltol 1e-5, the pulse at 50 ps, 3 ns after it; peak and half-level crossings found here from
@@ -562,38 +681,64 @@ def second_run(sim, noise, w, h, load):
     t, v = np.array(r.data[f"{key}.txt"]).T[:2]
     q_out = 1.6 if a.out_quiet else 0.0
     d = (v - q_out) * (-1.0 if a.out_quiet else 1.0)
-    dep = min(d.max(), 0.8)
+    dep = d.max()
     above = np.nonzero(d >= dep / 2)[0]
     i, j = above[0], above[-1]
     ta = t[i - 1] + (dep / 2 - d[i - 1]) * (t[i] - t[i - 1]) / (d[i] - d[i - 1])
     tb = t[j] + (d[j] - dep / 2) * (t[j + 1] - t[j]) / (d[j] - d[j + 1])
-    return d.max(), tb - ta
+    return dep, tb - ta
+
+
+@contextmanager
+def real_runs(sim, noise, load):
+    g, inc = ci.circuit(sim.kit, sim.corner, arc(noise), VDD, load)
+    with Session(sim.runner, f"inv_8 {noise}", "check_glitch_circuit.sp", g, inc) as s:
+        yield cp.PropRuns(s, arc(noise), VDD, f"inv_8 {noise}")
 
 
 def test_direct_run_against_second_simulation(sim):
     """inv_8 at ss_125C_1v60, w = 0.1 ns, h = 0.9 V, 5 fF: the check's VL run (Y quiet high)
     agrees with the fixed-step second simulation within 1% on peak and width; its VH run at the
     same point differs from the VL one by more than 20% in peak, so a swapped _high/_low cannot
-    pass. At w = 1 ns, h = 1.2 V, 0.5 fF (above inv_8's immunity front) the output switches and
-    the check clips its peak to the 0.8 V threshold departure."""
+    pass."""
     w, h, c = 0.1e-9, 0.9, 5e-15
-    jobs = [(cp.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vl",
-                                      [PropPoint("vl", arc("VL"), w, h, c),
-                                       PropPoint("vl_tall", arc("VL"), 1e-9, 1.2, 0.5e-15)])),
-            (cp.run_prop_points, (sim.kit, sim.corner, sim.runner, UNITS, "vh",
-                                      [PropPoint("vh", arc("VH"), w, h, c)]))]
-    vl, vh = checkrun.parallel(sim.runner, jobs)
+    with real_runs(sim, "VL", c) as vl_runs:
+        vl = vl_runs.run(w, c, h, cp.PROP_WIDTH_FLOOR_V)
+    with real_runs(sim, "VH", c) as vh_runs:
+        vh = vh_runs.run(w, c, h, cp.PROP_WIDTH_FLOOR_V)
     dep2, width2 = second_run(sim, "VL", w, h, c)
-    d, t = vl["vl"], vl["vl_tall"]
-    print(f"check VL {d.departure_v:.5f} V {d.width_s * 1e12:.3f} ps; second {dep2:.5f} V "
-          f"{width2 * 1e12:.3f} ps; VH {vh['vh'].departure_v:.5f} V; tall {t.departure_v:.4f} V "
-          f"{t.width_s * 1e12:.1f} ps")
-    assert 0.05 < d.peak_v < 0.8 and not d.above
-    assert abs(d.peak_v - dep2) <= 0.01 * dep2
-    assert abs(d.width_s - width2) <= 0.01 * width2
-    assert abs(vh["vh"].peak_v - d.peak_v) > 0.2 * d.peak_v
-    assert t.above and t.departure_v > 1.5 and t.peak_v == pytest.approx(0.8)
-    assert t.width_s > 0.5e-9
+    print(f"check VL {vl.peak_v:.5f} V {vl.width_s * 1e12:.3f} ps; second {dep2:.5f} V "
+          f"{width2 * 1e12:.3f} ps; VH {vh.peak_v:.5f} V")
+    assert 0.05 < vl.peak_v < 0.8
+    assert abs(vl.peak_v - dep2) <= 0.01 * dep2
+    assert abs(vl.width_s - width2) <= 0.01 * width2
+    assert abs(vh.peak_v - vl.peak_v) > 0.2 * vl.peak_v
+
+
+def test_one_real_column(sim):
+    """One column of inv_8 A VL (w = 0.1 ns, 5 fF) through the check's own search, anchor and fit
+    runs in ngspice (measured when written: h_a = 0.8274 V, P(h_a) = 0.1172 V, W(h_a) = 73.7 ps,
+    about 35 transients). The anchor lies in (0.8, 0.86) V on the vdd/8000 grid; at h_a - 10 mV
+    the check's value is its direct run; 2 mV above h_a the continuation agrees with a direct
+    run there within 0.5 mV in peak (the peak's slope is 1 at the anchor, so the two part only
+    with the curvature) and within 2% in width. This tests the machinery on real waveforms; the
+    agreement above the front is not a property the definition asks for further up."""
+    w, c = 0.1e-9, 5e-15
+    with real_runs(sim, "VL", c) as runs:
+        col = cp.PropColumn(lambda h: runs.peak(w, c, h),
+                            lambda h, floor: runs.run(w, c, h, floor), VDD, "log")
+        a = col.anchor()
+        assert 0.8 < a.h < 0.86 and a.slope == 1.0
+        assert abs(a.h / (VDD / 8000) - round(a.h / (VDD / 8000))) < 1e-6
+        below = col.reference(a.h - 0.01)
+        assert below.how.startswith("direct run")
+        up = a.h + 0.002
+        cont_ref = col.reference(up)
+        direct = runs.run(w, c, up, cp.PROP_WIDTH_FLOOR_V)
+    print(a, col.continuation(), cont_ref, direct, sim.runner.counts.transients)
+    assert cont_ref.how.startswith("continued at unity gain")
+    assert abs(cont_ref.peak_v - direct.peak_v) < 0.5e-3
+    assert abs(cont_ref.width_s - direct.width_s) < 0.02 * direct.width_s
 
 
 def test_default_checks_follow_what_the_build_wrote(tmp_path):

@@ -127,10 +127,27 @@ def noise_and_propagation(ctx: Context, info, case, slews, loads):
     return it, pt
 
 
-def build(project: Path, kit: Kit, name: str, validate: bool = False,
-          cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
-          propagated: list[str] | None = None, log=print,
-          noise_cells: list[str] | None = None) -> int:
+@dataclasses.dataclass
+class Request:
+    """A build's request, checked before anything is written (prepare_request)."""
+    corner: Corner
+    validate: bool
+    cells: list[str]
+    noisy: list[str]                 # cells whose noise tables are built
+    noise: bool
+    noise_cells: list[str] | None
+    propagated: list[str] | None
+    shipped: str
+    header: object
+    flags: list[str]
+    infos: dict
+    wanted: set                      # (cell, pin, noise) of the propagated tables
+
+
+def prepare_request(kit: Kit, name: str, validate: bool, cells, noise: bool, propagated,
+                    noise_cells) -> Request:
+    """The corner, cells, noise sample and propagated tables asked for, each refused with its
+    reason (BuildRefused) before any run or file."""
     corner = prepare(kit, name, validate)
     cells = list(dict.fromkeys(full_cell_name(c) for c in cells)) if cells else CELLS
     noisy = [full_cell_name(c) for c in noise_cells] if noise_cells is not None else NOISE_SAMPLE
@@ -143,45 +160,54 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
     if propagated is not None and not noise:
         raise BuildRefused("--propagation needs the noise tables: drop --no-noise")
     shipped = kit.nearest(corner)
-    header = kit.header(shipped)
-    flags = corner.extrapolation(kit.shipped_vdd_range())
     infos = {c: kit.cell(shipped, c) for c in cells}
-    wanted = propagation_wanted(propagated, cells, infos)   # refused before anything is written
-    t0 = time.time()
-    runner = Runner(project / "build", kit.model_hash(), workers=workers, log=log)
-    ctx = Context(kit, corner, shipped, header, runner, validate)
-    log(f"building {corner.name}{' (validation run)' if validate else ''} from the header and "
-        f"grids of {shipped}; {runner.workers} workers")
+    wanted = propagation_wanted(propagated, cells, infos)
+    return Request(corner, validate, cells, noisy, noise, noise_cells, propagated, shipped,
+                   kit.header(shipped), corner.extrapolation(kit.shipped_vdd_range()), infos,
+                   wanted)
 
-    # Tasks: each cell's margins and capacitance, and each pin's NLDM and noise tables.
+
+def plan_tasks(ctx: Context, rq: Request) -> tuple[list, list]:
+    """Each cell's margins and capacitance, each pin's NLDM, and each noise case's tables: the
+    immunity table alone, or with its propagated tables from the same runs (design review R8).
+    Returns the tasks (cell, kind, label, function) and the pins whose noise cases topology.py
+    could not derive."""
     tasks, not_derived = [], []
-    for c, info in infos.items():
+    for c, info in rq.infos.items():
         tasks.append((c, "margins", None, lambda info=info: margins.measure(ctx, info)))
         tasks.append((c, "caps", None, lambda info=info: capacitance.measure(ctx, info)))
         for arc in info.arcs:
             tasks.append((c, "nldm", arc.related_pin,
                           lambda info=info, arc=arc: nldm.build_pin(ctx, info, arc)))
-        if noise and c in noisy:
-            slews = [x for a in info.arcs for x in a.index_1]
-            for arc in info.arcs:
-                try:
-                    cases = immunity.cases(info, arc.related_pin, corner.vdd)
-                except TopologyError as exc:
-                    not_derived.append((c, f"noise {arc.related_pin}: {exc}"))
-                    continue
-                for case in cases:
-                    if (c, arc.related_pin, case.noise) in wanted:
-                        # one sweep, both tables (design review R8): the propagated table's
-                        # columns are the immunity table's searches where their points meet
-                        tasks.append((c, "prop", f"{arc.related_pin} "
-                                      f"{propagation.GROUPS[case.noise][0]}",
-                                      lambda info=info, case=case, arc=arc:
-                                      noise_and_propagation(ctx, info, case, slews, arc.index_2)))
-                        continue
-                    tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
+        if not (rq.noise and c in rq.noisy):
+            continue
+        slews = [x for a in info.arcs for x in a.index_1]
+        for arc in info.arcs:
+            try:
+                cases = immunity.cases(info, arc.related_pin, rq.corner.vdd)
+            except TopologyError as exc:
+                not_derived.append((c, f"noise {arc.related_pin}: {exc}"))
+                continue
+            for case in cases:
+                if (c, arc.related_pin, case.noise) in rq.wanted:
+                    # one sweep, both tables (design review R8): the propagated table's columns
+                    # are the immunity table's searches where their points meet
+                    tasks.append((c, "prop", f"{arc.related_pin} "
+                                  f"{propagation.GROUPS[case.noise][0]}",
                                   lambda info=info, case=case, arc=arc:
-                                  [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
+                                  noise_and_propagation(ctx, info, case, slews, arc.index_2)))
+                    continue
+                tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
+                              lambda info=info, case=case, arc=arc:
+                              [immunity.build_table(ctx, info, case, slews, arc.index_2)]))
+    return tasks, not_derived
 
+
+def run_tasks(ctx: Context, runner: Runner, tasks: list) -> tuple[list, dict | None]:
+    """Every task, side by side; the pilot (design review F14), the first propagated-noise
+    table, first and alone, so that its transients, decks and ngspice CPU are its own (the
+    report takes the full-library target from it). Returns (task, value, error) each and the
+    pilot's counts."""
     def run(task):
         c, kind, pin, fn = task
         try:
@@ -189,9 +215,6 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
         except EntryFailed as exc:
             return task, None, str(exc)
 
-    # The pilot (design review F14): the first propagated-noise table is built first and alone,
-    # so that its transients, decks and ngspice CPU are its own; the report takes the
-    # full-library target from it.
     pilot, done = None, []
     firsts = [t for t in tasks if t[1] == "prop"]
     if firsts:
@@ -210,10 +233,14 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             done += list(ex.map(run, tasks))
     finally:
         ctx.close_pools()
+    return done, pilot
 
+
+def collect(rq: Request, done: list, not_derived: list) -> dict:
+    """Each cell's results by kind, and its errors (failed tasks and underived noise cases)."""
     results = {c: {"margins": None, "caps": None, "groups": [], "noise": [], "prop": [],
-                   "errors": []} for c in cells}
-    for c, err in not_derived:      # a pin whose noise cases topology.py could not derive
+                   "errors": []} for c in rq.cells}
+    for c, err in not_derived:
         results[c]["errors"].append(err)
     for (c, kind, pin, _), value, err in done:
         r = results[c]
@@ -228,12 +255,17 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
             r["prop"].append(value[1])
         else:
             r[kind] = value
+    return results
 
+
+def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
+    """The cells written (CellModel) and those left out with their reasons: a failed run, a
+    table whose last centre check misses the bound, a propagated continuation that fails, a
+    width axis end off the DC limit (F10), or design rules that cannot be derived."""
     models, left_out = [], {}
-    for c in cells:
+    for c in rq.cells:
         r = results[c]
-        misses = [g for g in r["groups"] if g.worst_centre_ratio > 1.0]
-        for g in misses:
+        for g in (g for g in r["groups"] if g.worst_centre_ratio > 1.0):
             w = g.centre_checks[-1]
             r["errors"].append(
                 f"{g.pin} {w['table']} misses the bound at slew {w['slew']:g}, load {w['load']:g}: "
@@ -260,78 +292,85 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                                    f"({p.axis_ratio / 2:.2f} of it) after {p.fills} fill passes")
         if r["noise"] and r["margins"]:
             r["tails"] = [immunity.tail_against_dc(ctx, n, r["margins"]) for n in r["noise"]]
-            for t in r["tails"]:
-                if not t["ok"]:
-                    r["errors"].append(t["line"])
+            r["errors"] += [t["line"] for t in r["tails"] if not t["ok"]]
         if r["errors"]:
             left_out[c] = r["errors"]
             continue
-        groups = sorted(r["groups"], key=lambda g: (g.output, infos[c].inputs.index(g.pin), g.timing_sense))
-        cm = CellModel(infos[c], r["caps"], groups, r["margins"], noise=r["noise"],
+        info = rq.infos[c]
+        groups = sorted(r["groups"], key=lambda g: (g.output, info.inputs.index(g.pin),
+                                                    g.timing_sense))
+        cm = CellModel(info, r["caps"], groups, r["margins"], noise=r["noise"],
                        propagation=r["prop"])
         # Design rules (architecture, Writing Liberty): max_capacitance from the cell's own
         # transition tables at the header's default_max_transition.
         try:
-            cm.rules = r["rules"] = design_rules(cm, header.default_max_transition)
+            cm.rules = r["rules"] = design_rules(cm, rq.header.default_max_transition)
         except LibertyError as exc:
             r["errors"].append(str(exc))
             left_out[c] = r["errors"]
             continue
         models.append(cm)
+    return models, left_out
 
-    counts = runner.counts
-    counts.wall_s = time.time() - t0
-    od = out_dir(project, corner, validate)
-    commit = git_commit(project)
-    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
-    cmd = (f"stray-pulse build {'--validate ' if validate else ''}{'--no-noise ' if not noise else ''}"
-           f"{corner.name}"
-           + (f" --cells {' '.join(c.split('__')[1] for c in cells)}" if cells != CELLS else "")
-           + (f" --noise-cells {' '.join(c.split('__')[1] for c in noisy)}"
-              if noise_cells is not None else "")
-           + (f" --propagation {' '.join(propagated)}".rstrip() if propagated is not None else ""))
+
+def command_line(rq: Request) -> str:
+    return (f"stray-pulse build {'--validate ' if rq.validate else ''}"
+            f"{'--no-noise ' if not rq.noise else ''}{rq.corner.name}"
+            + (f" --cells {' '.join(c.split('__')[1] for c in rq.cells)}"
+               if rq.cells != CELLS else "")
+            + (f" --noise-cells {' '.join(c.split('__')[1] for c in rq.noisy)}"
+               if rq.noise_cells is not None else "")
+            + (f" --propagation {' '.join(rq.propagated)}".rstrip()
+               if rq.propagated is not None else ""))
+
+
+def library_comments(rq: Request, cmd: str, commit: str, date: str, left_out: dict) -> list[str]:
+    corner = rq.corner
     comments = [
         f"Generated by stray-pulse ({cmd}), commit {commit}, {date}. Do not edit.",
         f"Corner {corner.name}: process section {corner.process} of libs.tech/combined/"
         f"sky130.lib.spice, {corner.temp:g} C, vdd {corner.vdd:g} V.",
-        f"Units, thresholds and starting index grids read from the kit's {shipped} Liberty;"
+        f"Units, thresholds and starting index grids read from the kit's {rq.shipped} Liberty;"
         " every table value comes from this project's ngspice runs.",
     ]
-    if validate:
+    if rq.validate:
         comments.append("VALIDATION RUN of a corner the kit ships: for comparison with the kit's "
                         "tables, not for use in its place.")
-    comments.append("Extrapolation: " + ("; ".join(flags) if flags else "none"))
+    comments.append("Extrapolation: " + ("; ".join(rq.flags) if rq.flags else "none"))
     comments.append("NLDM: driver waveform a straight ramp over the header's slew thresholds; "
                     "each entry is the slowest sensitising side state's.")
-    if not noise:
+    if not rq.noise:
         comments.append("No noise tables in this build (stray-pulse build --no-noise).")
     else:
-        quiet = [c.split("__")[1] for c in cells if c not in noisy]
+        quiet = [c.split("__")[1] for c in rq.cells if c not in rq.noisy]
         if quiet:
-            comments.append("Noise tables of " + ", ".join(c.split("__")[1] for c in cells
-                                                           if c in noisy)
+            comments.append("Noise tables of " + ", ".join(c.split("__")[1] for c in rq.cells
+                                                           if c in rq.noisy)
                             + " only; none for " + ", ".join(quiet) + " (the fixed noise sample; "
                             "stray-pulse build --noise-cells builds others).")
-        if not wanted:
+        if not rq.wanted:
             comments.append("No propagated-noise tables in this build (stray-pulse build "
                             "--propagation builds them).")
     if left_out:
         comments.append("Left out (model missing or missing its bound): " + ", ".join(left_out))
-    lib_path = od / f"{library_name(corner)}.lib"
-    write(lib_path, corner, header, shipped, models, comments, library_name(corner))
+    return comments
 
+
+def results_summary(ctx: Context, rq: Request, results: dict, lib_rel: str, cmd: str,
+                    commit: str, date: str, left_out: dict, counts, pilot) -> dict:
+    """results.json: the run, its counts and every cell's figures (the report's source)."""
     summary = {
-        "corner": corner.name, "validate": validate, "shipped_reference": shipped,
-        "command": cmd, "commit": commit, "date": date, "extrapolation": flags,
-        "liberty": str(lib_path.relative_to(project)), "noise_tables": noise,
-        "noise_cells": [c for c in cells if c in noisy] if noise else [],
+        "corner": rq.corner.name, "validate": rq.validate, "shipped_reference": rq.shipped,
+        "command": cmd, "commit": commit, "date": date, "extrapolation": rq.flags,
+        "liberty": lib_rel, "noise_tables": rq.noise,
+        "noise_cells": [c for c in rq.cells if c in rq.noisy] if rq.noise else [],
         "slope_delta_mv": immunity.DELTA_V * 1e3,
-        "propagated_tables": sorted(f"{c.split('__')[1]}:{p}:{n}" for c, p, n in wanted),
-        "max_transition": header.default_max_transition, "time_unit": header.time_unit,
-        "capacitive_load_unit": "%g%s" % header.capacitive_load_unit,
+        "propagated_tables": sorted(f"{c.split('__')[1]}:{p}:{n}" for c, p, n in rq.wanted),
+        "max_transition": rq.header.default_max_transition, "time_unit": rq.header.time_unit,
+        "capacitive_load_unit": "%g%s" % rq.header.capacitive_load_unit,
         "cells": {}, "left_out": left_out, "counts": asdict(counts), "pilot": pilot,
     }
-    for c in cells:
+    for c in rq.cells:
         r = results[c]
         summary["cells"][c] = {
             "margins": [dict(asdict(m), nml=m.nml, nmh=m.nmh) for m in (r["margins"] or [])],
@@ -344,15 +383,46 @@ def build(project: Path, kit: Kit, name: str, validate: bool = False,
                         "index_2": g.tables["cell_rise"].axes[1],
                         "passes": g.passes, "centre_checks": g.centre_checks}
                        for g in r["groups"]],
-            "topology": _topology(infos[c], r["margins"] or []),
+            "topology": _topology(rq.infos[c], r["margins"] or []),
             "noise": [immunity.summary(n) for n in r["noise"]],
             "propagation": [propagation.summary(p) for p in r["prop"]],
             "tails": r.get("tails", []),
-            "design_rules": {o: dict(asdict(v), kit=infos[c].kit_max_capacitance.get(o),
-                                     kit_corner=shipped)
+            "design_rules": {o: dict(asdict(v), kit=rq.infos[c].kit_max_capacitance.get(o),
+                                     kit_corner=rq.shipped)
                              for o, v in r.get("rules", {}).items()},
             "errors": r["errors"],
         }
+    return summary
+
+
+def build(project: Path, kit: Kit, name: str, validate: bool = False,
+          cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
+          propagated: list[str] | None = None, log=print,
+          noise_cells: list[str] | None = None) -> int:
+    """One corner: the request checked, the tasks run, the cells judged, the Liberty and
+    results.json written; non-zero where a cell is left out."""
+    rq = prepare_request(kit, name, validate, cells, noise, propagated, noise_cells)
+    t0 = time.time()
+    runner = Runner(project / "build", kit.model_hash(), workers=workers, log=log)
+    ctx = Context(kit, rq.corner, rq.shipped, rq.header, runner, validate)
+    log(f"building {rq.corner.name}{' (validation run)' if validate else ''} from the header and "
+        f"grids of {rq.shipped}; {runner.workers} workers")
+    tasks, not_derived = plan_tasks(ctx, rq)
+    done, pilot = run_tasks(ctx, runner, tasks)
+    results = collect(rq, done, not_derived)
+    models, left_out = judge_models(ctx, rq, results)
+
+    counts = runner.counts
+    counts.wall_s = time.time() - t0
+    od = out_dir(project, rq.corner, validate)
+    commit = git_commit(project)
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+    cmd = command_line(rq)
+    lib_path = od / f"{library_name(rq.corner)}.lib"
+    write(lib_path, rq.corner, rq.header, rq.shipped, models,
+          library_comments(rq, cmd, commit, date, left_out), library_name(rq.corner))
+    summary = results_summary(ctx, rq, results, str(lib_path.relative_to(project)), cmd, commit,
+                              date, left_out, counts, pilot)
     (od / "results.json").write_text(json.dumps(summary, indent=1))
     log(f"wrote {lib_path.relative_to(project)}; decks {counts.decks} (cached {counts.cached_decks}), "
         f"model loads {counts.model_loads}, transients {counts.transients}, dc sweeps "

@@ -1,53 +1,80 @@
 """The own check of the propagated-noise tables, propagated-unseen (architecture, Own checks;
-Propagated noise; design review F2, F3, F8, S1).
+Propagated noise; design review R8, R9, R10, R11).
 
 The check reads the written propagated_noise groups with the Liberty's own units and the side
-inputs of tests/cases/noise_classes.toml, and runs its own deck, check_prop.sp; it never reads
-the tool's propagation code or its sweep deck. Per table pair, the points of prop_unseen_points,
-each against one direct run after its quiet run: peaks within max(5% of direct, 20 mV), widths
-within max(5% of direct, 2 ps) where the direct clipped peak is at least 20 mV (else named as not
-checkable). A gate.
+inputs of tests/cases/noise_classes.toml, and runs its own circuit, check_glitch_circuit.sp, in
+ngspice pipe sessions with the check's own search (check_immunity.py: its 6 mV slope, its grid
+vdd/1000, its sweep and bisection); it never reads the tool's propagation or immunity code,
+decks, grids or searches.
+
+The quantity, at one column (input_noise_width w, load c), as the build defines it with the
+check's own runs. Input: a symmetric PWL triangle on the related pin from its quiet rail, height
+h, width w at half height (base 2w); the other inputs quiet at the noise classes' levels; _low is
+the pin quiet low (VL), _high quiet high (VH).
+- P(h): the output's peak departure from its quiet rail towards the other rail, at least 0, the
+  extreme read between samples (check_immunity.extreme). W(h): from the output's first crossing
+  of the half level (rail +- P(h)/2) to its last crossing back, linearly interpolated between
+  samples; measured only where it is judged or fitted.
+- The anchor h_a. Where the check's search (check_immunity.unity_point) finds the first
+  unity-gain point, its final bracket [h_hi - vdd/1000, h_hi] with slopes s_lo < 1 <= s_hi gives
+  h_a by false position, h_lo + (1 - s_lo) / (s_hi - s_lo) (h_hi - h_lo), rounded to the nearest
+  vdd/8000 (h_a = h_hi where h_lo is 0), and s_a = 1 (dP/dh is 1 there by definition). Where it
+  finds none (R9): the height of the largest slope and that slope where it lies inside the
+  rails; where the slope rises to vdd or falls from 0 there is no continuation.
+- At h <= h_a (and everywhere without a continuation): P(h) and W(h) of the check's own run at h.
+- At h > h_a, the continuation: P(h) = P(h_a) + s_a (h - h_a); W anchored at W(h_a) with the
+  form WIDTH_CONTINUATION says: "held" (the written form), W(h) = W(h_a); or, with the
+  least-squares slope b over the fit heights h_a - j vdd/64, j = 1..4 (a run at each; heights
+  whose peak is under 1e-4 vdd left out; fewer than 2 left fails the check), "log", ln W(h) =
+  ln W(h_a) + b (h - h_a), or "linear", W(h) = W(h_a) + b (h - h_a). The anchor and fit runs are made for a column that has a point above h_a; there
+  a continuation that leaves the physical range up to vdd (a peak past vdd, a linear width at
+  or below 0) is a measured failure: the check fails naming it, nothing is floored (R10).
+
+Per table pair, the points of prop_unseen_points (1/3 and 2/3 of intervals in all three axes,
+including the last interval), grouped by column so each column's search and anchor runs are
+made once; columns run in parallel on one pool of sessions per table pair. Two-sided at every
+point: peaks within max(5% of the check's value, 20 mV), widths within max(5%, 2 ps) where the
+check's peak is at least 20 mV (else named as not checkable). A gate.
 """
 from __future__ import annotations
 
 import math
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
-from types import SimpleNamespace
+from typing import Callable
 
 import numpy as np
 
-from .bench import fmt, level_alters, node, sources
+from . import check_immunity as ci
+from .bench import node
 from .checkrun import (NOT_CHECKABLE, TWO_SIDED, CheckError, Finding, LibUnits, NoiseArc,
-                       cell_netlist, close, lib_units, load_noise_classes, noise_arcs, parallel,
-                       third, threshold_level, unq)
+                       lib_units, load_noise_classes, noise_arcs, parallel, third, unq)
 from .corner import Corner
-from .deck import DeckSpec, Entry, Retry, Runner
+from .deck import Runner
 from .kit import Kit
 from .liberty import LibertyError, read
+from .pipe import Pool, Tran, TranFailed
 from .table import Table, TableError
 
-# The deck's window (design review F8, F12): tmax = max(1 ps, w/50), the pulse after 10 steps of
-# tmax, then the pulse base 2w and a counted allowance.
-TMAX_DIV = 50
-TMAX_FLOOR_S = 1e-12
-T0_STEPS = 10
-ALLOW_WIDTHS = 2               # 2w after the pulse, before the allowance
-QUIET_FRACTION = 0.01          # h = 0: the output within 1% of vdd of its rail (F5)
-QUIET_STEP_DIV = 1024          # come back: as near the rail as the quiet run plus vdd/1024
-CHECK_OPTIONS = "reltol=1e-4"
-CHECK_SEED = 1
 PROP_VARIABLES = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
 PROP_GROUPS = {"VL": ("propagated_noise_height_low", "propagated_noise_width_low"),
                "VH": ("propagated_noise_height_high", "propagated_noise_width_high")}
-PROP_LIMIT_PCT = 5.0           # peaks and widths: within 5% of the direct value, or ...
+PROP_LIMIT_PCT = 5.0           # peaks and widths: within 5% of the check's value, or ...
 PROP_LIMIT_V = 20e-3           # ... 20 mV for peaks (the specification's propagated-peak row)
 PROP_LIMIT_S = 2e-12           # ... 2 ps for widths (the specification's bound for times, arcs)
-PROP_WIDTH_FLOOR_V = 20e-3     # widths are judged where the direct clipped peak is at least this
-PROP_ALLOW_S = 0.5e-9          # allowance after the pulse: 2w + 0.5 ns * 4^m, m = 0 .. 3, so a
-PROP_ALLOW_GROWTH = 4          # heavy load's slow return (a few ns at 2.2 pF on inv_8) gets
-PROP_RETRIES = 3               # counted longer windows: 2, 8, 32 ns
-PROP_RECORD = ("h", "w", "tstop", "tend", "ext", "vend", "ta", "tb", "xed")
+PROP_WIDTH_FLOOR_V = 20e-3     # widths are judged where the check's peak is at least this
+ANCHOR_GRID = 8000             # h_a rounded to vdd/8000, at least as fine as the build's vdd/8192
+FIT_STEP_DIV = 64              # fit heights h_a - j * vdd/64, j = 1 .. FIT_COUNT
+FIT_COUNT = 4
+FIT_FLOOR_FRACTION = 1e-4      # a fit height whose peak is under 1e-4 vdd is left out
+FIT_LEAST = 2                  # fewer fit heights than this: no width continuation
+# "held": W(h) = W(h_a) above the anchor, the output width at the unity-gain point (Shepard and
+# Narayanan, 3.2.2: the output at the unity-gain point is what is propagated for a violating
+# input), the form the pilot kept; "log" and "linear" with the fitted slope (design review R10)
+WIDTH_CONTINUATION = "held"
+WIDTH_FORMS = ("held", "log", "linear")
+CHECK = "propagated-unseen"
 
 
 @dataclass
@@ -55,13 +82,8 @@ class PropTable:
     """One arc's pair of propagated tables of one noise type (architecture, Propagated noise).
     Axes: index_1 input_noise_width (library time), index_2 input_noise_height (library voltage,
     from 0), index_3 total_output_net_capacitance (library capacitance), shared by both tables.
-    Input: a symmetric PWL triangle on the related pin from its quiet rail, height h (departure
-    from the rail), width w at half height (base 2w), other inputs quiet at the noise_classes.toml
-    levels, a capacitor of the load on the output. `height`: the output's peak departure from its
-    quiet rail clipped at the threshold departure (an entry there means "fails: see
-    noise_immunity"; design review S1); `width`: from the output's first crossing away from its
-    rail to its last crossing back, at the rail +- (clipped departure)/2. At h = 0: 0 and 0.
-    _low: related pin quiet low, pulse rising (VL); _high: quiet high, pulse falling (VH)."""
+    `height` holds P (the peak departure, continued above the anchor), `width` W (module
+    docstring). _low: related pin quiet low, pulse rising (VL); _high: quiet high, falling (VH)."""
     arc: NoiseArc
     height: Table              # library voltage units
     width: Table               # library time units
@@ -86,48 +108,7 @@ class PropTable:
                 f"load={c_lib:.5g} {self.units.cap_unit}")
 
 
-@dataclass
-class PropPoint:
-    """One entry of check_prop.sp: the quiet run, then one run at (w, h, load)."""
-    key: str
-    arc: NoiseArc
-    w_s: float
-    h_v: float
-    load_f: float
-
-
-@dataclass
-class PropDirect:
-    """The check's direct result at one point: the output's departure toward the other rail
-    (unclipped), the threshold departure, and the width at half the clipped departure (None
-    where the clipped departure is under PROP_WIDTH_FLOOR_V and no crossing was measured)."""
-    departure_v: float
-    threshold_v: float
-    width_s: float | None
-    runs: list[dict] | None = None
-
-    @property
-    def peak_v(self) -> float:
-        return clip_peak(self.departure_v, self.threshold_v)
-
-    @property
-    def above(self) -> bool:
-        """The departure reached the threshold: the point lies above the failure front."""
-        return self.departure_v >= self.threshold_v
-
-
-def clip_peak(departure_v: float, threshold_v: float) -> float:
-    """The propagated height's definition: the departure, at least 0, clipped at the threshold
-    departure |V_th - quiet rail| (architecture, Propagated noise; design review S1)."""
-    return min(max(departure_v, 0.0), threshold_v)
-
-
-def threshold_departure(a: NoiseArc, units: LibUnits) -> float:
-    """|V_th - quiet rail|: V_th = vdd * output_threshold_pct_rise/100 for an output quiet low,
-    *_fall/100 for one quiet high (the Liberty header's own thresholds)."""
-    return abs(threshold_level(a, units) - (units.vdd if a.out_quiet else 0.0))
-
-
+# -- the unseen points and the limits ----------------------------------------------------------
 def prop_unseen_points(n1: int, n2: int, n3: int) -> list[tuple[int, int, int, int, int, int]]:
     """Points (i, a, j, b, k, c): width interval i at a/3, height interval j at b/3, load interval
     k at c/3, each fraction 1/3 or 2/3, never the interval centres the tool simulated (design
@@ -145,48 +126,57 @@ def prop_unseen_points(n1: int, n2: int, n3: int) -> list[tuple[int, int, int, i
     return list(dict.fromkeys(pts))
 
 
-def prop_peak_limit(direct_v: float) -> float:
-    return max(PROP_LIMIT_PCT / 100.0 * direct_v, PROP_LIMIT_V)
+def prop_peak_limit(ref_v: float) -> float:
+    return max(PROP_LIMIT_PCT / 100.0 * ref_v, PROP_LIMIT_V)
 
 
-def prop_width_limit(direct_s: float) -> float:
-    return max(PROP_LIMIT_PCT / 100.0 * direct_s, PROP_LIMIT_S)
+def prop_width_limit(ref_s: float) -> float:
+    return max(PROP_LIMIT_PCT / 100.0 * abs(ref_s), PROP_LIMIT_S)
+
+
+@dataclass
+class PropRef:
+    """The check's own value of the quantity at one point: the peak (V), the width (s; None
+    where the peak is under the width floor and no width was measured) and how it was found
+    (a direct run, or the continuation from the check's anchor)."""
+    peak_v: float
+    width_s: float | None
+    how: str
 
 
 def prop_findings(pt: PropTable, w_lib: float, h_lib: float, c_lib: float, position: str,
-                  direct: PropDirect) -> list[Finding]:
-    """The two findings at one unseen point: peak, |table - direct clipped peak| within
-    max(5% of direct, 20 mV); width, |table - direct| within max(5% of direct, 2 ps), judged only
-    where the direct clipped peak is at least 20 mV, else named as not checkable. Each names the
-    table, the point, its interval and fraction, and whether the direct run's departure reached
-    the threshold ("above the front") or not ("below the front")."""
+                  ref: PropRef) -> list[Finding]:
+    """The two findings at one unseen point, both two-sided: peak, |table - check| within
+    max(5% of the check's peak, 20 mV); width, |table - check| within max(5% of the check's
+    width, 2 ps), judged only where the check's peak is at least 20 mV, else named as not
+    checkable. Each names the table, the point, its intervals and fractions, and how the check's
+    value was found."""
     u = pt.units
-    if not close(direct.threshold_v, threshold_departure(pt.arc, u), abs_=1e-9):
-        raise CheckError(f"{pt.name}: direct threshold departure {direct.threshold_v:g} V is not "
-                         f"the Liberty's {threshold_departure(pt.arc, u):g} V")
+    if not (math.isfinite(ref.peak_v) and ref.peak_v >= 0.0):
+        raise CheckError(f"{pt.name} {pt.where(w_lib, h_lib, c_lib)}: the check's peak "
+                         f"{ref.peak_v:g} V is not a departure")
     peak_t, width_t = pt.at(w_lib, h_lib, c_lib)
-    front = "above the front" if direct.above else "below the front"
-    base = f"{pt.where(w_lib, h_lib, c_lib)} ({position}), {front}"
+    base = f"{pt.where(w_lib, h_lib, c_lib)} ({position}), {ref.how}"
     g_h, g_w = pt.groups
-    out = [Finding("propagated-unseen", f"{g_h} {base}", peak_t, direct.peak_v,
-                   abs(peak_t - direct.peak_v), prop_peak_limit(direct.peak_v), "V", TWO_SIDED,
-                   front)]
+    out = [Finding(CHECK, f"{g_h} {base}", peak_t, ref.peak_v, abs(peak_t - ref.peak_v),
+                   prop_peak_limit(ref.peak_v), "V", TWO_SIDED)]
     where_w = f"{g_w} {base}"
-    if direct.peak_v < PROP_WIDTH_FLOOR_V:
-        out.append(Finding("propagated-unseen", where_w, width_t / u.time_s, 0.0, 0.0,
+    if ref.peak_v < PROP_WIDTH_FLOOR_V:
+        out.append(Finding(CHECK, where_w, width_t / u.time_s, 0.0, 0.0,
                            prop_width_limit(0.0) / u.time_s, u.time_unit, NOT_CHECKABLE,
-                           f"direct clipped peak {direct.peak_v * 1e3:.3g} mV under "
+                           f"the check's peak {ref.peak_v * 1e3:.3g} mV under "
                            f"{PROP_WIDTH_FLOOR_V * 1e3:g} mV: a glitch within the peak bound of "
                            f"the rail has no width worth judging"))
         return out
-    if direct.width_s is None:
-        raise CheckError(f"{where_w}: direct peak {direct.peak_v:g} V but no direct width")
-    out.append(Finding("propagated-unseen", where_w, width_t / u.time_s, direct.width_s / u.time_s,
-                       abs(width_t - direct.width_s) / u.time_s,
-                       prop_width_limit(direct.width_s) / u.time_s, u.time_unit, TWO_SIDED, front))
+    if ref.width_s is None or not math.isfinite(ref.width_s):
+        raise CheckError(f"{where_w}: the check's peak {ref.peak_v:g} V but no width")
+    out.append(Finding(CHECK, where_w, width_t / u.time_s, ref.width_s / u.time_s,
+                       abs(width_t - ref.width_s) / u.time_s,
+                       prop_width_limit(ref.width_s) / u.time_s, u.time_unit, TWO_SIDED))
     return out
 
 
+# -- reading the written groups ------------------------------------------------------------------
 def _prop_template(lib, name: str):
     for g in lib.get_groups("propagation_lut_template"):
         if g.args and unq(g.args[0]) == name:
@@ -229,6 +219,8 @@ def _prop_table(lib, tg, group: str, label: str) -> Table:
 
 
 def _prop_sane(pt: PropTable, label: str) -> None:
+    """Both tables on the same axes, widths positive and loads not negative on index_1 and
+    index_3, index_2 from 0; heights in [0, vdd]; widths not negative."""
     g_h, g_w = pt.groups
     ax_w, ax_h, ax_c = pt.height.axes
     if pt.width.axes != pt.height.axes:
@@ -241,15 +233,6 @@ def _prop_sane(pt: PropTable, label: str) -> None:
     for idx, v in np.ndenumerate(pt.height.values):
         if not 0.0 <= v * pt.units.volt_v <= vdd * (1 + 1e-6):
             raise CheckError(f"{label} {g_h}: value {v:g} at {idx} is not a height in [0, vdd]")
-    # S1 clips every height at the threshold departure: one past it was clipped elsewhere
-    thr = threshold_departure(pt.arc, pt.units)
-    edge, pct = (("fall", pt.units.thr_fall_pct) if pt.arc.out_quiet else
-                 ("rise", pt.units.thr_rise_pct))
-    top = float(pt.height.values.max()) * pt.units.volt_v
-    if top > thr + 1e-6 * vdd:
-        raise CheckError(f"{label} {g_h}: a height of {top:g} V is past the threshold departure "
-                         f"{thr:g} V of output_threshold_pct_{edge} = {pct:g}: the table is not "
-                         f"clipped at this Liberty's threshold")
     for idx, v in np.ndenumerate(pt.width.values):
         if v < 0:
             raise CheckError(f"{label} {g_w}: value {v:g} at {idx} is a negative width")
@@ -261,8 +244,7 @@ def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
     propagated_noise_height_low, _width_low, _height_high and _width_high, each once, on a
     propagation_lut_template with variables (input_noise_width, input_noise_height,
     total_output_net_capacitance); axes strictly increasing, index_2 from 0; values finite,
-    heights in [0, vdd] and none past the threshold departure of the header's output threshold
-    (the clip of S1), widths not negative; a noise type's height and width on the same axes.
+    heights in [0, vdd], widths not negative; a noise type's height and width on the same axes.
     Anything else, and a file that does not parse, is a CheckError naming cell, pin and group."""
     try:
         lib = read(lib_path)
@@ -285,207 +267,385 @@ def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
     return units, out
 
 
-# -- the check's own deck: one point, two runs ------------------------------------------------
-def prop_allow(w_s: float, m: int) -> float:
-    """The allowance after the pulse at attempt m: 2w plus 0.5 ns * 4^m (F8: counted)."""
-    if not 0 <= m <= PROP_RETRIES:
-        raise CheckError(f"allowance {m} is outside the counted 0..{PROP_RETRIES}")
-    return ALLOW_WIDTHS * w_s + PROP_ALLOW_S * PROP_ALLOW_GROWTH ** m
+# -- the check's own runs: peak and width of one transient -------------------------------------
+@dataclass
+class PropRun:
+    """One run at height h: the peak departure P (V, at least 0) and the width W at half of it
+    (s; None where P is under the floor the run was asked for)."""
+    h: float
+    peak_v: float
+    width_s: float | None
 
 
-def prop_tstop(w_s: float, m: int) -> float:
-    tmx = max(TMAX_FLOOR_S, w_s / TMAX_DIV)
-    return T0_STEPS * tmx + 2 * w_s + prop_allow(w_s, m)
+def _clamp(x: str) -> str:
+    """An ngspice expression of index x clamped into [1, nn - 2], so x - 1 and x + 1 exist."""
+    return f"{x} + ({x} lt 1) * (1 - {x}) - ({x} gt nn - 2) * ({x} - nn + 2)"
 
 
-def _prop_entry(p: PropPoint, units: LibUnits, m: int) -> Entry:
-    alters = level_alters(SimpleNamespace(inputs=p.arc.inputs), p.arc.state, units.vdd,
-                          skip=p.arc.pin)
-    alters.append(f"alter cload = {fmt(p.load_f)}")
-    values = {"ALTERS": "\n".join(alters), "H": f"{p.h_v:.9e}", "W": fmt(p.w_s),
-              "ALLOW": fmt(prop_allow(p.w_s, m))}
-    names = [f"{r}_{n}" for n in (0, 1) for r in PROP_RECORD]
-    return Entry(p.key, values, names, "tran", prop_tstop(p.w_s, m))
+def width_tran(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: int) -> Tran:
+    """The check's transient (check_immunity.tran_of: the load, the triangle, the output's
+    extreme and its neighbours, its last value, the input's extreme) and the half-level
+    crossings. ngspice prints only scalars, so the vectors are made by `let` before the values:
+    pe, the output's departure from its quiet rail; pos, 1 where pe is past half its sampled
+    extreme. The values: nn samples; j1 and j2, the first and last samples past that level; and
+    the departure and time of the samples ia - 1, ia, ia + 1 and ib - 1, ib, ib + 1 (ia, ib: j1,
+    j2 clamped inside the run), from which width_of interpolates the crossings of half the
+    extreme read between samples."""
+    base = ci.tran_of(arc, vdd, w_s, c_f, h, allow)
+    rail = vdd if arc.out_quiet else 0.0
+    sign = -1 if arc.out_quiet else 1
+    measures = (f"let pe = {sign} * (v({node(arc.output)}) - {rail!r})",
+                "let hs = vecmax(pe) / 2", "let pos = pe gt hs", "let ii = vector(length(time))")
+    cross = [("nn", "length(time)"), ("j1", "vecmin(ii + (1 - pos) * nn)"),
+             ("j2", "vecmax(ii * pos)"), ("ia", _clamp("j1")), ("ib", _clamp("j2"))]
+    for end in ("a", "b"):
+        for n, at in enumerate(("-1", "", "+1")):
+            cross += [(f"t{end}{n}", f"time[i{end}{at}]"), (f"d{end}{n}", f"pe[i{end}{at}]")]
+    return Tran(base.alters, base.tstop, base.tmax, base.values + tuple(cross),
+                measures=measures)
 
 
-def _allow_index(p: PropPoint, ent: Entry) -> int:
-    for m in range(PROP_RETRIES + 1):
-        if ent.values["ALLOW"] == fmt(prop_allow(p.w_s, m)):
-            return m
-    raise CheckError(f"{p.key}: allowance {ent.values['ALLOW']} is none of the counted ones")
+def _cross(t0: float, d0: float, t1: float, d1: float, level: float) -> float:
+    return t0 + (level - d0) * (t1 - t0) / (d1 - d0)
 
 
-def replay_prop(p: PropPoint, units: LibUnits, m: int, measures: dict[str, float]) -> PropDirect:
-    """The entry's two runs from their echoed records, each tested: height, width and window are
-    the ones asked for, the run reached its tstop; the quiet run (h = 0) kept the output within
-    1% of vdd of its rail (F5); the crossing flag follows from the clipped departure against the
-    width floor, and the quiet level lies inside the half level; crossings lie after the pulse
-    start, in order, inside the run; and the output has come back inside the half level (or to
-    the quiet run's level plus vdd/1024) by tstop. A record that breaks any of these is a
-    CheckError naming it (the runner retries the entry with a longer allowance)."""
-    a, vdd = p.arc, units.vdd
-    q_out = vdd if a.out_quiet else 0.0
-    sgn = -1.0 if a.out_quiet else 1.0          # the direction of a departure from the rail
-    thr_dep = threshold_departure(a, units)
-    tmx = max(TMAX_FLOOR_S, p.w_s / TMAX_DIV)
-    runs, direct, quiet_dep = [], None, 0.0
-    for n in (0, 1):
-        try:
-            r = {x: measures[f"{x}_{n}"] for x in PROP_RECORD}
-        except KeyError as exc:
-            raise CheckError(f"{p.key}: run {n} left no {exc} record") from exc
-        h_exp = 0.0 if n == 0 else p.h_v
-        dep = max(0.0, sgn * (r["ext"] - q_out))
-        dep_c = clip_peak(dep, thr_dep)
-        d_end = sgn * (r["vend"] - q_out)
-        why = None
-        if not all(math.isfinite(v) for v in r.values()):
-            why = "a record is not a finite number"
-        elif not close(r["h"], h_exp, abs_=1e-9):
-            why = f"ran height {r['h']:g} V, not {h_exp:g} V"
-        elif not close(r["w"], p.w_s, abs_=0.0):   # relative: a 1 ps slack is 10% of 10 ps
-            why = f"ran width {r['w']:g} s, not {p.w_s:g} s"
-        elif not close(r["tstop"], prop_tstop(p.w_s, m)):
-            why = f"window {r['tstop']:g} s, not {prop_tstop(p.w_s, m):g} s"
-        elif r["tend"] < r["tstop"] * (1 - 2e-5):
-            why = f"ended at {r['tend']:g} s before tstop {r['tstop']:g} s"
-        elif r["xed"] not in (0.0, 1.0):
-            why = f"crossing flag {r['xed']:g} is not 0 or 1"
-        elif n == 0 and max(dep, abs(d_end)) > QUIET_FRACTION * vdd:
-            why = (f"the quiet run (h = 0) departs {dep:g} V from the rail, {abs(d_end):g} V at "
-                   f"the end")
-        elif n == 0 and r["xed"]:
-            why = "the quiet run measured crossings"
-        elif n == 1 and abs(dep_c - PROP_WIDTH_FLOOR_V) > 2e-5 * vdd and \
-                bool(r["xed"]) != (dep_c >= PROP_WIDTH_FLOOR_V):
-            why = (f"crossing flag {r['xed']:g} does not follow from the clipped departure "
-                   f"{dep_c:g} V")
-        elif n == 1 and r["xed"] and quiet_dep >= dep_c / 2:
-            why = (f"the quiet level ({quiet_dep:g} V off the rail) lies past the half level "
-                   f"{dep_c / 2:g} V: no width can be measured")
-        elif n == 1 and not d_end < max(dep_c / 2, quiet_dep + units.vdd / QUIET_STEP_DIV):
-            # back inside the half level, or as near the rail as the quiet run plus vdd/1024
-            why = (f"the output has not come back inside the half level by tstop (departure "
-                   f"{d_end:g} V at the end, clipped peak {dep_c:g} V)")
-        elif r["xed"] and not (T0_STEPS * tmx * (1 - 1e-6) <= r["ta"] < r["tb"] <= r["tend"]):
-            why = (f"crossings {r['ta']:g} s and {r['tb']:g} s are not in order inside the run "
-                   f"(pulse start {T0_STEPS * tmx:g} s, end {r['tend']:g} s)")
-        if why:
-            raise CheckError(f"{p.key} run {n}: {why}")
-        runs.append(r)
-        if n == 0:
-            quiet_dep = max(dep, abs(d_end))
-        else:
-            direct = PropDirect(dep, thr_dep, (r["tb"] - r["ta"]) if r["xed"] else None, runs)
-    return direct
+def width_of(v: dict[str, float], peak_v: float, d_end: float, t_start: float
+             ) -> tuple[float | None, str]:
+    """The width at half the peak departure peak_v (read between samples) from one run's values
+    (width_tran): (width, "") or (None, why) where the output has not come back past the half
+    level by the end of the run (the caller runs it again in a longer window). The sampled
+    crossings j1, j2 are those of half the sampled extreme, at most as far from the rail as
+    peak_v / 2: the first crossing of peak_v / 2 lies at the sample pair (j1 - 1, j1) or the next,
+    the last one at (j2, j2 + 1) or the one before; anything else, an output that starts past the
+    half level, or crossings out of order or before the pulse, is a CheckError."""
+    try:
+        n, j1, j2 = int(v["nn"]), int(v["j1"]), int(v["j2"])
+        ta, da, tb, db = ([v[f"{p}{e}{k}"] for k in range(3)] for p, e in
+                          (("t", "a"), ("d", "a"), ("t", "b"), ("d", "b")))
+    except KeyError as exc:
+        raise CheckError(f"the run printed no {exc}") from exc
+    level = peak_v / 2.0
+    if not peak_v > 0.0:
+        raise CheckError(f"no width of a peak of {peak_v:g} V")
+    if j1 < 1:
+        raise CheckError("the output starts past its half level")
+    if j2 > n - 2 or not d_end < level:
+        return None, (f"departure {d_end:.4g} V at the end, not back past the half level "
+                      f"{level:.4g} V")
+    if not (j1 <= j2 and int(v["ia"]) == j1 and int(v["ib"]) == j2):
+        raise CheckError(f"crossing samples {j1}, {j2} of {n} are garbled")
+    if da[1] >= level:
+        t_a = _cross(ta[0], da[0], ta[1], da[1], level)
+    elif j1 < j2 and da[2] >= level:
+        t_a = _cross(ta[1], da[1], ta[2], da[2], level)
+    else:
+        raise CheckError(f"the half level {level:.6g} V lies more than one sample past the "
+                         f"sampled one at the first crossing")
+    if db[1] >= level:
+        t_b = _cross(tb[1], db[1], tb[2], db[2], level)
+    elif j2 > j1 and db[0] >= level:
+        t_b = _cross(tb[0], db[0], tb[1], db[1], level)
+    else:
+        raise CheckError(f"the half level {level:.6g} V lies more than one sample past the "
+                         f"sampled one at the last crossing")
+    if not t_start * (1 - 1e-9) <= t_a < t_b:
+        raise CheckError(f"crossings at {t_a:g} s and {t_b:g} s are not in order after the pulse "
+                         f"start {t_start:g} s")
+    return t_b - t_a, ""
 
 
-def run_prop_points(kit: Kit, corner: Corner, runner: Runner, units: LibUnits, name: str,
-                    points: list[PropPoint]) -> dict[str, PropDirect]:
-    """One deck of check_prop.sp for one table pair (models load once); counted retries with
-    longer allowances for entries whose records fail their test (prop_allow). An entry that
-    still fails makes the check fail."""
-    if not points:
-        raise CheckError(f"{name}: no points")
-    a = points[0].arc
-    if any(p.arc != a for p in points):
-        raise CheckError(f"{name}: one deck holds one arc and noise type")
-    netlist, ports = cell_netlist(kit, a.cell, a.inputs + [a.output])
-    by_key = _by_key(points, name, "points")
+class PropRuns:
+    """The transients of one table pair through one ngspice session or pool: P(h) for the
+    check's search (check_immunity.TableRuns) and runs with their width (run)."""
 
-    def checked(ent: Entry, meas: dict[str, float]) -> str | None:
-        try:
-            replay_prop(by_key[ent.key], units, _allow_index(by_key[ent.key], ent), meas)
-        except CheckError as exc:
-            return str(exc)
-        return None
+    def __init__(self, session, arc: NoiseArc, vdd: float, label: str):
+        self.session = session
+        self.arc = arc
+        self.vdd = vdd
+        self.label = label
+        self.table_runs = ci.TableRuns(session, arc, vdd, label)
 
-    def longer(m: int):
-        return lambda ent: _prop_entry(by_key[ent.key], units, m)
+    def peak(self, w_s: float, c_f: float, h: float) -> float:
+        return self.table_runs.peak(w_s, c_f, h)
 
-    rising_out = a.out_quiet == 0
-    models = kit.model_section(corner.process)
-    g = {"TITLE": f"{name}, {corner.name}", **models.globals(),
-         "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS, "NETLIST": f"{a.cell}.spice",
-         "VDD": f"{units.vdd!r}", "SOURCES": sources(SimpleNamespace(inputs=a.inputs)),
-         "PORTS": " ".join(node(x) for x in ports), "CELL": a.cell, "OUT": node(a.output),
-         "LOAD0": fmt(points[0].load_f), "SEED": str(CHECK_SEED), "TMAX_DIV": str(TMAX_DIV),
-         "TMAX_FLOOR": fmt(TMAX_FLOOR_S), "T0_STEPS": str(T0_STEPS),
-         "SRC": f"v_{a.pin.lower()}", "QIN": "0" if a.noise == "VL" else f"{units.vdd!r}",
-         "SIGN": "1" if a.noise == "VL" else "-1", "EXT": "max" if rising_out else "min",
-         "QOUT": "0" if rising_out else f"{units.vdd!r}", "DIR": "1" if rising_out else "-1",
-         "THR_DEP": f"{threshold_departure(a, units)!r}", "DEP_FLOOR": f"{PROP_WIDTH_FLOOR_V!r}",
-         "AWAY": "RISE" if rising_out else "FALL", "BACK": "FALL" if rising_out else "RISE"}
-    retries = [Retry(f"allowance after the pulse 2w + "
-                     f"{PROP_ALLOW_S * PROP_ALLOW_GROWTH ** m * 1e9:g} ns", entry_update=longer(m))
-               for m in range(1, PROP_RETRIES + 1)]
-    spec = DeckSpec(f"check/{corner.name}/{a.cell}/{name}", "check_prop.sp", g,
-                    [_prop_entry(p, units, 0) for p in points],
-                    {f"{a.cell}.spice": netlist, **models.include()},
-                    retries=retries, check=checked)
-    return _collect(runner.run(spec), by_key, name,
-                    lambda key, r: replay_prop(by_key[key], units, r.attempts - 1, r.measures))
+    def run(self, w_s: float, c_f: float, h: float, floor: float) -> PropRun:
+        """P at h and, where P is at least `floor`, W; the windows of check_immunity.ALLOWS, the
+        next one where the output has not come back past its half level (or, without a width,
+        has not passed its extreme) by the end; past the last the check fails."""
+        at = f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V"
+        why = ""
+        for allow in ci.ALLOWS:
+            tran = width_tran(self.arc, self.vdd, w_s, c_f, h, allow)
+            try:
+                v = self.session.run(tran)
+            except TranFailed as exc:
+                raise CheckError(f"{at}: {exc}") from exc
+            missing = [n for n, _ in tran.values if n not in v]
+            if missing:
+                raise CheckError(f"{at}: the run printed {len(tran.values) - len(missing)} of the "
+                                 f"{len(tran.values)} values asked, no {', '.join(missing)}")
+            try:
+                p, passed, why = ci.read_run(self.arc, self.vdd, h, v)
+                peak = max(0.0, p)
+                if peak < floor:
+                    if passed:
+                        return PropRun(h, peak, None)
+                    continue
+                rail, sign = (self.vdd, -1.0) if self.arc.out_quiet else (0.0, 1.0)
+                t0 = ci.window(w_s, allow)[0]
+                width, why = width_of(v, peak, sign * (v["vend"] - rail), t0)
+            except CheckError as exc:
+                raise CheckError(f"{at}: {exc}") from exc
+            if width is not None:
+                return PropRun(h, peak, width)
+        raise CheckError(f"{at}: the output has not come back after {ci.ALLOWS[-1]} widths "
+                         f"({why})")
 
 
-def prop_plan(pt: PropTable, tag: str) -> list[tuple[PropPoint, tuple[float, float, float], str]]:
-    """The points of prop_unseen_points on one table pair, in the Liberty's units and in SI, with
-    the text naming each point's intervals and fractions."""
+@contextmanager
+def open_runs(kit: Kit, corner: Corner, runner: Runner, pt: PropTable, label: str):
+    """One pool of sessions of check_glitch_circuit.sp for one table pair (its models loaded at
+    most once a worker), shared by the pair's columns."""
+    load0 = pt.height.axes[2][0] * pt.units.cap_f
+    g, inc = ci.circuit(kit, corner, pt.arc, pt.units.vdd, load0)
+    with Pool(runner, label, "check_glitch_circuit.sp", g, inc) as pool:
+        yield PropRuns(pool, pt.arc, pt.units.vdd, label)
+
+
+# -- the anchor and the continuation (module docstring) -----------------------------------------
+@dataclass
+class Anchor:
+    """Where the check's column is continued: h_a (None: no continuation, every height direct up
+    to vdd) and s_a, with a text saying how it was found."""
+    h: float | None
+    slope: float
+    how: str
+
+
+def anchor_of(u: ci.Unity, vdd: float) -> Anchor:
+    """The anchor from the check's search. A unity-gain point: false position inside the final
+    bracket [u.height - vdd/1000, u.height] on its slopes u.below < 1 <= u.slope, rounded to the
+    nearest vdd/8000; u.height itself where the bracket starts at 0; s_a = 1. None (R9): the
+    largest slope and its height where that lies inside the rails, no continuation where it lies
+    at vdd or at 0."""
+    step = vdd / ci.CHECK_GRID
+    if u.found:
+        h_hi, h_lo = u.height, u.height - step
+        if h_lo <= 1e-12 * vdd:
+            return Anchor(h_hi, 1.0, f"continued at unity gain from h_a = {h_hi:.5g} V (the "
+                                     f"bracket starts at 0)")
+        s_lo, s_hi = u.below, u.slope
+        if s_lo is None or not s_lo < 1.0 <= s_hi:
+            raise CheckError(f"the bracket [{h_lo:.5g}, {h_hi:.5g}] V has slopes {s_lo}, "
+                             f"{s_hi}: not one under 1 and one at least 1")
+        raw = h_lo + (1.0 - s_lo) / (s_hi - s_lo) * (h_hi - h_lo)
+        grid = vdd / ANCHOR_GRID
+        h_a = round(raw / grid) * grid
+        return Anchor(h_a, 1.0, f"continued at unity gain from h_a = {h_a:.5g} V")
+    k = round(u.height / step)
+    if k <= 0 or k >= ci.CHECK_GRID:
+        return Anchor(None, u.slope, f"direct run (no unity-gain point within the rails, the "
+                                     f"largest slope {u.slope:.4f} at {u.height:.4g} V)")
+    return Anchor(u.height, u.slope, f"continued with the largest slope {u.slope:.4f} from "
+                                     f"h_a = {u.height:.5g} V (no unity-gain point within the "
+                                     f"rails)")
+
+
+def fit_heights(h_a: float, vdd: float) -> list[float]:
+    """h_a - j * vdd/64, j = 1 .. 4, those above 0."""
+    return [h_a - j * vdd / FIT_STEP_DIV for j in range(1, FIT_COUNT + 1)
+            if h_a - j * vdd / FIT_STEP_DIV > 1e-12 * vdd]
+
+
+def lsq_slope(xs: list[float], ys: list[float]) -> float:
+    """The ordinary least-squares slope of ys on xs."""
+    mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
+    return (sum((x - mx) * (y - my) for x, y in zip(xs, ys)) /
+            sum((x - mx) ** 2 for x in xs))
+
+
+@dataclass
+class Continuation:
+    """The column above its anchor: P(h) = p_a + s_a (h - h_a); W per `form` from w_a with
+    slope b (per volt: of ln W for "log", of W in s for "linear")."""
+    h_a: float
+    p_a: float
+    s_a: float
+    w_a: float
+    b: float
+    form: str
+    fit: list[float]           # the fit heights used
+
+    def peak(self, h: float) -> float:
+        return self.p_a + self.s_a * (h - self.h_a)
+
+    def width(self, h: float) -> float:
+        if self.form == "held":
+            return self.w_a
+        if self.form == "log":
+            return self.w_a * math.exp(self.b * (h - self.h_a))
+        return self.w_a + self.b * (h - self.h_a)
+
+
+def continuation_of(anchor: Anchor, base: PropRun, fit: list[PropRun], vdd: float,
+                    form: str) -> Continuation:
+    """The continuation from the anchor run `base` (at h_a) and the fit runs: the fit heights
+    whose peak is at least 1e-4 vdd, at least two of them, each with its width; b the
+    least-squares slope of ln W (log) or W (linear) over them. A continuation that leaves the
+    physical range up to vdd (a peak past vdd; a linear width at or below 0) is a CheckError
+    naming where: a measured failure, never floored (design review R10)."""
+    if form not in WIDTH_FORMS:
+        raise CheckError(f"width continuation '{form}' is none of {', '.join(WIDTH_FORMS)}")
+    if anchor.h is None or abs(base.h - anchor.h) > 1e-12:
+        raise CheckError("the anchor run is not at the anchor")
+    if base.width_s is None or not base.width_s > 0.0:
+        raise CheckError(f"no width at the anchor h_a = {anchor.h:.5g} V (peak "
+                         f"{base.peak_v:.4g} V)")
+    used = [r for r in fit if r.h > 0.0 and r.peak_v >= FIT_FLOOR_FRACTION * vdd]
+    if form == "held":
+        used = []
+    elif len(used) < FIT_LEAST:
+        raise CheckError(f"no width continuation from h_a = {anchor.h:.5g} V: "
+                         f"{len(used)} fit height(s) of {FIT_COUNT} with a peak of at least "
+                         f"{FIT_FLOOR_FRACTION:g} vdd, not {FIT_LEAST}")
+    for r in used:
+        if r.width_s is None or not r.width_s > 0.0:
+            raise CheckError(f"the fit run at {r.h:.5g} V has no width")
+    xs = [r.h for r in used]
+    ys = [math.log(r.width_s) if form == "log" else r.width_s for r in used]
+    c = Continuation(anchor.h, base.peak_v, anchor.slope, base.width_s,
+                     lsq_slope(xs, ys) if used else 0.0, form, xs)
+    if c.peak(vdd) > vdd:
+        at = f"at h = {anchor.h + (vdd - c.p_a) / c.s_a:.5g} V" if c.s_a > 0 else "at h_a"
+        raise CheckError(f"the peak continued from h_a = {anchor.h:.5g} V (P = {c.p_a:.5g} V, "
+                         f"slope {c.s_a:.4g}) reaches vdd {at}: past the rails below vdd")
+    if form == "linear" and c.width(vdd) <= 0.0:
+        h_0 = anchor.h - c.w_a / c.b
+        raise CheckError(f"the linear width continued from h_a = {anchor.h:.5g} V (W = "
+                         f"{c.w_a:.5g} s, slope {c.b:.5g} s/V) reaches 0 at h = {h_0:.5g} V, "
+                         f"below vdd")
+    return c
+
+
+class PropColumn:
+    """One column (w, load) of the check: its own search of the anchor on P (check_immunity
+    Curve and unity_point), its runs cached by height, and the check's value at any height."""
+
+    def __init__(self, peak: Callable[[float], float], run: Callable[[float, float], PropRun],
+                 vdd: float, form: str | None = None):
+        self.curve = ci.Curve(peak, vdd)
+        self._run = run
+        self.vdd = vdd
+        self.form = form or WIDTH_CONTINUATION
+        self.runs: dict[float, PropRun] = {}
+        self._anchor: Anchor | None = None
+        self._cont: Continuation | None = None
+
+    def run(self, h: float, floor: float) -> PropRun:
+        key = round(h, 12)
+        r = self.runs.get(key)
+        if r is None or (r.width_s is None and r.peak_v >= floor):
+            r = self._run(h, floor)
+            self.runs[key] = r
+        return r
+
+    def anchor(self) -> Anchor:
+        if self._anchor is None:
+            self._anchor = anchor_of(ci.unity_point(self.curve), self.vdd)
+        return self._anchor
+
+    def continuation(self) -> Continuation:
+        if self._cont is None:
+            a = self.anchor()
+            floor = FIT_FLOOR_FRACTION * self.vdd
+            base = self.run(a.h, floor)
+            fit = ([] if self.form == "held" else
+                   [self.run(h, floor) for h in fit_heights(a.h, self.vdd)])
+            self._cont = continuation_of(a, base, fit, self.vdd, self.form)
+        return self._cont
+
+    def reference(self, h: float) -> PropRef:
+        """The check's value at h: its direct run at or below h_a (or with no continuation),
+        the continuation above."""
+        a = self.anchor()
+        if a.h is None or h <= a.h + 1e-12:
+            r = self.run(h, PROP_WIDTH_FLOOR_V)
+            how = a.how if a.h is None else f"direct run, at or below h_a = {a.h:.5g} V"
+            return PropRef(r.peak_v, r.width_s, how)
+        c = self.continuation()
+        return PropRef(c.peak(h), c.width(h), a.how + f", {c.form} width")
+
+
+# -- the check ----------------------------------------------------------------------------------
+@dataclass
+class PlanPoint:
+    """One unseen point: its coordinates in the Liberty's units and in SI, and the text naming
+    its intervals and fractions."""
+    w_lib: float
+    h_lib: float
+    c_lib: float
+    w_s: float
+    h_v: float
+    c_f: float
+    position: str
+
+
+def prop_plan(pt: PropTable) -> list[PlanPoint]:
+    """The points of prop_unseen_points on one table pair."""
     ax_w, ax_h, ax_c = pt.height.axes
+    u = pt.units
     plan = []
-    for n, (i, a, j, b, k, c) in enumerate(prop_unseen_points(len(ax_w), len(ax_h), len(ax_c))):
+    for i, a, j, b, k, c in prop_unseen_points(len(ax_w), len(ax_h), len(ax_c)):
         w, h, cl = third(ax_w, i, a), third(ax_h, j, b), third(ax_c, k, c)
         pos = (f"{a}/3 of width interval {i}, {b}/3 of height interval {j}, "
                f"{c}/3 of load interval {k}")
-        u = pt.units
-        plan.append((PropPoint(f"{tag}_{n}", pt.arc, w * u.time_s, h * u.volt_v, cl * u.cap_f),
-                     (w, h, cl), pos))
+        plan.append(PlanPoint(w, h, cl, w * u.time_s, h * u.volt_v, cl * u.cap_f, pos))
     return plan
 
 
-def _prop_check_table(kit, corner, runner, units, pt: PropTable, tag: str) -> list[Finding]:
-    plan = prop_plan(pt, tag)
-    res = run_prop_points(kit, corner, runner, units, f"prop_{tag}", [p for p, _, _ in plan])
-    return [f for p, (w, h, c), pos in plan for f in prop_findings(pt, w, h, c, pos, res[p.key])]
+def columns(plan: list[PlanPoint]) -> dict[tuple[float, float], list[int]]:
+    """The plan's points grouped by column (w, load), in plan order."""
+    out: dict[tuple[float, float], list[int]] = {}
+    for n, p in enumerate(plan):
+        out.setdefault((p.w_s, p.c_f), []).append(n)
+    return out
+
+
+def _column_job(runs, pt: PropTable, plan: list[PlanPoint], w_s: float, c_f: float,
+                idx: list[int]) -> list[tuple[int, PropRef]]:
+    col = PropColumn(lambda h: runs.peak(w_s, c_f, h),
+                     lambda h, floor: runs.run(w_s, c_f, h, floor), pt.units.vdd)
+    try:
+        return [(n, col.reference(plan[n].h_v)) for n in idx]
+    except CheckError as exc:
+        u = pt.units
+        raise CheckError(f"{pt.name} {pt.groups[0]} column w={w_s / u.time_s:.5g} {u.time_unit} "
+                         f"load={c_f / u.cap_f:.5g} {u.cap_unit}: {exc}") from exc
+
+
+def _prop_check_table(kit: Kit, corner: Corner, runner: Runner, pt: PropTable,
+                      label: str) -> list[Finding]:
+    plan = prop_plan(pt)
+    with open_runs(kit, corner, runner, pt, label) as runs:
+        parts = parallel(runner, [(_column_job, (runs, pt, plan, w, c, idx))
+                                  for (w, c), idx in columns(plan).items()])
+    refs = dict(x for part in parts for x in part)
+    if len(refs) != len(plan):
+        raise CheckError(f"{label}: {len(refs)} of {len(plan)} points have a value")
+    return [f for n, p in enumerate(plan)
+            for f in prop_findings(pt, p.w_lib, p.h_lib, p.c_lib, p.position, refs[n])]
 
 
 def check_propagated_unseen(lib_path: Path, kit: Kit, corner: Corner, runner: Runner,
                             classes_path: Path) -> list[Finding]:
     """Unseen points of the propagated tables (architecture, Own checks; Propagated noise; design
-    review F2, F3, F8, S1): per table pair, the points of prop_unseen_points, each against one
-    direct run of the check's own deck after its quiet run; the direct peak is clipped at the
-    threshold departure as the table's is. Peaks within max(5% of direct, 20 mV), widths within
-    max(5% of direct, 2 ps) where the direct clipped peak is at least 20 mV (else named as not
-    checkable). A gate. One deck per table pair."""
+    review R8, R9, R10): per table pair, the points of prop_unseen_points against the check's
+    own value (module docstring): its direct run at or below its own anchor, its own
+    continuation above it. Peaks within max(5%, 20 mV), widths within max(5%, 2 ps) where the
+    check's peak is at least 20 mV (else named as not checkable); two-sided everywhere. A gate.
+    One pool of sessions per table pair, its columns in parallel."""
     units, tables = read_prop_tables(lib_path, corner, classes_path)
     jobs = [(_prop_check_table,
-             (kit, corner, runner, units, pt, f"p{n}_{pt.arc.pin}_{pt.arc.noise}"))
-            for n, pt in enumerate(tables)]
+             (kit, corner, runner, pt, f"{pt.name} {pt.arc.noise} propagated-unseen"))
+            for pt in tables]
     return [f for part in parallel(runner, jobs) for f in part]
-
-
-
-def _by_key(items, name: str, what: str) -> dict:
-    by_key = {x.key: x for x in items}
-    if len(by_key) != len(items):
-        raise CheckError(f"{name}: two {what} share a key")
-    return by_key
-
-
-def _collect(res, by_key: dict, name: str, replay_one) -> dict:
-    """Each entry of a check deck replayed; a deck short of its entries, or an entry that failed
-    after its retries, fails the check, naming every such entry."""
-    if set(res) != set(by_key):
-        lost, other = sorted(set(by_key) - set(res)), sorted(set(res) - set(by_key))
-        raise CheckError(f"{name}: the deck returned {len(res)} of {len(by_key)} points"
-                         + (f"; none for {', '.join(lost)}" if lost else "")
-                         + (f"; {', '.join(other)} not asked for" if other else ""))
-    out, bad = {}, []
-    for key, r in res.items():
-        if not r.ok:
-            bad.append(f"{key}: {r.reason}")
-            continue
-        out[key] = replay_one(key, r)
-    if bad:
-        raise CheckError(f"{name}: {len(bad)} of {len(res)} points failed to run: " + "; ".join(bad))
-    return out
-

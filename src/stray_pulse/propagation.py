@@ -404,6 +404,7 @@ class PropTable:
     step_worst: float = 0.0              # R10's gate: the worst one-step change, of half the bound
     per_entry: float = 0.0               # transients per written entry
     immunity_seeds: dict = field(default_factory=dict)  # (w, load) -> Search, for build_table
+    anchors: list = field(default_factory=list)   # per grid column: w, load, h_a, P(h_a), W(h_a), crossing
 
     @property
     def groups(self) -> tuple[str, str]:
@@ -539,18 +540,20 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                        for a in range(len(widths) - 1) for c in range(len(loads) - 1)}
             todo: dict[float, list] = {}
             for (w, l) in centres:
-                if (w, l) not in known:
-                    todo.setdefault(l, []).append(w)
+                todo.setdefault(l, []).append(w)
 
             def centre_column(lr: LoadRuns, w):
-                c = lr.column(w)
+                # a centre run in an earlier pass (an edge's midpoint) has the axis heights
+                # added since then run now
+                c = known.get((w, lr.load)) or lr.column(w)
                 lr.fill(c, axis)
                 return c
             for l, cols in b.by_load(todo, centre_column).items():
                 for c in cols:
                     known[(c.w, l)] = c
             worst, missed, kinds = {}, [], {"points": 0, "peak above the front": 0,
-                                             "peak below the front": 0, "width": 0}
+                                             "peak below the front": 0, "width": 0,
+                                             "past the bound": 0}
             for q, (a, c) in centres.items():
                 col = known[q]
                 bad = False
@@ -564,6 +567,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                                       "direct_peak": dp, "table_width": ctx.t_lib(tw),
                                       "direct_width": ctx.t_lib(dw), "ratio_of_half_bound": r,
                                       "above_front": h > col.direct_limit()})
+                    if r > 2.0:
+                        kinds["past the bound"] += 1
                     if r > 1.0:
                         bad = True
                         if abs(tp - dp) / peak_half_bound(dp) > 1.0:
@@ -639,6 +644,9 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         pt.step_worst = max((step_change(c.anchor, c.anchor2, vdd) for c in known.values()
                              if c.anchor is not None and c.anchor2 is not None), default=0.0)
         pt.immunity_seeds = {q: c.search for q, c in known.items()}
+        pt.anchors = [[c.w, c.load] + ([c.anchor.h, c.anchor.p, c.anchor.w, c.anchor.crossing]
+                                       if c.anchor is not None else [None, None, None, False])
+                      for c in grid_cols]
         pt.runs, pt.decks, pt.columns = b.transients, b.decks, len(known)
         pt.per_entry = pt.runs / max(1, pt.height.values.size)
     finally:
@@ -696,4 +704,4 @@ def summary(pt: PropTable) -> dict:
             "worst_centre_ratio": pt.worst_centre_ratio, "axis_ratio": pt.axis_ratio,
             "runs": pt.runs, "decks": pt.decks, "columns": pt.columns, "seconds": pt.seconds,
             "fronts": pt.fronts, "failures": pt.failures, "step_worst": pt.step_worst,
-            "transients_per_entry": pt.per_entry}
+            "transients_per_entry": pt.per_entry, "anchors": pt.anchors}
