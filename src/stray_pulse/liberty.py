@@ -114,19 +114,19 @@ NOISE_COMMENT = [
     "on a lighter load has no unity-gain point either).",
 ]
 
-# What a propagated-noise entry means (architecture, Propagated noise; design review S1);
-# "stray-pulse: the method as built", Propagated noise, states the same definition.
+# A propagated-noise entry, its width held (architecture, Propagated noise; design review R8-R10)
 PROPAGATION_COMMENT = [
-    "propagated_noise_height_high / _low and propagated_noise_width_high / _low (per timing",
-    "group, the related pin pulsed alone with the triangle of noise_immunity, _high and _low as",
-    "there): index_1 the triangle's width at half height, index_2 its height (departure from the",
-    "quiet rail, 0 up to vdd, at least the arc's largest noise_immunity), index_3 the output load.",
-    "Height: the output's peak departure from its quiet rail, clipped at the departure of the",
-    "output threshold (the failure level, which is also the peak exactly at the failure front), so",
-    "the table is continuous across the front; an entry at that level means \"fails: see",
-    "noise_immunity\". Width: the time between the output's first crossing away from its rail",
-    "and its last crossing back at half the clipped peak. At height 0 no glitch propagates (0 and",
-    "0); a departure under 1e-4 x vdd is written with width 0.",
+    "propagated_noise_height_high / _low and propagated_noise_width_high / _low (per timing group,",
+    "the related pin pulsed alone with the triangle of noise_immunity, _high and _low as there):",
+    "index_1 the triangle's width at half height, index_2 its height h (departure from the quiet",
+    "rail, 0 to vdd), index_3 the output load. P(h) is the output's peak departure from its quiet",
+    "rail, W(h) its width at half that peak. h_a is the failing height: the first unity-gain point",
+    "of P (dP/dh reaches 1), as noise_immunity, resolved by false position to vdd/8192. At and",
+    "below h_a the entries are P(h), W(h). Above h_a the cell fails (see noise_immunity) and the",
+    "entry is a continuation, not a switched output's peak: height P(h_a) + (h - h_a), slope 1",
+    "(where P has no unity-gain point within the rails, from the height of the largest slope with",
+    "that slope; where the slope rises to vdd every entry is direct); width held at W(h_a), the",
+    "output's width at the unity-gain point (Shepard and Narayanan, 3.2.2).",
 ]
 
 

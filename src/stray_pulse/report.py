@@ -303,10 +303,70 @@ def library_tables(project: Path, corner: str) -> int:
                and e.name.startswith("propagated_noise_height_"))
 
 
-def propagation_section(res: dict, checks: list) -> list[str]:
+# The width above the anchor in each form the build can write (propagation.CONTINUATIONS).
+WIDTH_WORDS = {
+    "held": "held at W(h_a), the output's width at the unity-gain point (Shepard and Narayanan, "
+            "§3.2.2: for a violating class the output at the unity-gain point is what propagates)",
+    "log": "ln W continued linearly from W(h_a), its slope the least-squares slope of ln W over "
+           "the fit heights h_a - j vdd/64, j = 1..4",
+    "linear": "W continued linearly from W(h_a), its slope the least-squares slope of W over the "
+              "fit heights h_a - j vdd/64, j = 1..4",
+}
+FORMS = ("held", "log", "linear")
+
+
+def _table_name(cell: str, p: dict) -> str:
+    return f"{cell.split('__')[1]} {p['pin']} {p['groups'][0]}"
+
+
+def _units(res: dict) -> tuple[str, str]:
+    """The library's time and capacitance units as the header names them ("1ns" -> "ns")."""
+    t = res.get("time_unit", "")
+    t = t[1:] if t.startswith("1") and t[1:].isalpha() else t
+    c = res.get("capacitive_load_unit", "")
+    c = c[1:] if c.startswith("1") and c[1:].isalpha() else c
+    return t, c
+
+
+def worst_point(k: dict, res: dict) -> str:
+    """The worst centre point of one centre check: where, above or at or below the centre
+    column's own front, and the table's peak and width beside the centre column's (its run at or
+    below its front, its own continuation above)."""
+    if "ratio_of_half_bound" not in k:
+        return "none"
+    t, c = _units(res)
+    above = k["above_front"]
+    return (f"width {k['width']:.4g} {t}, height {k['height']:.4g} V, load {k['load']:.4g} {c} "
+            f"({'above' if above else 'at or below'} the column's front): peak table "
+            f"{k['table_peak']:.4g} V, column {k['direct_peak']:.4g} V "
+            f"({'continued' if above else 'run'}); width table {k['table_width']:.4g}, column "
+            f"{k['direct_width']:.4g} {t}")
+
+
+def past_half(m: dict) -> int:
+    """Centre points past half the bound: every such point is counted once, by what missed."""
+    return m["peak above the front"] + m["peak below the front"] + m["width"]
+
+
+def form_cell(k: dict, form: str) -> str:
+    """One width form's worst width error above the fronts at a centre check (share of the full
+    bound), or why it has no table."""
+    f = (k.get("continuations") or {}).get(form)
+    if f is None:
+        return "not measured"
+    n = f["out_of_range_columns"]
+    cols = f"{n} column{'' if n == 1 else 's'} out of range"
+    if f["worst_width_above_front"] is None:
+        return f"no table ({cols})"
+    return f"{f['worst_width_above_front']:.2f}" + (f" ({cols})" if n else "")
+
+
+def propagation_section(res: dict, checks: list | None) -> list[str]:
     """The propagated-noise tables (requirement 5; architecture, Propagated noise; design review
-    F2, F14, S1): the definition, grids, passes, counts, the pilot table and the full-library
-    target from it, and the own check's worst error per table."""
+    R8, R9, R10, F14): the definition, per table its grid, centre checks, the R10 gate, the width
+    forms beside the written one, counts and failures, the pilot and the full-library estimate
+    from it, and the own check's worst error per table. `checks` None: the own check's findings
+    were not read (the pilot report reads results.json alone)."""
     tables = [(cell, p) for cell, d in res["cells"].items() for p in d.get("propagation", [])]
     L = ["", "## Propagated noise (requirement 5)", ""]
     if not tables:
@@ -314,35 +374,84 @@ def propagation_section(res: dict, checks: list) -> list[str]:
                  "tables of its sample at the missing corner only, for its time budget)."
                  if res.get("noise_tables") is False else
                  "None in this build: propagated-noise tables are built with `stray-pulse build "
-                 "--propagation`, and no table meets its bound yet (the pilot's report, "
+                 "--propagation` (the pilot's report, "
                  f"reports/propagation_pilot_{res['corner']}.md; signoff/pending, "
                  "req5-propagated-noise).")
         return L
-    L += ["Per pin, the triangle of the noise-immunity tables on the related pin alone. Height: "
-          "the output's peak departure from its quiet rail, clipped at the departure of the "
-          "header's output threshold (the failure level, and the peak exactly at the failure "
-          "front), so the table is continuous across the front; an entry at that level means "
-          "\"fails: see noise_immunity\". Width: from the output's first crossing away from its "
-          "rail to its last crossing back, at half the clipped peak. Height 0: no glitch (0 and "
-          "0); a departure under 1e-4 x vdd is written with width 0. Axes: widths double from the "
-          "smallest NLDM slew to the first at or past the largest; heights from 0 to vdd (at "
-          "least the arc's largest noise_immunity), placed from the measured curves so that "
-          "every measured point of every grid column is within half the bound (2.5% or 10 mV on "
-          "the peak, 2.5% or 1 ps on the width where the peak is at least 20 mV); loads from "
-          "the shipped load axis; widths and loads refined by centre checks at the axis "
-          "heights.", "",
-          "| cell | pin | groups | state | grid (w x h x load) | fronts in grid | fill passes | "
-          "centre passes | missed centres (last pass) | worst centre (of the bound) | height axis "
-          "(of half the bound) | transients | decks | wall (s) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    modes = list(dict.fromkeys(p["width_continuation"] for _, p in tables))
+    bad = [m for m in modes if m not in WIDTH_WORDS]
+    if bad:
+        raise ValueError(f"width_continuation {bad[0]!r} is none of {', '.join(WIDTH_WORDS)}")
+    if len(modes) == 1:
+        width = WIDTH_WORDS[modes[0]]
+    else:
+        width = "; ".join(f"{WIDTH_WORDS[m]} (tables: " + ", ".join(
+            _table_name(c, p) for c, p in tables if p["width_continuation"] == m) + ")"
+            for m in modes)
+    L += ["Per pin, the triangle of the noise-immunity tables on the related pin alone (height h "
+          "from its quiet rail, width w at half height), the other inputs at their preconditioned "
+          "levels. At one (w, load): P(h), the output's peak departure from its quiet rail (at "
+          "least 0), and W(h), its width at half that peak. The failing height h_a is the first "
+          "unity-gain point of P, as noise_immunity's (design review R8), resolved inside its "
+          "one-step bracket by false position on the two measured slopes and rounded to "
+          "vdd/8192. At and below h_a every entry is direct. Above h_a the entry is a "
+          "continuation where the cell fails (as noise_immunity says), not the switched output's "
+          "peak: the peak P(h_a) + (h - h_a), slope 1, so that it has a continuous first "
+          "derivative across the front (the paper holds the output flat at the unity-gain point; "
+          "a flat cap leaves a ridge where the front moves with width: a stated deviation, "
+          f"architecture, Propagated noise); the width {width}. Where P has no unity-gain "
+          "point within the rails (R9) h_a is the height of the largest slope and the peak "
+          "continues with that "
+          "slope; where the slope rises to vdd (or falls from 0) every entry is direct. A "
+          "continuation that leaves the physical range (a peak past vdd, a width at or below 0) "
+          "is a measured failure of its column, listed below, never floored. The fitted width "
+          "forms (ln W or W linear in h, least-squares slope over the fit heights h_a - j "
+          "vdd/64, j = 1..4; R10) are measured beside the written one at every centre check. "
+          "The bound: 5% or 20 mV on the peak, 5% or 2 ps on the width where the peak is at "
+          "least 20 mV. Axes: widths double from the smallest NLDM slew until the failing "
+          "heights of every load settle; heights from 0 to vdd, placed from the measured curves "
+          "(and the continuations above the fronts) so that every point of every grid column is "
+          "within half the bound; loads from the shipped load axis; widths and loads refined by "
+          "centre checks at the axis heights, counted passes.", "",
+          "Centre checks (the last pass): the worst centre point as a share of the bound, the "
+          "centre points past half the bound and past the bound itself; the R10 gate, the worst "
+          "change of the written width continuation for one vdd/8192 step of h_a, as a share of "
+          "half the width bound (a column past 1 fails); each width form's worst width error at "
+          "the centre points above their fronts, as a share of the bound.", "",
+          "| cell | pin | groups | state | grid (w x h x load) | width written | fronts in grid | "
+          "centre passes | missed centres | worst centre (of the bound) | centre points past "
+          "half the bound | past the bound | R10 gate (of half the width bound) | held | log | "
+          "linear |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, p in tables:
-        last = p["centre_checks"][-1] if p["centre_checks"] else {}
+        k = p["centre_checks"][-1] if p["centre_checks"] else {}
+        m = k.get("missed_points")
         L.append(f"| {cell.split('__')[1]} | {p['pin']} | {', '.join(p['groups'])} | "
                  f"{p['state'] or '-'} | {len(p['index_1'])}x{len(p['index_2'])}x"
-                 f"{len(p['index_3'])} | {p['fronts']} | {p['fills']} | {p['passes']} | "
-                 f"{last.get('missed', '-')} of {last.get('centres', '-')} | "
-                 f"{p['worst_centre_ratio']:.2f} | {p['axis_ratio']:.2f} | {p['runs']} | "
-                 f"{p['decks']} | {p['seconds']:.0f} |")
+                 f"{len(p['index_3'])} | {p['width_continuation']} | {p['fronts']} | "
+                 f"{p['passes']} | {k.get('missed', '-')} of {k.get('centres', '-')} | "
+                 f"{p['worst_centre_ratio']:.2f} | "
+                 f"{past_half(m) if m else '-'} of {m['points'] if m else '-'} | "
+                 f"{m['past the bound'] if m else '-'} | {p['step_worst']:.2f} | "
+                 + " | ".join(form_cell(k, f) for f in FORMS) + " |")
+    L += ["", "Where each table's worst centre point lies (last pass):", ""]
+    L += [f"- {_table_name(cell, p)}: "
+          f"{worst_point(p['centre_checks'][-1] if p['centre_checks'] else {}, res)}"
+          for cell, p in tables]
+    L += ["", "Height placement and cost per table: the worst point of any grid column against "
+          "the interpolant through its axis heights (of half the bound), the columns run, fill "
+          "passes, transients (the h = 0 runs and window retries included), ngspice decks (each "
+          "one model load), transients per written entry (of the height table), wall.", "",
+          "| table | height axis (of half the bound) | columns run | fill passes | transients | "
+          "decks | transients per written entry | wall (s) |", "|---|---|---|---|---|---|---|---|"]
+    for cell, p in tables:
+        L.append(f"| {_table_name(cell, p)} | {p['axis_ratio']:.2f} | {p['columns']} | "
+                 f"{p['fills']} | {p['runs']} | {p['decks']} | "
+                 f"{p['transients_per_entry']:.1f} | {p['seconds']:.0f} |")
+    fails = [(cell, p, f) for cell, p in tables for f in p["failures"]]
+    L += ["", "Columns failed (a continuation out of the physical range, or past the R10 gate): "
+          + ("none." if not fails else f"{len(fails)}, listed.")]
+    L += [f"- {_table_name(cell, p)}, {f}" for cell, p, f in fails]
     pilot = res.get("pilot")
     if pilot:
         n_lib = res["library_propagated_tables"]
@@ -354,16 +463,22 @@ def propagation_section(res: dict, checks: list) -> list[str]:
               f"that is about {n_lib * pilot['ngspice_cpu_s'] / 3600:.1f} CPU-hours and "
               f"{n_lib * pilot['transients']} transients a corner: the full library's target, "
               "an estimate from the pilot, not a measurement."]
-    L += ["", "`reports/propagation_curves.py` draws one table's peak against input height, one "
-          f"curve per width: reports/propagation_a21oi_1_{res['corner']}.png."]
+    L += ["", "`reports/propagation_curves.py` draws one table's peak and width against input "
+          "height, one curve per width at one load, each curve's failing height marked, the "
+          "direct part solid and the continuation dashed: "
+          f"reports/propagation_a21oi_1_{res['corner']}.png."]
+    if checks is None:
+        L += ["", "The own check's findings (checks.json) are not read by this report."]
+        return L
     per: dict[str, list] = {}
     for f in checks:
         if f["check"] == "propagated-unseen":
             per.setdefault(" ".join(f["where"].split()[:3]), []).append(f)
     if per:
-        L += ["", "Own check per table (points at 1/3 and 2/3 of intervals in all three axes, the "
-              "check's own direct runs, clipped by the same definition): the worst error and "
-              "where.", ""]
+        L += ["", "Own check per table (points at 1/3 and 2/3 of intervals in all three axes, "
+              "two-sided at every point; the check's direct value is its own run at or below its "
+              "own failing height and, above it, its own continuation from its own anchor, by the "
+              "same definition): the worst error and where.", ""]
         for tab, fs in sorted(per.items()):
             judged = [f for f in fs if f.get("kind") != "not checkable"]
             nc = len(fs) - len(judged)
@@ -379,44 +494,122 @@ def propagation_section(res: dict, checks: list) -> list[str]:
     return L
 
 
+# The first pilot, on the withdrawn quantity of design review S1 (the peak clipped at the output
+# threshold's departure): its figures as its report ("stray-pulse ss_125C_1v60: propagated-noise
+# pilot", commit 59074e8) stated them, and the count past the bound from the probe of that run's
+# cache (signoff/pending, req5-propagated-noise). Fixed text: that run is not repeated.
+FIRST_PILOT = [
+    "The first pilot built the same table, a21oi_1 A1 propagated_noise_height_low at "
+    "ss_125C_1v60, on the withdrawn quantity of design review S1: the output's peak departure "
+    "clipped at the departure of the header's output threshold (the failure level), an entry at "
+    "that level meaning \"fails: see noise_immunity\". In its report "
+    "(reports/propagation_pilot_ss_125C_1v60.md as committed at 59074e8): 3 centre passes, the "
+    "last on a 33x93x25 grid; 169241 transients, 55 decks (each one model load), 5098 s of "
+    "ngspice CPU, 1113 s wall on 6 cores; worst centre 1.42 of the bound; 415 of 768 centre "
+    "cells missing half the bound in its last pass. 68 of that pass's 71424 centre points were "
+    "past the bound itself, all at or beside failure fronts (a probe of that run's cache, "
+    "signoff/pending req5-propagated-noise).",
+]
+
+
+def _pilot_table(res: dict) -> tuple[str, dict] | None:
+    """The pilot's propagated table (its name in results.json's pilot), else the first; None
+    where the build holds none."""
+    tables = [(cell, p) for cell, d in res["cells"].items() for p in d.get("propagation", [])]
+    name = (res.get("pilot") or {}).get("table")
+    for cell, p in tables:
+        if _table_name(cell, p) == name:
+            return cell, p
+    return tables[0] if tables else None
+
+
 def render_pilot(res: dict) -> str:
     """reports/propagation_pilot_CORNER.md: a build made to measure the propagated-noise pilot
-    (design review F14), from its results.json alone: the run, the cells left out and why, and
-    the propagated-noise section with each centre-check pass."""
+    (design review F14), from its results.json alone: the run, which tables were written and
+    which cells were left out and why, the propagated-noise section, each centre-check pass,
+    the width forms at each pass, the counts, and the first pilot's figures beside this one's."""
     c = res["corner"]
+    commit = ('at commit ' + res['commit'] if res['commit'] not in ('no commit', 'unknown')
+              else '(not run from a git commit)')
+    asked = res.get("propagated_tables") or []
+    out = {cell.split("__")[1] for cell in res["left_out"]}
+    written = [t for t in asked if t.split(":")[0] not in out]
     L = [f"# stray-pulse {c}: propagated-noise pilot", "",
-         f"Made by `{res['command']}` "
-         f"{'at commit ' + res['commit'] if res['commit'] not in ('no commit', 'unknown') else '(not run from a git commit)'}"
-         f", {res['date']}, from the build's results.json (`stray-pulse report --pilot`). No own check ran on these tables: a "
-         "table whose last centre check misses the bound leaves its cell out, so no propagated "
-         "table was written.", ""]
+         f"Made by `{res['command']}` {commit}, {res['date']}, from the build's results.json alone "
+         "(`stray-pulse report --pilot`). Propagated tables asked for: "
+         f"{', '.join(asked) or 'none'}; written to the build's Liberty: "
+         f"{', '.join(written) or 'none'} (a table whose last centre check misses the bound, or "
+         "one of whose columns fails, leaves its cell out). This report reads no own-check "
+         "findings: the own check (propagated-unseen) runs on a written Liberty with "
+         f"`stray-pulse check {c}`, and its figures are in that run's report, not here.", ""]
     if res["left_out"]:
         L += ["## Left out of the library", ""]
         for cell, errs in res["left_out"].items():
             L += [f"- {cell}: " + "; ".join(e.splitlines()[0] for e in errs)]
-    L += propagation_section(res, [])
+    L += propagation_section(res, None)
     L += ["", "## Centre-check passes", "",
           "Per pass: the grid (widths x heights x loads) it checked, the cells whose centre "
-          "missed half the bound at any axis height, and the centre points that missed, by what "
-          "missed (the peak, at or below the failure front, or the width).", "",
+          "missed half the bound at any axis height, the centre points checked, those past half "
+          "the bound by what missed (the peak above its column's front, the peak at or below "
+          "it, else the width), those past the bound itself, and the worst point (of the "
+          "bound).", "",
           "| table | pass | grid | cells missed | points | peak above the front | peak below "
-          "the front | width | worst (of half the bound) |", "|---|---|---|---|---|---|---|---|---|"]
+          "the front | width | past the bound | worst (of the bound) | where |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cell, d in res["cells"].items():
         for p in d.get("propagation", []):
             for k in p["centre_checks"]:
-                m = k.get("missed_points", {})
-                L.append(f"| {cell.split('__')[1]} {p['pin']} {p['groups'][0]} | {k['pass']} | "
+                m = k["missed_points"]
+                L.append(f"| {_table_name(cell, p)} | {k['pass']} | "
                          f"{k['widths']}x{k['heights']}x{k['loads']} | {k['missed']} of "
-                         f"{k['centres']} | {m.get('points', '-')} | "
-                         f"{m.get('peak above the front', '-')} | "
-                         f"{m.get('peak below the front', '-')} | {m.get('width', '-')} | "
-                         f"{k.get('ratio_of_half_bound', 0.0):.2f} |")
+                         f"{k['centres']} | {m['points']} | {m['peak above the front']} | "
+                         f"{m['peak below the front']} | {m['width']} | "
+                         f"{m['past the bound']} | "
+                         f"{k.get('ratio_of_half_bound', 0.0) / 2:.2f} | {worst_point(k, res)} |")
+    L += ["", "## Width continuations at the centres (design review R10)", "",
+          "Per pass, each width form's worst width error at the centre points above their "
+          "columns' fronts (peak at least 20 mV), against the table made with that form, as a "
+          "share of the bound; a form that leaves the physical range at a grid column has no "
+          "table, and the columns where it does are counted. The written form is marked.", "",
+          "| table | pass | " + " | ".join(f"{f}" for f in FORMS) + " |",
+          "|---|---|" + "---|" * len(FORMS)]
+    for cell, d in res["cells"].items():
+        for p in d.get("propagation", []):
+            for k in p["centre_checks"]:
+                L.append(f"| {_table_name(cell, p)} | {k['pass']} | " + " | ".join(
+                    form_cell(k, f) + (" (written)" if f == p["width_continuation"] else "")
+                    for f in FORMS) + " |")
     k = res["counts"]
     L += ["", "## Build counts", "",
           f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "
           f"transients {k['transients']}, ngspice CPU {k['ngspice_cpu_s']:.0f} s, wall "
-          f"{k['wall_s']:.0f} s, {k['cores']} cores (the whole build: the cell's NLDM, "
-          "capacitance, margins and immunity decks came from the cache).", ""]
+          f"{k['wall_s']:.0f} s, {k['cores']} cores (the whole build"
+          + ("; the pilot's own counts are in its paragraph above)." if res.get("pilot")
+             else ")."), ""]
+    L += ["## Beside the first pilot (issue 9, the clipped peak of design review S1)", ""]
+    L += FIRST_PILOT
+    got = _pilot_table(res)
+    if got is None:
+        return "\n".join(L + ["", "This build holds no propagated table to set beside it.", ""])
+    cell, p = got
+    pilot = res.get("pilot")
+    last = p["centre_checks"][-1] if p["centre_checks"] else {}
+    m = last.get("missed_points")
+    runs, cpu = ((pilot["transients"], f"{pilot['ngspice_cpu_s']:.0f}") if pilot else
+                 (p["runs"], "not counted (no pilot in results.json)"))
+    L += ["", f"| | first pilot (S1, clipped peak) | this build, {_table_name(cell, p)} |",
+          "|---|---|---|",
+          f"| quantity | peak clipped at the output threshold's departure | continued at unity "
+          f"gain, width {p['width_continuation']} |",
+          f"| centre passes | 3 | {p['passes']} |",
+          f"| grid (w x h x load) | 33x93x25 | {len(p['index_1'])}x{len(p['index_2'])}x"
+          f"{len(p['index_3'])} |",
+          f"| transients | 169241 | {runs} |",
+          f"| ngspice CPU (s) | 5098 | {cpu} |",
+          f"| worst centre (of the bound) | 1.42 | {p['worst_centre_ratio']:.2f} |",
+          "| centre points past the bound (last pass) | 68 of 71424 (a probe of that run's "
+          "cache) | " + (f"{m['past the bound']} of {m['points']}" if m else "no centre check")
+          + " |", ""]
     return "\n".join(L)
 
 
