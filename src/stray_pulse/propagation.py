@@ -566,7 +566,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                         worst.update({"width": q[0], "height": h, "load": q[1], "table_peak": tp,
                                       "direct_peak": dp, "table_width": ctx.t_lib(tw),
                                       "direct_width": ctx.t_lib(dw), "ratio_of_half_bound": r,
-                                      "above_front": h > col.direct_limit()})
+                                      "above_front": bool(h > col.direct_limit())})
                     if r > 2.0:
                         kinds["past the bound"] += 1
                     if r > 1.0:
@@ -644,7 +644,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         pt.step_worst = max((step_change(c.anchor, c.anchor2, vdd) for c in known.values()
                              if c.anchor is not None and c.anchor2 is not None), default=0.0)
         pt.immunity_seeds = {q: c.search for q, c in known.items()}
-        pt.anchors = [[c.w, c.load] + ([c.anchor.h, c.anchor.p, c.anchor.w, c.anchor.crossing]
+        pt.anchors = [[c.w, c.load] + ([float(c.anchor.h), float(c.anchor.p), float(c.anchor.w),
+                                        bool(c.anchor.crossing)]
                                        if c.anchor is not None else [None, None, None, False])
                       for c in grid_cols]
         pt.runs, pt.decks, pt.columns = b.transients, b.decks, len(known)
