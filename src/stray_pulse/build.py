@@ -119,10 +119,11 @@ def propagation_wanted(specs: list[str] | None, cells: list[str], infos) -> set[
     return out
 
 
-def noise_and_propagation(ctx: Context, info, case, slews, loads):
+def noise_and_propagation(ctx: Context, info, case, slews, loads, pilot: bool = False):
     """An arc's propagated tables and its immunity table from the same runs (design review R8):
-    the immunity table takes the propagated columns' searches wherever its grid meets them."""
-    pt = propagation.build_table(ctx, info, case, slews, loads)
+    the immunity table takes the propagated columns' searches wherever its grid meets them. The
+    pilot also measures the fitted width forms (design review R10)."""
+    pt = propagation.build_table(ctx, info, case, slews, loads, compare=pilot)
     it = immunity.build_table(ctx, info, case, slews, loads, seeds=pt.immunity_seeds)
     return it, pt
 
@@ -192,10 +193,12 @@ def plan_tasks(ctx: Context, rq: Request) -> tuple[list, list]:
                 if (c, arc.related_pin, case.noise) in rq.wanted:
                     # one sweep, both tables (design review R8): the propagated table's columns
                     # are the immunity table's searches where their points meet
+                    first = not any(t[1] == "prop" for t in tasks)
                     tasks.append((c, "prop", f"{arc.related_pin} "
                                   f"{propagation.GROUPS[case.noise][0]}",
-                                  lambda info=info, case=case, arc=arc:
-                                  noise_and_propagation(ctx, info, case, slews, arc.index_2)))
+                                  lambda info=info, case=case, arc=arc, first=first:
+                                  noise_and_propagation(ctx, info, case, slews, arc.index_2,
+                                                        pilot=first)))
                     continue
                 tasks.append((c, "noise", f"{arc.related_pin} {case.group}",
                               lambda info=info, case=case, arc=arc:

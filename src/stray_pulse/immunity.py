@@ -212,7 +212,7 @@ class _BracketBroken(ValueError):
 
 def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
          dsdk: float | None = None, end_known: bool = False, step: int = SWEEP_STEP,
-         exact_max: bool = False) -> Search:
+         exact_max: bool = False, pts: list[int] | None = None) -> Search:
     """The entry's search from the neighbours' bracket [lo, hi] and a guess of the crossing (and
     of the slope's change per grid step there) from the known entries around it (module
     docstring). end_known: a known entry at a wider pulse on a lighter load has no unity-gain
@@ -236,7 +236,7 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
             contradicted = 1
             notes.append(f"the neighbours' bracket [{lo}, {hi}] did not hold here ({exc}): "
                          f"swept from 0")
-    s = _sweep(curve, notes, step, exact_max)
+    s = _sweep(curve, notes, step, exact_max, pts)
     s.contradicted = contradicted
     return s
 
@@ -322,14 +322,22 @@ def _first_at_least_one(sec: list[float]) -> int | None:
 
 
 def _sweep(curve: Curve, notes: list[str], step: int = SWEEP_STEP,
-           exact_max: bool = False) -> Search:
+           exact_max: bool = False, heights: list[int] | None = None) -> Search:
     """The sweep from 0 every `step` grid steps (vdd/16; the propagated tables' columns sweep
-    every vdd/32, architecture, Propagated noise). exact_max: where no crossing exists, the
+    every vdd/32, architecture, Propagated noise), or over the given grid heights (a propagated
+    table's height axis, for the columns its refinement adds: their runs there are table
+    entries); the band rule and the bisection as ever. exact_max: where no crossing exists, the
     largest slope's height is always searched (golden sections), never an interval's middle:
     the propagated continuation starts there (design review R9)."""
+    if heights is not None:
+        ks = sorted(set(heights) - {0})
+        if not ks or ks[0] <= 0 or ks[-1] != STEPS:
+            raise SearchError(f"sweep heights {ks[:3]}.. do not rise from above 0 to vdd")
+    else:
+        ks = list(range(step, STEPS + 1, step))
     pts = [0]
     J = None
-    for k in range(step, STEPS + 1, step):
+    for k in ks:
         pts.append(k)
         if curve.secant(pts[-2], k) >= 1.0:
             J = len(pts) - 2

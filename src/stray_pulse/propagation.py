@@ -278,11 +278,19 @@ class LoadRuns:
         c.width[0.0] = 0.0
         return c
 
-    def column(self, w: float) -> Column:
-        """A column: the sweep, the search of the failing height, the anchors and fit heights."""
+    def column(self, w: float, axis: list[float] | None = None, compare: bool = False) -> Column:
+        """A column: the sweep from 0 (every vdd/32, or over the table's height axis for a
+        column the refinement adds: those runs are its entries), the search of the failing
+        height, the anchor, the higher anchor of R10's gate and, with `compare` (the pilot),
+        the fit heights of the fitted width forms."""
         vdd = self.ctx.vdd
         curve = self.curve(w)
-        s = immunity.find(curve, step=SWEEP_STEP, exact_max=True)
+        pts = None
+        if axis is not None:
+            pts = [round(h * immunity.STEPS / vdd) for h in axis]
+            if any(abs(k * vdd / immunity.STEPS - h) > 1e-9 for k, h in zip(pts, axis)):
+                raise SearchError("an axis height off the vdd/1024 grid")
+        s = immunity.find(curve, step=SWEEP_STEP, exact_max=True, pts=pts)
         anchors, failure = [], None
         if not s.clipped:
             h_a = anchor_height(s.k_lo, s.k_hi, s.s_lo, s.s_hi, vdd)
@@ -295,9 +303,10 @@ class LoadRuns:
             for n, h in enumerate((h_a, h_a + vdd / ANCHOR_GRID)):
                 if h > vdd:
                     break
-                # the anchor's fit heights serve the comparison of the forms; the higher anchor
-                # (R10's gate on the written form) needs its own only for a fitted form
-                fits = fit_heights(h, vdd) if n == 0 or WIDTH_CONTINUATION != "held" else []
+                # the anchor's fit heights serve the comparison of the forms (the pilot); a fitted
+                # written form needs them at both anchors (R10's gate)
+                fitted = WIDTH_CONTINUATION != "held"
+                fits = fit_heights(h, vdd) if fitted or (compare and n == 0) else []
                 for x in [h] + fits:
                     curve.P(x)
                 try:
@@ -481,7 +490,10 @@ class _Build:
 
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
-                shipped_loads: list[float]) -> PropTable:
+                shipped_loads: list[float], compare: bool = False) -> PropTable:
+    """One arc's propagated tables of one noise type. compare (the pilot, design review R10):
+    every column also runs the fit heights, and each centre check measures the fitted width
+    forms beside the written one."""
     t_start = time.time()
     vdd = ctx.vdd
     loads = sorted(set(shipped_loads))
@@ -495,7 +507,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         def settle_column(lr: LoadRuns, _):
             col, ss = [], []
             for i, w in enumerate(doublings):
-                c = lr.column(w)
+                c = lr.column(w, compare=compare)
                 col.append(c)
                 ss.append(c.search)
                 if immunity.settle_index(ss) is not None:
@@ -510,7 +522,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         widths = doublings[:end]
         add = {l: [w for w in widths if (w, l) not in known] for l in loads}
         for l, cols in b.by_load({l: v for l, v in add.items() if v},
-                                 lambda lr, w: lr.column(w)).items():
+                                 lambda lr, w: lr.column(w, compare=compare)).items():
             for c in cols:
                 known[(c.w, l)] = c
 
@@ -545,7 +557,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
             def centre_column(lr: LoadRuns, w):
                 # a centre run in an earlier pass (an edge's midpoint) has the axis heights
                 # added since then run now
-                c = known.get((w, lr.load)) or lr.column(w)
+                c = known.get((w, lr.load)) or lr.column(w, axis, compare)
                 lr.fill(c, axis)
                 return c
             for l, cols in b.by_load(todo, centre_column).items():
@@ -589,8 +601,9 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                            f"{pt.worst_centre_ratio:.2f} of the bound")
             # the width error at the centres of each continuation form (R10: the pilot keeps the
             # better); a form whose continuation fails anywhere is named so
-            pt.centre_checks[-1]["continuations"] = compare_continuations(
-                ctx, known, widths, axis, loads, centres)
+            if compare:
+                pt.centre_checks[-1]["continuations"] = compare_continuations(
+                    ctx, known, widths, axis, loads, centres)
             if not missed or p == MAX_PASSES:
                 break
             # which axis a missed cell splits: its edges' midpoints are run; the axis whose
@@ -631,7 +644,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                 for l in loads:
                     if (w, l) not in known:
                         todo.setdefault(l, []).append(w)
-            for l, cols in b.by_load(todo, lambda lr, w: lr.column(w)).items():
+            for l, cols in b.by_load(todo, lambda lr, w: lr.column(w, axis, compare)).items():
                 for c in cols:
                     known[(c.w, l)] = c
             fill(f"pass {p}")

@@ -13,7 +13,8 @@ checks:
   or 20 mV; the width axis by the check's own bisection on width at the tabulated height,
   within 5%, after the F8 pre-check on value;
 - propagated-unseen (check_propagated.py): propagated_noise peaks and widths at unseen points
-  against the check's own direct runs.
+  against the check's own runs: direct at or below its own failing height, continued above it
+  from its own anchor run as the method defines (design review R8).
 What they share (findings, the worst, the parallel runner, the Liberty and noise-class readers)
 is in checkrun.py. A check that cannot run fails; nothing is skipped.
 """

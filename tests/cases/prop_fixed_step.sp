@@ -1,5 +1,5 @@
-* Test input for tests/test_verify_prop.py: a second simulation of one propagated-noise point, to
-* compare with the check's own direct run (check_prop.sp). The same stimulus (a symmetric PWL
+* Test input for tests/test_verify_prop.py and tests/test_verify_noise.py: a second simulation of
+* one propagated-noise point, to compare with the check's own direct run (its pipe session). The same stimulus (a symmetric PWL
 * triangle from the quiet rail, height h, width w at half height, base 2w; a capacitor on the
 * output), with a different analysis: a fixed maximum step of @TSTEP@ s, reltol 1e-5, the pulse
 * at 50 ps and a longer window (3 ns after the pulse). The waveform is written out (wrdata) and the

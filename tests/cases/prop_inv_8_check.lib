@@ -3,8 +3,8 @@
    (process ss, 125 C, vdd 1.6 V); units and output thresholds as the kit's ss_100C_1v60 header
    states them. The values are chosen for the reading tests, not simulated: each entry off the
    h = 0 plane differs from every other (at h = 0 every table holds 0: no glitch), heights lie in
-   [0, 0.8 V], the threshold departure (0.8 at (1 ns, 1.4 V, 0.0005 pF) of _low means "fails: see
-   noise_immunity"). Axes: index_1 input_noise_width (ns), index_2 input_noise_height (V, from 0),
+   [0, 0.8 V] (written when the quantity was clipped at 0.8 V; the reader now asks only for heights
+   in [0, vdd]). Axes: index_1 input_noise_width (ns), index_2 input_noise_height (V, from 0),
    index_3 total_output_net_capacitance (pF); values one string per (index_1, index_2), index_2
    fastest, each string over index_3. _low: A quiet low, pulse rising (VL); _high: A quiet high,
    pulse falling (VH). */
