@@ -256,6 +256,56 @@ def test_search_from_zero_runs_are_bounded():
     assert c.runs <= STEPS // immunity.SWEEP_STEP + 1 + 2 * (immunity.MAX_PROBES + 2)
 
 
+# -- the sweep over a propagated table's height axis (architecture, Propagated noise) ---------
+# An uneven axis on the vdd/512 candidate grid (even k of vdd/1024), sparse at the bottom and
+# dense near 0.7 V, as the build's placement leaves it.
+AXIS_K = [0, 128, 256, 384, 420, 440, 448, 456, 464, 480, 512, 640, 768, 1024]
+
+
+def test_axis_sweep_finds_the_crossing_of_the_uniform_sweep():
+    """A slope rising linearly to 1 at grid 451.5 (0.7055 V): swept over the axis heights the
+    crossing is the same grid step as swept every vdd/32, and the sweep ran the axis heights up
+    to the first interval whose secant reaches 1, none above it (464 and up are not run)."""
+    s = linear(451.5, 0.004)
+    axis = immunity.find(synthetic(s), step=32, pts=AXIS_K)
+    uniform = immunity.find(synthetic(s), step=32)
+    assert (axis.k_lo, axis.k_hi) == (uniform.k_lo, uniform.k_hi) == (451, 452)
+    c = synthetic(s)
+    immunity.find(c, pts=AXIS_K)
+    run = {round(h / STEP) for h in c.memo}
+    assert {0, 128, 256, 384, 420, 440, 448, 456} <= run
+    assert not run & {464, 480, 512, 640, 768, 1024}
+
+
+def test_axis_sweep_band_rule_on_a_wide_interval():
+    """The narrow band of the band-rule test (about 25 mV wide near 0.74 V) inside a wide axis
+    interval (384 to 512, 0.6 to 0.8 V, with nothing between). Swept over that axis alone the
+    band's interval is no local maximum of the secants (the next one, 0.8-1.2 V, is larger) and
+    the band is missed: the band rule is stated for the sweep's own spacing. The propagated
+    columns therefore sweep the axis with every vdd/16 added (propagation.sweep_heights), and
+    there the band is swept again every vdd/128 and its first crossing found."""
+    from stray_pulse.propagation import sweep_heights
+
+    def s(h):
+        return 0.8 / (1 + math.exp(-(h - 0.75) / 0.1)) + 0.9 * gauss(h, 0.75, 0.02)
+    ks = [0, 128, 256, 384, 512, 768, 1024]
+    h1 = brentq(lambda h: s(h) - 1, 0.7, 0.75)
+    assert immunity.find(synthetic(s, kinks=(0.75,)), pts=ks).clipped
+    merged = sweep_heights([k * STEP for k in ks], VDD)
+    assert merged == sorted(set(ks) | set(range(0, STEPS + 1, 64)))
+    res = immunity.find(synthetic(s, kinks=(0.75,)), pts=merged)
+    assert_crossing(res, h1)
+    assert any("band swept again finer" in n for n in res.notes)
+
+
+@pytest.mark.parametrize("ks", [[0, 128, 512], [128, 1024, 0, -8], [0]])
+def test_axis_sweep_refuses_heights_that_do_not_reach_vdd(ks):
+    """Axis heights that stop short of vdd, hold one below 0 or hold only 0 are a SearchError:
+    a sweep that does not reach vdd cannot say that no crossing lies within the rails."""
+    with pytest.raises(SearchError, match="do not rise from above 0 to vdd"):
+        immunity.find(synthetic(linear(700.5, 0.003)), pts=ks)
+
+
 # -- settle rule (F10) and the centre-check rule ----------------------------------------------
 def test_settle_index():
     """The first pair of equal written heights with a crossing ends the axis; clipped pairs never

@@ -250,6 +250,17 @@ class Column:
         return sorted(pts)
 
 
+def sweep_heights(axis: list[float], vdd: float) -> list[int]:
+    """The sweep of a column the refinement adds, on the vdd/1024 grid: the table's axis heights
+    (its entries) and every vdd/16, so that no interval is wider than the immunity tables' own
+    sweep, whose band rule (design review R11) is stated for that spacing: on a sparse axis a
+    band's interval need not be a local maximum of the secants."""
+    ks = [round(h * immunity.STEPS / vdd) for h in axis]
+    if any(abs(k * vdd / immunity.STEPS - h) > 1e-9 for k, h in zip(ks, axis)):
+        raise SearchError("an axis height off the vdd/1024 grid")
+    return sorted(set(ks) | set(range(0, immunity.STEPS + 1, immunity.SWEEP_STEP)))
+
+
 def _runs_of(curve: immunity.Curve) -> dict[float, tuple[float, float]]:
     return {k: (max(p, 0.0), curve.width.get(k, 0.0)) for k, p in curve.memo.items()
             if k == 0.0 or k in curve.width}
@@ -285,11 +296,7 @@ class LoadRuns:
         the fit heights of the fitted width forms."""
         vdd = self.ctx.vdd
         curve = self.curve(w)
-        pts = None
-        if axis is not None:
-            pts = [round(h * immunity.STEPS / vdd) for h in axis]
-            if any(abs(k * vdd / immunity.STEPS - h) > 1e-9 for k, h in zip(pts, axis)):
-                raise SearchError("an axis height off the vdd/1024 grid")
+        pts = None if axis is None else sweep_heights(axis, vdd)
         s = immunity.find(curve, step=SWEEP_STEP, exact_max=True, pts=pts)
         anchors, failure = [], None
         if not s.clipped:
