@@ -7,6 +7,9 @@ PY := $(VENV)/bin/python
 SP := PYTHONPATH=src $(PY) -m stray_pulse.cli
 CORNER ?= ss_125C_1v60
 VALIDATE ?= tt_025C_1v80
+# The CI sample of propagated-noise tables (architecture, CI and budgets; design review R13): inv_8
+# A, both noise types, at the missing corner; the manifest's CI subset names them.
+PROPAGATION ?= inv_8:A:VL inv_8:A:VH
 export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
@@ -25,7 +28,7 @@ tools:
 	@for t in ngspice sta yosys signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 
 lib: venv tools
-	$(SP) build $(CORNER)
+	$(SP) build $(CORNER) --propagation $(PROPAGATION)
 
 # The validation corner is built without noise tables: the manifest's CI subset asks for noise
 # tables at the missing corner only (CI budget).
@@ -43,7 +46,7 @@ manifest: venv
 # Planted faults (signoff/stray-pulse.toml [[fault]]): rebuild the Liberty from the cache (the
 # patches touch only the writer, so no simulation runs again), then the own noise checks.
 fault-build:
-	$(SP) build $(CORNER)
+	$(SP) build $(CORNER) --propagation $(PROPAGATION)
 
 fault-check:
 	$(SP) check $(CORNER) --checks immunity-unseen immunity-width
@@ -73,7 +76,7 @@ pytest: venv
 # the checks', the manifest's and signoff's exit statuses all gate.
 test: venv tools
 	$(PY) -m pytest -q
-	$(SP) build $(CORNER)
+	$(SP) build $(CORNER) --propagation $(PROPAGATION)
 	$(SP) build --validate --no-noise $(VALIDATE)
 	$(SP) check $(CORNER)
 	$(SP) check --validate $(VALIDATE) --checks capacitance margins
