@@ -640,3 +640,36 @@ def test_peak_vertex_against_a_parabola_written_out():
     v.update(ix=1, ia=0, ib=2, ta=ts[0], tx=ts[1], tb=ts[2], ya=f(ts[0]), ext=f(ts[1]),
              yb=f(ts[2]))
     assert immunity.peak_value(v) == pytest.approx(1.5, abs=1e-12)
+
+
+# -- one sweep, both tables (design review R8, R13) ----------------------------------------------
+def test_seeded_search_is_taken_as_it_is_and_runs_nothing():
+    """A point the propagated table's columns searched is taken from the seeds as it is: the same
+    Search object, no transient (the table's session is None here, so any run would fail), no
+    search of its own counted, one seeded entry counted; a point not among the seeds is searched
+    (and fails here for want of a session, which shows that it would run)."""
+    seed = Search(600, 601, runs=37, swept=True, s_lo=0.98, s_hi=1.02)
+    tb = immunity._Table(None, None, None, 0.5, None, seeds={(0.32, 0.05): seed})
+    tb.where = lambda w, load: f"width {w:g}, load {load:g}"
+    assert tb.search(0.32, 0.05, {}) is seed
+    assert tb.seeded == 1 and tb.searches == [] and tb.runs == 0
+    with pytest.raises(AttributeError):
+        tb.search(0.64, 0.05, {})
+
+
+def test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table(monkeypatch):
+    """build.noise_and_propagation: the immunity table is built after the propagated one, with
+    the propagated table's searches as its seeds, and the pilot flag reaches the propagated
+    build as compare (the fitted width forms measured)."""
+    from types import SimpleNamespace
+    from stray_pulse import build, propagation
+    seeds = {(0.01, 0.0005): Search(700, 701, runs=40)}
+    calls = []
+    monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads,
+                        compare=False: calls.append(("prop", compare)) or
+                        SimpleNamespace(immunity_seeds=seeds))
+    monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads,
+                        seeds=None: calls.append(("imm", seeds)) or "immunity table")
+    it, pt = build.noise_and_propagation(None, None, None, [0.01], [0.0005], pilot=True)
+    assert it == "immunity table" and pt.immunity_seeds is seeds
+    assert calls == [("prop", True), ("imm", seeds)]

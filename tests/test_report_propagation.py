@@ -187,7 +187,7 @@ def test_liberty_comment_reads_back(tmp_path):
     joined = " ".join(liberty.PROPAGATION_COMMENT)
     for words in ("first unity-gain point of P", "false position to vdd/8192",
                   "P(h_a) + (h - h_a), slope 1", "width held at W(h_a)",
-                  "not a switched output's peak", "every entry is direct"):
+                  "not a switched output's peak", "falls from 0, all direct"):
         assert words in joined
     assert "clipped" not in joined and "*/" not in joined
 

@@ -125,7 +125,7 @@ PROPAGATION_COMMENT = [
     "below h_a the entries are P(h), W(h). Above h_a the cell fails (see noise_immunity) and the",
     "entry is a continuation, not a switched output's peak: height P(h_a) + (h - h_a), slope 1",
     "(where P has no unity-gain point within the rails, from the height of the largest slope with",
-    "that slope; where the slope rises to vdd every entry is direct); width held at W(h_a), the",
+    "that slope; where the slope rises to vdd or falls from 0, all direct); width held at W(h_a), the",
     "output's width at the unity-gain point (Shepard and Narayanan, 3.2.2).",
 ]
 

@@ -15,10 +15,14 @@ the entries are a continuation where the cell fails (as noise_immunity says), no
 output's peak:
 - peak: P(h_a) + (h - h_a), since dP/dh is 1 at h_a; the continued peak then has a continuous
   first derivative across the front, and to first order it does not move when h_a moves;
-- width: anchored at W(h_a), its slope from an ordinary least-squares fit over the fit heights
-  h_a - j vdd/64, j = 1..4 (runs of their own, so that every column and the own check fit the
-  same stretch of the curve; never two runs delta apart, R10), either W linear or ln W linear in
-  h (WIDTH_CONTINUATION; the pilot measured both).
+- width: held at W(h_a), the output's width at the unity-gain point (WIDTH_CONTINUATION "held";
+  Shepard and Narayanan, §3.2.2: for a violating input the paper propagates the output at the
+  unity-gain point). The fitted forms of R10, W linear and ln W linear in h with the slope of an
+  ordinary least-squares fit over the fit heights h_a - j vdd/64, j = 1..4 (runs of their own, so
+  that every column and the own check fit the same stretch of the curve; never two runs delta
+  apart), are measured beside it by the pilot table of a build (compare): across widths they
+  missed the width bound many times over where the held width met it (the method document,
+  Propagated noise).
 Where P has no unity-gain point within the rails (R9), the anchor is the height of the largest
 slope and the peak is continued with that slope; where the slope rises to the end, or falls from
 h = 0, every entry is direct. A continuation that leaves the physical range (a peak past vdd, a
@@ -26,14 +30,16 @@ linear width at or below 0 by vdd) is a measured failure, reported, never floore
 
 One sweep, both tables (R8, R13): one session per (arc, noise type, load) runs each width's
 column: h = 0 (F5), the sweep every vdd/32 from 0 to the first interval whose secant reaches 1
-(immunity.find, its band rule and bisection to vdd/1024, every run also reading W), the anchor,
-its fit heights, and the anchor one vdd/8192 step higher with its fit heights (the gate of R10:
-the width continuation's change for one step of h_a must stay under half the width bound). The
+(immunity.find, its band rule and bisection to vdd/1024, every run also reading W; a column the
+refinement adds sweeps the table's height axis with every vdd/16 added instead), the anchor, the
+anchor one vdd/8192 step higher (the gate of R10: the width continuation's change for one step
+of h_a must stay under half the width bound), and for the pilot the fit heights. The
 columns' searches are the immunity table's entries at those points (immunity.build_table's
 seeds): no run is made twice.
 
-Axes (F14): widths a doubling sequence from the cell's smallest NLDM slew until the failing
-heights of every load settle (as the immunity tables); loads the shipped load axis; heights from
+Axes (F14): widths a doubling sequence from the cell's smallest NLDM slew until, at every load,
+the failing height settles (as the immunity tables) or the column repeats the previous width's
+within half the bound (columns_settled); loads the shipped load axis; heights from
 0 to vdd, placed from the measured curves (every run below the anchors and the continuations above
 them) so that every measured point is within half the bound of the axis' interpolant; axis heights
 below a column's anchor that it has not run are run (fill passes). Width and load are refined by
@@ -72,7 +78,8 @@ MIN_FIT = 2
 # The width above the anchor: "held" at W(h_a), the output width at the unity-gain point (the
 # paper's recovery mechanism propagates the output at the unity-gain point, §3.2.2); "log": ln W
 # linear in h and "linear": W linear in h, each with the fitted slope (design review R10). The
-# build writes WIDTH_CONTINUATION and measures the other two at every centre check.
+# build writes WIDTH_CONTINUATION; the pilot table of a build measures the other two at every
+# centre check (build_table's compare).
 WIDTH_CONTINUATION = "held"
 CONTINUATIONS = ("held", "log", "linear")
 AXIS_GRID = 512              # candidate axis heights k * vdd / 512
@@ -259,6 +266,26 @@ def sweep_heights(axis: list[float], vdd: float) -> list[int]:
     if any(abs(k * vdd / immunity.STEPS - h) > 1e-9 for k, h in zip(ks, axis)):
         raise SearchError("an axis height off the vdd/1024 grid")
     return sorted(set(ks) | set(range(0, immunity.STEPS + 1, immunity.SWEEP_STEP)))
+
+
+def columns_settled(a: Column, b: Column, vdd: float) -> bool:
+    """Whether the column at the doubled width b repeats a within half the bound at every
+    vdd/32 height (each read from its measured points and continuation): the peak, and the width
+    scaled by the widths' ratio where the peak is at least JUDGE_WIDTH_V. There the propagated
+    table's width axis ends (the pulse is slow beside the stage: the peak no longer depends on
+    the width and the output width follows the input's), though the failing height may still
+    creep on the vdd/1024 grid; the immunity table goes on to its own end (F10) with searches of
+    its own."""
+    ta, tb = np.array(a.truth(vdd)), np.array(b.truth(vdd))
+    for k in range(0, immunity.STEPS + 1, SWEEP_STEP):
+        h = k * vdd / immunity.STEPS
+        pa, wa = (float(np.interp(h, ta[:, 0], ta[:, i])) for i in (1, 2))
+        pb, wb = (float(np.interp(h, tb[:, 0], tb[:, i])) for i in (1, 2))
+        if abs(pb - pa) > peak_half_bound(pb):
+            return False
+        if pb >= JUDGE_WIDTH_V and abs(wb - wa * b.w / a.w) > width_half_bound(wb):
+            return False
+    return True
 
 
 def _runs_of(curve: immunity.Curve) -> dict[float, tuple[float, float]]:
@@ -517,7 +544,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                 c = lr.column(w, compare=compare)
                 col.append(c)
                 ss.append(c.search)
-                if immunity.settle_index(ss) is not None:
+                if immunity.settle_index(ss) is not None or (
+                        len(col) > 1 and columns_settled(col[-2], c, vdd)):
                     return col
             raise EntryFailed(f"{b.where(w, lr.load)}: the failing height did not settle within "
                               f"{immunity.WIDTH_DOUBLINGS} doublings of the width (F10)")

@@ -5,12 +5,12 @@ Submicron Digital Design" (1996). Built so far: corners, the deck runner, NLDM t
 capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd__a21oi_1, the
 topology of the cells (classes and preconditioning), their noise-immunity tables at the first
 unity-gain point of the pulse transfer characteristic (design review R8) with the own checks of
-those tables, the propagated-noise tables and their own check (built on request; no
-table meets its bound yet, section 10), the manifest of expected tables, and the Liberty writer.
-Where the paper has no counterpart, this file says so. The plan for the whole tool is the
+those tables, the propagated-noise tables continued at unity gain and their own check (built on
+request, and in CI for inv_8 A; section 10), the manifest of expected tables, and the Liberty
+writer. Where the paper has no counterpart, this file says so. The plan for the whole tool is the
 architecture; the faults found in it are the design review's F1..F15 and, in the built slice,
-R1 and R8, R9, R11, R12, R13 (table at the end); the cases of the plan's second review are in "Design review: cases from
-the second review of the plan".
+R1, R8 to R13 and R20 (table at the end); the cases of the plan's second review are in "Design
+review: cases from the second review of the plan".
 
 ## 1. Corners and what is read from the kit
 
@@ -420,6 +420,16 @@ pulse with such a curve.
   the load and the pulse, `destroy all`, `tran`, print the output's extreme and end value at full
   precision), and each block's values are cached (section 2). The run folder's `commands.sp`
   repeats a session by hand: `ngspice -p circuit.sp < commands.sp`.
+- One sweep, both tables (design review R8, R13): for an arc whose propagated tables are built
+  (section 10), the propagated columns are searched first, each by the full sweep from 0 (every
+  vdd/32, or over the table's height axis with every vdd/16 added) with the band rule and the
+  bisection above, and the arc's immunity table is built after them with every column's search
+  as a seed (`immunity.build_table` with `seeds`): where its grid meets a column it takes that
+  search as it is, counted there, and no run is made twice; its other entries are its own
+  searches as above (the neighbours' bracket, the sweep from 0 where none holds), in its own
+  session. So full sweeps are paid only for arcs whose propagated tables are built, and
+  neighbour brackets serve the immunity-only arcs (R13). In `make test`, inv_8 A's two immunity
+  tables are built so.
 - Liberty: `noise_lut_template` (`variable_1 : input_noise_width; variable_2 :
   total_output_net_capacitance`) per grid size, and `noise_immunity_high` / `noise_immunity_low`
   in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
@@ -482,120 +492,212 @@ pulse against the input pulse is what that carrying needs.
 
 - Built on request: `stray-pulse build CORNER --propagation` builds the tables of every input of
   the built cells, `--propagation a21oi_1:A1:VL` (or `A1:VL`) only those named; without the flag
-  no propagated table is built (CI builds none, see the pilot below).
+  no propagated table is built. `make test` builds inv_8 A's four tables at ss_125C_1v60
+  (`--propagation inv_8:A:VL inv_8:A:VH`, the Makefile's `PROPAGATION`), and the manifest's CI
+  subset holds them (section 13); every other arc's tables are built only on request.
 - Per pin, as the noise-immunity tables (section 8): the same triangle on the timing group's
   related pin alone, the other inputs at the preconditioned state of section 7.
   `propagated_noise_height_low` / `propagated_noise_width_low` are the VL case (the pin quiet at
   0, the pulse rising), `_high` the VH case, as `noise_immunity_low/high` (architecture,
   Propagated noise: `_high` and `_low` name the quiet level of the related pin).
-- Quantity (design review S1): the output's peak departure from its quiet rail, clipped at the
-  departure of the header's output threshold (0.8 V at 50% of 1.6 V). That level defines
-  failure, and it is also the peak exactly at the failure front, so the table is continuous
-  across each (width, load)'s front; an entry at that level means "fails: see noise_immunity".
-  Writing the switched peaks instead would put a jump of about half the swing inside every grid
-  cell that straddles a front (design review R3). The width is the time between the output's
-  first crossing away from its rail and its last crossing back, at half the clipped peak. At
-  height 0 no glitch propagates: 0 and 0. A departure under 1e-4 x vdd (the decks' relative
-  tolerance on a node voltage) has no crossings that the run resolves and is written with width
-  0. The same words stand in the Liberty comment above the propagation templates and in the
-  report.
-- Axes: index_1 the width at half height, doubling from the cell's smallest NLDM slew to the
-  first at or past its largest (0.01 to 5.12 ns for both cells at ss_125C_1v60); index_2 the
-  height, from 0 to vdd, so it reaches the arc's largest `noise_immunity` over the table's
-  widths and loads (design review F2 as revised by S1: a narrow, tall glitch that passes
-  immunity has an entry); index_3 the load, the cell's shipped NLDM load axis to start with.
-- Sweep (design review F14): one deck per (table, load), prop_sweep.sp, runs every width as an
-  entry; each entry sweeps the heights k * vdd / 32 and then bisects the failure front between
-  the last height that passed and the first that failed, 6 steps, inside the deck. Every run
-  echoes a ROW record (height, the output's extreme, the two crossings, the value at the end,
-  the last time point, the deck's verdict, the window multiple, tstop), which propagation.py
-  replays under the deck's rule; a run off the rule, one that ended short, an h = 0 run off its
-  rail by more than 1% of vdd (F5), or a run whose output is not back inside half its clipped
-  departure by its end fails the entry. The window after the triangle's base is 0.2 ns plus
-  3 ns times the load over the largest load; a run whose output is not back runs again inside
-  the deck with the window 4, 16 and 64 times as long (counted, each run counted as a
-  transient); an entry that still fails runs again with `method=gear`.
-- Height axis: placed from the measured curves. Starting from {0, vdd}, the candidate height
-  (k * vdd / 512) nearest the worst point is added while any measured point of any grid column
-  is off the interpolant through the column's values at the axis heights by more than half the
-  bound: 2.5% of the peak or 10 mV, and 2.5% of the width or 1 ps where the peak is at least
-  20 mV. The front bisection's points are among the measured points, so heights gather toward
-  the fronts, where the rise to the threshold is steep (about 16 V/V on inv_8 at wide pulses and
-  light loads), and where the curves bend. Heights of the axis not yet run are then run at every
-  grid column (a fill pass, one deck per worker) and the placement repeats, at most 3 times; the
-  axis holds at most 96 heights. Table values are read only from runs at the axis heights.
-- Width and load: centre checks. At the geometric centre of every (width, load) grid cell a
-  column runs at the axis heights and is compared with the table's interpolant; a cell that
-  misses half the bound at any height gains its geometric midpoints in both axes, whose columns
-  are swept (axis heights and front bisection) and filled; at most 3 passes. Widths
-  and loads span decades and the peak falls roughly as 1/load where the output is slower than
-  the pulse, bending most at an interval's low end, which a geometric split narrows more than a
-  linear one.
-- Counts: every table records its transients, decks (each one model load), columns, passes
-  and wall time; the first propagated table of a build is its pilot, built first and alone
-  (design review F14), and the report takes the full library's target from it.
+- Quantity (design review R8). At one (w, load), P(h) is the output's peak departure from its
+  quiet rail towards the other rail, at least 0 (section 8's P), and W(h) its width at half that
+  peak: from the output's first crossing of the half level (the quiet rail moved by half the
+  sampled extreme's departure) to its last crossing back, each linearly interpolated between the
+  samples around it (immunity.py, `tran` with `width`, and `width_of`; a crossing clamped at an
+  end of the run is an error of the run, never a width). A departure under 1e-4 x vdd (the
+  decks' relative tolerance on a node voltage) has no half level the run resolves and is written
+  with width 0; at h = 0 the entries are 0 and 0. The first version's quantity, the peak
+  clipped at the departure of the header's output threshold (design review S1), is withdrawn:
+  below the clip the peak rises with the DC gain's slope, so a front that moves with width needs
+  widths about 3% apart (design review R8; "The first pilot", below).
+- The anchor h_a: the failing height of section 8, the first unity-gain point of P, resolved
+  further. The search's final one-step bracket on the vdd/1024 grid, with the slopes s_lo < 1 and
+  s_hi >= 1 measured at its ends, gives the crossing by false position, k_lo + (1 - s_lo) / (s_hi
+  - s_lo) grid steps, rounded to the nearest vdd/8192 (`anchor_height`); where the bracket starts
+  at h = 0 (no slope measured there) its upper end. At and below h_a every entry is a direct run
+  at its axis height. Above h_a the cell fails (as `noise_immunity` says), and the entry is a
+  continuation, not the switched output's peak:
+  - peak P(h_a) + (h - h_a): dP/dh is 1 at h_a, so the entry has a continuous first derivative
+    across the front, and to first order it does not move when h_a moves (so the own check's
+    anchor may differ from the build's by a step of either grid);
+  - width held at W(h_a) (`WIDTH_CONTINUATION = "held"`), the output's width at the unity-gain
+    point: Shepard and Narayanan, §3.2.2, whose recovery mechanism propagates the output at the
+    unity-gain point for a class in violation. The peak is not held there (the paper's flat
+    output): a flat cap leaves a ridge where the front moves with width (architecture,
+    Propagated noise, a stated deviation).
+- No unity-gain point within the rails (design review R9): where the slope has an interior
+  largest value below 1, h_a is its height, which these columns always locate by golden
+  sections (`find` with `exact_max`, never an interval's middle as an immunity-only entry far
+  from a fold may be), and the peak is continued from it with that slope, the width held; as that
+  slope passes through 1 with width or load, the first crossing and that height meet, so the
+  table has no jump at such a fold. Where the slope rises to vdd, or falls from h = 0, every
+  entry is direct up to vdd.
+- A continuation out of range is a measured failure of its column, never floored: a continued
+  peak past vdd by vdd, a fitted width at or below 0 by vdd (below), an anchor whose run has no
+  width. Such a column's table is not written, its cell is left out, and the reason goes to
+  `results.json` (`failures`) and the report.
+- The width continuation (design review R10). The plan had the pilot measure two fitted forms
+  and keep one (architecture, Propagated noise). Both are built and measured, but the written
+  form is the held width, a stated deviation. The fitted forms: W linear in h, and ln W linear in
+  h, each anchored at W(h_a) with its slope from an ordinary least-squares fit over the four fit
+  heights h_a - j vdd/64, j = 1..4 (heights whose P is under 1e-4 vdd left out, at least 2 left,
+  else no fitted form). Fixed fit heights, not the sweep's heights as the plan had them, so that
+  every column and the own check fit the same stretch of the curve, and never two runs delta
+  apart. They run for the pilot table of a build only (below), which at each centre check
+  measures each form's worst width error at the centre points above their fronts (peak at least
+  20 mV), as a share of the bound; a form that leaves the physical range at a grid column has no
+  table there, and its columns are counted. Why held: a probe run while this was written, not
+  committed (one load's columns on doubling widths with their midpoints: inv_8 A VL at 5 fF and
+  0.1 pF, VH at 20 fF, a21oi_1 A1 VL at 5 fF, ss_125C_1v60), put the fitted forms' interpolation
+  error across width at 3 to 490 times the width bound (the linear form reaching 0 below vdd on
+  many columns) and the held width's at 0.35-0.77 of it; a build of the a21oi_1 pilot table with
+  ln W written (commit ae74835, stopped after 2 passes) had its worst centre at 21.9 and then
+  13.3 times the bound, mostly widths.
+- The R10 gate: every column also runs its anchor one vdd/8192 step higher, h_a + vdd/8192
+  (where that lies within vdd). The written form's change for that one step, at the higher
+  anchor and at vdd (each form is monotone in h, so an end decides), as a share of half the width
+  bound there (2.5% or 1 ps), must stay at or under 1, else the column fails (reported). With the
+  held width this is the change of W between the two anchor runs. `results.json` keeps the
+  worst, `step_worst`.
+- One sweep, both tables (design review R8, R13): one ngspice pipe session per (arc, noise type,
+  load) on the immunity tables' `glitch_circuit.sp`, so its blocks share their cache (section 2),
+  kept across passes. Its first run is h = 0 (F5: the output within 1% of vdd of its rail); each
+  width's column then runs the sweep from 0 every vdd/32 with the band rule (R11) and the
+  immunity search's bisection to vdd/1024 (immunity.py, `find`; every run also reads W), the
+  anchor run and the gate run (and, in the pilot, the fit heights). The columns that the
+  refinement adds (centres, edge midpoints, new grid lines) sweep instead over the table's height
+  axis with every vdd/16 added (`sweep_heights`), so their runs at the axis heights are entries:
+  on a sparse axis a narrow band's interval need not be a local maximum of the secants, and the
+  band rule is stated for the immunity sweep's spacing. Window: the immunity runs' (section 8),
+  grown 4, 16 and 64 times (counted) until the output is back inside its half level; past the
+  last the column fails. The arc's immunity table is built after its propagated tables, from
+  their columns' searches (section 8).
+- Axes (design review F14): index_1 the width at half height, doubling from the cell's smallest
+  NLDM slew until every load's failing heights settle (as the immunity tables, F10; at most 28
+  widths, else the table fails), so the propagated width axis starts as the immunity's; index_3
+  the load, the cell's shipped NLDM load axis to start with; index_2 the height, from 0 to vdd
+  (design review F2 as revised by S1: a narrow, tall glitch that passes immunity has an entry),
+  placed from the measured curves.
+  Starting from {0, vdd}, the candidate height (k * vdd/512) nearest the worst point is added
+  while any measured point of any grid column at or below its anchor, or its continuation at the
+  vdd/32 heights above it, is off the interpolant through the column's values at the axis heights
+  by more than half the bound: 2.5% of the peak or 10 mV, and 2.5% of the width or 1 ps where the
+  peak is at least 20 mV (`place_axis`); at most 96 heights. Fill passes then run the axis heights
+  at or below each column's anchor that it has not run (above it the continuation needs none),
+  and the placement repeats, at most 3 times; a height axis that still misses the full bound
+  leaves the cell out. Below an anchor, table values are read only from runs at the axis heights.
+- Width and load: centre checks. At the arithmetic centre of every (width, load) grid cell a
+  column runs (a centre already run in an earlier pass, as an edge's midpoint, has the heights
+  added since run now) and is compared at every axis height with the trilinear interpolant of
+  both tables. A cell that misses half the bound at any height has the midpoints of its four
+  edges run, and the axis whose one-dimensional interpolation misses there gains the cell's
+  midpoint (both where both or neither do: the miss is in the cross term); the new grid lines'
+  columns are run and filled; at most 3 counted passes. Each pass records its centre points past
+  half the bound by kind (the peak above its column's front, the peak at or below it, the
+  width) and those past the bound itself. A table whose last check misses the full bound (5% or
+  20 mV on peaks, 5% or 2 ps on widths where the peak is at least 20 mV) leaves its cell out,
+  named with the point, table and direct values.
+- Counts: every table records its transients, sessions started (each one model load), columns,
+  passes, fill passes, wall time and transients per written entry, and each grid column's anchor
+  (w, load, h_a, P(h_a), W(h_a), crossing or not). The first propagated table of a build is its
+  pilot (design review F14), built first and alone so that its counts are its own; it alone runs
+  the fitted forms' fit heights, and the report takes the full library's target from it. In
+  `make test` the pilot is the first of inv_8 A's two.
 - Liberty: `propagation_lut_template` (`variable_1 : input_noise_width; variable_2 :
   input_noise_height; variable_3 : total_output_net_capacitance`) per grid size, and the four
   groups in each timing group after its `noise_immunity` tables; values one string per (index_1,
-  index_2) pair, index_2 fastest, each over index_3. OpenSTA 3.1.0 and Yosys read them with no
-  warning (signoff's liberty check).
-- `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve
-  per width, at one load) from a build's results.json:
-  reports/propagation_a21oi_1_ss_125C_1v60.png, from the pilot below.
-- The pilot (design review F14), reports/propagation_pilot_ss_125C_1v60.md (`make pilot` runs it
-  again with its report and curves): `stray-pulse build ss_125C_1v60 --cells a21oi_1
-  --propagation a21oi_1:A1:VL`, run on 6 cores from a copy of the
-  working tree whose measurement files equal commit 29c92c5 (its build.py differed only in the
-  order of two statements), with the cell's other decks from the cache. The table took 169241
-  transients, 55 decks, 5098 s of ngspice CPU and 1113 s wall. Its three centre-check passes
-  checked grids of 10x39x7, 19x70x13 and 33x93x25 (widths x heights x loads); the cells whose
-  centre missed half the bound went from 46 of 54 to 136 of 216 to 415 of 768, the centre points
-  that missed from 864 of 2106 to 1644 of 15120 to 1047 of 71424, and the worst point from 8.0 to
-  5.1 to 2.8 times half the bound (1.42 times the bound: table 0.743 V, direct 0.8 V at 0.073 ns,
-  1.52 V, 0.56 fF, just above a narrow pulse's front). The misses lie at every width and load.
-  Read again from that run's cache by a probe outside the project: in the second pass about half
-  lay at or just below a failure front (the clipped peak's kink, which no shared height axis
-  places at every (width, load)) and the rest where the peak still bends in load and width; in
-  the third, all lay at a front (514 of the 1047 just above one, 411 just below with a
-  departure over 0.4 V) or were widths (122); and 68 of the pass-3 centre points lie past the bound
-  itself (39 just above a front, 24 just below one, 5 widths). So the table is not written, and
-  a21oi_1 is left out of that build. The same probe ran the own check's walk (section 11) on the
-  unwritten table: 165 judged points, none past the limit, worst 0.78 of it. The walk, about a
-  hundred points on a 33x93x25 table, does not see misses this sparse; the build's centre
-  checks do, and they decide whether a table is written. Each pass multiplied the grid's
-  width-load plane by about three to four, and a fourth would again. At the pilot's cost (an
-  estimate, not a measurement; inv_8's transients cost more) the manifest's 34 tables a corner
-  would take about 48 CPU-hours, and the CI sample's 8 about 11, against CI's 60 minutes on 2
-  cores: CI builds no propagated table, and requirement 5
-  stands on signoff/pending as not met. The plan's answer to F14 (dense height sweeps, height
-  axis from curvature, centre checks) holds the height direction (the axis meets half the bound
-  at every measured point, 0.98 of it) but not width and load across the fronts.
+  index_2) pair, index_2 fastest, each over index_3. The comment above the templates (liberty.py,
+  `PROPAGATION_COMMENT`) states the axes, P and W, h_a as the first unity-gain point of P
+  resolved by false position to vdd/8192, the direct entries at and below it and, above it, the
+  continuation: height P(h_a) + (h - h_a) (from the largest slope's height with that slope where
+  P has no unity-gain point within the rails; every entry direct where the slope rises to vdd),
+  width held at W(h_a) (Shepard and Narayanan, §3.2.2). OpenSTA 3.1.0 and Yosys read the groups
+  with no warning (signoff's liberty check; `tests/test_left_out.py` reads a stand-in build's
+  four groups with OpenSTA).
+- Report: the report's propagation section and the pilot report (`stray-pulse report --pilot`,
+  report.py) give per table the grid, the width form written, the fronts, each centre pass, the
+  R10 gate, the three width forms' errors (the pilot's), the height placement, the counts and
+  the failures, and the pilot report sets the pilot beside the first pilot's figures.
+  `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve
+  per width, at one load) from a build's results.json, each failing height marked, the direct
+  part solid and the continued part dashed; `make pilot` runs the pilot's build, its report and
+  its curves.
+
+### The first pilot
+
+The first pilot (design review F14), on the withdrawn clipped peak of design review S1, is kept
+in the committed history (its pilot report as committed at 59074e8) and is not described here at
+length. It built a21oi_1 A1 `propagated_noise_height_low` at ss_125C_1v60 in 3 centre passes,
+the last on a 33x93x25 grid (widths x heights x loads), from 169241 transients and 5098 s of
+ngspice CPU; its worst centre stayed at 1.42 of the bound, at failure fronts, so the table was
+not written. Those figures led to design review R8.
+
+### The pilot
+
+PILOT FIGURES: to be written by the lead from the committed pilot report
 
 ## 11. Own check of the propagated-noise tables
 
-verify.py's `propagated-unseen` check reads the written Liberty (its own units and output
-thresholds) and tests/cases/noise_classes.toml, and runs its own deck (check_prop.sp); it never
-reads propagation.py, its sweep deck or the build's results.
+check_propagated.py's `propagated-unseen` check (run by verify.py) reads the written
+`propagated_noise` groups with the Liberty's own units (the checks' header reader, section 5)
+and the side inputs of tests/cases/noise_classes.toml, and runs its own circuit,
+`check_glitch_circuit.sp`, in its own ngspice pipe sessions (one pool per table pair) with the
+search of the immunity checks (section 9: the slope over 6 mV, the grid vdd/1000, the sweep from
+0 every vdd/25 with its band rule, the bisection, golden sections for the largest slope); it
+never reads propagation.py, immunity.py, the build's decks, grids, searches or results.
 
+- Its quantity, section 10's, from its own runs: P(h), the output's peak departure from its quiet
+  rail, at least 0, the extreme read between samples (check_immunity.py, `extreme`); W(h), from
+  the output's first crossing of the half level (the rail moved by P(h)/2) to its last crossing
+  back, linearly interpolated between samples (`width_of`: a half level more than one sample
+  past the sampled one, crossings out of order or before the pulse, or an output that starts past
+  its half level are a CheckError); measured only where it is judged or continued.
+- Its own anchor: where its search finds the first unity-gain point, the final bracket [h_hi -
+  vdd/1000, h_hi] with slopes s_lo < 1 <= s_hi gives h_a by false position, rounded to the
+  nearest vdd/8000 (h_hi where the bracket starts at 0), and s_a = 1; where it finds none (design
+  review R9), the largest slope's height and that slope where it lies inside the rails, and no
+  continuation where it lies at vdd or at 0. Its own run at h_a, for a column with a point above
+  it.
+- Its value at a point: at or below h_a (and everywhere without a continuation) its direct run
+  at h; above h_a, P(h_a) + s_a (h - h_a) and the width held at W(h_a), the written form
+  (`WIDTH_CONTINUATION`). The fitted forms (ln W and W linear, the least-squares slope over h_a -
+  j vdd/64, j = 1..4, fit heights whose peak is under 1e-4 vdd left out, fewer than 2 left a
+  failure) are built and tested but not what it judges with. A continuation that leaves the
+  physical range up to vdd (a peak past vdd, a linear width at or below 0) fails the check naming
+  it, never floored (design review R10).
 - Points: 1/3 and 2/3 of intervals in all three axes, never the centres that the refinement ran
   (F3): a walk over every interval of every axis with alternating fractions, plus the last
-  interval of all three axes at all 8 fraction triples.
-- At each point one direct run in the check's own deck, after a quiet run (h = 0, the output
-  within 1% of vdd of its rail); `tmax` = max(1 ps, w/50), `tstop` = start + 2w + 2w + 0.5 ns,
-  with counted longer allowances (0.5 ns x 4, 16, 64) for an output not back inside its half
-  level (F8).
-- The direct peak is clipped by the same definition. Peak: |table - direct| at most 5% of the
-  direct value or 20 mV, whichever is larger (the specification's limit). Width: at most 5% or
-  2 ps (the specification's bound for times, its arcs row), judged where the direct clipped peak
-  is at least 20 mV; below that the width is named not checkable (a glitch within the peak
-  bound of the rail has no width worth judging). Each finding says whether the point lies above
-  or below its front. A gate: it fails CI when missed.
+  interval of all three axes at all 8 fraction triples (`prop_unseen_points`). The points are
+  grouped by column (w, load), so each column's search and anchor run are made once for all its
+  points; the columns run in parallel on the table pair's pool.
+- Limits, two-sided at every point (the continuation is defined everywhere, so no point is
+  one-sided): peak within max(5% of the check's value, 20 mV), the specification's limit; width
+  within max(5%, 2 ps) (the specification's bound for times, its arcs row) where the check's peak
+  is at least 20 mV, else named not checkable (a glitch within the peak bound of the rail has no
+  width worth judging). Each finding names the table, the point with its intervals and fractions,
+  and how the check's value was found (a direct run, or continued from its h_a at unity gain or
+  with the largest slope). A gate: it fails CI when missed.
+- Window: the immunity checks' (section 9), `tmax` = max(1 ps, w/50), `tstop` = start + 2w +
+  ALLOW w with ALLOW 2, then 16, 128 and 1024 (counted) until the output is back past its half
+  level (without a width: back from its extreme by half its departure); past the last the check
+  fails (F8). The input's own extreme is read back and must be the pulse asked for.
+- Bad input fails before any run, a CheckError naming cell, pin, group and reason: a Liberty that
+  does not parse, a propagated group missing or twice, no template or one with other variables,
+  a missing index or values, values garbled, not finite or of the wrong shape, a noise type's
+  height and width on different axes, a height axis not from 0 or not strictly increasing,
+  heights outside [0, vdd] and negative widths. A run that fails or prints fewer values than it
+  asked, and a column whose search fails (a quiet run off its rail, F5), fail the check naming
+  the table and the column.
 - Its reach: the walk takes the longest axis' interval count plus 8 points, about a hundred on a
-  table of the pilot's size. On the pilot table, which its build's centre checks found past the
-  bound at 68 of 71424 points, the walk found no miss (section 10); the build's centre checks,
-  not this walk, keep such a table out of the library.
+  table of the first pilot's size (33x93x25). On that table (the withdrawn quantity, section 10),
+  where the build's centre checks had found 68 of 71424 centre points past the bound, a probe
+  outside the project ran the walk: 165 judged points, none past the limit. The build's centre
+  checks, not this walk, keep such a table out of the library.
 - Where a build wrote no propagated table, `stray-pulse check CORNER` prints that this check did
-  not run and why; asked for by name (`--checks propagated-unseen`) it fails.
+  not run and why; asked for by name (`--checks propagated-unseen`) it fails. `make test` runs it
+  on inv_8 A's tables (section 10). Tests: `tests/test_verify_prop.py` and
+  `tests/test_check_prop_edges.py` (the review table, R8 to R10 and R20).
 
 ## 12. Writing Liberty
 
@@ -642,26 +744,32 @@ reads propagation.py, its sweep deck or the build's results.
   violation).
 - Noise: the `noise_lut_template` groups and the `noise_immunity_high/low` tables of section 8;
   the `propagation_lut_template` groups and the `propagated_noise_height/width_high/low` tables
-  of section 10.
+  of section 10, with the comment above the templates (liberty.py, `PROPAGATION_COMMENT`): the
+  quantity continued at unity gain, the peak at slope 1 and the width held at W(h_a), in the
+  words of section 10.
 - Not written: no power, no leakage, no `when` conditions (each entry is the slowest state's).
 
 ## 13. The manifest
 
 `tests/cases/manifest.toml` lists every corner x cell x arc x table the specification asks for
 (requirements 2 to 6; design review F6, S4, R7), and a named CI subset: NLDM, capacitance and
-margins of every built cell at both CI corners, and the noise-immunity tables of inv_8 and
-a21oi_1 at ss_125C_1v60. `stray-pulse manifest` checks the subset against the written Liberty
-files (a gate in CI): a gap passes only where its cell is left out of that corner and
-signoff/pending lists it as `.../present`. `stray-pulse manifest --full` prints the gaps of the
-whole list with the pending row that covers each, until a release run checks them.
+margins of every built cell at both CI corners, the noise-immunity tables of inv_8 and
+a21oi_1 at ss_125C_1v60, and inv_8 A's four propagated-noise tables there (a21oi_1's and
+a22oi_2's are on the full list only). `stray-pulse manifest` checks the subset against the
+written Liberty files (a gate in CI): a gap passes only where its cell is left out of that
+corner and signoff/pending lists it as `.../present`. `stray-pulse manifest --full` prints the
+gaps of the whole list with the pending row that covers each, until a release run checks them.
 
 ## 14. Not built yet
 
 - Noise immunity at tt_025C_1v80 in CI, and for the other four cells: signoff/pending
   `req4-noise-tolerance`.
-- Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2) is built (section 10) but not met:
-  the pilot table does not reach the bound within its counted passes, so no propagated table is
-  written and CI builds none; signoff/pending `req5-propagated-noise`.
+- Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2) is built on the quantity continued
+  at unity gain (section 10), with its own check (section 11); CI builds inv_8 A's four tables at
+  ss_125C_1v60, and every other arc's only on request. A table whose last centre check misses
+  the bound, or one of whose columns fails, leaves its cell out. What the pilot on this quantity
+  shows is in section 10, "The pilot"; the tables of the other arcs and cells, and the full
+  list, stand on signoff/pending `req5-propagated-noise`.
 - Noise equivalence classes, preconditioning and the |s| < 1 stability check (Shepard and
   Narayanan, §3.2.2): signoff/pending `req6-classes-stability`.
 - The OpenSTA path check (Shepard and Narayanan, §3 and §2.2.2): signoff/pending
@@ -676,25 +784,26 @@ Every fault of the design review, and what shows its fix in this repository.
 | # | fault | shown by |
 |---|---|---|
 | F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
-| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1): the height axis runs from 0 to vdd and the table holds the peak clipped at the output threshold's departure, continuous across the front (section 10); `tests/test_propagation.py::test_s1_entries_above_the_front_are_the_threshold_below_the_measured_peak`, `tests/test_propagation_sim.py::test_above_the_front_the_entry_is_the_threshold` (inv_8 in ngspice), `tests/test_verify_prop.py::test_direct_peak_clipped_at_threshold`, `test_unclipped_table_fails_above_the_front`; the unseen-point check on every propagated table is built (section 11) but runs on no table in CI: no table meets its bound yet (the pilot, section 10) |
+| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1), the height axis runs from 0 to vdd, so a narrow, tall glitch that passes immunity has an entry; S1's clipped peak is withdrawn (R8), and above each (width, load)'s front the entry is the continuation at unity gain, continuous with a continuous first derivative across it (section 10): `tests/test_propagation.py::test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `test_continued_peak_moves_to_second_order_with_the_anchor`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type` (inv_8 in ngspice: the entry above the front is the test's own P(h_a) + (h - h_a), not the switched peak); the unseen-point check on every written propagated table (section 11), on the continued quantity, `tests/test_verify_prop.py::test_column_above_and_below_the_anchor`, `test_wrong_tables_fail` (a table holding the switched peak above the front, or continued at slope 2, misses), `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips`; `make test` runs it on inv_8 A's tables |
 | F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run` |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min; on commit c02e410 (one print a block, samples by index) 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 1064 s wall and 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s), the tt_025C_1v80 validation build 229 s (431 s of CPU), the own checks 7.3 min, the manifest and sign-off 2.5 min |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue), and since commit 7e6aed2 inv_8 A's four propagated-noise tables there (section 10; no CI time of that sample is given here); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min; on commit c02e410 (one print a block, samples by index) 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 1064 s wall and 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s), the tt_025C_1v80 validation build 229 s (431 s of CPU), the own checks 7.3 min, the manifest and sign-off 2.5 min |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
 | F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients); immunity: one pipe session per table, its models loaded once (section 8), counted in the report |
-| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one deck per (table, load) sweeps heights with the front bisected in the deck, the height axis placed from the measured curves, width and load refined by centre checks, counted passes (section 10); `tests/test_propagation.py::test_axis_gathers_at_the_front_and_holds_half_the_bound`, the replay tests there; the pilot's run count and the misses of each pass: reports/propagation_pilot_ss_125C_1v60.md. The pilot shows the fix is not enough: see section 10, "The pilot" |
+| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one pipe session per (arc, noise type, load), each column swept every vdd/32 and bisected, the height axis placed from the measured curves and their continuations, width and load refined by centre checks, counted passes; the pilot built first and alone with its own counts (section 10); `tests/test_propagation.py::test_place_axis_holds_every_truth_point_and_gathers_at_a_bend`, `test_point_ratio_just_inside_and_past_half_the_bound`, `tests/test_immunity.py::test_axis_sweep_finds_the_crossing_of_the_uniform_sweep` (a refinement column swept over the axis finds the uniform sweep's crossing and runs no axis height above it), `tests/test_left_out.py::test_propagated_table_past_the_bound_leaves_the_cell_out` (1.01 and 0.99 of the bound), `tests/test_report_propagation.py::test_pilot_holds_passes_forms_and_first_pilot`; the first pilot, on the withdrawn quantity, still missed after 3 passes (section 10, "The first pilot"); the pilot on this quantity: section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
 | R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
 | R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); each deck and session loading the kit's one model section (section 2: 0.3-0.5 s of CPU a load against 8-9 s); a block's commands joined into a few input lines, one `print`, samples taken by index (section 2); the NLDM stop once the input has crossed its threshold (section 4); `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38; the projection for the six cells at both corners with the noise sample: 41.0 minutes of CI on 2 cores from the clean-clone CI of c02e410's own two builds (within the 45-minute budget), 55.7 from the bench's 4-core CI corner (over it; signoff/pending `cost-per-entry-goals` says why the two differ); the CI of the three cells took 32 min 54 s (commit c02e410, F7); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
-| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain not built yet (requirement 5) |
-| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd` |
-| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output` |
+| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain from the same anchor (section 10), `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`, and their own check on its own anchor (section 11), `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); one sweep, both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 8), which no test checks yet |
+| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd`; the propagated column continued from the largest slope's height with that slope, every entry direct where the slope rises to vdd or falls from 0 (section 10), `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; the check alike (section 11), `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere` |
+| R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | the anchor resolved to vdd/8192 by false position; the width held at W(h_a), the written form (Shepard and Narayanan, §3.2.2); the fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) measured beside it by the pilot, whose report gives each form's width error per pass (section 10, "The pilot"); the gate on the written form's change for one vdd/8192 step of the anchor (at most half the width bound); a continuation out of range a failure, never floored (section 10); stated deviations from the review's fix: the held width written, fixed fit heights instead of the sweep's; `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot` |
+| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; the propagated columns by the same sweep every vdd/32, and those the refinement adds over the table's height axis with every vdd/16 added (section 10), `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd`; the propagated check's search is the immunity checks' own (section 11) |
 | R12 | F10 at one step rejected correct tables. | the tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 8); `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
-| R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; CI minutes in the closing note of the issue |
-| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review: fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_check_on_case_tables_and_main`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`, `tests/test_check_prop_edges.py::test_replay_tolerances_just_inside_and_just_past`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_tables_clipped_at_another_threshold_than_the_header`, `test_garbled_or_missing_group`, `test_deck_returning_fewer_or_other_points`, `test_record_missing_a_field`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666) |
+| R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; full sweeps only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 8; no test of the seeding yet); CI minutes in the closing note of the issue |
+| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review: fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_read_case_tables`, `test_main_prints_the_summary_and_a_miss`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`, `test_linear_and_log_continuations_by_hand`, `test_column_above_and_below_the_anchor`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`, the propagated check's limits, `tests/test_verify_prop.py` (`test_peak_limit_edges`, `test_width_limit_edges`, `test_width_under_20_mV_peak_not_checkable`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`) and its width read at its edges, `tests/test_check_prop_edges.py` (`test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_windows_are_counted`); both orders, `tests/test_verify_prop.py::test_worst_picks_the_larger_error_in_both_orders`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_garbled_or_missing_group`, `test_width_of_a_missing_value_or_no_peak`, `test_failed_or_short_run_fails`, `test_column_whose_search_fails_is_named`), `tests/test_verify_prop.py` (`test_missing_group`, `test_garbled_values`, `test_wrong_template_variables`, `test_height_and_width_axes_differ`, `test_negative_width_and_heights_past_vdd`, `test_missing_group_fails_the_whole_check`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666) |
