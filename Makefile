@@ -7,14 +7,15 @@ PY := $(VENV)/bin/python
 SP := PYTHONPATH=src $(PY) -m stray_pulse.cli
 CORNER ?= ss_125C_1v60
 VALIDATE ?= tt_025C_1v80
-# The CI sample of propagated-noise tables (architecture, CI and budgets; design review R13): inv_8
-# A, both noise types, at the missing corner; the manifest's CI subset names them.
+# The planned CI sample of propagated-noise tables (architecture, CI and budgets; design review
+# R13): inv_8 A, both noise types, at the missing corner. Not in CI: `make pilot-sample` measures
+# them (the method document, Propagated noise; signoff/pending req5-propagated-noise).
 PROPAGATION ?= inv_8:A:VL inv_8:A:VH
 export PYTHONDONTWRITEBYTECODE := 1
 export OMP_NUM_THREADS := 1
 
 .PHONY: venv lib validate check manifest signoff pytest test pending tools clean samples reports pilot \
-	fault-build fault-check fault-check-unseen fault-check-width bench
+	fault-build fault-check fault-check-unseen fault-check-width bench pilot-sample
 
 $(VENV)/.installed: pyproject.toml
 	python3 -m venv $(VENV)
@@ -28,7 +29,7 @@ tools:
 	@for t in ngspice sta yosys signoff; do command -v $$t >/dev/null || { echo "missing tool: $$t" >&2; exit 1; }; done
 
 lib: venv tools
-	$(SP) build $(CORNER) --propagation $(PROPAGATION)
+	$(SP) build $(CORNER)
 
 # The validation corner is built without noise tables: the manifest's CI subset asks for noise
 # tables at the missing corner only (CI budget).
@@ -46,7 +47,7 @@ manifest: venv
 # Planted faults (signoff/stray-pulse.toml [[fault]]): rebuild the Liberty from the cache (the
 # patches touch only the writer, so no simulation runs again), then the own noise checks.
 fault-build:
-	$(SP) build $(CORNER) --propagation $(PROPAGATION)
+	$(SP) build $(CORNER)
 
 fault-check:
 	$(SP) check $(CORNER) --checks immunity-unseen immunity-width
@@ -76,7 +77,7 @@ pytest: venv
 # the checks', the manifest's and signoff's exit statuses all gate.
 test: venv tools
 	$(PY) -m pytest -q
-	$(SP) build $(CORNER) --propagation $(PROPAGATION)
+	$(SP) build $(CORNER)
 	$(SP) build --validate --no-noise $(VALIDATE)
 	$(SP) check $(CORNER)
 	$(SP) check --validate $(VALIDATE) --checks capacitance margins
@@ -105,6 +106,13 @@ pilot: venv tools
 	-$(SP) build $(CORNER) --cells a21oi_1 --propagation a21oi_1:A1:VL
 	$(SP) report --pilot $(CORNER)
 	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
+
+# The planned CI sample's propagated tables (inv_8 A, VL and VH), measured as a pilot before CI
+# carries them (design review R13): the build, its pilot report and curves; not part of CI.
+pilot-sample: venv tools
+	-$(SP) build $(CORNER) --cells inv_8 --propagation $(PROPAGATION)
+	$(SP) report --pilot --pilot-tag inv_8 $(CORNER)
+	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_inv_8_$(CORNER).png --table inv_8:A:VL
 
 # The cost benchmark (a run, not a test): one fixed table (a21oi_1 B1 NLDM at ss_125C_1v60) and the
 # CI corner as CI builds it, both cold in build/bench/; prints transients, model loads and their

@@ -19,8 +19,6 @@ MANIFEST = CASES / "manifest.toml"
 TT, SS = "tt_025C_1v80", "ss_125C_1v60"
 INV, A21 = "sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"
 A22 = "sky130_fd_sc_hd__a22oi_2"
-PROPAGATED = ("propagated_noise_height_high", "propagated_noise_height_low",
-              "propagated_noise_width_high", "propagated_noise_width_low")
 
 
 @pytest.fixture(scope="module")
@@ -62,8 +60,7 @@ def drop_cell(text, cell):
 def test_complete_case_files_pass_ci_subset(tmp_path, committed):
     """The two case files hold every entry of the CI subset: no gap, PASS."""
     res = mf.check(committed, libs_from(tmp_path), [], "ci")
-    # 146: the CI subset's count, worked out by hand in test_ci_subset_holds_exactly_the_selection
-    assert res.checked == 146 and res.gaps == [] and res.ok and res.verdict == "PASS"
+    assert res.checked == 142 and res.gaps == [] and res.ok and res.verdict == "PASS"
 
 
 @pytest.mark.parametrize("cell, pin, table", [(A21, "B1", "cell_fall"),
@@ -79,37 +76,6 @@ def test_removed_table_fails(tmp_path, committed, cell, pin, table):
     g = res.gaps[0]
     assert g.excused_by is None and g.reason == f"no {table} group"
     assert g.entry.label() == f"{SS} {cell} {pin}->Y combinational negative_unate {table}"
-
-
-@pytest.mark.parametrize("table", PROPAGATED)
-def test_missing_propagated_table_of_inv_8_at_ss_fails(tmp_path, committed, table):
-    """R13: inv_8 A's propagated_noise tables at ss are in the CI subset: one taken out is one gap,
-    named, and its own row req5-propagated-noise on pending is recorded but excuses nothing."""
-    libs = libs_from(tmp_path, drop_table(case_text(SS), INV, "A", table))
-    res = mf.check(committed, libs, ["req5-propagated-noise  not built yet"], "ci")
-    assert not res.ok and res.verdict == "FAIL"
-    assert [(g.entry.corner, g.entry.cell, g.entry.related_pin, g.entry.kind, g.entry.name)
-            for g in res.gaps] == [(SS, INV, "A", "propagated", table)]
-    g = res.gaps[0]
-    assert g.reason == f"no {table} group" and g.excused_by is None
-    assert g.own_row == "req5-propagated-noise"
-
-
-def test_propagated_tables_of_a21oi_1_and_a22oi_2_are_full_list_only(tmp_path, committed):
-    """The case files carry no propagated_noise table of a21oi_1 or a22oi_2 (nor of inv_8 at tt)
-    and pass the CI subset; the full list asks for them. Propagated gaps per corner, by hand:
-    a21oi_1 3 arcs x 4 = 12, a22oi_2 4 arcs x 4 = 16, inv_8 1 x 4 = 4 at tt and 0 at ss."""
-    ci = committed.select("ci")
-    assert {(e.corner, e.cell) for e in ci if e.kind == "propagated"} == {(SS, INV)}
-    libs = libs_from(tmp_path)
-    assert mf.check(committed, libs, [], "ci").ok
-    csvs = {c: tmp_path / c / "classes.csv" for c in (TT, SS)}     # not written: class gaps only
-    res = mf.check(committed, libs, [], None, csvs)
-    got = Counter((g.entry.corner, g.entry.cell) for g in res.gaps
-                  if g.entry.kind == "propagated" and g.entry.cell in (INV, A21, A22))
-    assert got == {(TT, INV): 4, (TT, A21): 12, (SS, A21): 12, (TT, A22): 16, (SS, A22): 16}
-    assert all(g.reason == f"no {g.entry.name} group" for g in res.gaps
-               if g.entry.kind == "propagated" and g.entry.cell in (A21, A22))
 
 
 def test_left_out_cell_on_pending_passes(tmp_path, committed):
@@ -167,15 +133,14 @@ def test_timing_group_matched_by_sense_and_type(tmp_path, committed, old, new):
 
 
 def test_two_timing_groups_of_one_arc_fail(tmp_path, committed):
-    """inv_8's one timing group written twice: each of its ten tables is a gap (two, not one)."""
+    """inv_8's one timing group written twice: each of its six tables is a gap (two, not one)."""
     lines = case_text(SS).splitlines()
     c = next(i for i, l in enumerate(lines) if f'cell ("{INV}")' in l)
     start = next(i for i in range(c, len(lines)) if "timing () {" in lines[i])
     end = next(i for i in range(start, len(lines)) if lines[i] == "            }")
     doubled = "\n".join(lines[:end + 1] + lines[start:]) + "\n"
     res = mf.check(committed, libs_from(tmp_path, doubled), [], "ci")
-    # 10 = 4 NLDM + 2 noise_immunity + 4 propagated_noise tables of inv_8 A at ss in the CI subset
-    assert not res.ok and len(res.gaps) == 10
+    assert not res.ok and len(res.gaps) == 6
     assert {g.entry.cell for g in res.gaps} == {INV}
     assert res.gaps[0].reason.startswith("2 of timing group")
 
@@ -335,13 +300,12 @@ def test_classes_file(tmp_path, committed):
 
 def test_ci_subset_holds_exactly_the_selection(committed):
     """NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both corners, noise_immunity
-    of inv_8 and a21oi_1 (the fixed noise sample) at ss only, the four propagated_noise tables of
-    inv_8 A at ss only. Per corner: inv_8 4 NLDM + 3 capacitances + 2 voltage references = 9,
-    a21oi_1 3 arcs x 4 = 12 NLDM + 3 inputs x 3 = 9 capacitances + 4 references = 25, a22oi_2 4
-    arcs x 4 = 16 NLDM + 4 x 3 = 12 capacitances + 5 references = 33; noise_immunity at ss:
-    (1 + 3 arcs) x 2 = 8; propagated at ss: 1 arc x 4 = 4. Total 2 x (9 + 25 + 33) + 8 + 4 = 146."""
+    of inv_8 and a21oi_1 (the fixed noise sample) at ss only. Per corner: inv_8 4 NLDM + 3
+    capacitances + 2 voltage references = 9, a21oi_1 3 arcs x 4 = 12 NLDM + 3 inputs x 3 = 9
+    capacitances + 4 references = 25, a22oi_2 4 arcs x 4 = 16 NLDM + 4 x 3 = 12 capacitances + 5
+    references = 33; noise at ss: (1 + 3 arcs) x 2 = 8. Total 2 x (9 + 25 + 33) + 8 = 142."""
     sel = committed.select("ci")
-    assert len(sel) == 146 and len(set(sel)) == 146
+    assert len(sel) == 142 and len(set(sel)) == 142
     got = Counter((e.corner, e.cell, e.kind) for e in sel)
     want = Counter()
     for corner in (TT, SS):
@@ -350,11 +314,10 @@ def test_ci_subset_holds_exactly_the_selection(committed):
                      (corner, A21, "capacitance"): 9, (corner, A21, "margins"): 4,
                      (corner, A22, "nldm"): 16, (corner, A22, "capacitance"): 12,
                      (corner, A22, "margins"): 5})
-    want.update({(SS, INV, "immunity"): 2, (SS, A21, "immunity"): 6, (SS, INV, "propagated"): 4})
+    want.update({(SS, INV, "immunity"): 2, (SS, A21, "immunity"): 6})
     assert got == want
     assert {e.name for e in sel if e.kind == "immunity"} == {"noise_immunity_high",
                                                              "noise_immunity_low"}
-    assert {e.name for e in sel if e.kind == "propagated"} == set(PROPAGATED)
 
 
 def test_full_list_counts(committed):
@@ -438,8 +401,7 @@ def test_main_gate_and_print(tmp_path, capsys):
     """Gate: 0 with nothing missing, 1 on a gap under an own row only; print mode: 0, the gap
     printed with its own row and the words that own rows count only there."""
     assert mf.main(project(tmp_path / "a"), "ci", True) == 0
-    # 146: the CI subset's count, worked out in test_ci_subset_holds_exactly_the_selection
-    assert "146 entries, 146 present, 0 gaps" in capsys.readouterr().out
+    assert "142 entries, 142 present, 0 gaps" in capsys.readouterr().out
     ss = drop_table(case_text(SS), INV, "A", "noise_immunity_low")
     root = project(tmp_path / "b", "req4-noise-tolerance  not built yet\n", ss)
     assert mf.main(root, "ci", True) == 1

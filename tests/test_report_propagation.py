@@ -236,3 +236,25 @@ def test_curves_script_writes_png(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode == 2 and "anchors" in r.stderr
     assert not (tmp_path / "x.png").exists() and not (tmp_path / "y.png").exists()
+
+
+@pytest.mark.parametrize("tag, pilot, ok", [("inv_8", True, True), ("inv 8", True, False),
+                                            ("../x", True, False), ("inv_8", False, False)])
+def test_pilot_tag_names_the_report(tmp_path, capsys, tag, pilot, ok):
+    """--pilot-tag inv_8 writes reports/propagation_pilot_inv_8_ss_125C_1v60.md and leaves the
+    untagged report alone; a tag with a space or a path, or a tag without --pilot, exits 2 and
+    writes nothing."""
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    shutil.copy(ROOT / "tests" / "cases" / "manifest.toml", tmp_path / "tests" / "cases")
+    od = tmp_path / "build" / "lib" / "ss_125C_1v60"
+    od.mkdir(parents=True)
+    (od / "results.json").write_text(CASE.read_text())
+    rc = report.main(tmp_path, "ss_125C_1v60", False, "x", pilot=pilot, pilot_tag=tag)
+    tagged = tmp_path / "reports" / "propagation_pilot_inv_8_ss_125C_1v60.md"
+    plain = tmp_path / "reports" / "propagation_pilot_ss_125C_1v60.md"
+    assert not plain.exists()
+    if ok:
+        assert rc == 0 and "## Beside the first pilot" in tagged.read_text()
+    else:
+        assert rc == 2 and "--pilot-tag" in capsys.readouterr().err
+        assert not (tmp_path / "reports").exists() or not any((tmp_path / "reports").iterdir())

@@ -57,7 +57,7 @@ def cmd_manifest(args) -> int:
 def cmd_report(args) -> int:
     from . import report
     return report.main(_project(), args.corner, args.validate, args.signoff, pilot=args.pilot,
-                       noise_runs=args.noise_run)
+                       noise_runs=args.noise_run, pilot_tag=args.pilot_tag)
 
 
 def main(argv=None) -> int:
@@ -106,6 +106,8 @@ def main(argv=None) -> int:
                         "project folder DIR (its build/lib/CORNER results and checks)")
     p.add_argument("--pilot", action="store_true",
                    help="write reports/propagation_pilot_CORNER.md from a --propagation build")
+    p.add_argument("--pilot-tag", default=None, metavar="TAG",
+                   help="with --pilot: write reports/propagation_pilot_TAG_CORNER.md instead")
     p.set_defaults(fn=cmd_report)
     argv = sys.argv[1:] if argv is None else list(argv)
     if argv[:1] == ["bench"]:

@@ -7,6 +7,7 @@ an error, never an empty section.
 from __future__ import annotations
 
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -616,8 +617,13 @@ def render_pilot(res: dict) -> str:
 
 
 def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
-         pilot: bool = False, noise_runs: list[str] | None = None) -> int:
+         pilot: bool = False, noise_runs: list[str] | None = None,
+         pilot_tag: str | None = None) -> int:
     corner = Corner.parse(corner_name)
+    if pilot_tag is not None and (not pilot or not re.fullmatch(r"[A-Za-z0-9_]+", pilot_tag)):
+        print(f"stray-pulse report: --pilot-tag {pilot_tag!r}: give letters, digits and _ with "
+              "--pilot", file=sys.stderr)
+        return 2
     od = out_dir(project, corner, validate)
     if pilot:
         try:
@@ -634,7 +640,8 @@ def main(project: Path, corner_name: str, validate: bool, signoff_report: str,
             print(f"stray-pulse report: {od / 'results.json'} holds no propagated-noise table: "
                   "build with --propagation first", file=sys.stderr)
             return 2
-        out = project / "reports" / f"propagation_pilot_{corner.name}.md"
+        tag = f"{pilot_tag}_" if pilot_tag else ""
+        out = project / "reports" / f"propagation_pilot_{tag}{corner.name}.md"
         out.parent.mkdir(exist_ok=True)
         out.write_text(text)
         print(f"wrote reports/{out.name}")

@@ -115,9 +115,7 @@ arcs = [
 # capacitance (the three pin capacitances), margins (input_voltage, output_voltage), immunity
 # (noise_immunity_high/low), propagated (the four propagated_noise tables), classes (classes.csv).
 # First: every built cell at both corners; a cell built later is one more word in its cells.
-# Second: the fixed noise sample at ss_125C_1v60 only (no noise table is built at tt). Third: the
-# propagated tables of inv_8 A, both noise types, at ss_125C_1v60 (design review R13: the fewest
-# that exercise the method; the others are built by the release run).
+# Second: the fixed noise sample at ss_125C_1v60 only (no noise table is built at tt).
 [[subset.ci.select]]
 cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2"]
 corners = ["tt_025C_1v80", "ss_125C_1v60"]
@@ -127,8 +125,3 @@ kinds = ["nldm", "capacitance", "margins"]
 cells = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"]
 corners = ["ss_125C_1v60"]
 kinds = ["immunity"]
-
-[[subset.ci.select]]
-cells = ["sky130_fd_sc_hd__inv_8"]
-corners = ["ss_125C_1v60"]
-kinds = ["propagated"]

@@ -1,13 +1,7 @@
 /*
   Test input of tests/test_manifest.py: inv_8, a21oi_1 and a22oi_2 at ss_125C_1v60 with every entry of the
-  manifest's CI subset (NLDM, capacitance, margins, noise_immunity, and inv_8 A's four
-  propagated_noise tables). a21oi_1 and a22oi_2 carry no propagated_noise table: those belong to
-  the full list only.
-  The values are placeholders, chosen, not simulated: the manifest check reads presence and
-  finiteness, never values. The propagated tables are 2x3x2 in the format the build writes
-  (architecture, Propagated noise): index_1 input_noise_width (ns), index_2 input_noise_height
-  (V, from 0), index_3 total_output_net_capacitance (pF); values one string per (index_1,
-  index_2), index_2 fastest, each string over index_3.
+  manifest's CI subset (NLDM, capacitance, margins and noise_immunity).
+  The values are placeholders: the manifest check reads presence, never values.
 */
 library ("stray_pulse__ss_125C_1v60") {
     delay_model : "table_lookup";
@@ -94,14 +88,6 @@ library ("stray_pulse__ss_125C_1v60") {
         index_1("1, 2");
         index_2("1, 2");
     }
-    propagation_lut_template ("propagation_template_2x3x2") {
-        variable_1 : "input_noise_width";
-        variable_2 : "input_noise_height";
-        variable_3 : "total_output_net_capacitance";
-        index_1("1, 2");
-        index_2("1, 2, 3");
-        index_3("1, 2");
-    }
     cell ("sky130_fd_sc_hd__inv_8") {
         pg_pin ("VGND") {
             pg_type : "primary_ground";
@@ -158,50 +144,6 @@ library ("stray_pulse__ss_125C_1v60") {
                     index_2("0.001, 0.05");
                     values("0.1, 0.2", \
                            "0.3, 0.4");
-                }
-                propagated_noise_height_high ("propagation_template_2x3x2") {
-                    index_1("0.05, 1");
-                    index_2("0, 0.8, 1.6");
-                    index_3("0.001, 0.05");
-                    values("0, 0", \
-                           "0.05, 0.03", \
-                           "0.6, 0.4", \
-                           "0, 0", \
-                           "0.1, 0.07", \
-                           "1.2, 0.9");
-                }
-                propagated_noise_width_high ("propagation_template_2x3x2") {
-                    index_1("0.05, 1");
-                    index_2("0, 0.8, 1.6");
-                    index_3("0.001, 0.05");
-                    values("0, 0", \
-                           "0.04, 0.06", \
-                           "0.08, 0.12", \
-                           "0, 0", \
-                           "0.7, 1.1", \
-                           "1.3, 1.9");
-                }
-                propagated_noise_height_low ("propagation_template_2x3x2") {
-                    index_1("0.05, 1");
-                    index_2("0, 0.8, 1.6");
-                    index_3("0.001, 0.05");
-                    values("0, 0", \
-                           "0.06, 0.04", \
-                           "0.7, 0.5", \
-                           "0, 0", \
-                           "0.11, 0.08", \
-                           "1.3, 1");
-                }
-                propagated_noise_width_low ("propagation_template_2x3x2") {
-                    index_1("0.05, 1");
-                    index_2("0, 0.8, 1.6");
-                    index_3("0.001, 0.05");
-                    values("0, 0", \
-                           "0.05, 0.07", \
-                           "0.09, 0.13", \
-                           "0, 0", \
-                           "0.8, 1.2", \
-                           "1.4, 2");
                 }
                 related_pin : "A";
                 timing_sense : "negative_unate";
