@@ -502,3 +502,67 @@ def test_which_tables_a_build_asks_for():
     assert len(propagation_wanted([], [inv, a21], infos)) == 8
     assert propagation_wanted(["A1:VH"], [inv, a21], infos) == {(a21, "A1", "VH")}
     assert propagation_wanted(["inv_8:A:VL"], [inv, a21], infos) == {(inv, "A", "VL")}
+
+
+# -- the whole table on a synthetic cell (the passes' bookkeeping) -----------------------------
+def synthetic_cell(w, load):
+    """P = c h^3 with c rising with width and falling with load (a unity-gain point at
+    h = 1/sqrt(3c) where that is below vdd, none at narrow widths on heavy loads); W = the input
+    width plus a delay growing with load and a dip near 0.7 V that moves with width, so the
+    centre checks miss and the passes split cells."""
+    c = 0.9 * w / (w + 0.08) / (1 + 8 * load)
+    dip = 0.6 + 0.1 * w / (w + 0.1)
+    return (lambda h: c * h ** 3,
+            lambda h: (w + 0.05 + 0.4 * load) * 1e-9 * (1 - 0.3 * math.exp(-((h - dip) / 0.05) ** 2)))
+
+
+def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
+    """build_table end to end on the synthetic cell, its sessions and runs stood in: three
+    centre passes; every written entry is its column's value (direct at or below the column's
+    anchor, continued above); every centre, edge and grid column of every pass holds a run at
+    every axis height at or below its anchor (an earlier pass's centre or edge filled with the
+    heights added since: the check of a later pass reads them), so nothing raises; the seeds
+    for the immunity table are the columns' searches."""
+    def measure_peak(ctx, session, case, h, w, load, load_last, width=False):
+        P, W = synthetic_cell(w, load)
+        return max(P(h), 0.0), 1, W(h)
+    monkeypatch.setattr(immunity, "measure_peak", measure_peak)
+    monkeypatch.setattr(immunity, "quiet_check", lambda *a: 0.0)
+    monkeypatch.setattr(immunity, "circuit", lambda ctx, cell, case: ({}, {}))
+
+    class NoSession:
+        starts = 0
+
+        def __init__(self, *a, **k):
+            pass
+
+        def close(self):
+            pass
+    monkeypatch.setattr(propagation, "Session", NoSession)
+    ctx = SimpleNamespace(vdd=VDD, t_si=lambda t: t * 1e-9, t_lib=lambda t: t / 1e-9,
+                          runner=SimpleNamespace(log=lambda s: None),
+                          corner=SimpleNamespace(name="ss_125C_1v60"))
+    case = SimpleNamespace(pin="A", noise="VL", state={})
+    cell = SimpleNamespace(short="syn", name="synthetic")
+    pt = propagation.build_table(ctx, cell, case, [0.01, 0.02], [0.0005, 0.005, 0.05, 0.5])
+    assert pt.passes >= 2 and len(pt.centre_checks) == pt.passes
+    ws, hs, ls = pt.height.axes
+    assert hs[0] == 0.0 and hs[-1] == pytest.approx(VDD)
+    for (w, l), s in pt.immunity_seeds.items():
+        assert isinstance(s, immunity.Search)
+    assert {(w, l) for w in ws for l in ls} <= set(pt.immunity_seeds)
+    assert pt.columns == len(pt.immunity_seeds) and pt.failures == []
+    # spot entries against the columns' own definition
+    for i, w in list(enumerate(ws))[::3]:
+        for k, l in enumerate(ls):
+            P, W = synthetic_cell(w, l)
+            a = next(x for x in pt.anchors if x[0] == w and x[1] == l)
+            for j, h in list(enumerate(hs))[::4]:
+                if h == 0.0:
+                    want_p, want_w = 0.0, 0.0          # the quiet run: no glitch, no width
+                elif a[2] is None or h <= a[2] + 1e-12:
+                    want_p, want_w = P(h), W(h)
+                else:
+                    want_p, want_w = a[3] + (h - a[2]), a[4]
+                assert pt.height.values[i, j, k] == pytest.approx(max(want_p, 0.0), abs=1e-12)
+                assert pt.width.values[i, j, k] * 1e-9 == pytest.approx(want_w, rel=1e-9)

@@ -85,7 +85,9 @@ CONTINUATIONS = ("held", "log", "linear")
 AXIS_GRID = 512              # candidate axis heights k * vdd / 512
 MAX_AXIS = 96                # counted: the height axis never grows past this
 MAX_FILLS = 3                # counted placements and fill passes after each grid change
-MAX_PASSES = 3               # counted centre-check passes in width and load
+MAX_PASSES = 6               # counted centre-check passes in width and load (the pilot: 3 left the
+                             # a21oi_1 A1 VL table at 1.60 of the bound, the error falling about as
+                             # the square root of the columns run)
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 HALF_WIDTH_PCT = 2.5
@@ -648,8 +650,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
             for q, a, c in missed:
                 for e in ((q[0], loads[c]), (q[0], loads[c + 1]), (widths[a], q[1]),
                           (widths[a + 1], q[1])):
-                    if e not in known:
-                        edges.setdefault(e[1], set()).add(e[0])
+                    # an edge run in an earlier pass is filled with the axis heights since added
+                    edges.setdefault(e[1], set()).add(e[0])
             for l, cols in b.by_load({l: sorted(v) for l, v in edges.items()},
                                      centre_column).items():
                 for c in cols:
