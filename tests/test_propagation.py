@@ -566,3 +566,27 @@ def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
                     want_p, want_w = a[3] + (h - a[2]), a[4]
                 assert pt.height.values[i, j, k] == pytest.approx(max(want_p, 0.0), abs=1e-12)
                 assert pt.width.values[i, j, k] * 1e-9 == pytest.approx(want_w, rel=1e-9)
+
+
+@pytest.mark.parametrize("dp, dw_ps, settled", [
+    (0.0099, 0.0, True), (0.0101, 0.0, False),      # peak 0.3 V: half the bound is 10 mV
+    (0.0, 5.12, True), (0.0, 5.14, False),          # width: d <= 2.5% of (200 + d) ps: 5.128 ps
+])
+def test_columns_settled_at_half_the_bound(dp, dw_ps, settled):
+    """Column b at twice a's width repeats a when, at every vdd/32 height, the peaks differ by at
+    most half the bound (max(2.5%, 10 mV) of b's peak: 10 mV for P = 0.3 V) and b's width differs
+    from a's scaled by 2 by at most half the width bound of b's width (max(2.5%, 1 ps)): with a's
+    100 ps scaled to 200 ps and b at 200 + d ps, d <= 0.025 (200 + d), d <= 5.128 ps. b's peak is
+    off by dp, or its width by d, at one height only, 0.8 V; the peak is 0.3 V at every height
+    above 0."""
+    hs = [k * VDD / 32 for k in range(33)]
+
+    def col(w, p_off, w_ps, w_off):
+        runs = {hkey(0.0): (0.0, 0.0)}
+        for h in hs[1:]:
+            bump = abs(h - 0.8) < 1e-9
+            runs[hkey(h)] = (0.3 + (p_off if bump else 0.0), (w_ps + (w_off if bump else 0.0)) * PS)
+        return Column(w, 0.05, None, runs, None, None)
+    a = col(0.32, 0.0, 100.0, 0.0)
+    b = col(0.64, dp, 200.0, dw_ps)
+    assert propagation.columns_settled(a, b, VDD) is settled
