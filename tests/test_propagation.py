@@ -517,8 +517,8 @@ def synthetic_cell(w, load):
 
 
 def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
-    """build_table end to end on the synthetic cell, its sessions and runs stood in: three
-    centre passes; every written entry is its column's value (direct at or below the column's
+    """build_table end to end on the synthetic cell, its sessions and runs stood in: at least
+    two centre passes (the dip makes the first miss); every written entry is its column's value (direct at or below the column's
     anchor, continued above); every centre, edge and grid column of every pass holds a run at
     every axis height at or below its anchor (an earlier pass's centre or edge filled with the
     heights added since: the check of a later pass reads them), so nothing raises; the seeds

@@ -6,7 +6,7 @@ capacitance and DC noise margins for sky130_fd_sc_hd__inv_8 and sky130_fd_sc_hd_
 topology of the cells (classes and preconditioning), their noise-immunity tables at the first
 unity-gain point of the pulse transfer characteristic (design review R8) with the own checks of
 those tables, the propagated-noise tables continued at unity gain and their own check (built on
-request, and in CI for inv_8 A; section 10), the manifest of expected tables, and the Liberty
+request, none in CI; section 10), the manifest of expected tables, and the Liberty
 writer. Where the paper has no counterpart, this file says so. The plan for the whole tool is the
 architecture; the faults found in it are the design review's F1..F15 and, in the built slice,
 R1, R8 to R13 and R20 (table at the end); the cases of the plan's second review are in "Design
@@ -428,8 +428,17 @@ pulse with such a curve.
   search as it is, counted there, and no run is made twice; its other entries are its own
   searches as above (the neighbours' bracket, the sweep from 0 where none holds), in its own
   session. So full sweeps are paid only for arcs whose propagated tables are built, and
-  neighbour brackets serve the immunity-only arcs (R13). In `make test`, inv_8 A's two immunity
-  tables are built so.
+  neighbour brackets serve the immunity-only arcs (R13). Where the propagated width axis ends
+  before the immunity table's (section 10, Axes), the immunity table goes on to its own end (F10)
+  with searches of its own. CI builds no propagated table (section 10), so there every immunity
+  table, inv_8 A's two included, is built by its own searches alone; `make pilot-sample` builds
+  inv_8 A's two from the seeds. Tests:
+  `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing` (a seeded
+  point is the seed's Search as it is, no transient run, no search of its own counted),
+  `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table` (the immunity
+  table built after the propagated one, with its searches as seeds), and
+  `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell` (the seeds are the
+  columns' searches, one at every grid column).
 - Liberty: `noise_lut_template` (`variable_1 : input_noise_width; variable_2 :
   total_output_net_capacitance`) per grid size, and `noise_immunity_high` / `noise_immunity_low`
   in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
@@ -492,9 +501,16 @@ pulse against the input pulse is what that carrying needs.
 
 - Built on request: `stray-pulse build CORNER --propagation` builds the tables of every input of
   the built cells, `--propagation a21oi_1:A1:VL` (or `A1:VL`) only those named; without the flag
-  no propagated table is built. `make test` builds inv_8 A's four tables at ss_125C_1v60
-  (`--propagation inv_8:A:VL inv_8:A:VH`, the Makefile's `PROPAGATION`), and the manifest's CI
-  subset holds them (section 13); every other arc's tables are built only on request.
+  no propagated table is built. CI builds none: `make test`, `make lib` and `make fault-build`
+  run `stray-pulse build ss_125C_1v60` without `--propagation`, and the manifest's CI subset
+  holds no propagated table (section 13). The planned CI sample (architecture, CI and budgets;
+  design review R13), inv_8 A VL and VH at ss_125C_1v60 (the Makefile's `PROPAGATION`), is
+  measured by `make pilot-sample`: a build of inv_8 with `--propagation inv_8:A:VL inv_8:A:VH`,
+  `stray-pulse report --pilot --pilot-tag inv_8` (reports/propagation_pilot_inv_8_ss_125C_1v60.md)
+  and the curves (reports/propagation_inv_8_ss_125C_1v60.png, inv_8 A VL). It is not part of CI
+  and stands on signoff/pending `req5-propagated-noise` with its measured cost: at the pilot's
+  measured cost the two tables cannot fit CI's 45 minutes on 2 cores (the pilot subsection).
+  Every arc's tables are built only on request.
 - Per pin, as the noise-immunity tables (section 8): the same triangle on the timing group's
   related pin alone, the other inputs at the preconditioned state of section 7.
   `propagated_noise_height_low` / `propagated_noise_width_low` are the VL case (the pin quiet at
@@ -574,8 +590,17 @@ pulse against the input pulse is what that carrying needs.
   last the column fails. The arc's immunity table is built after its propagated tables, from
   their columns' searches (section 8).
 - Axes (design review F14): index_1 the width at half height, doubling from the cell's smallest
-  NLDM slew until every load's failing heights settle (as the immunity tables, F10; at most 28
-  widths, else the table fails), so the propagated width axis starts as the immunity's; index_3
+  NLDM slew; each load's widths end where its failing height settles (as the immunity tables,
+  F10) or where a column repeats the previous width's within half the bound
+  (`columns_settled`: the peak at every vdd/32 height, and the width scaled by the widths' ratio
+  where the peak is at least 20 mV; the pulse is then slow beside the stage, so the peak no
+  longer depends on the width and the output width follows the input's, though the failing
+  height may still creep on the vdd/1024 grid), whichever comes first; at most 28 widths, else
+  the table fails (`tests/test_propagation.py::test_columns_settled_at_half_the_bound`). The
+  table's width axis ends at the largest such width over its loads, and the other loads'
+  columns are run up to it. So the propagated width axis starts as the immunity's
+  and may end before it; the immunity table goes on to its own end with its own searches
+  (section 8). index_3
   the load, the cell's shipped NLDM load axis to start with; index_2 the height, from 0 to vdd
   (design review F2 as revised by S1: a narrow, tall glitch that passes immunity has an entry),
   placed from the measured curves.
@@ -588,22 +613,28 @@ pulse against the input pulse is what that carrying needs.
   and the placement repeats, at most 3 times; a height axis that still misses the full bound
   leaves the cell out. Below an anchor, table values are read only from runs at the axis heights.
 - Width and load: centre checks. At the arithmetic centre of every (width, load) grid cell a
-  column runs (a centre already run in an earlier pass, as an edge's midpoint, has the heights
-  added since run now) and is compared at every axis height with the trilinear interpolant of
-  both tables. A cell that misses half the bound at any height has the midpoints of its four
-  edges run, and the axis whose one-dimensional interpolation misses there gains the cell's
-  midpoint (both where both or neither do: the miss is in the cross term); the new grid lines'
-  columns are run and filled; at most 3 counted passes. Each pass records its centre points past
-  half the bound by kind (the peak above its column's front, the peak at or below it, the
-  width) and those past the bound itself. A table whose last check misses the full bound (5% or
-  20 mV on peaks, 5% or 2 ps on widths where the peak is at least 20 mV) leaves its cell out,
-  named with the point, table and direct values.
+  column runs and is compared at every axis height with the trilinear interpolant of both
+  tables. A cell that misses half the bound at any height has the midpoints of its four edges
+  run, and the axis whose one-dimensional interpolation misses there gains the cell's midpoint
+  (both where both or neither do: the miss is in the cross term); the new grid lines' columns
+  are run and filled; at most 6 counted passes (`MAX_PASSES`; why 6: the pilot subsection). A
+  column that an earlier pass ran as a centre or an edge midpoint is filled with the axis heights
+  added since before a later pass reads it (as a centre, an edge midpoint or a grid column), so
+  every column a check reads holds a run at every axis height at or below its anchor;
+  `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell` runs `build_table`
+  end to end on a synthetic cell, its sessions and runs stood in, and checks that no pass reads
+  an unrun height (such a read raises), that spot entries are the columns' values (direct
+  at or below each anchor, continued above) and that the seeds are the columns' searches. Each
+  pass records its centre points past half the bound by kind (the peak above its column's
+  front, the peak at or below it, the width) and those past the bound itself. A table whose
+  last check misses the full bound (5% or 20 mV on peaks, 5% or 2 ps on widths where the peak
+  is at least 20 mV) leaves its cell out, named with the point, table and direct values.
 - Counts: every table records its transients, sessions started (each one model load), columns,
   passes, fill passes, wall time and transients per written entry, and each grid column's anchor
   (w, load, h_a, P(h_a), W(h_a), crossing or not). The first propagated table of a build is its
   pilot (design review F14), built first and alone so that its counts are its own; it alone runs
   the fitted forms' fit heights, and the report takes the full library's target from it. In
-  `make test` the pilot is the first of inv_8 A's two.
+  `make pilot-sample` the pilot is the first of inv_8 A's two.
 - Liberty: `propagation_lut_template` (`variable_1 : input_noise_width; variable_2 :
   input_noise_height; variable_3 : total_output_net_capacitance`) per grid size, and the four
   groups in each timing group after its `noise_immunity` tables; values one string per (index_1,
@@ -618,11 +649,15 @@ pulse against the input pulse is what that carrying needs.
 - Report: the report's propagation section and the pilot report (`stray-pulse report --pilot`,
   report.py) give per table the grid, the width form written, the fronts, each centre pass, the
   R10 gate, the three width forms' errors (the pilot's), the height placement, the counts and
-  the failures, and the pilot report sets the pilot beside the first pilot's figures.
+  the failures, and the pilot report sets the pilot beside the first pilot's figures. The pilot
+  report is reports/propagation_pilot_CORNER.md, or with `--pilot-tag TAG`
+  reports/propagation_pilot_TAG_CORNER.md (a tag of letters, digits and `_`, with `--pilot`;
+  any other exits 2 and writes nothing:
+  `tests/test_report_propagation.py::test_pilot_tag_names_the_report`).
   `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve
   per width, at one load) from a build's results.json, each failing height marked, the direct
   part solid and the continued part dashed; `make pilot` runs the pilot's build, its report and
-  its curves.
+  its curves, and `make pilot-sample` those of inv_8 A's two (above).
 
 ### The first pilot
 
@@ -677,7 +712,8 @@ never reads propagation.py, immunity.py, the build's decks, grids, searches or r
   is at least 20 mV, else named not checkable (a glitch within the peak bound of the rail has no
   width worth judging). Each finding names the table, the point with its intervals and fractions,
   and how the check's value was found (a direct run, or continued from its h_a at unity gain or
-  with the largest slope). A gate: it fails CI when missed.
+  with the largest slope). A gate: `stray-pulse check` fails when it misses (CI writes no
+  propagated table, so there it does not run; below).
 - Window: the immunity checks' (section 9), `tmax` = max(1 ps, w/50), `tstop` = start + 2w +
   ALLOW w with ALLOW 2, then 16, 128 and 1024 (counted) until the output is back past its half
   level (without a width: back from its extreme by half its departure); past the last the check
@@ -695,8 +731,9 @@ never reads propagation.py, immunity.py, the build's decks, grids, searches or r
   outside the project ran the walk: 165 judged points, none past the limit. The build's centre
   checks, not this walk, keep such a table out of the library.
 - Where a build wrote no propagated table, `stray-pulse check CORNER` prints that this check did
-  not run and why; asked for by name (`--checks propagated-unseen`) it fails. `make test` runs it
-  on inv_8 A's tables (section 10). Tests: `tests/test_verify_prop.py` and
+  not run and why; asked for by name (`--checks propagated-unseen`) it fails. CI builds no
+  propagated table (section 10), so in `make test` it prints that it did not run; it runs on the
+  build of any request that writes propagated tables. Tests: `tests/test_verify_prop.py` and
   `tests/test_check_prop_edges.py` (the review table, R8 to R10 and R20).
 
 ## 12. Writing Liberty
@@ -753,23 +790,29 @@ never reads propagation.py, immunity.py, the build's decks, grids, searches or r
 
 `tests/cases/manifest.toml` lists every corner x cell x arc x table the specification asks for
 (requirements 2 to 6; design review F6, S4, R7), and a named CI subset: NLDM, capacitance and
-margins of every built cell at both CI corners, the noise-immunity tables of inv_8 and
-a21oi_1 at ss_125C_1v60, and inv_8 A's four propagated-noise tables there (a21oi_1's and
-a22oi_2's are on the full list only). `stray-pulse manifest` checks the subset against the
-written Liberty files (a gate in CI): a gap passes only where its cell is left out of that
-corner and signoff/pending lists it as `.../present`. `stray-pulse manifest --full` prints the
-gaps of the whole list with the pending row that covers each, until a release run checks them.
+margins of every built cell at both CI corners and the noise-immunity tables of inv_8 and
+a21oi_1 at ss_125C_1v60, 142 entries, no propagated-noise table
+(`tests/test_manifest.py::test_ci_subset_holds_exactly_the_selection`): every cell's
+`propagated_noise` groups, inv_8 A's included, are on the full list only (the planned CI
+sample, inv_8 A's, is measured by `make pilot-sample`, section 10). `stray-pulse manifest`
+checks the subset against the written Liberty files (a gate in CI): a gap passes only where its
+cell is left out of that corner and signoff/pending lists it as `.../present`. `stray-pulse
+manifest --full` prints the gaps of the whole list with the pending row that covers each, until
+a release run checks them.
 
 ## 14. Not built yet
 
 - Noise immunity at tt_025C_1v80 in CI, and for the other four cells: signoff/pending
   `req4-noise-tolerance`.
 - Propagated noise (Shepard and Narayanan, §3.2.1 and §3.2.2) is built on the quantity continued
-  at unity gain (section 10), with its own check (section 11); CI builds inv_8 A's four tables at
-  ss_125C_1v60, and every other arc's only on request. A table whose last centre check misses
-  the bound, or one of whose columns fails, leaves its cell out. What the pilot on this quantity
-  shows is in section 10, "The pilot"; the tables of the other arcs and cells, and the full
-  list, stand on signoff/pending `req5-propagated-noise`.
+  at unity gain (section 10), with its own check (section 11); CI builds none, and every arc's
+  tables are built only on request: at the pilot's measured cost the planned CI sample, inv_8
+  A's two at ss_125C_1v60, cannot fit CI's 45 minutes on 2 cores (the pilot subsection), and
+  `make pilot-sample` measures it. A table whose last centre check misses the bound, or one of
+  whose columns fails, leaves its cell out. What the pilot on this quantity shows is in section
+  10, "The pilot"; the planned CI sample with its measured cost, the tables
+  of every other arc and cell, and the full list stand on signoff/pending
+  `req5-propagated-noise`.
 - Noise equivalence classes, preconditioning and the |s| < 1 stability check (Shepard and
   Narayanan, §3.2.2): signoff/pending `req6-classes-stability`.
 - The OpenSTA path check (Shepard and Narayanan, §3 and §2.2.2): signoff/pending
@@ -784,26 +827,26 @@ Every fault of the design review, and what shows its fix in this repository.
 | # | fault | shown by |
 |---|---|---|
 | F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | noise immunity per pin, side inputs at the preconditioned state (sections 7, 8); `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0); the path check's endpoint comparison not built yet |
-| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1), the height axis runs from 0 to vdd, so a narrow, tall glitch that passes immunity has an entry; S1's clipped peak is withdrawn (R8), and above each (width, load)'s front the entry is the continuation at unity gain, continuous with a continuous first derivative across it (section 10): `tests/test_propagation.py::test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `test_continued_peak_moves_to_second_order_with_the_anchor`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type` (inv_8 in ngspice: the entry above the front is the test's own P(h_a) + (h - h_a), not the switched peak); the unseen-point check on every written propagated table (section 11), on the continued quantity, `tests/test_verify_prop.py::test_column_above_and_below_the_anchor`, `test_wrong_tables_fail` (a table holding the switched peak above the front, or continued at slope 2, misses), `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips`; `make test` runs it on inv_8 A's tables |
+| F2 | One propagated-noise height axis ran past the failure front at narrow widths. | as revised by the second review (case 1, S1), the height axis runs from 0 to vdd, so a narrow, tall glitch that passes immunity has an entry; S1's clipped peak is withdrawn (R8), and above each (width, load)'s front the entry is the continuation at unity gain, continuous with a continuous first derivative across it (section 10): `tests/test_propagation.py::test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `test_continued_peak_moves_to_second_order_with_the_anchor`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type` (inv_8 in ngspice: the entry above the front is the test's own P(h_a) + (h - h_a), not the switched peak); the unseen-point check on every written propagated table (section 11), on the continued quantity, `tests/test_verify_prop.py::test_column_above_and_below_the_anchor`, `test_wrong_tables_fail` (a table holding the switched peak above the front, or continued at slope 2, misses), `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips`; it runs on every build that writes a propagated table (none in CI, section 10) |
 | F3 | The width check tested its own source; unseen points sat on refinement centres. | the width check bisects on width at the tabulated height and the unseen points sit at 1/3 and 2/3 of intervals (section 9); `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run` |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | not built yet (requirement 7, the path check) |
 | F5 | ebufn_2 Z floats with its driver off: the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (section 8): `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; ebufn_2 with its bus fixture not built yet (requirement 2) |
 | F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); the manifest check (section 13): `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
-| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue), and since commit 7e6aed2 inv_8 A's four propagated-noise tables there (section 10; no CI time of that sample is given here); `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min; on commit c02e410 (one print a block, samples by index) 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 1064 s wall and 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s), the tt_025C_1v80 validation build 229 s (431 s of CPU), the own checks 7.3 min, the manifest and sign-off 2.5 min |
+| F7 | The CI sample was not fixed and CI ran past its budget. | the CI sample: NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset; a22oi_2 joined it with the cost issue); no propagated-noise table: the planned propagated sample, inv_8 A VL and VH at ss_125C_1v60, was taken out of CI again in commit 78f24f7, since at the pilot's measured cost its two tables cannot fit CI's 45 minutes on 2 cores (section 10, "The pilot"); `make pilot-sample` measures it and signoff/pending `req5-propagated-noise` lists it; `.ci/run` prints the time of `make test`: 29 min 14 s on a clean clone of commit 650aaef under `taskset -c 0,1` with an empty HOME, of which the ss_125C_1v60 build took 728 s (1330 s of ngspice CPU, 22 of its 68 decks the noise tables) and the tt_025C_1v80 validation build 501 s; on commit b243e94, with the same decks and transients, it took 32 min 55 s (1494 s of ngspice CPU in that ss_125C_1v60 build); on commit b235b0e (propagated-noise tables built only on request, none in CI) 33 min 43 s, the ss_125C_1v60 build 746 s wall and 1396 s of ngspice CPU with the same 68 decks and 14895 transients, the tt_025C_1v80 validation build 532 s; on commit bb5bad7 (noise immunity on the unity-gain criterion, one pipe session per table) 66 min 53 s, the ss_125C_1v60 build 2344 s wall and 4372 s of ngspice CPU with 54 decks and sessions and 56121 transients (52225 of them the eight noise tables), the tt_025C_1v80 validation build 539 s: past the plan's 45 and the specification's 60 minutes; on commit 5916a80 (a22oi_2 in the sample, NLDM in pipe pools) 68 min 28 s; on commit c4d36a7 (each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold) 41 min 2 s: pytest 1.8 min, the ss_125C_1v60 build 1366 s wall and 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients), the tt_025C_1v80 validation build 323 s (600 s of CPU), the own checks 8.2 min, the manifest and sign-off 2.7 min; on commit c02e410 (one print a block, samples by index) 32 min 54 s: pytest 1.5 min, the ss_125C_1v60 build 1064 s wall and 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s), the tt_025C_1v80 validation build 229 s (431 s of CPU), the own checks 7.3 min, the manifest and sign-off 2.5 min |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | check runs with `tmax` and `tstop` from the width, and the pre-check on value at the first and last widths (section 9); `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
 | F9 | mux2i_1 S has an inverting and a non-inverting state; one state per input lost half the margins. | states keyed by (input, state) in every deck, senses grouped into separate timing groups; `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); mux2i_1 not built yet, so the test of both S states is not built yet |
 | F10 | The immunity width axis waited for a height that never comes. | the axis ends where successive failing heights are equal on the vdd/1024 grid, and its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 8, R12); `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | not built yet (requirement 6) |
 | F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tests/test_f12_tmax.py` (added with this issue); `tmax` from the edge (section 3); pool from `sched_getaffinity` and `cpu.max` (section 2) |
 | F13 | One deck per immunity entry made model loads dominate. | one deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts (the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients); immunity: one pipe session per table, its models loaded once (section 8), counted in the report |
-| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one pipe session per (arc, noise type, load), each column swept every vdd/32 and bisected, the height axis placed from the measured curves and their continuations, width and load refined by centre checks, counted passes; the pilot built first and alone with its own counts (section 10); `tests/test_propagation.py::test_place_axis_holds_every_truth_point_and_gathers_at_a_bend`, `test_point_ratio_just_inside_and_past_half_the_bound`, `tests/test_immunity.py::test_axis_sweep_finds_the_crossing_of_the_uniform_sweep` (a refinement column swept over the axis finds the uniform sweep's crossing and runs no axis height above it), `tests/test_left_out.py::test_propagated_table_past_the_bound_leaves_the_cell_out` (1.01 and 0.99 of the bound), `tests/test_report_propagation.py::test_pilot_holds_passes_forms_and_first_pilot`; the first pilot, on the withdrawn quantity, still missed after 3 passes (section 10, "The first pilot"); the pilot on this quantity: section 10, "The pilot" |
+| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | one pipe session per (arc, noise type, load), each column swept every vdd/32 and bisected, the height axis placed from the measured curves and their continuations, width and load refined by centre checks, at most 6 counted passes, a column of an earlier pass filled with the axis heights added since before a later pass reads it, the width axis ending per load where the failing height settles or a column repeats the previous width's within half the bound; the pilot built first and alone with its own counts (section 10); `tests/test_propagation.py::test_place_axis_holds_every_truth_point_and_gathers_at_a_bend`, `test_point_ratio_just_inside_and_past_half_the_bound`, `test_build_table_passes_on_a_synthetic_cell` (the passes' bookkeeping end to end, runs stood in), `tests/test_immunity.py::test_axis_sweep_finds_the_crossing_of_the_uniform_sweep` (a refinement column swept over the axis finds the uniform sweep's crossing and runs no axis height above it), `tests/test_left_out.py::test_propagated_table_past_the_bound_leaves_the_cell_out` (1.01 and 0.99 of the bound), `tests/test_report_propagation.py::test_pilot_holds_passes_forms_and_first_pilot`, `test_pilot_tag_names_the_report`; the first pilot, on the withdrawn quantity, still missed after 3 passes (section 10, "The first pilot"); the pilot on this quantity: section 10, "The pilot" |
 | F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | `tests/test_f15_cache.py` (added with this issue) |
 | R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` read from the header, `max_capacitance` from the cell's own transition tables (section 12); `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
 | R2 | The plan's CI estimate was five times too low; model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 2); one run per output edge from the DC operating point, ending at the stop level (section 4); pilot figures kept where the edge-tied `tmax` equals the pilot's (section 3); sessions restarted every 2000 transients (section 2); each deck and session loading the kit's one model section (section 2: 0.3-0.5 s of CPU a load against 8-9 s); a block's commands joined into a few input lines, one `print`, samples taken by index (section 2); the NLDM stop once the input has crossed its threshold (section 4); `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38; the projection for the six cells at both corners with the noise sample: 41.0 minutes of CI on 2 cores from the clean-clone CI of c02e410's own two builds (within the 45-minute budget), 55.7 from the bench's 4-core CI corner (over it; signoff/pending `cost-per-entry-goals` says why the two differ); the CI of the three cells took 32 min 54 s (commit c02e410, F7); `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
-| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain from the same anchor (section 10), `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`, and their own check on its own anchor (section 11), `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); one sweep, both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 8), which no test checks yet |
+| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | the failing height is the first unity-gain point of the pulse transfer characteristic (section 8); `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere), `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; the own checks on the same criterion with their own definitions (section 9), `tests/test_verify_noise.py::test_failing_height_against_own_transients`; the propagated tables continued at unity gain from the same anchor (section 10), `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`, and their own check on its own anchor (section 11), `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); one sweep, both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 8), `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`, `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell` |
 | R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | the largest slope's height where no crossing exists (section 8, with the stated deviation at h = 0); `tests/test_immunity.py::test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd`; the propagated column continued from the largest slope's height with that slope, every entry direct where the slope rises to vdd or falls from 0 (section 10), `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; the check alike (section 11), `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere` |
 | R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | the anchor resolved to vdd/8192 by false position; the width held at W(h_a), the written form (Shepard and Narayanan, §3.2.2); the fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) measured beside it by the pilot, whose report gives each form's width error per pass (section 10, "The pilot"); the gate on the written form's change for one vdd/8192 step of the anchor (at most half the width bound); a continuation out of range a failure, never floored (section 10); stated deviations from the review's fix: the held width written, fixed fit heights instead of the sweep's; `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot` |
 | R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "fails at h" from a sweep from 0 and bisection, a band below the first crossing swept again finer, in the build and the check (sections 8, 9); `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`, `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; the propagated columns by the same sweep every vdd/32, and those the refinement adds over the table's height axis with every vdd/16 added (section 10), `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd`; the propagated check's search is the immunity checks' own (section 11) |
 | R12 | F10 at one step rejected correct tables. | the tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 8); `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
-| R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; full sweeps only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 8; no test of the seeding yet); CI minutes in the closing note of the issue |
+| R13 | Full sweeps for every immunity entry would take CI past its budget. | neighbours' brackets checked at their ends, sweeps only where none holds (section 8); `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_at_vdd_just_inside_and_just_past`; full sweeps only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 8), `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`; no propagated table in CI, since at the pilot's measured cost the planned sample cannot fit CI's 45 minutes on 2 cores (section 10, "The pilot"); CI minutes in the closing note of the issue |
 | R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | the written levels and the report's margins against the check's own deck and finder (section 6); `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` is a MISS line: `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges: `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review: fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_read_case_tables`, `test_main_prints_the_summary_and_a_miss`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`, `test_linear_and_log_continuations_by_hand`, `test_column_above_and_below_the_anchor`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`, the propagated check's limits, `tests/test_verify_prop.py` (`test_peak_limit_edges`, `test_width_limit_edges`, `test_width_under_20_mV_peak_not_checkable`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`) and its width read at its edges, `tests/test_check_prop_edges.py` (`test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_windows_are_counted`); both orders, `tests/test_verify_prop.py::test_worst_picks_the_larger_error_in_both_orders`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_garbled_or_missing_group`, `test_width_of_a_missing_value_or_no_peak`, `test_failed_or_short_run_fails`, `test_column_whose_search_fails_is_named`), `tests/test_verify_prop.py` (`test_missing_group`, `test_garbled_values`, `test_wrong_template_variables`, `test_height_and_width_axes_differ`, `test_negative_width_and_heights_past_vdd`, `test_missing_group_fails_the_whole_check`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666) |
