@@ -546,7 +546,7 @@ class SyntheticSession:
     p0 = 0.0               # the output's departure at h = 0
     quiet_out = VDD
 
-    def __init__(self, runner, label, template, globals_, includes):
+    def __init__(self, runner, label, template, globals_, includes, store=None):
         self.cached, self.starts = 0, 1
 
     def __enter__(self):
@@ -659,17 +659,19 @@ def test_seeded_search_is_taken_as_it_is_and_runs_nothing():
 
 def test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table(monkeypatch):
     """build.noise_and_propagation: the immunity table is built after the propagated one, with
-    the propagated table's searches as its seeds, and the pilot flag reaches the propagated
-    build as compare (the fitted width forms measured)."""
+    the propagated table's searches as its seeds and its sessions' cache store (the same circuit),
+    and the pilot flag reaches the propagated build as compare (the fitted width forms
+    measured)."""
     from types import SimpleNamespace
     from stray_pulse import build, propagation
     seeds = {(0.01, 0.0005): Search(700, 701, runs=40)}
     calls = []
     monkeypatch.setattr(propagation, "build_table", lambda ctx, info, case, slews, loads,
                         compare=False: calls.append(("prop", compare)) or
-                        SimpleNamespace(immunity_seeds=seeds))
+                        SimpleNamespace(immunity_seeds=seeds, store="the columns' store"))
     monkeypatch.setattr(immunity, "build_table", lambda ctx, info, case, slews, loads,
-                        seeds=None: calls.append(("imm", seeds)) or "immunity table")
+                        seeds=None, store=None: calls.append(("imm", seeds, store))
+                        or "immunity table")
     it, pt = build.noise_and_propagation(None, None, None, [0.01], [0.0005], pilot=True)
     assert it == "immunity table" and pt.immunity_seeds is seeds
-    assert calls == [("prop", True), ("imm", seeds)]
+    assert calls == [("prop", True), ("imm", seeds, "the columns' store")]

@@ -522,7 +522,8 @@ def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
     anchor, continued above); every centre, edge and grid column of every pass holds a run at
     every axis height at or below its anchor (an earlier pass's centre or edge filled with the
     heights added since: the check of a later pass reads them), so nothing raises; the seeds
-    for the immunity table are the columns' searches."""
+    for the immunity table are the columns' searches; one session a load, all on the first one's
+    cache store (a store each read the cache file once a load: 14 GB in the pilot)."""
     def measure_peak(ctx, session, case, h, w, load, load_last, width=False):
         P, W = synthetic_cell(w, load)
         return max(P(h), 0.0), 1, W(h)
@@ -530,11 +531,16 @@ def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
     monkeypatch.setattr(immunity, "quiet_check", lambda *a: 0.0)
     monkeypatch.setattr(immunity, "circuit", lambda ctx, cell, case: ({}, {}))
 
+    opened = []
+
     class NoSession:
         starts = 0
 
-        def __init__(self, *a, **k):
-            pass
+        def __init__(self, *a, store=None, **k):
+            # every load's session after the first is handed the first one's store
+            assert store is (opened[0].store if opened else None)
+            self.store = object() if store is None else store
+            opened.append(self)
 
         def close(self):
             pass
@@ -545,6 +551,7 @@ def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
     case = SimpleNamespace(pin="A", noise="VL", state={})
     cell = SimpleNamespace(short="syn", name="synthetic")
     pt = propagation.build_table(ctx, cell, case, [0.01, 0.02], [0.0005, 0.005, 0.05, 0.5])
+    assert len(opened) >= len(pt.height.axes[2]) and pt.store is opened[0].store
     assert pt.passes >= 2 and len(pt.centre_checks) == pt.passes
     ws, hs, ls = pt.height.axes
     assert hs[0] == 0.0 and hs[-1] == pytest.approx(VDD)

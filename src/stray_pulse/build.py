@@ -124,7 +124,8 @@ def noise_and_propagation(ctx: Context, info, case, slews, loads, pilot: bool = 
     the immunity table takes the propagated columns' searches wherever its grid meets them. The
     pilot also measures the fitted width forms (design review R10)."""
     pt = propagation.build_table(ctx, info, case, slews, loads, compare=pilot)
-    it = immunity.build_table(ctx, info, case, slews, loads, seeds=pt.immunity_seeds)
+    it = immunity.build_table(ctx, info, case, slews, loads, seeds=pt.immunity_seeds,
+                              store=pt.store)
     return it, pt
 
 

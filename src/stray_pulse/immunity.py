@@ -834,15 +834,16 @@ def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict
 
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
-                loads: list[float], seeds: dict | None = None) -> ImmunityTable:
+                loads: list[float], seeds: dict | None = None, store=None) -> ImmunityTable:
     """The table; `seeds` are the searches the propagated table's columns made, (w, load) ->
-    Search, taken as they are wherever the table needs that point (design review R8)."""
+    Search, taken as they are wherever the table needs that point (design review R8), and
+    `store` their sessions' cache store (the same circuit: read once, not again)."""
     w0 = min(nldm_slews)
     widths = [w0 * 2 ** i for i in range(WIDTH_DOUBLINGS)]
     loads = list(loads)
     g, inc = circuit(ctx, cell, case)
     with Session(ctx.runner, f"{cell.short} {case.pin} {case.group}", "glitch_circuit.sp", g,
-                 inc) as session:
+                 inc, store=store) as session:
         tb = _Table(ctx, cell, case, loads[-1], session, seeds)
         known, widths, settle = base_grid(tb, widths, loads)
         it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)

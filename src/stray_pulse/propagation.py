@@ -449,6 +449,7 @@ class PropTable:
     step_worst: float = 0.0              # R10's gate: the worst one-step change, of half the bound
     per_entry: float = 0.0               # transients per written entry
     immunity_seeds: dict = field(default_factory=dict)  # (w, load) -> Search, for build_table
+    store: object = None                 # the sessions' cache store, for the immunity table's
     anchors: list = field(default_factory=list)   # per grid column: w, load, h_a, P(h_a), W(h_a), crossing
 
     @property
@@ -477,6 +478,10 @@ class _Build:
         self.ctx, self.cell, self.case, self.load_last = ctx, cell, case, load_last
         self.loads: dict[float, LoadRuns] = {}
         self.sessions: list[Session] = []
+        # one cache store for every load's session (they share the circuit, so its key and its
+        # file): each session reading the file into a store of its own held the whole cache once
+        # per load, 14 GB of memory by the fourth pass of the pilot
+        self.store = None
         self.lock = threading.Lock()
         g, inc = immunity.circuit(ctx, cell, case)
         self.g, self.inc = g, inc
@@ -486,7 +491,8 @@ class _Build:
             if load not in self.loads:
                 s = Session(self.ctx.runner, f"{self.cell.short} {self.case.pin} "
                             f"{GROUPS[self.case.noise][0]} load {load:g}", "glitch_circuit.sp",
-                            self.g, self.inc)
+                            self.g, self.inc, store=self.store)
+                self.store = s.store
                 self.sessions.append(s)
                 self.loads[load] = LoadRuns(self.ctx, self.cell, self.case, load, self.load_last,
                                             s)
@@ -694,6 +700,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         pt.step_worst = max((step_change(c.anchor, c.anchor2, vdd) for c in known.values()
                              if c.anchor is not None and c.anchor2 is not None), default=0.0)
         pt.immunity_seeds = {q: c.search for q, c in known.items()}
+        pt.store = b.store
         pt.anchors = [[c.w, c.load] + ([float(c.anchor.h), float(c.anchor.p), float(c.anchor.w),
                                         bool(c.anchor.crossing)]
                                        if c.anchor is not None else [None, None, None, False])
