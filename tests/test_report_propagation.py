@@ -69,7 +69,7 @@ def test_section_names_each_figure():
     assert row(text, TAB) == [TAB, "0.93", "9", "2", "4321", "7", "144.0", "812"]
     assert (f"- {TAB}, width 0.075 load 0.00275: the continued peak reaches 1.652 V at vdd"
             in text)
-    assert "4321 transients, 7 decks" in text
+    assert "4321 transients run, 7 decks" in text
     assert "988 s of ngspice CPU, 412 s wall on 6 cores" in text
     assert "asks for 34 such tables" in text
     assert "about 9.3 CPU-hours and 146914 transients a corner" in text
@@ -258,3 +258,17 @@ def test_pilot_tag_names_the_report(tmp_path, capsys, tag, pilot, ok):
     else:
         assert rc == 2 and "--pilot-tag" in capsys.readouterr().err
         assert not (tmp_path / "reports").exists() or not any((tmp_path / "reports").iterdir())
+
+
+def test_pilot_paragraph_with_cached_transients():
+    """A pilot run again answers part of its transients from the cache: the paragraph says how
+    many were run and how many came from the cache, and estimates the cold CPU at the CPU per
+    transient of those run: 1000 run in 20 s and 3000 cached give 80 s cold (20 x 4000 / 1000);
+    the full library's target counts all 4000 (34 x 4000 = 136000 transients, 34 x 80 s / 3600 =
+    0.8 CPU-hours)."""
+    res = results()
+    res["pilot"].update({"transients": 1000, "cached_transients": 3000, "ngspice_cpu_s": 20.0})
+    text = "\n".join(report.propagation_section(res, None))
+    assert "1000 transients run and 3000 answered from the cache" in text
+    assert "(4000 in all)" in text and "about 80 s (an estimate)" in text
+    assert "about 0.8 CPU-hours and 136000 transients a corner" in text

@@ -228,6 +228,8 @@ def run_tasks(ctx: Context, runner: Runner, tasks: list) -> tuple[list, dict | N
         after = runner.counts
         pilot = {"table": f"{firsts[0][0].split('__')[1]} {firsts[0][2]}",
                  "transients": after.transients - before.transients,
+                 # transients an earlier run left in the cache (a pilot run again) run no ngspice
+                 "cached_transients": after.cached_transients - before.cached_transients,
                  "decks": after.decks - before.decks,
                  "ngspice_cpu_s": after.ngspice_cpu_s - before.ngspice_cpu_s,
                  "wall_s": time.time() - tp, "ok": done[0][2] is None}

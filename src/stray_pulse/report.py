@@ -458,13 +458,23 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
     pilot = res.get("pilot")
     if pilot:
         n_lib = res["library_propagated_tables"]
+        cached = pilot.get("cached_transients", 0)
+        run, cpu = pilot["transients"], pilot["ngspice_cpu_s"]
+        # a pilot run again takes part of its transients from the cache: a cold build runs
+        # them all, at the CPU per transient of those it ran
+        cold_cpu = cpu * (run + cached) / run if run else 0.0
         L += ["", f"Pilot (design review F14): {pilot['table']} was built first and alone: "
-              f"{pilot['transients']} transients, {pilot['decks']} decks (each one model load), "
-              f"{pilot['ngspice_cpu_s']:.0f} s of ngspice CPU, {pilot['wall_s']:.0f} s wall on "
-              f"{res['counts']['cores']} cores. The manifest (tests/cases/manifest.toml) asks for "
+              f"{run} transients run"
+              + (f" and {cached} answered from the cache of an earlier run of the same columns "
+                 f"({run + cached} in all)" if cached else "")
+              + f", {pilot['decks']} decks (each one model load), {cpu:.0f} s of ngspice CPU, "
+              f"{pilot['wall_s']:.0f} s wall on {res['counts']['cores']} cores"
+              + (f"; cold, at the CPU per transient of those run, about {cold_cpu:.0f} s (an "
+                 "estimate)" if cached else "")
+              + f". The manifest (tests/cases/manifest.toml) asks for "
               f"{n_lib} such tables a corner (each arc, each noise type); at the pilot's cost "
-              f"that is about {n_lib * pilot['ngspice_cpu_s'] / 3600:.1f} CPU-hours and "
-              f"{n_lib * pilot['transients']} transients a corner: the full library's target, "
+              f"that is about {n_lib * (cold_cpu if cached else cpu) / 3600:.1f} CPU-hours and "
+              f"{n_lib * (run + cached)} transients a corner: the full library's target, "
               "an estimate from the pilot, not a measurement."]
     L += ["", "`reports/propagation_curves.py` draws one table's peak and width against input "
           "height, one curve per width at one load, each curve's failing height marked, the "
