@@ -1,6 +1,6 @@
 # stray-pulse ss_125C_1v60
 
-Made by `stray-pulse build ss_125C_1v60` at commit 4683fdb, 2026-12-21 18:42 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
+Made by `stray-pulse build ss_125C_1v60` at commit d74096a, 2026-12-21 21:20 UTC; own checks by `stray-pulse check ss_125C_1v60` (checks run: capacitance, margins, immunity-unseen, immunity-width); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's ss_100C_1v60 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -161,7 +161,7 @@ All tables: 7304 searches, 52942 transients (7.25 per search, the h = 0 runs and
 
 ## Propagated noise (requirement 5)
 
-None in this build: propagated-noise tables are built with `stray-pulse build --propagation`, and no table meets its bound yet (the pilot's report, reports/propagation_pilot_ss_125C_1v60.md; signoff/pending, req5-propagated-noise).
+None in this build: propagated-noise tables are built with `stray-pulse build --propagation` (the pilot's report, reports/propagation_pilot_ss_125C_1v60.md; signoff/pending, req5-propagated-noise).
 
 ## Own checks
 
@@ -181,4 +181,4 @@ Worst of signoff's 70 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 1674 s, wall 942 s, 2 cores.
+decks 46 (cached 0), model loads 46, transients 67998, dc sweeps 36, retried entries 0, ngspice CPU 1050 s, wall 612 s, 2 cores.

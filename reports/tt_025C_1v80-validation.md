@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit 4683fdb, 2026-12-21 18:45 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit d74096a, 2026-12-21 21:22 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -114,4 +114,4 @@ Worst of signoff's 64 delay and slew comparisons at this corner (its own ngspice
 
 ## Build counts
 
-decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 351 s, wall 188 s, 2 cores.
+decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 292 s, wall 156 s, 2 cores.
