@@ -12,9 +12,6 @@ of the resolutions of the unity-gain inputs at the slope's delta (VIL, vdd - VIH
 Cost: 46 tool transients (two model loads) and 6 of the test's own in the first test; 116
 transients (two model loads) and two .dc sweeps in the second. Each search's transients are
 asserted equal to the runner's count."""
-import os
-import subprocess
-
 import numpy as np
 import pytest
 
@@ -26,6 +23,8 @@ from stray_pulse.immunity import STEPS
 from stray_pulse.kit import Kit
 from stray_pulse.pipe import Session
 from stray_pulse.table import Table
+
+from own_vl_deck import vl_waveforms
 
 CELL = "sky130_fd_sc_hd__inv_8"
 W, LOAD = 0.2, 0.05                   # ns, pF: the header's units at this corner
@@ -66,36 +65,12 @@ def tool_search(ctx, s, case, w, load, load_last, known=None):
 
 def own_peaks(ctx, cell, folder, heights):
     """P(h) of the VL case (input quiet at 0, output quiet at vdd) at width W and load LOAD from
-    the test's own batch deck: one transient per height, 0.5 ps steps to 3 ns, the output written
-    out and its minimum read here. Each run must end with the output back within 1% of vdd of its
-    rail, so that its peak lies inside the window."""
-    vdd = ctx.vdd
-    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    (folder / "inv_8.spice").write_text(cell.netlist)
-    t0, w = 50e-12, W * 1e-9
-    lines = ["* inv_8 A: triangle heights for a second simulation of the failing height",
-             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
-             ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
-             "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
-             f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
-             ".control", "set num_threads=1"]
-    for i, h in enumerate(heights):
-        lines += [f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
-                  f"{t0 + 2 * w:.6e} 0 ]",
-                  "tran 0.5p 3n 0 0.5p", f"wrdata run{i}.txt v(y)"]
-    lines += [".endc", ".end"]
-    (folder / "own.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
-                         text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
-    peaks = {}
-    for i, h in enumerate(heights):
-        d = np.loadtxt(folder / f"run{i}.txt")
-        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(3e-9)
-        assert abs(d[-1, 1] - vdd) <= 0.01 * vdd
-        peaks[h] = vdd - d[:, 1].min()
-    return peaks
+    the test's own batch deck (own_vl_deck: one transient per height, 0.5 ps steps to 3 ns, the
+    output written out, each run back within 1% of vdd of its rail by its end), its minimum read
+    here."""
+    runs = vl_waveforms(ctx, cell, folder, heights, W, LOAD, 3e-9,
+                        "triangle heights for a second simulation of the failing height")
+    return {h: ctx.vdd - y.min() for h, (t, y) in runs.items()}
 
 
 def test_failing_height_against_own_deck_and_the_other_noise_type(inv8, tmp_path):

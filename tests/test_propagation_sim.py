@@ -12,8 +12,6 @@ The VH column of the same pin runs beside it, so that VL and VH exchanged fail.
 
 Cost: two columns of the tool (43 transients for VL with its fill run, 42 for VH with its, when
 written; two model loads; at most 120 asserted) and 3 transients of the test's own deck."""
-import os
-import subprocess
 
 import numpy as np
 import pytest
@@ -25,6 +23,8 @@ from stray_pulse.deck import Runner
 from stray_pulse.kit import Kit
 from stray_pulse.pipe import Session
 from stray_pulse.propagation import LoadRuns, hkey
+
+from own_vl_deck import vl_waveforms
 
 CELL = "sky130_fd_sc_hd__inv_8"
 W, LOAD = 0.32, 0.05                  # ns, pF: the header's units at this corner
@@ -64,35 +64,15 @@ def columns(tmp_path_factory):
 
 def own_runs(ctx, cell, folder, heights):
     """The VL case (input quiet at 0, output quiet at vdd) at W and LOAD from the test's own
-    batch deck: one transient per height, 0.5 ps steps to 4 ns, the output written out. Returns
-    h -> (P, W): P = vdd - min v(y); W from the first crossing of vdd - P/2 downwards to the last
-    one back, each linearly interpolated. Each run must end within 1% of vdd of the rail."""
+    batch deck (own_vl_deck: one transient per height, 0.5 ps steps to 4 ns, the output written
+    out, each run back within 1% of vdd of its rail by its end). Returns h -> (P, W): P = vdd -
+    min v(y); W from the first crossing of vdd - P/2 downwards to the last one back, each
+    linearly interpolated here."""
     vdd = ctx.vdd
-    assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    (folder / "inv_8.spice").write_text(cell.netlist)
-    t0, w = 50e-12, W * 1e-9
-    lines = ["* inv_8 A: triangles for a second simulation of the propagated peak and width",
-             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
-             ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
-             "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
-             f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
-             ".control", "set num_threads=1"]
-    for i, h in enumerate(heights):
-        lines += [f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
-                  f"{t0 + 2 * w:.6e} 0 ]",
-                  f"tran 0.5p {T_END:g} 0 0.5p", f"wrdata run{i}.txt v(y)"]
-    lines += [".endc", ".end"]
-    (folder / "own.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
-                         text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
     got = {}
-    for i, h in enumerate(heights):
-        d = np.loadtxt(folder / f"run{i}.txt")
-        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(T_END)
-        t, y = d[:, 0], d[:, 1]
-        assert abs(y[-1] - vdd) <= 0.01 * vdd
+    runs = vl_waveforms(ctx, cell, folder, heights, W, LOAD, T_END,
+                        "triangles for a second simulation of the propagated peak and width")
+    for h, (t, y) in runs.items():
         p = vdd - y.min()
         half = vdd - p / 2
         inside = np.nonzero(y < half)[0]
