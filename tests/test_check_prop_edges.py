@@ -263,7 +263,7 @@ GARBLES = [
      "propagated_noise_height_low: a table value is not a finite number"),
     ("no propagated group", lambda t: _cut(t, "                propagated_noise_height_high (",
                                            "                related_pin"),
-     "0 propagated_noise_height_low groups, not one"),
+     "no propagated_noise tables"),
     ("a file cut short", lambda t: t[:len(t) // 2], "does not parse as Liberty"),
 ]
 

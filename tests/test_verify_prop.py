@@ -595,8 +595,22 @@ def test_missing_group(tmp_path):
     b = text.index("                propagated_noise_height_low (")
     p = tmp_path / "no_width_high.lib"
     p.write_text(text[:a] + text[b:])
-    with pytest.raises(CheckError, match="0 propagated_noise_width_high groups"):
+    with pytest.raises(CheckError, match="propagated_noise_height_high without "
+                                         "propagated_noise_width_high"):
         _read(p)
+
+
+def test_one_noise_type_written_is_read_alone(tmp_path):
+    """A build asked for one noise type (--propagation inv_8:A:VL) writes only the _low pair:
+    the reader takes that pair and judges nothing of the _high one, which is the manifest's to
+    count; with the _high pair's groups cut out the case Liberty gives one table pair, VL."""
+    text = PROP_LIB.read_text()
+    a = text.index("                propagated_noise_height_high (")
+    b = text.index("                propagated_noise_height_low (")
+    p = tmp_path / "low_only.lib"
+    p.write_text(text[:a] + text[b:])
+    _, tables = _read(p)
+    assert [(t.arc.pin, t.arc.noise) for t in tables] == [("A", "VL")]
 
 
 def test_garbled_values(tmp_path):
@@ -643,14 +657,15 @@ def test_negative_width_and_heights_past_vdd(tmp_path):
 
 
 def test_missing_group_fails_the_whole_check(model, tmp_path):
-    """The check on a Liberty lacking propagated_noise_width_low fails with a CheckError, before
-    any run."""
+    """The check on a Liberty holding propagated_noise_height_low without
+    propagated_noise_width_low fails with a CheckError, before any run."""
     text = model_lib()
     a = text.index("                propagated_noise_width_low (")
     b = text.index("                related_pin")
     p = tmp_path / "lacking.lib"
     p.write_text(text[:a] + text[b:])
-    with pytest.raises(CheckError, match="0 propagated_noise_width_low groups, not one"):
+    with pytest.raises(CheckError, match="propagated_noise_height_low without "
+                                         "propagated_noise_width_low"):
         cp.check_propagated_unseen(p, model.kit, model.corner, model.runner, CLASSES)
     assert model.opened == []
 

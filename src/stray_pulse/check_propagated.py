@@ -239,13 +239,15 @@ def _prop_sane(pt: PropTable, label: str) -> None:
 
 
 def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
-    """Every pair of propagated tables of the written Liberty, with its arc and units. Every
-    timing group (a three_state_disable group may hold none, as for noise_immunity) must hold
-    propagated_noise_height_low, _width_low, _height_high and _width_high, each once, on a
+    """Every pair of propagated tables of the written Liberty, with its arc and units. A build
+    writes the pairs asked for (stray-pulse build --propagation names arcs and noise types), and
+    which ones a corner must hold is the manifest's check; here a timing group holds, per noise
+    type, both propagated_noise_height_<t> and _width_<t>, each once, or neither. Each pair on a
     propagation_lut_template with variables (input_noise_width, input_noise_height,
     total_output_net_capacitance); axes strictly increasing, index_2 from 0; values finite,
-    heights in [0, vdd], widths not negative; a noise type's height and width on the same axes.
-    Anything else, and a file that does not parse, is a CheckError naming cell, pin and group."""
+    heights in [0, vdd], widths not negative; height and width on the same axes. A pair half
+    written, anything else, a file with no pair at all and a file that does not parse are a
+    CheckError naming cell, pin and group."""
     try:
         lib = read(lib_path)
     except LibertyError as exc:
@@ -254,10 +256,16 @@ def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
     classes = load_noise_classes(classes_path)
     out = []
     held = tuple(g for pair in PROP_GROUPS.values() for g in pair)
-    for tg, arcs in noise_arcs(lib, lib_path, classes, held):
+    for tg, arcs in noise_arcs(lib, lib_path, classes, held, bare=[]):
         for noise, (g_h, g_w) in PROP_GROUPS.items():
             a = arcs[noise]
             label = f"{a.cell} {a.pin}->{a.output}"
+            there = [g for g in (g_h, g_w) if tg.get_groups(g)]
+            if not there:
+                continue                      # this pair was not asked for
+            if len(there) == 1:
+                missing = g_w if there == [g_h] else g_h
+                raise CheckError(f"{label}: {there[0]} without {missing}")
             pt = PropTable(a, _prop_table(lib, tg, g_h, label), _prop_table(lib, tg, g_w, label),
                            units)
             _prop_sane(pt, label)
