@@ -95,6 +95,9 @@ def main(argv=None) -> int:
     ap.add_argument("out")
     ap.add_argument("--table", default="a21oi_1:A1:VL", help="CELL:PIN:VL or CELL:PIN:VH")
     ap.add_argument("--load", type=float, default=None, help="one of the table's loads")
+    ap.add_argument("--curves", type=int, default=10,
+                    help="at most this many widths, spread over the width axis (every width "
+                         "with 0)")
     a = ap.parse_args(argv)
     try:
         res = json.loads(Path(a.results).read_text())
@@ -106,6 +109,12 @@ def main(argv=None) -> int:
             raise CurveError(f"load {a.load:g} is none of the table's loads "
                              f"{', '.join(f'{x:g}' for x in loads)}")
         cs = curves(t, j, scale)
+        if a.curves < 0:
+            raise CurveError(f"--curves {a.curves}: give 0 or more")
+        if a.curves and len(cs) > a.curves:
+            # evenly over the axis' index, so both ends are drawn
+            cs = [cs[round(i * (len(cs) - 1) / (a.curves - 1))] for i in range(a.curves)] \
+                if a.curves > 1 else cs[:1]
     except (OSError, ValueError, KeyError, TypeError, IndexError) as exc:
         print(f"propagation_curves: {a.results}: cannot draw {a.table}: "
               f"{type(exc).__name__}: {exc}", file=sys.stderr)
@@ -132,6 +141,8 @@ def main(argv=None) -> int:
                    f"{res['corner']}\nsolid: direct runs; dashed: continued above h_a (dot),"
                    f"\nwidth {t['width_continuation']}; open dot: no unity-gain point, h_a at "
                    f"the largest slope", fontsize=8)
+    ax_w.set_yscale("symlog", linthresh=min((min((v for c in cs for v in c["wd"] if v > 0),
+                                                  default=1.0)), 1.0))
     ax_p.legend(fontsize=6, ncol=2, title="input width", title_fontsize=7)
     fig.tight_layout()
     fig.savefig(a.out)

@@ -218,8 +218,9 @@ def test_curves_split_at_the_anchor():
 
 def test_curves_script_writes_png(tmp_path):
     """The script draws the fixture's table at its second load and writes a PNG (matplotlib
-    must be installed: this test fails without it); a load not in the table and a results.json
-    without anchors exit 2 with a reason."""
+    must be installed: this test fails without it), also with --curves 2 (two widths of the
+    axis); a load not in the table, a results.json without anchors and --curves -1 exit 2 with
+    a reason."""
     out = tmp_path / "c.png"
     r = subprocess.run([sys.executable, str(CURVES), str(CASE), str(out), "--table",
                         "a21oi_1:A1:VL", "--load", "0.005"], capture_output=True, text=True)
@@ -235,7 +236,14 @@ def test_curves_script_writes_png(tmp_path):
     r = subprocess.run([sys.executable, str(CURVES), str(bad), str(tmp_path / "y.png")],
                        capture_output=True, text=True)
     assert r.returncode == 2 and "anchors" in r.stderr
+    r = subprocess.run([sys.executable, str(CURVES), str(CASE), str(tmp_path / "z.png"),
+                        "--curves", "-1"], capture_output=True, text=True)
+    assert r.returncode == 2 and "--curves -1" in r.stderr
+    r = subprocess.run([sys.executable, str(CURVES), str(CASE), str(tmp_path / "two.png"),
+                        "--curves", "2"], capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
     assert not (tmp_path / "x.png").exists() and not (tmp_path / "y.png").exists()
+    assert not (tmp_path / "z.png").exists()
 
 
 @pytest.mark.parametrize("tag, pilot, ok", [("inv_8", True, True), ("inv 8", True, False),
