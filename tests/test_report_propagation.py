@@ -280,3 +280,13 @@ def test_pilot_paragraph_with_cached_transients():
     assert "1000 transients run and 3000 answered from the cache" in text
     assert "(4000 in all)" in text and "about 80 s (an estimate)" in text
     assert "about 0.8 CPU-hours and 136000 transients a corner" in text
+
+
+def test_pilot_report_beside_the_first_with_cached_transients():
+    """The table beside the first pilot counts all the pilot's transients, run and cached
+    (1000 + 3000), and its CPU as the cold estimate (20 s x 4000 / 1000 = 80 s)."""
+    res = results()
+    res["pilot"].update({"transients": 1000, "cached_transients": 3000, "ngspice_cpu_s": 20.0})
+    text = report.render_pilot(res)
+    assert "| transients | 169241 | 4000 (1000 run, 3000 from the cache) |" in text
+    assert "| ngspice CPU (s) | 5098 | 80 (an estimate from the 20 s of those run) |" in text

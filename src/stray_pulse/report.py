@@ -608,8 +608,16 @@ def render_pilot(res: dict) -> str:
     pilot = res.get("pilot")
     last = p["centre_checks"][-1] if p["centre_checks"] else {}
     m = last.get("missed_points")
-    runs, cpu = ((pilot["transients"], f"{pilot['ngspice_cpu_s']:.0f}") if pilot else
-                 (p["runs"], "not counted (no pilot in results.json)"))
+    if pilot and pilot.get("cached_transients"):
+        # part answered from an earlier run's cache: all of them, and the cold CPU estimated
+        c, n = pilot["cached_transients"], pilot["transients"]
+        runs = f"{n + c} ({n} run, {c} from the cache)"
+        cpu = (f"{pilot['ngspice_cpu_s'] * (n + c) / n:.0f} (an estimate from the "
+               f"{pilot['ngspice_cpu_s']:.0f} s of those run)")
+    elif pilot:
+        runs, cpu = pilot["transients"], f"{pilot['ngspice_cpu_s']:.0f}"
+    else:
+        runs, cpu = p["runs"], "not counted (no pilot in results.json)"
     L += ["", f"| | first pilot (S1, clipped peak) | this build, {_table_name(cell, p)} |",
           "|---|---|---|",
           f"| quantity | peak clipped at the output threshold's departure | continued at unity "

@@ -70,7 +70,7 @@ The first pilot built the same table, a21oi_1 A1 propagated_noise_height_low at 
 | quantity | peak clipped at the output threshold's departure | continued at unity gain, width held |
 | centre passes | 3 | 6 |
 | grid (w x h x load) | 33x93x25 | 61x26x44 |
-| transients | 169241 | 265597 |
-| ngspice CPU (s) | 5098 | 3614 |
+| transients | 169241 | 425471 (265597 run, 159874 from the cache) |
+| ngspice CPU (s) | 5098 | 5789 (an estimate from the 3614 s of those run) |
 | worst centre (of the bound) | 1.42 | 0.49 |
 | centre points past the bound (last pass) | 68 of 71424 (a probe of that run's cache) | 0 of 67080 |
