@@ -670,7 +670,41 @@ not written. Those figures led to design review R8.
 
 ### The pilot
 
-PILOT FIGURES: to be written by the lead from the committed pilot report
+The pilot on the continued quantity, reports/propagation_pilot_ss_125C_1v60.md (`make pilot`;
+curves in reports/propagation_a21oi_1_ss_125C_1v60.png): `stray-pulse build ss_125C_1v60
+--cells a21oi_1 --propagation a21oi_1:A1:VL` at commit a77cbcb, on 5 cores (taskset), with the
+cache of earlier runs of the same table at commits e71a766 to 4ebe69f (one ended at its then 3
+passes; the others were stopped before their end by two faults, of the passes' bookkeeping and
+of memory, mended in d74096a and 4ebe69f, or by a restart); the cache keeps their transients.
+
+- The table, a21oi_1 A1 `propagated_noise_height_low` and `_width_low`, was written: 6 centre
+  passes on grids of 17x22x7, 29x22x12, 40x25x21, 52x26x33, 59x26x43 and 61x26x44 (widths x
+  heights x loads); worst centre 4.03, 2.64, 1.60, 0.87, 0.56 and 0.49 of the bound; centre
+  points past the bound itself 100, 25, 6, 0, 0, 0; in the last pass no cell missed half the
+  bound. From the third pass on every miss was a width at or just below a front, where the
+  output's width at half its peak has a narrow bump before it falls (the stage lingers near its
+  unity-gain point); the continued peak met half the bound everywhere from the third pass on.
+  The error fell about as the square root of the columns run (4.03 at 147 columns, 1.60 at 924),
+  so passes, not a finer first grid, carry the cost; the propagated width axis ended at 655 ns
+  (the columns repeating, `columns_settled`), where the immunity table's ran to 10486 ns.
+- Cost: 6493 columns; 425471 transients in all (265597 run in 3614 s of ngspice CPU and 947 s
+  wall on 5 cores, 159874 answered from the cache); cold, at the CPU per transient of those
+  run, about 5790 s, 1.6 CPU-hours (an estimate); 6.1 transients per written entry of the
+  69784-entry table; the arc's immunity table took 1040 of its entries from the columns' searches
+  and made 191 searches of its own. At that cost the manifest's 34 tables a corner would take
+  about 55 CPU-hours (an estimate, not a measurement).
+- Width forms (R10), worst width error above the fronts at the last pass: held (written) 0.49
+  of the bound, ln W linear 3.27, W linear no table (its width reached 0 below vdd at 932 of the
+  6493 columns).
+- R10's gate: the held width moved at most 0.02 of half the width bound for one vdd/8192 step of
+  the anchor.
+- Own check on the written table (`stray-pulse check ss_125C_1v60 --checks propagated-unseen`
+  in that run's folder, at commit bb77b4a, which reads the pairs a build wrote): PASS, 113
+  figures (68 peaks, 45 widths judged, 23 widths not checkable under a 20 mV peak), 40 of the
+  judged points above their fronts; worst peak 3.3 mV (0.16 of its limit), worst width 0.252 ns
+  at 136.5 ns (0.30 of its limit); 2628 transients. The check is not in CI (below).
+
+The planned CI sample, inv_8 A VL and VH (`make pilot-sample`): SAMPLE FIGURES.
 
 ## 11. Own check of the propagated-noise tables
 
