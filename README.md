@@ -5,7 +5,7 @@ capacitance and transfer curves; sessions in pipe mode for the NLDM runs, a pool
 models loaded once per worker, and one per noise table, whose searches pick each run from the last;
 every deck and session loads the kit's one model section it needs, docs/method.md section 2),
 re-characterises cells at a requested corner, and writes Liberty NLDM timing, pin capacitances,
-design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low` at the first unity-gain point of the pulse transfer characteristic; the propagated-noise tables are built on request and none meets its bound yet) by Shepard and Narayanan's
+design rules (max_transition, max_capacitance), DC noise levels and noise tables (`noise_immunity_high/low` at the first unity-gain point of the pulse transfer characteristic; the propagated-noise tables, continued at unity gain above the failing height, are built on request, none in CI: the pilot table a21oi_1 A1 VL meets its bound after 6 centre passes, docs/method.md section 10) by Shepard and Narayanan's
 noise-stability analysis ("Noise in Deep Submicron Digital Design", 1996). The method as built is in docs/method.md; what is not built
 yet is listed, row by row, in signoff/pending.
 
@@ -23,7 +23,8 @@ whether each named one is missing. `--no-noise` builds NLDM, capacitances and ma
 CI's validation build). `--cells` takes the short names (`inv_8 a21oi_1`) or the full ones
 (`sky130_fd_sc_hd__inv_8`). `--propagation [[CELL:]PIN:VL|VH ...]` also builds propagated-noise
 tables (all inputs with no argument); the first is the pilot, and `stray-pulse report --pilot
-CORNER` writes its report. `stray-pulse check CORNER` runs the own checks on a written Liberty
+CORNER` writes its report (`make pilot`, `make pilot-sample`: the pilots of a21oi_1 A1 VL and of
+inv_8 A VL and VH; each overwrites the corner's build). `stray-pulse check CORNER` runs the own checks on a written Liberty
 (on a corner not built yet it names the build command and exits 2; the propagated-noise check
 runs where the build wrote such tables, and says when it does not);
 `stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
