@@ -99,9 +99,9 @@ reports:
 	$(SP) report --validate $(VALIDATE)
 
 # The propagated-noise pilot (design review F14): a build of one table alone, its report and
-# curves; about 1.4 CPU-hours (the method document, Propagated noise), not part of CI. The build
-# exits non-zero while the table misses its bound (its cell left out); the report is written
-# either way.
+# curves; about 1.6 CPU-hours cold (the method document, Propagated noise, The pilot), not part
+# of CI. The build exits non-zero where the table misses its bound (its cell left out); the
+# report is written either way.
 pilot: venv tools
 	-$(SP) build $(CORNER) --cells a21oi_1 --propagation a21oi_1:A1:VL
 	$(SP) report --pilot $(CORNER)
