@@ -704,7 +704,34 @@ of memory, mended in d74096a and 4ebe69f, or by a restart); the cache keeps thei
   judged points above their fronts; worst peak 3.3 mV (0.16 of its limit), worst width 0.252 ns
   at 136.5 ns (0.30 of its limit); 2628 transients. The check is not in CI (below).
 
-The planned CI sample, inv_8 A VL and VH (`make pilot-sample`): SAMPLE FIGURES.
+The planned CI sample, inv_8 A VL and VH at ss_125C_1v60 (design review R13; `make
+pilot-sample`), reports/propagation_pilot_inv_8_ss_125C_1v60.md and
+reports/propagation_inv_8_ss_125C_1v60.png: `stray-pulse build ss_125C_1v60 --cells inv_8
+--propagation inv_8:A:VL inv_8:A:VH` at commit bb77b4a on 8 cores, VL with the cache of earlier
+stopped runs of it (as above), VH cold.
+
+- Both tables written after 6 centre passes each, worst centre 0.50 of the bound: VL on
+  73x32x59 (worst 5.02, 3.00, 1.81, 1.06, 0.67, 0.50 by pass), VH on 80x25x60 (4.32, 2.82,
+  1.85, 0.98, 0.66, 0.50); the widths end at 1311 ns (VL) and 328 ns (VH).
+- Cost: VL 10603 columns and 564167 transients (cold about 10950 s of ngspice CPU, an estimate
+  from the 197911 run in 3838 s); VH 11746 columns and 457016 transients, all run, 8723 s of
+  ngspice CPU (19 ms a transient) and 1421 s wall on 8 cores; about 46 transients a column. The
+  two immunity tables took 1011 and 324 entries from the columns' searches and made 86 and 56
+  searches of their own. Width forms at VL's last pass: held 0.48 of the bound, ln W linear
+  10.2, W linear no table (3572 columns out of range). R10's gate: 0.04 (VL) and 0.06 (VH) of
+  half the width bound.
+- Own check (`stray-pulse check ss_125C_1v60 --checks propagated-unseen` in that run's folder,
+  commit bb77b4a): PASS, 277 figures (167 peaks and 110 widths judged, 57 widths not
+  checkable), 100 of the judged points above their fronts; worst peak 3.3 mV (0.16 of its
+  limit), worst width 6.8 ps at 2.99 ns, 0.92 V, 1.5 fF (0.47 of its limit, above the front,
+  held width); 5556 transients, 18 s wall on 8 cores.
+- Why CI does not carry them: the two tables take about 19700 s of ngspice CPU cold (5.5
+  CPU-hours), about 2.7 hours on CI's 2 cores, against the 26 minutes that `make test` leaves
+  of its 45 (it took 19 min 14 s without them on a clean clone of d74096a under `taskset -c
+  0,1`). Where the time goes: 22349 columns of about 46 transients each at about 19 ms of
+  ngspice CPU a transient; the columns come from the passes, since the width at half the peak
+  bumps just below each front and a tensor grid refines every width and load line that a front
+  crosses. The gate is not eased: the sample stands on signoff/pending with these figures.
 
 ## 11. Own check of the propagated-noise tables
 
