@@ -290,3 +290,12 @@ def test_pilot_report_beside_the_first_with_cached_transients():
     text = report.render_pilot(res)
     assert "| transients | 169241 | 4000 (1000 run, 3000 from the cache) |" in text
     assert "| ngspice CPU (s) | 5098 | 80 (an estimate from the 20 s of those run) |" in text
+
+
+def test_r10_gate_with_no_column_continued():
+    """A table none of whose columns has a unity-gain point or an interior largest slope has no
+    continuation and no R10 figure: the section says so rather than a gate of 0."""
+    res = results()
+    res["cells"]["sky130_fd_sc_hd__a21oi_1"]["propagation"][0]["step_worst"] = None
+    text = "\n".join(report.propagation_section(res, None))
+    assert "| no column continued |" in text

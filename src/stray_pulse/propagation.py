@@ -446,7 +446,8 @@ class PropTable:
     seconds: float = 0.0
     fronts: int = 0                      # grid columns with a unity-gain point within the rails
     failures: list[str] = field(default_factory=list)   # continuations out of range or gate
-    step_worst: float = 0.0              # R10's gate: the worst one-step change, of half the bound
+    # R10's gate: the worst one-step change, of half the bound; None where no column is continued
+    step_worst: float | None = None
     per_entry: float = 0.0               # transients per written entry
     immunity_seeds: dict = field(default_factory=dict)  # (w, load) -> Search, for build_table
     store: object = None                 # the sessions' cache store, for the immunity table's
@@ -697,8 +698,9 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         pt.fronts = sum(1 for c in grid_cols if c.anchor is not None and c.anchor.crossing)
         pt.failures = [f"width {c.w:g} load {c.load:g}: {c.failure}" for c in known.values()
                        if c.failure]
-        pt.step_worst = max((step_change(c.anchor, c.anchor2, vdd) for c in known.values()
-                             if c.anchor is not None and c.anchor2 is not None), default=0.0)
+        steps = [step_change(c.anchor, c.anchor2, vdd) for c in known.values()
+                 if c.anchor is not None and c.anchor2 is not None]
+        pt.step_worst = max(steps) if steps else None
         pt.immunity_seeds = {q: c.search for q, c in known.items()}
         pt.store = b.store
         pt.anchors = [[c.w, c.load] + ([float(c.anchor.h), float(c.anchor.p), float(c.anchor.w),

@@ -435,7 +435,9 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
                  f"{p['passes']} | {k.get('missed', '-')} of {k.get('centres', '-')} | "
                  f"{p['worst_centre_ratio']:.2f} | "
                  f"{past_half(m) if m else '-'} of {m['points'] if m else '-'} | "
-                 f"{m['past the bound'] if m else '-'} | {p['step_worst']:.2f} | "
+                 f"{m['past the bound'] if m else '-'} | "
+                 + ("no column continued" if p["step_worst"] is None
+                    else f"{p['step_worst']:.2f}") + " | "
                  + " | ".join(form_cell(k, f) for f in FORMS) + " |")
     L += ["", "Where each table's worst centre point lies (last pass):", ""]
     L += [f"- {_table_name(cell, p)}: "
