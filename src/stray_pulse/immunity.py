@@ -602,7 +602,7 @@ def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: fl
             if wd is not None and (wd > 0.0 or ended):
                 return p, n, wd
             continue
-        if back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd:
+        if ended:
             return p, n
     if width:
         raise SearchError(f"height {h:.5g} V: output {v['vend']:.4g} V at the end of a window "
