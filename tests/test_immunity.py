@@ -547,7 +547,7 @@ class SyntheticSession:
     quiet_out = VDD
 
     def __init__(self, runner, label, template, globals_, includes, store=None):
-        self.cached, self.starts = 0, 1
+        self.cached, self.starts, self.cpu_s = 0, 1, 0.0
 
     def __enter__(self):
         return self

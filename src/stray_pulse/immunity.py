@@ -661,6 +661,9 @@ class ImmunityTable:
     notes: dict[str, list[str]] = field(default_factory=dict)   # "w load" -> notes, sweeps only
     cached_runs: int = 0
     seeded: int = 0                  # entries taken from the propagated table's columns
+    stopped: str = ""                # what ended the passes: "converged", "count", "no centre"
+    cpu_s: float = 0.0               # ngspice CPU of this table's session
+    points: list = field(default_factory=list)  # every entry searched: [w, load, V, clipped]
 
 
 def height(ctx: Context, s: Search) -> float:
@@ -833,6 +836,65 @@ def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict
     return known, widths, settle
 
 
+def clip_distance(known: dict, w: float, l_lo: float, l_hi: float) -> float | None:
+    """The distance in width from w to the nearest known entry with no unity-gain point within
+    the rails at a load of the cell [l_lo, l_hi]; None where there is none."""
+    d = [abs(w2 - w) for (w2, l2), s in known.items() if s.clipped and l_lo <= l2 <= l_hi]
+    return min(d) if d else None
+
+
+WORST_KEPT = 5               # centre records kept per pass, worst first
+
+
+def worst_centres(recs: list[dict]) -> list[dict]:
+    """The pass's worst centre records, worst first (ties: the narrower width, then the lighter
+    load). A record without its ratio is garbled and fails."""
+    if not recs:
+        raise ValueError("no centre records to judge")
+    for r in recs:
+        x = r.get("ratio_of_half_bound")
+        if not isinstance(x, (int, float)) or x != x or x < 0:
+            raise ValueError(f"garbled centre record: {r!r}")
+    return sorted(recs, key=lambda r: (-r["ratio_of_half_bound"], r["width"], r["load"]))[
+        :WORST_KEPT]
+
+
+def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: list[float],
+          misses: list) -> tuple[set, set, dict]:
+    """Which axis a missed cell splits (as the NLDM refinement does): the midpoints of its
+    edges are run, two along each axis, and the axis whose one-dimensional interpolation misses
+    half the bound there gains its midpoint; both where both miss or neither does (the miss is
+    in the cross term). The edge midpoints lie on the new lines, so a split axis runs none of
+    them twice. Returns the widths and loads added and, per cell (a, b), the axis it split."""
+    add_w, add_l, how = set(), set(), {}
+    for c, a, b in misses:
+        along_w = [(c[0], loads[b]), (c[0], loads[b + 1])]
+        along_l = [(widths[a], c[1]), (widths[a + 1], c[1])]
+        for q in along_w + along_l:
+            if q not in known:
+                known[q] = tb.search(q[0], q[1], known)
+
+        def edge_ratio(qs, lin):
+            return max(centre_error(ctx, lin(q), known[q], known[q].clipped or any(
+                s.clipped for s in ends)) for q, ends in qs)
+        w_ends = [[known[(widths[a], l)], known[(widths[a + 1], l)]]
+                  for l in (loads[b], loads[b + 1])]
+        l_ends = [[known[(w, loads[b])], known[(w, loads[b + 1])]]
+                  for w in (widths[a], widths[a + 1])]
+        r_w = edge_ratio(zip(along_w, w_ends), lambda q: (
+            height(ctx, known[(widths[a], q[1])]) + height(ctx, known[(widths[a + 1], q[1])])) / 2)
+        r_l = edge_ratio(zip(along_l, l_ends), lambda q: (
+            height(ctx, known[(q[0], loads[b])]) + height(ctx, known[(q[0], loads[b + 1])])) / 2)
+        sw = r_w > 1.0 or (r_w <= 1.0 and r_l <= 1.0)
+        sl = r_l > 1.0 or (r_w <= 1.0 and r_l <= 1.0)
+        if sw:
+            add_w.add(c[0])
+        if sl:
+            add_l.add(c[1])
+        how[(a, b)] = "both" if sw and sl else "width" if sw else "load"
+    return add_w, add_l, how
+
+
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
                 loads: list[float], seeds: dict | None = None, store=None) -> ImmunityTable:
     """The table; `seeds` are the searches the propagated table's columns made, (w, load) ->
@@ -848,6 +910,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         known, widths, settle = base_grid(tb, widths, loads)
         it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)
         # centre checks, a counted number of passes
+        it.stopped = "no centre"
         for p in range(1, MAX_PASSES + 1):
             centres = {}
             for a in range(len(widths) - 1):
@@ -856,54 +919,42 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                     if c not in known:
                         centres[c] = (a, b)
             if not centres:
+                it.stopped = "no centre"
                 break
             got = {}
             for c in centres:
                 got[c] = tb.search(c[0], c[1], {**known, **got})
             known.update(got)
             tab = _table(ctx, known, widths, loads)
-            worst, add_w, add_l, misses = None, set(), set(), []
+            recs, misses = [], []
             for c, (a, b) in centres.items():
                 corners = [known[(widths[a + x], loads[b + y])] for x in (0, 1) for y in (0, 1)]
                 r = centre_error(ctx, tab(*c), got[c], any(s.clipped for s in corners))
-                rec = {"width": c[0], "load": c[1], "table": tab(*c),
-                       "direct": height(ctx, got[c]), "ratio_of_half_bound": r}
-                if worst is None or r > worst["ratio_of_half_bound"]:
-                    worst = rec
+                recs.append({"width": c[0], "load": c[1], "table": tab(*c),
+                             "direct": height(ctx, got[c]), "ratio_of_half_bound": r,
+                             "clip_distance": clip_distance(known, c[0], loads[b], loads[b + 1]),
+                             "cell": [a, b]})
                 if r > 1.0:
                     misses.append((c, a, b))
-            it.centre_checks.append({"pass": p, "centres": len(centres), **(worst or {})})
+            top = worst_centres(recs)
+            worst = top[0]
+            rec = {"pass": p, "widths": len(widths), "loads": len(loads),
+                   "centres": len(centres), "missed": len(misses),
+                   **{k: v for k, v in worst.items() if k != "cell"}, "worst_points": top}
+            it.centre_checks.append(rec)
             it.passes = p
-            it.worst_centre_ratio = worst["ratio_of_half_bound"] / 2 if worst else 0.0
-            if not misses or p == MAX_PASSES:
+            it.worst_centre_ratio = worst["ratio_of_half_bound"] / 2
+            if not misses:
+                it.stopped = "converged"
                 break
-            # Which axis a missed cell splits (as the NLDM refinement does): the midpoints of its
-            # edges are run, two along each axis, and the axis whose one-dimensional
-            # interpolation misses half the bound there gains its midpoint; both where both miss
-            # or neither does (the miss is in the cross term). The edge midpoints lie on the new
-            # lines, so a split axis runs none of them twice.
-            for c, a, b in misses:
-                along_w = [(c[0], loads[b]), (c[0], loads[b + 1])]
-                along_l = [(widths[a], c[1]), (widths[a + 1], c[1])]
-                for q in along_w + along_l:
-                    if q not in known:
-                        known[q] = tb.search(q[0], q[1], known)
-
-                def edge_ratio(qs, lin):
-                    return max(centre_error(ctx, lin(q), known[q], known[q].clipped or any(
-                        s.clipped for s in ends)) for q, ends in qs)
-                w_ends = [[known[(widths[a], l)], known[(widths[a + 1], l)]]
-                          for l in (loads[b], loads[b + 1])]
-                l_ends = [[known[(w, loads[b])], known[(w, loads[b + 1])]]
-                          for w in (widths[a], widths[a + 1])]
-                r_w = edge_ratio(zip(along_w, w_ends), lambda q: (
-                    height(ctx, known[(widths[a], q[1])]) + height(ctx, known[(widths[a + 1], q[1])])) / 2)
-                r_l = edge_ratio(zip(along_l, l_ends), lambda q: (
-                    height(ctx, known[(q[0], loads[b])]) + height(ctx, known[(q[0], loads[b + 1])])) / 2)
-                if r_w > 1.0 or (r_w <= 1.0 and r_l <= 1.0):
-                    add_w.add(c[0])
-                if r_l > 1.0 or (r_w <= 1.0 and r_l <= 1.0):
-                    add_l.add(c[1])
+            if p == MAX_PASSES:
+                it.stopped = "count"
+                break
+            add_w, add_l, how = split(ctx, tb, known, widths, loads, misses)
+            for t in top:
+                t["split"] = how.get(tuple(t["cell"]))
+            rec["split"] = top[0]["split"]
+            rec["added_widths"], rec["added_loads"] = len(add_w), len(add_l)
             widths = sorted(set(widths) | add_w)
             loads = sorted(set(loads) | add_l)
             for w in widths:
@@ -911,6 +962,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                     if (w, l) not in known:
                         known[(w, l)] = tb.search(w, l, known)
         cached = session.cached
+    it.cpu_s = session.cpu_s
+    it.points = [[w, l, height(ctx, s), bool(s.clipped)] for (w, l), s in sorted(known.items())]
     it.table = _table(ctx, known, widths, loads)
     it.clipped = [(w, l) for w in widths for l in loads if known[(w, l)].clipped]
     it.entries = len(known)
@@ -987,4 +1040,5 @@ def summary(it: ImmunityTable) -> dict:
             "worst_centre_ratio": it.worst_centre_ratio, "entries": it.entries,
             "searches": it.searches, "runs": it.runs, "decks": it.decks,
             "contradicted": it.contradicted, "swept": it.swept, "bisections": it.bisections,
-            "cached_runs": it.cached_runs, "seeded": it.seeded, "search_notes": it.notes}
+            "cached_runs": it.cached_runs, "seeded": it.seeded, "search_notes": it.notes,
+            "stopped": it.stopped, "cpu_s": it.cpu_s, "points": it.points}

@@ -286,6 +286,7 @@ class Session:
         self.transients = 0
         self.cached = 0
         self.starts = 0
+        self.cpu_s = 0.0             # ngspice CPU of this session's processes (each stopped)
         self.closed = False
 
     # -- process ---------------------------------------------------------------------------
@@ -354,6 +355,7 @@ class Session:
         self.proc.stdout.read()
         self.proc.stdout.close()
         _, _, ru = os.wait4(self.proc.pid, 0)
+        self.cpu_s += ru.ru_utime + ru.ru_stime
         with self.runner._lock:
             self.runner.counts.ngspice_cpu_s += ru.ru_utime + ru.ru_stime
             self.runner.counts.charge(self.template, cpu=ru.ru_utime + ru.ru_stime)
