@@ -103,14 +103,14 @@ reports:
 # of CI. The build exits non-zero where the table misses its bound (its cell left out); the
 # report is written either way.
 pilot: venv tools
-	-$(SP) build $(CORNER) --cells a21oi_1 --propagation a21oi_1:A1:VL
+	-$(SP) build $(CORNER) --replace --cells a21oi_1 --propagation a21oi_1:A1:VL
 	$(SP) report --pilot $(CORNER)
 	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_a21oi_1_$(CORNER).png
 
 # The planned CI sample's propagated tables (inv_8 A, VL and VH), measured as a pilot before CI
 # carries them (design review R13): the build, its pilot report and curves; not part of CI.
 pilot-sample: venv tools
-	-$(SP) build $(CORNER) --cells inv_8 --propagation $(PROPAGATION)
+	-$(SP) build $(CORNER) --replace --cells inv_8 --propagation $(PROPAGATION)
 	$(SP) report --pilot --pilot-tag inv_8 $(CORNER)
 	$(PY) reports/propagation_curves.py build/lib/$(CORNER)/results.json reports/propagation_inv_8_$(CORNER).png --table inv_8:A:VL
 

@@ -217,3 +217,54 @@ def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypat
                          text=True)
     assert out.returncode == 0, out.stdout + out.stderr
     assert "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr
+
+
+# -- a library already written is never lost unsaid (issue: --cells dropping built cells) ------
+def _good_pin(ctx, info, arc):
+    return [_group(arc.related_pin, 0.5)]
+
+
+LIB = "build/lib/ss_125C_1v60/stray_pulse__ss_125C_1v60.lib"
+
+
+def test_cells_dropping_a_written_library_is_refused_and_keeps_it(tmp_path, monkeypatch,
+                                                                   stand_ins):
+    """After a build of the three cells, a build of inv_8 alone is refused before any run,
+    naming the two it would drop, and the library is left as it was; with replace it writes
+    inv_8 alone and says which cells it dropped."""
+    monkeypatch.setattr(nldm, "build_pin", _good_pin)
+    assert build.build(tmp_path, Kit(), "ss_125C_1v60", log=lambda s: None) == 0
+    before = (tmp_path / LIB).read_bytes()
+    ran = []
+    monkeypatch.setattr(nldm, "build_pin", lambda *a: ran.append(a) or _good_pin(*a))
+    with pytest.raises(build.BuildRefused, match="holds a21oi_1 a22oi_2, which this build "
+                       r"\(cells inv_8\) would drop.*--replace"):
+        build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], log=lambda s: None)
+    assert (tmp_path / LIB).read_bytes() == before and not ran
+    said = []
+    assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], replace=True,
+                       log=said.append) == 0
+    assert [str(c.args[0]).strip('"') for c in read(tmp_path / LIB).get_groups("cell")] == [
+        "sky130_fd_sc_hd__inv_8"]
+    assert any("held a21oi_1 a22oi_2 as well" in s for s in said)
+
+
+def test_cells_that_keep_every_written_cell_build(tmp_path, monkeypatch, stand_ins):
+    """A build naming every cell the library holds (in another order) is not refused."""
+    monkeypatch.setattr(nldm, "build_pin", _good_pin)
+    assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["a21oi_1", "inv_8"],
+                       log=lambda s: None) == 0
+    assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8", "a21oi_1"],
+                       log=lambda s: None) == 0
+
+
+def test_garbled_written_library_is_refused_unless_replaced(tmp_path, monkeypatch, stand_ins):
+    monkeypatch.setattr(nldm, "build_pin", _good_pin)
+    lib = tmp_path / LIB
+    lib.parent.mkdir(parents=True)
+    lib.write_text("cell (sky130_fd_sc_hd__inv_8) {\n")
+    with pytest.raises(build.BuildRefused, match="not a Liberty library"):
+        build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], log=lambda s: None)
+    assert lib.read_text() == "cell (sky130_fd_sc_hd__inv_8) {\n"
+    assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], replace=True,
+                       log=lambda s: None) == 0

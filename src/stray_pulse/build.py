@@ -9,6 +9,7 @@ from __future__ import annotations
 import dataclasses
 import datetime
 import json
+import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -401,13 +402,59 @@ def results_summary(ctx: Context, rq: Request, results: dict, lib_rel: str, cmd:
     return summary
 
 
+_CELL = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', re.M)
+
+
+def written_cells(lib_path: Path) -> list[str]:
+    """The cells of a Liberty this tool wrote before (none where there is no file). One that
+    cannot be read as a library refuses the build: it is never overwritten unseen."""
+    if not lib_path.exists():
+        return []
+    try:
+        text = lib_path.read_text()
+    except (OSError, UnicodeDecodeError) as exc:
+        raise BuildRefused(f"{lib_path}: cannot be read ({exc}), so which cells it holds is "
+                           "unknown: move it away, or pass --replace to write over it") from None
+    if not re.search(r"^\s*library\s*\(", text, re.M):
+        raise BuildRefused(f"{lib_path}: not a Liberty library, so which cells it holds is "
+                           "unknown: move it away, or pass --replace to write over it")
+    return _CELL.findall(text)
+
+
+def keep_written(lib_path: Path, project: Path, rq: "Request", replace: bool, log) -> None:
+    """A build never loses a library already written without saying so: where the corner's
+    Liberty holds cells this build does not ask for, it refuses unless --replace is given, and
+    then says which cells the new library drops."""
+    rel = lib_path.relative_to(project) if lib_path.is_relative_to(project) else lib_path
+    try:
+        dropped = [c for c in written_cells(lib_path) if c not in rq.cells]
+    except BuildRefused:
+        if not replace:
+            raise
+        log(f"--replace: {rel} could not be read as a library; the library written now "
+            "replaces it")
+        return
+    if not dropped:
+        return
+    short = " ".join(c.split("__")[-1] for c in dropped)
+    asked = " ".join(c.split("__")[-1] for c in rq.cells)
+    if not replace:
+        raise BuildRefused(f"{rel} holds {short}, which this build (cells {asked}) would drop: "
+                           f"name them in --cells as well (runs already made come from the "
+                           f"build cache), or pass --replace to write {asked} alone in its place")
+    log(f"--replace: {rel} held {short} as well; the library written now drops them")
+
+
 def build(project: Path, kit: Kit, name: str, validate: bool = False,
           cells: list[str] | None = None, workers: int | None = None, noise: bool = True,
           propagated: list[str] | None = None, log=print,
-          noise_cells: list[str] | None = None) -> int:
+          noise_cells: list[str] | None = None, replace: bool = False) -> int:
     """One corner: the request checked, the tasks run, the cells judged, the Liberty and
-    results.json written; non-zero where a cell is left out."""
+    results.json written; non-zero where a cell is left out. A Liberty already written with
+    cells this build drops is kept (the build refuses) unless `replace`."""
     rq = prepare_request(kit, name, validate, cells, noise, propagated, noise_cells)
+    keep_written(out_dir(project, rq.corner, validate) / f"{library_name(rq.corner)}.lib",
+                 project, rq, replace, log)
     t0 = time.time()
     runner = Runner(project / "build", kit.model_hash(), workers=workers, log=log)
     ctx = Context(kit, rq.corner, rq.shipped, rq.header, runner, validate)

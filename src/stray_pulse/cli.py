@@ -35,7 +35,7 @@ def cmd_build(args) -> int:
     try:
         return build(_project(), kit, args.corner, validate=args.validate, cells=args.cells,
                      workers=args.workers, noise=not args.no_noise, propagated=args.propagation,
-                     noise_cells=args.noise_cells)
+                     noise_cells=args.noise_cells, replace=args.replace)
     except BuildRefused as exc:
         print(f"stray-pulse: {exc}", file=sys.stderr)
         return 2
@@ -73,6 +73,9 @@ def main(argv=None) -> int:
     p.add_argument("--validate", action="store_true", help="build a shipped corner as a validation run")
     p.add_argument("--cells", nargs="+", default=None)
     p.add_argument("--workers", type=int, default=None)
+    p.add_argument("--replace", action="store_true",
+                   help="write the corner's library with the cells asked for alone, dropping "
+                        "cells an earlier build wrote (else such a build is refused)")
     p.add_argument("--no-noise", action="store_true",
                    help="NLDM, capacitance and margins only: no noise_immunity tables")
     p.add_argument("--noise-cells", nargs="+", default=None, metavar="CELL",

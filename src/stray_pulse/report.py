@@ -30,34 +30,47 @@ def _load(path: Path, what: str):
 
 
 def signoff_figures(rep: dict, corner: str) -> dict:
-    """The kit median and the worst arc errors at this corner, from signoff's report.json."""
+    """signoff's verdict, its figures and, per check, its items at this corner, each item's
+    name, status and text as signoff gives them: quoted in the report, nothing computed from
+    them. A report without its verdict or checks, or an item without its name, status or text,
+    is garbled and fails."""
     try:
         checks = rep["checks"]
-        figs = rep.get("figures") or {}
-        out = {"verdict": rep["verdict"], "median": None, "arcs": [], "checks": {}}
-    except (KeyError, TypeError) as exc:
+        out = {"verdict": rep["verdict"], "figures": dict(rep.get("figures") or {}),
+               "checks": {}}
+        for name, chk in checks.items():
+            items = [(it["name"], it["status"], it["text"]) for it in chk.get("items") or []
+                     if f"/{corner}/" in it["name"]]
+            out["checks"][name] = (chk["status"], items)
+    except (KeyError, TypeError, AttributeError) as exc:
         raise ReportError(f"signoff report lacks {exc}") from exc
-    for k, v in figs.items():
-        if k.startswith("kit_median_error_") and f"_{corner}_" in k:
-            out["median"] = (k, v)
-    for name, chk in checks.items():
-        items = chk.get("items") or []
-        out["checks"][name] = (chk.get("status"), len(items),
-                               sum(1 for i in items if i.get("status") != "pass"))
-        if name != "arcs":
-            continue
-        for it in items:
-            if f"/{corner}/" not in it.get("name", "") or "table_ps" not in it:
-                continue
-            t = float(it["table_ps"])
-            # signoff gives the range over the side states its `when` allows; the table entry
-            # is the slowest state's, so it is compared with the largest.
-            ns = it["ngspice_ps"]
-            n = float(max(ns) if isinstance(ns, list) else ns)
-            out["arcs"].append((100.0 * abs(t - n) / abs(n), abs(t - n), it["name"], t, n))
-    # worst first, as a share of the bound: 5% or 2 ps, whichever is larger
-    out["arcs"].sort(key=lambda x: -x[1] / max(0.05 * abs(x[4]), 2.0))
     return out
+
+
+def signoff_section(so: dict | None, corner: str) -> list[str]:
+    """The sign-off section: signoff's verdict, its figures and its items at this corner as it
+    gives them (status and text quoted; the items not passing in full)."""
+    L = ["", "## Sign-off", ""]
+    if so is None:
+        return L + ["signoff's report was not read for this corner."]
+    L.append(f"Verdict of the whole run: {so['verdict']}.")
+    figs = [f"{k} = {v}" for k, v in sorted(so["figures"].items()) if f"_{corner}_" in k
+            or k.endswith(f"_{corner}")]
+    L.append("signoff's figures for this corner: " + ("; ".join(figs) if figs else
+                                                       "none (the kit does not ship it)") + ".")
+    L += ["", "signoff's checks and their items at this corner (statuses as signoff gives them):",
+          "", "| check | status | items at this corner | by status |", "|---|---|---|---|"]
+    rest = []
+    for name, (status, items) in so["checks"].items():
+        by = {}
+        for _, st, _ in items:
+            by[st] = by.get(st, 0) + 1
+        L.append(f"| {name} | {status} | {len(items)} | "
+                 f"{', '.join(f'{k} {v}' for k, v in sorted(by.items())) or '-'} |")
+        rest += [f"- {n} ({st}): {t}" for n, st, t in items if st != "pass"]
+    L += ["", "Its items at this corner that do not pass, quoted:" if rest else
+          "Every item of signoff's at this corner passes."]
+    return L + rest
 
 
 def design_rules_section(res: dict) -> list[str]:
@@ -161,21 +174,7 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
         L.append(f"- {k}: {len(fs)} figures ({counted}), "
                  f"{'all within' if all(f['ok'] for f in fs) else 'MISSES'} the limit; worst "
                  f"{w['where']}: {w['error']:.3g} {w['unit']} (limit {w['limit']:g})")
-    L += ["", "## Sign-off", ""]
-    if so is None:
-        L.append("signoff's report was not read for this corner.")
-    else:
-        L.append(f"Verdict of the whole run: {so['verdict']}.")
-        if so["median"]:
-            L.append(f"Kit median error ({so['median'][0]}): {so['median'][1]} (limit 25%).")
-        else:
-            L.append("Kit median error: none reported for this corner (the kit does not ship it).")
-        if so["arcs"]:
-            n_arcs = len(so["arcs"])
-            L.append(f"Worst of signoff's {n_arcs} delay and slew comparisons at this corner (its own "
-                     "ngspice runs, on and between grid points):")
-            for pct, d, name, t, n in so["arcs"][:3]:
-                L.append(f"- {name}: table {t:.4g} ps, ngspice {n:.4g} ps ({pct:.2f}%, {d:.3g} ps)")
+    L += signoff_section(so, c)
     k = res["counts"]
     L += ["", "## Build counts", "",
           f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "

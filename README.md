@@ -21,10 +21,12 @@ built only as a validation run, `stray-pulse build --validate tt_025C_1v80`, int
 `build/validate/CORNER/`. `stray-pulse corners [NAMES]` lists the kit's shipped corners and says
 whether each named one is missing. `--no-noise` builds NLDM, capacitances and margins only (the
 CI's validation build). `--cells` takes the short names (`inv_8 a21oi_1`) or the full ones
-(`sky130_fd_sc_hd__inv_8`). `--propagation [[CELL:]PIN:VL|VH ...]` also builds propagated-noise
+(`sky130_fd_sc_hd__inv_8`); where the corner's library already holds cells that `--cells` leaves
+out, the build refuses and names them, unless `--replace` asks for a library of the named cells
+alone in its place. `--propagation [[CELL:]PIN:VL|VH ...]` also builds propagated-noise
 tables (all inputs with no argument); the first is the pilot, and `stray-pulse report --pilot
 CORNER` writes its report (`make pilot`, `make pilot-sample`: the pilots of a21oi_1 A1 VL and of
-inv_8 A VL and VH; each overwrites the corner's build). `stray-pulse check CORNER` runs the own checks on a written Liberty
+inv_8 A VL and VH; each replaces the corner's build with `--replace`). `stray-pulse check CORNER` runs the own checks on a written Liberty
 (on a corner not built yet it names the build command and exits 2; the propagated-noise check
 runs where the build wrote such tables, and says when it does not);
 `stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
