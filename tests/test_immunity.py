@@ -137,45 +137,91 @@ def test_bracket_from_contradicting_points_keeps_no_lower_end():
 
 
 # -- no crossing within the rails (R9) --------------------------------------------------------
-def test_slope_rising_to_vdd_just_below_one_is_clipped_at_vdd():
-    """s = 0.999 (h/vdd)^2 rises to the end without reaching 1: written vdd, clipped. With
-    1.001 (h/vdd)^2 it reaches 1 at vdd / sqrt(1.001) = grid 1023.49: written 1024, not
-    clipped."""
-    res = immunity.find(synthetic(lambda h: 0.999 * (h / VDD) ** 2))
-    assert res.clipped and res.k == STEPS and (res.k_lo, res.k_hi) == (STEPS, ABOVE)
-    res = immunity.find(synthetic(lambda h: 1.001 * (h / VDD) ** 2))
-    assert_crossing(res, VDD / math.sqrt(1.001))
-    assert res.k_hi == STEPS
+def assert_plateau_start(res, s, h_top):
+    """An entry beside a fold (R9 as revised, FOLD_NEAR <= largest slope < 1): written at the
+    lowest height of the run of slope >= largest - FOLD_EPS that holds down from the largest
+    slope's height h_top; the threshold from the slope the search measured there (res.s_hi),
+    the analytic start found by brentq on the slope function, within one grid step."""
+    assert res.clipped and res.k_w is not None and immunity.FOLD_NEAR <= res.s_hi < 1.0
+    t = res.s_hi - immunity.FOLD_EPS
+    h_star = brentq(lambda h: s(h) - t, max(h_top - 0.5, 1e-6), h_top)
+    assert abs(res.k * STEP - h_star) <= STEP, (res.k * STEP, h_star)
+    return h_star
 
 
-def test_known_clipped_neighbour_at_vdd_just_inside_and_just_past():
-    """A wider pulse on a lighter load with no unity-gain point, written as vdd: where the slope
-    here is 0.999 at vdd the entry is clipped at vdd from the slope at vdd alone (two
-    transients), without a sweep; where it is 1.001 the neighbour does not hold (contradicted 1)
-    and the crossing at grid 1023.49 is written 1024."""
-    c = synthetic(lambda h: 0.999 * (h / VDD) ** 2)
+@pytest.mark.parametrize("m", [0.899, 0.9, 0.999, 1.001])
+def test_slope_rising_to_vdd_just_below_one(m):
+    """s = m (h/vdd)^2 rises to the end. Below FOLD_NEAR (0.899): no unity-gain point, far
+    from the fold: written vdd, clipped. At FOLD_NEAR and just below 1 (0.9, 0.999): beside the
+    fold, written at the lowest height of its run of slope >= m - 0.005 (vdd sqrt((m -
+    0.005)/m), 1.5960 V at 0.999). Just past 1 (1.001): it reaches 1 at vdd / sqrt(1.001) =
+    grid 1023.49, written 1024, not clipped."""
+    def s(h):
+        return m * (h / VDD) ** 2
+    res = immunity.find(synthetic(s))
+    if m < immunity.FOLD_NEAR:
+        assert res.clipped and res.k == STEPS and (res.k_lo, res.k_hi) == (STEPS, ABOVE)
+        assert res.s_hi == pytest.approx(m, abs=1e-4)
+    elif m < 1.0:
+        assert (res.k_lo, res.k_hi) == (STEPS, ABOVE)
+        h = assert_plateau_start(res, s, VDD)
+        assert h == pytest.approx(VDD * math.sqrt((m - 0.005) / m), abs=2e-5)
+        assert res.k < STEPS
+    else:
+        assert_crossing(res, VDD / math.sqrt(1.001))
+        assert res.k_hi == STEPS
+
+
+def test_known_clipped_neighbour_far_and_beside_the_fold():
+    """A wider pulse on a lighter load with no unity-gain point, far from the fold: where the
+    slope here is 0.899 at vdd the entry is written vdd from the slope at vdd alone (two
+    transients), without a sweep; at 0.999 it lies beside the fold and is swept from 0 and
+    written at its run's start (not contradicted: no crossing); at 1.001 the neighbour does not
+    hold (contradicted 1) and the crossing at grid 1023.49 is written 1024."""
+    c = synthetic(lambda h: 0.899 * (h / VDD) ** 2)
     res = immunity.find(c, end_known=True)
     assert res.clipped and res.k == STEPS and not res.swept and c.runs == 2
+    assert immunity.far_from_fold(res)
+
+    def s(h):
+        return 0.999 * (h / VDD) ** 2
+    res = immunity.find(synthetic(s), end_known=True)
+    assert res.swept and res.contradicted == 0 and not immunity.far_from_fold(res)
+    assert_plateau_start(res, s, VDD)
     res = immunity.find(synthetic(lambda h: 1.001 * (h / VDD) ** 2), end_known=True)
     assert res.contradicted == 1
     assert_crossing(res, VDD / math.sqrt(1.001))
 
 
-def test_interior_maximum_of_0_99_gives_its_height_and_1_01_its_first_crossing():
-    """s = m exp(-((h - 0.9 V) / 0.2 V)^2). With m = 0.99 the slope never reaches 1: written at
-    its largest (0.9 V) within one grid step, clipped. With m = 1.01 the first crossing is at
-    0.9 - 0.2 sqrt(ln 1.01) = 0.88005 V, below the maximum."""
-    res = immunity.find(synthetic(lambda h: 0.99 * gauss(h, 0.9, 0.2)))
-    assert res.clipped and res.k_w is not None
-    assert abs(res.k * STEP - 0.9) <= STEP
-    res = immunity.find(synthetic(lambda h: 1.01 * gauss(h, 0.9, 0.2)))
-    assert_crossing(res, 0.9 - 0.2 * math.sqrt(math.log(1.01)))
+@pytest.mark.parametrize("m", [0.85, 0.99, 1.01])
+def test_interior_maximum_below_and_beside_the_fold_and_past_1(m):
+    """s = m exp(-((h - 0.9 V) / 0.2 V)^2). With m = 0.85 (below FOLD_NEAR) the entry is
+    written at its largest slope's height (0.9 V) within one grid step, clipped. With m = 0.99
+    (beside the fold) at the lowest height of its run of slope >= 0.985: 0.9 - 0.2 sqrt(ln(0.99
+    / 0.985)) = 0.8858 V, below the maximum. With m = 1.01 the first crossing is at 0.9 - 0.2
+    sqrt(ln 1.01) = 0.88005 V: the entry beside the fold (0.8858 V) lies within 6 mV of it,
+    where the largest slope's height (0.9 V) lay 20 mV above it."""
+    def s(h):
+        return m * gauss(h, 0.9, 0.2)
+    res = immunity.find(synthetic(s))
+    if m < immunity.FOLD_NEAR:
+        assert res.clipped and res.k_w is not None
+        assert abs(res.k * STEP - 0.9) <= STEP
+    elif m < 1.0:
+        h = assert_plateau_start(res, s, 0.9)
+        assert h == pytest.approx(0.9 - 0.2 * math.sqrt(math.log(0.99 / 0.985)), abs=2e-4)
+        assert abs(h - (0.9 - 0.2 * math.sqrt(math.log(1.01)))) < 0.006
+    else:
+        assert_crossing(res, 0.9 - 0.2 * math.sqrt(math.log(1.01)))
 
 
-@pytest.mark.parametrize("first, second", [(0.95, 0.97), (0.97, 0.95)])
+@pytest.mark.parametrize("first, second", [(0.85, 0.87), (0.87, 0.85), (0.95, 0.97),
+                                           (0.97, 0.95)])
 def test_largest_of_two_maxima_is_written_in_either_order(first, second):
-    """Two maxima below 1, at 0.5 V and 1.1 V: the entry is the height of the larger, whichever
-    comes first, within one grid step of the analytic maximum."""
+    """Two maxima below 1, at 0.5 V and 1.1 V: the entry is taken at the larger, whichever
+    comes first: below FOLD_NEAR at its height, within one grid step of the analytic maximum;
+    beside the fold (0.95 and 0.97) at the start of the larger one's run of slope >= its
+    largest - 0.005."""
     def s(h):
         return first * gauss(h, 0.5, 0.12) + second * gauss(h, 1.1, 0.12)
     centre = 0.5 if first > second else 1.1
@@ -183,7 +229,11 @@ def test_largest_of_two_maxima_is_written_in_either_order(first, second):
                             method="bounded", options={"xatol": 1e-9}).x
     res = immunity.find(synthetic(s))
     assert res.clipped
-    assert abs(res.k * STEP - h_max) <= STEP
+    if max(first, second) < immunity.FOLD_NEAR:
+        assert abs(res.k * STEP - h_max) <= STEP
+    else:
+        h = assert_plateau_start(res, s, h_max)
+        assert h_max - 0.03 < h < h_max
 
 
 # -- the first crossing (R8, R11) -------------------------------------------------------------

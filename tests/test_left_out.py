@@ -268,3 +268,23 @@ def test_garbled_written_library_is_refused_unless_replaced(tmp_path, monkeypatc
     assert lib.read_text() == "cell (sky130_fd_sc_hd__inv_8) {\n"
     assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], replace=True,
                        log=lambda s: None) == 0
+
+
+def test_noise_table_stopped_by_the_count_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
+    """A table whose passes ran out (the count) with its worst centre at 0.6 of the bound, past
+    half of it but within it, has not converged: its cell is left out by name and the build
+    fails; the same figure on a table whose passes converged is not judged again."""
+    monkeypatch.setattr(nldm, "build_pin", _good_pin)
+
+    def table(ctx, info, case, slews, loads, **kw):
+        t = _noise(case, 0.6 if info.short == "a21oi_1" else 0.49)
+        t.stopped = "count" if (info.short == "a21oi_1" and case.pin == "B1") else "converged"
+        return t
+    monkeypatch.setattr(immunity, "build_table", table)
+    rc, cells = _run(tmp_path, None)
+    assert rc == 1 and cells == ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a22oi_2"]
+    import json
+    res = json.loads((tmp_path / "build/lib/ss_125C_1v60/results.json").read_text())
+    errs = res["cells"]["sky130_fd_sc_hd__a21oi_1"]["errors"]
+    assert len(errs) == 2 and all(e.startswith("B1 noise_immunity_") for e in errs)
+    assert "has not converged after 1 centre passes (the count)" in errs[0]

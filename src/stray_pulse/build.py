@@ -278,12 +278,19 @@ def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
                 f"{g.pin} {w['table']} misses the bound at slew {w['slew']:g}, load {w['load']:g}: "
                 f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)")
         for n in r["noise"]:
-            if n.worst_centre_ratio > 1.0:
+            if n.worst_centre_ratio > 1.0 or n.stopped == "count":
+                # a table whose passes ran out with a centre still past half the bound has not
+                # converged: it fails the run by name, whether or not that centre is past the
+                # bound itself (issue: noise tables that converge on every cell)
                 w = n.centre_checks[-1]
                 r["errors"].append(
-                    f"{n.case.pin} {n.case.group} misses the bound at width {w['width']:g}, load "
-                    f"{w['load']:g}: table {w['table']:.4g} V, direct {w['direct']:.4g} V "
-                    f"({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
+                    f"{n.case.pin} {n.case.group} "
+                    + ("misses the bound" if n.worst_centre_ratio > 1.0 else
+                       "has not converged") + f" after {n.passes} centre passes"
+                    + (" (the count)" if n.stopped == "count" else "") + ", "
+                    f"{w.get('missed', '?')} centres past half the bound; worst at width "
+                    f"{w['width']:g}, load {w['load']:g}: table {w['table']:.4g} V, direct "
+                    f"{w['direct']:.4g} V ({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
         for p in r["prop"]:
             if p.worst_centre_ratio > 1.0:
                 w = p.centre_checks[-1]

@@ -59,6 +59,7 @@ centres, a counted number of passes.
 from __future__ import annotations
 
 import math
+import dataclasses
 from dataclasses import dataclass, field
 from typing import Callable
 
@@ -82,6 +83,9 @@ BAND_FLOOR = 0.5             # a secant local maximum at or above this is swept 
 MAX_PROBES = 30              # a bracket of 1024 grid steps at least halves every three probes
 MAX_PEAK_PROBES = 14         # golden-section probes for the largest slope
 MAX_STEP_DOWN = 8            # FINE_STEP steps down from a lower end whose slope is >= 1
+FOLD_NEAR = 0.9              # no crossing, largest slope at or above this: beside a fold
+FOLD_EPS = 0.005             # such an entry: the lowest height of its run of slope >= largest - this
+PLATEAU_STEP = 32            # that run is stepped down every vdd/32, then bisected to a grid step
 WIDTH_DOUBLINGS = 28         # widths w0 * 2**i, i < 28 (0.01 ns to 1.34 ms for these cells)
 QUIET_TOL = 0.01             # h = 0: the output within 1% of vdd of its rail
 END_BACK = 0.25              # a run must end with the output back from its extreme by a quarter
@@ -90,7 +94,7 @@ HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 BOUND_PCT = 5.0
 BOUND_V = 0.020
-MAX_PASSES = 3
+MAX_PASSES = 16
 PRE_S = 50e-12
 # Window after the triangle's base: a base plus a share growing with the load. The peak has been
 # passed once the output turns back (a single pulse drives the output one way, then the quiet
@@ -221,13 +225,15 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
     notes, contradicted = [], 0
     if end_known:
         s_end = curve.slope(STEPS)
-        if s_end < 1.0:
-            return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, notes=[
-                "no unity-gain point within the rails: a wider pulse on a lighter load has none; "
-                f"written as vdd, slope {s_end:.4f} at vdd"])
-        contradicted = 1
+        if s_end < FOLD_NEAR:
+            return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, s_hi=s_end, notes=[
+                "no unity-gain point within the rails: a wider pulse on a lighter load has none "
+                f"and lies far from the fold; written as vdd, slope {s_end:.4f} at vdd"])
+        if s_end >= 1.0:
+            contradicted = 1
         notes.append(f"a wider pulse on a lighter load has no unity-gain point, but here the slope "
-                     f"is {s_end:.4g} at vdd: swept from 0")
+                     f"is {s_end:.4g} at vdd ({'past 1' if s_end >= 1.0 else 'beside the fold'}): "
+                     "swept from 0")
     elif hi <= STEPS and 0 <= lo < hi:
         try:
             return _guided(curve, lo, hi, guess, {}, notes + ["bracket from the neighbours"],
@@ -454,8 +460,16 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
         s_end = curve.slope(STEPS)
         if s_end >= 1.0:
             return _crossing(curve, pts[-2], STEPS, notes + ["slope reaches 1 at vdd"])
+        if s_end >= FOLD_NEAR and not exact_max:
+            k = _plateau_start(curve, STEPS, s_end)
+            notes.append(f"no unity-gain point within the rails: the slope rises to the end, "
+                         f"{s_end:.4f} at vdd, beside the fold: written at {k * curve.vdd / STEPS:.4f}"
+                         f" V, the lowest height of its run of slope >= {s_end - FOLD_EPS:.4f}")
+            return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes,
+                          s_hi=s_end)
         notes.append("no unity-gain point within the rails: the slope rises to the end (vdd)")
-        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
+        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes,
+                      s_hi=s_end)
     if sec[m] < BAND_FLOOR and not exact_max:
         # far from a fold: the largest slope's height to the sweep's resolution
         k = (pts[m] + pts[m + 1]) // 2
@@ -466,9 +480,45 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
     k, s = _largest_slope(curve, max(a, 1), b, stop_at_one=True)
     if s >= 1.0:
         return _crossing(curve, a, k, notes + [f"the largest slope reaches 1 near {k}"])
+    if s >= FOLD_NEAR and not exact_max:
+        k0 = k
+        k = _plateau_start(curve, k, s)
+        notes.append(f"no unity-gain point within the rails: largest slope {s:.4f} at "
+                     f"{k0 * curve.vdd / STEPS:.4f} V, beside the fold: written at "
+                     f"{k * curve.vdd / STEPS:.4f} V, the lowest height of its run of slope >= "
+                     f"{s - FOLD_EPS:.4f}")
+        return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes,
+                      s_hi=s)
     notes.append(f"no unity-gain point within the rails: largest slope {s:.4f} at "
                  f"{k * curve.vdd / STEPS:.4f} V")
     return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes, s_hi=s)
+
+
+def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
+    """Beside a fold (R9 as revised): the lowest grid height of the run of slope at least
+    s_top - FOLD_EPS that holds down from k_top, the largest slope's height. Stepped down every
+    vdd/32 while the slope holds, then bisected to one grid step (at most STEPS / PLATEAU_STEP
+    steps and 5 bisections). Where the slope of a plateau stays within FOLD_EPS of 1 over a
+    stretch of heights, the first crossing on the fold's other side lies at the plateau's start,
+    not at its largest slope: so the entry meets it (to FOLD_EPS over the slope's rise), and any
+    difference lies below it, on the side a one-sided check does not count."""
+    t = s_top - FOLD_EPS
+    hi, lo = k_top, 0
+    for _ in range(STEPS // PLATEAU_STEP):
+        k = hi - PLATEAU_STEP
+        if k <= 0:
+            break
+        if curve.slope(k) < t:
+            lo = k
+            break
+        hi = k
+    while hi - lo > 1:
+        m = (lo + hi) // 2
+        if curve.slope(m) >= t:
+            hi = m
+        else:
+            lo = m
+    return hi
 
 
 # -- runs --------------------------------------------------------------------------------------
@@ -672,6 +722,17 @@ def height(ctx: Context, s: Search) -> float:
     return s.k * ctx.vdd / STEPS
 
 
+def far_from_fold(s: Search) -> bool:
+    """An entry with no unity-gain point within the rails that a deeper one may lean on (the
+    monotony shortcut of `find`, written as vdd): its largest slope below FOLD_NEAR (measured,
+    or known below 0.5 from the sweep's secants, or falling from h = 0). An entry whose largest
+    slope is FOLD_NEAR or more lies beside the fold and is written where the first crossing on
+    the fold's other side meets it (`_plateau_start`); an entry beyond it written as vdd by the
+    shortcut would put a jump of up to vdd minus that height into the table at the front,
+    which no refinement closes (a21oi_1 A2 noise_immunity_low at ss_125C_1v60: 16 passes)."""
+    return s.clipped and (s.s_hi is None or s.s_hi < FOLD_NEAR)
+
+
 def bracket(known: dict[tuple[float, float], Search], w: float, load: float) -> tuple[int, int]:
     """The bracket the known points give by monotony: a height with no crossing beneath it at a
     wider pulse on a lighter load has none here; a crossing at a narrower pulse on a heavier
@@ -756,7 +817,22 @@ class _Table:
             # the propagated table's column at this point swept and searched it (design review
             # R8: one sweep, both tables); its runs are counted there
             self.seeded += 1
-            return self.seeds[(w, load)]
+            seed = self.seeds[(w, load)]
+            if seed.clipped and seed.s_hi is not None and FOLD_NEAR <= seed.s_hi < 1.0:
+                # that column anchors at the largest slope's height (its continuation's, R9);
+                # this table writes the start of its run (`_plateau_start`), in this session
+                # on the shared cache, its runs counted here
+                curve = Curve(lambda h: measure_peak(ctx, self.session, case, h, w, load,
+                                                     self.load_last), ctx.vdd)
+                try:
+                    k = _plateau_start(curve, seed.k, seed.s_hi)
+                except SearchError as exc:
+                    raise EntryFailed(f"{self.where(w, load)}: {exc}") from exc
+                self.runs += curve.runs
+                seed = dataclasses.replace(seed, k_w=k, notes=seed.notes + [
+                    f"beside the fold: written at {k * ctx.vdd / STEPS:.4f} V, the lowest height "
+                    f"of the run of slope >= {seed.s_hi - FOLD_EPS:.4f}"])
+            return seed
         try:
             if load not in self.p0:
                 # F5: h = 0 must pass first, else the column's entries fail
@@ -766,8 +842,11 @@ class _Table:
                                                  self.load_last), ctx.vdd)
             curve.memo[0.0] = self.p0[load]
             lo, hi = bracket(known, w, load)
-            # a wider pulse on a lighter load with no unity-gain point within the rails
-            end = any(s.clipped for (w2, l2), s in known.items() if w2 >= w and l2 <= load)
+            # a wider pulse on a lighter load with no unity-gain point within the rails, and
+            # far from the fold (written as vdd, or its largest slope below BAND_FLOOR): next to
+            # an entry written at a largest slope near 1 this one searches its own (R9)
+            end = any(far_from_fold(s) for (w2, l2), s in known.items()
+                      if w2 >= w and l2 <= load)
             s = find(curve, lo, hi, guess(known, w, load), slope_step(known, w, load), end)
         except SearchError as exc:
             raise EntryFailed(f"{self.where(w, load)}: {exc}") from exc

@@ -236,10 +236,11 @@ def noise_section(res: dict, checks: list) -> list[str]:
           "the same state at the same delta (VIL for noise_immunity_low, vdd - VIH for "
           "noise_immunity_high), within the sum of the resolutions (F10, R12).", "",
           "| cell | table | pin | state | grid | widths (ns) | no unity-gain point | last width - .dc "
-          "unity point (mV, tolerance) | centre passes | worst centre (of 5% or 20 mV) | points "
-          "kept | searches | swept from 0 | transients per search | slope probes per search | "
-          "sessions (model loads) |",
-          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+          "unity point (mV, tolerance) | centre passes | passes stopped by | worst centre (of 5% "
+          "or 20 mV) | points kept | searches | swept from 0 | transients per search | slope "
+          "probes per search | transients per written entry | ngspice CPU (s) | sessions (model "
+          "loads) |",
+          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     tails = {(cell, t["where"]): t for cell, d in res["cells"].items() for t in d.get("tails", [])}
     for cell, n in tables:
         where = f"{n['pin']} {n['group']} (state {n['state'] or '-'})"
@@ -249,9 +250,12 @@ def noise_section(res: dict, checks: list) -> list[str]:
         n_s = max(n["searches"], 1)
         L.append(f"| {cell.split('__')[1]} | {n['group']} | {n['pin']} | {n['state'] or '-'} | "
                  f"{len(n['index_1'])}x{len(n['index_2'])} | {n['index_1'][0]:g}..{n['index_1'][-1]:g}"
-                 f" | {len(n['clipped'])} | {tail} | {n['passes']} | {n['worst_centre_ratio']:.2f} | "
+                 f" | {len(n['clipped'])} | {tail} | {n['passes']} | {STOPPED[n['stopped']]} | "
+                 f"{n['worst_centre_ratio']:.2f} | "
                  f"{n['entries']} | {n['searches']} | {n.get('swept', 0)} | {n['runs'] / n_s:.1f} | "
-                 f"{n.get('bisections', 0) / n_s:.1f} | {n['decks']} |")
+                 f"{n.get('bisections', 0) / n_s:.1f} | "
+                 f"{n['runs'] / (len(n['index_1']) * len(n['index_2'])):.1f} | {n['cpu_s']:.0f} | "
+                 f"{n['decks']} |")
     L += ["", f"`make reports` draws one table's curves (height against width, one curve per load) "
           f"with reports/immunity_curves.py: reports/immunity_a21oi_1_{res['corner']}.png."]
     runs = sum(n["runs"] for _, n in tables)
@@ -263,6 +267,7 @@ def noise_section(res: dict, checks: list) -> list[str]:
           f"transients each ({probes / max(ents, 1):.2f} per search), {decks} ngspice starts, "
           f"each one model load ({decks / len(tables):.1f} per table; a table's runs share one "
           f"session, started again every {RESTART_EVERY} transients).", ""]
+    L += pass_table(tables)
     per: dict[tuple[str, str], list] = {}
     for f in checks:
         if f["check"].startswith("immunity"):
@@ -289,6 +294,31 @@ def noise_section(res: dict, checks: list) -> list[str]:
                 parts.append(f"{len(nc)} not checkable")
             L.append(f"- {chk}, {tab}: " + "; ".join(parts))
     return L
+
+
+STOPPED = {"converged": "no centre past half the bound", "count": "THE COUNT",
+           "no centre": "no cell left to check"}
+
+
+def pass_table(tables: list) -> list[str]:
+    """Each table's centre-check passes: the grid checked, the centres and those past half the
+    bound, the worst (of the bound) and where it sits, the distance in width from it to the
+    nearest entry with no unity-gain point at a load of its cell, and the axis its cell split."""
+    L = ["Centre-check passes per table (the worst centre of each pass; a split of \"-\" on the "
+         "last pass, which splits nothing):", "",
+         "| cell | table | pin | pass | grid (widths x loads) | centres | past half the bound | "
+         "worst (of the bound) | width, load | table, direct (V) | to no unity-gain point "
+         "(width) | split |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for cell, n in tables:
+        for k in n["centre_checks"]:
+            d = k["clip_distance"]
+            L.append(f"| {cell.split('__')[1]} | {n['group']} | {n['pin']} | {k['pass']} | "
+                     f"{k['widths']}x{k['loads']} | {k['centres']} | {k['missed']} | "
+                     f"{k['ratio_of_half_bound'] / 2:.2f} | {k['width']:.4g}, {k['load']:.4g} | "
+                     f"{k['table']:.4g}, {k['direct']:.4g} | "
+                     f"{'none at its loads' if d is None else f'{d:.4g}'} | "
+                     f"{k.get('split') or '-'} |")
+    return L + [""]
 
 
 def library_tables(project: Path, corner: str) -> int:

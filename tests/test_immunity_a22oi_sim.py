@@ -1,0 +1,106 @@
+"""One written noise_immunity entry of a22oi_2 against a direct sweep from 0 in ngspice (issue:
+noise tables that converge on every cell): A2 noise_immunity_low (A2 rising from 0 with A1 = 1,
+B1 = 0, B2 = 1, the output quiet at vdd) at ss_125C_1v60, width 1 ns, load 0.02 pF.
+
+The tool's entry is its search as the build runs one (immunity.find over one pipe.Session, the
+h = 0 run first). The second simulation is this test's own batch deck, written out here: the
+cell's netlist with its side inputs on DC sources, one transient per height with fixed 0.5 ps
+steps and reltol 1e-5, the output written out and its minimum read here. With the own check's
+definitions it sweeps from 0 every vdd/16, the slope a central difference of two runs 6 mV apart
+(the tool's are 4 mV apart): the failing height is the first height whose slope reaches 1. The
+tool's entry must have an own slope within 1 -/+ 0.05, one grid step lower below 1, and no
+sweep height below it with a slope of 1 or more. Half the entry lies in the swept region below
+it (a factor of 2 fails there); the VH entry at the same point, taken as a VL height, does not
+have an own slope of 1 (high and low exchanged fail).
+
+Cost: 50 tool transients (24 VL, 26 VH; two model loads) and 22 of the test's own (one deck)."""
+import os
+import subprocess
+
+import numpy as np
+import pytest
+
+from stray_pulse import immunity
+from stray_pulse.bench import Context
+from stray_pulse.corner import Corner
+from stray_pulse.deck import Runner
+from stray_pulse.immunity import STEPS
+from stray_pulse.kit import Kit
+
+from test_immunity_sim import session, tool_search
+
+CELL = "sky130_fd_sc_hd__a22oi_2"
+W, LOAD = 1.0, 0.02                     # ns, pF
+OWN_HALF = 0.003
+TOL = 0.05
+T_END = 6e-9
+
+
+@pytest.fixture(scope="module")
+def a22(tmp_path_factory):
+    kit = Kit()
+    corner = Corner.parse("ss_125C_1v60")
+    shipped = kit.nearest(corner)
+    runner = Runner(tmp_path_factory.mktemp("a22") / "build", kit.model_hash(), workers=1)
+    ctx = Context(kit, corner, shipped, kit.header(shipped), runner)
+    cell = kit.cell(shipped, CELL)
+    vl, vh = immunity.cases(cell, "A2", corner.vdd)
+    assert vl.state == {"A1": 1, "B1": 0, "B2": 1} and vl.quiet_out == corner.vdd
+    return ctx, cell, vl, vh
+
+
+def own_peaks(ctx, cell, folder, heights):
+    """P(h) of A2's VL case from the test's own batch deck: h -> vdd - min v(y)."""
+    vdd = ctx.vdd
+    assert cell.ports == ["A1", "A2", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    (folder / "a22oi_2.spice").write_text(cell.netlist)
+    t0, w = 50e-12, W * 1e-9
+    lines = ["* a22oi_2 A2 rising from 0, A1 = 1, B1 = 0, B2 = 1: a direct sweep",
+             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
+             ".option reltol=1e-5", '.include "a22oi_2.spice"', f"vpwr vpwr 0 {vdd:g}",
+             "vgnd vgnd 0 0", f"va1 a1 0 {vdd:g}", "vb1 b1 0 0", f"vb2 b2 0 {vdd:g}",
+             "va2 a2 0 pwl(0 0 1 0)",
+             f"xdut a1 a2 b1 b2 vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
+             ".control", "set num_threads=1"]
+    for i, h in enumerate(heights):
+        lines += [f"alter @va2[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
+                  f"{t0 + 2 * w:.6e} 0 ]",
+                  f"tran 0.5p {T_END:g} 0 0.5p", f"wrdata run{i}.txt v(y)"]
+    lines += [".endc", ".end"]
+    (folder / "own.sp").write_text("\n".join(lines) + "\n")
+    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
+    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
+                         text=True)
+    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
+    got = {}
+    for i, h in enumerate(heights):
+        d = np.loadtxt(folder / f"run{i}.txt")
+        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(T_END)
+        assert abs(d[-1, 1] - vdd) <= 0.01 * vdd        # back at its rail by the end
+        got[h] = vdd - d[:, 1].min()
+    return got
+
+
+def test_written_entry_against_a_direct_sweep_from_zero(a22, tmp_path):
+    ctx, cell, vl, vh = a22
+    with session(ctx, cell, vl) as s:
+        res_l, runs_l = tool_search(ctx, s, vl, W, LOAD, LOAD)
+    with session(ctx, cell, vh) as s:
+        res_h, runs_h = tool_search(ctx, s, vh, W, LOAD, LOAD)
+    assert ctx.runner.counts.transients >= runs_l + runs_h
+    assert not res_l.clipped and not res_h.clipped
+    step = ctx.vdd / STEPS
+    h_f, h_vh = immunity.height(ctx, res_l), immunity.height(ctx, res_h)
+    sweep = [j * ctx.vdd / 16 for j in range(1, 16) if j * ctx.vdd / 16 < h_f - step]
+    centres = sweep + [h_f, h_f - step, h_vh]
+    hs = sorted({round(c + d, 9) for c in centres for d in (-OWN_HALF, OWN_HALF)})
+    p = own_peaks(ctx, cell, tmp_path, hs)
+
+    def own_slope(h):
+        return (p[round(h + OWN_HALF, 9)] - p[round(h - OWN_HALF, 9)]) / (2 * OWN_HALF)
+    assert abs(own_slope(h_f) - 1.0) <= TOL, (h_f, own_slope(h_f))
+    assert own_slope(h_f - step) < 1.0
+    below = {h: own_slope(h) for h in sweep}
+    assert below and max(below.values()) < 1.0, below
+    assert any(h <= h_f / 2 for h in sweep)           # half the entry lies in the swept region
+    assert abs(own_slope(h_vh) - 1.0) > TOL, (h_vh, own_slope(h_vh))
