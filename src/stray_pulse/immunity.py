@@ -37,9 +37,11 @@ height (R11). An entry's search:
 - No crossing within the rails (R9): where no secant and no probed slope reaches 1, the entry is
   the height of the largest slope: vdd where the slope rises to the end, else the maximum found
   by a golden-section search over the three intervals around the largest secant. Such entries
-  are listed as "no unity-gain point within the rails" and are one-sided in every check (R4):
-  as the largest slope passes through 1 with width or load, the first crossing and that height
-  meet, so the table has no jump at such a fold.
+  are listed as "no unity-gain point within the rails" and are one-sided in every check (R4).
+  Beside the fold (R9 as revised: a largest slope from FOLD_NEAR to 1) the entry is the lowest
+  height of its run of slope within FOLD_EPS of the largest (`_plateau_start`): where the slope
+  has a plateau near 1, the first crossing on the fold's other side lies at the plateau's start,
+  so the two meet and the table has no jump at such a fold, which no refinement would close.
 
 Each load column first runs h = 0 alone, which must keep the output within 1% of vdd of its rail,
 else the column's entries fail (F5). A run counts only where the output has come back from its
@@ -54,7 +56,8 @@ successive failing heights of every load column are equal on the grid; the last 
 are compared with the unity-gain input of the same pin and state on the `.dc` curve of margins.py,
 taken with the same DELTA_V, within the sum of the stated resolutions. Between grid points the axes
 gain points where the bilinear interpolant misses half the bound (2.5% or 10 mV) at interval
-centres, a counted number of passes.
+centres, until no centre misses it, at most MAX_PASSES passes (a count); a table whose passes
+end on the count has not converged, and its build names it and fails.
 """
 from __future__ import annotations
 

@@ -381,9 +381,29 @@ pulse with such a curve.
     every glitch fails (a21oi_1 A1 VH at ss_125C_1v60, 10 ps, 3.4 fF: P peaks at 27 mV near
     1.2 V, its slope 0.036 at 0 and falling; a build run while this was written). And where an
     entry at a wider pulse on a lighter load has no unity-gain point, none is here either
-    (monotony): the entry is vdd once its own slope at vdd is below 1 (measured), with no sweep
-    for the largest slope's height. So the largest slope's height is searched only at the edge of
-    the region with no unity-gain point, where R9 needs it.
+    (monotony): the entry is vdd once its own slope at vdd is below 0.9 (measured), with no
+    sweep for the largest slope's height. So the largest slope's height is searched only at the
+    edge of the region with no unity-gain point, where R9 needs it.
+  - Beside the fold (R9 as revised, a stated deviation): where the largest slope lies between
+    0.9 (`FOLD_NEAR`) and 1, the entry is written at the lowest height of the run of slope at
+    least the largest minus 0.005 (`FOLD_EPS`) that holds down from the largest slope's height
+    (`_plateau_start`: stepped down every vdd/32 while the slope holds, then bisected to one
+    grid step, about 18 transients). The reason is measured: a21oi_1 A2 noise_immunity_low at
+    ss_125C_1v60 has, at widths near 63 ps and loads near 2.3 fF, a slope that rises to a
+    plateau at 1.00 +/- 0.01 from about 1.45 V up to vdd (a probe of that point's P(h), 5 mV
+    pairs every 50 mV, while this was written). On the fold's one side the first crossing is at
+    the plateau's start (1.445 V), on the other the largest slope sat at vdd and the entry was
+    written vdd: a jump of 0.15 V at the front. Its centre checks chased that jump for 16
+    passes (a 67x48 grid, still 1.07 of the bound: a build of commit fbbbac9 with only its pass
+    count raised to 16, run outside the repository while this was written). The plateau's start meets the crossing to 0.005
+    over the slope's rise (35 mV there, below it: on the pessimistic side, which a one-sided
+    check does not count); on a peaked fold (a Gaussian slope of largest 0.99, 0.2 V wide) the
+    entry lies 14 mV below the largest slope's height and 6 mV from the crossing at 1.01
+    (tests/test_immunity.py). The monotony shortcut leans only on entries far from the fold
+    (`far_from_fold`: largest slope below 0.9, or secants below 0.5): next to an entry beside
+    the fold an entry is swept and searched itself. The propagated tables keep the largest
+    slope's height as their anchor (section 10); where the immunity table takes such a column's
+    search as a seed, it finds the run's start in its own session.
 - Each search's notes (bracket broken, band swept again, no unity-gain point) go to results.json.
 - h = 0 first (F5): the first entry of every load column runs h = 0 alone, and the output must stay
   within 1% of vdd of its rail at its extreme and at the end; otherwise the table fails.
@@ -411,10 +431,15 @@ pulse with such a curve.
 - Centre checks: at the centre of every grid interval a search is run and compared with the
   bilinear interpolant; where it misses half the bound (2.5% of the direct height or 10 mV,
   whichever is larger; one-sided where a corner of its cell has no unity-gain point; no error
-  where the centre itself has none, since the cell fails at no height there), the midpoints of that cell's four edges are run and the axis whose one-dimensional
-  interpolation misses there gains its midpoint (both where both miss or neither does), as the
-  NLDM refinement does; at most 3 passes. A table whose last check exceeds the full bound (5% or
-  20 mV) leaves its cell out.
+  where the centre itself has none, since the cell fails at no height there), the midpoints of
+  that cell's four edges are run and the axis whose one-dimensional interpolation misses there
+  gains its midpoint (both where both miss or neither does), as the NLDM refinement does. The
+  passes stop when no centre misses half the bound ("converged"), at most 16 (`MAX_PASSES`, a
+  count). A table whose passes end on the count with a centre still past half the bound has not
+  converged: the build names it and leaves its cell out, whether or not that centre is past the
+  full bound (5% or 20 mV), and exits non-zero. Each pass's worst centres (five, worst first),
+  the distance in width from each to the nearest entry with no unity-gain point at a load of
+  its cell, and the axis its cell split are kept in results.json and tabled in the report.
 - Runs: every run of a table goes through one ngspice session in pipe mode (pipe.py,
   `glitch_circuit.sp`): the models load once per table, each run is a block of commands (alter
   the load and the pulse, `destroy all`, `tran`, print the output's extreme and end value at full
