@@ -92,3 +92,38 @@ def test_band_floor_just_inside_and_just_past(slope_at, refined):
     else:
         assert sw.refined == set()
         assert len(sw.sec) == 25 and len(inside) == 1
+
+
+def _wiggle(slope, at, width, amp):
+    """P(h) = slope x h plus a step of amp volts over [at, at + width] (linear inside): the
+    numerical noise of a run, whose secant over a short interval across it reads slope +
+    amp / width, while a central difference over 6 mV around it reads slope + amp / 6 mV at
+    most."""
+    def p(h):
+        return slope * h + amp * min(max((h - at) / width, 0.0), 1.0)
+    return p
+
+
+def test_last_interval_is_never_shorter_than_the_slope_spacing():
+    """A slope of 0.95 with a 0.11 mV wiggle over 1 mV just below the tested height 0.8578 V
+    (the secant across it 1.06): the sweep's last interval ends at the height and is at least
+    6 mV long, so no secant reads the wiggle as a crossing (fails_at: False); the vdd/200
+    point 0.856 V, 1.8 mV below it, is not a sweep point, 0.848 V (9.8 mV below) is."""
+    p = _wiggle(0.95, 0.8565, 0.001, 0.00011)
+    top = 0.8578125
+    assert (p(top) - p(0.856)) / (top - 0.856) > 1.0       # the short secant would say 1.01
+    c = Curve(p, VDD)
+    failed, why = ci.fails_at(c, top)
+    assert not failed, why
+    sw = ci.sweep(c, top)
+    assert sw.pts[-1] == top and top - sw.pts[-2] >= D - 1e-12
+    assert 0.856 not in [round(x, 6) for x in sw.pts]
+
+
+@pytest.mark.parametrize("gap, kept", [(D, True), (D - 0.0001, False)])
+def test_sweep_point_just_inside_and_past_the_slope_spacing_below_the_top(gap, kept):
+    """A grid point exactly 6 mV below the top is kept; 5.9 mV below, dropped; h = 0 always."""
+    c = Curve(lambda h: 0.5 * h, VDD)
+    k = 500                                            # 0.8 V on the check's grid
+    assert ci._below_top(c, k, c.h(k) + gap) is kept
+    assert ci._below_top(c, 0, 0.001) is True

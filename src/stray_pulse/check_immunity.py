@@ -155,8 +155,19 @@ class Sweep:
     refined: set[int] = field(default_factory=set)   # coarse intervals swept again finer
 
 
+def _below_top(curve: Curve, k: int, top: float) -> bool:
+    """A sweep point kept below `top`: h = 0, or a height at least CHECK_DELTA_V below it. The
+    secant of an interval shorter than the slope's own spacing reads the runs' numerical noise
+    (a21oi_1 A1 noise_immunity_high at ss_125C_1v60, w = 1.216 ns, 1.3 fF: a secant of 1.0103
+    over the 1.8 mV from 0.856 V to the tested 0.8578 V, where the slopes over 6 mV are 0.91 to
+    0.97), and a secant of 1 or more is taken as proof of a crossing: so the last interval ends
+    at `top` and is at least CHECK_DELTA_V long."""
+    h = curve.h(k)
+    return k == 0 or h <= top - CHECK_DELTA_V + 1e-12
+
+
 def _heights(curve: Curve, ks: list[int], top: float) -> list[float]:
-    hs = [curve.h(k) for k in ks if curve.h(k) < top - 1e-12]
+    hs = [curve.h(k) for k in ks if curve.h(k) < top - 1e-12 and _below_top(curve, k, top)]
     return hs + [top]
 
 
@@ -191,7 +202,8 @@ def _fine(curve: Curve, pts: list[float], js: list[int], top: float) -> list[flo
         k0 = math.ceil(a * CHECK_GRID / curve.vdd - 1e-9)
         k1 = math.floor(b * CHECK_GRID / curve.vdd + 1e-9)
         for k in range(k0, k1 + 1, 1):
-            if k % FINE_STEPS == 0 and curve.h(k) <= top + 1e-12:
+            if k % FINE_STEPS == 0 and curve.h(k) <= top + 1e-12 and (
+                    _below_top(curve, k, top) or abs(curve.h(k) - top) <= 1e-12):
                 new.setdefault(round(curve.h(k), 12), curve.h(k))
     return sorted(new.values())
 
