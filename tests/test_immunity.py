@@ -392,6 +392,17 @@ def test_centre_error_half_bound_and_one_sided():
     assert immunity.centre_error(ctx, 700 * STEP + 0.0274, clipped, True) == 0.0
 
 
+def test_one_sided_only_where_a_corner_is_written_vdd():
+    """The own check reads the Liberty, where only vdd says "no unity-gain point": an entry with
+    none written below vdd (beside the fold, or at a largest slope's height) is two-sided, in
+    the build's centre checks as in the check; one written vdd is one-sided."""
+    at_vdd = Search(STEPS, ABOVE, 1, clipped=True, k_w=STEPS)
+    below = Search(STEPS, ABOVE, 1, clipped=True, k_w=1000, s_hi=0.95)
+    crossing = Search(767, 768, 5)
+    assert immunity.written_vdd(at_vdd) and not immunity.written_vdd(below)
+    assert not immunity.written_vdd(crossing)
+
+
 # -- F10: the last width against the .dc unity-gain input -------------------------------------
 def _ctx(runner=None):
     kit = Kit()

@@ -150,3 +150,30 @@ def _clipped(k_w, s_hi):
 def test_far_from_fold_limits(s, far):
     assert immunity.FOLD_NEAR == 0.9
     assert immunity.far_from_fold(s) is far
+
+
+def test_every_cell_centre_within_the_bound_as_the_own_check_judges(monkeypatch, tmp_path):
+    """The converged table at every cell's centre against the surface's own failing height
+    (1.25 V - 0.3 V sqrt(ln s_max) where s_max > 1): within max(5%, 20 mV) plus one grid step,
+    two-sided unless a corner of the cell is written vdd (then only an optimistic table counts),
+    as the own check judges a point from the Liberty alone; centres with no unity-gain point
+    are not judged (no failure to be optimistic about)."""
+    it = _fold(monkeypatch, tmp_path)
+    ws, ls = it.table.axes
+    step = VDD / immunity.STEPS
+    judged = worst = 0
+    for a in range(len(ws) - 1):
+        for b in range(len(ls) - 1):
+            w, l = (ws[a] + ws[a + 1]) / 2, (ls[b] + ls[b + 1]) / 2
+            s = s_max(w, l)
+            if s <= 1.0:
+                continue
+            truth = HM - SIG * math.sqrt(math.log(s))
+            one_sided = any(it.table.values[a + x][b + y] == pytest.approx(VDD)
+                            for x in (0, 1) for y in (0, 1))
+            err = it.table(w, l) - truth
+            err = max(err, 0.0) if one_sided else abs(err)
+            ratio = err / (max(0.05 * truth, 0.020) + step)
+            worst = max(worst, ratio)
+            judged += 1
+    assert judged > 100 and worst <= 1.0, (judged, worst)

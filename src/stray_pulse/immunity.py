@@ -876,11 +876,20 @@ def _table(ctx, known, widths, loads) -> Table:
                                                       "total_output_net_capacitance"], "V")
 
 
+def written_vdd(s: Search) -> bool:
+    """An entry written as vdd: what a reader of the Liberty (the own checks) can tell has no
+    unity-gain point within the rails. An entry with none written below vdd (a largest slope's
+    height, or beside the fold the start of its run) reads as any other height."""
+    return s.clipped and s.k == STEPS
+
+
 def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: bool) -> float:
     """Error of the interpolant at a centre as a share of half the bound (2.5% or 10 mV). Where
-    a corner of its cell has no crossing within the rails, only an optimistic table counts (R4);
-    where the centre itself has none, the cell fails at no height there, so no table value is
-    optimistic and the error is 0 (as the own check judges such a point)."""
+    a corner of its cell is written as vdd, only an optimistic table counts (R4); where the
+    centre itself has no crossing within the rails, the cell fails at no height there, so no
+    table value is optimistic and the error is 0. Both as the own check judges a point: it reads
+    the Liberty, where only vdd says "no unity-gain point", so a corner written below vdd is
+    judged two-sided here too (`written_vdd`)."""
     if direct.clipped:
         return 0.0
     d = height(ctx, direct)
@@ -957,8 +966,8 @@ def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: l
                 known[q] = tb.search(q[0], q[1], known)
 
         def edge_ratio(qs, lin):
-            return max(centre_error(ctx, lin(q), known[q], known[q].clipped or any(
-                s.clipped for s in ends)) for q, ends in qs)
+            return max(centre_error(ctx, lin(q), known[q], any(
+                written_vdd(s) for s in ends)) for q, ends in qs)
         w_ends = [[known[(widths[a], l)], known[(widths[a + 1], l)]]
                   for l in (loads[b], loads[b + 1])]
         l_ends = [[known[(w, loads[b])], known[(w, loads[b + 1])]]
@@ -1011,7 +1020,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
             recs, misses = [], []
             for c, (a, b) in centres.items():
                 corners = [known[(widths[a + x], loads[b + y])] for x in (0, 1) for y in (0, 1)]
-                r = centre_error(ctx, tab(*c), got[c], any(s.clipped for s in corners))
+                r = centre_error(ctx, tab(*c), got[c], any(written_vdd(s) for s in corners))
                 recs.append({"width": c[0], "load": c[1], "table": tab(*c),
                              "direct": height(ctx, got[c]), "ratio_of_half_bound": r,
                              "clip_distance": clip_distance(known, c[0], loads[b], loads[b + 1]),
