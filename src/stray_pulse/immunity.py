@@ -504,7 +504,8 @@ def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
     steps and 5 bisections). Where the slope of a plateau stays within FOLD_EPS of 1 over a
     stretch of heights, the first crossing on the fold's other side lies at the plateau's start,
     not at its largest slope: so the entry meets it (to FOLD_EPS over the slope's rise), and any
-    difference lies below it, on the side a one-sided check does not count."""
+    difference lies below it (pessimistic). Written below vdd, such an entry reads as any other
+    height, and the centre checks and the own checks judge its cells two-sided."""
     t = s_top - FOLD_EPS
     hi, lo = k_top, 0
     for _ in range(STEPS // PLATEAU_STEP):

@@ -32,7 +32,8 @@ runs where the build wrote such tables, and says when it does not);
 `stray-pulse manifest [--full]` compares the written Liberty files with the manifest of expected
 tables (tests/cases/manifest.toml). The cells built so far are inv_8, a21oi_1 and a22oi_2; noise
 tables are built for the fixed noise sample (inv_8, a21oi_1) unless `--noise-cells CELL ...` names
-others (a22oi_2's were built once, outside CI, and five of its eight miss the bound: reports/ss_125C_1v60.md, signoff/pending).
+others (a22oi_2's are built and checked in a named run outside CI, every table converged:
+reports/ss_125C_1v60.md; docs/method.md section 8, Convergence of the centre checks).
 `make bench` runs the cost benchmark (one fixed NLDM table and the CI corner, cold, in
 build/bench/: transients, model loads and their CPU share, ngspice CPU, wall, cores, cost per
 written state-entry); `stray-pulse bench --report BEFORE AFTER` writes reports/bench.md from two

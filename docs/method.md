@@ -374,9 +374,11 @@ pulse with such a curve.
     where the slope rises to the end, else the maximum found by golden sections over the three
     intervals around the largest secant where that secant is at least 0.5 (near a fold), and the
     middle of the largest secant's interval (the sweep's resolution, vdd/16) where it is below
-    0.5: far from a fold the height only has to say that nothing fails. Such entries are listed and one-sided in every check
-    (R4); as the largest slope passes through 1 with width or load, the first crossing and that
-    height meet, so the table has no jump at such a fold. Deviation from R9: a slope largest at
+    0.5: far from a fold the height only has to say that nothing fails. Such entries are listed;
+    those written as vdd are one-sided in every check (R4), those written below vdd read as any
+    other height (the Liberty says "no unity-gain point" only by vdd). As the largest slope
+    passes through 1 with width or load, the first crossing and that height are meant to meet,
+    so that the table has no jump at such a fold (where they did not: the next bullet). Deviation from R9: a slope largest at
     h = 0 and falling from there is written as vdd, not as a height near 0, which would say that
     every glitch fails (a21oi_1 A1 VH at ss_125C_1v60, 10 ps, 3.4 fF: P peaks at 27 mV near
     1.2 V, its slope 0.036 at 0 and falling; a build run while this was written). And where an
@@ -396,8 +398,9 @@ pulse with such a curve.
     written vdd: a jump of 0.15 V at the front. Its centre checks chased that jump for 16
     passes (a 67x48 grid, still 1.07 of the bound: a build of commit fbbbac9 with only its pass
     count raised to 16, run outside the repository while this was written). The plateau's start meets the crossing to 0.005
-    over the slope's rise (35 mV there, below it: on the pessimistic side, which a one-sided
-    check does not count); on a peaked fold (a Gaussian slope of largest 0.99, 0.2 V wide) the
+    over the slope's rise (35 mV there, below it: on the pessimistic side; written below vdd,
+    the entry's cells are judged two-sided, in the centre checks as in the own checks); on a
+    peaked fold (a Gaussian slope of largest 0.99, 0.2 V wide) the
     entry lies 14 mV below the largest slope's height and 6 mV from the crossing at 1.01
     (tests/test_immunity.py). The monotony shortcut leans only on entries far from the fold
     (`far_from_fold`: largest slope below 0.9, or secants below 0.5): next to an entry beside
@@ -430,7 +433,7 @@ pulse with such a curve.
 - Loads: the cell's shipped NLDM load axis (index_2).
 - Centre checks: at the centre of every grid interval a search is run and compared with the
   bilinear interpolant; where it misses half the bound (2.5% of the direct height or 10 mV,
-  whichever is larger; one-sided where a corner of its cell has no unity-gain point; no error
+  whichever is larger; one-sided where a corner of its cell is written vdd; no error
   where the centre itself has none, since the cell fails at no height there), the midpoints of
   that cell's four edges are run and the axis whose one-dimensional interpolation misses there
   gains its midpoint (both where both miss or neither does), as the NLDM refinement does. The
@@ -469,13 +472,54 @@ pulse with such a curve.
   in each timing group after its NLDM tables; OpenSTA 3.1.0 and Yosys read them with no warning
   (signoff's liberty check).
 - Built at the missing corner in CI for the fixed noise sample (inv_8 and a21oi_1 at
-  ss_125C_1v60; `stray-pulse build --noise-cells` builds others: a22oi_2's were built once
-  outside CI, and five of its eight miss the bound after their three centre passes, worst 1.40,
-  so that run left the cell out and no own check could read them; reports/ss_125C_1v60.md and
-  signoff/pending); the validation build runs `--no-noise` (CI budget), so the tt_025C_1v80
-  tables stand on signoff/pending.
+  ss_125C_1v60); `stray-pulse build --noise-cells` builds others: a22oi_2's are built by the
+  named run below, outside CI, and recorded in reports/ss_125C_1v60.md. The validation build
+  runs `--no-noise` (CI budget), so the tt_025C_1v80 tables stand on signoff/pending.
 - `reports/immunity_curves.py` draws one table's curves (height against width, one curve per load)
   from a build's results.json.
+
+### Convergence of the centre checks
+
+Measured first, on the rule of 3 passes: `stray-pulse build ss_125C_1v60 --noise-cells inv_8
+a21oi_1 a22oi_2` at commit fbbbac9, cold, on 6 cores, outside the repository (its per-pass
+records are in that run's results.json, and the report's pass table shows them for any build).
+Five of a22oi_2's eight tables ended their 3 passes past the bound:
+
+| table | worst centre per pass (of the bound) | last pass: width (ns), load (pF) | table, direct (V) | to no unity-gain point (ns) | split of the worst cell, passes 1 and 2 |
+|---|---|---|---|---|---|
+| a22oi_2 A2 noise_immunity_low | 1.72, 0.94, 1.40 | 0.2, 0.02036 | 1.221, 1.141 | 0 | width, width |
+| a22oi_2 A1 noise_immunity_low | 1.80, 1.07, 1.13 | 1.6, 0.1531 | 1.144, 1.083 | 0.48 | both, both |
+| a22oi_2 A1 noise_immunity_high | 1.76, 1.31, 1.11 | 0.28, 0.01696 | 1.311, 1.242 | 0.04 | both, both |
+| a22oi_2 B1 noise_immunity_low | 1.71, 1.16, 1.08 | 0.56, 0.06116 | 1.217, 1.155 | 0.08 | width, load |
+| a22oi_2 A2 noise_immunity_high | 1.72, 1.28, 1.04 | 0.8, 0.05095 | 1.284, 1.22 | 0.16 | both, both |
+
+Over all eight tables, the 110 kept centre records past half the bound (the five worst of each
+pass) were all optimistic (table above direct) and all lay beside the region with no unity-gain
+point: in width, a median of a third of the centre's own width from an entry with none (at most
+0.75 of it). That front runs diagonally, near w = 10 to 20 ns per pF of load, so the splits cut
+both axes (37 of the records' cells), width (33) or load (6). The error fell by 1.1 to 1.7 a pass,
+where a smooth surface falls by 4 a halving: the failing height has a fold there, and in a21oi_1
+A2 noise_immunity_low a jump (below). inv_8's and a21oi_1's CI tables ended 7 of 8 on the count
+too, with worst centres 0.65 to 0.92 of the bound.
+
+What the count alone does (the same commit with only its count raised, outside the repository):
+with 8 passes every table but one converged in 4 to 7 passes, on grids up to 60x43; with 16,
+a21oi_1 A2 noise_immunity_low did not (1.07 of the bound on a 67x48 grid, its cells at a few
+femtoseconds of width chasing one point): the jump at a slope plateau (the fold bullet above).
+
+The rule now: the fold entries (above), the monotony shortcut only next to entries far from the
+fold, one-sided centre errors only where a corner is written vdd (as the own check reads the
+Liberty), up to 16 counted passes, and a table ended by the count fails the run. The named run,
+`stray-pulse build ss_125C_1v60 --noise-cells inv_8 a21oi_1 a22oi_2` at commit 8b61831, cold,
+with `stray-pulse check ss_125C_1v60` after it in its own folder (reports/ss_125C_1v60.md, its
+section on noise tables built outside CI): every one of the 16 tables stopped because no centre
+missed half the bound, in 2 to 7 passes (a22oi_2: 4 to 7; worst centres 0.15 to 0.49 of the
+bound). Their cost before and after, table by table: reports/noise_cost.md (`python
+reports/noise_cost.py`): CI's eight tables take 79872 transients against 52225 (1.53 times) and
+852 s of their sessions' ngspice CPU against 468 s (1.82 times), a22oi_2's 92355 against 52942
+and 1538 s against 755 s; the grids grew where the front is (inv_8 A low 32x15 to 41x21,
+a22oi_2 B1 low 31x14 to 44x27) and shrank nowhere. The rise in CI's transients is what
+convergence costs: 7 of CI's 8 tables had stopped on the count with centres past half the bound.
 
 ## 9. Own checks of the noise-immunity tables
 
@@ -505,7 +549,14 @@ wrong unit cannot make a run last hours (F8).
   the width is within 5% by those two decisions, and one halving places the reported figure
   within 2.5%; else widened to [w/2, 2w] and halved to the same ratio); within 5% of the axis
   value. "Fails at h": a slope
-  >= 1 at h proves it; otherwise the check's sweep from 0 up to h decides (R11). Points where a 5%
+  >= 1 at h proves it; otherwise the check's sweep from 0 up to h decides (R11). The sweep's
+  last interval ends at h and is never shorter than the slope's spacing (6 mV): a point of the
+  sweep less than 6 mV below h is left out (`_below_top`). A secant over a shorter span reads the
+  runs' numerical noise: at a21oi_1 A1 noise_immunity_high, ss_125C_1v60, w = 1.216 ns, 1.3 fF,
+  the secant over the 1.8 mV from 0.856 V to the tested 0.8578 V was 1.0103 where the slopes over
+  6 mV are 0.91 to 0.97 (the check's own runs, a probe while this was written), and it failed the
+  grid point at 1.28 ns on a width of 1.19 ns, 6.89% (the first build whose refined grid put that
+  point on the checkerboard, commit 80b00c8, outside the repository). Points where a 5%
   width change moves the table's height by less than 2 of the check's grid steps (flat tail),
   points at or beside an entry written as vdd (clipped head) and points where the check finds no
   unity-gain point are named as not checkable.
