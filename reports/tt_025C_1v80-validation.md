@@ -1,6 +1,6 @@
 # stray-pulse tt_025C_1v80 (validation run)
 
-Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit d74096a, 2026-12-21 21:22 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
+Made by `stray-pulse build --validate --no-noise tt_025C_1v80` at commit 8b61831, 2026-12-22 01:02 UTC; own checks by `stray-pulse check --validate tt_025C_1v80` (checks run: capacitance, margins); sign-off by `signoff run signoff/stray-pulse.toml`. Header, thresholds and starting grids from the kit's tt_025C_1v80 Liberty.
 
 Extrapolation: none (temperature within -40..125 C, vdd within the kit's shipped range)
 
@@ -106,12 +106,27 @@ Not built at this corner: the build ran with --no-noise (CI builds the noise tab
 ## Sign-off
 
 Verdict of the whole run: OPEN.
-Kit median error (kit_median_error_tt_025C_1v80_plain_pct): 8.42554841477118 (limit 25%).
-Worst of signoff's 64 delay and slew comparisons at this corner (its own ngspice runs, on and between grid points):
-- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A2-Y/fall: table 165.7 ps, ngspice 180.6 ps (8.30%, 15 ps)
-- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A1-Y/rise/between: table 128.9 ps, ngspice 136.9 ps (5.90%, 8.07 ps)
-- sky130_fd_sc_hd__a22oi_2/tt_025C_1v80/slew/A1-Y/fall/between: table 67.4 ps, ngspice 70.8 ps (4.81%, 3.41 ps)
+signoff's figures for this corner: kit_median_error_tt_025C_1v80_plain_pct = 8.42554841477118.
+
+signoff's checks and their items at this corner (statuses as signoff gives them):
+
+| check | status | items at this corner | by status |
+|---|---|---|---|
+| lock | pass | 0 | - |
+| logic | pass | 3 | pass 3 |
+| liberty | open | 12 | fail 3, pass 9 |
+| arcs | pass | 72 | pass 72 |
+| reference | pass | 0 | - |
+| spec | n/a | 0 | - |
+| rebuilt | n/a | 0 | - |
+| goals | n/a | 0 | - |
+| faults | pass | 0 | - |
+
+Its items at this corner that do not pass, quoted:
+- sky130_fd_sc_hd__nand3_2/tt_025C_1v80/present (fail): sky130_fd_sc_hd__nand3_2 is not in the lib of corner tt_025C_1v80
+- sky130_fd_sc_hd__mux2i_1/tt_025C_1v80/present (fail): sky130_fd_sc_hd__mux2i_1 is not in the lib of corner tt_025C_1v80
+- sky130_fd_sc_hd__ebufn_2/tt_025C_1v80/present (fail): sky130_fd_sc_hd__ebufn_2 is not in the lib of corner tt_025C_1v80
 
 ## Build counts
 
-decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 292 s, wall 156 s, 2 cores.
+decks 14 (cached 0), model loads 14, transients 10264, dc sweeps 36, retried entries 0, ngspice CPU 214 s, wall 115 s, 2 cores.
