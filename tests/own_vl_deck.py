@@ -18,15 +18,23 @@ def vl_waveforms(ctx, cell, folder, heights, w_ns, load_pf, t_end, title):
     vdd = ctx.vdd
     assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     (folder / "inv_8.spice").write_text(cell.netlist)
+    head = [f"* inv_8 A: {title}",
+            f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
+            ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
+            "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
+            f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {load_pf * 1e-12:g}"]
+    return rising_triangles(folder, head, "va", heights, w_ns, t_end, vdd)
+
+
+def rising_triangles(folder, head, source, heights, w_ns, t_end, vdd):
+    """The batch deck: `head` (the circuit, its pulsed source `source` at 0), then one transient
+    per height of the triangle from 0 at 50 ps, width w at half height, fixed 0.5 ps steps to
+    t_end, v(y) written out. h -> (t, v(y)); each run must reach t_end with the output back
+    within 1% of vdd of its quiet rail, vdd."""
     t0, w = 50e-12, w_ns * 1e-9
-    lines = [f"* inv_8 A: {title}",
-             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
-             ".option reltol=1e-5", '.include "inv_8.spice"', f"vpwr vpwr 0 {vdd:g}",
-             "vgnd vgnd 0 0", "va a 0 pwl(0 0 1 0)",
-             f"xdut a vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {load_pf * 1e-12:g}",
-             ".control", "set num_threads=1"]
+    lines = head + [".control", "set num_threads=1"]
     for i, h in enumerate(heights):
-        lines += [f"alter @va[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
+        lines += [f"alter @{source}[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
                   f"{t0 + 2 * w:.6e} 0 ]",
                   f"tran 0.5p {t_end:g} 0 0.5p", f"wrdata run{i}.txt v(y)"]
     lines += [".endc", ".end"]

@@ -14,10 +14,6 @@ it (a factor of 2 fails there); the VH entry at the same point, taken as a VL he
 have an own slope of 1 (high and low exchanged fail).
 
 Cost: 50 tool transients (24 VL, 26 VH; two model loads) and 22 of the test's own (one deck)."""
-import os
-import subprocess
-
-import numpy as np
 import pytest
 
 from stray_pulse import immunity
@@ -27,6 +23,7 @@ from stray_pulse.deck import Runner
 from stray_pulse.immunity import STEPS
 from stray_pulse.kit import Kit
 
+from own_vl_deck import rising_triangles
 from test_immunity_sim import session, tool_search
 
 CELL = "sky130_fd_sc_hd__a22oi_2"
@@ -50,35 +47,19 @@ def a22(tmp_path_factory):
 
 
 def own_peaks(ctx, cell, folder, heights):
-    """P(h) of A2's VL case from the test's own batch deck: h -> vdd - min v(y)."""
+    """P(h) of A2's VL case from the test's own batch deck (own_vl_deck.rising_triangles):
+    h -> vdd - min v(y)."""
     vdd = ctx.vdd
     assert cell.ports == ["A1", "A2", "B1", "B2", "VGND", "VNB", "VPB", "VPWR", "Y"]
     (folder / "a22oi_2.spice").write_text(cell.netlist)
-    t0, w = 50e-12, W * 1e-9
-    lines = ["* a22oi_2 A2 rising from 0, A1 = 1, B1 = 0, B2 = 1: a direct sweep",
-             f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
-             ".option reltol=1e-5", '.include "a22oi_2.spice"', f"vpwr vpwr 0 {vdd:g}",
-             "vgnd vgnd 0 0", f"va1 a1 0 {vdd:g}", "vb1 b1 0 0", f"vb2 b2 0 {vdd:g}",
-             "va2 a2 0 pwl(0 0 1 0)",
-             f"xdut a1 a2 b1 b2 vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}",
-             ".control", "set num_threads=1"]
-    for i, h in enumerate(heights):
-        lines += [f"alter @va2[pwl] = [ 0 0 {t0:.6e} 0 {t0 + w:.6e} {h:.9f} "
-                  f"{t0 + 2 * w:.6e} 0 ]",
-                  f"tran 0.5p {T_END:g} 0 0.5p", f"wrdata run{i}.txt v(y)"]
-    lines += [".endc", ".end"]
-    (folder / "own.sp").write_text("\n".join(lines) + "\n")
-    env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(folder))
-    out = subprocess.run(["ngspice", "-b", "own.sp"], cwd=folder, env=env, capture_output=True,
-                         text=True)
-    assert out.returncode == 0, out.stdout[-2000:] + out.stderr[-2000:]
-    got = {}
-    for i, h in enumerate(heights):
-        d = np.loadtxt(folder / f"run{i}.txt")
-        assert d.ndim == 2 and d.shape[1] == 2 and d[-1, 0] == pytest.approx(T_END)
-        assert abs(d[-1, 1] - vdd) <= 0.01 * vdd        # back at its rail by the end
-        got[h] = vdd - d[:, 1].min()
-    return got
+    head = ["* a22oi_2 A2 rising from 0, A1 = 1, B1 = 0, B2 = 1: a direct sweep",
+            f'.lib "{ctx.kit.models}" {ctx.corner.process}', f".temp {ctx.corner.temp:g}",
+            ".option reltol=1e-5", '.include "a22oi_2.spice"', f"vpwr vpwr 0 {vdd:g}",
+            "vgnd vgnd 0 0", f"va1 a1 0 {vdd:g}", "vb1 b1 0 0", f"vb2 b2 0 {vdd:g}",
+            "va2 a2 0 pwl(0 0 1 0)",
+            f"xdut a1 a2 b1 b2 vgnd vgnd vpwr vpwr y {CELL}", f"cy y 0 {LOAD * 1e-12:g}"]
+    runs = rising_triangles(folder, head, "va2", heights, W, T_END, vdd)
+    return {h: vdd - y.min() for h, (t, y) in runs.items()}
 
 
 def test_written_entry_against_a_direct_sweep_from_zero(a22, tmp_path):
