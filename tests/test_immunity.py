@@ -718,6 +718,34 @@ def test_seeded_search_is_taken_as_it_is_and_runs_nothing():
         tb.search(0.64, 0.05, {})
 
 
+@pytest.mark.parametrize("s_top, replaced", [(0.95, True), (0.899, False)])
+def test_seed_beside_the_fold_is_written_at_its_runs_start(monkeypatch, s_top, replaced):
+    """A propagated column's search with no unity-gain point anchors at its largest slope's
+    height (0.9 V here); beside the fold (largest slope 0.95) the immunity table writes the
+    start of its run of slope >= 0.945 instead, 0.9 - 0.2 sqrt(ln(0.95 / 0.945)) = 0.8854 V to
+    a grid step, from runs of its own session (counted); just below FOLD_NEAR (0.899) the seed
+    is taken as it is."""
+    def slope(h):
+        return s_top * gauss(h, 0.9, 0.2)
+    curve = synthetic(slope)
+    monkeypatch.setattr(immunity, "measure_peak", lambda ctx, session, case, h, w, load, last:
+                        (curve.peak(h)[0], 1))
+    k_top = round(0.9 / STEP)
+    seed = Search(STEPS, ABOVE, runs=40, clipped=True, k_w=k_top, swept=True,
+                  s_hi=curve.slope(k_top))
+    ctx = type("Ctx", (), {"vdd": VDD})()
+    tb = immunity._Table(ctx, None, None, 0.5, None, seeds={(0.32, 0.05): seed})
+    tb.where = lambda w, load: f"width {w:g}, load {load:g}"
+    got = tb.search(0.32, 0.05, {})
+    assert tb.seeded == 1 and tb.searches == []
+    if not replaced:
+        assert got is seed and tb.runs == 0
+        return
+    h = 0.9 - 0.2 * math.sqrt(math.log(seed.s_hi / (seed.s_hi - immunity.FOLD_EPS)))
+    assert got.clipped and abs(got.k * STEP - h) <= STEP and got.k < k_top
+    assert tb.runs > 0 and seed.k == k_top                 # the seed itself is not changed
+
+
 def test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table(monkeypatch):
     """build.noise_and_propagation: the immunity table is built after the propagated one, with
     the propagated table's searches as its seeds and its sessions' cache store (the same circuit),
