@@ -53,7 +53,7 @@ def _noise(case, ratio):
     last = 0.75 if case.noise == "VL" else 0.8
     tab = Table([[0.01, 0.02], [0.001, 0.01]], np.array([[1.0, 1.2], [last, last]]))
     check = {"pass": 1, "width": 0.015, "load": 0.005, "table": 1.0, "direct": 1.0,
-             "ratio_of_half_bound": 2 * ratio}
+             "ratio_of_half_bound": 2 * ratio, "missed": int(ratio > 0.5)}
     return immunity.ImmunityTable(case, tab, [], {}, 1, [check], ratio)
 
 
@@ -263,7 +263,7 @@ def test_garbled_written_library_is_refused_unless_replaced(tmp_path, monkeypatc
     lib = tmp_path / LIB
     lib.parent.mkdir(parents=True)
     lib.write_text("cell (sky130_fd_sc_hd__inv_8) {\n")
-    with pytest.raises(build.BuildRefused, match="not a Liberty library"):
+    with pytest.raises(build.BuildRefused, match="does not parse as Liberty"):
         build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], log=lambda s: None)
     assert lib.read_text() == "cell (sky130_fd_sc_hd__inv_8) {\n"
     assert build.build(tmp_path, Kit(), "ss_125C_1v60", cells=["inv_8"], replace=True,

@@ -9,7 +9,6 @@ from __future__ import annotations
 import dataclasses
 import datetime
 import json
-import re
 import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +20,7 @@ from .bench import Context
 from .corner import Corner
 from .deck import EntryFailed, Runner
 from .kit import Kit
-from .liberty import CellModel, LibertyError, design_rules, write
+from .liberty import CellModel, LibertyError, design_rules, read, write
 from .topology import TopologyError
 
 # The cells built so far; the specification's other three stand on signoff/pending.
@@ -288,7 +287,7 @@ def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
                     + ("misses the bound" if n.worst_centre_ratio > 1.0 else
                        "has not converged") + f" after {n.passes} centre passes"
                     + (" (the count)" if n.stopped == "count" else "") + ", "
-                    f"{w.get('missed', '?')} centres past half the bound; worst at width "
+                    f"{w['missed']} centres past half the bound; worst at width "
                     f"{w['width']:g}, load {w['load']:g}: table {w['table']:.4g} V, direct "
                     f"{w['direct']:.4g} V ({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
         for p in r["prop"]:
@@ -409,23 +408,18 @@ def results_summary(ctx: Context, rq: Request, results: dict, lib_rel: str, cmd:
     return summary
 
 
-_CELL = re.compile(r'^\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)', re.M)
-
-
 def written_cells(lib_path: Path) -> list[str]:
-    """The cells of a Liberty this tool wrote before (none where there is no file). One that
-    cannot be read as a library refuses the build: it is never overwritten unseen."""
+    """The cells of a Liberty this tool wrote before (none where there is no file), read with
+    the project's Liberty reader. One that cannot be read refuses the build: it is never
+    overwritten unseen."""
     if not lib_path.exists():
         return []
     try:
-        text = lib_path.read_text()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise BuildRefused(f"{lib_path}: cannot be read ({exc}), so which cells it holds is "
-                           "unknown: move it away, or pass --replace to write over it") from None
-    if not re.search(r"^\s*library\s*\(", text, re.M):
-        raise BuildRefused(f"{lib_path}: not a Liberty library, so which cells it holds is "
-                           "unknown: move it away, or pass --replace to write over it")
-    return _CELL.findall(text)
+        lib = read(lib_path)
+    except LibertyError as exc:
+        raise BuildRefused(f"{exc}: so which cells it holds is unknown; move it away, or pass "
+                           "--replace to write over it") from None
+    return [str(g.args[0]).strip().strip('"') for g in lib.get_groups("cell") if g.args]
 
 
 def keep_written(lib_path: Path, project: Path, rq: "Request", replace: bool, log) -> None:

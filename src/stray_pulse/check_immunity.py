@@ -202,8 +202,8 @@ def _fine(curve: Curve, pts: list[float], js: list[int], top: float) -> list[flo
         k0 = math.ceil(a * CHECK_GRID / curve.vdd - 1e-9)
         k1 = math.floor(b * CHECK_GRID / curve.vdd + 1e-9)
         for k in range(k0, k1 + 1, 1):
-            if k % FINE_STEPS == 0 and curve.h(k) <= top + 1e-12 and (
-                    _below_top(curve, k, top) or abs(curve.h(k) - top) <= 1e-12):
+            # the top itself is among pts already
+            if k % FINE_STEPS == 0 and _below_top(curve, k, top):
                 new.setdefault(round(curve.h(k), 12), curve.h(k))
     return sorted(new.values())
 

@@ -847,8 +847,8 @@ class _Table:
             curve.memo[0.0] = self.p0[load]
             lo, hi = bracket(known, w, load)
             # a wider pulse on a lighter load with no unity-gain point within the rails, and
-            # far from the fold (written as vdd, or its largest slope below BAND_FLOOR): next to
-            # an entry written at a largest slope near 1 this one searches its own (R9)
+            # far from the fold (its largest slope below FOLD_NEAR): next to an entry beside the
+            # fold this one searches its own (R9 as revised)
             end = any(far_from_fold(s) for (w2, l2), s in known.items()
                       if w2 >= w and l2 <= load)
             s = find(curve, lo, hi, guess(known, w, load), slope_step(known, w, load), end)
@@ -1011,7 +1011,6 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                     if c not in known:
                         centres[c] = (a, b)
             if not centres:
-                it.stopped = "no centre"
                 break
             got = {}
             for c in centres:

@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .build import out_dir
 from .corner import Corner
+from .immunity import FOLD_EPS, FOLD_NEAR, MAX_PASSES
 from .pipe import RESTART_EVERY
 
 
@@ -230,13 +231,15 @@ def noise_section(res: dict, checks: list) -> list[str]:
           "the entry is swept from 0 every vdd/16 (with a finer sweep where a secant peak may hide a "
           "band of slope >= 1, design review R11). Where the slope never reaches 1 within the rails "
           "the entry is the height of the largest slope (vdd where it rises to the end), and beside "
-          "the fold (a largest slope of 0.9 or more) the lowest height of its run of slope within "
-          "0.005 of the largest, where the first crossing on the fold's other side meets it (R9 as "
+          f"the fold (a largest slope of {FOLD_NEAR:g} or more) the lowest height of its run of slope "
+          f"within {FOLD_EPS:g} of the largest, where the first crossing on the fold's other side "
+          "meets it (R9 as "
           "revised): \"no unity-gain point\", one-sided in every check where written as vdd "
           "(R4, R9), two-sided like any other height where written below it. Centre checks: "
           "every cell's centre is searched and compared with the bilinear interpolant; a cell "
           "missing half the bound splits its axis (or both) at the midpoint; passes stop when no "
-          "centre misses half the bound, at most 16, and a table stopped by the count fails the "
+          f"centre misses half the bound, at most {MAX_PASSES}, and a table stopped by the count "
+          "fails the "
           "run. The width axis doubles from the "
           "cell's smallest NLDM slew until successive failing heights of every load are equal on "
           "the grid; its last heights are compared with the unity-gain input of the .dc curve of "
