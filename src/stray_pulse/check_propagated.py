@@ -1,41 +1,6 @@
-"""The own check of the propagated-noise tables, propagated-unseen (architecture, Own checks;
-Propagated noise; design review R8, R9, R10, R11).
-
-The check reads the written propagated_noise groups with the Liberty's own units and the side
-inputs of tests/cases/noise_classes.toml, and runs its own circuit, check_glitch_circuit.sp, in
-ngspice pipe sessions with the check's own search (check_immunity.py: its 6 mV slope, its grid
-vdd/1000, its sweep and bisection); it never reads the tool's propagation or immunity code,
-decks, grids or searches.
-
-The quantity, at one column (input_noise_width w, load c), as the build defines it with the
-check's own runs. Input: a symmetric PWL triangle on the related pin from its quiet rail, height
-h, width w at half height (base 2w); the other inputs quiet at the noise classes' levels; _low is
-the pin quiet low (VL), _high quiet high (VH).
-- P(h): the output's peak departure from its quiet rail towards the other rail, at least 0, the
-  extreme read between samples (check_immunity.extreme). W(h): from the output's first crossing
-  of the half level (rail +- P(h)/2) to its last crossing back, linearly interpolated between
-  samples; measured only where it is judged or fitted.
-- The anchor h_a. Where the check's search (check_immunity.unity_point) finds the first
-  unity-gain point, its final bracket [h_hi - vdd/1000, h_hi] with slopes s_lo < 1 <= s_hi gives
-  h_a by false position, h_lo + (1 - s_lo) / (s_hi - s_lo) (h_hi - h_lo), rounded to the nearest
-  vdd/8000 (h_a = h_hi where h_lo is 0), and s_a = 1 (dP/dh is 1 there by definition). Where it
-  finds none (R9): the height of the largest slope and that slope where it lies inside the
-  rails; where the slope rises to vdd or falls from 0 there is no continuation.
-- At h <= h_a (and everywhere without a continuation): P(h) and W(h) of the check's own run at h.
-- At h > h_a, the continuation: P(h) = P(h_a) + s_a (h - h_a); W anchored at W(h_a) with the
-  form WIDTH_CONTINUATION says: "held" (the written form), W(h) = W(h_a); or, with the
-  least-squares slope b over the fit heights h_a - j vdd/64, j = 1..4 (a run at each; heights
-  whose peak is under 1e-4 vdd left out; fewer than 2 left fails the check), "log", ln W(h) =
-  ln W(h_a) + b (h - h_a), or "linear", W(h) = W(h_a) + b (h - h_a). The anchor and fit runs are made for a column that has a point above h_a; there
-  a continuation that leaves the physical range up to vdd (a peak past vdd, a linear width at
-  or below 0) is a measured failure: the check fails naming it, nothing is floored (R10).
-
-Per table pair, the points of prop_unseen_points (1/3 and 2/3 of intervals in all three axes,
-including the last interval), grouped by column so each column's search and anchor runs are
-made once; columns run in parallel on one pool of sessions per table pair. Two-sided at every
-point: peaks within max(5% of the check's value, 20 mV), widths within max(5%, 2 ps) where the
-check's peak is at least 20 mV (else named as not checkable). A gate.
-"""
+# ------------------------------------------------------------------------------------------
+# check_propagated.py  Own check of the propagated-noise tables
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -61,17 +26,16 @@ PROP_VARIABLES = ("input_noise_width", "input_noise_height", "total_output_net_c
 PROP_GROUPS = {"VL": ("propagated_noise_height_low", "propagated_noise_width_low"),
                "VH": ("propagated_noise_height_high", "propagated_noise_width_high")}
 PROP_LIMIT_PCT = 5.0           # peaks and widths: within 5% of the check's value, or ...
-PROP_LIMIT_V = 20e-3           # ... 20 mV for peaks (the specification's propagated-peak row)
-PROP_LIMIT_S = 2e-12           # ... 2 ps for widths (the specification's bound for times, arcs)
+PROP_LIMIT_V = 20e-3           # ... 20 mV for peaks
+PROP_LIMIT_S = 2e-12           # ... 2 ps for widths
 PROP_WIDTH_FLOOR_V = 20e-3     # widths are judged where the check's peak is at least this
-ANCHOR_GRID = 8000             # h_a rounded to vdd/8000, at least as fine as the build's vdd/8192
+ANCHOR_GRID = 8000             # h_a rounded to vdd/8000 (the build: vdd/8192)
 FIT_STEP_DIV = 64              # fit heights h_a - j * vdd/64, j = 1 .. FIT_COUNT
 FIT_COUNT = 4
 FIT_FLOOR_FRACTION = 1e-4      # a fit height whose peak is under 1e-4 vdd is left out
 FIT_LEAST = 2                  # fewer fit heights than this: no width continuation
-# "held": W(h) = W(h_a) above the anchor, the output width at the unity-gain point (Shepard and
-# Narayanan, 3.2.2: the output at the unity-gain point is what is propagated for a violating
-# input), the form the pilot kept; "log" and "linear" with the fitted slope (design review R10)
+# "held": W(h) = W(h_a) above the anchor, the output at the unity-gain point (Shepard and
+# Narayanan, §3.2.2), the form the build writes; "log" and "linear" with the fitted slope
 WIDTH_CONTINUATION = "held"
 WIDTH_FORMS = ("held", "log", "linear")
 CHECK = "propagated-unseen"
@@ -79,11 +43,9 @@ CHECK = "propagated-unseen"
 
 @dataclass
 class PropTable:
-    """One arc's pair of propagated tables of one noise type (architecture, Propagated noise).
-    Axes: index_1 input_noise_width (library time), index_2 input_noise_height (library voltage,
-    from 0), index_3 total_output_net_capacitance (library capacitance), shared by both tables.
-    `height` holds P (the peak departure, continued above the anchor), `width` W (module
-    docstring). _low: related pin quiet low, pulse rising (VL); _high: quiet high, falling (VH)."""
+    """One arc's height (P) and width (W) tables of one noise type, on shared axes.
+
+    Axes in library units: input_noise_width, input_noise_height from 0, load."""
     arc: NoiseArc
     height: Table              # library voltage units
     width: Table               # library time units
@@ -108,14 +70,13 @@ class PropTable:
                 f"load={c_lib:.5g} {self.units.cap_unit}")
 
 
-# -- the unseen points and the limits ----------------------------------------------------------
+# unseen points and limits
 def prop_unseen_points(n1: int, n2: int, n3: int) -> list[tuple[int, int, int, int, int, int]]:
-    """Points (i, a, j, b, k, c): width interval i at a/3, height interval j at b/3, load interval
-    k at c/3, each fraction 1/3 or 2/3, never the interval centres the tool simulated (design
-    review F3). The fixed subset: a walk m = 0 .. max(n1, n2, n3) - 2 over interval m mod (n - 1)
-    of each axis, at (1/3, 2/3, 1/3) for even m and (2/3, 1/3, 2/3) for odd m, so every interval
-    of every axis is visited; then the last interval of all three axes at all 8 fraction triples;
-    duplicates dropped, order kept. A 10x40x3 table gets 47 points."""
+    """Points (i, a, j, b, k, c): interval i of width at a/3, j of height at b/3, k of load at c/3.
+
+    A walk m = 0 .. max(n1, n2, n3) - 2 over interval m mod (n - 1) of each axis, at (1/3, 2/3,
+    1/3) for even m and (2/3, 1/3, 2/3) for odd m, then the last interval of all three axes at
+    all 8 fraction triples; duplicates dropped, order kept. A 10x40x3 table gets 47 points."""
     if min(n1, n2, n3) < 2:
         raise CheckError(f"a {n1}x{n2}x{n3} table has no interval")
     pts = []
@@ -136,9 +97,7 @@ def prop_width_limit(ref_s: float) -> float:
 
 @dataclass
 class PropRef:
-    """The check's own value of the quantity at one point: the peak (V), the width (s; None
-    where the peak is under the width floor and no width was measured) and how it was found
-    (a direct run, or the continuation from the check's anchor)."""
+    """The check's own peak (V), width (s; None where not measured) and how it was found."""
     peak_v: float
     width_s: float | None
     how: str
@@ -146,11 +105,7 @@ class PropRef:
 
 def prop_findings(pt: PropTable, w_lib: float, h_lib: float, c_lib: float, position: str,
                   ref: PropRef) -> list[Finding]:
-    """The two findings at one unseen point, both two-sided: peak, |table - check| within
-    max(5% of the check's peak, 20 mV); width, |table - check| within max(5% of the check's
-    width, 2 ps), judged only where the check's peak is at least 20 mV, else named as not
-    checkable. Each names the table, the point, its intervals and fractions, and how the check's
-    value was found."""
+    """Peak and width findings at one point, two-sided; the width not checkable under 20 mV."""
     u = pt.units
     if not (math.isfinite(ref.peak_v) and ref.peak_v >= 0.0):
         raise CheckError(f"{pt.name} {pt.where(w_lib, h_lib, c_lib)}: the check's peak "
@@ -176,7 +131,7 @@ def prop_findings(pt: PropTable, w_lib: float, h_lib: float, c_lib: float, posit
     return out
 
 
-# -- reading the written groups ------------------------------------------------------------------
+# written groups
 def _prop_template(lib, name: str):
     for g in lib.get_groups("propagation_lut_template"):
         if g.args and unq(g.args[0]) == name:
@@ -190,8 +145,7 @@ def _prop_template(lib, name: str):
 
 
 def _prop_table(lib, tg, group: str, label: str) -> Table:
-    """One propagated group: its template, three strictly increasing axes and values read as
-    (n1 * n2) strings of n3 (index_2 fastest), reshaped to (n1, n2, n3)."""
+    """One propagated group; values as n1 * n2 strings of n3 (index_2 fastest)."""
     gs = tg.get_groups(group)
     if len(gs) != 1:
         raise CheckError(f"{label}: {len(gs)} {group} groups, not one")
@@ -219,8 +173,7 @@ def _prop_table(lib, tg, group: str, label: str) -> Table:
 
 
 def _prop_sane(pt: PropTable, label: str) -> None:
-    """Both tables on the same axes, widths positive and loads not negative on index_1 and
-    index_3, index_2 from 0; heights in [0, vdd]; widths not negative."""
+    """Same axes, index_2 from 0, heights in [0, vdd], no negative width or load."""
     g_h, g_w = pt.groups
     ax_w, ax_h, ax_c = pt.height.axes
     if pt.width.axes != pt.height.axes:
@@ -239,15 +192,10 @@ def _prop_sane(pt: PropTable, label: str) -> None:
 
 
 def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
-    """Every pair of propagated tables of the written Liberty, with its arc and units. A build
-    writes the pairs asked for (stray-pulse build --propagation names arcs and noise types), and
-    which ones a corner must hold is the manifest's check; here a timing group holds, per noise
-    type, both propagated_noise_height_<t> and _width_<t>, each once, or neither. Each pair on a
-    propagation_lut_template with variables (input_noise_width, input_noise_height,
-    total_output_net_capacitance); axes strictly increasing, index_2 from 0; values finite,
-    heights in [0, vdd], widths not negative; height and width on the same axes. A pair half
-    written, anything else, a file with no pair at all and a file that does not parse are a
-    CheckError naming cell, pin and group."""
+    """Units and every propagated table pair of the written Liberty.
+
+    Which pairs a corner must hold is the manifest's check; here a timing group holds both of a
+    noise type's pair or neither."""
     try:
         lib = read(lib_path)
     except LibertyError as exc:
@@ -275,11 +223,10 @@ def read_prop_tables(lib_path: Path, corner: Corner, classes_path: Path):
     return units, out
 
 
-# -- the check's own runs: peak and width of one transient -------------------------------------
+# own runs: peak and width
 @dataclass
 class PropRun:
-    """One run at height h: the peak departure P (V, at least 0) and the width W at half of it
-    (s; None where P is under the floor the run was asked for)."""
+    """One run at h: P (V) and W (s; None where P is under the floor asked for)."""
     h: float
     peak_v: float
     width_s: float | None
@@ -291,14 +238,11 @@ def _clamp(x: str) -> str:
 
 
 def width_tran(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: int) -> Tran:
-    """The check's transient (check_immunity.tran_of: the load, the triangle, the output's
-    extreme and its neighbours, its last value, the input's extreme) and the half-level
-    crossings. ngspice prints only scalars, so the vectors are made by `let` before the values:
-    pe, the output's departure from its quiet rail; pos, 1 where pe is past half its sampled
-    extreme. The values: nn samples; j1 and j2, the first and last samples past that level; and
-    the departure and time of the samples ia - 1, ia, ia + 1 and ib - 1, ib, ib + 1 (ia, ib: j1,
-    j2 clamped inside the run), from which width_of interpolates the crossings of half the
-    extreme read between samples."""
+    """check_immunity.tran_of's transient with the samples around the half-level crossings.
+
+    ngspice prints only scalars, so `let` makes the vectors first: pe, the departure from the
+    quiet rail, and pos, 1 where pe is past half its sampled extreme. j1 and j2 are the first and
+    last samples past it; the three samples around each (clamped inside the run) are printed."""
     base = ci.tran_of(arc, vdd, w_s, c_f, h, allow)
     rail = vdd if arc.out_quiet else 0.0
     sign = -1 if arc.out_quiet else 1
@@ -319,13 +263,10 @@ def _cross(t0: float, d0: float, t1: float, d1: float, level: float) -> float:
 
 def width_of(v: dict[str, float], peak_v: float, d_end: float, t_start: float
              ) -> tuple[float | None, str]:
-    """The width at half the peak departure peak_v (read between samples) from one run's values
-    (width_tran): (width, "") or (None, why) where the output has not come back past the half
-    level by the end of the run (the caller runs it again in a longer window). The sampled
-    crossings j1, j2 are those of half the sampled extreme, at most as far from the rail as
-    peak_v / 2: the first crossing of peak_v / 2 lies at the sample pair (j1 - 1, j1) or the next,
-    the last one at (j2, j2 + 1) or the one before; anything else, an output that starts past the
-    half level, or crossings out of order or before the pulse, is a CheckError."""
+    """(width at peak_v / 2, "") from width_tran's values, or (None, why) if not back by the end.
+
+    The sampled crossings are of half the sampled extreme, so each crossing of peak_v / 2 lies in
+    the sample pair at j1 or j2 or the next one inward; anything further is a CheckError."""
     try:
         n, j1, j2 = int(v["nn"]), int(v["j1"]), int(v["j2"])
         ta, da, tb, db = ([v[f"{p}{e}{k}"] for k in range(3)] for p, e in
@@ -363,8 +304,7 @@ def width_of(v: dict[str, float], peak_v: float, d_end: float, t_start: float
 
 
 class PropRuns:
-    """The transients of one table pair through one ngspice session or pool: P(h) for the
-    check's search (check_immunity.TableRuns) and runs with their width (run)."""
+    """Transients of one table pair: P(h) for the search, and runs with their width."""
 
     def __init__(self, session, arc: NoiseArc, vdd: float, label: str):
         self.session = session
@@ -377,9 +317,7 @@ class PropRuns:
         return self.table_runs.peak(w_s, c_f, h)
 
     def run(self, w_s: float, c_f: float, h: float, floor: float) -> PropRun:
-        """P at h and, where P is at least `floor`, W; the windows of check_immunity.ALLOWS, the
-        next one where the output has not come back past its half level (or, without a width,
-        has not passed its extreme) by the end; past the last the check fails."""
+        """P at h and, where P is at least `floor`, W; the window grows through ALLOWS."""
         at = f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V"
         why = ""
         for allow in ci.ALLOWS:
@@ -412,30 +350,28 @@ class PropRuns:
 
 @contextmanager
 def open_runs(kit: Kit, corner: Corner, runner: Runner, pt: PropTable, label: str):
-    """One pool of sessions of check_glitch_circuit.sp for one table pair (its models loaded at
-    most once a worker), shared by the pair's columns."""
+    """One pool of check_glitch_circuit.sp sessions, shared by a table pair's columns."""
     load0 = pt.height.axes[2][0] * pt.units.cap_f
     g, inc = ci.circuit(kit, corner, pt.arc, pt.units.vdd, load0)
     with Pool(runner, label, "check_glitch_circuit.sp", g, inc) as pool:
         yield PropRuns(pool, pt.arc, pt.units.vdd, label)
 
 
-# -- the anchor and the continuation (module docstring) -----------------------------------------
+# anchor and continuation
 @dataclass
 class Anchor:
-    """Where the check's column is continued: h_a (None: no continuation, every height direct up
-    to vdd) and s_a, with a text saying how it was found."""
+    """h_a (None: every height direct) and s_a, with how they were found."""
     h: float | None
     slope: float
     how: str
 
 
 def anchor_of(u: ci.Unity, vdd: float) -> Anchor:
-    """The anchor from the check's search. A unity-gain point: false position inside the final
-    bracket [u.height - vdd/1000, u.height] on its slopes u.below < 1 <= u.slope, rounded to the
-    nearest vdd/8000; u.height itself where the bracket starts at 0; s_a = 1. None (R9): the
-    largest slope and its height where that lies inside the rails, no continuation where it lies
-    at vdd or at 0."""
+    """Anchor from the check's search.
+
+    At a unity-gain point, false position in the final bracket rounded to vdd/8000 (its upper end
+    where the bracket starts at 0), s_a = 1. Without one, the largest slope and its height if
+    inside the rails, else no continuation."""
     step = vdd / ci.CHECK_GRID
     if u.found:
         h_hi, h_lo = u.height, u.height - step
@@ -466,7 +402,7 @@ def fit_heights(h_a: float, vdd: float) -> list[float]:
 
 
 def lsq_slope(xs: list[float], ys: list[float]) -> float:
-    """The ordinary least-squares slope of ys on xs."""
+    """Ordinary least-squares slope of ys on xs."""
     mx, my = sum(xs) / len(xs), sum(ys) / len(ys)
     return (sum((x - mx) * (y - my) for x, y in zip(xs, ys)) /
             sum((x - mx) ** 2 for x in xs))
@@ -474,8 +410,7 @@ def lsq_slope(xs: list[float], ys: list[float]) -> float:
 
 @dataclass
 class Continuation:
-    """The column above its anchor: P(h) = p_a + s_a (h - h_a); W per `form` from w_a with
-    slope b (per volt: of ln W for "log", of W in s for "linear")."""
+    """Column above its anchor; b per volt, of ln W ("log") or of W in s ("linear")."""
     h_a: float
     p_a: float
     s_a: float
@@ -497,11 +432,10 @@ class Continuation:
 
 def continuation_of(anchor: Anchor, base: PropRun, fit: list[PropRun], vdd: float,
                     form: str) -> Continuation:
-    """The continuation from the anchor run `base` (at h_a) and the fit runs: the fit heights
-    whose peak is at least 1e-4 vdd, at least two of them, each with its width; b the
-    least-squares slope of ln W (log) or W (linear) over them. A continuation that leaves the
-    physical range up to vdd (a peak past vdd; a linear width at or below 0) is a CheckError
-    naming where: a measured failure, never floored (design review R10)."""
+    """Continuation from the anchor run `base` and the fit runs.
+
+    Leaving the physical range by vdd (a peak past vdd, a linear width at or below 0) is a
+    CheckError naming where, never floored."""
     if form not in WIDTH_FORMS:
         raise CheckError(f"width continuation '{form}' is none of {', '.join(WIDTH_FORMS)}")
     if anchor.h is None or abs(base.h - anchor.h) > 1e-12:
@@ -536,8 +470,7 @@ def continuation_of(anchor: Anchor, base: PropRun, fit: list[PropRun], vdd: floa
 
 
 class PropColumn:
-    """One column (w, load) of the check: its own search of the anchor on P (check_immunity
-    Curve and unity_point), its runs cached by height, and the check's value at any height."""
+    """One column (w, load): its own search, runs cached by height, its value at any height."""
 
     def __init__(self, peak: Callable[[float], float], run: Callable[[float, float], PropRun],
                  vdd: float, form: str | None = None):
@@ -573,8 +506,7 @@ class PropColumn:
         return self._cont
 
     def reference(self, h: float) -> PropRef:
-        """The check's value at h: its direct run at or below h_a (or with no continuation),
-        the continuation above."""
+        """Value at h: the direct run at or below h_a, the continuation above."""
         a = self.anchor()
         if a.h is None or h <= a.h + 1e-12:
             r = self.run(h, PROP_WIDTH_FLOOR_V)
@@ -584,11 +516,10 @@ class PropColumn:
         return PropRef(c.peak(h), c.width(h), a.how + f", {c.form} width")
 
 
-# -- the check ----------------------------------------------------------------------------------
+# check
 @dataclass
 class PlanPoint:
-    """One unseen point: its coordinates in the Liberty's units and in SI, and the text naming
-    its intervals and fractions."""
+    """One unseen point in library units and SI, with its intervals and fractions."""
     w_lib: float
     h_lib: float
     c_lib: float
@@ -599,7 +530,7 @@ class PlanPoint:
 
 
 def prop_plan(pt: PropTable) -> list[PlanPoint]:
-    """The points of prop_unseen_points on one table pair."""
+    """The unseen points of one table pair."""
     ax_w, ax_h, ax_c = pt.height.axes
     u = pt.units
     plan = []
@@ -612,7 +543,7 @@ def prop_plan(pt: PropTable) -> list[PlanPoint]:
 
 
 def columns(plan: list[PlanPoint]) -> dict[tuple[float, float], list[int]]:
-    """The plan's points grouped by column (w, load), in plan order."""
+    """Point indices grouped by column (w, load), in order."""
     out: dict[tuple[float, float], list[int]] = {}
     for n, p in enumerate(plan):
         out.setdefault((p.w_s, p.c_f), []).append(n)
@@ -646,12 +577,7 @@ def _prop_check_table(kit: Kit, corner: Corner, runner: Runner, pt: PropTable,
 
 def check_propagated_unseen(lib_path: Path, kit: Kit, corner: Corner, runner: Runner,
                             classes_path: Path) -> list[Finding]:
-    """Unseen points of the propagated tables (architecture, Own checks; Propagated noise; design
-    review R8, R9, R10): per table pair, the points of prop_unseen_points against the check's
-    own value (module docstring): its direct run at or below its own anchor, its own
-    continuation above it. Peaks within max(5%, 20 mV), widths within max(5%, 2 ps) where the
-    check's peak is at least 20 mV (else named as not checkable); two-sided everywhere. A gate.
-    One pool of sessions per table pair, its columns in parallel."""
+    """Findings at the unseen points of every propagated table pair (a gate)."""
     units, tables = read_prop_tables(lib_path, corner, classes_path)
     jobs = [(_prop_check_table,
              (kit, corner, runner, pt, f"{pt.name} {pt.arc.noise} propagated-unseen"))

@@ -1,53 +1,6 @@
-"""Propagated noise tables continued at unity gain (requirement 5; architecture, Propagated noise;
-design review F2, F14, R8, R9, R10, R13; Shepard and Narayanan, §3.2.1 and §3.2.2).
-
-Per pin, as the immunity tables (design review F1): the triangle on the related pin alone, the
-other inputs quiet at their preconditioned levels; the same triangle and width convention (height
-h from the quiet rail, width w at half height, base 2w). `_low` is the VL case (input quiet low,
-pulse rising), `_high` the VH case, as noise_immunity_low/high.
-
-The quantity (R8). At one (w, load), P(h) is the output's peak departure from its quiet rail
-towards the other rail (at least 0) and W(h) its width at half that peak (immunity.width_of). The
-anchor h_a is the failing height of the immunity tables, the first unity-gain point of P, found by
-the same search and resolved further: inside its one-step bracket the crossing by false position
-on the two measured slopes, rounded to vdd/8192. At and below h_a every entry is direct. Above it
-the entries are a continuation where the cell fails (as noise_immunity says), not the switched
-output's peak:
-- peak: P(h_a) + (h - h_a), since dP/dh is 1 at h_a; the continued peak then has a continuous
-  first derivative across the front, and to first order it does not move when h_a moves;
-- width: held at W(h_a), the output's width at the unity-gain point (WIDTH_CONTINUATION "held";
-  Shepard and Narayanan, §3.2.2: for a violating input the paper propagates the output at the
-  unity-gain point). The fitted forms of R10, W linear and ln W linear in h with the slope of an
-  ordinary least-squares fit over the fit heights h_a - j vdd/64, j = 1..4 (runs of their own, so
-  that every column and the own check fit the same stretch of the curve; never two runs delta
-  apart), are measured beside it by the pilot table of a build (compare): across widths they
-  missed the width bound many times over where the held width met it (the method document,
-  Propagated noise).
-Where P has no unity-gain point within the rails (R9), the anchor is the height of the largest
-slope and the peak is continued with that slope; where the slope rises to the end, or falls from
-h = 0, every entry is direct. A continuation that leaves the physical range (a peak past vdd, a
-linear width at or below 0 by vdd) is a measured failure, reported, never floored.
-
-One sweep, both tables (R8, R13): one session per (arc, noise type, load) runs each width's
-column: h = 0 (F5), the sweep every vdd/32 from 0 to the first interval whose secant reaches 1
-(immunity.find, its band rule and bisection to vdd/1024, every run also reading W; a column the
-refinement adds sweeps the table's height axis with every vdd/16 added instead), the anchor, the
-anchor one vdd/8192 step higher (the gate of R10: the width continuation's change for one step
-of h_a must stay under half the width bound), and for the pilot the fit heights. The
-columns' searches are the immunity table's entries at those points (immunity.build_table's
-seeds): no run is made twice.
-
-Axes (F14): widths a doubling sequence from the cell's smallest NLDM slew until, at every load,
-the failing height settles (as the immunity tables) or the column repeats the previous width's
-within half the bound (columns_settled); loads the shipped load axis; heights from
-0 to vdd, placed from the measured curves (every run below the anchors and the continuations above
-them) so that every measured point is within half the bound of the axis' interpolant; axis heights
-below a column's anchor that it has not run are run (fill passes). Width and load are refined by
-centre checks: at the centre of every (width, load) cell a column runs, and a cell whose
-interpolant misses half the bound at any axis height has its edges' midpoints run; the axis whose
-one-dimensional interpolation misses there gains its midpoint (both where both or neither do), a
-counted number of passes.
-"""
+# ------------------------------------------------------------------------------------------
+# propagation.py  Propagated noise tables continued at unity gain
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -70,22 +23,20 @@ from .table import Table
 GROUPS = {"VL": ("propagated_noise_height_low", "propagated_noise_width_low"),
           "VH": ("propagated_noise_height_high", "propagated_noise_width_high")}
 VARIABLES = ("input_noise_width", "input_noise_height", "total_output_net_capacitance")
-SWEEP_STEP = 32              # the column's sweep every vdd/32 (on the immunity grid of vdd/1024)
-ANCHOR_GRID = 8192           # the anchor rounded to vdd/8192 (R10)
+SWEEP_STEP = 32              # sweep every vdd/32, on the vdd/1024 grid
+ANCHOR_GRID = 8192           # anchor rounded to vdd/8192
 FIT_DIV = 64                 # fit heights h_a - j * vdd/64 ...
 FIT_POINTS = 4               # ... j = 1..4
 MIN_FIT = 2
-# The width above the anchor: "held" at W(h_a), the output width at the unity-gain point (the
-# paper's recovery mechanism propagates the output at the unity-gain point, §3.2.2); "log": ln W
-# linear in h and "linear": W linear in h, each with the fitted slope (design review R10). The
-# build writes WIDTH_CONTINUATION; the pilot table of a build measures the other two at every
-# centre check (build_table's compare).
+# Width above the anchor: "held" at W(h_a), the output at the unity-gain point (Shepard and
+# Narayanan, §3.2.2); "log" and "linear" with a fitted slope. The pilot table measures the forms
+# not written at every centre check.
 WIDTH_CONTINUATION = "held"
 CONTINUATIONS = ("held", "log", "linear")
 AXIS_GRID = 512              # candidate axis heights k * vdd / 512
 MAX_AXIS = 96                # counted: the height axis never grows past this
 MAX_FILLS = 3                # counted placements and fill passes after each grid change
-MAX_PASSES = 6               # counted centre-check passes in width and load (the pilot: 3 left the
+MAX_PASSES = 6               # counted centre-check passes in width and load (3 left the pilot's
                              # a21oi_1 A1 VL table at 1.60 of the bound, the error falling about as
                              # the square root of the columns run)
 HALF_BOUND_PCT = 2.5
@@ -96,18 +47,18 @@ JUDGE_WIDTH_V = 0.020        # widths are judged where the peak is at least the 
 
 
 class ContinuationError(ValueError):
-    """A continuation that cannot be made or leaves the physical range: a measured failure."""
+    """A continuation that cannot be made or leaves the physical range (never floored)."""
 
 
 def hkey(h: float) -> float:
     return round(h, 12)
 
 
-# -- the continuation (pure) ---------------------------------------------------------------------
+# continuation (pure)
 def anchor_height(k_lo: int, k_hi: int, s_lo: float | None, s_hi: float, vdd: float) -> float:
-    """The crossing inside the final bracket [k_lo, k_hi] of the vdd/1024 grid (slope s_lo < 1
-    at k_lo, s_hi >= 1 at k_hi) by false position, rounded to the nearest vdd/8192; the upper end
-    where the lower end is h = 0 (no slope measured there) or the slopes do not bracket 1."""
+    """False-position crossing in the bracket [k_lo, k_hi] (vdd/1024 steps), rounded to vdd/8192.
+
+    The upper end where k_lo is 0 (no slope measured there) or the slopes do not bracket 1."""
     step = vdd / immunity.STEPS
     if k_lo <= 0 or s_lo is None or not s_lo < 1.0 <= s_hi or k_hi - k_lo != 1:
         h = k_hi * step
@@ -117,7 +68,7 @@ def anchor_height(k_lo: int, k_hi: int, s_lo: float | None, s_hi: float, vdd: fl
 
 
 def fit_heights(h_a: float, vdd: float) -> list[float]:
-    """The width continuation's fit heights below the anchor, those above 0."""
+    """Fit heights below the anchor, those above 0."""
     return [h_a - j * vdd / FIT_DIV for j in range(1, FIT_POINTS + 1) if h_a - j * vdd / FIT_DIV > 0]
 
 
@@ -132,12 +83,11 @@ def lsq_slope(xs, ys) -> float:
 
 @dataclass
 class Anchor:
-    """Where a column's continuation starts: height, the run there (P, W), the peak's slope and
-    the width's fitted slopes (both forms)."""
+    """Where a column's continuation starts, with the fitted width slopes."""
     h: float
     p: float
     w: float
-    s: float                         # the continued peak's slope: 1 at a crossing (R8)
+    s: float                         # peak slope: 1 at a crossing
     fit: list[tuple[float, float]]   # (height, W) of the fit heights used
     b: dict[str, float]              # "linear": dW/dh (s/V); "log": d ln W/dh (1/V); {} unfitted
     crossing: bool
@@ -160,8 +110,9 @@ class Anchor:
         raise ValueError(f"no width continuation {mode!r}: {CONTINUATIONS}")
 
     def out_of_range(self, vdd: float, mode: str | None = None) -> str | None:
-        """Why the continuation leaves the physical range by vdd, or None (both forms are
-        monotone in h, so the end decides)."""
+        """Why the continuation leaves the physical range by vdd, or None.
+
+        Both fitted forms are monotone in h, so vdd decides."""
         mode = mode or WIDTH_CONTINUATION
         if self.peak(vdd) > vdd * (1 + 1e-9):
             return (f"the continued peak reaches {self.peak(vdd):.4g} V at vdd, past vdd "
@@ -178,9 +129,10 @@ class Anchor:
 
 def make_anchor(h_a: float, s_a: float, crossing: bool, runs: dict[float, tuple[float, float]],
                 vdd: float, fitted: bool = True) -> Anchor:
-    """The anchor from the runs at h_a and at its fit heights (height key -> (P, W)); the fit
-    leaves out heights whose P is under the width floor (no half level to resolve). Fewer than
-    MIN_FIT heights left is a ContinuationError."""
+    """Anchor from the runs (height key -> (P, W)) at h_a and its fit heights.
+
+    Fit heights with P under immunity.DEP_FLOOR * vdd have no half level and are left out; with
+    fewer than MIN_FIT left the anchor carries no fitted slope and says why."""
     try:
         p, w = runs[hkey(h_a)]
     except KeyError:
@@ -208,9 +160,9 @@ def make_anchor(h_a: float, s_a: float, crossing: bool, runs: dict[float, tuple[
 
 
 def step_change(a: Anchor, a2: Anchor, vdd: float, mode: str | None = None) -> float:
-    """The width continuation's change for one vdd/8192 step of the anchor (R10), as a share of
-    half the width bound, the larger at the higher anchor and at vdd (each form is monotone in h,
-    so the difference of two is largest at an end)."""
+    """Width change for one vdd/8192 step of the anchor, of half the width bound.
+
+    Taken at the higher anchor and at vdd: each form is monotone in h, so an end decides."""
     worst = 0.0
     for h in (a2.h, vdd):
         w1, w2 = a.width(h, mode), a2.width(h, mode)
@@ -218,7 +170,7 @@ def step_change(a: Anchor, a2: Anchor, vdd: float, mode: str | None = None) -> f
     return worst
 
 
-# -- a column: one (width, load) ---------------------------------------------------------------
+# column: one (width, load)
 @dataclass
 class Column:
     w: float                         # library time units
@@ -226,12 +178,12 @@ class Column:
     search: immunity.Search
     runs: dict[float, tuple[float, float]]      # height key -> (P volts, W seconds)
     anchor: Anchor | None
-    anchor2: Anchor | None           # one vdd/8192 step higher (R10's gate)
+    anchor2: Anchor | None           # one vdd/8192 step higher (step gate)
     transients: int = 0
-    failure: str | None = None       # a continuation out of range, or past R10's gate
+    failure: str | None = None       # out of range, or past the step gate
 
     def value(self, h: float, mode: str | None = None) -> tuple[float, float]:
-        """(P, W) at h: the run at h at or below the anchor, the continuation above it."""
+        """(P, W) at h: the run at or below the anchor, the continuation above it."""
         if self.anchor is not None and h > self.anchor.h + 1e-12:
             return self.anchor.peak(h), self.anchor.width(h, mode)
         try:
@@ -247,8 +199,7 @@ class Column:
         return [h for h in heights if h <= top + 1e-12 and hkey(h) not in self.runs]
 
     def truth(self, vdd: float, mode: str | None = None) -> list[tuple[float, float, float]]:
-        """Every measured (h, P, W) at or below the anchor, and the continuation at the sweep
-        heights above it: what the height axis must follow."""
+        """Runs at or below the anchor and the continuation at vdd/32 steps above it."""
         top = self.direct_limit()
         pts = [(h, p, w) for h, (p, w) in self.runs.items() if h <= top + 1e-12]
         if self.anchor is not None:
@@ -260,10 +211,10 @@ class Column:
 
 
 def sweep_heights(axis: list[float], vdd: float) -> list[int]:
-    """The sweep of a column the refinement adds, on the vdd/1024 grid: the table's axis heights
-    (its entries) and every vdd/16, so that no interval is wider than the immunity tables' own
-    sweep, whose band rule (design review R11) is stated for that spacing: on a sparse axis a
-    band's interval need not be a local maximum of the secants."""
+    """Sweep of a refinement column on the vdd/1024 grid: the axis heights and every vdd/16.
+
+    The band rule holds only at the immunity sweep's spacing: on a sparse axis a band's interval
+    need not be a local maximum of the secants."""
     ks = [round(h * immunity.STEPS / vdd) for h in axis]
     if any(abs(k * vdd / immunity.STEPS - h) > 1e-9 for k, h in zip(ks, axis)):
         raise SearchError("an axis height off the vdd/1024 grid")
@@ -271,13 +222,10 @@ def sweep_heights(axis: list[float], vdd: float) -> list[int]:
 
 
 def columns_settled(a: Column, b: Column, vdd: float) -> bool:
-    """Whether the column at the doubled width b repeats a within half the bound at every
-    vdd/32 height (each read from its measured points and continuation): the peak, and the width
-    scaled by the widths' ratio where the peak is at least JUDGE_WIDTH_V. There the propagated
-    table's width axis ends (the pulse is slow beside the stage: the peak no longer depends on
-    the width and the output width follows the input's), though the failing height may still
-    creep on the vdd/1024 grid; the immunity table goes on to its own end (F10) with searches of
-    its own."""
+    """Whether column b, at the doubled width, repeats a within half the bound at every vdd/32.
+
+    The width is compared scaled by the widths' ratio, where the peak is at least JUDGE_WIDTH_V.
+    The failing height may still creep on the vdd/1024 grid here."""
     ta, tb = np.array(a.truth(vdd)), np.array(b.truth(vdd))
     for k in range(0, immunity.STEPS + 1, SWEEP_STEP):
         h = k * vdd / immunity.STEPS
@@ -296,8 +244,7 @@ def _runs_of(curve: immunity.Curve) -> dict[float, tuple[float, float]]:
 
 
 class LoadRuns:
-    """The runs of one load of one table: one ngspice session (the immunity tables' circuit, so
-    it shares their cache), its h = 0 run first (F5)."""
+    """Runs of one load of one table in one session; its h = 0 run comes first."""
 
     def __init__(self, ctx: Context, cell: CellInfo, case: Case, load: float, load_last: float,
                  session: Session):
@@ -319,10 +266,9 @@ class LoadRuns:
         return c
 
     def column(self, w: float, axis: list[float] | None = None, compare: bool = False) -> Column:
-        """A column: the sweep from 0 (every vdd/32, or over the table's height axis for a
-        column the refinement adds: those runs are its entries), the search of the failing
-        height, the anchor, the higher anchor of R10's gate and, with `compare` (the pilot),
-        the fit heights of the fitted width forms."""
+        """Search, anchor and step-gate anchor of one width; `axis` for refinement columns.
+
+        With `compare` (the pilot) the fit heights are run too."""
         vdd = self.ctx.vdd
         curve = self.curve(w)
         pts = None if axis is None else sweep_heights(axis, vdd)
@@ -339,8 +285,7 @@ class LoadRuns:
             for n, h in enumerate((h_a, h_a + vdd / ANCHOR_GRID)):
                 if h > vdd:
                     break
-                # the anchor's fit heights serve the comparison of the forms (the pilot); a fitted
-                # written form needs them at both anchors (R10's gate)
+                # fit heights: the pilot's first anchor, or both if a fitted form is written
                 fitted = WIDTH_CONTINUATION != "held"
                 fits = fit_heights(h, vdd) if fitted or (compare and n == 0) else []
                 for x in [h] + fits:
@@ -366,7 +311,7 @@ class LoadRuns:
         return col
 
     def fill(self, col: Column, heights: list[float]) -> int:
-        """Runs the heights at or below the column's anchor that it lacks."""
+        """Run the heights at or below the anchor that the column lacks."""
         need = col.missing(heights)
         if not need:
             return 0
@@ -381,7 +326,7 @@ class LoadRuns:
         return n
 
 
-# -- the table --------------------------------------------------------------------------------
+# table
 def peak_half_bound(x: float) -> float:
     return max(HALF_BOUND_PCT / 100 * x, HALF_BOUND_V)
 
@@ -391,8 +336,7 @@ def width_half_bound(x_s: float) -> float:
 
 
 def point_ratio(p: float, w: float, table_p: float, table_w: float) -> float:
-    """The larger of the peak and width errors as a share of half their bounds; the width counts
-    where the direct peak is at least JUDGE_WIDTH_V."""
+    """Larger of peak and width error, of half the bound; width only from JUDGE_WIDTH_V up."""
     r = abs(table_p - p) / peak_half_bound(p)
     if p >= JUDGE_WIDTH_V:
         r = max(r, abs(table_w - w) / width_half_bound(w))
@@ -400,11 +344,10 @@ def point_ratio(p: float, w: float, table_p: float, table_w: float) -> float:
 
 
 def place_axis(cols: list[Column], axis: list[float], vdd: float) -> list[float]:
-    """Adds candidate heights (k * vdd / AXIS_GRID) to the axis, each the one nearest the worst
-    point, until every point of every column's truth is within half the bound of the
-    interpolant through the column's values at the axis heights, or the axis holds MAX_AXIS
-    heights. Axis values not yet run are read from the truth's piecewise-linear curve for this
-    placement only; they are run before any table value is taken (fill passes)."""
+    """Axis with grid heights added nearest the worst truth point, up to MAX_AXIS.
+
+    Unrun axis values are read off the truth's piecewise-linear curve for this placement only;
+    the fill passes run them before any table value is taken."""
     grid = np.arange(AXIS_GRID + 1) * vdd / AXIS_GRID
     axis = sorted({hkey(h) for h in axis})
     truths = [np.array(c.truth(vdd)) for c in cols]
@@ -446,8 +389,7 @@ class PropTable:
     seconds: float = 0.0
     fronts: int = 0                      # grid columns with a unity-gain point within the rails
     failures: list[str] = field(default_factory=list)   # continuations out of range or gate
-    # R10's gate: the worst one-step change, of half the bound; None where no column is continued
-    step_worst: float | None = None
+    step_worst: float | None = None      # step gate's worst (of half the bound), or None
     per_entry: float = 0.0               # transients per written entry
     immunity_seeds: dict = field(default_factory=dict)  # (w, load) -> Search, for build_table
     store: object = None                 # the sessions' cache store, for the immunity table's
@@ -473,15 +415,14 @@ def _tables(ctx: Context, known, widths, axis, loads, mode: str | None = None):
 
 
 class _Build:
-    """The sessions of one table, one per load, kept open across passes."""
+    """Sessions of one table, one per load, kept open across passes."""
 
     def __init__(self, ctx: Context, cell: CellInfo, case: Case, load_last: float):
         self.ctx, self.cell, self.case, self.load_last = ctx, cell, case, load_last
         self.loads: dict[float, LoadRuns] = {}
         self.sessions: list[Session] = []
-        # one cache store for every load's session (they share the circuit, so its key and its
-        # file): each session reading the file into a store of its own held the whole cache once
-        # per load, 14 GB of memory by the fourth pass of the pilot
+        # One cache store for every load's session (same circuit, same key and file): a store
+        # per session held the whole cache once per load, 14 GB by the pilot's fourth pass.
         self.store = None
         self.lock = threading.Lock()
         g, inc = immunity.circuit(ctx, cell, case)
@@ -534,9 +475,10 @@ class _Build:
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
                 shipped_loads: list[float], compare: bool = False) -> PropTable:
-    """One arc's propagated tables of one noise type. compare (the pilot, design review R10):
-    every column also runs the fit heights, and each centre check measures the fitted width
-    forms beside the written one."""
+    """One arc's propagated tables of one noise type.
+
+    `compare` (the pilot) runs the fit heights and measures the fitted width forms at every
+    centre check."""
     t_start = time.time()
     vdd = ctx.vdd
     loads = sorted(set(shipped_loads))
@@ -546,7 +488,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
     known: dict[tuple[float, float], Column] = {}
     pt = PropTable(case, None, None, WIDTH_CONTINUATION)
     try:
-        # base grid: each load's widths until its failing height settles (F10), side by side
+        # base grid, loads side by side
         def settle_column(lr: LoadRuns, _):
             col, ss = [], []
             for i, w in enumerate(doublings):
@@ -564,12 +506,15 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                 known[(c.w, l)] = c
         end = max(len(cols) for (cols,) in got.values())
         widths = doublings[:end]
+
+        # other loads up to the axis end
         add = {l: [w for w in widths if (w, l) not in known] for l in loads}
         for l, cols in b.by_load({l: v for l, v in add.items() if v},
                                  lambda lr, w: lr.column(w, compare=compare)).items():
             for c in cols:
                 known[(c.w, l)] = c
 
+        # height axis and fill passes
         axis = [0.0, hkey(vdd)]
 
         def fill(label):
@@ -590,6 +535,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                               f"{MAX_FILLS} fill passes ({label})")
 
         fill("base grid")
+
+        # centre checks
         for p in range(1, MAX_PASSES + 1):
             hp, hw = _tables(ctx, known, widths, axis, loads)
             centres = {((widths[a] + widths[a + 1]) / 2, (loads[c] + loads[c + 1]) / 2): (a, c)
@@ -599,14 +546,14 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                 todo.setdefault(l, []).append(w)
 
             def centre_column(lr: LoadRuns, w):
-                # a centre run in an earlier pass (an edge's midpoint) has the axis heights
-                # added since then run now
+                # fill an earlier pass's column
                 c = known.get((w, lr.load)) or lr.column(w, axis, compare)
                 lr.fill(c, axis)
                 return c
             for l, cols in b.by_load(todo, centre_column).items():
                 for c in cols:
                     known[(c.w, l)] = c
+            # centres against the interpolant
             worst, missed, kinds = {}, [], {"points": 0, "peak above the front": 0,
                                              "peak below the front": 0, "width": 0,
                                              "past the bound": 0}
@@ -643,26 +590,24 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                            f"{len(missed)} of {len(centres)} cells miss half the bound on "
                            f"{len(widths)}x{len(axis)}x{len(loads)}; points {kinds}; worst "
                            f"{pt.worst_centre_ratio:.2f} of the bound")
-            # the width error at the centres of each continuation form (R10: the pilot keeps the
-            # better); a form whose continuation fails anywhere is named so
+            # width forms (pilot)
             if compare:
                 pt.centre_checks[-1]["continuations"] = compare_continuations(
                     ctx, known, widths, axis, loads, centres)
             if not missed or p == MAX_PASSES:
                 break
-            # which axis a missed cell splits: its edges' midpoints are run; the axis whose
-            # one-dimensional interpolation misses half the bound there gains its midpoint, both
-            # where both or neither do (the miss is in the cross term)
+            # edge midpoints of missed cells
             edges: dict[float, set] = {}
             for q, a, c in missed:
                 for e in ((q[0], loads[c]), (q[0], loads[c + 1]), (widths[a], q[1]),
                           (widths[a + 1], q[1])):
-                    # an edge run in an earlier pass is filled with the axis heights since added
                     edges.setdefault(e[1], set()).add(e[0])
             for l, cols in b.by_load({l: sorted(v) for l, v in edges.items()},
                                      centre_column).items():
                 for c in cols:
                     known[(c.w, l)] = c
+            # Split the axis whose one-dimensional interpolation misses at the edge midpoints;
+            # both where both or neither do (the miss is in the cross term).
             add_w, add_l = set(), set()
             for q, a, c in missed:
                 def edge_ratio(e, ends):
@@ -683,6 +628,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                     add_l.add(q[1])
             widths = sorted(set(widths) | add_w)
             loads = sorted(set(loads) | add_l)
+            # new grid lines
             todo = {}
             for w in widths:
                 for l in loads:
@@ -692,6 +638,8 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                 for c in cols:
                     known[(c.w, l)] = c
             fill(f"pass {p}")
+
+        # tables and counts
         grid_cols = [known[(w, l)] for w in widths for l in loads]
         pt.height, pt.width = _tables(ctx, known, widths, axis, loads)
         pt.axis_ratio = _axis_ratio(grid_cols, axis, vdd)
@@ -716,10 +664,9 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
 
 
 def compare_continuations(ctx: Context, known, widths, axis, loads, centres) -> dict:
-    """Each width continuation's worst error at the centres above their fronts, as a share of the
-    full bound, and the columns where it leaves the physical range or cannot be made (the
-    pilot's comparison, design review R10); a form that cannot be made at some grid column has
-    no table and is named so."""
+    """Each width form's worst centre error above the fronts (of the bound), out-of-range count.
+
+    A form out of range at any grid column has no table (worst None)."""
     vdd = ctx.vdd
     out = {}
     for m in CONTINUATIONS:
@@ -742,8 +689,7 @@ def compare_continuations(ctx: Context, known, widths, axis, loads, centres) -> 
 
 
 def _axis_ratio(cols: list[Column], axis: list[float], vdd: float) -> float:
-    """The worst point of any grid column's truth against the interpolant of its values at the
-    axis heights, as a share of half the bound."""
+    """Worst truth point of any grid column against its axis interpolant, of half the bound."""
     worst = 0.0
     for c in cols:
         vals = [c.value(h) for h in axis]

@@ -1,9 +1,6 @@
-"""reports/CORNER.md: a short report of one named build, its own checks and signoff's figures.
-
-Reads build/{lib,validate}/CORNER/results.json and checks.json (written by `stray-pulse build`
-and `stray-pulse check`) and signoff's build/signoff/stray-pulse/report.json. A missing input is
-an error, never an empty section.
-"""
+# ------------------------------------------------------------------------------------------
+# report.py  Build reports and the propagated-noise pilot report
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -31,10 +28,9 @@ def _load(path: Path, what: str):
 
 
 def signoff_figures(rep: dict, corner: str) -> dict:
-    """signoff's verdict, its figures and, per check, its items at this corner, each item's
-    name, status and text as signoff gives them: quoted in the report, nothing computed from
-    them. A report without its verdict or checks, or an item without its name, status or text,
-    is garbled and fails."""
+    """signoff's verdict, figures and per-check items at this corner, quoted as it gives them.
+
+    A report lacking its verdict or checks, or an item its name, status or text, fails."""
     try:
         checks = rep["checks"]
         out = {"verdict": rep["verdict"], "figures": dict(rep.get("figures") or {}),
@@ -49,8 +45,7 @@ def signoff_figures(rep: dict, corner: str) -> dict:
 
 
 def signoff_section(so: dict | None, corner: str) -> list[str]:
-    """The sign-off section: signoff's verdict, its figures and its items at this corner as it
-    gives them (status and text quoted; the items not passing in full)."""
+    """Sign-off section; the items not passing are quoted in full."""
     L = ["", "## Sign-off", ""]
     if so is None:
         return L + ["signoff's report was not read for this corner."]
@@ -75,8 +70,7 @@ def signoff_section(so: dict | None, corner: str) -> list[str]:
 
 
 def design_rules_section(res: dict) -> list[str]:
-    """Each output's written max_capacitance beside the shipped one of the nearest kit corner
-    (the validation corner itself in a validation run): a figure, not a gate."""
+    """Written max_capacitance beside the nearest kit corner's (the validation corner itself)."""
     L = ["", "## Design rules", "",
          f"max_transition {res['max_transition']:g} x {res['time_unit']} (the header's "
          "default_max_transition, on every "
@@ -99,8 +93,7 @@ def design_rules_section(res: dict) -> list[str]:
 
 
 def noise_run_section(res: dict, checks: list) -> list[str]:
-    """A noise run outside CI (a cell outside the fixed noise sample, built and checked once):
-    the run that made it, its noise-immunity tables and own checks, its counts."""
+    """Noise tables of a run outside CI, built and checked once in its own folder."""
     body = noise_section(res, checks)
     i = body.index("## Noise immunity (requirement 4)")
     k = res["counts"]
@@ -121,6 +114,7 @@ def noise_run_section(res: dict, checks: list) -> list[str]:
 
 def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
            noise_runs: list | None = None) -> str:
+    # heading and provenance
     c = res["corner"]
     L = [f"# stray-pulse {c}{' (validation run)' if res['validate'] else ''}", "",
          f"Made by `{res['command']}` at commit {res['commit']}, {res['date']}; own checks by "
@@ -135,6 +129,8 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
         for cell, errs in res["left_out"].items():
             L += [f"- {cell}: " + "; ".join(e.splitlines()[0] for e in errs)]
         L.append("")
+
+    # DC noise margins
     L += ["## DC noise margins (requirement 3)", "",
           "Per input, the minimum over its sensitising side states (rising .dc sweep, 1 mV step).", "",
           "| cell | input | NML (V) | state | NMH (V) | state | VIL..VIH (V) of that state |",
@@ -146,6 +142,8 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
             m = ms[(pin, s1)]
             L.append(f"| {cell.split('__')[1]} | {pin} | {nml:.3f} | {s1 or '-'} | {nmh:.3f} | "
                      f"{s2 or '-'} | {m['vil']:.3f}..{m['vih']:.3f} |")
+
+    # NLDM grids
     L += ["", "## NLDM grids and centre checks", "",
           "| cell | pin | sense | states | grid | passes | worst centre error (last check) |",
           "|---|---|---|---|---|---|---|"]
@@ -156,11 +154,15 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
                      f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)") if "table" in w else "none"
             L.append(f"| {cell.split('__')[1]} | {g['pin']} | {g['sense']} | {len(g['states'])} | "
                      f"{len(g['index_1'])}x{len(g['index_2'])} | {g['passes']} | {where} |")
+
+    # sections by table kind
     L += design_rules_section(res)
     L += noise_section(res, checks)
     for r2, c2 in noise_runs or []:
         L += noise_run_section(r2, c2)
     L += propagation_section(res, checks)
+
+    # own checks, worst per check
     L += ["", "## Own checks", ""]
     by = {}
     for f in checks:
@@ -176,6 +178,8 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
                  f"{'all within' if all(f['ok'] for f in fs) else 'MISSES'} the limit; worst "
                  f"{w['where']}: {w['error']:.3g} {w['unit']} (limit {w['limit']:g})")
     L += signoff_section(so, c)
+
+    # build counts
     k = res["counts"]
     L += ["", "## Build counts", "",
           f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "
@@ -186,9 +190,7 @@ def render(res: dict, checks: list, so: dict | None, signoff_cmd: str,
 
 
 def noise_section(res: dict, checks: list) -> list[str]:
-    """Topology (states, classes, preconditioning) and the noise-immunity tables: grids, clipped
-    entries, the width axis end against the .dc limit, counts, and the own checks' worst error
-    per table (requirement 4; architecture, Topology and Noise immunity)."""
+    """Topology and noise-immunity sections, with the own checks' worst error per table."""
     L = ["", "## Sensitising states and their senses", "",
          "Every sensitising side state (from the function); its sense from the function beside the "
          "sense its rising .dc transfer curve showed.", "",
@@ -211,6 +213,8 @@ def noise_section(res: dict, checks: list) -> list[str]:
         lines = (d.get("topology") or {}).get("lines", [])
         L += lines if first else lines[2:]       # one table header for all cells
         first = first and not lines
+
+    # noise immunity
     tables = [(cell, n) for cell, d in res["cells"].items() for n in d.get("noise", [])]
     L += ["", "## Noise immunity (requirement 4)", ""]
     if not tables:
@@ -278,6 +282,8 @@ def noise_section(res: dict, checks: list) -> list[str]:
           f"each one model load ({decks / len(tables):.1f} per table; a table's runs share one "
           f"session, started again every {RESTART_EVERY} transients).", ""]
     L += pass_table(tables)
+
+    # own checks per table
     per: dict[tuple[str, str], list] = {}
     for f in checks:
         if f["check"].startswith("immunity"):
@@ -311,9 +317,7 @@ STOPPED = {"converged": "no centre past half the bound", "count": "THE COUNT",
 
 
 def pass_table(tables: list) -> list[str]:
-    """Each table's centre-check passes: the grid checked, the centres and those past half the
-    bound, the worst (of the bound) and where it sits, the distance in width from it to the
-    nearest entry with no unity-gain point at a load of its cell, and the axis its cell split."""
+    """Centre-check passes of each noise-immunity table, one row a pass."""
     L = ["Centre-check passes per table (the worst centre of each pass; a split of \"-\" on the "
          "last pass, which splits nothing):", "",
          "| cell | table | pin | pass | grid (widths x loads) | centres | past half the bound | "
@@ -332,8 +336,7 @@ def pass_table(tables: list) -> list[str]:
 
 
 def library_tables(project: Path, corner: str) -> int:
-    """Propagated-noise tables (an arc and a noise type each) that the manifest asks for at a
-    corner."""
+    """Propagated-noise tables (arc and noise type) the manifest asks for at a corner."""
     from .manifest import MANIFEST, ManifestError, load
     try:
         m = load(project / MANIFEST)
@@ -343,7 +346,7 @@ def library_tables(project: Path, corner: str) -> int:
                and e.name.startswith("propagated_noise_height_"))
 
 
-# The width above the anchor in each form the build can write (propagation.CONTINUATIONS).
+# width words per form (propagation.CONTINUATIONS)
 WIDTH_WORDS = {
     "held": "held at W(h_a), the output's width at the unity-gain point (Shepard and Narayanan, "
             "§3.2.2: for a violating class the output at the unity-gain point is what propagates)",
@@ -369,9 +372,7 @@ def _units(res: dict) -> tuple[str, str]:
 
 
 def worst_point(k: dict, res: dict) -> str:
-    """The worst centre point of one centre check: where, above or at or below the centre
-    column's own front, and the table's peak and width beside the centre column's (its run at or
-    below its front, its own continuation above)."""
+    """Worst centre point of one centre check, table beside column, and its side of the front."""
     if "ratio_of_half_bound" not in k:
         return "none"
     t, c = _units(res)
@@ -384,13 +385,12 @@ def worst_point(k: dict, res: dict) -> str:
 
 
 def past_half(m: dict) -> int:
-    """Centre points past half the bound: every such point is counted once, by what missed."""
+    """Centre points past half the bound, each counted once."""
     return m["peak above the front"] + m["peak below the front"] + m["width"]
 
 
 def form_cell(k: dict, form: str) -> str:
-    """One width form's worst width error above the fronts at a centre check (share of the full
-    bound), or why it has no table."""
+    """One width form's worst error above the fronts (of the bound), or why it has no table."""
     f = (k.get("continuations") or {}).get(form)
     if f is None:
         return "not measured"
@@ -402,11 +402,7 @@ def form_cell(k: dict, form: str) -> str:
 
 
 def propagation_section(res: dict, checks: list | None) -> list[str]:
-    """The propagated-noise tables (requirement 5; architecture, Propagated noise; design review
-    R8, R9, R10, F14): the definition, per table its grid, centre checks, the R10 gate, the width
-    forms beside the written one, counts and failures, the pilot and the full-library estimate
-    from it, and the own check's worst error per table. `checks` None: the own check's findings
-    were not read (the pilot report reads results.json alone)."""
+    """Propagated-noise section; `checks` None where the own check's findings are not read."""
     tables = [(cell, p) for cell, d in res["cells"].items() for p in d.get("propagation", [])]
     L = ["", "## Propagated noise (requirement 5)", ""]
     if not tables:
@@ -465,6 +461,8 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
           "half the bound | past the bound | R10 gate (of half the width bound) | held | log | "
           "linear |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+
+    # per table, last pass
     for cell, p in tables:
         k = p["centre_checks"][-1] if p["centre_checks"] else {}
         m = k.get("missed_points")
@@ -482,6 +480,8 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
     L += [f"- {_table_name(cell, p)}: "
           f"{worst_point(p['centre_checks'][-1] if p['centre_checks'] else {}, res)}"
           for cell, p in tables]
+
+    # placement and cost
     L += ["", "Height placement and cost per table: the worst point of any grid column against "
           "the interpolant through its axis heights (of half the bound), the columns run, fill "
           "passes, transients (the h = 0 runs and window retries included), ngspice decks (each "
@@ -496,6 +496,8 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
     L += ["", "Columns failed (a continuation out of the physical range, or past the R10 gate): "
           + ("none." if not fails else f"{len(fails)}, listed.")]
     L += [f"- {_table_name(cell, p)}, {f}" for cell, p, f in fails]
+
+    # pilot and full-library estimate
     pilot = res.get("pilot")
     if pilot:
         n_lib = res["library_propagated_tables"]
@@ -524,6 +526,8 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
     if checks is None:
         L += ["", "The own check's findings (checks.json) are not read by this report."]
         return L
+
+    # own check per table
     per: dict[str, list] = {}
     for f in checks:
         if f["check"] == "propagated-unseen":
@@ -548,10 +552,9 @@ def propagation_section(res: dict, checks: list | None) -> list[str]:
     return L
 
 
-# The first pilot, on the withdrawn quantity of design review S1 (the peak clipped at the output
-# threshold's departure): its figures as its report ("stray-pulse ss_125C_1v60: propagated-noise
-# pilot", commit 59074e8) stated them, and the count past the bound from the probe of that run's
-# cache (signoff/pending, req5-propagated-noise). Fixed text: that run is not repeated.
+# First pilot, on the withdrawn clipped peak: fixed text, since that run is not repeated. The
+# figures are its committed report's (59074e8); the count past the bound is from a probe of its
+# cache.
 FIRST_PILOT = [
     "The first pilot built the same table, a21oi_1 A1 propagated_noise_height_low at "
     "ss_125C_1v60, on the withdrawn quantity of design review S1: the output's peak departure "
@@ -567,8 +570,7 @@ FIRST_PILOT = [
 
 
 def _pilot_table(res: dict) -> tuple[str, dict] | None:
-    """The pilot's propagated table (its name in results.json's pilot), else the first; None
-    where the build holds none."""
+    """The pilot's propagated table, else the first; None where the build holds none."""
     tables = [(cell, p) for cell, d in res["cells"].items() for p in d.get("propagation", [])]
     name = (res.get("pilot") or {}).get("table")
     for cell, p in tables:
@@ -578,10 +580,7 @@ def _pilot_table(res: dict) -> tuple[str, dict] | None:
 
 
 def render_pilot(res: dict) -> str:
-    """reports/propagation_pilot_CORNER.md: a build made to measure the propagated-noise pilot
-    (design review F14), from its results.json alone: the run, which tables were written and
-    which cells were left out and why, the propagated-noise section, each centre-check pass,
-    the width forms at each pass, the counts, and the first pilot's figures beside this one's."""
+    """reports/propagation_pilot_CORNER.md, from the build's results.json alone."""
     c = res["corner"]
     commit = ('at commit ' + res['commit'] if res['commit'] not in ('no commit', 'unknown')
               else '(not run from a git commit)')
@@ -601,6 +600,8 @@ def render_pilot(res: dict) -> str:
         for cell, errs in res["left_out"].items():
             L += [f"- {cell}: " + "; ".join(e.splitlines()[0] for e in errs)]
     L += propagation_section(res, None)
+
+    # centre-check passes
     L += ["", "## Centre-check passes", "",
           "Per pass: the grid (widths x heights x loads) it checked, the cells whose centre "
           "missed half the bound at any axis height, the centre points checked, those past half "
@@ -620,6 +621,8 @@ def render_pilot(res: dict) -> str:
                          f"{m['peak below the front']} | {m['width']} | "
                          f"{m['past the bound']} | "
                          f"{k.get('ratio_of_half_bound', 0.0) / 2:.2f} | {worst_point(k, res)} |")
+
+    # width forms per pass
     L += ["", "## Width continuations at the centres (design review R10)", "",
           "Per pass, each width form's worst width error at the centre points above their "
           "columns' fronts (peak at least 20 mV), against the table made with that form, as a "
@@ -633,6 +636,8 @@ def render_pilot(res: dict) -> str:
                 L.append(f"| {_table_name(cell, p)} | {k['pass']} | " + " | ".join(
                     form_cell(k, f) + (" (written)" if f == p["width_continuation"] else "")
                     for f in FORMS) + " |")
+
+    # build counts
     k = res["counts"]
     L += ["", "## Build counts", "",
           f"decks {k['decks']} (cached {k['cached_decks']}), model loads {k['model_loads']}, "
@@ -640,6 +645,8 @@ def render_pilot(res: dict) -> str:
           f"{k['wall_s']:.0f} s, {k['cores']} cores (the whole build"
           + ("; the pilot's own counts are in its paragraph above)." if res.get("pilot")
              else ")."), ""]
+
+    # beside the first pilot
     L += ["## Beside the first pilot (issue 9, the clipped peak of design review S1)", ""]
     L += FIRST_PILOT
     got = _pilot_table(res)
