@@ -1,10 +1,6 @@
-"""Pin capacitance by charge over swing (architecture, Capacitance).
-
-For each input and sensitising side state, one transient ramps the pin up and down; the charge the
-pin's source delivers from the start of each ramp until the cell has settled, over the swing,
-is that edge's capacitance. It includes the Miller charge of the switching stage. Each pin takes
-the largest value over its states; `capacitance` is the mean of rise and fall.
-"""
+# ------------------------------------------------------------------------------------------
+# capacitance.py  Pin capacitance by charge over swing
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -47,6 +43,7 @@ def entries(ctx: Context, cell: CellInfo, slew: float, load: float, ramp_scale: 
     for pin in cell.inputs:
         fn = cell.function[out]
         for k, st in enumerate(sensitising_states(fn, cell.inputs, pin)):
+            # ramp up, settle, ramp down, settle
             t_r = ctx.full_ramp(slew, "rise") * ramp_scale
             t_f = ctx.full_ramp(slew, "fall") * ramp_scale
             st_s = bench.settle(load, load_last)
@@ -55,6 +52,8 @@ def entries(ctx: Context, cell: CellInfo, slew: float, load: float, ramp_scale: 
             tstop = t_b + t_f + st_s
             tmax = bench.tmax_for(t_r, t_f)
             pwl = f"0 0 {fmt(t_a)} 0 {fmt(t_a + t_r)} {ctx.vdd:g} {fmt(t_b)} {ctx.vdd:g} {fmt(t_b + t_f)} 0"
+
+            # side levels and the pin's ramps
             alters = bench.level_alters(cell, st, ctx.vdd, skip=pin)
             alters.append(f"alter @v_{pin.lower()}[pwl] = [ {pwl} ]")
             key = f"{pin}_{k}"
@@ -88,6 +87,8 @@ def from_results(ctx, cell, res, index) -> dict[str, PinCap]:
             failures.append(f"{pin} {state_name(st)}: {r.reason}")
             continue
         m = r.measures
+
+        # output settled on its rails
         mid, end = (0.0, vdd) if sense == "negative_unate" else (vdd, 0.0)
         if abs(m["v_mid"] - mid) > 0.01 * vdd or abs(m["v_end"] - end) > 0.01 * vdd:
             failures.append(f"{pin} {state_name(st)}: output not settled on its rails "
@@ -103,6 +104,8 @@ def from_results(ctx, cell, res, index) -> dict[str, PinCap]:
         per_pin.setdefault(pin, []).append((state_name(st), ctx.c_lib(c_rise), ctx.c_lib(c_fall)))
     if failures:
         raise EntryFailed(f"{cell.name} capacitance at {ctx.corner.name}:\n  " + "\n  ".join(failures))
+
+    # largest over states
     out = {}
     for pin, rows in per_pin.items():
         r = max(rows, key=lambda x: (x[1], x[0]))

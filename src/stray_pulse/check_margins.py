@@ -1,24 +1,6 @@
-"""The own check of the DC noise margins (architecture, Own checks, margins; design review R20).
-
-It judges what is written: the Liberty's `input_voltage` levels (vil, vih) of each input and the
-`output_voltage` levels (vol, voh) of each output, and the NML and NMH per input that the report
-gives from the build's results, against the check's own transfer curves:
-- its own deck (check_dc.sp): each input swept alone from 0 to vdd every STEP_V, the other inputs
-  at the DC levels of each sensitising state of the Liberty's function;
-- its own unity-gain finder: the slope at each sample by a least-squares line over the samples
-  within FIT_HALF_V on either side, and the points where |slope| = 1 interpolated linearly
-  between samples; a curve with other than two such points fails, named. VIL is the lower, VIH
-  the upper (Shepard and Narayanan, §2.1). For an inverting curve (output high at 0) VOH is
-  Vout(VIL) and VOL Vout(VIH); for a non-inverting one VOL is Vout(VIL) and VOH Vout(VIH).
-- the same worst over states as the written levels mean: an input's vil is its lowest VIL over
-  its states and vih its highest VIH; an output's vol is the highest VOL and voh the lowest VOH
-  over every input and state. NML = VIL - VOL and NMH = VOH - VIH per (input, state), and per
-  input the least over its states, as the report gives them.
-Every level and margin within MARGIN_LIMIT_V (5 mV) of the check's own. The written levels'
-names are resolved through each pin's `input_voltage` / `output_voltage` attribute; a pin without
-one, a name with no group, a level that is missing or not a number, or a report row without its
-margin fails the check with its reason.
-"""
+# ------------------------------------------------------------------------------------------
+# check_margins.py  Own check of the written DC noise margins
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -38,7 +20,7 @@ from .logic import FunctionError, sensitising_states, state_name
 CHECK = "margins"
 STEP_V = 0.5e-3            # the check's own sweep step (the build sweeps every 1 mV)
 FIT_HALF_V = 1.0e-3        # the slope: a least-squares line over +/- 1 mV of samples
-MARGIN_LIMIT_V = 5e-3      # levels and margins within 5 mV (architecture, Own checks)
+MARGIN_LIMIT_V = 5e-3      # levels and margins within 5 mV
 LEVELS_IN = ("vil", "vih")
 LEVELS_OUT = ("vol", "voh")
 
@@ -98,6 +80,8 @@ def curve_levels(vin, vout, pin: str = "?", state: str = "") -> Levels:
     step = (x[-1] - x[0]) / (len(x) - 1)
     if step <= 0 or np.max(np.abs(np.diff(x) - step)) > 1e-6 * step:
         raise MarginCurveError(f"{what}: transfer curve is not evenly stepped from low to high")
+
+    # unity-gain points of the fitted slope, exactly two
     a = np.abs(fitted_slope(x, y, FIT_HALF_V)) - 1.0
     pts = []
     for k in range(len(x) - 1):
@@ -108,6 +92,8 @@ def curve_levels(vin, vout, pin: str = "?", state: str = "") -> Levels:
     if len(pts) != 2:
         raise MarginCurveError(f"{what}: {len(pts)} unity-gain points, not two "
                                f"({', '.join(f'{p:.4f} V' for p in pts) or 'none'})")
+
+    # levels by the curve's sense
     vil, vih = pts
     lo, hi = float(np.interp(vil, x, y)), float(np.interp(vih, x, y))
     inverting = bool(y[0] > y[-1])
@@ -144,7 +130,7 @@ def level_finding(where: str, written: float, own: float) -> Finding:
     return Finding(CHECK, where, written, own, abs(written - own), MARGIN_LIMIT_V, "V")
 
 
-# -- the written Liberty ------------------------------------------------------------------------
+# written Liberty
 def _number(group, name: str, label: str, scale: float) -> float:
     if name not in group:
         raise CheckError(f"{label} lacks {name}")
@@ -232,11 +218,13 @@ def read_report_margins(results_path: Path) -> dict[str, dict[str, dict[str, flo
     return out
 
 
-# -- the check's own transfer curves ------------------------------------------------------------
+# own transfer curves
 def own_levels(kit: Kit, corner: Corner, runner: Runner, cell: WrittenCell) -> list[Levels]:
     """Every (input, state) curve of one cell from the check's own deck, by its own finder."""
     netlist, ports = kit.subckt(cell.name)
     vdd = corner.vdd
+
+    # one sweep per input and state
     ents, index = [], {}
     for pin in cell.inputs:
         try:
@@ -253,6 +241,8 @@ def own_levels(kit: Kit, corner: Corner, runner: Runner, cell: WrittenCell) -> l
             ents.append(Entry(key, {"LEVELS": "\n".join(lv) or "* no side inputs",
                                     "SRC": f"v_{pin.lower()}"},
                               ["points"], "dc", None, [f"{key}.raw"]))
+
+    # the check's own deck
     models = kit.model_section(corner.process)
     g = {"TITLE": f"{cell.name} transfer curves, {corner.name}", **models.globals(),
          "TEMP": f"{corner.temp:g}", "NETLIST": f"{cell.name}.spice", "VDD": f"{vdd:g}",
@@ -261,6 +251,8 @@ def own_levels(kit: Kit, corner: Corner, runner: Runner, cell: WrittenCell) -> l
          "PORTS": " ".join(node(p) for p in ports)}
     res = runner.run(DeckSpec(f"check/{corner.name}/{cell.name}/dc", "check_dc.sp", g, ents,
                               {f"{cell.name}.spice": netlist, **models.include()}))
+
+    # every curve complete, then its levels
     out = []
     for key, (pin, st) in index.items():
         r = res[key]
@@ -280,6 +272,8 @@ def judge_cell(cell: WrittenCell, levels: list[Levels],
     """The written levels, and the report's margins, against the check's own curves."""
     short = cell.name.split("__")[-1]
     ins, out = worst_levels(levels)
+
+    # written levels
     findings = []
     for pin in cell.inputs:
         if pin not in ins:
@@ -289,6 +283,8 @@ def judge_cell(cell: WrittenCell, levels: list[Levels],
                                           ins[pin][lv]))
     for lv in LEVELS_OUT:
         findings.append(level_finding(f"{short} {cell.output} {lv}", cell.levels_out[lv], out[lv]))
+
+    # report's margins
     if report is not None:
         least = least_margins(levels)
         for pin in cell.inputs:

@@ -1,14 +1,12 @@
-"""A corner is (process, temperature, vdd), named as the kit names its Liberty files.
-
-Extrapolation flags: a temperature outside -40..125 C (the specification's range) and, as the
-project's own flag, a vdd outside the range of the kit's shipped Liberty corners.
-"""
+# ------------------------------------------------------------------------------------------
+# corner.py  Corners named as the kit names them
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
 from dataclasses import dataclass
 
-# Process sections of libs.tech/combined/sky130.lib.spice that a corner may name.
+# model sections, temperature range
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMP_RANGE_C = (-40.0, 125.0)
 

@@ -1,12 +1,6 @@
-"""Reading the kit: shipped corners, the nearest shipped Liberty's header, each cell's index grids,
-netlists, area, function and pins.
-
-Only names, units, thresholds, the design rule default_max_transition and index values are read
-from a shipped Liberty for a build; no table value is. Each output's shipped max_capacitance is
-read for the report's comparison only.
-The shipped files are 12 MB, so the header and the wanted cell groups are cut out by brace
-matching and only those pieces are parsed.
-"""
+# ------------------------------------------------------------------------------------------
+# kit.py  Reading the kit: corners, header, cells, models
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import hashlib
@@ -24,7 +18,7 @@ LIBRARY = "sky130_fd_sc_hd"
 SUPPORTED_KITS = ("sky130A",)
 _LIB_FILE = re.compile(r"^sky130_fd_sc_hd__((?:tt|ss|ff|sf|fs)_n?\d+C_\dv\d\d)\.lib$")
 
-# Header attributes the tool takes from the nearest shipped Liberty (architecture, Reading the kit).
+# header attributes read
 HEADER_KEYS = (
     "time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit",
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -55,7 +49,7 @@ class Header:
     slew_derate: float
     voltage_names: list[str]
     raw: dict[str, str] = field(default_factory=dict)
-    default_max_transition: float = 0.0   # library time units; the design rule (architecture 8)
+    default_max_transition: float = 0.0   # library time units; the design rule
 
     @property
     def time_scale(self) -> float:
@@ -104,6 +98,8 @@ def parse_header(text: str, source: str = "<text>") -> Header:
         lib = parse_liberty(head + "\n}\n")
     except Exception as exc:  # liberty-parser raises its own types; name the file
         raise KitError(f"{source}: the Liberty header does not parse: {exc}") from exc
+
+    # attributes, units, thresholds
     raw = {}
     for key in HEADER_KEYS:
         if key in lib:
@@ -142,13 +138,14 @@ def parse_header(text: str, source: str = "<text>") -> Header:
     vnames = re.findall(r'voltage_map\s*\(\s*"?([A-Za-z0-9_]+)"?\s*,', head)
     h = Header(source, raw["time_unit"], raw["voltage_unit"], cap_unit, thresholds, derate,
                vnames, raw, max_tr)
-    # Units must be readable; a garbled unit fails here, not in a deck.
+    # A garbled unit fails here, not in a deck.
     h.time_scale, h.cap_scale, h.voltage_scale  # noqa: B018
     return h
 
 
 def cut_group(text: str, kind: str, name: str) -> str:
-    """The text of `kind ("name") { ... }` by brace matching, or KitError."""
+    """The text of `kind ("name") { ... }` by brace matching, or KitError. The shipped files are
+    12 MB: only the pieces cut out are parsed."""
     m = re.search(r'\b%s\s*\(\s*"?%s"?\s*\)\s*\{' % (re.escape(kind), re.escape(name)), text)
     if not m:
         raise KitError(f"no {kind} group named {name}")
@@ -187,8 +184,8 @@ class CellInfo:
     arcs: list[Arc]
     netlist: str                      # the .subckt text from the kit
     ports: list[str]                  # subckt port order
-    # The shipped corner's max_capacitance per output: read for the report's comparison only,
-    # never written or used in a build (architecture, Writing Liberty: design rules).
+    # Shipped max_capacitance per output: for the report's comparison only, never written or
+    # used in a build.
     kit_max_capacitance: dict[str, float] = field(default_factory=dict)
 
     @property
@@ -217,7 +214,7 @@ class Kit:
             if not p.exists():
                 raise KitError(f"the kit lacks {p}")
 
-    # -- corners -------------------------------------------------------------------------------
+    # corners
     def shipped(self) -> dict[str, Path]:
         """Shipped Liberty corners by name, each confirmed against its operating_conditions."""
         out = {}
@@ -261,7 +258,7 @@ class Kit:
         path = self.shipped()[shipped_name]
         return parse_header(_read_head(str(path)), path.name)
 
-    # -- cells ---------------------------------------------------------------------------------
+    # cells
     def cell(self, shipped_name: str, cell: str) -> CellInfo:
         path = self.shipped()[shipped_name]
         text = _read_text(str(path))
@@ -271,6 +268,8 @@ class Kit:
         g = lib.get_groups("cell")[0]
         inputs, outputs, function, three_state, arcs = [], [], {}, {}, []
         kit_max_c = {}
+
+        # pins, functions, arcs and grids
         for pin in g.get_groups("pin"):
             pname = _unq(pin.args[0])
             direction = _unq(pin["direction"])
@@ -294,6 +293,8 @@ class Kit:
                         timing_type=_unq(tg["timing_type"]) if "timing_type" in tg else "combinational",
                         index_1=[float(x) for x in t.get_array("index_1").ravel()],
                         index_2=[float(x) for x in t.get_array("index_2").ravel()]))
+
+        # netlist, area against LEF
         netlist, ports = self.subckt(cell)
         area = self.lef_area(cell)
         shipped_area = float(g["area"])
@@ -333,7 +334,7 @@ class Kit:
 @dataclass(frozen=True)
 class ModelSection:
     """One section of the kit's model library, written into each run folder under `name`; a
-    deck loads it with `.lib "name" process`, once (see _model_section)."""
+    deck loads it with `.lib "name" process`, once."""
     name: str
     process: str
     text: str
@@ -350,17 +351,14 @@ _SECTION_INCLUDE = re.compile(r"^\.include\s+\"?([^\"\s]+)\"?\s*$", re.I)
 
 @lru_cache(maxsize=8)
 def _model_section(models: str, process: str) -> ModelSection:
-    """Cuts section `process` out of sky130.lib.spice: its lines from `.lib process` to `.endl
-    process`, in order and unchanged but for each `.include` path, made absolute (relative to the
-    library file, as ngspice reads it). The file that results holds that one section, so that
-    `.lib` reads only the files that this section includes: ngspice 45 reads the files included
-    by every section of a library file before it keeps the one asked for (a library whose second
-    section includes a missing file fails to load when its first is asked for), and the kit's file
-    has 17 sections (measured on this machine, a deck that loads the ss section and runs one `op` of
-    inv_8: 5.96 s of CPU with `.lib` on the kit's file, 0.48 s with the same section's lines as a
-    file of their own, the same output voltage to seven digits)."""
+    """Section `process` of sky130.lib.spice, its lines unchanged but for each `.include` path,
+    made absolute (relative to the library file, as ngspice reads it)."""
+    # ngspice 45's `.lib` reads the includes of every section of a file before it keeps the one
+    # asked for, and the kit's file has 17: one section alone loads in 0.48 s of CPU, not 5.96 s.
     path = Path(models)
     lines = _read_text(models).splitlines()
+
+    # find the section
     start = end = None
     for i, line in enumerate(lines):
         words = line.split()
@@ -373,6 +371,8 @@ def _model_section(models: str, process: str) -> ModelSection:
     if start is None or end is None:
         raise KitError(f"{path} has no complete section '{process}' (.lib {process} to "
                        f".endl {process})")
+
+    # its lines, includes made absolute
     body = []
     for line in lines[start + 1:end]:
         w = line.split()
@@ -408,7 +408,7 @@ def _read_head(path: str) -> str:
 
 @lru_cache(maxsize=4)
 def _tree_hash(folder: str) -> str:
-    """Content hash of every model file under the combined folder (architecture, cache key, F15)."""
+    """Content hash of every model file under the combined folder, for the cache key."""
     h = hashlib.sha256()
     for root, dirs, files in os.walk(folder):
         dirs.sort()

@@ -1,11 +1,6 @@
-"""Writing Liberty with the kit's names (architecture, Writing Liberty), and reading it back.
-
-Only what was measured is written: area (from the LEF, checked against the shipped area), pg
-pins, pin directions and functions, pin capacitances, the DC levels of the transfer curves as
-input_voltage / output_voltage groups, and per timing group related_pin, timing_sense,
-timing_type and the four NLDM tables. Header units and thresholds are those read
-from the nearest shipped Liberty; operating conditions and voltage_map are the corner's.
-"""
+# ------------------------------------------------------------------------------------------
+# liberty.py  Writing Liberty, and reading it back
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -48,9 +43,7 @@ class CellModel:
 
 def voltage_groups(cm: CellModel) -> tuple[dict, dict]:
     """The cell's input_voltage (per input) and output_voltage levels from its rising DC
-    transfer curves: an input's vil is the lowest VIL over its states and vih the highest VIH; the
-    output's vol is the highest VOL and voh the lowest VOH over every input and state, so each
-    level is the worst the cell showed."""
+    transfer curves, each the worst over states (and over inputs for the output)."""
     ins, outv = {}, {}
     for m in cm.margins:
         if m.sweep != "rising":
@@ -98,8 +91,7 @@ def propagation_template_name(t: Table) -> str:
     return "propagation_template_" + "x".join(str(len(a)) for a in t.axes)
 
 
-# Written beside the noise templates: what a noise_immunity entry means (architecture, Noise
-# immunity); "stray-pulse: the method as built", Noise immunity, states the same definition.
+# meaning of a noise_immunity entry
 NOISE_COMMENT = [
     "noise_immunity_high / noise_immunity_low (per timing group, its related pin pulsed alone, the",
     "other inputs quiet at their preconditioned levels): the height in volts of a symmetric",
@@ -114,7 +106,7 @@ NOISE_COMMENT = [
     "on a lighter load has no unity-gain point either).",
 ]
 
-# A propagated-noise entry, its width held (architecture, Propagated noise; design review R8-R10)
+# meaning of a propagated-noise entry
 PROPAGATION_COMMENT = [
     "propagated_noise_height_high / _low and propagated_noise_width_high / _low (per timing group,",
     "the related pin pulsed alone with the triangle of noise_immunity, _high and _low as there):",
@@ -132,6 +124,7 @@ PROPAGATION_COMMENT = [
 
 def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[CellModel],
           comments: list[str], library_name: str) -> None:
+    # header comment, units, thresholds
     v = corner.vdd
     out = ["/*"]
     out += [f"  {c}" for c in comments]
@@ -147,8 +140,10 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
     for k, val in header.thresholds.items():
         out.append(f"{i1}{k} : {num(val)};")
     out.append(f"{i1}slew_derate_from_library : {num(header.slew_derate)};")
-    # Design rules (architecture, Writing Liberty): max_transition from the shipped header.
+    # design rules
     out.append(f"{i1}default_max_transition : {num(header.default_max_transition)};")
+
+    # nominal and operating conditions
     out += [f"{i1}nom_process : 1.0;", f"{i1}nom_temperature : {num(corner.temp)};",
             f"{i1}nom_voltage : {num(v)};",
             f'{i1}operating_conditions ("{corner.name}") {{',
@@ -157,8 +152,8 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
             f'{i1}default_operating_conditions : "{corner.name}";']
     for name, val in (("VGND", 0.0), ("VNB", 0.0), ("VPB", v), ("VPWR", v)):
         out.append(f'{i1}voltage_map ("{name}", {num(val)});')
-    # DC noise margins (requirement 3) as input_voltage / output_voltage groups: OpenSTA 3.1.0 and
-    # Yosys read them with no warning (the liberty check of signoff runs both on every build).
+
+    # DC levels
     for cm in cells:
         ins, o = voltage_groups(cm)
         for pin, d in ins.items():
@@ -169,6 +164,8 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
             out += [f'{i1}output_voltage ("{_vname(cm.cell, None)}") {{',
                     f"{i1}    vol : {num(o['vol'])};", f"{i1}    voh : {num(o['voh'])};",
                     f"{i1}    vomin : 0;", f"{i1}    vomax : {num(v)};", f"{i1}}}"]
+
+    # table templates
     templates = {}
     for cm in cells:
         for g in cm.groups:
@@ -186,6 +183,8 @@ def write(path: Path, corner: Corner, header: Header, shipped: str, cells: list[
         out += [f"{i1}/*"] + [f"{i1}  {c}" for c in PROPAGATION_COMMENT] + [f"{i1}*/"]
     for name in sorted(prop):
         out += _template3(name, prop[name], i1)
+
+    # cells, then an atomic write
     for cm in cells:
         out += _cell(cm, header.default_max_transition)
     out.append("}")
@@ -229,6 +228,8 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
     out = [f'    cell ("{c.name}") {{']
     out += [f"{i2}/* {n} */" for n in cm.notes]
     out.append(f"{i2}area : {num(c.area)};")
+
+    # power and ground pins
     for pg in sorted(p for p in c.ports if p in PG_PINS):
         kind, bias, phys = PG_PINS[pg]
         out.append(f'{i2}pg_pin ("{pg}") {{')
@@ -239,6 +240,8 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
             out.append(f'{i3}related_bias_pin : "{bias}";')
         out.append(f'{i3}voltage_name : "{pg}";')
         out.append(f"{i2}}}")
+
+    # input pins
     missing = [o for o in c.outputs if o not in cm.rules]
     if missing:
         raise LibertyError(f"{c.name}: no design rules for {', '.join(missing)}")
@@ -251,6 +254,8 @@ def _cell(cm: CellModel, max_tr: float) -> list[str]:
         out += [f"{i3}max_transition : {num(max_tr)};",
                 f'{i3}related_ground_pin : "VGND";', f'{i3}related_power_pin : "VPWR";',
                 f"{i3}rise_capacitance : {num(cap.rise)};", f"{i2}}}"]
+
+    # output pins and timing groups
     for o in c.outputs:
         groups = [g for g in cm.groups if g.output == o]
         max_c = cm.rules[o].value

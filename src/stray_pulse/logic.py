@@ -1,8 +1,6 @@
-"""Liberty functions: parsing, evaluation and the sensitising side states of each input.
-
-The states come from the shipped function; each one's sense is measured later from its transfer
-curve and its transient, never assumed from this module (architecture, Topology, F9).
-"""
+# ------------------------------------------------------------------------------------------
+# logic.py  Liberty functions and sensitising side states
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import itertools
@@ -19,12 +17,15 @@ class FunctionError(ValueError):
 def parse_function(text: str) -> Callable[[dict[str, int]], int]:
     """Liberty function -> evaluator. Operators: ! and postfix ' (not), & or space (and),
     ^ (xor), | and + (or)."""
+    # tokens
     toks = []
     for m in _TOK.finditer(text.replace("+", "|").replace("*", "&")):
         name, op, bad = m.groups()
         if bad:
             raise FunctionError(f"function '{text}': unexpected '{bad}'")
         toks.append(name or op)
+
+    # recursive descent: or, xor, and, not, atom
     pos = 0
 
     def peek():

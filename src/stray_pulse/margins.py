@@ -1,12 +1,6 @@
-"""DC noise margins (requirement 3; architecture, DC noise margins; Shepard and Narayanan, §2.1).
-
-For each (input, side state) a .dc sweep of the input at 1 mV steps gives Vout(Vin); the gain
-dVout/dVin is taken by central difference. The unity-gain points are where |gain| = 1: VIL the
-first from the low side, VIH the last. For an inverting state VOH = Vout(VIL), VOL = Vout(VIH);
-for a non-inverting one VOL = Vout(VIL), VOH = Vout(VIH). NML = VIL - VOL, NMH = VOH - VIH.
-A curve with other than two unity-gain points fails, naming the curve. The sense is measured
-from the curve's ends.
-"""
+# ------------------------------------------------------------------------------------------
+# margins.py  DC noise margins from the transfer curves
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -37,11 +31,10 @@ class Margins:
     vih: float
     vol: float
     voh: float
-    # input level at which the output crosses the header's output threshold in this sweep's
-    # direction: the DC limit of the noise-immunity width axis (architecture, Noise immunity, F10)
+    # input at the output threshold, in this sweep's direction
     v_switch: float | None = None
-    # (first, last) unity-gain input with the slope's central difference over bench.SLOPE_DELTA_V,
-    # the noise-immunity criterion's own delta: F10 compares the width axis end with it (R12)
+    # (first, last) unity-gain input over bench.SLOPE_DELTA_V, the noise-immunity criterion's own
+    # delta, against which the last heights of the immunity width axis are judged
     unity_delta: tuple[float, float] | None = None
 
     @property
@@ -63,14 +56,20 @@ def from_curve(vin, vout, pin="?", state="", sweep="rising", out_levels=None) ->
         raise CurveError(f"{pin} {state} {sweep}: curve is missing or too short")
     if not (np.all(np.isfinite(vin)) and np.all(np.isfinite(vout))):
         raise CurveError(f"{pin} {state} {sweep}: curve holds a value that is not a number")
+
+    # rising input order
     order = np.argsort(vin)
     x, y = vin[order], vout[order]
     if np.any(np.diff(x) <= 0):
         raise CurveError(f"{pin} {state} {sweep}: input values repeat")
+
+    # slope: central difference, one-sided at the ends
     g = np.empty_like(y)
-    g[1:-1] = (y[2:] - y[:-2]) / (x[2:] - x[:-2])     # central difference
+    g[1:-1] = (y[2:] - y[:-2]) / (x[2:] - x[:-2])
     g[0] = (y[1] - y[0]) / (x[1] - x[0])
     g[-1] = (y[-1] - y[-2]) / (x[-1] - x[-2])
+
+    # unity-gain points, exactly two
     a = np.abs(g) - 1.0
     pts = []
     for k in range(len(x) - 1):
@@ -81,6 +80,8 @@ def from_curve(vin, vout, pin="?", state="", sweep="rising", out_levels=None) ->
     if len(pts) != 2:
         raise CurveError(f"{pin} {state} {sweep}: {len(pts)} unity-gain points, not two "
                          f"({', '.join(f'{p:.4f} V' for p in pts) or 'none'})")
+
+    # sense from the curve's ends, then the levels
     inverting = y[0] > y[-1]
     vil, vih = pts[0], pts[-1]
     vo_il, vo_ih = float(np.interp(vil, x, y)), float(np.interp(vih, x, y))

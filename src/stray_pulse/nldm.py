@@ -1,13 +1,6 @@
-"""NLDM delay and slew tables (architecture, NLDM), with side states and grid refinement.
-
-For each input pin, every sensitising side state is simulated; each table entry is the slowest
-state's (signoff `models`: a delay is that of the slowest side state its `when` allows), and its
-transition comes from that same state's run. States of opposite measured sense get separate
-timing groups (F9). The grid starts as the cell's shipped index grid; at every interval centre the
-bilinear interpolant is compared with a direct run, and where it misses half the bound (2.5% or
-1 ps) the midpoints of the interval's edges are run to find which axis misses, and that axis
-gains the interval's midpoint, for a counted number of passes.
-"""
+# ------------------------------------------------------------------------------------------
+# nldm.py  NLDM delay and slew tables, refined grid
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field, replace
@@ -49,11 +42,10 @@ class ArcTables:
 def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str, int],
                sense: str, edge: str, slew: float, load: float, load_last: float,
                tmax: float) -> Tran:
-    """One output edge of one entry: from the DC operating point with the pin on its starting
-    rail, the pin ramps at PRE_EDGE_S and the run ends at the first time point after the input
-    has crossed its delay threshold (`input_crossed`) where the output is past its last slew
-    threshold by half the way from it to the final rail (`stop_level`), or at the settling
-    window's end."""
+    """One output edge of one entry, from the DC operating point, the pin ramping at PRE_EDGE_S;
+    the run ends at `stop_level` once the input has crossed its threshold, or at the window's
+    end."""
+    # ramp and window
     vdd = ctx.vdd
     t_ramp = ctx.full_ramp(slew, edge)
     t_a = bench.PRE_EDGE_S
@@ -63,6 +55,8 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
     lo = ctx.level(f"slew_lower_threshold_pct_{out_edge}")
     hi = ctx.level(f"slew_upper_threshold_pct_{out_edge}")
     vs1, vs2 = (hi, lo) if out_edge == "fall" else (lo, hi)
+
+    # stop condition, load, levels, ramp
     o, i = node(out), node(pin)
     level = stop_level(ctx, out_edge)
     stop = f"v({o}) lt {level:.6g}" if out_edge == "fall" else f"v({o}) gt {level:.6g}"
@@ -70,6 +64,8 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
               *bench.level_alters(cell, state, vdd, skip=pin),
               f"alter @v_{pin.lower()}[pwl] = [ 0 {v0:g} {fmt(t_a)} {v0:g} {fmt(t_a + t_ramp)} "
               f"{v1:g} ]"]
+
+    # delay and slew measures
     vin = ctx.level(f"input_threshold_pct_{edge}")
     vout = ctx.level(f"output_threshold_pct_{out_edge}")
     measures = (f"meas tran v_start find v({o}) at={fmt(t_a)}",
@@ -77,9 +73,8 @@ def _edge_tran(ctx: Context, cell: CellInfo, pin: str, out: str, state: dict[str
                 f"{out_edge}=1",
                 f"meas tran s trig v({o}) val={vs1:.6g} {out_edge}=1 targ v({o}) val={vs2:.6g} "
                 f"{out_edge}=1")
-    # the stop holds only once the input has crossed its threshold: with a slow ramp and a fast
-    # output the output can pass its stop level before that (a negative delay), and the delay's
-    # measure needs the input's crossing
+    # A slow ramp with a fast output passes the stop level before the input's threshold (a
+    # negative delay), so the stop holds only after the input's crossing.
     return Tran(tuple(alters), tstop, tmax,
                 (("v_start", "v_start"), ("d", "d"), ("s", "s"),
                  ("v_end", f"v({o})[length(time)-1]")),
@@ -95,10 +90,8 @@ def input_crossed(t_a: float, t_ramp: float, v0: float, v1: float, vin: float) -
 
 
 def stop_level(ctx: Context, out_edge: str) -> float:
-    """Where an edge's run ends: past the output's last slew threshold (the lower one of a fall,
-    the upper one of a rise) by half the way from it to the final rail. Every measure of the
-    edge lies before it; the output's rail after the edge is the DC start of the entry's other
-    run, checked there."""
+    """Where an edge's run ends: past the output's last slew threshold by half the way from it to
+    the final rail."""
     if out_edge == "fall":
         return ctx.level("slew_lower_threshold_pct_fall") / 2
     return (ctx.level("slew_upper_threshold_pct_rise") + ctx.vdd) / 2
@@ -106,9 +99,8 @@ def stop_level(ctx: Context, out_edge: str) -> float:
 
 def _settled(ctx: Context, sense: str, edge: str):
     """The settle check of one edge's run: the output within SETTLE_TOL of vdd of its expected
-    rail where the pin's edge starts (the DC operating point: the rail before one edge is the
-    rail after the other), and past the stop level at the run's end (the edge completed within
-    the window; the measured sense agrees with the function's)."""
+    rail where the pin's edge starts, and past the stop level at the run's end (so the measured
+    sense agrees with the function's)."""
     vdd = ctx.vdd
     inverting = sense == "negative_unate"
     start_hi = (edge == "rise") == inverting
@@ -161,8 +153,8 @@ def out_kind(sense: str, edge: str) -> str:
 
 def run_tmax(ctx: Context, slew: float, edge: str, sense: str,
              out_edges: dict[str, float] | None) -> float:
-    """tmax of one run (design review F12): 1/50 of the fastest edge in it, its input ramp and,
-    once known, the output's expected full-swing edge of the kind this run makes."""
+    """tmax of one run: 1/50 of the fastest edge in it, its input ramp and, once known, the
+    output's expected full-swing edge of the kind this run makes."""
     extra = [out_edges[out_kind(sense, edge)]] if out_edges else []
     return bench.tmax_for(ctx.full_ramp(slew, edge), *extra)
 
@@ -184,11 +176,10 @@ def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[di
                senses: dict[str, str], points: list[tuple[float, float]], load_last: float,
                label: str, out_edges: dict | None = None, states_for: dict | None = None):
     """Runs every (slew, load) point at every state (or at the states `states_for` names for
-    it) in the cell's pool, two runs an entry (the input rising, the input falling); returns
-    figures by point and state name. `out_edges` gives each point's expected output edge for
-    tmax; without it the runs are a pilot whose tmax follows the input ramps only. A failed run
-    (after its retries: the settling window four times as long, then method=gear) fails its
-    entry; EntryFailed names all failed entries."""
+    it), the input rising and falling; figures by point and state name. Without `out_edges`
+    (each point's expected output edge) tmax follows the input ramps only: a pilot. EntryFailed
+    names every entry failed after its retries."""
+    # one job per point, state and input edge
     jobs = []
     for p, (s, l) in enumerate(points):
         oe = out_edges.get((s, l)) if out_edges else None
@@ -200,6 +191,8 @@ def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[di
                 jobs.append(((s, l), st, sense, edge,
                              _edge_tran(ctx, cell, pin, out, st, sense, edge, s, l, load_last,
                                         run_tmax(ctx, s, edge, sense, oe))))
+
+    # run in the pool, one settle check per sense and edge
     pool = cell_pool(ctx, cell)
     by_check: dict = {}
     for j in jobs:
@@ -212,6 +205,8 @@ def run_points(ctx: Context, cell: CellInfo, pin: str, out: str, states: list[di
                        check=_settled(ctx, sense, edge))
         for j, g in zip(js, got):
             res[(j[0], state_name(j[1]), j[3])] = g
+
+    # figures per point and state
     out_fig: dict = {}
     failures = []
     ctx.runner.log(f"nldm {cell.short} {pin} {label}: {len(points)} points, {len(jobs)} runs")
@@ -263,7 +258,7 @@ def _bound(v_lib: float, ctx: Context, pct: float, abs_s: float) -> float:
 
 
 def build_pin(ctx: Context, cell: CellInfo, arc: Arc) -> list[ArcTables]:
-    """All timing groups of one related pin: its states, grouped by measured sense."""
+    """All timing groups of one related pin: its states, grouped by sense."""
     pin, out = arc.related_pin, arc.output
     fn = cell.function[out]
     states = sensitising_states(fn, cell.inputs, pin)
@@ -294,9 +289,9 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
     all_names = [state_name(st) for st in states]
 
     def run(points, label, pilot=False, grid=None, which=None):
-        """Runs what is not known yet. Grid points need every state; a centre or probe (given
-        `which`, the slowest states of the grid) needs only the states that set some table at
-        the grid points around it, since the slowest state there is one of them."""
+        """Runs what is not known yet. Given `which` (the grid's slowest states), a centre or
+        probe runs only the states that set some table at the grid points around it."""
+        # states each new point needs
         need = {}
         for p in dict.fromkeys(points):
             if which is None:
@@ -310,11 +305,8 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
         if need:
             new = list(need)
             if pilot:
-                # A pilot with tmax from the input ramps alone gives each point's output edge;
-                # the measured run then ties tmax to the fastest edge (F12). Where that tmax is
-                # the pilot's own (the output edge is no faster than the input ramps, or both
-                # give the 1 ps floor), the measured run would repeat the pilot's runs exactly,
-                # so the pilot's figures stand; elsewhere pilot values are never written.
+                # Where the edge-tied tmax equals the pilot's, the measured run would repeat the
+                # pilot's exactly and its figures stand; elsewhere pilot values are never written.
                 pil = run_points(ctx, cell, pin, out, states, senses, new, load_last,
                                  label + "-pilot", states_for=need)
                 oe = {p: output_edge(ctx, pil[p]) for p in new}
@@ -328,8 +320,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
                     got.update(run_points(ctx, cell, pin, out, states, senses, rest, load_last,
                                           label, oe, states_for=need))
             else:
-                # Expected output edge of a new point: the fastest of the already-run grid
-                # points around it.
+                # output edge from the grid around
                 g1, g2 = grid or (ax1, ax2)
                 oe = {p: {k: min(edges[(a, b)][k] for a in _bracket(g1, p[0])
                                  for b in _bracket(g2, p[1])) for k in ("rise", "fall")}
@@ -341,6 +332,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
                 edges[p] = output_edge(ctx, known[p])
         return {p: known[p] for p in points}
 
+    # shipped grid, every state
     data = run([(s, l) for s in ax1 for l in ax2], "grid", pilot=True)
     passes, checks = 0, []
 
@@ -349,6 +341,7 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
         direct = per[slowest_state(per, delay)][t]
         return abs(tables[t](s, l) - direct), direct, _bound(direct, ctx, pct, abs_s)
 
+    # centre checks and refinement passes
     while True:
         tabs, which = _combine(data, ax1, ax2, states)
         tables = {t: Table([ax1, ax2], v, ["input_net_transition", "total_output_net_capacitance"])
@@ -370,9 +363,8 @@ def _refine(ctx, cell, pin, out, sense, states, senses, arc, load_last) -> ArcTa
         checks.append(worst)
         if not misses or passes >= MAX_PASSES:
             break
-        # Which axis to split: run the midpoints of the interval's edges, one along each axis,
-        # and split the axis whose one-dimensional interpolation misses; both where both miss
-        # or where neither does (the miss is in the cross term).
+        # Split the axis whose one-dimensional interpolation misses at the edge midpoints; both
+        # where both miss or neither does (the miss is in the cross term).
         probes = {}
         for i, j in misses:
             sm, lm = (ax1[i] + ax1[i + 1]) / 2, (ax2[j] + ax2[j + 1]) / 2

@@ -1,18 +1,6 @@
-"""Design rules written with each cell (architecture, Writing Liberty; design review R1).
-
-max_transition is the shipped header's default_max_transition (kit.Header), written as the
-library's default and as each input's max_transition. An output's max_capacitance is the largest
-load at which both output transitions of every timing group of that output, at every input slew
-up to max_transition, stay within max_transition: read in the cell's own written tables with the
-interpolation OpenSTA uses (table.Table), capped at the tables' last load index.
-
-The tables are bilinear inside each grid cell, so at a fixed load a transition is linear in slew
-between two slew indexes; its largest value over the slews from the first slew index up to
-max_transition is therefore at one of the slew indexes below max_transition or at max_transition
-itself. At each of those slews the transition is piecewise linear in load, and the limit is the
-first load where one of them passes max_transition, found exactly by linear interpolation in
-that load interval.
-"""
+# ------------------------------------------------------------------------------------------
+# rules.py  Design rules: max_capacitance from the transition tables
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -43,7 +31,8 @@ class CapLimit:
 
 
 def _slews(t: Table, max_tr: float) -> list[float]:
-    """The input slews at which the largest transition over [first index, max_tr] can lie."""
+    """The input slews at which the largest transition over [first index, max_tr] can lie: the
+    table is linear in slew between two slew indexes."""
     return [s for s in t.axes[0] if s < max_tr] + [max_tr]
 
 
@@ -56,7 +45,8 @@ def crossing(t: Table, slew: float, max_tr: float) -> float | None:
     for j, v in enumerate(f):
         if v <= max_tr:
             continue
-        k = max(j, 1)   # the interval [loads[k-1], loads[k]]
+        # load interval [loads[k-1], loads[k]]
+        k = max(j, 1)
         c0, c1, f0, f1 = loads[k - 1], loads[k], f[k - 1], f[k]
         if j == 0 and not f1 > f0:
             raise RuleError(f"the transition is {v:.4g} at the first load {c0:g}, past "
@@ -77,6 +67,7 @@ def max_capacitance(groups, max_tr: float) -> CapLimit:
     if not groups:
         raise RuleError("no timing group for this output")
     best: CapLimit | None = None
+    # smallest limit over groups, transitions and slews
     for g in groups:
         for name in TRANSITIONS:
             t = g.tables.get(name)

@@ -1,8 +1,6 @@
-"""One table type (axes, values, units) and its interpolation.
-
-Interpolation is piecewise linear in each axis on the index values, as OpenSTA reads a Liberty
-table; outside the axis range it extends the first or last interval.
-"""
+# ------------------------------------------------------------------------------------------
+# table.py  Liberty table and its interpolation
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -15,8 +13,9 @@ class TableError(ValueError):
 
 
 def interval(ax, x) -> int:
-    """Index i of the interval [ax[i], ax[i+1]] that holds x; the first or last interval outside
-    the axis range."""
+    """Index i of the interval [ax[i], ax[i+1]] that holds x."""
+    # Extend the first or last interval outside the axis, as OpenSTA does, so a point just past
+    # the grid is read on the table's own slope.
     i = int(np.searchsorted(ax, x, side="right") - 1)
     return min(max(i, 0), len(ax) - 2)
 
@@ -44,13 +43,15 @@ class Table:
     def __call__(self, *point: float) -> float:
         if len(point) != len(self.axes):
             raise TableError(f"{len(point)} coordinates for a {len(self.axes)}-axis table")
-        # Multilinear: weights of the two bracketing points on each axis.
+        # Piecewise linear in each axis on the index values, as OpenSTA reads a Liberty table.
+        # bracketing weights
         idx, wts = [], []
         for x, ax in zip(point, self.axes):
             i = interval(ax, x)
             t = (x - ax[i]) / (ax[i + 1] - ax[i])
             idx.append(i)
             wts.append(t)
+        # sum over cell corners
         total = 0.0
         n = len(self.axes)
         for corner in range(1 << n):

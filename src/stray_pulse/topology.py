@@ -1,21 +1,6 @@
-"""Topology of a cell from its transistor netlist (architecture, Topology; Shepard and Narayanan,
-§3.2.2 "Restoring segments").
-
-Channel-connected components (CCC) join devices through source/drain nets, never through VPWR,
-VGND or the bulk nets; the stage driving the output is the CCC that holds the output net.
-
-For an input X gating the output stage and a noise type (VL: quiet low, rising pulse; VH: quiet
-high, falling pulse; Shepard and Narayanan, §2.1), the network the pulse turns on is the NMOS
-pull-down (VL) or the PMOS pull-up (VH). Its simple paths from the output to the rail are listed
-with parallel fingers (same gate, same node pair) as one device. The paths through X's device are
-held on; "other conduction paths in parallel with the one in question are preconditioned on
-except for the transistor closest to the evaluate node, which will be noise equivalent to the
-input under test" (§3.2.2): the part of each other path not shared with X's paths is held on
-except its device nearest the output, held off. X and the inputs of those nearest devices form
-the noise equivalence class. An input nothing sets takes its level from the first sensitising
-state that fits. An input reaching the output through another stage, or levels that conflict or
-do not sensitise X, raise TopologyError: nothing is guessed.
-"""
+# ------------------------------------------------------------------------------------------
+# topology.py  Noise classes and preconditioning from the netlist
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import itertools
@@ -68,7 +53,7 @@ class NoiseCase:
     path: list[str]                # first path in question, gate nets from the output
     parallel: list[list[str]]      # every other path of the network, whole
     klass: list[str]               # noise equivalence class, sorted
-    paths: list[list[str]]         # every path through X's device (path is paths[0])
+    paths: list[list[str]]         # every path through the pin's device (path is paths[0])
 
 
 @dataclass
@@ -245,8 +230,11 @@ def side_states(function: str, inputs: list[str], pin: str,
 
 def noise_case(sub: Subckt, stages: list[list[Device]], inputs: list[str], output: str,
                pin: str, kind: str, states: list[dict[str, int]]) -> NoiseCase:
-    """Path, parallel paths, class and preconditioned state of (pin, kind) (§3.2.2)."""
+    """Path, parallel paths, class and preconditioned state of (pin, kind) (Shepard and
+    Narayanan, §3.2.2)."""
     where = f"{sub.name} {pin} {kind}"
+
+    # pin gates the output stage alone
     stage = stage_of(stages, output)
     elsewhere = [d.name for c in stages if c is not stage for d in c if d.gate == pin]
     if not any(d.gate == pin for d in stage):
@@ -256,6 +244,8 @@ def noise_case(sub: Subckt, stages: list[list[Device]], inputs: list[str], outpu
     if elsewhere:
         raise TopologyError(f"{where}: not derived: {pin} also drives another stage "
                             f"({', '.join(elsewhere)})")
+
+    # paths of the pulsed network
     net_kind = NETWORK[kind]
     paths = _paths([d for d in stage if d.kind == net_kind], output, RAIL[net_kind])
     mine = [p for p in paths if any(d.gate == pin for d in p)]
@@ -268,12 +258,16 @@ def noise_case(sub: Subckt, stages: list[list[Device]], inputs: list[str], outpu
     asks: dict[str, list[tuple[int, str]]] = {}
 
     def ask(d: Device, on: bool, why: str):
-        if d.gate != pin:           # X's own devices follow the pulse
+        if d.gate != pin:           # the pin's own devices follow the pulse
             asks.setdefault(d.gate, []).append((d.on if on else 1 - d.on, why))
 
+    # paths through the pin: on
     for p in mine:
         for d in p:
             ask(d, True, f"on in path {_show(p)}")
+
+    # Each other path's part not shared with the pin's paths is held on, but for its device
+    # nearest the output, held off and noise-equivalent to the pin.
     klass = {pin}
     for p in others:
         rest = [d for d in p if d not in shared]
@@ -292,6 +286,7 @@ def noise_case(sub: Subckt, stages: list[list[Device]], inputs: list[str], outpu
 
 
 def _precondition(where, stages, inputs, pin, kind, asks, states) -> dict[str, int]:
+    # conflicting asks
     for net, wants in asks.items():
         if len({lv for lv, _ in wants}) > 1:
             raise TopologyError(f"{where}: conflict: {net} asked " +
@@ -306,9 +301,12 @@ def _precondition(where, stages, inputs, pin, kind, asks, states) -> dict[str, i
         lv = levels(stages, {**s, pin: QUIET[kind]}) if inner else {}
         return all(lv.get(n) == v for n, v in inner.items())
 
+    # first sensitising state that fits
     for s in states:
         if fits(s):
             return dict(s)
+
+    # name why none fits
     others = [i for i in inputs if i != pin]
     if not any(fits(dict(zip(others, bits)))
                for bits in itertools.product((0, 1), repeat=len(others))):
@@ -319,8 +317,8 @@ def _precondition(where, stages, inputs, pin, kind, asks, states) -> dict[str, i
 
 def derive(subckt_text: str, function: str, inputs: list[str], output: str,
            three_state: str | None = None) -> CellTopology:
-    """States, expected senses and noise cases of every input (architecture, Topology).
-    A case the rule does not settle is kept in `not_derived`; `case()` raises it."""
+    """States, expected senses and noise cases of every input. A case the rule does not settle
+    is kept in `not_derived`; `case()` raises it."""
     sub = parse_subckt(subckt_text)
     for p in [*inputs, output, *sorted(SUPPLIES)]:
         if p not in sub.ports:

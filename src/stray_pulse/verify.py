@@ -1,23 +1,6 @@
-"""The project's own checks (architecture, Own checks), product code with tests: the dispatch.
-
-Each check reads the written Liberty (with its own units) or the written results, and runs
-ngspice with its own decks; none reads the tool's tables or decks. A check's room says what it
-checks:
-- capacitance (here): the Liberty's rise and fall capacitance of each input against a second
-  method, a slow ramp, within 5%;
-- margins (check_margins.py): the written input_voltage and output_voltage levels, and the
-  report's NML and NMH, against the check's own transfer curves and unity-gain finder, within
-  5 mV (design review R20);
-- immunity-unseen and immunity-width (check_immunity.py): noise_immunity heights at points the
-  tool never simulated against the check's own search of the first unity-gain point, within 5%
-  or 20 mV; the width axis by the check's own bisection on width at the tabulated height,
-  within 5%, after the F8 pre-check on value;
-- propagated-unseen (check_propagated.py): propagated_noise peaks and widths at unseen points
-  against the check's own runs: direct at or below its own failing height, continued above it
-  from its own anchor run as the method defines (design review R8).
-What they share (findings, the worst, the parallel runner, the Liberty and noise-class readers)
-is in checkrun.py. A check that cannot run fails; nothing is skipped.
-"""
+# ------------------------------------------------------------------------------------------
+# verify.py  Own checks: capacitance, and the dispatch
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -29,8 +12,7 @@ from .bench import node, sources, level_alters, fmt
 from .build import library_name, out_dir
 from .check_immunity import check_immunity_unseen, check_immunity_width
 from .check_margins import check_margins
-# read_prop_tables stays importable from here: the build's left-out test reads the written
-# propagated groups back through it
+# read_prop_tables stays importable from here: the left-out test reads through it
 from .check_propagated import check_propagated_unseen, read_prop_tables  # noqa: F401
 from .checkrun import (NOISE_CLASSES, NOT_CHECKABLE, ONE_SIDED, CheckError, Finding, Spent,
                        attr, lib_units, snapshot, unq, worst)
@@ -116,7 +98,7 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
         load_lib = lightest_load(timings[0], f"{name} {outs[0]}")
         written = {p: {e: written_cap(pins[p], e, f"{name} pin {p}") for e in ("rise", "fall")}
                    for p in inputs}
-        # entries: every input at every sensitising state, a slow ramp up and down
+        # every input and state, a slow ramp up and down
         ents, index = [], {}
         vdd = corner.vdd
         info = SimpleNamespace(inputs=inputs)  # what bench's source helpers read
@@ -138,6 +120,8 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
                                         "TMAX": fmt(20e-12), "TSTOP": fmt(tstop),
                                         "T_A0": fmt(t_a), "T_B0": fmt(t_b)},
                                   ["q_rise", "q_fall"], "tran", tstop))
+
+        # the check's own deck
         models = kit.model_section(corner.process)
         g = {"TITLE": f"{name} capacitance, slow ramp, {corner.name}", **models.globals(),
              "TEMP": f"{corner.temp:g}", "NETLIST": f"{name}.spice",
@@ -146,6 +130,8 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
              "LOAD": fmt(load_lib * cap_scale)}
         res = runner.run(DeckSpec(f"check/{corner.name}/{name}/cap", "check_cap.sp", g, ents,
                                   {f"{name}.spice": netlist, **models.include()}))
+
+        # largest over states, per edge
         per = {}
         for key, r in res.items():
             pin, st = index[key]
@@ -162,8 +148,8 @@ def check_capacitance(lib_path: Path, kit: Kit, corner: Corner, runner: Runner) 
 
 def default_checks(results_path: Path) -> tuple[list[str], str]:
     """Every check, except the propagated-noise one where the build wrote no propagated-noise
-    table: then the reason, which main prints (never passed over in silence). The build's
-    results.json says which tables it wrote; a results file that does not say fails."""
+    table: then the reason, which main prints. A results.json that does not say which tables the
+    build wrote fails."""
     try:
         built = json.loads(Path(results_path).read_text())["propagated_tables"]
         if not isinstance(built, list):
@@ -233,6 +219,8 @@ def main(project: Path, kit: Kit, corner_name: str, validate: bool, checks=None)
         print(f"stray-pulse check: {corner.name} has not been built (no "
               f"{lib_path.relative_to(project)}); build it first: {cmd}", file=sys.stderr)
         return 2
+
+    # default checks, or the reason one is not run
     text = []
     if explicit is None:
         try:
@@ -243,6 +231,8 @@ def main(project: Path, kit: Kit, corner_name: str, validate: bool, checks=None)
         if note:
             text.append(f"NOT RUN propagated-unseen at {corner.name}: {note}")
             print(text[-1])
+
+    # run each; a check that cannot run fails
     runner = Runner(project / "build", kit.model_hash())
     classes = project / NOISE_CLASSES
     all_f, failed = [], False
@@ -264,6 +254,8 @@ def main(project: Path, kit: Kit, corner_name: str, validate: bool, checks=None)
         text += [x.line() for x in f] + [summary]
         failed |= not all(x.ok for x in f)
         all_f += f
+
+    # findings to checks.json and checks.txt
     (od / "checks.json").write_text(json.dumps([x.__dict__ | {"ok": x.ok} for x in all_f], indent=1))
     (od / "checks.txt").write_text("\n".join(text) + "\n")
     return 1 if failed else 0
