@@ -1,14 +1,6 @@
-"""Draws the noise-immunity curves of one table of a build: the failing height (the first
-unity-gain point of the pulse transfer characteristic, design review R8) against pulse width,
-one curve per load (reports/CORNER.md links the picture). Reads build/.../results.json, the
-tool's written results; entries with no unity-gain point within the rails (the height of the
-largest slope, vdd where it rises to the end) are drawn as open marks.
-
-    python reports/immunity_curves.py build/lib/ss_125C_1v60/results.json OUT.png \
-        [--cell sky130_fd_sc_hd__a21oi_1] [--pin A1] [--group noise_immunity_low]
-
-Needs matplotlib (pip install -e '.[plot]').
-"""
+# ------------------------------------------------------------------------------------------
+# immunity_curves.py  Noise-immunity curves of one table
+# ------------------------------------------------------------------------------------------
 import argparse
 import json
 import sys
@@ -35,9 +27,12 @@ def main(argv=None) -> int:
         print(f"immunity_curves: {len(t)} tables {a.group} of {a.pin} in {a.results}", file=sys.stderr)
         return 2
     t = t[0]
+
+    # optional dependency: pip install -e '.[plot]'
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    # entries with no unity-gain point within the rails: open marks
     clipped = {tuple(p) for p in t["clipped"]}
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=80)
     for j, load in enumerate(t["index_2"]):

@@ -1,14 +1,7 @@
 #!/usr/bin/env python3
-"""Regenerates the kit-error histogram of a validation corner from signoff's own comparison.
-
-Reads build/signoff/stray-pulse/models/reference.CORNER.csv, which `signoff run
-signoff/stray-pulse.toml` writes when it compares the validation library's delays and slews with
-the kit's tables (columns own_ps and kit_ps), and prints a text histogram of the signed relative
-errors (ours against the kit's), with the median of their magnitudes. With matplotlib installed (pip install '.[plot]') and --png FILE it also
-draws the histogram. It reads no table itself; every figure is signoff's.
-
-usage: python3 reports/kit_histogram.py [CORNER] [--png FILE]
-"""
+# ------------------------------------------------------------------------------------------
+# kit_histogram.py  Kit-error histogram from signoff's comparison
+# ------------------------------------------------------------------------------------------
 import csv
 import statistics
 import sys
@@ -38,9 +31,12 @@ def errors(path: Path) -> list[float]:
 
 
 def main(argv):
+    """usage: python3 reports/kit_histogram.py [CORNER] [--png FILE]"""
     corner = next((a for a in argv if not a.startswith("--") and not a.endswith(".png")), "tt_025C_1v80")
+    # signoff's own comparison; no table is read here
     path = Path("build/signoff/stray-pulse/models") / f"reference.{corner}.csv"
     e = errors(path)
+    # 5% bins over -60..60%
     lo, hi, n = -60.0, 60.0, 24
     w = (hi - lo) / n
     counts = [0] * n
@@ -51,6 +47,8 @@ def main(argv):
           f"hold all beyond them")
     for k, c in enumerate(counts):
         print(f"{lo + k * w:6.0f}..{lo + (k + 1) * w:4.0f}% {c:5d} " + "#" * (60 * c // max(counts)))
+
+    # optional picture: pip install '.[plot]'
     if "--png" in argv:
         import matplotlib
         matplotlib.use("Agg")

@@ -1,8 +1,12 @@
+# ------------------------------------------------------------------------------------------
+# noise_cost.py  Noise-immunity table cost, before and after
+# ------------------------------------------------------------------------------------------
+# The module docstring is the usage text that main() prints.
 """The cost of the noise-immunity tables before and after a change of their refinement, the same
-tables side by side (issue: noise tables that converge on every cell): per table the grid, the
-centre passes and what stopped them, the worst centre, the transients, the transients per
-written entry and the ngspice CPU of the table's session. Reads two builds' results.json (the
-tool's written results); writes Markdown to standard output.
+tables side by side: per table the grid, the centre passes and what stopped them, the worst
+centre, the transients, the transients per written entry and the ngspice CPU of the table's
+session. Reads two builds' results.json (the tool's written results); writes Markdown to
+standard output.
 
     python reports/noise_cost.py BEFORE/results.json AFTER/results.json > reports/noise_cost.md
 
@@ -12,6 +16,7 @@ import json
 import sys
 from pathlib import Path
 
+# CI's noise sample, listed first
 CI_SAMPLE = ("sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1")
 
 

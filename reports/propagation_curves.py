@@ -1,20 +1,6 @@
-"""Draws the propagated-noise curves of one table of a build at one load (reports/CORNER.md links
-the picture): the output's peak departure against the input triangle's height, one curve per
-input width, and below it the output's width at half the peak the same way. Each curve's failing
-height h_a (the first unity-gain point of the peak, design review R8) is marked by a dot (an open
-dot where the curve has no unity-gain point within the rails and h_a is the height of the largest
-slope, R9); the entries at and below h_a are direct runs, drawn solid, those above it the
-continuation the table holds where the cell fails (peak P(h_a) + (h - h_a), width as the build's
-width_continuation says), drawn dashed. Reads build/.../results.json, the tool's written results:
-the table's axes and values and its anchors, per grid column [w, load, h_a, P(h_a), W(h_a) in
-seconds, crossing].
-
-    python reports/propagation_curves.py build/lib/ss_125C_1v60/results.json OUT.png \
-        [--table a21oi_1:A1:VL] [--load 0.0005]
-
---load is one of the table's loads (index_3, library units); the first by default.
-Needs matplotlib (pip install -e '.[plot]').
-"""
+# ------------------------------------------------------------------------------------------
+# propagation_curves.py  Propagated-noise curves of one table at one load
+# ------------------------------------------------------------------------------------------
 import argparse
 import json
 import math
@@ -68,6 +54,7 @@ def curves(t: dict, j: int, t_scale: float) -> list[dict]:
         an = [a for a in t["anchors"] if same(a[0], w) and same(a[1], load)]
         if len(an) != 1:
             raise CurveError(f"{len(an)} anchors for width {w:g}, load {load:g}, not one")
+        # anchor [w, load, h_a, P(h_a), W(h_a), crossing]; W(h_a) alone is in seconds
         _, _, h_a, p_a, w_a, crossing = an[0]
         out.append({"w": w, "h": hs,
                     "p": [t["height_values"][i][k][j] for k in range(len(hs))],
@@ -119,6 +106,8 @@ def main(argv=None) -> int:
         print(f"propagation_curves: {a.results}: cannot draw {a.table}: "
               f"{type(exc).__name__}: {exc}", file=sys.stderr)
         return 2
+
+    # optional dependency: pip install -e '.[plot]'
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt

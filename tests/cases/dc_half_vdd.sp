@@ -1,7 +1,7 @@
-* Test input for tests/test_verify_noise.py: a second, independent calculation of the input level
-* at which the cell's output crosses 50% of vdd, by a .dc sweep of the pulsed input at 1 mV steps
-* with the side inputs at their quiet levels. A very wide triangular pulse fails at this level
-* (VL) or at vdd minus it (VH).
+* stray-pulse test case: input level at half vdd
+* ------------------------------------------------------------------------------------------
+* dc_half_vdd.sp  Input level where the output crosses half vdd
+* ------------------------------------------------------------------------------------------
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .option reltol=1e-4

@@ -1,4 +1,7 @@
-* divider: a .dc sweep written as an ngspice raw file, for the raw reader's test
+* divider: a .dc sweep written as an ngspice raw file
+* ------------------------------------------------------------------------------------------
+* divider_dc.sp  Resistor divider sweep for the raw reader
+* ------------------------------------------------------------------------------------------
 vin in 0 0
 r1 in out 1k
 r2 out 0 3k

@@ -1,4 +1,7 @@
 * @TITLE@
+* ------------------------------------------------------------------------------------------
+* mini_template.sp  Smallest deck template for the fill tests
+* ------------------------------------------------------------------------------------------
 .options @OPTIONS@
 vdd vpwr 0 @VDD@
 .control

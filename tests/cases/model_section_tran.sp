@@ -1,7 +1,8 @@
-* Test input for tests/test_model_section.py: one transient of a21oi_1 (A1 rising in 100 ps, A2 = 1,
-* B1 = 0, 5 fF on Y), its every time point printed at 15 digits, so that the same deck run once
-* with the kit's sky130.lib.spice and once with its section cut out (kit.py) can be compared digit
-* for digit. MODELS and PROCESS are filled by the test.
+* stray-pulse test case: a21oi_1 transient for the model section
+* ------------------------------------------------------------------------------------------
+* model_section_tran.sp  One a21oi_1 transient printed at 15 digits
+* ------------------------------------------------------------------------------------------
+* MODELS and PROCESS are filled by the test.
 .lib "@MODELS@" @PROCESS@
 .temp 125
 .include "sky130_fd_sc_hd__a21oi_1.spice"

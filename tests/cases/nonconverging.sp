@@ -1,8 +1,10 @@
 * stray-pulse test case: @TITLE@
-* A transient that aborts for one entry (design review F6). No models: a 1 pF node n, kicked to
-* 1 V through 1 kOhm, with a behavioural current source i = GAIN * 1e-3 * v(n)^2 into n. GAIN=0
-* settles at 1 V; GAIN=1 is dv/dt = v^2 * 1e9 / s, which reaches infinity in finite time: ngspice
-* cuts its step until 'Timestep too small' and aborts the transient, whatever the method.
+* ------------------------------------------------------------------------------------------
+* nonconverging.sp  A transient that aborts for one entry
+* ------------------------------------------------------------------------------------------
+* GAIN=1 gives dv/dt = v^2 * 1e9 / s, which reaches infinity in finite time: ngspice cuts its
+* step until 'Timestep too small' and aborts the transient, whatever the method. GAIN=0
+* settles at 1 V.
 * @RETRY_NOTE@
 .option @OPTIONS@
 vctl ctl 0 0

@@ -1,10 +1,9 @@
-* Test input for tests/test_verify_prop.py and tests/test_verify_noise.py: a second simulation of
-* one propagated-noise point, to compare with the check's own direct run (its pipe session). The same stimulus (a symmetric PWL
-* triangle from the quiet rail, height h, width w at half height, base 2w; a capacitor on the
-* output), with a different analysis: a fixed maximum step of @TSTEP@ s, reltol 1e-5, the pulse
-* at 50 ps and a longer window (3 ns after the pulse). The waveform is written out (wrdata) and the
-* test finds the peak and the half-level crossings from the samples by its own linear
-* interpolation, not by ngspice meas.
+* stray-pulse test case: one propagated-noise point, fixed step
+* ------------------------------------------------------------------------------------------
+* prop_fixed_step.sp  Second simulation of one triangle-pulse point
+* ------------------------------------------------------------------------------------------
+* Unlike the tool's runs: a fixed step, reltol 1e-5 and a 3 ns window after the pulse. The test
+* reads the wrdata samples itself, not ngspice meas.
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .option reltol=1e-5

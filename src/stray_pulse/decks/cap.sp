@@ -1,7 +1,7 @@
 * stray-pulse cap: @TITLE@
-* Pin capacitance by charge over swing (architecture, Capacitance): the charge that the pin's
-* source delivers from the start of its ramp until the cell has settled, over the swing; rising
-* and falling edges in one transient per (pin, side state). The output carries a light load.
+* ------------------------------------------------------------------------------------------
+* cap.sp  Pin capacitance by charge over swing
+* ------------------------------------------------------------------------------------------
 * @RETRY_NOTE@
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@

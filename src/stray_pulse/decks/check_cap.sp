@@ -1,7 +1,7 @@
 * stray-pulse own check: @TITLE@
-* Second method for pin capacitance (architecture, Own checks): a ramp far slower than the
-* tool's, so the pin charges quasi-statically; charge over swing from the ramp's start until the
-* cell has settled. Reads nothing of the tool's decks or tables.
+* ------------------------------------------------------------------------------------------
+* check_cap.sp  Own check's pin capacitance on a slow ramp
+* ------------------------------------------------------------------------------------------
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .option reltol=1e-4

@@ -1,7 +1,8 @@
 * stray-pulse own check: @TITLE@
-* The margins check's own transfer curves (architecture, Own checks; design review R20): each
-* input swept alone from 0 to vdd at @STEP@ V steps with the other inputs held at the DC levels
-* of one sensitising state. Reads nothing of the tool's decks or tables.
+* ------------------------------------------------------------------------------------------
+* check_dc.sp  Own check's DC transfer curves
+* ------------------------------------------------------------------------------------------
+* each input alone, 0 to vdd in @STEP@ V steps
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
 .option reltol=1e-6 vntol=1e-7

@@ -1,6 +1,8 @@
 * stray-pulse dc_vtc: @TITLE@
-* DC transfer curves (architecture, DC noise margins): for each (input, side state) the input is
-* swept at @STEP@ V steps, rising and then falling, and Vout(Vin) is written for the margins.
+* ------------------------------------------------------------------------------------------
+* dc_vtc.sp  DC transfer curves, rising and falling
+* ------------------------------------------------------------------------------------------
+* input swept at @STEP@ V steps
 * @RETRY_NOTE@
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@

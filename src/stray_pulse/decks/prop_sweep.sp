@@ -1,18 +1,9 @@
 * stray-pulse prop_sweep: @TITLE@
-* Propagated noise of one table at one load (architecture, Propagated noise; design review F14,
-* S1): a symmetric PWL triangle on the related pin from its quiet rail, height h (departure from
-* the rail) and width w at half height (base 2w); the other inputs quiet at their preconditioned
-* levels. Each entry is one width: its runs sweep the heights given, rising, then bisect the
-* failure front (the lowest height whose output departs past the header's output threshold)
-* between the last height that passed and the first that failed, a counted number of steps.
-* Each run measures the output's extreme and, at half the departure clipped at the threshold's
-* departure, the first crossing away from the rail and the last crossing back, and echoes a ROW
-* record (h, extreme, crossing away, crossing back, value at the end, last time point, verdict,
-* window multiple, tstop), read back
-* by propagation.py. A departure under @DEP_FLOOR@ V has no crossings measured (0 0 echoed).
-* Window: tstop = the triangle's end + the entry's settling allowance x m, m = 1; a run whose
-* output is not back inside half its clipped departure at the end runs again with m four times
-* as large, up to the entry's largest multiple (counted); the last run of a height is recorded.
+* ------------------------------------------------------------------------------------------
+* prop_sweep.sp  Propagated-noise height sweep at one load
+* ------------------------------------------------------------------------------------------
+* A departure under @DEP_FLOOR@ V has no crossings measured (0 0 echoed). A run whose output is
+* not back by the end runs again with a window multiple four times as large.
 * @RETRY_NOTE@
 .lib "@MODELS@" @PROCESS@
 .temp @TEMP@
