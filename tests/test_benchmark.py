@@ -1,6 +1,6 @@
-"""The cost benchmark's figures (stray_pulse.benchmark): written state-entries, the model-load
-share with unmeasured loads, the tables' largest difference (picked in both orders), the CI
-projection against a hand calculation, and a missing or garbled run file, which fails."""
+# ------------------------------------------------------------------------------------------
+# test_benchmark.py  Cost benchmark figures and CI projection
+# ------------------------------------------------------------------------------------------
 import json
 
 import pytest
@@ -32,9 +32,8 @@ def _tab(vals):
 
 
 def test_compare_tables_worst_in_both_orders():
-    """The larger of two differences is picked whichever run comes first; 0.1% of 1 ns is 1 ps,
-    above 0.1 ps, so a 0.5 ps difference at 1 ns is 0.5 of the goal, and 0.05 ps at 0.02 ns
-    (goal 0.1 ps) is 0.5 too, 0.06 ps is 0.6; a point written by one run only is skipped."""
+    """The larger difference wins in either order: the goal is 0.1% or 0.1 ps, so 0.5 ps at 1 ns
+    is 0.5 of it, 0.05 ps at 0.02 ns 0.5 too, 0.06 ps 0.6; a point of one run only is skipped."""
     a = _tab([[1.0, 0.02], [3.0, 4.0]])
     b = _tab([[1.0005, 0.02006], [3.0, 4.0]])
     for x, y in ((a, b), (b, a)):
@@ -48,10 +47,9 @@ def test_compare_tables_worst_in_both_orders():
 
 
 def test_project_ci_by_hand():
-    """NLDM 600 s for 6 state-arcs: 100 s a state-arc; 30 state-arcs at two corners 6000 s;
-    capacitance and margins 40 s for two cells, 6 cells at two corners 240 s; noise 1000 s:
-    7240 s over 2 cores at 80% efficiency (CPU 800 s over 500 s x 2 cores) = 7240 / 2 / 0.8 / 60
-    = 75.4 minutes."""
+    """NLDM 600 s for 6 state-arcs, 6000 s for 30 at two corners; capacitance and margins 40 s
+    for 2 cells, 240 s for 6 at two corners; noise 1000 s: 7240 s on 2 cores at 80% (800 s CPU
+    over 500 s x 2), 75.4 minutes."""
     after = {"runs": {"corner": {"figures": {
         "ngspice_cpu_s": 800.0, "wall_s": 500.0, "cores": 2,
         "by_template": {"tran_circuit": {"cpu_s": 600.0}, "cap": {"cpu_s": 15.0},
@@ -82,15 +80,14 @@ CASE_LIB = __import__("pathlib").Path(__file__).parent / "cases" / "manifest_ss_
 
 
 def test_compare_libs_finds_the_changed_entry_both_ways(tmp_path):
-    """A copy of a case Liberty with one NLDM entry 0.3 ps off (0.1 ns -> 0.1003 ns: 3 of the
-    0.1 ps goal) and one noise entry 2 mV off: the comparison names them, in either order; a
-    table in one file only is listed; a missing file fails."""
+    """One NLDM entry 0.3 ps off (0.1 -> 0.1003 ns, 3 of the 0.1 ps goal) and one noise entry
+    2 mV off are named in either order; a missing file fails."""
     text = CASE_LIB.read_text()
     ref = bm.lib_tables(CASE_LIB)
     nldm_key = next(k for k in ref if k[3] == "cell_rise")
     noise_key = next(k for k in ref if k[3] == "noise_immunity_low")
     assert ref[nldm_key]["values"][0][0] == pytest.approx(0.1)
-    # the first cell_rise group's first value, and the first noise_immunity_low group's
+    # first cell_rise and noise_immunity_low values
     i = text.index("cell_rise (")
     j = text.index('values("0.1', i)
     text2 = text[:j] + 'values("0.1003' + text[j + len('values("0.1'):]
@@ -102,7 +99,7 @@ def test_compare_libs_finds_the_changed_entry_both_ways(tmp_path):
     other.write_text(text2)
     for a, b in ((CASE_LIB, other), (other, CASE_LIB)):
         c = bm.compare_libs(a, b)
-        # 0.1% of the earlier run's value sets the goal where it exceeds 0.1 ps: 0.1003 ns gives 2.991
+        # goal 0.1% of the earlier value where above 0.1 ps: 0.1003 ns gives 2.991
         assert c["nldm"]["worst"]["ratio"] == pytest.approx(3.0, rel=0.005)
         assert c["nldm"]["worst"]["cell"] == nldm_key[0].split("__")[-1]
         assert c["noise"]["worst"]["diff"] == pytest.approx(0.002, abs=1e-9)
@@ -112,8 +109,8 @@ def test_compare_libs_finds_the_changed_entry_both_ways(tmp_path):
 
 
 def test_cli_passes_the_bench_its_options(monkeypatch):
-    """`stray-pulse bench --workers 4 ...` reaches the bench's own parser whole (argparse's
-    REMAINDER refused a leading option)."""
+    """`stray-pulse bench --workers 4 ...` reaches the bench's parser whole (argparse's REMAINDER
+    refused a leading option)."""
     from stray_pulse import benchmark, cli
     got = []
     monkeypatch.setattr(benchmark, "main", lambda argv: got.append(argv) or 0)
@@ -122,9 +119,8 @@ def test_cli_passes_the_bench_its_options(monkeypatch):
 
 
 def test_state_arcs_follow_the_functions():
-    """benchmark.STATE_ARCS (the projection's count) against logic.sensitising_states over each
-    combinational cell's function in the kit; ebufn_2's three-state arcs stand as the dict gives
-    them (its enable and disable arcs do not follow from a function)."""
+    """STATE_ARCS against sensitising_states of each cell's function; ebufn_2 is skipped (its
+    enable and disable arcs do not follow from a function)."""
     from stray_pulse.benchmark import STATE_ARCS
     from stray_pulse.kit import Kit
     from stray_pulse.logic import sensitising_states
@@ -152,9 +148,8 @@ def test_project_from_ci_by_hand():
     """inv_8 and a21oi_1 (6 state-arcs). Missing corner: NLDM 600 s, 100 s a state-arc, x 30 =
     3000 s; capacitance and curves 40 s for 2 cells, x 6 cells = 120 s; noise 1000 s. Validation
     corner: NLDM 300 s, 50 s a state-arc, x 30 = 1500 s; capacitance and curves 20 s, x 3 = 60 s.
-    5680 s; efficiency (1700 + 330) / ((1000 + 200) x 2) = 0.8458; 5680 / 2 / 0.8458 / 60 =
-    55.96 minutes. The corners' costs stay apart: swapped, the total is the same, each corner's
-    own per-state-arc figure goes with it."""
+    5680 s at efficiency (1700 + 330) / ((1000 + 200) x 2) = 0.8458 on 2 cores: 55.96 minutes;
+    swapped, each corner keeps its own per-state-arc figure."""
     ss = _build("ss_125C_1v60", ["inv_8", "a21oi_1"], 600.0, 15.0, 25.0, 1000.0, 1700.0, 1000.0)
     tt = _build("tt_025C_1v80", ["inv_8", "a21oi_1"], 300.0, 5.0, 15.0, 0.0, 330.0, 200.0)
     pr = bm.project_from_ci([ss, tt])

@@ -1,8 +1,6 @@
-"""Bad input of the own noise checks, read by read_noise_tables, noise_arcs and lib_units
-(architecture, Own checks): each variant of the written Liberty or the noise classes fails with a
-CheckError naming its reason, never a traceback of another kind or a pass. Each starts from the
-committed case tests/cases/inv_8_noise_check.lib (which reads, see the noise check tests) with
-one change; no ngspice runs."""
+# ------------------------------------------------------------------------------------------
+# test_check_immunity_inputs.py  Bad written Liberty and classes in noise checks
+# ------------------------------------------------------------------------------------------
 from pathlib import Path
 
 import pytest
@@ -20,6 +18,7 @@ HIGH_WIDTHS = ('index_1("0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28, 2.56, 5
                '20.48, 40.96, 81.92, 163.84, 327.68, 655.36, 1310.72, 2621.44");')
 
 
+# case Liberty with one change
 def variant(tmp_path, *pairs):
     """The case Liberty with each (old, new) replaced once; each old must be there."""
     text = CHECK_LIB.read_text()
@@ -87,9 +86,8 @@ def nand2(tmp_path):
 
 
 def test_side_state_that_does_not_sensitise(tmp_path):
-    """tests/cases/imm_nand2_side_low.toml holds B low for A's VL and VH: Y stays high whatever A
-    does, so the state does not sensitise A and the check refuses it; with B high (the classes
-    file changed just there) the same Liberty reads, both tables."""
+    """B held low for A's VL and VH keeps Y high, so the state is refused; with B high the same
+    Liberty reads both tables."""
     lib = nand2(tmp_path)
     with pytest.raises(CheckError, match="nand2_1 A VL: state B=0 does not make Y follow A"):
         read(lib, SIDE_LOW)

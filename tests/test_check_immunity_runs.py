@@ -1,8 +1,6 @@
-"""Each transient of the own noise checks read back (check_immunity.read_run, TableRuns.peak;
-architecture, Own checks; design review F5, F8): the input's read-back extreme, the quiet run's
-end and the end within 1% of the rail, each just inside and just past its limit, and a session
-that prints fewer values than the transient asks for. No ngspice: the values are written here
-for inv_8 A->Y, VL (A quiet low, Y quiet high), vdd 1.6 V."""
+# ------------------------------------------------------------------------------------------
+# test_check_immunity_runs.py  Noise check runs read back at their limits
+# ------------------------------------------------------------------------------------------
 import re
 
 import pytest
@@ -10,6 +8,7 @@ import pytest
 from stray_pulse import check_immunity as ci
 from stray_pulse.checkrun import CheckError, NoiseArc
 
+# inv_8 A->Y VL: A quiet low, Y quiet high
 VDD = 1.6
 ARC = NoiseArc("sky130_fd_sc_hd__inv_8", "A", "Y", "VL", {}, ["A"], 1)
 
@@ -37,9 +36,8 @@ def test_input_read_back_at_vdd_over_1e5(off, ok):
 
 @pytest.mark.parametrize("end, ok", [(0.0159, True), (0.0161, False)])
 def test_quiet_run_end_at_one_percent(end, ok):
-    """h = 0 (F5): no departure at the extreme, and the end 15.9 mV from the rail passes, 16.1 mV
-    (1% of vdd is 16 mV) fails the check. (The departure at the extreme, 15 and 16.1 mV, is
-    tested in the noise check tests.)"""
+    """h = 0 with no departure at the extreme: the end 15.9 mV from the rail passes, 16.1 mV (1%
+    of vdd is 16 mV) fails; the extreme's 15 and 16.1 mV are in the noise check tests."""
     v = values(0.0, end, 0.0)
     if ok:
         assert ci.read_run(ARC, VDD, 0.0, v)[1]
@@ -50,9 +48,9 @@ def test_quiet_run_end_at_one_percent(end, ok):
 
 @pytest.mark.parametrize("end, passed", [(0.0159, True), (0.0161, False)])
 def test_end_within_one_percent_of_the_rail(end, passed):
-    """A peak departure of 30 mV whose end is still 15.9 or 16.1 mV off the rail: back by 14.1
-    or 13.9 mV, under half the peak (15 mV), so only the 1% rule decides: 15.9 mV has passed its
-    extreme, 16.1 mV has not (the window runs again)."""
+    """A 30 mV peak whose end is 15.9 or 16.1 mV off the rail, back by 14.1 or 13.9 mV (under
+    half the peak, 15 mV): only the 1% rule decides, 15.9 mV passes, 16.1 mV runs the window
+    again."""
     p, ok, why = ci.read_run(ARC, VDD, 0.9, values(0.03, end, 0.9))
     assert p == pytest.approx(0.03) and ok is passed
     assert passed or "back from the peak" in why
@@ -76,10 +74,8 @@ class Short:
     (("vend",), "10 of the 11 values asked, no vend"),
 ])
 def test_session_printing_fewer_values_than_asked_fails(drop, named):
-    """A session that prints fewer values than the transient asks for fails the check naming
-    what is missing: one value of the samples around the extreme, all eight of them (before,
-    both unnoticed where the sampled extreme is an end sample, and the one a KeyError where it is
-    an inner one), the end value. With every value the same session gives the departure."""
+    """One sample value, all eight or the end value missing fails naming them (both went unnoticed
+    at an end sample, the one a KeyError at an inner one); with every value the peak reads."""
     runs = ci.TableRuns(Short(()), ARC, VDD, "t")
     assert runs.peak(2e-10, 5e-14, 0.9) == pytest.approx(0.5)
     with pytest.raises(CheckError, match=named):
@@ -87,8 +83,8 @@ def test_session_printing_fewer_values_than_asked_fails(drop, named):
 
 
 def test_read_run_with_a_sample_missing_fails():
-    """read_run alone, the extreme's index printed but one of its neighbours' values not: a
-    CheckError naming the value, not a KeyError."""
+    """An inner extreme with a neighbour's value missing: a CheckError naming it, not a
+    KeyError."""
     v = {**values(0.5, 0.0, 0.9), "kx": 5.0, "kl": 4.0, "kr": 6.0}   # an inner sample
     del v["tr"]
     with pytest.raises(CheckError, match="printed no 'tr'"):

@@ -1,13 +1,6 @@
-"""The own check's search of the failing height, check_immunity.unity_point (architecture, Own
-checks; design review R8, R9, R11), on P(h) written out in closed form: the greater of two
-slope maxima in either order, the first of two crossings in either order, and the band rule's
-floor just inside and just past. The build's search has the same tests in the noise-immunity
-table tests; these are the check's own.
-
-Each P(h) is the integral of a slope made of Gaussian bumps A exp(-((h - m)/s)^2), in closed
-form with erf. The check sees P only, through its central difference over 6 mV: on a bump that
-lowers the peak slope by A d^2 / (12 s^2) (the second-order term of the mean over [h - d/2,
-h + d/2]), 2.1e-4 for s = 0.12 V."""
+# ------------------------------------------------------------------------------------------
+# test_check_immunity_search.py  Check's unity-gain search on closed-form curves
+# ------------------------------------------------------------------------------------------
 import math
 
 import pytest
@@ -20,6 +13,9 @@ STEP = VDD / 1000                        # the check's grid step at this vdd, 1.
 D = 0.006                                # the check's slope delta, CHECK_DELTA_V
 
 
+# The check sees P only, through its 6 mV central difference: on a bump A exp(-((h - m)/s)^2) that
+# lowers the peak slope by A d^2 / (12 s^2) (the second-order term of the mean over
+# [h - d/2, h + d/2]), 2.1e-4 for s = 0.12 V.
 def bumps(*bs):
     """P(h) = integral from 0 to h of the sum of A exp(-((x - m)/s)^2), bs = (A, m, s), ..."""
     def p(h):
@@ -30,11 +26,10 @@ def bumps(*bs):
 
 @pytest.mark.parametrize("first, second", [(0.95, 0.97), (0.97, 0.95)])
 def test_greater_of_two_slope_maxima_in_either_order(first, second):
-    """Two slope maxima under 1, at 0.5 V and 1.1 V (s = 0.12 V, 0.6 V apart: each bump's tail
-    at the other is exp(-25)): no unity-gain point within the rails, and the largest slope named
-    is the greater maximum's, 0.97 (1 - 0.006^2 / (12 x 0.12^2)) = 0.96980 less at most
-    0.97 (0.8 mV / 0.12 V)^2 = 4.3e-5 for the grid (1.1 V is 687.5 steps), at its height within
-    one grid step, whichever comes first."""
+    """Maxima under 1 at 0.5 and 1.1 V (s = 0.12 V, tails exp(-25) at the other), either order: no
+    unity-gain point; the slope named is 0.97 (1 - 0.006^2 / (12 x 0.12^2)) = 0.96980, less at
+    most 0.97 (0.8 mV / 0.12 V)^2 = 4.3e-5 for the grid (1.1 V is 687.5 steps), at the greater
+    maximum within one grid step."""
     u = ci.unity_point(Curve(bumps((first, 0.5, 0.12), (second, 1.1, 0.12)), VDD))
     centre = 0.5 if first > second else 1.1
     assert not u.found
@@ -50,13 +45,11 @@ def test_greater_of_two_slope_maxima_in_either_order(first, second):
     (1.5, 1.2, 273),
 ])
 def test_first_of_two_crossings_in_either_order(first, second, k_first):
-    """Slope bands reaching `first` at 0.5 V and `second` at 1.2 V (s = 0.1 V): the height is
-    the first band's crossing, the lowest grid point at or above it, whether the higher band
-    comes first or second; the second band's crossing (1.2 - 0.1 sqrt(ln 1.5) = 1.136 V, or
-    1.2 - 0.1 sqrt(ln 1.2) = 1.157 V) is never returned. The slope rises through 1 at 8.5 per
-    volt (2 x 0.0427 / 0.1^2) or 12.7 (2 x 0.0637 / 0.1^2): the grid point 0.30 or 0.48 mV
-    above the crossing has about 1.0026 or 1.006, the one below it 0.989 or 0.986, far from 1
-    against the 2e-4 that the central difference moves a slope."""
+    """Bands reaching `first` at 0.5 V and `second` at 1.2 V (s = 0.1 V): the first grid point at
+    or above the first band's crossing, never the second's (1.136 or 1.157 V). The slope rises
+    through 1 at 8.5 or 12.7 per volt (2 x 0.0427 or 0.0637 / 0.1^2): the grid point 0.30 or
+    0.48 mV above has about 1.0026 or 1.006, the one below 0.989 or 0.986, far from 1 against
+    the central difference's 2e-4."""
     assert 0.5 - 0.1 * math.sqrt(math.log(first)) == pytest.approx(
         {286: 0.457300, 273: 0.436324}[k_first], abs=1e-6)
     u = ci.unity_point(Curve(bumps((first, 0.5, 0.1), (second, 1.2, 0.1)), VDD))
@@ -65,8 +58,8 @@ def test_first_of_two_crossings_in_either_order(first, second, k_first):
 
 
 def piecewise(slope_at):
-    """P(h) with slope 0.2 except over the sweep interval [0.320, 0.384] V (the sixth of the
-    vdd/25 = 64 mV sweep), where it is `slope_at`: the sweep's secants are 0.2 except that one."""
+    """P(h) of slope 0.2 except `slope_at` over [0.320, 0.384] V, the sixth 64 mV sweep
+    interval."""
     a, b = 0.320, 0.384
 
     def p(h):
@@ -76,10 +69,9 @@ def piecewise(slope_at):
 
 @pytest.mark.parametrize("slope_at, refined", [(0.401, True), (0.399, False)])
 def test_band_floor_just_inside_and_just_past(slope_at, refined):
-    """BAND_FLOOR 0.4: a secant local maximum of 0.401 over [0.320, 0.384] V is swept again every
-    vdd/200 = 8 mV over it and its neighbours [0.256, 0.448] V (24 intervals of 8 mV, the
-    other 22 sweep intervals kept: 46 in all); one of 0.399 is not (the 25 sweep intervals
-    alone). No secant reaches 1 either way."""
+    """BAND_FLOOR 0.4: a secant maximum of 0.401 is swept again every vdd/200 = 8 mV over
+    [0.256, 0.448] V (24 intervals plus the other 22: 46), one of 0.399 is not (25); no secant
+    reaches 1."""
     sw = ci.sweep(Curve(piecewise(slope_at), VDD), VDD)
     assert sw.first is None
     inside = [s for a, b, s in zip(sw.pts, sw.pts[1:], sw.sec) if 0.320 <= a and b <= 0.384]
@@ -95,20 +87,17 @@ def test_band_floor_just_inside_and_just_past(slope_at, refined):
 
 
 def _wiggle(slope, at, width, amp):
-    """P(h) = slope x h plus a step of amp volts over [at, at + width] (linear inside): the
-    numerical noise of a run, whose secant over a short interval across it reads slope +
-    amp / width, while a central difference over 6 mV around it reads slope + amp / 6 mV at
-    most."""
+    """P(h) = slope x h plus a step of amp volts over [at, at + width]: a run's numerical noise,
+    slope + amp / width to a short secant, at most slope + amp / 6 mV to the check."""
     def p(h):
         return slope * h + amp * min(max((h - at) / width, 0.0), 1.0)
     return p
 
 
 def test_last_interval_is_never_shorter_than_the_slope_spacing():
-    """A slope of 0.95 with a 0.11 mV wiggle over 1 mV just below the tested height 0.8578 V
-    (the secant across it 1.06): the sweep's last interval ends at the height and is at least
-    6 mV long, so no secant reads the wiggle as a crossing (fails_at: False); the vdd/200
-    point 0.856 V, 1.8 mV below it, is not a sweep point, 0.848 V (9.8 mV below) is."""
+    """Slope 0.95 with a 0.11 mV wiggle over 1 mV just below the height 0.8578 V (secant 1.06):
+    the last interval is at least 6 mV, so fails_at is False; 0.856 V (1.8 mV below) is no sweep
+    point, 0.848 V (9.8 mV below) is."""
     p = _wiggle(0.95, 0.8565, 0.001, 0.00011)
     top = 0.8578125
     assert (p(top) - p(0.856)) / (top - 0.856) > 1.0       # the short secant would say 1.01

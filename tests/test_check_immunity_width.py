@@ -1,12 +1,6 @@
-"""The width check's point work at the 5% limit (architecture, Own checks; design review F3, R4):
-check_immunity's width work on one grid point of a model cell whose true narrowest failing
-width at the entry's height is 1.049, 1.051, 0.951 or 0.949 times the grid width, through the
-check's own fails_at and width bisection, without ngspice.
-
-The model: at width x the slope of P(h) is 1 + 0.8 (h - H(x)) per volt, H(x) = 0.75 + 0.5
-exp(-x / 2 ns), so P(h) = (1 - 0.8 H(x)) h + 0.4 h^2 (a quadratic: the check's 6 mV central
-difference is exact) and its only unity-gain point is H(x), falling with width. The entry at
-w = 2 ns is H(r w): the cell fails at that height exactly at widths above r w."""
+# ------------------------------------------------------------------------------------------
+# test_check_immunity_width.py  Width check at the 5% limit, model cell
+# ------------------------------------------------------------------------------------------
 import math
 from types import SimpleNamespace
 
@@ -22,6 +16,9 @@ VDD = 1.6
 W = 2e-9                                 # the grid width, s
 
 
+# Model cell: at width x the slope of P(h) is 1 + 0.8 (h - H(x)) per volt, a quadratic P on which
+# the 6 mV central difference is exact; its one unity-gain point H(x) falls with width, and the
+# entry at w = 2 ns is H(r w), so the cell fails there exactly at widths above r w.
 def H(x):
     return 0.75 + 0.5 * math.exp(-x / 2e-9)
 
@@ -40,7 +37,7 @@ def point_table(r):
                       LibUnits(1e-9, 1e-12, 1.0, VDD, 50.0, 50.0))
 
 
-# The bisection by hand (check_immunity.narrowest_failing: from [0.95 w, 1.05 w] one geometric
+# expected bisection (check_immunity.narrowest_failing: from [0.95 w, 1.05 w] one geometric
 # halving, else widened to [1.05 w, 2 w] or [w/2, 0.95 w] and halved to a ratio under
 # sqrt(1.05 / 0.95) = 1.0513: four halvings, (2 / 1.05)^(1/16) = 1.9^(1/16) = 1.041, where
 # three leave 1.084):
@@ -55,10 +52,8 @@ def point_table(r):
     (0.949, 0.95 * (0.5 / 0.95) ** (1 / 32), False),                  # 6.89%
 ])
 def test_true_failing_width_either_side_of_the_limit(r, w_found, ok):
-    """A true failing width 4.9% and 5.1% wider and narrower than the grid's: inside 5% the
-    bracket [0.95 w, 1.05 w] holds it and the finding passes; past 5% the bracket is widened, the
-    figure lies past 5% and the finding misses, two-sided (the check finds a unity-gain point at
-    w, H(2 ns) = 0.934 V, so the wide side is not one-sided)."""
+    """True failing widths 4.9% and 5.1% either side of the grid's: inside 5% the finding
+    passes, past it misses, two-sided (H(2 ns) = 0.934 V is a unity-gain point at w)."""
     (f,) = ci._width_work(point_table(r), [(1, 0, "grid 1,0")])(runs())
     print(f.line())
     assert f.kind == TWO_SIDED and f.value == pytest.approx(2.0)

@@ -1,12 +1,6 @@
-"""The margins check (check_margins.py; architecture, Own checks; design review R20): the written
-input_voltage and output_voltage levels and the report's NML and NMH against the check's own
-transfer curves and unity-gain finder.
-
-Synthetic curves against analytic unity-gain points; the limit just past and just inside on both
-sides of a level and of NMH; the worst over states in both orders; bad Liberty and results
-input, each failing with its reason; and, with ngspice, inv_8 at ss_125C_1v60: the written
-levels pass, VIL and VIH exchanged fail, and the check's VIL against a direct `.dc` deck
-written out here (one deck of the check's own, one of the test's)."""
+# ------------------------------------------------------------------------------------------
+# test_check_margins.py  Margins check against its own curves and deck
+# ------------------------------------------------------------------------------------------
 import json
 import math
 import os
@@ -40,7 +34,7 @@ def tanh_curve(x0=0.7, k=20.0, inverting=True, step=cm.STEP_V):
 
 def test_tanh_curve_analytic_unity_points():
     """Inverting: VIL = 0.7 - 0.10317, VIH = 0.7 + 0.10317; VOH = Vout(VIL) = 0.8 (1 + tanh(2.0634))
-    = 1.5464, VOL = 0.8 (1 - 0.96825) = 0.0254 (hand calculation, tanh(acosh 4) = sqrt(15)/4)."""
+    = 1.5464, VOL = 0.8 (1 - 0.96825) = 0.0254, with tanh(acosh 4) = sqrt(15)/4."""
     u = math.acosh(4.0) / 20.0
     t = math.sqrt(15.0) / 4.0
     lv = cm.curve_levels(*tanh_curve(), "A", "")
@@ -232,10 +226,9 @@ def test_written_levels_pass_and_exchanged_fail(inv8_own, tmp_path):
 
 
 def test_vil_against_direct_dc_deck(inv8_own, tmp_path):
-    """The check's VIL and VIH of inv_8 against a `.dc` deck written here: the kit's model file
-    by `.lib`, a 0.1 mV step, its slope by numpy's gradient, the first and last inputs where
-    |slope| >= 1. Within 0.5 mV: VIL and VIH exchanged (about 154 mV apart) or a slope off by a
-    factor 2 (VIL where |slope| = 0.5 or 2, tens of mV away) would not be."""
+    """VIL and VIH against a `.dc` deck of the test's own (0.1 mV step, numpy's gradient, first
+    and last |slope| >= 1) within 0.5 mV: exchanged (154 mV apart) or a slope off by a factor 2
+    (tens of mV away) would not be."""
     kit, cell, own = inv8_own
     netlist, ports = kit.subckt(CELL)
     (tmp_path / "inv_8.spice").write_text(netlist)

@@ -1,9 +1,6 @@
-"""The own check of the propagated-noise tables (architecture, Own checks; Propagated noise;
-design review R8, R10) at its edges: the width read from one run's samples (the half level of
-the peak read between samples, the end of the run, the crossings' order) just inside and just
-past each rule; the transient's text; the counted windows of a run and its failures; a column
-whose search fails, named; and missing or garbled groups, each a CheckError naming its reason.
-No ngspice: the values of each run are written here."""
+# ------------------------------------------------------------------------------------------
+# test_check_prop_edges.py  Propagated-noise check at its edges
+# ------------------------------------------------------------------------------------------
 import re
 from contextlib import contextmanager
 from pathlib import Path
@@ -32,10 +29,8 @@ def arc(noise="VL"):
 
 # -- the width of one run: width_of ---------------------------------------------------------------
 def crossing(peak=0.2, j1=30, j2=70, n=200, da=(0.4, 0.6, 0.8), db=(0.7, 0.55, 0.35)):
-    """The crossing values of a run whose peak departure is `peak`: samples 1 ps apart, the
-    first crossing's three samples at 29, 30, 31 ps with departures da (in units of the peak),
-    the last one's at 69, 70, 71 ps with db. At the half level 0.5: 29 + 0.1/0.2 = 29.5 ps and
-    70 + 0.05/0.2 = 70.25 ps, a width of 40.75 ps."""
+    """Crossing samples 1 ps apart, at 29-31 ps (da) and 69-71 ps (db), in units of the peak: half
+    the peak at 29 + 0.1/0.2 = 29.5 ps and 70 + 0.05/0.2 = 70.25 ps, a width of 40.75 ps."""
     v = {"nn": n, "j1": j1, "j2": j2, "ia": min(max(j1, 1), n - 2), "ib": min(max(j2, 1), n - 2)}
     for k in range(3):
         v |= {f"ta{k}": (29 + k) * PS, f"da{k}": da[k] * peak,
@@ -50,11 +45,9 @@ def test_width_between_samples():
 
 
 def test_half_level_one_sample_past_the_sampled_one():
-    """The peak read between samples is higher than the sampled one, so its half level may lie
-    past sample j1 (0.49 of the peak there) or before j2 (0.49 there): the crossing is then in
-    the next pair, 30 + (0.5 - 0.49)/(0.8 - 0.49) = 30.032258 ps, and in the pair before,
-    69 + (0.7 - 0.5)/(0.7 - 0.49) = 69.952381 ps. Two samples past (0.49 and 0.495) is a
-    CheckError, never a guess."""
+    """The half level of the interpolated peak one sample past j1 or before j2 (0.49 there) is
+    found in the next pair, 30.032258 ps, or the one before, 69.952381 ps; two samples past
+    (0.49 and 0.495) is a CheckError, never a guess."""
     w, _ = cp.width_of(crossing(da=(0.4, 0.49, 0.8)), 0.2, 0.001, 20 * PS)
     assert w == pytest.approx((70.25 - 30.032258) * PS, rel=1e-6)
     w, _ = cp.width_of(crossing(db=(0.7, 0.49, 0.35)), 0.2, 0.001, 20 * PS)
@@ -70,8 +63,7 @@ def test_half_level_one_sample_past_the_sampled_one():
     (0.001, 198, True), (0.001, 199, False),   # the last sample past it is not the run's last
 ])
 def test_back_past_the_half_level_by_the_end(d_end, j2, ok):
-    """A run whose output has not come back past its half level by its end gives no width and
-    says why (the caller runs a longer window)."""
+    """An output not back past its half level by the end gives no width, saying why."""
     v = crossing(j2=j2)
     if j2 == 199:
         v["ib"] = 198
@@ -112,9 +104,8 @@ def test_width_of_a_missing_value_or_no_peak():
 @pytest.mark.parametrize("noise, pe", [("VL", "let pe = -1 * (v(y) - 1.6)"),
                                        ("VH", "let pe = 1 * (v(y) - 0.0)")])
 def test_width_tran_text(noise, pe):
-    """The check's transient: check_immunity's alters and window, the departure and crossing
-    vectors made by `let` before the values, and one print of scalars only (a vector in the print
-    breaks it): every value a plain name, none of them pe, pos or ii."""
+    """check_immunity's alters and window, the vectors made by `let` before the values, and one
+    print of scalars only (a vector in the print breaks it), none of them pe, pos or ii."""
     t = cp.width_tran(arc(noise), VDD, 0.1e-9, 5e-15, 0.9, 16)
     base = ci.tran_of(arc(noise), VDD, 0.1e-9, 5e-15, 0.9, 16)
     assert (t.alters, t.tstop, t.tmax) == (base.alters, base.tstop, base.tmax)
@@ -129,9 +120,8 @@ def test_width_tran_text(noise, pe):
 
 
 def run_values(tran, peak, d_end):
-    """The values a VL run (Y quiet high) prints: extreme 1.6 - peak with symmetric neighbours
-    (read between samples: the peak itself), the input's extreme the pulse's height, the end
-    departure d_end, and crossing()'s samples."""
+    """A VL run's values: extreme 1.6 - peak with symmetric neighbours, the input at the pulse's
+    height, end departure d_end, and crossing()'s samples."""
     _, q, _, _, _, vp, _, _ = (float(x) for x in re.search(r"\[ (.*) \]", tran.alters[1]).group(1)
                                .split())
     h = vp - q
@@ -144,8 +134,8 @@ def run_values(tran, peak, d_end):
 
 
 class ScriptedSession:
-    """Answers the transients of the VL arc from a list of (peak, end departure), or "fail"
-    (TranFailed), or "short" (a run missing a value); records each window's allowance."""
+    """Answers VL transients from (peak, end departure), "fail" or "short"; records each window's
+    allowance."""
 
     def __init__(self, answers):
         self.answers = list(answers)
@@ -170,10 +160,8 @@ def runs(answers):
 
 
 def test_windows_are_counted():
-    """A run whose output is not back past its half level (0.1 V of a 0.2 V peak) runs again in
-    the next window of 2, 16, 128, 1024 widths; back in the second it gives the width; never
-    back after 1024 widths it fails. Under the floor no width is asked: back by half the peak
-    (check_immunity's rule) is enough."""
+    """An output not back past 0.1 V of a 0.2 V peak runs again in windows of 2, 16, 128, 1024
+    widths and fails after the last; under the floor, back by half the peak is enough."""
     s, r = runs([(0.2, 0.15), (0.2, 0.05)])
     got = r.run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
     assert got.peak_v == pytest.approx(0.2) and got.width_s == pytest.approx(40.75 * PS)
@@ -191,8 +179,7 @@ def test_windows_are_counted():
 
 
 def test_failed_or_short_run_fails():
-    """A transient that failed in ngspice after its retries, or one that printed fewer values
-    than it asked, fails the check naming the point."""
+    """A transient failed after its retries, or short of values, fails naming the point."""
     with pytest.raises(CheckError, match="h=0.9 V: t: ngspice: timestep too small"):
         runs(["fail"])[1].run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
     with pytest.raises(CheckError, match=r"printed \d+ of the \d+ values asked, no tb1"):
@@ -201,8 +188,7 @@ def test_failed_or_short_run_fails():
 
 # -- a column that cannot be searched is named -----------------------------------------------------
 def test_column_whose_search_fails_is_named(tmp_path, monkeypatch):
-    """A model whose quiet run (h = 0) departs 20 mV from the rail: the check's search refuses it
-    (F5) and the check fails naming the table, the column and the reason."""
+    """A quiet run (h = 0) 20 mV off the rail fails naming the table, column and reason."""
     class Quiet:
         def peak(self, w, c, h):
             if h == 0.0:
@@ -235,8 +221,7 @@ def _cut(text, start, end):
 @pytest.mark.parametrize("attr, pct", [("output_threshold_pct_fall", "70"),
                                        ("output_threshold_pct_rise", "34.56")])
 def test_header_threshold_no_longer_clips(tmp_path, attr, pct):
-    """The withdrawn quantity (design review S1) clipped heights at the header's output threshold;
-    the quantity now is not clipped, so a header threshold whose departure lies under the tables'
+    """Heights are not clipped at the header's output threshold: a threshold departure under the
     largest heights (0.48 V against 0.8 V, 0.55296 V against 0.553 V) reads."""
     text = PROP_LIB.read_text()
     assert text.count(f"{attr} : 50;") == 1
@@ -270,8 +255,7 @@ GARBLES = [
 
 @pytest.mark.parametrize("what, edit, match", GARBLES, ids=[g[0] for g in GARBLES])
 def test_garbled_or_missing_group(tmp_path, what, edit, match):
-    """Each garbled or missing propagated group (beyond those of test_verify_prop) fails at
-    reading with a CheckError naming the group and the reason, never another error."""
+    """A garbled or missing group (beyond test_verify_prop's) is a CheckError naming it."""
     path = tmp_path / "garbled.lib"
     path.write_text(edit(PROP_LIB.read_text()))
     with pytest.raises(CheckError, match=match):

@@ -1,5 +1,6 @@
-"""Bad input to the command line: a clear error, exit status 2, and nothing written."""
-
+# ------------------------------------------------------------------------------------------
+# test_cli.py  Command-line bad input and cell names
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse.cli import main
@@ -80,8 +81,8 @@ def test_check_garbled_corner(project, capsys):
 
 @pytest.mark.parametrize("name", ["inv8", "sky130_fd_sc_hd__inv_9", "nokit__inv_8", "INV_8"])
 def test_cells_garbled_name_refused(project, capsys, name):
-    """A name that is neither a short nor a full name of the specification's cells is refused
-    with the valid names listed, exit 2, nothing written."""
+    """A name neither short nor full of the project's cells: the valid names listed, exit 2,
+    nothing written."""
     assert main(["build", "ss_125C_1v60", "--cells", "inv_8", name]) == 2
     err = capsys.readouterr().err
     assert f"'{name}'" in err and "a21oi_1" in err and "ebufn_2" in err
@@ -89,8 +90,7 @@ def test_cells_garbled_name_refused(project, capsys, name):
 
 
 def test_cells_short_and_full_names(project, monkeypatch):
-    """--cells takes the short and the full name alike; the build reads the
-    kit for the full names. Kit.cell is stopped there, so no simulation runs."""
+    """--cells takes short and full names alike; Kit.cell is stopped, so nothing runs."""
     from stray_pulse.kit import Kit, KitError
     seen = []
 

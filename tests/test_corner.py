@@ -1,4 +1,6 @@
-"""Corner names of the kit's form, and the extrapolation flags."""
+# ------------------------------------------------------------------------------------------
+# test_corner.py  Corner names and extrapolation flags
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse.corner import Corner, CornerError

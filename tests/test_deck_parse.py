@@ -1,4 +1,6 @@
-"""deck.fill of a template's entry section, and deck.parse_output on hand-written ngspice logs."""
+# ------------------------------------------------------------------------------------------
+# test_deck_parse.py  Deck filling and ngspice log parsing
+# ------------------------------------------------------------------------------------------
 from pathlib import Path
 
 import pytest

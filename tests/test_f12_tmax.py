@@ -1,5 +1,6 @@
-"""Design review F12: edge-tied tmax against 1 ps fixed-step runs at the grid corners of one arc
-(inv_8 A), and at one point of a22oi_2 in each of its three side states."""
+# ------------------------------------------------------------------------------------------
+# test_f12_tmax.py  Edge-tied tmax against 1 ps fixed-step runs
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse import bench, nldm
@@ -31,8 +32,7 @@ def test_edge_tied_tmax_matches_1ps_at_grid_corners(tmp_path, monkeypatch):
     senses = {state_name(s): expected_sense(cell.function["Y"], s, "A") for s in states}
     load_last = ax2[-1]
 
-    # Edge-tied: a pilot gives each point's output edge, then the measured run ties tmax to it,
-    # as nldm._refine does for the grid.
+    # edge-tied, as nldm._refine
     tied_runner = Runner(tmp_path / "tied" / "build", kit.model_hash())
     ctx = Context(kit, corner, shipped, header, tied_runner)
     pilot = nldm.run_points(ctx, cell, "A", "Y", states, senses, points, load_last, "grid-pilot")
@@ -40,7 +40,7 @@ def test_edge_tied_tmax_matches_1ps_at_grid_corners(tmp_path, monkeypatch):
     tied = nldm.run_points(ctx, cell, "A", "Y", states, senses, points, load_last, "grid",
                            out_edges)
 
-    # Reference: tmax fixed at the 1 ps floor, in its own cache folder.
+    # reference at the 1 ps floor
     ref_runner = Runner(tmp_path / "ref" / "build", kit.model_hash(), cache=False)
     ref_ctx = Context(kit, corner, shipped, header, ref_runner)
     with monkeypatch.context() as m:
@@ -86,9 +86,8 @@ A22_MISSES = {"A1=1,A2=0,B2=1": "edge-tied cell_fall 0.216 ps from the 1 ps run 
 
 @pytest.fixture(scope="module")
 def a22_runs(tmp_path_factory):
-    """a22oi_2 B1 at ss_125C_1v60, the largest slew and the smallest load (a slow input ramp with
-    a fast output edge, where tmax from the ramp alone was wrong on a21oi_1), in each of its
-    three side states: edge-tied (pilot, then the run) and at the 1 ps floor."""
+    """a22oi_2 B1 at the largest slew and smallest load, each side state, edge-tied and at 1 ps:
+    a slow ramp with a fast output edge, where tmax from the ramp alone was wrong on a21oi_1."""
     tmp = tmp_path_factory.mktemp("f12a22")
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
@@ -124,8 +123,7 @@ A22_STATES = ["A1=0,A2=0,B2=1", "A1=0,A2=1,B2=1", "A1=1,A2=0,B2=1"]
     pytest.param(s, marks=pytest.mark.xfail(strict=True, reason="listed miss: " + A22_MISSES[s]))
     if s in A22_MISSES else s for s in A22_STATES])
 def test_a22oi_2_point_against_1ps(a22_runs, state):
-    """One state's delays and transitions at the a22oi_2 point, edge-tied against 1 ps, within
-    0.5% or 0.2 ps."""
+    """One state at the a22oi_2 point, edge-tied against 1 ps, within 0.5% or 0.2 ps."""
     tied, ref, names = a22_runs
     assert names == A22_STATES
     for t in nldm.TABLES:

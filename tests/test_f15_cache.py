@@ -1,4 +1,6 @@
-"""Design review F15: a changed netlist or model tree misses the cache; a moved project hits it."""
+# ------------------------------------------------------------------------------------------
+# test_f15_cache.py  Run cache keyed by netlist and model tree
+# ------------------------------------------------------------------------------------------
 import shutil
 
 from stray_pulse import bench, margins

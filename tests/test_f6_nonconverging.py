@@ -1,7 +1,6 @@
-"""Design review F6: a transient that aborts fails its entry and its table; no number is written.
-The batch deck runner (capacitance and margins) and the pipe pools of the NLDM runs, each with a
-test case circuit of its own: an aborting transient in both orders, a killed ngspice, a transient
-that never started."""
+# ------------------------------------------------------------------------------------------
+# test_f6_nonconverging.py  Aborted transients fail their entry and table
+# ------------------------------------------------------------------------------------------
 import math
 from dataclasses import replace
 from pathlib import Path
@@ -27,8 +26,8 @@ def entry(key, gain):
 
 @pytest.mark.parametrize("order", [("bad", "good"), ("good", "bad")])
 def test_aborted_transient_fails_its_entry_only(tmp_path, order):
-    """An entry whose transient aborts is retried once, fails naming the abort and keeps no measure;
-    the converging entry in the same deck, before or after it, is ok with its measure."""
+    """An aborting entry is retried once and fails with no measure; the converging one beside it,
+    either order, keeps its measure."""
     gains = {"bad": "1", "good": "0"}
     runner = Runner(tmp_path / "build", model_hash="test")
     spec = DeckSpec("f6", str(TEMPLATE), {"TITLE": "f6 nonconverging", "OPTIONS": "reltol=1e-4"},
@@ -58,10 +57,9 @@ def _pipe_tran(gain, stop="", tstop=TSTOP):
 @pytest.mark.parametrize("order", [("bad", "good"), ("good", "bad")])
 @pytest.mark.parametrize("stop", ["", "v(k) gt 2"], ids=["no-stop", "stop-never-met"])
 def test_pipe_aborted_transient_fails_alone(tmp_path, order, stop):
-    """In a pool's session (the NLDM runs): the aborting transient fails after its two counted
-    retries with every attempt's reason and no value, also where a stop condition is set (here
-    one that never holds: the kick stays at 1 V); the converging one, before or after it in the
-    same session, gives its value (1 V, settled on the kick)."""
+    """In a pool session, with or without a stop condition that never holds (the kick stays at
+    1 V), the aborting run fails after two counted retries naming each, no value; the converging
+    one, either order, gives 1 V."""
     runner = Runner(tmp_path / "build", model_hash="test", workers=1)
     trans = {"bad": _pipe_tran(1, stop), "good": _pipe_tran(0, stop)}
     with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
@@ -77,12 +75,10 @@ def test_pipe_aborted_transient_fails_alone(tmp_path, order, stop):
 
 
 def test_pipe_stop_condition_ends_the_run_early(tmp_path):
-    """A run with a stop condition ends at the first time point where it holds: v(n) just past
-    0.99 V, long before tstop: the kick ramps over the first 1 ns into 1 kOhm and 1 pF (tau =
-    1 ns), leaving v = e^-1 at 1 ns, then v = 1 - (1 - e^-1) e^-((t - 1 ns)/tau) reaches 0.99 V
-    at t = 1 ns + ln(63.2) ns = 5.146 ns, the next 10 ps step ending the run; the next run of the
-    same session, without the condition, runs to its tstop (the breakpoint does not outlive its
-    run)."""
+    """A stop condition ends the run just past 0.99 V: v = 1 - (1 - e^-1) e^-((t - 1 ns) / 1 ns)
+    (1 ns ramp into 1 kOhm and 1 pF) reaches it at 1 ns + ln(63.2) ns = 5.146 ns, the next 10 ps
+    step ending the run; the next run, without it, reaches its tstop (the breakpoint does not
+    outlive its run)."""
     runner = Runner(tmp_path / "build", model_hash="test", workers=1)
     with Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {}) as pool:
         early, full = pool.map([_pipe_tran(0, "v(n) gt 0.99"), _pipe_tran(0, tstop=1.5e-8)])
@@ -92,11 +88,8 @@ def test_pipe_stop_condition_ends_the_run_early(tmp_path):
 
 
 def test_pipe_stop_condition_waits_for_its_time(tmp_path):
-    """A stop condition with a time after which it may hold (the NLDM runs: the input's ramp end)
-    ends the run at the first time point past that time, though the voltage condition held long
-    before: v(n) passes 0.5 V at 1.234 ns (1 - (1 - e^-1) e^-((t - 1 ns) / 1 ns) = 0.5); with
-    'after 3 ns' the run ends just past 3 ns (10 ps steps); without it, at the first point past
-    0.5 V."""
+    """v(n) passes 0.5 V at 1.234 ns; with stop_after 3 ns (the NLDM runs' ramp end) the run ends
+    just past 3 ns (10 ps steps), without it just past 0.5 V."""
     runner = Runner(tmp_path / "build", model_hash="test", workers=1)
     late = Tran(("alter vctl dc = 0",), TSTOP, 1e-11, (("v_end", "v(n)[length(time)-1]"),),
                 stop="v(n) gt 0.5", saves=("v(n)",), stop_after=3e-9)
@@ -107,9 +100,8 @@ def test_pipe_stop_condition_waits_for_its_time(tmp_path):
 
 
 def test_pipe_killed_ngspice_fails_its_own_transient(tmp_path):
-    """A transient during which ngspice is killed (the test's own block sends it SIGKILL through
-    `shell`) fails with the reason on every attempt and leaves no value; the session starts a new
-    ngspice (a counted model load) for the transients after it, which give their values."""
+    """ngspice killed by SIGKILL (through `shell`) fails that run on every attempt, no value; a new
+    ngspice (a counted model load) runs those after it."""
     runner = Runner(tmp_path / "build", model_hash="test", workers=1)
     killed = Tran(("alter vctl dc = 0", f"shell {CASES / 'kill_ngspice.sh'}"), TSTOP, 1e-11,
                   (("v_end", "v(n)[length(time)-1]"),))
@@ -123,8 +115,7 @@ def test_pipe_killed_ngspice_fails_its_own_transient(tmp_path):
 
 
 def test_pipe_transient_never_started_fails(tmp_path):
-    """A transient handed to a pool that is already closed never runs: it fails with the reason,
-    and no ngspice starts."""
+    """A transient handed to a closed pool fails with the reason; no ngspice starts."""
     runner = Runner(tmp_path / "build", model_hash="test", workers=1)
     pool = Pool(runner, "f6", str(CASES / "nonconverging_circuit.sp"), {"TITLE": "f6"}, {})
     pool.close()
@@ -134,8 +125,7 @@ def test_pipe_transient_never_started_fails(tmp_path):
 
 
 def test_failed_entry_fails_the_table(tmp_path, monkeypatch):
-    """nldm.run_points raises EntryFailed naming the failed point when one run of one entry
-    failed (here the input's falling edge of the second point), and keeps no figure for it."""
+    """One failed run (the second point's input fall) raises EntryFailed naming that point."""
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)

@@ -1,13 +1,6 @@
-"""The noise-immunity tables (stray_pulse.immunity) without ngspice: the unity-gain search of
-design review R8 on synthetic pulse transfer curves, the neighbours' bracket (R13), no crossing
-within the rails (R9), the band rule (R11), the width axis end against the `.dc` unity-gain input
-(F10, R12), the centre-check rule, the per-pin circuit (F1), the window rule and the h = 0 rule
-(F5). The simulation tests are in the noise-immunity simulation tests beside this file.
-
-A synthetic curve is P(h), the integral from 0 to h of a slope function s(h) written out in the
-test (scipy's quad, to 1e-14 V): the search sees only P, through the central difference over
-DELTA_V = 4 mV of two heights, as it sees the runs of ngspice. Each answer is checked against the
-analytic one (where s reaches 1, or where s is largest) within one grid step vdd/1024."""
+# ------------------------------------------------------------------------------------------
+# test_immunity.py  Noise-immunity search and tables on synthetic curves
+# ------------------------------------------------------------------------------------------
 import math
 import re
 
@@ -31,11 +24,12 @@ STEP = VDD / STEPS                       # 1.5625 mV
 
 
 def test_criterion_constants():
-    """The slope's delta is 4 mV and the grid vdd/1024 (design review R8): the analytic answers
-    below are worked out for these."""
+    """The slope's delta is 4 mV and the grid vdd/1024: the analytic answers below assume them."""
     assert immunity.DELTA_V == 0.004 and STEPS == 1024
 
 
+# The search sees only P, quad's integral of s to 1e-14 V, through its 4 mV central difference, as
+# it sees ngspice runs; each answer is judged against the analytic one within a grid step.
 def synthetic(s, kinks=()):
     """A Curve whose P(h) is the integral of s from 0 to h; each height one 'run'."""
     def peak(h):
@@ -62,7 +56,7 @@ def linear(k_at_one, per_step):
     return lambda h: 1.0 + per_step * (h / STEP - k_at_one)
 
 
-# -- the neighbours' bracket (design review R13) ---------------------------------------------
+# -- the neighbours' bracket ----------------------------------------------------------------------
 def test_bracket_used_where_its_ends_hold_just_inside():
     """Bracket [500, 521] with slope 0.999 at 500 and 1.001 at 521 (a linear slope, crossing at
     510.5): the bracket is used as given (not swept, contradicted 0), the entry is 511, and it
@@ -94,9 +88,8 @@ def test_bracket_lower_end_just_past_the_limit_is_swept_from_zero():
                          ids=["just-past", "far-past"])
 def test_bracket_upper_end_past_the_limit_is_swept_from_zero(k_star, per_step, s_hi):
     """The bracket [500, 521] with slope 0.999 at its upper end (crossing at 531.5, just above
-    it), or 0.82 (crossing at 700.5): the written height's slope must reach 1 (the criterion of
-    R8), so the bracket does not hold and the entry is swept from 0 (contradicted 1) and written
-    at the crossing."""
+    it), or 0.82 (crossing at 700.5): the written height's slope must reach 1, so the entry is
+    swept from 0 (contradicted 1) and written at the crossing."""
     check = synthetic(linear(k_star, per_step))
     assert check.slope(521) == pytest.approx(s_hi, abs=1e-9)
     c = synthetic(linear(k_star, per_step))
@@ -136,12 +129,10 @@ def test_bracket_from_contradicting_points_keeps_no_lower_end():
         assert immunity.bracket(known, 1.0, 0.1) == (0, 600)
 
 
-# -- no crossing within the rails (R9) --------------------------------------------------------
+# -- no crossing within the rails -----------------------------------------------------------------
 def assert_plateau_start(res, s, h_top):
-    """An entry beside a fold (R9 as revised, FOLD_NEAR <= largest slope < 1): written at the
-    lowest height of the run of slope >= largest - FOLD_EPS that holds down from the largest
-    slope's height h_top; the threshold from the slope the search measured there (res.s_hi),
-    the analytic start found by brentq on the slope function, within one grid step."""
+    """Beside a fold (FOLD_NEAR <= largest slope < 1) the entry is the start of the run of slope
+    >= s_hi - FOLD_EPS below h_top, within one grid step of brentq's."""
     assert res.clipped and res.k_w is not None and immunity.FOLD_NEAR <= res.s_hi < 1.0
     t = res.s_hi - immunity.FOLD_EPS
     h_star = brentq(lambda h: s(h) - t, max(h_top - 0.5, 1e-6), h_top)
@@ -236,7 +227,7 @@ def test_largest_of_two_maxima_is_written_in_either_order(first, second):
         assert h_max - 0.03 < h < h_max
 
 
-# -- the first crossing (R8, R11) -------------------------------------------------------------
+# -- the first crossing ---------------------------------------------------------------------------
 def test_second_crossing_above_the_first_is_not_returned():
     """Slope bands reaching 1.2 at 0.5 V and 1.5 at 1.2 V (each 0.1 V wide): the entry is the
     first crossing, 0.5 - 0.1 sqrt(ln 1.2) = 0.4573 V."""
@@ -248,11 +239,10 @@ def test_second_crossing_above_the_first_is_not_returned():
 
 
 def test_narrow_band_below_a_slope_of_0_8_is_found():
-    """A slope rising to 0.8 (logistic about 0.75 V, 0.1 V wide) with a band adding 0.9 at
-    0.75 V, about 25 mV wide where it reaches 1, narrower than one sweep step (vdd/16 = 100 mV):
-    no secant of the sweep from 0 reaches 1 (checked here), the band's secant is a local maximum
-    of at least BAND_FLOOR (the case the band rule of R11 states it covers), the slope at every
-    grid height from 0.8 V to vdd is below 1, and still the band's first crossing is found."""
+    """A logistic slope rising to 0.8 about 0.75 V (0.1 V wide) plus a band of 0.9, about 25 mV
+    wide at 1, narrower than a sweep step (vdd/16 = 100 mV): no sweep secant reaches 1, the
+    band's is a local maximum of at least BAND_FLOOR, the slope from 0.8 V to vdd is below 1, and
+    the band's first crossing is found."""
     def s(h):
         return 0.8 / (1 + math.exp(-(h - 0.75) / 0.1)) + 0.9 * gauss(h, 0.75, 0.02)
     sweep = list(range(0, STEPS + 1, immunity.SWEEP_STEP))
@@ -275,10 +265,9 @@ def test_narrow_band_below_a_slope_of_0_8_is_found():
     ("concave", lambda h: (max(h, 0.0) / (50.3 * STEP)) ** 0.2, 50.3),
 ])
 def test_probe_count_is_bounded(monkeypatch, name, s, k_star):
-    """From a bracket of 1023 grid steps the probes close it within 3 * ceil(log2 1023) = 30
-    (MAX_PROBES: two probes that do not halve the bracket are followed by a halving), on curves
-    that defeat false position; the count is enforced: with one probe fewer allowed than the
-    search takes, it fails."""
+    """On curves that defeat false position a bracket of 1023 grid steps closes within
+    3 * ceil(log2 1023) = 30 probes (two that do not halve it are followed by a halving); one
+    probe fewer allowed than needed fails."""
     res = immunity.find(synthetic(s), 1, STEPS)
     assert_crossing(res, k_star * STEP)
     assert not res.swept and res.contradicted == 0
@@ -306,7 +295,7 @@ def test_search_from_zero_runs_are_bounded():
     assert c.runs <= STEPS // immunity.SWEEP_STEP + 1 + 2 * (immunity.MAX_PROBES + 2)
 
 
-# -- the sweep over a propagated table's height axis (architecture, Propagated noise) ---------
+# -- the sweep over a propagated table's height axis ----------------------------------------------
 # An uneven axis on the vdd/512 candidate grid (even k of vdd/1024), sparse at the bottom and
 # dense near 0.7 V, as the build's placement leaves it.
 AXIS_K = [0, 128, 256, 384, 420, 440, 448, 456, 464, 480, 512, 640, 768, 1024]
@@ -328,12 +317,9 @@ def test_axis_sweep_finds_the_crossing_of_the_uniform_sweep():
 
 
 def test_axis_sweep_band_rule_on_a_wide_interval():
-    """The narrow band of the band-rule test (about 25 mV wide near 0.74 V) inside a wide axis
-    interval (384 to 512, 0.6 to 0.8 V, with nothing between). Swept over that axis alone the
-    band's interval is no local maximum of the secants (the next one, 0.8-1.2 V, is larger) and
-    the band is missed: the band rule is stated for the sweep's own spacing. The propagated
-    columns therefore sweep the axis with every vdd/16 added (propagation.sweep_heights), and
-    there the band is swept again every vdd/128 and its first crossing found."""
+    """The band-rule test's band (about 25 mV wide near 0.74 V) inside the axis interval 384-512
+    (0.6-0.8 V) is missed on that axis alone (the next secant, 0.8-1.2 V, is larger) and found,
+    swept again every vdd/128, with every vdd/16 added (propagation.sweep_heights)."""
     from stray_pulse.propagation import sweep_heights
 
     def s(h):
@@ -356,7 +342,7 @@ def test_axis_sweep_refuses_heights_that_do_not_reach_vdd(ks):
         immunity.find(synthetic(linear(700.5, 0.003)), pts=ks)
 
 
-# -- settle rule (F10) and the centre-check rule ----------------------------------------------
+# -- settle rule and the centre-check rule --------------------------------------------------------
 def test_settle_index():
     """The first pair of equal written heights with a crossing ends the axis; clipped pairs never
     do (even at equal k), and a column that never settles gives None."""
@@ -370,8 +356,8 @@ def test_settle_index():
 def test_centre_error_half_bound_and_one_sided():
     """2.5% of the direct height or 10 mV, whichever is larger, is 1.0 (just past: above 1, just
     inside: below 1, on either side); with a clipped corner only an optimistic table (above the
-    direct height) counts (R4); a centre with no unity-gain point fails at no height, so no table
-    value is optimistic there: 0 above and below its written height."""
+    direct height) counts; a centre with no unity-gain point gives 0 above and below its written
+    height."""
     ctx = _ctx()
     d = Search(767, 768, 5)                      # 1.2 V: 2.5% = 30 mV binds
     h = 768 * STEP
@@ -403,7 +389,7 @@ def test_one_sided_only_where_a_corner_is_written_vdd():
     assert not immunity.written_vdd(crossing)
 
 
-# -- F10: the last width against the .dc unity-gain input -------------------------------------
+# -- the last width against the .dc unity-gain input ----------------------------------------------
 def _ctx(runner=None):
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
@@ -490,9 +476,9 @@ def test_tail_clipped_entries_are_not_judged():
     assert not t["ok"] and "no unity-gain point" in t["line"]
 
 
-# -- the per-pin circuit (F1), the window rule and h = 0 (F5) ---------------------------------
+# -- the per-pin circuit, the window rule and h = 0 -----------------------------------------------
 def test_f1_a21oi_a1_deck_pulses_a1_alone():
-    """F1: the a21oi_1 A1 noise_immunity_low circuit pulses A1 alone; A2 sits at vdd and B1 at 0
+    """The a21oi_1 A1 noise_immunity_low circuit pulses A1 alone; A2 sits at vdd and B1 at 0
     (the preconditioned levels of Shepard and Narayanan, §3.2.2). A run's triangle rises from 0
     by h, its half-height width is the table's width in the header's time unit (0.04 ns -> 40 ps,
     base 80 ps), and the load is the table's in the header's capacitance unit."""
@@ -554,7 +540,7 @@ def _inv8():
 
 
 def test_quiet_run_rule():
-    """h = 0 (F5): the output within 1% of vdd (16 mV) of its rail at its extreme and at the end,
+    """h = 0: the output within 1% of vdd (16 mV) of its rail at its extreme and at the end,
     for VL (quiet high) and VH (quiet low); 16.1 mV fails, and so does a failed transient."""
     ctx, cell, (vl, vh) = _inv8()
     ok = immunity.quiet_check(ctx, Answers({"ext": VDD - 0.0159, "vend": VDD}), vl, 0.2, 0.05,
@@ -596,13 +582,11 @@ def test_window_grows_until_the_output_has_come_back():
                               0.05, 0.05)
 
 
-# -- the table's width axis (F10) and h = 0 (F5), on a synthetic cell -------------------------
+# -- the table's width axis and h = 0, on a synthetic cell ----------------------------------------
 class SyntheticSession:
-    """Stands in for pipe.Session in build_table: reads the height, width and load of each
-    transient from its alters and answers from a synthetic pulse transfer curve whose slope is
-    2 / (1 + exp(-(h - hc) / 20 mV)): 1 exactly at hc (the slope minus 1 is odd about hc, so the
-    central difference is 1 there too), so the written height is the first grid point at or
-    above hc. hc(w, load) comes from the test's table of grid k per width index and load."""
+    """Stands in for pipe.Session in build_table, answering from a slope 2 / (1 + exp(-(h - hc) /
+    20 mV)): 1 at hc, as is the central difference (slope - 1 is odd about hc), so the first grid
+    point at or above hc is written; hc(w, load) from each test's grid k."""
     hc = None              # (w_lib, load_lib) -> volts, set by each test
     p0 = 0.0               # the output's departure at h = 0
     quiet_out = VDD
@@ -652,7 +636,7 @@ def _build(monkeypatch, tmp_path, cols, p0=0.0):
 
 
 def test_width_axis_ends_at_the_last_column_to_settle(monkeypatch, tmp_path):
-    """F10: the light column's written heights settle at width index 5 (450, 450), the heavy
+    """The light column's written heights settle at width index 5 (450, 450), the heavy
     column's at index 8 (495, 495): the axis ends at 0.01 * 2**8, each column's settle width is
     kept, and the grid entries are the columns' k (the first grid point at or above hc)."""
     light = [640, 560, 500, 470, 450, 450, 450, 450, 450, 450]
@@ -669,15 +653,14 @@ def test_width_axis_ends_at_the_last_column_to_settle(monkeypatch, tmp_path):
 
 
 def test_width_axis_that_never_settles_fails(monkeypatch, tmp_path):
-    """F10: a column whose written height still falls by two grid steps at every doubling fails
-    the table."""
+    """A column still falling by two grid steps at every doubling fails the table."""
     col = [900 - 2 * i for i in range(immunity.WIDTH_DOUBLINGS)]
     with pytest.raises(EntryFailed, match="did not settle"):
         _build(monkeypatch, tmp_path, [col, [k + 10 for k in col]])
 
 
 def test_f5_failing_h0_fails_the_table(monkeypatch, tmp_path):
-    """F5: an output 16.1 mV off its rail at h = 0 fails the table, 15.9 mV does not."""
+    """An output 16.1 mV off its rail at h = 0 fails the table, 15.9 mV does not."""
     light = [640, 560, 500, 470, 450, 450]
     heavy = [700, 650, 600, 560, 560, 560]
     with pytest.raises(EntryFailed, match="h = 0"):
@@ -703,12 +686,10 @@ def test_peak_vertex_against_a_parabola_written_out():
     assert immunity.peak_value(v) == pytest.approx(1.5, abs=1e-12)
 
 
-# -- one sweep, both tables (design review R8, R13) ----------------------------------------------
+# -- one sweep, both tables -----------------------------------------------------------------------
 def test_seeded_search_is_taken_as_it_is_and_runs_nothing():
-    """A point the propagated table's columns searched is taken from the seeds as it is: the same
-    Search object, no transient (the table's session is None here, so any run would fail), no
-    search of its own counted, one seeded entry counted; a point not among the seeds is searched
-    (and fails here for want of a session, which shows that it would run)."""
+    """A seeded point is the same Search object, no run, one seeded entry counted; an unseeded
+    one is searched (and fails here for want of a session)."""
     seed = Search(600, 601, runs=37, swept=True, s_lo=0.98, s_hi=1.02)
     tb = immunity._Table(None, None, None, 0.5, None, seeds={(0.32, 0.05): seed})
     tb.where = lambda w, load: f"width {w:g}, load {load:g}"
@@ -747,10 +728,8 @@ def test_seed_beside_the_fold_is_written_at_its_runs_start(monkeypatch, s_top, r
 
 
 def test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table(monkeypatch):
-    """build.noise_and_propagation: the immunity table is built after the propagated one, with
-    the propagated table's searches as its seeds and its sessions' cache store (the same circuit),
-    and the pilot flag reaches the propagated build as compare (the fitted width forms
-    measured)."""
+    """The immunity table follows the propagated one, seeded with its searches and sharing its
+    cache store; the pilot flag reaches the propagated build as compare."""
     from types import SimpleNamespace
     from stray_pulse import build, propagation
     seeds = {(0.01, 0.0005): Search(700, 701, runs=40)}

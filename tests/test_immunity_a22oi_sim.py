@@ -1,19 +1,6 @@
-"""One written noise_immunity entry of a22oi_2 against a direct sweep from 0 in ngspice (issue:
-noise tables that converge on every cell): A2 noise_immunity_low (A2 rising from 0 with A1 = 1,
-B1 = 0, B2 = 1, the output quiet at vdd) at ss_125C_1v60, width 1 ns, load 0.02 pF.
-
-The tool's entry is its search as the build runs one (immunity.find over one pipe.Session, the
-h = 0 run first). The second simulation is this test's own batch deck, written out here: the
-cell's netlist with its side inputs on DC sources, one transient per height with fixed 0.5 ps
-steps and reltol 1e-5, the output written out and its minimum read here. With the own check's
-definitions it sweeps from 0 every vdd/16, the slope a central difference of two runs 6 mV apart
-(the tool's are 4 mV apart): the failing height is the first height whose slope reaches 1. The
-tool's entry must have an own slope within 1 -/+ 0.05, one grid step lower below 1, and no
-sweep height below it with a slope of 1 or more. Half the entry lies in the swept region below
-it (a factor of 2 fails there); the VH entry at the same point, taken as a VL height, does not
-have an own slope of 1 (high and low exchanged fail).
-
-Cost: 50 tool transients (24 VL, 26 VH; two model loads) and 22 of the test's own (one deck)."""
+# ------------------------------------------------------------------------------------------
+# test_immunity_a22oi_sim.py  a22oi_2 noise entry against a direct ngspice sweep
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse import immunity
@@ -63,6 +50,12 @@ def own_peaks(ctx, cell, folder, heights):
 
 
 def test_written_entry_against_a_direct_sweep_from_zero(a22, tmp_path):
+    """A2 noise_immunity_low (A1 = 1, B1 = 0, B2 = 1, Y quiet at vdd), 1 ns, 0.02 pF: the tool's
+    entry has an own slope (runs 6 mV apart, the tool's 4 mV; 0.5 ps steps, reltol 1e-5) within
+    1 -/+ 0.05, below 1 a grid step lower, and none of 1 or more at the vdd/16 sweep heights
+    below it; half the entry lies in the swept region (a factor of 2 fails there), and the VH
+    entry taken as a VL height has no own slope of 1 (high and low exchanged fail). Cost: 50 tool
+    transients (24 VL, 26 VH; two model loads) and 22 of the test's own (one deck)."""
     ctx, cell, vl, vh = a22
     with session(ctx, cell, vl) as s:
         res_l, runs_l = tool_search(ctx, s, vl, W, LOAD, LOAD)

@@ -1,15 +1,6 @@
-"""The noise-immunity table's refinement on a synthetic surface with a knee, and its worst-centre
-pick (issue: noise tables that converge on every cell). No ngspice runs.
-
-The surface is a fold, as the measured tables have one: at each (width, load) the pulse transfer
-curve's slope is a Gaussian bump s(h) = s_max exp(-((h - 1.25 V) / 0.3 V)^2), so P(h) is its
-integral (erf) and the first unity-gain point is 1.25 V - 0.3 V sqrt(ln s_max). s_max is chosen
-so that the failing height falls from 1.25 V at the front w_c(load) = 0.15 ns + 4 ns/pF x load
-toward 0.70 V + 0.1 V/pF x load as the width grows (0.55 V exp(-sqrt(u)), u = (w - w_c) / 0.3
-ns): its slope in width is unbounded at the front, and the front moves with the load. Below the
-front s_max < 1: no unity-gain point within the rails (written as the largest slope's height,
-one-sided in the centre checks). The knee is what the a22oi_2 tables showed at ss_125C_1v60: the
-misses sit beside the front, the table's error optimistic there."""
+# ------------------------------------------------------------------------------------------
+# test_immunity_refine.py  Immunity refinement on a synthetic fold surface
+# ------------------------------------------------------------------------------------------
 import math
 import re
 
@@ -27,6 +18,11 @@ HM, HINF, SIG = 1.25, 0.70, 0.3
 COUNT = immunity.MAX_PASSES             # the product's count, before any test changes it
 
 
+# Fold surface: slope s_max exp(-((h - 1.25 V) / 0.3 V)^2), first unity-gain point 1.25 V - 0.3 V
+# sqrt(ln s_max), falling from 1.25 V at the front w_c = 0.15 ns + 4 ns/pF x load toward
+# 0.70 V + 0.1 V/pF x load (0.55 V exp(-sqrt(u)), u = (w - w_c) / 0.3 ns), its slope in width
+# unbounded at the front; below the front s_max < 1, no unity-gain point. The a22oi_2 tables at
+# ss_125C_1v60 showed this knee, their misses optimistic beside the front.
 def s_max(w, load):
     u = (w - (0.15 + 4.0 * load)) / 0.3
     if u <= 0:
@@ -118,11 +114,10 @@ def test_garbled_or_missing_centre_record_fails(bad):
 
 
 def test_entries_beside_the_fold_meet_the_front(monkeypatch, tmp_path):
-    """R9 as revised, at the front: an entry with no unity-gain point whose largest slope is
-    FOLD_NEAR or more is written at the lowest height of its run of slope >= largest - FOLD_EPS
-    (on this surface 1.25 V - 0.3 V sqrt(ln(s / (s - 0.005))), about 1.228 V, where the first
-    crossing meets it as s passes 1), never as vdd by the monotony shortcut, so that the table
-    has no jump of vdd - 1.23 V where the front crosses a cell."""
+    """At the front, an entry with a largest slope of FOLD_NEAR or more is written at the start
+    of its run of slope >= largest - FOLD_EPS (1.25 V - 0.3 V sqrt(ln(s / (s - 0.005))), about
+    1.228 V, meeting the first crossing as s passes 1), never vdd by the monotony shortcut: no
+    jump of vdd - 1.23 V where the front crosses a cell."""
     it = _fold(monkeypatch, tmp_path)
     near = 0
     for w, l in it.clipped:
@@ -153,11 +148,9 @@ def test_far_from_fold_limits(s, far):
 
 
 def test_every_cell_centre_within_the_bound_as_the_own_check_judges(monkeypatch, tmp_path):
-    """The converged table at every cell's centre against the surface's own failing height
-    (1.25 V - 0.3 V sqrt(ln s_max) where s_max > 1): within max(5%, 20 mV) plus one grid step,
-    two-sided unless a corner of the cell is written vdd (then only an optimistic table counts),
-    as the own check judges a point from the Liberty alone; centres with no unity-gain point
-    are not judged (no failure to be optimistic about)."""
+    """Every cell centre with a unity-gain point against the surface's failing height: within
+    max(5%, 20 mV) plus one grid step, two-sided unless a corner is written vdd (then only an
+    optimistic table counts), as the own check judges from the Liberty alone."""
     it = _fold(monkeypatch, tmp_path)
     ws, ls = it.table.axes
     step = VDD / immunity.STEPS

@@ -1,17 +1,6 @@
-"""The noise-immunity tables (stray_pulse.immunity) against ngspice, inv_8 A at ss_125C_1v60
-(architecture, Noise immunity; design review R8, F10, R12).
-
-One failing height against a second simulation: the tool's search (immunity.find on a Curve of
-immunity.measure_peak over one pipe.Session, the h = 0 run first, as the build runs an entry)
-against dP/dh from transients of a batch deck written out in this test, with its own time step
-(0.5 ps, reltol 1e-5), its own spacing of the two heights (6 mV) and its own reading of the
-peak (the minimum of the written waveform). The width axis end (F10) against the `.dc` curves:
-at two successive wide widths the written heights are equal on the grid and lie within the sum
-of the resolutions of the unity-gain inputs at the slope's delta (VIL, vdd - VIH).
-
-Cost: 46 tool transients (two model loads) and 6 of the test's own in the first test; 116
-transients (two model loads) and two .dc sweeps in the second. Each search's transients are
-asserted equal to the runner's count."""
+# ------------------------------------------------------------------------------------------
+# test_immunity_sim.py  Noise-immunity tables of inv_8 against ngspice
+# ------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -52,9 +41,7 @@ def session(ctx, cell, case):
 
 
 def tool_search(ctx, s, case, w, load, load_last, known=None):
-    """One entry as the build runs it: the h = 0 run first (F5), then find() on a Curve of
-    measure_peak from the bracket the known entries give. Returns the search and its
-    transients."""
+    """One entry as the build runs it, h = 0 first; returns the search and its transients."""
     p0 = immunity.quiet_check(ctx, s, case, w, load, load_last)
     curve = immunity.Curve(lambda h: immunity.measure_peak(ctx, s, case, h, w, load, load_last),
                            ctx.vdd)
@@ -64,22 +51,18 @@ def tool_search(ctx, s, case, w, load, load_last, known=None):
 
 
 def own_peaks(ctx, cell, folder, heights):
-    """P(h) of the VL case (input quiet at 0, output quiet at vdd) at width W and load LOAD from
-    the test's own batch deck (own_vl_deck: one transient per height, 0.5 ps steps to 3 ns, the
-    output written out, each run back within 1% of vdd of its rail by its end), its minimum read
-    here."""
+    """P(h) of the VL case at W and LOAD from the test's own deck (0.5 ps steps to 3 ns, reltol
+    1e-5, each run back within 1% of vdd by its end), read at the written waveform's minimum."""
     runs = vl_waveforms(ctx, cell, folder, heights, W, LOAD, 3e-9,
                         "triangle heights for a second simulation of the failing height")
     return {h: ctx.vdd - y.min() for h, (t, y) in runs.items()}
 
 
 def test_failing_height_against_own_deck_and_the_other_noise_type(inv8, tmp_path):
-    """VL at width 0.2 ns, load 0.05 pF: at the tool's failing height h_f the test's own slope
-    (P(h_f + 3 mV) - P(h_f - 3 mV)) / 6 mV lies within 1 -/+ 0.05, and one grid step lower it is
-    below 1. A slope off by a factor 2 (its difference divided by half or twice the spacing of
-    its two runs) would put h_f where the true slope is 0.5 or 2; the VH failing height at the
-    same point (the pulse falling from vdd) is no unity-gain point of the VL curve: the own slope
-    there lies outside 1 -/+ 0.05, so high and low exchanged would fail too."""
+    """VL at 0.2 ns, 0.05 pF: the own slope (P(h_f + 3 mV) - P(h_f - 3 mV)) / 6 mV is within
+    1 -/+ 0.05 at the tool's h_f and below 1 a grid step lower (a slope off by a factor 2 would
+    put h_f at 0.5 or 2); at the VH height it lies outside, so high and low exchanged fail.
+    Cost: 46 tool transients (two model loads) and 6 of the test's own."""
     ctx, cell, vl, vh = inv8
     before = ctx.runner.counts.transients
     with session(ctx, cell, vl) as s:
@@ -105,12 +88,12 @@ def test_failing_height_against_own_deck_and_the_other_noise_type(inv8, tmp_path
 
 
 def test_f10_width_axis_ends_on_the_dc_limit(inv8):
-    """F10 at load 0.5 fF: the written heights at two successive wide widths (VL 20.48 and
+    """At load 0.5 fF the written heights at two successive wide widths (VL 20.48 and
     40.96 ns, VH 10.24 and 20.48 ns) are equal on the vdd/1024 grid (the width axis ends there),
     and the last width's heights at 0.5 fF and 5 fF lie within tail_tolerance (two grid steps and
     the .dc step, 4.125 mV) of the unity-gain input at the slope's delta: VIL of the rising .dc
     curve for VL, vdd - VIH of the falling one for VH. The VL table compared as a VH table (VIL
-    and VIH exchanged) fails."""
+    and VIH exchanged) fails. Cost: 116 transients (two model loads) and two .dc sweeps."""
     ctx, cell, vl, vh = inv8
     curves = margins.measure(ctx, cell)
     loads = [0.0005, 0.005]

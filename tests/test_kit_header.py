@@ -1,4 +1,6 @@
-"""kit.parse_header: units, thresholds and ramp factor of a Liberty header; garbled headers fail."""
+# ------------------------------------------------------------------------------------------
+# test_kit_header.py  Liberty header units, thresholds and ramp factor
+# ------------------------------------------------------------------------------------------
 from pathlib import Path
 
 import pytest
@@ -69,8 +71,8 @@ def test_default_max_transition_read():
     ("    default_max_transition : 0;", "positive"),
 ])
 def test_header_without_default_max_transition_fails(line, words):
-    """A header without default_max_transition, or with a garbled or zero one, fails: the
-    design rules of a build come from it (architecture, Writing Liberty)."""
+    """A header without default_max_transition, or with a garbled or zero one, fails: a build's
+    design rules come from it."""
     text = (CASES / "header_20_80.lib").read_text()
     old = "    default_max_transition : 1.5000000000;"
     assert old in text
