@@ -1,46 +1,6 @@
-"""The own checks of the noise-immunity tables, immunity-unseen and immunity-width (architecture,
-Own checks; Noise immunity; design review F3, F5, F8, R4, R8, R9, R11).
-
-They read the written Liberty with its own units, the kit's netlist and models and the side-input
-levels of tests/cases/noise_classes.toml, and run their own circuit, check_glitch_circuit.sp, in
-ngspice pipe sessions (pipe.py); the tool's search, grid and decks are never read.
-
-Criterion (R8), with the check's own definitions. P(h) is the output's peak departure from its
-quiet rail, towards the other rail, for a symmetric PWL triangle on the related pin of height h
-(departure from the input's quiet rail) and width w at half height (base 2w) on a load capacitor
-c. Its slope at h is the central difference of two transients at h - 3 mV and h + 3 mV
-(CHECK_DELTA_V = 6 mV). The failing height is the first unity-gain point: the lowest height on
-the check's grid k * vdd / 1000 whose slope was seen to reach 1, the slope one grid step lower
-being under 1. The search:
-- the quiet run h = 0 first: the output within 1% of vdd of its rail at its extreme and at the
-  end (F5);
-- a sweep from 0 every vdd/25, upwards, until a secant between successive heights reaches 1 (by
-  the mean value theorem the slope reaches 1 inside that interval);
-- band rule (R11): a secant below that interval that is a local maximum of at least 0.4 may hide
-  a band of slope >= 1 narrower than the sweep: the intervals on either side of it and its own
-  are swept again every vdd/200, and the first secant reaching 1 is taken from the merged sweep;
-- the first interval whose secant reaches 1 gives the bracket: its upper end where the slope
-  there reaches 1, else a point inside it found by a search for the largest slope (by golden
-  sections of the grid) that reaches 1; its lower end where the slope there is under 1, else
-  stepped down by vdd/200 until it is;
-- bisection on the slope to one grid step, at most ten halvings.
-Where no secant reaches 1, the largest slope is searched around the largest secant (its
-intervals swept every vdd/200 first): a largest slope that reaches 1 brackets a crossing as
-above; otherwise the table point has "no unity-gain point within the rails" (R9), the largest
-slope and its height are named, vdd where the slope rises to the end, and every check of that
-point is one-sided (R4).
-"Fails at h" (R11) is never read from the slope at one height alone: a slope >= 1 at h proves a
-crossing at or below h; otherwise a sweep from 0 up to h with the band rule decides.
-
-Window of each transient (F8, F12): tmax = max(1 ps, w/50), the pulse starts after 10 steps of
-tmax, tstop = start + 2w + ALLOW * w. The output must have passed its extreme by tstop: back from
-it by at least half its peak departure, or within 1% of vdd of its rail; else the transient runs
-again with the next allowance of 2, 16, 128, 1024 widths (counted), and past the last the check
-fails. The input's own extreme is read back and must be the pulse asked for; a run that prints
-fewer values than it asks for fails.
-
-Limits: heights within max(5% of the direct height, 20 mV); widths within 5%. Nothing wider.
-"""
+# ------------------------------------------------------------------------------------------
+# check_immunity.py  Own checks of the noise-immunity tables
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -62,6 +22,7 @@ from .pipe import Session, Tran, TranFailed
 from .table import Table, TableError
 
 # -- the check's own constants -------------------------------------------------------------------
+# grid, slope and search
 CHECK_GRID = 1000              # heights k * vdd / 1000
 CHECK_DELTA_V = 0.006          # the slope: two transients at h - 3 mV and h + 3 mV
 SWEEP_STEPS = 40               # the sweep from 0: every vdd/25 (40 grid steps)
@@ -71,14 +32,18 @@ MAX_BISECT = 10                # 1000 grid steps close in ten halvings
 MAX_GOLDEN = 14                # golden-section probes for the largest slope
 MAX_STEP_DOWN = 16             # vdd/200 steps down from a lower end whose slope reaches 1
 GOLDEN = (math.sqrt(5.0) - 1.0) / 2.0
-TMAX_DIV = 50                  # tmax = max(1 ps, w/50) (design review F8, F12)
+
+# run window
+TMAX_DIV = 50                  # tmax = max(1 ps, w/50)
 TMAX_FLOOR_S = 1e-12
 T0_STEPS = 10                  # the pulse starts after 10 steps of tmax
 ALLOWS = (2, 16, 128, 1024)    # widths after the pulse base: the first window and its retries
 END_BACK_SHARE = 0.5           # passed its extreme: back by half the peak departure ...
-QUIET_FRACTION = 0.01          # ... or within 1% of vdd of its rail; h = 0 likewise (F5)
+QUIET_FRACTION = 0.01          # ... or within 1% of vdd of its rail; h = 0 likewise
 VIN_TOL_FRACTION = 1e-5        # the input's read-back extreme: the pulse asked for, to vdd/1e5
 CHECK_OPTIONS = "reltol=1e-4"
+
+# limits and the width check
 LIMIT_PCT = 5.0                # heights: max(5% of the direct height, 20 mV)
 LIMIT_V = 0.020
 WIDTH_LIMIT_PCT = 5.0          # widths: |w' - w| at most 5% of w
@@ -156,12 +121,8 @@ class Sweep:
 
 
 def _below_top(curve: Curve, k: int, top: float) -> bool:
-    """A sweep point kept below `top`: h = 0, or a height at least CHECK_DELTA_V below it. The
-    secant of an interval shorter than the slope's own spacing reads the runs' numerical noise
-    (a21oi_1 A1 noise_immunity_high at ss_125C_1v60, w = 1.216 ns, 1.3 fF: a secant of 1.0103
-    over the 1.8 mV from 0.856 V to the tested 0.8578 V, where the slopes over 6 mV are 0.91 to
-    0.97), and a secant of 1 or more is taken as proof of a crossing: so the last interval ends
-    at `top` and is at least CHECK_DELTA_V long."""
+    """A sweep point kept below `top`: h = 0, or at least CHECK_DELTA_V below it. A secant over
+    a shorter span reads the runs' numerical noise, and a secant >= 1 is taken as a crossing."""
     h = curve.h(k)
     return k == 0 or h <= top - CHECK_DELTA_V + 1e-12
 
@@ -183,8 +144,8 @@ def _first_one(sec: list[float]) -> int | None:
 
 
 def _band(sec: list[float], below: int) -> list[int]:
-    """Intervals below `below` whose secant is a local maximum of at least BAND_FLOOR: higher
-    than the one before it (or the first) and not lower than the one after it (or the last)."""
+    """Intervals below `below` whose secant is a local maximum of at least BAND_FLOOR (above
+    the one before, not below the one after)."""
     out = []
     for j in range(below):
         up = j == 0 or sec[j] > sec[j - 1]
@@ -202,7 +163,7 @@ def _fine(curve: Curve, pts: list[float], js: list[int], top: float) -> list[flo
         k0 = math.ceil(a * CHECK_GRID / curve.vdd - 1e-9)
         k1 = math.floor(b * CHECK_GRID / curve.vdd + 1e-9)
         for k in range(k0, k1 + 1, 1):
-            # the top itself is among pts already
+            # the top is in pts already
             if k % FINE_STEPS == 0 and _below_top(curve, k, top):
                 new.setdefault(round(curve.h(k), 12), curve.h(k))
     return sorted(new.values())
@@ -210,7 +171,8 @@ def _fine(curve: Curve, pts: list[float], js: list[int], top: float) -> list[flo
 
 def sweep(curve: Curve, top: float) -> Sweep:
     """From 0 every vdd/25 up to `top` (included), stopping at the first secant >= 1; then the
-    band rule (R11) on the secants below it."""
+    band rule on the secants below it."""
+    # coarse sweep
     top_k = math.floor(top * CHECK_GRID / curve.vdd + 1e-9)
     coarse = _heights(curve, list(range(0, top_k + 1, SWEEP_STEPS)), top)
     pts, sec = [coarse[0]], []
@@ -219,6 +181,7 @@ def sweep(curve: Curve, top: float) -> Sweep:
         sec.append(curve.secant(pts[-2], h))
         if sec[-1] >= 1.0:
             break
+    # band rule
     first = _first_one(sec)
     js = _band(sec, len(sec) if first is None else first)
     if not js:
@@ -243,6 +206,7 @@ def _largest_slope(curve: Curve, k_lo: int, k_hi: int, stop_at_one: bool) -> tup
         ones = sorted(k for k, v in seen.items() if v >= 1.0)
         return (ones[0], seen[ones[0]]) if stop_at_one and ones else None
 
+    # golden sections
     a, b = k_lo, k_hi
     probes = 0
     while b - a > 4:
@@ -262,6 +226,7 @@ def _largest_slope(curve: Curve, k_lo: int, k_hi: int, stop_at_one: bool) -> tup
             a = c
         else:
             b = d
+    # every point of the last few
     for k in range(a, b + 1):
         s(k)
         if hit():
@@ -271,8 +236,9 @@ def _largest_slope(curve: Curve, k_lo: int, k_hi: int, stop_at_one: bool) -> tup
 
 
 def _bracket(curve: Curve, k_a: int, k_b: int, notes: list[str]) -> Unity:
-    """The crossing in [k_a, k_b] whose secant (or a probe inside) reached 1: the upper end made
-    a point of slope >= 1, the lower end one of slope < 1, then bisection to one grid step."""
+    """The crossing in [k_a, k_b], whose secant (or a probe inside) reached 1, bisected to one
+    grid step."""
+    # upper end: slope >= 1
     s_hi = curve.slope_k(k_b)
     if s_hi >= 1.0:
         hi = k_b
@@ -283,6 +249,7 @@ def _bracket(curve: Curve, k_a: int, k_b: int, notes: list[str]) -> Unity:
                              f"1 but no slope probed inside does (largest {s_hi:.4f} at "
                              f"{curve.h(hi):.4f} V)")
         notes.append(f"slope reaches 1 inside [{curve.h(k_a):.4f}, {curve.h(k_b):.4f}] V only")
+    # lower end: slope < 1, stepped down
     lo = min(k_a, hi - 1)
     n = 0
     while curve.slope_k(lo) >= 1.0:
@@ -294,6 +261,7 @@ def _bracket(curve: Curve, k_a: int, k_b: int, notes: list[str]) -> Unity:
         hi, lo, n = lo, max(lo - FINE_STEPS, 0), n + 1
     if n:
         notes.append(f"lower end stepped down {n} x vdd/{CHECK_GRID // FINE_STEPS}")
+    # bisection
     halvings = 0
     while hi - lo > 1:
         if halvings >= MAX_BISECT:
@@ -315,16 +283,16 @@ def _k(curve: Curve, h: float) -> int:
 
 
 def unity_point(curve: Curve) -> Unity:
-    """The check's failing height at one (width, load) (module docstring): the first unity-gain
-    point of P(h) on the grid k * vdd / 1000, or no unity-gain point within the rails."""
-    curve.P(0.0)                                   # the quiet run first (F5)
+    """The check's failing height at one (width, load): the first unity-gain point of P(h) on
+    its grid, or none within the rails."""
+    curve.P(0.0)                                   # quiet run first
     sw = sweep(curve, curve.vdd)
     notes = [f"band swept again every vdd/{CHECK_GRID // FINE_STEPS} around "
              f"{sorted(sw.refined)}"] if sw.refined else []
     if sw.first is not None:
         return _bracket(curve, _k(curve, sw.pts[sw.first]), _k(curve, sw.pts[sw.first + 1]),
                         notes)
-    # no secant reaches 1: the largest slope, around the largest secant swept finer
+    # no crossing: largest secant swept finer
     m = max(range(len(sw.sec)), key=lambda j: (sw.sec[j], -j))
     pts = sw.pts
     if any(pts[j + 1] - pts[j] > grid_h(FINE_STEPS, curve.vdd) + 1e-12
@@ -336,6 +304,7 @@ def unity_point(curve: Curve) -> Unity:
             return _bracket(curve, _k(curve, pts[j1]), _k(curve, pts[j1 + 1]),
                             notes + ["a secant reaches 1 around the largest secant swept finer"])
         m = max(range(len(sec)), key=lambda j: (sec[j], -j))
+    # largest slope around it
     a, b = _k(curve, pts[max(m - 1, 0)]), _k(curve, pts[min(m + 2, len(pts) - 1)])
     k, s = _largest_slope(curve, a, b, stop_at_one=True)
     if s >= 1.0:
@@ -347,9 +316,9 @@ def unity_point(curve: Curve) -> Unity:
 
 
 def fails_at(curve: Curve, h: float) -> tuple[bool, str]:
-    """Whether a unity-gain point lies at or below h (R11): a slope >= 1 at h proves one; else
-    the sweep from 0 up to h with the band rule decides."""
-    curve.P(0.0)                                   # the quiet run first (F5)
+    """Whether a unity-gain point lies at or below h: a slope >= 1 at h proves one; else the
+    sweep from 0 up to h with the band rule decides."""
+    curve.P(0.0)                                   # quiet run first
     s = curve.slope(h)
     if s >= 1.0:
         return True, f"slope {s:.4f} at {h:.4f} V"
@@ -379,7 +348,7 @@ class NoiseTable:
         return float(self.table.values[i, j]) * self.units.volt_v
 
     def clipped(self, i: int, j: int) -> bool:
-        """An entry written as vdd (architecture, Noise immunity; design review R9)."""
+        """An entry written as vdd."""
         return is_clipped(self.height_v(i, j), self.units.vdd)
 
     def at(self, w_lib: float, c_lib: float) -> float:
@@ -407,20 +376,16 @@ def _noise_template(lib, name: str):
 
 def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path,
                       bare: list | None = None):
-    """Every noise_immunity_high/low table of the written Liberty, with its arc and units. Every
-    timing group of a cell that holds any must hold both groups, each once, readable, on a
-    noise_lut_template with variables (input_noise_width, total_output_net_capacitance) and
-    heights in 0 < h <= vdd; a three_state_disable group may hold none (tests/cases/manifest.toml
-    puts TE_B's tables in its three_state_enable group). A cell that holds none (outside the
-    build's noise cells; the manifest's CI subset says which cells must have them) is appended to
-    `bare`, or with no such list is a CheckError. Anything else is a CheckError naming cell, pin
-    and group."""
+    """(units, tables): every noise_immunity table of the written Liberty with its arc. A cell
+    with none goes to `bare` (without it, a CheckError); any other defect is a CheckError naming
+    cell, pin and group."""
     try:
         lib = read(lib_path)
     except LibertyError as exc:
         raise CheckError(f"{lib_path}: {exc}") from exc
     units = lib_units(lib, corner)
     classes = load_noise_classes(classes_path)
+    # both groups, each once, on a noise template
     tables = []
     for tg, arcs in noise_arcs(lib, lib_path, classes, tuple(GROUP_OF.values()), bare):
         for noise, group in GROUP_OF.items():
@@ -438,6 +403,7 @@ def read_noise_tables(lib_path: Path, corner: Corner, classes_path: Path,
                 t = table_of(tg, group)
             except (LibertyError, TableError, ValueError, TypeError, KeyError) as exc:
                 raise CheckError(f"{a.cell} {a.pin}->{a.output} {group}: {exc}") from exc
+            # heights in (0, vdd]
             nt = NoiseTable(a, t, units)
             _sane(nt)
             tables.append(nt)
@@ -458,16 +424,14 @@ def _sane(nt: NoiseTable) -> None:
 
 # -- the runs: one session per table -------------------------------------------------------------
 def window(w_s: float, allow: float) -> tuple[float, float, float, float, float]:
-    """(t0, t_peak, t_end of the base, tstop, tmax) of one transient (F8, F12)."""
+    """(t0, t_peak, t_end of the base, tstop, tmax) of one transient."""
     tmx = max(TMAX_FLOOR_S, w_s / TMAX_DIV)
     t0 = T0_STEPS * tmx
     return t0, t0 + w_s, t0 + 2 * w_s, t0 + 2 * w_s + allow * w_s, tmx
 
 
 def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: float) -> Tran:
-    """One transient: the load, the triangle on the related pin (VL rises from 0, VH falls from
-    vdd), and the values read back: the output's extreme towards the other rail, its last value,
-    and the input's own extreme."""
+    """One transient: the load, the triangle on the related pin, and the values read back."""
     t0, tp, t2, tstop, tmx = window(w_s, allow)
     q_in = 0.0 if arc.noise == "VL" else vdd
     vp = q_in + h if arc.noise == "VL" else q_in - h
@@ -479,7 +443,7 @@ def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: 
                 (("ext", f"{'vecmin' if arc.out_quiet else 'vecmax'}(v({out}))"),
                  ("vend", f"v({out})[length(time)-1]"),
                  ("vin", f"{'vecmax' if arc.noise == 'VL' else 'vecmin'}(v({pin}))"),
-                 # the sampled extreme's index and its two neighbours (clamped to the ends)
+                 # sampled extreme's index and neighbours
                  ("kx", f"vecmax((v({out}) eq ext) * vector(length(time)))"),
                  ("kl", "kx - 1 + (kx eq 0)"), ("kr", "kx + 1 - (kx eq (length(time) - 1))"),
                  # each by its index
@@ -488,16 +452,15 @@ def tran_of(arc: NoiseArc, vdd: float, w_s: float, c_f: float, h: float, allow: 
 
 
 def extreme(v: dict[str, float]) -> float:
-    """The output's extreme from the quadratic through the sampled extreme and its two
-    neighbours (Lagrange form, the check's own); the sampled extreme where it is an end sample or
-    the quadratic's turning point falls outside the three samples. The time step samples the
-    peak; a slope over 6 mV needs the peak itself."""
+    """Output's extreme from the quadratic through the sampled extreme and its neighbours, else
+    the sampled extreme. A slope over 6 mV needs the peak, not the nearest sample."""
     if not (v["kl"] < v["kx"] < v["kr"]):
         return v["ext"]
-    # times taken from the sampled extreme's, so the quadratic's coefficients stay well scaled
+    # Times relative to the sampled extreme's keep the coefficients well scaled.
     xs = (v["tl"] - v["tx"], 0.0, v["tr"] - v["tx"])
     ys = (v["yl"], v["ext"], v["yr"])
     (x0, x1, x2), (y0, y1, y2) = xs, ys
+    # Lagrange coefficients
     den = (x0 - x1) * (x0 - x2) * (x1 - x2)
     if den == 0.0:
         return v["ext"]
@@ -505,6 +468,7 @@ def extreme(v: dict[str, float]) -> float:
     b = (x2 * x2 * (y0 - y1) + x1 * x1 * (y2 - y0) + x0 * x0 * (y1 - y2)) / den
     if a == 0.0:
         return v["ext"]
+    # vertex inside the samples
     xv = -b / (2 * a)
     if not (x0 <= xv <= x2):
         return v["ext"]
@@ -513,17 +477,19 @@ def extreme(v: dict[str, float]) -> float:
 
 
 def read_run(arc: NoiseArc, vdd: float, h: float, v: dict[str, float]) -> tuple[float, bool, str]:
-    """(P, passed its extreme, why not) of one transient's values; a value missing, or an input
-    extreme that is not the pulse asked for, is a CheckError."""
+    """(P, passed its extreme, why not) of one transient's values; a missing value or a wrong
+    input extreme is a CheckError."""
     try:
         ext, vend, vin = v["ext"], v["vend"], v["vin"]
     except KeyError as exc:
         raise CheckError(f"h = {h:.6g} V: the run printed no {exc}") from exc
+    # input's extreme read back
     q_in = 0.0 if arc.noise == "VL" else vdd
     want = q_in + max(h, 0.0) if arc.noise == "VL" else q_in - max(h, 0.0)
     if abs(vin - want) > VIN_TOL_FRACTION * vdd:
         raise CheckError(f"h = {h:.6g} V: the input's extreme is {vin:.6g} V, not the pulse's "
                          f"{want:.6g} V")
+    # departure from the rail
     rail = vdd if arc.out_quiet else 0.0
     sign = -1.0 if arc.out_quiet else 1.0
     p = sign * (ext - rail)
@@ -534,9 +500,11 @@ def read_run(arc: NoiseArc, vdd: float, h: float, v: dict[str, float]) -> tuple[
             p = sign * (extreme(v) - rail)
         except KeyError as exc:
             raise CheckError(f"h = {h:.6g} V: the run printed no {exc}") from exc
+    # quiet run
     if h == 0.0 and (abs(p) > QUIET_FRACTION * vdd or abs(d_end) > QUIET_FRACTION * vdd):
         raise CheckError(f"the quiet run (h = 0) departs {p:.4g} V from the rail, {d_end:.4g} V "
                          f"at the end: more than 1% of vdd (F5)")
+    # passed its extreme
     if back >= END_BACK_SHARE * p or abs(d_end) <= QUIET_FRACTION * vdd:
         return p, True, ""
     return p, False, (f"departure {d_end:.4g} V at the end, {back:.4g} V back from the peak "
@@ -562,7 +530,7 @@ class TableRuns:
             except TranFailed as exc:
                 raise CheckError(f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V: "
                                  f"{exc}") from exc
-            # every value asked for, or the extreme between samples would be read from fewer
+            # Every value asked for: with fewer, the extreme would be read from fewer samples.
             missing = [n for n, _ in tran.values if n not in v]
             if missing:
                 raise CheckError(f"{self.label} w={w_s:.5g} s load={c_f:.5g} F h={h:.6g} V: the "
@@ -583,9 +551,9 @@ class TableRuns:
 
 def circuit(kit: Kit, corner: Corner, arc: NoiseArc, vdd: float,
             load0_f: float) -> tuple[dict[str, str], dict[str, str]]:
-    """check_glitch_circuit.sp's globals: the side inputs at the noise classes' levels and the
-    related pin at its quiet rail, as the sources' own values; the kit's netlist."""
+    """check_glitch_circuit.sp's globals and includes."""
     netlist, ports = cell_netlist(kit, arc.cell, arc.inputs + [arc.output])
+    # quiet sources at the noise classes' levels
     src = []
     for p in arc.inputs:
         if p == arc.pin:
@@ -593,6 +561,7 @@ def circuit(kit: Kit, corner: Corner, arc: NoiseArc, vdd: float,
         else:
             lvl = vdd if arc.state[p] else 0.0
         src.append(f"v_{p.lower()} {node(p)} 0 pwl(0 {lvl!r} 1 {lvl!r})")
+    # deck globals
     models = kit.model_section(corner.process)
     g = {"TITLE": f"{arc.name} at {corner.name}", **models.globals(),
          "TEMP": f"{corner.temp:g}", "OPTIONS": CHECK_OPTIONS,
@@ -611,20 +580,18 @@ def _session_job(kit: Kit, corner: Corner, runner: Runner, nt: NoiseTable, kind:
         return work(TableRuns(session, nt.arc, nt.units.vdd, label))
 
 
-# -- immunity-unseen (F3, R4) ----------------------------------------------------------------------
+# -- immunity-unseen -----------------------------------------------------------------------------
 def unseen_points(n_w: int, n_l: int) -> list[tuple[int, int, int, int]]:
-    """Points (i, a, j, b): width interval i at a/3 of it, load interval j at b/3 of it; a and b
-    are 1 or 2, never the interval centres that the tool's refinement simulated (F3). The fixed
-    subset: a walk k = 0 .. max(n_w, n_l) - 2 over width interval k mod (n_w - 1) and load
-    interval k mod (n_l - 1), at (1/3, 2/3) for even k and (2/3, 1/3) for odd k, so every
-    interval of both axes is visited; then the last interval of both axes at all four fraction
-    pairs. A 12x7 table gets 15 points."""
+    """Points (i, a, j, b): width interval i at a/3, load interval j at b/3, a and b 1 or 2,
+    never a centre."""
     if n_w < 2 or n_l < 2:
         raise CheckError(f"a {n_w}x{n_l} table has no interval")
+    # walk over every interval
     pts = []
     for k in range(max(n_w, n_l) - 1):
         a, b = (1, 2) if k % 2 == 0 else (2, 1)
         pts.append((k % (n_w - 1), a, k % (n_l - 1), b))
+    # last cell, four fraction pairs
     pts += [(n_w - 2, a, n_l - 2, b) for a in (1, 2) for b in (1, 2)]
     return list(dict.fromkeys(pts))
 
@@ -652,14 +619,13 @@ def unseen_plan(nt: NoiseTable) -> list[UnseenPoint]:
 def height_finding(check: str, where: str, table_v: float, u: Unity, corner_clipped: bool,
                    vdd: float, clipped_what: str = "a corner of the interpolation cell"
                    ) -> Finding:
-    """A table height against the check's own search. Two-sided, |table - direct| within
-    max(5% of direct, 20 mV), where the check finds a crossing and no corner of the point's cell
-    is written as vdd; one-sided (only an optimistic table counts) where a corner is; where the
-    check finds no unity-gain point within the rails the cell holds every height in the rails,
-    so no table height is optimistic (R4, R9): one-sided, named so."""
+    """A table height against the check's own, within height_limit: one-sided where a corner is
+    written as vdd or the check finds no unity-gain point, else two-sided."""
+    # no unity-gain point
     if not u.found:
         return Finding(check, where, table_v, vdd, max(0.0, table_v - vdd), height_limit(vdd),
                        "V", ONE_SIDED, u.why_none() + ": no failure to be optimistic about")
+    # corner written as vdd
     lim = height_limit(u.height)
     if corner_clipped:
         return Finding(check, where, table_v, u.height, max(0.0, table_v - u.height), lim, "V",
@@ -680,11 +646,8 @@ def _unseen_work(nt: NoiseTable) -> Callable[[TableRuns], list[Finding]]:
 
 def check_immunity_unseen(lib_path: Path, kit: Kit, corner: Corner, runner: Runner,
                           classes_path: Path) -> list[Finding]:
-    """Unseen points (architecture, Own checks; design review F3, R4, R8, R9): per
-    noise_immunity table, the points of unseen_points, each against the check's own search of
-    the first unity-gain point at that width and load; the table's height is its bilinear
-    interpolant as OpenSTA reads it. Limits and sides as height_finding. A gate. One ngspice
-    session per table, tables in parallel on the runner's workers."""
+    """immunity-unseen: each table's unseen points, read as OpenSTA interpolates, against the
+    check's own search; one ngspice session per table."""
     bare: list[str] = []
     units, tables = read_noise_tables(lib_path, corner, classes_path, bare)
     jobs = [(_session_job, (kit, corner, runner, nt, "unseen", _unseen_work(nt))) for nt in tables]
@@ -698,23 +661,21 @@ def bare_findings(check: str, bare: list[str]) -> list[Finding]:
                     "cells (stray-pulse build --noise-cells)") for c in bare]
 
 
-# -- immunity-width (F3, F8, R4) -------------------------------------------------------------------
+# -- immunity-width ------------------------------------------------------------------------------
 def width_points(n_w: int, n_l: int) -> list[tuple[int, int]]:
-    """The fixed subset of grid points for the width check: (i, j) with i + j even (a
-    checkerboard): every width index at every other load, 42 of a 12x7 table's 84 points."""
+    """Grid points (i, j) with i + j even, a checkerboard."""
     return [(i, j) for i in range(n_w) for j in range(n_l) if (i + j) % 2 == 0]
 
 
 def width_class(nt: NoiseTable, i: int, j: int) -> tuple[str, float]:
-    """("checkable" | "clipped head" | "flat tail", slope dh/dw in V/s). The slope comes from the
-    Liberty's neighbouring entries at the same load (central where both exist). A point is
-    checkable when a 5% change of its width moves its height by at least 2 of the check's grid
-    steps, so the grid stays small against the bound; a point whose neighbours (or itself) are
-    written as vdd has no slope to go by."""
+    """("checkable" | "clipped head" | "flat tail", dh/dw in V/s from the Liberty's neighbouring
+    entries at the same load)."""
+    # clipped head
     ws = nt.widths_s
     lo, hi = max(i - 1, 0), min(i + 1, len(ws) - 1)
     if any(nt.clipped(x, j) for x in {lo, i, hi}):
         return "clipped head", float("nan")
+    # 5% of the width moves FLAT_STEPS grid steps
     slope = (nt.height_v(hi, j) - nt.height_v(lo, j)) / (ws[hi] - ws[lo])
     if abs(slope) * WIDTH_LIMIT_PCT / 100.0 * ws[i] >= FLAT_STEPS * grid_h(1, nt.units.vdd):
         return "checkable", slope
@@ -733,9 +694,8 @@ def width_finding(where: str, w_table: float, w_direct: float, note: str = "") -
 
 
 def tail_finding(where: str, u_last: Unity, u_twice: Unity) -> Finding:
-    """F8: the check's own failing height at twice the last width within max(5%, 20 mV) of the
-    one at the last width: the axis ends on the settled tail. Without a crossing at either width
-    the tail is not there: the finding fails."""
+    """The check's own height at twice the last width against the last, within height_limit;
+    without a crossing at either the finding fails."""
     if not (u_last.found and u_twice.found):
         miss = u_last if not u_last.found else u_twice
         return Finding(WIDTH, where, u_twice.height, u_last.height, math.inf,
@@ -747,21 +707,24 @@ def tail_finding(where: str, u_last: Unity, u_twice: Unity) -> Finding:
 
 
 def _precheck_work(nt: NoiseTable) -> Callable[[TableRuns], list[Finding]]:
-    """The F8 pre-check on value of one table (check_immunity_width)."""
+    """The pre-check on value of one table."""
     def work(runs: TableRuns) -> list[Finding]:
         u, ws, cs = nt.units, nt.widths_s, nt.loads_f
         ax_w, ax_l = nt.table.axes
         n_w, n_l = len(ax_w), len(ax_l)
         out = []
+        # last width, heaviest and lightest loads
         last = {}
         for j in (n_l - 1, 0):
             last[j] = unity_point(runs.curve(ws[-1], cs[j]))
             out.append(height_finding(
                 WIDTH, f"{nt.where(ax_w[-1], ax_l[j])} last width (F8 pre-check on value)",
                 nt.height_v(n_w - 1, j), last[j], nt.clipped(n_w - 1, j), u.vdd, "the entry"))
+        # twice the last width
         twice = unity_point(runs.curve(2 * ws[-1], cs[-1]))
         out.append(tail_finding(f"{nt.where(2 * ax_w[-1], ax_l[-1])} twice the last width (F8 "
                                 f"pre-check on value)", last[n_l - 1], twice))
+        # first width, lightest load
         first = unity_point(runs.curve(ws[0], cs[0]))
         out.append(height_finding(
             WIDTH, f"{nt.where(ax_w[0], ax_l[0])} first width (F8 pre-check on value)",
@@ -771,16 +734,14 @@ def _precheck_work(nt: NoiseTable) -> Callable[[TableRuns], list[Finding]]:
 
 
 def narrowest_failing(fails: Callable[[float], bool], w: float) -> tuple[float, str]:
-    """The narrowest width that fails at the point's height, by geometric bisection: from
-    [0.95 w, 1.05 w] where its narrow end passes and its wide end fails (one halving: the width is then
-    within 5% by the bracket's two runs, and the reported figure within 2.5% of the crossing), else
-    from [w/2, 0.95 w] or [1.05 w, 2 w] to the same ratio. Returns (the geometric middle of the
-    last bracket, a note); past w/2 or 2w the bracket's end and a note saying where the width
-    lies, and (math.nan, note) where nothing fails up to 2w."""
+    """(narrowest width failing at the point's height, note), the geometric middle of the last
+    bracket; w/2 where w/2 fails, math.nan where 2w passes."""
+    # near bracket
     lo, hi = w * (1 - NEAR), w * (1 + NEAR)
     ratio = ((1 + NEAR) / (1 - NEAR)) ** (1.0 / 2 ** NEAR_HALVINGS)
     f_lo, f_hi = fails(lo), fails(hi)
     note = ""
+    # widened where its ends do not behave
     if f_lo:
         lo, hi = w / WIDE, lo
         if fails(lo):
@@ -792,6 +753,7 @@ def narrowest_failing(fails: Callable[[float], bool], w: float) -> tuple[float, 
         if not fails(hi):
             return math.nan, "no failure at the height up to 2w"
         note = "the wide end 1.05 w passes: bracket widened to 2w"
+    # geometric bisection
     halvings = 0
     while hi / lo > ratio * (1 + 1e-9):
         if halvings >= MAX_WIDE_HALVINGS:
@@ -807,8 +769,7 @@ def narrowest_failing(fails: Callable[[float], bool], w: float) -> tuple[float, 
 
 
 def width_plan(nt: NoiseTable) -> tuple[list[tuple[int, int, str]], list[Finding]]:
-    """The checkable points of width_points and the points named as not checkable (clipped head
-    or flat tail), each a finding that says so."""
+    """(checkable points, findings naming the others as not checkable)."""
     ax_w, ax_l = nt.table.axes
     todo, named = [], []
     for i, j in width_points(len(ax_w), len(ax_l)):
@@ -832,11 +793,11 @@ def _width_work(nt: NoiseTable, todo: list[tuple[int, int, str]]):
         out = []
         for i, j, where in todo:
             w, c, h = nt.widths_s[i], nt.loads_f[j], nt.height_v(i, j)
+            # narrowest failing width
             w2, note = narrowest_failing(lambda x: fails_at(runs.curve(x, c), h)[0], w)
             if math.isnan(w2) or w2 > w * (1 + NEAR):
-                # the cell does not fail at the entry's height at 1.05 w: where the check's own
-                # search finds no unity-gain point at w itself, the entry (a largest slope's
-                # height, R9) claims no failure there, so it cannot be optimistic: one-sided
+                # No failure by 1.05 w and no unity-gain point at w: the entry claims no
+                # failure there, so it cannot be optimistic.
                 un = unity_point(runs.curve(w, c))
                 if not un.found:
                     out.append(Finding(WIDTH, where, w / u.time_s, w / u.time_s, 0.0,
@@ -844,6 +805,7 @@ def _width_work(nt: NoiseTable, todo: list[tuple[int, int, str]]):
                                        un.why_none() + " at this grid point: the cell fails at no "
                                        "height here, so the entry cannot be optimistic"))
                     continue
+            # nothing fails up to 2w
             if math.isnan(w2):
                 w2, note = w * WIDE, (f"{note}: the narrowest failing width lies beyond (the "
                                       f"check's own height at w is {un.height:.4f} V)")
@@ -854,26 +816,10 @@ def _width_work(nt: NoiseTable, todo: list[tuple[int, int, str]]):
 
 def check_immunity_width(lib_path: Path, kit: Kit, corner: Corner, runner: Runner,
                          classes_path: Path) -> list[Finding]:
-    """Width axis (architecture, Own checks; design review F3, F8, R4, R11).
-
-    First, per table, the F8 pre-check on value, before any long run: the check's own failing
-    height at the Liberty's last width (read in the Liberty's own time unit) against the table's
-    last-width heights at its heaviest and lightest loads, within max(5%, 20 mV) (one-sided
-    where the entry is written as vdd or the check finds no crossing); the check's own height at
-    twice that width within the same limit of it (the axis ends on the settled tail); and the
-    check's own height at the first width against the table's first-width height at the lightest
-    load. The last width alone cannot catch a width axis 1000 times too large (ps written where
-    ns is meant): both ends then sit on the settled tail; the first width then lies 1000 times
-    too wide and the table's narrow-pulse height is optimistic there, so the axis fails on
-    value. Any miss ends the check there.
-
-    Then, at the checkable points of width_points, a geometric bisection on width at the
-    tabulated height for the narrowest width that fails there (narrowest_failing, fails_at);
-    |w' - w| within 5% of w. Clipped-head and flat-tail points are named as not checkable; a
-    point that does not fail at its height at 1.05 w and where the check's own search at w finds
-    no unity-gain point within the rails is one-sided and passes (the entry claims no failure
-    there, R4, R9). One ngspice session per table and phase, tables in
-    parallel on the runner's workers."""
+    """immunity-width: the pre-check on value of every table, and only where it passes, the
+    narrowest failing width at each checkable point against the axis; one ngspice session per
+    table and phase."""
+    # pre-check on value
     bare: list[str] = []
     units, tables = read_noise_tables(lib_path, corner, classes_path, bare)
     pre = parallel(runner, [(_session_job, (kit, corner, runner, nt, "F8 pre-check",
@@ -881,11 +827,12 @@ def check_immunity_width(lib_path: Path, kit: Kit, corner: Corner, runner: Runne
     pre = bare_findings(WIDTH, bare) + [f for part in pre for f in part]
     if not all(f.ok for f in pre):
         return pre
+    # width searches
     jobs, named = [], []
     for nt in tables:
         todo, nc = width_plan(nt)
         if not todo:
-            # a table whose width axis no point can test is a check that cannot run
+            # no checkable point: cannot run
             raise CheckError(f"{nt.arc.name}: no checkable point among {len(nc)} grid points")
         named += nc
         jobs.append((_session_job, (kit, corner, runner, nt, "width", _width_work(nt, todo))))

@@ -1,64 +1,6 @@
-"""Noise immunity tables (requirement 4; architecture, Noise immunity; design review R8, R9, R11,
-R13; Shepard and Narayanan, §2.3 and §3.2.2).
-
-Per pin (design review F1): the triangle is on the related pin alone, the other inputs quiet at
-the preconditioned levels of topology.py (Shepard and Narayanan, §3.2.2). The pulse is a
-symmetric PWL triangle from the quiet rail: height h is its departure from the rail, width w its
-width at half height, so its base lasts 2w. `noise_immunity_low` is the VL case (input quiet
-low, pulse rising), `noise_immunity_high` the VH case (quiet high, pulse falling).
-
-Criterion (R8): P(h) is the output's peak departure from its quiet rail (towards the other rail)
-for the triangle of height h at (w, load), the pulse transfer characteristic of the paper's
-Figure 7. The failing height is its first unity-gain point: the smallest h at which dP/dh
-reaches 1, dP/dh taken as the central difference (P(h + DELTA/2) - P(h - DELTA/2)) / DELTA of
-two transients, DELTA = DELTA_V. The paper's noise tolerance is the DC noise margins
-(unity-gain points of the transfer curve) generalised to pulses; above it the stage amplifies
-the noise. The written entry is the lowest height on the grid k * vdd / 1024 at which the slope
-was seen to reach 1, the height just below it having a slope below 1.
-
-"Fails at h" means that a crossing exists at or below h; it is never read from the slope at one
-height (R11). An entry's search:
-- Neighbours' bracket (R13): the known entries give, by monotony (the failing height falls with
-  width and rises with load), a height with no crossing beneath it (lo) and one at or above a
-  crossing (hi); they also give a guess of the crossing (guess()). Probes of the slope close the
-  bracket to one grid step, the first at the guess; the ends the result leans on are measured:
-  the slope below 1 at the lower and at least 1 at the upper (checked, not assumed). An end on
-  the wrong side sends the entry to the sweep.
-- Otherwise a sweep from 0: P at every SWEEP_STEP of the grid (vdd/16), rising, until a secant
-  reaches 1 (between two heights whose secant is at least 1 the slope reaches 1, by the mean
-  value theorem). A secant that is a local maximum of at least BAND_FLOOR below that interval
-  may hide a band of slope >= 1 narrower than two sweep steps: the intervals around it are swept
-  again every FINE_STEP (vdd/128). The first interval whose secant reaches 1 then gives the
-  bracket: its upper end, or the point of largest slope inside it, where the slope reaches 1;
-  its lower end, stepped down while the slope there is at least 1.
-- Probes (design review R8's bisection to vdd/1024): each placed by false position between the
-  bracket's measured ends, a plain halving wherever two probes have not halved the bracket, at
-  most MAX_PROBES; each probe is two transients.
-- No crossing within the rails (R9): where no secant and no probed slope reaches 1, the entry is
-  the height of the largest slope: vdd where the slope rises to the end, else the maximum found
-  by a golden-section search over the three intervals around the largest secant. Such entries
-  are listed as "no unity-gain point within the rails" and are one-sided in every check (R4).
-  Beside the fold (R9 as revised: a largest slope from FOLD_NEAR to 1) the entry is the lowest
-  height of its run of slope within FOLD_EPS of the largest (`_plateau_start`): where the slope
-  has a plateau near 1, the first crossing on the fold's other side lies at the plateau's start,
-  so the two meet and the table has no jump at such a fold, which no refinement would close.
-
-Each load column first runs h = 0 alone, which must keep the output within 1% of vdd of its rail,
-else the column's entries fail (F5). A run counts only where the output has come back from its
-extreme by a quarter of its peak departure (or sits within 1% of vdd of its rail) at the end of
-its window; otherwise it runs again with windows four, sixteen and sixty-four times as long
-(counted).
-
-The runs of a table go through one ngspice session (pipe.py), the models loaded once.
-
-Width axis (F10, R12): a doubling sequence from the cell's smallest NLDM slew, ended where
-successive failing heights of every load column are equal on the grid; the last width's heights
-are compared with the unity-gain input of the same pin and state on the `.dc` curve of margins.py,
-taken with the same DELTA_V, within the sum of the stated resolutions. Between grid points the axes
-gain points where the bilinear interpolant misses half the bound (2.5% or 10 mV) at interval
-centres, until no centre misses it, at most MAX_PASSES passes (a count); a table whose passes
-end on the count has not converged, and its build names it and fails.
-"""
+# ------------------------------------------------------------------------------------------
+# immunity.py  Noise immunity tables on the unity-gain criterion
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import math
@@ -77,43 +19,49 @@ from .pipe import Session, Tran, TranFailed
 from .table import Table
 
 GROUPS = {"VL": "noise_immunity_low", "VH": "noise_immunity_high"}
+
+# height grid and slope
 STEPS = 1024                 # height grid k * vdd / 1024
 ABOVE = STEPS + 1            # "no crossing at or below vdd" as the upper end of a bracket
 DELTA_V = bench.SLOPE_DELTA_V  # the slope's central difference (stated in the Liberty comment)
+
+# sweep and probes
 SWEEP_STEP = 64              # the sweep from 0: every vdd/16
 FINE_STEP = 8                # the band sweep: every vdd/128
 BAND_FLOOR = 0.5             # a secant local maximum at or above this is swept again finer
 MAX_PROBES = 30              # a bracket of 1024 grid steps at least halves every three probes
 MAX_PEAK_PROBES = 14         # golden-section probes for the largest slope
 MAX_STEP_DOWN = 8            # FINE_STEP steps down from a lower end whose slope is >= 1
+
+# beside the fold
 FOLD_NEAR = 0.9              # no crossing, largest slope at or above this: beside a fold
-FOLD_EPS = 0.005             # such an entry: the lowest height of its run of slope >= largest - this
+FOLD_EPS = 0.005             # written: the lowest height of its run of slope >= largest - this
 PLATEAU_STEP = 32            # that run is stepped down every vdd/32, then bisected to a grid step
+
+# width axis and runs
 WIDTH_DOUBLINGS = 28         # widths w0 * 2**i, i < 28 (0.01 ns to 1.34 ms for these cells)
 QUIET_TOL = 0.01             # h = 0: the output within 1% of vdd of its rail
 END_BACK = 0.25              # a run must end with the output back from its extreme by a quarter
 WINDOW_MULTS = (1, 4, 16, 64)
+
+# centre checks
 HALF_BOUND_PCT = 2.5
 HALF_BOUND_V = 0.010
 BOUND_PCT = 5.0
 BOUND_V = 0.020
 MAX_PASSES = 16
+
+# run window
 PRE_S = 50e-12
-# Window after the triangle's base: a base plus a share growing with the load. The peak has been
-# passed once the output turns back (a single pulse drives the output one way, then the quiet
-# input pulls it back), so the window only has to see it turn; a run whose output has not come
-# back by END_BACK of its peak departure runs again with a window four times as long (counted).
-# A transient costs about 0.1 ms of ngspice a time point, and at narrow widths (tmax at its 1 ps
-# floor) the window made most of them: 0.02 ns + 0.2 ns x load gave the same entries as
-# 0.1 ns + 0.5 ns x load on 18 points of inv_8 A VL and of a21oi_1 A1 VH at ss_125C_1v60, in half
-# the ngspice time on inv_8 (a probe run while this was written).
+# Window after the base: 0.02 ns plus 0.2 ns times the load's share of the largest. At narrow
+# widths (tmax at its 1 ps floor) the window makes most of a run's time points, so it only has
+# to see the output turn; a run not back by END_BACK runs again four times as long (counted).
 SETTLE_BASE_S = 0.02e-9
 SETTLE_SPAN_S = 0.2e-9
 
 
 class SearchError(ValueError):
-    """A search that cannot give an entry: a failed run, an output that never came back, a
-    bracket that cannot be found within its counted steps."""
+    """No entry: a failed run, an output that never came back, or no bracket within the count."""
 
 
 @dataclass
@@ -134,9 +82,8 @@ class Case:
 
 @dataclass
 class Search:
-    """One entry's result on the k grid. A crossing: no crossing at or below k_lo, the slope
-    at k_hi at least 1, k_hi - k_lo = 1, written k_hi. No crossing within the rails (clipped):
-    k_lo = STEPS, k_hi = ABOVE, written k_w, the largest slope's height."""
+    """One entry on the k grid. A crossing: none at or below k_lo, slope >= 1 at k_hi = k_lo + 1,
+    written k_hi. None within the rails (clipped): k_lo = STEPS, k_hi = ABOVE, written k_w."""
     k_lo: int
     k_hi: int
     runs: int                        # transients, window retries included
@@ -156,7 +103,7 @@ class Search:
 
 
 def cases(cell: CellInfo, pin: str, vdd: float) -> list[Case]:
-    """The VL and VH cases of a pin, with topology.py's preconditioned levels."""
+    """The VL and VH cases of a pin at the preconditioned levels."""
     out = cell.outputs[0]
     topo = topology.derive(cell.netlist, cell.function[out], cell.inputs, out)
     f = parse_function(cell.function[out])
@@ -171,8 +118,8 @@ def cases(cell: CellInfo, pin: str, vdd: float) -> list[Case]:
 
 
 def threshold(ctx: Context, case: Case) -> tuple[str, str, float]:
-    """(extreme measure, failing comparison, threshold volts) for the output's quiet level: the
-    header's output threshold (used by the propagated-noise tables of design review S1)."""
+    """(extreme measure, failing comparison, threshold volts) from the header's output
+    threshold for the output's quiet level."""
     if case.quiet_out > 0.5 * ctx.vdd:
         return "min", "<", ctx.level("output_threshold_pct_fall")
     return "max", ">", ctx.level("output_threshold_pct_rise")
@@ -220,12 +167,11 @@ class _BracketBroken(ValueError):
 def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
          dsdk: float | None = None, end_known: bool = False, step: int = SWEEP_STEP,
          exact_max: bool = False, pts: list[int] | None = None) -> Search:
-    """The entry's search from the neighbours' bracket [lo, hi] and a guess of the crossing (and
-    of the slope's change per grid step there) from the known entries around it (module
-    docstring). end_known: a known entry at a wider pulse on a lighter load has no unity-gain
-    point within the rails, so by monotony none is here either; the entry is vdd once its own
-    slope at vdd is below 1."""
+    """One entry: the neighbours' bracket [lo, hi] from `guess` (and `dsdk`, the slope's change
+    per grid step), else the sweep from 0. end_known: an entry at a wider pulse on a lighter load
+    has no unity-gain point, so this one is vdd once its slope at vdd is below FOLD_NEAR."""
     notes, contradicted = [], 0
+    # monotony shortcut
     if end_known:
         s_end = curve.slope(STEPS)
         if s_end < FOLD_NEAR:
@@ -238,6 +184,7 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
                      f"is {s_end:.4g} at vdd ({'past 1' if s_end >= 1.0 else 'beside the fold'}): "
                      "swept from 0")
     elif hi <= STEPS and 0 <= lo < hi:
+        # neighbours' bracket
         try:
             return _guided(curve, lo, hi, guess, {}, notes + ["bracket from the neighbours"],
                            dsdk=dsdk)
@@ -245,6 +192,7 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
             contradicted = 1
             notes.append(f"the neighbours' bracket [{lo}, {hi}] did not hold here ({exc}): "
                          f"swept from 0")
+    # sweep from 0
     s = _sweep(curve, notes, step, exact_max, pts)
     s.contradicted = contradicted
     return s
@@ -252,25 +200,21 @@ def find(curve: Curve, lo: int = 0, hi: int = ABOVE, guess: int | None = None,
 
 def _guided(curve: Curve, lo: int, hi: int, guess: int | None, meas: dict[int, float],
             notes: list[str], swept: bool = False, dsdk: float | None = None) -> Search:
-    """The bracket [lo, hi] closed to one grid step by probes of the slope (R8: bisection to
-    vdd/1024, each probe two transients). The first probe is the guess; each later one is placed
-    by linear interpolation of the slope between the bracket's measured ends (false position),
-    or through the last two probes where an end is not measured yet; where two probes have not
-    halved the bracket, the next one halves it, so it closes within MAX_PROBES probes. The ends
-    the result leans on are measured at the close: the slope below 1 at lo (lo = 0 has no
-    height beneath it) and at least 1 at hi; an end on the wrong side raises _BracketBroken."""
+    """Close [lo, hi] to one grid step by probes of the slope, the first at `guess`. The ends
+    are measured at the close (lo only above 0); one on the wrong side raises _BracketBroken."""
     probes, widths, last = 0, [hi - lo], []
     m = guess if guess is not None else (lo + hi) // 2
     while hi - lo > 1:
         if probes >= MAX_PROBES:
             raise SearchError(f"the search left [{lo}, {hi}] after {probes} probes")
+        # probe inside the bracket
         m = min(max(m, lo + 1), hi if hi not in meas else hi - 1)
         if m not in meas:
             meas[m] = curve.slope(m)
             probes += 1
         s = meas[m]
         if m == hi and s < 1.0:
-            # a probe on the neighbours' upper end found the slope below 1 there
+            # upper end below 1
             raise _BracketBroken(f"slope {s:.4g} at the upper end {hi}")
         if s >= 1.0:
             hi = m
@@ -280,6 +224,7 @@ def _guided(curve: Curve, lo: int, hi: int, guess: int | None, meas: dict[int, f
         widths.append(hi - lo)
         if hi - lo <= 1:
             break
+        # next probe: halving, false position, secant of the last two
         if len(widths) >= 3 and widths[-1] > widths[-3] / 2:
             m = (lo + hi) // 2
         elif lo in meas and hi in meas and meas[hi] > meas[lo]:
@@ -288,12 +233,13 @@ def _guided(curve: Curve, lo: int, hi: int, guess: int | None, meas: dict[int, f
             k1, k2 = last[-2], last[-1]
             m = round(k2 + (1.0 - meas[k2]) * (k2 - k1) / (meas[k2] - meas[k1]))
         elif dsdk and dsdk > 0:
-            # one probe: step by the neighbours' slope change per grid step
+            # one probe: the neighbours' step
             m = round(last[-1] + (1.0 - s) / dsdk)
             if m == last[-1]:
                 m = hi - 1 if s >= 1.0 else lo + 1
         else:
             m = hi - 1 if s >= 1.0 else lo + 1
+    # measured ends
     if hi not in meas:
         meas[hi] = curve.slope(hi)
         probes += 1
@@ -314,8 +260,8 @@ def _secants(curve: Curve, pts: list[int]) -> list[float]:
 
 
 def _band_maxima(sec: list[float], upto: int, pts: list[int]) -> list[int]:
-    """Intervals below `upto` whose secant is a local maximum of at least BAND_FLOOR and which
-    are wider than FINE_STEP: a band of slope >= 1 may hide inside (R11)."""
+    """Intervals below `upto`, wider than FINE_STEP, whose secant is a local maximum of at
+    least BAND_FLOOR: a band of slope >= 1 may hide inside."""
     out = []
     for j in range(min(upto, len(sec))):
         left = sec[j - 1] if j > 0 else -math.inf
@@ -332,18 +278,17 @@ def _first_at_least_one(sec: list[float]) -> int | None:
 
 def _sweep(curve: Curve, notes: list[str], step: int = SWEEP_STEP,
            exact_max: bool = False, heights: list[int] | None = None) -> Search:
-    """The sweep from 0 every `step` grid steps (vdd/16; the propagated tables' columns sweep
-    every vdd/32, architecture, Propagated noise), or over the given grid heights (a propagated
-    table's height axis, for the columns its refinement adds: their runs there are table
-    entries); the band rule and the bisection as ever. exact_max: where no crossing exists, the
-    largest slope's height is always searched (golden sections), never an interval's middle:
-    the propagated continuation starts there (design review R9)."""
+    """The sweep from 0 every `step` grid steps, or over `heights` (a propagated table's height
+    axis), then the band rule and the bisection. exact_max: with no crossing, the largest
+    slope's height is always found by golden sections, never an interval's middle."""
+    # sweep heights
     if heights is not None:
         ks = sorted(set(heights) - {0})
         if not ks or ks[0] <= 0 or ks[-1] != STEPS:
             raise SearchError(f"sweep heights {ks[:3]}.. do not rise from above 0 to vdd")
     else:
         ks = list(range(step, STEPS + 1, step))
+    # to the first secant >= 1
     pts = [0]
     J = None
     for k in ks:
@@ -353,8 +298,7 @@ def _sweep(curve: Curve, notes: list[str], step: int = SWEEP_STEP,
             break
     sec = _secants(curve, pts)
     upto = J if J is not None else len(sec)
-    # a secant local maximum below the first crossing interval is swept again finer; where the
-    # sweep reached vdd without a crossing, a secant rising to the last interval is no band
+    # band rule; a secant rising to vdd is no band
     bands = _band_maxima(sec, upto, pts)
     if J is None and len(sec) > 1 and sec[-1] > sec[-2]:
         bands = [j for j in bands if j != len(sec) - 1]
@@ -368,13 +312,15 @@ def _sweep(curve: Curve, notes: list[str], step: int = SWEEP_STEP,
         pts = sorted(fine)
         sec = _secants(curve, pts)
         J = _first_at_least_one(sec)
+    # bracket, or no crossing
     if J is not None:
         return _crossing(curve, pts[J], pts[J + 1], notes)
     return _no_crossing(curve, pts, sec, notes, exact_max)
 
 
 def _crossing(curve: Curve, a: int, b: int, notes: list[str]) -> Search:
-    """The first interval [a, b] whose secant reaches 1: the bracket for the bisection."""
+    """The bracket from the first interval [a, b] whose secant reaches 1."""
+    # upper end
     if curve.slope(b) >= 1.0:
         hi = b
     else:
@@ -384,6 +330,7 @@ def _crossing(curve: Curve, a: int, b: int, notes: list[str]) -> Search:
                               f"does (largest {s:.4g} at {k})")
         hi = k
         notes.append(f"slope reaches 1 inside [{a}, {b}] only")
+    # lower end, stepped down
     lo, n = a, 0
     while lo > 0 and curve.slope(lo) >= 1.0:
         if n >= MAX_STEP_DOWN:
@@ -391,7 +338,7 @@ def _crossing(curve: Curve, a: int, b: int, notes: list[str]) -> Search:
         hi, lo, n = lo, max(lo - FINE_STEP, 0), n + 1
     if n:
         notes.append(f"lower end stepped down {n} x vdd/128: slope >= 1 at the swept point")
-    # the slopes at both ends are already measured (the curve keeps its runs)
+    # end slopes, from the memo
     meas = {hi: curve.slope(hi)}
     if lo > 0:
         meas[lo] = curve.slope(lo)
@@ -409,6 +356,7 @@ def _largest_slope(curve: Curve, a: int, b: int, stop_at_one: bool) -> tuple[int
             seen[k] = curve.slope(k)
         return seen[k]
 
+    # golden sections
     lo, hi = a, b
     c = round(hi - gr * (hi - lo))
     d = round(lo + gr * (hi - lo))
@@ -431,6 +379,7 @@ def _largest_slope(curve: Curve, a: int, b: int, stop_at_one: bool) -> tuple[int
         if hi - lo > 3:
             raise SearchError(f"largest slope not found within {MAX_PEAK_PROBES} probes "
                               f"([{lo}, {hi}] left)")
+    # every point of the last few
     if not (stop_at_one and seen and max(seen.values()) >= 1.0):
         for k in range(max(lo, 1), hi + 1):
             s(k)
@@ -445,21 +394,23 @@ def _largest_slope(curve: Curve, a: int, b: int, stop_at_one: bool) -> tuple[int
 
 def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str],
                  exact_max: bool = False) -> Search:
-    """No secant reaches 1 (R9): the height of the largest slope among the slope's interior
-    maxima and vdd; vdd where the slope rises to the end. The lower end h = 0 is never the
-    entry: a slope that is largest at h = 0 and falls from there (the pulse never moves the stage
-    towards gain) is written as vdd like one that rises to the end, since a height near 0 would
-    say that every glitch fails."""
+    """No secant reaches 1: the height of the largest slope among its interior maxima and vdd.
+    A slope largest at h = 0 and falling is written as vdd: a height near 0 would say that every
+    glitch fails."""
+    # interior maxima and the end
     n = len(sec)
     cands = [j for j in range(1, n - 1) if sec[j] > sec[j - 1] and sec[j] >= sec[j + 1]]
     if n >= 2 and sec[-1] > sec[-2]:
         cands.append(n - 1)
+    # falls from h = 0
     if not cands:
         notes.append("no unity-gain point within the rails: the slope falls from h = 0 "
                      f"(largest secant {max(sec):.4f} in the first interval): vdd")
         return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes)
+    # largest maximum
     m = max(cands, key=lambda j: (sec[j], -j))
     if m == n - 1:
+        # rises to vdd
         s_end = curve.slope(STEPS)
         if s_end >= 1.0:
             return _crossing(curve, pts[-2], STEPS, notes + ["slope reaches 1 at vdd"])
@@ -474,15 +425,17 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
         return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=STEPS, swept=True, notes=notes,
                       s_hi=s_end)
     if sec[m] < BAND_FLOOR and not exact_max:
-        # far from a fold: the largest slope's height to the sweep's resolution
+        # far from a fold: interval's middle
         k = (pts[m] + pts[m + 1]) // 2
         notes.append(f"no unity-gain point within the rails: largest secant {sec[m]:.4f}, "
                      f"its interval's middle {k * curve.vdd / STEPS:.4f} V")
         return Search(STEPS, ABOVE, curve.runs, clipped=True, k_w=k, swept=True, notes=notes)
+    # largest slope around the largest secant
     a, b = pts[max(m - 1, 0)], pts[min(m + 2, len(pts) - 1)]
     k, s = _largest_slope(curve, max(a, 1), b, stop_at_one=True)
     if s >= 1.0:
         return _crossing(curve, a, k, notes + [f"the largest slope reaches 1 near {k}"])
+    # beside the fold
     if s >= FOLD_NEAR and not exact_max:
         k0 = k
         k = _plateau_start(curve, k, s)
@@ -498,14 +451,9 @@ def _no_crossing(curve: Curve, pts: list[int], sec: list[float], notes: list[str
 
 
 def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
-    """Beside a fold (R9 as revised): the lowest grid height of the run of slope at least
-    s_top - FOLD_EPS that holds down from k_top, the largest slope's height. Stepped down every
-    vdd/32 while the slope holds, then bisected to one grid step (at most STEPS / PLATEAU_STEP
-    steps and 5 bisections). Where the slope of a plateau stays within FOLD_EPS of 1 over a
-    stretch of heights, the first crossing on the fold's other side lies at the plateau's start,
-    not at its largest slope: so the entry meets it (to FOLD_EPS over the slope's rise), and any
-    difference lies below it (pessimistic). Written below vdd, such an entry reads as any other
-    height, and the centre checks and the own checks judge its cells two-sided."""
+    """Beside a fold: the lowest grid height of the run of slope >= s_top - FOLD_EPS that holds
+    down from k_top, the largest slope's height."""
+    # step down every vdd/32
     t = s_top - FOLD_EPS
     hi, lo = k_top, 0
     for _ in range(STEPS // PLATEAU_STEP):
@@ -516,6 +464,7 @@ def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
             lo = k
             break
         hi = k
+    # bisect to one grid step
     while hi - lo > 1:
         m = (lo + hi) // 2
         if curve.slope(m) >= t:
@@ -527,8 +476,8 @@ def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
 
 # -- runs --------------------------------------------------------------------------------------
 def window(ctx: Context, w_lib: float, load_lib: float, load_last: float, mult: float):
-    """(t0, tp, t2, tstop, tmax) of one run: tmax from the pulse edge (F12), never below 1 ps, and
-    a settling allowance after the base that grows with the load."""
+    """(t0, tp, t2, tstop, tmax) of one run: tmax from the pulse edge, and a settling
+    allowance after the base that grows with the load."""
     w = ctx.t_si(w_lib)
     t0 = PRE_S
     t2 = t0 + 2 * w
@@ -542,11 +491,8 @@ def departure(case: Case, ext: float) -> float:
 
 
 def vertex(ts: tuple[float, float, float], ys: tuple[float, float, float]) -> float | None:
-    """The extreme of the parabola through three samples (t ascending) around a sampled extreme:
-    the time step samples the output's peak, and a slope from two runs 4 mV apart needs the peak
-    itself, not the nearest sample (a sampled peak moved failing heights by a few mV between
-    neighbouring widths). None where the samples do not bracket an extreme (the sample at the
-    end of the window, or three points on a line)."""
+    """Extreme of the parabola through three samples (t rising) around a sampled extreme, None
+    where they bracket none. A slope from runs 4 mV apart needs the peak, not the nearest sample."""
     (t0, t1, t2), (y0, y1, y2) = ts, ys
     if not (t0 < t1 < t2):
         return None
@@ -555,7 +501,7 @@ def vertex(ts: tuple[float, float, float], ys: tuple[float, float, float]) -> fl
     a = (d2 - d1) / (t2 - t0)
     if a == 0.0 or d1 * d2 > 0:
         return None
-    # y = y1 + b (t - t1) + a (t - t1)^2 with b the slope at t1 of the parabola
+    # y = y1 + b (t - t1) + a (t - t1)^2
     b = d1 + a * (t1 - t0)
     tv = t1 - b / (2 * a)
     if not (t0 <= tv <= t2):
@@ -568,20 +514,19 @@ DEP_FLOOR = 1e-4             # of vdd: a departure below has no half level the r
 
 def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load_last: float,
          mult: float, width: bool = False) -> Tran:
-    """One run of the triangle. With `width` (the propagated tables' runs) it also reads the
-    output's width at half its peak: the half level is the quiet rail moved by half the sampled
-    extreme's departure; ta is the first crossing of it away from the rail and tb the last one
-    back, each linearly interpolated between the samples around it (indices clamped inside the
-    run; width_of() rejects a clamped one)."""
+    """One run of the triangle; with `width` (propagated tables) also the output's width at half
+    its peak, its crossings' indices clamped inside the run (width_of rejects a clamped one)."""
     t0, tp, t2, tstop, tmax = window(ctx, w_lib, load_lib, load_last, mult)
     vp = case.quiet_in + (h if case.sign == "+" else -h)
     out = node(case.output)
     ext = "vecmin" if case.quiet_out > 0 else "vecmax"
-    # the samples on either side of the extreme, for its parabola (vertex()), by their index
+    # extreme's neighbours, by index
     ix = f"vecmax((v({out}) eq ext) * vector(length(time)))"
+    # load and pulse
     alters = (f"alter cload = {ctx.c_si(load_lib):.9e}",
               f"alter @v_{case.pin.lower()}[pwl] = [ 0 {case.quiet_in:.9g} {t0:.9e} "
               f"{case.quiet_in:.9g} {tp:.9e} {vp:.9e} {t2:.9e} {case.quiet_in:.9g} ]")
+    # values read back
     values = (("ext", f"{ext}(v({out}))"), ("vend", f"v({out})[length(time)-1]"),
               ("ix", ix), ("ia", "ix - 1 + (ix eq 0)"),
               ("ib", "ix + 1 - (ix eq (length(time) - 1))"),
@@ -589,12 +534,13 @@ def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load
               ("ta", "time[ia]"), ("tx", "time[ix]"), ("tb", "time[ib]"))
     if not width:
         return Tran(alters, tstop, tmax, values)
-    # vectors are made by `let` before the printed values (a printed vector would spoil the
-    # print of the scalars); dd is the departure past the half level, positive inside the glitch
+    # Vectors are made by `let` before the print, which a printed vector would spoil; dd is the
+    # departure past the half level, positive inside the glitch.
     sgn = "-1" if case.quiet_out > 0 else "1"
     lets = (f"let ext = {ext}(v({out}))", f"let hv = ({case.quiet_out:.9g} + ext) / 2",
             f"let dd = {sgn} * (v({out}) - hv)", "let pos = dd gt 0",
             "let ii = vector(length(time))")
+    # half-level crossings
     cross = (("n", "length(time)"), ("j1", "vecmin(ii + (1 - pos) * n)"),
              ("j2", "vecmax(ii * pos)"),
              ("i1", "j1 - (j1 gt n - 1) * (j1 - n + 1) + (j1 lt 1) * (1 - j1)"),
@@ -608,10 +554,9 @@ def tran(ctx: Context, case: Case, h: float, w_lib: float, load_lib: float, load
 
 
 def width_of(ctx: Context, case: Case, p: float, v: dict[str, float]) -> float | None:
-    """The output's width at half its peak (seconds) from a width run's values; 0 where the
-    departure is under DEP_FLOOR of vdd; None where the output has not come back inside the half
-    level by the end of the window (a longer window is needed). A crossing clamped at an end of
-    the run, or crossings out of order, is a SearchError."""
+    """Output's width at half its peak (s): 0 under DEP_FLOOR of vdd, None where the output is
+    not back inside the half level (a longer window is needed); a clamped or out-of-order
+    crossing is a SearchError."""
     if p < DEP_FLOOR * ctx.vdd:
         return 0.0
     if v["dend"] >= 0.0:
@@ -623,9 +568,8 @@ def width_of(ctx: Context, case: Case, p: float, v: dict[str, float]) -> float |
 
 
 def peak_value(v: dict[str, float]) -> float:
-    """The output's extreme: the parabola's through the samples around the sampled extreme where
-    they bracket one, else the sampled extreme (also for values without those samples, as a
-    stand-in session of the tests gives)."""
+    """Output's extreme: the parabola's where the samples bracket one, else the sampled one
+    (also where a stand-in session gives no samples)."""
     if "ix" in v and v["ia"] < v["ix"] < v["ib"]:
         got = vertex((v["ta"], v["tx"], v["tb"]), (v["ya"], v["ext"], v["yb"]))
         if got is not None:
@@ -635,11 +579,9 @@ def peak_value(v: dict[str, float]) -> float:
 
 def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: float,
                  load_lib: float, load_last: float, width: bool = False) -> tuple:
-    """P(h) at (w, load) and the transients it took: the window grows (counted) until the output
-    has come back from its extreme by END_BACK of its peak departure, or sits within 1% of vdd
-    of its rail, at the end. With `width` (the propagated tables): (P, transients, W), P at
-    least 0 (a departure towards the other rail), the window also grown until the output is back
-    inside its half level."""
+    """(P, transients) at (w, load), the window grown (counted) until the output has come back;
+    with `width`, (P, transients, W), P at least 0."""
+    # window retries
     n = 0
     for mult in WINDOW_MULTS:
         try:
@@ -647,6 +589,7 @@ def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: fl
         except TranFailed as exc:
             raise SearchError(str(exc)) from exc
         n += 1
+        # back by END_BACK, or at the rail
         p = departure(case, peak_value(v))
         back = abs(v["vend"] - v["ext"])
         ended = back >= END_BACK * abs(p) or abs(v["vend"] - case.quiet_out) <= QUIET_TOL * ctx.vdd
@@ -669,8 +612,7 @@ def measure_peak(ctx: Context, session: Session, case: Case, h: float, w_lib: fl
 
 def quiet_check(ctx: Context, session: Session, case: Case, w_lib: float, load_lib: float,
                 load_last: float) -> float:
-    """The h = 0 run of a load column (F5): the output within 1% of vdd of its rail, at its
-    extreme and at the end. Returns P(0)."""
+    """P(0) of a load column; the output must stay within QUIET_TOL of vdd of its rail."""
     try:
         v = session.run(tran(ctx, case, 0.0, w_lib, load_lib, load_last, 1))
     except TranFailed as exc:
@@ -683,10 +625,10 @@ def quiet_check(ctx: Context, session: Session, case: Case, w_lib: float, load_l
 
 
 def circuit(ctx: Context, cell: CellInfo, case: Case) -> tuple[dict[str, str], dict[str, str]]:
-    """The session's circuit: the side inputs at their preconditioned levels as the sources'
-    own values, the related pin's source set by each run."""
+    """The session's globals and includes; the related pin's source is set by each run."""
     g = ctx.globals(cell, f"{cell.name} {case.group} of {case.pin} at {ctx.corner.name} "
                     f"(state {state_name(case.state) or '-'})", case.output)
+    # quiet sources at the preconditioned levels
     src = []
     for p in cell.inputs:
         v = case.quiet_in if p == case.pin else (ctx.vdd if case.state.get(p, 0) else 0.0)
@@ -721,26 +663,19 @@ class ImmunityTable:
 
 
 def height(ctx: Context, s: Search) -> float:
-    """The written value: the lowest grid height whose slope reached 1; for no crossing within
-    the rails, the height of the largest slope (vdd where it rises to the end)."""
+    """The written height in volts."""
     return s.k * ctx.vdd / STEPS
 
 
 def far_from_fold(s: Search) -> bool:
-    """An entry with no unity-gain point within the rails that a deeper one may lean on (the
-    monotony shortcut of `find`, written as vdd): its largest slope below FOLD_NEAR (measured,
-    or known below 0.5 from the sweep's secants, or falling from h = 0). An entry whose largest
-    slope is FOLD_NEAR or more lies beside the fold and is written where the first crossing on
-    the fold's other side meets it (`_plateau_start`); an entry beyond it written as vdd by the
-    shortcut would put a jump of up to vdd minus that height into the table at the front,
-    which no refinement closes (a21oi_1 A2 noise_immunity_low at ss_125C_1v60: 16 passes)."""
+    """An entry with no unity-gain point and a largest slope below FOLD_NEAR, on which the
+    monotony shortcut of `find` may lean. Leaning on one beside the fold would put a jump into
+    the table that no refinement closes."""
     return s.clipped and (s.s_hi is None or s.s_hi < FOLD_NEAR)
 
 
 def bracket(known: dict[tuple[float, float], Search], w: float, load: float) -> tuple[int, int]:
-    """The bracket the known points give by monotony: a height with no crossing beneath it at a
-    wider pulse on a lighter load has none here; a crossing at a narrower pulse on a heavier
-    load lies at or above one here."""
+    """(lo, hi) the known entries give by monotony."""
     lo, hi = 0, ABOVE
     for (w2, l2), s in known.items():
         if w2 >= w and l2 <= load:
@@ -753,10 +688,7 @@ def bracket(known: dict[tuple[float, float], Search], w: float, load: float) -> 
 
 
 def guess(known: dict[tuple[float, float], Search], w: float, load: float) -> int | None:
-    """Where the crossing is expected, from the known entries with a crossing: bilinear inside a
-    known cell; else from the narrower width at this load, the lighter load at this width and
-    their corner (kA + kB - kC); else linear in log width from the two narrower widths at this
-    load; else the lighter load's. Only places the first probe: the search measures the rest."""
+    """The first probe's k from the known crossings, or None; the search measures the rest."""
     pts = {p: s.k_hi for p, s in known.items() if not s.clipped}
     if not pts:
         return None
@@ -766,6 +698,7 @@ def guess(known: dict[tuple[float, float], Search], w: float, load: float) -> in
     w2 = min((x for x in ws if x >= w), default=None)
     l1 = max((x for x in ls if x <= load), default=None)
     l2 = min((x for x in ls if x >= load), default=None)
+    # bilinear in a known cell
     if None not in (w1, w2, l1, l2):
         c = [(w1, l1), (w2, l1), (w1, l2), (w2, l2)]
         if all(p in pts for p in c):
@@ -774,24 +707,26 @@ def guess(known: dict[tuple[float, float], Search], w: float, load: float) -> in
             k = ((1 - fw) * (1 - fl) * pts[c[0]] + fw * (1 - fl) * pts[c[1]]
                  + (1 - fw) * fl * pts[c[2]] + fw * fl * pts[c[3]])
             return round(k)
+    # kA + kB - kC
     wa = max((x for x in ws if x < w and (x, load) in pts), default=None)
     lb = max((x for x in ls if x < load and (w, x) in pts), default=None)
     if wa is not None and lb is not None and (wa, lb) in pts:
         return pts[(wa, load)] + pts[(w, lb)] - pts[(wa, lb)]
+    # linear in log width
     if wa is not None:
         wb = max((x for x in ws if x < wa and (x, load) in pts), default=None)
         if wb is not None:
             t = math.log(w / wa) / math.log(wa / wb)
             return round(pts[(wa, load)] + t * (pts[(wa, load)] - pts[(wb, load)]))
         return pts[(wa, load)]
+    # the lighter load's
     if lb is not None:
         return pts[(w, lb)]
     return None
 
 
 def slope_step(known: dict[tuple[float, float], Search], w: float, load: float) -> float | None:
-    """The slope's change per grid step at the crossing, from the nearest known entry at this
-    load or this width (only places a probe)."""
+    """dsdk of the nearest known entry at this load or width (it only places a probe)."""
     near = [(abs(math.log(w / w2)) + abs(math.log((load + 1e-30) / (l2 + 1e-30))), s.dsdk)
             for (w2, l2), s in known.items() if (w2 == w or l2 == load) and s.dsdk]
     return min(near)[1] if near else None
@@ -818,14 +753,12 @@ class _Table:
     def search(self, w: float, load: float, known: dict) -> Search:
         ctx, case = self.ctx, self.case
         if (w, load) in self.seeds:
-            # the propagated table's column at this point swept and searched it (design review
-            # R8: one sweep, both tables); its runs are counted there
+            # propagated column's search, counted there
             self.seeded += 1
             seed = self.seeds[(w, load)]
             if seed.clipped and seed.s_hi is not None and FOLD_NEAR <= seed.s_hi < 1.0:
-                # that column anchors at the largest slope's height (its continuation's, R9);
-                # this table writes the start of its run (`_plateau_start`), in this session
-                # on the shared cache, its runs counted here
+                # The column anchors at the largest slope's height; this table writes the
+                # start of its run, in this session on the shared cache.
                 curve = Curve(lambda h: measure_peak(ctx, self.session, case, h, w, load,
                                                      self.load_last), ctx.vdd)
                 try:
@@ -839,16 +772,14 @@ class _Table:
             return seed
         try:
             if load not in self.p0:
-                # F5: h = 0 must pass first, else the column's entries fail
+                # h = 0 first
                 self.p0[load] = quiet_check(ctx, self.session, case, w, load, self.load_last)
                 self.runs += 1
             curve = Curve(lambda h: measure_peak(ctx, self.session, case, h, w, load,
                                                  self.load_last), ctx.vdd)
             curve.memo[0.0] = self.p0[load]
             lo, hi = bracket(known, w, load)
-            # a wider pulse on a lighter load with no unity-gain point within the rails, and
-            # far from the fold (its largest slope below FOLD_NEAR): next to an entry beside the
-            # fold this one searches its own (R9 as revised)
+            # monotony shortcut, far from the fold only
             end = any(far_from_fold(s) for (w2, l2), s in known.items()
                       if w2 >= w and l2 <= load)
             s = find(curve, lo, hi, guess(known, w, load), slope_step(known, w, load), end)
@@ -862,8 +793,7 @@ class _Table:
 
 
 def settle_index(col: list[Search]) -> int | None:
-    """First width index whose failing height equals the previous one on the k grid (they differ
-    by less than the resolution), both with a crossing (F10)."""
+    """First width index whose crossing equals the previous one's on the k grid."""
     for i in range(1, len(col)):
         a, b = col[i - 1], col[i]
         if not a.clipped and not b.clipped and a.k_hi == b.k_hi:
@@ -878,19 +808,14 @@ def _table(ctx, known, widths, loads) -> Table:
 
 
 def written_vdd(s: Search) -> bool:
-    """An entry written as vdd: what a reader of the Liberty (the own checks) can tell has no
-    unity-gain point within the rails. An entry with none written below vdd (a largest slope's
-    height, or beside the fold the start of its run) reads as any other height."""
+    """An entry written as vdd, the only one a reader of the Liberty can tell has no
+    unity-gain point; one written below vdd reads as any other height."""
     return s.clipped and s.k == STEPS
 
 
 def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: bool) -> float:
-    """Error of the interpolant at a centre as a share of half the bound (2.5% or 10 mV). Where
-    a corner of its cell is written as vdd, only an optimistic table counts (R4); where the
-    centre itself has no crossing within the rails, the cell fails at no height there, so no
-    table value is optimistic and the error is 0. Both as the own check judges a point: it reads
-    the Liberty, where only vdd says "no unity-gain point", so a corner written below vdd is
-    judged two-sided here too (`written_vdd`)."""
+    """Interpolant's error at a centre over half the bound: one-sided where a corner is written
+    as vdd, 0 where the centre has no crossing, as the own check judges a point."""
     if direct.clipped:
         return 0.0
     d = height(ctx, direct)
@@ -902,8 +827,9 @@ def centre_error(ctx: Context, interp: float, direct: Search, corners_clipped: b
 
 def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict, list[float],
                                                                             dict[float, float]]:
-    """The base table: every load column (rising) over the doubling widths (rising) until its
-    failing height settles (F10), then every column out to the last settled width."""
+    """(entries, widths, settling width per load): each column until it settles, then every
+    column out to the last settled width."""
+    # columns until they settle
     known: dict[tuple[float, float], Search] = {}
     ends = {}
     for load in loads:
@@ -918,6 +844,7 @@ def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict
             raise EntryFailed(f"{tb.cell.name} {tb.case.group} {tb.case.pin} at "
                               f"{tb.ctx.corner.name}: the failing height at load {load:g} did not "
                               f"settle within {WIDTH_DOUBLINGS} doublings of the width (F10)")
+    # out to the last settled width
     end = max(ends.values())
     widths = widths[:end + 1]
     for load in loads:
@@ -929,8 +856,7 @@ def base_grid(tb: _Table, widths: list[float], loads: list[float]) -> tuple[dict
 
 
 def clip_distance(known: dict, w: float, l_lo: float, l_hi: float) -> float | None:
-    """The distance in width from w to the nearest known entry with no unity-gain point within
-    the rails at a load of the cell [l_lo, l_hi]; None where there is none."""
+    """Width from w to the nearest clipped entry at a load in [l_lo, l_hi], or None."""
     d = [abs(w2 - w) for (w2, l2), s in known.items() if s.clipped and l_lo <= l2 <= l_hi]
     return min(d) if d else None
 
@@ -939,8 +865,8 @@ WORST_KEPT = 5               # centre records kept per pass, worst first
 
 
 def worst_centres(recs: list[dict]) -> list[dict]:
-    """The pass's worst centre records, worst first (ties: the narrower width, then the lighter
-    load). A record without its ratio is garbled and fails."""
+    """The WORST_KEPT worst records, ties to the narrower width, then the lighter load; a
+    record without its ratio is a ValueError."""
     if not recs:
         raise ValueError("no centre records to judge")
     for r in recs:
@@ -953,13 +879,11 @@ def worst_centres(recs: list[dict]) -> list[dict]:
 
 def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: list[float],
           misses: list) -> tuple[set, set, dict]:
-    """Which axis a missed cell splits (as the NLDM refinement does): the midpoints of its
-    edges are run, two along each axis, and the axis whose one-dimensional interpolation misses
-    half the bound there gains its midpoint; both where both miss or neither does (the miss is
-    in the cross term). The edge midpoints lie on the new lines, so a split axis runs none of
-    them twice. Returns the widths and loads added and, per cell (a, b), the axis it split."""
+    """(widths added, loads added, axis split per cell (a, b)) from each missed cell's edge
+    midpoints, as the NLDM refinement splits."""
     add_w, add_l, how = set(), set(), {}
     for c, a, b in misses:
+        # edge midpoints
         along_w = [(c[0], loads[b]), (c[0], loads[b + 1])]
         along_l = [(widths[a], c[1]), (widths[a + 1], c[1])]
         for q in along_w + along_l:
@@ -969,6 +893,7 @@ def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: l
         def edge_ratio(qs, lin):
             return max(centre_error(ctx, lin(q), known[q], any(
                 written_vdd(s) for s in ends)) for q, ends in qs)
+        # one-dimensional errors along each axis
         w_ends = [[known[(widths[a], l)], known[(widths[a + 1], l)]]
                   for l in (loads[b], loads[b + 1])]
         l_ends = [[known[(w, loads[b])], known[(w, loads[b + 1])]]
@@ -977,6 +902,7 @@ def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: l
             height(ctx, known[(widths[a], q[1])]) + height(ctx, known[(widths[a + 1], q[1])])) / 2)
         r_l = edge_ratio(zip(along_l, l_ends), lambda q: (
             height(ctx, known[(q[0], loads[b])]) + height(ctx, known[(q[0], loads[b + 1])])) / 2)
+        # split the missing axis, or both
         sw = r_w > 1.0 or (r_w <= 1.0 and r_l <= 1.0)
         sl = r_l > 1.0 or (r_w <= 1.0 and r_l <= 1.0)
         if sw:
@@ -989,9 +915,9 @@ def split(ctx: Context, tb: "_Table", known: dict, widths: list[float], loads: l
 
 def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float],
                 loads: list[float], seeds: dict | None = None, store=None) -> ImmunityTable:
-    """The table; `seeds` are the searches the propagated table's columns made, (w, load) ->
-    Search, taken as they are wherever the table needs that point (design review R8), and
-    `store` their sessions' cache store (the same circuit: read once, not again)."""
+    """The table; `seeds`, (w, load) -> Search, are the propagated columns' searches, taken as
+    they are, and `store` their sessions' cache store."""
+    # base grid
     w0 = min(nldm_slews)
     widths = [w0 * 2 ** i for i in range(WIDTH_DOUBLINGS)]
     loads = list(loads)
@@ -1001,7 +927,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
         tb = _Table(ctx, cell, case, loads[-1], session, seeds)
         known, widths, settle = base_grid(tb, widths, loads)
         it = ImmunityTable(case, _table(ctx, known, widths, loads), [], settle)
-        # centre checks, a counted number of passes
+        # centre checks, counted passes
         it.stopped = "no centre"
         for p in range(1, MAX_PASSES + 1):
             centres = {}
@@ -1012,6 +938,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                         centres[c] = (a, b)
             if not centres:
                 break
+            # centres against the interpolant
             got = {}
             for c in centres:
                 got[c] = tb.search(c[0], c[1], {**known, **got})
@@ -1027,6 +954,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                              "cell": [a, b]})
                 if r > 1.0:
                     misses.append((c, a, b))
+            # pass record
             top = worst_centres(recs)
             worst = top[0]
             rec = {"pass": p, "widths": len(widths), "loads": len(loads),
@@ -1041,6 +969,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
             if p == MAX_PASSES:
                 it.stopped = "count"
                 break
+            # split and fill the new lines
             add_w, add_l, how = split(ctx, tb, known, widths, loads, misses)
             for t in top:
                 t["split"] = how.get(tuple(t["cell"]))
@@ -1053,6 +982,7 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
                     if (w, l) not in known:
                         known[(w, l)] = tb.search(w, l, known)
         cached = session.cached
+    # counts
     it.cpu_s = session.cpu_s
     it.points = [[w, l, height(ctx, s), bool(s.clipped)] for (w, l), s in sorted(known.items())]
     it.table = _table(ctx, known, widths, loads)
@@ -1075,19 +1005,16 @@ def build_table(ctx: Context, cell: CellInfo, case: Case, nldm_slews: list[float
 
 
 def tail_tolerance(vdd: float) -> float:
-    """F10's tolerance (R12): the sum of the stated resolutions, the end rule's residual (one
-    grid step: successive heights equal on the grid), the bisection step (one grid step: the
-    crossing lies within the step below the written height) and the `.dc` sweep's step
-    (margins.STEP_V). The method document derives it."""
+    """Tolerance of the width axis end against the `.dc` limit: a grid step each for the end
+    rule and the bisection, and the `.dc` sweep's step."""
     from .margins import STEP_V
     return 2 * vdd / STEPS + STEP_V
 
 
 def tail_against_dc(ctx: Context, it: ImmunityTable, margins_list) -> dict:
-    """F10 against requirement 3: the written heights at the last width of every load column
-    against the unity-gain input of the `.dc` curve of the same pin and state, taken with the
-    same central difference DELTA_V: VIL (rising sweep) for noise_immunity_low, vdd - VIH
-    (falling sweep) for noise_immunity_high. Each must lie within tail_tolerance."""
+    """The last width's heights against VIL (low) or vdd - VIH (high) of the same pin and
+    state's `.dc` curve at DELTA_V, within tail_tolerance."""
+    # the .dc limit
     c = it.case
     sweep = "rising" if c.noise == "VL" else "falling"
     st = state_name(c.state)
@@ -1100,6 +1027,7 @@ def tail_against_dc(ctx: Context, it: ImmunityTable, margins_list) -> dict:
                 f"(F10)"}
     vil, vih = ms[0].unity_delta
     h_dc = abs((vil if c.noise == "VL" else vih) - c.quiet_in)
+    # last width, entries with a crossing
     tol = tail_tolerance(ctx.vdd)
     last = [v for (w, l), v in zip(((it.table.axes[0][-1], l) for l in it.table.axes[1]),
                                    it.table.values[-1])]
