@@ -1,7 +1,6 @@
-"""The tests' own batch deck for a second simulation of inv_8 A's VL case (input quiet at 0,
-output quiet at vdd): triangles of the given heights at one width and load, fixed 0.5 ps steps,
-reltol 1e-5, each run's output written out (wrdata). Shared by the noise-immunity and the
-propagated-noise simulation tests; it never uses the tool's decks or sessions."""
+# ------------------------------------------------------------------------------------------
+# own_vl_deck.py  Tests' own batch deck for inv_8 A VL
+# ------------------------------------------------------------------------------------------
 import os
 import subprocess
 
@@ -12,9 +11,8 @@ CELL = "sky130_fd_sc_hd__inv_8"
 
 
 def vl_waveforms(ctx, cell, folder, heights, w_ns, load_pf, t_end, title):
-    """h -> (t, v(y)) of one transient per height: the triangle from 0 at 50 ps, width w at half
-    height, to t_end. Each run must reach t_end and end with the output back within 1% of vdd of
-    its rail, so that its peak and its return lie inside the window."""
+    """h -> (t, v(y)) of inv_8 A's VL case (input quiet at 0, output at vdd), from the tests' own
+    deck, never the tool's decks or sessions."""
     vdd = ctx.vdd
     assert cell.ports == ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     (folder / "inv_8.spice").write_text(cell.netlist)
@@ -27,10 +25,10 @@ def vl_waveforms(ctx, cell, folder, heights, w_ns, load_pf, t_end, title):
 
 
 def rising_triangles(folder, head, source, heights, w_ns, t_end, vdd):
-    """The batch deck: `head` (the circuit, its pulsed source `source` at 0), then one transient
-    per height of the triangle from 0 at 50 ps, width w at half height, fixed 0.5 ps steps to
-    t_end, v(y) written out. h -> (t, v(y)); each run must reach t_end with the output back
-    within 1% of vdd of its quiet rail, vdd."""
+    """h -> (t, v(y)): `head` (the circuit, `source` at 0), then one transient per height of a
+    triangle from 0 at 50 ps, width w at half height, fixed 0.5 ps steps to t_end. Each run must
+    reach t_end with the output back within 1% of vdd of its quiet rail, vdd, so that its peak
+    and its return lie inside the window."""
     t0, w = 50e-12, w_ns * 1e-9
     lines = head + [".control", "set num_threads=1"]
     for i, h in enumerate(heights):

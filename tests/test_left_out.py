@@ -1,5 +1,6 @@
-"""A cell with one failed or missed arc or noise table is left out whole, never written without
-it (second review, case 2). The measurements are replaced by stand-ins; no ngspice runs."""
+# ------------------------------------------------------------------------------------------
+# test_left_out.py  Cells with a failed table are left out whole
+# ------------------------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np
@@ -28,11 +29,12 @@ def _group(pin, ratio):
 
 @pytest.fixture
 def stand_ins(monkeypatch):
+    """Stand-ins for margins, capacitance and immunity: no ngspice runs."""
     def fake_margins(ctx, info):
         from stray_pulse.logic import sensitising_states, state_name
         fn = info.function[info.outputs[0]]
-        # unity-gain inputs at the slope's delta (design review R12): VIL 0.75 V on the rising
-        # curve, VIH 0.8 V on the falling one (vdd - VIH = 0.8 V for VH)
+        # unity-gain inputs at the slope's delta: VIL 0.75 V on the rising curve,
+        # VIH 0.8 V on the falling one (vdd - VIH = 0.8 V for VH)
         return [Margins(p, state_name(st), s, True, [0.6, 0.9], 0.6, 0.9, 0.05, 1.55,
                         0.75 if s == "rising" else 0.8, (0.75, 0.8))
                 for p in info.inputs for st in sensitising_states(fn, info.inputs, p)
@@ -77,7 +79,8 @@ def test_failed_arc_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
 
 
 def test_missed_bound_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
-    """An arc just past the full bound after refinement (ratio 1.01) leaves its cell out; 0.99 stays."""
+    """An arc just past the full bound after refinement (ratio 1.01) leaves its cell out; 0.99
+    stays."""
     def fake_pin(ctx, info, arc):
         r = 1.01 if (info.short == "a21oi_1" and arc.related_pin == "A2") else 0.99
         return [_group(arc.related_pin, r)]
@@ -118,8 +121,8 @@ def test_noise_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypatch, s
 
 
 def test_width_axis_off_the_dc_limit_leaves_the_cell_out(tmp_path, monkeypatch, stand_ins):
-    """F10 in the build: a table whose last width lies 10 mV off the .dc unity-gain input (past
-    the sum of the resolutions, 4.125 mV at 1.6 V) is not written."""
+    """A table whose last width lies 10 mV off the .dc unity-gain input (past the sum of the
+    resolutions, 4.125 mV at 1.6 V) is not written."""
     monkeypatch.setattr(nldm, "build_pin", lambda ctx, info, arc: [_group(arc.related_pin, 0.5)])
 
     def fake_table(ctx, info, case, slews, loads):
@@ -219,7 +222,7 @@ def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypat
     assert "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr
 
 
-# -- a library already written is never lost unsaid (issue: --cells dropping built cells) ------
+# -- a library already written is never lost unsaid ------------------------------------------
 def _good_pin(ctx, info, arc):
     return [_group(arc.related_pin, 0.5)]
 

@@ -1,4 +1,6 @@
-"""Liberty functions: parsing, sensitising side states and the expected sense."""
+# ------------------------------------------------------------------------------------------
+# test_logic.py  Liberty functions, sensitising states and sense
+# ------------------------------------------------------------------------------------------
 import itertools
 
 import pytest

@@ -1,6 +1,6 @@
-"""The manifest check (architecture, Own checks: manifest; design review F6, S4, R7): a removed
-table fails, a left-out cell on signoff/pending passes, a garbled manifest or a missing Liberty
-fails, and the committed manifest's lists hold exactly what the specification and CI ask for."""
+# ------------------------------------------------------------------------------------------
+# test_manifest.py  The manifest check on case and committed Liberty
+# ------------------------------------------------------------------------------------------
 import shutil
 import tomllib
 from collections import Counter
@@ -67,7 +67,7 @@ def test_complete_case_files_pass_ci_subset(tmp_path, committed):
                                               (INV, "A", "rise_transition"),
                                               (A21, "A2", "noise_immunity_low")])
 def test_removed_table_fails(tmp_path, committed, cell, pin, table):
-    """F6: one table taken out of the written ss Liberty is one gap, named, not excused."""
+    """One table taken out of the written ss Liberty is one gap, named, not excused."""
     res = mf.check(committed, libs_from(tmp_path, drop_table(case_text(SS), cell, pin, table)),
                    [], "ci")
     assert not res.ok and res.verdict == "FAIL"

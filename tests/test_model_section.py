@@ -1,5 +1,6 @@
-"""The kit's model library section as a file of its own (kit.model_section): the same statements
-as the kit's section, the same simulated values, and a missing or garbled library fails."""
+# ------------------------------------------------------------------------------------------
+# test_model_section.py  Kit's model section as a file of its own
+# ------------------------------------------------------------------------------------------
 import os
 import subprocess
 from pathlib import Path
@@ -60,9 +61,9 @@ def test_garbled_library_fails(case, why):
 
 
 def test_same_values_as_the_kits_library(tmp_path):
-    """tests/cases/model_section_tran.sp run twice in batch mode: `.lib` on the kit's
-    sky130.lib.spice, then on the section file; every printed time point of v(y) and i(vpwr) at 15
-    digits must agree exactly, and the output must have fallen (the run did simulate)."""
+    """tests/cases/model_section_tran.sp with `.lib` on the kit's sky130.lib.spice and on the
+    section file: every printed point of v(y) and i(vpwr) at 15 digits agrees, and the output
+    has fallen (the run did simulate)."""
     kit = Kit()
     sec = kit.model_section("ss")
     netlist, _ = kit.subckt(CELL)

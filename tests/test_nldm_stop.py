@@ -1,6 +1,6 @@
-"""The NLDM run's stop (nldm._edge_tran): it holds once the input has crossed its delay threshold,
-not only after the ramp's end. The same time points lie before either stop, so the measures
-agree to the last printed digit; a slow ramp with a fast output ends sooner."""
+# ------------------------------------------------------------------------------------------
+# test_nldm_stop.py  NLDM run's stop after the input's threshold
+# ------------------------------------------------------------------------------------------
 from dataclasses import replace
 
 import pytest
@@ -25,11 +25,9 @@ def test_input_crossed():
 
 
 def test_stop_after_input_threshold(tmp_path):
-    """inv_8 A at ss_125C_1v60, the shipped grid's slowest slew and lightest load (the output far
-    faster than the ramp) and its fastest slew and heaviest load (the output slower than the
-    ramp), both input edges: delay, slew and start level equal to the digit with the stop held
-    to the ramp's end; the run ends after the input's crossing, and sooner than the ramp-end run
-    where the output is faster than the ramp."""
+    """inv_8 A at ss_125C_1v60, slowest slew with lightest load and fastest slew with heaviest
+    load, both edges: delay, slew and start level equal to the digit to a run stopped at the
+    ramp's end; with the output faster than the ramp the run ends sooner."""
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)

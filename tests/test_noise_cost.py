@@ -1,6 +1,6 @@
-"""reports/noise_cost.py: the noise tables' cost before and after, side by side. Its figures at
-one table against a hand calculation; a table in one build only, or a record without its
-figures, fails (exit 2)."""
+# ------------------------------------------------------------------------------------------
+# test_noise_cost.py  Noise tables' cost before and after
+# ------------------------------------------------------------------------------------------
 import importlib.util
 import json
 from pathlib import Path

@@ -1,13 +1,6 @@
-"""ngspice in pipe mode (stray_pulse.pipe) for the noise-immunity search (architecture, Noise
-immunity).
-
-parse_block is checked on block outputs written out in the test: a good block gives its values,
-and an ngspice error line, a stale `const` plot, a short end time, a missing value or one that
-is not a number fails that transient (design review F6). Session is checked against ngspice on a
-circuit of its own (a resistor and a capacitor driven by a PWL ramp): its value against the
-first-order answer written out in the test, its cache (design review F15: a second session with
-the same key starts no ngspice; a failure is replayed, not rerun; a garbled cache line is run
-again) and its counted retries (F6). Seven ngspice transients of a two-node circuit in all."""
+# ------------------------------------------------------------------------------------------
+# test_pipe.py  ngspice pipe sessions: blocks, cache and retries
+# ------------------------------------------------------------------------------------------
 import json
 import math
 
@@ -69,7 +62,7 @@ def test_parse_block_reads_a_good_block():
 ], ids=["error", "timestep", "const-plot", "no-plot", "short", "no-tend", "missing", "nan",
         "inf", "garbled"])
 def test_parse_block_garbled_output_fails(lines, match):
-    """Each garbled or failed block output fails its transient with the reason (F6)."""
+    """Each garbled or failed block output fails its transient with the reason."""
     with pytest.raises(ValueError, match=match):
         parse_block(lines, TRAN)
 
@@ -104,7 +97,7 @@ def rc(tmp_path):
 def test_session_value_against_the_first_order_answer_and_cache_hit(rc):
     """The RC ramp's output at 5 ns against 1 - (1 - e^-1) e^-3 within 10 uV (a swapped R or C
     value or a ramp of the wrong edge would be off by far more). A second session with the same
-    key starts no ngspice and gives the same values from the cache (F15); another resistor is
+    key starts no ngspice and gives the same values from the cache; another resistor is
     another key and runs."""
     build, session = rc
     r1 = Runner(build, "model tree A", workers=1)

@@ -1,9 +1,6 @@
-"""propagation.py on synthetic columns (no ngspice): the quantity continued at unity gain
-(architecture, Propagated noise; design review R8, R9, R10, R11). Columns are built from
-analytic curves P(h), W(h): LoadRuns.column runs the real search (immunity.find) on a
-monkeypatched immunity.measure_peak that returns (P(h), 1, W(h)), or an Anchor / Column is built
-directly. Every expected number is worked out by hand in the test from the analytic curve; the
-simulation test is tests/test_propagation_sim.py."""
+# ------------------------------------------------------------------------------------------
+# test_propagation.py  Propagated-noise columns on synthetic curves
+# ------------------------------------------------------------------------------------------
 import math
 from types import SimpleNamespace
 
@@ -31,7 +28,8 @@ def runs_of(P, W):
 
 
 def column(monkeypatch, P, W, w=0.32):
-    """LoadRuns.column on the analytic curve: the h = 0 run (P = 0) first, then the sweep, the
+    """LoadRuns.column on the analytic curve, the real search (immunity.find) on a stand-in
+    measure_peak returning (P(h), 1, W(h)): the h = 0 run (P = 0) first, then the sweep, the
     search and the anchors, as the build runs a column."""
     monkeypatch.setattr(immunity, "measure_peak", runs_of(P, W))
     monkeypatch.setattr(immunity, "quiet_check", lambda *a: 0.0)
@@ -98,7 +96,7 @@ def test_column_anchor_and_continued_peak(monkeypatch):
     assert p == pytest.approx(0.38492188 + 0.43007813, abs=1e-7)
     assert p == pytest.approx(0.815, abs=1e-7)
     assert col.value(0.5) == (pytest.approx(0.16233766, abs=1e-8), pytest.approx(75 * PS))
-    # the second anchor one vdd/8192 step higher (R10's gate)
+    # the second anchor, one vdd/8192 step higher
     assert col.anchor2.h == pytest.approx(H_A + STEP8192, abs=1e-12)
 
 
@@ -142,7 +140,7 @@ def test_continued_peak_moves_to_second_order_with_the_anchor(monkeypatch):
     assert abs(vals[0.01] - vals[0.0]) < 4e-5
 
 
-# -- the fold (R9) -------------------------------------------------------------------------------
+# -- the fold ------------------------------------------------------------------------------------
 def p_fold(m):
     """dP/dh = m (1 - ((h - 0.8) / 0.8)^2): 0 at both rails, largest (m) at 0.8 V;
     P(h) = m [h - ((h - 0.8)^3 + 0.512) / 1.92], P(0) = 0."""
@@ -150,7 +148,7 @@ def p_fold(m):
 
 
 def test_fold_continuous_across_a_largest_slope_of_one(monkeypatch):
-    """R9: m = 0.99 has no crossing; the anchor is the largest slope's height 0.8 V with slope
+    """m = 0.99 has no crossing; the anchor is the largest slope's height 0.8 V with slope
     0.99 (the central difference over 4 mV reads m (1 - 0.004^2 / 7.68), 2e-6 low), and at vdd
     the entry is P(0.8) + 0.99 x 0.8 = 0.99 x 0.533333 + 0.792 = 1.32 V. m = 1.01 crosses at
     0.8 - 0.8 sqrt(1 - 1/1.01) = 0.720397 V, rounded to 3688 / 8192 of vdd = 0.7203125 V; at vdd
@@ -170,7 +168,7 @@ def test_fold_continuous_across_a_largest_slope_of_one(monkeypatch):
 
 
 def test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero(monkeypatch):
-    """R9: dP/dh = 0.5 + 0.3 h / 1.6 rises to vdd without reaching 1, and 0.8 - 0.3 h / 1.6
+    """dP/dh = 0.5 + 0.3 h / 1.6 rises to vdd without reaching 1, and 0.8 - 0.3 h / 1.6
     falls from h = 0: no anchor, every entry direct; at vdd P = 0.8 + 0.24 = 1.04 V and
     1.28 - 0.24 = 1.04 V, the run at vdd."""
     _, rise = column(monkeypatch, lambda h: 0.5 * h + 0.15 * h * h / 1.6, w_lin)
@@ -310,7 +308,7 @@ def test_column_with_a_linear_width_reaching_zero_carries_the_failure(monkeypatc
     assert col.failure is None
 
 
-# -- R10's gate ----------------------------------------------------------------------------------
+# -- the gate on one step of the anchor ----------------------------------------------------------
 def test_step_change_by_hand():
     """Linear form. a: 50 ps at 0.8 V, 100 ps/V; a2 one step up (0.8001953125 V). Same slope,
     W(a2) 1.26 ps above a's line there (a's 50.01953 ps, half its bound 1.25049 ps): 1.0076, the
@@ -346,8 +344,8 @@ def test_r10_gate_fails_a_column_whose_width_jumps_in_one_step(monkeypatch):
     """Widths 10% wider on every odd multiple of vdd/8192 (a garbled width record): the anchor
     at 3942 steps and its fit heights (128 steps apart) read 50 ps, the second anchor at 3943
     and its fit heights 55 ps; both fits are flat, so the continuation moves 5 ps, 4.00 times
-    half the bound (1.25 ps), at both ends: the column fails R10's gate. The same column with
-    a smooth width passes."""
+    half the bound (1.25 ps), at both ends: the column fails the gate on one step of the anchor.
+    The same column with a smooth width passes."""
     def w_jump(h):
         return 50 * PS * (1.1 if round(h / STEP8192) % 2 else 1.0)
     _, col = column(monkeypatch, p_quad, w_jump)
@@ -518,12 +516,13 @@ def synthetic_cell(w, load):
 
 def test_build_table_passes_on_a_synthetic_cell(monkeypatch):
     """build_table end to end on the synthetic cell, its sessions and runs stood in: at least
-    two centre passes (the dip makes the first miss); every written entry is its column's value (direct at or below the column's
-    anchor, continued above); every centre, edge and grid column of every pass holds a run at
-    every axis height at or below its anchor (an earlier pass's centre or edge filled with the
-    heights added since: the check of a later pass reads them), so nothing raises; the seeds
-    for the immunity table are the columns' searches; one session a load, all on the first one's
-    cache store (a store each read the cache file once a load: 14 GB in the pilot)."""
+    two centre passes (the dip makes the first miss); every written entry is its column's value
+    (direct at or below the column's anchor, continued above); every centre, edge and grid column
+    of every pass holds a run at every axis height at or below its anchor (an earlier pass's
+    centre or edge filled with the heights added since: the check of a later pass reads them),
+    so nothing raises; the seeds for the immunity table are the columns' searches; one session a
+    load, all on the first one's cache store (a store each read the cache file once a load: 14 GB
+    in the pilot)."""
     def measure_peak(ctx, session, case, h, w, load, load_last, width=False):
         P, W = synthetic_cell(w, load)
         return max(P(h), 0.0), 1, W(h)

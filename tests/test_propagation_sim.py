@@ -1,18 +1,6 @@
-"""propagation.py against ngspice: one column of inv_8 A at ss_125C_1v60, width 0.32 ns, load
-0.05 pF (the header's units), where the VL curve has a unity-gain point (architecture,
-Propagated noise; design review R8).
-
-The tool: LoadRuns.column over one pipe.Session on the glitch circuit (the h = 0 run, the sweep
-every vdd/32, the search, the anchor and its fit heights, the second anchor), then
-LoadRuns.fill at a height 0.1 V below the anchor, as the build runs an axis height. The second
-simulation: a batch deck written out in this test with its own time step (0.5 ps, reltol 1e-5)
-and window (4 ns), at the anchor, 0.1 V below it and 0.2 V above it, its peak read as the
-minimum of the written waveform and its width at half that peak by linear interpolation here.
-The VH column of the same pin runs beside it, so that VL and VH exchanged fail.
-
-Cost: two columns of the tool (43 transients for VL with its fill run, 42 for VH with its, when
-written; two model loads; at most 120 asserted) and 3 transients of the test's own deck."""
-
+# ------------------------------------------------------------------------------------------
+# test_propagation_sim.py  Propagated-noise column of inv_8 A against ngspice
+# ------------------------------------------------------------------------------------------
 import numpy as np
 import pytest
 
@@ -36,8 +24,11 @@ T_END = 4e-9
 
 @pytest.fixture(scope="module")
 def columns(tmp_path_factory):
-    """The VL and VH columns at (W, LOAD), each from its own session, with the tool's count of
-    transients and the runner's."""
+    """The VL and VH columns at (W, LOAD), each from its own session: LoadRuns.column (the
+    h = 0 run, the sweep every vdd/32, the search, the anchor, its fit heights and the second
+    anchor), then LoadRuns.fill at one height, as the build runs an axis height. With the tool's
+    count of transients and the runner's: 43 for VL and 42 for VH when written, one model load
+    each."""
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
     shipped = kit.nearest(corner)
@@ -85,7 +76,8 @@ def own_runs(ctx, cell, folder, heights):
 
 
 def test_column_against_a_second_simulation_and_the_other_noise_type(columns, tmp_path):
-    """VL has a unity-gain point here (an anchor with a crossing). Above it, the table's entry
+    """inv_8 A at ss_125C_1v60, 0.32 ns, 0.05 pF, against three runs of the test's own deck
+    (0.5 ps steps, reltol 1e-5, 4 ns). VL has a unity-gain point here. Above it, the table's entry
     at h_a + 0.2 V is the test's own P(h_a) + 0.2 V within 2 mV (a continuation slope of 2 would
     be 0.2 V off, the switched output's own peak there is not it); below it, the entry at
     h_a - 0.1 V is the test's own run there within 2 mV and its width within 2%. The VH column

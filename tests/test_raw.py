@@ -1,5 +1,6 @@
-"""Raw files from ngspice, read by spicelib: the sweep first, then the saved vector; a missing
-or garbled file fails its entry."""
+# ------------------------------------------------------------------------------------------
+# test_raw.py  ngspice raw files read by spicelib
+# ------------------------------------------------------------------------------------------
 import shutil
 import subprocess
 
@@ -11,7 +12,7 @@ CASES = __import__("pathlib").Path(__file__).parent / "cases"
 
 
 def test_divider_sweep(tmp_path):
-    """A 1k/3k divider swept 0..2 V: v(out) is 3/4 of the input at every point."""
+    """A 1k/3k divider swept 0..2 V, rows of the sweep then v(out): 3/4 of the input."""
     shutil.copy(CASES / "divider_dc.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "divider_dc.sp"], cwd=tmp_path, check=True,
                    capture_output=True)

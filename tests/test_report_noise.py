@@ -1,6 +1,6 @@
-"""The report's noise-immunity section: what stopped each table's passes, its cost columns and
-the pass table (issue: noise tables that converge on every cell). A record without one of those
-figures, or with a stop reason the tool does not write, fails (the report exits 2 on it)."""
+# ------------------------------------------------------------------------------------------
+# test_report_noise.py  Report's noise-immunity section
+# ------------------------------------------------------------------------------------------
 import copy
 
 import pytest
@@ -43,6 +43,7 @@ def test_stopped_by_the_count_is_written_plainly():
 
 @pytest.mark.parametrize("drop", ["stopped", "cpu_s", "centre_checks"])
 def test_a_table_record_without_its_figures_fails(drop):
+    """A KeyError, on which the report exits 2."""
     rec = copy.deepcopy(REC)
     del rec[drop]
     with pytest.raises(KeyError):

@@ -1,6 +1,6 @@
-"""The propagated-noise parts of the report, the pilot report, the Liberty comment and the curves
-script, on a synthetic results.json (tests/cases/prop_results.json: one a21oi_1 A1 VL table,
-3x5x2, two centre passes, numbers written by hand, not simulated). No ngspice runs."""
+# ------------------------------------------------------------------------------------------
+# test_report_propagation.py  Propagated-noise report, pilot report, Liberty comment, curves
+# ------------------------------------------------------------------------------------------
 import importlib.util
 import json
 import shutil
@@ -24,6 +24,8 @@ TAB = "a21oi_1 A1 propagated_noise_height_low"
 
 
 def results() -> dict:
+    """tests/cases/prop_results.json: one a21oi_1 A1 VL table, 3x5x2, two centre passes, its
+    numbers made up, not simulated (no ngspice runs in this file)."""
     res = json.loads(CASE.read_text())
     res["library_propagated_tables"] = 34
     return res
@@ -53,9 +55,10 @@ def finding(error: float, limit: float, h: str) -> dict:
 def test_section_names_each_figure():
     """The report's section holds the new definition (no clipped peak) and, per table, the
     fixture's grid, width form, fronts, passes, missed centres, worst centre and where, centre
-    points past half the bound (1 + 0 + 2 of 20) and past it, the R10 gate, the three forms'
-    width errors, the height placement and cost row, the failure and the pilot's estimate (34
-    tables x 987.6 s / 3600 = 9.3 CPU-hours, 34 x 4321 = 146914 transients)."""
+    points past half the bound (1 + 0 + 2 of 20) and past it, the gate on one step of the
+    anchor, the three forms' width errors, the height placement and cost row, the failure and
+    the pilot's estimate (34 tables x 987.6 s / 3600 = 9.3 CPU-hours, 34 x 4321 = 146914
+    transients)."""
     text = "\n".join(report.propagation_section(results(), []))
     assert "clipped" not in text
     assert "P(h_a) + (h - h_a)" in text and "held at W(h_a)" in text and "vdd/8192" in text
@@ -294,7 +297,8 @@ def test_pilot_report_beside_the_first_with_cached_transients():
 
 def test_r10_gate_with_no_column_continued():
     """A table none of whose columns has a unity-gain point or an interior largest slope has no
-    continuation and no R10 figure: the section says so rather than a gate of 0."""
+    continuation and no figure for the gate on one step of the anchor: the section says so rather
+    than a gate of 0."""
     res = results()
     res["cells"]["sky130_fd_sc_hd__a21oi_1"]["propagation"][0]["step_worst"] = None
     text = "\n".join(report.propagation_section(res, None))

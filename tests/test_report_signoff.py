@@ -1,5 +1,6 @@
-"""The report's sign-off section quotes signoff's items at the corner as signoff gives them and
-computes nothing from them (issue: a derived error from a side-state range)."""
+# ------------------------------------------------------------------------------------------
+# test_report_signoff.py  Report's sign-off section quotes signoff's items
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse.report import ReportError, signoff_figures, signoff_section
@@ -21,6 +22,7 @@ def _rep():
 
 
 def test_items_are_quoted_and_nothing_is_derived():
+    """Items quoted as signoff gives them; no error computed from a side-state range."""
     text = "\n".join(signoff_section(signoff_figures(_rep(), "ss_125C_1v60"), "ss_125C_1v60"))
     assert "Verdict of the whole run: OPEN." in text
     assert "| arcs | pass | 1 | pass 1 |" in text

@@ -1,5 +1,6 @@
-"""Design rules (architecture, Writing Liberty; design review R1): max_capacitance from a cell's
-own transition tables at max_transition, against hand calculations."""
+# ------------------------------------------------------------------------------------------
+# test_rules.py  max_capacitance from a cell's own transition tables
+# ------------------------------------------------------------------------------------------
 from types import SimpleNamespace
 
 import numpy as np

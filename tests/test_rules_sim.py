@@ -1,8 +1,6 @@
-"""Design rules (design review R1) against a second simulation: a21oi_1 at tt_025C_1v80, whose
-max_capacitance falls inside its load grid. The committed validation sample in libs/ (written by
-liberty.py in a CI run) gives the written figures; a direct ngspice run of the limiting pin at
-the written max_capacitance, input slew max_transition, time step fixed at the 1 ps floor (not
-the build's edge-tied step), gives the output transitions."""
+# ------------------------------------------------------------------------------------------
+# test_rules_sim.py  Design rules against a second simulation
+# ------------------------------------------------------------------------------------------
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -35,6 +33,10 @@ def _written(lib_path):
 
 
 def test_max_capacitance_against_a_direct_run(tmp_path, monkeypatch):
+    """a21oi_1 at tt_025C_1v80 (max_capacitance inside its load grid), from the committed
+    validation sample in libs/: a direct ngspice run of the limiting pin at the written
+    max_capacitance and slew max_transition, its time step fixed at the 1 ps floor rather than
+    tied to the edge, gives the limiting transition within 5% of max_transition."""
     max_tr, ins, max_c, groups = _written(SAMPLE)
     kit = Kit()
     corner = Corner.parse("tt_025C_1v80")

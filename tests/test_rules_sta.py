@@ -1,8 +1,6 @@
-"""OpenSTA applies the written design rules (architecture, Writing Liberty; design review R1):
-on the committed samples in libs/ (written by liberty.py in a CI run), a load just above a
-cell's written max_capacitance is a max_capacitance violation and one just below is not; an
-input slew just above max_transition is a max_slew violation; and just below both limits no pin,
-the output included, passes max_transition in OpenSTA's own reading of the tables."""
+# ------------------------------------------------------------------------------------------
+# test_rules_sta.py  OpenSTA applies the written design rules
+# ------------------------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -45,6 +43,10 @@ def sta(lib_path, short, load, slew):
 
 @pytest.mark.parametrize("short", ["a21oi_1", "inv_8"])
 def test_opensta_applies_the_written_rules(short):
+    """On the committed samples in libs/: a load 1% above the written max_capacitance violates it
+    and 1% below does not; an input slew 1% above max_transition violates max slew; below both
+    limits no pin, the output included, passes max_transition in OpenSTA's reading of the
+    tables."""
     max_tr, max_c = rules(SAMPLES[short], short)
     assert max_tr == 1.5
     below = sta(SAMPLES[short], short, 0.99 * max_c, 0.99 * max_tr)

@@ -1,8 +1,6 @@
-"""The settle check of an NLDM run: the output must sit within 1% of vdd of the rail its sense
-expects where the pin's edge starts, and be past the stop level (half way from the last slew
-threshold to the final rail: 0.16 V falling, 1.44 V rising for 20-80% at 1.6 V) at the run's
-end; just past each limit fails, and a non-positive slew fails. The two runs' measures map onto
-the four tables by the sense."""
+# ------------------------------------------------------------------------------------------
+# test_settle.py  Settle check of an NLDM run
+# ------------------------------------------------------------------------------------------
 from types import SimpleNamespace
 
 import pytest
@@ -21,8 +19,9 @@ def _v(start, end, d=10e-12, s=20e-12):
 
 
 def test_within_limit_passes_and_maps_edges():
-    """0.99% off the rail passes; an inverting entry's rising input gives the output fall, and a
-    non-inverting entry's the output rise."""
+    """0.99% off the rail passes; the stop level lies half way from the last slew threshold to
+    the rail (0.16 V falling, 1.44 V rising for 20-80% at 1.6 V); an inverting entry's rising
+    input gives the output fall, a non-inverting entry's the output rise."""
     rise = nldm._settled(CTX, "negative_unate", "rise")
     fall = nldm._settled(CTX, "negative_unate", "fall")
     assert nldm.stop_level(CTX, "fall") == pytest.approx(0.16)

@@ -1,4 +1,6 @@
-"""The slowest side state sets a delay; the largest capacitance over states sets each edge."""
+# ------------------------------------------------------------------------------------------
+# test_slowest.py  Slowest side state and largest capacitance per edge
+# ------------------------------------------------------------------------------------------
 import pytest
 
 from stray_pulse.capacitance import from_results

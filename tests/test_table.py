@@ -1,4 +1,6 @@
-"""Table: multilinear interpolation checked against hand calculations, and its input checks."""
+# ------------------------------------------------------------------------------------------
+# test_table.py  Table interpolation and its input checks
+# ------------------------------------------------------------------------------------------
 import math
 
 import numpy as np

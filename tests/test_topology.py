@@ -1,5 +1,6 @@
-"""Topology (architecture, Topology; Shepard and Narayanan, §3.2.2) against the cases labelled by
-reading each netlist in tests/cases/noise_classes.toml. The kit is read from $PDK_ROOT."""
+# ------------------------------------------------------------------------------------------
+# test_topology.py  Topology derived against the labelled noise cases
+# ------------------------------------------------------------------------------------------
 import tomllib
 from pathlib import Path
 
@@ -20,6 +21,7 @@ PFET = "sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u"
 
 @pytest.fixture(scope="module")
 def kit():
+    """The kit from $PDK_ROOT."""
     return Kit()
 
 
@@ -44,8 +46,8 @@ def _netlist(body: str, ports="A B C VGND VNB VPB VPWR Y", name="t") -> str:
 
 
 def test_labels_name_every_case(labels, cells):
-    """The labelled file has states and both noise types, each with state, path, parallel and
-    class, for every input of the six cells."""
+    """tests/cases/noise_classes.toml, labelled by reading each netlist, has states and both
+    noise types, each with state, path, parallel and class, for every input of the six cells."""
     for name, cell in cells.items():
         assert sorted(labels[name]) == sorted(cell.inputs), name
         for pin in cell.inputs:
@@ -59,8 +61,9 @@ def test_labels_name_every_case(labels, cells):
 
 @pytest.mark.parametrize("name", CELLS)
 def test_derive_against_labels(name, labels, cells):
-    """Every derived case equals the labelled state, path(s), parallel paths and class; every
-    case labelled derived = false raises TopologyError instead of returning a guess."""
+    """Every derived case (Shepard and Narayanan, §3.2.2) equals the labelled state, path(s),
+    parallel paths and class; every case labelled derived = false raises TopologyError instead
+    of returning a guess."""
     topo = _derive(cells[name])
     for pin in cells[name].inputs:
         for kind in NOISE_TYPES:
@@ -110,7 +113,7 @@ def test_ebufn_three_state_drops_disabled_state(cells):
 
 
 def test_mux2i_s_two_senses(cells):
-    """mux2i_1 S (F9): A0=0,A1=1 inverts, A0=1,A1=0 does not."""
+    """mux2i_1 S: A0=0,A1=1 inverts, A0=1,A1=0 does not."""
     topo = _derive(cells["sky130_fd_sc_hd__mux2i_1"])
     assert topo.expected_sense[("S", "A0=0,A1=1")] == "negative_unate"
     assert topo.expected_sense[("S", "A0=1,A1=0")] == "positive_unate"

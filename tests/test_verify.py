@@ -1,7 +1,6 @@
-"""The own check kept in verify.py (capacitance) and what every check shares (checkrun.py, the
-dispatch in verify.main): limits, the worst finding, the CI log, Liberty that cannot be read, and
-the planted faults' `says` lines, which a check that cannot run never prints (design review R20).
-The margins check has its own tests (tests/test_check_margins.py)."""
+# ------------------------------------------------------------------------------------------
+# test_verify.py  Capacitance check and what every own check shares
+# ------------------------------------------------------------------------------------------
 import json
 from pathlib import Path
 
@@ -201,9 +200,9 @@ def fault_says() -> list[str]:
 
 @pytest.mark.parametrize("damage", ["garbled", "no noise tables"])
 def test_check_that_cannot_run_prints_no_fault_says(tmp_path, capsys, damage):
-    """Every check run on a Liberty it cannot judge (one that does not parse; one of another supply
-    with no noise tables, no voltage groups and no results) fails with 'cannot run', and no line it prints holds
-    any planted fault's `says` (design review R20: only a judged miss counts as caught)."""
+    """Every check run on a Liberty it cannot judge (one that does not parse; one of another
+    supply with no noise tables, no voltage groups and no results) fails with 'cannot run', and
+    no line it prints holds any planted fault's `says`: only a judged miss counts as caught."""
     from stray_pulse import build
     corner = Corner.parse("ss_125C_1v60")
     od = build.out_dir(tmp_path, corner, False)

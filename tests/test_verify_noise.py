@@ -1,8 +1,6 @@
-"""The own checks of the noise-immunity tables on the unity-gain criterion (architecture, Own
-checks; design review F3, F5, F8, R4, R8, R9, R11): the check's own search on synthetic P(h)
-curves, the findings' limits and sides, the width bisection, the reading of the written tables,
-each transient's window rule, both checks end to end on a stand-in session that answers from a
-model cell, and one point of inv_8 against the test's own fixed-step transients in ngspice."""
+# ------------------------------------------------------------------------------------------
+# test_verify_noise.py  Own checks of the noise-immunity tables
+# ------------------------------------------------------------------------------------------
 import json
 import math
 import re
@@ -24,7 +22,7 @@ from stray_pulse.pipe import Session, TranFailed
 from stray_pulse.table import Table
 
 CASES = Path(__file__).parent / "cases"
-CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels (architecture, Topology)
+CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels
 CHECK_LIB = CASES / "inv_8_noise_check.lib"
 CELL = "sky130_fd_sc_hd__inv_8"
 CORNER = "ss_125C_1v60"
@@ -332,7 +330,7 @@ def test_transient_window_and_direction(noise):
         assert "[ 0 1.6 4.000000000e-11 1.6 2.400000000e-10 7.000000000e-01" in t.alters[1]
         assert vals["ext"] == "vecmax(v(y))" and vals["vin"] == "vecmin(v(a))"
     assert t.alters[0] == "alter cload = 5.000000000e-14"
-    # F8: points per run are counted whatever the width read: at most 10 + 50 (2 + 1024)
+    # points per run are counted whatever the width read: at most 10 + 50 (2 + 1024)
     for w in (1e-11, 2e-8, 2e-5):
         for allow in (2, 16, 128, 1024):
             t = ci.tran_of(arc(noise), VDD, w, 5e-14, 0.9, allow)
@@ -625,8 +623,8 @@ def model(tmp_path, monkeypatch):
 
 def test_both_checks_pass_on_the_model_table(model):
     """Heights written at the model's unity-gain points: every unseen point within its limit
-    (VH's clipped corner one-sided), the F8 pre-check on value passes, every checkable width
-    within 5%; one session per table and phase."""
+    (VH's clipped corner one-sided), the pre-check on value passes, every checkable width within
+    5%; one session per table and phase."""
     unseen = ci.check_immunity_unseen(model.lib, model.kit, model.corner, model.runner, CLASSES)
     for f in unseen:
         print(f.line())
@@ -652,8 +650,8 @@ def test_both_checks_pass_on_the_model_table(model):
 
 
 def test_width_axis_in_ps_fails_the_pre_check(model, tmp_path):
-    """The width axis written 1000 times too large (ps where ns is meant): the F8 pre-check fails
-    on value at the first width, where the table's narrow-pulse height is optimistic; the last
+    """The width axis written 1000 times too large (ps where ns is meant): the pre-check on value
+    fails at the first width, where the table's narrow-pulse height is optimistic; the last
     width, on the settled tail either way, passes; no width bisection runs."""
     p = tmp_path / "ps_for_ns.lib"
     p.write_text(model_lib([w * 1000 for w in WIDTHS]))
@@ -709,7 +707,7 @@ def test_high_and_low_exchanged_fails_unseen_two_sided(model, tmp_path):
 
 def test_width_check_on_a_table_all_on_the_flat_tail_cannot_run(model, tmp_path, monkeypatch):
     """A model cell whose height does not change with width (VL 0.75 V, VH 0.86 V everywhere):
-    the F8 pre-check on value passes, but no grid point of either table is checkable (a 5% width
+    the pre-check on value passes, but no grid point of either table is checkable (a 5% width
     change moves no height): the width check cannot run and raises a CheckError saying so,
     never a pass on the 15 points named as not checkable."""
     import sys
@@ -827,7 +825,7 @@ def test_extreme_between_samples_written_out():
 @pytest.mark.parametrize("found, kind, ok", [(False, ONE_SIDED, True), (True, TWO_SIDED, False)])
 def test_width_point_with_no_unity_gain_point_is_one_sided(monkeypatch, found, kind, ok):
     """A grid point that does not fail at its height until 1.3 w: where the check's own search at
-    w finds no unity-gain point (an entry at the largest slope's height, design review R9) the
+    w finds no unity-gain point (an entry at the largest slope's height) the
     entry claims no failure there and passes one-sidedly; where it finds one, the 30% is a
     miss."""
     from stray_pulse.checkrun import LibUnits, NoiseArc

@@ -1,9 +1,6 @@
-"""The own check of the propagated-noise tables (architecture, Own checks; Propagated noise;
-design review R8, R9, R10): the unseen-point walk and its columns, the peak and width limits, the
-check's anchor (false position, rounding, no unity-gain point), the continuation of peak and
-width (log and linear) against hand calculations, its failures, the reading of the written
-groups, the whole check and verify.main on a stand-in for the runs that answers from a model
-cell, and in ngspice the check's own run against a second simulation and one real column."""
+# ------------------------------------------------------------------------------------------
+# test_verify_prop.py  Own check of the propagated-noise tables
+# ------------------------------------------------------------------------------------------
 import json
 import math
 import re
@@ -26,7 +23,7 @@ from stray_pulse.pipe import Session
 from stray_pulse.table import Table
 
 CASES = Path(__file__).parent / "cases"
-CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels (architecture, Topology)
+CLASSES = CASES / "noise_classes.toml"   # the committed side-input levels
 PROP_LIB = CASES / "prop_inv_8_check.lib"
 CELL = "sky130_fd_sc_hd__inv_8"
 CORNER = "ss_125C_1v60"
@@ -59,7 +56,7 @@ def findings(pt, peak_v, width_s, how="direct run"):
     return cp.prop_findings(pt, 0.5, 0.8, 0.01, "test point", PropRef(peak_v, width_s, how))
 
 
-# -- the unseen-point walk (F3) and its columns ----------------------------------------------------
+# -- the unseen-point walk and its columns ---------------------------------------------------------
 @pytest.mark.parametrize("shape", [(10, 40, 3), (3, 4, 2), (2, 2, 2), (12, 7, 5), (40, 10, 3)])
 def test_unseen_walk(shape):
     """Every point at 1/3 or 2/3 of its interval on all three axes (never a centre), every
@@ -186,7 +183,7 @@ def test_anchor_by_false_position_and_rounding():
 
 
 def test_anchor_without_a_unity_gain_point():
-    """No unity-gain point (R9): an interior largest slope 0.897 at 0.8 V is the anchor with that
+    """No unity-gain point: an interior largest slope 0.897 at 0.8 V is the anchor with that
     slope; a largest slope at vdd (rising to the end) or at 0 (falling from it) gives no
     continuation: direct up to vdd."""
     a = cp.anchor_of(Unity(False, 0.8, 0.897), VDD)
@@ -220,7 +217,7 @@ def test_linear_and_log_continuations_by_hand():
     sum of products 0.2625 ps V, b = 84 ps/V, W(1.0) = 100 + 84 * 0.2 = 116.8 ps. Log: ln W
     4.499810, 4.477337, 4.442651, 4.430817 (mean 4.462654), the sum of products 0.0030208,
     b = 0.96666 /V, W(1.0) = 100 exp(0.193332) = 121.328 ps. The peak at 1.0 V: 0.1 + 0.2 =
-    0.3 V (slope 1 at a unity-gain point); from a largest slope of 0.5 (R9), 0.2 V."""
+    0.3 V (slope 1 at a unity-gain point); from a largest slope of 0.5, 0.2 V."""
     lin = cont("linear", [90, 88, 85, 84])
     assert lin.b == pytest.approx(84e-12, rel=1e-9)
     assert lin.width(1.0) == pytest.approx(116.8e-12, rel=1e-9)
@@ -343,7 +340,7 @@ def tent(h):
 
 
 def test_column_with_an_interior_largest_slope_is_continued_with_it():
-    """No unity-gain point, the largest slope inside the rails (R9): the check's 6 mV central
+    """No unity-gain point, the largest slope inside the rails: the check's 6 mV central
     difference at 0.8 V averages the tent's top, 0.9 - 2 * 0.0015 = 0.897; h_a = 0.8 V with
     P = 0.24 V, and at 1.0 V the peak is 0.24 + 0.897 * 0.2 = 0.4194 V (the closed form 0.38 V).
     A slope of 2 there, or of 1, would give 0.64 or 0.44 V."""

@@ -1,5 +1,6 @@
-"""DC margins in the Liberty: each input's input_voltage takes the lowest VIL and highest VIH over
-its states, the output_voltage the highest VOL and lowest VOH; unequal values in both orders."""
+# ------------------------------------------------------------------------------------------
+# test_voltage_groups.py  Liberty voltage groups from DC margins
+# ------------------------------------------------------------------------------------------
 import itertools
 
 from stray_pulse.liberty import CellModel, voltage_groups
@@ -11,7 +12,8 @@ def _m(pin, state, vil, vih, vol, voh, sweep="rising"):
 
 
 def test_worst_levels_in_both_orders():
-    """The pick does not depend on the order of the states."""
+    """input_voltage: lowest VIL, highest VIH over states; output_voltage: highest VOL, lowest
+    VOH; in every order of the states."""
     a = _m("B1", "A1=0,A2=0", 0.70, 0.86, 0.04, 1.76)
     b = _m("B1", "A1=1,A2=0", 0.68, 0.88, 0.06, 1.74)
     c = _m("A1", "A2=1,B1=0", 0.72, 0.85, 0.05, 1.75)
