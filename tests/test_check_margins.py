@@ -202,7 +202,7 @@ def test_report_margins_read_and_bad_rows(tmp_path):
         cm.read_report_margins(tmp_path / "none.json")
 
 
-# -- with ngspice: inv_8 at ss_125C_1v60 ------------------------------------------------------------
+# with ngspice: inv_8 at ss_125C_1v60
 @pytest.fixture(scope="module")
 def inv8_own(tmp_path_factory):
     kit = Kit()

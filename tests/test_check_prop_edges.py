@@ -27,7 +27,7 @@ def arc(noise="VL"):
     return NoiseArc(CELL, "A", "Y", noise, {}, ["A"], 1 if noise == "VL" else 0)
 
 
-# -- the width of one run: width_of ---------------------------------------------------------------
+# the width of one run: width_of
 def crossing(peak=0.2, j1=30, j2=70, n=200, da=(0.4, 0.6, 0.8), db=(0.7, 0.55, 0.35)):
     """Crossing samples 1 ps apart, at 29-31 ps (da) and 69-71 ps (db), in units of the peak: half
     the peak at 29 + 0.1/0.2 = 29.5 ps and 70 + 0.05/0.2 = 70.25 ps, a width of 40.75 ps."""
@@ -100,7 +100,7 @@ def test_width_of_a_missing_value_or_no_peak():
         cp.width_of(crossing(), 0.0, 0.0, 20 * PS)
 
 
-# -- the transient and its counted windows --------------------------------------------------------
+# the transient and its counted windows
 @pytest.mark.parametrize("noise, pe", [("VL", "let pe = -1 * (v(y) - 1.6)"),
                                        ("VH", "let pe = 1 * (v(y) - 0.0)")])
 def test_width_tran_text(noise, pe):
@@ -186,7 +186,7 @@ def test_failed_or_short_run_fails():
         runs(["short"])[1].run(0.1e-9, 5e-15, 0.9, cp.PROP_WIDTH_FLOOR_V)
 
 
-# -- a column that cannot be searched is named -----------------------------------------------------
+# a column that cannot be searched is named
 def test_column_whose_search_fails_is_named(tmp_path, monkeypatch):
     """A quiet run (h = 0) 20 mV off the rail fails naming the table, column and reason."""
     class Quiet:
@@ -208,7 +208,7 @@ def test_column_whose_search_fails_is_named(tmp_path, monkeypatch):
         cp.check_propagated_unseen(PROP_LIB, None, CORNER, runner, CLASSES)
 
 
-# -- missing or garbled groups --------------------------------------------------------------------
+# missing or garbled groups
 def _read(path):
     return cp.read_prop_tables(path, CORNER, CLASSES)
 

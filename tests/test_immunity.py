@@ -56,7 +56,7 @@ def linear(k_at_one, per_step):
     return lambda h: 1.0 + per_step * (h / STEP - k_at_one)
 
 
-# -- the neighbours' bracket ----------------------------------------------------------------------
+# the neighbours' bracket
 def test_bracket_used_where_its_ends_hold_just_inside():
     """Bracket [500, 521] with slope 0.999 at 500 and 1.001 at 521 (a linear slope, crossing at
     510.5): the bracket is used as given (not swept, contradicted 0), the entry is 511, and it
@@ -129,7 +129,7 @@ def test_bracket_from_contradicting_points_keeps_no_lower_end():
         assert immunity.bracket(known, 1.0, 0.1) == (0, 600)
 
 
-# -- no crossing within the rails -----------------------------------------------------------------
+# no crossing within the rails
 def assert_plateau_start(res, s, h_top):
     """Beside a fold (FOLD_NEAR <= largest slope < 1) the entry is the start of the run of slope
     >= s_hi - FOLD_EPS below h_top, within one grid step of brentq's."""
@@ -227,7 +227,7 @@ def test_largest_of_two_maxima_is_written_in_either_order(first, second):
         assert h_max - 0.03 < h < h_max
 
 
-# -- the first crossing ---------------------------------------------------------------------------
+# the first crossing
 def test_second_crossing_above_the_first_is_not_returned():
     """Slope bands reaching 1.2 at 0.5 V and 1.5 at 1.2 V (each 0.1 V wide): the entry is the
     first crossing, 0.5 - 0.1 sqrt(ln 1.2) = 0.4573 V."""
@@ -295,7 +295,7 @@ def test_search_from_zero_runs_are_bounded():
     assert c.runs <= STEPS // immunity.SWEEP_STEP + 1 + 2 * (immunity.MAX_PROBES + 2)
 
 
-# -- the sweep over a propagated table's height axis ----------------------------------------------
+# the sweep over a propagated table's height axis
 # An uneven axis on the vdd/512 candidate grid (even k of vdd/1024), sparse at the bottom and
 # dense near 0.7 V, as the build's placement leaves it.
 AXIS_K = [0, 128, 256, 384, 420, 440, 448, 456, 464, 480, 512, 640, 768, 1024]
@@ -342,7 +342,7 @@ def test_axis_sweep_refuses_heights_that_do_not_reach_vdd(ks):
         immunity.find(synthetic(linear(700.5, 0.003)), pts=ks)
 
 
-# -- settle rule and the centre-check rule --------------------------------------------------------
+# settle rule and the centre-check rule
 def test_settle_index():
     """The first pair of equal written heights with a crossing ends the axis; clipped pairs never
     do (even at equal k), and a column that never settles gives None."""
@@ -389,7 +389,7 @@ def test_one_sided_only_where_a_corner_is_written_vdd():
     assert not immunity.written_vdd(crossing)
 
 
-# -- the last width against the .dc unity-gain input ----------------------------------------------
+# the last width against the .dc unity-gain input
 def _ctx(runner=None):
     kit = Kit()
     corner = Corner.parse("ss_125C_1v60")
@@ -476,7 +476,7 @@ def test_tail_clipped_entries_are_not_judged():
     assert not t["ok"] and "no unity-gain point" in t["line"]
 
 
-# -- the per-pin circuit, the window rule and h = 0 -----------------------------------------------
+# the per-pin circuit, the window rule and h = 0
 def test_f1_a21oi_a1_deck_pulses_a1_alone():
     """The a21oi_1 A1 noise_immunity_low circuit pulses A1 alone; A2 sits at vdd and B1 at 0
     (the preconditioned levels of Shepard and Narayanan, §3.2.2). A run's triangle rises from 0
@@ -582,7 +582,7 @@ def test_window_grows_until_the_output_has_come_back():
                               0.05, 0.05)
 
 
-# -- the table's width axis and h = 0, on a synthetic cell ----------------------------------------
+# the table's width axis and h = 0, on a synthetic cell
 class SyntheticSession:
     """Stands in for pipe.Session in build_table, answering from a slope 2 / (1 + exp(-(h - hc) /
     20 mV)): 1 at hc, as is the central difference (slope - 1 is odd about hc), so the first grid
@@ -686,7 +686,7 @@ def test_peak_vertex_against_a_parabola_written_out():
     assert immunity.peak_value(v) == pytest.approx(1.5, abs=1e-12)
 
 
-# -- one sweep, both tables -----------------------------------------------------------------------
+# one sweep, both tables
 def test_seeded_search_is_taken_as_it_is_and_runs_nothing():
     """A seeded point is the same Search object, no run, one seeded entry counted; an unseeded
     one is searched (and fails here for want of a session)."""

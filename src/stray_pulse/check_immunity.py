@@ -21,7 +21,7 @@ from .liberty import LibertyError, read, table_of
 from .pipe import Session, Tran, TranFailed
 from .table import Table, TableError
 
-# -- the check's own constants -------------------------------------------------------------------
+# the check's own constants
 # grid, slope and search
 CHECK_GRID = 1000              # heights k * vdd / 1000
 CHECK_DELTA_V = 0.006          # the slope: two transients at h - 3 mV and h + 3 mV
@@ -64,7 +64,7 @@ def height_limit(direct_v: float) -> float:
     return max(LIMIT_PCT / 100.0 * direct_v, LIMIT_V)
 
 
-# -- P(h) and the search on it -------------------------------------------------------------------
+# P(h) and the search on it
 class Curve:
     """P(h) at one (width, load): each height one measured transient, kept once measured."""
 
@@ -329,7 +329,7 @@ def fails_at(curve: Curve, h: float) -> tuple[bool, str]:
     return False, f"slope {s:.4f} at {h:.4f} V, largest secant below {max(sw.sec):.4f}"
 
 
-# -- the written tables --------------------------------------------------------------------------
+# the written tables
 @dataclass
 class NoiseTable:
     arc: NoiseArc
@@ -422,7 +422,7 @@ def _sane(nt: NoiseTable) -> None:
             raise CheckError(f"{nt.arc.name}: value {v:g} at ({i}, {j}) is not a height in (0, vdd]")
 
 
-# -- the runs: one session per table -------------------------------------------------------------
+# the runs: one session per table
 def window(w_s: float, allow: float) -> tuple[float, float, float, float, float]:
     """(t0, t_peak, t_end of the base, tstop, tmax) of one transient."""
     tmx = max(TMAX_FLOOR_S, w_s / TMAX_DIV)
@@ -580,7 +580,7 @@ def _session_job(kit: Kit, corner: Corner, runner: Runner, nt: NoiseTable, kind:
         return work(TableRuns(session, nt.arc, nt.units.vdd, label))
 
 
-# -- immunity-unseen -----------------------------------------------------------------------------
+# immunity-unseen
 def unseen_points(n_w: int, n_l: int) -> list[tuple[int, int, int, int]]:
     """Points (i, a, j, b): width interval i at a/3, load interval j at b/3, a and b 1 or 2,
     never a centre."""
@@ -661,7 +661,7 @@ def bare_findings(check: str, bare: list[str]) -> list[Finding]:
                     "cells (stray-pulse build --noise-cells)") for c in bare]
 
 
-# -- immunity-width ------------------------------------------------------------------------------
+# immunity-width
 def width_points(n_w: int, n_l: int) -> list[tuple[int, int]]:
     """Grid points (i, j) with i + j even, a checkerboard."""
     return [(i, j) for i in range(n_w) for j in range(n_l) if (i + j) % 2 == 0]

@@ -125,7 +125,7 @@ def threshold(ctx: Context, case: Case) -> tuple[str, str, float]:
     return "max", ">", ctx.level("output_threshold_pct_rise")
 
 
-# -- the search, on any P(h) -------------------------------------------------------------------
+# the search, on any P(h)
 class Curve:
     """P(h) of one (width, load), each height one measured run, kept once measured."""
 
@@ -474,7 +474,7 @@ def _plateau_start(curve: Curve, k_top: int, s_top: float) -> int:
     return hi
 
 
-# -- runs --------------------------------------------------------------------------------------
+# runs
 def window(ctx: Context, w_lib: float, load_lib: float, load_last: float, mult: float):
     """(t0, tp, t2, tstop, tmax) of one run: tmax from the pulse edge, and a settling
     allowance after the base that grows with the load."""
@@ -637,7 +637,7 @@ def circuit(ctx: Context, cell: CellInfo, case: Case) -> tuple[dict[str, str], d
     return g, ctx.includes(cell)
 
 
-# -- one table ---------------------------------------------------------------------------------
+# one table
 @dataclass
 class ImmunityTable:
     case: Case
