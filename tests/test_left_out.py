@@ -222,7 +222,7 @@ def test_propagated_table_past_the_bound_leaves_the_cell_out(tmp_path, monkeypat
     assert "Warning" not in out.stdout + out.stderr and "Error" not in out.stdout + out.stderr
 
 
-# -- a library already written is never lost unsaid ------------------------------------------
+# written library never dropped unsaid
 def _good_pin(ctx, info, arc):
     return [_group(arc.related_pin, 0.5)]
 

@@ -55,7 +55,7 @@ def drop_cell(text, cell):
     return text.replace(cut_group(text, "cell", cell), "")
 
 
-# -- the check on the CI subset --------------------------------------------------------------------
+# the check on the CI subset
 
 def test_complete_case_files_pass_ci_subset(tmp_path, committed):
     """The two case files hold every entry of the CI subset: no gap, PASS."""
@@ -177,7 +177,7 @@ def test_pin_attributes(tmp_path, committed, old, new, present):
         assert len(res.gaps) == 1 and res.gaps[0].entry.pin == "A"
 
 
-# -- unreadable inputs -----------------------------------------------------------------------------
+# unreadable inputs
 
 def test_missing_or_garbled_liberty_fails(tmp_path, committed):
     """A missing Liberty, one that does not parse, or none for a corner: the check cannot run."""
@@ -296,7 +296,7 @@ def test_classes_file(tmp_path, committed):
         mf.check(committed, libs, [], None)        # no classes.csv path given
 
 
-# -- the committed manifest ------------------------------------------------------------------------
+# the committed manifest
 
 def test_ci_subset_holds_exactly_the_selection(committed):
     """NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both corners, noise_immunity
@@ -370,7 +370,7 @@ def test_committed_samples_hold_the_ci_subset(committed):
     assert res.gaps == []
 
 
-# -- main ------------------------------------------------------------------------------------------
+# main
 
 def project(tmp_path, pending="", ss_text=None, tt=True):
     """A project tree with the committed manifest, a pending list and the two case Liberty files

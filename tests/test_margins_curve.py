@@ -94,7 +94,7 @@ def test_per_input_picks_minimum_naming_state():
         assert d["nmh"] == (pytest.approx(0.55), "A2=1,B1=0")
 
 
-# -- unity_at_delta: the slope over the noise-immunity criterion's own delta -------------------
+# unity_at_delta: slope over the criterion's delta
 # A piecewise-linear inverting curve: flat at VDD, then falling with slope -A from X0 to X1, then
 # flat. Written out in the test: between X0 - d/2 and X0 + d/2 the central difference over d is
 # A * (x + d/2 - X0) / d, which is 1 at x = X0 - d/2 + d/A; symmetrically the last point is

@@ -58,7 +58,7 @@ def w_lin(h):
     return 50 * PS * (1 + h)
 
 
-# -- the anchor ----------------------------------------------------------------------------------
+# the anchor
 def test_anchor_height_false_position_rounded_to_vdd_over_8192():
     """Bracket [500, 501] of the vdd/1024 grid (h_lo = 0.78125 V): slopes 0.9 and 1.2 put the
     crossing 1/3 of a step up, 500.333 steps = 4002.67 / 8192 of vdd, rounded to 4003: 0.7818359375
@@ -140,7 +140,7 @@ def test_continued_peak_moves_to_second_order_with_the_anchor(monkeypatch):
     assert abs(vals[0.01] - vals[0.0]) < 4e-5
 
 
-# -- the fold ------------------------------------------------------------------------------------
+# the fold
 def p_fold(m):
     """dP/dh = m (1 - ((h - 0.8) / 0.8)^2): 0 at both rails, largest (m) at 0.8 V;
     P(h) = m [h - ((h - 0.8)^3 + 0.512) / 1.92], P(0) = 0."""
@@ -179,7 +179,7 @@ def test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero(mon
         assert col.direct_limit() == math.inf
 
 
-# -- the width continuation ----------------------------------------------------------------------
+# the width continuation
 def fit_runs(h_a, w_a, ws, ps=(0.3, 0.3, 0.3, 0.3)):
     """Runs at the anchor and at its four fit heights h_a - j vdd/64 (j = 1..4), widths in ps."""
     r = {hkey(h_a): (0.4, w_a * PS)}
@@ -308,7 +308,7 @@ def test_column_with_a_linear_width_reaching_zero_carries_the_failure(monkeypatc
     assert col.failure is None
 
 
-# -- the gate on one step of the anchor ----------------------------------------------------------
+# the gate on one step of the anchor
 def test_step_change_by_hand():
     """Linear form. a: 50 ps at 0.8 V, 100 ps/V; a2 one step up (0.8001953125 V). Same slope,
     W(a2) 1.26 ps above a's line there (a's 50.01953 ps, half its bound 1.25049 ps): 1.0076, the
@@ -357,7 +357,7 @@ def test_r10_gate_fails_a_column_whose_width_jumps_in_one_step(monkeypatch):
     assert step_change(col.anchor, col.anchor2, VDD) < 0.01
 
 
-# -- garbled or missing records ------------------------------------------------------------------
+# garbled or missing records
 def test_value_below_the_anchor_without_a_run_fails(monkeypatch):
     """An entry at or below the anchor is a run: a height never run is a KeyError naming the
     column and the height, never an interpolation; above the anchor the continuation needs none."""
@@ -413,7 +413,7 @@ def test_width_run_never_back_inside_the_half_level_fails():
     assert all(b > a for a, b in zip(stops, stops[1:]))
 
 
-# -- the height axis and the error rule ----------------------------------------------------------
+# the height axis and the error rule
 def test_place_axis_holds_every_truth_point_and_gathers_at_a_bend(monkeypatch):
     """Two columns: the quadratic one (runs and its continuation above 0.769921875 V) and a bend,
     P = 0.9 max(0, h - 0.61) on runs every vdd/512, W = 40 ps where P is past the floor. The
@@ -466,7 +466,7 @@ def test_point_ratio_just_inside_and_past_half_the_bound():
     assert point_ratio(0.0199, 20 * PS, 0.0299, 20 * PS) == pytest.approx(1.0)
 
 
-# -- the written tables --------------------------------------------------------------------------
+# the written tables
 def test_written_3d_table_in_liberty_order():
     """Values: one string per (index_1, index_2) pair, index_2 fastest, each over index_3."""
     v = np.arange(2 * 3 * 2, dtype=float).reshape(2, 3, 2)
@@ -502,7 +502,7 @@ def test_which_tables_a_build_asks_for():
     assert propagation_wanted(["inv_8:A:VL"], [inv, a21], infos) == {(inv, "A", "VL")}
 
 
-# -- the whole table on a synthetic cell (the passes' bookkeeping) -----------------------------
+# whole table on a synthetic cell
 def synthetic_cell(w, load):
     """P = c h^3 with c rising with width and falling with load (a unity-gain point at
     h = 1/sqrt(3c) where that is below vdd, none at narrow widths on heavy loads); W = the input

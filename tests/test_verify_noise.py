@@ -40,7 +40,7 @@ def table(widths, loads, values, noise="VL"):
     return NoiseTable(arc(noise), Table([widths, loads], np.array(values, dtype=float)), UNITS)
 
 
-# -- synthetic P(h): closed forms, and the grid point the definition picks -----------------------
+# synthetic P(h) in closed form
 class Model:
     """P(h) whose slope is a + b h plus Gaussian bumps A exp(-((h - m)/s)^2), in closed form."""
 
@@ -153,7 +153,7 @@ def test_counted_limits_fail_the_search(monkeypatch):
         ci.unity_point(Curve(Model(0.1, 1.2), VDD))
 
 
-# -- findings: limits and sides --------------------------------------------------------------------
+# findings: limits and sides
 def found(h):
     return Unity(True, h, 1.01, 0.99)
 
@@ -219,7 +219,7 @@ def test_worst_both_orders_and_not_checkable_never_picked():
         checkrun.worst([n])
 
 
-# -- the width bisection ----------------------------------------------------------------------------
+# the width bisection
 @pytest.mark.parametrize("w_true, calls, note, rel", [
     (1.03, 3, "", 0.026),                           # inside [0.95, 1.05]: two ends, one halving
     (1.3, 7, "widened to 2w", 0.026),               # past 1.05 w: widened, four halvings
@@ -245,7 +245,7 @@ def test_narrowest_failing_past_the_bracket():
     assert math.isnan(w2) and "up to 2w" in note
 
 
-# -- plans: unseen points, clipped corners, flat tails ---------------------------------------------
+# plans: unseen points, clipped corners, flat tails
 @pytest.mark.parametrize("n_w, n_l", [(12, 7), (7, 12), (3, 3), (2, 2), (19, 3)])
 def test_unseen_points_avoid_centres_and_take_last_intervals(n_w, n_l):
     pts = ci.unseen_points(n_w, n_l)
@@ -315,7 +315,7 @@ def test_clipped_head_never_searched():
     assert [(i, j) for i, j, _ in todo] == [(2, 0), (3, 1)]
 
 
-# -- each transient: window, direction, read-back, the rules of a run ------------------------------
+# each transient's window and rules
 @pytest.mark.parametrize("noise", ["VL", "VH"])
 def test_transient_window_and_direction(noise):
     """tmax = max(1 ps, w/50), the pulse after 10 steps of it, tstop = start + 2w + allow x w; VL
@@ -405,7 +405,7 @@ def test_window_retries_are_counted():
         ci.TableRuns(ScriptedSession(["fail"]), arc("VL"), VDD, "t").peak(2e-10, 5e-14, 0.9)
 
 
-# -- reading the written tables: each missing or garbled input fails --------------------------------
+# reading the written tables
 def _variant(tmp_path, old, new, count=1):
     text = CHECK_LIB.read_text()
     assert text.count(old) >= 1
@@ -534,7 +534,7 @@ def test_side_state_must_set_every_other_input():
     assert checkrun.side_state(classes, "c", "A1", "VL", ["A1", "A2", "B1"]) == {"A2": 1, "B1": 0}
 
 
-# -- both checks end to end on a model cell (no ngspice) ----------------------------------------------
+# both checks on a model cell
 S_MODEL = 0.05                           # the model's logistic P(h): steepness in volts
 SIG = (1 - math.sqrt(1 - 4 * S_MODEL / VDD)) / 2
 OFFSET = -S_MODEL * math.log(SIG / (1 - SIG))   # its unity-gain point lies this far below h0
@@ -753,7 +753,7 @@ def test_main_log_and_files(model, tmp_path, capsys, monkeypatch):
     assert "FAIL immunity-unseen: cannot run" in capsys.readouterr().out
 
 
-# -- ngspice: one point of inv_8 against the test's own transients ------------------------------------
+# ngspice: one inv_8 point
 def fixed_step_peaks(kit, runner, noise, w, load, heights):
     """P at each height by the test's own transients: tests/cases/prop_fixed_step.sp, a fixed
     step of w/500 (at most 0.2 ps), reltol 1e-5, the pulse at 50 ps, 3 ns after it; the peak

@@ -56,7 +56,7 @@ def findings(pt, peak_v, width_s, how="direct run"):
     return cp.prop_findings(pt, 0.5, 0.8, 0.01, "test point", PropRef(peak_v, width_s, how))
 
 
-# -- the unseen-point walk and its columns ---------------------------------------------------------
+# the unseen-point walk and its columns
 @pytest.mark.parametrize("shape", [(10, 40, 3), (3, 4, 2), (2, 2, 2), (12, 7, 5), (40, 10, 3)])
 def test_unseen_walk(shape):
     """Every point at 1/3 or 2/3 of its interval on all three axes (never a centre), every
@@ -102,7 +102,7 @@ def test_planned_points_are_off_centre_and_grouped_by_column():
         assert len(cols[(plan[1].w_s, plan[1].c_f)]) == 3
 
 
-# -- limits: peak max(5%, 20 mV), width max(5%, 2 ps) -------------------------------------------
+# limits: peak max(5%, 20 mV), width max(5%, 2 ps)
 @pytest.mark.parametrize("ref, table_v, ok", [
     (0.6, 0.6301, False), (0.6, 0.6299, True),      # 5% binds: 30 mV
     (0.6, 0.5699, False), (0.6, 0.5701, True),
@@ -161,7 +161,7 @@ def test_width_under_20_mV_peak_not_checkable():
         findings(pt, math.nan, 50e-12)
 
 
-# -- the anchor ------------------------------------------------------------------------------------
+# the anchor
 def test_anchor_by_false_position_and_rounding():
     """The final bracket [0.8, 0.8016] V (one vdd/1000 step) with slopes 0.9 and 1.1: false
     position 0.8 + (1 - 0.9)/(1.1 - 0.9) * 1.6 mV = 0.8008 V, on the vdd/8000 = 0.2 mV grid; with
@@ -193,7 +193,7 @@ def test_anchor_without_a_unity_gain_point():
         assert a.h is None and a.how.startswith("direct run (no unity-gain point")
 
 
-# -- the continuation against hand calculations -------------------------------------------------
+# the continuation against hand calculations
 FIT_H = [0.775, 0.75, 0.725, 0.7]         # h_a = 0.8 less j * vdd/64 = 25 mV
 
 
@@ -281,7 +281,7 @@ def test_fewer_than_two_fit_heights_fails():
         cp.continuation_of(Anchor(0.8, 1.0, "t"), base, [], VDD, "log")
 
 
-# -- a column on synthetic P(h): the check's own search, anchor and continuation ------------------
+# a column on synthetic P(h)
 class SynthColumn:
     """A column whose P(h) and W(h) are closed forms; counts its runs."""
 
@@ -366,7 +366,7 @@ def test_column_whose_slope_rises_to_the_end_is_direct_everywhere():
     assert ref.how.startswith("direct run (no unity-gain point within the rails")
 
 
-# -- the whole check and verify.main on a model cell ----------------------------------------------
+# the whole check and verify.main on a model cell
 # A model cell, independent of width and load in P: below its kink K the slope s1, above it s2;
 # the check's 6 mV central differences on the grid points either side of K (0.8 and 0.8016 V for
 # VL) are 0.8667 and 1.1333 (VL; 0.8133 and 1.1867 at 1.0 and 1.0016 V for VH), so false
@@ -546,7 +546,7 @@ def test_main_prints_the_summary_and_a_miss(model, tmp_path, capsys, monkeypatch
                      r"linear width: 1.4663 against 1.0663, error 0.4 V", out), out
 
 
-# -- reading the written groups: each garbled or missing input fails ---------------------------
+# reading the written groups
 def _read(path):
     return cp.read_prop_tables(path, Corner.parse(CORNER), CLASSES)
 
@@ -667,7 +667,7 @@ def test_missing_group_fails_the_whole_check(model, tmp_path):
     assert model.opened == []
 
 
-# -- ngspice: the check's own run against a second simulation, and one real column --------------
+# ngspice: second simulation, real column
 def second_run(sim, noise, w, h, load):
     """The same point in tests/cases/prop_fixed_step.sp: a fixed step of w/500 (at most 0.2 ps),
     reltol 1e-5, the pulse at 50 ps, 3 ns after it; peak and half-level crossings found here from
