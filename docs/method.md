@@ -17,8 +17,8 @@ Every table value comes from the tool's own ngspice 45 runs. The tool fills plai
 templates and loads the kit's models once per deck or session. Capacitance and transfer curves run
 as batch decks (`ngspice -b`). Timing and noise runs go through ngspice sessions in pipe mode
 (`ngspice -p`), which load a circuit once and then take one transient at a time, so that a search
-can choose each run from the last. Every run reports its own status. A run that fails has no value, and nothing is
-written in its place.
+can choose each run from the last. Every run reports its own status. A run that fails has no value,
+and nothing is written in its place.
 
 The tool turns the measures into tables. NLDM tables hold the slowest side state at each point.
 Noise-immunity tables hold the first unity-gain point of the pulse transfer characteristic.
@@ -64,8 +64,9 @@ kit names its Liberty files (`ss_125C_1v60`). The process is a `.lib` section of
   fails it too (`tests/test_kit_header.py::test_header_without_default_max_transition_fails`).
 - Index grids come from the same file. Each cell's `index_1` (input_net_transition) and `index_2`
   (total_output_net_capacitance) are those of that cell's own timing tables. Index values only are
-  read, never a table value. The header and the wanted `cell` groups are cut out by brace matching
-  before parsing.
+  read, never a table value. The shipped Liberty files are 12 MB each, so the header and the wanted
+  `cell` groups are cut out by brace matching and only those pieces are parsed (kit.py,
+  `cut_group`, `Kit.cell`).
 - The cell's `.subckt` comes from `libs.ref/sky130_fd_sc_hd/spice` and is written into the run
   folder. The area comes from the LEF `SIZE`, which must match the shipped `area` within 0.1%. The
   `function`, the pin directions and `three_state` come from the shipped cell group.
@@ -94,7 +95,9 @@ transistors, basically individual gates. Every deck here simulates one cell.
   the load, `destroy all`, then the analysis and its `meas`.
 - Each entry of a batch deck echoes `ENTRY key`, then `STATUS key <plot name>`, `TEND key <last
   time point>` and one `MEAS key name value` per measure. Its curve, where it has one, is an
-  ngspice raw file written with `write` and read with spicelib's RawRead. What fails an entry is in
+  ngspice raw file written with `write` and read with spicelib's RawRead. An entry that runs a
+  search of several transients echoes one `ROW key run ...` record per run, and the runner counts
+  that entry as that many transients (one where it echoes none). What fails an entry is in
   section 14.
 - NLDM runs go through pipe sessions (below). Each cell at a corner has one pool of sessions of
   `tran_circuit.sp`, at most one per worker. A session starts as runs need it and is kept across
@@ -116,6 +119,16 @@ transistors, basically individual gates. Every deck here simulates one cell.
   model loads, transients, DC sweeps, retried and failed entries, ngspice CPU seconds (from
   `wait4`) and wall time.
 
+The build's counts are kept per template (deck.py, `Counts.charge`), and each template names its
+measurement as this table shows.
+
+| template | measurement |
+|---|---|
+| `tran_circuit` | NLDM timing |
+| `glitch_circuit` | noise immunity (and propagated noise) |
+| `cap` | pin capacitance |
+| `dc_vtc` | the margins' transfer curves |
+
 ### 3.1 Models
 
 Every deck and session loads section `<process>` of the kit's `libs.tech/combined/sky130.lib.spice`
@@ -132,7 +145,8 @@ of CPU and the section's lines as a file of their own 0.48 s. The output voltage
 seven digits.
 
 `tests/test_model_section.py` compares the section's lines with the kit's at all five processes. It
-runs one a21oi_1 transient both ways, and every printed time point is equal at 15 digits. This is a
+runs one a21oi_1 transient both ways (tests/cases/model_section_tran.sp: A1 rising in 100 ps,
+A2 = 1, B1 = 0, 5 fF on Y), and every printed time point is equal at 15 digits. This is a
 stated deviation from the plan's letter (architecture, Decks and runs: `.lib` on the kit's file
 itself). The models and the statements that load them are the kit's. The second simulations of the
 tests (tests/cases) still load the kit's file itself.
@@ -147,7 +161,8 @@ Pipe sessions (pipe.py) serve the NLDM runs and the searches whose next run depe
   echoed sentinel.
 - A block runs `destroy all`, the `alter` lines and `tran`. It then prints the plot's last time
   point and the asked vectors with `numdgt` 15. `echo` and `meas` keep six or seven digits, too few
-  for a slope from two runs 4 mV apart.
+  for a slope from two runs 4 mV apart. One `print` of scalar vectors gives one `name = value` line
+  per value, which pipe.py's `parse_block` reads back.
 - Each block's values, or its failure, are cached under the session's key and the block's text.
   The session's key covers the circuit text, the included files, the model tree hash, and the
   ngspice and parser versions. There is one JSON-lines file per session key, shared by the sessions
@@ -173,11 +188,11 @@ form before took 36.4 s of CPU. It had eleven prints and picked the samples by m
 samples by index took 27.4 s, and one print 25.6 s. All 22000 printed values were the same.
 `commands.sp` holds the lines as sent.
 
-A session's ngspice is started again after 2000 transients, a counted model load. With one command
-a line, each transient of a long session cost more than the one before: a noise run took 29 and
-36 ms after 1000 and 2000 transients, in proportion to the lines a block sent. The same 2000 noise
-transients were replayed, one process a core, and the wall seconds of their second, third and
-fourth 500 are these.
+A session's ngspice is started again after 2000 transients, a counted model load. With one command a
+line, each transient of a long session cost more than the one before: by the ngspice process's own
+CPU, a noise run took 29 and 36 ms after 1000 and 2000 transients, in proportion to the lines a
+block sent. The same 2000 noise transients were replayed, one process a core, and the wall seconds
+of their second, third and fourth 500 are these.
 
 | input lines | second 500 (s) | third 500 (s) | fourth 500 (s) |
 |---|---|---|---|
@@ -195,7 +210,66 @@ then prints that the condition was met and the analysis was interrupted, which i
 expected end. Any other error line still fails it. Its end time may fall short of `tstop` only
 where the condition holds at its last time point, which the block prints. The block clears
 breakpoints and saves (`delete all`) and sets its saved vectors and its condition before the
-`tran`. It clears them after it, so no condition outlives its run.
+`tran`. It clears them after it (`delete all`), so no condition outlives its run, and a later run
+without one saves every vector again. The NLDM circuit has no `.save`: each run sets the vectors it
+reads (nldm.py, `cell_pool`).
+
+### 3.3 The cost benchmark
+
+The cost benchmark is a run and a report, never a timed test. `stray-pulse bench` (`make bench`)
+builds cold, in its own build folder build/bench/ with no cache, two parts (benchmark.py, `run`,
+`bench_table`, `bench_corner`). The first is one fixed table, the NLDM timing groups of a21oi_1 B1
+at ss_125C_1v60 (three side states). The second is the CI corner as CI builds it (`build
+ss_125C_1v60`): the CI cells' NLDM, capacitance, margins and the fixed noise sample. `--no-noise`
+leaves the noise sample out, and `--cells` names the corner build's cells.
+
+- For each part it prints transients, model loads, the CPU spent loading models and its share of
+  ngspice CPU, ngspice CPU seconds, wall seconds and cores. It prints the written state-entries
+  (each timing group's written grid points times its side states), and transients and ngspice CPU
+  per written state-entry. It writes them to build/bench/bench-COMMIT.json (`figures`,
+  `state_entries`).
+- The runner measures model-load CPU only for pipe sessions (the ngspice process once its circuit
+  has loaded). A batch deck's load is not measured apart from its runs. So the benchmark measures
+  one load itself, with a batch deck that loads the corner's model section as the build's decks do
+  and quits, and counts each unmeasured load at that figure, saying so in its output
+  (`measure_load`).
+- `stray-pulse bench --report BEFORE.json AFTER.json` writes reports/bench.md from two such runs on
+  one machine (`write_report`, `compare_tables`, `compare_libs`). Before and after stand as ratios.
+  The written tables are compared at the points both wrote, as a share of the goal 0.1% or 0.1 ps
+  (the larger). With `--libs`, the two corner builds' Liberty files are compared table by table
+  (NLDM as a share of that goal, noise_immunity in volts). With `--ci-minutes PYTEST CHECKS` and
+  `--ci-run`, the parts of a CI run that the bench does not build are added to the projection and
+  set against the 45-minute budget.
+- The first projection (`project_ci`) gives minutes of CI on 2 cores for the six cells at both
+  corners plus the noise sample, from the after run's CI corner. Its NLDM CPU (`tran_circuit`,
+  loads included) over the CI cells' side-state arcs is scaled to the six cells' state-arcs, and
+  the same again at the validation corner. The capacitance and margins decks per cell are scaled to
+  six cells at both corners. The noise sample's CPU (`glitch_circuit`) counts as measured. The total
+  runs over 2 cores at the run's measured parallel efficiency (ngspice CPU over wall times cores).
+- The second projection (`--ci-builds RESULTS_MISSING RESULTS_VALIDATION`, `project_from_ci`)
+  starts from the results.json files of one CI run's two builds, the missing corner and the
+  validation corner, as `make test` runs them. Each build's NLDM CPU (`tran_circuit`) over its
+  cells' state-arcs is scaled to the six cells' state-arcs at that corner. Its capacitance and
+  transfer-curve decks per cell are scaled to six cells, and its noise runs (`glitch_circuit`)
+  count as measured. The total runs over CI's 2 cores at the two builds' own parallel efficiency
+  (their ngspice CPU over wall times cores). The report notes that the noise checks read the fixed
+  noise sample and do not grow with cells, while the capacitance, margins and sign-off checks do
+  and are counted at their three-cell time.
+
+The side-state arcs (related pin x sensitising side state) of the six cells come from the cells'
+functions (logic.py, `sensitising_states`), as this table gives them (benchmark.py, `STATE_ARCS`).
+
+| cell | side-state arcs |
+|---|---|
+| inv_8 | 1 |
+| a21oi_1 | 5 (A1 1, A2 1, B1 3) |
+| a22oi_2 | 12 (3 on each of four inputs) |
+| nand3_2 | 3 |
+| mux2i_1 | 6 (A0 2, A1 2, S 2 of opposite senses) |
+| ebufn_2 | 3 (A 1, and TE_B's enable and disable arcs 2: three-state arcs, two output edges each) |
+
+`tests/test_benchmark.py::test_state_arcs_follow_the_functions` counts the five combinational cells'
+from their functions in the kit. ebufn_2's stand as stated.
 
 ## 4. Time step
 
@@ -255,11 +329,14 @@ that timing side, and the slowest side state is their worst case.
   straight. Before this it waited for the ramp's end. The values are the same (the same time points
   up to the stop), and the runs of slow ramps are shorter.
 - Side states are every assignment of the other inputs under which the output follows the pin,
-  enumerated from the shipped `function`. Each state's sense comes from the function. States of one
-  sense form one timing group.
+  enumerated from the shipped `function` (logic.py, `sensitising_states`). Each state's sense comes
+  from the function and is checked by the runs, never assumed from logic.py. The settle check below
+  requires the output's start rail and stop level to agree with it, and the transfer curve measures
+  it (section 7). States of one sense form one timing group.
 - Each entry of `cell_rise` and `cell_fall` is the slowest state's value at that point. Ties go to
   the larger state name. `rise_transition` and `fall_transition` come from the run of the state
-  that set the matching delay.
+  that set the matching delay (nldm.py, `slowest_state`, `_combine`). signoff's `models` item asks
+  the same: a delay is that of the slowest side state its `when` allows.
 - The settle check judges where each run's input edge starts: the output must lie within 1% of vdd
   of the rail its sense expects. So the rails before, between and after the two edges are all
   checked, from DC. At the run's end the output must be past its stop level, so the edge completed
@@ -339,6 +416,12 @@ transfer characteristic. §2.1 names the noise types: VL on a quiet low, VH on a
   VOL = Vout(VIL) and VOH = Vout(VIH). Then NML = VIL - VOL and NMH = VOH - VIH.
 - Per input, NML and NMH are each the minimum over its states from the rising sweeps, naming the
   state. The falling sweeps' margins are kept beside them in `results.json`.
+- margins.py also computes each curve's switching level (`Margins.v_switch`, `switch_level`), the
+  input level at which the output crosses the header's output threshold in the sweep's direction.
+  It was the DC limit of the noise-immunity width axis under the withdrawn 50% criterion. The width
+  axis's last heights are now judged against the unity-gain point at the slope's delta
+  (`Margins.unity_delta`, `unity_at_delta`, section 9.6), and nothing else in the tool reads
+  `v_switch`.
 - The report (reports/CORNER.md) gives NML and NMH per input with the state. A Liberty level pair
   cannot name a state, so per-state margins stay in the report.
 - The Liberty carries the worst levels. Each input has an `input_voltage` group with the lowest VIL
@@ -408,6 +491,10 @@ with such a curve.
 - The first version's criterion, the output past the header's 50% threshold, is withdrawn. Between
   the two points the peak rises with the DC gain, and no propagated table can be interpolated
   across that front. The same words stand in the Liberty comment above the noise templates.
+  tests/cases/dc_half_vdd.sp, read by no test now, was that criterion's second calculation: the
+  input level at which the output crosses 50% of vdd, by a `.dc` sweep of the pulsed input at 1 mV
+  steps with the side inputs at their quiet levels. A very wide triangle failed at that level (VL)
+  or at vdd minus it (VH).
 - "Fails at h" means that a crossing exists at or below h (R11). It is never read from the slope at
   one height: a slope of 0.8 at h says nothing of a band of slope above 1 lower down.
 
@@ -420,10 +507,20 @@ The search of an entry is immunity.py's `find`. It takes one of the paths below.
   entries at a wider pulse on a lighter load. They give one at or above a crossing: the lowest upper
   end at a narrower pulse on a heavier load. They also give a guess of the crossing: bilinear inside
   a known cell, else kA + kB - kC from the narrower width, the lighter load and their corner.
-- Probes of the slope close the bracket to one grid step. The first probe is at the guess. The
-  second steps by the neighbours' change of slope per grid step. Later ones step by false position
-  between the bracket's measured ends, with a plain halving wherever two probes have not halved the
-  bracket, so it closes within 30 probes.
+- The guess (immunity.py, `guess`) is, in this order: bilinear inside a known cell; kA + kB - kC
+  from the narrower width at this load, the lighter load at this width and their corner; linear in
+  log width from the two narrower widths at this load (or the narrower width's entry alone); the
+  lighter load's entry at this width. Else there is none, and the first probe is the bracket's
+  middle. The slope's change per grid step (`slope_step`) comes from the nearest known entry at the
+  same width or load, by distance in log width plus log load. Both only place probes, and the
+  search measures the rest.
+- Probes of the slope close the bracket to one grid step (`_guided`). The first probe is at the
+  guess. The second steps by the neighbours' change of slope per grid step. Later ones step by
+  false position between the bracket's ends, which needs both ends measured with the upper slope
+  above the lower. Where an end is not measured yet, the next probe lies on the secant of the slope
+  through the last two probes. Wherever two probes have not halved the bracket, the next one halves
+  it, so the bracket closes within 30 probes. No slope is measured at a lower end of h = 0, since no
+  height lies beneath it.
 - The ends the result leans on are measured, not assumed: below 1 at the lower end, at least 1 at
   the upper. An end on the wrong side sends the entry to the sweep and is counted ("contradicted").
 - Sweep from 0 where no bracket holds. P runs every vdd/16, rising, until a secant reaches 1.
@@ -466,8 +563,9 @@ among the slope's interior maxima and vdd. The rule depends on where that slope 
 
 Beside the fold the largest slope lies between 0.9 (`FOLD_NEAR`) and 1 (R9 as revised, a stated
 deviation). There the entry is the lowest height of the run of slope at least the largest minus
-0.005 (`FOLD_EPS`) that holds down from the largest slope's height. `_plateau_start` finds it: it
-steps down every vdd/32 while the slope holds, then bisects to one grid step, about 18 transients.
+0.005 (`FOLD_EPS`) that holds down from the largest slope's height. `_plateau_start` finds it. It
+steps down every vdd/32 while the slope holds, at most 32 times, then bisects in 5 halvings to one
+grid step, about 18 transients.
 
 The reason is measured. a21oi_1 A2 noise_immunity_low at ss_125C_1v60, at widths near 63 ps and
 loads near 2.3 fF, has a slope that rises to a plateau at 1.00 +/- 0.01 from about 1.45 V up to vdd.
@@ -483,21 +581,31 @@ written.
   checks as in the own checks.
 - On a peaked fold (a Gaussian slope of largest 0.99, 0.2 V wide) the entry lies 14 mV below the
   largest slope's height and 6 mV from the crossing at 1.01 (tests/test_immunity.py).
-- The monotony shortcut leans only on entries far from the fold (`far_from_fold`: largest slope
-  below 0.9, or secants below 0.5). Next to an entry beside the fold an entry is swept and searched
-  itself.
+- The monotony shortcut leans only on entries far from the fold (`far_from_fold`). Such an entry
+  has no unity-gain point, and its largest slope is measured below 0.9, or is known below 0.5 from
+  the sweep's secants only, or the slope falls from h = 0 (no slope stored). Next to an entry beside
+  the fold an entry is swept and searched itself. Leaning on an entry beside the fold would write
+  vdd beyond it, a jump of up to vdd minus the plateau-start height at the front.
 - The propagated tables keep the largest slope's height as their anchor (section 10). Where the
-  immunity table takes such a column's search as a seed, it finds the run's start in its own
-  session.
+  immunity table takes such a column's search as a seed (a largest slope from 0.9 to 1), it runs
+  `_plateau_start` in its own session on the shared cache, and those runs are counted in the
+  immunity table, not the column (`_Table.search`).
 
 ### 9.5 Runs
 
 - h = 0 runs first (F5). The first entry of every load column runs h = 0 alone, and the output must
   stay within 1% of vdd of its rail at its extreme and at the end. Otherwise the table fails.
 - The window of a run has `tmax` 1/50 of the pulse width, never below 1 ps. The window after the
-  base is 0.02 ns plus 0.2 ns times the load over the cell's largest load. A probe on 18 points of
-  inv_8 A VL and a21oi_1 A1 VH gave the same entries as with 0.1 ns plus 0.5 ns, in half the ngspice
-  time on inv_8. A transient costs about 0.1 ms of ngspice a time point.
+  base is 0.02 ns plus 0.2 ns times the load over the cell's largest load (immunity.py, `window`). A
+  probe on 18 points of inv_8 A VL and a21oi_1 A1 VH at ss_125C_1v60 gave the same entries as with
+  0.1 ns plus 0.5 ns, in half the ngspice time on inv_8. A transient costs about 0.1 ms of ngspice a
+  time point. At narrow widths, where `tmax` sits at its 1 ps floor, the window after the base makes
+  most of a run's time points, which is why it is kept short.
+- The output's extreme is read from the parabola through the sampled extreme and its two
+  neighbouring samples (`vertex`, `peak_value`). A sampled peak moved failing heights by a few mV
+  between neighbouring widths, and a slope from two runs 4 mV apart needs the peak itself. Where the
+  sampled extreme is the window's last sample, or the three samples lie on a line, the sampled
+  extreme is taken.
 - A run counts only where the output has come back from its extreme by a quarter of its peak
   departure, or sits within 1% of vdd of its rail, at the end, so the peak was seen. A single pulse
   drives the output one way and then the quiet input pulls it back, so once the output turns the
@@ -534,7 +642,8 @@ written.
   has none, since the cell fails at no height there.
 - Where a centre misses half the bound, the midpoints of that cell's four edges run. The axis whose
   one-dimensional interpolation misses there gains its midpoint, both where both miss or neither
-  does, as the NLDM refinement does.
+  does (the miss is then in the cross term), as the NLDM refinement does (`split`). The edge
+  midpoints lie on the new grid lines, so an axis that is split runs none of them twice.
 - The passes stop when no centre misses half the bound ("converged"), at most 16 (`MAX_PASSES`, a
   count).
 - A table whose passes end on the count with a centre still past half the bound has not converged.
@@ -542,7 +651,9 @@ written.
   or 20 mV), and exits non-zero.
 - Each pass's worst centres (five, worst first) are kept in `results.json` and tabled in the report.
   Each comes with the distance in width to the nearest entry with no unity-gain point at a load of
-  its cell, and the axis its cell split. How the rule came about is in section 15.
+  its cell, and the axis its cell split. The records are ordered worst first, ties to the narrower
+  width, then the lighter load. A record whose ratio is missing, NaN or negative is garbled and
+  fails the build (`worst_centres`). How the rule came about is in section 15.
 
 ### 9.8 One sweep, both tables
 
@@ -582,7 +693,9 @@ An arc whose propagated tables are built (section 10) gets both tables from one 
 - The validation build runs `--no-noise` (CI budget), so the tt_025C_1v80 tables stand on
   signoff/pending.
 - `reports/immunity_curves.py` draws one table's curves (height against width, one curve per load)
-  from a build's `results.json`.
+  from a build's `results.json`, and reports/CORNER.md links its picture. Entries with no unity-gain
+  point within the rails (the height of the largest slope, vdd where it rises to the end) are drawn
+  as open marks.
 
 ## 10. Propagated noise
 
@@ -683,10 +796,10 @@ deviation.
   its worst centre at 21.9 and then 13.3 times the bound, mostly widths.
 - The R10 gate: every column also runs its anchor one vdd/8192 step higher, h_a + vdd/8192, where
   that lies within vdd. The written form's change for that one step is taken at the higher anchor
-  and at vdd, since each form is monotone in h and an end decides. As a share of half the width bound
-  there (2.5% or 1 ps) it must stay at or under 1, else the column fails and is reported. With the
-  held width this is the change of W between the two anchor runs. `results.json` keeps the worst,
-  `step_worst`.
+  and at vdd, since each form is monotone in h and an end decides. As a share of half the width
+  bound there (2.5% or 1 ps) it must stay at or under 1, else the column fails and is reported. With
+  the held width this is the change of W between the two anchor runs. `results.json` keeps the
+  worst, `step_worst`.
 
 ### 10.5 Runs
 
@@ -773,10 +886,10 @@ The axes follow design review F14.
   stand in each timing group after its `noise_immunity` tables. Values are one string per (index_1,
   index_2) pair, index_2 fastest, each over index_3.
 - The comment above the templates (liberty.py, `PROPAGATION_COMMENT`) states the axes, P and W, and
-  h_a as the first unity-gain point of P resolved by false position to vdd/8192. It states the direct
-  entries at and below h_a and, above it, the continuation. The height is P(h_a) + (h - h_a), from
-  the largest slope's height with that slope where P has no unity-gain point within the rails, and
-  every entry is direct where the slope rises to vdd. The width is held at W(h_a) (Shepard and
+  h_a as the first unity-gain point of P resolved by false position to vdd/8192. It states the
+  direct entries at and below h_a and, above it, the continuation. The height is P(h_a) + (h - h_a),
+  from the largest slope's height with that slope where P has no unity-gain point within the rails,
+  and every entry is direct where the slope rises to vdd. The width is held at W(h_a) (Shepard and
   Narayanan, §3.2.2).
 - OpenSTA 3.1.0 and Yosys read the groups with no warning (signoff's liberty check).
   `tests/test_left_out.py` reads a stand-in build's four groups with OpenSTA.
@@ -789,12 +902,21 @@ The axes follow design review F14.
   `--pilot` only. Any other tag, or a tag without `--pilot`, exits 2 and writes nothing
   (`tests/test_report_propagation.py::test_pilot_tag_names_the_report`).
 - `reports/propagation_curves.py` draws one table's curves (peak against input height, one curve per
-  width, at one load) from a build's `results.json`. Each failing height is marked, the direct part
-  solid and the continued part dashed.
+  width, at one load) from a build's `results.json`, and reports/CORNER.md links its picture. Each
+  failing height is marked, the direct part solid and the continued part dashed. Below the peak
+  panel it draws the output's width at half the peak against height. Each curve's h_a is a dot,
+  open where the curve has no unity-gain point within the rails and h_a is the height of the largest
+  slope (R9). It reads each grid column's anchor [w, load, h_a, P(h_a), W(h_a) in seconds, crossing]
+  from `results.json`. `--load` is one of the table's loads (index_3, library units), the first by
+  default.
 - `make pilot` runs the pilot's build, its report and its curves, and `make pilot-sample` those of
   inv_8 A's two (section 10.1).
 
 ## 11. Writing Liberty
+
+Only what was measured is written (liberty.py, `write`, `_cell`). The header's units and thresholds
+come from the nearest shipped Liberty, and the operating conditions and `voltage_map` are the
+corner's. The area comes from the LEF, checked against the shipped area.
 
 - There is one file per corner, `build/lib/CORNER/stray_pulse__CORNER.lib` (validation runs under
   `build/validate/`), library `stray_pulse__CORNER`.
@@ -841,15 +963,37 @@ The design rules are written by rules.py.
 - A transition already past it at the first load is read in the first interval, as OpenSTA extends
   a table. A cell for which no positive load meets the rule is left out with that reason.
 - The report gives each value beside the shipped one of the nearest kit corner, a figure and not a
-  gate.
+  gate. The shipped `max_capacitance` is read for that comparison only, never written or used in a
+  build (kit.py, `Kit.cell`, `CellInfo.kit_max_capacitance`).
 
 The tests of the design rules are these.
 
 | test | what it shows |
 |---|---|
-| `tests/test_rules.py` | hand calculations off the grid in both axes and in the last interval, unequal rise and fall limits and two timing groups in both orders, a limit just past and just inside the last load, missing tables |
+| `tests/test_rules.py` | written-out calculations off the grid in both axes and in the last interval, unequal rise and fall limits and two timing groups in both orders, a limit just past and just inside the last load, missing tables |
 | `tests/test_rules_sim.py` | a21oi_1 at tt_025C_1v80 from the committed validation sample: a direct ngspice run at the written `max_capacitance`, input slew `max_transition`, 1 ps step, gives the worse output transition on the limiting edge within 5% of `max_transition` |
-| `tests/test_rules_sta.py` | OpenSTA on the committed samples, a21oi_1 at tt_025C_1v80 and inv_8 at ss_125C_1v60: a load 1% above the written `max_capacitance` is a violation; 1% below, with an input slew 1% below `max_transition`, no pin passes either limit; an input slew 1% above `max_transition` is a max_slew violation |
+| `tests/test_rules_sta.py` | OpenSTA on the committed samples, a21oi_1 at tt_025C_1v80 and inv_8 at ss_125C_1v60: a load 1% above the written `max_capacitance` is a violation; 1% below, with an input slew 1% below `max_transition`, no pin passes either limit; an input slew 1% above `max_transition` is a max_slew violation. tests/cases/design_rules.tcl with top_inv_8.v or top_a21oi_1.v has OpenSTA read the written Liberty, one instance u1 in module top, the output loaded with LOAD and every input driven with slew SLEW (library units); it reports the worst max_slew and max_capacitance checks with five digits |
+
+### 11.2 Reports and samples
+
+- `stray-pulse report CORNER` (report.py, `main`, `render`) writes reports/CORNER.md, or
+  CORNER-validation.md for a validation run. It reads build/lib/CORNER/results.json
+  (build/validate/CORNER/ for a validation run) and checks.json, written by `stray-pulse build` and
+  `stray-pulse check`, and signoff's build/signoff/stray-pulse/report.json. A missing input is an
+  error (exit 2), never an empty section.
+- The report's sign-off section (`signoff_figures`, `signoff_section`) quotes signoff's verdict, its
+  figures and its items at the corner as signoff gives them (status and text), and computes nothing
+  from them. A signoff report without its verdict or checks, or an item without its name, status or
+  text, is garbled and the report fails.
+- The pilot report (`render_pilot`, section 10.8) reads the build's `results.json` alone, with no
+  own-check findings.
+- reports/kit_histogram.py reads build/signoff/stray-pulse/models/reference.CORNER.csv. `signoff run
+  signoff/stray-pulse.toml` writes that file when it compares the validation library's delays and
+  slews with the kit's tables (columns own_ps and kit_ps). The script prints a text histogram of the
+  signed relative errors (ours against the kit's) with the median of their magnitudes, and with
+  matplotlib and `--png FILE` it also draws it. It reads no table itself: every figure is signoff's.
+- `make samples` copies the committed Liberty samples in libs/ from a finished build, check and
+  signoff run.
 
 ## 12. The manifest
 
@@ -866,13 +1010,35 @@ The tests of the design rules are these.
   `.../present`.
 - `stray-pulse manifest --full` prints the gaps of the whole list with the pending row that covers
   each, until a release run checks them.
+- The CI subset is named as selections over the full list by cells, corners and kinds (nldm,
+  capacitance, margins, immunity, propagated, classes). A selection that holds no entry of the
+  manifest is refused as a typo (manifest.py, `load`, `Selection`).
+- The check reads the written Liberty of each corner and looks up each entry (`_Written.find`,
+  `_attr`, `_table`, `_class_rows`). For a table it takes the cell group, the one timing group
+  matched by related_pin, timing_type and timing_sense, and in it the one named table group, whose
+  values must all be finite numbers. For a pin it takes the attribute. A capacitance must be a
+  positive number, since a zero or negative one would stand in for a measurement that is not there.
+  An `input_voltage` or `output_voltage` must name one library-level group holding finite vil and
+  vih, or vol and voh. For the class figures it takes a row of build/noise/CORNER/classes.csv
+  naming the cell.
+- A garbled manifest, a missing or unparsable Liberty, an unreadable pending list or a garbled
+  classes.csv fail the check (exit 2 in both modes). Nothing is skipped and nothing has a
+  default.
 
 ## 13. Own checks
 
-`stray-pulse check CORNER` runs the own checks on a written Liberty (verify.py). Each check reads the
-written Liberty, with its own units, or the written results, and runs ngspice with its own decks.
-None reads the tool's tables or decks. A check that cannot run fails, and nothing is skipped. The
-checks and their limits are these.
+`stray-pulse check CORNER` runs the own checks on a written Liberty (verify.py). Each check reads
+the written Liberty, with its own units, or the written results, and runs ngspice with its own
+decks. None reads the tool's tables or decks. A check that cannot run fails, printing "FAIL CHECK:
+cannot run", and nothing is skipped. verify.py's `run_check` dispatches each check, and what the
+checks share (findings, the worst, the parallel runner, the Liberty and noise-class readers) is in
+checkrun.py.
+
+The own checks run all their jobs at once, each in a thread of its own, and let the runner's CPU
+slots (one per worker) bound how many ngspice work at a time (checkrun.py, `parallel`). So a long
+job runs beside the others from the start instead of waiting for a free worker. The first check
+error is raised only after every job has finished, so no ngspice is left running. The checks and
+their limits are these.
 
 | check | module | what it judges | limit |
 |---|---|---|---|
@@ -884,7 +1050,8 @@ checks and their limits are these.
 
 ### 13.1 Pin capacitance
 
-- The check uses a second method, a 20 ns ramp up and down, far slower than the build's. It takes
+- The check uses a second method, a 20 ns ramp up and down, far slower than the build's, so that the
+  pin charges quasi-statically (verify.py, `check_capacitance`, `check_cap.sp`). It takes
   charge over swing on the lightest load of the written `cell_rise` grid, each edge the largest over
   the states of the written function.
 - The written `rise_capacitance` and `fall_capacitance` must each be within 5% of its own edge.
@@ -898,8 +1065,9 @@ checks and their limits are these.
 The margins check (design review R20) judges the written levels on value against the check's own
 deck and its own unity-gain finder.
 
-- The deck is `check_dc.sp`. Each input is swept from 0 to vdd every 0.5 mV in each sensitising
-  state of the written function, with DC sources and reltol 1e-6.
+- The deck is `check_dc.sp` (check_margins.py, `own_levels`). Each input is swept alone from 0 to
+  vdd every 0.5 mV, with the other inputs held at the DC levels of one sensitising state of the
+  written function, for each such state, with DC sources and reltol 1e-6.
 - The finder takes the slope at each sample by a least-squares line over the samples within 1 mV on
   either side. The points where |slope| = 1 are interpolated between samples, and there must be
   exactly two.
@@ -913,6 +1081,10 @@ deck and its own unity-gain finder.
 - The first version compared the build's falling sweep with its rising one, both from
   `results.json` through margins.py's finder. A static cell has no hysteresis, so they agreed to
   1 uV and nothing written was judged: a Liberty with VIL and VIH exchanged passed.
+- The written levels' names are resolved through each pin's `input_voltage` or `output_voltage`
+  attribute. A pin without one, a name with no group, a level that is missing or not a number, or a
+  report row without its margin fails the check with its reason, before any run
+  (`read_written_levels`, `read_report_margins`).
 
 ### 13.3 Own checks of the noise-immunity tables
 
@@ -928,29 +1100,81 @@ definitions of the same criterion, as this table sets beside the build's.
 | sweep from 0 | every vdd/16 | every vdd/25 |
 | band rule | secant local maximum of at least 0.5, swept again every vdd/128 | at least 0.4, swept again every vdd/200 |
 
-The check closes a crossing by bisection on the slope to one grid step. Where no secant reaches 1
-it finds the largest slope by golden sections.
+The tables and the circuit are read as follows.
+
+- Every timing group of a cell that holds any noise_immunity table must hold both groups, each
+  once, readable, on a `noise_lut_template` with variables (input_noise_width,
+  total_output_net_capacitance), with heights in 0 < h <= vdd (`read_noise_tables`). A
+  three_state_disable group may hold none, since tests/cases/manifest.toml puts TE_B's tables in its
+  three_state_enable group.
+- A cell that holds no noise table is outside the build's noise cells (the manifest's CI subset says
+  which cells must have them), and is named not checkable (`bare_findings`). A cell holding some is
+  checked whole.
+- Each pulsed input's side-input levels come from tests/cases/noise_classes.toml, and the output's
+  quiet level from the written `function` at that state (checkrun.py, `noise_arcs`, `side_state`).
+  A state under which the output does not follow the pin fails the check.
+- The circuit holds the related pin's source at its quiet rail between runs. Each transient sets the
+  related pin's triangle and the load capacitor with `alter`, and prints the output's extreme, its
+  last value and the input's extreme. `ngspice -p circuit.sp < commands.sp` in the run folder
+  repeats a check's session, as for the build's sessions.
+- The checks run one ngspice session per table (per table and phase for the width check), the tables
+  in parallel on the runner's workers (`check_immunity_unseen`, `check_immunity_width`).
+
+The check's search at one (width, load) goes as follows (`unity_point`).
+
+- h = 0 runs first, and the output must stay within 1% of vdd of its rail at its extreme and at the
+  end, else the check fails (`read_run`, `unity_point`, `fails_at`).
+- The band rule sweeps the secant maximum's own interval and the intervals on either side of it
+  every vdd/200, and takes the first secant reaching 1 from the merged sweep (`_fine`, `sweep`).
+- The bracket's upper end is where the slope there reaches 1, else the lowest grid point, found by
+  golden sections, whose slope reaches 1. Its lower end is where the slope there is under 1, else
+  stepped down by vdd/200, at most 16 steps. Bisection on the slope then closes it to one grid step,
+  at most ten halvings, so the written height's slope is at least 1 and the slope one grid step
+  lower under 1 (`_bracket`).
+- Where no secant reaches 1, the check first sweeps the intervals around the largest secant every
+  vdd/200, and a secant reaching 1 there gives the bracket. It then finds the largest slope by
+  golden sections over the three intervals around the largest secant. A largest slope reaching 1
+  gives a bracket from vdd/200 below it. Otherwise there is no unity-gain point, at vdd where the
+  slope rises to the end.
+- The check's extreme is its own quadratic (Lagrange form) through the sampled extreme and its two
+  neighbours, with times taken relative to the sampled extreme so that the coefficients stay well
+  scaled (`extreme`). The sampled extreme is taken where it is an end sample or the turning point
+  falls outside the three samples. The time step samples the peak, and a slope over 6 mV needs the
+  peak itself.
+- A run that prints fewer values than it asked for fails the check, since the extreme would be read
+  from fewer samples (`TableRuns.peak`).
 
 The check's window is `tmax` = max(1 ps, w/50), with the pulse after 10 steps of `tmax` and `tstop`
 = start + 2w + ALLOW w. ALLOW is 2, then 16, 128 and 1024 (counted), until the output is back from
-its extreme by half its peak departure or within 1% of vdd of its rail. The input's own extreme is
-read back and must be the pulse asked for. So a wrong unit cannot make a run last hours (F8).
+its extreme by half its peak departure or within 1% of vdd of its rail. Past the last allowance the
+check fails. The input's own extreme is read back and must be the pulse asked for. So a wrong unit
+cannot make a run last hours (F8).
 
-- Unseen points (F3). Per table, the points lie at 1/3 and 2/3 of intervals, never at the centres
-  the refinement ran. A walk visits every width and load interval once with alternating fractions,
-  and the last interval of both axes is taken at all four fraction pairs.
-- At each point the check runs its own search. The error |table - direct| must be at most 5% of the
-  direct height or 20 mV, whichever is larger, two-sided.
+#### 13.3.1 Unseen points
+
+- Per table (F3), the points lie at 1/3 and 2/3 of intervals, never at the centres the refinement
+  ran. A walk k = 0 .. max(n_w, n_l) - 2 takes width interval k mod (n_w - 1) and load interval
+  k mod (n_l - 1), at (1/3, 2/3) for even k and (2/3, 1/3) for odd k. The last interval of both axes
+  is then taken at all four fraction pairs. A 12x7 table gets 15 points (`unseen_points`,
+  `unseen_plan`).
+- The table's height at a point is its bilinear interpolant as OpenSTA reads it. At each point the
+  check runs its own search. The error |table - direct| must be at most 5% of the direct height or
+  20 mV, whichever is larger, two-sided.
 - The error is one-sided, so that only an optimistic table counts, where a corner of the point's
   interpolation cell is written as vdd (R4). Where the check's own search finds no unity-gain point
   within the rails, the cell holds every height and no table value is optimistic. The point is then
   named one-sided, with the check's largest slope and its height.
 - The unseen points are a gate: they fail CI when missed.
-- Width axis (F3, F10). At a checkerboard of grid points the check finds the narrowest width that
-  fails at the tabulated height. It must lie within 5% of the axis value.
+
+#### 13.3.2 Width axis
+
+- At a checkerboard of grid points (F3, F10) the check finds the narrowest width that fails at the
+  tabulated height. It must lie within 5% of the axis value. The checkerboard (i + j even) takes
+  every width index at every other load, 42 of a 12x7 table's 84 points (`width_points`).
 - The search is a geometric bisection on width from [0.95 w, 1.05 w]. Where its ends behave, the
   width is within 5% by those two decisions, and one halving places the reported figure within
-  2.5%. Otherwise the bracket is widened to [w/2, 2w] and halved to the same ratio.
+  2.5%. Otherwise the bracket is widened to [w/2, 2w] and halved to the same ratio. Where nothing
+  fails up to 2w but w has a crossing, the width is reported as 2w with a note.
 - "Fails at h": a slope >= 1 at h proves it. Otherwise the check's sweep from 0 up to h decides
   (R11).
 - The sweep's last interval ends at h and is never shorter than the slope's spacing (6 mV). A point
@@ -960,18 +1184,38 @@ read back and must be the pulse asked for. So a wrong unit cannot make a run las
   6 mV are 0.91 to 0.97 (the check's own runs, a probe while this was written). It failed the grid
   point at 1.28 ns on a width of 1.19 ns, 6.89%. That was the first build whose refined grid put
   that point on the checkerboard, commit 80b00c8, outside the repository.
-- Some points are named as not checkable. They are points where a 5% width change moves the table's
-  height by less than 2 of the check's grid steps (flat tail), points at or beside an entry written
-  as vdd (clipped head), and points where the check finds no unity-gain point.
+- The slope dh/dw comes from the Liberty's neighbouring entries at the same load, central where both
+  neighbours exist (`width_class`). A point is checkable when a 5% change of its width moves its
+  height by at least 2 of the check's grid steps, so that the grid stays small against the bound.
+- Points where a 5% width change moves the table's height by less than that (flat tail), and points
+  at or beside an entry written as vdd (clipped head), are named as not checkable. A point whose
+  neighbours or itself are written as vdd has no slope to go by.
+- A point that does not fail at its height at 1.05 w, and where the check's own search at w finds no
+  unity-gain point, is judged one-sided and passes (`_width_work`). The entry, a largest slope's
+  height, claims no failure there, so it cannot be optimistic.
+
+#### 13.3.3 Pre-check on value
+
 - Before any width search (F8) comes a pre-check on value. The check's own failing height at the
   Liberty's first width (lightest load) and last width (lightest and heaviest loads) is compared
-  with the table's entries there. Its height at twice the last width is compared with the last,
-  since the axis ends on the settled tail. Each must lie within 5% or 20 mV.
-- With the check's own delta and grid, its settling width no longer matches the build's to 5%: the
-  settle point moves by a doubling. So the pre-check compares heights, not settling widths. A width
+  with the table's entries there. The last width is read in the Liberty's own time unit. Each must
+  lie within 5% or 20 mV.
+- Its height at twice the last width must lie within max(5%, 20 mV) of its height at the last width,
+  since the axis ends on the settled tail (`tail_finding`). Without a crossing at either width the
+  finding fails, since the axis does not end on a settled tail.
+- The last width alone cannot catch a width axis 1000 times too large (ps written where ns is
+  meant), since both ends then sit on the settled tail. The first width then lies 1000 times too
+  wide, and the table's narrow-pulse height is optimistic there, so the axis fails on value. A width
   axis 1000 times off fails at the first width in seconds.
-- The log prints every failure, and per check the counts and the first five one-sided and
-  not-checkable lines. Every finding's line is in the build's checks.txt.
+- With the check's own delta and grid, its settling width no longer matches the build's to 5%: the
+  settle point moves by a doubling. So the pre-check compares heights, not settling widths.
+- Any miss in the pre-check ends the check before the width searches (`_precheck_work`,
+  `check_immunity_width`).
+
+#### 13.3.4 Log
+
+The log prints every failure, and per check the counts and the first five one-sided and
+not-checkable lines. Every finding's line is in the build's checks.txt.
 
 ### 13.4 Own check of the propagated-noise tables
 
@@ -1019,13 +1263,13 @@ never reads propagation.py, immunity.py, the build's decks, grids, searches or r
 - It is a gate: `stray-pulse check` fails when it misses. CI writes no propagated table, so there
   it does not run.
 - The window is the immunity checks' (section 13.3): `tmax` = max(1 ps, w/50) and `tstop` = start +
-  2w + ALLOW w, with ALLOW 2, then 16, 128 and 1024 (counted). It grows until the output is back past
-  its half level, or, without a width, back from its extreme by half its departure. Past the last
-  the check fails (F8). The input's own extreme is read back and must be the pulse asked for.
-- Bad input fails before any run, with a CheckError naming cell, pin, group and reason. The cases are
-  a Liberty that does not parse, a propagated group missing or twice, no template or one with other
-  variables, a missing index or values, and values garbled, not finite or of the wrong shape. They
-  are also a noise type's height and width on different axes, a height axis not from 0 or not
+  2w + ALLOW w, with ALLOW 2, then 16, 128 and 1024 (counted). It grows until the output is back
+  past its half level, or, without a width, back from its extreme by half its departure. Past the
+  last the check fails (F8). The input's own extreme is read back and must be the pulse asked for.
+- Bad input fails before any run, with a CheckError naming cell, pin, group and reason. The cases
+  are a Liberty that does not parse, a propagated group missing or twice, no template or one with
+  other variables, a missing index or values, and values garbled, not finite or of the wrong shape.
+  They are also a noise type's height and width on different axes, a height axis not from 0 or not
   strictly increasing, heights outside [0, vdd] and negative widths.
 - A run that fails or prints fewer values than it asked, and a column whose search fails (a quiet
   run off its rail, F5), fail the check naming the table and the column.
@@ -1039,7 +1283,33 @@ never reads propagation.py, immunity.py, the build's decks, grids, searches or r
   table (section 10.1), so in `make test` it prints that it did not run. It runs on the build of any
   request that writes propagated tables.
 - Tests: `tests/test_verify_prop.py` and `tests/test_check_prop_edges.py` (the review table, rows R8
-  to R10 and R20).
+  to R10 and R20). tests/cases/prop_fixed_step.sp is the tests' second simulation of one
+  propagated-noise point, compared with the check's own direct run in its pipe session. It uses the
+  same triangle, a fixed maximum step (w/500, at most 0.2 ps), reltol 1e-5, the pulse at 50 ps and a
+  window 3 ns after the pulse. The waveform is written with wrdata, and the peak and half-level
+  crossings are found by the test's own linear interpolation, not by ngspice `meas`
+  (tests/test_verify_prop.py, tests/test_verify_noise.py).
+
+### 13.5 Sign-off and the planted faults
+
+- `make test` is CI's command, run by .ci/run after it checks the tools and installs the venv. It
+  runs the unit and simulation tests, a cold build of both corners (noise tables at the missing
+  one), the own checks, the manifest's CI subset, sign-off whole, then the pending list. The
+  builds', the checks', the manifest's and signoff's exit statuses all gate.
+- The validation corner is built without noise tables, because the manifest's CI subset asks for
+  noise tables at the missing corner only (CI budget).
+- signoff/stray-pulse.toml includes the specification's part (kind, kit, corners, cells) as the
+  locked signoff/stray-pulse.limits.toml. It adds each corner's built Liberty and the planted faults
+  of the specification.
+- Each planted fault is a patch whose first lines say it is a deliberate test bug. Both touch only
+  the Liberty writer, so `make fault-build` writes the Liberty again from the cache and no
+  simulation runs again.
+- Each fault's command runs only its own check, for the CI budget. Fault 1
+  (`immunity_high_low_swapped`, `make fault-check-unseen`) must fail the unseen points, and fault 2
+  (`immunity_width_ps_for_ns`, `make fault-check-width`) the width axis.
+- Each fault's `says` is the start of a MISS finding's line, which a check prints only for a figure
+  it judged and found past its limit. A check that cannot run prints "FAIL CHECK: cannot run", which
+  no `says` matches (design review R20).
 
 ## 14. Failed runs and retries
 
@@ -1066,6 +1336,9 @@ A block of a pipe session fails alone on an ngspice error line, a plot that is n
 plot, a last time point short of `tstop`, or a value that is missing or not a number (F6). The
 message of a stop condition is the expected end of a run that has one (section 3.2). A session
 whose ngspice stopped is started again, and the start is counted as a model load.
+tests/test_f6_nonconverging.py kills a session's ngspice with tests/cases/kill_ngspice.sh, which a
+test's block runs through ngspice's `shell`, never the product. It kills its nearest ancestor named
+ngspice with SIGKILL.
 
 ### 14.2 Counted retries
 
@@ -1172,15 +1445,33 @@ passes, the last on a 33x93x25 grid (widths x heights x loads), from 169241 tran
 ngspice CPU. Its worst centre stayed at 1.42 of the bound, at failure fronts, so the table was not
 written. Those figures led to design review R8.
 
+- The pilot report's first-pilot paragraph (report.py, `FIRST_PILOT`) is fixed text from that run's
+  committed report ("stray-pulse ss_125C_1v60: propagated-noise pilot", commit 59074e8). The count
+  past the bound comes from a probe of that run's cache (signoff/pending, req5-propagated-noise).
+  That run is not repeated.
+- Its batch deck, src/stray_pulse/decks/prop_sweep.sp, is loaded by no code now. Each entry was one
+  width at one load. Its runs swept the heights given, rising, then bisected the failure front
+  between the last height that passed and the first that failed, a counted number of steps. The
+  front was the lowest height whose output departs past the header's output threshold.
+- Each run measured the output's extreme and, at half the departure clipped at the threshold's
+  departure, the first crossing away from the rail and the last crossing back. It echoed a ROW
+  record (h, extreme, crossing away, crossing back, value at the end, last time point, verdict,
+  window multiple, tstop), read back by propagation.py. A departure under DEP_FLOOR V had no
+  crossings measured (0 0 echoed).
+- Its window was tstop = the triangle's end + the entry's settling allowance x m, with m = 1. A run
+  whose output was not back inside half its clipped departure at the end ran again with m four
+  times as large, up to the entry's largest multiple (counted). The last run of a height was
+  recorded.
+
 ### 16.2 The pilot
 
 The pilot on the continued quantity is reports/propagation_pilot_ss_125C_1v60.md (`make pilot`),
 with its curves in reports/propagation_a21oi_1_ss_125C_1v60.png. It ran `stray-pulse build
 ss_125C_1v60 --cells a21oi_1 --propagation a21oi_1:A1:VL` at commit a77cbcb, on 5 cores (taskset).
-It had the cache of earlier runs of the same table at commits e71a766 to 4ebe69f, and the cache keeps
-their transients. One of those runs ended at its then 3 passes. The others were stopped before their
-end by two faults, of the passes' bookkeeping and of memory, mended in d74096a and 4ebe69f, or by a
-restart.
+It had the cache of earlier runs of the same table at commits e71a766 to 4ebe69f, and the cache
+keeps their transients. One of those runs ended at its then 3 passes. The others were stopped before
+their end by two faults, of the passes' bookkeeping and of memory, mended in d74096a and 4ebe69f, or
+by a restart.
 
 The table, a21oi_1 A1 `propagated_noise_height_low` and `_width_low`, was written after 6 centre
 passes. Its passes are these (grids as widths x heights x loads).
@@ -1293,40 +1584,46 @@ The plan for the whole tool is the architecture. The faults found in it are the 
 to F15, and in the built slice R1, R2, R8 to R13 and R20. The cases of the plan's second review are
 in "Design review: cases from the second review of the plan". This table gives each fault, its fix
 with the section that states it, the code that carries the fix and the tests and runs that show it.
-Rows of parts not built yet name no code.
+It also holds S1, S2 and S4 of the second review, and R4 and R7 of the plan's reviews, which the
+code follows. Rows of parts not built yet name no code.
 
 | # | fault | fix | code | tests and runs |
 |---|---|---|---|---|
-| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | Noise immunity per pin, the side inputs at the preconditioned state (sections 8, 9.1). The path check's endpoint comparison is not built yet. | immunity.py `cases`, `circuit`; topology.py `derive` | `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0) |
+| F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | Noise immunity per pin, the side inputs at the preconditioned state (sections 8, 9.1). The path check's endpoint comparison is not built yet. | immunity.py `cases`, `circuit`; topology.py `derive`; propagation.py `_Build` (the same circuit) | `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0) |
 | F2 | One propagated-noise height axis ran past the failure front at narrow widths. | As revised by the second review (case 1, S1), the height axis runs from 0 to vdd, so a narrow, tall glitch that passes immunity has an entry. S1's clipped peak is withdrawn (R8). Above each (width, load)'s front the entry is the continuation at unity gain, continuous with a continuous first derivative across it (section 10.3). The unseen-point check runs on every written propagated table, on the continued quantity (section 13.4), on every build that writes one (none in CI, section 10.1). | propagation.py `make_anchor`, `Anchor.peak`, `Column.value`, `place_axis`; check_propagated.py `PropColumn.reference`, `check_propagated_unseen` | `tests/test_propagation.py::test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `test_continued_peak_moves_to_second_order_with_the_anchor`; `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type` (inv_8 in ngspice: the entry above the front is the test's own P(h_a) + (h - h_a), not the switched peak); `tests/test_verify_prop.py::test_column_above_and_below_the_anchor`, `test_wrong_tables_fail` (a table holding the switched peak above the front, or continued at slope 2, misses); `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips` |
-| F3 | The width check tested its own source, and unseen points sat on refinement centres. | The width check bisects on width at the tabulated height, and the unseen points sit at 1/3 and 2/3 of intervals (section 13.3). | check_immunity.py `unseen_points`, `unseen_plan`, `narrowest_failing`, `width_plan`, `check_immunity_width`; check_propagated.py `prop_unseen_points` | `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run` |
+| F3 | The width check tested its own source, and unseen points sat on refinement centres. | The width check bisects on width at the tabulated height, and the unseen points sit at 1/3 and 2/3 of intervals (section 13.3). | check_immunity.py `unseen_points`, `unseen_plan`, `narrowest_failing`, `width_plan`, `check_immunity_width`; check_propagated.py `prop_unseen_points`; check_immunity.py `width_points` | `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run`; `tests/test_verify_prop.py::test_unseen_walk`, `test_planned_points_are_off_centre_and_grouped_by_column`; `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`; `tests/test_verify_noise.py` (the whole file) |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | Not built yet (requirement 7, the path check). | none | none |
-| F5 | ebufn_2 Z floats with its driver off, so the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (sections 9.5, 10.5). ebufn_2 with its bus fixture is not built yet (requirement 2). | immunity.py `quiet_check`, `_Table.search`; propagation.py `LoadRuns.curve`; check_immunity.py `unity_point`, `fails_at` | `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule` |
-| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | Each entry reports its status and fails alone, with counted retries that change one stated option (section 14). The manifest check lists the expected tables (section 12). | deck.py `parse_output`, `_parse_entry`, `Runner.run`; pipe.py `parse_block`, `Session.run`; manifest.py `check` | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes` |
+| F5 | ebufn_2 Z floats with its driver off, so the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (sections 9.5, 10.5). ebufn_2 with its bus fixture is not built yet (requirement 2). | immunity.py `quiet_check`, `_Table.search`; propagation.py `LoadRuns.curve`; check_immunity.py `unity_point`, `fails_at`; check_immunity.py `read_run` | `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; `tests/test_check_immunity_runs.py::test_quiet_run_end_at_one_percent`; `tests/test_check_prop_edges.py::test_column_whose_search_fails_is_named`; `tests/test_immunity_sim.py` (`tool_search`: the h = 0 run first, in both tests) |
+| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | Each entry reports its status and fails alone, with counted retries that change one stated option (section 14). The manifest check lists the expected tables (section 12). | deck.py `parse_output`, `_parse_entry`, `Runner.run`; pipe.py `parse_block`, `Session.run`; manifest.py `check`; pipe.py `RETRIES` | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes`; `tests/test_f6_nonconverging.py::test_aborted_transient_fails_its_entry_only`, `test_pipe_aborted_transient_fails_alone`, `test_pipe_killed_ngspice_fails_its_own_transient`, `test_pipe_transient_never_started_fails`, `test_failed_entry_fails_the_table`; `tests/test_pipe.py::test_parse_block_garbled_output_fails`, `test_session_failed_transient_retried_then_replayed_from_the_cache` (counted retries); `tests/test_manifest.py` (the whole file) |
 | F7 | The CI sample was not fixed, and CI ran past its budget. | The CI sample is NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, and the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset, section 12). a22oi_2 joined it with the cost issue. It holds no propagated-noise table. The planned propagated sample, inv_8 A VL and VH at ss_125C_1v60, was taken out of CI again in commit 78f24f7, since at the pilot's measured cost its two tables cannot fit CI's 45 minutes on 2 cores (section 16.3). `make pilot-sample` measures it, and signoff/pending `req5-propagated-noise` lists it. | build.py `NOISE_SAMPLE`; the CI subset of tests/cases/manifest.toml; the Makefile's `test` target | `.ci/run` prints the time of `make test`; the times by commit are in the table below |
-| F8 | Widths in the wrong unit drove the checks to runs of hours. | Check runs take `tmax` and `tstop` from the width, and a pre-check on value runs at the first and last widths (section 13.3). | check_immunity.py `window`, `tran_of`, `_precheck_work`, `tail_finding`; check_propagated.py `width_tran` | `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run` |
-| F9 | mux2i_1 S has an inverting and a non-inverting state, and one state per input lost half the margins. | States are keyed by (input, state) in every deck, and senses are grouped into separate timing groups (sections 5, 7). mux2i_1 is not built yet, so the test of both S states is not built yet. | logic.py `sensitising_states`, `expected_sense`; nldm.py `build_pin`; margins.py `from_curve`, `per_input` | `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`) |
-| F10 | The immunity width axis waited for a height that never comes. | The axis ends where successive failing heights are equal on the vdd/1024 grid. Its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 9.6, R12). | immunity.py `settle_index`, `base_grid`, `tail_against_dc`; margins.py `unity_at_delta` | `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out` |
+| F8 | Widths in the wrong unit drove the checks to runs of hours. | Check runs take `tmax` and `tstop` from the width, and a pre-check on value runs at the first and last widths (section 13.3). | check_immunity.py `window`, `tran_of`, `_precheck_work`, `tail_finding`; check_propagated.py `width_tran`; verify.py `run_check` | `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run`; `tests/test_check_immunity_runs.py::test_end_within_one_percent_of_the_rail`, `test_session_printing_fewer_values_than_asked_fails`; `tests/test_verify_noise.py::test_both_checks_pass_on_the_model_table`, `test_width_check_on_a_table_all_on_the_flat_tail_cannot_run` (`test_transient_window_and_direction`: at most 10 + 50 (2 + 1024) points a run) |
+| F9 | mux2i_1 S has an inverting and a non-inverting state, and one state per input lost half the margins. | States are keyed by (input, state) in every deck, and senses are grouped into separate timing groups (sections 5, 7). mux2i_1 is not built yet, so the test of both S states is not built yet. | logic.py `sensitising_states`, `expected_sense`; nldm.py `build_pin`; margins.py `from_curve`, `per_input` | `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); `tests/test_topology.py::test_mux2i_s_two_senses` |
+| F10 | The immunity width axis waited for a height that never comes. | The axis ends where successive failing heights are equal on the vdd/1024 grid. Its last heights lie within the sum of the resolutions of VIL or vdd - VIH of the `.dc` curve at the same delta (section 9.6, R12). | immunity.py `settle_index`, `base_grid`, `tail_against_dc`; margins.py `unity_at_delta`; propagation.py `build_table`, `columns_settled`; margins.py `Margins.unity_delta`; bench.py `SLOPE_DELTA_V`; build.py `judge_models` | `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit` (inv_8), `tests/test_immunity.py::test_width_axis_that_never_settles_fails`, `tests/test_left_out.py::test_width_axis_off_the_dc_limit_leaves_the_cell_out`; `tests/test_immunity.py::test_settle_index`, `test_width_axis_ends_at_the_last_column_to_settle`, `test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`, `test_tail_without_its_dc_curve_fails`, `test_tail_clipped_entries_are_not_judged` |
 | F11 | Sensitivity signs and bias points in volts broke the stability check and its fault. | Not built yet (requirement 6). | none | none |
-| F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tmax` from the edge (section 4). The pool from `sched_getaffinity` and `cpu.max` (section 3). | bench.py `tmax_for`; nldm.py `run_tmax`; immunity.py `window`; deck.py `usable_cores` | `tests/test_f12_tmax.py` (added with this issue) |
+| F12 | A fixed 1 ps step and a pool from `os.cpu_count()` ran past the budget. | `tmax` from the edge (section 4). The pool from `sched_getaffinity` and `cpu.max` (section 3). | bench.py `tmax_for`; nldm.py `run_tmax`; immunity.py `window`; deck.py `usable_cores`; nldm.py `_refine` (the pilot whose figures stand), `cell_pool`; check_immunity.py `window` (`TMAX_DIV`) | `tests/test_f12_tmax.py` (added with this issue); its tests `test_edge_tied_tmax_matches_1ps_at_grid_corners`, `test_a22oi_2_point_against_1ps`, `test_a22oi_2_point_slowest_state` |
 | F13 | One deck per immunity entry made model loads dominate. | One deck per table (one related pin with all its side states) with models loaded once, counted as decks and model loads in the build's counts. Immunity runs one pipe session per table, its models loaded once (section 9.5), counted in the report. | immunity.py `build_table`, `_Table`; pipe.py `Session`; deck.py `Counts` | the cold ss_125C_1v60 build of commit af354ae: 46 decks, 46 model loads, 3896 transients |
-| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | One pipe session per (arc, noise type, load), each column swept every vdd/32 and bisected (section 10.5). The height axis is placed from the measured curves and their continuations, and width and load are refined by centre checks, at most 6 counted passes (sections 10.6, 10.7). A column of an earlier pass is filled with the axis heights added since before a later pass reads it. The width axis ends per load where the failing height settles or a column repeats the previous width's within half the bound. The pilot is built first and alone with its own counts (section 10.8). The first pilot, on the withdrawn quantity, still missed after 3 passes (section 16.1). The pilot on this quantity is in section 16.2. | propagation.py `build_table`, `LoadRuns`, `place_axis`, `columns_settled`, `point_ratio`, `sweep_heights`; build.py `run_tasks`; report.py `render_pilot` | `tests/test_propagation.py::test_place_axis_holds_every_truth_point_and_gathers_at_a_bend`, `test_point_ratio_just_inside_and_past_half_the_bound`, `test_build_table_passes_on_a_synthetic_cell` (the passes' bookkeeping end to end, runs stood in); `tests/test_immunity.py::test_axis_sweep_finds_the_crossing_of_the_uniform_sweep` (a refinement column swept over the axis finds the uniform sweep's crossing and runs no axis height above it); `tests/test_left_out.py::test_propagated_table_past_the_bound_leaves_the_cell_out` (1.01 and 0.99 of the bound); `tests/test_report_propagation.py::test_pilot_holds_passes_forms_and_first_pilot`, `test_pilot_tag_names_the_report` |
-| F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | The cache key of section 3: the deck text with no project path, the included netlist, the model tree's hash, and the ngspice and parser versions. Pipe sessions key their blocks alike (section 3.2). | deck.py `Runner.key`, `PARSER_VERSION`; kit.py `_tree_hash`; pipe.py `session_key`, `Store` | `tests/test_f15_cache.py` (added with this issue) |
-| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` is read from the header, and `max_capacitance` from the cell's own transition tables (section 11.1). | kit.py `parse_header`; rules.py `max_capacitance`, `crossing`; liberty.py `design_rules` | `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails` |
+| F14 | Centre-check refinement of 3-D propagated tables needed too many runs. | One pipe session per (arc, noise type, load), each column swept every vdd/32 and bisected (section 10.5). The height axis is placed from the measured curves and their continuations, and width and load are refined by centre checks, at most 6 counted passes (sections 10.6, 10.7). A column of an earlier pass is filled with the axis heights added since before a later pass reads it. The width axis ends per load where the failing height settles or a column repeats the previous width's within half the bound. The pilot is built first and alone with its own counts (section 10.8). The first pilot, on the withdrawn quantity, still missed after 3 passes (section 16.1). The pilot on this quantity is in section 16.2. | propagation.py `build_table`, `LoadRuns`, `place_axis`, `columns_settled`, `point_ratio`, `sweep_heights`; build.py `run_tasks`; report.py `render_pilot`; report.py `propagation_section`; the Makefile's `pilot` target; decks/prop_sweep.sp (the first pilot's deck, loaded by no code now) | `tests/test_propagation.py::test_place_axis_holds_every_truth_point_and_gathers_at_a_bend`, `test_point_ratio_just_inside_and_past_half_the_bound`, `test_build_table_passes_on_a_synthetic_cell` (the passes' bookkeeping end to end, runs stood in); `tests/test_immunity.py::test_axis_sweep_finds_the_crossing_of_the_uniform_sweep` (a refinement column swept over the axis finds the uniform sweep's crossing and runs no axis height above it); `tests/test_left_out.py::test_propagated_table_past_the_bound_leaves_the_cell_out` (1.01 and 0.99 of the bound); `tests/test_report_propagation.py::test_pilot_holds_passes_forms_and_first_pilot`, `test_pilot_tag_names_the_report` |
+| F15 | A cache keyed by deck text alone served stale values and missed in a moved project. | The cache key of section 3: the deck text with no project path, the included netlist, the model tree's hash, and the ngspice and parser versions. Pipe sessions key their blocks alike (section 3.2). | deck.py `Runner.key`, `PARSER_VERSION`; kit.py `_tree_hash`; pipe.py `session_key`, `Store` | `tests/test_f15_cache.py` (added with this issue); `tests/test_f15_cache.py::test_cache_hits_and_misses`; `tests/test_pipe.py::test_session_value_against_the_first_order_answer_and_cache_hit`, `test_session_failed_transient_retried_then_replayed_from_the_cache`, `test_session_garbled_cache_line_is_run_again` |
+| S1 | Propagated tables ending at the smallest immunity had no entry for a narrow glitch taller than that, which passes `noise_immunity` yet propagates most (second review, case 1). | The height axis runs from 0 to vdd (section 10.6). The clipped peak that S1 proposed is withdrawn (R8). The first pilot was built on it (section 16.1). | immunity.py `threshold` (the header's output threshold, used by the clipped peak); report.py `FIRST_PILOT`; decks/prop_sweep.sp, loaded by no code now | `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips` |
+| S2 | Leaving out one arc kept the cell linkable, and OpenSTA dropped every path through the missing pin (second review, case 2). | A cell with any failed run or missed table is left out whole (section 14.4). | build.py `judge_models` | `tests/test_left_out.py` (the whole file) |
+| S4 | A full manifest failed CI on sample cells, and a sample manifest left four cells unchecked (second review, case 4). | A named CI subset is checked in CI, and the full list is printed with the pending row of each gap (section 12). The release run is not built yet. | manifest.py `load`, `check` | `tests/test_manifest.py` (the whole file) |
+| R1 | `max_transition` and `max_capacitance` were the grid ends, laxer than the kit's design rules. | `default_max_transition` is read from the header, and `max_capacitance` from the cell's own transition tables (section 11.1). | kit.py `parse_header`; rules.py `max_capacitance`, `crossing`; liberty.py `design_rules` | `tests/test_rules.py`, `tests/test_rules_sim.py`, `tests/test_rules_sta.py`, `tests/test_kit_header.py::test_header_without_default_max_transition_fails`; `tests/test_rules_sim.py::test_max_capacitance_against_a_direct_run`, `tests/test_rules_sta.py::test_opensta_applies_the_written_rules` |
 | R2 | The plan's CI estimate was five times too low. Model loads (28% of ngspice CPU), pilot reruns and pass chains set the cost per written entry. | NLDM runs in pipe pools, a cell's models loaded once per worker (section 3). One run per output edge from the DC operating point, ending at the stop level (section 5). Pilot figures kept where the edge-tied `tmax` equals the pilot's (section 4). Sessions restarted every 2000 transients (section 3.2). Each deck and session loads the kit's one model section, 0.3-0.5 s of CPU a load against 8-9 s (section 3.1). A block's commands are joined into a few input lines, with one `print` and samples taken by index (section 3.2). The NLDM stop comes once the input has crossed its threshold (section 5). | nldm.py `cell_pool`, `run_points`, `run_tmax`, `stop_level`, `input_crossed`; pipe.py `Pool`, `joined`, `RESTART_EVERY`; kit.py `_model_section`; benchmark.py `run`, `write_report` | `make bench` and reports/bench.md, before (8e90d56) and after (b753c2a) side by side on one machine: model loads 1.3% of the CI corner's ngspice CPU, the fixed table's ngspice CPU per written state-entry 0.34 of before and its wall 0.10, the CI corner's ngspice CPU 0.33 and wall 0.38. The projection for the six cells at both corners with the noise sample is 41.0 minutes of CI on 2 cores from the clean-clone CI of c02e410's own two builds (within the 45-minute budget), and 55.7 from the bench's 4-core CI corner (over it; signoff/pending `cost-per-entry-goals` says why the two differ). The CI of the three cells took 32 min 54 s (commit c02e410, F7). `tests/test_f6_nonconverging.py` (the pool: an aborting run in both orders, a killed ngspice, a run never started), `tests/test_pipe.py`, `tests/test_benchmark.py` |
-| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | The failing height is the first unity-gain point of the pulse transfer characteristic (section 9.1). The own checks use the same criterion with their own definitions (section 13.3). The propagated tables are continued at unity gain from the same anchor (section 10.3), and their own check uses its own anchor (section 13.4). One sweep gives both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 9.8). | immunity.py `find`, `Curve.slope`, `build_table` (`seeds`); propagation.py `anchor_height`, `make_anchor`; build.py `noise_and_propagation`; check_immunity.py `unity_point`; check_propagated.py `anchor_of` | `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere); `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; `tests/test_verify_noise.py::test_failing_height_against_own_transients`; `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`; `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`; `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); for the seeds, `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`, `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell` |
-| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | Where no crossing exists, the entry is the largest slope's height (section 9.3, with the stated deviation at h = 0). Beside the fold (a largest slope of 0.9 to 1) it is the start of the run of slope within 0.005 of the largest, where a plateau's first crossing lies (section 9.4). That is a stated revision: a21oi_1 A2 noise_immunity_low jumped to vdd at a slope plateau, and 16 passes did not close it. The monotony shortcut leans only on entries far from the fold. The propagated column is continued from the largest slope's height with that slope, and every entry is direct where the slope rises to vdd or falls from 0 (section 10.3). The check does alike (section 13.4). | immunity.py `_no_crossing`, `_plateau_start`, `far_from_fold`, `written_vdd`; propagation.py `make_anchor`; check_immunity.py `unity_point`; check_propagated.py `anchor_of` | `tests/test_immunity.py::test_interior_maximum_below_and_beside_the_fold_and_past_1`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one`, `test_known_clipped_neighbour_far_and_beside_the_fold`; `tests/test_immunity_refine.py::test_entries_beside_the_fold_meet_the_front`, `test_far_from_fold_limits`; `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere` |
-| R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | The anchor is resolved to vdd/8192 by false position. The width is held at W(h_a), the written form (Shepard and Narayanan, §3.2.2). The fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) are measured beside it by the pilot, whose report gives each form's width error per pass (section 16.2). The gate bounds the written form's change for one vdd/8192 step of the anchor at half the width bound. A continuation out of range is a failure, never floored (sections 10.3, 10.4). Stated deviations from the review's fix: the held width is written, and the fit heights are fixed instead of the sweep's. | propagation.py `anchor_height`, `fit_heights`, `lsq_slope`, `Anchor.width`, `Anchor.out_of_range`, `step_change`, `compare_continuations`; check_propagated.py `fit_heights`, `lsq_slope`, `continuation_of`; liberty.py `PROPAGATION_COMMENT` | `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot` |
-| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "Fails at h" comes from a sweep from 0 and bisection, with a band below the first crossing swept again finer, in the build and the check (sections 9.2, 13.3). The propagated columns use the same sweep every vdd/32, and those the refinement adds sweep over the table's height axis with every vdd/16 added (section 10.5). The propagated check's search is the immunity checks' own (section 13.4). | immunity.py `find`, `_sweep`, `_band_maxima`; propagation.py `sweep_heights`; check_immunity.py `sweep`, `_band`, `_fine`, `fails_at` | `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`; `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd` |
-| R12 | F10 at one step rejected correct tables. | The tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 9.6). | immunity.py `tail_tolerance`, `tail_against_dc`; margins.py `unity_at_delta` | `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`) |
-| R13 | Full sweeps for every immunity entry would take CI past its budget. | Neighbours' brackets are checked at their ends, and sweeps run only where none holds (section 9.2). Full sweeps run only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 9.8). CI has no propagated table, since at the pilot's measured cost the planned sample cannot fit CI's 45 minutes on 2 cores (section 16.3). | immunity.py `bracket`, `guess`, `slope_step`, `_guided`, `_Table.search`; build.py `noise_and_propagation`, `plan_tasks` | `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_far_and_beside_the_fold`, `test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`; CI minutes in the closing note of the issue |
+| R4 | Immunity entries with no failure within the rails, written as vdd, failed the width check and the unseen points beside them. | Entries written as vdd are one-sided, since the table must not be optimistic there (sections 9.3, 9.7, 13.3). Clipped-head points are named and not given to the width check. | checkrun.py `ONE_SIDED`; immunity.py `centre_error`, `written_vdd`; check_immunity.py `height_finding`, `_width_work` | `tests/test_immunity.py::test_centre_error_half_bound_and_one_sided`; `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`; `tests/test_verify_noise.py` (the whole file) |
+| R7 | A manifest of every table failed CI on the tt corner, where no noise table is built. | The manifest and its named CI subset came together with the first noise tables (section 12). | manifest.py `load`, `check` | `tests/test_manifest.py::test_ci_subset_holds_exactly_the_selection`, and the whole file |
+| R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | The failing height is the first unity-gain point of the pulse transfer characteristic (section 9.1). The own checks use the same criterion with their own definitions (section 13.3). The propagated tables are continued at unity gain from the same anchor (section 10.3), and their own check uses its own anchor (section 13.4). One sweep gives both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 9.8). | immunity.py `find`, `Curve.slope`, `build_table` (`seeds`); propagation.py `anchor_height`, `make_anchor`; build.py `noise_and_propagation`; check_immunity.py `unity_point`; check_propagated.py `anchor_of`; bench.py `SLOPE_DELTA_V`; immunity.py `_guided`, `_Table.search`; propagation.py `Anchor.peak`, `PropTable.immunity_seeds`; build.py `plan_tasks`; check_immunity.py `Curve.slope`; check_propagated.py `check_propagated_unseen`; liberty.py `NOISE_COMMENT`, `PROPAGATION_COMMENT`; report.py `propagation_section`; decks `glitch_circuit.sp`, `check_glitch_circuit.sp`; reports/immunity_curves.py, reports/propagation_curves.py | `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere); `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; `tests/test_verify_noise.py::test_failing_height_against_own_transients`; `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`; `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`; `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); for the seeds, `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`, `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell`; `tests/test_check_immunity_search.py::test_first_of_two_crossings_in_either_order`; `tests/test_immunity.py::test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_second_crossing_above_the_first_is_not_returned`, `test_narrow_band_below_a_slope_of_0_8_is_found`, `test_probe_count_is_bounded`, `test_search_from_zero_runs_are_bounded`, `test_seed_beside_the_fold_is_written_at_its_runs_start`; `tests/test_check_prop_edges.py::test_column_whose_search_fails_is_named`; `tests/test_verify_noise.py`, `tests/test_verify_prop.py` and `tests/test_propagation.py` (the whole files) |
+| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | Where no crossing exists, the entry is the largest slope's height (section 9.3, with the stated deviation at h = 0). Beside the fold (a largest slope of 0.9 to 1) it is the start of the run of slope within 0.005 of the largest, where a plateau's first crossing lies (section 9.4). That is a stated revision: a21oi_1 A2 noise_immunity_low jumped to vdd at a slope plateau, and 16 passes did not close it. The monotony shortcut leans only on entries far from the fold. The propagated column is continued from the largest slope's height with that slope, and every entry is direct where the slope rises to vdd or falls from 0 (section 10.3). The check does alike (section 13.4). | immunity.py `_no_crossing`, `_plateau_start`, `far_from_fold`, `written_vdd`; propagation.py `make_anchor`; check_immunity.py `unity_point`; check_propagated.py `anchor_of`; immunity.py `_sweep` (`exact_max`), `_Table.search`; propagation.py `LoadRuns.column`; check_immunity.py `NoiseTable.clipped`, `height_finding`, `_width_work`; liberty.py `PROPAGATION_COMMENT`; report.py `propagation_section`; reports/propagation_curves.py | `tests/test_immunity.py::test_interior_maximum_below_and_beside_the_fold_and_past_1`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one`, `test_known_clipped_neighbour_far_and_beside_the_fold`; `tests/test_immunity_refine.py::test_entries_beside_the_fold_meet_the_front`, `test_far_from_fold_limits`; `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere`; `tests/test_check_immunity_search.py::test_greater_of_two_slope_maxima_in_either_order`; `tests/test_verify_noise.py::test_width_point_with_no_unity_gain_point_is_one_sided`; `tests/test_verify_prop.py::test_linear_and_log_continuations_by_hand` |
+| R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | The anchor is resolved to vdd/8192 by false position. The width is held at W(h_a), the written form (Shepard and Narayanan, §3.2.2). The fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) are measured beside it by the pilot, whose report gives each form's width error per pass (section 16.2). The gate bounds the written form's change for one vdd/8192 step of the anchor at half the width bound. A continuation out of range is a failure, never floored (sections 10.3, 10.4). Stated deviations from the review's fix: the held width is written, and the fit heights are fixed instead of the sweep's. | propagation.py `anchor_height`, `fit_heights`, `lsq_slope`, `Anchor.width`, `Anchor.out_of_range`, `step_change`, `compare_continuations`; check_propagated.py `fit_heights`, `lsq_slope`, `continuation_of`; liberty.py `PROPAGATION_COMMENT`; propagation.py `make_anchor`, `LoadRuns.column` (the one-step gate), `WIDTH_CONTINUATION`; check_propagated.py `Continuation.width`, `WIDTH_CONTINUATION`; build.py `noise_and_propagation` (the pilot measures the fitted forms); report.py `propagation_section`, `form_cell` | `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot`; `tests/test_check_prop_edges.py::test_width_between_samples`, `test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_width_of_a_missing_value_or_no_peak`, `test_width_tran_text`, `test_windows_are_counted`; `tests/test_report_propagation.py::test_section_names_each_figure`, `test_r10_gate_with_no_column_continued`; `tests/test_propagation.py::test_column_anchor_and_continued_peak` (the second anchor one vdd/8192 step higher) |
+| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "Fails at h" comes from a sweep from 0 and bisection, with a band below the first crossing swept again finer, in the build and the check (sections 9.2, 13.3). The propagated columns use the same sweep every vdd/32, and those the refinement adds sweep over the table's height axis with every vdd/16 added (section 10.5). The propagated check's search is the immunity checks' own (section 13.4). | immunity.py `find`, `_sweep`, `_band_maxima`; propagation.py `sweep_heights`; check_immunity.py `sweep`, `_band`, `_fine`, `fails_at`; check_propagated.py `PropColumn.anchor`; decks `glitch_circuit.sp`, `check_glitch_circuit.sp` | `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`; `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd`; `tests/test_check_immunity_search.py::test_band_floor_just_inside_and_just_past`, `test_last_interval_is_never_shorter_than_the_slope_spacing`, `test_sweep_point_just_inside_and_past_the_slope_spacing_below_the_top`; `tests/test_immunity.py::test_probe_count_is_bounded`, `test_search_from_zero_runs_are_bounded` |
+| R12 | F10 at one step rejected correct tables. | The tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 9.6). | immunity.py `tail_tolerance`, `tail_against_dc`; margins.py `unity_at_delta` | `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`); `tests/test_immunity.py::test_tail_without_its_dc_curve_fails`, `test_tail_clipped_entries_are_not_judged`; `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit`; `tests/test_left_out.py` (`stand_ins`: unity-gain inputs at the slope's delta); `tests/test_margins_curve.py::test_unity_at_delta_piecewise_linear_against_written_out_answer`, `test_unity_at_delta_tanh_against_closed_form`, `test_from_curve_keeps_unity_at_the_slope_delta_in_either_order`, `test_unity_at_delta_needs_an_even_number_of_steps`, `test_unity_at_delta_none_where_the_slope_stays_below_one`, `test_unity_at_delta_unevenly_stepped_curve_fails`, `test_unity_at_delta_value_not_a_number_fails` |
+| R13 | Full sweeps for every immunity entry would take CI past its budget. | Neighbours' brackets are checked at their ends, and sweeps run only where none holds (section 9.2). Full sweeps run only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 9.8). CI has no propagated table, since at the pilot's measured cost the planned sample cannot fit CI's 45 minutes on 2 cores (section 16.3). | immunity.py `bracket`, `guess`, `slope_step`, `_guided`, `_Table.search`; build.py `noise_and_propagation`, `plan_tasks`; immunity.py `find`; propagation.py `PropTable.immunity_seeds`; the Makefile's `PROPAGATION` and `pilot-sample` | `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_far_and_beside_the_fold`, `test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`; CI minutes in the closing note of the issue; `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_bracket_whose_lower_end_is_well_past_one_is_swept`, `test_bracket_from_known_points_takes_the_tightest_in_both_orders`, `test_bracket_from_contradicting_points_keeps_no_lower_end`, `test_seed_beside_the_fold_is_written_at_its_runs_start` |
 | R14 | The coupling capacitance on the path's victim net could be missed by STA or counted twice in the path deck. | Not built yet (the path check). | none | none |
 | R15 | An endpoint-only comparison of the path check passes an all-zero or high/low-exchanged table. | Not built yet (the path check). | none | none |
 | R16 | CI builds propagated tables for inv_8 A only, yet a victim net ahead of a21oi_1 needs a21oi_1 A1's tables. | Not built yet (the path check). | none | none |
 | R17 | The path deck's side inputs were OpenSTA's first sensitising cube, not the state the table took. | Not built yet (the path check). | none | none |
 | R18 | Past the upper unity-gain point a local \|s\| < 1 passes a stage that has failed. | Not built yet (the stability check and the path check). | none | none |
 | R19 | `abc -g AOI3,NAND` leaves some entries of a map unused. | Not built yet (the path check's Yosys mapping). | none | none |
-| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | The written levels and the report's margins are judged against the check's own deck and finder (section 13.2). Each fault's `says` is a MISS line, which a check prints only for a figure it judged and found past its limit. | check_margins.py `check_margins`, `curve_levels`, `fitted_slope`, `worst_levels`, `least_margins`, `judge_cell`; verify.py `check_capacitance`, `cap_findings`; checkrun.py `Finding.line`; the faults' `says` in signoff/stray-pulse.toml | `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` a MISS line, `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges, `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review, fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_read_case_tables`, `test_main_prints_the_summary_and_a_miss`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`, `test_linear_and_log_continuations_by_hand`, `test_column_above_and_below_the_anchor`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`; the propagated check's limits, `tests/test_verify_prop.py` (`test_peak_limit_edges`, `test_width_limit_edges`, `test_width_under_20_mV_peak_not_checkable`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`), and its width read at its edges, `tests/test_check_prop_edges.py` (`test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_windows_are_counted`); both orders, `tests/test_verify_prop.py::test_worst_picks_the_larger_error_in_both_orders`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_garbled_or_missing_group`, `test_width_of_a_missing_value_or_no_peak`, `test_failed_or_short_run_fails`, `test_column_whose_search_fails_is_named`), `tests/test_verify_prop.py` (`test_missing_group`, `test_garbled_values`, `test_wrong_template_variables`, `test_height_and_width_axes_differ`, `test_negative_width_and_heights_past_vdd`, `test_missing_group_fails_the_whole_check`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666) |
+| R20 | The margins check compared the build's falling sweep with its rising one, and each fault's `says` matched the line of a check that cannot run. | The written levels and the report's margins are judged against the check's own deck and finder (section 13.2). Each fault's `says` is a MISS line, which a check prints only for a figure it judged and found past its limit. | check_margins.py `check_margins`, `curve_levels`, `fitted_slope`, `worst_levels`, `least_margins`, `judge_cell`; verify.py `check_capacitance`, `cap_findings`; checkrun.py `Finding.line`; the faults' `says` in signoff/stray-pulse.toml; verify.py `main` (a check that cannot run prints FAIL, never a MISS line), `written_cap`, `lightest_load`; check_margins.py `own_levels` (`check_dc.sp`) | `tests/test_check_margins.py` (`test_written_levels_pass_and_exchanged_fail`, `test_level_limit_both_sides`, `test_report_margin_limit_both_sides`, `test_missing_or_garbled_voltage_group_fails`, `test_report_margins_read_and_bad_rows`, `test_vil_against_direct_dc_deck`, `test_worst_levels_both_orders`, `test_least_margins_both_orders`); each fault's `says` a MISS line, `tests/test_verify.py::test_check_that_cannot_run_prints_no_fault_says`, `test_fault_patches_apply_exactly`; the capacitance check's bad input and edges, `tests/test_verify.py::test_capacitance_bad_input_fails_with_reason`, `test_cap_findings_swapped_edge_fails`, `test_cap_findings_largest_over_two_states_both_orders`; the noise checks' gaps named at that review, fault 1 on value, `tests/test_verify_noise.py::test_high_and_low_exchanged_fails_unseen_two_sided`; expected values written in the tests, `tests/test_verify_noise.py::test_unseen_plan_off_centre_and_clipped_corners`, `test_clipped_head_never_searched`, `tests/test_verify_prop.py::test_read_case_tables`, `test_main_prints_the_summary_and_a_miss`, `test_interpolant_in_the_last_cell_against_a_hand_calculation`, `test_linear_and_log_continuations_by_hand`, `test_column_above_and_below_the_anchor`; the check's own search, `tests/test_check_immunity_search.py` (`test_greater_of_two_slope_maxima_in_either_order`, `test_first_of_two_crossings_in_either_order`, `test_band_floor_just_inside_and_just_past`); the width check at its edge, `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`, `tests/test_verify_noise.py::test_width_check_on_a_table_all_on_the_flat_tail_cannot_run`; limits just inside and past, `tests/test_check_immunity_runs.py`; the propagated check's limits, `tests/test_verify_prop.py` (`test_peak_limit_edges`, `test_width_limit_edges`, `test_width_under_20_mV_peak_not_checkable`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`), and its width read at its edges, `tests/test_check_prop_edges.py` (`test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_windows_are_counted`); both orders, `tests/test_verify_prop.py::test_worst_picks_the_larger_error_in_both_orders`; bad input, `tests/test_check_immunity_inputs.py`, `tests/test_check_immunity_runs.py::test_session_printing_fewer_values_than_asked_fails`, `tests/test_check_prop_edges.py` (`test_garbled_or_missing_group`, `test_width_of_a_missing_value_or_no_peak`, `test_failed_or_short_run_fails`, `test_column_whose_search_fails_is_named`), `tests/test_verify_prop.py` (`test_missing_group`, `test_garbled_values`, `test_wrong_template_variables`, `test_height_and_width_axes_differ`, `test_negative_width_and_heights_past_vdd`, `test_missing_group_fails_the_whole_check`); fault 1 and fault 2 caught by `signoff run` on MISS lines (faults 2 of 2 in a run on a clone of commit bf19c0d with the builds of commit 914f666); `tests/test_check_margins.py` (`test_tanh_curve_analytic_unity_points`, `test_non_inverting_curve_reads_vol_at_vil`, `test_curve_without_two_unity_points_fails`, `test_garbled_curve_fails`, `test_read_written_levels`, `test_unreadable_liberty_fails`); `tests/test_verify.py` (the whole file: what every own check shares) |
 | R21 | inv_8 A's propagated tables on the full shipped load axis cost about 2.7 hours on CI's 2 cores, so CI builds no propagated table and propagated-unseen runs on no landing. | Not built yet (the propagated sample in CI over one load interval). The measured cost is in section 16.3. | none | none |
 | R22 | A wide glitch leaves inv_8 below its front by less than a checkable stage needs, so the CI path check compares no stage. | Not built yet (the path check). | none | none |
 | R23 | A seeded bracket on a two-band slope returns a crossing that is not the first, both end slopes confirming it. | Not built yet (the propagated sample in CI). | none | none |
