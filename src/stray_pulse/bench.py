@@ -1,8 +1,6 @@
-"""What every measurement deck of a cell at a corner shares: nodes, sources, units, edges.
-
-Times inside decks are seconds and capacitances farads; tables keep the library's units, which
-come from the nearest shipped Liberty's header.
-"""
+# ------------------------------------------------------------------------------------------
+# bench.py  Deck settings, nodes and units shared by measurements
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import threading
@@ -13,21 +11,19 @@ from .corner import Corner
 from .deck import Runner
 from .kit import CellInfo, Header, Kit
 
-# Fixed deck settings (architecture, Decks and runs): accuracy options, seed, and the smallest
-# tmax. reltol=1e-4 was chosen from a probe against 1 ps runs (docs/method.md, Time step).
+# fixed deck settings
 OPTIONS = "reltol=1e-4"
 SEED = 1
-# The slope dP/dh of noise immunity (design review R8) and the unity-gain points of the `.dc`
-# curves that F10 compares with it: a central difference over this many volts (two transients at
-# h -/+ SLOPE_DELTA_V / 2; four 1 mV steps of the .dc sweep).
+# Central-difference span of the noise slope dP/dh (transients at h -/+ half of it) and of the
+# .dc curves' unity-gain points compared with it (four 1 mV steps).
 SLOPE_DELTA_V = 0.004
+# time step
 TMAX_FLOOR_S = 1e-12
 TMAX_EDGE_FRACTION = 1.0 / 50.0
-# Settling allowance after an edge, before the next edge or tstop: a base plus a share that grows
-# with the load as a fraction of the cell's largest shipped load. A short window is caught by the
-# settle check of each entry and retried with the window doubled (a counted retry).
+# settling window: base plus load share
 SETTLE_BASE_S = 1e-9
 SETTLE_SPAN_S = 12e-9
+# input edge start
 PRE_EDGE_S = 50e-12
 SUPPLY_NODES = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd"}
 
@@ -82,7 +78,7 @@ class Context:
         return {netlist_name(cell): cell.netlist,
                 **self.kit.model_section(self.corner.process).include()}
 
-    # Library units <-> SI
+    # library units <-> SI (decks in seconds and farads)
     def t_si(self, t_lib: float) -> float:
         return t_lib * self.header.time_scale
 
@@ -96,8 +92,8 @@ class Context:
         return c_si / self.header.cap_scale
 
     def full_ramp(self, slew_lib: float, edge: str) -> float:
-        """Seconds of the full-swing straight ramp whose measured slew is `slew_lib`: the slew is
-        measured between the header's thresholds and scaled by slew_derate_from_library."""
+        """Seconds of the full-swing ramp whose slew, between the header's thresholds and
+        times slew_derate_from_library, is `slew_lib`."""
         measured = self.t_si(slew_lib) / self.header.slew_derate
         return measured / self.header.ramp_factor(edge)
 
@@ -129,7 +125,7 @@ def settle(load_lib: float, load_last: float) -> float:
 
 
 def tmax_for(*edges_s: float) -> float:
-    """tmax from the fastest edge of the run, never below 1 ps (design review F12)."""
+    """tmax from the fastest edge of the run, never below 1 ps."""
     return max(TMAX_FLOOR_S, min(edges_s) * TMAX_EDGE_FRACTION)
 
 

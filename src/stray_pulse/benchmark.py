@@ -1,25 +1,6 @@
-"""The cost benchmark (architecture, CI and budgets; `make bench`): a run and a report, never a
-timed test.
-
-`stray-pulse bench` builds, cold (its own build folder, no cache), one fixed table, the NLDM
-timing groups of a21oi_1 B1 at ss_125C_1v60 (three side states), and then the CI corner as CI
-builds it (`build ss_125C_1v60`: the CI cells' NLDM, capacitance, margins and the fixed noise
-sample; `--no-noise` leaves the noise sample out). For each it prints transients, model loads,
-the CPU spent loading models and its share of ngspice CPU, ngspice CPU seconds, wall seconds,
-cores, written state-entries (each timing group's written grid points times its side states)
-and transients and ngspice CPU per written state-entry, and writes them to
-build/bench/bench.json.
-
-The load CPU is measured where the runner measures it (a pipe session's ngspice once its circuit
-has loaded); a batch deck's load is not measured apart from its runs, so the benchmark measures
-one load itself (a deck that loads the models and quits) and counts each unmeasured load at that
-figure, saying so.
-
-`stray-pulse bench --report BEFORE.json AFTER.json` writes reports/bench.md from two such runs
-of one machine: before and after as ratios, and the projection of a CI of the six cells at both
-corners from the after run's cost per written state-entry; with `--ci-builds`, a second
-projection from the costs a CI run's own two builds measured on CI's cores.
-"""
+# ------------------------------------------------------------------------------------------
+# benchmark.py  Cost benchmark runs and their report
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import json
@@ -33,22 +14,21 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
+# fixed table, corners
 TABLE = ("sky130_fd_sc_hd__a21oi_1", "B1", "ss_125C_1v60")
 CI_CORNER = "ss_125C_1v60"
 VALIDATE = "tt_025C_1v80"
-# The six cells' side-state arcs (related pin x sensitising side state) by the cells' functions
-# (logic.sensitising_states): inv_8 1; a21oi_1 5 (A1 1, A2 1, B1 3); a22oi_2 12 (3 on each of
-# four inputs); nand3_2 3; mux2i_1 6 (A0 2, A1 2, S 2 of opposite senses); ebufn_2 A 1 and TE_B's
-# enable and disable arcs 2 (three-state arcs, two output edges each). tests/test_benchmark.py
-# counts the five combinational cells' from their functions in the kit; ebufn_2's stand as stated.
+# side-state arcs per cell (related pin x sensitising side state); ebufn_2's stand as stated:
+# A 1, TE_B's enable and disable arcs 2
 STATE_ARCS = {"inv_8": 1, "a21oi_1": 5, "a22oi_2": 12, "nand3_2": 3, "mux2i_1": 6, "ebufn_2": 3}
+# CI budget
 BUDGET_MIN = 45.0
 CI_CORES = 2
 
 
 def measure_load(kit, corner) -> float:
-    """CPU seconds of one model load: ngspice in batch mode on a deck that loads the corner's
-    models as the build's decks do (the kit's section, kit.model_section) and quits."""
+    """CPU seconds of one model load: a batch deck that loads the corner's models section and
+    quits."""
     d = Path(tempfile.mkdtemp(prefix="load-"))
     models = kit.model_section(corner.process)
     try:
@@ -263,11 +243,9 @@ def compare_libs(before: Path, after: Path) -> dict:
 
 
 def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
-    """Minutes of CI on 2 cores for the six cells at both corners plus the noise sample, from
-    the after run's CI corner: its NLDM cost per written state-entry (tran_circuit CPU and its
-    loads over the CI cells' state-entries) scaled to the six cells' state-arcs, the same again
-    at the validation corner, the capacitance and margins decks per cell, and the noise sample's
-    CPU as measured; over 2 cores at the run's measured parallel efficiency."""
+    """Minutes of CI on 2 cores for the six cells at both corners plus the noise sample,
+    projected from the after run's CI corner."""
+    # per-arc NLDM cost, other decks, noise as measured
     c = after["runs"]["corner"]
     f = c["figures"]
     bt = f["by_template"]
@@ -277,6 +255,7 @@ def project_ci(after: dict, before_ci_minutes: dict | None = None) -> dict:
     per_arc = nldm_cpu / ci_state_arcs
     other = sum(d["cpu_s"] for k, d in bt.items() if k in ("cap", "dc_vtc"))
     noise = sum(d["cpu_s"] for k, d in bt.items() if k == "glitch_circuit")
+    # both corners, six cells
     cpu = 2 * (per_arc * six + other * 6 / 2) + noise
     eff = f["ngspice_cpu_s"] / (f["wall_s"] * f["cores"]) if f["wall_s"] else 1.0
     return {"per_state_arc_cpu_s": per_arc, "six_state_arcs": six, "ci_state_arcs": ci_state_arcs,
@@ -296,12 +275,8 @@ def _against_budget(total_min: float) -> str:
 
 
 def project_from_ci(builds: list[dict]) -> dict:
-    """Minutes of builds on 2 cores for the six cells at both corners plus the noise sample, from
-    the results.json files of one CI run's builds (the missing corner and the validation corner,
-    as `make test` runs them): each build's NLDM CPU (tran_circuit) over its cells' state-arcs,
-    scaled to the six cells' state-arcs at that corner; its capacitance and transfer-curve decks
-    per cell, scaled to six cells; its noise runs (glitch_circuit) as measured; over the CI's
-    cores at the two builds' own parallel efficiency (their ngspice CPU over wall times cores)."""
+    """Minutes of builds on 2 cores for the six cells at both corners plus the noise sample,
+    projected from the results.json files of one CI run's two builds (missing corner first)."""
     if len(builds) != 2:
         raise ValueError(f"two builds are needed (the missing and the validation corner), "
                          f"not {len(builds)}")
@@ -353,9 +328,9 @@ def _table(b: dict, a: dict) -> list[str]:
 
 def write_report(project: Path, before: Path, after: Path, ci: dict | None = None,
                  libs: tuple[Path, Path] | None = None, ci_builds: list[Path] | None = None) -> int:
-    """reports/bench.md from two bench JSON files of one machine. `ci` holds the minutes of the
-    parts of a CI run that the bench does not build (pytest; checks, manifest and sign-off), with
-    the run that measured them."""
+    """reports/bench.md from two bench JSON files of one machine. `ci`: minutes of pytest and
+    of the checks, manifest and sign-off in a named CI run."""
+    # heading
     b, a = json.loads(before.read_text()), json.loads(after.read_text())
     lines = ["# Cost benchmark", "",
              f"Generated by `stray-pulse bench --report {before.name} {after.name}` "
@@ -366,6 +341,7 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
              f"{b['load_cpu_each_s']:.2f} s and {a['load_cpu_each_s']:.2f} s of CPU. A batch deck's "
              "load is not measured apart from its runs: the before run's loads are counted at its "
              "own measured figure; the after run's pipe sessions measure each load.", ""]
+    # each part side by side
     for part, title in (("table", "Fixed table"), ("corner", "CI corner")):
         if part not in a["runs"] or part not in b["runs"]:
             continue
@@ -411,6 +387,7 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
                     lines.append(f"| {k} | {d['transients']} | {d['model_loads']} | "
                                  f"{d['cpu_s']:.1f} |")
                 lines.append("")
+    # projection from the after run
     if "corner" in a["runs"]:
         pr = project_ci(a)
         lines += ["## Projection of CI on 2 cores", "",
@@ -429,6 +406,7 @@ def write_report(project: Path, before: Path, after: Path, ci: dict | None = Non
             lines += [f"With the parts of CI the bench does not build, as measured by {ci['run']}: "
                       f"pytest {ci['pytest_min']:.1f} minutes, the own checks, the manifest and "
                       f"sign-off {ci['checks_min']:.1f} minutes: {_against_budget(total)}", ""]
+    # projection from a CI run's builds
     if ci_builds:
         pc = project_from_ci([json.loads(Path(x).read_text()) for x in ci_builds])
         run = ci["run"] if ci else "an unnamed CI run"

@@ -1,9 +1,6 @@
-"""Building one corner: every cell's margins, capacitances and NLDM tables, then the Liberty.
-
-A cell any of whose runs failed, or whose tables still miss the bound (5% or 2 ps) at the last
-centre check, is left out of the written library; the build names it with its reason or measured
-error and exits non-zero. Nothing is written for a failed entry.
-"""
+# ------------------------------------------------------------------------------------------
+# build.py  Build one corner's cells into a Liberty
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import dataclasses
@@ -23,11 +20,11 @@ from .kit import Kit
 from .liberty import CellModel, LibertyError, design_rules, read, write
 from .topology import TopologyError
 
-# The cells built so far; the specification's other three stand on signoff/pending.
+# cells built so far (nand3_2, mux2i_1 and ebufn_2 stand on signoff/pending)
 CELLS = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2"]
-# The fixed noise sample (architecture, CI and budgets; design review F7): the cells whose noise
-# tables a build makes unless --noise-cells names others.
+# fixed noise sample, unless --noise-cells names others
 NOISE_SAMPLE = ["sky130_fd_sc_hd__inv_8", "sky130_fd_sc_hd__a21oi_1"]
+# the six cells of the characterisation
 SPEC_CELLS = ["sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__a22oi_2", "sky130_fd_sc_hd__nand3_2",
               "sky130_fd_sc_hd__mux2i_1", "sky130_fd_sc_hd__ebufn_2", "sky130_fd_sc_hd__inv_8"]
 
@@ -37,8 +34,8 @@ class BuildRefused(RuntimeError):
 
 
 def full_cell_name(name: str) -> str:
-    """A cell of the specification by its short (inv_8) or full (sky130_fd_sc_hd__inv_8) name;
-    BuildRefused, listing the valid names, for any other."""
+    """A cell's full name from its short (inv_8) or full name; BuildRefused, listing the valid
+    names, for a name not in SPEC_CELLS."""
     for c in SPEC_CELLS:
         if name in (c, c.split("__", 1)[1]):
             return c
@@ -56,7 +53,7 @@ def out_dir(project: Path, corner: Corner, validate: bool) -> Path:
 
 
 def prepare(kit: Kit, name: str, validate: bool) -> Corner:
-    """Checks the request before anything is written."""
+    """The corner, refused before anything is written where it cannot be built."""
     corner = Corner.parse(name)
     shipped = kit.shipped()
     if corner.name in shipped and not validate:
@@ -69,9 +66,8 @@ def prepare(kit: Kit, name: str, validate: bool) -> Corner:
 
 
 def _topology(info, margins_list) -> dict:
-    """For the report: the derived classes and preconditioning (topology.py), and every
-    sensitising state with its sense from the function beside the sense its rising .dc curve
-    showed (architecture, Topology)."""
+    """For the report: the derived classes and preconditioning, and every sensitising state's
+    sense from the function beside the sense its rising .dc curve showed."""
     out = info.outputs[0]
     try:
         topo = topology.derive(info.netlist, info.function[out], info.inputs, out)
@@ -120,9 +116,8 @@ def propagation_wanted(specs: list[str] | None, cells: list[str], infos) -> set[
 
 
 def noise_and_propagation(ctx: Context, info, case, slews, loads, pilot: bool = False):
-    """An arc's propagated tables and its immunity table from the same runs (design review R8):
-    the immunity table takes the propagated columns' searches wherever its grid meets them. The
-    pilot also measures the fitted width forms (design review R10)."""
+    """An arc's immunity table and propagated tables from the same runs; the pilot also
+    measures the fitted width forms."""
     pt = propagation.build_table(ctx, info, case, slews, loads, compare=pilot)
     it = immunity.build_table(ctx, info, case, slews, loads, seeds=pt.immunity_seeds,
                               store=pt.store)
@@ -170,10 +165,8 @@ def prepare_request(kit: Kit, name: str, validate: bool, cells, noise: bool, pro
 
 
 def plan_tasks(ctx: Context, rq: Request) -> tuple[list, list]:
-    """Each cell's margins and capacitance, each pin's NLDM, and each noise case's tables: the
-    immunity table alone, or with its propagated tables from the same runs (design review R8).
-    Returns the tasks (cell, kind, label, function) and the pins whose noise cases topology.py
-    could not derive."""
+    """The tasks (cell, kind, label, function) of every table, and the pins whose noise cases
+    topology.py could not derive."""
     tasks, not_derived = [], []
     for c, info in rq.infos.items():
         tasks.append((c, "margins", None, lambda info=info: margins.measure(ctx, info)))
@@ -192,8 +185,7 @@ def plan_tasks(ctx: Context, rq: Request) -> tuple[list, list]:
                 continue
             for case in cases:
                 if (c, arc.related_pin, case.noise) in rq.wanted:
-                    # one sweep, both tables (design review R8): the propagated table's columns
-                    # are the immunity table's searches where their points meet
+                    # one sweep, both tables
                     first = not any(t[1] == "prop" for t in tasks)
                     tasks.append((c, "prop", f"{arc.related_pin} "
                                   f"{propagation.GROUPS[case.noise][0]}",
@@ -208,10 +200,8 @@ def plan_tasks(ctx: Context, rq: Request) -> tuple[list, list]:
 
 
 def run_tasks(ctx: Context, runner: Runner, tasks: list) -> tuple[list, dict | None]:
-    """Every task, side by side; the pilot (design review F14), the first propagated-noise
-    table, first and alone, so that its transients, decks and ngspice CPU are its own (the
-    report takes the full-library target from it). Returns (task, value, error) each and the
-    pilot's counts."""
+    """Every task side by side, the pilot (the first propagated table) first and alone so
+    that its counts are its own. Returns (task, value, error) each and the pilot's counts."""
     def run(task):
         c, kind, pin, fn = task
         try:
@@ -219,6 +209,7 @@ def run_tasks(ctx: Context, runner: Runner, tasks: list) -> tuple[list, dict | N
         except EntryFailed as exc:
             return task, None, str(exc)
 
+    # pilot alone
     pilot, done = None, []
     firsts = [t for t in tasks if t[1] == "prop"]
     if firsts:
@@ -234,6 +225,7 @@ def run_tasks(ctx: Context, runner: Runner, tasks: list) -> tuple[list, dict | N
                  "ngspice_cpu_s": after.ngspice_cpu_s - before.ngspice_cpu_s,
                  "wall_s": time.time() - tp, "ok": done[0][2] is None}
         tasks = [t for t in tasks if t is not firsts[0]]
+    # the rest side by side
     try:
         with ThreadPoolExecutor(max_workers=max(len(tasks), 1)) as ex:
             done += list(ex.map(run, tasks))
@@ -265,22 +257,19 @@ def collect(rq: Request, done: list, not_derived: list) -> dict:
 
 
 def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
-    """The cells written (CellModel) and those left out with their reasons: a failed run, a
-    table whose last centre check misses the bound, a propagated continuation that fails, a
-    width axis end off the DC limit (F10), or design rules that cannot be derived."""
+    """The cells written (CellModel) and those left out with their reasons."""
     models, left_out = [], {}
     for c in rq.cells:
         r = results[c]
+        # NLDM past the bound
         for g in (g for g in r["groups"] if g.worst_centre_ratio > 1.0):
             w = g.centre_checks[-1]
             r["errors"].append(
                 f"{g.pin} {w['table']} misses the bound at slew {w['slew']:g}, load {w['load']:g}: "
                 f"{w['error_pct']:.2f}% ({w['ratio']:.2f} of 5% or 2 ps)")
+        # noise immunity past the bound or not converged
         for n in r["noise"]:
             if n.worst_centre_ratio > 1.0 or n.stopped == "count":
-                # a table whose passes ran out with a centre still past half the bound has not
-                # converged: it fails the run by name, whether or not that centre is past the
-                # bound itself (issue: noise tables that converge on every cell)
                 w = n.centre_checks[-1]
                 r["errors"].append(
                     f"{n.case.pin} {n.case.group} "
@@ -290,6 +279,7 @@ def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
                     f"{w['missed']} centres past half the bound; worst at width "
                     f"{w['width']:g}, load {w['load']:g}: table {w['table']:.4g} V, direct "
                     f"{w['direct']:.4g} V ({n.worst_centre_ratio:.2f} of 5% or 20 mV)")
+        # propagated tables: bound, failures, height axis
         for p in r["prop"]:
             if p.worst_centre_ratio > 1.0:
                 w = p.centre_checks[-1]
@@ -303,6 +293,7 @@ def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
             if p.axis_ratio > 2.0:
                 r["errors"].append(f"{p.case.pin} {p.groups[0]}: the height axis misses the bound "
                                    f"({p.axis_ratio / 2:.2f} of it) after {p.fills} fill passes")
+        # width axis ends against the DC limit
         if r["noise"] and r["margins"]:
             r["tails"] = [immunity.tail_against_dc(ctx, n, r["margins"]) for n in r["noise"]]
             r["errors"] += [t["line"] for t in r["tails"] if not t["ok"]]
@@ -314,8 +305,7 @@ def judge_models(ctx: Context, rq: Request, results: dict) -> tuple[list, dict]:
                                                     g.timing_sense))
         cm = CellModel(info, r["caps"], groups, r["margins"], noise=r["noise"],
                        propagation=r["prop"])
-        # Design rules (architecture, Writing Liberty): max_capacitance from the cell's own
-        # transition tables at the header's default_max_transition.
+        # design rules
         try:
             cm.rules = r["rules"] = design_rules(cm, rq.header.default_max_transition)
         except LibertyError as exc:

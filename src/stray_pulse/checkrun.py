@@ -1,10 +1,6 @@
-"""What the own checks share (architecture, Own checks): the finding and its kinds, the worst
-finding, the parallel job runner, the runner's counts per check, and the readers of the written
-Liberty's units and of tests/cases/noise_classes.toml that the noise checks use.
-
-Nothing here reads the tool's tables, decks, searches or topology.py: each check reads the
-written Liberty with its own units, the kit, tests/cases and its own decks.
-"""
+# ------------------------------------------------------------------------------------------
+# checkrun.py  What the own checks share
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import re
@@ -18,13 +14,15 @@ from .deck import Counts
 from .kit import Kit, KitError, unit_scale
 from .logic import FunctionError, parse_function, state_name
 
+# Nothing here reads the tool's tables, decks, searches or topology.py: each check reads the
+# written Liberty with its own units, the kit, tests/cases and its own decks.
+
 
 class CheckError(RuntimeError):
     """A check that could not run: it fails."""
 
 
-# Kinds of finding: a two-sided comparison; a one-sided one (design review R4: only the table
-# being optimistic is judged); a point named as not checkable, counted, never judged.
+# kinds of finding (one-sided: only an optimistic table is judged; not checkable: counted only)
 TWO_SIDED, ONE_SIDED, NOT_CHECKABLE = "two-sided", "one-sided", "not checkable"
 
 
@@ -67,10 +65,9 @@ def worst(findings: list[Finding]) -> Finding:
 
 
 def parallel(runner, jobs: list):
-    """Runs (function, args) jobs all at once, each in a thread of its own: the runner's CPU
-    slots (one per worker) bound how many ngspice work at a time, so a long job runs beside the
-    others from the start instead of waiting for a free worker. The first CheckError is raised
-    after all have finished, so no ngspice is left running."""
+    """Runs (function, args) jobs at once, a thread each; the runner's CPU slots bound the
+    ngspice at work. The first CheckError is raised after all have finished, so no ngspice is
+    left running."""
     with ThreadPoolExecutor(max_workers=max(1, len(jobs))) as ex:
         futs = [ex.submit(f, *a) for f, a in jobs]
         results, err = [], None
@@ -109,7 +106,7 @@ def snapshot(counts: Counts) -> Counts:
     return c
 
 
-# -- the written Liberty ------------------------------------------------------------------------
+# the written Liberty
 def attr(group, name):
     if name not in group:
         raise CheckError(f"group {group.group_name} {list(group.args)} lacks {name}")
@@ -181,7 +178,7 @@ def lib_units(lib, corner: Corner) -> LibUnits:
                     tu.lstrip("0123456789. "), cap_unit)
 
 
-# -- the noise classes and each pulsed input's arc ------------------------------------------------
+# the noise classes and each pulsed input's arc
 NOISE_CLASSES = Path("tests") / "cases" / "noise_classes.toml"   # relative to the project
 GROUP_OF = {"VL": "noise_immunity_low", "VH": "noise_immunity_high"}
 
@@ -239,13 +236,12 @@ def side_state(classes: dict, cell: str, pin: str, noise: str, inputs: list[str]
 
 def noise_arcs(lib, lib_path: Path, classes: dict, groups: tuple[str, ...],
                bare: list | None = None):
-    """The timing groups that must hold the noise groups `groups`, with each noise type's arc:
-    every timing group, except that a three_state_disable group may hold none (tests/cases/
-    manifest.toml puts TE_B's noise tables in its three_state_enable group). The side inputs come
-    from the noise classes file, the output's quiet level from the cell's function at that state.
-    With a list `bare`, a cell none of whose timing groups holds any of `groups` (a cell outside
-    the build's noise cells) is left out and its name appended there; a cell that holds some is
-    checked whole. Yields (timing group, {noise: NoiseArc})."""
+    """Yields (timing group, {noise: NoiseArc}) for every timing group that must hold the
+    noise groups `groups`.
+
+    A three_state_disable group may hold none: TE_B's noise tables sit in its
+    three_state_enable group. With a list `bare`, a cell holding none of `groups` is skipped and
+    named there; a cell that holds some is checked whole."""
     cells = lib.get_groups("cell")
     if not cells:
         raise CheckError(f"{lib_path}: no cell groups")

@@ -1,4 +1,6 @@
-"""stray-pulse corners | build | check | manifest | report"""
+# ------------------------------------------------------------------------------------------
+# cli.py  The stray-pulse command line
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import argparse

@@ -1,13 +1,6 @@
-"""Filling deck templates, running ngspice, reading each entry's status and measures, the cache.
-
-A deck is one table (or one cell's capacitance or transfer curves): the models load once and
-all entries run inside its .control block. Each entry echoes its key, the plot its analysis
-made and the plot's last point, and a search of several runs one ROW record per run; a missing
-or stale plot, a short end time, a failed measure or an ngspice error inside the entry fails
-that entry alone (design review F6). Failed entries are run again in a new deck that changes one
-stated option, a counted number of times. No default value is ever written for a failed entry:
-its measures are absent and its reason is kept.
-"""
+# ------------------------------------------------------------------------------------------
+# deck.py  Deck filling, batch runs, entry status and cache
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import hashlib
@@ -24,7 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-# Bump when the way ngspice output is read changes: it is part of the cache key (F15).
+# part of the cache key: bump when the reading of ngspice output changes
 PARSER_VERSION = "2"
 ENTRY_BEGIN = "@ENTRY_BEGIN@"
 ENTRY_END = "@ENTRY_END@"
@@ -39,7 +32,7 @@ class DeckError(RuntimeError):
 
 
 class EntryFailed(RuntimeError):
-    """A table entry whose run failed after its retries; carries the reasons."""
+    """A table entry whose run failed after its retries, with the reasons."""
 
 
 @dataclass
@@ -68,8 +61,7 @@ class DeckSpec:
     entries: list[Entry]
     include_files: dict[str, str]  # file name in the run folder -> text (e.g. the cell netlist)
     retries: list[Retry] = field(default_factory=list)
-    # A measurement's own test of an entry's measures (e.g. the output settled on its rail):
-    # returns a reason to fail the entry, or None. A failure here is retried like any other.
+    # measurement's own test of an entry: a reason to fail it (retried as any failure), or None
     check: Callable[[Entry, dict[str, float]], str | None] | None = None
 
 
@@ -82,7 +74,7 @@ class EntryResult:
     reason: str = ""
     attempts: int = 1
     note: str = ""
-    # ROW lines: records an entry echoes for each of its runs (a search's steps), by name
+    # ROW records by name, one per run of a search
     rows: dict[str, list[list[float]]] = field(default_factory=dict)
 
 
@@ -97,14 +89,13 @@ class Counts:
     retried_entries: int = 0
     failed_entries: int = 0
     ngspice_cpu_s: float = 0.0
-    # CPU of the model loads that were measured: a pipe session's ngspice once its circuit has
-    # loaded (a batch deck's load is not measured apart from its runs)
+    # Load CPU is measured for pipe sessions only (once the circuit has loaded); a batch deck's
+    # load is not measured apart from its runs.
     model_load_cpu_s: float = 0.0
     measured_loads: int = 0
     wall_s: float = 0.0
     cores: int = 0
-    # by deck or circuit template (tran_circuit: NLDM, glitch_circuit: noise immunity, cap: pin
-    # capacitance, dc_vtc: margins, ...): ngspice CPU, transients, model loads, measured load CPU
+    # per template: ngspice CPU, transients, model loads, load CPU
     by_template: dict = field(default_factory=dict)
 
     def charge(self, template: str, cpu: float = 0.0, transients: int = 0, loads: int = 0,
@@ -127,7 +118,7 @@ class Counts:
         self.model_load_cpu_s += other.model_load_cpu_s
 
 
-# -- filling ------------------------------------------------------------------------------------
+# filling
 def template_text(template: str) -> str:
     p = Path(template)
     if p.is_file():
@@ -139,7 +130,8 @@ def template_text(template: str) -> str:
 
 
 def fill(template: str, globals_: dict[str, str], entries: list[Entry]) -> str:
-    """The deck text: the entry section repeated per entry, then every placeholder filled.
+    """The deck text: the entry section once per entry, then every placeholder filled.
+
     A placeholder left unfilled is an error, never an empty string."""
     lines = template.splitlines()
     try:
@@ -171,9 +163,9 @@ def _sub(text: str, values: dict[str, str], partial: bool) -> str:
     return _PLACEHOLDER.sub(rep, text)
 
 
-# -- parsing ------------------------------------------------------------------------------------
+# parsing
 def parse_output(log: str, entries: list[Entry], folder: Path | None = None) -> dict[str, EntryResult]:
-    """Reads the ENTRY/STATUS/TEND/MEAS lines of an ngspice log, entry by entry."""
+    """Each entry's result from the ENTRY/STATUS/TEND/MEAS lines of an ngspice log."""
     blocks: dict[str, list[str]] = {}
     cur = None
     for line in log.splitlines():
@@ -195,6 +187,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
     if lines is None:
         r.reason = "entry never started (ngspice stopped before it)"
         return r
+    # records, status, end time, measures
     errs = [l.strip() for l in lines if _ERROR.search(l)]
     plot, tend, meas, recs = None, None, {}, {}
     for l in lines:
@@ -214,6 +207,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
         m = re.match(r"^\s*MEAS\s+(\S+)\s+(\S+)\s+(%s)\s*$" % _NUMBER, l)
         if m and m.group(1) == ent.key:
             meas[m.group(2)] = float(m.group(3))
+    # judge the entry
     r.rows = recs
     if errs:
         r.reason = "ngspice: " + errs[0]
@@ -229,6 +223,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
     if missing:
         r.reason = "measure failed: " + ", ".join(missing)
         return r
+    # data files
     r.measures = {n: meas[n] for n in ent.measures}
     for f in ent.data:
         p = (folder / f) if folder else Path(f)
@@ -247,8 +242,7 @@ def _parse_entry(ent: Entry, lines: list[str] | None, folder: Path | None) -> En
 
 
 def read_raw(path: Path) -> list[list[float]]:
-    """Rows of an ngspice raw file read by spicelib: the scale (time or the swept source) first,
-    then each saved vector, as ngspice wrote them."""
+    """Rows of an ngspice raw file (spicelib): the scale first, then each saved vector."""
     from spicelib import RawRead
     if not Path(path).is_file():
         raise FileNotFoundError(f"{path} does not exist")
@@ -257,7 +251,7 @@ def read_raw(path: Path) -> list[list[float]]:
     return [[float(v) for v in row] for row in zip(*cols)]
 
 
-# -- running ------------------------------------------------------------------------------------
+# running
 _VERSION_LOCK = threading.Lock()
 _NGSPICE_VERSION: str | None = None
 
@@ -290,15 +284,15 @@ def usable_cores() -> int:
 
 
 class Runner:
-    """Runs decks in a pool: one run folder per worker, one ngspice (one thread) per worker.
-    Pipe sessions (pipe.py) get run folders of their own; every ngspice, deck or session, works
-    only while it holds one of the runner's CPU slots, one per worker."""
+    """Runs decks in a pool: one run folder and one single-threaded ngspice per worker.
+
+    Every ngspice, deck or pipe session, works only while it holds one of the CPU slots."""
 
     def __init__(self, build: Path, model_hash: str, workers: int | None = None,
                  cache: bool = True, log: Callable[[str], None] | None = None):
         self.build = Path(build)
         self.cache_dir = self.build / "cache"
-        # Run folders are this process's own: two builds in one project never share a folder.
+        # run folders of this process alone
         (self.build / "run").mkdir(parents=True, exist_ok=True)
         self.run_dir = Path(tempfile.mkdtemp(prefix=f"p{os.getpid()}-", dir=self.build / "run"))
         self.model_hash = model_hash
@@ -323,8 +317,7 @@ class Runner:
         d.mkdir(parents=True, exist_ok=True)
         return d
 
-    # cache key (F15): filled deck text (no project path in it), included files, model tree
-    # hash, ngspice version, parser version.
+    # cache key
     def key(self, text: str, includes: dict[str, str]) -> str:
         h = hashlib.sha256()
         for part in (text, json.dumps(includes, sort_keys=True), self.model_hash,
@@ -334,8 +327,9 @@ class Runner:
         return h.hexdigest()
 
     def run(self, spec: DeckSpec) -> dict[str, EntryResult]:
-        """Runs one deck, then its counted retries for the entries that failed."""
+        """One deck, then its counted retries for the entries that failed."""
         results = self._run_once(spec, spec.entries, spec.globals, note="")
+        # counted retries of the failed entries
         for attempt, retry in enumerate(spec.retries, start=1):
             failed = [e for e in spec.entries if not results[e.key].ok]
             if not failed:
@@ -374,6 +368,7 @@ class Runner:
         g.setdefault("RETRY_NOTE", note or "first run")
         text = fill(template_text(spec.template), g, entries)
         k = self.key(text, spec.include_files)
+        # cached deck
         cfile = self.cache_dir / k[:2] / f"{k}.json"
         if self.cache and cfile.exists():
             try:
@@ -385,6 +380,7 @@ class Runner:
                     return self._checked(spec, entries, results)
             except (ValueError, TypeError):
                 pass  # a garbled cache file is run again
+        # run ngspice in a free worker folder
         folder = self._folders.get()
         try:
             for f in folder.iterdir():
@@ -409,8 +405,7 @@ class Runner:
             log = logf.read_text() if logf.exists() else ""
             results = parse_output(log + "\n" + stdout, entries, folder)
             # ngspice 45 in batch mode exits 1 when the deck's last analysis aborted; entries that
-            # finished before it carry their own complete status and stand, those that did not
-            # have already failed in parse_output.
+            # finished before it keep their own complete status.
             if proc.returncode != 0:
                 for r in results.values():
                     if not r.ok:
@@ -430,6 +425,7 @@ class Runner:
                      f"{sum(r.ok for r in results.values())}/{len(results)} entries ok")
         finally:
             self._folders.put(folder)
+        # store only an all-ok deck
         if self.cache and all(r.ok for r in results.values()):
             cfile.parent.mkdir(parents=True, exist_ok=True)
             tmp = cfile.with_suffix(".tmp%d" % threading.get_ident())

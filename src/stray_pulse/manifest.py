@@ -1,18 +1,6 @@
-"""The manifest check (architecture, Own checks and Writing Liberty; design review F6, S4, R7).
-
-tests/cases/manifest.toml lists every corner x cell x arc x table the specification asks for,
-and names a CI subset as a selection over that list by cells, corners and kinds. The check reads
-the written Liberty of each corner and looks for each entry: the cell group; for a table, the
-timing group matched by related_pin, timing_type and timing_sense, and the named table group
-with finite values inside; for a pin, the attribute (a positive capacitance, or an
-input_voltage / output_voltage reference to a library-level group holding its levels); for the
-class figures, a row of build/noise/CORNER/classes.csv naming the cell.
-
-A gap passes only when its cell is left out of that corner's Liberty and signoff/pending lists
-`stray-pulse:liberty:CELL/CORNER/present` (architecture, Sign-off configuration). A garbled
-manifest, a missing or unparsable Liberty, an unreadable pending list or a garbled classes.csv
-fail the check; nothing is skipped and nothing has a default.
-"""
+# ------------------------------------------------------------------------------------------
+# manifest.py  The manifest of expected tables and its check
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import csv
@@ -25,13 +13,14 @@ from .build import SPEC_CELLS, library_name, out_dir
 from .corner import Corner
 from .liberty import LibertyError, read
 
+# files and the CI subset
 MANIFEST = Path("tests/cases/manifest.toml")
 PENDING = Path("signoff/pending")
 CI_SUBSET = "ci"
-# The locked sign-off configuration's corners (signoff/stray-pulse.limits.toml; a test compares).
+# corners of the locked sign-off configuration, signoff/stray-pulse.limits.toml (a test compares)
 CORNERS = ("tt_025C_1v80", "ss_125C_1v60")
 
-# Every name the manifest may use, with the kind a subset selects it by.
+# names the manifest may use, with the kind a subset selects them by
 TIMING_TABLES = {
     "cell_rise": "nldm", "cell_fall": "nldm", "rise_transition": "nldm", "fall_transition": "nldm",
     "noise_immunity_high": "immunity", "noise_immunity_low": "immunity",
@@ -46,10 +35,10 @@ CLASSES_FILE = "classes.csv"
 KINDS = ("nldm", "capacitance", "margins", "immunity", "propagated", "classes")
 TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
 TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
-# The levels each voltage group must hold (architecture, DC noise margins).
+# levels each voltage group must hold
 LEVELS = {"input_voltage": ("vil", "vih"), "output_voltage": ("vol", "voh")}
-# The project's own pending rows for parts not built yet; they cover a gap in the printed full
-# list only, never at a gate (signoff does not read own rows).
+# Own pending rows for parts not built yet cover a gap in the printed full list only, never at a
+# gate (signoff does not read own rows).
 OWN_ROWS = {"immunity": "req4-noise-tolerance", "propagated": "req5-propagated-noise",
             "classes": "req6-classes-stability"}
 
@@ -141,8 +130,7 @@ class Result:
         return "PASS" if self.ok else "FAIL"
 
 
-# -- reading the manifest --------------------------------------------------------------------------
-
+# reading the manifest
 def _keys(d, allowed: set[str], where: str) -> None:
     if not isinstance(d, dict):
         raise ManifestError(f"{where}: expected a table, got {type(d).__name__}")
@@ -184,6 +172,7 @@ def load(path: Path) -> Manifest:
         raise ManifestError(f"{p}: not valid TOML: {exc}") from exc
     _keys(doc, {"corner", "sets", "classes", "cell", "subset"}, str(p))
 
+    # corners
     corners: dict[str, bool] = {}
     if not isinstance(doc["corner"], list):
         raise ManifestError(f"{p}: corner must be [[corner]] entries")
@@ -201,6 +190,7 @@ def load(path: Path) -> Manifest:
         raise ManifestError(f"{p}: lists corners {', '.join(corners)}, "
                             f"not both of {', '.join(CORNERS)}")
 
+    # table sets
     sets: dict[str, tuple[str, ...]] = {}
     if not isinstance(doc["sets"], dict) or not doc["sets"]:
         raise ManifestError(f"{p}: [sets] must name at least one table set")
@@ -221,6 +211,7 @@ def load(path: Path) -> Manifest:
                                 "does not carry")
         return sets[sname]
 
+    # cells, pins and arcs
     cells_doc = doc["cell"]
     if not isinstance(cells_doc, dict):
         raise ManifestError(f"{p}: cell must be [cell.NAME] tables")
@@ -271,6 +262,7 @@ def load(path: Path) -> Manifest:
                                                     "related_pin": rp, "timing_type": tt,
                                                     "timing_sense": ts}))
 
+    # class figures
     _keys(doc["classes"], {"path", "cells"}, f"{p}: [classes]")
     classes_path = _str(doc["classes"]["path"], f"{p}: [classes] path")
     try:
@@ -286,6 +278,7 @@ def load(path: Path) -> Manifest:
     entries = [Entry(corner=c, cell=cell, where=where, **f)
                for c in corners for cell, where, f in per_corner]
 
+    # subsets
     if not isinstance(doc["subset"], dict) or CI_SUBSET not in doc["subset"]:
         raise ManifestError(f"{p}: no [subset.{CI_SUBSET}] (the named CI subset)")
     subsets: dict[str, list[Selection]] = {}
@@ -330,8 +323,7 @@ def present_row(cell: str, corner: str) -> str:
     return f"stray-pulse:liberty:{cell}/{corner}/present"
 
 
-# -- looking entries up in a written Liberty -------------------------------------------------------
-
+# looking entries up in a written Liberty
 def _unq(v) -> str:
     return str(getattr(v, "value", v)).strip().strip('"')
 
@@ -438,8 +430,8 @@ def check(manifest: Manifest, libs: dict[str, Path], pending_rows: list[str],
           subset: str | None, classes: dict[str, Path] | None = None) -> Result:
     """Every entry of the subset (all with None) looked up in the written Liberty of its corner.
 
-    Raises LibertyError for a Liberty that is missing or does not parse, CheckError for a corner
-    with no Liberty or classes.csv path given or a garbled classes.csv: the check cannot run."""
+    LibertyError for a Liberty missing or garbled; CheckError for a corner with no Liberty or
+    classes.csv path given, or a garbled classes.csv."""
     entries = manifest.select(subset)
     keys = pending_keys(pending_rows)
     written: dict[str, _Written] = {}
@@ -454,6 +446,7 @@ def check(manifest: Manifest, libs: dict[str, Path], pending_rows: list[str],
                 raise CheckError(f"no classes.csv path given for corner {e.corner}")
             class_cells[e.corner] = _class_rows(Path(classes[e.corner]))
 
+    # gaps, excused where the cell is left out and on pending
     gaps = []
     for e in entries:
         lib = written[e.corner]
@@ -472,8 +465,7 @@ def check(manifest: Manifest, libs: dict[str, Path], pending_rows: list[str],
     return Result(subset, len(entries), gaps)
 
 
-# -- the command -----------------------------------------------------------------------------------
-
+# the command
 def liberty_path(project: Path, corner: str, validate: bool) -> Path:
     c = Corner.parse(corner)
     return out_dir(project, c, validate) / f"{library_name(c)}.lib"
@@ -483,10 +475,8 @@ FIRST_LINES = 5     # excused or own-row gap lines printed in the log; the rest 
 
 
 def main(project: Path, subset: str | None, gate: bool) -> int:
-    """Prints one line per gap and a summary. gate=True: 1 on a gap not excused. gate=False (the
-    full list beside signoff/pending until a release run checks it): 0, with each gap's covering
-    row. 2 in both modes when the manifest, a Liberty, the pending list or classes.csv cannot be
-    read."""
+    """Prints one line per gap and a summary. gate=True: 1 on a gap not excused. gate=False:
+    0, with each gap's covering row. 2 in both modes when an input cannot be read."""
     project = Path(project)
     try:
         m = load(project / MANIFEST)
@@ -498,8 +488,7 @@ def main(project: Path, subset: str | None, gate: bool) -> int:
         print(f"manifest: FAIL (cannot run): {exc}")
         return 2
     name = f"subset {subset}" if subset else "full list"
-    # Every gap's line goes to the build's file; the log gets every gap not excused and the
-    # first FIRST_LINES of the rest, with the counts below (the full list is long).
+    # every gap to the file; to the log, gaps not excused and the first of the rest
     lines, shown, printed = [], 0, 0
     for g in res.gaps:
         head = f"gap {g.entry.label()}: {g.reason}"

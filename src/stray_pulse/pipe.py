@@ -1,39 +1,6 @@
-"""ngspice in pipe mode: one circuit, its models loaded once, then transients one at a time.
-
-A search whose next height depends on the last result (the noise-immunity search of the build
-and of the own checks) drives one session: `ngspice -p` reads a circuit deck (a template in
-decks/ with no .control block), loads the models once, and then takes each transient as a
-block of commands on its standard input. A block sets the run's waveforms and load with
-`alter`, runs one `tran` after `destroy all`, prints the plot name, the last time point and
-the requested vectors at full precision (`print` with numdgt=15; `echo` and `meas` keep six or
-seven digits, too few for a slope from two runs 4 mV apart), and ends with an echo of a
-sentinel. An ngspice error, a stale plot, a short end time or a value that is not a number
-fails that transient alone (design review F6); counted retries each change one stated option
-(tmax a quarter as long, then method=gear). A session whose ngspice has stopped is started
-again, and that start is counted as a model load; so is the fresh start after every
-RESTART_EVERY transients.
-
-Cache (design review F15): each transient's values are stored under the session's key (the
-circuit text with no project path in it, the included files, the model tree's hash, the ngspice
-version, the parser version) and the block's own text, in one JSON-lines file per session key.
-A session whose transients are all cached starts no ngspice.
-
-A transient may end early at a stop condition (`stop when`, the NLDM runs: the output past its
-last slew threshold once the input has crossed its delay threshold): ngspice then pauses the
-analysis and says so, which is the expected end of that run, not an error; the block clears the breakpoint and sets its saved
-vectors again before its `tran` and clears them after it, so that no condition outlives its run
-(a later run without one saves every vector). Its end time may fall
-short of tstop only where the condition holds at the last time point.
-
-A pool (Pool) keeps up to one session of one circuit per worker, so that a cell's circuit and
-models load once per worker across refinement passes and tables; its sessions share one cache
-file. Sessions have run folders of their own, and every ngspice start and transient holds one
-of the runner's CPU slots (one per worker) while ngspice works, so batch decks, sessions and
-pools together never run more ngspice at once than there are workers.
-
-The commands each session sent are written to `commands.sp` beside `circuit.sp` in its run
-folder, so `ngspice -p circuit.sp < commands.sp` repeats the session by hand.
-"""
+# ------------------------------------------------------------------------------------------
+# pipe.py  ngspice pipe sessions, their cache and pools
+# ------------------------------------------------------------------------------------------
 from __future__ import annotations
 
 import hashlib
@@ -52,63 +19,51 @@ from typing import Callable
 from .bench import SEED
 from .deck import PARSER_VERSION, DeckError, Runner, _sub, ngspice_version, template_text
 
-# Part of every session key: bump when the block's text or its reading changes.
+# part of every session key: bump when a block's text or its reading changes
 PIPE_VERSION = "1"
-# A session's ngspice is started again after this many transients (a counted model load). With
-# one command a line, each transient of a long session cost more than the one before (by the
-# process's own CPU, an a21oi_1 noise run 29 and 36 ms after 1000 and 2000 transients), in
-# proportion to the lines a block sent. 2000 transients of an a21oi_1 noise session replayed
-# (wall seconds of the second, third and fourth 500, one process a core): 9.9, 11.0, 12.3 one
-# command a line; 7.7, 8.1, 7.2 with a block's commands joined into a few lines (joined()). With
-# joined lines the growth is no longer seen in the build either: the bench's CI corner
-# of commit c4d36a7 (4 cores each, side by side) took 1016 s of ngspice CPU for its noise runs
-# with a restart every 2000 transients and 1053 s with one every 500. A transient's values do not
-# depend on what the session ran before it (the same run after 300 others gave the same 15
-# digits).
+# transients before a fresh start (a counted model load)
 RESTART_EVERY = 2000
 _PROMPT = re.compile(r"^ngspice \d+ -> ")
 _PRINT = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 _ERROR = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|"
                     r"no convergence|simulation interrupted|aborted|failed!", re.I)
 _NAME = re.compile(r"[a-z][a-z0-9_]*")
-# What ngspice prints when a `stop when` condition ends a transient: the expected end of a run
-# with a stop condition, an error in any other.
+# ngspice's words for a met `stop when`: the expected end of a run with a stop condition, an
+# error in any other.
 _STOPPED = re.compile(r"condition met: stop|^doAnalyses: pause requested$|"
                       r"^tran simulation interrupted$")
 _COND = re.compile(r"(v\([a-z0-9_]+\)) (lt|gt) ([-+0-9.e]+)")
 
 
 class TranFailed(RuntimeError):
-    """A transient that failed after its counted retries; carries every attempt's reason."""
+    """A transient that failed after its counted retries, with every attempt's reason."""
 
 
 @dataclass(frozen=True)
 class Tran:
-    """One transient of a session: the alters that set it up, the analysis, and the vectors
-    printed after it, each (name, ngspice expression over the analysis' vectors)."""
+    """One transient: its alters, the analysis, and its values as (name, ngspice expression)."""
     alters: tuple[str, ...]
     tstop: float
     tmax: float
     values: tuple[tuple[str, str], ...]
-    options: str = ""            # an `option` line for this transient alone (a retry's change)
-    # `meas` commands run after the analysis; a value whose expression is its own name prints
-    # the measured vector as it is
+    options: str = ""            # option line for this run alone
+    # meas commands; a value named as its own expression prints the measured vector
     measures: tuple[str, ...] = ()
-    # a condition "v(node) lt|gt VALUE" that ends the run where it first holds, and the vectors
-    # saved for such a run (the block sets them again after clearing the breakpoint)
+    # stop condition "v(node) lt|gt VALUE" and the vectors saved for it
     stop: str = ""
     saves: tuple[str, ...] = ()
-    # with a stop condition: it holds only after this time (seconds; 0: from the start), e.g.
-    # after the input has crossed the threshold that a measure needs
+    # stop condition active after this time (s; 0: from the start)
     stop_after: float = 0.0
 
     def block(self) -> list[str]:
+        # check names and condition
         for name, expr in self.values:
             if not _NAME.fullmatch(name) or name.startswith("sp_"):
                 raise DeckError(f"value name '{name}' is not a plain lower-case vector name")
         if self.stop and (not _COND.fullmatch(self.stop) or not self.saves):
             raise DeckError(f"stop condition '{self.stop}' is not 'v(node) lt|gt value' with "
                             "saved vectors")
+        # alters, options, condition, analysis
         lines = ["destroy all"]
         if self.stop:
             lines += ["delete all", "save " + " ".join(self.saves)]
@@ -121,6 +76,7 @@ class Tran:
         lines.append(f"tran {self.tmax:.9e} {self.tstop:.9e} 0 {self.tmax:.9e}")
         if self.stop:
             lines.append("delete all")      # the breakpoint ends with its run
+        # status, end time, stop flag
         lines += ["echo STATUS $curplot", "let sp_tend = time[length(time)-1]"]
         shown = ["sp_tend"]
         if self.stop:
@@ -135,8 +91,7 @@ class Tran:
             if expr != name:
                 lines.append(f"let {name} = {expr}")
             shown.append(name)
-        # one print of every value (scalars: a `name = value` line each): each command and each
-        # character costs ngspice time in pipe mode (joined())
+        # one print of every value
         lines.append("print " + " ".join(shown))
         if self.options:
             lines.append("option method=trap")     # the session's options back to the circuit's
@@ -144,15 +99,11 @@ class Tran:
 
 
 def joined(lines: list[str]) -> list[str]:
-    """A block's commands as few input lines as ngspice can take them: consecutive commands
-    joined by ' ; ', a command that names a variable ($) on a line of its own. ngspice in pipe
-    mode spends about 0.2 ms of CPU on each input line it reads (by strace: a read of
-    /proc/meminfo and of /proc/self/statm a line, and a pselect and a one-byte read for each
-    character), against about 0.02 ms on a command inside a line; it expands a line's variables
-    when it reads the line, so `$curplot` after a `tran` on the same line would name the plot
-    before it. Measured while
-    this was written on 2000 transients of an a21oi_1 noise session at ss_125C_1v60 (27 commands
-    each): 37.1 s of CPU one command a line, 24.1 s joined, every printed value the same."""
+    """A block's commands as few input lines as ngspice takes them, joined by ' ; '.
+
+    A command that names a variable ($) gets a line of its own: ngspice expands a line's
+    variables when it reads the line, so `$curplot` after a `tran` on the same line would name
+    the plot before it."""
     out, cur = [], []
     for line in lines:
         if ";" in line:
@@ -169,7 +120,7 @@ def joined(lines: list[str]) -> list[str]:
     return out
 
 
-# The counted retries of a failed transient: each changes one stated option (F6).
+# counted retries, one option each
 RETRIES = (
     ("retry 1 of 2: tmax a quarter as long", lambda t: replace(t, tmax=t.tmax / 4)),
     ("retry 2 of 2: method=gear", lambda t: replace(t, options="method=gear")),
@@ -178,6 +129,7 @@ RETRIES = (
 
 def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
     """The values of one block's output, or ValueError with the reason the transient failed."""
+    # status and printed values
     plot, got = None, {}
     for raw in lines:
         if _PROMPT.match(raw):
@@ -196,6 +148,7 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
                 got[m.group(1)] = float(m.group(2))
             except ValueError:
                 raise ValueError(f"garbled value line: {line}") from None
+    # fresh plot, full length or stopped
     if plot is None or not plot.startswith("tran"):
         raise ValueError(f"no fresh tran plot (status plot {plot})")
     tend = got.get("sp_tend")
@@ -207,6 +160,7 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
         if got.get("sp_stop") != 1.0:
             raise ValueError(f"analysis ended at {tend} s before tstop {tran.tstop:g} s, and "
                              f"its stop condition ({tran.stop}) does not hold there")
+    # every value a number
     out = {}
     for name, _ in tran.values:
         v = got.get(name)
@@ -218,8 +172,9 @@ def parse_block(lines: list[str], tran: Tran) -> dict[str, float]:
 
 
 class Store:
-    """The cache of one session key (F15): block key -> values, or the reason a run failed (a
-    failure is replayed, not rerun), in one JSON-lines file shared by the sessions of a pool."""
+    """One session key's cache: block key -> values or failure reason, one JSON-lines file.
+
+    A failure is replayed, not rerun."""
 
     def __init__(self, runner: Runner, key: str):
         self.runner = runner
@@ -289,13 +244,15 @@ class Session:
         self.cpu_s = 0.0             # ngspice CPU of this session's processes (each stopped)
         self.closed = False
 
-    # -- process ---------------------------------------------------------------------------
+    # process
     def _start(self) -> None:
+        # run folder
         if self.folder is None:
             self.folder = self.runner.session_folder()
             for name, body in self.includes.items():
                 (self.folder / name).write_text(body)
             (self.folder / "circuit.sp").write_text(self.text)
+        # start, settings, load CPU
         env = dict(os.environ, OMP_NUM_THREADS="1", HOME=str(self.folder))
         with self.runner.slots:
             self.proc = subprocess.Popen(["ngspice", "-p", "circuit.sp"], cwd=self.folder,
@@ -372,11 +329,12 @@ class Session:
     def __exit__(self, *exc) -> None:
         self.close()
 
-    # -- transients ------------------------------------------------------------------------
+    # transients
     def _cache_key(self, block: list[str]) -> str:
         return hashlib.sha256("\n".join(block).encode()).hexdigest()
 
     def _once(self, tran: Tran) -> dict[str, float]:
+        # cache hit
         block = tran.block()
         k = self._cache_key(block)
         hit = self.store.get(k)
@@ -387,6 +345,7 @@ class Session:
             if isinstance(hit, str):
                 raise ValueError(hit)
             return dict(hit)
+        # start or restart
         if self.closed:
             raise TranFailed(f"{self.label}: the session is closed")
         if self.proc is not None and self.since_start >= RESTART_EVERY:
@@ -394,6 +353,7 @@ class Session:
         if self.proc is None:
             self._start()
             self.since_start = 0
+        # run the block
         self.since_start += 1
         try:
             with self.runner.slots:
@@ -406,6 +366,7 @@ class Session:
             with self.runner._lock:
                 self.runner.counts.transients += 1
                 self.runner.counts.charge(self.template, transients=1)
+        # read and store
         try:
             vals = parse_block(lines, tran)
         except ValueError as exc:
