@@ -1591,10 +1591,10 @@ code follows. Rows of parts not built yet name no code.
 |---|---|---|---|---|
 | F1 | Noise tables pulsed a whole class where a `timing` group means one pin. | Noise immunity per pin, the side inputs at the preconditioned state (sections 8, 9.1). The path check's endpoint comparison is not built yet. | immunity.py `cases`, `circuit`; topology.py `derive`; propagation.py `_Build` (the same circuit) | `tests/test_immunity.py::test_f1_a21oi_a1_deck_pulses_a1_alone` (the a21oi_1 A1 session's circuit pulses A1 alone, A2 at vdd, B1 at 0) |
 | F2 | One propagated-noise height axis ran past the failure front at narrow widths. | As revised by the second review (case 1, S1), the height axis runs from 0 to vdd, so a narrow, tall glitch that passes immunity has an entry. S1's clipped peak is withdrawn (R8). Above each (width, load)'s front the entry is the continuation at unity gain, continuous with a continuous first derivative across it (section 10.3). The unseen-point check runs on every written propagated table, on the continued quantity (section 13.4), on every build that writes one (none in CI, section 10.1). | propagation.py `make_anchor`, `Anchor.peak`, `Column.value`, `place_axis`; check_propagated.py `PropColumn.reference`, `check_propagated_unseen` | `tests/test_propagation.py::test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`, `test_continued_peak_moves_to_second_order_with_the_anchor`; `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type` (inv_8 in ngspice: the entry above the front is the test's own P(h_a) + (h - h_a), not the switched peak); `tests/test_verify_prop.py::test_column_above_and_below_the_anchor`, `test_wrong_tables_fail` (a table holding the switched peak above the front, or continued at slope 2, misses); `tests/test_check_prop_edges.py::test_header_threshold_no_longer_clips` |
-| F3 | The width check tested its own source, and unseen points sat on refinement centres. | The width check bisects on width at the tabulated height, and the unseen points sit at 1/3 and 2/3 of intervals (section 13.3). | check_immunity.py `unseen_points`, `unseen_plan`, `narrowest_failing`, `width_plan`, `check_immunity_width`; check_propagated.py `prop_unseen_points`; check_immunity.py `width_points` | `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run`; `tests/test_verify_prop.py::test_unseen_walk`, `test_planned_points_are_off_centre_and_grouped_by_column`; `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`; `tests/test_verify_noise.py` (the whole file) |
+| F3 | The width check tested its own source, and unseen points sat on refinement centres. | The width check bisects on width at the tabulated height, and the unseen points sit at 1/3 and 2/3 of intervals (section 13.3). | check_immunity.py `unseen_points`, `unseen_plan`, `narrowest_failing`, `width_plan`, `check_immunity_width`; check_propagated.py `prop_unseen_points`; check_immunity.py `width_points`; check_immunity.py `check_immunity_unseen` | `tests/test_verify_noise.py::test_unseen_points_avoid_centres_and_take_last_intervals`, `test_unseen_plan_off_centre_and_clipped_corners`, `test_narrowest_failing_width`; fault 2 caught on value by `signoff run`; `tests/test_verify_prop.py::test_unseen_walk`, `test_planned_points_are_off_centre_and_grouped_by_column`; `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`; `tests/test_verify_noise.py` (the whole file) |
 | F4 | The `write_path_spice` deck ran at ngspice's default temperature with no models loaded. | Not built yet (requirement 7, the path check). | none | none |
-| F5 | ebufn_2 Z floats with its driver off, so the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (sections 9.5, 10.5). ebufn_2 with its bus fixture is not built yet (requirement 2). | immunity.py `quiet_check`, `_Table.search`; propagation.py `LoadRuns.curve`; check_immunity.py `unity_point`, `fails_at`; check_immunity.py `read_run` | `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; `tests/test_check_immunity_runs.py::test_quiet_run_end_at_one_percent`; `tests/test_check_prop_edges.py::test_column_whose_search_fails_is_named`; `tests/test_immunity_sim.py` (`tool_search`: the h = 0 run first, in both tests) |
-| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | Each entry reports its status and fails alone, with counted retries that change one stated option (section 14). The manifest check lists the expected tables (section 12). | deck.py `parse_output`, `_parse_entry`, `Runner.run`; pipe.py `parse_block`, `Session.run`; manifest.py `check`; pipe.py `RETRIES` | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes`; `tests/test_f6_nonconverging.py::test_aborted_transient_fails_its_entry_only`, `test_pipe_aborted_transient_fails_alone`, `test_pipe_killed_ngspice_fails_its_own_transient`, `test_pipe_transient_never_started_fails`, `test_failed_entry_fails_the_table`; `tests/test_pipe.py::test_parse_block_garbled_output_fails`, `test_session_failed_transient_retried_then_replayed_from_the_cache` (counted retries); `tests/test_manifest.py` (the whole file) |
+| F5 | ebufn_2 Z floats with its driver off, so the TE_B curve is flat and every search ends at a rail. | h = 0 must pass before any search (sections 9.5, 10.5). ebufn_2 with its bus fixture is not built yet (requirement 2). | immunity.py `quiet_check`, `_Table.search`; propagation.py `LoadRuns.curve`; check_immunity.py `unity_point`, `fails_at`; check_immunity.py `read_run` | `tests/test_immunity.py::test_f5_failing_h0_fails_the_table`, `test_quiet_run_rule`; `tests/test_check_immunity_runs.py::test_quiet_run_end_at_one_percent`; `tests/test_check_prop_edges.py::test_column_whose_search_fails_is_named`; `tests/test_immunity_sim.py` (`tool_search`: the h = 0 run first, in both tests); `tests/test_verify_noise.py` (the whole file) |
+| F6 | A non-converging entry left a stale plot and a stale or dropped table, and CI stayed green. | Each entry reports its status and fails alone, with counted retries that change one stated option (section 14). The manifest check lists the expected tables (section 12). | deck.py `parse_output`, `_parse_entry`, `Runner.run`; pipe.py `parse_block`, `Session.run`; manifest.py `check`; pipe.py `RETRIES` | `tests/test_f6_nonconverging.py` (added with this issue); the status parser's tests in `tests/test_deck_parse.py` (`test_failed_entry`, `test_error_fails_that_entry_only`, `test_entry_never_started`); `tests/test_manifest.py::test_removed_table_fails` (a table removed fails the CI subset), `test_left_out_cell_on_pending_passes`; `tests/test_f6_nonconverging.py::test_aborted_transient_fails_its_entry_only`, `test_pipe_aborted_transient_fails_alone`, `test_pipe_killed_ngspice_fails_its_own_transient`, `test_pipe_transient_never_started_fails`, `test_failed_entry_fails_the_table`; `tests/test_pipe.py::test_parse_block_garbled_output_fails`, `test_session_failed_transient_retried_then_replayed_from_the_cache` (counted retries); `tests/test_manifest.py` (the whole file); the planted non-converging decks tests/cases/nonconverging.sp and nonconverging_circuit.sp, and tests/cases/kill_ngspice.sh |
 | F7 | The CI sample was not fixed, and CI ran past its budget. | The CI sample is NLDM, capacitance and margins of inv_8, a21oi_1 and a22oi_2 at both CI corners, and the noise-immunity tables of inv_8 and a21oi_1 at ss_125C_1v60 (the manifest's CI subset, section 12). a22oi_2 joined it with the cost issue. It holds no propagated-noise table. The planned propagated sample, inv_8 A VL and VH at ss_125C_1v60, was taken out of CI again in commit 78f24f7, since at the pilot's measured cost its two tables cannot fit CI's 45 minutes on 2 cores (section 16.3). `make pilot-sample` measures it, and signoff/pending `req5-propagated-noise` lists it. | build.py `NOISE_SAMPLE`; the CI subset of tests/cases/manifest.toml; the Makefile's `test` target | `.ci/run` prints the time of `make test`; the times by commit are in the table below |
 | F8 | Widths in the wrong unit drove the checks to runs of hours. | Check runs take `tmax` and `tstop` from the width, and a pre-check on value runs at the first and last widths (section 13.3). | check_immunity.py `window`, `tran_of`, `_precheck_work`, `tail_finding`; check_propagated.py `width_tran`; verify.py `run_check` | `tests/test_verify_noise.py::test_width_axis_in_ps_fails_the_pre_check`, `test_transient_window_and_direction`, `test_window_retries_are_counted`; fault 2 caught on value by `signoff run`; `tests/test_check_immunity_runs.py::test_end_within_one_percent_of_the_rail`, `test_session_printing_fewer_values_than_asked_fails`; `tests/test_verify_noise.py::test_both_checks_pass_on_the_model_table`, `test_width_check_on_a_table_all_on_the_flat_tail_cannot_run` (`test_transient_window_and_direction`: at most 10 + 50 (2 + 1024) points a run) |
 | F9 | mux2i_1 S has an inverting and a non-inverting state, and one state per input lost half the margins. | States are keyed by (input, state) in every deck, and senses are grouped into separate timing groups (sections 5, 7). mux2i_1 is not built yet, so the test of both S states is not built yet. | logic.py `sensitising_states`, `expected_sense`; nldm.py `build_pin`; margins.py `from_curve`, `per_input` | `tests/test_logic.py` (`test_sensitising_states_a21oi`), `tests/test_margins_curve.py` (`test_non_inverting_curve`, `test_per_input_picks_minimum_naming_state`); `tests/test_topology.py::test_mux2i_s_two_senses` |
@@ -1612,9 +1612,9 @@ code follows. Rows of parts not built yet name no code.
 | R4 | Immunity entries with no failure within the rails, written as vdd, failed the width check and the unseen points beside them. | Entries written as vdd are one-sided, since the table must not be optimistic there (sections 9.3, 9.7, 13.3). Clipped-head points are named and not given to the width check. | checkrun.py `ONE_SIDED`; immunity.py `centre_error`, `written_vdd`; check_immunity.py `height_finding`, `_width_work` | `tests/test_immunity.py::test_centre_error_half_bound_and_one_sided`; `tests/test_check_immunity_width.py::test_true_failing_width_either_side_of_the_limit`; `tests/test_verify_noise.py` (the whole file) |
 | R7 | A manifest of every table failed CI on the tt corner, where no noise table is built. | The manifest and its named CI subset came together with the first noise tables (section 12). | manifest.py `load`, `check` | `tests/test_manifest.py::test_ci_subset_holds_exactly_the_selection`, and the whole file |
 | R8 | The 50% failure front cannot be interpolated by a propagated table, and a 50% immunity beside it is optimistic between the unity-gain point and the 50% point. | The failing height is the first unity-gain point of the pulse transfer characteristic (section 9.1). The own checks use the same criterion with their own definitions (section 13.3). The propagated tables are continued at unity gain from the same anchor (section 10.3), and their own check uses its own anchor (section 13.4). One sweep gives both tables: the arc's immunity table takes the propagated columns' searches as seeds (section 9.8). | immunity.py `find`, `Curve.slope`, `build_table` (`seeds`); propagation.py `anchor_height`, `make_anchor`; build.py `noise_and_propagation`; check_immunity.py `unity_point`; check_propagated.py `anchor_of`; bench.py `SLOPE_DELTA_V`; immunity.py `_guided`, `_Table.search`; propagation.py `Anchor.peak`, `PropTable.immunity_seeds`; build.py `plan_tasks`; check_immunity.py `Curve.slope`; check_propagated.py `check_propagated_unseen`; liberty.py `NOISE_COMMENT`, `PROPAGATION_COMMENT`; report.py `propagation_section`; decks `glitch_circuit.sp`, `check_glitch_circuit.sp`; reports/immunity_curves.py, reports/propagation_curves.py | `tests/test_immunity_sim.py::test_failing_height_against_own_deck_and_the_other_noise_type` (inv_8 A VL at 0.2 ns, 0.05 pF: the test's own deck gives a slope within 0.05 of 1 at the written height and below 1 one grid step lower, and the VH height elsewhere); `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_criterion_constants`; `tests/test_verify_noise.py::test_failing_height_against_own_transients`; `tests/test_propagation.py::test_anchor_height_false_position_rounded_to_vdd_over_8192`, `test_anchor_height_at_the_upper_end_without_a_lower_slope`, `test_column_anchor_and_continued_peak`, `test_continuity_in_height_of_value_and_first_derivative`; `tests/test_propagation_sim.py::test_column_against_a_second_simulation_and_the_other_noise_type`; `tests/test_verify_prop.py::test_anchor_by_false_position_and_rounding`, `test_column_above_and_below_the_anchor`, `test_one_real_column` (inv_8 in ngspice); for the seeds, `tests/test_immunity.py::test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`, `tests/test_propagation.py::test_build_table_passes_on_a_synthetic_cell`; `tests/test_check_immunity_search.py::test_first_of_two_crossings_in_either_order`; `tests/test_immunity.py::test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_second_crossing_above_the_first_is_not_returned`, `test_narrow_band_below_a_slope_of_0_8_is_found`, `test_probe_count_is_bounded`, `test_search_from_zero_runs_are_bounded`, `test_seed_beside_the_fold_is_written_at_its_runs_start`; `tests/test_check_prop_edges.py::test_column_whose_search_fails_is_named`; `tests/test_verify_noise.py`, `tests/test_verify_prop.py` and `tests/test_propagation.py` (the whole files) |
-| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | Where no crossing exists, the entry is the largest slope's height (section 9.3, with the stated deviation at h = 0). Beside the fold (a largest slope of 0.9 to 1) it is the start of the run of slope within 0.005 of the largest, where a plateau's first crossing lies (section 9.4). That is a stated revision: a21oi_1 A2 noise_immunity_low jumped to vdd at a slope plateau, and 16 passes did not close it. The monotony shortcut leans only on entries far from the fold. The propagated column is continued from the largest slope's height with that slope, and every entry is direct where the slope rises to vdd or falls from 0 (section 10.3). The check does alike (section 13.4). | immunity.py `_no_crossing`, `_plateau_start`, `far_from_fold`, `written_vdd`; propagation.py `make_anchor`; check_immunity.py `unity_point`; check_propagated.py `anchor_of`; immunity.py `_sweep` (`exact_max`), `_Table.search`; propagation.py `LoadRuns.column`; check_immunity.py `NoiseTable.clipped`, `height_finding`, `_width_work`; liberty.py `PROPAGATION_COMMENT`; report.py `propagation_section`; reports/propagation_curves.py | `tests/test_immunity.py::test_interior_maximum_below_and_beside_the_fold_and_past_1`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one`, `test_known_clipped_neighbour_far_and_beside_the_fold`; `tests/test_immunity_refine.py::test_entries_beside_the_fold_meet_the_front`, `test_far_from_fold_limits`; `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere`; `tests/test_check_immunity_search.py::test_greater_of_two_slope_maxima_in_either_order`; `tests/test_verify_noise.py::test_width_point_with_no_unity_gain_point_is_one_sided`; `tests/test_verify_prop.py::test_linear_and_log_continuations_by_hand` |
-| R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | The anchor is resolved to vdd/8192 by false position. The width is held at W(h_a), the written form (Shepard and Narayanan, §3.2.2). The fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) are measured beside it by the pilot, whose report gives each form's width error per pass (section 16.2). The gate bounds the written form's change for one vdd/8192 step of the anchor at half the width bound. A continuation out of range is a failure, never floored (sections 10.3, 10.4). Stated deviations from the review's fix: the held width is written, and the fit heights are fixed instead of the sweep's. | propagation.py `anchor_height`, `fit_heights`, `lsq_slope`, `Anchor.width`, `Anchor.out_of_range`, `step_change`, `compare_continuations`; check_propagated.py `fit_heights`, `lsq_slope`, `continuation_of`; liberty.py `PROPAGATION_COMMENT`; propagation.py `make_anchor`, `LoadRuns.column` (the one-step gate), `WIDTH_CONTINUATION`; check_propagated.py `Continuation.width`, `WIDTH_CONTINUATION`; build.py `noise_and_propagation` (the pilot measures the fitted forms); report.py `propagation_section`, `form_cell` | `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot`; `tests/test_check_prop_edges.py::test_width_between_samples`, `test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_width_of_a_missing_value_or_no_peak`, `test_width_tran_text`, `test_windows_are_counted`; `tests/test_report_propagation.py::test_section_names_each_figure`, `test_r10_gate_with_no_column_continued`; `tests/test_propagation.py::test_column_anchor_and_continued_peak` (the second anchor one vdd/8192 step higher) |
-| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "Fails at h" comes from a sweep from 0 and bisection, with a band below the first crossing swept again finer, in the build and the check (sections 9.2, 13.3). The propagated columns use the same sweep every vdd/32, and those the refinement adds sweep over the table's height axis with every vdd/16 added (section 10.5). The propagated check's search is the immunity checks' own (section 13.4). | immunity.py `find`, `_sweep`, `_band_maxima`; propagation.py `sweep_heights`; check_immunity.py `sweep`, `_band`, `_fine`, `fails_at`; check_propagated.py `PropColumn.anchor`; decks `glitch_circuit.sp`, `check_glitch_circuit.sp` | `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`; `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd`; `tests/test_check_immunity_search.py::test_band_floor_just_inside_and_just_past`, `test_last_interval_is_never_shorter_than_the_slope_spacing`, `test_sweep_point_just_inside_and_past_the_slope_spacing_below_the_top`; `tests/test_immunity.py::test_probe_count_is_bounded`, `test_search_from_zero_runs_are_bounded` |
+| R9 | A column whose largest slope passes through 1 jumps from a crossing to vdd. | Where no crossing exists, the entry is the largest slope's height (section 9.3, with the stated deviation at h = 0). Beside the fold (a largest slope of 0.9 to 1) it is the start of the run of slope within 0.005 of the largest, where a plateau's first crossing lies (section 9.4). That is a stated revision: a21oi_1 A2 noise_immunity_low jumped to vdd at a slope plateau, and 16 passes did not close it. The monotony shortcut leans only on entries far from the fold. The propagated column is continued from the largest slope's height with that slope, and every entry is direct where the slope rises to vdd or falls from 0 (section 10.3). The check does alike (section 13.4). | immunity.py `_no_crossing`, `_plateau_start`, `far_from_fold`, `written_vdd`; propagation.py `make_anchor`; check_immunity.py `unity_point`; check_propagated.py `anchor_of`; immunity.py `_sweep` (`exact_max`), `_Table.search`; propagation.py `LoadRuns.column`; check_immunity.py `NoiseTable.clipped`, `height_finding`, `_width_work`; liberty.py `PROPAGATION_COMMENT`; report.py `propagation_section`; reports/propagation_curves.py | `tests/test_immunity.py::test_interior_maximum_below_and_beside_the_fold_and_past_1`, `test_largest_of_two_maxima_is_written_in_either_order`, `test_slope_rising_to_vdd_just_below_one`, `test_known_clipped_neighbour_far_and_beside_the_fold`; `tests/test_immunity_refine.py::test_entries_beside_the_fold_meet_the_front`, `test_far_from_fold_limits`; `tests/test_propagation.py::test_fold_continuous_across_a_largest_slope_of_one` (largest slopes 0.99 and 1.01 meet at the fold), `test_no_continuation_where_the_slope_rises_to_the_end_or_falls_from_zero`; `tests/test_verify_prop.py::test_anchor_without_a_unity_gain_point`, `test_column_with_an_interior_largest_slope_is_continued_with_it`, `test_column_whose_slope_rises_to_the_end_is_direct_everywhere`; `tests/test_check_immunity_search.py::test_greater_of_two_slope_maxima_in_either_order`; `tests/test_verify_noise.py::test_width_point_with_no_unity_gain_point_is_one_sided`; `tests/test_verify_prop.py::test_linear_and_log_continuations_by_hand`; `tests/test_verify_noise.py`, `tests/test_verify_prop.py` and `tests/test_propagation.py` (the whole files) |
+| R10 | The width continued from two runs delta apart multiplies their error by (h - h_f)/delta, and dW/dh may be negative, so a linear width can reach zero below vdd. | The anchor is resolved to vdd/8192 by false position. The width is held at W(h_a), the written form (Shepard and Narayanan, §3.2.2). The fitted forms (W linear and ln W linear, least squares over the fixed fit heights h_a - j vdd/64, j = 1..4, never two runs delta apart) are measured beside it by the pilot, whose report gives each form's width error per pass (section 16.2). The gate bounds the written form's change for one vdd/8192 step of the anchor at half the width bound. A continuation out of range is a failure, never floored (sections 10.3, 10.4). Stated deviations from the review's fix: the held width is written, and the fit heights are fixed instead of the sweep's. | propagation.py `anchor_height`, `fit_heights`, `lsq_slope`, `Anchor.width`, `Anchor.out_of_range`, `step_change`, `compare_continuations`; check_propagated.py `fit_heights`, `lsq_slope`, `continuation_of`; liberty.py `PROPAGATION_COMMENT`; propagation.py `make_anchor`, `LoadRuns.column` (the one-step gate), `WIDTH_CONTINUATION`; check_propagated.py `Continuation.width`, `WIDTH_CONTINUATION`; build.py `noise_and_propagation` (the pilot measures the fitted forms); report.py `propagation_section`, `form_cell` | `tests/test_propagation.py` (`test_width_linear_form_by_hand_least_squares`, `test_width_log_form_by_hand_least_squares`, `test_width_fit_leaves_out_heights_under_the_floor_and_needs_two`, `test_column_with_too_few_fit_heights_carries_the_failure`, `test_linear_width_reaching_zero_below_vdd_is_a_failure`, `test_peak_continued_past_vdd_is_a_failure`, `test_column_with_a_linear_width_reaching_zero_carries_the_failure`, `test_step_change_by_hand`, `test_step_change_log_form_by_hand`, `test_r10_gate_fails_a_column_whose_width_jumps_in_one_step`); the check's forms, `tests/test_verify_prop.py` (`test_fit_heights`, `test_linear_and_log_continuations_by_hand`, `test_linear_width_reaching_zero_below_vdd_fails`, `test_peak_continued_past_vdd_fails`, `test_fewer_than_two_fit_heights_fails`, `test_check_passes_on_the_model_table` with each of the three forms written and checked); the written form in the Liberty comment and the report, `tests/test_report_propagation.py::test_liberty_comment_names_the_written_width`, `test_pilot_holds_passes_forms_and_first_pilot`; `tests/test_check_prop_edges.py::test_width_between_samples`, `test_half_level_one_sample_past_the_sampled_one`, `test_back_past_the_half_level_by_the_end`, `test_crossing_rules`, `test_width_of_a_missing_value_or_no_peak`, `test_width_tran_text`, `test_windows_are_counted`; `tests/test_report_propagation.py::test_section_names_each_figure`, `test_r10_gate_with_no_column_continued`; `tests/test_propagation.py::test_column_anchor_and_continued_peak` (the second anchor one vdd/8192 step higher); `tests/test_verify_prop.py` and `tests/test_propagation.py` (the whole files) |
+| R11 | A slope below 1 at one height hid a narrow band of slope above 1 lower down. | "Fails at h" comes from a sweep from 0 and bisection, with a band below the first crossing swept again finer, in the build and the check (sections 9.2, 13.3). The propagated columns use the same sweep every vdd/32, and those the refinement adds sweep over the table's height axis with every vdd/16 added (section 10.5). The propagated check's search is the immunity checks' own (section 13.4). | immunity.py `find`, `_sweep`, `_band_maxima`; propagation.py `sweep_heights`; check_immunity.py `sweep`, `_band`, `_fine`, `fails_at`; check_propagated.py `PropColumn.anchor`; decks `glitch_circuit.sp`, `check_glitch_circuit.sp` | `tests/test_immunity.py::test_narrow_band_below_a_slope_of_0_8_is_found`, `test_second_crossing_above_the_first_is_not_returned`; `tests/test_verify_noise.py::test_narrow_band_below_a_slope_of_08`, `test_fails_at_above_a_saturated_output`; `tests/test_immunity.py::test_axis_sweep_band_rule_on_a_wide_interval` (a narrow band missed on the axis alone, found with every vdd/16 added), `test_axis_sweep_finds_the_crossing_of_the_uniform_sweep`, `test_axis_sweep_refuses_heights_that_do_not_reach_vdd`; `tests/test_check_immunity_search.py::test_band_floor_just_inside_and_just_past`, `test_last_interval_is_never_shorter_than_the_slope_spacing`, `test_sweep_point_just_inside_and_past_the_slope_spacing_below_the_top`; `tests/test_immunity.py::test_probe_count_is_bounded`, `test_search_from_zero_runs_are_bounded`; `tests/test_verify_noise.py` and `tests/test_propagation.py` (the whole files) |
 | R12 | F10 at one step rejected correct tables. | The tolerance is the sum of the stated resolutions, 2 vdd/1024 + 1 mV (section 9.6). | immunity.py `tail_tolerance`, `tail_against_dc`; margins.py `unity_at_delta` | `tests/test_immunity.py::test_tail_tolerance_is_the_sum_of_the_resolutions`, `test_tail_just_inside_passes_just_past_fails_on_either_side`, `test_tail_vil_and_vih_exchanged_fails`; `tests/test_margins_curve.py` (`unity_at_delta`); `tests/test_immunity.py::test_tail_without_its_dc_curve_fails`, `test_tail_clipped_entries_are_not_judged`; `tests/test_immunity_sim.py::test_f10_width_axis_ends_on_the_dc_limit`; `tests/test_left_out.py` (`stand_ins`: unity-gain inputs at the slope's delta); `tests/test_margins_curve.py::test_unity_at_delta_piecewise_linear_against_written_out_answer`, `test_unity_at_delta_tanh_against_closed_form`, `test_from_curve_keeps_unity_at_the_slope_delta_in_either_order`, `test_unity_at_delta_needs_an_even_number_of_steps`, `test_unity_at_delta_none_where_the_slope_stays_below_one`, `test_unity_at_delta_unevenly_stepped_curve_fails`, `test_unity_at_delta_value_not_a_number_fails` |
 | R13 | Full sweeps for every immunity entry would take CI past its budget. | Neighbours' brackets are checked at their ends, and sweeps run only where none holds (section 9.2). Full sweeps run only in the columns of arcs whose propagated tables are built, whose immunity tables take those searches as seeds (section 9.8). CI has no propagated table, since at the pilot's measured cost the planned sample cannot fit CI's 45 minutes on 2 cores (section 16.3). | immunity.py `bracket`, `guess`, `slope_step`, `_guided`, `_Table.search`; build.py `noise_and_propagation`, `plan_tasks`; immunity.py `find`; propagation.py `PropTable.immunity_seeds`; the Makefile's `PROPAGATION` and `pilot-sample` | `tests/test_immunity.py::test_bracket_lower_end_just_past_the_limit_is_swept_from_zero`, `test_bracket_upper_end_past_the_limit_is_swept_from_zero`, `test_known_clipped_neighbour_far_and_beside_the_fold`, `test_seeded_search_is_taken_as_it_is_and_runs_nothing`, `test_noise_and_propagation_hands_the_columns_searches_to_the_immunity_table`; CI minutes in the closing note of the issue; `tests/test_immunity.py::test_bracket_used_where_its_ends_hold_just_inside`, `test_bracket_whose_lower_end_is_well_past_one_is_swept`, `test_bracket_from_known_points_takes_the_tightest_in_both_orders`, `test_bracket_from_contradicting_points_keeps_no_lower_end`, `test_seed_beside_the_fold_is_written_at_its_runs_start` |
 | R14 | The coupling capacitance on the path's victim net could be missed by STA or counted twice in the path deck. | Not built yet (the path check). | none | none |
