@@ -2,8 +2,8 @@
 
 ## 1. Design
 
-stray-pulse re-characterises cells of sky130_fd_sc_hd at a corner that the kit does not ship. It
-writes one Liberty file for that corner with NLDM timing, pin capacitances, design rules, DC noise
+stray-pulse re-characterises cells of sky130_fd_sc_hd at a corner that the kit does not ship, or
+at a shipped corner as a validation run. It writes one Liberty file for that corner with NLDM timing, pin capacitances, design rules, DC noise
 levels and noise tables. The method is Shepard and Narayanan's noise-stability analysis, "Noise in
 Deep Submicron Digital Design" (1996). Each section on a measurement names the paper's
 counterpart, or says that the paper has none.
