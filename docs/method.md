@@ -1632,7 +1632,9 @@ code follows. Rows of parts not built yet name no code.
 | R26 | A release build could pass with a sample table, since the manifest does not state each table's axis ends. | Not built yet (the propagated sample in CI and the release manifest). | none | none |
 
 `.ci/run` prints the time of `make test`. The run of 650aaef was on a clean clone under `taskset -c
-0,1` with an empty HOME, and that of c02e410 on a clean clone too. The times that row F7 cites are
+0,1` with an empty HOME, and that of c02e410 on a clean clone too. The run of f3c7335 was on a clean
+clone under `taskset -c 0,1` with an empty HOME, its phases read from the times its log lines
+appeared. The times that row F7 cites are
 these.
 
 | commit | what changed | `make test` | ss_125C_1v60 build | tt_025C_1v80 validation build | other phases |
@@ -1644,3 +1646,4 @@ these.
 | 5916a80 | a22oi_2 in the sample, NLDM in pipe pools | 68 min 28 s | | | |
 | c4d36a7 | each deck and session loading the kit's one model section, a block's commands joined into a few input lines, the NLDM stop after the input's threshold | 41 min 2 s | 1366 s wall, 2434 s of ngspice CPU (NLDM of three cells 1069 s over 15755 runs, the eight noise tables 1355 s over 52225 transients) | 323 s (600 s of CPU) | pytest 1.8 min, own checks 8.2 min, manifest and sign-off 2.7 min |
 | c02e410 | one print a block, samples by index | 32 min 54 s | 1064 s wall, 1928 s of ngspice CPU (NLDM 888 s, noise 1032 s) | 229 s (431 s of CPU) | pytest 1.5 min, own checks 7.3 min, manifest and sign-off 2.5 min |
+| f3c7335 | comments, docstrings and documents only (the code's syntax tree equal to e4764a0's with docstrings removed); the noise tables converge since 8b61831 | 41 min 23 s | 1300 s wall, 2347 s of ngspice CPU, 62 decks and sessions, 95645 transients | 231 s (432 s of CPU) | pytest 3.5 min, own checks 9.5 min, manifest and sign-off 2.7 min |
